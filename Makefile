@@ -1,0 +1,52 @@
+# egret-taps: IHP SG13G2 timing tile. `make help` lists the targets.
+SHELL := /bin/bash
+.DEFAULT_GOAL := help
+
+# The machine's $PDK names another kit: this project always uses ihp-sg13g2 and finds
+# it through $PDK_ROOT (taken from the environment, else the usual install places).
+export PDK := ihp-sg13g2
+PDK_ROOT ?= $(firstword $(foreach d,$(HOME)/.ciel $(HOME)/.volare /foss/pdks /usr/local/share/pdk,$(if $(wildcard $(d)/ihp-sg13g2),$(d))))
+export PDK_ROOT
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+# One worker per core unless told (CI machines may have 2)
+EGRET_WORKERS ?= $(shell nproc)
+export EGRET_WORKERS
+
+$(STAMP): pyproject.toml
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found: set PDK_ROOT"; exit 1; }
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	@touch $@
+
+venv: $(STAMP) ## create .venv and install the Python dependencies from pyproject.toml
+
+tile: $(STAMP) ## main job: build and verify what exists of the tile at typical, print figures beside limits
+	$(PY) -m egret_taps.flow --set typical
+
+quick: $(STAMP) ## one corner (typical), short benches only, for fast iteration
+	$(PY) -m egret_taps.flow --set typical --quick
+
+test: $(STAMP) ## the tests (= CI): every bench at typical/slow-cold/fast-hot, 30-seed MC, planted faults
+	$(PY) -m pytest -q -rA --durations=15 tests
+
+signoff: $(STAMP) ## full PVT (5 x 3 x 3), 30 MC at extreme corners, DRC, LVS, PEX, re-simulation
+	$(PY) -m egret_taps.flow --set signoff
+
+analysis: $(STAMP) ## hand analysis report (docs/analysis.md figures regenerated under build/)
+	$(PY) -m egret_taps.analysis.report
+
+clean: ## remove build/ (generated files only)
+	rm -rf build
+
+distclean: clean ## remove build/ and .venv
+	rm -rf $(VENV)
+
+help: ## this list
+	@grep -E '^[a-zA-Z_-]+:.*?## ' $(MAKEFILE_LIST) | awk -F':.*?## ' '{printf "  make %-10s %s\n", $$1, $$2}'
+
+.PHONY: venv tile quick test signoff analysis clean distclean help

@@ -1,0 +1,38 @@
+# egret-taps
+
+A timing tile for an impulse-radio wake-up receiver on IHP SG13G2 1.2 V CMOS: a
+voltage-controlled delay element built from a transmission-gate 2:1 mux, sixteen of them
+in the tapped line of a time-to-digital converter with a glitch-free thermometer-coded tap
+multiplexer, and a single-edge DLL that calibrates the line in a short burst and holds its
+control voltage on a cap_cmim.
+
+On a fresh machine:
+
+    make tile
+    make test
+
+`make tile` builds and verifies what exists of the tile at the typical corner and prints
+every figure beside its project limit and the brief's limit. `make test` is the test suite
+and the CI check (`.ci/run` runs it). Both create `.venv` and install the Python
+dependencies from `pyproject.toml` on first use. `make help` lists the other targets
+(`quick`, `signoff`, `analysis`, `clean`).
+
+## Requirements
+Tools on PATH: `ngspice` (with the kit's OSDI PSP models), `xschem`, `klayout`. The kit
+`ihp-sg13g2` under `$PDK_ROOT`; the Makefile sets `PDK=ihp-sg13g2` (the machine's own `$PDK`
+may name another kit). Python packages (PyPI, by name): numpy, sympy, pytest, klayout
+(for `klayout.db`), matplotlib, PyYAML.
+
+## Layout of the repository
+| path | what |
+|---|---|
+| `spec/egret_taps.yaml` | the specification table: brief limit, project limit, status/reason, conditions, bench |
+| `egret_taps/pdk.py` | everything that knows SG13G2: kit paths, corner sections, PVT sets, layers parsed from kit files |
+| `egret_taps/spice.py` | batch ngspice runner: run folders under `build/runs/`, parallel, parsed results, clear errors |
+| `egret_taps/spec.py` | loads the table, judges figures, prints `figure | corner | value | project limit | brief limit | margin | pass` |
+| `egret_taps/analysis/` | device characterisation benches and hand analysis (numpy, sympy) |
+| `egret_taps/benches/` | one module per bench: deck template + pure post-processing |
+| `egret_taps/layout/` | klayout.db primitives and cells |
+| `xschem/` | schematics, symbols and testbenches |
+| `docs/` | analysis report, datasheet, small plots |
+| `build/` | everything generated (not in git) |
