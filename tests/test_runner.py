@@ -1,0 +1,81 @@
+"""The ngspice runner reports failures as errors and really loads the corner sections."""
+import pytest
+
+from egret_taps import pdk, spice
+
+INV = """
+VDD vdd 0 {vdd}
+VIN in 0 pulse(0 {vdd} 100p 20p 20p 1n 2n)
+XMP out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN out in 0 0 sg13_lv_nmos w=0.5u l=0.13u
+C1 out 0 5f
+"""
+
+
+def inverter_deck(name, corner=pdk.TYPICAL, meas="tphl", extra=""):
+    return spice.Deck(name, corner.lib_lines() + INV.format(vdd=corner.vdd) + f"""
+.temp {corner.temp}
+.control
+tran 1p 3n
+meas tran tphl trig v(in) val={corner.vdd/2} rise=1 targ v(out) val={corner.vdd/2} fall=1
+{extra}
+.endc
+.end
+""", expect=[meas])
+
+
+def test_good_deck_gives_a_delay():
+    r = spice.run_decks([inverter_deck("ok")], "test_runner", progress=False)[0]
+    assert 5e-12 < r["tphl"] < 100e-12
+    assert (r.folder / "deck.sp").exists() and (r.folder / "log.txt").exists()
+    assert (r.folder / ".spiceinit").exists()
+
+
+def test_broken_deck_is_an_error():
+    bad = spice.Deck("broken", pdk.TYPICAL.lib_lines() + "XM1 a b c d no_such_model w=1u l=1u\n"
+                     ".control\nop\n.endc\n.end\n", expect=["x"])
+    with pytest.raises(spice.SimulationError, match="broken"):
+        spice.run_deck(bad, pdk.BUILD / "runs" / "test_runner" / "broken")
+
+
+def test_missing_measurement_is_an_error_naming_the_log_line():
+    # the output never crosses 2 V, so the measurement fails inside ngspice
+    deck = inverter_deck("missing", meas="never")
+    deck.text = deck.text.replace(".endc", "meas tran never when v(out)=2.0\n.endc")
+    with pytest.raises(spice.SimulationError, match="never") as e:
+        spice.run_deck(deck, pdk.BUILD / "runs" / "test_runner" / "missing")
+    assert "log.txt" in str(e.value)
+
+
+def test_unknown_corner_section_fails_loudly():
+    with pytest.raises(ValueError):
+        pdk.Corner("xx")
+    assert "mos_ss" in pdk.corner_sections("cornerMOSlv.lib")
+
+
+def test_corner_decks_load_the_named_sections():
+    """ss is slower than tt is slower than ff at the same supply and temperature: the
+    .lib line really selects the section, it is not ignored."""
+    decks = [inverter_deck(p, pdk.Corner(p, 1.2, 27.0)) for p in ("ss", "tt", "ff")]
+    for d, p in zip(decks, ("ss", "tt", "ff")):
+        assert f"mos_{p}\n" in d.text and f"cornerRES.lib" in d.text
+    ss, tt, ff = (r["tphl"] for r in spice.run_decks(decks, "test_runner_corners", progress=False))
+    assert ss > 1.1 * tt > 1.2 * ff
+
+
+def test_mismatch_seeds_are_reproducible_and_different():
+    corner = pdk.TYPICAL
+    body = INV.format(vdd=1.2)
+    ctl = "\n".join(f"setseed {s}\nreset\ntran 1p 3n\nmeas tran t{i} trig v(in) val=0.6 rise=1 "
+                    f"targ v(out) val=0.6 fall=1" for i, s in enumerate([11, 12, 11]))
+    deck = spice.Deck("mc", pdk.lib_lines("tt", mismatch=True) + body + f".control\n{ctl}\n.endc\n.end\n",
+                      expect=["t0", "t1", "t2"])
+    r = spice.run_deck(deck, pdk.BUILD / "runs" / "test_runner" / "mc")
+    assert r["t0"] == r["t2"]          # same seed, same sample, bit for bit
+    assert r["t0"] != r["t1"]          # another seed, another sample
+
+
+def test_chunks_and_seeds():
+    assert spice.chunks(list(range(30)), 4) == [list(range(0, 8)), list(range(8, 16)),
+                                                list(range(16, 23)), list(range(23, 30))]
+    assert spice.mc_seeds(3) == spice.mc_seeds(3) and len(set(spice.mc_seeds(30))) == 30
