@@ -145,3 +145,13 @@ def test_pelgrom_avt(char):
     assert within(p["pmos"]["a_vt_mv_um"], 2.2, 0.25)
     for dev in ("nmos", "pmos"):
         assert np.all(np.diff(p[dev]["sigma_vth_v"]) < 0)      # larger area, smaller sigma
+
+
+def test_single_figure_functions_agree_with_the_batch(char):
+    c = char["corners"][pdk.TT_27.name]
+    leak = dv.off_leakage("pmos", pdk.TYPICAL, 1.0)
+    assert leak["ioff_drain_a_per_um"] == pytest.approx(c["static"]["pmos"]["ioff_drain_a_per_um"][dv.SIZES.index(1.0)], rel=1e-6)
+    vth = dv.threshold("nmos", pdk.TYPICAL)
+    assert vth["vth_sat_cc_v"] == pytest.approx(c["sweep"]["nmos"]["vth_sat_cc_v"], rel=1e-6)
+    with pytest.raises(ValueError):
+        dv.ion_per_um("xmos")

@@ -162,8 +162,17 @@ def parse_static(run: spice.RunResult, sizes: Sequence[float] = SIZES) -> dict:
 def ion_per_um(device: str, corner: pdk.Corner = pdk.TYPICAL, w: float = 1.0, l: float = L) -> float:
     """|Id| per um of width at |Vgs| = |Vds| = VDD (A/um)."""
     _device(device)
-    run = spice.run_decks([static_deck(corner, (w,), l)], f"devices/ion_{_tag(w)}_{_tag(l)}", progress=False)[0]
+    run = spice.run_decks([static_deck(corner, (w,), l)], f"devices/ion_{corner.name}_{_tag(w)}_{_tag(l)}", progress=False)[0]
     return parse_static(run, (w,))[device]["ion_a_per_um"][0]
+
+
+def off_leakage(device: str, corner: pdk.Corner = pdk.TYPICAL, w: float = 1.0) -> dict:
+    """Off-state currents per um (A/um) at Vgs = 0, |Vds| = VDD: drain (subthreshold + junction
+    + GIDL, what the supply sees), its split into source / bulk / gate, and for the pmos the
+    gate current of an inverted device (gate 0, S = D = B = VDD: a held control node)."""
+    _device(device)
+    run = spice.run_decks([static_deck(corner, (w,))], f"devices/leak_{corner.name}_{_tag(w)}", progress=False)[0]
+    return {k: v[0] for k, v in parse_static(run, (w,))[device].items() if isinstance(v, list) and k != "w_um"}
 
 
 # ---------------------------------------------------------------------------
@@ -279,8 +288,16 @@ def pmos_id_vs_vg(corner: pdk.Corner = pdk.TYPICAL, w: float = 1.0) -> dict:
 
 
 def sweep(corner: pdk.Corner = pdk.TYPICAL, w: float = 1.0, l: float = L) -> dict:
-    run = spice.run_decks([sweep_deck(corner, w, l)], f"devices/sweep_{_tag(w)}", progress=False)[0]
+    run = spice.run_decks([sweep_deck(corner, w, l)], f"devices/sweep_{corner.name}_{_tag(w)}_{_tag(l)}", progress=False)[0]
     return parse_sweep(run, corner.vdd, w, l)
+
+
+def threshold(device: str, corner: pdk.Corner = pdk.TYPICAL, w: float = 1.0) -> dict:
+    """Vth (V, magnitude) against |Vsb|: constant current 100 nA*W/L at |Vds| = 50 mV and
+    = VDD, and gm-max linear extrapolation at |Vds| = 50 mV."""
+    _device(device)
+    r = sweep(corner, w)[device]
+    return {k: r[k] for k in ("vsb_v", "vth_lin_cc_v", "vth_lin_gmmax_v", "vth_sat_cc_v")}
 
 
 def nmos_pass_high(vdd: float, vsb: Sequence[float], vth: Sequence[float]) -> float:
@@ -432,7 +449,7 @@ def tg_on_resistance(wn: float, wp: float, corner: pdk.Corner = pdk.TYPICAL, pas
     if passing not in PASSING:
         raise ValueError(f"passing must be one of {PASSING}")
     pairs = ((wn, wp),)
-    g = f"devices/tg_{_tag(wn)}_{_tag(wp)}"
+    g = f"devices/tg_{corner.name}_{_tag(wn)}_{_tag(wp)}"
     ac, tr = spice.run_decks([ac_deck(corner, pairs), tran_deck(corner, pairs, sizes=(1.0,))], g, progress=False)
     key = f"{wn:g}/{wp:g}"
     return {"small_signal_ohm": parse_ac(ac, corner.vdd, pairs)["tg_small_signal_ohm"][key][passing],
@@ -441,7 +458,7 @@ def tg_on_resistance(wn: float, wp: float, corner: pdk.Corner = pdk.TYPICAL, pas
 
 def capacitances(corner: pdk.Corner = pdk.TYPICAL, sizes: Sequence[float] = SIZES) -> dict:
     ac, tr = spice.run_decks([ac_deck(corner, TG_PAIRS[:1]), tran_deck(corner, TG_PAIRS[:1], sizes)],
-                             "devices/caps", progress=False)
+                             f"devices/caps_{corner.name}", progress=False)
     return {"avg": parse_tran(tr, corner.vdd, TG_PAIRS[:1], sizes)["cap_avg"],
             "small_signal": parse_ac(ac, corner.vdd, TG_PAIRS[:1])["cap_small_signal"]}
 
@@ -501,7 +518,7 @@ def parse_mismatch(run: spice.RunResult, vdd: float, geoms: Sequence[tuple] = MM
 
 def pelgrom(corner: pdk.Corner = pdk.TYPICAL, seeds: Sequence[int] | None = None) -> dict:
     seeds = list(seeds if seeds is not None else spice.mc_seeds(MM_SEEDS))
-    run = spice.run_decks([mismatch_deck(corner, seeds=seeds)], "devices/mismatch", progress=False)[0]
+    run = spice.run_decks([mismatch_deck(corner, seeds=seeds)], f"devices/mismatch_{corner.name}", progress=False)[0]
     return parse_mismatch(run, corner.vdd, n_seeds=len(seeds))
 
 
