@@ -148,7 +148,7 @@ class LvsResult:
     run_dir: Path
     seconds: float
     extracted: Path | None = None
-    devices: list[str] = field(default_factory=list)
+    devices: list[dict] = field(default_factory=list)   # extracted: {'model', 'W', 'L', ...}
     mismatches: list[str] = field(default_factory=list)
 
     def summary(self) -> str:
@@ -158,7 +158,7 @@ class LvsResult:
         return s
 
 
-def _lvsdb_report(path: Path) -> tuple[bool | None, list[str], list[str]]:
+def _lvsdb_report(path: Path) -> tuple[bool | None, list[dict], list[str]]:
     """Read the lvsdb: overall match per circuit pair, extracted devices, mismatching objects."""
     import klayout.db as kdb
 
@@ -167,13 +167,12 @@ def _lvsdb_report(path: Path) -> tuple[bool | None, list[str], list[str]]:
     xref = lvs.xref()
     ok: bool | None = None
     bad: list[str] = []
-    devices: list[str] = []
+    devices: list[dict] = []
     nl = lvs.netlist()
     for c in nl.each_circuit():
         for d in c.each_device():
             params = {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()}
-            pstr = " ".join(f"{k}={v:.4g}" for k, v in params.items() if v)
-            devices.append(f"{c.name}: {d.device_class().name} {pstr}")
+            devices.append({"circuit": c.name, "model": d.device_class().name, **params})
     for cp in xref.each_circuit_pair():
         st = cp.status()
         good = st in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)

@@ -605,8 +605,8 @@ def rppd(w: float = 0.5, l: float = 2.0, *, pins: bool = True,
     cv.add("extblock_drw", psd)
     ports = {}
     for name, y0 in (("PLUS", -sc - c), ("MINUS", L + sc)):
-        row = kdb.Box(0, y0, W, y0 + c)
-        cuts = cut_array(cv, "cont_drw", row.enlarged(cd, 0), R.cnt_a, R.cnt_b, R.cnt_d)
+        row = kdb.Box(0, y0 - cd, W, y0 + c + cd)
+        cuts = cut_array(cv, "cont_drw", row, R.cnt_a, R.cnt_b, R.cnt_d)
         bb = _bbox(cuts)
         ec = du_up(R.m1_c1)
         m1 = kdb.Box(bb.left - ec, bb.bottom, bb.right + ec, bb.top)
