@@ -137,6 +137,17 @@ def build() -> list[Case]:
     add(Case(wc.name, ["D", "G", "S", "B"], [C.MosDev("D", "G", "S", "B", P.NMOS, 1.0, 0.13, 2)],
              expect=[dict(model=P.NMOS, W=2.0, L=0.13)]), wc, [m, g])
 
+    # placement at min_offset: two nmos side by side, two pmos (one well net), and an
+    # inverter-like pmos-above-nmos stack (DRC only: duplicate pin names)
+    for name, a, b, d in (("t_pair_nn", P.nmos(1.0, 0.13, 2, tap=True, layout=ly), P.nmos(0.5, 0.5, 1, tap=True, layout=ly), "x"),
+                          ("t_pair_pp", P.pmos(1.0, 0.13, 2, tap=True, layout=ly), P.pmos(2.0, 0.13, 1, tap=True, layout=ly), "x"),
+                          ("t_pair_np", P.nmos(0.5, 0.13, 1, tap=True, layout=ly), P.pmos(1.0, 0.13, 1, tap=True, layout=ly), "y")):
+        wc = _wrapper(ly, name)
+        a.place(wc)
+        off = P.min_offset(a, b, d)
+        b.place(wc, off if d == "x" else 0.0, off if d == "y" else 0.0)
+        add(Case(wc.name, [], [], lvs=False), wc, [a, b])
+
     # array placement: rows of up to 8 wrappers, pitch from the largest bbox + margin
     gap = 4.0
     x = y = 0.0
@@ -200,7 +211,7 @@ def _names():
     for w, l in RPPD_GRID:
         names.append(f"t_rppd_w{P._tag(w)}_l{P._tag(l)}")
     names += ["t_ptap_w0p3_l0p3", "t_ptap_w2_l0p5", "t_ntap_w0p3_l0p3", "t_ntap_w2_l0p5",
-              "t_ringp_w3_h2_r0p3", "t_ringn_w3_h2_r0p3"]
+              "t_ringp_w3_h2_r0p3", "t_ringn_w3_h2_r0p3", "t_pair_nn", "t_pair_pp", "t_pair_np"]
     names += [f"t_via{b}{t}_w{P._tag(w)}_h{P._tag(h)}" for w, h, b, t in VIA_GRID]
     names += ["t_ring_nmos_w1_l0p13_nf2"]
     return names
@@ -281,7 +292,7 @@ def test_drc_catches_gate_space(drc):
 # LVS
 # ---------------------------------------------------------------------------
 def _lvs_names():
-    return [n for n in _names() if not n.startswith(("t_ptap", "t_ntap", "t_ringp", "t_ringn"))]
+    return [n for n in _names() if not n.startswith(("t_ptap", "t_ntap", "t_ringp", "t_ringn", "t_pair"))]
 
 
 def test_lvs_cases_are_the_device_cases(built):
@@ -292,6 +303,7 @@ def test_lvs_cases_are_the_device_cases(built):
 def test_lvs_match(built, lvs, name):
     res = lvs[name]
     assert res.matched, res.summary()
+    assert not res.warnings, res.warnings
     # extracted device parameters equal what was asked for (after finger combination)
     for exp in built[name].expect:
         found = [d for d in res.devices if d["model"] == exp["model"]]

@@ -150,6 +150,7 @@ class LvsResult:
     extracted: Path | None = None
     devices: list[dict] = field(default_factory=list)   # extracted: {'model', 'W', 'L', ...}
     mismatches: list[str] = field(default_factory=list)
+    warnings: list[str] = field(default_factory=list)   # extractor complaints from the log
 
     def summary(self) -> str:
         s = f"LVS {self.topcell}: {'match' if self.matched else 'MISMATCH'} - {self.reason}"
@@ -240,8 +241,15 @@ def run_lvs(gds: Path | str, cdl: Path | str, topcell: str, run_dir: Path | str 
     elif log_ok and db_ok is False:
         reason = "log says match but the lvsdb cross-reference does not"
     else:
-        reason = "netlists do not match" + (f": {bad[0]}" if bad else "")
-    return LvsResult(topcell, matched, reason, run_dir, dt, extracted, devices, bad)
+        reason = "netlists do not match" + (f": {bad[0]}" if bad else
+                                            " (no circuit pair in the lvsdb: an empty layout circuit?)")
+    warnings = sorted({ln.split(" : ", 1)[-1].strip() for ln in log_text.splitlines()
+                       if any(k in ln for k in _LOG_WARN)})
+    return LvsResult(topcell, matched, reason, run_dir, dt, extracted, devices, bad, warnings)
+
+
+# extractor messages of the kit decks that mean a device was drawn but not (fully) recognised
+_LOG_WARN = ("don't touch", "should be", "recheck", "doesn't exist", "are invalid", "| WARNING")
 
 
 # ---------------------------------------------------------------------------

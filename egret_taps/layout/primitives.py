@@ -720,3 +720,68 @@ def via_stack(w: float = 0.5, h: float = 0.5, bottom: int = 1, top: int = 2, *, 
             _pins(cv, ports)
         cv.write(ly, cell)
     return Prim(cell, ports, dict(w=w, h=h, bottom=bottom, top=top))
+
+
+# ---------------------------------------------------------------------------
+# Placement: minimum offsets between primitives
+# ---------------------------------------------------------------------------
+# (layer in a, layer in b, rule field, apply only if b lacks this layer)
+_SPACINGS = [
+    ("activ_drw", "activ_drw", "act_b", None),
+    ("gatpoly_drw", "gatpoly_drw", "gat_b", None),
+    ("gatpoly_drw", "activ_drw", "gat_d", None),
+    ("activ_drw", "gatpoly_drw", "gat_d", None),
+    ("cont_drw", "cont_drw", "cnt_b", None),
+    ("metal1_drw", "metal1_drw", "m1_b", None),
+    ("metal2_drw", "metal2_drw", "mn_b", None),
+    ("metal3_drw", "metal3_drw", "mn_b", None),
+    ("metal4_drw", "metal4_drw", "mn_b", None),
+    ("metal5_drw", "metal5_drw", "mn_b", None),
+    ("via1_drw", "via1_drw", "v1_b", None),
+    ("psd_drw", "psd_drw", "psd_b", None),
+    ("psd_drw", "activ_drw", "psd_d", "psd_drw"),
+    ("activ_drw", "psd_drw", "psd_d", "psd_drw"),
+    ("psd_drw", "gatpoly_drw", "psd_j", "psd_drw"),
+    ("gatpoly_drw", "psd_drw", "psd_j", "psd_drw"),
+    ("nwell_drw", "nwell_drw", "nw_b", None),
+    ("nwell_drw", "activ_drw", "nw_d", "nwell_drw"),
+    ("activ_drw", "nwell_drw", "nw_d", "nwell_drw"),
+    ("mim_drw", "mim_drw", "mim_b", None),
+    ("salblock_drw", "salblock_drw", "sal_b", None),
+    ("salblock_drw", "activ_drw", "sal_d", None),
+    ("salblock_drw", "gatpoly_drw", "sal_d", None),
+    ("activ_drw", "salblock_drw", "sal_d", None),
+    ("gatpoly_drw", "salblock_drw", "sal_d", None),
+]
+
+
+def _layer_bbox(cell: kdb.Cell, lname: str) -> kdb.Box:
+    ly = cell.layout()
+    ln, dt = layer(lname)
+    li = ly.find_layer(ln, dt)
+    if li is None:
+        return kdb.Box()
+    return cell.bbox(li)
+
+
+def min_offset(a: Prim, b: Prim, direction: str = "x", wells_differ: bool = True) -> float:
+    """Smallest offset (µm) of b's origin from a's origin along `direction` ('x': b to the
+    right of a, 'y': b above a) for which the two do not violate the spacing rules between
+    their layers (bounding boxes per layer, so it is conservative).  Separate NWells are
+    kept NW.b1 (1.8 µm) apart: the kit DRC judges "different net" by connectivity, so two
+    wells whose ties are not yet wired together count as different.  Pass
+    ``wells_differ=False`` (NW.b, 0.62 µm) only where the ties are connected in the cell.  No diffusion is
+    shared: to share S/D use one primitive with more fingers (``nf``)."""
+    best = -10**12
+    for la, lb, rname, unless in _SPACINGS:
+        if unless is not None and not _layer_bbox(b.cell, unless).empty() and not _layer_bbox(a.cell, unless).empty():
+            continue
+        ba, bb = _layer_bbox(a.cell, la), _layer_bbox(b.cell, lb)
+        if ba.empty() or bb.empty():
+            continue
+        sp = du_up(R.nw_b1 if (rname == "nw_b" and wells_differ) else getattr(R, rname))
+        need = (ba.right + sp - bb.left) if direction == "x" else (ba.top + sp - bb.bottom)
+        best = max(best, need)
+    if best == -10**12:
+        return 0.0
+    return um(du_up(um(best)))

@@ -203,6 +203,7 @@ class Rules:
     # NWell
     nw_a: float    # width
     nw_b: float    # space (same net)
+    nw_b1: float   # PWell width between NWells of different nets
     nw_c: float    # enclosure of P+Activ
     nw_d: float    # space to N+Activ
     nw_e: float    # enclosure of N+Activ (ntap)
