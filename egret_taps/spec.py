@@ -25,6 +25,16 @@ FIGURES_DIR = pdk.BUILD / "figures"
 class Limit:
     kind: str      # "maximum" or "minimum"
     value: float
+    scale: str = ""            # "vdd_squared": the limit scales with (VDD / reference_vdd)^2
+    reference_vdd: float = 1.2
+
+    def at(self, vdd: float | None) -> "Limit":
+        """The limit that applies at supply `vdd` (C*V^2 figures scale with VDD^2)."""
+        if self.scale == "vdd_squared" and vdd is not None:
+            return Limit(self.kind, self.value * (vdd / self.reference_vdd) ** 2)
+        if self.scale not in ("", "vdd_squared"):
+            raise ValueError(f"unknown limit scaling {self.scale!r}")
+        return self
 
     def ok(self, x: float) -> bool:
         if x is None or (isinstance(x, float) and math.isnan(x)):
@@ -36,7 +46,7 @@ class Limit:
         return self.value - x if self.kind == "maximum" else x - self.value
 
     def text(self) -> str:
-        return ("<= " if self.kind == "maximum" else ">= ") + f"{self.value:g}"
+        return ("<= " if self.kind == "maximum" else ">= ") + f"{self.value:.4g}"
 
 
 @dataclass(frozen=True)
@@ -58,7 +68,7 @@ def _limit(d: dict) -> Limit:
     (kind, value), = [(k, v) for k, v in d.items() if k in ("maximum", "minimum")]
     if isinstance(value, dict):
         value = value["value"]
-    return Limit(kind, float(value))
+    return Limit(kind, float(value), d.get("scale", ""), float(d.get("reference_vdd", 1.2)))
 
 
 def load(path: Path = SPEC_FILE) -> dict[str, Row]:
@@ -80,15 +90,17 @@ class Figure:
     value: float
     stage: str = "schematic"   # "schematic" or "extracted"
     note: str = ""
+    vdd: float | None = None   # supply of the corner, for limits that scale with VDD
 
     def judged(self, rows: dict[str, Row] | None = None) -> dict:
         rows = rows or load()
         row = rows[self.key]
-        ok = row.project.ok(self.value)
+        project, brief = row.project.at(self.vdd), row.brief.at(self.vdd)
+        ok = project.ok(self.value)
         return dict(asdict(self), display=row.display, unit=row.unit,
-                    project_limit=row.project.text(), brief_limit=row.brief.text(),
-                    margin=row.project.margin(self.value), passed=bool(ok),
-                    brief_passed=bool(row.brief.ok(self.value)))
+                    project_limit=project.text(), brief_limit=brief.text(),
+                    margin=project.margin(self.value), passed=bool(ok),
+                    brief_passed=bool(brief.ok(self.value)))
 
 
 def table(figures: list[Figure], rows: dict[str, Row] | None = None, title: str = "") -> str:
