@@ -1,0 +1,382 @@
+"""Hand analysis of the delay element, the 16-tap line and the DLL (numpy + sympy).
+
+Every device number comes from the characterisation benches (egret_taps.analysis.devices,
+ngspice on the kit models); nothing is typed in except the element's sizes, which are
+read from the element's netlist (the xschem schematic is the single source).
+
+Element (see docs/analysis.md for the topology decision):
+    MINV_N/MINV_P  select inverter  in -> inb
+    MPU_N          pull-up TG nMOS   vdd -> out, gate in
+    MCTL           control pFET      vdd -> x,   gate vctrl
+    MBLEED         bleeder pFET      vdd -> x,   gate vss (bounds the slowest delay)
+    MSW            pull-up TG pMOS   x -> out,   gate inb
+    MPD_N/MPD_P    pull-down TG      out -> vss, gates inb / in
+
+Models (each one function, pure: device data + sizes -> figure):
+  (a) t_rise = t_inv + C_out * (VDD/2) * (1/I_sw + 1/(I_ctl(Vc) + I_bl))
+      t_fall = t_invr + C_out * (VDD/2) / I_pd
+  (b) tuning law t_rise(Vc) from the measured pMOS I_D(V_G) curve; ratio t_rise(VDD)/t_rise(0);
+      sympy form with the alpha-power law for the slope d t / d Vc.
+  (c) leakage: sum of off-device drain currents + on-device gate currents per input state.
+  (d) energy per edge: E_rise = C_out VDD^2 + C_x dV_x VDD, E_fall = C_inb VDD^2 (no crowbar).
+  (e) DLL: lock time from the Vc trajectory dVc/dt = I_cp * duty(Vc) / C_hold;
+      droop = (16 I_g,MCTL(V_lock) + I_switch) * 1 ms / C_hold, in LSB through the slope.
+  (f) DNL/INL: sigma of each element's delay from Pelgrom sigma(Vth) of MCTL, MSW and MINV_N.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+from dataclasses import asdict, dataclass, replace
+from functools import lru_cache
+
+import numpy as np
+import sympy as sp
+
+from .. import pdk
+from . import devices
+
+N_TAPS = 16
+T_TOTAL = 2.0e-9                  # s, locked line delay (250 MHz half period)
+LSB = T_TOTAL / N_TAPS            # 125 ps
+C_EXT = 5e-15                     # F, the brief's load beyond the next element's input
+T_HOLD = 1e-3                     # s, hold interval of the droop row
+
+
+@dataclass(frozen=True)
+class ElementSizes:
+    """W, L in um of each device (names as in the schematic)."""
+    minv_n: tuple = (1.0, 0.13)
+    minv_p: tuple = (0.45, 0.13)
+    mpu_n: tuple = (0.15, 0.13)
+    mctl: tuple = (4.0, 0.13)
+    mbleed: tuple = (0.15, 0.20)
+    msw: tuple = (2.15, 0.13)
+    mpd_n: tuple = (0.22, 0.13)
+    mpd_p: tuple = (0.20, 0.13)
+
+    @property
+    def gate_area_mctl(self) -> float:
+        return self.mctl[0] * self.mctl[1]
+
+
+def sizes_from_netlist(text: str) -> ElementSizes:
+    """Read W/L of every device of the element subcircuit from its SPICE text."""
+    got = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*X?(M\w+)\s+.*?\bw\s*=\s*([0-9.eE+-]+)(u?)\s+l\s*=\s*([0-9.eE+-]+)(u?)", line, re.I)
+        if not m:
+            continue
+        name = m.group(1).lower()
+        w = float(m.group(2)) * (1 if m.group(3) else 1e6)
+        l = float(m.group(4)) * (1 if m.group(5) else 1e6)
+        got[name] = (round(w, 4), round(l, 4))
+    fields = {f: got[f] for f in ElementSizes.__dataclass_fields__ if f in got}
+    missing = set(ElementSizes.__dataclass_fields__) - set(fields)
+    if missing:
+        raise ValueError(f"element netlist lacks devices {sorted(missing)}")
+    return ElementSizes(**fields)
+
+
+def element_sizes() -> ElementSizes:
+    """The element's sizes from the xschem netlist (single source); first-cut sizes only if
+    the schematic does not exist yet (milestone-1 exploration)."""
+    try:
+        from .. import xschem
+        return sizes_from_netlist(xschem.element_subckt())
+    except (ImportError, AttributeError):
+        return ElementSizes()
+
+
+# ---------------------------------------------------------------------------
+# Device data (from the characterisation benches)
+# ---------------------------------------------------------------------------
+@dataclass
+class DeviceData:
+    corner: pdk.Corner
+    vg: np.ndarray             # pMOS gate voltage, source at VDD
+    ip_half: np.ndarray        # |Id| per um, W=1 L=0.13, drain at VDD/2 (A/um)
+    ip_gate: np.ndarray        # pMOS gate current per um with S=D=B=VDD vs Vg (A/um)
+    in_half: float             # nMOS |Id| per um at Vgs=VDD, Vds=VDD/2
+    in_sat: float
+    ip_sat: float
+    bleeder_half: float        # |Id| of the bleeder device (its W, L) at Vg=0, drain VDD/2 (A)
+    narrow_ip_half: np.ndarray # per um, W=0.15 L=0.13 (the planted fault's MCTL)
+    cg_n: float                # F/um averaged over the swing
+    cg_p: float
+    cd_n: float
+    cd_p: float
+    ioff_n: float              # A/um drain off-current at |Vds|=VDD, W=1
+    ioff_p: float
+    igoff_n: float             # A/um gate current of an off device
+    igoff_p: float
+    ig_on_p: float             # A/um gate current of an on pMOS (gate 0, S=D=B=VDD)
+    avt_n: float               # Pelgrom A_VT, V*um
+    avt_p: float
+
+
+def _sweep(corner, w, l):
+    return devices.sweep(corner, w, l)
+
+
+@lru_cache(maxsize=None)
+def device_data(corner: pdk.Corner = pdk.TYPICAL, bleeder: tuple = (0.15, 0.20)) -> DeviceData:
+    sw = _sweep(corner, 1.0, 0.13)
+    p, n = sw["pmos"], sw["nmos"]
+    vgs_p = np.array(p["vgs_v"])
+    vg = corner.vdd - vgs_p
+    order = np.argsort(vg)
+    vdd = corner.vdd
+    # nMOS at Vgs = VDD is saturated down to Vds ~ 0.35 V: at VDD/2 take the saturation
+    # current less channel-length modulation over VDD/2 (~10 % in this kit's Ion vs Vds)
+    in_half = 0.9 * float(np.interp(vdd, n["vgs_v"], n["id_sat_a_per_um"]))
+    ig_order = np.argsort(p["vg_v"])
+    bl = _sweep(corner, *bleeder)["pmos"]
+    narrow = _sweep(corner, 0.15, 0.13)["pmos"]
+    caps = devices.capacitances(corner, sizes=(1.0,))["avg"]
+    st = devices.parse_static(devices.spice.run_decks([devices.static_deck(corner, (1.0,))],
+                                                      f"hand/static_{corner.name}", progress=False)[0], (1.0,))
+    pel = _pelgrom()
+    return DeviceData(
+        corner=corner, vg=vg[order],
+        ip_half=np.array(p["id_half_a_per_um"])[order],
+        ip_gate=np.interp(vg[order], np.array(p["vg_v"])[ig_order], np.array(p["igate_vs_vg_a_per_um"])[ig_order]),
+        in_half=in_half,
+        in_sat=float(np.interp(vdd, n["vgs_v"], n["id_sat_a_per_um"])),
+        ip_sat=float(np.interp(vdd, p["vgs_v"], p["id_sat_a_per_um"])),
+        bleeder_half=float(np.interp(vdd, bl["vgs_v"], bl["id_half_a_per_um"])) * bleeder[0],
+        narrow_ip_half=np.array(narrow["id_half_a_per_um"])[np.argsort(vdd - np.array(narrow["vgs_v"]))],
+        cg_n=caps["nmos"]["cg_avg_f_per_um"][0], cg_p=caps["pmos"]["cg_avg_f_per_um"][0],
+        cd_n=caps["nmos"]["cd_avg_f_per_um"][0], cd_p=caps["pmos"]["cd_avg_f_per_um"][0],
+        ioff_n=st["nmos"]["ioff_drain_a_per_um"][0], ioff_p=st["pmos"]["ioff_drain_a_per_um"][0],
+        igoff_n=st["nmos"]["ioff_gate_a_per_um"][0], igoff_p=st["pmos"]["ioff_gate_a_per_um"][0],
+        ig_on_p=st["pmos"]["igate_held_at_0_a_per_um"][0],
+        avt_n=pel["avt_n"], avt_p=pel["avt_p"])
+
+
+@lru_cache(maxsize=None)
+def _pelgrom() -> dict:
+    r = devices.pelgrom()
+    return {"avt_n": r["nmos"]["a_vt_mv_um"] * 1e-3, "avt_p": r["pmos"]["a_vt_mv_um"] * 1e-3}
+
+
+# ---------------------------------------------------------------------------
+# Capacitances of the element's nodes
+# ---------------------------------------------------------------------------
+def c_in(s: ElementSizes, d: DeviceData) -> float:
+    """Input capacitance: gates on `in` (MINV_N, MINV_P, MPU_N, MPD_P)."""
+    return d.cg_n * (s.minv_n[0] + s.mpu_n[0]) + d.cg_p * (s.minv_p[0] + s.mpd_p[0])
+
+
+def c_out(s: ElementSizes, d: DeviceData, c_ext: float = C_EXT) -> float:
+    """Everything the output charges: next element's input + 5 fF + own drains on `out`."""
+    own = d.cd_p * (s.msw[0] + s.mpd_p[0]) + d.cd_n * (s.mpu_n[0] + s.mpd_n[0])
+    return c_ext + c_in(s, d) + own
+
+
+def c_inb(s: ElementSizes, d: DeviceData) -> float:
+    return d.cg_p * s.msw[0] + d.cg_n * s.mpd_n[0] + d.cd_n * s.minv_n[0] + d.cd_p * s.minv_p[0]
+
+
+def c_x(s: ElementSizes, d: DeviceData) -> float:
+    return d.cd_p * (s.mctl[0] + s.mbleed[0] + s.msw[0])
+
+
+# ---------------------------------------------------------------------------
+# (a) delays, (b) tuning law
+# ---------------------------------------------------------------------------
+def i_ctl(vc, s: ElementSizes, d: DeviceData, narrow: bool = False):
+    """Control pFET current at drain VDD/2 against Vctrl (A); L scaling 0.13/L (first order)."""
+    if narrow:   # the planted fault: MCTL at the model's minimum width (narrow-width curve)
+        return np.interp(vc, d.vg, d.narrow_ip_half) * pdk.model_wmin(pdk.PMOS) * (0.13 / s.mctl[1])
+    return np.interp(vc, d.vg, d.ip_half) * s.mctl[0] * (0.13 / s.mctl[1])
+
+
+def t_inverter(s: ElementSizes, d: DeviceData, edge: str = "fall") -> float:
+    """Select inverter delay: C_inb * VDD/2 / I; the falling inb (input rising) uses MINV_N."""
+    i = d.in_half * s.minv_n[0] if edge == "fall" else np.interp(0.0, d.vg, d.ip_half) * s.minv_p[0]
+    return c_inb(s, d) * d.corner.vdd / 2 / i
+
+
+# Input-slope term (Sakurai-Newton alpha-power model): a ramp input of full duration t_T adds
+# t_T * (1/2 - (1 - Vt/VDD)/(1 + alpha)) to the step response; alpha = 1.3, Vt/VDD = 0.32
+# gives 0.20 t_T. In a chain the input ramp is the previous element's output: 20-80 % in
+# ~2 t_pull, i.e. t_T ~ 2 t_pull / 0.6.
+SLOPE_FACTOR = (0.5 - (1 - 0.32) / (1 + 1.3)) * 2 / 0.6
+
+
+def t_pull_up(vc, s: ElementSizes, d: DeviceData, c_ext: float = C_EXT, narrow: bool = False):
+    """Output charged to VDD/2 through MSW in series with MCTL || MBLEED (series R add).
+    Left out: node x (precharged to VDD while the output is low) sharing its charge with the
+    output when MSW turns on. It lifts the output by VDD*Cx/(Cx+Cout) at once, which matters
+    most when the pull current is small: the model overestimates the slowest delay."""
+    i_sw = np.interp(0.0, d.vg, d.ip_half) * s.msw[0]
+    i_par = i_ctl(vc, s, d, narrow) + d.bleeder_half
+    return c_out(s, d, c_ext) * d.corner.vdd / 2 * (1 / i_sw + 1 / i_par)
+
+
+def t_rise(vc, s: ElementSizes, d: DeviceData, c_ext: float = C_EXT, narrow: bool = False):
+    """(a)/(b) rising delay against the control voltage: the select inverter, then the
+    pull-up, plus the input-slope term of the pull-up (the input is an element's output)."""
+    tp = t_pull_up(vc, s, d, c_ext, narrow)
+    return t_inverter(s, d, "fall") + tp * (1 + SLOPE_FACTOR)
+
+
+def t_fall(s: ElementSizes, d: DeviceData, c_ext: float = C_EXT) -> float:
+    """Falling delay: the output discharged by MPD_P at once and MPD_N after the inverter
+    turns; first order: the inverter's rising delay plus discharge by MPD_N || MPD_P."""
+    i_pd = d.in_half * s.mpd_n[0] + np.interp(0.0, d.vg, d.ip_half) * s.mpd_p[0] * 0.5
+    tp = c_out(s, d, c_ext) * d.corner.vdd / 2 / i_pd
+    return t_inverter(s, d, "rise") + tp * (1 + SLOPE_FACTOR)
+
+
+def tuning_ratio(s: ElementSizes, d: DeviceData, narrow: bool = False) -> float:
+    return float(t_rise(d.corner.vdd, s, d, narrow=narrow) / t_rise(0.0, s, d, narrow=narrow))
+
+
+def tuning_law_symbolic():
+    """sympy: the tuning law with an alpha-power control device and its slope.
+    t(Vc) = t0 + tau * I_ref / (K (VDD - Vc - Vt)^alpha + I_bl)."""
+    vc, vdd, vt, alpha, K, ibl, t0, tau, iref = sp.symbols("V_c V_DD V_t alpha K I_bl t_0 tau I_ref", positive=True)
+    i = K * (vdd - vc - vt) ** alpha
+    t = t0 + tau * iref / (i + ibl)
+    slope = sp.simplify(sp.diff(t, vc))
+    ratio = sp.simplify(t.subs(vc, vdd - vt) / t.subs(vc, 0))   # control device off at Vc >= VDD-Vt
+    return {"t": t, "slope": slope, "ratio": ratio}
+
+
+def slope_at(vc: float, s: ElementSizes, d: DeviceData, dv: float = 5e-3) -> float:
+    """d t_rise / d Vc (s/V) from the model, central difference."""
+    return float((t_rise(vc + dv, s, d) - t_rise(vc - dv, s, d)) / (2 * dv))
+
+
+def vctrl_for(t_target: float, s: ElementSizes, d: DeviceData) -> float:
+    """Control voltage at which the element delay equals t_target (the DLL's lock point)."""
+    v = np.linspace(0, d.corner.vdd, 2401)
+    t = t_rise(v, s, d)
+    if not (t[0] <= t_target <= t[-1]):
+        return math.nan
+    return float(np.interp(t_target, t, v))
+
+
+# ---------------------------------------------------------------------------
+# (c) leakage
+# ---------------------------------------------------------------------------
+def leakage(s: ElementSizes, d: DeviceData) -> dict:
+    """Static supply current of one element (A) with the input low and high.
+    Input low: out=0, inb=VDD: MINV_N, MPU_N, MSW off with |Vds|=VDD.
+    Input high: out=VDD, inb=0: MINV_P, MPD_N, MPD_P off with |Vds|=VDD.
+    Plus the gate currents of the devices that are on (small at 27 C, not at 85 C)."""
+    low = (d.ioff_n * (s.minv_n[0] + s.mpu_n[0]) + d.ioff_p * s.msw[0]
+           + d.ig_on_p * s.minv_p[0] + d.igoff_n * s.minv_n[0])
+    high = (d.ioff_p * (s.minv_p[0] + s.mpd_p[0]) + d.ioff_n * s.mpd_n[0]
+            + d.ig_on_p * (s.msw[0]) + d.igoff_p * s.minv_p[0])
+    return {"in_low": low, "in_high": high, "worst": max(low, high)}
+
+
+def i_gate_mctl(vc: float, s: ElementSizes, d: DeviceData) -> float:
+    """Gate current of one MCTL (source/drain at VDD) at control voltage vc (A): what leaks
+    onto the held control node; scales with the gate area (W*L)."""
+    return float(np.interp(vc, d.vg, d.ip_gate)) * s.mctl[0] * (s.mctl[1] / 0.13)
+
+
+# ---------------------------------------------------------------------------
+# (d) energy per edge
+# ---------------------------------------------------------------------------
+def energy(s: ElementSizes, d: DeviceData, vc: float = 0.0) -> dict:
+    """C*V^2 energy drawn from VDD per edge, crowbar left out (the report states the error).
+    Rising: the output node (5 fF + next input + own drains) charged from VDD, plus node x
+    recharged after sharing its charge with the output when MSW turns on.
+    Falling: the inverter charges inb (MSW and MPD_N gates, its own drains)."""
+    v = d.corner.vdd
+    co, cx = c_out(s, d), c_x(s, d)
+    dvx = v * co / (co + cx) * cx / (co + cx)    # x's drop while sharing with the output
+    e_rise = co * v * v + cx * dvx * v
+    e_fall = c_inb(s, d) * v * v
+    return {"rise": e_rise, "fall": e_fall, "mean": (e_rise + e_fall) / 2}
+
+
+# ---------------------------------------------------------------------------
+# (e) DLL: lock time and hold droop
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class DllParams:
+    i_cp: float = 100e-6           # A, charge-pump current
+    c_hold: float = 60e-12         # F, cap_cmim hold capacitor
+    t_ref: float = 4e-9            # s, reference period (250 MHz); one comparison per period
+    window: float = 0.25           # LSB, lock window on the total-delay error
+    i_switch_leak: float = 0.0     # A, hold-switch leakage (T-switch: ~0)
+
+
+def lock_time(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
+    """Cold start (Vc = 0, line fastest): each reference period the phase detector's UP
+    pulse lasts T_total - t_line(Vc) (line too fast), the pump adds I_cp * pulse / C_hold.
+    Iterate cycle by cycle until |t_line - T_total| < window * LSB."""
+    vc, t, n = 0.0, 0.0, 0
+    hist = []
+    while n < 20000:
+        t_line = N_TAPS * float(t_rise(vc, s, d))
+        err = T_TOTAL - t_line
+        hist.append((t, vc, err))
+        if abs(err) < p.window * LSB:
+            return {"t_lock": t, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
+        vc = min(max(vc + p.i_cp * err / p.c_hold, 0.0), d.corner.vdd)
+        t += p.t_ref
+        n += 1
+    return {"t_lock": math.inf, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
+
+
+def loop_gain(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> float:
+    """Per-cycle loop gain of the first-order DLL at lock: N * dt/dVc * I_cp / C_hold
+    (stable and non-oscillating below 1, converges in ~1/gain cycles)."""
+    v = vctrl_for(LSB, s, d)
+    return N_TAPS * slope_at(v, s, d) * p.i_cp / p.c_hold
+
+
+def droop(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
+    """Hold droop over 1 ms: held-node leakage = gate current of the 16 control pFETs at the
+    lock voltage + switch leakage; kick from the elements' edges is capacitive (Cgd of MCTL
+    to a node x that returns to VDD each cycle) and nets to zero charge per cycle.
+    Droop in LSB = change of the total line delay / LSB (the TDC's full-scale error)."""
+    v = vctrl_for(LSB, s, d)
+    i = N_TAPS * i_gate_mctl(v, s, d) + p.i_switch_leak
+    dv = i * T_HOLD / p.c_hold
+    dt_total = N_TAPS * slope_at(v, s, d) * dv
+    return {"v_lock": v, "i_leak": i, "dv": dv, "lsb": dt_total / LSB}
+
+
+# ---------------------------------------------------------------------------
+# (f) DNL / INL from Pelgrom
+# ---------------------------------------------------------------------------
+def sigma_delay(s: ElementSizes, d: DeviceData, vc: float | None = None) -> float:
+    """sigma of one element's rising delay at the lock point (s): the pull current through
+    MCTL varies as gm/I * dVth, MSW as its share of the series resistance, the inverter's
+    delay as dVth / (Vgs - Vt) of MINV_N; contributions add in power."""
+    vc = vctrl_for(LSB, s, d) if vc is None else vc
+    v = d.corner.vdd
+    dv = 5e-3
+    i0 = i_ctl(vc, s, d) + d.bleeder_half
+    gm = abs(float(i_ctl(vc + dv, s, d) - i_ctl(vc - dv, s, d))) / (2 * dv)
+    sig_vt = lambda a, wl: a / math.sqrt(wl[0] * wl[1])
+    i_sw = np.interp(0.0, d.vg, d.ip_half) * s.msw[0]
+    t_par = c_out(s, d) * v / 2 / i0
+    t_sw = c_out(s, d) * v / 2 / i_sw
+    k = 1 + SLOPE_FACTOR
+    s_ctl = k * t_par * gm / i0 * sig_vt(d.avt_p, s.mctl)
+    s_sw = k * t_sw * 1.3 / (v - 0.38) * sig_vt(d.avt_p, s.msw)       # alpha/(Vgs-Vt), alpha~1.3
+    s_inv = t_inverter(s, d) * 1.3 / (v - 0.38) * sig_vt(d.avt_n, s.minv_n)
+    return float(math.sqrt(s_ctl ** 2 + s_sw ** 2 + s_inv ** 2))
+
+
+def dnl_inl_expected(s: ElementSizes, d: DeviceData, samples: int = 30, rng_seed: int = 1) -> dict:
+    """Expected worst DNL/INL over `samples` lines of 16 independent elements (numpy MC on
+    the Pelgrom sigma): DNL_k = t_k/LSB' - 1, INL_k = sum DNL, LSB' = mean tap delay
+    (the DLL locks the total, i.e. end-point fit)."""
+    sig = sigma_delay(s, d) / LSB
+    rng = np.random.default_rng(rng_seed)
+    t = 1 + sig * rng.standard_normal((samples, N_TAPS))
+    t = t / t.mean(axis=1, keepdims=True)
+    dnl = t - 1
+    inl = np.cumsum(dnl, axis=1)
+    return {"sigma_lsb": sig, "dnl_worst": float(np.abs(dnl).max()), "inl_worst": float(np.abs(inl).max())}
