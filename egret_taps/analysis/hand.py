@@ -100,6 +100,8 @@ class DeviceData:
     ip_gate: np.ndarray        # pMOS gate current per um with S=D=B=VDD vs Vg (A/um)
     in_half: float             # nMOS |Id| per um at Vgs=VDD, Vds=VDD/2
     in_sat: float
+    in_pu_avg: float           # nMOS passing VDD (gate = drain = VDD), per um, averaged over
+                               # out = 0..VDD/2 including the body effect on Vtn (A/um)
     ip_sat: float
     bleeder_half: float        # |Id| of the bleeder device (its W, L) at Vg=0, drain VDD/2 (A)
     narrow_ip_half: np.ndarray # per um, W=0.15 L=0.13 (the planted fault's MCTL)
@@ -138,8 +140,13 @@ def device_data(corner: pdk.Corner = pdk.TYPICAL, bleeder: tuple = (0.15, 0.20))
     st = devices.parse_static(devices.spice.run_decks([devices.static_deck(corner, (1.0,))],
                                                       f"hand/static_{corner.name}", progress=False)[0], (1.0,))
     pel = _pelgrom()
+    # nMOS pull-up of the TG: Vgs = VDD - Vout, Vsb = Vout; average over Vout in [0, VDD/2]
+    vn = np.array(n["vgs_v"]); idn = np.array(n["id_sat_a_per_um"])
+    vsb, vth = np.array(n["vsb_v"]), np.array(n["vth_sat_cc_v"])
+    vouts = np.linspace(0, vdd / 2, 13)
+    in_pu_avg = float(np.mean([np.interp(vdd - vo - (np.interp(vo, vsb, vth) - vth[0]), vn, idn) for vo in vouts]))
     return DeviceData(
-        corner=corner, vg=vg[order],
+        corner=corner, vg=vg[order], in_pu_avg=in_pu_avg,
         ip_half=np.array(p["id_half_a_per_um"])[order],
         ip_gate=np.interp(vg[order], np.array(p["vg_v"])[ig_order], np.array(p["igate_vs_vg_a_per_um"])[ig_order]),
         in_half=in_half,
@@ -213,7 +220,9 @@ def t_pull_up(vc, s: ElementSizes, d: DeviceData, c_ext: float = C_EXT, narrow: 
     most when the pull current is small: the model overestimates the slowest delay."""
     i_sw = np.interp(0.0, d.vg, d.ip_half) * s.msw[0]
     i_par = i_ctl(vc, s, d, narrow) + d.bleeder_half
-    return c_out(s, d, c_ext) * d.corner.vdd / 2 * (1 / i_sw + 1 / i_par)
+    i_stack = 1 / (1 / i_sw + 1 / i_par)
+    i_npu = d.in_pu_avg * s.mpu_n[0]          # the TG's nMOS half, straight from VDD
+    return c_out(s, d, c_ext) * d.corner.vdd / 2 / (i_stack + i_npu)
 
 
 def t_rise(vc, s: ElementSizes, d: DeviceData, c_ext: float = C_EXT, narrow: bool = False):
@@ -302,7 +311,7 @@ def energy(s: ElementSizes, d: DeviceData, vc: float = 0.0) -> dict:
 # ---------------------------------------------------------------------------
 @dataclass(frozen=True)
 class DllParams:
-    i_cp: float = 100e-6           # A, charge-pump current
+    i_cp: float = 200e-6           # A, charge-pump current (lock < 2 us from Vc = 0 at ff)
     c_hold: float = 60e-12         # F, cap_cmim hold capacitor
     t_ref: float = 4e-9            # s, reference period (250 MHz); one comparison per period
     window: float = 0.25           # LSB, lock window on the total-delay error
@@ -380,3 +389,68 @@ def dnl_inl_expected(s: ElementSizes, d: DeviceData, samples: int = 30, rng_seed
     dnl = t - 1
     inl = np.cumsum(dnl, axis=1)
     return {"sigma_lsb": sig, "dnl_worst": float(np.abs(dnl).max()), "inl_worst": float(np.abs(inl).max())}
+
+
+# ---------------------------------------------------------------------------
+# Topology decision: why the control pFET sits in series with the select pFET
+# ---------------------------------------------------------------------------
+def static_current_literal(vc: float, s: ElementSizes, d: DeviceData) -> float:
+    """The brief's literal element: the pull-up TG's pFET has its gate at Vctrl (not inb).
+    With the output held low by the pull-down TG that pFET still conducts from VDD: its
+    saturation current at Vg = Vctrl flows to ground for as long as the output is low (A).
+    Sized as our pull-up path (W = MSW's width) for a like-for-like comparison."""
+    i_sat_per_um = np.interp(vc, d.vg, d.ip_half) * 1.15    # |Vds| ~ VDD instead of VDD/2
+    return float(i_sat_per_um * s.msw[0])
+
+
+def kick_gate_driven(vc: float, s: ElementSizes, d: DeviceData, f_edge: float = 250e6) -> dict:
+    """Alternative: keep the pFET's gate switched between VDD (off) and Vctrl (on) by a
+    driver whose low rail is the control node. Each rising edge dumps C_g (VDD - Vctrl) from
+    the pFET's gate into the control node, never taken back (the gate is recharged from VDD):
+    a DC current of N C_g (VDD - Vctrl) f into the held node."""
+    q = d.cg_p * s.mctl[0] * (d.corner.vdd - vc)
+    return {"charge_per_edge": q, "current_16_at_f": N_TAPS * q * f_edge}
+
+
+def kick_series(vc: float, s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
+    """Chosen topology: MCTL's source is VDD and its drain x dips when MSW turns on and
+    recovers to VDD, so the control node sees only C_gd(MCTL) * dV_x, returned within the
+    same cycle (net charge per cycle zero). Ripple on the held node for all 16 elements at
+    once, worst case, with dV_x = VDD * C_out / (C_out + C_x)."""
+    cgd = 0.5 * d.cg_p * s.mctl[0] * 0.5          # overlap + half channel in linear region, ~
+    co, cx = c_out(s, d), c_x(s, d)
+    dvx = d.corner.vdd * co / (co + cx)
+    q = cgd * dvx
+    return {"charge_per_edge": q, "net_per_cycle": 0.0, "ripple_16": N_TAPS * q / p.c_hold}
+
+
+def summary(corner: pdk.Corner, s: ElementSizes | None = None, p: DllParams = DllParams()) -> dict:
+    """Every hand-analysis figure at one corner (plain numbers, SI units)."""
+    s = s or element_sizes()
+    d = device_data(corner)
+    v = corner.vdd
+    e = energy(s, d)
+    lk = leakage(s, d)
+    vl = vctrl_for(LSB, s, d)
+    out = {
+        "corner": corner.name, "vdd": v,
+        "c_in_f": c_in(s, d), "c_out_f": c_out(s, d), "c_inb_f": c_inb(s, d), "c_x_f": c_x(s, d),
+        "t_rise_min_s": float(t_rise(0.0, s, d)), "t_rise_max_s": float(t_rise(v, s, d)),
+        "tuning_ratio": tuning_ratio(s, d), "tuning_ratio_fault": tuning_ratio(s, d, narrow=True),
+        "t_fall_s": t_fall(s, d),
+        "e_rise_j": e["rise"], "e_fall_j": e["fall"], "e_mean_j": e["mean"],
+        "leak_element_in_low_a": lk["in_low"], "leak_element_in_high_a": lk["in_high"],
+        "leak_line16_a": N_TAPS * lk["worst"],
+        "v_lock": vl,
+    }
+    if not math.isnan(vl):
+        lt = lock_time(s, d, p)
+        dr = droop(s, d, p)
+        out.update({"slope_at_lock_s_per_v": slope_at(vl, s, d), "t_lock_s": lt["t_lock"],
+                    "loop_gain": loop_gain(s, d, p), "i_hold_leak_a": dr["i_leak"],
+                    "droop_v": dr["dv"], "droop_lsb": dr["lsb"],
+                    "sigma_delay_s": sigma_delay(s, d), **{k: v2 for k, v2 in dnl_inl_expected(s, d).items()},
+                    "static_literal_a": static_current_literal(vl, s, d),
+                    "kick_gate_driven_a": kick_gate_driven(vl, s, d)["current_16_at_f"],
+                    "kick_series_ripple_v": kick_series(vl, s, d, p)["ripple_16"]})
+    return out
