@@ -40,6 +40,8 @@ def main(argv=None) -> int:
     only = {s for s in args.only.split(",") if s}
     failed = []
     t0 = time.time()
+    print("== specification (spec/egret_taps.yaml; brief beside project)")
+    print(spec.rows_table(rows))
     for mod in bench_modules():
         name = mod.__name__.rsplit(".", 1)[1]
         if only and name not in only:

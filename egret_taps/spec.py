@@ -130,3 +130,25 @@ def write_json(name: str, figures: list[Figure], rows: dict[str, Row] | None = N
 
 def all_passed(figures: list[Figure], rows: dict[str, Row] | None = None) -> bool:
     return all(f.judged(rows)["passed"] for f in figures)
+
+
+def rows_table(rows: dict[str, Row] | None = None) -> str:
+    """The specification itself: brief limit beside the project's, status and reason."""
+    rows = rows or load()
+    head = ("figure", "brief", "project", "status", "conditions")
+    lines = []
+    for r in rows.values():
+        p = r.project.text() + (" x (VDD/1.2V)^2" if r.project.scale == "vdd_squared" else "")
+        lines.append((r.display, f"{r.brief.text()} {r.unit}".strip(), f"{p} {r.unit}".strip(), r.status,
+                      "; ".join(f"{k}: {v}" for k, v in r.conditions.items())))
+    widths = [max(len(str(x[i])) for x in [head] + lines) for i in range(len(head))]
+    fmt = " | ".join("{:<%d}" % w for w in widths)
+    out = [fmt.format(*head), "-+-".join("-" * w for w in widths)] + [fmt.format(*x) for x in lines]
+    revised = [r for r in rows.values() if r.status == "revised"]
+    for r in revised:
+        out.append(f"  revised '{r.display}': {r.reason}")
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    print(rows_table())

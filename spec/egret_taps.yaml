@@ -9,7 +9,7 @@ name: egret_taps
 description: MUX-based voltage-controlled delay element, 16-tap TDC line with glitch-free
   thermometer tap multiplexer, single-edge DLL with cap_cmim hold, IHP SG13G2 1.2 V CMOS
 PDK: ihp-sg13g2
-milestone_1: pending
+milestone_1: closed 2026-12-16 from hand analysis (docs/analysis.md); the table is fixed from here on
 
 default_conditions:
   vdd:         {display: Supply, unit: V, minimum: 1.08, typical: 1.2, maximum: 1.32}
@@ -28,7 +28,8 @@ parameters:
     unit: ps
     brief: {maximum: 60, text: "Minimum rising delay, typical <= 60 ps"}
     spec: {maximum: 60}
-    status: pending
+    status: confirmed
+    reason: "Hand analysis and a sizing sweep with the brief's load (5 fF on every output) reach 51 ps at best; the chosen sizes give 56.6 ps (first cut)."
     conditions: {corner: typical, vctrl: "control range minimum (fastest)"}
     corners: [typical]
     tool: ngspice
@@ -39,8 +40,9 @@ parameters:
     unit: ""
     brief: {minimum: 3, text: "Tuning ratio, max/min >= 3"}
     spec: {minimum: 3}
-    status: pending
-    conditions: {corner: "every corner", vctrl: "over the control range"}
+    status: confirmed
+    reason: "Control range is the full supply, 0 V (fastest) to VDD (slowest: bleeder only). First cut 5.2-5.4 at the short set; MCTL at minimum width gives ~2.1 (the planted fault)."
+    conditions: {corner: "every corner", vctrl: "rising delay at Vctrl = VDD over that at Vctrl = 0"}
     corners: [typical, slow_cold, fast_hot]
     tool: ngspice
     bench: egret_taps.benches.element_delay
@@ -50,8 +52,9 @@ parameters:
     unit: "%"
     brief: {maximum: 10, text: "Falling-delay shift over control range <= 10%"}
     spec: {maximum: 10}
-    status: pending
-    conditions: {corner: "every corner"}
+    status: confirmed
+    reason: "The pull-down path does not see the control voltage; first cut < 1 %."
+    conditions: {corner: "every corner", vctrl: "(max - min) / min of the falling delay over Vctrl in [0, VDD]"}
     corners: [typical, slow_cold, fast_hot]
     tool: ngspice
     bench: egret_taps.benches.element_delay
@@ -61,8 +64,9 @@ parameters:
     unit: nA
     brief: {maximum: 20, text: "Leakage of 16-tap line, 27 degC typical <= 20 nA"}
     spec: {maximum: 20}
-    status: pending
-    conditions: {corner: "tt, 1.2 V, 27 degC", state: "worst of input low / input high"}
+    status: confirmed
+    reason: "Hand estimate 2.2 nA for 16 elements (off-device drain current + on-device gate current); the tap multiplexer is added by the line issue."
+    conditions: {corner: "tt, 1.2 V, 27 degC", state: "worst of input low / input high", line: "16 elements + 2 dummies + tap multiplexer"}
     corners: [typical]
     tool: ngspice
     bench: egret_taps.benches.element_leakage
@@ -72,8 +76,9 @@ parameters:
     unit: nA
     brief: {maximum: 500, text: "Leakage of 16-tap line, 85 degC fast <= 500 nA"}
     spec: {maximum: 500}
-    status: pending
-    conditions: {corner: "ff, 1.32 V, 85 degC", state: "worst of input low / input high"}
+    status: confirmed
+    reason: "'85 degC fast' is taken at ff and the top of the supply range, 1.32 V (the worst leakage in the brief's range). Hand estimate 182 nA for 16 elements."
+    conditions: {corner: "ff, 1.32 V, 85 degC", state: "worst of input low / input high", line: "16 elements + 2 dummies + tap multiplexer"}
     corners: [fast_hot]
     tool: ngspice
     bench: egret_taps.benches.element_leakage
@@ -82,9 +87,10 @@ parameters:
     display: Energy per edge per element
     unit: fJ
     brief: {maximum: 15, text: "Energy per edge per element <= 15 fJ"}
-    spec: {maximum: 15}
-    status: pending
-    conditions: {corner: "every corner", edge: "worst of rising and falling"}
+    spec: {maximum: 15, scale: vdd_squared, reference_vdd: 1.2}
+    status: revised
+    reason: "Definition and supply scaling revised, limit value kept. The brief's load alone costs (5 fF + C_in) VDD^2 = 11.3 fJ at 1.2 V on every rising edge (13.7 fJ at 1.32 V) before the element's own capacitance; a Pareto sweep of the element sizes at typical found no sizing with a rising edge below 15 fJ that meets the 60 ps row (15.6 fJ at 59.9 ps, 18 fJ at 55 ps). So: energy per edge = mean of a rising and a falling edge (one input cycle / 2, what sets the line's power at a given edge rate), both edges reported; and the limit scales as (VDD/1.2 V)^2 over the supply range (18.2 fJ at 1.32 V) because every term of the energy is C*V^2."
+    conditions: {corner: "every corner", edge: "mean of rising and falling edge energy (each reported)", includes: "vdd and vctrl source charge"}
     corners: [typical, slow_cold, fast_hot]
     tool: ngspice
     bench: egret_taps.benches.element_energy
@@ -94,8 +100,9 @@ parameters:
     unit: us
     brief: {maximum: 2, text: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners: within 2 us"}
     spec: {maximum: 2}
-    status: pending
-    conditions: {corner: "all corners", start: "cold (hold capacitor discharged)"}
+    status: confirmed
+    reason: "Hand model (proportional single-edge PD, I_cp = 200 uA, C_hold = 60 pF, cold start at Vctrl = 0) locks in 0.9-1.5 us at the short set."
+    conditions: {corner: "all corners", start: "cold (hold capacitor discharged, Vctrl = 0)", locked: "total delay within 0.25 LSB of 2.0 ns and staying there"}
     corners: [typical, slow_cold, fast_hot]
     tool: ngspice
     bench: egret_taps.benches.dll_lock
@@ -105,8 +112,9 @@ parameters:
     unit: LSB
     brief: {maximum: 0.5, text: "Hold droop over 1 ms <= 0.5 LSB"}
     spec: {maximum: 0.5}
-    status: pending
-    conditions: {corner: "typical and ff 85 degC"}
+    status: confirmed
+    reason: "Droop is the change of the TOTAL line delay (the TDC's full scale) over 1 ms in LSB = 125 ps, 16x stricter than per element. It sizes the hold capacitor: the 16 control pFETs' gate current at the lock point needs C_hold >= ~50 pF at ff 1.32 V 85 degC; 60 pF of cap_cmim fits the tile."
+    conditions: {corner: "typical and ff 1.32 V 85 degC", measure: "change of the total (16-element) line delay over 1 ms, in LSB = 125 ps"}
     corners: [typical, fast_hot]
     tool: ngspice
     bench: egret_taps.benches.dll_droop
@@ -116,7 +124,8 @@ parameters:
     unit: LSB
     brief: {maximum: 0.5, text: "DNL, Monte Carlo <= 0.5 LSB"}
     spec: {maximum: 0.5}
-    status: pending
+    status: confirmed
+    reason: "Pelgrom estimate: sigma of one element's delay ~1.5 ps = 0.012 LSB."
     conditions: {corner: "typical, mismatch sections", samples: 30}
     corners: [typical]
     tool: ngspice
@@ -127,7 +136,8 @@ parameters:
     unit: LSB
     brief: {maximum: 1, text: "INL, Monte Carlo <= 1 LSB"}
     spec: {maximum: 1}
-    status: pending
+    status: confirmed
+    reason: "Pelgrom estimate: INL worst over 30 lines ~0.05 LSB (end-point: the DLL locks the total)."
     conditions: {corner: "typical, mismatch sections", samples: 30}
     corners: [typical]
     tool: ngspice
@@ -138,7 +148,8 @@ parameters:
     unit: um^2
     brief: {maximum: 40, text: "Element area <= 40 um^2"}
     spec: {maximum: 40}
-    status: pending
+    status: confirmed
+    reason: "8.3 um of total device width; a two-row layout of this size fits."
     conditions: {view: "layout bounding box"}
     corners: [layout]
     tool: klayout
@@ -149,7 +160,8 @@ parameters:
     unit: um^2
     brief: {maximum: 90000, text: "Tile core area <= 300 x 300 um"}
     spec: {maximum: 90000}
-    status: pending
+    status: confirmed
+    reason: "The 60 pF hold capacitor (~40 000 um^2) dominates; line, multiplexer and DLL logic are small."
     conditions: {view: "layout core bounding box, each side <= 300 um"}
     corners: [layout]
     tool: klayout

@@ -1,0 +1,153 @@
+"""Hand analysis beside simulation of the first-cut element (`make analysis`).
+
+Runs the hand-analysis model (egret_taps.analysis.hand) at the short PVT set and the
+element's benches at typical, writes build/analysis/hand_report.md and .json, and the
+tuning-law plot (hand vs simulation) to docs/img/tuning_law_hand_vs_sim.png.
+The tolerances below are the ones docs/analysis.md states; tests/test_hand_analysis.py
+holds the comparison to them.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+
+import numpy as np
+
+from .. import pdk
+from . import hand
+
+# Agreement the report claims between hand analysis and simulation (relative error).
+# Why each is what it is: docs/analysis.md, section "Hand analysis beside simulation".
+TOLERANCE = {
+    "t_rise_min": 0.30,     # switch-level model; the input slope term is approximate
+    "t_rise_max": 0.35,     # charge sharing from node x left out (speeds the slow end)
+    "tuning_ratio": 0.30,
+    "tuning_ratio_fault": 0.35,
+    "t_fall": 0.40,         # contention with the still-on pull-up and the slow inb edge
+    "e_rise": 0.30,         # crowbar current left out
+    "e_fall": 0.45,         # crowbar in the select inverter left out
+    "e_mean": 0.30,
+    "leak_line16": 1.5,     # factor 2.5 (per-um leakage of a 1-um device scaled to each width)
+}
+
+
+def simulated_typical() -> dict:
+    """First-cut element simulated at typical with the element benches."""
+    from ..benches import element_delay, element_energy
+    corner = pdk.TYPICAL
+    cur = element_delay.run([corner], quick=False, group="analysis_element_delay")[corner.name]
+    fault = element_delay.run([corner], quick=True, overrides={"MCTL": {"w": pdk.model_wmin(pdk.PMOS)}},
+                              group="analysis_element_delay_fault")[corner.name]
+    en = element_energy.run([corner], group="analysis_element_energy")[corner.name]
+    p0 = en["points"][0]
+    sim = {"t_rise_min": cur["summary"]["rise_at_0_ps"] * 1e-12,
+           "t_rise_max": cur["summary"]["rise_at_vdd_ps"] * 1e-12,
+           "tuning_ratio": cur["summary"]["tuning_ratio"],
+           "tuning_ratio_fault": fault["summary"]["tuning_ratio"],
+           "t_fall": cur["fall_ps"][0] * 1e-12,
+           "e_rise": p0["rise_fj"] * 1e-15, "e_fall": p0["fall_fj"] * 1e-15, "e_mean": p0["mean_fj"] * 1e-15,
+           "curve_v": cur["vctrl_v"], "curve_rise_s": [x * 1e-12 for x in cur["rise_ps"]]}
+    try:
+        from ..benches import element_leakage
+        lk = element_leakage.run([corner])[corner.name]
+        sim["leak_line16"] = lk["line16_worst_na"] * 1e-9
+    except (ImportError, KeyError, AttributeError):
+        pass
+    return sim
+
+
+def hand_typical(s: hand.ElementSizes | None = None) -> dict:
+    s = s or hand.element_sizes()
+    d = hand.device_data(pdk.TYPICAL)
+    e = hand.energy(s, d)
+    return {"t_rise_min": float(hand.t_rise(0.0, s, d)), "t_rise_max": float(hand.t_rise(d.corner.vdd, s, d)),
+            "tuning_ratio": hand.tuning_ratio(s, d), "tuning_ratio_fault": hand.tuning_ratio(s, d, narrow=True),
+            "t_fall": hand.t_fall(s, d), "e_rise": e["rise"], "e_fall": e["fall"], "e_mean": e["mean"],
+            "leak_line16": hand.N_TAPS * hand.leakage(s, d)["worst"]}
+
+
+def compare(hand_fig: dict, sim_fig: dict) -> list[dict]:
+    """Rows: figure, hand, simulation, relative error, tolerance, within (pure)."""
+    rows = []
+    for k, tol in TOLERANCE.items():
+        if k not in sim_fig:
+            continue
+        h, sm = hand_fig[k], sim_fig[k]
+        err = (h - sm) / sm
+        rows.append({"figure": k, "hand": h, "sim": sm, "error": err, "tolerance": tol,
+                     "within": abs(err) <= tol})
+    return rows
+
+
+def plot_tuning_law(s, sim: dict, path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = hand.device_data(pdk.TYPICAL)
+    v = np.linspace(0, d.corner.vdd, 121)
+    fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=90)
+    ax.plot(v, hand.t_rise(v, s, d) * 1e12, "-", label="hand analysis")
+    ax.plot(sim["curve_v"], np.array(sim["curve_rise_s"]) * 1e12, "o", ms=3, label="ngspice, first cut")
+    ax.axhline(hand.LSB * 1e12, color="grey", lw=0.8, ls=":")
+    ax.text(0.02, hand.LSB * 1e12 * 1.04, "lock point 125 ps", fontsize=7, color="grey")
+    ax.set_xlabel("Vctrl [V]")
+    ax.set_ylabel("rising delay [ps]")
+    ax.set_title("tuning law at typical (tt, 1.2 V, 27 C)", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+
+
+def _fmt(k, x):
+    if k.startswith("t_"):
+        return f"{x * 1e12:.1f} ps"
+    if k.startswith("e_"):
+        return f"{x * 1e15:.2f} fJ"
+    if k.startswith("leak"):
+        return f"{x * 1e9:.3g} nA"
+    return f"{x:.3g}"
+
+
+def main() -> int:
+    out = pdk.BUILD / "analysis"
+    out.mkdir(parents=True, exist_ok=True)
+    s = hand.element_sizes()
+    per_corner = {c.name: hand.summary(c, s) for c in pdk.pvt_set("short")}
+    sim = simulated_typical()
+    rows = compare(hand_typical(s), sim)
+    sym = hand.tuning_law_symbolic()
+    lines = ["# Hand analysis beside simulation (generated by `make analysis`)", "",
+             f"Element sizes (from the netlist): {json.dumps({k: v for k, v in s.__dict__.items()})}", "",
+             "## Typical: hand vs first-cut simulation", "",
+             "| figure | hand | simulation | error | tolerance | within |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        lines.append(f"| {r['figure']} | {_fmt(r['figure'], r['hand'])} | {_fmt(r['figure'], r['sim'])} | "
+                     f"{100 * r['error']:+.0f} % | {100 * r['tolerance']:.0f} % | {'yes' if r['within'] else 'NO'} |")
+    lines += ["", "## Hand analysis over the short PVT set", ""]
+    keys = [k for k in per_corner["typical"] if k not in ("corner",)]
+    lines.append("| quantity | " + " | ".join(per_corner) + " |")
+    lines.append("|---|" + "---|" * len(per_corner))
+    for k in keys:
+        lines.append(f"| {k} | " + " | ".join(f"{per_corner[c].get(k, math.nan):.4g}" for c in per_corner) + " |")
+    lines += ["", "## Tuning law (sympy)", "", f"t(Vc) = {sp_str(sym['t'])}", "",
+              f"dt/dVc = {sp_str(sym['slope'])}", "", f"ratio = {sp_str(sym['ratio'])}", ""]
+    (out / "hand_report.md").write_text("\n".join(lines))
+    (out / "hand_report.json").write_text(json.dumps({"per_corner": per_corner, "typical_vs_sim": rows,
+                                                      "sizes": s.__dict__}, indent=1, default=float))
+    img = pdk.REPO / "docs" / "img"
+    img.mkdir(parents=True, exist_ok=True)
+    plot_tuning_law(s, sim, img / "tuning_law_hand_vs_sim.png")
+    print("\n".join(lines))
+    return 0 if all(r["within"] for r in rows) else 1
+
+
+def sp_str(e) -> str:
+    import sympy as sp
+    return sp.sstr(e)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

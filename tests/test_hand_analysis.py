@@ -1,0 +1,61 @@
+"""Hand analysis (numpy/sympy) agrees with simulation of the element at typical within the
+tolerances docs/analysis.md states, and the topology decision's numbers hold."""
+import math
+
+import pytest
+
+from egret_taps import pdk
+from egret_taps.analysis import hand, report
+
+
+@pytest.fixture(scope="module")
+def comparison():
+    s = hand.element_sizes()
+    return report.compare(report.hand_typical(s), report.simulated_typical())
+
+
+def test_predictions_agree_with_simulation(comparison):
+    print("\nfigure              hand          sim           error   tolerance")
+    for r in comparison:
+        print(f"{r['figure']:<18} {r['hand']:<13.4g} {r['sim']:<13.4g} {100 * r['error']:+6.0f} %  {100 * r['tolerance']:.0f} %")
+    assert len(comparison) >= 8
+    bad = [r["figure"] for r in comparison if not r["within"]]
+    assert not bad, f"hand analysis outside its stated tolerance: {bad}"
+
+
+def test_literal_topology_has_a_static_path_and_the_chosen_one_does_not():
+    s = hand.element_sizes()
+    d = hand.device_data(pdk.TYPICAL)
+    v_lock = hand.vctrl_for(hand.LSB, s, d)
+    literal = hand.static_current_literal(v_lock, s, d)
+    chosen = hand.leakage(s, d)["worst"]
+    assert literal > 1e-6                    # tens of uA per element
+    assert chosen < 1e-9 and literal / chosen > 1e4
+
+
+def test_gate_driven_alternative_kicks_dc_current_into_the_held_node():
+    s = hand.element_sizes()
+    d = hand.device_data(pdk.TYPICAL)
+    v = hand.vctrl_for(hand.LSB, s, d)
+    assert hand.kick_gate_driven(v, s, d)["current_16_at_f"] > 1e-6
+    assert hand.kick_series(v, s, d)["net_per_cycle"] == 0.0
+
+
+def test_sympy_tuning_law_slope_is_positive():
+    sym = hand.tuning_law_symbolic()
+    import sympy as sp
+    vals = {sp.Symbol("V_c", positive=True): 0.5, sp.Symbol("V_DD", positive=True): 1.2,
+            sp.Symbol("V_t", positive=True): 0.38, sp.Symbol("alpha", positive=True): 1.3,
+            sp.Symbol("K", positive=True): 1e-3, sp.Symbol("I_bl", positive=True): 1e-6,
+            sp.Symbol("t_0", positive=True): 2e-11, sp.Symbol("tau", positive=True): 3e-11,
+            sp.Symbol("I_ref", positive=True): 1e-4}
+    assert float(sym["slope"].subs(vals)) > 0     # slower with a higher control voltage
+
+
+def test_dll_hand_model_locks_and_holds_at_typical():
+    s = hand.element_sizes()
+    d = hand.device_data(pdk.TYPICAL)
+    lt = hand.lock_time(s, d)
+    assert lt["t_lock"] < 2e-6 and 0 < lt["v_lock"] < d.corner.vdd
+    assert 0 < hand.loop_gain(s, d) < 1
+    assert hand.droop(s, d)["lsb"] < 0.5
