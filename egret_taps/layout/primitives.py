@@ -638,7 +638,9 @@ def guard_ring(inner_w: float, inner_h: float, width: float | None = None, *, nw
     drawn inside the ring merges with it if it touches).  Ring Activ width `width`
     (default one contact landing).  Contacts all round, Metal1 ring, port `name`.
     The inner region stays free of ring layers: Activ starts Act.b (and for the p ring
-    pSD starts pSD.d) outside it, so N+ Activ may sit right at the inner edge."""
+    pSD starts pSD.d) outside it, so N+ Activ may sit right at the inner edge.  Exception:
+    an inner hole too small for the pSD (pSD.b, pSD.l) or NWell (NW.b) notch rules is
+    filled with pSD / NWell."""
     width = R.cont_land if width is None else width
     kind = "n" if nwell else "p"
     cname = f"ring{kind}_w{_tag(inner_w)}_h{_tag(inner_h)}_r{_tag(width)}" + ("" if pins else "_np")
@@ -666,11 +668,18 @@ def guard_ring(inner_w: float, inner_h: float, width: float | None = None, *, nw
     sh = du(R.cnt_c) - du_up(R.m1_c1)
     m_out, m_in = a_out.enlarged(-sh, -sh), a_in.enlarged(sh, sh)
     cv.add("metal1_drw", kdb.Region(m_out) - kdb.Region(m_in))
+    # implant / well ring; a hole too small for the notch/enclosed-area rules is filled
     if kind == "p":
-        cv.add("psd_drw", kdb.Region(a_out.enlarged(psd_enc, psd_enc)) - kdb.Region(a_in.enlarged(-psd_enc, -psd_enc)))
+        hole = a_in.enlarged(-psd_enc, -psd_enc)
+        small = min(hole.width(), hole.height()) < du_up(R.psd_b) or hole.area() < R.psd_l / dbu() ** 2
+        outer = kdb.Region(a_out.enlarged(psd_enc, psd_enc))
+        cv.add("psd_drw", outer if small else outer - kdb.Region(hole))
     else:
         e = du_up(R.nw_e)
-        cv.add("nwell_drw", kdb.Region(a_out.enlarged(e, e)) - kdb.Region(a_in.enlarged(-e, -e)))
+        hole = a_in.enlarged(-e, -e)
+        small = min(hole.width(), hole.height()) < du_up(R.nw_b)
+        outer = kdb.Region(a_out.enlarged(e, e))
+        cv.add("nwell_drw", outer if small else outer - kdb.Region(hole))
     # port: the bottom side of the Metal1 ring
     ports = {name: Port(name, "metal1_drw", kdb.Box(m_out.left, m_out.bottom, m_out.right, m_in.bottom))}
     if new:
@@ -700,6 +709,8 @@ def via_stack(w: float = 0.5, h: float = 0.5, bottom: int = 1, top: int = 2, *, 
     ly, cell, new = _get_or_make(layout, cname)
     cv = _Canvas()
     plate = kdb.Box(0, 0, du(w), du(h))
+    land = max(R.v1_a + 2 * max(R.v1_c, R.v1_c1, R.mn_c1), R.vn_a + 2 * max(R.vn_c, R.vn_c1, R.mn_c1))
+    plate = _min_width(plate, du_up(land))      # at least one via fits
     plates = {}
     for m in range(bottom, top + 1):
         a = R.m1_a if m == 1 else R.mn_a

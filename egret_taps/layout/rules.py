@@ -167,6 +167,7 @@ class Rules:
     psd_i: float   # enclosure of PFET gate
     psd_j: float   # space to NFET gate
     psd_k: float   # min area
+    psd_l: float   # min enclosed area
     psd_n: float   # enclosure of p-type poly resistor
     # Cont
     cnt_a: float   # size
