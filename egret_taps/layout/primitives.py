@@ -130,6 +130,7 @@ class Prim:
     ports: dict[str, Port]
     params: dict
     fingers: dict[str, Port] = field(default_factory=dict)
+    layout: kdb.Layout | None = None   # keeps a Layout created by the primitive alive
 
     @property
     def name(self) -> str:
@@ -150,6 +151,10 @@ class Prim:
         t = kdb.Trans(rot // 90 % 4, mirror, du(x), du(y))
         parent.insert(kdb.CellInstArray(self.cell.cell_index(), t))
         return {k: p.moved(t) for k, p in self.ports.items()}
+
+
+def _prim(ly: kdb.Layout, cell: kdb.Cell, ports: dict, params: dict, fingers: dict | None = None) -> Prim:
+    return Prim(cell, ports, params, fingers or {}, ly)
 
 
 # ---------------------------------------------------------------------------
@@ -351,7 +356,7 @@ def ptap(w: float = 0.6, l: float = 0.3, *, name: str = "B", pins: bool = True,
         if pins:
             _pins(cv, ports)
         cv.write(ly, cell)
-    return Prim(cell, ports, dict(w=w, l=l))
+    return _prim(ly, cell, ports, dict(w=w, l=l))
 
 
 def ntap(w: float = 0.6, l: float = 0.3, *, name: str = "B", pins: bool = True,
@@ -369,7 +374,7 @@ def ntap(w: float = 0.6, l: float = 0.3, *, name: str = "B", pins: bool = True,
         if pins:
             _pins(cv, ports)
         cv.write(ly, cell)
-    return Prim(cell, ports, dict(w=w, l=l))
+    return _prim(ly, cell, ports, dict(w=w, l=l))
 
 
 # ---------------------------------------------------------------------------
@@ -516,7 +521,7 @@ def _mos(kind: str, w: float, l: float, nf: int, tap: bool, pins: bool,
             _pins(cv, ports)
         cv.write(ly, cell)
     params = dict(model=model, w=w, l=l, nf=nf, tap=tap, W_total=round(w * nf, 6))
-    return Prim(cell, ports, params, fingers)
+    return _prim(ly, cell, ports, params, fingers)
 
 
 def nmos(w: float = 0.5, l: float = 0.13, nf: int = 1, *, tap: bool = False, pins: bool = True,
@@ -571,7 +576,7 @@ def cap_cmim(w: float = 5.0, l: float = 5.0, *, pins: bool = True,
         if pins:
             _pins(cv, ports)
         cv.write(ly, cell)
-    return Prim(cell, ports, dict(w=w, l=l))
+    return _prim(ly, cell, ports, dict(w=w, l=l))
 
 
 def rppd(w: float = 0.5, l: float = 2.0, *, pins: bool = True,
@@ -623,7 +628,7 @@ def rppd(w: float = 0.5, l: float = 2.0, *, pins: bool = True,
         if pins:
             _pins(cv, ports)
         cv.write(ly, cell)
-    return Prim(cell, ports, dict(w=w, l=l, model="rppd"))
+    return _prim(ly, cell, ports, dict(w=w, l=l, model="rppd"))
 
 
 # ---------------------------------------------------------------------------
@@ -686,7 +691,7 @@ def guard_ring(inner_w: float, inner_h: float, width: float | None = None, *, nw
         if pins:
             _pins(cv, ports)
         cv.write(ly, cell)
-    return Prim(cell, ports, dict(inner_w=inner_w, inner_h=inner_h, width=width, nwell=nwell))
+    return _prim(ly, cell, ports, dict(inner_w=inner_w, inner_h=inner_h, width=width, nwell=nwell))
 
 
 def ce_() -> int:
@@ -730,7 +735,7 @@ def via_stack(w: float = 0.5, h: float = 0.5, bottom: int = 1, top: int = 2, *, 
         if pins:
             _pins(cv, ports)
         cv.write(ly, cell)
-    return Prim(cell, ports, dict(w=w, h=h, bottom=bottom, top=top))
+    return _prim(ly, cell, ports, dict(w=w, h=h, bottom=bottom, top=top))
 
 
 # ---------------------------------------------------------------------------
