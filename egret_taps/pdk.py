@@ -181,11 +181,12 @@ def model_wmin(device: str = NMOS) -> float:
 # ---------------------------------------------------------------------------
 @functools.lru_cache(maxsize=None)
 def layers() -> dict[str, tuple[int, int]]:
-    """Map of the DRC deck's layer names (e.g. 'activ_drw', 'gatpoly_drw', 'metal1_pin')
-    to (layer, datatype), parsed from rule_decks/layers_def.drc."""
+    """Map of the DRC deck's layer names (e.g. 'activ_drw', 'gatpoly_drw', 'metal1_pin',
+    'metal1_text') to (layer, datatype), parsed from rule_decks/layers_def.drc (polygon
+    layers from its get_polygons() lines, text layers from its labels() lines)."""
     text = kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "layers_def.drc").read_text()
-    found = {m.group(1): (int(m.group(2)), int(m.group(3)))
-             for m in re.finditer(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", text, re.M)}
+    found = {m.group(1): (int(m.group(3)), int(m.group(4)))
+             for m in re.finditer(r"^\s*(\w+)\s*=\s*(get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)", text, re.M)}
     if len(found) < 20:
         raise KitMissing("layers_def.drc parsed to fewer than 20 layers; format changed?")
     return found
