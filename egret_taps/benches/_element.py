@@ -1,0 +1,54 @@
+"""Shared pieces of the delay element's benches (not a bench itself: no `figures`).
+
+Every bench deck is an xschem testbench netlist (xschem/egret_element_tb_*.sch, netlisted
+headlessly) with the corner's .lib lines, `.temp`, the bench parameters and a `.control`
+section that the bench module writes. Size overrides (planted fault, sizing studies) replace
+the element's subcircuit in the netlist, see egret_taps.xschem.element_subckt.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from .. import pdk, spice, xschem
+
+CLOAD = 5e-15            # F on every element output (spec: next element + 5 fF)
+TB_CHAIN = "egret_element_tb_chain"      # pulse -> 2 driver elements -> DUT -> load element
+TB_NOISE = "egret_element_tb_noise"      # DUT input held by an ideal source (static case)
+TB_LINE16 = "egret_element_tb_line16"    # 16-element line + single element, static input
+OUT_DIR = pdk.BUILD / "element"
+
+
+def deck(tb: str, corner: pdk.Corner, params: dict, control: str, name: str,
+         expect=(), overrides: dict | None = None, timeout: float = 1800.0) -> spice.Deck:
+    """One ngspice deck: the testbench netlist at `corner` with `params` and `control`."""
+    body = xschem.bench_netlist(tb, overrides)
+    par = "\n".join(f".param {k}={v:.6g}" for k, v in params.items())
+    text = (f"* egret-taps element bench {name}: {tb} at {corner.name}\n"
+            + corner.lib_lines()
+            + f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n{par}\n"
+            + body
+            + ".control\n" + control.strip() + "\n.endc\n.end\n")
+    return spice.Deck(name, text, expect=list(expect), timeout=timeout)
+
+
+def vctrl_points(corner: pdk.Corner, n: int) -> np.ndarray:
+    """The full control range, 0 V (fastest) to VDD (slowest)."""
+    return np.linspace(0.0, corner.vdd, n)
+
+
+def tag(overrides: dict | None) -> str:
+    """A run-group suffix naming the overrides: {'MCTL': {'w': 0.15}} -> '_MCTL_w0p15'."""
+    if not overrides:
+        return ""
+    return "".join(f"_{d}_" + "_".join(f"{k}{v:g}".replace(".", "p") for k, v in p.items())
+                   for d, p in sorted(overrides.items()))
+
+
+def write_json(name: str, data) -> Path:
+    OUT_DIR.mkdir(parents=True, exist_ok=True)
+    path = OUT_DIR / f"{name}.json"
+    path.write_text(json.dumps(data, indent=1, sort_keys=True))
+    return path

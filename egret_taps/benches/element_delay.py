@@ -1,0 +1,145 @@
+"""Delay element: rising delay against control voltage, and the falling edge held constant.
+
+Bench: xschem/egret_element_tb_chain.sch. An ideal pulse drives two real elements, which
+drive the DUT; the DUT drives a real element; 5 fF on every element output. All elements
+share the control voltage (as in the line). Delays are 50 %-to-50 % from the DUT input
+(dut_in) to its output (dut_out), first rising and first falling edge of one pulse.
+
+One deck per corner and chunk of the control sweep; the sweep is unrolled in the deck's
+.control section (alter VCTL, tran, meas), so a corner costs one ngspice start-up.
+
+Figures (spec rows):
+  t_rise_min    rising delay at Vctrl = 0, at the typical corner (tt 1.2 V 27 C) only
+  tuning_ratio  rising delay at Vctrl = VDD / at Vctrl = 0, every corner
+  fall_shift    (max - min) / min of the falling delay over Vctrl in [0, VDD], every corner, %
+Curves go to build/element/element_delay_<set>.json and a PNG plot.
+"""
+from __future__ import annotations
+
+from typing import Sequence
+
+import numpy as np
+
+from .. import pdk, spec, spice
+from . import _element as E
+
+N_VCTRL = 13            # full sweep: 0.1 V steps at 1.2 V
+N_VCTRL_QUICK = 5       # quick: 0, VDD/4, ... VDD
+T0 = 0.1e-9             # first input edge
+T_EDGE = 20e-12         # ideal source edge; the DUT sees the slope of two real elements
+T_HALF = 2.5e-9         # > 3 x the slowest rising delay (ss cold, Vctrl = VDD: ~0.5 ns per element)
+T_MAX_STEP = 2e-12      # tran max step: 50 %-crossings resolved to well under 1 ps
+PLOT = "element_delay_vs_vctrl.png"
+
+
+def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
+               overrides: dict | None = None) -> spice.Deck:
+    half = corner.vdd / 2
+    t_stop = T0 + 2 * T_HALF
+    lines = []
+    for i, v in enumerate(vctrls):
+        lines.append(f"alter vctl dc={v:.6g}\n"
+                     f"tran 1p {t_stop:.4g} 0 {T_MAX_STEP:.3g}\n"
+                     f"meas tran rise{i} trig v(dut_in) val={half:g} rise=1 targ v(dut_out) val={half:g} rise=1\n"
+                     f"meas tran fall{i} trig v(dut_in) val={half:g} fall=1 targ v(dut_out) val={half:g} fall=1\n"
+                     # output level just before the falling input edge: full swing at every Vctrl?
+                     f"meas tran vhigh{i} find v(dut_out) at={T0 + T_HALF - 10e-12:.6g}\n"
+                     f"meas tran vlow{i} find v(dut_out) at={T0 + 2 * T_HALF - 10e-12:.6g}")
+    params = dict(cload=E.CLOAD, vctrl=float(vctrls[0]), t0=T0, tedge=T_EDGE, thalf=T_HALF, tper=2 * T_HALF)
+    expect = [f"{k}{i}" for i in range(len(vctrls)) for k in ("rise", "fall", "vhigh", "vlow")]
+    return E.deck(E.TB_CHAIN, corner, params, "\n".join(lines), name, expect, overrides)
+
+
+def parse_delay(run: spice.RunResult, vctrls: Sequence[float]) -> dict:
+    n = len(vctrls)
+    return {"vctrl_v": [float(v) for v in vctrls],
+            "rise_ps": [run[f"rise{i}"] * 1e12 for i in range(n)],
+            "fall_ps": [run[f"fall{i}"] * 1e12 for i in range(n)],
+            "vhigh_v": [run[f"vhigh{i}"] for i in range(n)],
+            "vlow_v": [run[f"vlow{i}"] for i in range(n)]}
+
+
+def summarise(curve: dict) -> dict:
+    """The spec figures of one corner's curve (pure)."""
+    rise, fall = np.array(curve["rise_ps"]), np.array(curve["fall_ps"])
+    v = np.array(curve["vctrl_v"])
+    if v[0] != 0.0 or not np.isclose(v[-1], curve["vdd"]):
+        raise ValueError("the sweep must span the full control range 0 .. VDD")
+    return {"rise_at_0_ps": float(rise[0]), "rise_at_vdd_ps": float(rise[-1]),
+            "tuning_ratio": float(rise[-1] / rise[0]),
+            "fall_shift_pct": float(100 * (fall.max() - fall.min()) / fall.min()),
+            "fall_mean_ps": float(fall.mean()),
+            "min_high_frac": float(min(curve["vhigh_v"]) / curve["vdd"]),
+            "max_low_frac": float(max(curve["vlow_v"]) / curve["vdd"])}
+
+
+def is_typical(c: pdk.Corner) -> bool:
+    return (c.process, c.vdd, c.temp) == (pdk.TYPICAL.process, pdk.TYPICAL.vdd, pdk.TYPICAL.temp)
+
+
+def run(corners: Sequence[pdk.Corner], quick: bool = False, overrides: dict | None = None,
+        group: str = "element_delay") -> dict:
+    """Curves per corner name: vctrl, rising/falling delay, output levels, and the summary."""
+    n = N_VCTRL_QUICK if quick else N_VCTRL
+    # split each corner's sweep in two decks so that 3 corners keep 2+ workers busy
+    n_chunks = 1 if quick else 2
+    decks, index = [], []
+    for c in corners:
+        for j, part in enumerate(spice.chunks(list(E.vctrl_points(c, n)), n_chunks)):
+            decks.append(delay_deck(c, part, f"{c.name}_{j}", overrides))
+            index.append((c, part))
+    results = spice.run_decks(decks, group + E.tag(overrides), progress=False)
+    curves: dict = {}
+    for (c, part), r in zip(index, results):
+        p = parse_delay(r, part)
+        cur = curves.setdefault(c.name, {"corner": c.name, "process": c.process, "vdd": c.vdd,
+                                         "temp": c.temp, "vctrl_v": [], "rise_ps": [], "fall_ps": [],
+                                         "vhigh_v": [], "vlow_v": []})
+        for k in ("vctrl_v", "rise_ps", "fall_ps", "vhigh_v", "vlow_v"):
+            cur[k] += p[k]
+    for cur in curves.values():
+        cur["summary"] = summarise(cur)
+    return curves
+
+
+def to_figures(curves: dict, corners: Sequence[pdk.Corner]) -> list[spec.Figure]:
+    figs = []
+    for c in corners:
+        s = curves[c.name]["summary"]
+        if is_typical(c):
+            figs.append(spec.Figure("t_rise_min", c.name, s["rise_at_0_ps"], vdd=c.vdd))
+        figs.append(spec.Figure("tuning_ratio", c.name, s["tuning_ratio"], vdd=c.vdd))
+        figs.append(spec.Figure("fall_shift", c.name, s["fall_shift_pct"], vdd=c.vdd))
+    return figs
+
+
+def plot(curves: dict, path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=90)
+    for k, (name, cur) in enumerate(curves.items()):
+        col = f"C{k}"
+        ax.plot(cur["vctrl_v"], cur["rise_ps"], "o-", ms=3, color=col, label=f"rising, {name}")
+        ax.plot(cur["vctrl_v"], cur["fall_ps"], "--", color=col, label=f"falling, {name}")
+    ax.set_xlabel("Vctrl [V]")
+    ax.set_ylabel("delay, 50 % to 50 % [ps]")
+    ax.set_title("egret_element: delay vs control (load: next element + 5 fF)", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+
+
+def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    curves = run(corners, quick)
+    name = "quick" if quick else "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
+    E.write_json(f"element_delay_{name}", curves)
+    E.OUT_DIR.mkdir(parents=True, exist_ok=True)
+    plot(curves, E.OUT_DIR / f"element_delay_{name}.png")
+    # the committed plot is the short PVT set, full sweep
+    if not quick and tuple(corners) == pdk.pvt_set("short"):
+        (pdk.REPO / "docs" / "img").mkdir(parents=True, exist_ok=True)
+        plot(curves, pdk.REPO / "docs" / "img" / PLOT)
+    return to_figures(curves, corners)

@@ -1,0 +1,85 @@
+"""Delay element: static supply leakage, single element and a line of 16, and the control
+source's current (gate leakage of MCTL, what the DLL's hold capacitor sees).
+
+Bench: xschem/egret_element_tb_line16.sch: a line of 16 elements and a single element, each on
+its own supply ammeter (VQLINE, VQONE) and control ammeter (VQCLINE, VQCONE), input held
+static at 0 or VDD by an ideal source, 5 fF on every output. One operating point per
+(input state, Vctrl) in one deck per corner.
+
+Figures (spec rows, worst of input static low / high and of Vctrl in {0, VDD/2, VDD}):
+  leak_line_tt27   supply current of the 16-element line at tt 1.2 V 27 C, nA
+  leak_line_ff85   the same at ff 85 C (every ff 85 C corner given: fast_hot = 1.32 V)
+The single element, every state, and the control current go to
+build/element/element_leakage_<set>.json.
+"""
+from __future__ import annotations
+
+from typing import Sequence
+
+from .. import pdk, spec, spice
+from . import _element as E
+
+VCTRL_FRACTIONS = (0.0, 0.5, 1.0)
+STATES = {"low": 0.0, "high": 1.0}       # input held at 0 / VDD
+
+
+def leakage_deck(corner: pdk.Corner, name: str, overrides: dict | None = None) -> spice.Deck:
+    lines, expect = [], []
+    for s, fin in STATES.items():
+        for i, f in enumerate(VCTRL_FRACTIONS):
+            k = f"{s}{i}"
+            lines.append(f"alter vin dc={fin * corner.vdd:.6g}\nalter vctl dc={f * corner.vdd:.6g}\nop\n"
+                         f"echo RESULT line_{k} $&i(vqline) one_{k} $&i(vqone) "
+                         f"ctl_line_{k} $&i(vqcline) ctl_one_{k} $&i(vqcone) out_{k} $&v(one_out)")
+            expect += [f"line_{k}", f"one_{k}", f"ctl_line_{k}", f"ctl_one_{k}"]
+    params = dict(cload=E.CLOAD, vctrl=0.0, vin=0.0)
+    return E.deck(E.TB_LINE16, corner, params, "\n".join(lines), name, expect, overrides)
+
+
+def parse_leakage(run: spice.RunResult, corner: pdk.Corner) -> dict:
+    """Currents in nA (supply: drawn from vdd, positive; control: into the vctrl pins)."""
+    pts = []
+    for s, fin in STATES.items():
+        for i, f in enumerate(VCTRL_FRACTIONS):
+            k = f"{s}{i}"
+            pts.append({"input": s, "vctrl_v": f * corner.vdd,
+                        "line_na": run[f"line_{k}"] * 1e9, "one_na": run[f"one_{k}"] * 1e9,
+                        "ctl_line_na": run[f"ctl_line_{k}"] * 1e9, "ctl_one_na": run[f"ctl_one_{k}"] * 1e9,
+                        "out_v": run[f"out_{k}"]})
+    worst = max(pts, key=lambda p: abs(p["line_na"]))
+    return {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+            "points": pts, "line_worst_na": abs(worst["line_na"]), "line_worst_at": [worst["input"], worst["vctrl_v"]],
+            "one_worst_na": max(abs(p["one_na"]) for p in pts),
+            "ctl_one_worst_na": max(abs(p["ctl_one_na"]) for p in pts),
+            "ctl_line_worst_na": max(abs(p["ctl_line_na"]) for p in pts)}
+
+
+def run(corners: Sequence[pdk.Corner], overrides: dict | None = None, group: str = "element_leakage") -> dict:
+    decks = [leakage_deck(c, c.name, overrides) for c in corners]
+    results = spice.run_decks(decks, group + E.tag(overrides), progress=False)
+    return {c.name: parse_leakage(r, c) for c, r in zip(corners, results)}
+
+
+def row_of(c: pdk.Corner) -> str | None:
+    """Which leakage row a corner feeds: tt 27 C at 1.2 V, or ff at 85 C."""
+    if (c.process, c.vdd, c.temp) == ("tt", 1.2, 27.0):
+        return "leak_line_tt27"
+    if c.process == "ff" and c.temp == 85.0:
+        return "leak_line_ff85"
+    return None
+
+
+def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    # the slow-cold corner carries no leakage row, but its numbers are still recorded
+    data = run(corners)
+    name = "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
+    E.write_json(f"element_leakage_{name}", data)
+    figs = []
+    for c in corners:
+        key = row_of(c)
+        if key:
+            d = data[c.name]
+            figs.append(spec.Figure(key, c.name, d["line_worst_na"], vdd=c.vdd,
+                                    note=f"single element {d['one_worst_na']:.3g} nA; "
+                                         f"vctrl current of 16 {d['ctl_line_worst_na']:.3g} nA"))
+    return figs
