@@ -89,7 +89,7 @@ parameters:
     brief: {maximum: 15, text: "Energy per edge per element <= 15 fJ"}
     spec: {maximum: 15, scale: vdd_squared, reference_vdd: 1.2}
     status: revised
-    reason: "Definition and supply scaling revised, limit value kept. The brief's load alone costs (5 fF + C_in) VDD^2 = 11.3 fJ at 1.2 V on every rising edge (13.7 fJ at 1.32 V) before the element's own capacitance; a Pareto sweep of the element sizes at typical found no sizing with a rising edge below 15 fJ that meets the 60 ps row (15.6 fJ at 59.9 ps, 18 fJ at 55 ps). So: energy per edge = mean of a rising and a falling edge (one input cycle / 2, what sets the line's power at a given edge rate), both edges reported; and the limit scales as (VDD/1.2 V)^2 over the supply range (18.2 fJ at 1.32 V) because every term of the energy is C*V^2."
+    reason: "Definition and supply scaling revised, limit value kept. (1) Supply: every term of the energy is C*V^2; the brief's load alone costs (5 fF + C_in) VDD^2 = 11.3 fJ per rising edge at 1.2 V and 13.7 fJ at 1.32 V, so a flat 15 fJ over the 1.2 V +-10 % range is a 21 % tighter limit at the top; the limit scales as (VDD/1.2 V)^2 (18.2 fJ at 1.32 V). (2) Edge: a sizing descent of the element at typical (egret_taps.analysis.pareto, build/analysis/pareto.json) found the lowest rising-edge energy that meets the 60 ps row at 14.0 fJ (58.6 ps, minimum-size pull-down): 7 % energy and 2 % delay margin before layout parasitics, and 17.8 fJ at 1.32 V. The figure is therefore the mean of a rising and a falling edge (the energy of one input cycle / 2, what sets the line's power at a given edge rate); both edges are reported."
     conditions: {corner: "every corner", edge: "mean of rising and falling edge energy (each reported)", includes: "vdd and vctrl source charge"}
     corners: [typical, slow_cold, fast_hot]
     tool: ngspice

@@ -154,14 +154,17 @@ live in `spec/egret_taps.yaml` (the single source). Summary of the reasoning:
   ff and the top of the supply range (1.32 V): hand estimate 2.2 nA and 182 nA for the 16
   elements, the tap multiplexer to come.
 * **Energy per edge <= 15 fJ: revised (definition and supply scaling, the limit value is
-  kept).** The brief's load alone costs `(5 fF + C_in) VDD^2 = 11.3 fJ` at 1.2 V on every
-  rising edge before the element's own capacitance, and 13.7 fJ at 1.32 V. A Pareto sweep of
-  the element's sizes at typical found no sizing with a rising edge below 15 fJ that meets
-  the 60 ps row (15.6 fJ at 59.9 ps, 18 fJ at 55 ps). The energy per edge is therefore the
-  mean of a rising and a falling edge (the energy of one input cycle / 2, which is what sets
-  the line's power at a given edge rate), both edges reported; and the limit scales with
-  VDD^2 over the supply range (15 fJ at 1.2 V, 18.2 fJ at 1.32 V), because every term of the
-  energy is a C V^2.
+  kept).** Every term of the energy is a C V^2, and the brief's load alone costs
+  `(5 fF + C_in) VDD^2 = 11.3 fJ` per rising edge at 1.2 V and 13.7 fJ at 1.32 V: a flat
+  15 fJ over the +-10 % supply range is 21 % tighter at the top, so the limit scales as
+  (VDD/1.2 V)^2 (18.2 fJ at 1.32 V). A sizing descent at typical
+  (`python -m egret_taps.analysis.pareto`, plot below) found the lowest rising-edge energy
+  meeting the 60 ps row at 14.0 fJ (58.6 ps, with a minimum-size pull-down): 7 % energy and
+  2 % delay margin before any layout parasitic. The figure is therefore the mean of a rising
+  and a falling edge (one input cycle's energy / 2, which is what sets the line's power at
+  a given edge rate); both edges are reported beside it.
+
+  ![energy vs delay](img/energy_delay_pareto.png)
 * **DLL lock <= 2 us, all corners: confirmed** with I_cp = 200 uA and C_hold = 60 pF (hand
   model 0.9-1.5 us).
 * **Hold droop <= 0.5 LSB over 1 ms, typical and 85 C fast: confirmed**, with droop defined
