@@ -50,3 +50,11 @@ help: ## this list
 	@grep -E '^[a-zA-Z_-]+:.*?## ' $(MAKEFILE_LIST) | awk -F':.*?## ' '{printf "  make %-10s %s\n", $$1, $$2}'
 
 .PHONY: venv tile quick test signoff analysis clean distclean help
+
+pareto: $(STAMP) ## energy-delay sizing descent of the element (milestone-1 record; ~15 min on 8 cores)
+	$(PY) -m egret_taps.analysis.pareto
+
+datasheet: $(STAMP) ## regenerate docs/datasheet.md from spec + the figures of the last runs (build/figures)
+	$(PY) -m egret_taps.views.datasheet
+
+.PHONY: pareto datasheet

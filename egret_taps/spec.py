@@ -46,7 +46,7 @@ class Limit:
         return self.value - x if self.kind == "maximum" else x - self.value
 
     def text(self) -> str:
-        return ("<= " if self.kind == "maximum" else ">= ") + f"{self.value:.4g}"
+        return ("<= " if self.kind == "maximum" else ">= ") + f"{self.value:.6g}"
 
 
 @dataclass(frozen=True)
