@@ -1,0 +1,219 @@
+"""Cell layouts: DRC-clean (kit deck, no density), LVS-matched to their xschem netlists with
+device sizes, areas within the spec table, and planted layout faults that must be caught.
+
+One GDS (build/layout/t_layout_cells.gds) holds, side by side, every cell CI checks plus
+the DRC-fault variant of the element, so one DRC run covers them; markers are attributed
+to the cell they are reported in.  LVS runs once per cell (and per LVS fault) on its own
+GDS.  The full set (tap multiplexer, tile, density) is egret_taps.layout.signoff.
+
+Planted faults (each test fails if the fault is NOT caught):
+  (a) open control net: one element of the line with its vctrl track cut -> LVS mismatch
+  (b) poly space cut: an MCTL finger of the element moved Gat.b - 0.05 um from its
+      neighbour -> DRC reports Gat.b in that cell
+  (c) charge-pump guard ring deleted -> the guard-ring check fails (in the DLL tests below)
+  (d) short: out of the element strapped to vss on Metal1 -> LVS mismatch
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from egret_taps import pdk
+
+kdb = pytest.importorskip("klayout.db")
+if shutil.which("klayout") is None or shutil.which("xschem") is None:
+    pytest.skip("klayout / xschem not on PATH", allow_module_level=True)
+try:
+    pdk.kit()
+except pdk.KitMissing as exc:  # pragma: no cover
+    pytest.skip(str(exc), allow_module_level=True)
+
+from egret_taps import spec  # noqa: E402
+from egret_taps.layout import checks as C  # noqa: E402
+from egret_taps.layout import element as E  # noqa: E402
+from egret_taps.layout import line16 as L  # noqa: E402
+from egret_taps.layout import primitives as P  # noqa: E402
+from egret_taps.layout import signoff as S  # noqa: E402
+
+OUT = pdk.BUILD / "layout"
+TOP = "t_layout_cells"
+POLY_FAULT = E.CELL + "_poly_fault"
+WORKERS = int(os.environ.get("EGRET_WORKERS") or os.cpu_count() or 1)
+
+
+def _ci_cells(ly):
+    """(cell, the cells whose markers belong to it) placed in the DRC array."""
+    out = []
+    el = E.element(ly)
+    out.append((el.cell, {E.CELL}))
+    ln = L.line16(ly)
+    out.append((ln.cell, {L.CELL, E.CELL}))
+    bad = E.element(ly, name=POLY_FAULT, poly_fault=True)
+    out.append((bad.cell, {POLY_FAULT}))
+    try:
+        from egret_taps.layout import dll
+        for cell, owned in dll.ci_cells(ly):
+            out.append((cell, owned))
+    except ImportError:
+        pass
+    return out
+
+
+@pytest.fixture(scope="module")
+def array():
+    ly = P.new_layout()
+    top = ly.create_cell(TOP)
+    placed = _ci_cells(ly)
+    y = 0
+    gap = P.du(10.0)
+    owners = {}
+    for cell, owned in placed:
+        b = cell.bbox()
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(-b.left, y - b.bottom)))
+        y += b.height() + gap
+        owners[cell.name] = owned
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / f"{TOP}.gds"
+    ly.write(str(gds))
+    return gds, owners
+
+
+@pytest.fixture(scope="module")
+def drc(array):
+    gds, _ = array
+    res = C.run_drc(gds, TOP, pdk.BUILD / "drc" / TOP, mp=WORKERS)
+    print(res.summary(), f"({res.seconds:.0f} s on {WORKERS} workers)")
+    return res
+
+
+def _markers(drc, cells):
+    found = {k: [m for m in v if m[0] in cells] for k, v in drc.markers.items()}
+    return {k: v for k, v in found.items() if v}
+
+
+def _lvs(builder, case, schematic):
+    """The top cell carries the schematic's name (the kit LVS pairs them by name); the
+    GDS and run folder are named after the case."""
+    ly = P.new_layout()
+    builder(ly)
+    gds = OUT / f"lvs_{case}.gds"
+    ly.write(str(gds))
+    return S.lvs_check(gds, schematic, schematic, pdk.BUILD / "lvs" / f"case_{case}")
+
+
+LVS_CASES = {
+    # case: (builder(ly), schematic = top cell name, must match)
+    "egret_element": (lambda ly: E.element(ly), "egret_element", True),
+    "egret_line16": (lambda ly: L.line16(ly), "egret_line16", True),
+    "fault_open_vctrl": (lambda ly: L.line16(ly, cut_vctrl_at=7), "egret_line16", False),
+    "fault_short_out": (lambda ly: E.element(ly, short_out=True), "egret_element", False),
+}
+
+
+@pytest.fixture(scope="module")
+def lvs():
+    def one(name):
+        b, sch, _ = LVS_CASES[name]
+        return name, _lvs(b, name, sch)
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        return dict(ex.map(one, list(LVS_CASES)))
+
+
+# ---------------------------------------------------------------------------
+# DRC
+# ---------------------------------------------------------------------------
+def test_drc_ran_on_every_cell(array, drc):
+    _, owners = array
+    assert {E.CELL, L.CELL, POLY_FAULT} <= set(owners)
+    assert drc.reports, "no DRC report"
+
+
+@pytest.mark.parametrize("cell", [E.CELL, L.CELL])
+def test_drc_clean(array, drc, cell):
+    _, owners = array
+    bad = _markers(drc, owners[cell])
+    assert not bad, f"{cell}: {bad}"
+
+
+def test_drc_nothing_outside_the_fault_cell(array, drc):
+    """Every marker of the array run is in the deliberately broken cell."""
+    stray = _markers(drc, {c for c in {m[0] for v in drc.markers.values() for m in v}} - {POLY_FAULT})
+    assert not stray, stray
+
+
+def test_fault_b_poly_space_caught_by_drc(drc):
+    bad = _markers(drc, {POLY_FAULT})
+    assert bad.get("Gat.b"), f"poly-space fault not reported as Gat.b: {drc.errors}"
+
+
+# ---------------------------------------------------------------------------
+# LVS
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name", [n for n, c in LVS_CASES.items() if c[2]])
+def test_lvs_match_with_sizes(lvs, name):
+    res, diff = lvs[name]
+    assert res.matched, res.summary()
+    assert not res.warnings, res.warnings
+    assert not diff, diff
+    assert res.devices, "no devices extracted"
+
+
+def test_line_has_all_elements(lvs):
+    res_l, _ = lvs["egret_line16"]
+    res_e, _ = lvs["egret_element"]
+    assert len(res_l.devices) == L.NELEM * len(res_e.devices)
+
+
+def test_fault_a_open_vctrl_caught_by_lvs(lvs):
+    res, _ = lvs["fault_open_vctrl"]
+    assert not res.matched, "LVS matched a line whose element 7 has its vctrl open"
+
+
+def test_fault_d_short_caught_by_lvs(lvs):
+    res, _ = lvs["fault_short_out"]
+    assert not res.matched, "LVS matched an element whose out is strapped to vss"
+
+
+def test_device_totals_catch_a_size_change():
+    """The size comparison itself: a schematic total off by one finger width shows."""
+    sch = {("sg13_lv_pmos", 0.13): 4.0}
+    assert S.device_diff(sch, {("sg13_lv_pmos", 0.13): 4.0}) == []
+    assert S.device_diff(sch, {("sg13_lv_pmos", 0.13): 3.2})
+
+
+# ---------------------------------------------------------------------------
+# Geometry and area
+# ---------------------------------------------------------------------------
+def test_element_sizes_from_netlist():
+    devs = E.element_devices()
+    assert set(devs) == set(E.TOPOLOGY)
+    assert all(d.w > 0 and d.l > 0 for d in devs.values())
+
+
+def test_line_on_element_pitch():
+    ly = P.new_layout()
+    el = E.element(ly, pins=False)
+    ln = L.line16(ly)
+    x0, _, x1, _ = ln.bbox_um()
+    assert x1 - x0 == pytest.approx(L.NELEM * el.params["width"], abs=1e-6)
+    assert el.bbox_um()[0] == pytest.approx(0.0) and el.bbox_um()[2] == pytest.approx(el.params["width"])
+
+
+def test_element_area_within_spec():
+    figs = E.figures()
+    assert [f.key for f in figs] == ["element_area"]
+    j = figs[0].judged()
+    assert j["passed"], j
+    x0, y0, x1, y1 = E.element(P.new_layout()).bbox_um()
+    assert figs[0].value == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-6)
+
+
+def test_area_bench_in_flow():
+    from egret_taps.benches import layout_area
+    keys = {f.key for f in layout_area.figures(())}
+    assert "element_area" in keys
+    rows = spec.load()
+    assert keys <= set(rows)
