@@ -1,0 +1,1245 @@
+"""Parasitic extraction from klayout.db geometry, with coefficients from the kit's ITF.
+
+    extract(cell, gds=None, schematic=None) -> Extraction   build/pex/<cell>.spice
+    extracted_subckt(cell) -> str                            its `.subckt ... .ends` text
+    substitute(netlist_text, cell, subckt_text) -> str       the schematic subckt replaced
+    magic_caps(gds, cell) -> MagicResult                     Magic's extraction (kit tech)
+
+Method
+------
+1. LVS with the kit's own deck (``egret_taps.layout.checks.run_lvs``) against the
+   schematic's LVS netlist.  The ``.lvsdb`` it writes holds the extracted devices (W, L,
+   AS, AD, PS, PD, terminals) and the shapes of every net on every connectivity layer.
+   Those layers are anonymous in the database; each is identified with the drawn kit
+   layer (``pdk.layer``) that contains it (smallest containing layer).
+2. Per net and conductor layer (GatPoly minus gates, Metal1..TopMetal2) the merged shapes
+   are cut into rectangular tiles (horizontal trapezoid decomposition, tiles longer than
+   ``max_tile`` split).  Tiles touching along an edge are joined by sheet-resistance
+   resistors (ITF RPSQ x squares between tile centres); every Cont/Via cut joins the tiles
+   above and below it (ITF RPV per cut).  Source/drain diffusions are nodes reached
+   through their contacts (ITF ContIntActiv RPV per cut); the gate terminal of each finger
+   is joined to its poly with the distributed gate resistance Rsq_poly W / (3 L).
+3. Capacitance per tile (coefficients: :mod:`egret_taps.pex_coeffs`): area and
+   fringe down to whatever lies underneath (the nearest conductor of another net, else the
+   NWell net or the substrate net), fringe up to overhanging conductors, and same-layer
+   coupling over facing edge lengths (klayout ``separation_check`` with projection metrics
+   and shielding), neighbours shielding the fringe.
+4. Resistors below ``r_short`` are shorted (their nodes merged) so short wires stay lumped
+   and long ones (vctrl along the line, tap nets) become RC ladders.
+5. SPICE: the devices as the kit LVS extracted them (named after their schematic
+   counterparts through the LVS cross-reference, `X` lines calling the kit models with
+   w, l, as, ad, ps, pd, ng), plus R and C, in a `.subckt` with the schematic's name and
+   pin order; written to build/pex/<cell>.spice (never committed).
+"""
+from __future__ import annotations
+
+import functools
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import pdk
+from . import pex_coeffs as PC
+
+PEX_DIR = pdk.BUILD / "pex"
+
+# layout builders of the project's cells: cell -> "module:function" returning a Prim
+LAYOUT_BUILDERS = {
+    "egret_element": "egret_taps.layout.element:element",
+    "egret_line16": "egret_taps.layout.line16:line16",
+}
+
+CONDUCTORS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT_LAYERS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+DIFF = "Activ"
+NWELL = "NWell"
+
+
+class PexError(RuntimeError):
+    """Extraction could not run (missing layout, LVS mismatch, unknown layer)."""
+
+
+# ---------------------------------------------------------------------------
+# Geometry as the extractor sees it
+# ---------------------------------------------------------------------------
+@dataclass
+class Terminal:
+    net: str
+    kind: str                              # "sd", "gate", "body"
+    region: kdb.Region                     # terminal shapes (diffusion / gate / well)
+
+
+@dataclass
+class Device:
+    name: str                              # schematic name (e.g. MCTL) or the layout's
+    model: str
+    params: dict                           # W, L (um), AS, AD (um^2), PS, PD (um)
+    terminals: dict[str, Terminal]         # D G S B
+    fingers: int = 1
+
+
+@dataclass
+class Geometry:
+    cell: str
+    dbu: float
+    nets: dict[str, dict[str, kdb.Region]]          # net -> layer -> merged region
+    cuts: dict[str, dict[str, kdb.Region]]          # net -> cut layer -> cuts
+    devices: list[Device] = field(default_factory=list)
+    pins: dict[str, list[tuple[str, kdb.Point]]] = field(default_factory=dict)  # pin -> [(layer, point)]
+    substrate_net: str = "sub"
+    gates: dict[str, kdb.Region] = field(default_factory=dict)   # net -> gate regions
+
+
+def _merged(r: kdb.Region) -> kdb.Region:
+    r = r.dup()
+    r.flatten()
+    r.merge()
+    return r
+
+
+def _drawn(ly: kdb.Layout, top: kdb.Cell, lname: str) -> kdb.Region:
+    a, b = pdk.layer(lname)
+    li = ly.find_layer(a, b)
+    if li is None:
+        return kdb.Region()
+    return _merged(kdb.Region(top.begin_shapes_rec(li)))
+
+
+# drawn kit layer -> extractor layer name
+_DRAWN = {"activ_drw": DIFF, "gatpoly_drw": "GatPoly", "cont_drw": "Cont", "nwell_drw": NWELL,
+          "metal1_drw": "Metal1", "via1_drw": "Via1", "metal2_drw": "Metal2", "via2_drw": "Via2",
+          "metal3_drw": "Metal3", "via3_drw": "Via3", "metal4_drw": "Metal4", "via4_drw": "Via4",
+          "metal5_drw": "Metal5", "topvia1_drw": "TopVia1", "topmetal1_drw": "TopMetal1",
+          "topvia2_drw": "TopVia2", "topmetal2_drw": "TopMetal2"}
+_PIN_OF = {"metal1_drw": "metal1_pin", "metal2_drw": "metal2_pin", "metal3_drw": "metal3_pin",
+           "metal4_drw": "metal4_pin", "metal5_drw": "metal5_pin", "topmetal1_drw": "topmetal1_pin",
+           "topmetal2_drw": "topmetal2_pin"}
+_TEXT_OF = {"Metal1": "metal1_text", "Metal2": "metal2_text", "Metal3": "metal3_text",
+            "Metal4": "metal4_text", "Metal5": "metal5_text", "TopMetal1": "topmetal1_text",
+            "TopMetal2": "topmetal2_text"}
+
+
+def drawn_layers(ly: kdb.Layout, top: kdb.Cell) -> dict[str, kdb.Region]:
+    """Extractor layer -> merged drawn region (pin shapes counted with their metal)."""
+    out = {}
+    for lname, key in _DRAWN.items():
+        try:
+            r = _drawn(ly, top, lname)
+            if lname in _PIN_OF:
+                r = _merged(r + _drawn(ly, top, _PIN_OF[lname]))
+        except KeyError:
+            continue
+        if not r.is_empty():
+            out[key] = r
+    return out
+
+
+# when a connectivity layer lies inside several drawn layers (a tap is inside its Activ and
+# its Metal1 rail), the first of this list that contains it names it
+_PRIORITY = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2", "GatPoly", DIFF, NWELL,
+             "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def classify_layers(l2n, drawn: dict[str, kdb.Region]) -> dict[str, str]:
+    """Name every connectivity layer of an lvsdb/l2n database after the drawn layer that
+    contains it (to 1 % of its area; the lowest in the stack when several do).  Layers
+    contained in none (substrate and p-well helpers) are left out."""
+    out = {}
+    for name in l2n.layer_names():
+        r = _merged(l2n.layer_by_name(name))
+        if r.is_empty():
+            continue
+        for key in _PRIORITY:
+            d = drawn.get(key)
+            if d is not None and (r - d).area() <= 0.01 * r.area():
+                out[name] = key
+                break
+    return out
+
+
+def _layout_net_names(lvs: kdb.LayoutVsSchematic, circuit) -> tuple[dict, dict]:
+    """Layout net -> schematic-side name, layout device -> schematic device name."""
+    nets, devs = {}, {}
+    xref = lvs.xref()
+    for cp in xref.each_circuit_pair():
+        if cp.first() is None or cp.first().name != circuit.name:
+            continue
+        for np_ in xref.each_net_pair(cp):
+            if np_.first() is not None:
+                nets[np_.first().expanded_name()] = (np_.second().name if np_.second() else None)
+        for dp in xref.each_device_pair(cp):
+            if dp.first() is not None and dp.second() is not None:
+                devs[dp.first().id()] = dp.second().name
+    return nets, devs
+
+
+def geometry_from_lvsdb(lvsdb: Path, gds: Path, cell: str) -> Geometry:
+    """Net shapes and devices of `cell` from the kit LVS database (plus pin labels from the GDS)."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} has no cell {cell}")
+    drawn = drawn_layers(ly, top)
+    cls = classify_layers(lvs, drawn)
+    circuit = lvs.netlist().circuit_by_name(cell)
+    if circuit is None:
+        raise PexError(f"lvsdb {lvsdb} has no circuit {cell}")
+    net_sch, dev_sch = _layout_net_names(lvs, circuit)
+
+    def net_name(net) -> str:
+        n = net.name or ""
+        if n and not n.startswith("$"):
+            return n
+        s = net_sch.get(net.expanded_name())
+        return s.lower() if s else net.expanded_name().replace("$", "n")
+
+    nets: dict = {}
+    cuts: dict = {}
+    gates: dict = defaultdict(kdb.Region)
+    layer_of = {lvs.layer_index(lvs.layer_by_name(n)): k for n, k in cls.items()}
+    for net in circuit.each_net():
+        name = net_name(net)
+        per: dict[str, kdb.Region] = defaultdict(kdb.Region)
+        for lname, key in cls.items():
+            r = lvs.shapes_of_net(net, lvs.layer_by_name(lname), True)
+            if not r.is_empty():
+                per[key] += r
+        per = {k: _merged(v) for k, v in per.items()}
+        nets[name] = {k: v for k, v in per.items() if k not in CUT_LAYERS}
+        cuts[name] = {k: v for k, v in per.items() if k in CUT_LAYERS}
+    # substrate net: the one owning the pwell / substrate helper layers (not classified)
+    sub = None
+    unclassified = [n for n in lvs.layer_names() if n not in cls and not _merged(lvs.layer_by_name(n)).is_empty()]
+    best_area = -1.0
+    for net in circuit.each_net():
+        a = sum(lvs.shapes_of_net(net, lvs.layer_by_name(n), True).area() for n in unclassified)
+        if a > best_area:
+            best_area, sub = a, net_name(net)
+    devices = []
+    ily = lvs.internal_layout()
+    for d in circuit.each_device():
+        dc = d.device_class()
+        params = {p.name: d.parameter(p.name) for p in dc.parameter_definitions()}
+        shapes = _device_shapes(ily, d, layer_of)
+        terms = {}
+        for t in dc.terminal_definitions():
+            net = d.net_for_terminal(t.id())
+            name = net_name(net)
+            if t.name == "G":
+                kind, reg = "gate", shapes.get("GatPoly", kdb.Region())
+                gates[name] += reg
+            elif t.name == "B":
+                kind, reg = "body", kdb.Region()
+            else:
+                kind = "sd"
+                diff_net = nets.get(name, {}).get(DIFF, kdb.Region())
+                reg = shapes.get(DIFF, kdb.Region()).interacting(diff_net) if not diff_net.is_empty() else kdb.Region()
+            # the primary finger's terminal shapes as the kit LVS reports them
+            ref = next(r for r in net.each_terminal() if r.device().id() == d.id() and r.terminal_id() == t.id())
+            for r in lvs.shapes_of_terminal(ref).values():
+                if kind != "gate":
+                    reg += r
+            terms[t.name] = Terminal(name, kind, _merged(reg))
+        dname = re.sub(r"[^A-Za-z0-9_]", "_", dev_sch.get(d.id()) or d.expanded_name().replace("$", "D"))
+        devices.append(Device(dname, dc.name, params, terms, max(1, shapes.get("GatPoly", kdb.Region()).count())))
+    pins = _pins_from_gds(ly, top, nets)
+    return Geometry(cell, ly.dbu, nets, cuts, devices, pins, sub, {k: _merged(v) for k, v in gates.items()})
+
+
+def _device_shapes(ily: kdb.Layout, d, layer_of: dict) -> dict[str, kdb.Region]:
+    """Geometry of a device and every finger combined into it (the abstracts the kit LVS
+    merged), in top-cell database units, per extractor layer."""
+    dbu = ily.dbu
+    out: dict = defaultdict(kdb.Region)
+    abstracts = [(d.device_abstract, kdb.DCplxTrans())] + [(a.device_abstract, a.trans) for a in d.each_combined_abstract()]
+    for da, rel in abstracts:
+        t = d.trans * rel
+        it = kdb.ICplxTrans(t.mag, t.angle, t.is_mirror(), int(round(t.disp.x / dbu)), int(round(t.disp.y / dbu)))
+        cell = ily.cell(da.cell_index())
+        for li in ily.layer_indexes():
+            key = layer_of.get(li)
+            if key is None:
+                continue
+            for sh in cell.shapes(li).each():
+                if sh.is_polygon() or sh.is_box() or sh.is_path():
+                    out[key].insert(sh.polygon.transformed(it))
+    return {k: _merged(v) for k, v in out.items()}
+
+
+def _pins_from_gds(ly, top, nets) -> dict[str, list[tuple[str, kdb.Point]]]:
+    pins: dict = defaultdict(list)
+    for key, tl in _TEXT_OF.items():
+        try:
+            a, b = pdk.layer(tl)
+        except KeyError:
+            continue
+        li = ly.find_layer(a, b)
+        if li is None:
+            continue
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = sh.text.transformed(it.trans())
+                pins[t.string].append((key, t.trans.disp.to_p() if hasattr(t.trans.disp, "to_p") else kdb.Point(t.x, t.y)))
+            it.next()
+    return dict(pins)
+
+
+def geometry_from_gds(gds: Path, cell: str, substrate_net: str = "sub") -> Geometry:
+    """Connectivity of the routing layers only (GatPoly/Cont/Metal/Via), nets named by their
+    Metal text labels: for test structures without devices."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    regs = {}
+    for lname, key in _DRAWN.items():
+        if key in (DIFF, NWELL):
+            continue
+        a, b = pdk.layer(lname)
+        regs[key] = l2n.make_layer(ly.layer(a, b), key)
+    texts = {}
+    for key, tl in _TEXT_OF.items():
+        a, b = pdk.layer(tl)
+        texts[key] = l2n.make_text_layer(ly.layer(a, b), key + "_t")
+    order = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+             "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+    for a, b in zip(order, order[1:]):
+        l2n.connect(regs[a])
+        l2n.connect(regs[a], regs[b])
+    l2n.connect(regs[order[-1]])
+    for key, t in texts.items():
+        l2n.connect(regs[key], t)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(cell)
+    nets, cuts = {}, {}
+    for i, net in enumerate(circ.each_net()):
+        name = net.name or f"n{i}"
+        per = {k: _merged(l2n.shapes_of_net(net, r, True)) for k, r in regs.items()}
+        per = {k: v for k, v in per.items() if not v.is_empty()}
+        nets[name] = {k: v for k, v in per.items() if k not in CUT_LAYERS}
+        cuts[name] = {k: v for k, v in per.items() if k in CUT_LAYERS}
+    nets.setdefault(substrate_net, {})
+    cuts.setdefault(substrate_net, {})
+    pins = _pins_from_gds(ly, top, nets)
+    return Geometry(cell, ly.dbu, nets, cuts, [], pins, substrate_net)
+
+
+# ---------------------------------------------------------------------------
+# Tiles and the RC network
+# ---------------------------------------------------------------------------
+@dataclass
+class Tile:
+    id: int
+    net: str
+    layer: str
+    box: kdb.Box
+    node: int = -1                    # network node
+
+
+class TileIndex:
+    """Boxes per layer with a coarse grid for point / box queries."""
+
+    def __init__(self, cell_size: int):
+        self.g = cell_size
+        self.grid: dict = defaultdict(list)
+
+    def _cells(self, box: kdb.Box):
+        for i in range(box.left // self.g, box.right // self.g + 1):
+            for j in range(box.bottom // self.g, box.top // self.g + 1):
+                yield (i, j)
+
+    def add(self, t: Tile):
+        for c in self._cells(t.box):
+            self.grid[c].append(t)
+
+    def query(self, box: kdb.Box) -> list[Tile]:
+        seen, out = set(), []
+        for c in self._cells(box):
+            for t in self.grid.get(c, ()):
+                if t.id not in seen and t.box.touches(box):
+                    seen.add(t.id)
+                    out.append(t)
+        return out
+
+    def at(self, p: kdb.Point) -> list[Tile]:
+        return [t for t in self.query(kdb.Box(p, p)) if t.box.contains(p)]
+
+
+@dataclass
+class Network:
+    names: list[str] = field(default_factory=list)          # node -> name hint (net)
+    res: list[tuple[int, int, float]] = field(default_factory=list)
+    caps: list[tuple[int, int, float]] = field(default_factory=list)   # farads
+    cap_kind: list[str] = field(default_factory=list)
+    dev_nodes: dict[str, dict[str, int]] = field(default_factory=dict)
+    pin_node: dict[str, int] = field(default_factory=dict)
+
+    def node(self, net: str) -> int:
+        self.names.append(net)
+        return len(self.names) - 1
+
+
+@dataclass
+class Options:
+    max_tile_um: float = 1.0          # tiles longer than this are split (RC resolution)
+    r_short: float = 2.0              # ohm: resistors below are shorted after building
+    s_max_um: float = 2.0             # same-layer coupling search distance
+    lumped: bool = False              # every net one node (capacitance only)
+    c_min_f: float = 0.0              # drop coupling caps below (F)
+
+
+def _rects(region: kdb.Region, max_len: int) -> list[kdb.Box]:
+    boxes = []
+    for poly in region.each():
+        for tp in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+            b = tp.bbox()
+            if b.width() <= 0 or b.height() <= 0:
+                continue
+            nx = max(1, math.ceil(b.width() / max_len)) if b.width() > max_len else 1
+            ny = max(1, math.ceil(b.height() / max_len)) if b.height() > max_len else 1
+            for i in range(nx):
+                x0 = b.left + (b.width() * i) // nx
+                x1 = b.left + (b.width() * (i + 1)) // nx
+                for j in range(ny):
+                    y0 = b.bottom + (b.height() * j) // ny
+                    y1 = b.bottom + (b.height() * (j + 1)) // ny
+                    boxes.append(kdb.Box(x0, y0, x1, y1))
+    return boxes
+
+
+def _shared(a: kdb.Box, b: kdb.Box) -> tuple[str, int, int] | None:
+    """How two touching boxes share an edge: ('x', x0, overlap) or ('y', y0, overlap)."""
+    if a.right == b.left or b.right == a.left:
+        ov = min(a.top, b.top) - max(a.bottom, b.bottom)
+        if ov > 0:
+            return ("x", a.right if a.right == b.left else a.left, ov)
+    if a.top == b.bottom or b.top == a.bottom:
+        ov = min(a.right, b.right) - max(a.left, b.left)
+        if ov > 0:
+            return ("y", a.top if a.top == b.bottom else a.bottom, ov)
+    return None
+
+
+class Extractor:
+    def __init__(self, geo: Geometry, opts: Options | None = None, stack: PC.Stack | None = None):
+        self.geo = geo
+        self.o = opts or Options()
+        self.st = stack or PC.stack()
+        self.dbu = geo.dbu
+        self.net = Network()
+        self.tiles: list[Tile] = []
+        self.index: dict[str, TileIndex] = {}
+        self.targets: dict[str, list[tuple[kdb.Region, str, int]]] = {}   # layer -> (region, net, node)
+        self.net_node: dict[str, int] = {}
+        self.log: dict = defaultdict(float)
+
+    # ---- helpers ------------------------------------------------------------
+    def um(self, v) -> float:
+        return v * self.dbu
+
+    def layers_present(self) -> list[str]:
+        have = {k for per in self.geo.nets.values() for k in per}
+        return [c for c in CONDUCTORS if c in have]
+
+    def main_node(self, net: str) -> int:
+        """A net's reference node: its pin node, else the node of its first tile."""
+        if net not in self.net_node:
+            if net in self.net.pin_node:
+                self.net_node[net] = self.net.pin_node[net]
+            else:
+                first = next((t for t in self.tiles if t.net == net and t.layer != DIFF), None) \
+                    or next((t for t in self.tiles if t.net == net), None)
+                self.net_node[net] = first.node if first else self.net.node(net)
+        return self.net_node[net]
+
+    # ---- build ----------------------------------------------------------------
+    def build(self) -> Network:
+        g = self.geo
+        cell = int(round(2.0 / self.dbu))
+        max_len = int(round(self.o.max_tile_um / self.dbu))
+        for layer in self.layers_present() + [DIFF]:
+            self.index[layer] = TileIndex(cell)
+        # gates are devices, not routing: poly tiles exclude every gate (poly over the channel)
+        gates_all = kdb.Region()
+        for reg in g.gates.values():
+            gates_all += reg
+        gates_all.merge()
+        for net, per in g.nets.items():
+            for layer, reg in per.items():
+                if layer not in CONDUCTORS:
+                    continue
+                if layer == "GatPoly":
+                    reg = reg - gates_all
+                for b in _rects(reg, max_len):
+                    t = Tile(len(self.tiles), net, layer, b)
+                    t.node = self.net.node(net)
+                    self.tiles.append(t)
+                    self.index[layer].add(t)
+        self._sheet_resistors()
+        self._diffusion_nodes()
+        self._cut_resistors()
+        self._pins()
+        self._device_terminals()
+        self._capacitances()
+        return self.net
+
+    def _sheet_resistors(self):
+        for layer, idx in self.index.items():
+            if layer == DIFF:
+                continue
+            rs = self.st.rsheet(layer)
+            for t in (x for x in self.tiles if x.layer == layer):
+                for u in idx.query(t.box):
+                    if u.id <= t.id or u.net != t.net:
+                        continue
+                    sh = _shared(t.box, u.box)
+                    if sh is None:
+                        continue
+                    axis, pos, _ = sh
+                    if axis == "x":
+                        r = rs * (abs(pos - t.box.center().x) / t.box.height() + abs(u.box.center().x - pos) / u.box.height())
+                    else:
+                        r = rs * (abs(pos - t.box.center().y) / t.box.width() + abs(u.box.center().y - pos) / u.box.width())
+                    self.net.res.append((t.node, u.node, max(r, 1e-6)))
+
+    def _diffusion_nodes(self):
+        """One node per connected diffusion region (S/D or tap): a target for capacitance,
+        reached from Metal1 through its contacts."""
+        self.diff_tiles: list[Tile] = []
+        for net, per in self.geo.nets.items():
+            reg = per.get(DIFF)
+            if reg is None:
+                continue
+            for poly in reg.each():
+                t = Tile(len(self.tiles), net, DIFF, poly.bbox())
+                t.node = self.net.node(net)
+                t.poly = kdb.Region(poly)  # type: ignore[attr-defined]
+                self.tiles.append(t)
+                self.diff_tiles.append(t)
+                self.index[DIFF].add(t)
+
+    def _tile_at(self, layer: str, net: str, p: kdb.Point) -> Tile | None:
+        idx = self.index.get(layer)
+        if idx is None:
+            return None
+        for t in idx.at(p):
+            if t.net == net and (layer != DIFF or t.poly.interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1))).count()):
+                return t
+        return None
+
+    def _cut_resistors(self):
+        pairs = {"Cont": (None, "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
+                 "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"),
+                 "TopVia2": ("TopMetal1", "TopMetal2")}
+        groups: dict = defaultdict(list)
+        self.unplaced_cuts = 0
+        for net, per in self.geo.cuts.items():
+            for cl, reg in per.items():
+                lower, upper = pairs[cl]
+                for poly in reg.each():
+                    p = poly.bbox().center()
+                    up = self._tile_at(upper, net, p)
+                    if cl == "Cont":
+                        lo = self._tile_at("GatPoly", net, p)
+                        rpv = PC.contact_rpv("GatPoly")
+                        if lo is None:
+                            lo = self._tile_at(DIFF, net, p)
+                            rpv = PC.contact_rpv(DIFF)
+                    else:
+                        lo = self._tile_at(lower, net, p)
+                        rpv = self.st.via_between(lower, upper).rpv
+                    if up is None or lo is None:
+                        self.unplaced_cuts += 1
+                        continue
+                    groups[(lo.node, up.node)].append(rpv)
+        for (a, b), rs in groups.items():
+            self.net.res.append((a, b, 1.0 / sum(1.0 / r for r in rs)))
+
+    def _device_terminals(self):
+        rs_poly = self.st.rsheet("GatPoly")
+        rs_diff = self.st.rsheet(DIFF)
+        for d in self.geo.devices:
+            nodes = {}
+            for tname, term in d.terminals.items():
+                n = self.net.node(term.net)
+                nodes[tname] = n
+                if term.kind == "sd":
+                    hit = [t for t in self.index[DIFF].query(term.region.bbox())
+                           if t.net == term.net and not (t.poly & term.region).is_empty()]
+                    if not hit:
+                        self.net.res.append((n, self.main_node(term.net), 1e-3))
+                        continue
+                    for t in hit:
+                        b = t.box
+                        short, long_ = sorted((b.width(), b.height()))
+                        self.net.res.append((n, t.node, max(rs_diff * 0.5 * short / long_, 1e-3)))
+                elif term.kind == "gate":
+                    for poly in term.region.each():
+                        gb = poly.bbox()
+                        near = [t for t in self.index.get("GatPoly", TileIndex(1)).query(gb.enlarged(1, 1))
+                                if t.net == term.net and _shared(t.box, gb) is not None]
+                        if not near:
+                            self.net.res.append((n, self.main_node(term.net), 1e-3))
+                            continue
+                        t = max(near, key=lambda u: _shared(u.box, gb)[2])
+                        axis = _shared(t.box, gb)[0]
+                        # current enters across the shared edge and runs along the finger (its W)
+                        w_len, l_cross = (gb.width(), gb.height()) if axis == "x" else (gb.height(), gb.width())
+                        self.net.res.append((n, t.node, rs_poly * w_len / (3.0 * l_cross)))
+                else:  # body: nearest diffusion tie of its net, else the net's node
+                    c = term.region.bbox().center()
+                    ties = [t for t in self.diff_tiles if t.net == term.net]
+                    if ties:
+                        t = min(ties, key=lambda u: u.box.center().distance(c))
+                        self.net.res.append((n, t.node, 1e-3))
+                    else:
+                        self.net.res.append((n, self.main_node(term.net), 1e-3))
+            self.net.dev_nodes[d.name] = nodes
+
+    def _pins(self):
+        for pin, spots in self.geo.pins.items():
+            if pin not in self.geo.nets:
+                continue
+            for layer, p in spots:
+                t = self._tile_at(layer, pin, p)
+                if t is not None:
+                    self.net.pin_node[pin] = t.node
+                    break
+        sub = self.geo.substrate_net
+        if sub not in self.net.pin_node:
+            self.net.pin_node[sub] = self.main_node(sub)
+
+    # ---- capacitance ------------------------------------------------------------
+    def _below(self, layer: str) -> list[str]:
+        order = [DIFF] + CONDUCTORS
+        i = order.index(layer)
+        return [x for x in order[:i][::-1] if x in self.index]
+
+    def _above(self, layer: str) -> list[str]:
+        order = [DIFF] + CONDUCTORS
+        i = order.index(layer)
+        return [x for x in order[i + 1:] if x in self.index]
+
+    def _target_shapes(self, layer: str, box: kdb.Box):
+        """(net, node, region) of the shapes of `layer` that a box overlaps: tiles, plus gate
+        regions for GatPoly (the gate node of their device is not needed: the gate net's
+        reference node stands for them)."""
+        out = []
+        for t in self.index[layer].query(box):
+            out.append((t.net, t.node, t.poly if layer == DIFF else kdb.Region(t.box)))
+        if layer == "GatPoly":
+            for net, reg in self.geo.gates.items():
+                part = reg & kdb.Region(box)
+                if not part.is_empty():
+                    out.append((net, self.main_node(net), part))
+        return out
+
+    def _land(self, layer: str, net: str, probe: kdb.Region, coef) -> list[tuple[int, float]]:
+        """Distribute a probe region (area under a tile, or a fringe strip) over what lies
+        below it, nearest conductor first: [(node, area_fraction_weighted_coef)] where coef
+        (lower_layer or None) gives the coefficient per unit of the probe's measure."""
+        rest = probe.dup()
+        total = probe.area()
+        out = []
+        if total <= 0:
+            return out
+        for lower in self._below(layer):
+            if rest.is_empty():
+                break
+            covered = kdb.Region()
+            for onet, onode, oreg in self._target_shapes(lower, rest.bbox()):
+                part = rest & oreg
+                a = part.area()
+                if a <= 0:
+                    continue
+                covered += part
+                if onet != net:
+                    out.append((onode, a / total * coef(lower)))
+            if not covered.is_empty():
+                rest -= covered
+        a = rest.area()
+        if a > 0:
+            node, _ = self._ground_at(rest)
+            out.append((node, a / total * coef(None)))
+        return out
+
+    def _ground_at(self, reg: kdb.Region):
+        """The NWell net under a region (largest overlap), else the substrate net."""
+        best, best_a = None, 0
+        for net, per in self.geo.nets.items():
+            w = per.get(NWELL)
+            if w is None:
+                continue
+            a = (reg & w).area()
+            if a > best_a:
+                best, best_a = net, a
+        if best is not None and best_a >= 0.5 * reg.area():
+            return self.main_node(best), best
+        return self.main_node(self.geo.substrate_net), self.geo.substrate_net
+
+    def _cap(self, a: int, b: int, c_af: float, kind: str):
+        if a == b or c_af <= 0:
+            return
+        self.net.caps.append((a, b, c_af * 1e-18))
+        self.net.cap_kind.append(kind)
+
+    def _capacitances(self):
+        st = self.st
+        smax = int(round(self.o.s_max_um / self.dbu))
+        dbu2 = self.dbu ** 2
+        # same-layer facing pairs per tile: (length_um, spacing_um, other tile or None)
+        for layer in self.layers_present():
+            tiles = [t for t in self.tiles if t.layer == layer]
+            if not tiles:
+                continue
+            by_net: dict = defaultdict(kdb.Region)
+            for t in tiles:
+                by_net[t.net].insert(t.box)
+            if layer == "GatPoly":
+                # the poly continues over the gates: its edges there are no edges
+                for net, g in self.geo.gates.items():
+                    by_net[net] += g
+            for r in by_net.values():
+                r.merge()
+            all_layer = kdb.Region()
+            for r in by_net.values():
+                all_layer += r
+            all_layer.merge()
+            idx = self.index[layer]
+            facing: dict = defaultdict(list)   # tile id -> [(len, s, other tile or None)]
+            for net, reg in by_net.items():
+                others = all_layer - reg
+                pairs = reg.separation_check(others, smax, False, kdb.Metrics.Projection) \
+                    if not others.is_empty() else kdb.EdgePairs()
+                own = reg.space_check(smax, False, kdb.Metrics.Projection)
+                for ep in pairs.each():
+                    for t, L, s, u, h in self._split_pair(idx, net, ep.first, ep.second, ep.distance(), False):
+                        facing[t.id].append((L, s, u, h))
+                for ep in own.each():
+                    for e, o in ((ep.first, ep.second), (ep.second, ep.first)):
+                        for t, L, s, u, h in self._split_pair(idx, net, e, o, ep.distance(), True):
+                            facing[t.id].append((L, s, None, h))
+            for t in tiles:
+                self._tile_caps(t, by_net[t.net], facing.get(t.id, []), dbu2)
+
+    def _split_pair(self, idx: TileIndex, net: str, e: kdb.Edge, o: kdb.Edge, dist: int, own: bool):
+        """Cut the facing part `e` of an edge pair into the tiles of `net` it runs along:
+        [(tile, length um, spacing um, facing tile of the other net or None)]."""
+        out = []
+        s = max(self.um(dist), 1e-3)
+        horiz = e.dy() == 0
+        if not horiz and e.dx() != 0:
+            t = next((x for x in idx.query(e.bbox()) if x.net == net), None)
+            if t is not None:
+                out.append((t, self.um(e.length()), s, None, self._local_h(t.layer, e.bbox() + o.bbox())))
+            return out
+        lo_e, hi_e = sorted((e.p1.x, e.p2.x) if horiz else (e.p1.y, e.p2.y))
+        line = e.p1.y if horiz else e.p1.x
+        for t in idx.query(e.bbox()):
+            if t.net != net:
+                continue
+            b = t.box
+            if horiz and not (b.bottom == line or b.top == line):
+                continue
+            if not horiz and not (b.left == line or b.right == line):
+                continue
+            lo = max(lo_e, b.left if horiz else b.bottom)
+            hi = min(hi_e, b.right if horiz else b.top)
+            if hi <= lo:
+                continue
+            u = None
+            if not own:
+                mid = (lo + hi) // 2
+                if o.dy() == 0 and horiz:
+                    p = kdb.Point(mid, o.p1.y)
+                elif o.dx() == 0 and not horiz:
+                    p = kdb.Point(o.p1.x, mid)
+                else:
+                    p = kdb.Point((o.p1.x + o.p2.x) // 2, (o.p1.y + o.p2.y) // 2)
+                cand = [x for x in idx.query(kdb.Box(p, p)) if x.net != net]
+                if not cand:   # projection point off the other edge: nearest point of it
+                    cand = [x for x in idx.query(o.bbox()) if x.net != net]
+                u = cand[0] if cand else None
+            if horiz:
+                gap = kdb.Box(lo, min(line, o.p1.y), hi, max(line, o.p1.y))
+            else:
+                gap = kdb.Box(min(line, o.p1.x), lo, max(line, o.p1.x), hi)
+            out.append((t, self.um(hi - lo), s, u, self._local_h(t.layer, gap)))
+        return out
+
+    def _local_h(self, layer: str, gap: kdb.Box) -> float:
+        """Equivalent height of `layer` over what lies under a gap: the nearest lower layer
+        covering half of it, else the substrate (the plane the lateral field closes on)."""
+        area = gap.area()
+        if area <= 0:
+            return self.st.h_over(layer)
+        for lower in self._below(layer):
+            cov = 0
+            for t in self.index[lower].query(gap):
+                cov += (t.box & gap).area()
+            if lower == "GatPoly":
+                for g in self.geo.gates.values():
+                    cov += (g & kdb.Region(gap)).area()
+            if cov >= 0.5 * area:
+                return self.st.h_over(layer, lower)
+        return self.st.h_over(layer)
+
+    def _tile_caps(self, t: Tile, net_reg: kdb.Region, facing: list, dbu2: float):
+        st, layer, net = self.st, t.layer, t.net
+        box = kdb.Region(t.box)
+        # 1. area down
+        for node, c in self._land(layer, net, box, lambda lo: st.area_cap(layer, lo) * t.box.area() * dbu2):
+            self._cap(t.node, node, c, f"area:{layer}")
+        # external edges of this tile (boundary of the net's merged shape)
+        ext = kdb.Edges(t.box) & net_reg.edges()
+        ext_len = sum(self.um(e.length()) for e in ext.each())
+        if ext_len <= 0:
+            return
+        faced = list(facing)
+        faced_len = sum(f[0] for f in faced)
+        free_len = max(0.0, ext_len - faced_len)
+        # shielding-weighted edge length: free edges count fully, faced ones by shield(s)
+        eff_len = free_len + sum(L * st.shield(layer, s, h) for L, s, _, h in faced)
+        eff_len = min(eff_len, ext_len)
+        # 2. fringe down: strips outside each external edge, as wide as the height to the substrate
+        reach = int(round(st.h_equiv(layer) / self.dbu))
+        strips = kdb.Region()
+        for e in ext.each():
+            strips += self._strip(e, reach)
+        strips -= net_reg
+        if not strips.is_empty() and eff_len > 0:
+            for node, c in self._land(layer, net, strips, lambda lo: st.fringe(layer, lo) * eff_len):
+                self._cap(t.node, node, c, f"fringe:{layer}")
+        # 3. fringe up to overhanging conductors of other nets
+        for upper in self._above(layer):
+            h_up = int(round(st.conductors[layer].er_around * st.eff(st.top(layer), st.bottom(upper)) / self.dbu))
+            strips_up = kdb.Region()
+            for e in ext.each():
+                strips_up += self._strip(e, h_up)
+            strips_up -= net_reg
+            tot = strips_up.area()
+            if tot <= 0:
+                continue
+            hit = False
+            for o in self.index[upper].query(strips_up.bbox()):
+                if o.net == net:
+                    continue
+                a = (strips_up & kdb.Region(o.box)).area()
+                if a > 0:
+                    hit = True
+                    self._cap(t.node, o.node, st.fringe(layer, upper, up=True) * eff_len * a / tot, f"fringe_up:{layer}")
+            if hit:
+                break
+        # 4. same-layer coupling (each pair once: from the tile with the lower id)
+        for L, s, u, h in faced:
+            if u is None or u.net == net or u.id < t.id:
+                continue
+            w = min(self.um(min(t.box.width(), t.box.height())), self.um(min(u.box.width(), u.box.height())))
+            self._cap(t.node, u.node, st.coupling(layer, s, w, h) * L, f"coupling:{layer}")
+
+    @staticmethod
+    def _strip(e: kdb.Edge, width: int) -> kdb.Region:
+        """Box `width` wide outside edge e (outside = left of the edge: KLayout hulls run clockwise)."""
+        dx, dy = e.dx(), e.dy()
+        n = math.hypot(dx, dy)
+        if n == 0:
+            return kdb.Region()
+        ox, oy = int(round(-dy / n * width)), int(round(dx / n * width))
+        poly = kdb.Polygon([e.p1, e.p2, kdb.Point(e.p2.x + ox, e.p2.y + oy), kdb.Point(e.p1.x + ox, e.p1.y + oy)])
+        return kdb.Region(poly)
+
+
+# ---------------------------------------------------------------------------
+# Reduction and SPICE
+# ---------------------------------------------------------------------------
+class _UF:
+    def __init__(self, n):
+        self.p = list(range(n))
+
+    def find(self, a):
+        while self.p[a] != a:
+            self.p[a] = self.p[self.p[a]]
+            a = self.p[a]
+        return a
+
+    def union(self, a, b, keep=None):
+        ra, rb = self.find(a), self.find(b)
+        if ra == rb:
+            return
+        if keep is not None and rb in keep and ra not in keep:
+            ra, rb = rb, ra
+        self.p[rb] = ra
+
+
+@dataclass
+class Reduced:
+    node_name: dict[int, str]
+    res: dict[tuple[int, int], float]
+    caps: dict[tuple[int, int], float]
+    cap_kind: dict[str, float]
+
+
+def reduce(net: Network, pins: list[str], r_short: float, lumped: bool, c_min: float = 0.0) -> Reduced:
+    n = len(net.names)
+    uf = _UF(n)
+    pin_nodes = {net.pin_node[p] for p in pins if p in net.pin_node}
+    for a, b, r in net.res:
+        if lumped or r < r_short:
+            uf.union(a, b, keep=pin_nodes)
+    if lumped:
+        # a net is one node even where its shapes are not linked by resistors
+        first: dict = {}
+        for i, name in enumerate(net.names):
+            if name in first:
+                uf.union(first[name], i, keep=pin_nodes)
+            else:
+                first[name] = i
+    roots: dict[int, str] = {}
+    for p in pins:
+        if p in net.pin_node:
+            roots[uf.find(net.pin_node[p])] = p
+    counter: dict = defaultdict(int)
+    names: dict[int, str] = {}
+    for i in range(n):
+        r = uf.find(i)
+        if r in roots:
+            names[r] = roots[r]
+        elif r not in names:
+            counter[net.names[r]] += 1
+            names[r] = f"{net.names[r]}_n{counter[net.names[r]]}"
+    res: dict = defaultdict(float)
+    for a, b, r in net.res:
+        ra, rb = uf.find(a), uf.find(b)
+        if ra == rb:
+            continue
+        key = (min(ra, rb), max(ra, rb))
+        res[key] += 1.0 / r
+    caps: dict = defaultdict(float)
+    kinds: dict = defaultdict(float)
+    for (a, b, c), k in zip(net.caps, net.cap_kind):
+        ra, rb = uf.find(a), uf.find(b)
+        if ra == rb:
+            continue
+        caps[(min(ra, rb), max(ra, rb))] += c
+        kinds[k] += c
+    caps = {k: v for k, v in caps.items() if v >= c_min}
+    return Reduced({i: names[uf.find(i)] for i in range(n)}, {k: 1.0 / g for k, g in res.items()},
+                   caps, dict(kinds))
+
+
+def spice_text(cell: str, pins: list[str], geo: Geometry, net: Network, red: Reduced, header: str = "") -> str:
+    uf_name = red.node_name
+    lines = [f"* {cell}: post-layout netlist written by egret_taps.pex", f"* {header}".rstrip(),
+             f".subckt {cell} {' '.join(pins)}"]
+    for d in geo.devices:
+        nodes = net.dev_nodes[d.name]
+        root = {k: uf_name[v] for k, v in nodes.items()}
+        p = d.params
+        lines.append(f"X{d.name} {root['D']} {root['G']} {root['S']} {root['B']} {d.model} "
+                     f"w={p['W']:.6g}u l={p['L']:.6g}u as={p.get('AS', 0):.6g}p ad={p.get('AD', 0):.6g}p "
+                     f"ps={p.get('PS', 0):.6g}u pd={p.get('PD', 0):.6g}u ng={d.fingers} m=1")
+    for i, ((a, b), r) in enumerate(sorted(red.res.items()), 1):
+        lines.append(f"R{i} {uf_name[a]} {uf_name[b]} {r:.6g}")
+    for i, ((a, b), c) in enumerate(sorted(red.caps.items()), 1):
+        lines.append(f"C{i} {uf_name[a]} {uf_name[b]} {c:.6g}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Per-net summary (total capacitance, resistance)
+# ---------------------------------------------------------------------------
+def net_caps(text: str, subckt: str | None = None) -> dict[str, float]:
+    """Total capacitance per net (F) of a SPICE text with C lines: node names are mapped to
+    nets by stripping the `_n<k>` ladder suffix."""
+    tot: dict = defaultdict(float)
+    for ln in text.splitlines():
+        tok = ln.split()
+        if not tok or not tok[0][0] in "Cc" or len(tok) < 4:
+            continue
+        try:
+            c = _num(tok[3])
+        except ValueError:
+            continue
+        a, b = (re.sub(r"_n\d+$", "", x) for x in tok[1:3])
+        if a != b:
+            tot[a] += c
+            tot[b] += c
+    return dict(tot)
+
+
+def pair_caps(text: str) -> dict[tuple[str, str], float]:
+    out: dict = defaultdict(float)
+    for ln in text.splitlines():
+        tok = ln.split()
+        if not tok or tok[0][0] not in "Cc" or len(tok) < 4:
+            continue
+        try:
+            c = _num(tok[3])
+        except ValueError:
+            continue
+        a, b = sorted(re.sub(r"_n\d+$", "", x) for x in tok[1:3])
+        if a != b:
+            out[(a, b)] += c
+    return dict(out)
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
+
+
+def _num(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    if not m:
+        raise ValueError(s)
+    v = float(m.group(1))
+    suf = m.group(2).lower()
+    if suf.startswith("meg"):
+        return v * 1e6
+    return v * _SI.get(suf[:1], 1.0) if suf else v
+
+
+# ---------------------------------------------------------------------------
+# Driver
+# ---------------------------------------------------------------------------
+@dataclass
+class Extraction:
+    cell: str
+    spice: Path
+    text: str
+    pins: list[str]
+    net_c: dict[str, float]               # F, total per net (lumped view)
+    devices: list[Device]
+    n_res: int
+    n_cap: int
+    cap_by_kind: dict[str, float]
+    seconds: float
+    lvs_matched: bool
+    unplaced_cuts: int
+    summary: dict = field(default_factory=dict)
+
+
+def schematic_pins(cell: str, text: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise PexError(f"no .subckt {cell} in the schematic netlist")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def cell_gds(cell: str, out_dir: Path) -> Path:
+    """Draw a project cell with its klayout.db builder (LAYOUT_BUILDERS) into out_dir."""
+    spec = LAYOUT_BUILDERS.get(cell)
+    if spec is None:
+        raise PexError(f"no layout builder known for {cell}; pass gds=")
+    import importlib
+    mod, fn = spec.split(":")
+    prim = getattr(importlib.import_module(mod), fn)()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{cell}.gds"
+    prim.layout.write(str(gds))
+    return gds
+
+
+def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, opts: Options | None = None,
+            out: Path | None = None, tag: str = "") -> Extraction:
+    """Full flow for one cell: layout -> kit LVS -> geometry -> RC network -> build/pex/<cell>.spice."""
+    from egret_taps import xschem
+    from egret_taps.layout import checks
+    t0 = time.time()
+    opts = opts or Options()
+    work = PEX_DIR / f"{cell}{tag}"
+    gds = Path(gds) if gds else cell_gds(cell, work)
+    schematic = Path(schematic) if schematic else xschem.netlist(cell, lvs=True)
+    pins = schematic_pins(cell, schematic.read_text())
+    lvs = checks.run_lvs(gds, schematic, cell, run_dir=work / "lvs")
+    if not lvs.matched:
+        raise PexError(f"LVS of {cell} does not match ({lvs.reason}); extraction needs a clean LVS")
+    lvsdb = next(iter(sorted((work / "lvs").glob("*.lvsdb"))))
+    geo = geometry_from_lvsdb(lvsdb, gds, cell)
+    missing = [p for p in pins if p not in geo.nets]
+    if missing:
+        raise PexError(f"pins {missing} of the schematic have no layout net")
+    ex = Extractor(geo, opts)
+    network = ex.build()
+    no_pin = [p for p in pins if p not in network.pin_node]
+    if no_pin:
+        raise PexError(f"pins {no_pin} have no label on a routing tile")
+    red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f)
+    hdr = (f"coefficients: {PC.stack().source}; r_short={opts.r_short} ohm, max_tile={opts.max_tile_um} um, "
+           f"lumped={opts.lumped}")
+    text = spice_text(cell, pins, geo, network, red, hdr)
+    out = Path(out) if out else PEX_DIR / f"{cell}{tag}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    res = Extraction(cell, out, text, pins, net_caps(text), geo.devices, len(red.res), len(red.caps),
+                     red.cap_kind, time.time() - t0, lvs.matched, ex.unplaced_cuts)
+    res.summary = dict(cell=cell, net_c_fF={k: v * 1e15 for k, v in sorted(res.net_c.items())},
+                       n_res=res.n_res, n_cap=res.n_cap, cap_by_kind_fF={k: v * 1e15 for k, v in red.cap_kind.items()},
+                       seconds=round(res.seconds, 2), unplaced_cuts=ex.unplaced_cuts,
+                       devices=[dict(name=d.name, model=d.model, W=d.params["W"], L=d.params["L"], ng=d.fingers)
+                                for d in geo.devices])
+    (PEX_DIR / f"{cell}{tag}.json").write_text(json.dumps(res.summary, indent=1))
+    return res
+
+
+def extract_geometry(geo: Geometry, pins: list[str], opts: Options | None = None) -> tuple[str, Reduced, Network]:
+    """Extraction of a Geometry that needs no LVS (test structures): SPICE text, network."""
+    opts = opts or Options()
+    ex = Extractor(geo, opts)
+    network = ex.build()
+    red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f)
+    return spice_text(geo.cell, pins, geo, network, red), red, network
+
+
+@functools.lru_cache(maxsize=None)
+def _cached_subckt(cell: str, r_short: float, lumped: bool) -> str:
+    return extract(cell, opts=Options(r_short=r_short, lumped=lumped)).text
+
+
+def extracted_subckt(cell: str, r_short: float = Options.r_short, lumped: bool = False) -> str:
+    """`.subckt <cell> <schematic pins> ... .ends` of the extracted netlist (same name and
+    pins as the schematic's), extracting once per process."""
+    text = _cached_subckt(cell, r_short, lumped)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?", text, re.S | re.M | re.I)
+    return m.group(0)
+
+
+def substitute(netlist_text: str, cell: str, subckt_text: str) -> str:
+    """Replace the `.subckt <cell> ... .ends` block of any netlist text (a bench deck) by
+    `subckt_text`; raises if the netlist has no such block or the pins differ."""
+    pat = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
+    m = pat.search(netlist_text)
+    if not m:
+        raise PexError(f"no .subckt {cell} in the netlist to substitute")
+    old_pins = schematic_pins(cell, m.group(0))
+    new_pins = schematic_pins(cell, subckt_text)
+    if old_pins != new_pins:
+        raise PexError(f"pins differ: schematic {old_pins}, extracted {new_pins}")
+    if len(pat.findall(netlist_text)) != 1:
+        raise PexError(f".subckt {cell} defined more than once")
+    return pat.sub(lambda _m: subckt_text if subckt_text.endswith("\n") else subckt_text + "\n", netlist_text, count=1)
+
+
+# ---------------------------------------------------------------------------
+# Magic: the second extractor (kit tech ihp-sg13g2-extract.tech via the kit magicrc)
+# ---------------------------------------------------------------------------
+@dataclass
+class MagicResult:
+    spice: Path
+    text: str
+    net_c: dict[str, float]
+    pair_c: dict[tuple[str, str], float]
+    seconds: float
+
+
+def magic_caps(gds: Path, cell: str, run_dir: Path | None = None) -> MagicResult:
+    """Extract `cell` of `gds` with Magic and the kit's tech (read GDS, extract all,
+    ext2spice with cthresh 0); per-net total capacitance and per-pair capacitance."""
+    run_dir = Path(run_dir or PEX_DIR / "magic" / cell)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*.ext"):
+        f.unlink()
+    out = run_dir / f"{cell}_magic.spice"
+    if out.exists():
+        out.unlink()
+    script = run_dir / "extract.tcl"
+    script.write_text(f"gds read {Path(gds).resolve()}\nload {cell}\nselect top cell\nextract path .\n"
+                      f"extract all\next2spice cthresh 0\next2spice format ngspice\n"
+                      f"ext2spice -o {out.name}\nquit -noprompt\n")
+    rc = pdk.kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    t0 = time.time()
+    proc = subprocess.run([os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(rc),
+                           script.name], cwd=run_dir, env=pdk.sim_env(), capture_output=True, text=True,
+                          timeout=600)
+    (run_dir / "magic.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if not out.exists():
+        raise PexError(f"Magic wrote no netlist (exit {proc.returncode}); see {run_dir}/magic.log")
+    text = out.read_text()
+    return MagicResult(out, text, net_caps(text), pair_caps(text), time.time() - t0)
+
+
+def magic_net_map(magic_text: str, ours: Extraction) -> dict[str, str]:
+    """Magic names internal nets after a point (a_156_126#): map them to ours through the
+    device terminals (same model, W, L and the already-known nets)."""
+    mp = {p: p for p in ours.pins}
+    mdevs = []
+    for ln in magic_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].upper().startswith("X") and len(tok) > 5:
+            mdevs.append(tok[1:6])
+    ours_devs = [(d, d.terminals) for d in ours.devices]
+    changed = True
+    while changed:
+        changed = False
+        for d_, g, s_, b, model in mdevs:
+            for d, terms in ours_devs:
+                if d.model != model:
+                    continue
+                known_g = mp.get(g)
+                if known_g is not None and known_g != terms["G"].net:
+                    continue
+                sd_ours = {terms["D"].net, terms["S"].net}
+                for m_net in (d_, s_, g):
+                    if m_net in mp:
+                        continue
+                    others = [mp.get(x) for x in (d_, s_) if x != m_net and x in mp]
+                    if m_net == g and known_g is None and others and set(others) <= sd_ours:
+                        mp[g] = terms["G"].net
+                        changed = True
+                    elif m_net != g and known_g == terms["G"].net:
+                        cand = sd_ours - set(others)
+                        if len(cand) == 1 and others:
+                            mp[m_net] = cand.pop()
+                            changed = True
+    return mp
+
+
+def compare_magic(ours: Extraction, mres: MagicResult) -> dict[str, dict]:
+    """Per net: our lumped total C, Magic's, and the relative difference."""
+    mp = magic_net_map(mres.text, ours)
+    m_tot: dict = defaultdict(float)
+    for n, c in mres.net_c.items():
+        m_tot[mp.get(n, n)] += c
+    out = {}
+    for net, c in ours.net_c.items():
+        if net in m_tot:
+            out[net] = dict(ours_fF=c * 1e15, magic_fF=m_tot[net] * 1e15,
+                            rel=(c - m_tot[net]) / m_tot[net] if m_tot[net] else math.nan)
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Test structures (for the hand-computed checks)
+# ---------------------------------------------------------------------------
+def structure_gds(name: str, shapes: list[tuple[str, tuple[float, float, float, float], str | None]],
+                  out_dir: Path | None = None) -> Path:
+    """A GDS with boxes (kit layer name, (x0, y0, x1, y1) um, label or None): labels go on the
+    layer's text layer at the box centre and name the net."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    for lname, (x0, y0, x1, y1), label in shapes:
+        li = ly.layer(*pdk.layer(lname))
+        b = kdb.DBox(x0, y0, x1, y1)
+        top.shapes(li).insert(b)
+        if label:
+            key = _DRAWN[lname]
+            tl = ly.layer(*pdk.layer(_TEXT_OF[key]))
+            top.shapes(tl).insert(kdb.DText(label, kdb.DTrans(b.center().x, b.center().y)))
+    out_dir = Path(out_dir or PEX_DIR / "structures")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{name}.gds"
+    ly.write(str(gds))
+    return gds
