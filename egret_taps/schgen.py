@@ -298,8 +298,10 @@ def tapmux():
            "Code c (0..15): cells i < c pass (s=0,t=1), cell c turn (s=1,t=1), cell c+1 post-turn (s=1,t=0),\n"
            "cells > c+1 turn. out = r0 = tap_c through the return chain (2 NANDs per cell) and a 2-inverter buffer.\n"
            "Every tap sees one NAND input (cell 16 has s tied high: it is the post-turn cell of code 15).\n"
-           "clksw = not g16 = tap16 delayed: rises when the input's rising edge has reached the end of the line;\n"
-           "it clocks the control-bit driver (egret_tapdrv).", -200, -700)
+           "clksw = tap16 through a replica of the longest return path (XREP1..32, 16 cells x 2 NANDs) and an\n"
+           "inverter: it rises when the input's rising edge has reached the end of the line AND run through a whole\n"
+           "return chain, so every cell's chain node is settled high. It clocks the control-bit driver (egret_tapdrv).",
+           -200, -700)
     for i in range(NTAPS):
         x, y = 300 * (i % 6), 300 * (i // 6)
         s.inst(SYM_CELL, f"XC{i}", x, y, dict(
@@ -308,7 +310,15 @@ def tapmux():
             vdd="vdd", vss="vss"))
     s.inst(SYM_INV, "XOB1", 0, 1000, dict(a="r0", y="outb", vdd="vdd", vss="vss"))
     s.inst(SYM_INV4, "XOB2", 200, 1000, dict(a="outb", y="out", vdd="vdd", vss="vss"))
-    s.inst(SYM_INV, "XCK", 400, 1000, dict(a=f"g{NTAPS - 1}", y="clksw", vdd="vdd", vss="vss"))
+    # replica of the longest return path (16 cells x 2 NANDs, chain input alternately on b and a as in
+    # the cells' r and x gates): clksw rises when tap16's rising edge has run through a whole chain
+    prev = f"g{NTAPS - 1}"
+    for m in range(2 * (NTAPS - 1)):
+        y = f"rep{m + 1}"
+        pins = dict(a="vdd", b=prev) if m % 2 == 0 else dict(a=prev, b="vdd")
+        s.inst(SYM_NAND2, f"XREP{m + 1}", 200 * (m % 8), 1300 + 200 * (m // 8), dict(**pins, y=y, vdd="vdd", vss="vss"))
+        prev = y
+    s.inst(SYM_INV, "XCK", 400, 1000, dict(a=prev, y="clksw", vdd="vdd", vss="vss"))
     s.ports(SYM_MUX)
     return s
 
@@ -375,11 +385,12 @@ def tapdrv():
     s.note("egret_tapdrv: control bits of the tap multiplexer.\n"
            "1. binary code b3..b0 -> thermometer D_i = (c <= i), i = 0..14 (D_15 = 1), own NAND/NOR/INV gates;\n"
            "2. 15 flip-flops FF_i clocked by clk (= clksw of the multiplexer: the input's rising edge has left the\n"
-           "   line, every tap is high): Q_i. The code must be stable around that edge (change it after clk rises).\n"
+           "   line and run through a replica return chain; every tap and chain node is high): Q_i.\n"
+           "   The code must be stable around that edge (change it while the input is low).\n"
            "3. S_i = Q_i delayed by one delay stage (t_dly);\n"
            "   A_j = Q_(j-1) and not Q_(j-2)  (cell j is post-turn), NOR2(QB_(j-1), Q_(j-2)), Q_(-1) = 0, Q_15 = 1;\n"
-           "   T_j = NAND(A_j, A_j delayed by two delay stages): T rises (post-turn -> turn) one NOR+NAND after\n"
-           "   the clock, falls (turn -> post-turn) two delay stages later.\n"
+           "   T_j = NAND(A_j, A_j delayed by one delay stage): T rises (post-turn -> turn) one NOR + NAND after\n"
+           "   Q, falls (turn -> post-turn) NOR + t_dly + NAND after Q; S moves t_dly after Q, in between.\n"
            "   Order at every code change: old post-turn cell back to turn, then S (pass <-> turn), then the new\n"
            "   post-turn cell.", -200, -900)
     lg = Logic(s, "D", 0, 0)
@@ -403,8 +414,7 @@ def tapdrv():
         a = "vss" if j == NTAPS - 1 else f"qb{j - 1}"      # QB_15 = 0
         b = "vss" if j == 1 else f"q{j - 2}"                # Q_(-1) = 0
         s.inst(SYM_NOR2, f"XA{j}", x, y, dict(a=a, b=b, y=f"a{j}", vdd="vdd", vss="vss"))
-        s.inst(SYM_DLY, f"XAD{j}a", x + 250, y, dict(a=f"a{j}", y=f"ad{j}m", vdd="vdd", vss="vss"))
-        s.inst(SYM_DLY, f"XAD{j}b", x + 500, y, dict(a=f"ad{j}m", y=f"ad{j}", vdd="vdd", vss="vss"))
+        s.inst(SYM_DLY, f"XAD{j}", x + 250, y, dict(a=f"a{j}", y=f"ad{j}", vdd="vdd", vss="vss"))
         s.inst(SYM_NAND2, f"XT{j}", x + 750, y, dict(a=f"a{j}", b=f"ad{j}", y=f"t{j}", vdd="vdd", vss="vss"))
     s.ports(SYM_DRV)
     return s

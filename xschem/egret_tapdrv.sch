@@ -7,11 +7,12 @@ E {}
 T {egret_tapdrv: control bits of the tap multiplexer.
 1. binary code b3..b0 -> thermometer D_i = (c <= i), i = 0..14 (D_15 = 1), own NAND/NOR/INV gates;
 2. 15 flip-flops FF_i clocked by clk (= clksw of the multiplexer: the input's rising edge has left the
-   line, every tap is high): Q_i. The code must be stable around that edge (change it after clk rises).
+   line and run through a replica return chain; every tap and chain node is high): Q_i.
+   The code must be stable around that edge (change it while the input is low).
 3. S_i = Q_i delayed by one delay stage (t_dly);
    A_j = Q_(j-1) and not Q_(j-2)  (cell j is post-turn), NOR2(QB_(j-1), Q_(j-2)), Q_(-1) = 0, Q_15 = 1;
-   T_j = NAND(A_j, A_j delayed by two delay stages): T rises (post-turn -> turn) one NOR+NAND after
-   the clock, falls (turn -> post-turn) two delay stages later.
+   T_j = NAND(A_j, A_j delayed by one delay stage): T rises (post-turn -> turn) one NOR + NAND after
+   Q, falls (turn -> post-turn) NOR + t_dly + NAND after Q; S moves t_dly after Q, in between.
    Order at every code change: old post-turn cell back to turn, then S (pass <-> turn), then the new
    post-turn cell.} -200 -900 0 0 0.3 0.3 {}
 C {egret_tm_inv.sym} 0 0 0 0 {name=XD1}
@@ -477,352 +478,272 @@ C {lab_pin.sym} -60 2610 0 0 {name=l378 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 2590 2 0 {name=l379 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -20 2550 0 0 {name=l380 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2650 0 0 {name=l381 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 250 2600 0 0 {name=XAD1a}
+C {egret_tm_dly.sym} 250 2600 0 0 {name=XAD1}
 C {lab_pin.sym} 190 2600 0 0 {name=l382 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 310 2600 2 0 {name=l383 sig_type=std_logic lab=ad1m}
+C {lab_pin.sym} 310 2600 2 0 {name=l383 sig_type=std_logic lab=ad1}
 C {lab_pin.sym} 230 2560 0 0 {name=l384 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 250 2640 0 0 {name=l385 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 500 2600 0 0 {name=XAD1b}
-C {lab_pin.sym} 440 2600 0 0 {name=l386 sig_type=std_logic lab=ad1m}
-C {lab_pin.sym} 560 2600 2 0 {name=l387 sig_type=std_logic lab=ad1}
-C {lab_pin.sym} 480 2560 0 0 {name=l388 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2640 0 0 {name=l389 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 750 2600 0 0 {name=XT1}
-C {lab_pin.sym} 690 2590 0 0 {name=l390 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 690 2610 0 0 {name=l391 sig_type=std_logic lab=ad1}
-C {lab_pin.sym} 810 2590 2 0 {name=l392 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 730 2550 0 0 {name=l393 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 750 2650 0 0 {name=l394 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 690 2590 0 0 {name=l386 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 690 2610 0 0 {name=l387 sig_type=std_logic lab=ad1}
+C {lab_pin.sym} 810 2590 2 0 {name=l388 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 730 2550 0 0 {name=l389 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 750 2650 0 0 {name=l390 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 1100 2600 0 0 {name=XA2}
-C {lab_pin.sym} 1040 2590 0 0 {name=l395 sig_type=std_logic lab=qb1}
-C {lab_pin.sym} 1040 2610 0 0 {name=l396 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1160 2590 2 0 {name=l397 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1080 2550 0 0 {name=l398 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 2650 0 0 {name=l399 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1350 2600 0 0 {name=XAD2a}
-C {lab_pin.sym} 1290 2600 0 0 {name=l400 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1410 2600 2 0 {name=l401 sig_type=std_logic lab=ad2m}
-C {lab_pin.sym} 1330 2560 0 0 {name=l402 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1350 2640 0 0 {name=l403 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1600 2600 0 0 {name=XAD2b}
-C {lab_pin.sym} 1540 2600 0 0 {name=l404 sig_type=std_logic lab=ad2m}
-C {lab_pin.sym} 1660 2600 2 0 {name=l405 sig_type=std_logic lab=ad2}
-C {lab_pin.sym} 1580 2560 0 0 {name=l406 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 2640 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 2590 0 0 {name=l391 sig_type=std_logic lab=qb1}
+C {lab_pin.sym} 1040 2610 0 0 {name=l392 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1160 2590 2 0 {name=l393 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1080 2550 0 0 {name=l394 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 2650 0 0 {name=l395 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 1350 2600 0 0 {name=XAD2}
+C {lab_pin.sym} 1290 2600 0 0 {name=l396 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1410 2600 2 0 {name=l397 sig_type=std_logic lab=ad2}
+C {lab_pin.sym} 1330 2560 0 0 {name=l398 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1350 2640 0 0 {name=l399 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 1850 2600 0 0 {name=XT2}
-C {lab_pin.sym} 1790 2590 0 0 {name=l408 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1790 2610 0 0 {name=l409 sig_type=std_logic lab=ad2}
-C {lab_pin.sym} 1910 2590 2 0 {name=l410 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1830 2550 0 0 {name=l411 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 2650 0 0 {name=l412 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1790 2590 0 0 {name=l400 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1790 2610 0 0 {name=l401 sig_type=std_logic lab=ad2}
+C {lab_pin.sym} 1910 2590 2 0 {name=l402 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1830 2550 0 0 {name=l403 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1850 2650 0 0 {name=l404 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 2200 2600 0 0 {name=XA3}
-C {lab_pin.sym} 2140 2590 0 0 {name=l413 sig_type=std_logic lab=qb2}
-C {lab_pin.sym} 2140 2610 0 0 {name=l414 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 2260 2590 2 0 {name=l415 sig_type=std_logic lab=a3}
-C {lab_pin.sym} 2180 2550 0 0 {name=l416 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2200 2650 0 0 {name=l417 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2450 2600 0 0 {name=XAD3a}
-C {lab_pin.sym} 2390 2600 0 0 {name=l418 sig_type=std_logic lab=a3}
-C {lab_pin.sym} 2510 2600 2 0 {name=l419 sig_type=std_logic lab=ad3m}
-C {lab_pin.sym} 2430 2560 0 0 {name=l420 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2450 2640 0 0 {name=l421 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2700 2600 0 0 {name=XAD3b}
-C {lab_pin.sym} 2640 2600 0 0 {name=l422 sig_type=std_logic lab=ad3m}
-C {lab_pin.sym} 2760 2600 2 0 {name=l423 sig_type=std_logic lab=ad3}
-C {lab_pin.sym} 2680 2560 0 0 {name=l424 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2700 2640 0 0 {name=l425 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 2590 0 0 {name=l405 sig_type=std_logic lab=qb2}
+C {lab_pin.sym} 2140 2610 0 0 {name=l406 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 2260 2590 2 0 {name=l407 sig_type=std_logic lab=a3}
+C {lab_pin.sym} 2180 2550 0 0 {name=l408 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 2650 0 0 {name=l409 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 2450 2600 0 0 {name=XAD3}
+C {lab_pin.sym} 2390 2600 0 0 {name=l410 sig_type=std_logic lab=a3}
+C {lab_pin.sym} 2510 2600 2 0 {name=l411 sig_type=std_logic lab=ad3}
+C {lab_pin.sym} 2430 2560 0 0 {name=l412 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2450 2640 0 0 {name=l413 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 2950 2600 0 0 {name=XT3}
-C {lab_pin.sym} 2890 2590 0 0 {name=l426 sig_type=std_logic lab=a3}
-C {lab_pin.sym} 2890 2610 0 0 {name=l427 sig_type=std_logic lab=ad3}
-C {lab_pin.sym} 3010 2590 2 0 {name=l428 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 2930 2550 0 0 {name=l429 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2950 2650 0 0 {name=l430 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2890 2590 0 0 {name=l414 sig_type=std_logic lab=a3}
+C {lab_pin.sym} 2890 2610 0 0 {name=l415 sig_type=std_logic lab=ad3}
+C {lab_pin.sym} 3010 2590 2 0 {name=l416 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2930 2550 0 0 {name=l417 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2950 2650 0 0 {name=l418 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 3300 2600 0 0 {name=XA4}
-C {lab_pin.sym} 3240 2590 0 0 {name=l431 sig_type=std_logic lab=qb3}
-C {lab_pin.sym} 3240 2610 0 0 {name=l432 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 3360 2590 2 0 {name=l433 sig_type=std_logic lab=a4}
-C {lab_pin.sym} 3280 2550 0 0 {name=l434 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3300 2650 0 0 {name=l435 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3550 2600 0 0 {name=XAD4a}
-C {lab_pin.sym} 3490 2600 0 0 {name=l436 sig_type=std_logic lab=a4}
-C {lab_pin.sym} 3610 2600 2 0 {name=l437 sig_type=std_logic lab=ad4m}
-C {lab_pin.sym} 3530 2560 0 0 {name=l438 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3550 2640 0 0 {name=l439 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3800 2600 0 0 {name=XAD4b}
-C {lab_pin.sym} 3740 2600 0 0 {name=l440 sig_type=std_logic lab=ad4m}
-C {lab_pin.sym} 3860 2600 2 0 {name=l441 sig_type=std_logic lab=ad4}
-C {lab_pin.sym} 3780 2560 0 0 {name=l442 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 2640 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3240 2590 0 0 {name=l419 sig_type=std_logic lab=qb3}
+C {lab_pin.sym} 3240 2610 0 0 {name=l420 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 3360 2590 2 0 {name=l421 sig_type=std_logic lab=a4}
+C {lab_pin.sym} 3280 2550 0 0 {name=l422 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3300 2650 0 0 {name=l423 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 3550 2600 0 0 {name=XAD4}
+C {lab_pin.sym} 3490 2600 0 0 {name=l424 sig_type=std_logic lab=a4}
+C {lab_pin.sym} 3610 2600 2 0 {name=l425 sig_type=std_logic lab=ad4}
+C {lab_pin.sym} 3530 2560 0 0 {name=l426 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3550 2640 0 0 {name=l427 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 4050 2600 0 0 {name=XT4}
-C {lab_pin.sym} 3990 2590 0 0 {name=l444 sig_type=std_logic lab=a4}
-C {lab_pin.sym} 3990 2610 0 0 {name=l445 sig_type=std_logic lab=ad4}
-C {lab_pin.sym} 4110 2590 2 0 {name=l446 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 4030 2550 0 0 {name=l447 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4050 2650 0 0 {name=l448 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3990 2590 0 0 {name=l428 sig_type=std_logic lab=a4}
+C {lab_pin.sym} 3990 2610 0 0 {name=l429 sig_type=std_logic lab=ad4}
+C {lab_pin.sym} 4110 2590 2 0 {name=l430 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 4030 2550 0 0 {name=l431 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4050 2650 0 0 {name=l432 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 0 2800 0 0 {name=XA5}
-C {lab_pin.sym} -60 2790 0 0 {name=l449 sig_type=std_logic lab=qb4}
-C {lab_pin.sym} -60 2810 0 0 {name=l450 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 60 2790 2 0 {name=l451 sig_type=std_logic lab=a5}
-C {lab_pin.sym} -20 2750 0 0 {name=l452 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 2850 0 0 {name=l453 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 250 2800 0 0 {name=XAD5a}
-C {lab_pin.sym} 190 2800 0 0 {name=l454 sig_type=std_logic lab=a5}
-C {lab_pin.sym} 310 2800 2 0 {name=l455 sig_type=std_logic lab=ad5m}
-C {lab_pin.sym} 230 2760 0 0 {name=l456 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 250 2840 0 0 {name=l457 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 500 2800 0 0 {name=XAD5b}
-C {lab_pin.sym} 440 2800 0 0 {name=l458 sig_type=std_logic lab=ad5m}
-C {lab_pin.sym} 560 2800 2 0 {name=l459 sig_type=std_logic lab=ad5}
-C {lab_pin.sym} 480 2760 0 0 {name=l460 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2840 0 0 {name=l461 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 2790 0 0 {name=l433 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} -60 2810 0 0 {name=l434 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 60 2790 2 0 {name=l435 sig_type=std_logic lab=a5}
+C {lab_pin.sym} -20 2750 0 0 {name=l436 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 2850 0 0 {name=l437 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 250 2800 0 0 {name=XAD5}
+C {lab_pin.sym} 190 2800 0 0 {name=l438 sig_type=std_logic lab=a5}
+C {lab_pin.sym} 310 2800 2 0 {name=l439 sig_type=std_logic lab=ad5}
+C {lab_pin.sym} 230 2760 0 0 {name=l440 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 2840 0 0 {name=l441 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 750 2800 0 0 {name=XT5}
-C {lab_pin.sym} 690 2790 0 0 {name=l462 sig_type=std_logic lab=a5}
-C {lab_pin.sym} 690 2810 0 0 {name=l463 sig_type=std_logic lab=ad5}
-C {lab_pin.sym} 810 2790 2 0 {name=l464 sig_type=std_logic lab=t5}
-C {lab_pin.sym} 730 2750 0 0 {name=l465 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 750 2850 0 0 {name=l466 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 690 2790 0 0 {name=l442 sig_type=std_logic lab=a5}
+C {lab_pin.sym} 690 2810 0 0 {name=l443 sig_type=std_logic lab=ad5}
+C {lab_pin.sym} 810 2790 2 0 {name=l444 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 730 2750 0 0 {name=l445 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 750 2850 0 0 {name=l446 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 1100 2800 0 0 {name=XA6}
-C {lab_pin.sym} 1040 2790 0 0 {name=l467 sig_type=std_logic lab=qb5}
-C {lab_pin.sym} 1040 2810 0 0 {name=l468 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 1160 2790 2 0 {name=l469 sig_type=std_logic lab=a6}
-C {lab_pin.sym} 1080 2750 0 0 {name=l470 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 2850 0 0 {name=l471 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1350 2800 0 0 {name=XAD6a}
-C {lab_pin.sym} 1290 2800 0 0 {name=l472 sig_type=std_logic lab=a6}
-C {lab_pin.sym} 1410 2800 2 0 {name=l473 sig_type=std_logic lab=ad6m}
-C {lab_pin.sym} 1330 2760 0 0 {name=l474 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1350 2840 0 0 {name=l475 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1600 2800 0 0 {name=XAD6b}
-C {lab_pin.sym} 1540 2800 0 0 {name=l476 sig_type=std_logic lab=ad6m}
-C {lab_pin.sym} 1660 2800 2 0 {name=l477 sig_type=std_logic lab=ad6}
-C {lab_pin.sym} 1580 2760 0 0 {name=l478 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 2840 0 0 {name=l479 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 2790 0 0 {name=l447 sig_type=std_logic lab=qb5}
+C {lab_pin.sym} 1040 2810 0 0 {name=l448 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 1160 2790 2 0 {name=l449 sig_type=std_logic lab=a6}
+C {lab_pin.sym} 1080 2750 0 0 {name=l450 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 2850 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 1350 2800 0 0 {name=XAD6}
+C {lab_pin.sym} 1290 2800 0 0 {name=l452 sig_type=std_logic lab=a6}
+C {lab_pin.sym} 1410 2800 2 0 {name=l453 sig_type=std_logic lab=ad6}
+C {lab_pin.sym} 1330 2760 0 0 {name=l454 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1350 2840 0 0 {name=l455 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 1850 2800 0 0 {name=XT6}
-C {lab_pin.sym} 1790 2790 0 0 {name=l480 sig_type=std_logic lab=a6}
-C {lab_pin.sym} 1790 2810 0 0 {name=l481 sig_type=std_logic lab=ad6}
-C {lab_pin.sym} 1910 2790 2 0 {name=l482 sig_type=std_logic lab=t6}
-C {lab_pin.sym} 1830 2750 0 0 {name=l483 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 2850 0 0 {name=l484 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1790 2790 0 0 {name=l456 sig_type=std_logic lab=a6}
+C {lab_pin.sym} 1790 2810 0 0 {name=l457 sig_type=std_logic lab=ad6}
+C {lab_pin.sym} 1910 2790 2 0 {name=l458 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 1830 2750 0 0 {name=l459 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1850 2850 0 0 {name=l460 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 2200 2800 0 0 {name=XA7}
-C {lab_pin.sym} 2140 2790 0 0 {name=l485 sig_type=std_logic lab=qb6}
-C {lab_pin.sym} 2140 2810 0 0 {name=l486 sig_type=std_logic lab=q5}
-C {lab_pin.sym} 2260 2790 2 0 {name=l487 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 2180 2750 0 0 {name=l488 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2200 2850 0 0 {name=l489 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2450 2800 0 0 {name=XAD7a}
-C {lab_pin.sym} 2390 2800 0 0 {name=l490 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 2510 2800 2 0 {name=l491 sig_type=std_logic lab=ad7m}
-C {lab_pin.sym} 2430 2760 0 0 {name=l492 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2450 2840 0 0 {name=l493 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2700 2800 0 0 {name=XAD7b}
-C {lab_pin.sym} 2640 2800 0 0 {name=l494 sig_type=std_logic lab=ad7m}
-C {lab_pin.sym} 2760 2800 2 0 {name=l495 sig_type=std_logic lab=ad7}
-C {lab_pin.sym} 2680 2760 0 0 {name=l496 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2700 2840 0 0 {name=l497 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 2790 0 0 {name=l461 sig_type=std_logic lab=qb6}
+C {lab_pin.sym} 2140 2810 0 0 {name=l462 sig_type=std_logic lab=q5}
+C {lab_pin.sym} 2260 2790 2 0 {name=l463 sig_type=std_logic lab=a7}
+C {lab_pin.sym} 2180 2750 0 0 {name=l464 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 2850 0 0 {name=l465 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 2450 2800 0 0 {name=XAD7}
+C {lab_pin.sym} 2390 2800 0 0 {name=l466 sig_type=std_logic lab=a7}
+C {lab_pin.sym} 2510 2800 2 0 {name=l467 sig_type=std_logic lab=ad7}
+C {lab_pin.sym} 2430 2760 0 0 {name=l468 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2450 2840 0 0 {name=l469 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 2950 2800 0 0 {name=XT7}
-C {lab_pin.sym} 2890 2790 0 0 {name=l498 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 2890 2810 0 0 {name=l499 sig_type=std_logic lab=ad7}
-C {lab_pin.sym} 3010 2790 2 0 {name=l500 sig_type=std_logic lab=t7}
-C {lab_pin.sym} 2930 2750 0 0 {name=l501 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2950 2850 0 0 {name=l502 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2890 2790 0 0 {name=l470 sig_type=std_logic lab=a7}
+C {lab_pin.sym} 2890 2810 0 0 {name=l471 sig_type=std_logic lab=ad7}
+C {lab_pin.sym} 3010 2790 2 0 {name=l472 sig_type=std_logic lab=t7}
+C {lab_pin.sym} 2930 2750 0 0 {name=l473 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2950 2850 0 0 {name=l474 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 3300 2800 0 0 {name=XA8}
-C {lab_pin.sym} 3240 2790 0 0 {name=l503 sig_type=std_logic lab=qb7}
-C {lab_pin.sym} 3240 2810 0 0 {name=l504 sig_type=std_logic lab=q6}
-C {lab_pin.sym} 3360 2790 2 0 {name=l505 sig_type=std_logic lab=a8}
-C {lab_pin.sym} 3280 2750 0 0 {name=l506 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3300 2850 0 0 {name=l507 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3550 2800 0 0 {name=XAD8a}
-C {lab_pin.sym} 3490 2800 0 0 {name=l508 sig_type=std_logic lab=a8}
-C {lab_pin.sym} 3610 2800 2 0 {name=l509 sig_type=std_logic lab=ad8m}
-C {lab_pin.sym} 3530 2760 0 0 {name=l510 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3550 2840 0 0 {name=l511 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3800 2800 0 0 {name=XAD8b}
-C {lab_pin.sym} 3740 2800 0 0 {name=l512 sig_type=std_logic lab=ad8m}
-C {lab_pin.sym} 3860 2800 2 0 {name=l513 sig_type=std_logic lab=ad8}
-C {lab_pin.sym} 3780 2760 0 0 {name=l514 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 2840 0 0 {name=l515 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3240 2790 0 0 {name=l475 sig_type=std_logic lab=qb7}
+C {lab_pin.sym} 3240 2810 0 0 {name=l476 sig_type=std_logic lab=q6}
+C {lab_pin.sym} 3360 2790 2 0 {name=l477 sig_type=std_logic lab=a8}
+C {lab_pin.sym} 3280 2750 0 0 {name=l478 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3300 2850 0 0 {name=l479 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 3550 2800 0 0 {name=XAD8}
+C {lab_pin.sym} 3490 2800 0 0 {name=l480 sig_type=std_logic lab=a8}
+C {lab_pin.sym} 3610 2800 2 0 {name=l481 sig_type=std_logic lab=ad8}
+C {lab_pin.sym} 3530 2760 0 0 {name=l482 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3550 2840 0 0 {name=l483 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 4050 2800 0 0 {name=XT8}
-C {lab_pin.sym} 3990 2790 0 0 {name=l516 sig_type=std_logic lab=a8}
-C {lab_pin.sym} 3990 2810 0 0 {name=l517 sig_type=std_logic lab=ad8}
-C {lab_pin.sym} 4110 2790 2 0 {name=l518 sig_type=std_logic lab=t8}
-C {lab_pin.sym} 4030 2750 0 0 {name=l519 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4050 2850 0 0 {name=l520 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3990 2790 0 0 {name=l484 sig_type=std_logic lab=a8}
+C {lab_pin.sym} 3990 2810 0 0 {name=l485 sig_type=std_logic lab=ad8}
+C {lab_pin.sym} 4110 2790 2 0 {name=l486 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 4030 2750 0 0 {name=l487 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4050 2850 0 0 {name=l488 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 0 3000 0 0 {name=XA9}
-C {lab_pin.sym} -60 2990 0 0 {name=l521 sig_type=std_logic lab=qb8}
-C {lab_pin.sym} -60 3010 0 0 {name=l522 sig_type=std_logic lab=q7}
-C {lab_pin.sym} 60 2990 2 0 {name=l523 sig_type=std_logic lab=a9}
-C {lab_pin.sym} -20 2950 0 0 {name=l524 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 3050 0 0 {name=l525 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 250 3000 0 0 {name=XAD9a}
-C {lab_pin.sym} 190 3000 0 0 {name=l526 sig_type=std_logic lab=a9}
-C {lab_pin.sym} 310 3000 2 0 {name=l527 sig_type=std_logic lab=ad9m}
-C {lab_pin.sym} 230 2960 0 0 {name=l528 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 250 3040 0 0 {name=l529 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 500 3000 0 0 {name=XAD9b}
-C {lab_pin.sym} 440 3000 0 0 {name=l530 sig_type=std_logic lab=ad9m}
-C {lab_pin.sym} 560 3000 2 0 {name=l531 sig_type=std_logic lab=ad9}
-C {lab_pin.sym} 480 2960 0 0 {name=l532 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 3040 0 0 {name=l533 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 2990 0 0 {name=l489 sig_type=std_logic lab=qb8}
+C {lab_pin.sym} -60 3010 0 0 {name=l490 sig_type=std_logic lab=q7}
+C {lab_pin.sym} 60 2990 2 0 {name=l491 sig_type=std_logic lab=a9}
+C {lab_pin.sym} -20 2950 0 0 {name=l492 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3050 0 0 {name=l493 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 250 3000 0 0 {name=XAD9}
+C {lab_pin.sym} 190 3000 0 0 {name=l494 sig_type=std_logic lab=a9}
+C {lab_pin.sym} 310 3000 2 0 {name=l495 sig_type=std_logic lab=ad9}
+C {lab_pin.sym} 230 2960 0 0 {name=l496 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 3040 0 0 {name=l497 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 750 3000 0 0 {name=XT9}
-C {lab_pin.sym} 690 2990 0 0 {name=l534 sig_type=std_logic lab=a9}
-C {lab_pin.sym} 690 3010 0 0 {name=l535 sig_type=std_logic lab=ad9}
-C {lab_pin.sym} 810 2990 2 0 {name=l536 sig_type=std_logic lab=t9}
-C {lab_pin.sym} 730 2950 0 0 {name=l537 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 750 3050 0 0 {name=l538 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 690 2990 0 0 {name=l498 sig_type=std_logic lab=a9}
+C {lab_pin.sym} 690 3010 0 0 {name=l499 sig_type=std_logic lab=ad9}
+C {lab_pin.sym} 810 2990 2 0 {name=l500 sig_type=std_logic lab=t9}
+C {lab_pin.sym} 730 2950 0 0 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 750 3050 0 0 {name=l502 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 1100 3000 0 0 {name=XA10}
-C {lab_pin.sym} 1040 2990 0 0 {name=l539 sig_type=std_logic lab=qb9}
-C {lab_pin.sym} 1040 3010 0 0 {name=l540 sig_type=std_logic lab=q8}
-C {lab_pin.sym} 1160 2990 2 0 {name=l541 sig_type=std_logic lab=a10}
-C {lab_pin.sym} 1080 2950 0 0 {name=l542 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 3050 0 0 {name=l543 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1350 3000 0 0 {name=XAD10a}
-C {lab_pin.sym} 1290 3000 0 0 {name=l544 sig_type=std_logic lab=a10}
-C {lab_pin.sym} 1410 3000 2 0 {name=l545 sig_type=std_logic lab=ad10m}
-C {lab_pin.sym} 1330 2960 0 0 {name=l546 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1350 3040 0 0 {name=l547 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1600 3000 0 0 {name=XAD10b}
-C {lab_pin.sym} 1540 3000 0 0 {name=l548 sig_type=std_logic lab=ad10m}
-C {lab_pin.sym} 1660 3000 2 0 {name=l549 sig_type=std_logic lab=ad10}
-C {lab_pin.sym} 1580 2960 0 0 {name=l550 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 3040 0 0 {name=l551 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 2990 0 0 {name=l503 sig_type=std_logic lab=qb9}
+C {lab_pin.sym} 1040 3010 0 0 {name=l504 sig_type=std_logic lab=q8}
+C {lab_pin.sym} 1160 2990 2 0 {name=l505 sig_type=std_logic lab=a10}
+C {lab_pin.sym} 1080 2950 0 0 {name=l506 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 3050 0 0 {name=l507 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 1350 3000 0 0 {name=XAD10}
+C {lab_pin.sym} 1290 3000 0 0 {name=l508 sig_type=std_logic lab=a10}
+C {lab_pin.sym} 1410 3000 2 0 {name=l509 sig_type=std_logic lab=ad10}
+C {lab_pin.sym} 1330 2960 0 0 {name=l510 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1350 3040 0 0 {name=l511 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 1850 3000 0 0 {name=XT10}
-C {lab_pin.sym} 1790 2990 0 0 {name=l552 sig_type=std_logic lab=a10}
-C {lab_pin.sym} 1790 3010 0 0 {name=l553 sig_type=std_logic lab=ad10}
-C {lab_pin.sym} 1910 2990 2 0 {name=l554 sig_type=std_logic lab=t10}
-C {lab_pin.sym} 1830 2950 0 0 {name=l555 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 3050 0 0 {name=l556 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1790 2990 0 0 {name=l512 sig_type=std_logic lab=a10}
+C {lab_pin.sym} 1790 3010 0 0 {name=l513 sig_type=std_logic lab=ad10}
+C {lab_pin.sym} 1910 2990 2 0 {name=l514 sig_type=std_logic lab=t10}
+C {lab_pin.sym} 1830 2950 0 0 {name=l515 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1850 3050 0 0 {name=l516 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 2200 3000 0 0 {name=XA11}
-C {lab_pin.sym} 2140 2990 0 0 {name=l557 sig_type=std_logic lab=qb10}
-C {lab_pin.sym} 2140 3010 0 0 {name=l558 sig_type=std_logic lab=q9}
-C {lab_pin.sym} 2260 2990 2 0 {name=l559 sig_type=std_logic lab=a11}
-C {lab_pin.sym} 2180 2950 0 0 {name=l560 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2200 3050 0 0 {name=l561 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2450 3000 0 0 {name=XAD11a}
-C {lab_pin.sym} 2390 3000 0 0 {name=l562 sig_type=std_logic lab=a11}
-C {lab_pin.sym} 2510 3000 2 0 {name=l563 sig_type=std_logic lab=ad11m}
-C {lab_pin.sym} 2430 2960 0 0 {name=l564 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2450 3040 0 0 {name=l565 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2700 3000 0 0 {name=XAD11b}
-C {lab_pin.sym} 2640 3000 0 0 {name=l566 sig_type=std_logic lab=ad11m}
-C {lab_pin.sym} 2760 3000 2 0 {name=l567 sig_type=std_logic lab=ad11}
-C {lab_pin.sym} 2680 2960 0 0 {name=l568 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2700 3040 0 0 {name=l569 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 2990 0 0 {name=l517 sig_type=std_logic lab=qb10}
+C {lab_pin.sym} 2140 3010 0 0 {name=l518 sig_type=std_logic lab=q9}
+C {lab_pin.sym} 2260 2990 2 0 {name=l519 sig_type=std_logic lab=a11}
+C {lab_pin.sym} 2180 2950 0 0 {name=l520 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 3050 0 0 {name=l521 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 2450 3000 0 0 {name=XAD11}
+C {lab_pin.sym} 2390 3000 0 0 {name=l522 sig_type=std_logic lab=a11}
+C {lab_pin.sym} 2510 3000 2 0 {name=l523 sig_type=std_logic lab=ad11}
+C {lab_pin.sym} 2430 2960 0 0 {name=l524 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2450 3040 0 0 {name=l525 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 2950 3000 0 0 {name=XT11}
-C {lab_pin.sym} 2890 2990 0 0 {name=l570 sig_type=std_logic lab=a11}
-C {lab_pin.sym} 2890 3010 0 0 {name=l571 sig_type=std_logic lab=ad11}
-C {lab_pin.sym} 3010 2990 2 0 {name=l572 sig_type=std_logic lab=t11}
-C {lab_pin.sym} 2930 2950 0 0 {name=l573 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2950 3050 0 0 {name=l574 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2890 2990 0 0 {name=l526 sig_type=std_logic lab=a11}
+C {lab_pin.sym} 2890 3010 0 0 {name=l527 sig_type=std_logic lab=ad11}
+C {lab_pin.sym} 3010 2990 2 0 {name=l528 sig_type=std_logic lab=t11}
+C {lab_pin.sym} 2930 2950 0 0 {name=l529 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2950 3050 0 0 {name=l530 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 3300 3000 0 0 {name=XA12}
-C {lab_pin.sym} 3240 2990 0 0 {name=l575 sig_type=std_logic lab=qb11}
-C {lab_pin.sym} 3240 3010 0 0 {name=l576 sig_type=std_logic lab=q10}
-C {lab_pin.sym} 3360 2990 2 0 {name=l577 sig_type=std_logic lab=a12}
-C {lab_pin.sym} 3280 2950 0 0 {name=l578 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3300 3050 0 0 {name=l579 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3550 3000 0 0 {name=XAD12a}
-C {lab_pin.sym} 3490 3000 0 0 {name=l580 sig_type=std_logic lab=a12}
-C {lab_pin.sym} 3610 3000 2 0 {name=l581 sig_type=std_logic lab=ad12m}
-C {lab_pin.sym} 3530 2960 0 0 {name=l582 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3550 3040 0 0 {name=l583 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3800 3000 0 0 {name=XAD12b}
-C {lab_pin.sym} 3740 3000 0 0 {name=l584 sig_type=std_logic lab=ad12m}
-C {lab_pin.sym} 3860 3000 2 0 {name=l585 sig_type=std_logic lab=ad12}
-C {lab_pin.sym} 3780 2960 0 0 {name=l586 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 3040 0 0 {name=l587 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3240 2990 0 0 {name=l531 sig_type=std_logic lab=qb11}
+C {lab_pin.sym} 3240 3010 0 0 {name=l532 sig_type=std_logic lab=q10}
+C {lab_pin.sym} 3360 2990 2 0 {name=l533 sig_type=std_logic lab=a12}
+C {lab_pin.sym} 3280 2950 0 0 {name=l534 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3300 3050 0 0 {name=l535 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 3550 3000 0 0 {name=XAD12}
+C {lab_pin.sym} 3490 3000 0 0 {name=l536 sig_type=std_logic lab=a12}
+C {lab_pin.sym} 3610 3000 2 0 {name=l537 sig_type=std_logic lab=ad12}
+C {lab_pin.sym} 3530 2960 0 0 {name=l538 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3550 3040 0 0 {name=l539 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 4050 3000 0 0 {name=XT12}
-C {lab_pin.sym} 3990 2990 0 0 {name=l588 sig_type=std_logic lab=a12}
-C {lab_pin.sym} 3990 3010 0 0 {name=l589 sig_type=std_logic lab=ad12}
-C {lab_pin.sym} 4110 2990 2 0 {name=l590 sig_type=std_logic lab=t12}
-C {lab_pin.sym} 4030 2950 0 0 {name=l591 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4050 3050 0 0 {name=l592 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3990 2990 0 0 {name=l540 sig_type=std_logic lab=a12}
+C {lab_pin.sym} 3990 3010 0 0 {name=l541 sig_type=std_logic lab=ad12}
+C {lab_pin.sym} 4110 2990 2 0 {name=l542 sig_type=std_logic lab=t12}
+C {lab_pin.sym} 4030 2950 0 0 {name=l543 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4050 3050 0 0 {name=l544 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 0 3200 0 0 {name=XA13}
-C {lab_pin.sym} -60 3190 0 0 {name=l593 sig_type=std_logic lab=qb12}
-C {lab_pin.sym} -60 3210 0 0 {name=l594 sig_type=std_logic lab=q11}
-C {lab_pin.sym} 60 3190 2 0 {name=l595 sig_type=std_logic lab=a13}
-C {lab_pin.sym} -20 3150 0 0 {name=l596 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 3250 0 0 {name=l597 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 250 3200 0 0 {name=XAD13a}
-C {lab_pin.sym} 190 3200 0 0 {name=l598 sig_type=std_logic lab=a13}
-C {lab_pin.sym} 310 3200 2 0 {name=l599 sig_type=std_logic lab=ad13m}
-C {lab_pin.sym} 230 3160 0 0 {name=l600 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 250 3240 0 0 {name=l601 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 500 3200 0 0 {name=XAD13b}
-C {lab_pin.sym} 440 3200 0 0 {name=l602 sig_type=std_logic lab=ad13m}
-C {lab_pin.sym} 560 3200 2 0 {name=l603 sig_type=std_logic lab=ad13}
-C {lab_pin.sym} 480 3160 0 0 {name=l604 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 3240 0 0 {name=l605 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 3190 0 0 {name=l545 sig_type=std_logic lab=qb12}
+C {lab_pin.sym} -60 3210 0 0 {name=l546 sig_type=std_logic lab=q11}
+C {lab_pin.sym} 60 3190 2 0 {name=l547 sig_type=std_logic lab=a13}
+C {lab_pin.sym} -20 3150 0 0 {name=l548 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3250 0 0 {name=l549 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 250 3200 0 0 {name=XAD13}
+C {lab_pin.sym} 190 3200 0 0 {name=l550 sig_type=std_logic lab=a13}
+C {lab_pin.sym} 310 3200 2 0 {name=l551 sig_type=std_logic lab=ad13}
+C {lab_pin.sym} 230 3160 0 0 {name=l552 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 3240 0 0 {name=l553 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 750 3200 0 0 {name=XT13}
-C {lab_pin.sym} 690 3190 0 0 {name=l606 sig_type=std_logic lab=a13}
-C {lab_pin.sym} 690 3210 0 0 {name=l607 sig_type=std_logic lab=ad13}
-C {lab_pin.sym} 810 3190 2 0 {name=l608 sig_type=std_logic lab=t13}
-C {lab_pin.sym} 730 3150 0 0 {name=l609 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 750 3250 0 0 {name=l610 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 690 3190 0 0 {name=l554 sig_type=std_logic lab=a13}
+C {lab_pin.sym} 690 3210 0 0 {name=l555 sig_type=std_logic lab=ad13}
+C {lab_pin.sym} 810 3190 2 0 {name=l556 sig_type=std_logic lab=t13}
+C {lab_pin.sym} 730 3150 0 0 {name=l557 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 750 3250 0 0 {name=l558 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 1100 3200 0 0 {name=XA14}
-C {lab_pin.sym} 1040 3190 0 0 {name=l611 sig_type=std_logic lab=qb13}
-C {lab_pin.sym} 1040 3210 0 0 {name=l612 sig_type=std_logic lab=q12}
-C {lab_pin.sym} 1160 3190 2 0 {name=l613 sig_type=std_logic lab=a14}
-C {lab_pin.sym} 1080 3150 0 0 {name=l614 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 3250 0 0 {name=l615 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1350 3200 0 0 {name=XAD14a}
-C {lab_pin.sym} 1290 3200 0 0 {name=l616 sig_type=std_logic lab=a14}
-C {lab_pin.sym} 1410 3200 2 0 {name=l617 sig_type=std_logic lab=ad14m}
-C {lab_pin.sym} 1330 3160 0 0 {name=l618 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1350 3240 0 0 {name=l619 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 1600 3200 0 0 {name=XAD14b}
-C {lab_pin.sym} 1540 3200 0 0 {name=l620 sig_type=std_logic lab=ad14m}
-C {lab_pin.sym} 1660 3200 2 0 {name=l621 sig_type=std_logic lab=ad14}
-C {lab_pin.sym} 1580 3160 0 0 {name=l622 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 3240 0 0 {name=l623 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 3190 0 0 {name=l559 sig_type=std_logic lab=qb13}
+C {lab_pin.sym} 1040 3210 0 0 {name=l560 sig_type=std_logic lab=q12}
+C {lab_pin.sym} 1160 3190 2 0 {name=l561 sig_type=std_logic lab=a14}
+C {lab_pin.sym} 1080 3150 0 0 {name=l562 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 3250 0 0 {name=l563 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 1350 3200 0 0 {name=XAD14}
+C {lab_pin.sym} 1290 3200 0 0 {name=l564 sig_type=std_logic lab=a14}
+C {lab_pin.sym} 1410 3200 2 0 {name=l565 sig_type=std_logic lab=ad14}
+C {lab_pin.sym} 1330 3160 0 0 {name=l566 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1350 3240 0 0 {name=l567 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 1850 3200 0 0 {name=XT14}
-C {lab_pin.sym} 1790 3190 0 0 {name=l624 sig_type=std_logic lab=a14}
-C {lab_pin.sym} 1790 3210 0 0 {name=l625 sig_type=std_logic lab=ad14}
-C {lab_pin.sym} 1910 3190 2 0 {name=l626 sig_type=std_logic lab=t14}
-C {lab_pin.sym} 1830 3150 0 0 {name=l627 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 3250 0 0 {name=l628 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1790 3190 0 0 {name=l568 sig_type=std_logic lab=a14}
+C {lab_pin.sym} 1790 3210 0 0 {name=l569 sig_type=std_logic lab=ad14}
+C {lab_pin.sym} 1910 3190 2 0 {name=l570 sig_type=std_logic lab=t14}
+C {lab_pin.sym} 1830 3150 0 0 {name=l571 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1850 3250 0 0 {name=l572 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 2200 3200 0 0 {name=XA15}
-C {lab_pin.sym} 2140 3190 0 0 {name=l629 sig_type=std_logic lab=qb14}
-C {lab_pin.sym} 2140 3210 0 0 {name=l630 sig_type=std_logic lab=q13}
-C {lab_pin.sym} 2260 3190 2 0 {name=l631 sig_type=std_logic lab=a15}
-C {lab_pin.sym} 2180 3150 0 0 {name=l632 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2200 3250 0 0 {name=l633 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2450 3200 0 0 {name=XAD15a}
-C {lab_pin.sym} 2390 3200 0 0 {name=l634 sig_type=std_logic lab=a15}
-C {lab_pin.sym} 2510 3200 2 0 {name=l635 sig_type=std_logic lab=ad15m}
-C {lab_pin.sym} 2430 3160 0 0 {name=l636 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2450 3240 0 0 {name=l637 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 2700 3200 0 0 {name=XAD15b}
-C {lab_pin.sym} 2640 3200 0 0 {name=l638 sig_type=std_logic lab=ad15m}
-C {lab_pin.sym} 2760 3200 2 0 {name=l639 sig_type=std_logic lab=ad15}
-C {lab_pin.sym} 2680 3160 0 0 {name=l640 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2700 3240 0 0 {name=l641 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 3190 0 0 {name=l573 sig_type=std_logic lab=qb14}
+C {lab_pin.sym} 2140 3210 0 0 {name=l574 sig_type=std_logic lab=q13}
+C {lab_pin.sym} 2260 3190 2 0 {name=l575 sig_type=std_logic lab=a15}
+C {lab_pin.sym} 2180 3150 0 0 {name=l576 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 3250 0 0 {name=l577 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 2450 3200 0 0 {name=XAD15}
+C {lab_pin.sym} 2390 3200 0 0 {name=l578 sig_type=std_logic lab=a15}
+C {lab_pin.sym} 2510 3200 2 0 {name=l579 sig_type=std_logic lab=ad15}
+C {lab_pin.sym} 2430 3160 0 0 {name=l580 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2450 3240 0 0 {name=l581 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 2950 3200 0 0 {name=XT15}
-C {lab_pin.sym} 2890 3190 0 0 {name=l642 sig_type=std_logic lab=a15}
-C {lab_pin.sym} 2890 3210 0 0 {name=l643 sig_type=std_logic lab=ad15}
-C {lab_pin.sym} 3010 3190 2 0 {name=l644 sig_type=std_logic lab=t15}
-C {lab_pin.sym} 2930 3150 0 0 {name=l645 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2950 3250 0 0 {name=l646 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2890 3190 0 0 {name=l582 sig_type=std_logic lab=a15}
+C {lab_pin.sym} 2890 3210 0 0 {name=l583 sig_type=std_logic lab=ad15}
+C {lab_pin.sym} 3010 3190 2 0 {name=l584 sig_type=std_logic lab=t15}
+C {lab_pin.sym} 2930 3150 0 0 {name=l585 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2950 3250 0 0 {name=l586 sig_type=std_logic lab=vss}
 C {egret_tm_nor2.sym} 3300 3200 0 0 {name=XA16}
-C {lab_pin.sym} 3240 3190 0 0 {name=l647 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3240 3210 0 0 {name=l648 sig_type=std_logic lab=q14}
-C {lab_pin.sym} 3360 3190 2 0 {name=l649 sig_type=std_logic lab=a16}
-C {lab_pin.sym} 3280 3150 0 0 {name=l650 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3300 3250 0 0 {name=l651 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3550 3200 0 0 {name=XAD16a}
-C {lab_pin.sym} 3490 3200 0 0 {name=l652 sig_type=std_logic lab=a16}
-C {lab_pin.sym} 3610 3200 2 0 {name=l653 sig_type=std_logic lab=ad16m}
-C {lab_pin.sym} 3530 3160 0 0 {name=l654 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3550 3240 0 0 {name=l655 sig_type=std_logic lab=vss}
-C {egret_tm_dly.sym} 3800 3200 0 0 {name=XAD16b}
-C {lab_pin.sym} 3740 3200 0 0 {name=l656 sig_type=std_logic lab=ad16m}
-C {lab_pin.sym} 3860 3200 2 0 {name=l657 sig_type=std_logic lab=ad16}
-C {lab_pin.sym} 3780 3160 0 0 {name=l658 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 3240 0 0 {name=l659 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3240 3190 0 0 {name=l587 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3240 3210 0 0 {name=l588 sig_type=std_logic lab=q14}
+C {lab_pin.sym} 3360 3190 2 0 {name=l589 sig_type=std_logic lab=a16}
+C {lab_pin.sym} 3280 3150 0 0 {name=l590 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3300 3250 0 0 {name=l591 sig_type=std_logic lab=vss}
+C {egret_tm_dly.sym} 3550 3200 0 0 {name=XAD16}
+C {lab_pin.sym} 3490 3200 0 0 {name=l592 sig_type=std_logic lab=a16}
+C {lab_pin.sym} 3610 3200 2 0 {name=l593 sig_type=std_logic lab=ad16}
+C {lab_pin.sym} 3530 3160 0 0 {name=l594 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3550 3240 0 0 {name=l595 sig_type=std_logic lab=vss}
 C {egret_tm_nand2.sym} 4050 3200 0 0 {name=XT16}
-C {lab_pin.sym} 3990 3190 0 0 {name=l660 sig_type=std_logic lab=a16}
-C {lab_pin.sym} 3990 3210 0 0 {name=l661 sig_type=std_logic lab=ad16}
-C {lab_pin.sym} 4110 3190 2 0 {name=l662 sig_type=std_logic lab=t16}
-C {lab_pin.sym} 4030 3150 0 0 {name=l663 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4050 3250 0 0 {name=l664 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3990 3190 0 0 {name=l596 sig_type=std_logic lab=a16}
+C {lab_pin.sym} 3990 3210 0 0 {name=l597 sig_type=std_logic lab=ad16}
+C {lab_pin.sym} 4110 3190 2 0 {name=l598 sig_type=std_logic lab=t16}
+C {lab_pin.sym} 4030 3150 0 0 {name=l599 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4050 3250 0 0 {name=l600 sig_type=std_logic lab=vss}
 C {ipin.sym} -600 -600 0 0 {name=p0 lab=b0}
 C {ipin.sym} -600 -570 0 0 {name=p1 lab=b1}
 C {ipin.sym} -600 -540 0 0 {name=p2 lab=b2}

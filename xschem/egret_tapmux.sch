@@ -8,8 +8,9 @@ T {egret_tapmux: thermometer-coded glitch-free tap multiplexer, 17 cells C0..C16
 Code c (0..15): cells i < c pass (s=0,t=1), cell c turn (s=1,t=1), cell c+1 post-turn (s=1,t=0),
 cells > c+1 turn. out = r0 = tap_c through the return chain (2 NANDs per cell) and a 2-inverter buffer.
 Every tap sees one NAND input (cell 16 has s tied high: it is the post-turn cell of code 15).
-clksw = not g16 = tap16 delayed: rises when the input's rising edge has reached the end of the line;
-it clocks the control-bit driver (egret_tapdrv).} -200 -700 0 0 0.3 0.3 {}
+clksw = tap16 through a replica of the longest return path (XREP1..32, 16 cells x 2 NANDs) and an
+inverter: it rises when the input's rising edge has reached the end of the line AND run through a whole
+return chain, so every cell's chain node is settled high. It clocks the control-bit driver (egret_tapdrv).} -200 -700 0 0 0.3 0.3 {}
 C {egret_tm_cell.sym} 0 0 0 0 {name=XC0}
 C {lab_pin.sym} -80 -30 0 0 {name=l1 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} -80 -10 0 0 {name=l2 sig_type=std_logic lab=s0}
@@ -190,11 +191,203 @@ C {lab_pin.sym} 140 1000 0 0 {name=l158 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 260 1000 2 0 {name=l159 sig_type=std_logic lab=out}
 C {lab_pin.sym} 180 960 0 0 {name=l160 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1040 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 0 1300 0 0 {name=XREP1}
+C {lab_pin.sym} -60 1290 0 0 {name=l162 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -60 1310 0 0 {name=l163 sig_type=std_logic lab=g16}
+C {lab_pin.sym} 60 1290 2 0 {name=l164 sig_type=std_logic lab=rep1}
+C {lab_pin.sym} -20 1250 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1350 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 200 1300 0 0 {name=XREP2}
+C {lab_pin.sym} 140 1290 0 0 {name=l167 sig_type=std_logic lab=rep1}
+C {lab_pin.sym} 140 1310 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1290 2 0 {name=l169 sig_type=std_logic lab=rep2}
+C {lab_pin.sym} 180 1250 0 0 {name=l170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 1350 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 400 1300 0 0 {name=XREP3}
+C {lab_pin.sym} 340 1290 0 0 {name=l172 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1310 0 0 {name=l173 sig_type=std_logic lab=rep2}
+C {lab_pin.sym} 460 1290 2 0 {name=l174 sig_type=std_logic lab=rep3}
+C {lab_pin.sym} 380 1250 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1350 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 600 1300 0 0 {name=XREP4}
+C {lab_pin.sym} 540 1290 0 0 {name=l177 sig_type=std_logic lab=rep3}
+C {lab_pin.sym} 540 1310 0 0 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1290 2 0 {name=l179 sig_type=std_logic lab=rep4}
+C {lab_pin.sym} 580 1250 0 0 {name=l180 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1350 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 800 1300 0 0 {name=XREP5}
+C {lab_pin.sym} 740 1290 0 0 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1310 0 0 {name=l183 sig_type=std_logic lab=rep4}
+C {lab_pin.sym} 860 1290 2 0 {name=l184 sig_type=std_logic lab=rep5}
+C {lab_pin.sym} 780 1250 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1350 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1000 1300 0 0 {name=XREP6}
+C {lab_pin.sym} 940 1290 0 0 {name=l187 sig_type=std_logic lab=rep5}
+C {lab_pin.sym} 940 1310 0 0 {name=l188 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1290 2 0 {name=l189 sig_type=std_logic lab=rep6}
+C {lab_pin.sym} 980 1250 0 0 {name=l190 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1350 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1200 1300 0 0 {name=XREP7}
+C {lab_pin.sym} 1140 1290 0 0 {name=l192 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 1310 0 0 {name=l193 sig_type=std_logic lab=rep6}
+C {lab_pin.sym} 1260 1290 2 0 {name=l194 sig_type=std_logic lab=rep7}
+C {lab_pin.sym} 1180 1250 0 0 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1350 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1400 1300 0 0 {name=XREP8}
+C {lab_pin.sym} 1340 1290 0 0 {name=l197 sig_type=std_logic lab=rep7}
+C {lab_pin.sym} 1340 1310 0 0 {name=l198 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1290 2 0 {name=l199 sig_type=std_logic lab=rep8}
+C {lab_pin.sym} 1380 1250 0 0 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 1350 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 0 1500 0 0 {name=XREP9}
+C {lab_pin.sym} -60 1490 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -60 1510 0 0 {name=l203 sig_type=std_logic lab=rep8}
+C {lab_pin.sym} 60 1490 2 0 {name=l204 sig_type=std_logic lab=rep9}
+C {lab_pin.sym} -20 1450 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1550 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 200 1500 0 0 {name=XREP10}
+C {lab_pin.sym} 140 1490 0 0 {name=l207 sig_type=std_logic lab=rep9}
+C {lab_pin.sym} 140 1510 0 0 {name=l208 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1490 2 0 {name=l209 sig_type=std_logic lab=rep10}
+C {lab_pin.sym} 180 1450 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 1550 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 400 1500 0 0 {name=XREP11}
+C {lab_pin.sym} 340 1490 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1510 0 0 {name=l213 sig_type=std_logic lab=rep10}
+C {lab_pin.sym} 460 1490 2 0 {name=l214 sig_type=std_logic lab=rep11}
+C {lab_pin.sym} 380 1450 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1550 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 600 1500 0 0 {name=XREP12}
+C {lab_pin.sym} 540 1490 0 0 {name=l217 sig_type=std_logic lab=rep11}
+C {lab_pin.sym} 540 1510 0 0 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1490 2 0 {name=l219 sig_type=std_logic lab=rep12}
+C {lab_pin.sym} 580 1450 0 0 {name=l220 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1550 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 800 1500 0 0 {name=XREP13}
+C {lab_pin.sym} 740 1490 0 0 {name=l222 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1510 0 0 {name=l223 sig_type=std_logic lab=rep12}
+C {lab_pin.sym} 860 1490 2 0 {name=l224 sig_type=std_logic lab=rep13}
+C {lab_pin.sym} 780 1450 0 0 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1550 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1000 1500 0 0 {name=XREP14}
+C {lab_pin.sym} 940 1490 0 0 {name=l227 sig_type=std_logic lab=rep13}
+C {lab_pin.sym} 940 1510 0 0 {name=l228 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1490 2 0 {name=l229 sig_type=std_logic lab=rep14}
+C {lab_pin.sym} 980 1450 0 0 {name=l230 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1550 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1200 1500 0 0 {name=XREP15}
+C {lab_pin.sym} 1140 1490 0 0 {name=l232 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 1510 0 0 {name=l233 sig_type=std_logic lab=rep14}
+C {lab_pin.sym} 1260 1490 2 0 {name=l234 sig_type=std_logic lab=rep15}
+C {lab_pin.sym} 1180 1450 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1550 0 0 {name=l236 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1400 1500 0 0 {name=XREP16}
+C {lab_pin.sym} 1340 1490 0 0 {name=l237 sig_type=std_logic lab=rep15}
+C {lab_pin.sym} 1340 1510 0 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1490 2 0 {name=l239 sig_type=std_logic lab=rep16}
+C {lab_pin.sym} 1380 1450 0 0 {name=l240 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 1550 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 0 1700 0 0 {name=XREP17}
+C {lab_pin.sym} -60 1690 0 0 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -60 1710 0 0 {name=l243 sig_type=std_logic lab=rep16}
+C {lab_pin.sym} 60 1690 2 0 {name=l244 sig_type=std_logic lab=rep17}
+C {lab_pin.sym} -20 1650 0 0 {name=l245 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1750 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 200 1700 0 0 {name=XREP18}
+C {lab_pin.sym} 140 1690 0 0 {name=l247 sig_type=std_logic lab=rep17}
+C {lab_pin.sym} 140 1710 0 0 {name=l248 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1690 2 0 {name=l249 sig_type=std_logic lab=rep18}
+C {lab_pin.sym} 180 1650 0 0 {name=l250 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 1750 0 0 {name=l251 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 400 1700 0 0 {name=XREP19}
+C {lab_pin.sym} 340 1690 0 0 {name=l252 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1710 0 0 {name=l253 sig_type=std_logic lab=rep18}
+C {lab_pin.sym} 460 1690 2 0 {name=l254 sig_type=std_logic lab=rep19}
+C {lab_pin.sym} 380 1650 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1750 0 0 {name=l256 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 600 1700 0 0 {name=XREP20}
+C {lab_pin.sym} 540 1690 0 0 {name=l257 sig_type=std_logic lab=rep19}
+C {lab_pin.sym} 540 1710 0 0 {name=l258 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1690 2 0 {name=l259 sig_type=std_logic lab=rep20}
+C {lab_pin.sym} 580 1650 0 0 {name=l260 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1750 0 0 {name=l261 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 800 1700 0 0 {name=XREP21}
+C {lab_pin.sym} 740 1690 0 0 {name=l262 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1710 0 0 {name=l263 sig_type=std_logic lab=rep20}
+C {lab_pin.sym} 860 1690 2 0 {name=l264 sig_type=std_logic lab=rep21}
+C {lab_pin.sym} 780 1650 0 0 {name=l265 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1750 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1000 1700 0 0 {name=XREP22}
+C {lab_pin.sym} 940 1690 0 0 {name=l267 sig_type=std_logic lab=rep21}
+C {lab_pin.sym} 940 1710 0 0 {name=l268 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1690 2 0 {name=l269 sig_type=std_logic lab=rep22}
+C {lab_pin.sym} 980 1650 0 0 {name=l270 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1750 0 0 {name=l271 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1200 1700 0 0 {name=XREP23}
+C {lab_pin.sym} 1140 1690 0 0 {name=l272 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 1710 0 0 {name=l273 sig_type=std_logic lab=rep22}
+C {lab_pin.sym} 1260 1690 2 0 {name=l274 sig_type=std_logic lab=rep23}
+C {lab_pin.sym} 1180 1650 0 0 {name=l275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1750 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1400 1700 0 0 {name=XREP24}
+C {lab_pin.sym} 1340 1690 0 0 {name=l277 sig_type=std_logic lab=rep23}
+C {lab_pin.sym} 1340 1710 0 0 {name=l278 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1690 2 0 {name=l279 sig_type=std_logic lab=rep24}
+C {lab_pin.sym} 1380 1650 0 0 {name=l280 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 1750 0 0 {name=l281 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 0 1900 0 0 {name=XREP25}
+C {lab_pin.sym} -60 1890 0 0 {name=l282 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -60 1910 0 0 {name=l283 sig_type=std_logic lab=rep24}
+C {lab_pin.sym} 60 1890 2 0 {name=l284 sig_type=std_logic lab=rep25}
+C {lab_pin.sym} -20 1850 0 0 {name=l285 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1950 0 0 {name=l286 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 200 1900 0 0 {name=XREP26}
+C {lab_pin.sym} 140 1890 0 0 {name=l287 sig_type=std_logic lab=rep25}
+C {lab_pin.sym} 140 1910 0 0 {name=l288 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1890 2 0 {name=l289 sig_type=std_logic lab=rep26}
+C {lab_pin.sym} 180 1850 0 0 {name=l290 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 1950 0 0 {name=l291 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 400 1900 0 0 {name=XREP27}
+C {lab_pin.sym} 340 1890 0 0 {name=l292 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1910 0 0 {name=l293 sig_type=std_logic lab=rep26}
+C {lab_pin.sym} 460 1890 2 0 {name=l294 sig_type=std_logic lab=rep27}
+C {lab_pin.sym} 380 1850 0 0 {name=l295 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1950 0 0 {name=l296 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 600 1900 0 0 {name=XREP28}
+C {lab_pin.sym} 540 1890 0 0 {name=l297 sig_type=std_logic lab=rep27}
+C {lab_pin.sym} 540 1910 0 0 {name=l298 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1890 2 0 {name=l299 sig_type=std_logic lab=rep28}
+C {lab_pin.sym} 580 1850 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1950 0 0 {name=l301 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 800 1900 0 0 {name=XREP29}
+C {lab_pin.sym} 740 1890 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1910 0 0 {name=l303 sig_type=std_logic lab=rep28}
+C {lab_pin.sym} 860 1890 2 0 {name=l304 sig_type=std_logic lab=rep29}
+C {lab_pin.sym} 780 1850 0 0 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1950 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1000 1900 0 0 {name=XREP30}
+C {lab_pin.sym} 940 1890 0 0 {name=l307 sig_type=std_logic lab=rep29}
+C {lab_pin.sym} 940 1910 0 0 {name=l308 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1890 2 0 {name=l309 sig_type=std_logic lab=rep30}
+C {lab_pin.sym} 980 1850 0 0 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1950 0 0 {name=l311 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1200 1900 0 0 {name=XREP31}
+C {lab_pin.sym} 1140 1890 0 0 {name=l312 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 1910 0 0 {name=l313 sig_type=std_logic lab=rep30}
+C {lab_pin.sym} 1260 1890 2 0 {name=l314 sig_type=std_logic lab=rep31}
+C {lab_pin.sym} 1180 1850 0 0 {name=l315 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1950 0 0 {name=l316 sig_type=std_logic lab=vss}
+C {egret_tm_nand2.sym} 1400 1900 0 0 {name=XREP32}
+C {lab_pin.sym} 1340 1890 0 0 {name=l317 sig_type=std_logic lab=rep31}
+C {lab_pin.sym} 1340 1910 0 0 {name=l318 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1890 2 0 {name=l319 sig_type=std_logic lab=rep32}
+C {lab_pin.sym} 1380 1850 0 0 {name=l320 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 1950 0 0 {name=l321 sig_type=std_logic lab=vss}
 C {egret_tm_inv.sym} 400 1000 0 0 {name=XCK}
-C {lab_pin.sym} 340 1000 0 0 {name=l162 sig_type=std_logic lab=g16}
-C {lab_pin.sym} 460 1000 2 0 {name=l163 sig_type=std_logic lab=clksw}
-C {lab_pin.sym} 380 960 0 0 {name=l164 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 1040 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1000 0 0 {name=l322 sig_type=std_logic lab=rep32}
+C {lab_pin.sym} 460 1000 2 0 {name=l323 sig_type=std_logic lab=clksw}
+C {lab_pin.sym} 380 960 0 0 {name=l324 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1040 0 0 {name=l325 sig_type=std_logic lab=vss}
 C {ipin.sym} -600 -600 0 0 {name=p0 lab=tap0}
 C {ipin.sym} -600 -570 0 0 {name=p1 lab=tap1}
 C {ipin.sym} -600 -540 0 0 {name=p2 lab=tap2}
