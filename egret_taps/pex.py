@@ -347,6 +347,7 @@ class Tile:
     layer: str
     box: kdb.Box
     node: int = -1                    # network node
+    gate: bool = False                # poly over a channel: resistive only
 
 
 class TileIndex:
@@ -384,7 +385,7 @@ class Network:
     res: list[tuple[int, int, float]] = field(default_factory=list)
     caps: list[tuple[int, int, float]] = field(default_factory=list)   # farads
     cap_kind: list[str] = field(default_factory=list)
-    dev_nodes: dict[str, dict[str, int]] = field(default_factory=dict)
+    dev_nodes: dict[int, dict[str, int]] = field(default_factory=dict)   # device index -> terminal -> node
     pin_node: dict[str, int] = field(default_factory=dict)
 
     def node(self, net: str) -> int:
@@ -398,6 +399,7 @@ class Options:
     r_short: float = 2.0              # ohm: resistors below are shorted after building
     s_max_um: float = 2.0             # same-layer coupling search distance
     lumped: bool = False              # every net one node (capacitance only)
+    caps: bool = True                 # False: devices (and R) only, for the breakdown studies
     c_min_f: float = 0.0              # drop coupling caps below (F)
 
 
@@ -481,20 +483,43 @@ class Extractor:
             for layer, reg in per.items():
                 if layer not in CONDUCTORS:
                     continue
+                parts = [(reg, False)]
                 if layer == "GatPoly":
-                    reg = reg - gates_all
-                for b in _rects(reg, max_len):
-                    t = Tile(len(self.tiles), net, layer, b)
-                    t.node = self.net.node(net)
-                    self.tiles.append(t)
-                    self.index[layer].add(t)
+                    # gate tiles carry current (poly beyond a gate hangs on it) but no wiring
+                    # capacitance: that is the device's
+                    parts = [(reg - gates_all, False), (reg & gates_all, True)]
+                for part, is_gate in parts:
+                    for b in _rects(part, max_len):
+                        t = Tile(len(self.tiles), net, layer, b, gate=is_gate)
+                        t.node = self.net.node(net)
+                        self.tiles.append(t)
+                        self.index[layer].add(t)
         self._sheet_resistors()
         self._diffusion_nodes()
         self._cut_resistors()
         self._pins()
         self._device_terminals()
+        self._tie_islands()
         self._capacitances()
         return self.net
+
+    def _tie_islands(self):
+        """Pieces of a net that no resistor links to the rest (connected only through
+        something not modelled, e.g. a well) are tied to the net's reference node; counted."""
+        uf = _UF(len(self.net.names))
+        for a, b, _ in self.net.res:
+            uf.union(a, b)
+        self.islands = 0
+        for net in self.geo.nets:
+            ref = uf.find(self.main_node(net))
+            roots = {}
+            for i, name in enumerate(self.net.names):
+                if name == net and uf.find(i) != ref:
+                    roots.setdefault(uf.find(i), i)
+            for r, i in roots.items():
+                self.net.res.append((self.main_node(net), i, 1e-3))
+                uf.union(ref, r)
+                self.islands += 1
 
     def _sheet_resistors(self):
         for layer, idx in self.index.items():
@@ -571,7 +596,7 @@ class Extractor:
     def _device_terminals(self):
         rs_poly = self.st.rsheet("GatPoly")
         rs_diff = self.st.rsheet(DIFF)
-        for d in self.geo.devices:
+        for i_dev, d in enumerate(self.geo.devices):
             nodes = {}
             for tname, term in d.terminals.items():
                 n = self.net.node(term.net)
@@ -587,18 +612,17 @@ class Extractor:
                         short, long_ = sorted((b.width(), b.height()))
                         self.net.res.append((n, t.node, max(rs_diff * 0.5 * short / long_, 1e-3)))
                 elif term.kind == "gate":
+                    # the terminal is the centre of each finger's gate tile(s): the finger's own
+                    # poly resistance is the sheet R from its feeding poly to that centre
+                    hit = False
                     for poly in term.region.each():
                         gb = poly.bbox()
-                        near = [t for t in self.index.get("GatPoly", TileIndex(1)).query(gb.enlarged(1, 1))
-                                if t.net == term.net and _shared(t.box, gb) is not None]
-                        if not near:
-                            self.net.res.append((n, self.main_node(term.net), 1e-3))
-                            continue
-                        t = max(near, key=lambda u: _shared(u.box, gb)[2])
-                        axis = _shared(t.box, gb)[0]
-                        # current enters across the shared edge and runs along the finger (its W)
-                        w_len, l_cross = (gb.width(), gb.height()) if axis == "x" else (gb.height(), gb.width())
-                        self.net.res.append((n, t.node, rs_poly * w_len / (3.0 * l_cross)))
+                        for t in self.index.get("GatPoly", TileIndex(1)).query(gb):
+                            if t.net == term.net and t.gate and (t.box & gb).area() > 0:
+                                self.net.res.append((n, t.node, 1e-3))
+                                hit = True
+                    if not hit:
+                        self.net.res.append((n, self.main_node(term.net), 1e-3))
                 else:  # body: nearest diffusion tie of its net, else the net's node
                     c = term.region.bbox().center()
                     ties = [t for t in self.diff_tiles if t.net == term.net]
@@ -607,7 +631,7 @@ class Extractor:
                         self.net.res.append((n, t.node, 1e-3))
                     else:
                         self.net.res.append((n, self.main_node(term.net), 1e-3))
-            self.net.dev_nodes[d.name] = nodes
+            self.net.dev_nodes[i_dev] = nodes
 
     def _pins(self):
         for pin, spots in self.geo.pins.items():
@@ -640,11 +664,6 @@ class Extractor:
         out = []
         for t in self.index[layer].query(box):
             out.append((t.net, t.node, t.poly if layer == DIFF else kdb.Region(t.box)))
-        if layer == "GatPoly":
-            for net, reg in self.geo.gates.items():
-                part = reg & kdb.Region(box)
-                if not part.is_empty():
-                    out.append((net, self.main_node(net), part))
         return out
 
     def _land(self, layer: str, net: str, probe: kdb.Region, coef) -> list[tuple[int, float]]:
@@ -702,7 +721,7 @@ class Extractor:
         dbu2 = self.dbu ** 2
         # same-layer facing pairs per tile: (length_um, spacing_um, other tile or None)
         for layer in self.layers_present():
-            tiles = [t for t in self.tiles if t.layer == layer]
+            tiles = [t for t in self.tiles if t.layer == layer and not t.gate]
             if not tiles:
                 continue
             by_net: dict = defaultdict(kdb.Region)
@@ -790,9 +809,6 @@ class Extractor:
             cov = 0
             for t in self.index[lower].query(gap):
                 cov += (t.box & gap).area()
-            if lower == "GatPoly":
-                for g in self.geo.gates.values():
-                    cov += (g & kdb.Region(gap)).area()
             if cov >= 0.5 * area:
                 return self.st.h_over(layer, lower)
         return self.st.h_over(layer)
@@ -918,8 +934,9 @@ def reduce(net: Network, pins: list[str], r_short: float, lumped: bool, c_min: f
         if r in roots:
             names[r] = roots[r]
         elif r not in names:
-            counter[net.names[r]] += 1
-            names[r] = f"{net.names[r]}_n{counter[net.names[r]]}"
+            base = re.sub(r"[^A-Za-z0-9_]", "_", net.names[r])   # e1.inb -> e1_inb
+            counter[base] += 1
+            names[r] = f"{base}_n{counter[base]}"
     res: dict = defaultdict(float)
     for a, b, r in net.res:
         ra, rb = uf.find(a), uf.find(b)
@@ -944,11 +961,18 @@ def spice_text(cell: str, pins: list[str], geo: Geometry, net: Network, red: Red
     uf_name = red.node_name
     lines = [f"* {cell}: post-layout netlist written by egret_taps.pex", f"* {header}".rstrip(),
              f".subckt {cell} {' '.join(pins)}"]
-    for d in geo.devices:
-        nodes = net.dev_nodes[d.name]
+    used: set = set()
+    for i_dev, d in enumerate(geo.devices):
+        nodes = net.dev_nodes[i_dev]
+        inst = d.name
+        k = 1
+        while inst.upper() in used:
+            k += 1
+            inst = f"{d.name}_{k}"
+        used.add(inst.upper())
         root = {k: uf_name[v] for k, v in nodes.items()}
         p = d.params
-        lines.append(f"X{d.name} {root['D']} {root['G']} {root['S']} {root['B']} {d.model} "
+        lines.append(f"X{inst} {root['D']} {root['G']} {root['S']} {root['B']} {d.model} "
                      f"w={p['W']:.6g}u l={p['L']:.6g}u as={p.get('AS', 0):.6g}p ad={p.get('AD', 0):.6g}p "
                      f"ps={p.get('PS', 0):.6g}u pd={p.get('PD', 0):.6g}u ng={d.fingers} m=1")
     for i, ((a, b), r) in enumerate(sorted(red.res.items()), 1):
@@ -1076,6 +1100,8 @@ def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, o
     no_pin = [p for p in pins if p not in network.pin_node]
     if no_pin:
         raise PexError(f"pins {no_pin} have no label on a routing tile")
+    if not opts.caps:
+        network.caps, network.cap_kind = [], []
     red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f)
     hdr = (f"coefficients: {PC.stack().source}; r_short={opts.r_short} ohm, max_tile={opts.max_tile_um} um, "
            f"lumped={opts.lumped}")
@@ -1087,7 +1113,7 @@ def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, o
                      red.cap_kind, time.time() - t0, lvs.matched, ex.unplaced_cuts)
     res.summary = dict(cell=cell, net_c_fF={k: v * 1e15 for k, v in sorted(res.net_c.items())},
                        n_res=res.n_res, n_cap=res.n_cap, cap_by_kind_fF={k: v * 1e15 for k, v in red.cap_kind.items()},
-                       seconds=round(res.seconds, 2), unplaced_cuts=ex.unplaced_cuts,
+                       seconds=round(res.seconds, 2), unplaced_cuts=ex.unplaced_cuts, islands=ex.islands,
                        devices=[dict(name=d.name, model=d.model, W=d.params["W"], L=d.params["L"], ng=d.fingers)
                                 for d in geo.devices])
     (PEX_DIR / f"{cell}{tag}.json").write_text(json.dumps(res.summary, indent=1))
@@ -1104,14 +1130,15 @@ def extract_geometry(geo: Geometry, pins: list[str], opts: Options | None = None
 
 
 @functools.lru_cache(maxsize=None)
-def _cached_subckt(cell: str, r_short: float, lumped: bool) -> str:
-    return extract(cell, opts=Options(r_short=r_short, lumped=lumped)).text
+def _cached_subckt(cell: str, r_short: float, lumped: bool, caps: bool) -> str:
+    tag = ("" if not lumped else "_lumped") + ("" if caps else "_nocap")
+    return extract(cell, opts=Options(r_short=r_short, lumped=lumped, caps=caps), tag=tag).text
 
 
-def extracted_subckt(cell: str, r_short: float = Options.r_short, lumped: bool = False) -> str:
+def extracted_subckt(cell: str, r_short: float = Options.r_short, lumped: bool = False, caps: bool = True) -> str:
     """`.subckt <cell> <schematic pins> ... .ends` of the extracted netlist (same name and
     pins as the schematic's), extracting once per process."""
-    text = _cached_subckt(cell, r_short, lumped)
+    text = _cached_subckt(cell, r_short, lumped, caps)
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?", text, re.S | re.M | re.I)
     return m.group(0)
 
@@ -1168,6 +1195,15 @@ def magic_caps(gds: Path, cell: str, run_dir: Path | None = None) -> MagicResult
         raise PexError(f"Magic wrote no netlist (exit {proc.returncode}); see {run_dir}/magic.log")
     text = out.read_text()
     return MagicResult(out, text, net_caps(text), pair_caps(text), time.time() - t0)
+
+
+def magic_subckt(mres: MagicResult, cell: str, pins: list[str]) -> str:
+    """Magic's flat netlist wrapped as `.subckt <cell> <pins>` (its pin nets carry the label
+    names), for re-simulating with the second extractor's parasitics."""
+    body = [ln for ln in mres.text.splitlines()
+            if ln.strip() and not ln.startswith("*") and not ln.lower().startswith((".subckt", ".ends", ".end"))]
+    body = [re.sub(r"\s*\$.*$", "", ln) for ln in body]
+    return f".subckt {cell} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {cell}\n"
 
 
 def magic_net_map(magic_text: str, ours: Extraction) -> dict[str, str]:

@@ -1,0 +1,87 @@
+"""Post-layout re-simulation of the delay element's benches (stage 'extracted').
+
+The element's benches (element_delay, element_energy, element_leakage) build their decks
+from the xschem testbench netlists, which carry `.subckt egret_element`.  Here the same
+decks are built with the benches' own deck functions, the schematic subcircuit is replaced
+by the extracted one (egret_taps.pex.extracted_subckt: devices as the kit LVS extracted
+them, with AS/AD/PS/PD, plus the wiring R and C from klayout.db geometry), and the
+results go through the benches' own parse/summary functions.  Every element in a bench
+(drivers, DUT, load, the 16-element line of the leakage bench) is the extracted cell.
+
+Figures: the same spec rows as the schematic benches, with stage='extracted'.
+"""
+from __future__ import annotations
+
+from typing import Sequence
+
+from .. import pdk, pex, spec, spice
+from . import _element as E
+from . import element_delay as D
+from . import element_energy as EN
+from . import element_leakage as LK
+
+CELL = "egret_element"
+
+
+def _post(deck: spice.Deck, sub: str) -> spice.Deck:
+    return spice.Deck(deck.name, pex.substitute(deck.text, CELL, sub), list(deck.expect), deck.timeout)
+
+
+def run_delay(corners: Sequence[pdk.Corner], quick: bool, sub: str, group: str = "pex_element_delay") -> dict:
+    n = D.N_VCTRL_QUICK if quick else D.N_VCTRL
+    n_chunks = 1 if quick else 2
+    decks, index = [], []
+    for c in corners:
+        for j, part in enumerate(spice.chunks(list(E.vctrl_points(c, n)), n_chunks)):
+            decks.append(_post(D.delay_deck(c, part, f"{c.name}_{j}"), sub))
+            index.append((c, part))
+    results = spice.run_decks(decks, group, progress=False)
+    curves: dict = {}
+    for (c, part), r in zip(index, results):
+        p = D.parse_delay(r, part)
+        cur = curves.setdefault(c.name, {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
+                                         "vctrl_v": [], "rise_ps": [], "fall_ps": [], "vhigh_v": [], "vlow_v": []})
+        for k in ("vctrl_v", "rise_ps", "fall_ps", "vhigh_v", "vlow_v"):
+            cur[k] += p[k]
+    for cur in curves.values():
+        cur["summary"] = D.summarise(cur)
+    return curves
+
+
+def run_energy(corners: Sequence[pdk.Corner], sub: str, group: str = "pex_element_energy") -> dict:
+    decks = [_post(EN.energy_deck(c, c.name), sub) for c in corners]
+    results = spice.run_decks(decks, group, progress=False)
+    return {c.name: EN.parse_energy(r, c) for c, r in zip(corners, results)}
+
+
+def run_leakage(corners: Sequence[pdk.Corner], sub: str, group: str = "pex_element_leakage") -> dict:
+    decks = [_post(LK.leakage_deck(c, c.name), sub) for c in corners]
+    results = spice.run_decks(decks, group, progress=False)
+    return {c.name: LK.parse_leakage(r, c) for c, r in zip(corners, results)}
+
+
+def extracted(figs: list[spec.Figure]) -> list[spec.Figure]:
+    for f in figs:
+        f.stage = "extracted"
+        f.note = ("post-layout (egret_taps.pex); " + f.note).rstrip("; ")
+    return figs
+
+
+def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    sub = pex.extracted_subckt(CELL)
+    name = "quick" if quick else "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
+    curves = run_delay(corners, quick, sub)
+    E.write_json(f"pex_element_delay_{name}", curves)
+    figs = D.to_figures(curves, corners)
+    energy = run_energy(corners, sub)
+    E.write_json(f"pex_element_energy_{name}", energy)
+    figs += [spec.Figure("energy_edge", c.name, energy[c.name]["energy_edge_fj"], vdd=c.vdd,
+                         note=f"rising {energy[c.name]['rise_fj']:.3g} fJ, falling {energy[c.name]['fall_fj']:.3g} fJ")
+             for c in corners]
+    leak = run_leakage(corners, sub)
+    E.write_json(f"pex_element_leakage_{name}", leak)
+    for c in corners:
+        key = LK.row_of(c)
+        if key:
+            figs.append(spec.Figure(key, c.name, leak[c.name]["line_worst_na"], vdd=c.vdd))
+    return extracted(figs)

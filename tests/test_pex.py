@@ -1,0 +1,216 @@
+"""Parasitic extraction (egret_taps.pex, egret_taps.pex_coeffs) and post-layout re-simulation
+of the delay element's short benches (egret_taps.benches.pex_element).
+
+* coefficients parsed from the kit ITF, checked by a hand computation from the raw file
+  lines and against Magic's extract tech (a second, independent kit file);
+* hand-computed parallel-plate test structures (Metal1 over substrate, Metal2 over Metal1);
+* the element: kit LVS clean, devices as the schematic, per-net C against Magic within
+  MAGIC_TOL, an RC network, the extracted subcircuit substituted into a bench netlist;
+* re-simulation of the element's delay / energy / leakage benches (quick form, short PVT set)
+  on the extracted netlist, printed beside the schematic figures.
+"""
+import math
+import re
+
+import pytest
+
+from egret_taps import pdk, pex, spec, xschem
+from egret_taps import pex_coeffs as PC
+
+EPS0 = 8.8541878128e-3        # fF/um (hand value of eps0, not the module's constant)
+MAGIC_TOL = 0.25              # per-net total C of the element: |ours - Magic| / Magic
+CELL = "egret_element"
+
+
+# ---------------------------------------------------------------------------
+# coefficients
+# ---------------------------------------------------------------------------
+def _raw_itf() -> dict:
+    """name -> dict of fields, read straight from the ITF lines (independent of the parser)."""
+    out = {}
+    for ln in PC.itf_path().read_text().splitlines():
+        m = re.match(r"\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}", ln)
+        if m:
+            out.setdefault(m.group(2), dict(re.findall(r"(\w+)=([\w.]+)", m.group(3))))
+    return out
+
+
+def test_itf_stack_and_hand_area_caps():
+    st, raw = PC.stack(), _raw_itf()
+    # Metal1 over the substrate: fox + nitride + dummyOx under it (hand series formula)
+    t_er = [(float(raw[n]["THICKNESS"]), float(raw[n]["ER"])) for n in ("fox", "nitride", "dummyOx")]
+    hand_m1 = EPS0 * 1e3 / sum(t / e for t, e in t_er)                     # aF/um^2
+    assert st.area_cap("Metal1") == pytest.approx(hand_m1, rel=1e-9)
+    # Metal2 over Metal1: ox1 minus the Metal1 thickness
+    gap = float(raw["ox1"]["THICKNESS"]) - float(raw["Metal1"]["THICKNESS"])
+    assert st.area_cap("Metal2", "Metal1") == pytest.approx(EPS0 * 1e3 * float(raw["ox1"]["ER"]) / gap, rel=1e-9)
+    # sheet and cut resistances are the file's
+    assert st.rsheet("Metal1") == float(raw["Metal1"]["RPSQ"])
+    assert st.via_between("Metal1", "Metal2").rpv == float(raw["Via1"]["RPV"])
+    assert PC.contact_rpv("Activ") == float(raw["ContIntActiv"]["RPV"])
+    assert PC.contact_rpv("GatPoly") == float(raw["Cont"]["RPV"])
+
+
+def test_itf_agrees_with_magic_tech():
+    """Area caps to substrate from the ITF stack vs Magic's defaultareacap (capiche);
+    fringe per edge vs Magic's defaultperimeter (25 %: TopMetal2 is +22 %); sheet R vs Magic's resist lines."""
+    st, mg = PC.stack(), PC.magic()
+    for cond, plane in PC.MAGIC_PLANE.items():
+        assert st.area_cap(cond) == pytest.approx(mg.areacap[plane], rel=0.05), cond
+        assert st.fringe(cond) == pytest.approx(mg.perimeter[plane], rel=0.25), cond
+        if plane in mg.resist:
+            assert st.rsheet(cond) == pytest.approx(mg.resist[plane], rel=1e-6), cond
+
+
+def test_itf_parser_rejects_a_stack_without_diffusion():
+    with pytest.raises(pdk.KitMissing):
+        PC.parse_itf("DIELECTRIC a {THICKNESS=1 ER=4}\nCONDUCTOR M {THICKNESS=0.4 RPSQ=0.1}\nDIELECTRIC b {THICKNESS=1 ER=4}\n")
+
+
+# ---------------------------------------------------------------------------
+# hand-computed structures
+# ---------------------------------------------------------------------------
+def _lumped(name, shapes, pins):
+    gds = pex.structure_gds(name, shapes)
+    geo = pex.geometry_from_gds(gds, name)
+    text, red, _ = pex.extract_geometry(geo, pins, pex.Options(lumped=True))
+    return pex.pair_caps(text)
+
+
+def test_metal1_plate_over_substrate_matches_parallel_plate():
+    """C(L) = a L^2 + 4 f L for square plates of side L: two sizes give a (area term) and
+    f (fringe per edge length); a must be eps0/sum(t/ER) by hand."""
+    st, raw = PC.stack(), _raw_itf()
+    c = {}
+    for L in (20.0, 40.0):
+        c[L] = _lumped(f"t_m1plate_{L:g}", [("metal1_drw", (0, 0, L, L), "a")], ["a", "sub"])[("a", "sub")] * 1e15
+    a = (c[40.0] / 40.0 - c[20.0] / 20.0) / 20.0               # fF/um^2
+    f = (c[20.0] - a * 400.0) / 80.0                            # fF/um
+    hand = EPS0 / sum(float(raw[n]["THICKNESS"]) / float(raw[n]["ER"]) for n in ("fox", "nitride", "dummyOx"))
+    print(f"\nMetal1 plate: area {a * 1e3:.3f} aF/um^2 (hand {hand * 1e3:.3f}), fringe {f * 1e3:.2f} aF/um")
+    assert a == pytest.approx(hand, rel=1e-3)
+    assert f * 1e3 == pytest.approx(st.fringe("Metal1"), rel=1e-3)
+    # Magic (kit extract tech) on the same 40 um plate
+    gds = pex.PEX_DIR / "structures" / "t_m1plate_40.gds"
+    m = pex.magic_caps(gds, "t_m1plate_40").net_c["a"] * 1e15
+    print(f"40 um plate: ours {c[40.0]:.2f} fF, Magic {m:.2f} fF, parallel plate alone {hand * 1600:.2f} fF")
+    assert c[40.0] == pytest.approx(m, rel=0.05)
+
+
+def test_metal2_over_metal1_overlap_matches_parallel_plate():
+    """Metal2 square (side L) centred on a larger Metal1 plate: the M1-M2 capacitance is
+    a L^2 + 4 f L with a = eps0 ER(ox1) / (t(ox1) - t(Metal1)) by hand; Metal2 sees no substrate."""
+    raw = _raw_itf()
+    c = {}
+    for L in (10.0, 20.0):
+        caps = _lumped(f"t_m2m1_{L:g}", [("metal1_drw", (-5, -5, L + 5, L + 5), "a"),
+                                         ("metal2_drw", (0, 0, L, L), "b")], ["a", "b", "sub"])
+        c[L] = caps[("a", "b")] * 1e15
+        assert ("b", "sub") not in caps          # shielded by the Metal1 plate
+    a = (c[20.0] / 20.0 - c[10.0] / 10.0) / 10.0
+    hand = EPS0 * float(raw["ox1"]["ER"]) / (float(raw["ox1"]["THICKNESS"]) - float(raw["Metal1"]["THICKNESS"]))
+    print(f"\nMetal2 over Metal1: {a * 1e3:.3f} aF/um^2 (hand {hand * 1e3:.3f})")
+    assert a == pytest.approx(hand, rel=1e-3)
+
+
+def test_coupling_of_two_lines_falls_with_spacing_and_shields_ground():
+    caps = {}
+    for s in (0.18, 0.5, 1.5):
+        caps[s] = _lumped(f"t_pair_{s:g}".replace(".", "p"),
+                          [("metal1_drw", (0, 0, 20, 0.16), "a"), ("metal1_drw", (0, 0.16 + s, 20, 0.32 + s), "b")],
+                          ["a", "b", "sub"])
+    cc = [caps[s][("a", "b")] for s in (0.18, 0.5, 1.5)]
+    cg = [caps[s][("a", "sub")] for s in (0.18, 0.5, 1.5)]
+    assert cc[0] > cc[1] > cc[2] > 0
+    assert cg[0] < cg[1] < cg[2]
+
+
+# ---------------------------------------------------------------------------
+# the element
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def element():
+    return pex.extract(CELL)
+
+
+@pytest.fixture(scope="module")
+def magic(element):
+    return pex.magic_caps(element.spice.parent / CELL / f"{CELL}.gds", CELL)
+
+
+def test_element_netlist_has_schematic_pins_devices_and_rc(element):
+    sch = xschem.element_subckt()
+    assert element.pins == pex.schematic_pins(CELL, sch)
+    assert element.text.splitlines()[2].split()[:2] == [".subckt", CELL]
+    sch_devs = {n.lstrip("X").upper(): (m, p) for n, m, p in xschem.devices(sch)}
+    ext = {d.name.upper(): d for d in element.devices}
+    assert set(ext) == set(sch_devs)
+    for name, d in ext.items():
+        model, p = sch_devs[name]
+        assert d.model == model
+        assert d.params["W"] == pytest.approx(float(p["w"].rstrip("u")), rel=1e-6), name
+        assert d.params["L"] == pytest.approx(float(p["l"].rstrip("u")), rel=1e-6), name
+        assert d.params["AS"] > 0 and d.params["PD"] > 0
+    assert element.unplaced_cuts == 0 and element.summary["islands"] == 0
+    assert element.n_res > 10                      # contacts, vias, poly and wires
+    ladders = [ln for ln in element.text.splitlines() if ln.startswith("R") and "vctrl_n" in ln]
+    assert ladders, "the vctrl net has no resistors"
+    for net in element.pins + ["inb", "x"]:
+        assert element.net_c.get(net, 0) > 0.1e-15, net
+
+
+def test_element_capacitance_agrees_with_magic(element, magic):
+    cmp = pex.compare_magic(element, magic)
+    print("\nnet    ours fF  Magic fF  diff")
+    for net, v in sorted(cmp.items()):
+        print(f"{net:6s} {v['ours_fF']:7.3f} {v['magic_fF']:8.3f} {100 * v['rel']:+5.1f} %")
+    assert set(cmp) >= set(element.pins) | {"inb", "x"}     # every net matched by name
+    bad = {n: v["rel"] for n, v in cmp.items() if abs(v["rel"]) > MAGIC_TOL}
+    assert not bad, f"nets outside +-{MAGIC_TOL:.0%} of Magic: {bad}"
+
+
+def test_substitute_replaces_only_the_cell(element):
+    tb = xschem.bench_netlist("egret_element_tb_chain")
+    sub = pex.extracted_subckt(CELL)
+    out = pex.substitute(tb, CELL, sub)
+    assert len(re.findall(rf"^\.subckt {CELL}\b", out, re.M)) == 1
+    assert "sg13_lv_pmos w=4u l=0.13u as=" in out and out.count("\nC") > 50
+    with pytest.raises(pex.PexError):
+        pex.substitute(tb, CELL, sub.replace(f".subckt {CELL} in out", f".subckt {CELL} out in", 1))
+    with pytest.raises(pex.PexError):
+        pex.substitute("* no cell here\n", CELL, sub)
+
+
+# ---------------------------------------------------------------------------
+# re-simulation (short benches, short PVT set)
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def post_figures(element):
+    from egret_taps.benches import pex_element
+    return pex_element.figures(pdk.pvt_set("short"), quick=True)
+
+
+@pytest.fixture(scope="module")
+def pre_figures():
+    from egret_taps.benches import element_delay
+    return element_delay.figures(pdk.pvt_set("short"), quick=True)
+
+
+def test_element_post_layout_benches_run_and_show_the_parasitics(post_figures, pre_figures):
+    rows = spec.load()
+    print("\n" + spec.table(pre_figures + post_figures, rows, title="element: schematic and extracted"))
+    assert {f.stage for f in post_figures} == {"extracted"}
+    keys = {f.key for f in post_figures}
+    assert {"t_rise_min", "tuning_ratio", "fall_shift", "energy_edge", "leak_line_tt27", "leak_line_ff85"} <= keys
+    pre = {(f.key, f.corner): f.value for f in pre_figures}
+    post = {(f.key, f.corner): f.value for f in post_figures}
+    # wiring capacitance slows the rising edge (more than 2 %: the extraction is not empty)
+    assert post[("t_rise_min", "typical")] > 1.02 * pre[("t_rise_min", "typical")]
+
+
+@pytest.mark.xfail(strict=True, reason="post-layout minimum rising delay and energy per edge exceed their "
+                                       "limits (issue 7 report): to be fixed in layout or sizing")
+def test_element_post_layout_figures_meet_the_spec(post_figures):
+    rows = spec.load()
+    failed = [f"{f.key} {f.corner} {f.value:.4g}" for f in post_figures if not f.judged(rows)["passed"]]
+    assert not failed, failed
