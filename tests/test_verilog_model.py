@@ -57,6 +57,9 @@ def test_model_codes_agree_with_transistor_level(result):
     ch = result["characterisation"]
     assert not c["disagree"], c["disagree"][:10]
     assert c["agree"] == c["compared"] >= MIN_COMPARED
+    # the validity domain holds both a line at rest since t = 0 and one recovered after a pulse
+    kinds = {e["kind"] for e in result["edges"]}
+    assert {"first", "quiet"} <= kinds
     assert c["excluded"] <= 0.1 * (c["compared"] + c["excluded"])
     # the whole line: every code 0..16, stops from before tap1 to past tap16
     assert c["codes_seen"] == list(range(vm.N_TAPS + 1))
@@ -75,16 +78,9 @@ def test_comparison_catches_a_wrong_tap_delay(result):
     ch = copy.deepcopy(result["characterisation"])
     ch["d_rise_ps"][8] += 4 * vm.PROBE * 1e12
     edges = vm.design_intervals(result["characterisation"])
-    tr = {"crossings_ps": {int(k): v for k, v in result["transistor_crossings_ps"].items()}}
-    # transistor codes again from the stored crossings (same rule as transistor_codes)
-    codes, therms = [], []
-    for i, ed in enumerate(edges):
-        cr = np.array(tr["crossings_ps"][i]) * 1e-12
-        for s in ed.stops:
-            bits = [bool(cr[k] < s) for k in range(1, vm.N_TAPS + 1)]
-            therms.append("".join("1" if b else "0" for b in reversed(bits)))
-            codes.append(sum(bits))
-    tr.update(codes=codes, therms=therms)
+    crossings = {int(k): v for k, v in result["transistor_crossings_ps"].items()}
+    tr = vm.codes_from_crossings(edges, {k: np.array(v) * 1e-12 for k, v in crossings.items()})
+    tr["crossings_ps"] = crossings
     try:
         bad = vm.model_codes_by_slope(ch, edges)
         c = vm.compare(edges, tr, bad)

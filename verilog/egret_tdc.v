@@ -20,7 +20,11 @@
 // Conversion: at each rising edge of stop, therm[k-1] <= tap[k] (k = 1..16) and count <= the
 // number of ones in therm: the taps that the start edge had reached when stop rose.
 // Validity: start must stay high until the conversion is done (a pulse narrower than a tap's
-// rising delay is swallowed by the silicon; the model warns instead of modelling it).
+// rising delay is swallowed by the silicon; the model warns instead of modelling it), and the
+// line must be at rest when start rises: the previous falling edge has left tap16 and the line
+// has had ~2 ns to recover (egret_taps/views/verilog_model.py checks this domain against the
+// transistor-level line; a start that follows the previous falling edge closely arrives several
+// ps late at the far taps in silicon, which the model does not reproduce).
 `timescale 1ps/1fs
 
 module egret_tdc #(

@@ -15,8 +15,10 @@
     compare(...)            the two code lists: exact agreement required outside the guard band
     run()                   all of it; build/verilog/compare.json
 
-The line's taps carry the spec's load (next element + CLOAD, as the element benches); the
-start time of an interval is the 50 % crossing of the line input. Times in the Verilog files
+Every deck is the line bench's testbench xschem/egret_line_tb_taps.sch (the line with the tile's
+tap loads: next element + one multiplexer input + the wiring allowance, see benches/_line.py)
+with its input source replaced. The start time of an interval is the 50 % crossing of the line
+input. Times in the Verilog files
 are ps. CLI: python -m egret_taps.views.verilog_model
 """
 from __future__ import annotations
@@ -32,9 +34,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import line, pdk, spice
+from .. import line, pdk, spice, xschem
 from ..analysis import hand
-from ..benches import _element as E
+from ..benches import _line as L
 
 OUT = pdk.BUILD / "verilog"
 VERILOG = pdk.REPO / "verilog"
@@ -47,16 +49,16 @@ VVP = os.environ.get("VVP", "vvp")
 N_TAPS = line.NTAPS - 1          # 16 taps carry the code (tap1 .. tap16); tap0 is the dummy's output
 T_TOTAL = hand.T_TOTAL            # the DLL's target line delay (250 MHz half period), from the brief
 T_EDGE = 20e-12                   # input edge of the characterisation run (as the element benches)
-T_MAX_STEP = 2e-12                # tran max step of every run here (same in characterisation and compare)
-N_COARSE = 5                      # coarse control sweep, 0 .. VDD
+T_MAX_STEP = 5e-12                # tran max step of every run here (same in characterisation and compare)
+N_COARSE = 4                      # coarse control sweep, 0 .. VDD
+LOCK_DV = 0.005                   # V, second point of the local secant
 LOCK_TOL = 0.25e-12               # secant steps until |t_line - T_TOTAL| < this
 GUARD = 2e-12                     # stops closer than this to a transistor tap crossing are excluded
 PROBE = GUARD + 1e-12             # probes this far either side of a tap crossing (must agree)
-START_SLOPES = (20e-12, 50e-12, 80e-12)   # 0-100 % edges of the start signal in the compare
-N_RANDOM = 20                     # random stops per start edge over the whole line
+N_RANDOM = 60                     # random stops per start edge over the whole line
 N_INSIDE = 2                      # stops per start edge inside the guard band (counted, excluded)
-T_REST_TIGHT = 0.3e-9            # closest follow-up of a start edge behind the previous falling edge
-T_REST_LONG = 1.5e-9              # the other edges get this much more rest (settled line)
+T_REST_TIGHT = 0.3e-9             # "tight" edge: this much behind the previous falling edge at every tap
+T_SETTLE = 2.0e-9                 # "quiet" edge: rises this long after the previous falling edge left tap16
 SEED = 20261216
 
 
@@ -67,52 +69,43 @@ class ModelError(RuntimeError):
 # ---------------------------------------------------------------------------
 # transistor-level decks
 # ---------------------------------------------------------------------------
-def _deck_text(corner: pdk.Corner, vctrl: float, vin_source: str, control: str, title: str) -> str:
-    sub = line.line_subckt()
-    pins = line.pins(sub, line.LINE)
-    conn = {"in": "in", "vctrl": "vctrl", "vdd": "vdd", "vss": "vss",
-            **{f"tap{k}": f"tap{k}" for k in range(line.NTAPS)}}
-    missing = set(pins) ^ set(conn)
-    if missing:
-        raise ValueError(f"{line.LINE} pins changed: {sorted(missing)}")
-    caps = "\n".join(f"CT{k} tap{k} 0 {E.CLOAD:.6g}" for k in range(line.NTAPS))
-    return (f"* egret-taps verilog model: {title} at {corner.name}\n"
-            + corner.lib_lines() + f".temp {corner.temp:g}\n" + sub + "\n"
-            + f"VDD vdd 0 {corner.vdd:g}\nVSS vss 0 0\nVCTL vctrl 0 {vctrl:.9g}\n"
-            + vin_source + "\n"
-            + f"XLINE {' '.join(conn[p] for p in pins)} {line.LINE}\n" + caps + "\n"
-            + ".control\n" + control.strip() + "\n.endc\n.end\n")
+def _deck(corner: pdk.Corner, vctrl: float, vin_source: str, control: str, name: str, expect) -> spice.Deck:
+    """The line bench's testbench (egret_line_tb_taps: the line with the tile's tap loads, see
+    benches/_line.py) with its input source replaced by `vin_source` (a source on node vin)."""
+    body = xschem.bench_netlist(L.TB_TAPS)
+    src = [ln for ln in body.splitlines() if ln.upper().startswith("VIN ")]
+    if len(src) != 1 or src[0].split()[1:3] != ["vin", "GND"]:
+        raise ValueError(f"{L.TB_TAPS}: expected one source 'VIN vin GND ...', found {src}")
+    body = body.replace(src[0], vin_source, 1)
+    # the source's pulse parameters stay defined (unused by a replaced source)
+    params = dict(vctrl=vctrl, t0=0.1e-9, tedge=T_EDGE, thigh=T_TOTAL, tper=4 * T_TOTAL,
+                  cwire=L.CWIRE, cout=L.COUT)
+    return L.deck(L.TB_TAPS, corner, params, control, name, expect=expect, body=body)
 
 
-def _single_edge_control(corner: pdk.Corner, vctrls, t_stop: float, fall: bool) -> tuple[str, list]:
-    half = corner.vdd / 2
+def edge_deck(corner: pdk.Corner, vctrls, name: str, kind: str = "r", slope: float = T_EDGE) -> spice.Deck:
+    """One edge into the line at rest, per control voltage: kind "r" a rising edge (input low
+    before), "f" a falling edge (input high before). Crossing times of the input and every tap."""
+    half, t0 = corner.vdd / 2, 0.1e-9
+    lo, hi = (0.0, corner.vdd) if kind == "r" else (corner.vdd, 0.0)
+    # rising: 16 elements up to the slow end of the control range (~1.8 x T_TOTAL at typical);
+    # falling (no control, slower than the locked rising edge): 17 elements
+    t_stop = t0 + slope + (2.2 if kind == "r" else 2.5) * T_TOTAL
+    src = f"VIN vin GND PWL(0 {lo:g} {t0:.6g} {lo:g} {t0 + slope:.6g} {hi:g})"
+    word = "rise" if kind == "r" else "fall"
     lines, expect = [], []
     for i, v in enumerate(vctrls):
         lines.append(f"alter vctl dc={v:.9g}")
         lines.append(f"tran 1p {t_stop:.6g} 0 {T_MAX_STEP:.3g}")
-        lines.append(f"meas tran tin_r{i} when v(in)={half:g} rise=1")
-        expect.append(f"tin_r{i}")
+        lines.append(f"meas tran tin_{kind}{i} when v(vin)={half:g} {word}=1")
+        expect.append(f"tin_{kind}{i}")
         for k in range(line.NTAPS):
-            lines.append(f"meas tran r{i}_{k} when v(tap{k})={half:g} rise=1")
-            expect.append(f"r{i}_{k}")
-        if fall:
-            lines.append(f"meas tran tin_f{i} when v(in)={half:g} fall=1")
-            expect.append(f"tin_f{i}")
-            for k in range(line.NTAPS):
-                lines.append(f"meas tran f{i}_{k} when v(tap{k})={half:g} fall=1")
-                expect.append(f"f{i}_{k}")
-    return "\n".join(lines), expect
-
-
-def edge_deck(corner: pdk.Corner, vctrls, name: str, t_high: float, fall: bool = False,
-              slope: float = T_EDGE) -> spice.Deck:
-    """One rising edge (and its falling edge t_high later if `fall`) into the line, per control."""
-    t0 = 0.1e-9
-    # the falling edge is slower than the rising one (no control): 2.5 x T_TOTAL for 17 elements
-    t_stop = t0 + t_high + (2.5 * T_TOTAL if fall else 0.0)
-    src = f"VIN in 0 PULSE(0 {corner.vdd:g} {t0:.6g} {slope:.3g} {T_EDGE:.3g} {t_high:.6g} {4 * t_stop:.6g})"
-    ctl, expect = _single_edge_control(corner, vctrls, t_stop, fall)
-    return spice.Deck(name, _deck_text(corner, vctrls[0], src, ctl, name), expect=expect)
+            lines.append(f"meas tran {kind}{i}_{k} when v(tap{k})={half:g} {word}=1")
+            expect.append(f"{kind}{i}_{k}")
+    d = _deck(corner, vctrls[0], src, "\n".join(lines), name, expect)
+    if kind == "f":     # operating point with the input high: the bench's node sets for that state
+        d.text = d.text.replace(L.nodesets(False, corner.vdd), L.nodesets(True, corner.vdd), 1)
+    return d
 
 
 def _edges(run: spice.RunResult, i: int, kind: str = "r") -> np.ndarray:
@@ -121,67 +114,66 @@ def _edges(run: spice.RunResult, i: int, kind: str = "r") -> np.ndarray:
     return np.array([run[f"{kind}{i}_{k}"] - t_in for k in range(line.NTAPS)])
 
 
+def _t_line(run: spice.RunResult, i: int) -> float:
+    e = _edges(run, i)
+    return float(e[-1] - e[0])
+
+
 # ---------------------------------------------------------------------------
 # characterisation: lock control voltage and per-tap delays
 # ---------------------------------------------------------------------------
 def characterise(corner: pdk.Corner = pdk.TYPICAL, group: str = "verilog_char") -> dict:
+    """Rounds of two or four decks (two workers): (A) N_COARSE points over 0 .. VDD; (B) the
+    interpolated lock voltage and a point DV beside it; (C) at the voltage interpolated from B:
+    the rising edge (lock check, delays), the falling edge, and the rising edge for every other
+    start edge rate. C repeats with a secant step while the line delay misses 2.0 ns by > LOCK_TOL."""
     vdd = corner.vdd
-    # coarse: the whole control range (gives the model's scale range and the cold start)
     vs = list(np.linspace(0.0, vdd, N_COARSE))
     parts = spice.chunks(vs, 2)
-    # long enough for the slowest end: 16 elements at Vctrl = VDD stay below 2.5 x T_TOTAL (typical)
-    runs = spice.run_decks([edge_deck(corner, p, f"coarse_{j}", 2.5 * T_TOTAL) for j, p in enumerate(parts)],
-                           group, progress=False)
-    totals = []
-    for p, r in zip(parts, runs):
-        for i in range(len(p)):
-            e = _edges(r, i)
-            totals.append(e[-1] - e[0])
-    totals = np.array(totals)
+    runs = spice.run_decks([edge_deck(corner, p, f"coarse_{j}") for j, p in enumerate(parts)], group, progress=False)
+    totals = np.array([_t_line(r, i) for p, r in zip(parts, runs) for i in range(len(p))])
     if not (np.all(np.diff(totals) > 0) and totals[0] < T_TOTAL < totals[-1]):
         raise ValueError(f"line delay over the control range {totals * 1e12} ps does not bracket {T_TOTAL * 1e12} ps")
-    # secant steps from the coarse bracket
-    j = int(np.searchsorted(totals, T_TOTAL))
-    pts = [(vs[j - 1], totals[j - 1]), (vs[j], totals[j])]
-    history = []
-    ch = None
-    for it in range(6):
+    # B: interpolation in log(delay) (the tuning law is close to exponential near the middle)
+    v1 = float(np.interp(math.log(T_TOTAL), np.log(totals), vs))
+    pts = [(v1, None), (v1 + LOCK_DV, None)]
+    rb = spice.run_decks([edge_deck(corner, [v], f"lock_b{j}") for j, (v, _) in enumerate(pts)], group, progress=False)
+    pts = [(v, _t_line(r, 0)) for (v, _), r in zip(pts, rb)]
+    history = [{"vctrl_v": v, "t_line_ps": t * 1e12} for v, t in pts]
+    others = [sl for sl in START_SLOPES if not math.isclose(sl, T_EDGE)]
+    for it in range(4):
         (va, ta), (vb, tb) = pts[-2], pts[-1]
         v = vb + (T_TOTAL - tb) * (vb - va) / (tb - ta)
-        r = spice.run_decks([edge_deck(corner, [v], f"lock_{it}", 1.25 * T_TOTAL + 0.3e-9, fall=True)],
-                            group, progress=False)[0]
-        rise, fall = _edges(r, 0, "r"), _edges(r, 0, "f")
-        t_line = rise[-1] - rise[0]
+        decks = [edge_deck(corner, [v], f"lock_c{it}"), edge_deck(corner, [v], f"fall_c{it}", kind="f")]
+        decks += [edge_deck(corner, [v], f"slope_{_slope_key(sl)}ps_c{it}", slope=sl) for sl in others]
+        rc = spice.run_decks(decks, group, progress=False)
+        rise, t_line = _edges(rc[0], 0), _t_line(rc[0], 0)
         history.append({"vctrl_v": v, "t_line_ps": t_line * 1e12})
         pts.append((v, t_line))
-        ch = {"vctrl_v": v, "rise": rise, "fall": fall, "t_line": t_line}
         if abs(t_line - T_TOTAL) < LOCK_TOL:
             break
     else:
         raise ValueError(f"no lock control voltage within {LOCK_TOL * 1e12} ps: {history}")
-    # the start driver's edge rate moves the dummy's delay (line input -> tap0): one run per edge
-    # rate of the compare at the lock control voltage
-    others = [sl for sl in START_SLOPES if not math.isclose(sl, T_EDGE)]
-    runs = spice.run_decks([edge_deck(corner, [ch["vctrl_v"]], f"slope_{sl * 1e12:g}ps", 1.25 * T_TOTAL + 0.3e-9,
-                                      slope=sl) for sl in others], group, progress=False)
-    by_slope = {_slope_key(T_EDGE): list(ch["rise"] * 1e12)}
-    for sl, r in zip(others, runs):
+    fall = _edges(rc[1], 0, "f")
+    # the start driver's edge rate moves the dummy's delay (line input -> tap0)
+    by_slope = {_slope_key(T_EDGE): list(rise * 1e12)}
+    for sl, r in zip(others, rc[2:]):
         by_slope[_slope_key(sl)] = list(_edges(r, 0) * 1e12)
-    d_rise = np.diff(np.concatenate([[0.0], ch["rise"]]))
-    d_fall = np.diff(np.concatenate([[0.0], ch["fall"]]))
-    return {"corner": corner.name, "vdd": vdd, "vctrl_lock_v": ch["vctrl_v"],
-            "t_line_ps": ch["t_line"] * 1e12,
-            "tap_rise_ps": list(ch["rise"] * 1e12), "tap_fall_ps": list(ch["fall"] * 1e12),
+    d_rise = np.diff(np.concatenate([[0.0], rise]))
+    d_fall = np.diff(np.concatenate([[0.0], fall]))
+    return {"corner": corner.name, "vdd": vdd, "vctrl_lock_v": v,
+            "t_line_ps": t_line * 1e12,
+            "tap_rise_ps": list(rise * 1e12), "tap_fall_ps": list(fall * 1e12),
             "d_rise_ps": list(d_rise * 1e12), "d_fall_ps": list(d_fall * 1e12),
-            "lsb_ps": ch["t_line"] * 1e12 / N_TAPS,
-            "coarse": {"vctrl_v": [float(v) for v in vs], "t_line_ps": list(totals * 1e12)},
-            "secant": history,
-            "t_edge_ps": T_EDGE * 1e12,
+            "lsb_ps": t_line * 1e12 / N_TAPS,
+            "coarse": {"vctrl_v": [float(x) for x in vs], "t_line_ps": list(totals * 1e12)},
+            "lock_search": history,
+            "t_edge_ps": T_EDGE * 1e12, "t_max_step_ps": T_MAX_STEP * 1e12,
             # tap rising crossing times (from the input's 50 % crossing) per start edge rate
             "tap_rise_by_slope_ps": by_slope,
             # delay scale relative to lock at both ends of the control range (the line's
             # rising delays scale together; the DLL's cold start is Vctrl = 0, the fast end)
-            "scale_min": float(totals[0] / ch["t_line"]), "scale_max": float(totals[-1] / ch["t_line"]),
+            "scale_min": float(totals[0] / t_line), "scale_max": float(totals[-1] / t_line),
             "t_total_ps": T_TOTAL * 1e12}
 
 
@@ -213,25 +205,52 @@ def write_params(ch: dict, path=None, droop_per_ms: float = 0.0, slope: float = 
 # ---------------------------------------------------------------------------
 @dataclass
 class Edge:
-    t_rise: float           # s, start of the input ramp in the transistor run
-    slope: float            # s, 0-100 % ramp
-    t_high: float           # s, input high time
+    deck: int               # which transistor-level deck carries it
+    kind: str               # "first" (line at rest since t = 0), "quiet" (the line had T_SETTLE to
+                            # recover after the previous falling edge left it), "tight" (follows the
+                            # previous falling edge closely: outside the model's validity, reported)
+    slope: float            # s, 0-100 % ramp of the start edge
+    t_rise: float = 0.0     # s, start of the ramp in its deck
+    t_high: float = 0.0     # s, start high time
     stops: list = field(default_factory=list)   # s, from the input's 50 % crossing
 
+    @property
+    def valid(self) -> bool:
+        return self.kind in ("first", "quiet")
 
-def design_intervals(ch: dict, slopes=START_SLOPES, seed: int = SEED) -> list[Edge]:
-    """Two start edges per edge rate: one after a long rest (or the first), one following the
-    previous falling edge closely (the line's history). Per edge: a probe just outside the guard
-    band of every tap (alternately before and after it), N_INSIDE stops inside it, N_RANDOM stops
-    spread over the whole line (0 .. tap16 + 100 ps)."""
+
+# (start edge rate, kind, deck): two decks for two workers
+PLAN = ((50e-12, "first", 0), (20e-12, "tight", 0), (80e-12, "first", 1), (20e-12, "quiet", 1))
+START_SLOPES = tuple(sorted({sl for sl, _, _ in PLAN}))
+
+
+def design_intervals(ch: dict, plan=PLAN, seed: int = SEED) -> list[Edge]:
+    """The start edges of `plan` and their stops: a probe just outside the guard band of every tap
+    (alternately before and after it), N_INSIDE stops inside it, N_RANDOM stops spread over the
+    whole line (0 .. tap16 + 100 ps). The start stays high until the line is through."""
     rng = np.random.default_rng(seed)
     tf = np.array(ch["tap_fall_ps"]) * 1e-12
+    slopes = sorted({sl for sl, _, _ in plan})
     t_high = max(ch["tap_rise_by_slope_ps"][_slope_key(sl)][-1] for sl in slopes) * 1e-12 + 0.25e-9
-    edges, t = [], 0.2e-9
-    for e in range(2 * len(slopes)):
-        slope = slopes[e // 2]
+    edges, prev = [], {}
+    for e, (slope, kind, deck) in enumerate(plan):
         tr = np.array(ch["tap_rise_by_slope_ps"][_slope_key(slope)]) * 1e-12
-        ed = Edge(t, slope, t_high)
+        last = prev.get(deck)
+        if last is None:
+            if kind != "first":
+                raise ValueError(f"plan: deck {deck} must begin with a 'first' edge")
+            t = 0.2e-9
+        else:
+            if kind == "first":
+                raise ValueError(f"plan: a 'first' edge must begin deck {deck}")
+            t_fall = last.t_rise + last.slope + last.t_high     # previous start falls (ramp start)
+            if kind == "tight":
+                # behind the previous falling edge at every tap, with room for the falling
+                # transition itself (a rising edge closer than that is bent by it)
+                t = t_fall + float(np.max(tf - tr)) + T_REST_TIGHT
+            else:
+                t = t_fall + float(tf[-1]) + T_SETTLE
+        ed = Edge(deck, kind, slope, t, t_high)
         for k in range(1, N_TAPS + 1):
             side = 1 if (k + e) % 2 else -1
             ed.stops.append(tr[k] + side * PROBE)
@@ -239,55 +258,59 @@ def design_intervals(ch: dict, slopes=START_SLOPES, seed: int = SEED) -> list[Ed
         ed.stops += [tr[k] + rng.uniform(-0.5, 0.5) * GUARD for k in inside]
         ed.stops += list(rng.uniform(0.0, tr[-1] + 0.1e-9, N_RANDOM))
         edges.append(ed)
-        # the next rising edge must stay behind this falling edge at every tap, with room for
-        # the falling transition itself (a rising edge closer than that is bent by it)
-        trail = float(np.max(tf - tr)) + T_REST_TIGHT
-        rest = 0.0 if e % 2 == 0 else T_REST_LONG
-        t = t + slope + t_high + trail + rest
+        prev[deck] = ed
     return edges
 
 
-def transistor_codes(ch: dict, edges: list[Edge], corner: pdk.Corner = pdk.TYPICAL,
-                     group: str = "verilog_compare", n_decks: int = 2) -> dict:
-    """The start edges in ngspice at the lock control voltage: crossing times per edge (from the
-    input's 50 % crossing, s) and, for every stop, the code of taps 1..16 crossed before it."""
-    half = corner.vdd / 2
-    decks, parts = [], spice.chunks(list(range(len(edges))), n_decks)
-    for j, idx in enumerate(parts):
-        base = edges[idx[0]].t_rise - 0.2e-9
-        pwl = ["0 0"]
-        for i in idx:
-            ed = edges[i]
-            t = ed.t_rise - base
-            pwl += [f"{t:.6e} 0", f"{t + ed.slope:.6e} {corner.vdd:g}",
-                    f"{t + ed.slope + ed.t_high:.6e} {corner.vdd:g}",
-                    f"{t + 2 * ed.slope + ed.t_high:.6e} 0"]
-        last = edges[idx[-1]]
-        t_end = last.t_rise - base + last.slope + last.t_high
-        src = "VIN in 0 PWL(" + " ".join(pwl) + ")"
-        ctl = [f"tran 1p {t_end:.6e} 0 {T_MAX_STEP:.3g}"]
-        expect = []
-        for n, i in enumerate(idx, 1):
-            ctl.append(f"meas tran tin_r{i} when v(in)={half:g} rise={n}")
-            expect.append(f"tin_r{i}")
-            for k in range(line.NTAPS):
-                ctl.append(f"meas tran r{i}_{k} when v(tap{k})={half:g} rise={n}")
-                expect.append(f"r{i}_{k}")
-        decks.append(spice.Deck(f"edges_{j}", _deck_text(corner, ch["vctrl_lock_v"], src, "\n".join(ctl),
-                                                          f"edges_{j}"), expect=expect))
-    runs = spice.run_decks(decks, group, progress=False)
-    crossings = {}
-    for idx, r in zip(parts, runs):
-        for i in idx:
-            crossings[i] = _edges(r, i)
+def codes_from_crossings(edges: list[Edge], crossings: dict) -> dict:
+    """Transistor-level code of every stop: the taps 1..16 whose rising crossing (VDD/2, s from
+    the input's 50 % crossing) lies before it; thermometer string tap16 first."""
     codes, therms = [], []
     for i, ed in enumerate(edges):
-        c = crossings[i]
+        c = np.asarray(crossings[i])
         for s in ed.stops:
             bits = [bool(c[k] < s) for k in range(1, N_TAPS + 1)]
             therms.append("".join("1" if b else "0" for b in reversed(bits)))
             codes.append(sum(bits))
-    return {"crossings_ps": {i: list(c * 1e12) for i, c in crossings.items()}, "codes": codes, "therms": therms}
+    return {"codes": codes, "therms": therms}
+
+
+def transistor_codes(ch: dict, edges: list[Edge], corner: pdk.Corner = pdk.TYPICAL,
+                     group: str = "verilog_compare") -> dict:
+    """The start edges in ngspice at the lock control voltage, one deck per Edge.deck: crossing
+    times per edge (from the input's 50 % crossing) and the code of every stop."""
+    half = corner.vdd / 2
+    decks, parts = [], {}
+    for i, ed in enumerate(edges):
+        parts.setdefault(ed.deck, []).append(i)
+    for j, idx in sorted(parts.items()):
+        pwl = ["0 0"]
+        for i in idx:
+            ed = edges[i]
+            t = ed.t_rise
+            pwl += [f"{t:.6e} 0", f"{t + ed.slope:.6e} {corner.vdd:g}",
+                    f"{t + ed.slope + ed.t_high:.6e} {corner.vdd:g}",
+                    f"{t + 2 * ed.slope + ed.t_high:.6e} 0"]
+        last = edges[idx[-1]]
+        t_end = last.t_rise + last.slope + last.t_high
+        src = "VIN vin GND PWL(" + " ".join(pwl) + ")"
+        ctl = [f"tran 1p {t_end:.6e} 0 {T_MAX_STEP:.3g}"]
+        expect = []
+        for n, i in enumerate(idx, 1):
+            ctl.append(f"meas tran tin_r{i} when v(vin)={half:g} rise={n}")
+            expect.append(f"tin_r{i}")
+            for k in range(line.NTAPS):
+                ctl.append(f"meas tran r{i}_{k} when v(tap{k})={half:g} rise={n}")
+                expect.append(f"r{i}_{k}")
+        decks.append(_deck(corner, ch["vctrl_lock_v"], src, "\n".join(ctl), f"edges_{j}", expect))
+    runs = spice.run_decks(decks, group, progress=False)
+    crossings = {}
+    for (j, idx), r in zip(sorted(parts.items()), runs):
+        for i in idx:
+            crossings[i] = _edges(r, i)
+    out = codes_from_crossings(edges, crossings)
+    out["crossings_ps"] = {i: list(c * 1e12) for i, c in crossings.items()}
+    return out
 
 
 # ---------------------------------------------------------------------------
@@ -386,33 +409,42 @@ def model_codes_by_slope(ch: dict, edges: list[Edge], droop_per_ms: float = 0.0,
 # ---------------------------------------------------------------------------
 # comparison
 # ---------------------------------------------------------------------------
-def compare(edges: list[Edge], tr: dict, mdl: dict, guard: float = GUARD) -> dict:
-    """Exact agreement of code and thermometer pattern outside the guard band around any
-    transistor-level tap crossing (taps 1..16); inside it the pair is excluded and counted."""
-    out = {"guard_ps": guard * 1e12, "compared": 0, "excluded": 0, "agree": 0, "disagree": [],
-           "codes_seen": [], "stop_min_ps": math.inf, "stop_max_ps": -math.inf, "nearest_compared_ps": math.inf}
-    seen = set()
-    n = 0
+def _compare_set(edges, tr, mdl, guard, which) -> dict:
+    out = {"compared": 0, "excluded": 0, "agree": 0, "disagree": [], "codes_seen": [],
+           "stop_min_ps": math.inf, "stop_max_ps": -math.inf, "nearest_compared_ps": math.inf}
+    seen, n = set(), 0
     for i, ed in enumerate(edges):
         c = np.array(tr["crossings_ps"][i]) * 1e-12
         for s in ed.stops:
-            dist = float(np.min(np.abs(c[1:] - s)))
-            if dist < guard:
-                out["excluded"] += 1
-            else:
-                out["compared"] += 1
-                out["nearest_compared_ps"] = min(out["nearest_compared_ps"], dist * 1e12)
-                out["stop_min_ps"] = min(out["stop_min_ps"], s * 1e12)
-                out["stop_max_ps"] = max(out["stop_max_ps"], s * 1e12)
-                seen.add(tr["codes"][n])
-                if tr["codes"][n] == mdl["codes"][n] and tr["therms"][n] == mdl["therms"][n]:
-                    out["agree"] += 1
+            if which(ed):
+                dist = float(np.min(np.abs(c[1:] - s)))
+                if dist < guard:
+                    out["excluded"] += 1
                 else:
-                    out["disagree"].append({"interval": n, "edge": i, "stop_ps": s * 1e12,
-                                            "transistor": tr["therms"][n], "model": mdl["therms"][n],
-                                            "nearest_tap_ps": dist * 1e12})
+                    out["compared"] += 1
+                    out["nearest_compared_ps"] = min(out["nearest_compared_ps"], dist * 1e12)
+                    out["stop_min_ps"] = min(out["stop_min_ps"], s * 1e12)
+                    out["stop_max_ps"] = max(out["stop_max_ps"], s * 1e12)
+                    seen.add(tr["codes"][n])
+                    if tr["codes"][n] == mdl["codes"][n] and tr["therms"][n] == mdl["therms"][n]:
+                        out["agree"] += 1
+                    else:
+                        out["disagree"].append({"interval": n, "edge": i, "kind": ed.kind, "stop_ps": s * 1e12,
+                                                "transistor": tr["therms"][n], "model": mdl["therms"][n],
+                                                "nearest_tap_ps": dist * 1e12})
             n += 1
     out["codes_seen"] = sorted(seen)
+    return out
+
+
+def compare(edges: list[Edge], tr: dict, mdl: dict, guard: float = GUARD) -> dict:
+    """Exact agreement of code and thermometer pattern outside the guard band around any
+    transistor-level tap crossing (taps 1..16); inside it the pair is excluded and counted.
+    The main figures cover the edges inside the model's validity ("first", "quiet"); the
+    "tight" edges (history) are compared the same way and reported under "history"."""
+    out = _compare_set(edges, tr, mdl, guard, lambda ed: ed.valid)
+    out["guard_ps"] = guard * 1e12
+    out["history"] = _compare_set(edges, tr, mdl, guard, lambda ed: not ed.valid)
     return out
 
 
@@ -424,7 +456,7 @@ def run(corner: pdk.Corner = pdk.TYPICAL, t_hold_wait_ps: float = 0.0) -> dict:
     mdl = model_codes_by_slope(ch, edges, t_hold_wait_ps=t_hold_wait_ps)
     cmp_ = compare(edges, tr, mdl)
     # how far the model's tap times (characterisation x calibrated scale; D0 of the edge rate)
-    # sit from the compare run's, per edge: the history and edge-rate effects the model leaves out
+    # sit from the compare run's, per edge
     tap_err = []
     for i, ed in enumerate(edges):
         c = np.array(tr["crossings_ps"][i])
@@ -433,9 +465,11 @@ def run(corner: pdk.Corner = pdk.TYPICAL, t_hold_wait_ps: float = 0.0) -> dict:
         d[0] = ch["tap_rise_by_slope_ps"][key][0]
         tap_err.append(float(np.max(np.abs(c - np.cumsum(d) * mdl["lock"][key]["scale"]))))
     res = {"characterisation": ch, "lock": mdl["lock"], "hold": mdl["hold"], "comparison": cmp_,
-           "max_tap_time_difference_ps": max(tap_err), "per_edge_tap_difference_ps": tap_err,
-           "edges": [{"t_rise_ps": e.t_rise * 1e12, "slope_ps": e.slope * 1e12, "n_stops": len(e.stops)}
-                     for e in edges],
+           "max_tap_time_difference_ps": max(e for e, ed in zip(tap_err, edges) if ed.valid),
+           "history_tap_time_difference_ps": max([e for e, ed in zip(tap_err, edges) if not ed.valid], default=None),
+           "per_edge_tap_difference_ps": tap_err,
+           "edges": [{"deck": e.deck, "kind": e.kind, "t_rise_ps": e.t_rise * 1e12, "slope_ps": e.slope * 1e12,
+                      "t_high_ps": e.t_high * 1e12, "n_stops": len(e.stops)} for e in edges],
            "transistor_crossings_ps": tr["crossings_ps"],
            "seconds": time.time() - t0}
     OUT.mkdir(parents=True, exist_ok=True)
@@ -454,6 +488,9 @@ def summary(res: dict) -> str:
              f"codes seen {c['codes_seen'][0]}..{c['codes_seen'][-1]} ({len(c['codes_seen'])} values), stops "
              f"{c['stop_min_ps']:.1f}..{c['stop_max_ps']:.1f} ps, nearest compared stop to a tap {c['nearest_compared_ps']:.2f} ps",
              f"largest model-vs-transistor tap time difference {res['max_tap_time_difference_ps']:.3f} ps",
+             f"outside validity (start {T_REST_TIGHT * 1e12:g} ps behind the previous falling edge): tap time difference "
+             f"{res['history_tap_time_difference_ps']:.3f} ps, {c['history']['compared']} compared, "
+             f"{len(c['history']['disagree'])} disagree",
              f"({res['seconds']:.0f} s)"]
     return "\n".join(lines)
 
