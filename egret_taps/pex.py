@@ -908,7 +908,19 @@ class Reduced:
     cap_kind: dict[str, float]
 
 
-def reduce(net: Network, pins: list[str], r_short: float, lumped: bool, c_min: float = 0.0) -> Reduced:
+def spice_path(net: str) -> str:
+    """A flattened net name as ngspice names the node inside the subckt hierarchy: the
+    schematic net 'e1.inb' (instance XE1, net inb) is 'xe1.inb', so `.nodeset v(xline.xe1.inb)`
+    of a bench still finds it in the flat extracted cell."""
+    parts = net.split(".")
+    if len(parts) == 1:
+        return re.sub(r"[^A-Za-z0-9_]", "_", net)
+    inst = [p if p.lower().startswith("x") else "x" + p for p in parts[:-1]]
+    return ".".join(re.sub(r"[^A-Za-z0-9_]", "_", p) for p in inst + parts[-1:])
+
+
+def reduce(net: Network, pins: list[str], r_short: float, lumped: bool, c_min: float = 0.0,
+           ref_nodes: dict[str, int] | None = None) -> Reduced:
     n = len(net.names)
     uf = _UF(n)
     pin_nodes = {net.pin_node[p] for p in pins if p in net.pin_node}
@@ -924,6 +936,9 @@ def reduce(net: Network, pins: list[str], r_short: float, lumped: bool, c_min: f
             else:
                 first[name] = i
     roots: dict[int, str] = {}
+    for name, node in (ref_nodes or {}).items():
+        if name not in pins:
+            roots.setdefault(uf.find(node), spice_path(name))
     for p in pins:
         if p in net.pin_node:
             roots[uf.find(net.pin_node[p])] = p
@@ -934,7 +949,7 @@ def reduce(net: Network, pins: list[str], r_short: float, lumped: bool, c_min: f
         if r in roots:
             names[r] = roots[r]
         elif r not in names:
-            base = re.sub(r"[^A-Za-z0-9_]", "_", net.names[r])   # e1.inb -> e1_inb
+            base = spice_path(net.names[r])                      # e1.inb -> xe1.inb
             counter[base] += 1
             names[r] = f"{base}_n{counter[base]}"
     res: dict = defaultdict(float)
@@ -1102,7 +1117,7 @@ def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, o
         raise PexError(f"pins {no_pin} have no label on a routing tile")
     if not opts.caps:
         network.caps, network.cap_kind = [], []
-    red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f)
+    red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f, ex.net_node)
     hdr = (f"coefficients: {PC.stack().source}; r_short={opts.r_short} ohm, max_tile={opts.max_tile_um} um, "
            f"lumped={opts.lumped}")
     text = spice_text(cell, pins, geo, network, red, hdr)
@@ -1125,7 +1140,7 @@ def extract_geometry(geo: Geometry, pins: list[str], opts: Options | None = None
     opts = opts or Options()
     ex = Extractor(geo, opts)
     network = ex.build()
-    red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f)
+    red = reduce(network, pins, opts.r_short, opts.lumped, opts.c_min_f, ex.net_node)
     return spice_text(geo.cell, pins, geo, network, red), red, network
 
 
