@@ -217,3 +217,64 @@ def test_area_bench_in_flow():
     assert "element_area" in keys
     rows = spec.load()
     assert keys <= set(rows)
+
+
+# ---------------------------------------------------------------------------
+# Guard ring around the charge pump (the project's own check) and fault (c)
+# ---------------------------------------------------------------------------
+GUARD_CASE = pdk.REPO / "tests" / "cases" / "guard_cp.spice"
+
+
+def _guard(**kw):
+    from egret_taps.layout import dll, guard_check
+    ly = P.new_layout()
+    dll.cp(ly, text=GUARD_CASE.read_text(), **kw)
+    return guard_check.check_cell(ly.cell(dll.CP))
+
+
+def test_guard_ring_check_passes_on_the_ringed_pump():
+    res = _guard()
+    assert res.ok, res.summary()
+    assert res.devices >= 8          # 7 MOS gates + the resistor body
+
+
+def test_fault_c_deleted_ring_caught_by_the_guard_check():
+    res = _guard(ring=False)
+    assert not res.ok
+    assert any("no closed p+ ring" in p for p in res.problems), res.problems
+
+
+def test_guard_check_catches_an_untied_ring():
+    res = _guard(tie=False)
+    assert not res.ok
+    assert any("not tied" in p for p in res.problems), res.problems
+
+
+def test_guard_check_catches_a_device_outside_the_ring():
+    from egret_taps.layout import dll, guard_check
+    ly = P.new_layout()
+    cp = dll.cp(ly, text=GUARD_CASE.read_text())
+    # one more transistor placed in the pump cell, outside its ring
+    extra = P.nmos(0.5, 0.13, 1, tap=True, pins=False, layout=ly)
+    rb = cp.params["ring_box"]
+    cp.cell.insert(kdb.CellInstArray(extra.cell.cell_index(), kdb.Trans(rb.right + P.du(3.0), rb.bottom)))
+    res = guard_check.check_cell(cp.cell)
+    assert not res.ok
+    assert any("outside the ring" in p for p in res.problems), res.problems
+
+
+def test_guard_check_catches_a_ring_with_a_gap():
+    from egret_taps.layout import dll, guard_check
+    ly = P.new_layout()
+    cp = dll.cp(ly, text=GUARD_CASE.read_text())
+    # cut the ring's Activ across its left side (the ring cell is flattened into a copy)
+    ring = next(ly.cell(i) for i in cp.cell.called_cells() if ly.cell(i).name.startswith("ringp"))
+    li = ly.layer(*P.layer("activ_drw"))
+    reg = kdb.Region(ring.shapes(li))
+    bb = reg.bbox()
+    cut = kdb.Box(bb.left - 10, bb.center().y - P.du(0.5), bb.left + P.du(1.0), bb.center().y + P.du(0.5))
+    ring.shapes(li).clear()
+    ring.shapes(li).insert(reg - kdb.Region(cut))
+    res = guard_check.check_cell(cp.cell)
+    assert not res.ok
+    assert any("no closed p+ ring" in p for p in res.problems), res.problems

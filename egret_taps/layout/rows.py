@@ -71,8 +71,9 @@ class Mos:
 @dataclass
 class Macro:
     name: str
-    cell: str
-    conn: dict         # pin -> net (pins in subckt order)
+    cell: str          # subckt or device model name (lower case)
+    nets: list         # connected nets in line order
+    params: dict = field(default_factory=dict)
 
 
 def _si(v: str) -> float:
@@ -130,13 +131,13 @@ def flatten(text: str, top: str, macros=()) -> tuple[list[str], list[Mos], list[
                 sc = pos[-1].lower()
                 conn = [n(x) for x in pos[:-1]]
                 if sc in macros:
-                    mac.append(Macro(path + t[0], sc, dict(zip(sub[sc][0] if sc in sub else [], conn))))
+                    mac.append(Macro(path + t[0], sc, conn, params))
                     continue
                 if sc not in sub:
                     raise KeyError(f"subckt {sc} not in the netlist")
                 walk(sc, dict(zip(sub[sc][0], conn)), path + t[0] + "/")
             else:
-                mac.append(Macro(path + t[0], kind, {"pos": pos, "params": params}))
+                mac.append(Macro(path + t[0], pos[-1].lower(), [n(x) for x in pos[:-1]], params))
     top_pins = sub[top.lower()][0]
     walk(top.lower(), {p: p for p in top_pins}, "")
     return top_pins, devs, mac
@@ -241,6 +242,27 @@ def _orient(dev: Mos, rail: str, prefer_d: str | None, wmax: float) -> Placed:
     return Placed(dev, nf, wf, s, d)
 
 
+def split_wide(devs: list[Mos], wmax_n: float, wmax_p: float, row_width: float) -> list[Mos]:
+    """Devices whose finger strip would be longer than a row become several parallel
+    devices (same nets, fingers of the same width; the kit LVS merges them again)."""
+    out = []
+    for d in devs:
+        nf, wf = fold(d.w, wmax_n if d.kind == "n" else wmax_p)
+        pitch = d.l + 2 * R.cnt_f + R.cnt_a + 2 * R.gat_d      # per finger, generous
+        per_row = max(1, int((row_width - 2.0) // pitch))
+        if nf <= per_row:
+            out.append(d)
+            continue
+        k = 0
+        left = nf
+        while left > 0:
+            n_i = min(per_row, left)
+            out.append(Mos(f"{d.name}#{k}", d.kind, d.d, d.g, d.s, d.b, round(wf * n_i, 6), d.l, d.group))
+            left -= n_i
+            k += 1
+    return out
+
+
 def make_slots(devs: list[Mos], wmax_n: float, wmax_p: float, vdd: str, vss: str) -> list[Slot]:
     for d in devs:
         want = vdd if d.kind == "p" else vss
@@ -297,19 +319,28 @@ class Block:
 
 def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, row_width: float = 60.0,
           wmax_n: float = 1.0, wmax_p: float = 1.0, vdd: str = "vdd", vss: str = "vss",
-          pin_side: dict | None = None, pins: bool = True, order=None) -> Block:
+          pin_side: dict | None = None, pins: bool = True, order=None, ext_terms=(),
+          macros=(), skip=()) -> Block:
     """Place and route `top` of `netlist_text` as cell `name`.  Every MOS of the flattened
     schematic is drawn; anything else raises (macros are the caller's).  `pin_side` maps
     pin -> 'top' | 'bottom' (default top).  `order(devs) -> devs` may reorder the devices
-    before slotting (placement hint)."""
+    before slotting (placement hint).  `ext_terms` [(net, x, y)] (dbu, block coordinates,
+    y < 0 below the rows or y > the block height above) are Metal4 landings the caller
+    connects to a macro; each gets a Metal4 vertical at exactly x up (down) to its net's
+    trunk in the nearest row.  A pin side of 'none' leaves the pin to the caller (its
+    trunk is still drawn and labelled).  Instances of `macros` (subckt or device model
+    names) and the instances named in `skip` are the caller's: they must all be in `skip`
+    (drawn elsewhere, joined through `ext_terms`)."""
     ly, cell, new = P._get_or_make(layout, name)
-    top_pins, devs, macs = flatten(netlist_text, top)
+    top_pins, devs, macs = flatten(netlist_text, top, macros)
+    macs = [m for m in macs if m.name not in skip]
     if macs:
         raise ValueError(f"{top}: non-MOS instances need a caller: {[m.name for m in macs][:5]}")
     if order is not None:
         devs = order(devs)
     g = G.make()
     pin_side = pin_side or {}
+    devs = split_wide(devs, wmax_n, wmax_p, row_width)
     slots = make_slots(devs, wmax_n, wmax_p, vdd, vss)
 
     # ---- terminals needing columns ---------------------------------------------------
@@ -334,6 +365,8 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     for sl in slots:
         for net, _ in sl.terms:
             count[net] += 1
+    for net, _, _ in ext_terms:
+        count[net] += 1
     pinset = set(top_pins) - {vdd, vss}
     for sl in slots:
         sl.terms = [(n, z) for n, z in sl.terms if count[n] > 1 or n in pinset or n in (vdd, vss)]
@@ -425,7 +458,8 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     for r, ct in enumerate(chan_terms):
         for net in ct:
             rows_of[net].add(r)
-    m4_nets = {n for n, rs in rows_of.items() if (len(rs) > 1 or n in pinset) and n not in (vdd, vss)}
+    m4_nets = {n for n, rs in rows_of.items()
+               if (len(rs) > 1 or (n in pinset and pin_side.get(n, "top") != "none")) and n not in (vdd, vss)}
     missing_pins = pinset - set(rows_of)
     if missing_pins:
         raise ValueError(f"{top}: pins without any device terminal: {sorted(missing_pins)}")
@@ -460,12 +494,33 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
         return assign, len(tracks)
 
     min_len = _up(int(math.ceil(R.mn_d / (um(g.mnw) ** 2) * g.mnw)))   # Mn.d at the wire width
-    # Metal4 x per net: nearest free x to the net's centre; y span in rows
-    m4_occ = defaultdict(list)        # x -> [(r_lo, r_hi)]
-    m4_x = {}
+    # Metal4 verticals: external terminals first (fixed x), then nets on several rows and
+    # pins (nearest free x to the net's centre).  Spans in row units: -1 = below row 0,
+    # n_rows = above the top row; two verticals closer than a pitch must not share rows.
+    m4_occ: list = []                 # (x, lo, hi)
+    m4_x = {}                         # net -> (x, lo, hi) for the net's own vertical
+    ext_m4 = []                       # (net, x, y_ext, row)
     extra_x: dict = defaultdict(list)
     n_rows = len(rows)
     top_row = n_rows            # "row index" of the block's top edge
+
+    def free(x, lo, hi):
+        return all(abs(x - x2) >= g.pitch or hi < a or b < lo for x2, a, b in m4_occ)
+
+    for net, xe, ye in ext_terms:
+        if net not in rows_of:
+            raise ValueError(f"external terminal on {net}, which has no device terminal in the rows")
+        if ye < 0:
+            r = min(rows_of[net])
+            lo, hi = -1, r
+        else:
+            r = max(rows_of[net])
+            lo, hi = r, top_row
+        if not free(xe, lo, hi):
+            raise ValueError(f"external terminal {net} at x={um(xe)} collides with another Metal4")
+        m4_occ.append((xe, lo, hi))
+        ext_m4.append((net, xe, ye, r))
+        extra_x[(net, r)].append(xe)
     for net in sorted(m4_nets, key=lambda n: (-len(rows_of[n]), n)):
         rs = rows_of[net]
         lo, hi = min(rs), max(rs)
@@ -474,13 +529,14 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
                 hi = top_row
             else:
                 lo = -1
+        elif len(rs) == 1:
+            continue                  # one row, not a pin: its trunk is enough
         xs = [x for r in rs for x in chan_terms[r][net]]
         centre = sorted(xs)[len(xs) // 2]
         cand = sorted(range(g.pitch // 2, W, g.pitch), key=lambda x: abs(x - centre))
         for x in cand:
-            if all(not (lo <= b and a <= hi) for a, b in m4_occ[x]):
-                # keep clear of neighbours' spans too (same rows at x +- pitch is fine: pitch >= rules)
-                m4_occ[x].append((lo, hi))
+            if free(x, lo, hi):
+                m4_occ.append((x, lo, hi))
                 m4_x[net] = (x, lo, hi)
                 for r in rs:
                     extra_x[(net, r)].append(x)
@@ -582,6 +638,17 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
             else:
                 box = kdb.Box(xm - g.mnw // 2, y_lo - ext, xm + g.mnw // 2, 0)
             ports[net] = P.Port(net, "metal4_drw", box)
+    for net, xe, ye, r in ext_m4:
+        yt = row_y[r] + g.pitch // 2 + assigns[r][net][0] * g.pitch
+        ext = g.v1 // 2 + du_up(R.mn_c1)
+        sk.rect("metal4_drw", xe - g.mnw // 2, min(ye, yt) - ext, xe + g.mnw // 2, max(ye, yt) + ext)
+    # pins left to the caller: label the trunk in the net's first row
+    for net in sorted(pinset):
+        if pin_side.get(net, "top") == "none" and net not in ports:
+            r = min(rows_of[net])
+            i, lo, hi = assigns[r][net]
+            yt = row_y[r] + g.pitch // 2 + i * g.pitch
+            ports[net] = P.Port(net, "metal3_drw", kdb.Box(lo, yt - g.mnw // 2, hi, yt + g.mnw // 2))
     if new:
         if pins:
             for k, p in ports.items():

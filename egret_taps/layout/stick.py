@@ -141,6 +141,17 @@ class Sketch(P._Canvas):
             return kdb.Box(cut.left - e, cut.bottom - s, cut.right + e, cut.top + s)
         return kdb.Box(cut.left - s, cut.bottom - e, cut.right + s, cut.top + e)
 
+    def stack(self, cx: int, cy: int, lo: int, hi: int, hi_dir: str = "y") -> kdb.Box:
+        """Vias Metal<lo> .. Metal<hi> stacked at (cx, cy); the metals in between get
+        minimum-area landings; returns the Metal<hi> landing (direction `hi_dir`)."""
+        top = None
+        for n in range(lo, hi):
+            last = n + 1 == hi
+            _, top = self.via(n, cx, cy, "x" if (n - lo) % 2 == 0 else "y",
+                              hi_dir if last else ("y" if (n - lo) % 2 == 0 else "x"),
+                              lo_area=False, hi_area=not last)
+        return top
+
     def via1(self, cx: int, cy: int, lo_dir: str = "x", hi_dir: str = "x", **kw):
         return self.via(1, cx, cy, lo_dir, hi_dir, **kw)
 
