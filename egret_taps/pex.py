@@ -1294,3 +1294,64 @@ def structure_gds(name: str, shapes: list[tuple[str, tuple[float, float, float, 
     gds = out_dir / f"{name}.gds"
     ly.write(str(gds))
     return gds
+
+
+# ---------------------------------------------------------------------------
+# Study: the numbers of docs/pex.md (python -m egret_taps.pex [--line])
+# ---------------------------------------------------------------------------
+def _only_caps_on(sub: str, net: str) -> str:
+    out = []
+    for ln in sub.splitlines():
+        t = ln.split()
+        if t and t[0].upper().startswith("C") and net not in {re.sub(r"_n\d+$", "", x) for x in t[1:3]}:
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def study(line: bool = False) -> dict:
+    """Element: Magic agreement, delay/energy at typical for the schematic, devices only,
+    devices + C, devices + RC and Magic's netlist, and with the C of one net at a time;
+    optionally the line's lock at typical.  Printed as markdown, kept in build/pex/study.json."""
+    from egret_taps import xschem
+    from egret_taps.benches import pex_element as PE
+    cell = "egret_element"
+    ex = extract(cell)
+    m = magic_caps(ex.spice.parent / cell / f"{cell}.gds", cell)
+    out: dict = {"magic": compare_magic(ex, m), "summary": ex.summary}
+    print("| net | ours [fF] | Magic [fF] | difference |\n|---|---|---|---|")
+    for net, v in sorted(out["magic"].items()):
+        print(f"| {net} | {v['ours_fF']:.3f} | {v['magic_fF']:.3f} | {100 * v['rel']:+.1f} % |")
+    lumped = extracted_subckt(cell, lumped=True)
+    variants = {"schematic (xschem, model AS/AD)": xschem.element_subckt(),
+                "devices only (kit LVS W/L/AS/AD/PS/PD)": extracted_subckt(cell, lumped=True, caps=False),
+                "devices + C (lumped)": lumped,
+                "devices + RC (ladders)": extracted_subckt(cell),
+                "Magic netlist (devices + C)": magic_subckt(m, cell, ex.pins)}
+    for net in ("in", "inb", "out", "x", "vctrl"):
+        variants[f"devices + C of `{net}` only"] = _only_caps_on(lumped, net)
+    c = [pdk.TYPICAL]
+    rows = {}
+    print("\n| netlist | rising delay at Vctrl=0 [ps] | at VDD [ps] | falling [ps] | energy/edge [fJ] |\n|---|---|---|---|---|")
+    for i, (k, sub) in enumerate(variants.items()):
+        cur = PE.run_delay(c, True, sub, group=f"pex_study_d{i}")["typical"]["summary"]
+        en = PE.run_energy(c, sub, group=f"pex_study_e{i}")["typical"]
+        rows[k] = dict(rise0_ps=cur["rise_at_0_ps"], rise_vdd_ps=cur["rise_at_vdd_ps"], fall_ps=cur["fall_mean_ps"],
+                       energy_fj=en["energy_edge_fj"])
+        print(f"| {k} | {cur['rise_at_0_ps']:.1f} | {cur['rise_at_vdd_ps']:.1f} | {cur['fall_mean_ps']:.1f} | "
+              f"{en['energy_edge_fj']:.2f} |")
+    out["variants"] = rows
+    if line:
+        from egret_taps.benches import line_taps, pex_line
+        pre = line_taps.run(c, group="pex_study_line_pre")
+        post = pex_line.run_taps(c, group="pex_study_line_post")
+        out["line"] = {"schematic": pre["typical"], "extracted": post["typical"]}
+        print("\nline, schematic:\n" + line_taps.summary_table(pre) + "\nline, extracted:\n" + line_taps.summary_table(post))
+    PEX_DIR.mkdir(parents=True, exist_ok=True)
+    (PEX_DIR / "study.json").write_text(json.dumps(out, indent=1, default=str))
+    return out
+
+
+if __name__ == "__main__":
+    import sys
+    study(line="--line" in sys.argv)

@@ -385,6 +385,66 @@ def table_rows() -> list[dict]:
     return rows
 
 
+# ---------------------------------------------------------------------------
+# A third, physics-only reference: 2-D finite-difference field solution of a cross-section
+# ---------------------------------------------------------------------------
+def field2d_lines(cond: str, widths_gaps: list[tuple[float, float]], h: float = 0.02, xspan: float = 14.0,
+                  above: float = 6.0, tol: float = 1e-6, max_iter: int = 40000):
+    """Capacitance matrix (aF/um) of parallel lines of layer `cond` over the substrate plane,
+    in the ITF's layered dielectric, by red-black SOR on div(eps grad phi) = 0 (grid h um,
+    ground at the reference plane, zero-flux far sides and top).  widths_gaps: [(w, gap to
+    the next line)].  Slow (minutes): used for docs/pex.md, not in the tests."""
+    import numpy as np
+    st = stack()
+    c = st.conductors[cond]
+    zb, zt = c.z0 - st.z_ref, c.z1 - st.z_ref
+    nx, nz = int(round(xspan / h)), int(round((zt + above) / h))
+    zc = (np.arange(nz) + 0.5) * h + st.z_ref
+    er = np.ones(nz)
+    for d in st.dielectrics:
+        er[(zc >= d.z0) & (zc < d.z1)] = d.er
+    E = np.tile(er[:, None], (1, nx))
+    cond_id = -np.ones((nz, nx), int)
+    x = xspan / 2 - sum(w + g for w, g in widths_gaps) / 2
+    for k, (w, g) in enumerate(widths_gaps):
+        cond_id[int(round(zb / h)):int(round(zt / h)), int(round(x / h)):int(round((x + w) / h))] = k
+        x += w + g
+    Ex = 2 * E[:, 1:] * E[:, :-1] / (E[:, 1:] + E[:, :-1])
+    Ez = 2 * E[1:, :] * E[:-1, :] / (E[1:, :] + E[:-1, :])
+    eW, eE, eS, eN = (np.zeros((nz, nx)) for _ in range(4))
+    eW[:, 1:], eE[:, :-1], eS[1:, :], eN[:-1, :] = Ex, Ex, Ez, Ez
+    eS[0, :] = 2 * E[0, :]                       # half a cell to the grounded plane
+    den = eW + eE + eS + eN
+    fixed = cond_id >= 0
+    red = (np.add.outer(np.arange(nz), np.arange(nx)) % 2) == 0
+    n = len(widths_gaps)
+    Cm = np.zeros((n, n))
+    for a in range(n):
+        P = np.where(cond_id == a, 1.0, 0.0)
+        for _ in range(max_iter):
+            worst = 0.0
+            for mask in (red, ~red):
+                Pp = np.pad(P, 1)
+                new = (eW * Pp[1:-1, :-2] + eE * Pp[1:-1, 2:] + eS * Pp[:-2, 1:-1] + eN * Pp[2:, 1:-1]) / den
+                upd = mask & ~fixed
+                d = new - P
+                P[upd] += 1.97 * d[upd]
+                worst = max(worst, float(np.abs(d[upd]).max()))
+            if worst < tol:
+                break
+        Pp = np.pad(P, 1)
+        for b in range(n):
+            m = cond_id == b
+            mp = np.pad(m, 1)
+            q = 0.0
+            for coef, (dj, di) in ((eW, (0, -1)), (eE, (0, 1)), (eS, (-1, 0)), (eN, (1, 0))):
+                nb = Pp[1 + dj:1 + dj + nz, 1 + di:1 + di + nx]
+                sel = m & ~mp[1 + dj:1 + dj + nz, 1 + di:1 + di + nx]
+                q += float((coef * (P - nb))[sel].sum())
+            Cm[a, b] = q * EPS0_AF_PER_UM
+    return Cm
+
+
 if __name__ == "__main__":
     for r in table_rows():
         print(f"{r['kind']:10s} {r['name']:14s} {r['value']:38s} {r['derived']:70s} {r['source']}  {r['magic']}")
