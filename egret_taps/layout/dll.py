@@ -389,6 +389,7 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     ext.append((big.nets[0], rows._snap(p4.center().x), p4.top))
     minus_boxes.append((ca.ports["MINUS"].box.transformed(t), big.nets[1]))
     y_bottom = cab.transformed(t).bottom
+    array_top = cab.transformed(t).top
     # ---- rows ------------------------------------------------------------------------
     skip = {m.name for m in macs}
     blk = rows.block(ly, name + "_rows", text, DLL, row_width=row_width, macros=MACROS, skip=skip,
@@ -427,7 +428,14 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
         for k, p in ports.items():
             sk.label(p.layer, k, p.box)
     sk.write(ly, cell)
-    return P._prim(ly, cell, ports, dict(rows=blk.rows, rows_width=blk.width_um, rows_height=blk.height_um))
+    logic = kdb.Box()
+    for inst in cell.each_inst():
+        b = inst.bbox()
+        if b.top > array_top:
+            logic += b
+    logic += blk.prim.cell.bbox()
+    return P._prim(ly, cell, ports, dict(rows=blk.rows, rows_width=blk.width_um, rows_height=blk.height_um,
+                                         logic_box=logic, array_top=array_top))
 
 
 def _children_names(cell) -> set:

@@ -57,6 +57,9 @@ def _blocks(text: str) -> dict[str, list[str]]:
     return out
 
 
+_DEVICE_MODELS = {"cap_cmim", "rppd", "rhigh", "rsil"}
+
+
 def device_totals_schematic(netlist_text: str, top: str) -> dict[tuple[str, float], float]:
     """{(model, L): total W*M} of the flattened schematic (µm)."""
     bl = _blocks(netlist_text)
@@ -71,12 +74,12 @@ def device_totals_schematic(netlist_text: str, top: str) -> dict[tuple[str, floa
             m = float(params.get("m", "1"))
             if kind == "M":
                 tot[(pos[4], round(_si(params["l"]), 4))] += _si(params["w"]) * m * mult
-            elif kind == "X":
+            elif kind == "X" and pos[-1].lower() not in _DEVICE_MODELS:
                 sub = pos[-1].lower()
                 if sub not in bl:
                     raise KeyError(f"subckt {sub} not in the netlist")
                 walk(sub, mult * m)
-            elif kind in "CR":
+            elif kind in "CR" or (kind == "X" and pos[-1].lower() in _DEVICE_MODELS):
                 model = pos[-1]
                 tot[(model, round(_si(params.get("l", "0")), 4))] += _si(params.get("w", "0")) * m * mult
     walk(top, 1.0)
@@ -112,6 +115,7 @@ class CellSpec:
     schematic: str | None = None                # xschem cell for LVS (None: no LVS)
     density: bool = False
     guard: bool = False                         # run the guard-ring check on this GDS
+    reference: Callable[[], Path] | None = None  # LVS netlist when not an xschem cell
 
 
 def _writer(fn, name: str, **kw) -> Callable[[], tuple[Path, str]]:
@@ -191,11 +195,14 @@ def bbox_of(gds: Path, top: str) -> tuple[float, float, float, float]:
     return (round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4))
 
 
-def lvs_check(gds: Path, top: str, schematic: str, run_dir: Path | None = None) -> tuple[C.LvsResult, list[str]]:
-    """Kit LVS of `top` against the xschem LVS netlist of `schematic`, plus the device
-    total comparison.  Returns (result, size differences)."""
+def lvs_check(gds: Path, top: str, schematic: str | None, run_dir: Path | None = None,
+              cdl: Path | None = None) -> tuple[C.LvsResult, list[str]]:
+    """Kit LVS of `top` against the xschem LVS netlist of `schematic` (or the netlist file
+    `cdl`), plus the device total comparison.  Returns (result, size differences)."""
     from egret_taps import xschem
-    cdl = xschem.netlist(schematic, lvs=True)
+    if cdl is None:
+        cdl = xschem.netlist(schematic, lvs=True)
+    schematic = schematic or top
     res = C.run_lvs(gds, cdl, top, run_dir)
     sch = device_totals_schematic(cdl.read_text(), schematic)
     return res, device_diff(sch, device_totals_layout(res))
@@ -213,6 +220,8 @@ def check_cell(spec: CellSpec, mp: int | None = None, drc: bool = True, lvs: boo
                                     extra=("--density_only",))
     if lvs and spec.schematic:
         res.lvs, res.device_diff = lvs_check(gds, top, spec.schematic)
+    elif lvs and spec.reference:
+        res.lvs, res.device_diff = lvs_check(gds, top, None, cdl=spec.reference())
     if spec.guard:
         from egret_taps.layout import guard_check
         res.guard = guard_check.check_gds(gds, top)

@@ -3,8 +3,9 @@
 :func:`egret_taps.layout.rows.block` from the schematics' LVS netlists.
 
 Pin sides are chosen for the tile's floorplan (line above the multiplexer, driver below
-it): the multiplexer takes tap0..tap16 on its top edge and the driver's s/t on its bottom
-edge; the driver gives s/t on its top edge and takes b0..b3, clk on its bottom edge.
+it): the multiplexer takes tap0..tap16 on its top edge (out there too) and meets the
+driver's s/t and clk with its s/t and clksw on its bottom edge; the driver takes b0..b3
+on its bottom edge.
 """
 from __future__ import annotations
 
@@ -34,18 +35,24 @@ def _sides(pins, top_prefixes, bottom_prefixes):
     return out
 
 
-def tapmux(layout: kdb.Layout | None = None, *, name: str = MUX, row_width: float = MUX_ROW_WIDTH) -> rows.Block:
+MUX_TOP, MUX_BOTTOM = {"tap", "out"}, {"s", "t", "clksw"}
+DRV_TOP, DRV_BOTTOM = {"s", "t", "clk"}, {"b"}
+
+
+def tapmux(layout: kdb.Layout | None = None, *, name: str = MUX, row_width: float = MUX_ROW_WIDTH,
+           pins: bool = True) -> rows.Block:
     text = _netlist(MUX)
-    pins = rows.parse(text)[MUX][0]
-    return rows.block(layout, name, text, MUX, row_width=row_width,
-                      pin_side=_sides(pins, {"tap", "out", "clksw"}, {"s", "t"}))
+    pl = rows.parse(text)[MUX][0]
+    return rows.block(layout, name, text, MUX, row_width=row_width, pins=pins,
+                      pin_side=_sides(pl, MUX_TOP, MUX_BOTTOM))
 
 
-def tapdrv(layout: kdb.Layout | None = None, *, name: str = DRV, row_width: float = DRV_ROW_WIDTH) -> rows.Block:
+def tapdrv(layout: kdb.Layout | None = None, *, name: str = DRV, row_width: float = DRV_ROW_WIDTH,
+           pins: bool = True) -> rows.Block:
     text = _netlist(DRV)
-    pins = rows.parse(text)[DRV][0]
-    return rows.block(layout, name, text, DRV, row_width=row_width,
-                      pin_side=_sides(pins, {"s", "t"}, {"b", "clk"}))
+    pl = rows.parse(text)[DRV][0]
+    return rows.block(layout, name, text, DRV, row_width=row_width, pins=pins,
+                      pin_side=_sides(pl, DRV_TOP, DRV_BOTTOM))
 
 
 def signoff_cells() -> dict:

@@ -1,0 +1,238 @@
+"""The tile: line, tap multiplexer, control-bit driver and DLL (with its hold capacitor),
+placed and routed by the generator; named pins on the boundary.
+
+    tile(layout) -> P.Prim          cell egret_tile
+    tile_netlist() -> str           the reference netlist for LVS (see below)
+    figures(corners, quick)         spec row tile_core_area
+
+There is no tile schematic (yet): the LVS reference is composed here from the blocks'
+xschem LVS netlists (devices never retyped) and the connection table CONNECT below, which
+states how the blocks meet (the glitch bench's wiring for line -> multiplexer -> driver:
+the driver is clocked by the multiplexer's clksw; the DLL drives the line's input with
+its launch pulse lin and takes tap16 back; vctrl is shared).  Tile pins: ref, cal, done,
+b0..b3, out, vdd, vss.
+
+Floorplan (y up)::
+
+    line16 (taps down)                           left: DLL pins, right: out
+    channel B  (Metal5 trunks, Metal4 stubs)     <- ref/cal/done at the left edge, out right
+    DLL rows | pump band       | tap multiplexer
+             |                 | channel A (s, t, clksw)
+             |                 | control-bit driver (b0..b3 down to the bottom edge)
+    hold capacitor array (DLL) -----------------------------------------------
+
+Supplies: the DLL's Metal2 straps run the tile's height on the left; the line's rails
+meet them; the multiplexer's and driver's straps (aligned) join them through Metal1/Metal2
+wires in the gap above the capacitor array.
+"""
+from __future__ import annotations
+
+import klayout.db as kdb
+
+from egret_taps.layout import channel, dll as D, element as E, line16 as L, primitives as P, rows, tapmux as T
+from egret_taps.layout.rules import R
+from egret_taps.layout.stick import Sketch
+
+du, du_up, um = P.du, P.du_up, P.um
+TILE = "egret_tile"
+PINS = ["ref", "cal", "done", "b0", "b1", "b2", "b3", "out", "vdd", "vss"]
+# block pin -> tile net, where the names differ
+CONNECT = {
+    "egret_line16": {"in": "lin"},
+    "egret_tapdrv": {"clk": "clksw"},
+    "egret_tapmux": {},
+    "egret_dll": {},
+}
+EDGE = {"ref": "left", "cal": "left", "done": "left", "out": "right"}
+MARGIN = 2.0
+
+
+def tile_netlist(dll_text: str | None = None) -> str:
+    """Reference netlist: the blocks' subcircuits (from xschem) + the tile subcircuit."""
+    from egret_taps import line, xschem
+    texts = {c: xschem.netlist(c, lvs=True).read_text() for c in ("egret_line16", "egret_tapmux", "egret_tapdrv")}
+    texts["egret_dll"] = dll_text or D.netlist_text()
+    lines = [f".subckt {TILE} {' '.join(PINS)}"]
+    for cell, text in texts.items():
+        pins = rows.parse(text)[cell][0]
+        m = CONNECT[cell]
+        lines.append(f"X{cell} " + " ".join(m.get(p, p) for p in pins) + f" {cell}")
+    lines.append(".ends")
+    body = line.merge(*[line._uncomment_top(t) for t in texts.values()])
+    return body + "\n" + "\n".join(lines) + "\n"
+
+
+def _m4_pins(prim_ports, trans: kdb.Trans, side: str):
+    out = []
+    for net, p in prim_ports.items():
+        if p.layer != "metal4_drw":
+            continue
+        b = p.box.transformed(trans)
+        y_end = b.top if side == "bottom" else b.bottom
+        out.append((net, rows._snap(b.center().x), y_end))
+    return out
+
+
+def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | None = None,
+         fill: bool = True) -> P.Prim:
+    ly, cell, new = P._get_or_make(layout, name)
+    if not new:
+        return P._prim(ly, cell, {}, {})
+    sk = Sketch()
+    pp = channel.pitch()
+    # ---- blocks -----------------------------------------------------------------------
+    dl = D.dll(ly, text=dll_text, pins=False)
+    cell.insert(kdb.CellInstArray(dl.cell.cell_index(), kdb.Trans()))
+    logic = dl.params["logic_box"]
+    arr_top = dl.params["array_top"]
+    mux = T.tapmux(ly, name=T.MUX, pins=False).prim
+    drv = T.tapdrv(ly, name=T.DRV, pins=False).prim
+    x_r = rows._up(logic.right + du(MARGIN) + (-min(mux.cell.bbox().left, drv.cell.bbox().left)))
+    # driver just above the array, multiplexer above the driver with channel A between
+    drv_bb = drv.cell.bbox()
+    y_drv = rows._up(arr_top + du(MARGIN) + du(2.0) - drv_bb.bottom)
+    t_drv = kdb.Trans(x_r, y_drv)
+    cell.insert(kdb.CellInstArray(drv.cell.cell_index(), t_drv))
+    # channel A pins: driver top (s, t, clk), multiplexer bottom (s, t, clksw)
+    drv_sides = T._sides(list(drv.ports), T.DRV_TOP, T.DRV_BOTTOM)
+    mux_sides = T._sides(list(mux.ports), T.MUX_TOP, T.MUX_BOTTOM)
+    drv_top = [(CONNECT["egret_tapdrv"].get(n, n), x, y) for n, x, y in _m4_pins(drv.ports, t_drv, "bottom")
+               if drv_sides.get(n, "top") == "top"]
+    mux_bb = mux.cell.bbox()
+    # channel A height from a trial assignment (the multiplexer's pins do not move in x)
+    t_mux0 = kdb.Trans(x_r, 0)
+    mux_bot0 = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux0, "top") if mux_sides.get(n) == "bottom"]
+    trial = [(n, x, 0, "bottom") for n, x, _ in drv_top] + [(n, x, 0, "top") for n, x, _ in mux_bot0]
+    placed, _ = channel.assign(trial, 0, 1)
+    nA = 1 + max(placed.values(), default=0)
+    yA0 = max(y for _, _, y in drv_top)
+    yA1 = yA0 + channel.needed_height(nA)
+    pin_drop = min(y for _, _, y in mux_bot0)     # how far the mux pins reach below it
+    y_mux = rows._up(yA1 - pin_drop)
+    t_mux = kdb.Trans(x_r, y_mux)
+    cell.insert(kdb.CellInstArray(mux.cell.cell_index(), t_mux))
+    mux_bot = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux, "top") if mux_sides.get(n) == "bottom"]
+    pinsA = [(n, x, y, "bottom") for n, x, y in drv_top] + [(n, x, y, "top") for n, x, y in mux_bot]
+    x_lo = min(x for _, x, _, _ in pinsA) - pp
+    x_hi = max(x for _, x, _, _ in pinsA) + pp
+    channel.route(sk, pinsA, yA0, yA1, x_lo, x_hi)
+    # driver inputs b0..b3 down to the tile's bottom edge (over the capacitor array, Metal4)
+    y_bottom = dl.cell.bbox().bottom
+    ports = {}
+    w4 = max(du_up(R.mn_a), du(R.vn_a) + 2 * du_up(R.mn_c))
+    for n, x, y in _m4_pins(drv.ports, t_drv, "top"):
+        if drv_sides.get(n) == "bottom":
+            sk.rect("metal4_drw", x - w4 // 2, y_bottom, x + w4 // 2, y)
+            ports[n] = P.Port(n, "metal4_drw", kdb.Box(x - w4 // 2, y_bottom, x + w4 // 2, y_bottom + du(1.0)))
+    # ---- channel B: DLL rows top + multiplexer top  <->  line bottom ---------------------
+    dll_top = [(n, x, y) for n, x, y in _m4_pins(dl.ports, kdb.Trans(), "bottom")]
+    mux_top = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux, "bottom") if mux_sides.get(n, "top") == "top"]
+    ln = L.line16(ly, pins=False)
+    # line pins on Metal4: its tap stubs (Metal3) get a Via3; in and vctrl a stack
+    el = E.element(ly, pins=False)
+    line_pins_local = []
+    lsk = []                                          # (net, x, y_top_of_drop) in line coords
+    for k in range(L.NTAPS):
+        b = ln.ports[f"tap{k}"].box
+        cx = rows._snap(b.center().x)
+        lsk.append((f"tap{k}", cx, rows._snap(b.bottom + du(0.15))))
+    x_in = rows._snap(du(0.25))
+    lsk.append(("lin", x_in, du(el.params["y_io"])))
+    lsk.append(("vctrl", rows._snap(du(2.0) + 0), du(el.params["y_vctrl"])))
+    yB0 = max(y for _, _, y in dll_top + mux_top)
+    ln_bb = ln.cell.bbox()
+    # trial for channel B height, with the line at x = 0
+    trial = [(n, x, 0, "bottom") for n, x, _ in dll_top + mux_top] + [(n, x, 0, "top") for n, x, _ in lsk]
+    placed, _ = channel.assign(trial, 0, 1, EDGE)
+    nB = 1 + max(placed.values(), default=0)
+    yB1 = yB0 + channel.needed_height(nB)
+    y_line = rows._up(yB1 + du(1.0) - ln_bb.bottom)
+    t_line = kdb.Trans(0, y_line)
+    cell.insert(kdb.CellInstArray(ln.cell.cell_index(), t_line))
+    pinsB = [(n, x, y, "bottom") for n, x, y in dll_top + mux_top]
+    for n, x, y in lsk:
+        yy = y + y_line
+        if n.startswith("tap"):
+            sk.via(3, x, yy, "x", "y")
+        else:
+            sk.stack(x, yy, 2, 4)
+        y_end = yB1
+        sk.rect("metal4_drw", x - w4 // 2, y_end, x + w4 // 2, yy + du(0.15))
+        pinsB.append((n, x, y_end, "top"))
+    x_lo = min(-du(5.0), min(x for _, x, _, _ in pinsB) - pp)
+    x_hi = max(x for _, x, _, _ in pinsB) + pp
+    resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE)
+    ports.update(resB.edge_pins)
+    # ---- supplies --------------------------------------------------------------------
+    strap = {k: dl.ports[k].box for k in ("vdd", "vss")}
+    xs = {k: rows._snap((b.left + b.right) // 2) for k, b in strap.items()}
+    y_top = y_line + ln_bb.top
+    for k, b in strap.items():
+        sk.rect("metal2_drw", b.left, b.top, b.right, y_top)
+    # line rails to the straps
+    for k in ("vdd", "vss"):
+        rb = ln.ports[k].box.transformed(t_line)
+        sk.rect("metal1_drw", strap[k].left, rb.bottom, rb.left + du(0.5), rb.top)
+        sk.via1(xs[k], rows._snap((rb.top + rb.bottom) // 2), "x", "y")
+    # driver + multiplexer straps (aligned, joined through channel A) to the DLL straps,
+    # in the gap between the capacitor array and the driver
+    ms = {k: mux.ports[k].box.transformed(t_mux) for k in ("vdd", "vss")}
+    ds = {k: drv.ports[k].box.transformed(t_drv) for k in ("vdd", "vss")}
+    y_gap = rows._snap(arr_top + du(MARGIN) // 2 + du(0.5))
+    for i, k in enumerate(("vdd", "vss")):
+        if ms[k].left != ds[k].left:
+            raise ValueError("multiplexer and driver straps are not aligned")
+        sk.rect("metal2_drw", ds[k].left, ds[k].top, ds[k].right, ms[k].bottom)
+        yk = y_gap + (i * du(1.0) if k == "vss" else 0)
+        xk = rows._snap((ds[k].left + ds[k].right) // 2)
+        sk.rect("metal2_drw", ds[k].left, yk - du(0.3), ds[k].right, ds[k].bottom)
+        sk.rect("metal1_drw", strap[k].left, yk - du(0.2), ds[k].right, yk + du(0.2))
+        sk.via1(xk, yk, "x", "y")
+        sk.via1(xs[k], yk, "x", "y")
+    for k in ("vdd", "vss"):
+        b = strap[k]
+        ports[k] = P.Port(k, "metal2_drw", kdb.Box(b.left, y_top - du(1.0), b.right, y_top))
+    for k, p in ports.items():
+        sk.label(p.layer, k, p.box)
+    sk.write(ly, cell)
+    counts = {}
+    if fill:
+        from egret_taps.layout import fill as F
+        counts = F.add_fill(cell)
+    return P._prim(ly, cell, ports, dict(channel_tracks=(nA, nB), fill=counts))
+
+
+def core_box(prim: P.Prim) -> tuple[float, float, float, float]:
+    return prim.bbox_um()
+
+
+def figures(corners=None, quick: bool = False) -> list:
+    """spec row tile_core_area: the tile's bounding box (µm²), both sides reported."""
+    from egret_taps import spec
+    if not D.schematic_ready():
+        return []
+    ly = P.new_layout()
+    p = tile(ly)
+    x0, y0, x1, y1 = p.bbox_um()
+    return [spec.Figure("tile_core_area", "layout", round((x1 - x0) * (y1 - y0), 1), stage="layout",
+                        note=f"{x1 - x0:.1f} x {y1 - y0:.1f} um (each side <= 300 um)")]
+
+
+def signoff_cells() -> dict:
+    if not D.schematic_ready():
+        return {}
+    from egret_taps.layout.signoff import CellSpec, OUT
+
+    def build():
+        ly = P.new_layout()
+        tile(ly)
+        OUT.mkdir(parents=True, exist_ok=True)
+        path = OUT / f"{TILE}.gds"
+        ly.write(str(path))
+        return path, TILE
+
+    def reference():
+        path = OUT / f"{TILE}.cdl"
+        path.write_text(tile_netlist())
+        return path
+    return {TILE: CellSpec(TILE, build, None, density=True, guard=True, reference=reference)}
