@@ -7,8 +7,12 @@ clksw (= tap16 delayed: the input's rising edge has reached the end of the line)
 binary code b3..b0 from ideal PWL sources, which change in the low phase of the input, far from
 the sampling edge (the code must be synchronous: stable around clksw's rising edge).
 
-Code sequence: 0 -> 1 -> ... -> 15 (every single step up), 15 -> ... -> 0 (every single step
-down), then the jumps of JUMPS (0 <-> 15 included). One code change per input cycle.
+Code sequence (full form, figures()): 0 -> 1 -> ... -> 15 (every single step up), 15 -> ... -> 0
+(every single step down), then the jumps of JUMPS (0 <-> 15 included); one code change per input
+cycle, split into decks of SEGMENT cycles. Short form (tests): QUICK_TYPICAL at typical,
+QUICK_EXTREME at the other corners (the widest jumps both ways and the single steps at the long end
+of the return chain). Input clock per corner: high time from the measured clksw timing (high_time),
+period = high time + growth of the pulse along the line + 0.8 ns.
 
 Checks on the multiplexer output, from the waveform (wrdata, post-processed here):
   * exactly one rising and one falling 50 % crossing per input cycle, and as many crossings of
@@ -40,22 +44,41 @@ T_EDGE = 30e-12
 MIN_PULSE = 0.25e-9      # stated minimum pulse width at the output (2 LSB)
 SELECT_TOL = 20e-12
 JUMPS = [(0, 15), (15, 0), (0, 8), (8, 15), (15, 7), (7, 12), (12, 3), (3, 0)]
-QUICK = [0, 15, 0, 14, 15, 1, 0, 8, 7]
+SEGMENT = 12             # cycles per deck (full form)
+# short form (tests): the widest jumps both ways, the single steps at the long end of the return
+# chain (14 <-> 15), and at typical also steps at the short end and mid-scale; each list is one deck
+QUICK_TYPICAL = ([0, 15, 0, 14, 15], [15, 1, 0, 8, 7])
+QUICK_EXTREME = ([0, 15, 14], [14, 15, 0])
 CODE_CHANGE_AT = 0.4     # fraction of the low phase after the input's falling edge
 TSTEP = "20p"            # max time step: 20 ps (10 ps moves the slowest edge by < 20 ps, costs 2x)
 
 
 def sequence(quick: bool = False) -> list[int]:
-    """Code per input cycle. codes[0] is the driver's initial state (operating-point hint)."""
+    """Code per input cycle (full form). codes[0] is the driver's initial state."""
     if quick:
-        # short form (tests): the widest jumps both ways, single steps at both ends and mid-scale
-        return list(QUICK)
+        return [c for seg in QUICK_TYPICAL for c in seg]
     seq = list(range(0, 16)) + list(range(14, -1, -1))      # every single step up, then down
     for a, b in JUMPS:
         if seq[-1] != a:
             seq.append(a)
         seq.append(b)
     return seq
+
+
+def segments(codes: list[int], n: int = SEGMENT) -> list[list[int]]:
+    """Split a code sequence into decks of at most n cycles; each starts at the previous one's last
+    code (its initial state), so every change of the sequence is simulated exactly once."""
+    out, i = [], 0
+    while i < len(codes) - 1:
+        out.append(codes[i:i + n])
+        i += n - 1
+    return out
+
+
+def plan(corner: pdk.Corner, quick: bool) -> list[list[int]]:
+    if not quick:
+        return segments(sequence(False))
+    return [list(s) for s in (QUICK_TYPICAL if L.is_typical(corner) else QUICK_EXTREME)]
 
 
 def pwl_bits(codes: list[int], tper: float, thigh: float, vdd: float) -> list[str]:
@@ -92,7 +115,7 @@ def glitch_deck(corner: pdk.Corner, vctrl: float, tper: float, codes: list[int],
         q = corner.vdd if codes[0] <= i else 0.0
         nq = corner.vdd - q
         hint.append(f"v(xdrv.xff{i}.m1)={q:g} v(xdrv.xff{i}.m2)={nq:g} v(xdrv.xff{i}.m3)={q:g} "
-                    f"v(xdrv.xff{i}.s1)={nq:g} v(xdrv.xff{i}.q)={q:g} v(xdrv.xff{i}.qb)={nq:g}")
+                    f"v(xdrv.xff{i}.s1)={nq:g} v(xdrv.q{i})={q:g} v(xdrv.qb{i})={nq:g}")
     body = ".nodeset " + " ".join(hint) + "\n" + body
     t_stop = T0 + len(codes) * tper
     vecs = " ".join(f"v({v})" if v != "time" else "" for v in SAVE[1:])
@@ -233,29 +256,47 @@ T_TOTAL_LINE = L.T_TOTAL
 def run(corners: Sequence[pdk.Corner], taps: dict, quick: bool = False, fault: str | None = None,
         codes: list[int] | None = None, group: str = "line_glitch") -> dict:
     """Glitch check per corner; `taps` = line_taps.run() results of the same corners (lock point,
-    pulse growth, clksw timing)."""
+    pulse growth, clksw timing). `codes` (one sequence) overrides the plan."""
     decks, index = [], []
-    codes = codes or sequence(quick)
     for c in corners:
         tp = taps[c.name]
         thigh = high_time(tp)
         growth = max(tp["pulse_growth_ps"], 0.0) * 1e-12
         tper = math.ceil((thigh + growth + 0.8e-9) / 0.5e-9) * 0.5e-9
-        name = c.name + (f"_{fault}" if fault else "") + ("_quick" if quick else "")
-        decks.append(glitch_deck(c, tp["vctrl_lock_v"], tper, codes, name, fault=fault, thigh=thigh))
-        index.append((c, tper, thigh))
+        segs = [codes] if codes else plan(c, quick)
+        for j, seg in enumerate(segs):
+            name = c.name + (f"_{fault}" if fault else "") + ("_quick" if quick else "") + f"_{j}"
+            decks.append(glitch_deck(c, tp["vctrl_lock_v"], tper, seg, name, fault=fault, thigh=thigh))
+            index.append((c, tper, thigh, seg))
     results = spice.run_decks(decks, group, progress=False)
-    out = {}
-    for (c, tper, thigh), r in zip(index, results):
-        w = load_wave(r.folder / "wave.txt")
-        a = analyse(w, codes, tper, c.vdd, thigh)
-        a.update(corner=c.name, fault=fault, sim_seconds=r.seconds, vctrl_v=taps[c.name]["vctrl_lock_v"])
-        out[c.name] = a
-    return out
+    parts: dict = {}
+    for (c, tper, thigh, seg), r in zip(index, results):
+        a = analyse(load_wave(r.folder / "wave.txt"), seg, tper, c.vdd, thigh)
+        a["sim_seconds"] = r.seconds
+        parts.setdefault(c.name, []).append(a)
+    return {name: merge(ps, name, fault, taps[name]["vctrl_lock_v"]) for name, ps in parts.items()}
+
+
+def merge(parts: list[dict], corner: str, fault, vctrl: float) -> dict:
+    """One corner's result from its decks: every check must hold in every deck."""
+    worst = {}
+    for key in ("m_order1_ps", "m_order2_ps", "m_open_ps", "m_close_ps"):
+        cands = [p["worst"][key] for p in parts if key in p["worst"]]
+        if cands:
+            worst[key] = min(cands, key=lambda x: x["value"])
+    fits = [p["mux_delay_fit_ps"] for p in parts if p["mux_delay_fit_ps"]]
+    return {"corner": corner, "fault": fault, "vctrl_v": vctrl, "parts": parts,
+            "glitch_free": all(p["glitch_free"] for p in parts),
+            "problems": [f"deck {i}: {x}" for i, p in enumerate(parts) for x in p["problems"]],
+            "n_changes": sum(len(p["changes"]) for p in parts),
+            "n_cycles": sum(p["n_cycles"] for p in parts),
+            "min_pulse_ps": min(p["min_pulse_ps"] for p in parts),
+            "mux_delay_fit_ps": fits[0] if fits else None, "worst": worst,
+            "sim_seconds": sum(p["sim_seconds"] for p in parts)}
 
 
 def summary_table(data: dict) -> str:
-    head = ("corner", "glitch-free", "cycles", "min pulse [ps]", "m_order1 [ps]", "m_order2 [ps]",
+    head = ("corner", "glitch-free", "changes", "min pulse [ps]", "m_order1 [ps]", "m_order2 [ps]",
             "m_open [ps]", "m_close [ps]", "mux delay c=0 / step [ps]")
     rows = []
     for name, d in data.items():
@@ -263,7 +304,7 @@ def summary_table(data: dict) -> str:
         f = lambda k: f"{wv[k]['value']:.0f} ({wv[k]['change']})" if k in wv else "-"
         fit = d["mux_delay_fit_ps"]
         rows.append((name + (f" [{d['fault']}]" if d.get("fault") else ""), "yes" if d["glitch_free"] else "NO",
-                     str(d["n_cycles"]), f"{d['min_pulse_ps']:.0f}", f("m_order1_ps"), f("m_order2_ps"),
+                     str(d["n_changes"]), f"{d['min_pulse_ps']:.0f}", f("m_order1_ps"), f("m_order2_ps"),
                      f("m_open_ps"), f("m_close_ps"), f"{fit[0]:.0f} / {fit[1]:.1f}" if fit else "-"))
     w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
     fmt = " | ".join("{:<%d}" % x for x in w)

@@ -30,15 +30,16 @@ from . import _line as L
 T0 = 0.3e-9              # input rising edge
 T_EDGE = 30e-12
 T_LOCK_STOP = T0 + 2.9e-9
-T_HIGH = 1.0e-9          # pulse used for the falling-edge measurement
-T_FINAL_STOP = T0 + T_HIGH + 17 * 0.45e-9   # falling edge through 17 elements at slow-cold (~0.33 ns each)
+T_HIGH = 0.6e-9          # pulse used for the falling-edge measurement
+T_FINAL_STOP = T0 + T_HIGH + 17 * 0.36e-9   # falling edge through 17 elements at slow-cold (~0.3 ns each)
+TSTEP = "10p"            # max time step (5 ps changes the tap times by < 1 ps)
 
 
 def taps_deck(corner: pdk.Corner, name: str) -> spice.Deck:
     meas, names = L.tap_meas(corner)
     half = corner.vdd / 2
-    control = (L.lock_loop(corner, T0, T_LOCK_STOP)
-               + f"alter vctl dc = $&vlock\ntran 5p {T_FINAL_STOP:.4g}\n" + meas + "\n"
+    control = (L.lock_loop(corner, T0, T_LOCK_STOP, tstep=TSTEP)
+               + f"alter vctl dc = $&vlock\ntran {TSTEP} {T_FINAL_STOP:.4g}\n" + meas + "\n"
                + f"meas tran rout when v(mux_out)={half:g} rise=1\n"
                + f"meas tran fout when v(mux_out)={half:g} fall=1\n"
                + f"meas tran rclk when v(clksw)={half:g} rise=1\n")

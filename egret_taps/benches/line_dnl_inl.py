@@ -1,0 +1,134 @@
+"""16-tap line: DNL and INL over Monte Carlo (device mismatch), 30 fixed seeds.
+
+Bench: xschem/egret_line_tb_taps.sch (line + multiplexer input + 2 fF on every tap, as line_taps),
+at the corner's `mos_<p>_mismatch` sections of cornerMOSlv.lib (pdk.lib_lines(p, mismatch=True)).
+
+How mismatch is sampled: in the kit's *_mismatch sections every sg13_lv_nmos/pmos instance gets its
+own threshold (and mobility) offsets drawn by `agauss(...)` when the netlist is parsed (Pelgrom:
+sigma scales with 1/sqrt(W L); nmos delvto sigma 3.9 mV um, pmos 2.2 mV um). Inside one ngspice
+process a `.control` loop does `setseed N` then `reset` then `tran` for each seed: `reset` re-parses
+the parameters, so every seed is a new, independent draw for every transistor of the 18 elements and
+the multiplexer, and the same seed gives the same sample bit for bit
+(tests/test_runner.py::test_mismatch_seeds_are_reproducible_and_different). Seeds: spice.mc_seeds(30),
+split over the workers (spice.chunks), one ngspice process per worker.
+
+Vctrl is held at the nominal lock point of the corner (line_taps' lock loop without mismatch): the
+DLL locks the total, so DNL/INL use the end-point definition per sample:
+  LSB' = (t16 - t0)/16,  DNL_k = (t_k - t_(k-1))/LSB' - 1,  INL_k = (t_k - t0)/LSB' - k,  k = 1..16
+The figures are the worst |DNL| and |INL| over the 16 taps and the 30 samples.
+Figures: dnl_mc, inl_mc (typical; the extreme corners too in signoff). Samples go to
+build/line/line_dnl_inl_<corner>.json, the distribution to docs/img/line_dnl_inl_mc.png.
+"""
+from __future__ import annotations
+
+from typing import Sequence
+
+import numpy as np
+
+from .. import pdk, spec, spice
+from . import _line as L
+from . import line_taps
+
+N_SEEDS = 30
+T0 = 0.3e-9
+T_STOP = T0 + 2.9e-9      # tap16 rises ~2.3 ns after t0 at lock
+PLOT = "line_dnl_inl_mc.png"
+
+
+def mc_deck(corner: pdk.Corner, vctrl: float, seeds: Sequence[int], name: str) -> spice.Deck:
+    half = corner.vdd / 2
+    lines, expect = [], []
+    for j, seed in enumerate(seeds):
+        lines.append(f"setseed {seed}\nreset\ntran 10p {T_STOP:.4g}")
+        for k in range(L.NTAPS):
+            lines.append(f"meas tran s{j}r{k} when v(tap{k})={half:g} rise=1")
+            expect.append(f"s{j}r{k}")
+    params = dict(vctrl=vctrl, t0=T0, tedge=30e-12, thigh=4e-9, tper=10e-9, cwire=L.CWIRE, cout=L.COUT)
+    return L.deck(L.TB_TAPS, corner, params, "\n".join(lines), name, expect, mismatch=True)
+
+
+def run(corner: pdk.Corner, vctrl: float, n: int = N_SEEDS, group: str = "line_dnl_inl") -> dict:
+    seeds = spice.mc_seeds(n)
+    parts = spice.chunks(seeds, spice.default_workers())
+    decks = [mc_deck(corner, vctrl, part, f"{corner.name}_{i}") for i, part in enumerate(parts)]
+    results = spice.run_decks(decks, group, progress=False)
+    samples = []
+    for part, r in zip(parts, results):
+        for j, seed in enumerate(part):
+            t = np.array([r[f"s{j}r{k}"] for k in range(L.NTAPS)])
+            dnl, inl, lsb = L.dnl_inl(t)
+            samples.append({"seed": seed, "t_ps": ((t - t[0]) * 1e12).tolist(), "lsb_ps": lsb * 1e12,
+                            "dnl_lsb": dnl.tolist(), "inl_lsb": inl.tolist()})
+    return summarise(samples, corner, vctrl)
+
+
+def summarise(samples: list[dict], corner: pdk.Corner, vctrl: float) -> dict:
+    dnl = np.array([s["dnl_lsb"] for s in samples])
+    inl = np.array([s["inl_lsb"] for s in samples])
+    lsb = np.array([s["lsb_ps"] for s in samples])
+    steps = np.diff(np.array([s["t_ps"] for s in samples]), axis=1)
+    return {"corner": corner.name, "vctrl_v": vctrl, "n": len(samples), "samples": samples,
+            "dnl_worst_lsb": float(np.abs(dnl).max()), "inl_worst_lsb": float(np.abs(inl).max()),
+            "dnl_sigma_lsb": float(dnl.std(ddof=1)), "inl_sigma_max_lsb": float(inl.std(axis=0, ddof=1).max()),
+            "step_sigma_ps": float(steps.std(ddof=1)), "lsb_mean_ps": float(lsb.mean()),
+            "lsb_sigma_ps": float(lsb.std(ddof=1)), "total_sigma_ps": float(16 * lsb.std(ddof=1))}
+
+
+def plot(data: dict, path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, 2, figsize=(7.2, 3.0), dpi=90)
+    for name, d in data.items():
+        dnl = np.array([s["dnl_lsb"] for s in d["samples"]])
+        inl = np.array([s["inl_lsb"] for s in d["samples"]])
+        k = np.arange(1, dnl.shape[1] + 1)
+        axs[0].plot(np.repeat(k[None, :], len(dnl), 0).ravel(), dnl.ravel(), ".", ms=2, alpha=0.5)
+        for row in inl:
+            axs[1].plot(k, row, "-", lw=0.6, alpha=0.5)
+        axs[0].set_title(f"DNL, {d['n']} MC samples ({name}): worst {d['dnl_worst_lsb']:.3f} LSB", fontsize=8)
+        axs[1].set_title(f"INL (end-point): worst {d['inl_worst_lsb']:.3f} LSB", fontsize=8)
+    for ax, lim in zip(axs, (0.5, 1.0)):
+        ax.axhline(lim, color="r", lw=0.8, ls="--")
+        ax.axhline(-lim, color="r", lw=0.8, ls="--")
+        ax.set_xlabel("tap k")
+        ax.set_ylabel("LSB")
+        ax.grid(alpha=0.3)
+        ax.set_ylim(-1.1 * lim, 1.1 * lim)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+
+
+def to_figures(data: dict) -> list[spec.Figure]:
+    figs = []
+    for name, d in data.items():
+        vdd = d.get("vdd")
+        figs.append(spec.Figure("dnl_mc", f"MC {d['n']} seeds {name}", d["dnl_worst_lsb"], vdd=vdd))
+        figs.append(spec.Figure("inl_mc", f"MC {d['n']} seeds {name}", d["inl_worst_lsb"], vdd=vdd))
+    return figs
+
+
+def mc_corners(corners: Sequence[pdk.Corner]) -> list[pdk.Corner]:
+    """Typical always; the extreme corners (ss 1.08 V -40 C, ff 1.32 V 85 C) when a sign-off-size
+    set is asked for."""
+    out = [pdk.TYPICAL]
+    if len(corners) > 3:
+        out += [pdk.SLOW_COLD, pdk.FAST_HOT]
+    return out
+
+
+def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    cs = mc_corners(corners)
+    taps = line_taps.run(cs, group="line_dnl_inl_lock")
+    data = {}
+    for c in cs:
+        d = run(c, taps[c.name]["vctrl_lock_v"])
+        d["vdd"] = c.vdd
+        data[c.name] = d
+        L.write_json(f"line_dnl_inl_{c.name}", d)
+    L.OUT_DIR.mkdir(parents=True, exist_ok=True)
+    plot({"typical": data["typical"]}, L.OUT_DIR / PLOT)
+    (pdk.REPO / "docs" / "img").mkdir(parents=True, exist_ok=True)
+    plot({"typical": data["typical"]}, pdk.REPO / "docs" / "img" / PLOT)
+    return to_figures(data)

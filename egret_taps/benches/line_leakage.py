@@ -1,0 +1,122 @@
+"""16-tap line with its tap multiplexer: static supply leakage (spec rows leak_line_tt27, leak_line_ff85).
+
+Line + multiplexer (the figure): xschem/egret_line_tb_taps.sch, the line (D0, E1..E16, D17) and the
+tap multiplexer on their own supply ammeters (VQLINE, VQMUX), the multiplexer's S/T bits held by
+ideal sources at code 0, 2 fF on every tap. Input held static low or high (DC), Vctrl at 0, VDD/2
+and VDD: one operating point each, one deck per (corner, input state).
+Figure (worst over input state and Vctrl): supply current of line + multiplexer, the table's
+"16 elements + 2 dummies + tap multiplexer".
+
+Control-bit driver (reported beside, not in the figure: it is not part of the row's definition and
+can be power-gated with the code frozen in the multiplexer's S/T bits): xschem/egret_line_tb_glitch.sch
+with the input low and the code (b3..b0, DC) at 0 and at 15, Vctrl = VDD/2, ammeter VQDRV. (With the
+input high the operating point of line + multiplexer + driver does not converge from the kit
+models; the driver's static state does not depend on the line input: its clock is then simply high.)
+Data: build/line/line_leakage_<set>.json.
+Rows: leak_line_tt27 at pdk.TT_27 (tt 1.2 V 27 C), leak_line_ff85 at ff 85 C (fast_hot: 1.32 V).
+"""
+from __future__ import annotations
+
+import re
+from typing import Sequence
+
+from .. import line, pdk, spec, spice, xschem
+from . import _line as L
+
+VCTRL_FRACTIONS = (0.0, 0.5, 1.0)
+CODES = (0, 15)          # driver: code held at 0 and at 15
+STATES = {"low": False, "high": True}
+
+
+def _set_source(body: str, name: str, new: str) -> str:
+    body, n = re.subn(rf"^{name}\s+.*$", new, body, count=1, flags=re.M)
+    if n != 1:
+        raise xschem.XschemError(f"{name} not found in the bench netlist")
+    return body
+
+
+def line_mux_deck(corner: pdk.Corner, state: str, name: str) -> spice.Deck:
+    high = STATES[state]
+    body = _set_source(xschem.bench_netlist(L.TB_TAPS), "VIN", f"VIN vin GND {corner.vdd if high else 0.0:g}")
+    lines, expect = [], []
+    for i, f in enumerate(VCTRL_FRACTIONS):
+        lines.append(f"alter vctl dc={f * corner.vdd:.6g}\nop\n"
+                     f"echo RESULT line{i} $&i(vqline) mux{i} $&i(vqmux) out{i} $&v(mux_out)")
+        expect += [f"line{i}", f"mux{i}", f"out{i}"]
+    params = dict(vctrl=0.0, t0=0.3e-9, tedge=30e-12, thigh=4e-9, tper=8e-9, cwire=L.CWIRE, cout=L.COUT)
+    return L.deck(L.TB_TAPS, corner, params, "\n".join(lines), name, expect, vin_high=high, body=body)
+
+
+def driver_deck(corner: pdk.Corner, name: str) -> spice.Deck:
+    body = xschem.bench_netlist(L.TB_GLITCH)
+    body = _set_source(body, "VIN", "VIN vin GND 0")
+    lines, expect = [], []
+    for code in CODES:
+        for b in range(4):
+            lines.append(f"alter vb{b} dc={((code >> b) & 1) * corner.vdd:g}")
+        hint = " ".join(f"v(xdrv.xff{i}.m1)={corner.vdd * (code <= i):g}" for i in range(line.NCODES - 1))
+        lines.append(f"op\necho RESULT drv_c{code} $&i(vqdrv) mux_c{code} $&i(vqmux) line_c{code} $&i(vqline)")
+        expect += [f"drv_c{code}", f"mux_c{code}"]
+    q0 = [corner.vdd * (CODES[0] <= i) for i in range(line.NCODES - 1)]
+    hint = ".nodeset " + " ".join(f"v(xdrv.xff{i}.m1)={q:g} v(xdrv.xff{i}.m2)={corner.vdd - q:g} "
+                                  f"v(xdrv.xff{i}.m3)={q:g} v(xdrv.xff{i}.s1)={corner.vdd - q:g} "
+                                  f"v(xdrv.q{i})={q:g} v(xdrv.qb{i})={corner.vdd - q:g}"
+                                  for i, q in enumerate(q0)) + "\n"
+    params = dict(vctrl=corner.vdd / 2, t0=0.3e-9, tedge=30e-12, thigh=4e-9, tper=8e-9, cwire=L.CWIRE, cout=L.COUT)
+    return L.deck(L.TB_GLITCH, corner, params, "\n".join(lines), name, expect, body=hint + body)
+
+
+def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
+    decks, index = [], []
+    for c in corners:
+        for s in STATES:
+            decks.append(line_mux_deck(c, s, f"{c.name}_{s}"))
+            index.append((c, s))
+        decks.append(driver_deck(c, f"{c.name}_driver"))
+        index.append((c, "driver"))
+    results = spice.run_decks(decks, group, progress=False)
+    data: dict = {}
+    for (c, s), r in zip(index, results):
+        d = data.setdefault(c.name, {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
+                                     "points": [], "driver": []})
+        if s == "driver":
+            for code in CODES:
+                d["driver"].append({"code": code, "input": "low", "vctrl_v": c.vdd / 2,
+                                    "drv_na": r[f"drv_c{code}"] * 1e9, "mux_na": r[f"mux_c{code}"] * 1e9})
+            continue
+        for i, f in enumerate(VCTRL_FRACTIONS):
+            ln, mx = r[f"line{i}"] * 1e9, r[f"mux{i}"] * 1e9
+            d["points"].append({"input": s, "vctrl_v": f * c.vdd, "line_na": ln, "mux_na": mx,
+                                "line_mux_na": ln + mx, "out_v": r[f"out{i}"]})
+    for d in data.values():
+        w = max(d["points"], key=lambda p: abs(p["line_mux_na"]))
+        d["line_mux_worst_na"] = abs(w["line_mux_na"])
+        d["worst_at"] = {k: w[k] for k in ("input", "vctrl_v")}
+        d["line_worst_na"] = max(abs(p["line_na"]) for p in d["points"])
+        d["mux_worst_na"] = max(abs(p["mux_na"]) for p in d["points"])
+        d["drv_worst_na"] = max(abs(p["drv_na"]) for p in d["driver"])
+        d["with_driver_worst_na"] = d["line_mux_worst_na"] + d["drv_worst_na"]
+    return data
+
+
+def row_of(c: pdk.Corner) -> str | None:
+    if (c.process, c.vdd, c.temp) == (pdk.TT_27.process, pdk.TT_27.vdd, pdk.TT_27.temp):
+        return "leak_line_tt27"
+    if c.process == "ff" and c.temp == 85.0:
+        return "leak_line_ff85"
+    return None
+
+
+def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    data = run(corners)
+    name = "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
+    L.write_json(f"line_leakage_{name}", data)
+    figs = []
+    for c in corners:
+        key = row_of(c)
+        if key:
+            d = data[c.name]
+            figs.append(spec.Figure(key, c.name, d["line_mux_worst_na"], vdd=c.vdd,
+                                    note=f"line {d['line_worst_na']:.3g} + mux {d['mux_worst_na']:.3g} nA; "
+                                         f"driver {d['drv_worst_na']:.3g} nA beside"))
+    return figs

@@ -1,0 +1,200 @@
+"""16-tap line, tap multiplexer and its control-bit driver (issue 4).
+
+Runs (short form, typical + slow-cold + fast-hot): the lock loop and tap delays, the glitch check
+while the code switches, leakage at tt 27 C and ff 85 C; the 30-seed Monte Carlo DNL/INL at
+typical; the planted sequencing fault. Every figure is printed beside its limit (pytest -rA).
+"""
+from __future__ import annotations
+
+import re
+import time
+
+import numpy as np
+import pytest
+
+from egret_taps import line, pdk, schgen, spec, spice
+from egret_taps.benches import _line as L
+from egret_taps.benches import line_dnl_inl, line_glitch, line_leakage, line_taps
+
+SHORT = pdk.pvt_set("short")
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return spec.load()
+
+
+@pytest.fixture(scope="module")
+def taps():
+    t0 = time.time()
+    data = line_taps.run(SHORT, group="test_line_taps")
+    print(f"\n== line_taps (lock loop + tap delays), {time.time() - t0:.0f} s\n" + line_taps.summary_table(data))
+    return data
+
+
+# ---------------------------------------------------------------------------
+# Sources and netlists (no simulation)
+# ---------------------------------------------------------------------------
+def test_committed_schematics_are_the_generated_ones():
+    for fname, text in schgen.render().items():
+        path = schgen.SCH_DIR / fname
+        assert path.exists(), f"{fname} missing: run python -m egret_taps.schgen"
+        assert path.read_text() == text, f"{fname} differs from egret_taps.schgen: regenerate"
+
+
+def test_pins_of_line_mux_driver():
+    assert line.pins(line.line_subckt(), line.LINE) == (["in", "vctrl"] + [f"tap{k}" for k in range(17)]
+                                                        + ["vdd", "vss"])
+    mux = line.pins(line.tapmux_subckt(), line.MUX)
+    assert mux == ([f"tap{k}" for k in range(17)] + [f"s{i}" for i in range(16)]
+                   + [f"t{j}" for j in range(1, 17)] + ["out", "clksw", "vdd", "vss"])
+    drv = line.pins(line.tapdrv_subckt(), line.DRV)
+    assert drv == ["b0", "b1", "b2", "b3", "clk"] + mux[17:49] + ["vdd", "vss"]
+
+
+def test_design_blocks_hold_only_lv_mos_and_own_cells():
+    text = line.merge(line.line_subckt(), line.tapmux_subckt(), line.tapdrv_subckt())
+    own = set(line.blocks(text))
+    for name, block in line.blocks(text).items():
+        for ln in block.splitlines()[1:]:
+            tok = ln.split()
+            if not tok or tok[0].startswith(("*", ".", "+")):
+                continue
+            model = [t for t in tok[1:] if "=" not in t][-1].lower()
+            assert tok[0][0].upper() == "X", f"{name}: non-subcircuit element {ln!r}"
+            assert model in ("sg13_lv_nmos", "sg13_lv_pmos") or model in own, f"{name}: {ln!r}"
+
+
+def _gate_eval(block: str, inputs: dict) -> dict:
+    """Evaluate the inverter / NAND2 / NOR2 instances of a subckt block as logic (fixed point)."""
+    gates = []
+    for ln in block.splitlines():
+        tok = ln.split()
+        if tok and tok[-1] in ("egret_tm_inv", "egret_tm_nand2", "egret_tm_nor2"):
+            gates.append((tok[-1], tok[1:-3]))
+    v = dict(inputs, vss=0, vdd=1)
+    for _ in range(len(gates) + 1):
+        changed = False
+        for kind, pins in gates:
+            ins, out = pins[:-1], pins[-1]
+            if any(i not in v for i in ins):
+                continue
+            x = [v[i] for i in ins]
+            y = {"egret_tm_inv": lambda: 1 - x[0], "egret_tm_nand2": lambda: 1 - (x[0] & x[1]),
+                 "egret_tm_nor2": lambda: 1 - (x[0] | x[1])}[kind]()
+            if v.get(out) != y:
+                v[out], changed = y, True
+        if not changed:
+            break
+    return v
+
+
+def test_driver_decoder_is_thermometer_and_post_turn_is_one_hot():
+    """The driver's gates, read from its netlist: D_i = (c <= i) into FF_i, and with Q = D the
+    T bits mark exactly cell c+1 post-turn (Table I of the reference: pass 0/1, turn 1/1, post 1/0)."""
+    block = line.blocks(line.tapdrv_subckt())[line.DRV]
+    ff = {}                                   # i -> (d, q, qb) nets of flip-flop i
+    for ln in block.splitlines():
+        m = re.match(r"^XFF(\d+)\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)", ln)
+        if m:
+            ff[int(m.group(1))] = m.group(2, 3, 4)
+    assert sorted(ff) == list(range(15))
+    for c in range(16):
+        bits = {f"b{k}": (c >> k) & 1 for k in range(4)}
+        v = _gate_eval(block, bits)
+        d = [v[ff[i][0]] for i in range(15)]
+        assert d == [int(c <= i) for i in range(15)], f"code {c}: thermometer {d}"
+        # flip-flops transparent for the check: q = d, qb = not d
+        v2 = _gate_eval(block, {**bits, **{ff[i][1]: d[i] for i in range(15)},
+                                **{ff[i][2]: 1 - d[i] for i in range(15)}})
+        a = [v2[f"a{j}"] for j in range(1, 17)]
+        assert a == [int(j == c + 1) for j in range(1, 17)], f"code {c}: post-turn bits {a}"
+        assert v2["s15"] == 1                 # cell 15 is never in pass
+
+
+def test_planted_fault_edit_touches_every_t_gate():
+    good = line.blocks(line.tapdrv_subckt())[line.DRV]
+    bad = line.blocks(line.tapdrv_subckt("t_early"))[line.DRV]
+    diff = [(a, b) for a, b in zip(good.splitlines(), bad.splitlines()) if a != b]
+    assert len(diff) == 16 and all(a.startswith("XT") and " ad" in a and " ad" not in b for a, b in diff)
+
+
+def test_dnl_inl_definition():
+    t = np.arange(17) * 125.0
+    t[5] += 25.0
+    dnl, inl, lsb = L.dnl_inl(t)
+    assert lsb == pytest.approx(125.0)
+    assert dnl[4] == pytest.approx(0.2) and dnl[5] == pytest.approx(-0.2) and inl[4] == pytest.approx(0.2)
+    assert np.abs(inl[-1]) < 1e-12            # end-point: INL_16 = 0 by definition
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+def test_tap_delays_locked_line(taps):
+    for name, d in taps.items():
+        assert abs(d["total_ps"] - 2000.0) < 1.0, f"{name}: line not locked ({d['total_ps']:.2f} ps)"
+        assert d["lsb_ps"] == pytest.approx(125.0, abs=0.1)
+        steps = np.array(d["rise_step_ps"])
+        assert np.all(steps > 0.9 * d["lsb_ps"]) and np.all(steps < 1.1 * d["lsb_ps"]), f"{name}: {steps}"
+        assert d["dnl_sys_max_lsb"] < 0.1 and d["inl_sys_max_lsb"] < 0.1
+        assert 0.0 < d["vctrl_lock_v"] < d["vdd"]
+
+
+def test_dnl_inl_monte_carlo(taps, rows):
+    t0 = time.time()
+    d = line_dnl_inl.run(pdk.TYPICAL, taps["typical"]["vctrl_lock_v"], group="test_line_mc")
+    d["vdd"] = pdk.TYPICAL.vdd
+    L.write_json("test_line_dnl_inl_typical", d)
+    line_dnl_inl.plot({"typical": d}, L.OUT_DIR / ("test_" + line_dnl_inl.PLOT))
+    figs = line_dnl_inl.to_figures({"typical": d})
+    print(f"\n== line_dnl_inl, {d['n']} seeds, {time.time() - t0:.0f} s: step sigma {d['step_sigma_ps']:.2f} ps, "
+          f"DNL sigma {d['dnl_sigma_lsb']:.4f} LSB, INL sigma (worst tap) {d['inl_sigma_max_lsb']:.4f} LSB, "
+          f"LSB' {d['lsb_mean_ps']:.2f} +- {d['lsb_sigma_ps']:.2f} ps\n" + spec.table(figs, rows))
+    assert d["n"] == 30 and len({s["seed"] for s in d["samples"]}) == 30
+    assert d["step_sigma_ps"] > 0.1, "mismatch not applied: all samples alike"
+    for f in figs:
+        assert rows[f.key].project.at(f.vdd).ok(f.value), f"{f.key} = {f.value}"
+
+
+def test_glitch_free_code_switching(taps):
+    t0 = time.time()
+    data = line_glitch.run(SHORT, taps, quick=True, group="test_line_glitch")
+    L.write_json("test_line_glitch_short", data)
+    print(f"\n== line_glitch (short form), {time.time() - t0:.0f} s\n" + line_glitch.summary_table(data))
+    for name, d in data.items():
+        assert d["glitch_free"], f"{name}: {d['problems']}"
+        assert d["n_changes"] >= 4
+        assert d["min_pulse_ps"] >= line_glitch.MIN_PULSE * 1e12
+        for key, w in d["worst"].items():
+            assert w["value"] > 0, f"{name}: {key} = {w['value']:.0f} ps at {w['change']}"
+        fit = d["mux_delay_fit_ps"]
+        assert fit is not None and fit[1] > 0
+
+
+def test_planted_fault_post_turn_before_turn_is_caught(taps):
+    """Planted fault: the driver switches the new post-turn cell at once (T_j = NAND(A_j, A_j)), before the
+    old post-turn cell is back in turn and before the pass cells have turned. The glitch check must
+    see it: this test fails if the faulty driver passes."""
+    data = line_glitch.run([pdk.TYPICAL], taps, fault="t_early", codes=[0, 15, 0], group="test_line_fault")
+    print("\n== planted fault t_early (typical, 0 -> 15 -> 0)\n" + line_glitch.summary_table(data))
+    d = data["typical"]
+    assert not d["glitch_free"], "planted sequencing fault NOT caught by the glitch check"
+    assert d["worst"]["m_order2_ps"]["value"] < 0       # and the measured order is indeed broken
+
+
+def test_leakage_line_with_mux(rows):
+    corners = [pdk.TT_27, pdk.FAST_HOT]
+    data = line_leakage.run(corners, group="test_line_leakage")
+    L.write_json("test_line_leakage", data)
+    figs = [spec.Figure(line_leakage.row_of(c), c.name, data[c.name]["line_mux_worst_na"], vdd=c.vdd)
+            for c in corners]
+    print("\n== line_leakage (line + mux; driver beside: "
+          + ", ".join(f"{c.name} {data[c.name]['drv_worst_na']:.3g} nA" for c in corners) + ")\n"
+          + spec.table(figs, rows))
+    for f in figs:
+        assert rows[f.key].project.at(f.vdd).ok(f.value), f"{f.key} = {f.value}"
+    for c in corners:
+        lows = [p for p in data[c.name]["points"] if p["input"] == "low"]
+        highs = [p for p in data[c.name]["points"] if p["input"] == "high"]
+        assert all(p["out_v"] < 0.1 * c.vdd for p in lows) and all(p["out_v"] > 0.9 * c.vdd for p in highs)
