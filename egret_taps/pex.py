@@ -236,7 +236,10 @@ def geometry_from_lvsdb(lvsdb: Path, gds: Path, cell: str) -> Geometry:
         for t in dc.terminal_definitions():
             net = d.net_for_terminal(t.id())
             name = net_name(net)
-            if t.name == "G":
+            mos = {"D", "G", "S", "B"} <= {x.name for x in dc.terminal_definitions()}
+            if not mos:                   # resistor, MIM capacitor: terminals as reported
+                kind, reg = "other", kdb.Region()
+            elif t.name == "G":
                 kind, reg = "gate", shapes.get("GatPoly", kdb.Region())
                 gates[name] += reg
             elif t.name == "B":
@@ -251,6 +254,7 @@ def geometry_from_lvsdb(lvsdb: Path, gds: Path, cell: str) -> Geometry:
                 if kind != "gate":
                     reg += r
             terms[t.name] = Terminal(name, kind, _merged(reg))
+        terms = dict(sorted(terms.items(), key=lambda kv: [x.name for x in dc.terminal_definitions()].index(kv[0])))
         dname = re.sub(r"[^A-Za-z0-9_]", "_", dev_sch.get(d.id()) or d.expanded_name().replace("$", "D"))
         devices.append(Device(dname, dc.name, params, terms, max(1, shapes.get("GatPoly", kdb.Region()).count())))
     pins = _pins_from_gds(ly, top, nets)
@@ -623,6 +627,19 @@ class Extractor:
                                 hit = True
                     if not hit:
                         self.net.res.append((n, self.main_node(term.net), 1e-3))
+                elif term.kind == "other":
+                    # terminal shapes of a resistor / capacitor: the tiles of its net they touch
+                    hit = False
+                    bb = term.region.bbox()
+                    for lay in CONDUCTORS:
+                        for t in self.index.get(lay, TileIndex(1)).query(bb):
+                            if t.net == term.net and not (term.region & kdb.Region(t.box)).is_empty():
+                                self.net.res.append((n, t.node, 1e-3))
+                                hit = True
+                        if hit:
+                            break
+                    if not hit:
+                        self.net.res.append((n, self.main_node(term.net), 1e-3))
                 else:  # body: nearest diffusion tie of its net, else the net's node
                     c = term.region.bbox().center()
                     ties = [t for t in self.diff_tiles if t.net == term.net]
@@ -987,9 +1004,14 @@ def spice_text(cell: str, pins: list[str], geo: Geometry, net: Network, red: Red
         used.add(inst.upper())
         root = {k: uf_name[v] for k, v in nodes.items()}
         p = d.params
-        lines.append(f"X{inst} {root['D']} {root['G']} {root['S']} {root['B']} {d.model} "
-                     f"w={p['W']:.6g}u l={p['L']:.6g}u as={p.get('AS', 0):.6g}p ad={p.get('AD', 0):.6g}p "
-                     f"ps={p.get('PS', 0):.6g}u pd={p.get('PD', 0):.6g}u ng={d.fingers} m=1")
+        if set(root) >= {"D", "G", "S", "B"}:
+            lines.append(f"X{inst} {root['D']} {root['G']} {root['S']} {root['B']} {d.model} "
+                         f"w={p['W']:.6g}u l={p['L']:.6g}u as={p.get('AS', 0):.6g}p ad={p.get('AD', 0):.6g}p "
+                         f"ps={p.get('PS', 0):.6g}u pd={p.get('PD', 0):.6g}u ng={d.fingers} m=1")
+        else:   # passive kit device: terminals in the class's order, w and l (um)
+            low = {k.lower(): v for k, v in p.items()}
+            wl = " ".join(f"{k}={low[k]:.6g}u" for k in ("w", "l") if k in low and low[k])
+            lines.append(f"X{inst} {' '.join(root.values())} {d.model} {wl}".rstrip())
     for i, ((a, b), r) in enumerate(sorted(red.res.items()), 1):
         lines.append(f"R{i} {uf_name[a]} {uf_name[b]} {r:.6g}")
     for i, ((a, b), c) in enumerate(sorted(red.caps.items()), 1):
