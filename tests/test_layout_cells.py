@@ -104,10 +104,22 @@ def _lvs(builder, case, schematic):
     return S.lvs_check(gds, schematic, schematic, pdk.BUILD / "lvs" / f"case_{case}")
 
 
+def _mux(ly):
+    from egret_taps.layout import tapmux
+    return tapmux.tapmux(ly)
+
+
+def _drv(ly):
+    from egret_taps.layout import tapmux
+    return tapmux.tapdrv(ly)
+
+
 LVS_CASES = {
     # case: (builder(ly), schematic = top cell name, must match)
     "egret_element": (lambda ly: E.element(ly), "egret_element", True),
     "egret_line16": (lambda ly: L.line16(ly), "egret_line16", True),
+    "egret_tapmux": (_mux, "egret_tapmux", True),
+    "egret_tapdrv": (_drv, "egret_tapdrv", True),
     "fault_open_vctrl": (lambda ly: L.line16(ly, cut_vctrl_at=7), "egret_line16", False),
     "fault_short_out": (lambda ly: E.element(ly, short_out=True), "egret_element", False),
 }
@@ -278,3 +290,46 @@ def test_guard_check_catches_a_ring_with_a_gap():
     res = guard_check.check_cell(cp.cell)
     assert not res.ok
     assert any("no closed p+ ring" in p for p in res.problems), res.problems
+
+
+# ---------------------------------------------------------------------------
+# Router pieces (no kit run)
+# ---------------------------------------------------------------------------
+def test_channel_facing_stubs_two_tracks_apart():
+    from egret_taps.layout import channel
+    pins = [("a", 0, 100, "top"), ("a", 5000, 100, "top"), ("b", 100, 0, "bottom"), ("b", 4000, 0, "bottom")]
+    placed, _ = channel.assign(pins, -1000, 6000)
+    assert placed["a"] >= placed["b"] + 2
+
+
+def test_channel_cycle_raises():
+    from egret_taps.layout import channel
+    pins = [("a", 0, 100, "top"), ("b", 0, 0, "bottom"), ("b", 3000, 100, "top"), ("a", 3000, 0, "bottom")]
+    with pytest.raises(ValueError, match="cyclic"):
+        channel.assign(pins, -1000, 6000)
+
+
+def test_channel_same_side_clash_raises():
+    from egret_taps.layout import channel
+    pins = [("a", 0, 100, "top"), ("b", 100, 100, "top"), ("a", 3000, 0, "bottom"), ("b", 5000, 0, "bottom")]
+    with pytest.raises(ValueError, match="closer than a pitch"):
+        channel.assign(pins, -1000, 6000)
+
+
+def test_wide_device_split_keeps_total_width():
+    from egret_taps.layout import rows
+    d = rows.Mos("MBIG", "p", "d", "g", "s", "vdd", 384.0, 1.0)
+    parts = rows.split_wide([d], 2.0, 2.0, 40.0)
+    assert len(parts) > 1
+    assert sum(p.w for p in parts) == pytest.approx(384.0)
+    for p in parts:
+        nf, wf = rows.fold(p.w, 2.0)
+        assert wf <= 2.0 + 1e-9 and nf * (p.l + 0.5) < 40.0
+
+
+def test_fill_thinning_hits_its_target():
+    from egret_taps.layout import fill
+    sq = [kdb.Box(i * 5000, 0, i * 5000 + 4000, 4000) for i in range(1000)]
+    kept = fill._thin(sq, 200 * 16e6)
+    assert 199 <= len(kept) <= 202
+    assert fill._target("Mn.j", "Mn.k") == pytest.approx((0.35 + 0.6) / 2)
