@@ -100,6 +100,14 @@ def parse(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
     return out
 
 
+def device_model(pos: list[str]) -> str:
+    """Model name of an R/C/X device line's positional tokens ('$[rppd]' -> 'rppd')."""
+    m = pos[-1]
+    if m.startswith("$[") and m.endswith("]"):
+        m = m[2:-1]
+    return m.lower()
+
+
 def flatten(text: str, top: str, macros=()) -> tuple[list[str], list[Mos], list[Macro]]:
     """Flatten `top`: (pins, MOS devices, macro instances).  Internal nets are named
     'path/net'; subcircuits named in `macros` stay instances."""
@@ -137,7 +145,13 @@ def flatten(text: str, top: str, macros=()) -> tuple[list[str], list[Mos], list[
                     raise KeyError(f"subckt {sc} not in the netlist")
                 walk(sc, dict(zip(sub[sc][0], conn)), path + t[0] + "/")
             else:
-                mac.append(Macro(path + t[0], pos[-1].lower(), [n(x) for x in pos[:-1]], params))
+                # R / C device lines: xschem's LVS form is
+                #   Rname p m <value> $SUB=body $[model] w= l=   |   Cname p m model w= l=
+                model = device_model(pos)
+                nets = [n(x) for x in pos[:2]]
+                if "$sub" in params:
+                    nets.append(n(params["$sub"]))
+                mac.append(Macro(path + t[0], model, nets, params))
     top_pins = sub[top.lower()][0]
     walk(top.lower(), {p: p for p in top_pins}, "")
     return top_pins, devs, mac

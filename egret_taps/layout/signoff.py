@@ -74,13 +74,14 @@ def device_totals_schematic(netlist_text: str, top: str) -> dict[tuple[str, floa
             m = float(params.get("m", "1"))
             if kind == "M":
                 tot[(pos[4], round(_si(params["l"]), 4))] += _si(params["w"]) * m * mult
-            elif kind == "X" and pos[-1].lower() not in _DEVICE_MODELS:
+            elif kind == "X" and pos[-1].lower().strip("$[]") not in _DEVICE_MODELS:
                 sub = pos[-1].lower()
                 if sub not in bl:
                     raise KeyError(f"subckt {sub} not in the netlist")
                 walk(sub, mult * m)
             elif kind in "CR" or (kind == "X" and pos[-1].lower() in _DEVICE_MODELS):
-                model = pos[-1]
+                from egret_taps.layout.rows import device_model
+                model = device_model(pos)
                 tot[(model, round(_si(params.get("l", "0")), 4))] += _si(params.get("w", "0")) * m * mult
     walk(top, 1.0)
     return dict(tot)
