@@ -12,6 +12,15 @@ layer numbers from the kit's `layers_def.drc`.  GDS, DRC and LVS databases are w
 |---|---|---|
 | delay element | `egret_taps/layout/element.py` | `xschem/egret_element.sch` |
 | 16-tap line with dummies | `egret_taps/layout/line16.py` | `xschem/egret_line16.sch` |
+| tap multiplexer, control-bit driver | `egret_taps/layout/tapmux.py` (via `rows.py`) | `xschem/egret_tapmux.sch`, `xschem/egret_tapdrv.sch` |
+| charge pump (in its guard ring), DLL | `egret_taps/layout/dll.py` (via `rows.py`) | `xschem/egret_dll_cp.sch`, `xschem/egret_dll.sch` |
+| tile | `egret_taps/layout/tile.py` (`channel.py`, `fill.py`) | composed: the blocks' netlists + `tile.CONNECT` |
+
+Helpers: `stick.py` (diffusion strips with shared S/D, poly/metal pads, via landings and
+stacks), `rows.py` (transistor-level row placement and routing of a schematic),
+`channel.py` (two-sided Metal4/Metal5 channel router between blocks), `fill.py` (filler
+shapes for the tile's density rules), `guard_check.py` (the guard-ring check),
+`signoff.py` (the sign-off runner).
 
 ## Checks
 
@@ -58,6 +67,59 @@ D0, E1…E16 and D17 abutted on the element pitch.  tap<k> is picked up at the c
 of element k and k+1 (Via2 on the in/out track) and taken down on a Metal3 stub to a pin
 below the line.  D17's output is left open as in the schematic.
 
+## Tap multiplexer and driver: `rows.py`
+
+The schematic's LVS netlist is flattened; each pMOS is paired with an nMOS of the same gate
+net into a *slot* (poly joined on a spine in the middle of the row, a drain shared by the
+pair joined by a Metal1 connector); wide devices are folded into fingers (and split into
+parallel devices when longer than a row: the kit LVS merges both back).  Slots fill rows;
+each terminal that needs a wire gets its own Metal2 column; each net one Metal3 trunk per
+row, laid over the row itself (tracks assigned left-edge first); nets on several rows and
+pins get a Metal4 vertical (pins end on the block's top or bottom edge).  Supplies: Metal1
+rails over tie strips, two Metal2 straps left of the rows.  Nothing is hand-placed, so a
+schematic change is picked up by the next run.
+
+![mux](img/layout_egret_tapmux.png)
+![driver](img/layout_egret_tapdrv.png)
+
+## DLL and the charge pump's guard ring
+
+The pump (`egret_dll_cp`) is a `rows.py` block with its rppd drawn below the rows (its ends
+reach their nets through Metal4 drops), enclosed by a closed p+ guard ring (Activ + pSD +
+Cont + Metal1, `primitives.guard_ring`) tied to vss by Via1 from the vss strap.  The DLL
+(`egret_dll`) is a `rows.py` block of the sequencer, phase detector and hold switch, with
+the pump, the replica elements and the small MIM caps as macros in a band under the rows
+(joined through Metal4 drops), and the hold capacitor as an array of cap_cmim units below
+them, beside and not under any circuit (the kit notes report LVS trouble with MIM over
+devices).  The MIM top plates are joined on TopMetal1 and brought to Metal5/Metal4 through
+TopVia1 on an island; the Metal5 bottom plates are one vss plate.
+
+`guard_check.py` is the project's own check, geometric on the GDS: every gate
+(Activ AND GatPoly) and every poly-resistor body of the pump cell must lie in the hole of
+a closed p+ Activ ring (an Activ polygon with a hole, inside pSD, with contacts) whose net
+(connectivity Activ minus poly, Cont, Metal1, Via1, Metal2 with the pin texts) is vss.
+Tests: the ringed pump passes; a deleted ring (planted fault c), an untied ring, a ring
+with a gap and a transistor outside the ring each fail
+(`tests/cases/guard_cp.spice` is a small pump written for these tests).
+
+## Tile
+
+Floorplan: the DLL at the lower left with its hold-capacitor array along the bottom;
+driver and multiplexer in a column to the right, joined through channel A (s, t, clksw);
+the line on top, joined to the DLL's and the multiplexer's top pins through channel B
+(taps, tap16, lin -> line in, vctrl; ref, cal, done leave at the left edge, out at the
+right).  `channel.py` routes each channel with Metal5 trunks and Metal4 stubs under the
+vertical constraints (facing stubs of two nets two tracks apart).  The supplies: the
+DLL's Metal2 straps run the tile's height, the line's rails meet them, the multiplexer's
+and driver's straps join them above the capacitor array.
+
+There is no tile schematic: the LVS reference is composed by `tile.tile_netlist()` from
+the blocks' xschem netlists and the connection table `tile.CONNECT` (line in = DLL lin,
+driver clk = multiplexer clksw, tap16 and vctrl shared).  Density: `fill.py` adds filler
+(Activ squares crossed by GatPoly strips with the GFil.j end cap, Metal1..4 squares,
+TopMetal2 squares) aimed at the middle of each global density band; the tile's DRC runs
+with the filler (filler rules) and once more with the density rules only.
+
 ## Planted layout faults (tests/test_layout_cells.py)
 
 | fault | how it is planted | caught by |
@@ -65,6 +127,7 @@ below the line.  D17's output is left open as in the schematic.
 | open control net | element 7 of the line with its vctrl Metal2 track cut on both sides of its contact | LVS mismatch (MCTL gate on its own net) |
 | poly-to-poly space cut | last MCTL finger of the element moved to Gat.b − 0.05 µm from its neighbour | DRC Gat.b |
 | short | element out strapped to the vss rail on Metal1 | LVS mismatch |
+| charge-pump guard ring deleted | `dll.cp(ring=False)` | guard-ring check |
 
 ## Sign-off table
 
