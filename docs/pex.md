@@ -1,0 +1,209 @@
+# Parasitic extraction and post-layout re-simulation (issue 7)
+
+Code: `egret_taps/pex_coeffs.py` (coefficients from the kit files), `egret_taps/pex.py`
+(extractor, SPICE writer, Magic comparison, study driver), `egret_taps/benches/pex_element.py`
+and `egret_taps/benches/pex_line.py` (re-simulation), `tests/test_pex.py`.
+Output goes to `build/pex/<cell>.spice` (never committed). Every number below comes from a run:
+`python -m egret_taps.pex_coeffs` (coefficient table), `python -m egret_taps.pex --line`
+(Magic agreement, netlist variants, line lock; kept in `build/pex/study.json`),
+`pytest -rA tests/test_pex.py` (hand structures, pre/post figures) and
+`egret_taps.pex_coeffs.field2d_lines` (2-D field solution, a few minutes per case).
+
+## Method
+
+1. **Devices and net geometry from the kit LVS.** `pex.extract(cell)` draws the cell with its
+   klayout.db builder, runs the kit's own LVS deck (`layout.checks.run_lvs`, flat mode) against
+   the xschem LVS netlist and refuses to go on unless it matches. The `.lvsdb` holds the
+   extracted devices (W, L, AS, AD, PS, PD; fingers the kit combined are kept as one device and
+   the geometry of every combined finger is read from its device abstract) and the shapes of
+   every net on every connectivity layer. Those layers are anonymous in the database: each is
+   named after the drawn kit layer (`pdk.layer`) that contains it (to 1 % of its area; the
+   lowest in the stack when several do, so a tap is Activ and not its Metal1 rail). Net names
+   come from the LVS cross-reference (schematic names, `xe1.inb` for flattened cells, which is
+   also how ngspice names the node, so the benches' `.nodeset` lines still apply); pins are the
+   layout's Metal text labels.
+2. **Tiles and resistance.** Per net and layer (GatPoly, Metal1..TopMetal2) the merged shapes
+   are cut into rectangles (horizontal trapezoid decomposition, tiles longer than 1 µm split).
+   Touching tiles are joined by `RPSQ x` (centre-to-edge length / tile width, both sides);
+   every Cont/Via cut joins the tiles it lands on (`RPV` per cut, parallel cuts combined);
+   source/drain diffusions are nodes reached through their contacts (`ContIntActiv` RPV) and
+   tied to the device terminal; poly over a channel is a resistive tile of the gate net
+   (current flows through it to the poly beyond) and carries the gate terminal; a body
+   terminal goes to the nearest tap diffusion of its net. Resistors under `r_short = 2 Ω` are
+   shorted afterwards (union-find), so short wires stay lumped and long ones (the vctrl track
+   of the line, the tap nets) remain RC ladders. A net piece linked to nothing by resistors
+   would be tied to the net and counted (`islands`: 0 in the element and the line).
+3. **Capacitance per tile** (coefficient formulas below): area down to whatever lies under the
+   tile (nearest conductor of another net first, then the NWell net where the NWell covers it,
+   else the substrate net); fringe from every external edge of the tile onto a strip as wide
+   as the height to the substrate beside the edge, spread over what lies under the strip in
+   the same order; fringe up from the edge to an overhanging conductor of the next layer that
+   has one; same-layer coupling over facing edge lengths found by KLayout
+   `separation_check` (projection metrics, shielded, up to 2 µm), with the plane under the
+   gap (a lower conductor covering half of it, else the substrate) as the coupling height; a
+   neighbour at spacing S shields the edge's fringe by (S/(S+2H))^1.16. Gates (poly over the
+   channel) and S/D diffusions carry no wiring capacitance of their own: the device model
+   does (AS/AD/PS/PD from the layout, overlap and fringe in PSP).
+4. **SPICE.** `.subckt <cell> <schematic pins in schematic order>`; devices as `X<schematic
+   name>` calling the kit model with w, l, as, ad, ps, pd, ng (passive kit devices with their
+   class terminals and w, l), then R and C. `pex.extracted_subckt(cell)` returns that block,
+   `pex.substitute(netlist, cell, block)` puts it in place of the schematic block of any bench
+   netlist (checks the pins and that the block occurs once).
+
+Parasitics are the ITF's typical values at every PVT corner (the ITF has no corners; Magic's
+hrhc/lrlc variants are not used).
+
+### Capacitance formulas
+eps = eps0 x the mean ER of the dielectrics beside the conductor; H = eps_r x Σ(t_i/ER_i)
+through the layered dielectric below it (homogeneous-equivalent height).
+
+| term | formula | source |
+|---|---|---|
+| area, overlap | eps0 / Σ(t_i/ER_i) between the top of the lower conductor (or the reference plane) and the bottom of the upper one | parallel plate, ITF stack |
+| fringe per edge | eps · 1.40 · (T/H)^0.222 | Sakurai & Tamaru, IEEE TED 1983: isolated line minus its plate term, over two edges |
+| shielding of the fringe | × (S/(S+2H))^1.16 | Wong, Lee, Ma, IEEE TSM 2000 (ground term of a line between neighbours) |
+| same-layer coupling | eps [1.144 (T/S)(H/(H+2.059S))^0.0944 + 0.7428 (W/(W+1.592S))^1.144 + 1.158 (W/(W+1.874S))^0.1612 (H/(H+0.9801S))^1.179] | Wong et al. 2000 |
+
+Stack convention (ITF, layers listed top to bottom): a conductor sits on the dielectric listed
+below it and is embedded in the one listed above it; conductor thicknesses do not add height.
+The reference plane is the bottom of the DIFFUSION conductor (Activ) = top of the STI
+"Trench" layer. This is what Magic's tech file implies: its GatPoly area cap 87.433 aF/µm²
+is exactly eps0 · 3.95 / 0.4 µm (fox only).
+
+## Coefficients and where they come from
+
+Primary: `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf` (line numbers below).
+Cross-check only: `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech` (nominal
+variant). **Not used:** `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` (Cont 22 Ω, Via1 20 Ω:
+worst-case values, like Magic's hrhc variant).
+
+| ITF item (line) | value taken | derived here | Magic extract tech |
+|---|---|---|---|
+| fox (41) | t 0.4 µm, ER 3.95 | z 0.400–0.800 | |
+| nitride (39) | t 0.04, ER 6.5 | z 0.800–0.840 | |
+| dummyOx (38) | t 0.64, ER 4.1 | z 0.840–1.480 | |
+| ox1 (36) | t 0.92, ER 4.1 | z 1.480–2.400 | |
+| ox2..ox4 (34, 32, 30) | t 1.03, ER 4.1 each | | |
+| ox5 (28) | t 1.34, ER 4.1 | | |
+| Trench (43) | t 0.4, ER 8.85 | below the reference plane | |
+| Activ (42) | t 0.398, RPSQ 1 | reference plane at its bottom; RPSQ used for S/D spreading only | |
+| GatPoly (40) | t 0.16, RPSQ 7 | 0.40 µm over sub: area 87.44 aF/µm², fringe 45.7 aF/µm | area 87.43, perimeter 44.5 |
+| Metal1 (37) | t 0.42, RPSQ 0.110 | 1.08 µm: 33.60 aF/µm², fringe 41.2 | 35.02, 39.6, R 0.110 |
+| Metal2 (35) | t 0.49, RPSQ 0.088 | 2.00 µm: 18.15, fringe 37.2; over Metal1 72.60 aF/µm² | 18.18, 34.8, R 0.088; over M1 67.2 |
+| Metal3 (33) | t 0.49, RPSQ 0.088 | 3.03 µm: 11.98, fringe 33.9 | 11.99, 31.4 |
+| Metal4 (31) | t 0.49, RPSQ 0.088 | 4.06 µm: 8.94, fringe 31.8 | 8.95, 29.1 |
+| Metal5 (29) | t 0.49, RPSQ 0.088 | 5.09 µm: 7.13, fringe 30.2 | 7.14, 27.5 |
+| TopMetal1 (27) | t 2.0, RPSQ 0.018 | 6.43 µm: 5.65, fringe 39.2 | 5.65, 37.4 |
+| TopMetal2 (25) | t 3.0, RPSQ 0.011 | 11.23 µm: 3.23, fringe 37.9 | 3.23, 31.2 |
+| Cont (53) / ContIntActiv (52) | 15 / 17 Ω per cut | poly / diffusion contacts | pc 15, alldiffcont 17 |
+| Via1..Via4 (50..47) | 9 Ω per cut | | 9 |
+| TopVia1 / TopVia2 (46 / 45) | 2.2 / 1.1 Ω per cut | | 2.2 / 1.1 |
+
+The ITF lists `DIELECTRIC oxTopMetal2` twice (lines 22 and 24); both are counted as written
+(it only moves what lies above TopMetal2). Area caps agree with Magic within 5 % on every
+layer and fringe within 25 % (TopMetal2 +22 %, the others ≤ 12 %); both are asserted in
+`test_itf_agrees_with_magic_tech`.
+
+## Accuracy
+
+**Hand-computed structures** (`tests/test_pex.py`, exact to 1e-3):
+
+| structure | extractor | hand | note |
+|---|---|---|---|
+| Metal1 square plates 20 and 40 µm over substrate: area term from C(L) = aL² + 4fL | 33.600 aF/µm² | eps0 / (0.4/3.95 + 0.04/6.5 + 0.64/4.1) = 33.600 | f = 41.21 aF/µm (the model's fringe) |
+| 40 µm Metal1 plate, total | 60.35 fF | plate alone 53.76 fF | Magic 62.36 fF (−3.2 %) |
+| Metal2 squares 10 and 20 µm on a larger Metal1 plate: area term | 72.604 aF/µm² | eps0 · 4.1 / (0.92 − 0.42) = 72.604 | Metal2 has no capacitance to the substrate (shielded) |
+
+**2-D field solution** (`pex_coeffs.field2d_lines`, finite differences, 0.02 µm grid, the
+ITF's layered dielectric) of two parallel lines, per µm of length:
+
+| lines | spacing | coupling: model / field / Magic | ground of one line: model / field / Magic |
+|---|---|---|---|
+| Metal1 0.16 µm | 0.18 µm | 131.9 / 124.6 / 221 aF/µm | 48.7 / 48.1 / 49.0 |
+| Metal1 0.16 µm | 0.5 µm | 56.1 / 54.5 / 63.9 | 52.5 / 53.9 / 54.3 |
+| Metal1 0.16 µm | 1.5 µm | 20.9 / 19.1 / 19.8 | 61.2 / 65.5 / 66.2 |
+| Metal2 0.20 µm | 0.21 µm | 135.3 / 123.2 / 228 | 42.0 / 40.1 / 40.8 |
+
+(Magic's column: Magic run on 20 µm test pairs, per µm.) The coupling model is within 10 %
+of the field solution; Magic's `defaultsidewall` fit, C = 28.7/(s − 0.057) aF/µm for Metal1,
+gives 1.7–1.8 × the field solution at minimum spacing and agrees from 0.5 µm on.
+
+**Magic on the element** (kit tech through `ihp-sg13g2.magicrc`: `gds read`, `extract all`,
+`ext2spice cthresh 0`), total capacitance per net, our lumped extraction:
+
+| net | ours [fF] | Magic [fF] | difference |
+|---|---|---|---|
+| in | 0.880 | 0.842 | +4.5 % |
+| inb | 1.367 | 1.522 | −10.2 % |
+| out | 1.806 | 2.111 | −14.5 % |
+| vctrl | 1.974 | 1.894 | +4.2 % |
+| vdd | 2.852 | 2.878 | −0.9 % |
+| vss | 2.191 | 2.795 | −21.6 % |
+| x | 1.560 | 1.695 | −7.9 % |
+
+Tolerance asserted in the tests: ±25 % per net (`MAGIC_TOL`). Magic's extra on out/inb is
+mostly its higher minimum-spacing sidewall coupling (see the field table); its vss extra is
+wiring fringe it sends to the substrate where ours sees neighbours. Re-simulating the
+element's delay bench with **Magic's netlist** (its devices and caps) gives 74.4 ps against
+our 72.0 ps at Vctrl = 0 (table below): the two extractors agree to 3 % on what matters.
+
+The DLL net comparison is not done yet: the DLL layout has landed but its schematic
+(`xschem/egret_dll.sch`) has not, so its LVS — which the extraction needs — cannot run.
+
+## Re-simulation
+
+### Element, short PVT set, quick benches (from `pytest -rA tests/test_pex.py`)
+
+| figure | corner | schematic | extracted | limit | post-layout margin |
+|---|---|---|---|---|---|
+| Minimum rising delay | typical | 56.6 ps | **71.99 ps** | ≤ 60 ps | **−12.0 ps (FAIL)** |
+| Tuning ratio | typical / slow_cold / fast_hot | 4.56 / 4.79 / 4.46 | 4.65 / 4.80 / 4.57 | ≥ 3 | +1.65 / +1.80 / +1.57 |
+| Falling-delay shift | typical / slow_cold / fast_hot | 0.54 / 0.36 / 0.79 % | 0.70 / 0.45 / 1.20 % | ≤ 10 % | +9.3 / +9.6 / +8.8 |
+| Energy per edge | typical | 11.78 fJ | **15.08 fJ** | ≤ 15 fJ | **−0.08 fJ (FAIL)** |
+| Energy per edge | slow_cold (1.08 V) | 9.28 fJ | 11.93 fJ | ≤ 12.15 fJ | +0.22 |
+| Energy per edge | fast_hot (1.32 V) | 16.25 fJ | **20.43 fJ** | ≤ 18.15 fJ | **−2.28 fJ (FAIL)** |
+| Leakage of the 16-tap line | typical | 2.69 nA | 2.71 nA | ≤ 20 nA | +17.3 |
+| Leakage of the 16-tap line | fast_hot | 142 nA | 156 nA | ≤ 500 nA | +344 |
+
+Two rows fail after extraction (three figures). The test
+`test_element_post_layout_figures_meet_the_spec` is marked `xfail(strict=True)`: it fails the
+suite the day these rows pass, so the marker has to go then; no limit was touched.
+
+### Where the extra delay and energy come from (typical, Vctrl = 0, `python -m egret_taps.pex`)
+
+| element netlist | rising [ps] | rising at VDD [ps] | falling [ps] | energy/edge [fJ] |
+|---|---|---|---|---|
+| schematic (xschem, model-default AS/AD) | 56.6 | 258.0 | 190.6 | 11.78 |
+| devices only (kit LVS W/L/AS/AD/PS/PD) | 54.2 | 262.6 | 184.4 | 11.38 |
+| devices + C (lumped) | 71.4 | 333.9 | 244.8 | 15.08 |
+| devices + RC (ladders) | 72.0 | 334.7 | 245.9 | 15.08 |
+| Magic's netlist (devices + C) | 74.4 | 343.6 | 256.3 | 15.80 |
+| devices + C of `in` only | 58.9 | 291.3 | 199.5 | 12.30 |
+| devices + C of `inb` only | 63.1 | 298.4 | 219.3 | 13.56 |
+| devices + C of `out` only | 63.4 | 312.1 | 215.7 | 13.33 |
+| devices + C of `x` only | 55.5 | 250.0 | 190.0 | 11.72 |
+| devices + C of `vctrl` only | 55.4 | 262.4 | 188.5 | 11.63 |
+
+The layout's own diffusions are slightly smaller than the model's defaults (−2.4 ps); the
+wiring capacitance costs +17 ps, of which `inb` (+8.9 ps; 1.37 fF: the inverter output's
+poly bars and Metal2 track to MSW/MPD_N) and `out` (+9.2 ps; 1.81 fF: Metal1 columns, the
+Metal2 track beside `in`, `inb` and `x`) are most; wire resistance adds 0.6 ps.
+
+### 16-tap line (typical, `egret_taps/benches/pex_line.py` on the flat extracted egret_line16)
+
+| | vctrl at lock | LSB | step min/max | systematic DNL/INL | falling step | pulse growth over 16 |
+|---|---|---|---|---|---|---|
+| schematic | 0.659 V | 125.00 ps | 124.9/125.6 ps | 0.005/0.005 LSB | 175.8 ps | 813 ps |
+| extracted | 0.578 V | 125.00 ps | 124.8/125.2 ps | 0.002/0.002 LSB | 234.3 ps | 1749 ps |
+
+The extracted line: 144 devices, 1421 resistors, 7459 capacitors; vctrl 35.0 fF, each tap net
+2.86 fF (the bench's 2 fF `CWIRE` for the tile wiring to the multiplexer stays). The line
+still locks to 2.0 ns, with 81 mV less control voltage; the falling edge is 33 % slower and
+a pulse widens by 1.75 ns along the line. Those are no spec rows by themselves (line_taps
+has none); the line's DNL/INL Monte Carlo, leakage and glitch benches have not been re-run
+on the extracted line yet.
+
+## Costs
+Extraction: element 5 s (LVS 3 s of it), line 9 s; Magic on the element 0.4 s.
+`tests/test_pex.py` on 2 workers: 68 s alone, 171 s with other jobs on the machine (most of it
+the element's re-simulation at three corners, schematic and extracted).
