@@ -141,9 +141,9 @@ gives 1.7–1.8 × the field solution at minimum spacing and agrees from 0.5 µm
 | vss | 2.191 | 2.795 | −21.6 % |
 | x | 1.560 | 1.695 | −7.9 % |
 
-Tolerance asserted in the tests: ±25 % per net (`MAGIC_TOL`). Magic's extra on out/inb is
-mostly its higher minimum-spacing sidewall coupling (see the field table); its vss extra is
-wiring fringe it sends to the substrate where ours sees neighbours. Re-simulating the
+Tolerance asserted in the tests: ±25 % per net (`MAGIC_TOL`). Part of Magic's extra on
+out/inb is likely its higher minimum-spacing sidewall coupling (see the field table); the
+vss difference (out–vss 0.47 fF ours, 0.78 fF Magic's) has not been traced further. Re-simulating the
 element's delay bench with **Magic's netlist** (its devices and caps) gives 74.4 ps against
 our 72.0 ps at Vctrl = 0 (table below): the two extractors agree to 3 % on what matters.
 
