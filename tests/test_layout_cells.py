@@ -44,6 +44,14 @@ POLY_FAULT = E.CELL + "_poly_fault"
 WORKERS = int(os.environ.get("EGRET_WORKERS") or os.cpu_count() or 1)
 
 
+def _dll_ready():
+    from egret_taps.layout import dll
+    return dll.schematic_ready()
+
+
+needs_dll = pytest.mark.skipif("not _dll_ready()", reason="xschem/egret_dll.sch not landed yet")
+
+
 def _ci_cells(ly):
     """(cell, the cells whose markers belong to it) placed in the DRC array."""
     out = []
@@ -125,6 +133,20 @@ LVS_CASES = {
 }
 
 
+def _dll(ly):
+    from egret_taps.layout import dll
+    return dll.dll(ly)
+
+
+def _cp(ly):
+    from egret_taps.layout import dll
+    return dll.cp(ly)
+
+
+if _dll_ready():
+    LVS_CASES.update({"egret_dll": (_dll, "egret_dll", True), "egret_dll_cp": (_cp, "egret_dll_cp", True)})
+
+
 @pytest.fixture(scope="module")
 def lvs():
     def one(name):
@@ -141,6 +163,14 @@ def test_drc_ran_on_every_cell(array, drc):
     _, owners = array
     assert {E.CELL, L.CELL, POLY_FAULT} <= set(owners)
     assert drc.reports, "no DRC report"
+
+
+@needs_dll
+def test_dll_drc_clean(array, drc):
+    _, owners = array
+    assert "egret_dll" in owners
+    bad = _markers(drc, owners["egret_dll"])
+    assert not bad, bad
 
 
 @pytest.mark.parametrize("cell", [E.CELL, L.CELL])
@@ -171,6 +201,38 @@ def test_lvs_match_with_sizes(lvs, name):
     assert not res.warnings, res.warnings
     assert not diff, diff
     assert res.devices, "no devices extracted"
+
+
+@needs_dll
+def test_dll_guard_ring_in_place():
+    """The project's check on the real pump, inside the DLL as placed."""
+    from egret_taps.layout import dll, guard_check
+    ly = P.new_layout()
+    d = dll.dll(ly)
+    res = guard_check.check_cell(d.cell)
+    assert res.ok, res.summary()
+    assert res.instances == 1
+
+
+@needs_dll
+def test_tile_lvs_and_density():
+    """The tile: LVS against the composed reference and the density rules (its full DRC
+    is in the sign-off set: egret_taps.layout.signoff)."""
+    from egret_taps.layout import tile as T
+    ly = P.new_layout()
+    t = T.tile(ly)
+    gds = OUT / "lvs_egret_tile.gds"
+    ly.write(str(gds))
+    cdl = OUT / "egret_tile_ref.cdl"
+    cdl.write_text(T.tile_netlist())
+    res, diff = S.lvs_check(gds, T.TILE, None, pdk.BUILD / "lvs" / "case_tile", cdl=cdl)
+    assert res.matched, res.summary()
+    assert not diff, diff
+    dens = C.run_drc(gds, T.TILE, pdk.BUILD / "drc" / "case_tile_density", mp=WORKERS, density=True,
+                     extra=("--density_only",))
+    assert dens.clean, dens.summary()
+    x0, y0, x1, y1 = t.bbox_um()
+    assert x1 - x0 <= 300 and y1 - y0 <= 300
 
 
 def test_line_has_all_elements(lvs):

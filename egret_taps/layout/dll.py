@@ -162,15 +162,16 @@ def signoff_cells() -> dict:
     if not schematic_ready():
         return {}
     from egret_taps.layout.signoff import CellSpec, _writer
-    return {CP: CellSpec(CP, _writer(lambda ly: cp(ly), CP), CP, guard=True)}
+    return {CP: CellSpec(CP, _writer(lambda ly: cp(ly), CP), CP, guard=True),
+            DLL: CellSpec(DLL, _writer(lambda ly: dll(ly), DLL), DLL, guard=True)}
 
 
 def ci_cells(ly):
-    """Cells for the CI DRC array: the pump (with its ring)."""
+    """Cells for the CI DRC array: the whole DLL (pump and its ring included)."""
     if not schematic_ready():
         return []
-    p = cp(ly)
-    return [(p.cell, {CP, CP + "_rows"} | {c.name for c in _children(p.cell)})]
+    p = dll(ly)
+    return [(p.cell, {DLL} | _children_names(p.cell))]
 
 
 def _children(cell):
