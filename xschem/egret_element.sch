@@ -110,7 +110,7 @@ I0 = VDD through the pull-up TG (MPU_N || MSW, MSW in series with the control pF
 Non-inverting. Vctrl 0 V = fastest, VDD = slowest. No static current in either output state: the control pFET is in series with the select pFET MSW.
 Load: next element + 5 fF. Sizes in um, L = 0.13 unless noted; reasons (numbers from egret_taps/benches, tt 1.2 V 27 C unless noted):
 MCTL 4.0: the control device; wider gives a smaller minimum delay (4.5 um: -1 ps) but its gate leakage (about 17 pA/um at Vctrl = 0) is the DLL hold droop. Planted fault: 0.15 um -> ratio about 2.
-MSW 1.6: select pFET in series with MCTL. Its gate (on inb) and drain (on out) are the largest switched capacitance: 2.15 um cost about 1.7 fJ per edge more for 2 ps less delay.
+MSW 1.6: select pFET in series with MCTL. Its gate (on inb) and drain (on out) are the largest switched capacitance: 2.15 um (first cut) cost about 1.5 fJ per edge more at typical for 2 ps less delay.
 MINV_N 0.9 / MINV_P 0.3: select inverter skewed low so that inb falls early on a rising input (minimum delay). MINV_P small: the crossbar current of the next element while
   its input crawls up the bleeder-limited tail at Vctrl = VDD made the energy per edge at ff 1.32 V 85 C fail (20.0 fJ vs 18.15 fJ) with the first-cut 0.45 um. Costs falling delay only (no row).
 MBLEED 0.15 / L 0.20: bounds the maximum delay at Vctrl = VDD (ratio about 4.5-4.8) and keeps the output full swing at every corner; L 0.13 gave ratio 3.4 at ff 1.32 V 85 C (first-cut sizes), too little margin.

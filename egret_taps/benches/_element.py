@@ -19,13 +19,16 @@ TB_CHAIN = "egret_element_tb_chain"      # pulse -> 2 driver elements -> DUT -> 
 TB_NOISE = "egret_element_tb_noise"      # DUT input held by an ideal source (static case)
 TB_LINE16 = "egret_element_tb_line16"    # 16-element line + single element, static input
 OUT_DIR = pdk.BUILD / "element"
+# bench parameters every deck defines unless the bench sets them: the jitter injection's
+# high-pass (CHP, RHP in the chain and noise benches; idle while VTRN is 0 V)
+DEFAULT_PARAMS = {"chp": 1e-12, "rhp": 1e3}
 
 
 def deck(tb: str, corner: pdk.Corner, params: dict, control: str, name: str,
          expect=(), overrides: dict | None = None, timeout: float = 1800.0) -> spice.Deck:
     """One ngspice deck: the testbench netlist at `corner` with `params` and `control`."""
     body = xschem.bench_netlist(tb, overrides)
-    par = "\n".join(f".param {k}={v:.6g}" for k, v in params.items())
+    par = "\n".join(f".param {k}={v:.6g}" for k, v in {**DEFAULT_PARAMS, **params}.items())
     text = (f"* egret-taps element bench {name}: {tb} at {corner.name}\n"
             + corner.lib_lines()
             + f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n{par}\n"

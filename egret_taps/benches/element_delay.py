@@ -126,7 +126,7 @@ def plot(curves: dict, path) -> None:
     ax.set_ylabel("delay, 50 % to 50 % [ps]")
     ax.set_title("egret_element: delay vs control (load: next element + 5 fF)", fontsize=9)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, ncol=1, loc="upper left")
     fig.tight_layout()
     fig.savefig(path, metadata={"Software": None})
     plt.close(fig)

@@ -30,14 +30,15 @@ def leakage_deck(corner: pdk.Corner, name: str, overrides: dict | None = None) -
             k = f"{s}{i}"
             lines.append(f"alter vin dc={fin * corner.vdd:.6g}\nalter vctl dc={f * corner.vdd:.6g}\nop\n"
                          f"echo RESULT line_{k} $&i(vqline) one_{k} $&i(vqone) "
-                         f"ctl_line_{k} $&i(vqcline) ctl_one_{k} $&i(vqcone) out_{k} $&v(one_out)")
+                         f"ctl_line_{k} $&i(vqcline) ctl_one_{k} $&i(vqcone) out_{k} $&v(one_out) vin_{k} $&i(vin)")
             expect += [f"line_{k}", f"one_{k}", f"ctl_line_{k}", f"ctl_one_{k}"]
     params = dict(cload=E.CLOAD, vctrl=0.0, vin=0.0)
     return E.deck(E.TB_LINE16, corner, params, "\n".join(lines), name, expect, overrides)
 
 
 def parse_leakage(run: spice.RunResult, corner: pdk.Corner) -> dict:
-    """Currents in nA (supply: drawn from vdd, positive; control: into the vctrl pins)."""
+    """Currents in nA (supply: drawn from vdd, positive; control: through VQC* from the vctrl
+    source into the pins; vin: ngspice sign of the input source, XL[0] and XONE gates)."""
     pts = []
     for s, fin in STATES.items():
         for i, f in enumerate(VCTRL_FRACTIONS):
@@ -45,7 +46,7 @@ def parse_leakage(run: spice.RunResult, corner: pdk.Corner) -> dict:
             pts.append({"input": s, "vctrl_v": f * corner.vdd,
                         "line_na": run[f"line_{k}"] * 1e9, "one_na": run[f"one_{k}"] * 1e9,
                         "ctl_line_na": run[f"ctl_line_{k}"] * 1e9, "ctl_one_na": run[f"ctl_one_{k}"] * 1e9,
-                        "out_v": run[f"out_{k}"]})
+                        "out_v": run[f"out_{k}"], "vin_na": run[f"vin_{k}"] * 1e9})
     worst = max(pts, key=lambda p: abs(p["line_na"]))
     return {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
             "points": pts, "line_worst_na": abs(worst["line_na"]), "line_worst_at": [worst["input"], worst["vctrl_v"]],

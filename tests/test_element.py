@@ -1,0 +1,189 @@
+"""The delay element (xschem/egret_element.sch): netlist, benches at typical + slow-cold +
+fast-hot held against the spec table, the planted fault (MCTL at minimum width), and the
+jitter bench at typical. The spec tables print in `pytest -rA` output."""
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from egret_taps import pdk, spec, xschem
+from egret_taps.benches import element_delay, element_energy, element_jitter, element_leakage
+
+SHORT = pdk.pvt_set("short")
+CASES = Path(__file__).parent / "cases"
+KIT_DEVICES = {pdk.NMOS, pdk.PMOS}
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return spec.load()
+
+
+def judge_and_print(figs, rows, title):
+    print("\n" + spec.table(figs, rows, title=title))
+    return [f for f in figs if not f.judged(rows)["passed"]]
+
+
+# ---------------------------------------------------------------------------
+# netlist
+# ---------------------------------------------------------------------------
+def test_element_netlist_has_only_kit_devices_and_names_mctl():
+    sub = xschem.element_subckt()
+    assert sub.splitlines()[0].split()[:7] == [".subckt", "egret_element", "in", "out", "vctrl", "vdd", "vss"]
+    body = [ln for ln in sub.splitlines()[1:] if ln.strip() and not ln.startswith("*") and not ln.startswith(".ends")]
+    devs = xschem.devices(sub)
+    assert len(devs) == len(body) == 8, body          # every line is a device line, no R/C/V/E
+    assert {m for _, m, _ in devs} <= KIT_DEVICES
+    by_name = {n.upper(): ln.split() for n, ln in ((ln.split()[0], ln) for ln in body)}
+    mctl = by_name["XMCTL"]                            # d g s b: x vctrl vdd vdd
+    assert mctl[1:5] == ["x", "vctrl", "vdd", "vdd"] and mctl[5] == pdk.PMOS
+    msw = by_name["XMSW"]                              # in series with MCTL: source on x
+    assert msw[3] == "x" and msw[1] == "out"
+    # the LVS form: M-prefixed device lines, the same devices
+    lvs = xschem.netlist("egret_element", lvs=True).read_text()
+    m_lines = [ln for ln in lvs.splitlines() if ln.startswith("M")]
+    assert len(m_lines) == 8 and any(ln.split()[0] == "MMCTL" for ln in m_lines)
+    assert {ln.split()[5] for ln in m_lines} <= KIT_DEVICES
+
+
+def test_overrides_change_one_device_and_reject_unknown_names():
+    base = xschem.element_subckt()
+    wmin = pdk.model_wmin(pdk.PMOS)
+    fault = xschem.element_subckt({"MCTL": {"w": wmin}})
+    diff = [(a, b) for a, b in zip(base.splitlines(), fault.splitlines()) if a != b]
+    assert len(diff) == 1 and diff[0][0].startswith("XMCTL")
+    assert re.search(rf"\bw={wmin:g}u\b", diff[0][1])
+    with pytest.raises(KeyError):
+        xschem.element_subckt({"MNOPE": {"w": 1.0}})
+    with pytest.raises(KeyError):
+        xschem.element_subckt({"MCTL": {"vth": 1.0}})
+    # the testbench carries the overridden subcircuit
+    tb = xschem.bench_netlist("egret_element_tb_chain", {"MCTL": {"w": wmin}})
+    assert re.search(rf"^XMCTL x vctrl vdd vdd \S+ w={wmin:g}u", tb, re.M)
+    assert len(re.findall(r"^\.subckt egret_element\s", tb, re.M)) == 1
+
+
+def test_netlister_reports_xschem_warnings_as_errors():
+    with pytest.raises(xschem.XschemError, match="exit 10"):
+        xschem.netlist(CASES / "xschem_open_net.sch")
+    with pytest.raises(xschem.XschemError, match="not found"):
+        xschem.netlist("no_such_cell")
+
+
+# ---------------------------------------------------------------------------
+# benches at the short PVT set
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def delay_curves():
+    return element_delay.run(SHORT, group="test_element_delay")
+
+
+def test_delay_vs_control_meets_its_rows(delay_curves, rows):
+    figs = element_delay.to_figures(delay_curves, SHORT)
+    assert {f.key for f in figs} == {"t_rise_min", "tuning_ratio", "fall_shift"}
+    assert len([f for f in figs if f.key == "t_rise_min"]) == 1        # typical only
+    for name, cur in delay_curves.items():
+        s = cur["summary"]
+        print(f"{name}: rise {s['rise_at_0_ps']:.1f} -> {s['rise_at_vdd_ps']:.1f} ps, "
+              f"fall {s['fall_mean_ps']:.1f} ps, output high >= {s['min_high_frac']:.3f} VDD")
+        # full swing at every control voltage (the bleeder's job) and a monotonic tuning law
+        assert s["min_high_frac"] > 0.95 and s["max_low_frac"] < 0.05
+        rise = cur["rise_ps"]
+        assert all(b >= a - 0.5 for a, b in zip(rise, rise[1:])), rise
+    failed = judge_and_print(figs, rows, "element_delay (short PVT set)")
+    assert not failed, [(f.key, f.corner, f.value) for f in failed]
+
+
+def test_energy_per_edge_meets_its_row(rows):
+    data = element_energy.run(SHORT, group="test_element_energy")
+    figs = []
+    for c in SHORT:
+        d = data[c.name]
+        for p in d["points"]:
+            print(f"{c.name} Vctrl {p['vctrl_v']:.2f} V: rising {p['rise_fj']:.2f} fJ, falling {p['fall_fj']:.2f} fJ, "
+                  f"vctrl charge {p['rise_ctl_fc']:+.4f}/{p['fall_ctl_fc']:+.4f} fC")
+            assert p["rise_fj"] > 0 and p["fall_fj"] > 0
+            assert p["vhigh_v"] > 0.95 * c.vdd and p["vlow_v"] < 0.05 * c.vdd   # one full edge per window
+        figs.append(spec.Figure("energy_edge", c.name, d["energy_edge_fj"], vdd=c.vdd))
+        # the row's limit is 15 fJ x (VDD/1.2 V)^2 (spec.Limit.at); the bench's copy agrees
+        assert math.isclose(rows["energy_edge"].project.at(c.vdd).value, d["limit_fj"], rel_tol=1e-9)
+    failed = judge_and_print(figs, rows, "element_energy (short PVT set)")
+    assert not failed, [(f.key, f.corner, f.value) for f in failed]
+
+
+def test_leakage_meets_its_rows(rows):
+    data = element_leakage.run(SHORT, group="test_element_leakage")
+    figs = []
+    for c in SHORT:
+        d = data[c.name]
+        print(f"{c.name}: line of 16 {d['line_worst_na']:.3g} nA (at {d['line_worst_at']}), single {d['one_worst_na']:.3g} nA, "
+              f"vctrl current of 16 {d['ctl_line_worst_na']:.3g} nA, of one {d['ctl_one_worst_na']:.3g} nA")
+        for p in d["points"]:
+            assert p["line_na"] > 0                                   # drawn from vdd
+            # the line is 16 elements; with the input high it also feeds 15 inputs' gate current,
+            # which the single element takes from VIN (VIN feeds two inputs: XL[0] and XONE)
+            gate_in = -p["vin_na"] / 2 if p["input"] == "high" else 0.0
+            assert math.isclose(p["line_na"], 16 * p["one_na"] + 15 * gate_in, rel_tol=0.05), p
+            assert (p["out_v"] > 0.95 * c.vdd) if p["input"] == "high" else (p["out_v"] < 0.05 * c.vdd)
+        key = element_leakage.row_of(c)
+        if key:
+            figs.append(spec.Figure(key, c.name, d["line_worst_na"], vdd=c.vdd))
+    assert {f.key for f in figs} == {"leak_line_tt27", "leak_line_ff85"}
+    failed = judge_and_print(figs, rows, "element_leakage (short PVT set)")
+    assert not failed, [(f.key, f.corner, f.value) for f in failed]
+
+
+def test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio(rows, delay_curves):
+    wmin = pdk.model_wmin(pdk.PMOS)
+    fault = {"MCTL": {"w": wmin}}
+    curves = element_delay.run(SHORT, quick=True, overrides=fault, group="test_element_fault")
+    # the runs really simulated the shrunk device
+    deck = (pdk.BUILD / "runs" / ("test_element_fault" + "_MCTL_w" + f"{wmin:g}".replace(".", "p"))
+            / f"{pdk.TYPICAL.name}_0" / "deck.sp").read_text()
+    assert re.search(rf"^XMCTL .* w={wmin:g}u", deck, re.M)
+    figs = [f for f in element_delay.to_figures(curves, SHORT) if f.key == "tuning_ratio"]
+    failed = judge_and_print(figs, rows, f"planted fault: MCTL w = {wmin:g} um")
+    assert failed, "the planted fault (MCTL at minimum width) was not caught by the tuning-ratio row"
+    assert len(failed) == len(SHORT)            # caught at every corner, not by luck at one
+    for f in figs:                              # and the good element passes at the same corners
+        good = delay_curves[f.corner]["summary"]["tuning_ratio"]
+        print(f"{f.corner}: tuning ratio {good:.2f} -> {f.value:.2f} with the fault")
+        assert good > 1.5 * f.value
+
+
+# ---------------------------------------------------------------------------
+# jitter (no spec row): typical, quick
+# ---------------------------------------------------------------------------
+def test_jitter_trnoise_sized_from_noise_agrees_and_is_reported():
+    data = element_jitter.report([pdk.TYPICAL], quick=True, group="test_element_jitter")
+    d = data[pdk.TYPICAL.name]
+    for case, x in d.items():
+        nz, st, ed = x["noise"], x["static_tran"], x["edges"]
+        print(f"{case} (Vctrl {x['vctrl_v']:.2f} V): e_w {nz['e_white_v_rthz'] * 1e9:.2f} nV/rtHz, "
+              f"band rms .noise {nz['sigma_out_band_pred_v'] * 1e3:.2f} mV vs transient {st['sigma_out_band_v'] * 1e3:.2f} mV "
+              f"({st['agreement']:+.1%}, +-{st['uncertainty']:.0%}); jitter rising {ed['rise_jitter_ps']:.3f} ps rms, "
+              f"falling {ed['fall_jitter_ps']:.3f} ps rms over {ed['n_edges']} edges")
+        assert abs(nz["vout_op_v"] - pdk.TYPICAL.vdd / 2) < 0.01          # the static case is mid-transition
+        # trnoise amplitude convention and the sizing: a factor-2 error in the density would be
+        # -29 % / +41 %. The draws are not seeded (see element_jitter), so the bounds are 4 sigma.
+        assert abs(st["agreement"]) < 4 * st["uncertainty"]
+        assert 0 < ed["rise_jitter_ps"] < 5 and 0 < ed["fall_jitter_ps"] < 5
+    agr = [x["static_tran"]["agreement"] for x in d.values()]
+    unc = [x["static_tran"]["uncertainty"] for x in d.values()]
+    assert abs(sum(agr) / len(agr)) < 4 * math.sqrt(sum(u * u for u in unc)) / len(unc)
+    # the slow (bleeder-limited) rising edge collects more noise than the fastest one
+    assert d["max_delay"]["edges"]["rise_jitter_ps"] > 2 * d["min_delay"]["edges"]["rise_jitter_ps"]
+    assert element_jitter.figures([pdk.SLOW_COLD], quick=True) == []      # no spec row, no figures
+
+
+def test_band_rms_reads_a_sine_in_band_and_rejects_a_trend_and_out_of_band_tones():
+    import numpy as np
+    t = np.arange(0, 80e-9, 2e-12)
+    band = (0.3e9, 3e9)
+    in_band = 0.01 * np.sin(2 * np.pi * 1.0e9 * t)
+    out_band = 0.05 * np.sin(2 * np.pi * 10e9 * t) + 0.05 * np.sin(2 * np.pi * 25e6 * t)
+    trend = 0.2 * t / t[-1]
+    rms = element_jitter.band_rms(t, in_band + out_band + trend, band)
+    assert math.isclose(rms, 0.01 / math.sqrt(2), rel_tol=0.03)
+    assert element_jitter.band_rms(t, out_band + trend, band) < 0.1 * rms
