@@ -49,6 +49,9 @@ def main(argv=None) -> int:
         t1 = time.time()
         print(f"\n== {name} ({args.set}{', quick' if args.quick else ''})", flush=True)
         figs = mod.figures(corners, quick=args.quick)
+        if not figs:          # a bench with no spec row (e.g. jitter) reports in its own JSON
+            print(f"   (no spec figures; data under build/)  ({time.time() - t1:.0f} s)")
+            continue
         print(spec.table(figs, rows))
         spec.write_json(f"{name}_{args.set}", figs, rows)
         failed += [f for f in figs if not f.judged(rows)["passed"]]
