@@ -1,0 +1,235 @@
+# The 16-tap line and the glitch-free tap multiplexer
+
+Sources: `xschem/egret_line16.*`, `egret_tapmux.*`, `egret_tapdrv.*`, `egret_tm_*` (own gates), the
+testbenches `egret_line_tb_taps.sch` and `egret_line_tb_glitch.sch`. All of them are written by
+`python -m egret_taps.schgen` (a test checks that the committed files are what it writes).
+Netlists come from `egret_taps.line`. Benches are in `egret_taps/benches/line_*.py` and tests are in
+`tests/test_line.py`. Every number below comes from those runs. The figures are in
+`build/line/*.json`, and the tables are printed by `pytest -rA tests/test_line.py` and
+`python -m egret_taps.flow --only line_taps,line_dnl_inl,line_glitch,line_leakage`.
+
+## Interfaces
+
+| cell | pins (netlist order) |
+|---|---|
+| `egret_line16` | `in vctrl tap0 tap1 … tap16 vdd vss` |
+| `egret_tapmux` | `tap0 … tap16 s0 … s15 t1 … t16 out clksw vdd vss` |
+| `egret_tapdrv` | `b0 b1 b2 b3 clk s0 … s15 t1 … t16 vdd vss` (connect `clk` to the mux's `clksw`) |
+
+The line is built as `in → D0 → tap0 → E1 → tap1 … E16 → tap16 → D17`. D0 and D17 are dummy
+elements. Because of D0, E1 sees an edge that an element drove, and D17 loads tap16 just as the
+next element loads every other tap. All 18 elements share `vctrl`. The line delay is
+t(tap16) − t(tap0), which is 16 elements, and the DLL locks it to 2.0 ns, so LSB = 125 ps.
+
+In the tile, each tap carries:
+
+- its next element;
+- one NAND2 input of the multiplexer (0.42/0.42 µm);
+- 2 fF of wiring, which is a bench capacitor until extraction replaces it.
+
+The multiplexer input raises the line delay at a fixed Vctrl by about 14 %. At lock that
+appears as a higher Vctrl.
+
+## The multiplexer: pass / turn / post-turn on the taps
+
+The multiplexer adapts the NAND-based glitch-free DCDL of the second reference paper. In the
+DCDL, the forward chain carries the input to every cell. Here the forward signals are the line's
+taps, which are always running. There are 17 cells, C0 to C16, and cell i sits on tap i. Each
+cell has three NAND2 gates:
+
+    g_i = NAND(tap_i, S_i)        turn (S=1): g = not tap;  pass (S=0): g = 1
+    r_i = NAND(g_i, x_(i+1))      return chain, true polarity
+    x_i = NAND(r_i, T_i)          post-turn (T=0): x = 1, blocks every cell beyond
+
+In logic terms, r_i = tap_i OR r_(i+1) for a cell in turn, r_i = r_(i+1) for a cell in pass, and
+a cell in post-turn feeds a 0 into the cell below it. The output is r_0, buffered by two
+inverters. Code c runs from 0 to 15 and uses the states of Table I of the paper:
+
+| cells | state | S | T |
+|---|---|---|---|
+| i < c | pass | 0 | 1 |
+| i = c | turn | 1 | 1 |
+| i = c+1 | post-turn | 1 | 0 |
+| i > c+1 | turn | 1 | 1 |
+
+So out = tap_c, delayed by the chain. S_16 and T_0 are tied high. Cell 16 exists so that code 15
+has a post-turn cell (T_16) and so that tap16 carries the same single NAND input as every other
+tap.
+
+The insertion delay depends on the code, as in any NAND return-chain DCDL:
+d(c) = d0 + c·2t_NAND. Measured, d(c) is 249 + 88·c ps at typical, 356 + 142·c ps at slow-cold,
+and 191 + 63.5·c ps at fast-hot. It is linear to within 1 ps. As a result, the multiplexer's
+output edge moves by LSB + 2t_NAND per code. The TDC's quantisation is the taps themselves
+(bench 1 and 2 below), and the chain adds a known, linear offset on top.
+
+### Which window, and why the order matters
+
+The output is an OR of the taps of the cells in turn, up to the first post-turn cell.
+
+- **All-low window.** While every involved tap and chain node is low, every intermediate
+  set of cells gives 0, so any order of the S and T bits is glitch-free.
+- **All-high window.** While every involved node is high, the output stays 1 only while the
+  set holds at least one turn cell. If the set becomes empty, the output drops to 0: a glitch.
+
+This multiplexer switches in the all-high window, which is where the paper's ordering matters.
+The all-low window at the end of the line is short, because the element's falling delay is
+longer than its rising delay (see below). The switch from code k to code h then needs:
+
+1. First, the old post-turn cell k+1 goes back to turn (T_(k+1) rises). This only adds cells.
+2. Next, the pass cells change. For h > k, S_k … S_(h−1) fall (turn → pass). For h < k,
+   S_h … S_(k−1) rise (pass → turn).
+3. Last, the new post-turn cell h+1 is set (T_(h+1) falls).
+
+### Timing constraints (the paper's (1)–(2) and (5)–(8), in this design's gates)
+
+The arrival times t_S and t_T are taken at the cell pins. t_g and t_x are the delays of the g
+and x NANDs, about t_NAND each.
+
+- **(1′) Increase, k → h with h > k.** x_(k+1) must fall before g_k rises:
+  t_S,HL − t_T,LH > t_x − t_g ≈ 0. The design target is one t_NAND of margin, as in the paper's
+  (1).
+- **(2′) Decrease, h < k.** g_h must fall before x_(h+1) rises:
+  t_T,HL − t_S,LH > t_g − t_x ≈ 0. The target is again one t_NAND of margin. The paper's (2) has
+  −t_NAND because its T acts through one more gate. Here S and T act through the same number of
+  NANDs, so T must **lead** S on its rising edge and **lag** S on its falling edge.
+- **(W) Window.** Every control edge must fall between two limits:
+  - it must come after the edge of the highest involved tap has run down the chain to the
+    lowest involved cell: t_first > t_rise(tap_max) + (max − min)·2t_NAND;
+  - it must come before the lowest involved tap falls: t_last < t_fall(tap_min).
+
+The paper's clock-skew scheme (Fig. 2(b), t_NAND < Δ < 3t_NAND) cannot meet (1′) and (2′)
+together here, because one skew Δ of S against T satisfies only one of them. The driver
+therefore uses the paper's other option, different LH/HL delays (Fig. 2(a)), on T only. In
+the list below, Q is the flip-flop output and t_dly is one delay stage (two inverters, W 0.15 µm,
+L 0.6 µm):
+
+- A_j = NOR(QB_(j−1), Q_(j−2)) = "cell j is post-turn", with Q_(−1) = 0 and Q_15 = 1.
+- T_j = NAND(A_j, A_j delayed by t_dly). T rises (post-turn → turn) t_NOR + t_NAND after Q. It
+  falls (turn → post-turn) t_NOR + t_dly + t_NAND after Q.
+- S_i = Q_i delayed by t_dly.
+
+So (1′) becomes t_dly − (t_NOR + t_NAND) > 0, and (2′) becomes t_NOR + t_NAND > 0 (always met,
+with margin t_NOR + t_NAND). Together, these are the counterpart of the paper's (8):
+
+    t_NOR + t_NAND  <  t_dly  <  (window) − (t_clk→Q + t_NOR + t_NAND)
+
+### The driver (`egret_tapdrv`)
+
+1. **Thermometer decoder.** The binary code b3…b0 becomes D_i = (c ≤ i) for i = 0 … 14
+   (D_15 = 1, tied). The recursion is th_n[i] = ¬b_(n−1) ∧ th_(n−1)[i] for the lower half, and
+   ¬b_(n−1) ∨ th_(n−1)[i−half] for the upper half. It is built from the project's own INV, NAND2
+   and NOR2 gates. A test evaluates the netlisted gates for all 16 codes and checks the
+   thermometer and the one-hot post-turn bits.
+2. **Flip-flops.** There are 15 flip-flops. Each is a positive-edge, static master–slave
+   flip-flop made of transmission gates, 22 transistors. As in the paper, the flip-flops also
+   deglitch S and T. A glitch on A_j (from unequal clock-to-Q) is narrower than t_dly, so it
+   cannot pull T low.
+3. **Clock.** The clock is the multiplexer's `clksw`: tap16 through a replica of the longest
+   return path (32 NAND2, cell-like loading) and an inverter. It rises when the input's rising
+   edge has reached the end of the line *and* has run through a whole return chain, so every
+   chain node is settled high. This is the paper's point: switch while the affected cells'
+   inputs are stable. The code source must be synchronous, that is, stable around this edge. The
+   benches change it in the input's low phase.
+
+### Operating condition
+
+The code may change in any input cycle whose high time covers t_clk plus the control sequence.
+Measured from tap0's rising edge, t_clk is 3.53 ns at typical, 4.42 ns at slow-cold and 3.11 ns
+at fast-hot. The control sequence (clock → last control edge) takes 0.32–0.36 ns at typical. The
+glitch bench therefore uses an input high time of t_clk + ½(t_clk − 2 ns) + 0.3 ns, which is
+4.6 / 5.9 / 4.0 ns. **At the DLL's 250 MHz, 50 % reference (2.0 ns high = the whole line), a
+code change is not glitch-free.** Change the code while the line runs a wider pulse, or while
+the input is stopped high.
+
+## Results
+
+### 1. Tap delays, line locked to 2.0 ns (`line_taps`, lock loop inside ngspice)
+
+| corner | Vctrl lock | t16 − t0 | LSB | tap step min/max | systematic DNL / INL | falling step | pulse growth tap0→tap16 |
+|---|---|---|---|---|---|---|---|
+| typical (tt 1.2 V 27 °C) | 0.6591 V | 1999.97 ps | 125.00 ps | 124.9 / 125.6 ps | 0.005 / 0.005 LSB | 175.7 ps | +812 ps |
+| slow_cold (ss 1.08 V −40 °C) | 0.3521 V | 1999.87 ps | 124.99 ps | 125.0 / 125.2 ps | 0.001 / 0.001 LSB | 290.2 ps | +2643 ps |
+| fast_hot (ff 1.32 V 85 °C) | 1.0066 V | 2000.01 ps | 125.00 ps | 123.7 / 131.4 ps | 0.051 / 0.051 LSB | 126.2 ps | +20 ps |
+
+The first step (tap0 → tap1) is the odd one at fast-hot: E1 is driven by D0, which is driven by
+an ideal source.
+
+**Pulse growth.** The falling delay is not locked, and it exceeds the 125 ps rising delay at
+lock. A high pulse therefore widens by 16·(t_fall − t_rise) along the line: 0.8 ns at typical
+and 2.6 ns at slow-cold. With a 250 MHz, 50 % input at slow-cold, tap16 would stay high for
+4.6 ns, longer than the 4 ns period, so the end of the line never goes low. This matters to the
+DLL (reported to the lead).
+
+### 2. DNL / INL, Monte Carlo (`line_dnl_inl`, 30 seeds, typical, Vctrl at the nominal lock)
+
+Mismatch comes from the kit's `mos_tt_mismatch` section. Every transistor gets its own agauss
+draw at parse time, and `setseed N; reset` re-draws the whole circuit for each seed, with one
+ngspice process per worker. DNL and INL use the end-point definition per sample, because the
+DLL locks the total.
+
+| figure | value | limit | margin |
+|---|---|---|---|
+| DNL, worst over 16 taps × 30 samples | 0.089 LSB | ≤ 0.5 LSB | +0.41 LSB |
+| INL, worst | 0.164 LSB | ≤ 1 LSB | +0.84 LSB |
+
+Statistics:
+
+- σ of one tap step: 3.8 ps. The hand analysis's Pelgrom estimate was 1.5 ps; the simulated
+  mismatch is 2.5 times larger, but still far inside the limits.
+- σ(DNL) = 0.030 LSB.
+- σ(INL) at the worst tap: 0.069 LSB.
+- LSB′ = 124.95 ± 0.90 ps, so without the DLL the total would spread by σ ≈ 14 ps.
+
+Plot: `docs/img/line_dnl_inl_mc.png`.
+
+### 3. Glitch check (`line_glitch`)
+
+Per cycle, the checks are:
+
+- exactly one rising output edge;
+- equal counts of 20 / 50 / 80 % crossings, so there is no runt pulse;
+- no pulse under 250 ps (the stated minimum, 2 LSB);
+- the rising edge on the path of the code in force, within 20 ps of the linear fit d(c).
+
+The margins are measured from the S/T waveforms. Short form (tests, 2 workers):
+
+| corner | changes | min pulse | (1′) m_order1 | (2′) m_order2 | (W) m_open | (W) m_close |
+|---|---|---|---|---|---|---|
+| typical | 8 | 1118 ps | 167 ps (15→0) | 122 ps (14→15) | 781 ps (15→0) | 359 ps (1→0) |
+| slow_cold | 4 | 935 ps | 139 ps (15→0) | 216 ps (14→15) | 1124 ps (0→15) | 633 ps (15→0) |
+| fast_hot | 4 | 978 ps | 191 ps (15→0) | 83 ps (14→15) | 608 ps (15→0) | 323 ps (0→15) |
+
+The margins can be set against t_NAND, which is 44 / 71 / 32 ps (half the chain step). The worst
+order margin is (2′) at fast-hot, 83 ps = 2.6 t_NAND. The worst window margin is m_close at
+fast-hot, 323 ps. The full form (every single step up and down plus 8 jumps, 0 ↔ 15 included)
+runs in `figures()`. Its results are in `build/line/line_glitch_<set>.json` and in the section
+below.
+
+**Planted fault** (`tapdrv_subckt("t_early")`: T_j = NAND(A_j, A_j)). The new post-turn cell is
+switched at once, before the pass cells have turned. At typical, on 0 → 15 → 0, the check finds
+an extra rising edge and an 89 ps pulse, and m_order2 = −166 ps.
+`test_planted_fault_post_turn_before_turn_is_caught` fails if the faulty driver passes.
+
+### 4. Leakage (`line_leakage`; line + 2 dummies + multiplexer; worst of input low/high × Vctrl 0, VDD/2, VDD)
+
+| row | value | limit | margin | of which line / mux | driver (beside) |
+|---|---|---|---|---|---|
+| leak_line_tt27 (tt 1.2 V 27 °C) | 6.13 nA | ≤ 20 nA | +13.9 nA | 3.0 / 3.2 nA | 8.5 nA |
+| leak_line_ff85 (ff 1.32 V 85 °C) | 357 nA | ≤ 500 nA | +143 nA | 160 / 238 nA | 517 nA |
+
+The driver (15 flip-flops, decoder, delay stages) is not part of the row's definition. It can
+be power-gated once the code is frozen. With the driver included, fast-hot would be 874 nA.
+
+The operating point of line + multiplexer + driver with the input held high does not converge
+with the kit models: gmin and source stepping fail. For that reason the driver's current is
+measured only with the input low, where the driver's state does not depend on the line.
+
+## Cost
+
+On 2 workers, `tests/test_line.py` takes 7 min 06 s. That is:
+
+- the lock loop for 3 corners: 68 s;
+- the 30-seed Monte Carlo: 79 s;
+- the glitch check for 3 corners: 210 s;
+- the planted fault: 41 s;
+- leakage: 28 s.
