@@ -147,9 +147,9 @@ the input is stopped high.
 
 | corner | Vctrl lock | t16 − t0 | LSB | tap step min/max | systematic DNL / INL | falling step | pulse growth tap0→tap16 |
 |---|---|---|---|---|---|---|---|
-| typical (tt 1.2 V 27 °C) | 0.6591 V | 1999.97 ps | 125.00 ps | 124.9 / 125.6 ps | 0.005 / 0.005 LSB | 175.7 ps | +812 ps |
-| slow_cold (ss 1.08 V −40 °C) | 0.3521 V | 1999.87 ps | 124.99 ps | 125.0 / 125.2 ps | 0.001 / 0.001 LSB | 290.2 ps | +2643 ps |
-| fast_hot (ff 1.32 V 85 °C) | 1.0066 V | 2000.01 ps | 125.00 ps | 123.7 / 131.4 ps | 0.051 / 0.051 LSB | 126.2 ps | +20 ps |
+| typical (tt 1.2 V 27 °C) | 0.6590 V | 2000.05 ps | 125.00 ps | 124.9 / 125.6 ps | 0.005 / 0.005 LSB | 175.8 ps | +813 ps |
+| slow_cold (ss 1.08 V −40 °C) | 0.3519 V | 1999.84 ps | 124.99 ps | 124.7 / 125.2 ps | 0.002 / 0.001 LSB | 290.3 ps | +2644 ps |
+| fast_hot (ff 1.32 V 85 °C) | 1.0062 V | 2000.12 ps | 125.01 ps | 123.7 / 131.3 ps | 0.050 / 0.050 LSB | 125.8 ps | +13 ps |
 
 The first step (tap0 → tap1) is the odd one at fast-hot: E1 is driven by D0, which is driven by
 an ideal source.
@@ -199,11 +199,21 @@ The margins are measured from the S/T waveforms. Short form (tests, 2 workers):
 | slow_cold | 4 | 935 ps | 139 ps (15→0) | 216 ps (14→15) | 1124 ps (0→15) | 633 ps (15→0) |
 | fast_hot | 4 | 978 ps | 191 ps (15→0) | 83 ps (14→15) | 608 ps (15→0) | 323 ps (0→15) |
 
-The margins can be set against t_NAND, which is 44 / 71 / 32 ps (half the chain step). The worst
-order margin is (2′) at fast-hot, 83 ps = 2.6 t_NAND. The worst window margin is m_close at
-fast-hot, 323 ps. The full form (every single step up and down plus 8 jumps, 0 ↔ 15 included)
-runs in `figures()`. Its results are in `build/line/line_glitch_<set>.json` and in the section
-below.
+Full form (`python -m egret_taps.flow --set short --only line_glitch`). This is 38 changes per
+corner: every single step up and down, and the jumps 0↔15, 0→8, 8→15, 15→7, 7→12, 12→3, 3→0. It
+takes 557 s on 5 workers.
+
+| corner | changes | glitch-free | min pulse | (1′) m_order1 | (2′) m_order2 | (W) m_open | (W) m_close |
+|---|---|---|---|---|---|---|---|
+| typical | 38 | yes | 1116 ps | 167 ps (15→0) | 124 ps (0→8) | 782 ps (15→0) | 359 ps (1→0) |
+| slow_cold | 38 | yes | 932 ps | 139 ps (12→3) | 211 ps (0→8) | 1114 ps (15→0) | 593 ps (1→0) |
+| fast_hot | 38 | yes | 975 ps | 191 ps (15→0) | 83 ps (14→15) | 615 ps (0→15) | 301 ps (1→0) |
+
+The margins can be set against t_NAND, which is 44 / 71 / 32 ps (half the chain step):
+
+- The worst order margin is (2′) at fast-hot: 83 ps = 2.6 t_NAND.
+- The worst window margin is m_close at fast-hot: 301 ps.
+- The narrowest output pulse is 932 ps, against the stated minimum of 250 ps.
 
 **Planted fault** (`tapdrv_subckt("t_early")`: T_j = NAND(A_j, A_j)). The new post-turn cell is
 switched at once, before the pass cells have turned. At typical, on 0 → 15 → 0, the check finds
