@@ -69,7 +69,7 @@ parameters:
     conditions: {corner: "tt, 1.2 V, 27 degC", state: "worst of input low / input high", line: "16 elements + 2 dummies + tap multiplexer"}
     corners: [typical]
     tool: ngspice
-    bench: egret_taps.benches.element_leakage
+    bench: egret_taps.benches.line_leakage
 
   leak_line_ff85:
     display: Leakage of 16-tap line, 85 degC fast
@@ -81,7 +81,7 @@ parameters:
     conditions: {corner: "ff, 1.32 V, 85 degC", state: "worst of input low / input high", line: "16 elements + 2 dummies + tap multiplexer"}
     corners: [fast_hot]
     tool: ngspice
-    bench: egret_taps.benches.element_leakage
+    bench: egret_taps.benches.line_leakage
 
   energy_edge:
     display: Energy per edge per element

@@ -71,16 +71,11 @@ def row_of(c: pdk.Corner) -> str | None:
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
-    # the slow-cold corner carries no leakage row, but its numbers are still recorded
+    """No spec figure: the leakage rows are measured on the whole line (16 elements, the two
+    dummies and the tap multiplexer) by egret_taps.benches.line_leakage. The element's own
+    numbers (single element, 16 elements, the vctrl gate current that feeds the DLL droop)
+    are recorded under build/element/ for the datasheet and the DLL."""
     data = run(corners)
     name = "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
     E.write_json(f"element_leakage_{name}", data)
-    figs = []
-    for c in corners:
-        key = row_of(c)
-        if key:
-            d = data[c.name]
-            figs.append(spec.Figure(key, c.name, d["line_worst_na"], vdd=c.vdd,
-                                    note=f"single element {d['one_worst_na']:.3g} nA; "
-                                         f"vctrl current of 16 {d['ctl_line_worst_na']:.3g} nA"))
-    return figs
+    return []
