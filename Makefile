@@ -34,8 +34,11 @@ quick: $(STAMP) ## one corner (typical), short benches only, for fast iteration
 test: $(STAMP) ## the tests (= CI): every bench at typical/slow-cold/fast-hot, 30-seed MC, planted faults
 	$(PY) -m pytest -q -rA --durations=15 tests
 
-signoff: $(STAMP) ## full PVT (5 x 3 x 3), 30 MC at extreme corners, DRC, LVS, PEX, re-simulation
+signoff: $(STAMP) ## full PVT (5 x 3 x 3), 30 MC at extreme corners, DRC, LVS, PEX, re-simulation, datasheet
+	$(PY) -m egret_taps.analysis.devices --set signoff
+	$(PY) -m egret_taps.layout.signoff
 	$(PY) -m egret_taps.flow --set signoff
+	$(PY) -m egret_taps.views.datasheet
 
 analysis: $(STAMP) ## hand analysis report (docs/analysis.md figures regenerated under build/)
 	$(PY) -m egret_taps.analysis.report
