@@ -208,8 +208,6 @@ def test_element_post_layout_benches_run_and_show_the_parasitics(post_figures, p
     assert post[("t_rise_min", "typical")] > 1.02 * pre[("t_rise_min", "typical")]
 
 
-@pytest.mark.xfail(strict=True, reason="post-layout minimum rising delay and energy per edge exceed their "
-                                       "limits (issue 7 report): to be fixed in layout or sizing")
 def test_element_post_layout_figures_meet_the_spec(post_figures):
     rows = spec.load()
     failed = [f"{f.key} {f.corner} {f.value:.4g}" for f in post_figures if not f.judged(rows)["passed"]]

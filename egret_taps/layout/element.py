@@ -9,21 +9,34 @@
   same height, so in a line the out of one element touches the in of the next.
 * ``vctrl`` is a full-width Metal2 track near the top: abutted cells share it.
 
-Floorplan (x left to right; nMOS row at the bottom, pMOS row in the NWell above)::
+Floorplan (x left to right; rows from the bottom: nMOS row, gap, pMOS row, MCTL row, all
+but the nMOS row in the NWell)::
 
-    A  inverter MINV_P/MINV_N (gate in)           -> inb
-    B  MPD_P (p, vss|in|out) over MPU_N (n, out|in|vdd), the n island shifted right so
-       the vss line of MPD_P passes down left of it and the vdd line of MPU_N passes up
-       right of MPD_P
-    C  one pMOS strip  x|MSW|out|MSW|x|MCTL|vdd|MCTL|x|...  (MSW in 2 fingers, MCTL in
-       n fingers), MPD_N under the second MSW finger sharing its poly (gate inb)
-    D  MBLEED (gate vss, L from the netlist)
+    nMOS   vss|MINV_N|inb|MINV_N|vss|MPD_N|out|MPU_N|vdd~~~~~~~~~~~~~~~~~~>  (one strip)
+    gap    in contact | inb column | out column | in contact | vss col | vdd col
+    pMOS   MINV_P (vdd|in|inb)       MPD_P (out|in|vss~~~~~~~~>) under
+                                     MSW   (x|inb|out|inb|x)
+    MCTL   x|MCTL|vdd|MCTL|x ... |MBLEED|vdd         (MCTL in the schematic's ng fingers)
 
-The x nodes of the strip and MBLEED are joined by a Metal2 strap; in/out and inb cross
-the cell on two Metal2 tracks in the gap between the rows.  Device sizes are read from
-the element's xschem netlist (``egret_taps.xschem.element_subckt()``); MCTL and MSW are
-folded into fingers of equal width, which the kit LVS combines back into one device of
-the schematic's total W (the schematic keeps ng=1: LVS compares W*M and L only).
+The layout is drawn for the least wiring capacitance on the switching nets in, inb and out
+(docs/element.md): one poly column carries in through MINV_N and MINV_P, another through
+MPU_N and MPD_P; one poly column carries inb from MPD_N into MSW, whose two fingers are
+joined above the row; one Metal1 column joins all four out drains (MSW's drain has one
+contact, next to the gap).  Metal2 in the gap is one track: in (left edge -> the inverter's
+contact -> MPU_N/MPD_P's contact) and out (-> right edge), reached from the out column by a
+Metal1 bridge over MPU_N's contact.  The two supplies that live in the other row (MPU_N's
+vdd, MPD_P's vss) reach their columns right of MSW through their own diffusions continued
+sideways, so no supply line runs beside out or inb; MBLEED's gate takes the vss column.
+In the MCTL row the x contacts sit at the bottom of the fingers and the vdd contacts at the
+top, so the x and vdd Metal1 strips do not face each other over the finger width; a
+Metal2 strap joins the x regions.  No Metal3 or above is used: the line and the tile
+place their Via2/Metal3 pick-ups on the element's tracks.
+
+Device sizes are read from the element's xschem netlist
+(``egret_taps.xschem.element_subckt()``); each device is drawn in the schematic's ng fingers
+(MINV_N and MSW in two, MCTL in ng >= 2, the rest in one; ``check_fingers``), so the
+pre-layout models take the source/drain areas of the folded devices; the kit LVS compares
+the total W (W*M) and L, not ng.
 
 The bounding box (all layers) is the element area of the spec table (row element_area).
 """
@@ -65,6 +78,7 @@ class Dev:
     model: str
     w: float
     l: float
+    ng: int = 1            # fingers (the schematic's ng: the layout draws that many)
 
 
 def _um(v: str) -> float:
@@ -86,7 +100,8 @@ def parse_devices(subckt_text: str) -> dict[str, Dev]:
         name = tok[0][1:]
         m = int(float(params.get("m", "1")))
         w = _um(params["w"]) * m
-        out[name] = Dev(name, tok[1], tok[2], tok[3], tok[4], tok[5], w, _um(params["l"]))
+        out[name] = Dev(name, tok[1], tok[2], tok[3], tok[4], tok[5], w, _um(params["l"]),
+                        int(float(params.get("ng", "1"))))
     return out
 
 
@@ -113,22 +128,70 @@ def fold(w_total: float, nf: int) -> float:
     return round(w, 6)
 
 
-def ctl_fingers(w_ctl: float, w_sw_finger: float) -> tuple[int, float]:
-    """Fingers of MCTL: equal to the MSW finger width if W divides, else the fewest
-    on-grid fingers not wider than it."""
-    for nf in range(1, 41):
-        w = w_ctl / nf
-        if P.on_grid(w) and abs(w - w_sw_finger) < 1e-9:
-            return nf, round(w, 6)
-    for nf in range(1, 41):
-        w = w_ctl / nf
-        if P.on_grid(w) and w <= w_sw_finger + 1e-9 and w >= R.act_a:
-            return nf, round(w, 6)
-    raise ValueError(f"no folding of MCTL W={w_ctl}")
+# fingers the floorplan draws for each device (the schematic's ng must agree: its model
+# then takes the source/drain areas of the folded device); MCTL: any number >= 2
+FINGERS = {"MINV_N": 2, "MSW": 2, "MINV_P": 1, "MPU_N": 1, "MBLEED": 1, "MPD_N": 1, "MPD_P": 1}
 
 
-def _probe(kind, gates, regions):
-    return strip(Sketch(), kind, 0, 0, gates, regions)
+def check_fingers(devs: dict[str, Dev]) -> None:
+    for name, nf in FINGERS.items():
+        if devs[name].ng != nf:
+            raise ValueError(f"{name} has ng={devs[name].ng} in the schematic; the layout draws {nf}")
+    if devs["MCTL"].ng < 2:
+        raise ValueError("MCTL needs ng >= 2 (the MCTL row is folded)")
+
+
+# contacts kept per MCTL source/drain region (at the far ends of the finger, see draw())
+CTL_CONTACTS = 2
+
+
+def _probe(kind, gates, regions, align="bottom"):
+    return strip(Sketch(), kind, 0, 0, gates, regions, align)
+
+
+def _snap_up(v: int) -> int:
+    return v + (-v) % P._g()
+
+
+def _snap_dn(v: int) -> int:
+    return v - v % P._g()
+
+
+def _cuts_in(sk: Sketch, box: kdb.Box) -> list[kdb.Box]:
+    return [b for b in sk.shapes.get("cont_drw", []) if box.contains(b.p1) and box.contains(b.p2)]
+
+
+def _keep_cuts(sk: Sketch, reg, n: int, side: str) -> None:
+    """Keep only the `n` contacts of a strip region nearest to its `side` ('bottom' or
+    'top') and shrink its Metal1 strip over them: a short strip has less sidewall
+    capacitance to its neighbours (the diffusion spreads the current)."""
+    cuts = sorted(_cuts_in(sk, reg.act), key=lambda b: b.bottom, reverse=(side == "top"))
+    for b in cuts[n:]:
+        sk.shapes["cont_drw"].remove(b)
+    kept = cuts[:n]
+    sk.shapes["metal1_drw"].remove(reg.m1)
+    bb = P._bbox(kept)
+    ec = du_up(R.m1_c1)
+    reg.m1 = kdb.Box(reg.m1.left, bb.bottom - ec, reg.m1.right, bb.top + ec)
+    sk.add("metal1_drw", reg.m1)
+
+
+def _move_contact(sk: Sketch, reg, cx: int) -> None:
+    """Move the contact column of an end region to x = cx, extending its Activ (at the
+    region's height) so that the contact keeps its enclosure."""
+    c, ce = du(R.cnt_a), du_up(R.cnt_c)
+    for b in _cuts_in(sk, reg.act):
+        sk.shapes["cont_drw"].remove(b)
+    sk.shapes["metal1_drw"].remove(reg.m1)
+    a = reg.act
+    ext = kdb.Box(min(a.left, cx - c // 2 - ce), a.bottom, max(a.right, cx + c // 2 + ce), a.top)
+    sk.add("activ_drw", ext)
+    cy = _snap_dn((a.bottom + a.top) // 2)
+    cut = sk.box("cont_drw", cx - c // 2, cy - c // 2, cx + c // 2, cy + c // 2)
+    ec = du_up(R.m1_c1)
+    reg.m1 = kdb.Box(cut.left, cut.bottom - ec, cut.right, cut.top + ec)
+    sk.add("metal1_drw", reg.m1)
+    reg.act, reg.cx = ext, cx
 
 
 @dataclass
@@ -142,6 +205,10 @@ class ElementGeo:
     pins: dict
 
 
+def _other(net: str) -> str:
+    return "x" if net == "vdd" else "vdd"
+
+
 def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
          poly_fault: bool = False, short_out: bool = False) -> ElementGeo:
     """Draw the element into `sk` (origin: lower left of the vss rail).
@@ -149,134 +216,164 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     The fault switches exist for the planted-fault tests only: `cut_vctrl` leaves the
     vctrl track open between its contact and the cell edges' track, `poly_fault` moves
     one MCTL finger closer than Gat.b to its neighbour, `short_out` straps out to vss."""
+    D = devs
     c, ce = du(R.cnt_a), du_up(R.cnt_c)
     land = c + 2 * ce
-    gd, gc = du_up(R.gat_d), du_up(R.gat_c)
+    gd, gc, gb, ga = du_up(R.gat_d), du_up(R.gat_c), du_up(R.gat_b), du_up(R.gat_a)
     m1b, m1w = du_up(R.m1_b), du_up(R.m1_a)
     mnb, mnw = du_up(R.mn_b), du_up(R.mn_a)
     v1 = du(R.v1_a)
-    pad_h = v1 + 2 * du_up(R.v1_c)                 # via pad across its direction
-    pad_l = P._min_area(kdb.Box(0, 0, v1 + 2 * du_up(R.v1_c1), pad_h), R.m1_d, "x").width()
-    strip_end = ce - du_up(R.m1_c1)                # S/D Metal1 ends this far inside Activ
+    pad_s = v1 + 2 * du_up(R.v1_c)                 # via1 Metal1 landing across its direction
+    pad_l = P._min_area(kdb.Box(0, 0, v1 + 2 * du_up(R.v1_c1), pad_s), R.m1_d, "x").width()
     pland = c + 2 * du_up(R.cnt_d)                 # poly landing of a gate contact
-    bar = pland                                   # poly bars in the gap: landing height
+    cnt_e = du_up(R.cnt_e)
+    c_clear = cnt_e + c // 2                       # gate-contact centre from Activ
+    strip_end = ce - du_up(R.m1_c1)                # S/D Metal1 ends this far inside Activ
     psd_gate = du_up(max(R.psd_i, R.psd_c))
+    nwc = du_up(R.nw_c)
+    half_act = du_up(R.act_b) // 2 + du_up(R.act_b) % 2
+    actb = du_up(R.act_b)
 
     # ---- device strips (probed at x=0 to learn their geometry) -------------------
-    D = devs
-    ws = fold(D["MSW"].w, 2)
-    nc, wc = ctl_fingers(D["MCTL"].w, ws)
-    A_p = ([Gate("in", D["MINV_P"].w, D["MINV_P"].l, "MINV_P")], ["vdd", "inb"])
-    A_n = ([Gate("in", D["MINV_N"].w, D["MINV_N"].l, "MINV_N")], ["vss", "inb"])
-    B_p = ([Gate("in", D["MPD_P"].w, D["MPD_P"].l, "MPD_P")], ["vss", "out"])
-    B_n = ([Gate("in", D["MPU_N"].w, D["MPU_N"].l, "MPU_N")], ["out", "vdd"])
-    c_gates = [Gate("inb", ws, D["MSW"].l, "MSW"), Gate("inb", ws, D["MSW"].l, "MSW")]
-    c_regions = ["x", "out", "x"]
-    for i in range(nc):
-        c_gates.append(Gate("vctrl", wc, D["MCTL"].l, "MCTL"))
-        c_regions.append("vdd" if i % 2 == 0 else "x")
-    C_p = (c_gates, c_regions)
-    C_n = ([Gate("inb", D["MPD_N"].w, D["MPD_N"].l, "MPD_N")], ["out", "vss"])
-    D_p = ([Gate("vss", D["MBLEED"].w, D["MBLEED"].l, "MBLEED")], ["vdd", "x"])
-    pr = {k: _probe(kind, *spec) for k, kind, spec in
-          (("A_p", "p", A_p), ("A_n", "n", A_n), ("B_p", "p", B_p), ("B_n", "n", B_n),
-           ("C_p", "p", C_p), ("C_n", "n", C_n), ("D_p", "p", D_p))}
+    check_fingers(D)
+    wn = fold(D["MINV_N"].w, D["MINV_N"].ng)
+    ws = fold(D["MSW"].w, D["MSW"].ng)
+    nc = D["MCTL"].ng
+    wc = fold(D["MCTL"].w, nc)
+    N = ([Gate("in", wn, D["MINV_N"].l, "MINV_N"), Gate("in", wn, D["MINV_N"].l, "MINV_N"),
+          Gate("inb", D["MPD_N"].w, D["MPD_N"].l, "MPD_N"), Gate("in", D["MPU_N"].w, D["MPU_N"].l, "MPU_N")],
+         ["vss", "inb", "vss", "out", "vdd"])
+    PA = ([Gate("in", D["MINV_P"].w, D["MINV_P"].l, "MINV_P")], ["vdd", "inb"])
+    PS = ([Gate("inb", ws, D["MSW"].l, "MSW"), Gate("inb", ws, D["MSW"].l, "MSW")], ["x", "out", "x"])
+    PD = ([Gate("in", D["MPD_P"].w, D["MPD_P"].l, "MPD_P")], ["out", "vss"])
+    p2_regions = ["vdd" if nc % 2 else "x"]
+    p2_gates = []
+    for _ in range(nc):
+        p2_gates.append(Gate("vctrl", wc, D["MCTL"].l, "MCTL"))
+        p2_regions.append(_other(p2_regions[-1]))
+    assert p2_regions[-1] == "x"
+    p2_gates.append(Gate("vss", D["MBLEED"].w, D["MBLEED"].l, "MBLEED"))
+    p2_regions.append("vdd")
+    P2 = (p2_gates, p2_regions)
+    pr = {"N": _probe("n", *N, align="top"), "PA": _probe("p", *PA), "PS": _probe("p", *PS),
+          "PD": _probe("p", *PD), "P2": _probe("p", *P2)}
 
     def h(k):
         return pr[k].bbox.height()
 
-    # ---- vertical levels -----------------------------------------------------------
-    e_pt = du_up(max(R.psd_c1, R.cnt_g2 - R.cnt_c))
-    y_pt0, y_pt1 = 0, land                        # substrate tie strip = vss rail
-    y_nb = max(y_pt1 + e_pt + du_up(R.psd_j), y_pt1 + e_pt + du_up(R.psd_d),
-               y_pt1 + gd + gc)
-    y_nt = y_nb + max(h("A_n"), h("B_n"), h("C_n"))
-    clear = m1b - strip_end + pad_h // 2           # via pad centre from a row edge
-    y_lo = y_nt + clear
-    y_hi = y_lo + max(mnw, v1 + 2 * du_up(R.mn_c)) + mnb
-    y_pb = max(y_hi + clear, y_nt + du_up(R.nw_d) + du_up(R.nw_c),
-               y_nt + du_up(R.psd_j) + psd_gate)
-    for y in (y_lo, y_hi):                         # gate contacts in the gap
-        assert y - pland // 2 >= y_nt + gd and y + pland // 2 <= y_pb - gd
-        assert y - c // 2 >= y_nt + du_up(R.cnt_e) and y + c // 2 <= y_pb - du_up(R.cnt_e)
-    p_top = y_pb + max(h("A_p"), h("B_p"), h("C_p"), h("D_p"))
-    y_vc = p_top - strip_end + m1b + pad_h // 2    # vctrl contact/via, above the strip
-    vbar = (y_vc - c // 2 - du_up(R.cnt_d), y_vc + c // 2 + du_up(R.cnt_d))
-    assert vbar[0] >= p_top + gd and y_vc - c // 2 >= p_top + du_up(R.cnt_e)
-    y_rb = max(y_vc + pad_h // 2 + m1b, vbar[1] + gd, p_top + psd_gate + du_up(R.psd_d1),
-               p_top + du_up(R.act_b))
-    y_rt = y_rb + land
-    y_xs = y_pb + h("C_p") // 2                   # x strap (Metal2) across the strip
-
-    # ---- x placement ----------------------------------------------------------------
-    def m1(k, i):
-        return pr[k].regions[i].m1
-
     def gx(k, i=0):
         return pr[k].gates[i].x0
 
-    half_act = du_up(R.act_b) // 2 + du_up(R.act_b) % 2
-    # A: gates of A_p and A_n aligned at X_A
-    X_A = max(du_up(R.nw_c) + gx("A_p"), half_act + gx("A_n"))
-    oA_p, oA_n = X_A - gx("A_p"), X_A - gx("A_n")
-    cx_inb = oA_p + pr["A_p"].regions[1].cx
-    assert cx_inb == oA_n + pr["A_n"].regions[1].cx, "inverter S/D columns differ"
-    inb_pad_r = cx_inb + pad_h // 2
-    cx_in = cx_inb - m1w // 2 - m1b - pad_l // 2
-    cx_in -= cx_in % P._g()
-    assert cx_in - pad_l // 2 >= m1b // 2, "in pad too close to the cell edge"
-    # B
-    oB_p = max(oA_p + pr["A_p"].bbox.right + du_up(R.act_b),
-               inb_pad_r + m1b - m1("B_p", 0).left)
-    vssB_r = oB_p + m1("B_p", 0).right
-    outBp = (oB_p + m1("B_p", 1).left, oB_p + m1("B_p", 1).right)
-    oB_n = max(oA_n + pr["A_n"].bbox.right + du_up(R.act_b),
-               vssB_r + m1b - m1("B_n", 0).left,
-               outBp[1] + m1b - m1("B_n", 1).left)
-    vddB_r = oB_n + m1("B_n", 1).right
-    outBn = (oB_n + m1("B_n", 0).left, oB_n + m1("B_n", 0).right)
-    # C: strip x0 from its left neighbours and the inb gate-contact pad left of MSW g0
-    g0 = pr["C_p"].gates[0]
-    g1 = pr["C_p"].gates[1]
-    out_c_rel = (min(m1("C_p", 1).left, g1.x0 - gx("C_n") + m1("C_n", 0).left),
-                 max(m1("C_p", 1).right, g1.x0 - gx("C_n") + m1("C_n", 0).right))
-    # inb pad: right edge M1.b left of the out column, left edge M1.b right of vdd(B)
-    cinb_rel = out_c_rel[0] - m1b - pad_l // 2     # pad centre relative to the strip
-    oC_p = max(oB_p + pr["B_p"].bbox.right + du_up(R.act_b),
-               vddB_r + m1b - m1("C_p", 0).left,
-               oB_n + pr["B_n"].bbox.right + du_up(R.act_b) - (g1.x0 - gx("C_n")),
-               vddB_r + m1b + pad_l // 2 - cinb_rel)
-    oC_p += (-oC_p) % P._g()
-    oC_n = oC_p + g1.x0 - gx("C_n")
-    cx_cinb = oC_p + cinb_rel
-    # D
-    oD_p = oC_p + pr["C_p"].bbox.right + du_up(R.act_b)
-    W = oD_p + pr["D_p"].bbox.right + du_up(R.nw_c)
-    W += (-W) % P._g()
+    def rcx(k, i):
+        return pr[k].regions[i].cx
+
+    # ---- x placement ---------------------------------------------------------------
+    # c1: the inverter's shared poly (MINV_N finger 0 under MINV_P); the in contact left
+    # of it, its Metal1 pad (grown to M1.d) clear of the inb column and the cell edge
+    inb_col_l = min(pr["PA"].regions[1].m1.left - gx("PA"),
+                    pr["N"].regions[1].m1.left - gx("N"))       # relative to c1
+    X1 = max(nwc + gx("PA"), half_act + gx("N"),
+             m1b // 2 + pad_l + m1b - inb_col_l)
+    X1 = _snap_up(X1)
+    for _ in range(20):
+        oN = X1 - gx("N")
+        oPA = X1 - gx("PA")
+        c2 = oN + gx("N", 2)
+        oPS = c2 - gx("PS")
+        if oPS + pr["PS"].bbox.left < oPA + pr["PA"].bbox.right + actb:
+            X1 += oPA + pr["PA"].bbox.right + actb - oPS - pr["PS"].bbox.left
+            continue
+        break
+    X1 = _snap_up(X1)
+    oN, oPA = X1 - gx("N"), X1 - gx("PA")
+    c2 = oN + gx("N", 2)
+    oPS = c2 - gx("PS")
+    # MPD_P under the MSW drain, on MPU_N's poly column (one in poly through the gap):
+    # its drain under MSW's, its source continued right, past MSW, into a vss column
+    gu_x0 = oN + gx("N", 3)
+    oPD = max(gu_x0 - gx("PD"), c2 + ga + gd - pr["PD"].bbox.left)   # clear of MSW finger 0
+    # out column: the MPD_N/MPU_N drain (n), MPD_P's and MSW's drains (p)
+    cxs = (oN + rcx("N", 3), oPS + rcx("PS", 1), oPD + rcx("PD", 0))
+    out_l, out_r = min(cxs) - m1w // 2, max(cxs) + m1w // 2
+    x_mc = _snap_up(out_r + m1b + pad_l // 2)      # in contact of MPU_N/MPD_P, right of it
+    v2l = (v1 + 2 * du_up(R.mn_c1)) // 2             # Metal2 via landing half length along x
+    x_o = _snap_up(x_mc + 2 * v2l + mnb)            # out: Metal1 bridge down to the track here
+    # vss column (MPD_P's source, MBLEED's gate) right of MSW and of x_o; MPU_N's vdd
+    # column right of it, rising into MBLEED's source, the last region of the MCTL row
+    x_vs = _snap_up(max(x_o + pad_s // 2 + m1b + m1w // 2,
+                        oPS + pr["PS"].regions[2].m1.right + m1b + m1w // 2))
+    xv = _snap_up(max(x_vs + m1w + m1b, oN + pr["N"].regions[4].cx,
+                      nwc + pr["P2"].regions[-1].cx - pr["P2"].bbox.left))
+    oP2 = xv - pr["P2"].regions[-1].cx
+    x_ic = _snap_dn(X1 + inb_col_l - m1b - pad_l // 2)
+    assert x_ic - pad_l // 2 >= m1b // 2
+    W = max(x_vs + c // 2 + ce + nwc, oPS + pr["PS"].bbox.right + nwc, oP2 + pr["P2"].bbox.right + nwc,
+            oN + pr["N"].bbox.right + half_act, xv + m1w // 2 + m1b // 2 + du_up(R.m1_c1))
+    W = _snap_up(W)
+
+    # ---- vertical levels -----------------------------------------------------------
+    e_pt = du_up(max(R.psd_c1, R.cnt_g2 - R.cnt_c))
+    y_pt0, y_pt1 = 0, land                        # substrate tie strip = vss rail
+    y_nb = max(y_pt1 + e_pt + du_up(R.psd_j), y_pt1 + e_pt + du_up(R.psd_d), y_pt1 + gd + gc)
+    y_nt = y_nb + h("N")
+    L1 = _snap_up(y_nt + max(c_clear, gd + pland // 2))          # in contacts, in/out track
+    # L2: Metal1 only (the inb jog and contact, the out bridge), one Metal1 space above the
+    # via pads on L1
+    L2 = _snap_up(L1 + pad_s // 2 + m1b + m1w // 2)
+    off_p = min(r.m1.bottom for k in ("PA", "PS", "PD") for r in pr[k].regions)
+    y_pb = _snap_up(max(L2 + c_clear, L2 + pland // 2 + gd, L2 + m1w // 2 + m1b - off_p,
+                        y_nt + du_up(R.nw_d) + nwc, y_nt + du_up(R.psd_j) + psd_gate))
+    y_sw = _snap_up(max(y_pb, y_pb + h("PD") + 2 * gc + gb))   # MSW above MPD_P (poly end caps)
+    p1_top = y_sw + h("PS")
+    bar = (p1_top + gd, p1_top + gd + ga)          # MSW fingers joined above the row
+    y_p2 = _snap_up(max(p1_top + actb, bar[1] + gb + gc))
+    p2_top = y_p2 + h("P2")
+    y_vc = p2_top - strip_end + m1b + pad_s // 2   # vctrl contact/via, above the strip
+    vbar = (y_vc - c // 2 - du_up(R.cnt_d), y_vc + c // 2 + du_up(R.cnt_d))
+    assert vbar[0] >= p2_top + gd and y_vc - c // 2 >= p2_top + cnt_e
+    y_rb = max(y_vc + pad_s // 2 + m1b, vbar[1] + gd, p2_top + psd_gate + du_up(R.psd_d1),
+               p2_top + du_up(R.act_b))
+    y_rt = y_rb + land
+    off_p2 = min(r.m1.bottom for r in pr["P2"].regions)
+    y_xj = _snap_dn(min((bar[1] + y_p2) // 2, y_p2 + off_p2 - m1b - m1w // 2))   # x jogs (Metal1)
+    y_bl = _snap_dn(min(y_p2 - c_clear, y_p2 + off_p2 - m1b - c // 2))   # MBLEED gate contact
+    assert y_bl - pland // 2 >= y_pb + h("PD") + gd
 
     # ---- draw the strips -------------------------------------------------------------
-    gates_C = C_p[0]
-    sA_p = strip(sk, "p", oA_p, y_pb, *A_p)
-    sA_n = strip(sk, "n", oA_n, y_nb, *A_n)
-    sB_p = strip(sk, "p", oB_p, y_pb, *B_p)
-    sB_n = strip(sk, "n", oB_n, y_nb, *B_n)
-    sC_p = strip(sk, "p", oC_p, y_pb, gates_C, C_p[1])
-    sC_n = strip(sk, "n", oC_n, y_nb, *C_n)
-    sD_p = strip(sk, "p", oD_p, y_pb, *D_p)
+    sN = strip(sk, "n", oN, y_nt, *N, align="top")
+    sPA = strip(sk, "p", oPA, y_pb, *PA)
+    sPS = strip(sk, "p", oPS, y_sw, *PS)
+    sPD = strip(sk, "p", oPD, y_pb, *PD)
+    sP2 = strip(sk, "p", oP2, y_p2, *P2)
+    ctl = [g for g in sP2.gates if g.net == "vctrl"]
     if poly_fault:
         # planted fault: the last MCTL finger moved towards its neighbour until the poly
         # space is 0.05 um short of Gat.b (its gate stays on the strip)
-        last, prev = sC_p.gates[-1], sC_p.gates[-2]
+        last, prev = ctl[-1], ctl[-2]
         sk.shapes["gatpoly_drw"].remove(last.poly)
-        x0 = prev.x1 + du_up(R.gat_b) - du(0.05)
+        x0 = prev.x1 + gb - du(0.05)
         moved = kdb.Box(x0, last.poly.bottom, x0 + last.poly.width(), last.poly.top)
         sk.add("gatpoly_drw", moved)
         last.x0, last.x1 = moved.left, moved.right
+    # short Metal1 over the MSW drain (out): one contact next to the gap
+    _keep_cuts(sk, sPS.regions[1], 1, "bottom")
+    # MCTL strip: x contacts at the bottom (towards MSW), vdd contacts at the top (towards
+    # the rail), so that the x and vdd Metal1 strips do not face each other over the
+    # finger width (their sidewall coupling loads x, which slows the edge at Vctrl = 0 and
+    # shares charge into out at Vctrl = VDD)
+    for r in sP2.regions:
+        _keep_cuts(sk, r, CTL_CONTACTS, "bottom" if r.net == "x" else "top")
+    xb = [r.m1 for r in sP2.regions if r.net == "x"]
+    y_xs = _snap_dn((max(b.bottom for b in xb) + min(b.top for b in xb)) // 2)   # x strap (Metal2)
+    # MPU_N's vdd contact and MPD_P's vss contact moved right, into their columns
+    if sN.regions[4].cx != xv:
+        _move_contact(sk, sN.regions[4], xv)
+    _move_contact(sk, sPD.regions[1], x_vs)
 
-    def vline(lname, r, y0, y1):
+    def vline(r, y0, y1):
         """extend a region's Metal1 strip vertically to cover [y0, y1]"""
         b = r.m1
-        sk.rect(lname, b.left, min(y0, b.bottom), b.right, max(y1, b.top))
+        sk.rect("metal1_drw", b.left, min(y0, b.bottom), b.right, max(y1, b.top))
 
     # rails and ties
     cont_row = lambda box: P.cut_array(sk, "cont_drw", box, R.cnt_a, R.cnt_b, R.cnt_c)  # noqa: E731
@@ -289,91 +386,112 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     sk.add("activ_drw", ntap)
     cont_row(ntap)
     vdd = sk.rect("metal1_drw", 0, y_rb, W, y_rt)
-    sk.rect("nwell_drw", 0, y_pb - du_up(R.nw_c), W, y_rt + du_up(R.nw_e))
-    sk.rect("psd_drw", 0, y_pb - psd_gate, W, p_top + psd_gate)
+    sk.rect("nwell_drw", 0, y_pb - nwc, W, y_rt + du_up(R.nw_e))
+    sk.rect("psd_drw", 0, y_pb - psd_gate, W, p2_top + psd_gate)
 
-    # supply connections
-    for s, i in ((sA_p, 0), (sB_n, 1)):
-        vline("metal1_drw", s.regions[i], s.regions[i].m1.bottom, y_rb)
-    for s, i in ((sA_n, 0), (sB_p, 0), (sC_n, 1)):
-        vline("metal1_drw", s.regions[i], y_pt1, s.regions[i].m1.top)
-    for r in sC_p.regions + sD_p.regions:
+    # supplies
+    for i in (0, 2):                                # MINV_N / MPD_N sources
+        vline(sN.regions[i], y_pt1, sN.regions[i].m1.top)
+    # MINV_P source: straight up to the rail, or (MCTL strip above it) into its nearest
+    # vdd region with a jog between the p rows
+    ra = sPA.regions[0]
+    if sP2.act.bbox().left < ra.m1.right + m1b:
+        t = min((r for r in sP2.regions if r.net == "vdd"), key=lambda q: abs(q.cx - ra.cx))
+        vline(ra, ra.m1.bottom, y_xj + m1w // 2)
+        sk.rect("metal1_drw", min(ra.m1.left, t.m1.left), y_xj - m1w // 2, max(ra.m1.right, t.m1.right), y_xj + m1w // 2)
+        vline(t, y_xj - m1w // 2, t.m1.top)
+    else:
+        vline(ra, ra.m1.bottom, y_rb)
+    vline(sN.regions[4], sN.regions[4].m1.bottom, sP2.regions[-1].m1.bottom)   # MPU_N
+    for r in sP2.regions:
         if r.net == "vdd":
-            vline("metal1_drw", r, r.m1.bottom, y_rb)
+            vline(r, r.m1.bottom, y_rb)
+    vline(sPD.regions[1], y_pt1, y_bl)              # MPD_P source, up to MBLEED's gate
 
-    # A: inverter gate, in contact, inb column
-    ga_p, ga_n = sA_p.gates[0], sA_n.gates[0]
-    sk.rect("gatpoly_drw", ga_n.x0, ga_n.y1, ga_n.x1, ga_p.y0)
-    vline("metal1_drw", sA_n.regions[1], sA_n.regions[1].m1.bottom, sA_p.regions[1].m1.top)
-    sk.rect("metal1_drw", sA_n.regions[1].m1.left, sA_n.regions[1].m1.bottom,
-            sA_n.regions[1].m1.right, sA_p.regions[1].m1.top)
-    sk.poly_contact(cx_in, y_lo, min_area=False)
-    sk.via1(cx_in, y_lo, "x", "x", lo_area=True, hi_area=True)
-    sk.via1(cx_inb, y_hi, "y", "x")
-    # B: in gates to the in bar, out connector
-    gb_p, gb_n = sB_p.gates[0], sB_n.gates[0]
-    sk.rect("gatpoly_drw", gb_p.x0, y_lo - bar // 2, gb_p.x1, gb_p.y0)
-    sk.rect("gatpoly_drw", gb_n.x0, gb_n.y1, gb_n.x1, y_lo + bar // 2)
-    sk.rect("gatpoly_drw", cx_in, y_lo - bar // 2, gb_n.x1, y_lo + bar // 2)
-    vline("metal1_drw", sB_n.regions[0], sB_n.regions[0].m1.bottom, y_lo + pad_h // 2)
-    vline("metal1_drw", sB_p.regions[1], y_lo - pad_h // 2, sB_p.regions[1].m1.top)
-    conn = sk.rect("metal1_drw", outBn[0], y_lo - pad_h // 2, outBp[1], y_lo + pad_h // 2)
-    cx_outB = (conn.left + conn.right) // 2
-    cx_outB -= cx_outB % P._g()
-    sk.via1(cx_outB, y_lo, "x", "x")
-    # C: MSW gates to the S bar and to MPD_N, inb contact, out column
-    g0, g1 = sC_p.gates[0], sC_p.gates[1]
-    gn = sC_n.gates[0]
-    assert gn.x0 == g1.x0
-    sk.rect("gatpoly_drw", g0.x0, y_hi - bar // 2, g0.x1, g0.y0)
-    sk.rect("gatpoly_drw", g1.x0, gn.y1, g1.x1, g1.y0)
-    sk.rect("gatpoly_drw", cx_cinb, y_hi - bar // 2, g1.x1, y_hi + bar // 2)
-    sk.poly_contact(cx_cinb, y_hi, min_area=False)
-    sk.via1(cx_cinb, y_hi, "x", "x", lo_area=True)
-    out_l = oC_p + out_c_rel[0]
-    out_r = oC_p + out_c_rel[1]
-    sk.rect("metal1_drw", out_l, sC_n.regions[0].m1.bottom, out_r, sC_p.regions[1].m1.top)
-    cx_outC = (out_l + out_r) // 2
-    cx_outC -= cx_outC % P._g()
-    sk.via1(cx_outC, y_lo, "y", "x")
-    # C: MCTL gates to the top bar, vctrl contact over an x region between two MCTL gates
-    ctl = [g for g in sC_p.gates if g.net == "vctrl"]
+    # in: the inverter's poly c1 (both rows), MINV_N finger 1 and the in contact on a bar
+    ga_n0, ga_n1, ga_p = sN.gates[0], sN.gates[1], sPA.gates[0]
+    sk.rect("gatpoly_drw", ga_n0.x0, ga_n0.y1, ga_n0.x1, ga_p.y0)
+    sk.rect("gatpoly_drw", ga_n1.x0, ga_n1.y1, ga_n1.x1, L1 + ga // 2)
+    sk.rect("gatpoly_drw", x_ic, L1 - ga // 2, ga_n1.x1, L1 + ga // 2)
+    sk.rect("gatpoly_drw", x_ic - pland // 2, L1 - pland // 2, ga_n0.x1, L1 + pland // 2)
+    sk.poly_contact(x_ic, L1, min_area=False)
+    sk.via1(x_ic, L1, "x", "x", lo_area=True)
+    # in: MPU_N (n) and MPD_P (p) on one poly through the gap, its contact right of it
+    gu, gp = sN.gates[3], sPD.gates[0]
+    sk.rect("gatpoly_drw", gu.x0, gu.y1, gu.x1, gu.y1 + gc)
+    sk.rect("gatpoly_drw", gp.x0, gp.y0 - gc, gp.x1, gp.y0)
+    sk.rect("gatpoly_drw", min(gu.x0, gp.x0), gu.y1 + gd, max(gu.x1, gp.x1), gp.y0 - gd)
+    sk.rect("gatpoly_drw", gu.x0, L1 - ga // 2, x_mc, L1 + ga // 2)
+    sk.poly_contact(x_mc, L1, min_area=False)
+    sk.via1(x_mc, L1, "x", "x", lo_area=True)
+    # inb: the inverter's drains (one column), MSW finger 0 over MPD_N on one poly, its
+    # contact left of that poly at L2; MSW fingers joined above the row
+    gsw0, gsw1, gpd = sPS.gates[0], sPS.gates[1], sN.gates[2]
+    assert gsw0.x0 == gpd.x0, "MSW finger 0 and MPD_N are not on one poly column"
+    sk.rect("gatpoly_drw", gpd.x0, gpd.y1, gpd.x1, gsw0.y0)
+    sk.rect("gatpoly_drw", gsw0.x0, bar[0], gsw1.x1, bar[1])
+    for g in (gsw0, gsw1):
+        sk.rect("gatpoly_drw", g.x0, g.y1, g.x1, bar[1])
+    cx_out = _snap_dn((out_l + out_r) // 2)
+    x_bc = _snap_dn(min(gpd.x0 - pland // 2 + ga, cx_out - pad_s // 2 - m1b - (c // 2 + du_up(R.m1_c1))))
+    assert x_bc + pland // 2 >= gpd.x0
+    sk.rect("gatpoly_drw", x_bc, L2 - ga // 2, gpd.x1, L2 + ga // 2)
+    pad = sk.poly_contact(x_bc, L2, min_area=False)
+    rn, rp = sN.regions[1], sPA.regions[1]
+    sk.rect("metal1_drw", min(rn.m1.left, rp.m1.left), rn.m1.bottom, max(rn.m1.right, rp.m1.right), rp.m1.top)
+    sk.rect("metal1_drw", rp.m1.left, L2 - m1w // 2, pad.right, L2 + m1w // 2)
+    # out: one column through the n drains, MPD_P's drain and the MSW drain; a Metal1
+    # bridge at L2 (above MPU_N's in contact) down to the out track on L1 at x_o
+    sk.rect("metal1_drw", out_l, sN.regions[3].m1.bottom, out_r, sPS.regions[1].m1.top)
+    sk.rect("metal1_drw", out_l, L2 - m1w // 2, x_o + m1w // 2, L2 + m1w // 2)
+    sk.rect("metal1_drw", x_o - m1w // 2, L1, x_o + m1w // 2, L2 + m1w // 2)
+    sk.via1(x_o, L1, "y", "x")
+    sk.rect("metal1_drw", x_o - pad_s // 2, L1, x_o + pad_s // 2, L2)      # no notch to the bridge
+    # x: the MSW sources rise into the nearest x regions of the MCTL strip (a jog in the
+    # gap between the rows); a Metal2 strap joins the x regions
+    xs = [r for r in sP2.regions if r.net == "x"]
+    for r in (sPS.regions[0], sPS.regions[2]):
+        t = min(xs, key=lambda q: abs(q.cx - r.cx))
+        vline(r, r.m1.bottom, y_xj + m1w // 2)
+        sk.rect("metal1_drw", min(r.m1.left, t.m1.left), y_xj - m1w // 2, max(r.m1.right, t.m1.right), y_xj + m1w // 2)
+        vline(t, y_xj - m1w // 2, t.m1.top)
+    xs = [r for r in sP2.regions if r.net == "x"]
+    for r in xs:
+        sk.via1(r.cx, y_xs, "y", "x")
+    sk.wire("metal2_drw", xs[0].cx, y_xs, xs[-1].cx, y_xs, mnw)
+    # MCTL gates to the top bar, vctrl contact over an x region between two MCTL gates
     sk.rect("gatpoly_drw", ctl[0].x0, vbar[0], ctl[-1].x1, vbar[1])
     for g in ctl:
         sk.rect("gatpoly_drw", g.x0, g.y1, g.x1, vbar[1])
-    inner_x = [i for i, r in enumerate(sC_p.regions)
-               if r.net == "x" and 0 < i < len(sC_p.gates)
-               and sC_p.gates[i - 1].net == "vctrl" and sC_p.gates[i].net == "vctrl"]
-    inner_any = [i for i, r in enumerate(sC_p.regions)
-                 if r.net != "vdd" and 0 < i < len(sC_p.gates)
-                 and sC_p.gates[i - 1].net == "vctrl" and sC_p.gates[i].net == "vctrl"]
-    pick = (inner_x or inner_any or [None])[len(inner_x or inner_any) // 2 if (inner_x or inner_any) else 0]
-    if pick is None:           # one MCTL finger: contact on the bar past its right end
-        cx_vc = ctl[-1].x1 + pland // 2
-        sk.rect("gatpoly_drw", ctl[-1].x1, vbar[0], cx_vc + pland // 2, vbar[1])
-    else:
-        cx_vc = sC_p.regions[pick].cx
+    inner = [i for i, r in enumerate(sP2.regions)
+             if r.net == "x" and 0 < i < len(sP2.gates)
+             and sP2.gates[i - 1].net == "vctrl" and sP2.gates[i].net == "vctrl"]
+    if inner:
+        cx_vc = sP2.regions[inner[len(inner) // 2]].cx
+    else:                      # no x region between two MCTL fingers: contact on the bar
+        # past the first finger, its pad clear of the vdd columns rising to the rail
+        vdd_l = min(r.m1.left for r in sP2.regions if r.net == "vdd" and r.cx > ctl[0].x0)
+        cx_vc = _snap_dn(min(ctl[0].x0 - pland // 2, vdd_l - m1b - pad_l // 2))
+        sk.rect("gatpoly_drw", cx_vc - pland // 2, vbar[0], ctl[0].x0, vbar[1])
     sk.poly_contact(cx_vc, y_vc, min_area=False)
     sk.via1(cx_vc, y_vc, "x", "x", lo_area=True)
-    # D: MBLEED gate contact in the gap, tied down to vss
-    gd_ = sD_p.gates[0]
-    cx_bl = (gd_.x0 + gd_.x1) // 2
-    cx_bl -= cx_bl % P._g()
-    sk.rect("gatpoly_drw", gd_.x0, y_hi, gd_.x1, gd_.y0)
-    pad = sk.poly_contact(cx_bl, y_hi, min_area=False)
-    sk.rect("metal1_drw", cx_bl - m1w // 2, y_pt1, cx_bl + m1w // 2, pad.top)
-    # x strap (Metal2) over every x region of C and D
-    xs = [r for r in sC_p.regions + sD_p.regions if r.net == "x"]
-    for r in xs:
-        sk.via1(r.cx, y_xs, "y", "x", lo_area=True)
-    sk.wire("metal2_drw", xs[0].cx, y_xs, xs[-1].cx, y_xs, mnw)
+    # MBLEED: gate contact below its strip, tied to MPD_P's source column (vss)
+    gbl = sP2.gates[-1]
+    pad_hw = c // 2 + du_up(R.m1_c1)
+    cx_bl = _snap_dn(min((gbl.x0 + gbl.x1) // 2, xv - m1w // 2 - m1b - pad_hw))
+    sk.rect("gatpoly_drw", gbl.x0, y_bl, gbl.x1, gbl.y0)
+    sk.rect("gatpoly_drw", cx_bl - pland // 2, y_bl - pland // 2, gbl.x1, y_bl + pland // 2)
+    pad = sk.poly_contact(cx_bl, y_bl, min_area=False)
+    rv = sPD.regions[1].m1
+    sk.rect("metal1_drw", min(pad.left, rv.left), y_bl - m1w // 2, max(pad.right, rv.right), y_bl + m1w // 2)
 
-    # Metal2 tracks: in (edge -> A), out (B -> C -> edge), inb (A -> C), vctrl (full width)
+    # Metal2 on one track L1: in (edge -> c1 -> MPU_N/MPD_P contact), out (MPD_P's drain
+    # -> edge); vctrl full width
     half2 = mnw // 2
-    pin_in = sk.rect("metal2_drw", 0, y_lo - half2, cx_in, y_lo + half2)
-    sk.wire("metal2_drw", cx_outB, y_lo, cx_outC, y_lo, mnw)
-    pin_out = sk.rect("metal2_drw", cx_outC, y_lo - half2, W, y_lo + half2)
-    sk.wire("metal2_drw", cx_inb, y_hi, cx_cinb, y_hi, mnw)
+    assert x_o - v2l >= x_mc + v2l + mnb, "the out track's start collides with the in track"
+    pin_in = sk.rect("metal2_drw", 0, L1 - half2, x_ic, L1 + half2)
+    sk.rect("metal2_drw", x_ic, L1 - half2, x_mc, L1 + half2)
+    pin_out = sk.rect("metal2_drw", x_o, L1 - half2, W, L1 + half2)
     if cut_vctrl:
         # planted fault: the track stops short of the contact on both sides
         gap = mnb + v1
@@ -382,12 +500,12 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     else:
         pin_vc = sk.rect("metal2_drw", 0, y_vc - half2, W, y_vc + half2)
     if short_out:
-        # planted fault: out (its Metal1 column in C) strapped to the vss rail
-        sk.rect("metal1_drw", out_l, y_pt1, out_r, sC_n.regions[0].m1.bottom)
+        # planted fault: out (its Metal1 column) strapped to the vss rail
+        sk.rect("metal1_drw", out_l, y_pt1, out_r, sN.regions[3].m1.bottom)
 
     pins = {"in": ("metal2_drw", pin_in), "out": ("metal2_drw", pin_out),
             "vctrl": ("metal2_drw", pin_vc), "vdd": ("metal1_drw", vdd), "vss": ("metal1_drw", vss)}
-    return ElementGeo(W, y_lo, y_vc, vss, vdd, pins)
+    return ElementGeo(W, L1, y_vc, vss, vdd, pins)
 
 
 def element(layout: kdb.Layout | None = None, *, name: str = CELL, pins: bool = True,
@@ -434,3 +552,76 @@ def figures(corners=None, quick: bool = False) -> list:
     x0, y0, x1, y1 = p.bbox_um()
     return [spec.Figure("element_area", "layout", area_um2(p), stage="layout",
                         note=f"{x1 - x0:.3f} x {y1 - y0:.3f} um (pitch {p.params['width']:.3f} um)")]
+
+
+# ---------------------------------------------------------------------------
+# Post-layout sizing study (the numbers behind the schematic's reasons)
+# ---------------------------------------------------------------------------
+def post_layout(overrides: dict | None, tag: str) -> dict:
+    """Draw the element with the schematic's sizes changed by `overrides` (as
+    xschem.element_subckt takes them, e.g. {'MSW': {'w': 1.7}}), extract it
+    (egret_taps.pex, kit LVS against the overridden netlist) and run the quick delay and
+    energy benches at the short PVT set on the extracted cell.  Returns the figures."""
+    import json as _json
+    from egret_taps import pdk, pex, xschem
+    from egret_taps.benches import pex_element as PE
+    devs = parse_devices(xschem.element_subckt(overrides))
+    work = pdk.BUILD / "element" / "sizing"
+    work.mkdir(parents=True, exist_ok=True)
+    ly = P.new_layout()
+    sk = Sketch()
+    cell = ly.create_cell(CELL)
+    geo = draw(sk, devs)
+    for k, (lay, box) in geo.pins.items():
+        sk.label(lay, k, box)
+    sk.write(ly, cell)
+    gds = work / f"{tag}.gds"
+    ly.write(str(gds))
+    cdl = work / f"{tag}.cdl"
+    cdl.write_text(xschem._apply_overrides(xschem.netlist(CELL, lvs=True).read_text(), overrides))
+    ex = pex.extract(CELL, gds=gds, schematic=cdl, tag=f"_sizing_{tag}")
+    sub = re.search(rf"^\.subckt\s+{CELL}\b.*?^\.ends\b[^\n]*\n?", ex.text, re.S | re.M).group(0)
+    corners = list(pdk.pvt_set("short"))
+    d = PE.run_delay(corners, True, sub, group=f"element_sizing/{tag}_d")
+    en = PE.run_energy(corners, sub, group=f"element_sizing/{tag}_e")
+    x0, y0, x1, y1 = (v * ly.dbu for v in (cell.bbox().left, cell.bbox().bottom, cell.bbox().right,
+                                           cell.bbox().top))
+    out = {"overrides": overrides or {}, "area_um2": round((x1 - x0) * (y1 - y0), 3),
+           "t_rise_min_ps": round(d["typical"]["summary"]["rise_at_0_ps"], 2),
+           "t_fall_ps": round(d["typical"]["summary"]["fall_mean_ps"], 1),
+           "tuning_ratio": {c: round(v["summary"]["tuning_ratio"], 3) for c, v in d.items()},
+           "energy_fj": {c: round(v["energy_edge_fj"], 3) for c, v in en.items()},
+           "energy_limit_fj": {c: round(v["limit_fj"], 3) for c, v in en.items()},
+           "net_c_fF": {k: round(v * 1e15, 3) for k, v in ex.net_c.items()}}
+    (work / f"{tag}.json").write_text(_json.dumps(out, indent=1))
+    return out
+
+
+STUDY = {  # one change at a time from the schematic's sizes
+    "schematic": None,
+    "MCTL_8": {"MCTL": {"w": 8.0, "ng": 4}},
+    "MSW_1.5": {"MSW": {"w": 1.5}}, "MSW_1.7": {"MSW": {"w": 1.7}},
+    "MINV_N_1.0": {"MINV_N": {"w": 1.0}}, "MINV_P_0.3": {"MINV_P": {"w": 0.3}},
+    "MBLEED_L0.16": {"MBLEED": {"l": 0.16}}, "MBLEED_L0.2": {"MBLEED": {"l": 0.2}},
+    "MPD_P_L0.13": {"MPD_P": {"l": 0.13}}, "MPU_N_0.3": {"MPU_N": {"w": 0.3}},
+}
+
+
+def sizing_study(cases: dict | None = None) -> dict:
+    """`python -m egret_taps.layout.element`: post_layout() for each case of STUDY, printed
+    as a table (build/element/sizing/study.json)."""
+    import json as _json
+    from egret_taps import pdk
+    res = {k: post_layout(ov, k) for k, ov in (cases or STUDY).items()}
+    print("| case | t_rise_min [ps] | t_fall [ps] | ratio tt/ss/ff | energy tt/ss/ff [fJ] | area [um^2] |")
+    print("|---|---|---|---|---|---|")
+    for k, r in res.items():
+        print(f"| {k} | {r['t_rise_min_ps']:.2f} | {r['t_fall_ps']:.0f} | "
+              + "/".join(f"{v:.2f}" for v in r["tuning_ratio"].values()) + " | "
+              + "/".join(f"{v:.2f}" for v in r["energy_fj"].values()) + f" | {r['area_um2']:.1f} |")
+    (pdk.BUILD / "element" / "sizing" / "study.json").write_text(_json.dumps(res, indent=1))
+    return res
+
+
+if __name__ == "__main__":
+    sizing_study()
