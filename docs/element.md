@@ -9,20 +9,47 @@ Vctrl = 0 V is the fastest setting and Vctrl = VDD the slowest (only the bleeder
 
 ## Sizes and why (L = 0.13 um unless noted)
 
-The reasons are also written in the schematic. The first-cut sizes came from the
-hand analysis; four were changed after the benches below ran over the short PVT set.
+The reasons are also written in the schematic. The first-cut sizes came from the hand
+analysis; the benches below changed four of them. After parasitic extraction the element
+failed two rows (minimum rising delay 72.0 ps, energy at ff 20.4 fJ), so the layout was
+redrawn for the least wiring capacitance on `in`, `inb` and `out` ([layout.md](layout.md))
+and the element was re-sized **on the extracted cell**: `python -m egret_taps.layout.element`
+draws the layout at the trial sizes, runs the kit LVS against the overridden netlist,
+extracts it (`egret_taps.pex`) and runs the quick delay and energy benches at the short PVT
+set (`element.post_layout`, one change at a time in `element.STUDY`). `ng` in the schematic
+is the number of fingers the layout draws (`element.check_fingers`), so the pre-layout
+models take the folded source/drain areas.
 
-| device | W [um] | first cut | reason |
+| device | W [um] | earlier | reason (post-layout, tt unless noted) |
 |---|---|---|---|
-| MCTL (control pFET) | 4.0 | 4.0 | wider gives a shorter minimum delay (4.5 um: -1 ps), but its gate leakage (~17 pA/um at Vctrl = 0) is what droops the DLL's hold capacitor |
-| MSW (pull-up TG, pMOS) | 1.6 | 2.15 | its gate (on `inb`) and drain (on `out`) are the largest switched capacitance; the first-cut 2.15 um cost ~1.5 fJ per edge at typical for 2 ps |
-| MINV_N / MINV_P (select inverter) | 0.9 / 0.3 | 1.0 / 0.45 | skewed low so that `inb` falls early on a rising input. With MINV_P = 0.45 the next element's inverter conducts while its input crawls up the bleeder-limited tail at Vctrl = VDD: 20.0 fJ at ff 1.32 V 85 C against 18.15 fJ. The cost is falling delay, which has no row |
-| MBLEED (bleeder pFET, gate at vss) | 0.15, L 0.20 | same | bounds the maximum delay and keeps the output full swing at every corner; L = 0.13 gave a ratio of only 3.4 at ff 85 C |
-| MPU_N (pull-up TG, nMOS) | 0.15 | same | minimum width: 0.3 um adds input capacitance for no gain (+0.6 ps, +0.2 fJ) |
-| MPD_N / MPD_P (pull-down TG) | 0.15 / 0.15 | 0.22 / 0.20 | the falling delay is set by MINV_P charging `inb`, and MPD_N still conducts while `inb` falls, fighting the rising edge; at minimum width: -1 ps, -0.2 fJ |
+| MCTL (control pFET) | 12.0, ng 6 | 4.0 | the cheapest delay: its gate is on vctrl (static), so width costs no switched energy; 8 um: +1.9 ps. Its gate current droops the hold capacitor (hand model 0.17 LSB over 1 ms at 12 um, 0.08 at 4 um, limit 0.5); wider lowers the ratio at ff 85 C (node x shares its charge into out at Vctrl = VDD) |
+| MSW (pull-up TG, pMOS) | 1.6, ng 2 | 1.6 (first cut 2.15) | its gate (on `inb`) and drain (on `out`) are the largest switched capacitance: 1.7 um gives -0.9 ps for +0.33 fJ at ff (3.2 % energy margin), 1.5 um +1.1 ps |
+| MINV_N / MINV_P (select inverter) | 0.9, ng 2 / 0.15 | 0.9 / 0.3 (first cut 1.0 / 0.45) | skewed low so that `inb` falls early on a rising input. MINV_P 0.3: +1.2 ps and +0.37 fJ at ff (the next element's inverter conducts while its input crawls up the bleeder-limited tail at Vctrl = VDD), but -22 ps falling delay, which has no row. MINV_N 1.0: -1.0 ps, +0.31 fJ at ff |
+| MBLEED (bleeder pFET, gate at vss) | 0.15, L 0.18 | L 0.20 | bounds the maximum delay; L 0.20: ratio 3.40 at ff and +0.18 fJ at ff; L 0.16: ratio 3.01 at ff |
+| MPU_N (pull-up TG, nMOS) | 0.15 | same | minimum width: 0.3 um gives +0.25 ps, +0.17 fJ at ff |
+| MPD_N (pull-down TG, nMOS) | 0.15 | 0.15 (first cut 0.22) | minimum width: it still conducts while `inb` falls, fighting the rising edge |
+| MPD_P (pull-down TG, pMOS) | 0.15, L 0.35 | L 0.13 (first cut 0.20) | on a falling input it pulls out down against the still-on pull-up until `inb` rises; L 0.13: -23 ps falling delay and -0.3 ps rising, but +0.6 fJ at tt and ff |
 
-The sizing studies ran through `egret_taps.xschem.element_subckt(overrides)`, the same hook
-the planted fault uses, with the bench modules' `run(..., overrides=...)`.
+Sizing study on the extracted element (`python -m egret_taps.layout.element`, quick
+benches, short PVT set; build/element/sizing/study.json):
+
+| case | t_rise_min [ps] | t_fall [ps] | ratio tt/ss/ff | energy tt/ss/ff [fJ] | area [um^2] |
+|---|---|---|---|---|---|
+| schematic sizes | 58.56 | 265 | 3.70/4.42/3.22 | 12.97/10.38/17.25 | 33.2 |
+| MCTL 8 (ng 4) | 60.50 | 265 | 4.13/4.62/3.76 | 13.00/10.38/17.43 | 30.5 |
+| MSW 1.5 | 59.65 | 260 | 3.61/4.30/3.14 | 12.73/10.20/16.93 | 33.0 |
+| MSW 1.7 | 57.63 | 270 | 3.80/4.54/3.29 | 13.20/10.55/17.58 | 33.5 |
+| MINV_N 1.0 | 57.57 | 269 | 3.76/4.50/3.25 | 13.16/10.54/17.56 | 33.5 |
+| MINV_P 0.3 | 59.78 | 243 | 3.76/4.45/3.30 | 13.17/10.48/17.62 | 33.2 |
+| MBLEED L 0.16 | 58.55 | 265 | 3.46/4.16/3.01 | 12.95/10.38/17.07 | 33.1 |
+| MBLEED L 0.20 | 58.58 | 265 | 3.92/4.66/3.40 | 12.99/10.38/17.43 | 33.4 |
+| MPD_P L 0.13 | 58.30 | 242 | 3.69/4.41/3.21 | 13.58/10.73/17.81 | 33.2 |
+| MPU_N 0.3 | 58.81 | 268 | 3.79/4.46/3.33 | 13.11/10.51/17.42 | 33.2 |
+
+The two targets of the post-layout work, t_rise_min <= 57 ps and 5 % energy margin at
+every corner, pull against each other: every change that buys 1 ps (MSW 1.7, MINV_N 1.0)
+costs ~0.3 fJ at ff. The sizes above keep the 5 % energy margin (5.0 % at ff) and reach
+58.6 ps (1.4 ps inside the 60 ps row, 1.6 ps short of the 57 ps target).
 
 ## Benches
 
@@ -71,35 +98,46 @@ The rising delay is flat up to Vctrl ~ 0.3-0.4 V. It steepens where MCTL leaves 
 inversion, and saturates where only the bleeder conducts. The falling delay does not move
 with Vctrl (the pull-down path does not see it).
 
-## Figures over corners (record of the run for this issue; the datasheet regenerates them)
+## Figures over corners (record of the runs for this issue; the datasheet regenerates them)
 
 Project limits from `spec/egret_taps.yaml`; energy limit is 15 fJ x (VDD/1.2 V)^2.
+Schematic (pre-layout): `element_delay.figures` (full sweep), `pytest tests/test_element.py`.
 
 | figure | typical | slow_cold | fast_hot | limit | worst margin |
 |---|---|---|---|---|---|
-| rising delay at Vctrl = 0 [ps] | 56.6 | 94.2 | 37.6 | <= 60 (typical) | 3.4 ps (5.7 %) |
-| rising delay at Vctrl = VDD [ps] | 258.0 | 451.2 | 167.6 | | |
-| tuning ratio | 4.56 | 4.79 | 4.46 | >= 3 | 1.46 (fast_hot) |
-| falling delay [ps] | 190.6 | 317.5 | 136.3 | (no row) | |
-| falling shift [%] | 0.54 | 0.36 | 0.79 | <= 10 | 9.2 |
-| energy per edge, mean [fJ] | 11.78 | 9.28 | 16.25 | 15 / 12.15 / 18.15 | 1.9 fJ (fast_hot, 10 %) |
-| rising / falling edge [fJ] | 15.95 / 7.61 | 12.45 / 6.10 | 22.51 / 9.99 | | |
-| leakage, 16-element line [nA] | 2.69 | 0.25 | 142 | <= 20 (tt 27 C), <= 500 (ff 85 C) | 17.3 nA / 358 nA |
-| leakage, single element [nA] | 0.168 | 0.014 | 8.9 | | |
-| vctrl current, 16 elements, Vctrl = 0 / VDD/2 [nA] | 1.09 / 0.10 | 0.16 / 0.011 | 6.5 / 0.69 | (droop budget) | |
-| jitter rising, min / max delay [ps rms] | 0.09 / 0.58 | 0.25 / 1.28 | 0.05 / 0.44 | (no row) | |
-| jitter falling, min / max delay [ps rms] | 0.18 / 0.20 | 0.62 / 0.65 | 0.11 / 0.10 | | |
-| static check: transient vs .noise, min / max delay | +3.0 / +1.8 % (±4-5 %) | +0.7 / +17 % (±10-11 %) | -1.1 / +2.2 % (±3-3.5 %) | | |
+| rising delay at Vctrl = 0 [ps] | 45.3 | 75.6 | 30.3 | <= 60 (typical) | 14.7 ps |
+| rising delay at Vctrl = VDD [ps] | 166.5 | 335.5 | 96.3 | | |
+| tuning ratio | 3.67 | 4.44 | 3.18 | >= 3 | 0.18 (fast_hot) |
+| falling delay [ps] | 208.4 | 333.2 | 158.4 | (no row) | |
+| falling shift [%] | 0.26 | 0.18 | 0.53 | <= 10 | 9.5 |
+| energy per edge, mean [fJ] | 10.32 | 8.14 | 13.86 | 15 / 12.15 / 18.15 | 4.0 fJ (slow_cold) |
+| rising / falling edge at the worst Vctrl [fJ] | 14.82 / 5.83 | 11.63 / 4.65 | 19.89 / 7.83 | | |
+| leakage, 16-element line [nA] | 4.79 | 0.54 | 167 | <= 20 (tt 27 C), <= 500 (ff 85 C) | 15.2 nA / 333 nA |
+| vctrl current, 16 elements, Vctrl = 0 [nA] | 3.14 | 0.45 | 18.9 | (droop budget) | |
 
-Planted fault (MCTL W = 0.15 um): tuning ratio 2.03 / 1.95 / 2.07. The row fails at all
-three corners.
+Post-layout (`pytest tests/test_pex.py`, quick benches on the extracted cell, RC):
+
+| figure | typical | slow_cold | fast_hot | limit | margin |
+|---|---|---|---|---|---|
+| minimum rising delay [ps] | 58.56 | | | <= 60 | 1.44 ps (2.4 %) |
+| tuning ratio | 3.70 | 4.42 | 3.22 | >= 3 | 0.22 (fast_hot) |
+| falling shift [%] | 0.22 | 0.38 | 0.14 | <= 10 | 9.6 |
+| energy per edge [fJ] | 12.97 | 10.38 | 17.25 | 15 / 12.15 / 18.15 | 13.5 / 14.6 / 5.0 % |
+| leakage, 16-element line [nA] | 4.79 | | 166.8 | <= 20 / <= 500 | 15.2 / 333 |
+
+Magic's netlist of the same layout gives 59.0 ps (ours 58.6 ps). Jitter (typical, the test's
+run): rising 0.10 / 0.44 ps rms at minimum / maximum delay, falling 0.16 / 0.19 ps rms.
+
+Planted fault (MCTL W = 0.15 um, ng 6 kept): tuning ratio 1.00 at all three corners; the
+row fails at all three.
 
 ## Open points for the line and the DLL
 
 * **The falling delay exceeds the locked rising delay.** At lock each element delays its
-  rising edge by 125 ps (2 ns / 16), while the falling delay is 191 ps at typical and 318 ps
-  at slow-cold. Each element therefore shortens a high pulse by t_fall - t_rise: about 1.1 ns
-  over 16 elements at typical and about 3.1 ns at slow-cold. At slow-cold that is more than
+  rising edge by 125 ps (2 ns / 16), while the falling delay is 208 ps at typical and 333 ps
+  at slow-cold before layout (265 ps at typical after extraction). Each element therefore
+  widens a high pulse (and shortens the low phase) by t_fall - t_rise: about 1.3 ns over 16 elements at typical (2.2 ns
+  extracted) and about 3.3 ns at slow-cold. At slow-cold that is more than
   the 2 ns high phase of a 250 MHz reference. The jitter bench ran into this with a 0.6 ns
   half period, where the pulse died after the two driver elements. The line and DLL benches
   need to check pulse survival, or give the line input a longer high phase.
