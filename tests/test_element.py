@@ -136,12 +136,15 @@ def test_leakage_meets_its_rows(rows):
 
 def test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio(rows, delay_curves):
     wmin = pdk.model_wmin(pdk.PMOS)
-    fault = {"MCTL": {"w": wmin}}
+    # the smallest control pFET that can be drawn: one finger at the model's minimum width
+    # (keeping the schematic's 6 fingers would make each 0.025 um, below what can exist)
+    fault = {"MCTL": {"w": wmin, "ng": 1}}
     curves = element_delay.run(SHORT, quick=True, overrides=fault, group="test_element_fault")
     # the runs really simulated the shrunk device
-    deck = (pdk.BUILD / "runs" / ("test_element_fault" + "_MCTL_w" + f"{wmin:g}".replace(".", "p"))
+    from egret_taps.benches import _element as E
+    deck = (pdk.BUILD / "runs" / ("test_element_fault" + E.tag(fault))
             / f"{pdk.TYPICAL.name}_0" / "deck.sp").read_text()
-    assert re.search(rf"^XMCTL .* w={wmin:g}u", deck, re.M)
+    assert re.search(rf"^XMCTL .* w={wmin:g}u", deck, re.M) and re.search(r"^XMCTL .* ng=1\b", deck, re.M)
     figs = [f for f in element_delay.to_figures(curves, SHORT) if f.key == "tuning_ratio"]
     failed = judge_and_print(figs, rows, f"planted fault: MCTL w = {wmin:g} um")
     assert failed, "the planted fault (MCTL at minimum width) was not caught by the tuning-ratio row"

@@ -174,7 +174,10 @@ def test_substitute_replaces_only_the_cell(element):
     sub = pex.extracted_subckt(CELL)
     out = pex.substitute(tb, CELL, sub)
     assert len(re.findall(rf"^\.subckt {CELL}\b", out, re.M)) == 1
-    assert "sg13_lv_pmos w=4u l=0.13u as=" in out and out.count("\nC") > 50
+    # the control pFET appears as LVS extracted it: the schematic's W and L, with S/D areas
+    w_sch = [float(p["w"].rstrip("u")) for n, _, p in xschem.devices(xschem.element_subckt()) if n == "XMCTL"]
+    m = re.search(r"^XMCTL .*sg13_lv_pmos w=([0-9.]+)u l=0\.13u as=", out, re.M)
+    assert m and w_sch and abs(float(m.group(1)) - w_sch[0]) < 1e-6 and out.count("\nC") > 50
     with pytest.raises(pex.PexError):
         pex.substitute(tb, CELL, sub.replace(f".subckt {CELL} in out", f".subckt {CELL} out in", 1))
     with pytest.raises(pex.PexError):

@@ -37,7 +37,7 @@ def simulated_typical() -> dict:
     from ..benches import element_delay, element_energy
     corner = pdk.TYPICAL
     cur = element_delay.run([corner], quick=False, group="analysis_element_delay")[corner.name]
-    fault = element_delay.run([corner], quick=True, overrides={"MCTL": {"w": pdk.model_wmin(pdk.PMOS)}},
+    fault = element_delay.run([corner], quick=True, overrides={"MCTL": {"w": pdk.model_wmin(pdk.PMOS), "ng": 1}},
                               group="analysis_element_delay_fault")[corner.name]
     en = element_energy.run([corner], group="analysis_element_energy")[corner.name]
     p0 = en["points"][0]
