@@ -176,6 +176,16 @@ def model_wmin(device: str = NMOS) -> float:
     return float(m.group(1)) * 1e6
 
 
+def model_fold_lengths(device: str = PMOS) -> tuple[float, float]:
+    """(z1, z2) in um of a MOS subcircuit: the outer and inner source/drain lengths the
+    model's pre-layout areas take for a folded (ng > 1) device."""
+    text = kit_file("libs.tech", "ngspice", "models", "sg13g2_moslv_mod.lib").read_text()
+    m = re.search(rf"\.subckt\s+{device}\b.*?z1=([0-9.eE+-]+)\s+z2=([0-9.eE+-]+)", text, re.S)
+    if not m:
+        raise KitMissing(f"z1/z2 of {device} not found in sg13g2_moslv_mod.lib")
+    return float(m.group(1)) * 1e6, float(m.group(2)) * 1e6
+
+
 # ---------------------------------------------------------------------------
 # Layers (parsed from the kit's DRC layer definitions; never retyped)
 # ---------------------------------------------------------------------------

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from egret_taps import pdk
+from egret_taps import pdk, spec
 from egret_taps.analysis import hand, report
 
 
@@ -29,8 +29,12 @@ def test_literal_topology_has_a_static_path_and_the_chosen_one_does_not():
     v_lock = hand.vctrl_for(hand.LSB, s, d)
     literal = hand.static_current_literal(v_lock, s, d)
     chosen = hand.leakage(s, d)["worst"]
-    assert literal > 1e-6                    # tens of uA per element
-    assert chosen < 1e-9 and literal / chosen > 1e4
+    # the literal element's static current at the lock point, 16 of them, against the line
+    # leakage row (20 nA at tt 27 C): the literal topology breaks the row by orders of
+    # magnitude, the chosen one draws leakage only
+    limit = spec.load()["leak_line_tt27"].project.value * 1e-9
+    assert hand.N_TAPS * literal > 100 * limit
+    assert hand.N_TAPS * chosen < limit and literal / chosen > 1e3
 
 
 def test_gate_driven_alternative_kicks_dc_current_into_the_held_node():

@@ -10,6 +10,8 @@ of the delay element's short benches (egret_taps.benches.pex_element).
   on the extracted netlist, printed beside the schematic figures.
 """
 import math
+
+import numpy as np
 import re
 
 import pytest
@@ -215,3 +217,23 @@ def test_element_post_layout_figures_meet_the_spec(post_figures):
     rows = spec.load()
     failed = [f"{f.key} {f.corner} {f.value:.4g}" for f in post_figures if not f.judged(rows)["passed"]]
     assert not failed, failed
+
+
+# ---------------------------------------------------------------------------
+# Extracted 16-tap line: the lock at every corner of the short set
+# ---------------------------------------------------------------------------
+def test_extracted_line_locks_at_the_short_set():
+    """The DLL must lock the line to 2.0 ns at every corner. The slow end of the control
+    range is set by the bleeder and node x, where the wiring capacitance counts: the
+    schematic line stops short of 2.0 ns at ff 1.32 V 85 C (tests/test_line.py), so the lock
+    is held here, on the extracted line (devices, RC ladders, coupling), at all three."""
+    from egret_taps.benches import _line as L
+    from egret_taps.benches import line_taps, pex_line
+    data = pex_line.run_taps(pdk.pvt_set("short"), group="test_pex_line_taps")
+    L.write_json("test_pex_line_taps_short", data)
+    print("\n== extracted line, lock loop\n" + line_taps.summary_table(data))
+    for name, d in data.items():
+        assert d["locked"] and abs(d["total_ps"] - 2000.0) < 1.0, f"{name}: extracted line not locked ({d['total_ps']:.1f} ps)"
+        assert 0.0 < d["vctrl_lock_v"] < 0.95 * d["vdd"], f"{name}: lock at {d['vctrl_lock_v']:.3f} V, no headroom"
+        steps = np.array(d["rise_step_ps"])
+        assert np.all(steps > 0.9 * d["lsb_ps"]) and np.all(steps < 1.1 * d["lsb_ps"]), f"{name}: {steps}"

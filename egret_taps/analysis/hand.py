@@ -6,14 +6,14 @@ read from the element's netlist (the xschem schematic is the single source).
 
 Element (see docs/analysis.md for the topology decision):
     MINV_N/MINV_P  select inverter  in -> inb
-    MPU_N          pull-up TG nMOS   vdd -> out, gate in
+    MPU_N          pull-up TG nMOS   x -> out,   gate in
     MCTL           control pFET      vdd -> x,   gate vctrl
     MBLEED         bleeder pFET      vdd -> x,   gate vss (bounds the slowest delay)
     MSW            pull-up TG pMOS   x -> out,   gate inb
     MPD_N/MPD_P    pull-down TG      out -> vss, gates inb / in
 
 Models (each one function, pure: device data + sizes -> figure):
-  (a) t_rise = t_inv + C_out * (VDD/2) * (1/I_sw + 1/(I_ctl(Vc) + I_bl))
+  (a) t_rise = t_inv + C_out * (VDD/2) * (1/(I_sw + I_npu) + 1/(I_ctl(Vc) + I_bl))
       t_fall = t_invr + C_out * (VDD/2) / I_pd
   (b) tuning law t_rise(Vc) from the measured pMOS I_D(V_G) curve; ratio t_rise(VDD)/t_rise(0);
       sympy form with the alpha-power law for the slope d t / d Vc.
@@ -55,6 +55,7 @@ class ElementSizes:
     msw: tuple = (2.15, 0.13)
     mpd_n: tuple = (0.22, 0.13)
     mpd_p: tuple = (0.20, 0.13)
+    mctl_ng: int = 1               # MCTL fingers (its drain x is folded inside for even ng)
 
     @property
     def gate_area_mctl(self) -> float:
@@ -72,8 +73,11 @@ def sizes_from_netlist(text: str) -> ElementSizes:
         w = float(m.group(2)) * (1 if m.group(3) else 1e6)
         l = float(m.group(4)) * (1 if m.group(5) else 1e6)
         got[name] = (round(w, 4), round(l, 4))
+        if name == "mctl":
+            ng = re.search(r"\bng\s*=\s*(\d+)", line, re.I)
+            got["mctl_ng"] = int(ng.group(1)) if ng else 1
     fields = {f: got[f] for f in ElementSizes.__dataclass_fields__ if f in got}
-    missing = set(ElementSizes.__dataclass_fields__) - set(fields)
+    missing = set(ElementSizes.__dataclass_fields__) - set(fields) - {"mctl_ng"}
     if missing:
         raise ValueError(f"element netlist lacks devices {sorted(missing)}")
     return ElementSizes(**fields)
@@ -122,8 +126,14 @@ def _sweep(corner, w, l):
     return devices.sweep(corner, w, l)
 
 
+def device_data(corner: pdk.Corner = pdk.TYPICAL, bleeder: tuple | None = None) -> DeviceData:
+    """Device data at `corner`; the bleeder's current at the schematic's MBLEED (W, L)
+    unless `bleeder` is given."""
+    return _device_data(corner, tuple(bleeder or element_sizes().mbleed))
+
+
 @lru_cache(maxsize=None)
-def device_data(corner: pdk.Corner = pdk.TYPICAL, bleeder: tuple = (0.15, 0.20)) -> DeviceData:
+def _device_data(corner: pdk.Corner, bleeder: tuple) -> DeviceData:
     sw = _sweep(corner, 1.0, 0.13)
     p, n = sw["pmos"], sw["nmos"]
     vgs_p = np.array(p["vgs_v"])
@@ -186,8 +196,22 @@ def c_inb(s: ElementSizes, d: DeviceData) -> float:
     return d.cg_p * s.msw[0] + d.cg_n * s.mpd_n[0] + d.cd_n * s.minv_n[0] + d.cd_p * s.minv_p[0]
 
 
+def drain_fold_factor(ng: int) -> float:
+    """Drain junction of a device in ng fingers relative to one finger of the same W: for
+    even ng the drain is the inner regions (area W*z2/2 against W*z1, the model's own
+    pre-layout formula, z1/z2 from the kit); odd ng shares the outer regions half and half."""
+    z1, z2 = pdk.model_fold_lengths(pdk.PMOS)
+    if ng <= 1:
+        return 1.0
+    if ng % 2 == 0:
+        return (z2 / 2) / z1
+    return (z1 + (ng - 1) / 2 * z2) / ng / z1
+
+
 def c_x(s: ElementSizes, d: DeviceData) -> float:
-    return d.cd_p * (s.mctl[0] + s.mbleed[0] + s.msw[0])
+    """Node x: MCTL's drain (folded, x inside), MBLEED's drain, the TG's sources."""
+    return (d.cd_p * (s.mctl[0] * drain_fold_factor(s.mctl_ng) + s.mbleed[0] + s.msw[0])
+            + d.cd_n * s.mpu_n[0])
 
 
 # ---------------------------------------------------------------------------
@@ -214,15 +238,18 @@ SLOPE_FACTOR = (0.5 - (1 - 0.32) / (1 + 1.3)) * 2 / 0.6
 
 
 def t_pull_up(vc, s: ElementSizes, d: DeviceData, c_ext: float = C_EXT, narrow: bool = False):
-    """Output charged to VDD/2 through MSW in series with MCTL || MBLEED (series R add).
-    Left out: node x (precharged to VDD while the output is low) sharing its charge with the
-    output when MSW turns on. It lifts the output by VDD*Cx/(Cx+Cout) at once, which matters
-    most when the pull current is small: the model overestimates the slowest delay."""
+    """Output charged to VDD/2 through the pull-up TG (MSW || MPU_N) in series with
+    MCTL || MBLEED, one time per bottleneck (series R add):
+      t = Cout (VDD/2) / I_TG  +  max(0, (Cout + Cx) VDD/2 - Cx VDD) / I_ctl+bl
+    The first term is the TG charging out with x held near VDD (Vctrl = 0). In the second,
+    node x (precharged to VDD while the output is low) has shared its charge with out and the
+    two rise together on the control devices' current: what bounds the slowest delay
+    (at Vctrl = VDD only the bleeder feeds it)."""
     i_sw = np.interp(0.0, d.vg, d.ip_half) * s.msw[0]
     i_par = i_ctl(vc, s, d, narrow) + d.bleeder_half
-    i_stack = 1 / (1 / i_sw + 1 / i_par)
-    i_npu = d.in_pu_avg * s.mpu_n[0]          # the TG's nMOS half, straight from VDD
-    return c_out(s, d, c_ext) * d.corner.vdd / 2 / (i_stack + i_npu)
+    i_npu = d.in_pu_avg * s.mpu_n[0]          # the TG's nMOS half, also fed from x
+    co, cx, v = c_out(s, d, c_ext), c_x(s, d), d.corner.vdd
+    return co * v / 2 / (i_sw + i_npu) + np.maximum((co + cx) * v / 2 - cx * v, 0.0) / i_par
 
 
 def t_rise(vc, s: ElementSizes, d: DeviceData, c_ext: float = C_EXT, narrow: bool = False):

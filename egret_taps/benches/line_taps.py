@@ -31,7 +31,9 @@ T0 = 0.3e-9              # input rising edge
 T_EDGE = 30e-12
 T_LOCK_STOP = T0 + 2.9e-9
 T_HIGH = 0.6e-9          # pulse used for the falling-edge measurement
-T_FINAL_STOP = T0 + T_HIGH + 17 * 0.36e-9   # falling edge through 17 elements at slow-cold (~0.3 ns each)
+T_FINAL_STOP = T0 + T_HIGH + 17 * 0.5e-9    # falling edge through 17 elements at slow-cold (0.33 ns each
+                                            # pre-layout, 0.42 ns extracted)
+LOCK_TOL_PS = 1.0        # |t16 - t0 - 2.0 ns| below this: the control range reached the lock point
 TSTEP = "10p"            # max time step (5 ps changes the tap times by < 1 ps)
 
 
@@ -58,6 +60,7 @@ def parse(run: spice.RunResult, corner: pdk.Corner) -> dict:
     width = fall - rise
     return {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
             "vctrl_lock_v": run["vlock"], "lock_err_ps": run["lock_err"] * 1e12,
+            "locked": bool(abs(run["lock_err"]) * 1e12 < LOCK_TOL_PS),
             "lock_iterations": int(run.values.get("lock_iter", -1)),
             "total_ps": float((rise[-1] - rise[0]) * 1e12), "lsb_ps": lsb * 1e12,
             "tap_rise_from_tap0_ps": ((rise - rise[0]) * 1e12).tolist(),

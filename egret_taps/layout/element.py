@@ -12,11 +12,11 @@
 Floorplan (x left to right; rows from the bottom: nMOS row, gap, pMOS row, MCTL row, all
 but the nMOS row in the NWell)::
 
-    nMOS   vss|MINV_N|inb|MINV_N|vss|MPD_N|out|MPU_N|vdd~~~~~~~~~~~~~~~~~~>  (one strip)
-    gap    in contact | inb column | out column | in contact | vss col | vdd col
+    nMOS   vss|MINV_N|inb|MINV_N|vss|MPD_N|out|MPU_N|x~~~~~~~~~~~~~~~~~~~~>  (one strip)
+    gap    in contact | inb column | out column | in contact | vss col | x col
     pMOS   MINV_P (vdd|in|inb)       MPD_P (out|in|vss~~~~~~~~>) under
                                      MSW   (x|inb|out|inb|x)
-    MCTL   x|MCTL|vdd|MCTL|x ... |MBLEED|vdd         (MCTL in the schematic's ng fingers)
+    MCTL   vdd|MCTL|x|MCTL|vdd ... |MBLEED|x         (MCTL in the schematic's ng fingers)
 
 The layout is drawn for the least wiring capacitance on the switching nets in, inb and out
 (docs/element.md): one poly column carries in through MINV_N and MINV_P, another through
@@ -24,8 +24,8 @@ MPU_N and MPD_P; one poly column carries inb from MPD_N into MSW, whose two fing
 joined above the row; one Metal1 column joins all four out drains (MSW's drain has one
 contact, next to the gap).  Metal2 in the gap is one track: in (left edge -> the inverter's
 contact -> MPU_N/MPD_P's contact) and out (-> right edge), reached from the out column by a
-Metal1 bridge over MPU_N's contact.  The two supplies that live in the other row (MPU_N's
-vdd, MPD_P's vss) reach their columns right of MSW through their own diffusions continued
+Metal1 bridge over MPU_N's contact.  The two nets that live in the other row (MPU_N's
+x, MPD_P's vss) reach their columns right of MSW through their own diffusions continued
 sideways, so no supply line runs beside out or inb; MBLEED's gate takes the vss column.
 In the MCTL row the x contacts sit at the bottom of the fingers and the vdd contacts at the
 top, so the x and vdd Metal1 strips do not face each other over the finger width; a
@@ -59,7 +59,7 @@ PINS = ["in", "out", "vctrl", "vdd", "vss"]
 TOPOLOGY = {
     "MINV_N": ("inb", "in", "vss", "vss", P.NMOS),
     "MINV_P": ("inb", "in", "vdd", "vdd", P.PMOS),
-    "MPU_N": ("out", "in", "vdd", "vss", P.NMOS),
+    "MPU_N": ("out", "in", "x", "vss", P.NMOS),
     "MCTL": ("x", "vctrl", "vdd", "vdd", P.PMOS),
     "MBLEED": ("x", "vss", "vdd", "vdd", P.PMOS),
     "MSW": ("out", "inb", "x", "vdd", P.PMOS),
@@ -242,18 +242,21 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     wc = fold(D["MCTL"].w, nc)
     N = ([Gate("in", wn, D["MINV_N"].l, "MINV_N"), Gate("in", wn, D["MINV_N"].l, "MINV_N"),
           Gate("inb", D["MPD_N"].w, D["MPD_N"].l, "MPD_N"), Gate("in", D["MPU_N"].w, D["MPU_N"].l, "MPU_N")],
-         ["vss", "inb", "vss", "out", "vdd"])
+         ["vss", "inb", "vss", "out", "x"])
     PA = ([Gate("in", D["MINV_P"].w, D["MINV_P"].l, "MINV_P")], ["vdd", "inb"])
     PS = ([Gate("inb", ws, D["MSW"].l, "MSW"), Gate("inb", ws, D["MSW"].l, "MSW")], ["x", "out", "x"])
     PD = ([Gate("in", D["MPD_P"].w, D["MPD_P"].l, "MPD_P")], ["out", "vss"])
-    p2_regions = ["vdd" if nc % 2 else "x"]
+    # MCTL row: vdd on the outer regions, x inside (what the model's ng folding assumes for
+    # the drain, and the least x junction: x shares its charge into out at Vctrl = VDD);
+    # MBLEED last, its drain (x) the row's end, where MPU_N's x column rises
+    p2_regions = ["x" if nc % 2 else "vdd"]
     p2_gates = []
     for _ in range(nc):
         p2_gates.append(Gate("vctrl", wc, D["MCTL"].l, "MCTL"))
         p2_regions.append(_other(p2_regions[-1]))
-    assert p2_regions[-1] == "x"
+    assert p2_regions[-1] == "vdd"
     p2_gates.append(Gate("vss", D["MBLEED"].w, D["MBLEED"].l, "MBLEED"))
-    p2_regions.append("vdd")
+    p2_regions.append("x")
     P2 = (p2_gates, p2_regions)
     pr = {"N": _probe("n", *N, align="top"), "PA": _probe("p", *PA), "PS": _probe("p", *PS),
           "PD": _probe("p", *PD), "P2": _probe("p", *P2)}
@@ -298,8 +301,8 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     x_mc = _snap_up(out_r + m1b + pad_l // 2)      # in contact of MPU_N/MPD_P, right of it
     v2l = (v1 + 2 * du_up(R.mn_c1)) // 2             # Metal2 via landing half length along x
     x_o = _snap_up(x_mc + 2 * v2l + mnb)            # out: Metal1 bridge down to the track here
-    # vss column (MPD_P's source, MBLEED's gate) right of MSW and of x_o; MPU_N's vdd
-    # column right of it, rising into MBLEED's source, the last region of the MCTL row
+    # vss column (MPD_P's source, MBLEED's gate) right of MSW and of x_o; MPU_N's x
+    # column right of it, rising into MBLEED's drain, the last region of the MCTL row
     x_vs = _snap_up(max(x_o + pad_s // 2 + m1b + m1w // 2,
                         oPS + pr["PS"].regions[2].m1.right + m1b + m1w // 2))
     xv = _snap_up(max(x_vs + m1w + m1b, oN + pr["N"].regions[4].cx,
@@ -365,7 +368,7 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
         _keep_cuts(sk, r, CTL_CONTACTS, "bottom" if r.net == "x" else "top")
     xb = [r.m1 for r in sP2.regions if r.net == "x"]
     y_xs = _snap_dn((max(b.bottom for b in xb) + min(b.top for b in xb)) // 2)   # x strap (Metal2)
-    # MPU_N's vdd contact and MPD_P's vss contact moved right, into their columns
+    # MPU_N's x contact and MPD_P's vss contact moved right, into their columns
     if sN.regions[4].cx != xv:
         _move_contact(sk, sN.regions[4], xv)
     _move_contact(sk, sPD.regions[1], x_vs)

@@ -1,0 +1,556 @@
+"""The DLL's transistor-level cells, described once in Python and written out as xschem
+schematics and symbols (xschem/egret_dll*.sch/.sym).
+
+    python -m egret_taps.dll_cells          rewrite xschem/egret_dll*.sch and .sym
+    spice(cell)                              the cell's .subckt text (same devices, for checks)
+
+The description is the design: each cell is a list of devices (sg13_lv_nmos, sg13_lv_pmos,
+cap_cmim, rppd) and instances of other project cells, with W/L in um. The schematic places
+every device on a grid and names every net with lab_pin labels at the device's pin points,
+so the xschem netlist carries exactly these devices (tests/test_dll.py compares the two).
+Gates and flip-flops are built here from transistors; no kit standard cell is used.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import pdk
+
+SCH_DIR = pdk.REPO / "xschem"
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+@dataclass
+class Mos:
+    name: str
+    kind: str            # "n" or "p"
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float             # um
+    l: float = 0.13      # um
+    m: int = 1
+
+    @property
+    def model(self) -> str:
+        return pdk.NMOS if self.kind == "n" else pdk.PMOS
+
+
+@dataclass
+class Cmim:
+    name: str
+    plus: str
+    minus: str
+    w: float             # um
+    l: float             # um
+    m: int = 1
+
+
+@dataclass
+class Rppd:
+    name: str
+    p: str
+    n: str
+    w: float             # um
+    l: float             # um
+    body: str = "vss"
+    m: int = 1
+
+
+@dataclass
+class Inst:
+    name: str
+    cell: str
+    conn: dict           # pin -> net
+
+
+@dataclass
+class Cell:
+    name: str
+    pins: list           # [(pin, dir)] dir in {"in", "out", "inout"}; order = symbol/subckt order
+    body: list = field(default_factory=list)
+    doc: str = ""
+
+    def add(self, *items):
+        self.body.extend(items)
+        return self
+
+
+CELLS: dict[str, Cell] = {}
+
+
+def cell(name, pins, doc=""):
+    c = Cell(name, pins, [], doc)
+    CELLS[name] = c
+    return c
+
+
+def _sym_file_pins(name: str) -> list:
+    """(pin, dir, x, y) of a symbol drawn elsewhere in the project (xschem/<name>.sym)."""
+    text = (SCH_DIR / f"{name}.sym").read_text()
+    out = []
+    for m in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)", text, re.M):
+        x1, y1, x2, y2 = map(float, m.group(1, 2, 3, 4))
+        out.append((m.group(5), m.group(6), round((x1 + x2) / 2), round((y1 + y2) / 2)))
+    if not out:
+        raise ValueError(f"no pins in {name}.sym")
+    return out
+
+
+def cell_pins(name: str) -> list:
+    """[(pin, dir)] of a project cell: one described here, or a symbol drawn by hand."""
+    if name in CELLS:
+        return CELLS[name].pins
+    return [(p, d) for p, d, _x, _y in _sym_file_pins(name)]
+
+
+def _um(x: float) -> str:
+    return f"{x:g}u"
+
+
+# ---------------------------------------------------------------------------
+# SPICE text of a cell (the same devices the xschem netlist carries)
+# ---------------------------------------------------------------------------
+def spice(c: Cell) -> str:
+    out = [f".subckt {c.name} " + " ".join(p for p, _ in c.pins)]
+    for it in c.body:
+        out.append(_spice_line(it))
+    out.append(f".ends {c.name}")
+    return "\n".join(out) + "\n"
+
+
+def _spice_line(it) -> str:
+    if isinstance(it, Mos):
+        return (f"X{it.name} {it.d} {it.g} {it.s} {it.b} {it.model} w={_um(it.w)} l={_um(it.l)} "
+                f"ng=1 m={it.m}")
+    if isinstance(it, Cmim):
+        return f"X{it.name} {it.plus} {it.minus} cap_cmim w={it.w:g}e-6 l={it.l:g}e-6 m={it.m}"
+    if isinstance(it, Rppd):
+        return f"X{it.name} {it.p} {it.n} {it.body} rppd w={it.w:g}e-6 l={it.l:g}e-6 m={it.m} b=0"
+    if isinstance(it, Inst):
+        pins = [p for p, _ in cell_pins(it.cell)]
+        return f"{it.name} " + " ".join(it.conn[p] for p in pins) + f" {it.cell}"
+    raise TypeError(it)
+
+
+def spice_all(top: str) -> str:
+    """The .subckt of `top` and of every project cell below it (children first)."""
+    seen, order = set(), []
+
+    def walk(name):
+        if name in seen or name not in CELLS:
+            return
+        seen.add(name)
+        for it in CELLS[name].body:
+            if isinstance(it, Inst):
+                walk(it.cell)
+        order.append(name)
+
+    walk(top)
+    return "".join(spice(CELLS[n]) for n in order)
+
+
+# ---------------------------------------------------------------------------
+# xschem schematic and symbol
+# ---------------------------------------------------------------------------
+_MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+_MOS_PINS_P = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
+GRID = 240
+
+
+def _lab(x, y, net, k, right=True):
+    return (f"C {{lab_pin.sym}} {x} {y} {2 if right else 0} 0 "
+            f"{{name=l{k} sig_type=std_logic lab={net}}}\n")
+
+
+def _sym_pins(c: Cell):
+    """Pin positions of the generated symbol: inputs left, outputs right, vdd top, vss bottom,
+    other inouts right (below the outputs)."""
+    ins = [p for p, d in c.pins if d == "in"]
+    outs = [p for p, d in c.pins if d == "out"] + [p for p, d in c.pins if d == "inout" and p not in ("vdd", "vss")]
+    n = max(len(ins), len(outs), 1)
+    h = 20 * (n + 1)
+    pos = {}
+    for i, p in enumerate(ins):
+        pos[p] = (-100, -h // 2 + 20 * (i + 1))
+    for i, p in enumerate(outs):
+        pos[p] = (100, -h // 2 + 20 * (i + 1))
+    if any(p == "vdd" for p, _ in c.pins):
+        pos["vdd"] = (0, -h // 2 - 20)
+    if any(p == "vss" for p, _ in c.pins):
+        pos["vss"] = (0, h // 2 + 20)
+    return pos, h
+
+
+def symbol(c: Cell) -> str:
+    pos, h = _sym_pins(c)
+    out = ["v {xschem version=3.4.7 file_version=1.2}",
+           "G {}",
+           'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+           "V {}", "S {}", "E {}"]
+    top, bot = -h // 2, h // 2
+    out += [f"L 4 -80 {top} 80 {top} {{}}", f"L 4 -80 {bot} 80 {bot} {{}}",
+            f"L 4 -80 {top} -80 {bot} {{}}", f"L 4 80 {top} 80 {bot} {{}}"]
+    texts = []
+    for p, d in c.pins:
+        x, y = pos[p]
+        if x < 0:
+            out.append(f"L 4 -100 {y} -80 {y} {{}}")
+            texts.append(f"T {{{p}}} -75 {y - 6} 0 0 0.15 0.15 {{}}")
+        elif x > 0:
+            out.append(f"L 4 80 {y} 100 {y} {{}}")
+            texts.append(f"T {{{p}}} 75 {y - 6} 0 1 0.15 0.15 {{}}")
+        elif y < 0:
+            out.append(f"L 4 0 {y} 0 {top} {{}}")
+            texts.append(f"T {{{p}}} 3 {top + 2} 0 0 0.15 0.15 {{}}")
+        else:
+            out.append(f"L 4 0 {bot} 0 {y} {{}}")
+            texts.append(f"T {{{p}}} 3 {bot - 14} 0 0 0.15 0.15 {{}}")
+        out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir={d}}}")
+    out += texts
+    out.append(f"T {{@symname}} -60 -6 0 0 0.2 0.2 {{}}")
+    out.append(f"T {{@name}} 40 {top - 20} 0 0 0.2 0.2 {{}}")
+    return "\n".join(out) + "\n"
+
+
+def schematic(c: Cell) -> str:
+    out = [HEADER]
+    if c.doc:
+        text = c.doc.replace("{", "(").replace("}", ")")
+        out.append(f"T {{{text}}} -200 -400 0 0 0.3 0.3 {{}}\n")
+    k = 0
+    for i, (p, d) in enumerate(c.pins):
+        sym = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}[d]
+        out.append(f"C {{{sym}}} -200 {-300 + 40 * i} 0 0 {{name=p{i} lab={p}}}\n")
+    ncol = 6
+    for i, it in enumerate(c.body):
+        x0, y0 = (i % ncol) * GRID, (i // ncol) * GRID
+        if isinstance(it, Mos):
+            pins = _MOS_PINS if it.kind == "n" else _MOS_PINS_P
+            out.append(f"C {{sg13g2_pr/{it.model}.sym}} {x0} {y0} 0 0 {{name={it.name}\nl={_um(it.l)}\n"
+                       f"w={_um(it.w)}\nng=1\nm={it.m}\nmodel={it.model}\nspiceprefix=X\n}}\n")
+            for pin, (dx, dy) in pins.items():
+                out.append(_lab(x0 + dx, y0 + dy, getattr(it, pin), k, dx > 0 or pin == "b"))
+                k += 1
+        elif isinstance(it, Cmim):
+            out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0} {y0} 0 0 {{name={it.name}\nmodel=cap_cmim\n"
+                       f"w={it.w:g}e-6\nl={it.l:g}e-6\nm={it.m}\nspiceprefix=X\n}}\n")
+            out.append(_lab(x0, y0 - 30, it.plus, k)); k += 1
+            out.append(_lab(x0, y0 + 30, it.minus, k)); k += 1
+        elif isinstance(it, Rppd):
+            out.append(f"C {{sg13g2_pr/rppd.sym}} {x0} {y0} 0 0 {{name={it.name}\nw={it.w:g}e-6\n"
+                       f"l={it.l:g}e-6\nmodel=rppd\nbody={it.body}\nspiceprefix=X\nb=0\nm={it.m}\n}}\n")
+            out.append(_lab(x0, y0 - 30, it.p, k)); k += 1
+            out.append(_lab(x0, y0 + 30, it.n, k)); k += 1
+        elif isinstance(it, Inst):
+            if it.cell in CELLS:
+                sub_pins = CELLS[it.cell].pins
+                pos, _ = _sym_pins(CELLS[it.cell])
+            else:
+                spins = _sym_file_pins(it.cell)
+                sub_pins = [(p, d) for p, d, _x, _y in spins]
+                pos = {p: (x, y) for p, _d, x, y in spins}
+            if set(it.conn) != {p for p, _ in sub_pins}:
+                raise ValueError(f"{it.name}: pins {sorted(it.conn)} != {it.cell}'s {sorted(p for p, _ in sub_pins)}")
+            out.append(f"C {{{it.cell}.sym}} {x0} {y0} 0 0 {{name={it.name}}}\n")
+            for p, _d in sub_pins:
+                dx, dy = pos[p]
+                out.append(_lab(x0 + dx, y0 + dy, it.conn[p], k, dx >= 0)); k += 1
+        else:
+            raise TypeError(it)
+    return "".join(out)
+
+
+def write_all(cells=None, folder: Path | None = None) -> list[Path]:
+    paths = []
+    folder = Path(folder or SCH_DIR)
+    for c in (cells or CELLS.values()):
+        for suffix, text in ((".sch", schematic(c)), (".sym", symbol(c))):
+            p = folder / f"{c.name}{suffix}"
+            p.write_text(text)
+            paths.append(p)
+    return paths
+
+
+# ---------------------------------------------------------------------------
+# Gate helpers (static CMOS from transistors)
+# ---------------------------------------------------------------------------
+def inv(c: Cell, name, a, y, wn=0.3, wp=0.6, l=0.13, vdd="vdd", vss="vss"):
+    c.add(Mos(f"{name}_N", "n", y, a, vss, vss, wn, l), Mos(f"{name}_P", "p", y, a, vdd, vdd, wp, l))
+
+
+def nand2(c: Cell, name, a, b, y, wn=0.4, wp=0.5, vdd="vdd", vss="vss"):
+    m = f"{name}_m"
+    c.add(Mos(f"{name}_NA", "n", y, a, m, vss, wn), Mos(f"{name}_NB", "n", m, b, vss, vss, wn),
+          Mos(f"{name}_PA", "p", y, a, vdd, vdd, wp), Mos(f"{name}_PB", "p", y, b, vdd, vdd, wp))
+
+
+def nor2(c: Cell, name, a, b, y, wn=0.3, wp=1.0, vdd="vdd", vss="vss"):
+    m = f"{name}_m"
+    c.add(Mos(f"{name}_NA", "n", y, a, vss, vss, wn), Mos(f"{name}_NB", "n", y, b, vss, vss, wn),
+          Mos(f"{name}_PA", "p", m, a, vdd, vdd, wp), Mos(f"{name}_PB", "p", y, b, m, vdd, wp))
+
+
+def tgate(c: Cell, name, a, y, en, enb, wn=0.3, wp=0.3, l=0.13, vdd="vdd", vss="vss"):
+    c.add(Mos(f"{name}_N", "n", y, en, a, vss, wn, l), Mos(f"{name}_P", "p", y, enb, a, vdd, wp, l))
+
+
+# ===========================================================================
+# The DLL's cells
+# ===========================================================================
+def _dffr():
+    """Static master-slave flip-flop, rising-edge, asynchronous active-high reset.
+    Master: TG (clock low) into m1, m2 = NAND(m1, R_b), kept by INV + TG (clock high).
+    Slave:  TG (clock high) m2 into s1, Q = NOR(s1, R), kept by INV + TG (clock low).
+    R forces m2 = 1 and Q = 0; with either clock level every latch node then agrees with
+    Q = 0 (s1 = 1 through the open slave gate or its keeper), so the release is clean."""
+    c = cell("egret_dll_dffr", [("d", "in"), ("ck", "in"), ("r", "in"), ("q", "out"), ("qb", "out"),
+                                ("vdd", "inout"), ("vss", "inout")],
+             "egret_dll_dffr: rising-edge D flip-flop with asynchronous reset (r high: q = 0), transistor level")
+    inv(c, "ICK", "ck", "ckb", wn=0.2, wp=0.3)
+    inv(c, "ICK2", "ckb", "ckd", wn=0.3, wp=0.5)
+    tgate(c, "T1", "d", "m1", "ckb", "ckd", wn=0.3, wp=0.3)
+    inv(c, "IRB", "r", "rb", wn=0.2, wp=0.3)
+    nand2(c, "NM", "m1", "rb", "m2", wn=0.4, wp=0.4)
+    inv(c, "IFM", "m2", "m1f", wn=0.15, wp=0.15)
+    tgate(c, "T2", "m1f", "m1", "ckd", "ckb", wn=0.15, wp=0.15)
+    tgate(c, "T3", "m2", "s1", "ckd", "ckb", wn=0.3, wp=0.3)
+    nor2(c, "NS", "s1", "r", "q", wn=0.4, wp=1.0)
+    inv(c, "IFS", "q", "s1f", wn=0.15, wp=0.15)
+    tgate(c, "T4", "s1f", "s1", "ckb", "ckd", wn=0.15, wp=0.15)
+    inv(c, "IQB", "q", "qb", wn=0.3, wp=0.5)
+    return c
+
+
+def nand3(c: Cell, name, a, b, cc, y, wn=0.6, wp=0.5, vdd="vdd", vss="vss"):
+    m1, m2 = f"{name}_m1", f"{name}_m2"
+    c.add(Mos(f"{name}_NA", "n", y, a, m1, vss, wn), Mos(f"{name}_NB", "n", m1, b, m2, vss, wn),
+          Mos(f"{name}_NC", "n", m2, cc, vss, vss, wn),
+          Mos(f"{name}_PA", "p", y, a, vdd, vdd, wp), Mos(f"{name}_PB", "p", y, b, vdd, vdd, wp),
+          Mos(f"{name}_PC", "p", y, cc, vdd, vdd, wp))
+
+
+def _pd():
+    """Windowed single-edge phase detector, rising edges only, two set/reset latches.
+      L16: set by tap16 high, cleared by wrst      LT: set by the target high, cleared by wrst
+      up = L16 AND NOT LT_d     dn = LT AND NOT L16_d     (_d: the latch output 2 inverters later)
+    Line too fast (tap16 first): up lasts from tap16 to the target (+ t_ov), no dn.
+    Line too slow: dn from the target to tap16 (+ t_ov); no tap16 edge in the window: dn until
+    wrst (reads as too slow). Near lock both pulse for t_ov (the inverter pair), so the pump
+    always switches fully and the detector has no dead zone. wrst holds both latches clear
+    outside the window (see egret_dll_seq)."""
+    c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"),
+                              ("up", "out"), ("dn", "out"), ("vdd", "inout"), ("vss", "inout")],
+             "egret_dll_pd: windowed single-edge phase detector (set/reset latches). up: tap16 before the "
+             "target; dn: target first, or no tap16 edge before the window closes (wrst).")
+    # L16 latch: l16 = NOR(wrst, l16b), l16b = NOR(tap16, l16)
+    nor2(c, "NL1", "wrst", "l16b", "l16", wn=0.3, wp=0.6)
+    nor2(c, "NL2", "tap16", "l16", "l16b", wn=0.3, wp=0.6)
+    nor2(c, "NT1", "wrst", "ltb", "lt", wn=0.3, wp=0.6)
+    nor2(c, "NT2", "tgt", "lt", "ltb", wn=0.3, wp=0.6)
+    inv(c, "IDL", "l16", "l16_1", wn=0.3, wp=0.6)
+    inv(c, "IDT", "lt", "lt_1", wn=0.3, wp=0.6)
+    # overlap delay: 3 inverters
+    for src, dst in (("l16_1", "l16_d"), ("lt_1", "lt_d")):
+        a, b = f"{dst}_a", f"{dst}_b"
+        inv(c, f"I{dst}A", src, a, wn=0.2, wp=0.3, l=T_OV_L)
+        inv(c, f"I{dst}B", a, b, wn=0.2, wp=0.3, l=T_OV_L)
+        inv(c, f"I{dst}C", b, dst, wn=0.2, wp=0.3, l=T_OV_L)
+    # up = l16 AND NOT lt_d = NOR(l16_1, lt_d);  dn = lt AND NOT l16_d = NOR(lt_1, l16_d)
+    # (l16_1 = NOT l16 from the delay chain: the latch's other output is not a complement while
+    # its set input is still high, e.g. tap16 still high when wrst clears the latch)
+    nor2(c, "NU", "l16_1", "lt_d", "up", wn=0.4, wp=1.2)
+    nor2(c, "ND", "lt_1", "l16_d", "dn", wn=0.4, wp=1.2)
+    return c
+
+
+T_OV_L = 0.3     # um, length of the overlap inverters (both pump branches on for ~t_ov near lock)
+
+
+def _seq():
+    """Sequencer: reference division, launch and target gating, comparison window, and the
+    calibrate burst.
+      q1, q2  2-bit Johnson counter on reference FALLING edges (q1 <- not q2, q2 <- q1):
+              states 00 -> 10 -> 11 -> 01, 4 ns each, so one comparison every 16 ns
+      lin     = ref AND s0 (s0 = q1 AND q2): the line input is high for the reference half period that
+              starts with the rising edge inside state 11 (s0), once per 16 ns; the falling
+              edge has 14 ns to clear the line at every corner
+      st      = s0 sampled on the reference rising edge (high 0..4 ns after a launch)
+      tgt_pre = ref_b AND st: rises on the reference falling edge 2.0 ns after the launch
+      wrst    = NOT (q2 AND run): detector cleared 6..14 ns after the launch (window -2..6 ns)
+      run     set/reset latch: set by cal (a pulse from the system), reset by the burst timer
+      timer   a pMOS of the pump's bias mirror charges C_T from 0 while running; the
+              inverter pair trips at ~VDD/2 (t_burst ~ C_T VDD/2 / I_T) and ends the burst;
+              C_T is discharged while idle
+    The hold switch closes only after a delayed copy of run agrees (sw_on = run AND run_d) and
+    the middle-node keeper is on only when both are low (keep = NOR(run, run_d)): never both."""
+    pins = [("ref", "in"), ("cal", "in"), ("vbp", "in"), ("lin", "out"), ("tgt_pre", "out"), ("wrst", "out"),
+            ("run", "out"), ("sw_on", "out"), ("sw_onb", "out"), ("keep", "out"), ("keepb", "out"),
+            ("done", "out"), ("vdd", "inout"), ("vss", "inout")]
+    c = cell("egret_dll_seq", pins,
+             "egret_dll_seq: reference divider (launch every 16 ns), launch/target gating, window reset, "
+             "calibrate burst timer and hold sequencing (non-overlapping hold switch / keeper controls)")
+    inv(c, "IR", "ref", "ref_b", wn=0.3, wp=0.6)
+    c.add(Inst("XF1", "egret_dll_dffr", dict(d="q2b", ck="ref_b", r="idle", q="q1", qb="q1b", vdd="vdd", vss="vss")),
+          Inst("XF2", "egret_dll_dffr", dict(d="q1", ck="ref_b", r="idle", q="q2", qb="q2b", vdd="vdd", vss="vss")),
+          Inst("XFT", "egret_dll_dffr", dict(d="s0", ck="ref", r="idle", q="st", qb="stb", vdd="vdd", vss="vss")))
+    nand2(c, "NS0", "q1", "q2", "s0b", wn=0.3, wp=0.3)
+    inv(c, "IS0", "s0b", "s0", wn=0.3, wp=0.6)
+    # launch and target through the same gate and the same edge (NOR2, output rising on a
+    # falling input), each NOR driven by an equal inverter of a phase splitter:
+    #   ref -> 2 buffer inverters -> refi;  refi -> INV -> INV -> rp (in phase, falls at ref fall)
+    #                                       refi -> TG (always on) -> INV -> rn (falls at ref rise)
+    # The always-on transmission gate stands in for the first inverter of the in-phase branch,
+    # so both edges pass two stages of about equal delay (a single-ended reference edge pair
+    # otherwise needs one inversion more on one side).
+    inv(c, "IB1", "ref", "ref_i1", wn=0.3, wp=0.6)
+    inv(c, "IB2", "ref_i1", "refi", wn=0.6, wp=1.2)
+    inv(c, "IS1", "refi", "rp_1", wn=SPL_WN, wp=SPL_WP)
+    inv(c, "IS2", "rp_1", "rp", wn=0.8, wp=1.6)
+    tgate(c, "TS1", "refi", "rn_1", "vdd", "vss", wn=SPL_TG, wp=SPL_TG)
+    inv(c, "IS3", "rn_1", "rn", wn=0.8, wp=1.6)
+    nor2(c, "NL", "rn", "s0b", "lin", wn=0.3, wp=NOR_WP)
+    nor2(c, "NT", "rp", "stb", "tgt_pre", wn=0.3, wp=NOR_WP)
+    # window reset
+    nand2(c, "NW", "q2", "run", "wrst", wn=0.3, wp=0.3)
+    # run latch (NOR set/reset): run = NOR(tend, done), done = NOR(cal, run)
+    nor2(c, "NR1", "tend", "done", "run", wn=0.3, wp=0.6)
+    nor2(c, "NR2", "cal", "run", "done", wn=0.3, wp=0.6)
+    inv(c, "IRUN", "run", "idle", wn=0.3, wp=0.6)
+    # burst timer
+    c.add(Mos("MTI", "p", "vt", "vbp", "vdd", "vdd", 0.15, T_L),
+          Mos("MTR", "n", "vt", "idle", "vss", "vss", 0.3, 0.13),
+          Cmim("CT", "vt", "vss", T_CW, T_CW))
+    inv(c, "IT1", "vt", "vt_b", wn=0.15, wp=0.15, l=1.0)
+    inv(c, "IT2", "vt_b", "tend", wn=0.3, wp=0.6)
+    # delayed run and the non-overlapping hold switch / keeper controls
+    inv(c, "ID0", "run", "rd0", wn=0.15, wp=0.15, l=1.0)
+    inv(c, "ID1", "rd0", "rd1", wn=0.15, wp=0.15, l=1.0)
+    nand2(c, "NSW", "run", "rd1", "sw_onb", wn=0.3, wp=0.3)
+    inv(c, "ISW", "sw_onb", "sw_on", wn=0.3, wp=0.6)
+    nor2(c, "NK", "run", "rd1", "keep", wn=0.3, wp=0.6)
+    inv(c, "IK", "keep", "keepb", wn=0.3, wp=0.6)
+    return c
+
+
+SPL_WN, SPL_WP = 0.4, 0.8           # um, phase splitter: first inverter of the in-phase branch
+SPL_TG = 0.8                        # um, phase splitter: the always-on TG of the other branch
+NOR_WP = 1.6                        # um, launch and target NOR2 (series pMOS)
+T_L = 6.0                          # um, burst-timer current source length
+T_CW = 36.0                         # um, burst-timer cap_cmim side (~2 pF)
+
+
+def _cp(i_units=28, wn_unit=8.0, ln=2.0, wp_unit=16.0, lp=1.0, r_l=27.0):
+    """Charge pump, switches on the supply side of the current sources (the sources' drains
+    stay on the output, so no charge is shared into vcp when a switch closes).
+      bias (only while en): rppd from vdd to the nMOS diode MBN (one unit) -> vbn;
+      MBN2 (one unit) into the pMOS diode MBP (one unit) -> vbp; each diode has an always-on
+      replica of its branch's switch in series, so the mirrors see the same source voltages.
+      up : MPSW (gate up_drv, low = on) -> MPSRC (i_units pMOS units, gate vbp) -> vcp
+      dn : MNSRC (i_units nMOS units, gate vbn) -> MNSW (gate dn_drv) -> vss
+    When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
+    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("en", "in"), ("vcp", "out"), ("vbp", "out"),
+                              ("vdd", "inout"), ("vss", "inout")],
+             "egret_dll_cp: charge pump, source-side switches, rppd-referenced bias enabled by en")
+    inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
+    # switch drivers: up -> up_drv (inverted, drives the pMOS switch), dn -> dn_drv (2 inverters)
+    inv(c, "IU", "up", "up_drv", wn=1.0, wp=2.0)
+    inv(c, "ID1", "dn", "dn_1", wn=0.3, wp=0.6)
+    inv(c, "ID2", "dn_1", "dn_drv", wn=1.0, wp=2.0)
+    # reference branch
+    c.add(Mos("MPEN", "p", "ra", "enb", "vdd", "vdd", 2.0, 0.13),
+          Rppd("RB", "ra", "vbn", 0.5, r_l),
+          Mos("MBN", "n", "vbn", "vbn", "sbn", "vss", wn_unit, ln),
+          Mos("MBNSW", "n", "sbn", "en", "vss", "vss", WN_SW / i_units, 0.13),
+          Mos("MBNOFF", "n", "vbn", "enb", "vss", "vss", 0.3, 0.13),
+          Mos("MBN2", "n", "vbp", "vbn", "sbn2", "vss", wn_unit, ln),
+          Mos("MBN2SW", "n", "sbn2", "en", "vss", "vss", WN_SW / i_units, 0.13),
+          Mos("MBP", "p", "vbp", "vbp", "sbp", "vdd", wp_unit, lp),
+          Mos("MBPSW", "p", "sbp", "vss", "vdd", "vdd", WP_SW / i_units, 0.13),
+          Mos("MBPOFF", "p", "vbp", "en", "vdd", "vdd", 0.3, 0.13),
+          # bias decoupling (MOS gate capacitors)
+          Mos("MCBN", "n", "vss", "vbn", "vss", "vss", 20.0, 10.0),
+          Mos("MCBP", "p", "vdd", "vbp", "vdd", "vdd", 20.0, 10.0),
+          # output branches
+          Mos("MPSW", "p", "nu", "up_drv", "vdd", "vdd", WP_SW / i_units, 0.13, i_units),
+          Mos("MPSRC", "p", "vcp", "vbp", "nu", "vdd", wp_unit, lp, i_units),
+          Mos("MNSRC", "n", "vcp", "vbn", "nd", "vss", wn_unit, ln, i_units),
+          Mos("MNSW", "n", "nd", "dn_drv", "vss", "vss", WN_SW / i_units, 0.13, i_units))
+    return c
+
+
+WN_SW = 8.0      # um, DN switch
+WP_SW = 16.0     # um, UP switch
+
+
+def _hold():
+    """Hold switch and middle-node keeper (a T-switch whose middle node is the pump output).
+      SW: transmission gate vcp <-> vctrl, closed while calibrating (sw_on).
+      keeper (hold only): vcp is tied through KSW to a mid-rail node made by a stack of
+      long-channel diode-connected devices (2 pMOS over 2 nMOS, sub-threshold, nA), so during
+      hold both devices of SW see a strongly negative V_GS whatever the held voltage is, and
+      the pump's off-state leakage cannot drag vcp to a rail."""
+    c = cell("egret_dll_hold", [("vcp", "inout"), ("vctrl", "inout"), ("sw_on", "in"), ("sw_onb", "in"),
+                                ("keep", "in"), ("keepb", "in"), ("vdd", "inout"), ("vss", "inout")],
+             "egret_dll_hold: hold transmission gate vcp-vctrl and the mid-rail keeper of vcp during hold")
+    tgate(c, "SW", "vcp", "vctrl", "sw_on", "sw_onb", wn=SW_W, wp=SW_W, l=0.13)
+    c.add(Mos("KP1", "p", "k1", "k1", "vdd", "vdd", 0.15, KL),
+          Mos("KP2", "p", "vmid", "vmid", "k1", "vdd", 0.15, KL),
+          Mos("KN2", "n", "vmid", "vmid", "k2", "vss", 0.15, KL),
+          Mos("KN1", "n", "k2", "k2", "vss", "vss", 0.15, KL))
+    tgate(c, "KSW", "vmid", "vcp", "keep", "keepb", wn=0.3, wp=0.3)
+    return c
+
+
+SW_W = 1.0       # um, hold switch devices
+KL = 4.0         # um, keeper device length
+
+
+def _top():
+    """The DLL: sequencer, phase detector, charge pump, hold switch + keeper, the cap_cmim hold
+    capacitor on vctrl, and the target path's replica element.
+    Target path: tgt_pre -> XR (an egret_element at vctrl, like the line's first dummy D0) ->
+    tgt, loaded like a tap (the next element XRL, one NAND2 input as the tap multiplexer's,
+    ~2 fF of cap_cmim) and the detector's input, so the target edge carries the same delay as
+    the launch edge's way to tap0."""
+    c = cell("egret_dll", [("ref", "in"), ("cal", "in"), ("tap16", "in"), ("lin", "out"),
+                           ("done", "out"), ("vctrl", "inout"), ("vdd", "inout"), ("vss", "inout")],
+             "egret_dll: single-edge DLL of the 16-tap line (calibrate burst, then hold on cap_cmim)")
+    s = dict(vdd="vdd", vss="vss")
+    c.add(Inst("XSEQ", "egret_dll_seq", dict(ref="ref", cal="cal", vbp="vbp", lin="lin", tgt_pre="tgt_pre", wrst="wrst",
+                                              run="run", sw_on="sw_on", sw_onb="sw_onb", keep="keep",
+                                              keepb="keepb", done="done", **s)),
+          Inst("XR", "egret_element", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
+          Inst("XRL", "egret_element", dict(**{"in": "tgt"}, out="tgt_l", vctrl="vctrl", **s)),
+          # the load of a tap in the tile besides the next element: one NAND2 input of the tap
+          # multiplexer (0.42/0.42 um) and ~2 fF of wiring
+          Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
+          Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
+          Cmim("CR", "tgt", "vss", CR_W, CR_W),
+          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", **s)),
+          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", en="run", vcp="vcp", vbp="vbp", **s)),
+          Inst("XHOLD", "egret_dll_hold", dict(vcp="vcp", vctrl="vctrl", sw_on="sw_on", sw_onb="sw_onb",
+                                                keep="keep", keepb="keepb", **s)),
+          Cmim("CHOLD", "vctrl", "vss", C_HOLD_W, C_HOLD_W, C_HOLD_M))
+    return c
+
+
+CR_W = 1.15      # um, ~2 fF of cap_cmim on the target node (wiring allowance of a tap)
+C_HOLD_W = 70.0   # um, one cap_cmim unit (MIM.g: at most 5625 um^2 per device)
+C_HOLD_M = 8      # units
+
+
+def build():
+    CELLS.clear()
+    _dffr(); _pd(); _seq(); _cp(); _hold(); _top()
+    return CELLS
+
+
+if __name__ == "__main__":
+    build()
+    for p in write_all():
+        print(p.relative_to(pdk.REPO))
