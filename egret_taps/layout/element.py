@@ -453,14 +453,15 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     # x: the MSW sources rise into the nearest x regions of the MCTL strip (a jog in the
     # gap between the rows); a Metal2 strap joins the x regions
     xs = [r for r in sP2.regions if r.net == "x"]
+    pads = {id(r): sk.via1(r.cx, y_xs, "y", "x")[0] for r in xs}
     for r in (sPS.regions[0], sPS.regions[2]):
         t = min(xs, key=lambda q: abs(q.cx - r.cx))
         vline(r, r.m1.bottom, y_xj + m1w // 2)
         sk.rect("metal1_drw", min(r.m1.left, t.m1.left), y_xj - m1w // 2, max(r.m1.right, t.m1.right), y_xj + m1w // 2)
         vline(t, y_xj - m1w // 2, t.m1.top)
-    xs = [r for r in sP2.regions if r.net == "x"]
-    for r in xs:
-        sk.via1(r.cx, y_xs, "y", "x")
+        # the via landing is wider than the strip: fill down to the jog (no M1.b notch)
+        pad = pads[id(t)]
+        sk.rect("metal1_drw", min(pad.left, t.m1.left), y_xj - m1w // 2, max(pad.right, t.m1.right), pad.top)
     sk.wire("metal2_drw", xs[0].cx, y_xs, xs[-1].cx, y_xs, mnw)
     # MCTL gates to the top bar, vctrl contact over an x region between two MCTL gates
     sk.rect("gatpoly_drw", ctl[0].x0, vbar[0], ctl[-1].x1, vbar[1])

@@ -53,6 +53,7 @@ T_MAX_STEP = 5e-12                # tran max step of every run here (same in cha
 N_COARSE = 4                      # coarse control sweep, 0 .. VDD
 LOCK_DV = 0.005                   # V, second point of the local secant
 LOCK_TOL = 0.25e-12               # secant steps until |t_line - T_TOTAL| < this
+LOCK_ITER = 8                     # bracketed secant steps at most
 GUARD = 2e-12                     # stops closer than this to a transistor tap crossing are excluded
 PROBE = GUARD + 1e-12             # probes this far either side of a tap crossing (must agree)
 N_RANDOM = 60                     # random stops per start edge over the whole line
@@ -126,7 +127,8 @@ def characterise(corner: pdk.Corner = pdk.TYPICAL, group: str = "verilog_char") 
     """Rounds of two or four decks (two workers): (A) N_COARSE points over 0 .. VDD; (B) the
     interpolated lock voltage and a point DV beside it; (C) at the voltage interpolated from B:
     the rising edge (lock check, delays), the falling edge, and the rising edge for every other
-    start edge rate. C repeats with a secant step while the line delay misses 2.0 ns by > LOCK_TOL."""
+    start edge rate. C repeats with a secant step, kept inside the bracket of every point run so far, while the
+    line delay misses 2.0 ns by > LOCK_TOL."""
     vdd = corner.vdd
     vs = list(np.linspace(0.0, vdd, N_COARSE))
     parts = spice.chunks(vs, 2)
@@ -141,15 +143,24 @@ def characterise(corner: pdk.Corner = pdk.TYPICAL, group: str = "verilog_char") 
     pts = [(v, _t_line(r, 0)) for (v, _), r in zip(pts, rb)]
     history = [{"vctrl_v": v, "t_line_ps": t * 1e12} for v, t in pts]
     others = [sl for sl in START_SLOPES if not math.isclose(sl, T_EDGE)]
-    for it in range(4):
+    known = [(float(x), float(t)) for x, t in zip(vs, totals)] + list(pts)
+    for it in range(LOCK_ITER):
         (va, ta), (vb, tb) = pts[-2], pts[-1]
-        v = vb + (T_TOTAL - tb) * (vb - va) / (tb - ta)
+        v = vb + (T_TOTAL - tb) * (vb - va) / (tb - ta) if tb != ta else math.nan
+        # keep the step inside the tightest bracket known (the delay rises with Vctrl); where
+        # the secant leaves it (a knee of the tuning law), interpolate in log(delay) inside it
+        lo = max((p for p in known if p[1] < T_TOTAL), key=lambda p: p[0])
+        hi = min((p for p in known if p[1] > T_TOTAL), key=lambda p: p[0])
+        if not (lo[0] < v < hi[0]):
+            f = (math.log(T_TOTAL) - math.log(lo[1])) / (math.log(hi[1]) - math.log(lo[1]))
+            v = lo[0] + f * (hi[0] - lo[0])
         decks = [edge_deck(corner, [v], f"lock_c{it}"), edge_deck(corner, [v], f"fall_c{it}", kind="f")]
         decks += [edge_deck(corner, [v], f"slope_{_slope_key(sl)}ps_c{it}", slope=sl) for sl in others]
         rc = spice.run_decks(decks, group, progress=False)
         rise, t_line = _edges(rc[0], 0), _t_line(rc[0], 0)
         history.append({"vctrl_v": v, "t_line_ps": t_line * 1e12})
         pts.append((v, t_line))
+        known.append((v, t_line))
         if abs(t_line - T_TOTAL) < LOCK_TOL:
             break
     else:

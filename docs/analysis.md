@@ -36,13 +36,13 @@ magnitude. The literal element is rejected.
 2. *Control pFET in series within the pull-up branch* (chosen):
 
 ```
-            VDD ----+-----------+--------------+
-                    |           |              |
-             MCTL  [p] g=vctrl [p] MBLEED     [n] MPU_N  g=in       (TG nMOS half)
-                    |  W=4      |  g=vss       |
-                    +---- x ----+              |
+            VDD ----+-----------+
+                    |           |
+             MCTL  [p] g=vctrl [p] MBLEED g=vss
+                    |           |
+                    +---- x ----+--------------+
                     |                          |
-             MSW   [p] g=inb   (TG pMOS half)  |
+             MSW   [p] g=inb   (TG pMOS half) [n] MPU_N  g=in       (TG nMOS half)
                     |                          |
    in --+-----------+------------ out ---------+
         |           |
@@ -52,14 +52,18 @@ magnitude. The literal element is rejected.
 ```
 
    The pull-up TG is MPU_N (gate `in`) in parallel with MSW (gate `inb`), exactly the mux's
-   TG; the control pFET MCTL feeds MSW from VDD. In either static state one device of every
+   TG; the control pFET MCTL feeds the whole TG from VDD. (The first cut fed MPU_N straight
+   from VDD. After layout that nMOS lifted `out` past VDD/2 on its own at ff 1.32 V 85 C,
+   so the slowest element delay was 96 ps. The extracted line then topped out at 1.98 ns
+   and could not lock to 2.0 ns. Behind MCTL, MPU_N is controlled like MSW; see
+   element.md.) In either static state one device of every
    path is off, so the element draws leakage only. MCTL's source is VDD and its drain `x`
    returns to VDD every cycle: the control node sees only `C_gd * dV_x`, given back within
    the cycle (net zero charge, ripple 0.3 mV on the hold capacitor for 16 simultaneous
    edges, `hand.kick_series`). What remains on the held node is MCTL's gate tunnelling
    current (see droop).
 
-   The bleeder MBLEED (0.15/0.20 um, gate at VSS) bounds the slowest delay at Vctrl = VDD
+   The bleeder MBLEED (0.15/0.22 um, gate at VSS) bounds the slowest delay at Vctrl = VDD
    and keeps the output full-swing at every corner (without it the output stalls near
    VDD - Vtn at slow-cold). It also sets the planted-fault behaviour the brief asks for:
    with MCTL shrunk to the minimum width (0.15 um) the controlled current no longer
@@ -75,14 +79,19 @@ Capacitances (per-um gate/drain capacitances averaged over a 0..VDD swing, measu
     C_in  = C_g,n (W_MINV_N + W_MPU_N) + C_g,p (W_MINV_P + W_MPD_P)
     C_out = 5 fF + C_in(next) + C_d,p (W_MSW + W_MPD_P) + C_d,n (W_MPU_N + W_MPD_N)
     C_inb = C_g,p W_MSW + C_g,n W_MPD_N + C_d,n W_MINV_N + C_d,p W_MINV_P
-    C_x   = C_d,p (W_MCTL + W_MBLEED + W_MSW)
+    C_x   = C_d,p (f_fold W_MCTL + W_MBLEED + W_MSW) + C_d,n W_MPU_N
+            f_fold = (z2/2)/z1 for an even number of MCTL fingers (x folded inside; z1, z2
+            from the kit's model card, the model's own pre-layout drain area)
 
 (a) Delays. The rising edge waits for the select inverter, then the output charges to
-VDD/2 through MSW in series with MCTL || MBLEED, helped by the TG's nMOS half from VDD:
+VDD/2 through the TG (MSW || MPU_N) in series with MCTL || MBLEED. Each bottleneck gets its
+own time. First the TG charges `out` while MCTL holds x near VDD. Then x, precharged to VDD
+while `out` was low, has shared its charge with `out`, and the two rise together on the
+control devices' current:
 
     t_inv  = C_inb (VDD/2) / I_D,n(MINV_N)
-    I_up   = [1/I_MSW + 1/(I_MCTL(Vc) + I_BLEED)]^-1 + I_MPU_N,avg
-    t_rise = t_inv + (1 + k_s) C_out (VDD/2) / I_up
+    t_pull = C_out (VDD/2) / (I_MSW + I_MPU_N,avg) + max(0, (C_out + C_x) VDD/2 - C_x VDD) / (I_MCTL(Vc) + I_BLEED)
+    t_rise = t_inv + (1 + k_s) t_pull
     t_fall = t_inv,r + (1 + k_s) C_out (VDD/2) / (I_MPD_N + I_MPD_P/2)
 
 `k_s = 2/0.6 * (1/2 - (1 - Vt/VDD)/(1 + alpha)) = 0.35` is the alpha-power input-ramp term

@@ -3,7 +3,7 @@
 Schematic `xschem/egret_element.sch`, symbol `xschem/egret_element.sym`, pins
 `in out vctrl vdd vss`. Non-inverting. Only `sg13_lv_nmos` / `sg13_lv_pmos` inside; the
 sources and 5 fF loads live in the testbenches. The topology (control pFET `MCTL` in series
-with the select pFET `MSW` of the pull-up TG, so neither output state draws more than
+with the whole pull-up TG, `MSW` and `MPU_N`, so neither output state draws more than
 leakage) and its hand analysis are in [analysis.md](analysis.md), section 1.
 Vctrl = 0 V is the fastest setting and Vctrl = VDD the slowest (only the bleeder conducts).
 
@@ -25,8 +25,8 @@ models take the folded source/drain areas.
 | MCTL (control pFET) | 12.0, ng 6 | 4.0 | the cheapest delay: its gate is on vctrl (static), so width costs no switched energy; 8 um: +1.9 ps. Its gate current droops the hold capacitor (hand model 0.17 LSB over 1 ms at 12 um, 0.08 at 4 um, limit 0.5); wider lowers the ratio at ff 85 C (node x shares its charge into out at Vctrl = VDD) |
 | MSW (pull-up TG, pMOS) | 1.6, ng 2 | 1.6 (first cut 2.15) | its gate (on `inb`) and drain (on `out`) are the largest switched capacitance: 1.7 um gives -0.9 ps for +0.33 fJ at ff (3.2 % energy margin), 1.5 um +1.1 ps |
 | MINV_N / MINV_P (select inverter) | 0.9, ng 2 / 0.15 | 0.9 / 0.3 (first cut 1.0 / 0.45) | skewed low so that `inb` falls early on a rising input. MINV_P 0.3: +1.2 ps and +0.37 fJ at ff (the next element's inverter conducts while its input crawls up the bleeder-limited tail at Vctrl = VDD), but -22 ps falling delay, which has no row. MINV_N 1.0: -1.0 ps, +0.31 fJ at ff |
-| MBLEED (bleeder pFET, gate at vss) | 0.15, L 0.18 | L 0.20 | bounds the maximum delay; L 0.20: ratio 3.40 at ff and +0.18 fJ at ff; L 0.16: ratio 3.01 at ff |
-| MPU_N (pull-up TG, nMOS) | 0.15 | same | minimum width: 0.3 um gives +0.25 ps, +0.17 fJ at ff |
+| MBLEED (bleeder pFET, gate at vss) | 0.15, L 0.22 | L 0.18 (first cut 0.20) | bounds the maximum delay and so decides whether the line reaches 2.0 ns at ff 85 C: L 0.18 tops the extracted line out at 1.98 ns (no lock), L 0.22 locks it at Vctrl = 1.08 V; L 0.25 costs 18.00 fJ at ff (0.8 % margin), L 0.35 18.84 fJ (fails). The slower tail costs crowbar current in the next select inverter |
+| MPU_N (pull-up TG, nMOS) | 0.15, source on x | source on vdd | fed from VDD it lifted out past VDD/2 without the control device: the slowest delay at ff was 96 ps (line max 1.22 ns pre-layout), so the DLL could not lock at fast-hot. Behind MCTL it is controlled like MSW (+0.3 ps at Vctrl = 0). Minimum width: 0.3 um gives +0.25 ps, +0.17 fJ at ff |
 | MPD_N (pull-down TG, nMOS) | 0.15 | 0.15 (first cut 0.22) | minimum width: it still conducts while `inb` falls, fighting the rising edge |
 | MPD_P (pull-down TG, pMOS) | 0.15, L 0.35 | L 0.13 (first cut 0.20) | on a falling input it pulls out down against the still-on pull-up until `inb` rises; L 0.13: -23 ps falling delay and -0.3 ps rising, but +0.6 fJ at tt and ff |
 
@@ -46,7 +46,27 @@ benches, short PVT set; build/element/sizing/study.json):
 | MPD_P L 0.13 | 58.30 | 242 | 3.69/4.41/3.21 | 13.58/10.73/17.81 | 33.2 |
 | MPU_N 0.3 | 58.81 | 268 | 3.79/4.46/3.33 | 13.11/10.51/17.42 | 33.2 |
 
-The two targets of the post-layout work, t_rise_min <= 57 ps and 5 % energy margin at
+Second round, after the line issue found that the extracted line could not reach 2.0 ns
+at fast-hot (1.98 ns at Vctrl = VDD with the sizes above): MPU_N moved onto x and the MCTL
+row redrawn with vdd on the outer regions, x folded inside (same run, extracted, quick benches):
+
+| case | t_rise_min [ps] | t_fall [ps] | ratio tt/ss/ff | energy tt/ss/ff [fJ] | area [um^2] | extracted line at ff |
+|---|---|---|---|---|---|---|
+| MPU_N on x, MBLEED L 0.18 | 58.94 | 265 | 4.08/4.72/3.69 | 12.95/10.40/17.32 | 33.2 | tops out at 1.98 ns |
+| MBLEED L 0.22 (chosen) | 58.96 | 265 | 4.58/5.23/4.17 | 12.99/10.40/17.71 | 33.5 | lock at 1.08 V |
+| MBLEED L 0.25 | 58.98 | 265 | 4.91/5.59/4.48 | 13.01/10.40/18.00 | 33.7 | lock at 1.06 V |
+| MBLEED L 0.35 | 59.02 | 264 | 5.86/6.70/5.35 | 13.01/10.40/18.84 | 34.5 | |
+| MBLEED L 0.50 | 59.07 | 262 | 7.05/8.17/6.50 | 12.93/10.41/19.81 | 35.5 | |
+| L 0.25, MINV_P L 0.20 | 59.95 | 356 | 4.91/5.62/4.26 | 13.51/10.74/17.74 | 40.6 | |
+
+At Vctrl = VDD the energy rises with the slowest delay, because the next select inverter
+conducts while its input crawls up the bleeder-limited edge (ff, schematic: 18.2 fJ rising at
+Vctrl = 0, 20.7 fJ at VDD). A weaker MINV_P cuts that current, but its longer gate adds input
+capacitance and area. The remaining knob is the bleeder, and L 0.22 keeps a 2.4 % energy
+margin at ff with the line locked. The schematic line (no wiring) still tops out at 1.58 ns
+at ff, so the fast-hot lock is proven on the extracted line (tests/test_pex.py).
+
+The two targets of the first post-layout round, t_rise_min <= 57 ps and 5 % energy margin at
 every corner, pull against each other: every change that buys 1 ps (MSW 1.7, MINV_N 1.0)
 costs ~0.3 fJ at ff. The sizes above keep the 5 % energy margin (5.0 % at ff) and reach
 58.6 ps (1.4 ps inside the 60 ps row, 1.6 ps short of the 57 ps target).
@@ -105,31 +125,32 @@ Schematic (pre-layout): `element_delay.figures` (full sweep), `pytest tests/test
 
 | figure | typical | slow_cold | fast_hot | limit | worst margin |
 |---|---|---|---|---|---|
-| rising delay at Vctrl = 0 [ps] | 45.3 | 75.6 | 30.3 | <= 60 (typical) | 14.7 ps |
-| rising delay at Vctrl = VDD [ps] | 166.5 | 335.5 | 96.3 | | |
-| tuning ratio | 3.67 | 4.44 | 3.18 | >= 3 | 0.18 (fast_hot) |
-| falling delay [ps] | 208.4 | 333.2 | 158.4 | (no row) | |
-| falling shift [%] | 0.26 | 0.18 | 0.53 | <= 10 | 9.5 |
-| energy per edge, mean [fJ] | 10.32 | 8.14 | 13.86 | 15 / 12.15 / 18.15 | 4.0 fJ (slow_cold) |
-| rising / falling edge at the worst Vctrl [fJ] | 14.82 / 5.83 | 11.63 / 4.65 | 19.89 / 7.83 | | |
+| rising delay at Vctrl = 0 [ps] | 45.6 | 75.9 | 30.5 | <= 60 (typical) | 14.4 ps |
+| rising delay at Vctrl = VDD [ps] | 208.1 | 401.0 | 126.6 | | |
+| tuning ratio | 4.57 | 5.28 | 4.15 | >= 3 | 1.15 (fast_hot) |
+| falling delay [ps] | 208.2 | 332.9 | 158.3 | (no row) | |
+| falling shift [%] | 0.18 | 0.36 | 0.32 | <= 10 | 9.6 |
+| energy per edge, mean [fJ] | 10.34 | 8.14 | 14.24 | 15 / 12.15 / 18.15 | 3.9 fJ (fast_hot) |
+| rising / falling edge at the worst Vctrl [fJ] | 14.89 / 5.78 | 11.63 / 4.65 | 20.72 / 7.75 | | |
 | leakage, 16-element line [nA] | 4.79 | 0.54 | 167 | <= 20 (tt 27 C), <= 500 (ff 85 C) | 15.2 nA / 333 nA |
-| vctrl current, 16 elements, Vctrl = 0 [nA] | 3.14 | 0.45 | 18.9 | (droop budget) | |
+| vctrl current, 16 elements, worst Vctrl [nA] | 3.14 | 0.45 | 18.9 | (droop budget) | |
 
 Post-layout (`pytest tests/test_pex.py`, quick benches on the extracted cell, RC):
 
 | figure | typical | slow_cold | fast_hot | limit | margin |
 |---|---|---|---|---|---|
-| minimum rising delay [ps] | 58.56 | | | <= 60 | 1.44 ps (2.4 %) |
-| tuning ratio | 3.70 | 4.42 | 3.22 | >= 3 | 0.22 (fast_hot) |
-| falling shift [%] | 0.22 | 0.38 | 0.14 | <= 10 | 9.6 |
-| energy per edge [fJ] | 12.97 | 10.38 | 17.25 | 15 / 12.15 / 18.15 | 13.5 / 14.6 / 5.0 % |
-| leakage, 16-element line [nA] | 4.79 | | 166.8 | <= 20 / <= 500 | 15.2 / 333 |
+| minimum rising delay [ps] | 58.96 | | | <= 60 | 1.04 ps (1.7 %) |
+| tuning ratio | 4.58 | 5.23 | 4.17 | >= 3 | 1.17 (fast_hot) |
+| falling shift [%] | 0.49 | 0.69 | 0.35 | <= 10 | 9.3 |
+| energy per edge [fJ] | 12.99 | 10.40 | 17.71 | 15 / 12.15 / 18.15 | 13.4 / 14.4 / 2.4 % |
+| leakage, 16-element line [nA] | 4.79 | | 166.9 | <= 20 / <= 500 | 15.2 / 333 |
+| extracted 16-tap line: Vctrl at lock (2.0 ns) [V] | 0.716 | 0.409 | 1.081 | inside 0 .. VDD | 0.24 V below VDD (fast_hot) |
 
-Magic's netlist of the same layout gives 59.0 ps (ours 58.6 ps). Jitter (typical, the test's
+Magic's netlist of the first compact layout gave 59.0 ps (ours 58.6 ps then). Jitter (typical, the test's
 run): rising 0.10 / 0.44 ps rms at minimum / maximum delay, falling 0.16 / 0.19 ps rms.
 
-Planted fault (MCTL W = 0.15 um, ng 6 kept): tuning ratio 1.00 at all three corners; the
-row fails at all three.
+Planted fault (MCTL at the model's minimum width, one finger): tuning ratio 2.19 / 2.05 /
+2.31 (typical / slow-cold / fast-hot); the row fails at all three.
 
 ## Open points for the line and the DLL
 
@@ -141,4 +162,7 @@ row fails at all three.
   the 2 ns high phase of a 250 MHz reference. The jitter bench ran into this with a 0.6 ns
   half period, where the pulse died after the two driver elements. The line and DLL benches
   need to check pulse survival, or give the line input a longer high phase.
+  Extracted line at lock (tests/test_pex.py): a high pulse grows by 2.0 ns at typical,
+  4.4 ns at slow-cold and 1.0 ns at fast-hot over the 16 taps. The DLL must compare rising
+  edges only, and the line input needs a high phase that outlasts that growth.
 * The vctrl current above is what the hold capacitor sees from the 16 elements.

@@ -55,7 +55,7 @@ The layout is drawn for the least wiring capacitance on the switching nets `in`,
 `out` (their wiring cost 17 ps and 3.3 fJ at first; now 11.6 ps, see
 [element.md](element.md) and [pex.md](pex.md)):
 
-* nMOS row, one strip `vss|MINV_N|inb|MINV_N|vss|MPD_N|out|MPU_N|vdd`; pMOS row: MINV_P
+* nMOS row, one strip `vss|MINV_N|inb|MINV_N|vss|MPD_N|out|MPU_N|x`; pMOS row: MINV_P
   over the first MINV_N finger on one poly (`in`), MSW `x|MSW|out|MSW|x` with its first
   finger over MPD_N on one poly (`inb`, contacted in the gap from the inverter's drain
   column; the two MSW fingers joined above the row), and MPD_P under MSW's drain on
@@ -63,10 +63,12 @@ The layout is drawn for the least wiring capacitance on the switching nets `in`,
 * The gap carries one Metal2 track: `in` from the left edge to the inverter's contact and
   on to the MPU_N/MPD_P contact, `out` from a Metal1 bridge (over that contact) to the
   right edge.
-* The two supplies that live in the other row reach their columns right of MSW through
+* The two nets that live in the other row reach their columns right of MSW through
   their own diffusions continued sideways: MPD_P's source into a vss column (which also
-  ties MBLEED's gate), MPU_N's drain into a vdd column that rises into MBLEED's source. No
-  supply line runs beside `out` or `inb`.
+  ties MBLEED's gate), MPU_N's source into an x column that rises into MBLEED's drain, the
+  last region of the MCTL row. No supply line runs beside `out` or `inb`.
+* The MCTL row is `vdd|MCTL|x|MCTL|vdd ... vdd|MBLEED|x`: vdd on the outer regions and x
+  folded inside, the least junction on x (x shares its charge into `out` at Vctrl = VDD).
 * MSW's drain and the inverter's drains keep one contact each (next to the gap); in the
   MCTL row the x contacts sit at the bottom of the fingers and the vdd contacts at the
   top, so the x and vdd Metal1 strips do not face each other; a Metal2 strap joins the x
