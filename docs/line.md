@@ -147,12 +147,26 @@ the input is stopped high.
 
 | corner | Vctrl lock | t16 − t0 | LSB | tap step min/max | systematic DNL / INL | falling step | pulse growth tap0→tap16 |
 |---|---|---|---|---|---|---|---|
-| typical (tt 1.2 V 27 °C) | 0.6590 V | 2000.05 ps | 125.00 ps | 124.9 / 125.6 ps | 0.005 / 0.005 LSB | 175.8 ps | +813 ps |
-| slow_cold (ss 1.08 V −40 °C) | 0.3519 V | 1999.84 ps | 124.99 ps | 124.7 / 125.2 ps | 0.002 / 0.001 LSB | 290.3 ps | +2644 ps |
-| fast_hot (ff 1.32 V 85 °C) | 1.0062 V | 2000.12 ps | 125.01 ps | 123.7 / 131.3 ps | 0.050 / 0.050 LSB | 125.8 ps | +13 ps |
+| typical (tt 1.2 V 27 °C) | 0.7839 V | 2000.00 ps | 125.00 ps | 124.4 / 128.7 ps | 0.029 / 0.029 LSB | 191.2 ps | +1058 ps |
+| slow_cold (ss 1.08 V −40 °C) | 0.4650 V | 2000.08 ps | 125.01 ps | 124.7 / 127.1 ps | 0.016 / 0.016 LSB | 303.1 ps | +2849 ps |
+| fast_hot (ff 1.32 V 85 °C), schematic | 1.32 V (end of range) | 1576.92 ps | — | — | — | 144.9 ps | +742 ps |
 
-The first step (tap0 → tap1) is the odd one at fast-hot: E1 is driven by D0, which is driven by
-an ideal source.
+Extracted line (`pex_line.run_taps`, tests/test_pex.py):
+
+| corner | Vctrl lock | t16 − t0 | LSB | tap step min/max | systematic DNL / INL | falling step | pulse growth tap0→tap16 |
+|---|---|---|---|---|---|---|---|
+| typical | 0.7162 V | 2000.08 ps | 125.00 ps | 124.5 / 128.6 ps | 0.028 / 0.028 LSB | 251.0 ps | +2016 ps |
+| slow_cold | 0.4094 V | 1999.93 ps | 125.00 ps | 124.8 / 125.8 ps | 0.006 / 0.006 LSB | 403.1 ps | +4449 ps |
+| fast_hot | 1.0805 V | 2000.03 ps | 125.00 ps | 123.9 / 125.3 ps | 0.008 / 0.008 LSB | 188.4 ps | +1015 ps |
+
+At fast-hot the schematic line (no wiring capacitance) tops out at 1.58 ns with Vctrl = VDD.
+The slow end of the range is set by the bleeder and node x, where the layout's wiring counts.
+The extracted line locks there at 1.08 V, so the fast-hot lock is held on the extracted line
+(the element's second sizing round, [element.md](element.md)). The glitch and Monte Carlo
+benches run the schematic line at its lock voltage, or at VDD at fast-hot.
+
+The first step (tap0 → tap1) is the odd one: E1 is driven by D0, which is driven by an
+ideal source.
 
 **Pulse growth.** The falling delay is not locked, and it exceeds the 125 ps rising delay at
 lock. A high pulse therefore widens by 16·(t_fall − t_rise) along the line: 0.8 ns at typical
