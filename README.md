@@ -17,6 +17,12 @@ and the CI check (`.ci/run` runs it). Both create `.venv` and install the Python
 dependencies from `pyproject.toml` on first use. `make help` lists the other targets
 (`quick`, `signoff`, `analysis`, `clean`).
 
+## Run time
+`make test` on a clean clone (`.ci/run`, tools pinned to 2 cores with `taskset -c 0,1`):
+32 min wall time, including creating `.venv`. 177 tests passed and 3 were skipped, because
+the DLL schematic has not landed yet. The slowest test is the extracted line's lock loop at
+three corners, at 6 min.
+
 ## Requirements
 Tools on PATH: `ngspice` (with the kit's OSDI PSP models), `xschem`, `klayout`. The kit
 `ihp-sg13g2` under `$PDK_ROOT`; the Makefile sets `PDK=ihp-sg13g2` (the machine's own `$PDK`
