@@ -62,6 +62,24 @@ class Rppd:
 
 
 @dataclass
+class Vsrc:
+    """Bench-only ideal voltage source (testbench schematics only)."""
+    name: str
+    p: str
+    n: str
+    value: str
+
+
+@dataclass
+class Cap:
+    """Bench-only ideal capacitor (testbench schematics only)."""
+    name: str
+    p: str
+    n: str
+    value: str
+
+
+@dataclass
 class Inst:
     name: str
     cell: str
@@ -246,6 +264,16 @@ def schematic(c: Cell) -> str:
                        f"l={it.l:g}e-6\nmodel=rppd\nbody={it.body}\nspiceprefix=X\nb=0\nm={it.m}\n}}\n")
             out.append(_lab(x0, y0 - 30, it.p, k)); k += 1
             out.append(_lab(x0, y0 + 30, it.n, k)); k += 1
+        elif isinstance(it, (Vsrc, Cap)):
+            sym = "vsource.sym" if isinstance(it, Vsrc) else "capa.sym"
+            val = it.value.replace("{", "\\{").replace("}", "\\}")
+            out.append(f"C {{{sym}}} {x0} {y0} 0 0 {{name={it.name}\nvalue=\"{val}\"\nm=1}}\n")
+            for net, dy in ((it.p, -30), (it.n, 30)):
+                if net == "GND":
+                    out.append(f"C {{gnd.sym}} {x0} {y0 + dy} 0 0 {{name=l{k} lab=GND}}\n")
+                else:
+                    out.append(_lab(x0, y0 + dy, net, k))
+                k += 1
         elif isinstance(it, Inst):
             if it.cell in CELLS:
                 sub_pins = CELLS[it.cell].pins
@@ -269,7 +297,8 @@ def write_all(cells=None, folder: Path | None = None) -> list[Path]:
     paths = []
     folder = Path(folder or SCH_DIR)
     for c in (cells or CELLS.values()):
-        for suffix, text in ((".sch", schematic(c)), (".sym", symbol(c))):
+        items = ((".sch", schematic(c)),) if "_tb" in c.name else ((".sch", schematic(c)), (".sym", symbol(c)))
+        for suffix, text in items:
             p = folder / f"{c.name}{suffix}"
             p.write_text(text)
             paths.append(p)
@@ -334,6 +363,16 @@ def nand3(c: Cell, name, a, b, cc, y, wn=0.6, wp=0.5, vdd="vdd", vss="vss"):
           Mos(f"{name}_PC", "p", y, cc, vdd, vdd, wp))
 
 
+def aoi22(c: Cell, name, a1, a2, b1, b2, y, wn=0.6, wp=1.2, vdd="vdd", vss="vss"):
+    """y = NOT(a1 a2 + b1 b2): nMOS pairs in series (a1 at the output), pMOS pairs in parallel
+    over each other (a-pair on the supply side)."""
+    ma, mb, mp = f"{name}_ma", f"{name}_mb", f"{name}_mp"
+    c.add(Mos(f"{name}_NA1", "n", y, a1, ma, vss, wn), Mos(f"{name}_NA2", "n", ma, a2, vss, vss, wn),
+          Mos(f"{name}_NB1", "n", y, b1, mb, vss, wn), Mos(f"{name}_NB2", "n", mb, b2, vss, vss, wn),
+          Mos(f"{name}_PA1", "p", mp, a1, vdd, vdd, wp), Mos(f"{name}_PA2", "p", mp, a2, vdd, vdd, wp),
+          Mos(f"{name}_PB1", "p", y, b1, mp, vdd, wp), Mos(f"{name}_PB2", "p", y, b2, mp, vdd, wp))
+
+
 def _pd():
     """Windowed single-edge phase detector, rising edges only, two set/reset latches.
       L16: set by tap16 high, cleared by wrst      LT: set by the target high, cleared by wrst
@@ -388,7 +427,7 @@ def _seq():
               C_T is discharged while idle
     The hold switch closes only after a delayed copy of run agrees (sw_on = run AND run_d) and
     the middle-node keeper is on only when both are low (keep = NOR(run, run_d)): never both."""
-    pins = [("ref", "in"), ("cal", "in"), ("vbp", "in"), ("lin", "out"), ("tgt_pre", "out"), ("wrst", "out"),
+    pins = [("ref", "in"), ("cal", "in"), ("start", "in"), ("vbp", "in"), ("lin", "out"), ("tgt_pre", "out"), ("wrst", "out"),
             ("run", "out"), ("sw_on", "out"), ("sw_onb", "out"), ("keep", "out"), ("keepb", "out"),
             ("done", "out"), ("vdd", "inout"), ("vss", "inout")]
     c = cell("egret_dll_seq", pins,
@@ -410,10 +449,15 @@ def _seq():
     inv(c, "IB1", "ref", "ref_i1", wn=0.3, wp=0.6)
     inv(c, "IB2", "ref_i1", "refi", wn=0.6, wp=1.2)
     inv(c, "IS1", "refi", "rp_1", wn=SPL_WN, wp=SPL_WP)
-    inv(c, "IS2", "rp_1", "rp", wn=0.8, wp=1.6)
     tgate(c, "TS1", "refi", "rn_1", "vdd", "vss", wn=SPL_TG, wp=SPL_TG)
-    inv(c, "IS3", "rn_1", "rn", wn=0.8, wp=1.6)
-    nor2(c, "NL", "rn", "s0b", "lin", wn=0.3, wp=NOR_WP)
+    # last stage of each branch: AOI22, the same gate on both sides so the two edges stay
+    # matched; its second leg passes the system's start edge to the line while idle (hold:
+    # the line works as the TDC's delay line) and is tied off on the target side
+    aoi22(c, "AS3", "rn_1", "run", "start", "idle", "rn", wn=0.8, wp=1.6)
+    aoi22(c, "AS2", "rp_1", "run", "vss", "idle", "rp", wn=0.8, wp=1.6)
+    # s0b gated by run: while idle the launch NOR passes start (lin = start)
+    nor2(c, "NG0", "s0", "idle", "s0g", wn=0.3, wp=0.6)
+    nor2(c, "NL", "rn", "s0g", "lin", wn=0.3, wp=NOR_WP)
     nor2(c, "NT", "rp", "stb", "tgt_pre", wn=0.3, wp=NOR_WP)
     # window reset
     nand2(c, "NW", "q2", "run", "wrst", wn=0.3, wp=0.3)
@@ -444,7 +488,13 @@ T_L = 6.0                          # um, burst-timer current source length
 T_CW = 36.0                         # um, burst-timer cap_cmim side (~2 pF)
 
 
-def _cp(i_units=28, wn_unit=8.0, ln=2.0, wp_unit=16.0, lp=1.0, r_l=27.0):
+CP_UNITS = 72      # output units of the pump (one unit = the bias branch)
+CP_LN = 1.0        # um, nMOS source length
+CP_LP = 0.5        # um, pMOS source length
+CP_RL = 16.0       # um, bias rppd length (w 0.5): sets the reference current
+
+
+def _cp(i_units=CP_UNITS, wn_unit=8.0, ln=CP_LN, wp_unit=16.0, lp=CP_LP, r_l=CP_RL):
     """Charge pump, switches on the supply side of the current sources (the sources' drains
     stay on the output, so no charge is shared into vcp when a switch closes).
       bias (only while en): rppd from vdd to the nMOS diode MBN (one unit) -> vbn;
@@ -458,33 +508,33 @@ def _cp(i_units=28, wn_unit=8.0, ln=2.0, wp_unit=16.0, lp=1.0, r_l=27.0):
              "egret_dll_cp: charge pump, source-side switches, rppd-referenced bias enabled by en")
     inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
     # switch drivers: up -> up_drv (inverted, drives the pMOS switch), dn -> dn_drv (2 inverters)
-    inv(c, "IU", "up", "up_drv", wn=1.0, wp=2.0)
-    inv(c, "ID1", "dn", "dn_1", wn=0.3, wp=0.6)
-    inv(c, "ID2", "dn_1", "dn_drv", wn=1.0, wp=2.0)
+    inv(c, "IU", "up", "up_drv", wn=4.0, wp=8.0)
+    inv(c, "ID1", "dn", "dn_1", wn=1.2, wp=2.4)
+    inv(c, "ID2", "dn_1", "dn_drv", wn=4.0, wp=8.0)
     # reference branch
     c.add(Mos("MPEN", "p", "ra", "enb", "vdd", "vdd", 2.0, 0.13),
           Rppd("RB", "ra", "vbn", 0.5, r_l),
           Mos("MBN", "n", "vbn", "vbn", "sbn", "vss", wn_unit, ln),
-          Mos("MBNSW", "n", "sbn", "en", "vss", "vss", WN_SW / i_units, 0.13),
+          Mos("MBNSW", "n", "sbn", "en", "vss", "vss", round(WN_SW / i_units, 2), 0.13),
           Mos("MBNOFF", "n", "vbn", "enb", "vss", "vss", 0.3, 0.13),
           Mos("MBN2", "n", "vbp", "vbn", "sbn2", "vss", wn_unit, ln),
-          Mos("MBN2SW", "n", "sbn2", "en", "vss", "vss", WN_SW / i_units, 0.13),
+          Mos("MBN2SW", "n", "sbn2", "en", "vss", "vss", round(WN_SW / i_units, 2), 0.13),
           Mos("MBP", "p", "vbp", "vbp", "sbp", "vdd", wp_unit, lp),
-          Mos("MBPSW", "p", "sbp", "vss", "vdd", "vdd", WP_SW / i_units, 0.13),
+          Mos("MBPSW", "p", "sbp", "vss", "vdd", "vdd", round(WP_SW / i_units, 2), 0.13),
           Mos("MBPOFF", "p", "vbp", "en", "vdd", "vdd", 0.3, 0.13),
           # bias decoupling (MOS gate capacitors)
           Mos("MCBN", "n", "vss", "vbn", "vss", "vss", 20.0, 10.0),
           Mos("MCBP", "p", "vdd", "vbp", "vdd", "vdd", 20.0, 10.0),
           # output branches
-          Mos("MPSW", "p", "nu", "up_drv", "vdd", "vdd", WP_SW / i_units, 0.13, i_units),
+          Mos("MPSW", "p", "nu", "up_drv", "vdd", "vdd", round(WP_SW / i_units, 2), 0.13, i_units),
           Mos("MPSRC", "p", "vcp", "vbp", "nu", "vdd", wp_unit, lp, i_units),
           Mos("MNSRC", "n", "vcp", "vbn", "nd", "vss", wn_unit, ln, i_units),
-          Mos("MNSW", "n", "nd", "dn_drv", "vss", "vss", WN_SW / i_units, 0.13, i_units))
+          Mos("MNSW", "n", "nd", "dn_drv", "vss", "vss", round(WN_SW / i_units, 2), 0.13, i_units))
     return c
 
 
-WN_SW = 8.0      # um, DN switch
-WP_SW = 16.0     # um, UP switch
+WN_SW = 40.0     # um, DN switch (all units)
+WP_SW = 80.0     # um, UP switch (all units)
 
 
 def _hold():
@@ -506,7 +556,7 @@ def _hold():
     return c
 
 
-SW_W = 1.0       # um, hold switch devices
+SW_W = 40.0      # um, hold switch devices: ~60 ohm, so vcp stays within the pump's compliance at I_cp
 KL = 4.0         # um, keeper device length
 
 
@@ -517,11 +567,11 @@ def _top():
     tgt, loaded like a tap (the next element XRL, one NAND2 input as the tap multiplexer's,
     ~2 fF of cap_cmim) and the detector's input, so the target edge carries the same delay as
     the launch edge's way to tap0."""
-    c = cell("egret_dll", [("ref", "in"), ("cal", "in"), ("tap16", "in"), ("lin", "out"),
+    c = cell("egret_dll", [("ref", "in"), ("cal", "in"), ("start", "in"), ("tap16", "in"), ("lin", "out"),
                            ("done", "out"), ("vctrl", "inout"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll: single-edge DLL of the 16-tap line (calibrate burst, then hold on cap_cmim)")
     s = dict(vdd="vdd", vss="vss")
-    c.add(Inst("XSEQ", "egret_dll_seq", dict(ref="ref", cal="cal", vbp="vbp", lin="lin", tgt_pre="tgt_pre", wrst="wrst",
+    c.add(Inst("XSEQ", "egret_dll_seq", dict(ref="ref", cal="cal", start="start", vbp="vbp", lin="lin", tgt_pre="tgt_pre", wrst="wrst",
                                               run="run", sw_on="sw_on", sw_onb="sw_onb", keep="keep",
                                               keepb="keepb", done="done", **s)),
           Inst("XR", "egret_element", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
@@ -544,13 +594,41 @@ C_HOLD_W = 70.0   # um, one cap_cmim unit (MIM.g: at most 5625 um^2 per device)
 C_HOLD_M = 8      # units
 
 
+def _tb():
+    """One testbench for every DLL bench (egret_taps.benches.dll_lock / dll_droop): the DLL
+    closing the loop around egret_line16, each tap loaded as in the tile (next element inside
+    the line, one NAND2 input of the tap multiplexer, cwire of wiring). Ideal sources only
+    here: supply (with ammeters VQLINE, VQDLL), reference clock, calibrate pulse, start pulses.
+    Every timing is a parameter so that one deck template serves lock, droop and power."""
+    c = cell("egret_dll_tb", [],
+             "egret_dll_tb: DLL + 16-tap line bench. Parameters: vdd; ref pulse tref0 tper tedge; "
+             "cal pulse tcal tcalw; start pulses tst0 tsthi tstper; cwire. The bench modules add the corner "
+             ".lib lines, .ic of the hold node and the .control section.")
+    taps = [f"tap{k}" for k in range(17)]
+    c.add(Vsrc("VDD", "vdd", "GND", "{vdd}"),
+          Vsrc("VQLINE", "vdd", "vdd_line", "0"),
+          Vsrc("VQDLL", "vdd", "vdd_dll", "0"),
+          Vsrc("VREF", "ref", "GND", "pulse(0 {vdd} {tref0} {tedge} {tedge} {tper/2-tedge} {tper})"),
+          Vsrc("VCAL", "cal", "GND", "pulse(0 {vdd} {tcal} {tedge} {tedge} {tcalw} 1)"),
+          Vsrc("VSTART", "start", "GND", "pulse(0 {vdd} {tst0} {tedge} {tedge} {tsthi} {tstper})"),
+          Inst("XLINE", "egret_line16", dict(**{"in": "lin"}, vctrl="vctrl", vdd="vdd_line", vss="GND",
+                                            **{t: t for t in taps})),
+          Inst("XDLL", "egret_dll", dict(ref="ref", cal="cal", start="start", tap16="tap16", lin="lin",
+                                         done="done", vctrl="vctrl", vdd="vdd_dll", vss="GND")))
+    for k, t in enumerate(taps):
+        c.add(Inst(f"XLD{k}", "egret_tm_nand2", dict(a=t, b="GND", y=f"nld{k}", vdd="vdd_line", vss="GND")),
+              Cap(f"CW{k}", t, "GND", "{cwire}"))
+    return c
+
+
 def build():
     CELLS.clear()
-    _dffr(); _pd(); _seq(); _cp(); _hold(); _top()
+    _dffr(); _pd(); _seq(); _cp(); _hold(); _top(); _tb()
     return CELLS
 
 
+build()
+
 if __name__ == "__main__":
-    build()
     for p in write_all():
         print(p.relative_to(pdk.REPO))

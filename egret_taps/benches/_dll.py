@@ -1,0 +1,137 @@
+"""Shared pieces of the DLL benches (not a bench itself: no `figures`).
+
+One testbench, xschem/egret_dll_tb.sch (written by egret_taps.dll_cells): the DLL closes its
+loop around egret_line16, every tap loaded as in the tile (next element inside the line, one
+NAND2 input of the tap multiplexer, CWIRE of wiring). Ideal sources only in the bench: supply
+with ammeters VQLINE / VQDLL, the 250 MHz reference, the calibrate pulse and the start pulses.
+Every timing is a .param, so lock, droop and power use the same template.
+
+The line in these decks is the extracted one (`line="extracted"`, the default): at ff 1.32 V
+85 C the schematic line tops out short of 2.0 ns and only reaches it with its wiring
+(tests/test_pex.py), so a lock bench on the schematic line would test a line that is not the
+one built. The extraction used is the lumped-capacitance form of egret_taps.pex (every net's
+capacitance to substrate and its couplings, no wire resistance): the RC-ladder form is 5x
+slower to simulate and moves the 16-element delay by 0.4 % (10 ps of 2.5 ns at typical,
+compared by tests/test_dll.py::test_lumped_line_extraction_is_close_to_the_rc_form).
+
+Simulator accuracy (measured on this deck at typical, locked, 40 ns): with a 100 ps maximum
+step the default tolerances put t(tap16) - t(tap0) 100 ps off a 5 ps-step run and a 20 ps step
+23 ps off; reltol 3e-4 with trtol 1 (OPTIONS) stays within 1 ps at 100 ps maximum step, for
+1.15 s of CPU per simulated ns.
+"""
+from __future__ import annotations
+
+import re
+
+import numpy as np
+
+from .. import line, pdk, pex, spice, xschem
+
+TB = "egret_dll_tb"
+DLL = "egret_dll"
+LINE = "egret_line16"
+T_REF = 4.0e-9            # reference period (250 MHz): the target is its half period, 2.0 ns
+T_REF0 = 1.0e-9           # first reference rising edge
+T_EDGE = 30e-12
+T_CAL = 5.0e-9            # calibrate pulse (the system's request)
+T_CALW = 2.0e-9
+T_CMP = 4 * T_REF         # one comparison per 16 ns (egret_dll_seq)
+T_TOTAL = 2.0e-9
+LSB = T_TOTAL / 16
+CWIRE = 2e-15             # wiring allowance on every tap, as the line benches
+TMAX = "100p"
+OPTIONS = ".options reltol=3e-4 trtol=1"
+NEVER = 1.0               # s: a pulse source that starts after every bench ends
+OUT_DIR = pdk.BUILD / "dll"
+
+
+def line_subckt(stage: str) -> str | None:
+    """The line the deck uses: 'extracted' (lumped C, see above) or 'schematic' (None: the
+    xschem netlist's own)."""
+    if stage == "schematic":
+        return None
+    if stage == "extracted":
+        return pex.extracted_subckt(LINE, lumped=True)
+    raise ValueError(f"unknown line stage {stage!r}")
+
+
+# ---------------------------------------------------------------------------
+# Planted faults of the DLL (edits of the egret_dll block of a deck)
+# ---------------------------------------------------------------------------
+def _fault_cp_reversed(block: str) -> str:
+    """Charge-pump polarity reversed: the detector's up drives the pump's down input and
+    the other way round (the same mistake as swapped wires at the pump)."""
+    return re.sub(r"^(XCP\s+)up\s+dn\b", r"\1dn up", block, count=1, flags=re.M)
+
+
+FAULTS = {"cp_reversed": _fault_cp_reversed}
+
+
+def edit_block(netlist: str, cell: str, edit) -> str:
+    pat = re.compile(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
+    m = pat.search(netlist)
+    if not m:
+        raise xschem.XschemError(f"no .subckt {cell} in the bench netlist")
+    new = edit(m.group(0))
+    if new == m.group(0):
+        raise ValueError(f"edit of {cell} changed nothing")
+    return netlist[:m.start()] + new + netlist[m.end():]
+
+
+def body(stage: str = "extracted", fault: str | None = None) -> str:
+    text = xschem.bench_netlist(TB)
+    sub = line_subckt(stage)
+    if sub is not None:
+        text = pex.substitute(text, LINE, sub)
+    if fault is not None:
+        if fault not in FAULTS:
+            raise KeyError(f"unknown DLL fault {fault!r}; one of {sorted(FAULTS)}")
+        text = edit_block(text, DLL, FAULTS[fault])
+    return text
+
+
+def deck(corner: pdk.Corner, name: str, control: str, params: dict, ic: dict, stage: str = "extracted",
+         fault: str | None = None, expect=("done",), timeout: float = 5400.0, options: str = OPTIONS,
+         text: str | None = None) -> spice.Deck:
+    base = dict(vdd=corner.vdd, tref0=T_REF0, tper=T_REF, tedge=T_EDGE, tcal=T_CAL, tcalw=T_CALW,
+                tst0=NEVER, tsthi=2e-9, tstper=16e-9, cwire=CWIRE)
+    base.update(params)
+    par = "\n".join(f".param {k}={v:.6g}" for k, v in base.items())
+    ics = ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()) + "\n" if ic else ""
+    deck_text = (f"* egret-taps DLL bench {name}: {TB} at {corner.name}, line {stage}"
+                 f"{', fault ' + fault if fault else ''}\n"
+                 + corner.lib_lines() + f"{options}\n.temp {corner.temp:g}\n{par}\n" + ics
+                 + (text if text is not None else body(stage, fault))
+                 + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n" + control.strip()
+                 + "\n.endc\n.end\n")
+    return spice.Deck(name, deck_text, expect=list(expect), timeout=timeout)
+
+
+# ---------------------------------------------------------------------------
+# Waveform helpers (pure)
+# ---------------------------------------------------------------------------
+def load_wave(path) -> dict:
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {n.lower().removeprefix("v(").removesuffix(")"): data[:, i] for i, n in enumerate(names)}
+
+
+def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Interpolated rising crossings of `level`."""
+    above = v > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def first_after(times: np.ndarray, t0: float, t1: float) -> float:
+    sel = times[(times >= t0) & (times < t1)]
+    return float(sel[0]) if len(sel) else float("nan")
+
+
+def write_json(name: str, data) -> "pdk.Path":
+    import json
+    OUT_DIR.mkdir(parents=True, exist_ok=True)
+    path = OUT_DIR / f"{name}.json"
+    path.write_text(json.dumps(data, indent=1, sort_keys=True, default=float))
+    return path

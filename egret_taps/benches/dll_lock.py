@@ -1,0 +1,177 @@
+"""DLL lock from a cold start: spec row dll_lock_time (and the calibration power).
+
+Bench: xschem/egret_dll_tb.sch (egret_taps.benches._dll). The hold capacitor and the pump
+output start discharged (.ic vctrl = vcp = 0: the line at its fastest), the reference runs at
+250 MHz from t = 1 ns and the system's calibrate pulse comes at 5 ns. The DLL launches an edge
+into the line every 16 ns and compares tap16 with its target (the reference's falling edge
+through a replica of the line's first dummy element).
+
+Per comparison (one launch of the line), from the waveforms:
+  total error   e_k = t(tap16) - t(tap0) - 2.0 ns    what the TDC sees (its full scale)
+  detector error     t(tap16) - t(target)            what the phase detector sees
+Lock time: from the calibrate edge to the tap16 edge of the first comparison after which the
+total error stays within +-0.25 LSB (+-31.25 ps) for every comparison to the end of the run,
+with at least MIN_STAY comparisons after it (else: not locked, reported as inf).
+Also: vctrl at lock, the static error (mean of e_k over the locked comparisons), and the
+average supply power of line + DLL while calibrating in lock (the last MIN_STAY comparisons).
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from .. import pdk, spec, spice
+from . import _dll as D
+
+WINDOW_LSB = 0.25
+MIN_STAY = 10                 # comparisons (160 ns) inside the window after the lock point
+T_STOP = 0.62e-6              # s: lock (<= 0.35 us at the short set) + MIN_STAY comparisons + margin
+SAVE = ["vctrl", "xdll.vcp", "lin", "tap0", "tap16", "xdll.tgt", "xdll.up", "xdll.dn"]
+
+
+def lock_deck(corner: pdk.Corner, name: str, stage: str = "extracted", fault: str | None = None,
+              t_stop: float = T_STOP) -> spice.Deck:
+    vecs = " ".join(f"v({v})" for v in SAVE) + " i(vqline) i(vqdll)"
+    control = (f"tran {D.TMAX} {t_stop:.4g}\n"
+               f"wrdata lock.txt {vecs}\n"
+               f"echo RESULT done 1\n")
+    return D.deck(corner, name, control, params={}, ic={"vctrl": 0.0, "xdll.vcp": 0.0}, stage=stage, fault=fault)
+
+
+# ---------------------------------------------------------------------------
+# Post-processing (pure: waveform arrays in, figures out)
+# ---------------------------------------------------------------------------
+def comparisons(w: dict, vdd: float) -> dict:
+    """Per launch of the line: edge times and errors (s)."""
+    t = w["time"]
+    half = vdd / 2
+    r_lin = D.rising(t, w["lin"], half)
+    r0, r16, rt = (D.rising(t, w[k], half) for k in ("tap0", "tap16", "xdll.tgt"))
+    out = {"t_launch": [], "t16": [], "err_total": [], "err_pd": [], "vctrl": []}
+    for tl in r_lin:
+        t0 = D.first_after(r0, tl, tl + D.T_CMP)
+        t16 = D.first_after(r16, tl, tl + D.T_CMP)
+        tg = D.first_after(rt, tl, tl + D.T_CMP)
+        if math.isnan(t0):
+            continue          # launch too close to the end of the run
+        out["t_launch"].append(tl)
+        out["t16"].append(t16)
+        out["err_total"].append(t16 - t0 - D.T_TOTAL)
+        out["err_pd"].append(t16 - tg)
+        out["vctrl"].append(float(np.interp(tl, t, w["vctrl"])))
+    return {k: np.array(v) for k, v in out.items()}
+
+
+def lock_point(err: np.ndarray, window: float = WINDOW_LSB * D.LSB, min_stay: int = MIN_STAY) -> int | None:
+    """Index of the first comparison after which |err| <= window to the end (NaN = outside),
+    if at least min_stay comparisons follow it; else None."""
+    inside = np.abs(np.nan_to_num(err, nan=np.inf)) <= window
+    if not inside[-1]:
+        return None
+    k = len(inside)
+    while k > 0 and inside[k - 1]:
+        k -= 1
+    return k if len(inside) - k >= min_stay else None
+
+
+def analyse(w: dict, vdd: float) -> dict:
+    c = comparisons(w, vdd)
+    k = lock_point(c["err_total"])
+    t = w["time"]
+    res = {"n_comparisons": int(len(c["t_launch"])),
+           "t_launch_ns": (c["t_launch"] * 1e9).tolist(),
+           "err_total_ps": (c["err_total"] * 1e12).tolist(),
+           "err_pd_ps": (c["err_pd"] * 1e12).tolist(),
+           "vctrl_v": c["vctrl"].tolist(),
+           "locked": k is not None}
+    if k is None:
+        res.update(t_lock_us=math.inf, vctrl_lock_v=float(w["vctrl"][-1]))
+        return res
+    res["t_lock_us"] = float((c["t16"][k] - D.T_CAL) * 1e6)
+    res["vctrl_lock_v"] = float(np.mean(c["vctrl"][k:]))
+    res["static_err_ps"] = float(np.mean(c["err_total"][k:]) * 1e12)
+    res["err_pp_ps"] = float(np.ptp(c["err_total"][k:]) * 1e12)
+    res["pd_offset_ps"] = float(np.mean(c["err_pd"][k:]) * 1e12)
+    # calibration power in lock: mean supply current over the last MIN_STAY comparisons
+    t_a = c["t_launch"][-MIN_STAY]
+    t_b = c["t_launch"][-1]
+    sel = (t >= t_a) & (t <= t_b)
+    for key, col in (("p_line_cal_uw", "i(vqline)"), ("p_dll_cal_uw", "i(vqdll)")):
+        i_avg = np.trapezoid(w[col][sel], t[sel]) / (t_b - t_a)
+        res[key] = float(vdd * i_avg * 1e6)
+    return res
+
+
+def run(corners: Sequence[pdk.Corner], stage: str = "extracted", fault: str | None = None,
+        group: str = "dll_lock", t_stop: float = T_STOP) -> dict:
+    tag = f"_{fault}" if fault else ""
+    decks = [lock_deck(c, f"{c.name}_{stage}{tag}", stage, fault, t_stop) for c in corners]
+    results = spice.run_decks(decks, group)
+    out = {}
+    for c, r in zip(corners, results):
+        d = analyse(D.load_wave(r.folder / "lock.txt"), c.vdd)
+        d.update(corner=c.name, vdd=c.vdd, stage=stage, fault=fault, wave=str(r.folder / "lock.txt"),
+                 cpu_s=r.seconds)
+        out[c.name] = d
+    return out
+
+
+def to_figures(data: dict) -> list[spec.Figure]:
+    return [spec.Figure("dll_lock_time", name, d["t_lock_us"], stage=d["stage"], vdd=d["vdd"],
+                        note=(f"vctrl {d['vctrl_lock_v']:.3f} V, static error {d['static_err_ps']:+.1f} ps"
+                              if d["locked"] else "not locked by the end of the run"))
+            for name, d in data.items()]
+
+
+def summary_table(data: dict) -> str:
+    head = ("corner", "locked", "t_lock us", "vctrl V", "static err ps", "pp ps", "PD offset ps",
+            "P_line uW", "P_dll uW")
+    rows = []
+    for n, d in data.items():
+        g = lambda k, f="{:.3g}": f.format(d[k]) if k in d else "-"
+        rows.append((n, str(d["locked"]), g("t_lock_us", "{:.3f}"), g("vctrl_lock_v", "{:.3f}"),
+                     g("static_err_ps", "{:+.1f}"), g("err_pp_ps", "{:.1f}"), g("pd_offset_ps", "{:+.1f}"),
+                     g("p_line_cal_uw", "{:.0f}"), g("p_dll_cal_uw", "{:.0f}")))
+    w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
+    fmt = " | ".join("{:<%d}" % x for x in w)
+    return "\n".join([fmt.format(*head), "-+-".join("-" * x for x in w)] + [fmt.format(*r) for r in rows])
+
+
+def plot(data: dict, path: Path) -> Path:
+    """Control voltage and total error against time, one line per corner (docs/img/dll_lock.png)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for n, d in data.items():
+        w = D.load_wave(d["wave"])
+        a1.plot(w["time"] * 1e6, w["vctrl"], label=n)
+        t = np.array(d["t_launch_ns"]) / 1e3
+        a2.plot(t, d["err_total_ps"], ".-", ms=3, label=n)
+        if d["locked"]:
+            a2.axvline(d["t_lock_us"] + D.T_CAL * 1e6, ls=":", lw=0.8, color=a2.lines[-1].get_color())
+    win = WINDOW_LSB * D.LSB * 1e12
+    a2.axhspan(-win, win, color="0.85", label="+-0.25 LSB")
+    a2.set_ylim(-3 * win * 8, 3 * win * 2)
+    a1.set_ylabel("vctrl (V)")
+    a2.set_ylabel("t16 - t0 - 2.0 ns (ps)")
+    a2.set_xlabel("time (us)")
+    a1.legend(fontsize=8)
+    a1.set_title("DLL lock from a cold start (extracted line)")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    return path
+
+
+def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    data = run(corners)
+    name = "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
+    D.write_json(f"dll_lock_{name}", data)
+    print(summary_table(data))
+    plot(data, D.OUT_DIR / f"dll_lock_{name}.png")
+    return to_figures(data)
