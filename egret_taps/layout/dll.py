@@ -34,7 +34,8 @@ from egret_taps.layout.stick import Sketch
 du, du_up, um = P.du, P.du_up, P.um
 DLL = "egret_dll"
 CP = "egret_dll_cp"
-CP_ROW_WIDTH = 100.0
+CP_ROW_WIDTH = 140.0
+CP_WMAX = 8.0            # um, finger width of the pump's devices (wide fingers: less overhead)
 DLL_ROW_WIDTH = 70.0
 RING_MARGIN = 0.6        # free space between the pump's content and the ring's inner edge
 
@@ -107,7 +108,7 @@ def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = N
             ext.append((net, cx, top.top))
         res_geo.append(bb.moved(dx, dy))
         y = bb.moved(dx, dy).bottom - du(1.5)
-    blk = rows.block(ly, name + "_rows", text, CP, row_width=CP_ROW_WIDTH, wmax_n=2.0, wmax_p=2.0,
+    blk = rows.block(ly, name + "_rows", text, CP, row_width=CP_ROW_WIDTH, wmax_n=CP_WMAX, wmax_p=CP_WMAX,
                      macros=("rppd",), skip={m.name for m in res}, ext_terms=ext, pins=False)
     cell.insert(kdb.CellInstArray(blk.prim.cell.cell_index(), kdb.Trans()))
     content = blk.prim.cell.bbox()
@@ -206,12 +207,13 @@ def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *
         for j in range(ny):
             ox, oy = i * (W + G_), j * (L + G_)
             t = tm.moved(ox, oy)
+            # each bridge overlaps both plates (the next plate starts W + gap further on)
             if i + 1 < nx:
                 cy = (t.top + t.bottom) // 2
-                sk.rect("topmetal1_drw", t.right - du(0.5), cy - tmw // 2, t.right + G_ + du(0.5), cy + tmw // 2)
+                sk.rect("topmetal1_drw", t.right - du(0.5), cy - tmw // 2, t.left + W + G_ + du(0.5), cy + tmw // 2)
             if j + 1 < ny:
                 cx = (t.left + t.right) // 2
-                sk.rect("topmetal1_drw", cx - tmw // 2, t.top - du(0.5), cx + tmw // 2, t.top + G_ + du(0.5))
+                sk.rect("topmetal1_drw", cx - tmw // 2, t.top - du(0.5), cx + tmw // 2, t.bottom + L + G_ + du(0.5))
     plate = kdb.Box(m5.left, m5.bottom, m5.right + (nx - 1) * (W + G_), m5.top + (ny - 1) * (L + G_))
     sk.add("metal5_drw", plate)
     tv = du(R.tv1_a)
@@ -250,6 +252,7 @@ def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *
 # ---------------------------------------------------------------------------
 MACROS = ("egret_dll_cp", "egret_element", "cap_cmim")
 GAP = 3.0                # um between the macro band and the rows / between bands
+EL_GAP = 4.0             # um between the pump cell and the first element (supply risers)
 
 
 def _cap_wl(m: rows.Macro) -> tuple[float, float, int]:
@@ -319,7 +322,8 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     pb = pump.cell.bbox()
     y_cp = -du(GAP) - pb.top
     cell.insert(kdb.CellInstArray(pump.cell.cell_index(), kdb.Trans(0, y_cp)))
-    x_el = rows._up(pb.right + du(3.0))
+    # the elements' supply risers (Metal3) run in the gap between the pump and the elements
+    x_el = rows._up(pb.right + du(EL_GAP))
     for i, m in enumerate(chain):
         cell.insert(kdb.CellInstArray(el.cell.cell_index(), kdb.Trans(x_el + i * Wel, y_el)))
     taken = []
@@ -403,11 +407,24 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
         sk.rect("metal2_drw", b.left, y_bottom, b.right, 0)
         ports[k] = P.Port(k, "metal2_drw", b)
     xs = {k: rows._snap((b.left + b.right) // 2) for k, b in strap.items()}
-    for i, m in enumerate(chain):
+    # element rails: a Metal1 stub left of the first element, a Metal1->Metal3 stack, a
+    # Metal3 riser up into the gap under the rows and a Metal3 line left to the strap (the
+    # pump sits between the straps and the elements: nothing crosses it on Metal1)
+    if chain:
+        y_line = {"vss": -du(0.9), "vdd": -du(2.1)}
+        # the riser up to the higher line is the one further right: no line crosses a riser
+        x_rise = {"vss": x_el - du(1.0), "vdd": x_el - du(2.0)}
+        w3 = du(0.6)
         for k in ("vdd", "vss"):
-            rb = el.ports[k].box.moved(x_el + i * Wel, y_el)
-            sk.rect("metal1_drw", strap[k].left, rb.bottom, rb.left + du(0.5), rb.top)
-            sk.via1(xs[k], rows._snap((rb.top + rb.bottom) // 2), "x", "y")
+            rb = el.ports[k].box.moved(x_el, y_el)
+            cy = rows._snap((rb.top + rb.bottom) // 2)
+            xr = rows._snap(x_rise[k])
+            sk.rect("metal1_drw", xr - du(0.3), rb.bottom, rb.left + du(0.5), rb.top)
+            sk.stack(xr, cy, 1, 3)
+            yl = rows._snap(y_line[k])
+            sk.rect("metal3_drw", xr - w3 // 2, min(cy, yl) - w3 // 2, xr + w3 // 2, max(cy, yl) + w3 // 2)
+            sk.rect("metal3_drw", xs[k] - w3 // 2, yl - w3 // 2, xr + w3 // 2, yl + w3 // 2)
+            sk.via(2, xs[k], yl, "y", "x")
     # small caps: a Metal5 bus in the gap under the macro band, a drop from each plate;
     # the hold array: a strip from its plate's lower left corner
     for k, (box, net) in enumerate(minus_boxes):

@@ -90,7 +90,7 @@ def check_cell(top: kdb.Cell, cp_cell: str = "egret_dll_cp", tie_net: str = "vss
         it = top.begin_instances_rec()
         while not it.at_end():
             if it.inst_cell().cell_index() == cp.cell_index():
-                trans.append(it.trans() * it.inst().cplx_trans)
+                trans.append(it.trans() * it.inst_trans())
             it.next()
         if not trans:
             return GuardResult(False, 0, 0, [f"{cp_cell} is not placed in {top.name}"])

@@ -196,6 +196,51 @@ def bbox_of(gds: Path, top: str) -> tuple[float, float, float, float]:
     return (round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4))
 
 
+_EXPR = re.compile(r"expr_eng\(")
+
+
+def _eval_arith(expr: str) -> float:
+    """Value of a plain arithmetic expression (numbers, + - * / and brackets only)."""
+    import ast
+    import operator as op
+    ops = {ast.Add: op.add, ast.Sub: op.sub, ast.Mult: op.mul, ast.Div: op.truediv}
+
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
+            return float(n.value)
+        if isinstance(n, ast.BinOp) and type(n.op) in ops:
+            return ops[type(n.op)](ev(n.left), ev(n.right))
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, (ast.USub, ast.UAdd)):
+            return -ev(n.operand) if isinstance(n.op, ast.USub) else ev(n.operand)
+        raise ValueError(f"not plain arithmetic: {expr!r}")
+    return ev(ast.parse(expr.strip(), mode="eval"))
+
+
+def lvs_reference_text(text: str) -> str:
+    """The xschem LVS netlist as the kit LVS reader can take it: continuation lines joined
+    and an ``expr_eng( ... )`` device value (the kit rppd symbol's value, arithmetic with
+    blanks in it, which the kit reader would split into terminals) replaced by its number.
+    Nothing else changes (names, nets, W, L, m stay as written)."""
+    text = re.sub(r"\n\+", " ", text)
+    out = []
+    for ln in text.splitlines():
+        while True:
+            m = _EXPR.search(ln)
+            if not m:
+                break
+            depth, i = 1, m.end()
+            while depth and i < len(ln):
+                depth += {"(": 1, ")": -1}.get(ln[i], 0)
+                i += 1
+            if depth:
+                raise ValueError(f"unbalanced expr_eng in: {ln}")
+            ln = ln[:m.start()] + f"{_eval_arith(ln[m.end():i - 1]):.6g}" + ln[i:]
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def lvs_check(gds: Path, top: str, schematic: str | None, run_dir: Path | None = None,
               cdl: Path | None = None) -> tuple[C.LvsResult, list[str]]:
     """Kit LVS of `top` against the xschem LVS netlist of `schematic` (or the netlist file
@@ -204,8 +249,16 @@ def lvs_check(gds: Path, top: str, schematic: str | None, run_dir: Path | None =
     if cdl is None:
         cdl = xschem.netlist(schematic, lvs=True)
     schematic = schematic or top
+    run_dir = Path(run_dir) if run_dir else pdk.BUILD / "lvs" / top
+    text = Path(cdl).read_text()
+    clean = lvs_reference_text(text)
+    if clean != text:
+        # the kit reader splits a device line at blanks: hand it the value as a number
+        run_dir.parent.mkdir(parents=True, exist_ok=True)
+        cdl = run_dir.parent / f"{run_dir.name}_reference.cdl"
+        cdl.write_text(clean)
     res = C.run_lvs(gds, cdl, top, run_dir)
-    sch = device_totals_schematic(cdl.read_text(), schematic)
+    sch = device_totals_schematic(Path(cdl).read_text(), schematic)
     return res, device_diff(sch, device_totals_layout(res))
 
 
