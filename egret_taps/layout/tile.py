@@ -9,13 +9,13 @@ There is no tile schematic (yet): the LVS reference is composed here from the bl
 xschem LVS netlists (devices never retyped) and the connection table CONNECT below, which
 states how the blocks meet (the glitch bench's wiring for line -> multiplexer -> driver:
 the driver is clocked by the multiplexer's clksw; the DLL drives the line's input with
-its launch pulse lin and takes tap16 back; vctrl is shared).  Tile pins: ref, cal, done,
-b0..b3, out, vdd, vss.
+its launch pulse lin and takes tap16 back; vctrl is shared).  Tile pins: ref, cal, start
+(the DLL's start input: the TDC start in hold mode), done, b0..b3, out, vdd, vss.
 
 Floorplan (y up)::
 
     line16 (taps down)                           left: DLL pins, right: out
-    channel B  (Metal5 trunks, Metal4 stubs)     <- ref/cal/done at the left edge, out right
+    channel B  (Metal5 trunks, Metal4 stubs)     <- ref/cal/start/done at the left edge, out right
     DLL rows | pump band       | tap multiplexer
              |                 | channel A (s, t, clksw)
              |                 | control-bit driver (b0..b3 down to the bottom edge)
@@ -35,7 +35,7 @@ from egret_taps.layout.stick import Sketch
 
 du, du_up, um = P.du, P.du_up, P.um
 TILE = "egret_tile"
-PINS = ["ref", "cal", "done", "b0", "b1", "b2", "b3", "out", "vdd", "vss"]
+PINS = ["ref", "cal", "start", "done", "b0", "b1", "b2", "b3", "out", "vdd", "vss"]
 # block pin -> tile net, where the names differ
 CONNECT = {
     "egret_line16": {"in": "lin"},
@@ -43,7 +43,7 @@ CONNECT = {
     "egret_tapmux": {},
     "egret_dll": {},
 }
-EDGE = {"ref": "left", "cal": "left", "done": "left", "out": "right"}
+EDGE = {"ref": "left", "cal": "left", "start": "left", "done": "left", "out": "right"}
 MARGIN = 2.0
 
 
