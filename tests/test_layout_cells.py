@@ -233,6 +233,13 @@ def test_tile_lvs_and_density():
     assert dens.clean, dens.summary()
     x0, y0, x1, y1 = t.bbox_um()
     assert x1 - x0 <= 300 and y1 - y0 <= 300
+    # every tile pin is a port; the edge pins (start with ref/cal/done) sit on their edge
+    assert set(T.PINS) <= set(t.ports), set(T.PINS) - set(t.ports)
+    assert T.EDGE["start"] == "left"
+    for n, side in T.EDGE.items():
+        bx0, _, bx1, _ = t.ports[n].box_um
+        assert (bx0 == pytest.approx(x0, abs=0.5)) if side == "left" else (bx1 == pytest.approx(x1, abs=0.5)), \
+            (n, side, t.ports[n].box_um, (x0, x1))
 
 
 def test_line_has_all_elements(lvs):

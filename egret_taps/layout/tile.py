@@ -160,7 +160,8 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
         sk.rect("metal4_drw", x - w4 // 2, y_end, x + w4 // 2, yy + du(0.15))
         pinsB.append((n, x, y_end, "top"))
     x_lo = min(-du(5.0), min(x for _, x, _, _ in pinsB) - pp)
-    x_hi = max(x for _, x, _, _ in pinsB) + pp
+    # right-edge pins leave at the tile's right edge (the capacitor array is the widest block)
+    x_hi = max(max(x for _, x, _, _ in pinsB) + pp, rows._up(dl.cell.bbox().right))
     resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE)
     ports.update(resB.edge_pins)
     # ---- supplies --------------------------------------------------------------------
