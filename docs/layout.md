@@ -112,6 +112,13 @@ the pump, the replica elements and the small MIM caps as macros in a band under 
 them, beside and not under any circuit (the kit notes report LVS trouble with MIM over
 devices).  The MIM top plates are joined on TopMetal1 and brought to Metal5/Metal4 through
 TopVia1 on an island; the Metal5 bottom plates are one vss plate.
+The pump's devices fold into fingers of up to `dll.CP_WMAX` = 8 µm on rows of
+`dll.CP_ROW_WIDTH` = 140 µm (the 72-unit pump is then about 120 x 67 µm with its ring);
+the replica elements sit right of the pump and take their supplies by Metal3 risers in the
+gap between the two and Metal3 lines under the rows to the straps, so no wire crosses the
+pump.  The LVS reference is the xschem netlist with the kit rppd symbol's `expr_eng( ... )`
+value replaced by its number (`signoff.lvs_reference_text`): the kit reader splits a
+device line at blanks; names, nets, W, L and m are untouched.
 
 `guard_check.py` is the project's own check, geometric on the GDS: every gate
 (Activ AND GatPoly) and every poly-resistor body of the pump cell must lie in the hole of
@@ -126,8 +133,8 @@ with a gap and a transistor outside the ring each fail
 Floorplan: the DLL at the lower left with its hold-capacitor array along the bottom;
 driver and multiplexer in a column to the right, joined through channel A (s, t, clksw);
 the line on top, joined to the DLL's and the multiplexer's top pins through channel B
-(taps, tap16, lin -> line in, vctrl; ref, cal, done leave at the left edge, out at the
-right).  `channel.py` routes each channel with Metal5 trunks and Metal4 stubs under the
+(taps, tap16, lin -> line in, vctrl; ref, cal, start, done leave at the left edge, out at
+the tile's right edge).  `channel.py` routes each channel with Metal5 trunks and Metal4 stubs under the
 vertical constraints (facing stubs of two nets two tracks apart).  The supplies: the
 DLL's Metal2 straps run the tile's height, the line's rails meet them, the multiplexer's
 and driver's straps join them above the capacitor array.
