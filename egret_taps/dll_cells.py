@@ -381,9 +381,15 @@ def _pd():
     Line too slow: dn from the target to tap16 (+ t_ov); no tap16 edge in the window: dn until
     wrst (reads as too slow). Near lock both pulse for t_ov (the inverter pair), so the pump
     always switches fully and the detector has no dead zone. wrst holds both latches clear
-    outside the window (see egret_dll_seq)."""
+    outside the window (see egret_dll_seq).
+    Coarse outputs (the large pump, acquisition only): two more latches set by tap16 and the
+    target each delayed by T_C (two inverters, ~0.1 ns):
+      up_c = L16C AND NOT LT: tap16 earlier than the target by more than T_C, for the excess
+      dn_c = LTC AND NOT L16: the target earlier than tap16 by more than T_C (or no tap16)
+    Inside +-T_C only the fine pair acts, so the loop gain near lock is the fine pump's."""
     c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"),
-                              ("up", "out"), ("dn", "out"), ("vdd", "inout"), ("vss", "inout")],
+                              ("up", "out"), ("dn", "out"), ("up_c", "out"), ("dn_c", "out"),
+                              ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_pd: windowed single-edge phase detector (set/reset latches). up: tap16 before the "
              "target; dn: target first, or no tap16 edge before the window closes (wrst).")
     # L16 latch: l16 = NOR(wrst, l16b), l16b = NOR(tap16, l16)
@@ -404,10 +410,25 @@ def _pd():
     # its set input is still high, e.g. tap16 still high when wrst clears the latch)
     nor2(c, "NU", "l16_1", "lt_d", "up", wn=0.4, wp=1.2)
     nor2(c, "ND", "lt_1", "l16_d", "dn", wn=0.4, wp=1.2)
+    # coarse: tap16 and target delayed by T_C, their own latches
+    for src, dst in (("tap16", "t16c"), ("tgt", "tgtc")):
+        inv(c, f"I{dst}A", src, f"{dst}_a", wn=0.3, wp=0.6, l=T_C_L)
+        inv(c, f"I{dst}B", f"{dst}_a", dst, wn=0.3, wp=0.6, l=T_C_L)
+    nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
+    nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
+    nor2(c, "NC3", "wrst", "ltcb", "ltc", wn=0.3, wp=0.6)
+    nor2(c, "NC4", "tgtc", "ltc", "ltcb", wn=0.3, wp=0.6)
+    inv(c, "IDLC", "l16c", "l16c_1", wn=0.3, wp=0.6)
+    inv(c, "IDTC", "ltc", "ltc_1", wn=0.3, wp=0.6)
+    nor2(c, "NUC", "l16c_1", "lt", "up_c", wn=0.4, wp=1.2)
+    nor2(c, "NDC", "ltc_1", "l16", "dn_c", wn=0.4, wp=1.2)
     return c
 
 
-T_OV_L = 0.3     # um, length of the overlap inverters (both pump branches on for ~t_ov near lock)
+T_C_L = 0.25     # um, length of the coarse-window delay inverters (T_C ~0.1 ns)
+
+
+T_OV_L = 0.2     # um, length of the overlap inverters (both pump branches on for ~t_ov near lock)
 
 
 def _seq():
@@ -417,7 +438,10 @@ def _seq():
               states 00 -> 10 -> 11 -> 01, 4 ns each, so one comparison every 16 ns
       lin     = ref AND s0 (s0 = q1 AND q2): the line input is high for the reference half period that
               starts with the rising edge inside state 11 (s0), once per 16 ns; the falling
-              edge has 14 ns to clear the line at every corner
+              edge has 14 ns to clear the line at every corner (the line's pulse grows by up to
+              ~5 ns over 16 elements: the falling delay is the slower one)
+              while idle (hold): lin = start, through the same last gates (AOI22 + NOR2), so
+              the line is the TDC's delay line; start must stay low while calibrating
       st      = s0 sampled on the reference rising edge (high 0..4 ns after a launch)
       tgt_pre = ref_b AND st: rises on the reference falling edge 2.0 ns after the launch
       wrst    = NOT (q2 AND run): detector cleared 6..14 ns after the launch (window -2..6 ns)
@@ -466,7 +490,7 @@ def _seq():
     nor2(c, "NR2", "cal", "run", "done", wn=0.3, wp=0.6)
     inv(c, "IRUN", "run", "idle", wn=0.3, wp=0.6)
     # burst timer
-    c.add(Mos("MTI", "p", "vt", "vbp", "vdd", "vdd", 0.15, T_L),
+    c.add(Mos("MTI", "p", "vt", "vbp", "vdd", "vdd", T_W, T_L),
           Mos("MTR", "n", "vt", "idle", "vss", "vss", 0.3, 0.13),
           Cmim("CT", "vt", "vss", T_CW, T_CW))
     inv(c, "IT1", "vt", "vt_b", wn=0.15, wp=0.15, l=1.0)
@@ -484,57 +508,74 @@ def _seq():
 SPL_WN, SPL_WP = 0.4, 0.8           # um, phase splitter: first inverter of the in-phase branch
 SPL_TG = 0.8                        # um, phase splitter: the always-on TG of the other branch
 NOR_WP = 1.6                        # um, launch and target NOR2 (series pMOS)
-T_L = 6.0                          # um, burst-timer current source length
+T_W, T_L = 1.0, 6.0                 # um, burst-timer current source (a mirror of the pump bias)
 T_CW = 36.0                         # um, burst-timer cap_cmim side (~2 pF)
 
 
-CP_UNITS = 72      # output units of the pump (one unit = the bias branch)
+CP_FINE = 16       # fine pump units (always with the detector's up/dn): ~1.07 mA at typical
+CP_COARSE = 60     # coarse pump units (up_c/dn_c, acquisition only): ~4 mA at typical
+CP_BIAS = 8        # units in the bias branches (8 x the unit current, ~0.5 mA: the bias with its
+                   # decoupling settles in ~20 ns after en)
 CP_LN = 1.0        # um, nMOS source length
 CP_LP = 0.5        # um, pMOS source length
-CP_RL = 16.0       # um, bias rppd length (w 0.5): sets the reference current
+CP_WN, CP_WP = 8.0, 16.0      # um, source unit widths (~67 uA per unit at typical)
+CP_WN_SW, CP_WP_SW = 2.0, 4.0  # um, switch width per unit: < 0.1 V drop, so the pump keeps its
+                               # current up to vcp = 1.1 V at ff 1.32 V (fast-hot lock ~1.07 V)
+CP_RB = (2.0, 8.0)             # um (w, l), bias rppd
+CP_CDEC = (50.0, 5.0, 5)       # um (w, l, m): MOS decoupling on vbp and vbn, ~10 pF each: holds
+                               # the bias against the kick of the source nodes when the switches
+                               # close (without it the pumped charge was 1/3 short)
+# switch-driver inverters (wn, wp) in um: fine switches 64 um (p) / 32 um (n) of gate,
+# coarse 240 / 120 um
+CP_DRV_UP = {"F": [(0.4, 0.8), (1.5, 3.0), (5.0, 10.0)], "C": [(0.8, 1.6), (4.0, 8.0), (16.0, 32.0)]}
+CP_DRV_DN = {"F": [(0.8, 1.6), (3.0, 6.0)], "C": [(2.0, 4.0), (8.0, 16.0)]}
 
 
-def _cp(i_units=CP_UNITS, wn_unit=8.0, ln=CP_LN, wp_unit=16.0, lp=CP_LP, r_l=CP_RL):
+def _cp():
     """Charge pump, switches on the supply side of the current sources (the sources' drains
     stay on the output, so no charge is shared into vcp when a switch closes).
-      bias (only while en): rppd from vdd to the nMOS diode MBN (one unit) -> vbn;
-      MBN2 (one unit) into the pMOS diode MBP (one unit) -> vbp; each diode has an always-on
-      replica of its branch's switch in series, so the mirrors see the same source voltages.
-      up : MPSW (gate up_drv, low = on) -> MPSRC (i_units pMOS units, gate vbp) -> vcp
-      dn : MNSRC (i_units nMOS units, gate vbn) -> MNSW (gate dn_drv) -> vss
+      bias (only while en): rppd from vdd to the nMOS diode MBN (CP_BIAS units) -> vbn;
+      MBN2 (CP_BIAS units) into the pMOS diode MBP (CP_BIAS units) -> vbp; each diode has an
+      always-on replica of its branch's switch in series, so the mirrors see the same source
+      voltages as the output units.
+      fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE pMOS units, gate vbp) -> vcp
+             dn  : MNSRCF (CP_FINE nMOS units, gate vbn) -> MNSWF (gate dn_drv) -> vss
+      coarse up_c/dn_c: the same with CP_COARSE units (MPSWC, MPSRCC, MNSRCC, MNSWC)
     When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
-    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("en", "in"), ("vcp", "out"), ("vbp", "out"),
-                              ("vdd", "inout"), ("vss", "inout")],
-             "egret_dll_cp: charge pump, source-side switches, rppd-referenced bias enabled by en")
+    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c", "in"), ("dn_c", "in"), ("en", "in"),
+                              ("vcp", "out"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")],
+             "egret_dll_cp: fine + coarse charge pump, source-side switches, rppd-referenced bias enabled by en")
     inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
-    # switch drivers: up -> up_drv (inverted, drives the pMOS switch), dn -> dn_drv (2 inverters)
-    inv(c, "IU", "up", "up_drv", wn=4.0, wp=8.0)
-    inv(c, "ID1", "dn", "dn_1", wn=1.2, wp=2.4)
-    inv(c, "ID2", "dn_1", "dn_drv", wn=4.0, wp=8.0)
-    # reference branch
+    # switch drivers, tapered (fanout ~4) from the detector's NOR2 outputs to the switch gates:
+    # up -> 3 inverters -> up_drv (low = pMOS switch on), dn -> 2 inverters -> dn_drv
+    for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c", "dn_c")):
+        lo = sfx.lower()
+        chain_up = [up] + [f"up_{k}{lo}" for k in (1, 2)] + [f"up_drv{lo}"]
+        for k, (wn, wp) in enumerate(CP_DRV_UP[sfx]):
+            inv(c, f"IU{k + 1}{sfx}", chain_up[k], chain_up[k + 1], wn=wn, wp=wp)
+        chain_dn = [dn, f"dn_1{lo}", f"dn_drv{lo}"]
+        for k, (wn, wp) in enumerate(CP_DRV_DN[sfx]):
+            inv(c, f"ID{k + 1}{sfx}", chain_dn[k], chain_dn[k + 1], wn=wn, wp=wp)
+    nb = CP_BIAS
     c.add(Mos("MPEN", "p", "ra", "enb", "vdd", "vdd", 2.0, 0.13),
-          Rppd("RB", "ra", "vbn", 0.5, r_l),
-          Mos("MBN", "n", "vbn", "vbn", "sbn", "vss", wn_unit, ln),
-          Mos("MBNSW", "n", "sbn", "en", "vss", "vss", round(WN_SW / i_units, 2), 0.13),
+          Rppd("RB", "ra", "vbn", *CP_RB),
+          Mos("MBN", "n", "vbn", "vbn", "sbn", "vss", CP_WN, CP_LN, nb),
+          Mos("MBNSW", "n", "sbn", "en", "vss", "vss", CP_WN_SW, 0.13, nb),
           Mos("MBNOFF", "n", "vbn", "enb", "vss", "vss", 0.3, 0.13),
-          Mos("MBN2", "n", "vbp", "vbn", "sbn2", "vss", wn_unit, ln),
-          Mos("MBN2SW", "n", "sbn2", "en", "vss", "vss", round(WN_SW / i_units, 2), 0.13),
-          Mos("MBP", "p", "vbp", "vbp", "sbp", "vdd", wp_unit, lp),
-          Mos("MBPSW", "p", "sbp", "vss", "vdd", "vdd", round(WP_SW / i_units, 2), 0.13),
+          Mos("MBN2", "n", "vbp", "vbn", "sbn2", "vss", CP_WN, CP_LN, nb),
+          Mos("MBN2SW", "n", "sbn2", "en", "vss", "vss", CP_WN_SW, 0.13, nb),
+          Mos("MBP", "p", "vbp", "vbp", "sbp", "vdd", CP_WP, CP_LP, nb),
+          Mos("MBPSW", "p", "sbp", "vss", "vdd", "vdd", CP_WP_SW, 0.13, nb),
           Mos("MBPOFF", "p", "vbp", "en", "vdd", "vdd", 0.3, 0.13),
-          # bias decoupling (MOS gate capacitors)
-          Mos("MCBN", "n", "vss", "vbn", "vss", "vss", 20.0, 10.0),
-          Mos("MCBP", "p", "vdd", "vbp", "vdd", "vdd", 20.0, 10.0),
-          # output branches
-          Mos("MPSW", "p", "nu", "up_drv", "vdd", "vdd", round(WP_SW / i_units, 2), 0.13, i_units),
-          Mos("MPSRC", "p", "vcp", "vbp", "nu", "vdd", wp_unit, lp, i_units),
-          Mos("MNSRC", "n", "vcp", "vbn", "nd", "vss", wn_unit, ln, i_units),
-          Mos("MNSW", "n", "nd", "dn_drv", "vss", "vss", round(WN_SW / i_units, 2), 0.13, i_units))
+          Mos("MCBN", "n", "vss", "vbn", "vss", "vss", *CP_CDEC),
+          Mos("MCBP", "p", "vdd", "vbp", "vdd", "vdd", *CP_CDEC))
+    for sfx, n in (("F", CP_FINE), ("C", CP_COARSE)):
+        lo = sfx.lower()
+        c.add(Mos(f"MPSW{sfx}", "p", f"nu{lo}", f"up_drv{lo}", "vdd", "vdd", CP_WP_SW, 0.13, n),
+              Mos(f"MPSRC{sfx}", "p", "vcp", "vbp", f"nu{lo}", "vdd", CP_WP, CP_LP, n),
+              Mos(f"MNSRC{sfx}", "n", "vcp", "vbn", f"nd{lo}", "vss", CP_WN, CP_LN, n),
+              Mos(f"MNSW{sfx}", "n", f"nd{lo}", f"dn_drv{lo}", "vss", "vss", CP_WN_SW, 0.13, n))
     return c
-
-
-WN_SW = 40.0     # um, DN switch (all units)
-WP_SW = 80.0     # um, UP switch (all units)
 
 
 def _hold():
@@ -581,8 +622,10 @@ def _top():
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
           Cmim("CR", "tgt", "vss", CR_W, CR_W),
-          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", **s)),
-          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", en="run", vcp="vcp", vbp="vbp", **s)),
+          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", up_c="up_c",
+                                           dn_c="dn_c", **s)),
+          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c="up_c", dn_c="dn_c", en="run", vcp="vcp",
+                                           vbp="vbp", **s)),
           Inst("XHOLD", "egret_dll_hold", dict(vcp="vcp", vctrl="vctrl", sw_on="sw_on", sw_onb="sw_onb",
                                                 keep="keep", keepb="keepb", **s)),
           Cmim("CHOLD", "vctrl", "vss", C_HOLD_W, C_HOLD_W, C_HOLD_M))

@@ -742,7 +742,7 @@ C {lab_pin.sym} 20 2370 2 0 {name=l251 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2400 2 0 {name=l252 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MTI
 l=6u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

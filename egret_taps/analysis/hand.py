@@ -338,36 +338,57 @@ def energy(s: ElementSizes, d: DeviceData, vc: float = 0.0) -> dict:
 # ---------------------------------------------------------------------------
 @dataclass(frozen=True)
 class DllParams:
-    i_cp: float = 200e-6           # A, charge-pump current (lock < 2 us from Vc = 0 at ff)
+    """The DLL as built (egret_taps.dll_cells): one comparison per 16 ns, a fine pump driven by
+    the detector's overlapping up/dn pair and a coarse pump for errors beyond T_C. Currents
+    at typical from the pump's unit (~60 uA: 16 x 4 um / 0.5 um pMOS, 8 / 1 um nMOS) scaled
+    by the unit counts; the corner factor of the rppd-referenced bias is applied below."""
+    i_fine: float = 0.93e-3        # A, 16 units
+    i_coarse: float = 3.5e-3       # A, 60 units
+    t_ov: float = 0.15e-9          # s, overlap of up and dn near lock
+    t_c: float = 0.10e-9           # s, coarse threshold
     c_hold: float = 60e-12         # F, cap_cmim hold capacitor
-    t_ref: float = 4e-9            # s, reference period (250 MHz); one comparison per period
+    t_cmp: float = 16e-9           # s, one comparison per 4 reference periods
     window: float = 0.25           # LSB, lock window on the total-delay error
-    i_switch_leak: float = 0.0     # A, hold-switch leakage (T-switch: ~0)
+    i_switch_leak: float = 0.0     # A, hold-switch leakage (counted by the droop bench)
+
+
+# pump current relative to typical (the bias is an rppd into a diode: lower at ss, higher at ff)
+PUMP_CORNER = {"tt": 1.0, "ss": 0.66, "ff": 1.43, "sf": 1.0, "fs": 1.0}
+
+
+def pump_charge(err: float, p: DllParams, k: float = 1.0) -> float:
+    """Net charge into the hold node for one comparison, err = t(target) - t(tap16) > 0 when
+    the line is too fast: fine pair up = max(err + t_ov, 0), dn = max(t_ov - err, 0) (gain 2
+    inside +-t_ov, 1 outside), coarse for the part of |err| beyond t_c."""
+    up, dn = max(err + p.t_ov, 0.0), max(p.t_ov - err, 0.0)
+    coarse = max(err - p.t_c, 0.0) - max(-err - p.t_c, 0.0)
+    return k * (p.i_fine * (up - dn) + p.i_coarse * coarse)
 
 
 def lock_time(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
-    """Cold start (Vc = 0, line fastest): each reference period the phase detector's UP
-    pulse lasts T_total - t_line(Vc) (line too fast), the pump adds I_cp * pulse / C_hold.
-    Iterate cycle by cycle until |t_line - T_total| < window * LSB."""
+    """Cold start (Vc = 0, line fastest), comparison by comparison until |t_line - T_total|
+    < window * LSB (first entry; the bench also demands that it stays)."""
     vc, t, n = 0.0, 0.0, 0
+    k = PUMP_CORNER.get(d.corner.process, 1.0)
     hist = []
-    while n < 20000:
+    while n < 2000:
         t_line = N_TAPS * float(t_rise(vc, s, d))
         err = T_TOTAL - t_line
         hist.append((t, vc, err))
         if abs(err) < p.window * LSB:
             return {"t_lock": t, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
-        vc = min(max(vc + p.i_cp * err / p.c_hold, 0.0), d.corner.vdd)
-        t += p.t_ref
+        vc = min(max(vc + pump_charge(err, p, k) / p.c_hold, 0.0), d.corner.vdd)
+        t += p.t_cmp
         n += 1
     return {"t_lock": math.inf, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
 
 
 def loop_gain(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> float:
-    """Per-cycle loop gain of the first-order DLL at lock: N * dt/dVc * I_cp / C_hold
-    (stable and non-oscillating below 1, converges in ~1/gain cycles)."""
+    """Per-comparison loop gain at lock (fine pump, both pulses present): 2 N dt/dVc I_fine /
+    C_hold (monotonic settling below 1, converges in ~1/gain comparisons)."""
     v = vctrl_for(LSB, s, d)
-    return N_TAPS * slope_at(v, s, d) * p.i_cp / p.c_hold
+    k = PUMP_CORNER.get(d.corner.process, 1.0)
+    return 2 * N_TAPS * slope_at(v, s, d) * k * p.i_fine / p.c_hold
 
 
 def droop(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:

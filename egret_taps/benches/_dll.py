@@ -26,6 +26,7 @@ import re
 import numpy as np
 
 from .. import line, pdk, pex, spice, xschem
+from . import _line
 
 TB = "egret_dll_tb"
 DLL = "egret_dll"
@@ -45,6 +46,12 @@ NEVER = 1.0               # s: a pulse source that starts after every bench ends
 OUT_DIR = pdk.BUILD / "dll"
 
 
+def idle_ic(vdd: float) -> dict:
+    """The DLL's state before the first calibrate pulse (its run latch is bistable: the
+    operating point alone does not pick a side)."""
+    return {"xdll.run": 0.0, "done": vdd}
+
+
 def line_subckt(stage: str) -> str | None:
     """The line the deck uses: 'extracted' (lumped C, see above) or 'schematic' (None: the
     xschem netlist's own)."""
@@ -59,9 +66,9 @@ def line_subckt(stage: str) -> str | None:
 # Planted faults of the DLL (edits of the egret_dll block of a deck)
 # ---------------------------------------------------------------------------
 def _fault_cp_reversed(block: str) -> str:
-    """Charge-pump polarity reversed: the detector's up drives the pump's down input and
-    the other way round (the same mistake as swapped wires at the pump)."""
-    return re.sub(r"^(XCP\s+)up\s+dn\b", r"\1dn up", block, count=1, flags=re.M)
+    """Charge-pump polarity reversed: the detector's up (fine and coarse) drives the pump's
+    down input and the other way round (the same mistake as swapped wires at the pump)."""
+    return re.sub(r"^(XCP\s+)up\s+dn\s+up_c\s+dn_c\b", r"\1dn up dn_c up_c", block, count=1, flags=re.M)
 
 
 FAULTS = {"cp_reversed": _fault_cp_reversed}
@@ -101,6 +108,7 @@ def deck(corner: pdk.Corner, name: str, control: str, params: dict, ic: dict, st
     deck_text = (f"* egret-taps DLL bench {name}: {TB} at {corner.name}, line {stage}"
                  f"{', fault ' + fault if fault else ''}\n"
                  + corner.lib_lines() + f"{options}\n.temp {corner.temp:g}\n{par}\n" + ics
+                 + _line.nodesets(False, corner.vdd)
                  + (text if text is not None else body(stage, fault))
                  + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n" + control.strip()
                  + "\n.endc\n.end\n")
@@ -114,7 +122,10 @@ def load_wave(path) -> dict:
     with open(path) as f:
         names = f.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    return {n.lower().removeprefix("v(").removesuffix(")"): data[:, i] for i, n in enumerate(names)}
+    def key(n: str) -> str:
+        n = n.lower()
+        return n[2:-1] if n.startswith("v(") and n.endswith(")") else n
+    return {key(n): data[:, i] for i, n in enumerate(names)}
 
 
 def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:

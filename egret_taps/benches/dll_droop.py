@@ -43,15 +43,17 @@ T_KICK = 16e-9           # s, start-pulse period of the kick deck
 N_KICK = 12
 DV_SLOPE = 10e-3         # V
 SETTLE = 50e-9           # s after `done` before the step is read
+T_BURST_MAX = 4e-6       # s, the hold deck's allowance for the burst
+TMAX_HOLD = "1u"         # maximum step of the hold deck (1000 steps over the static hold; edges are LTE-limited)
 
 
 def _hold_ic(corner: pdk.Corner, v_lock: float) -> dict:
-    return {"vctrl": v_lock, "xdll.vcp": v_lock}
+    return {"vctrl": v_lock, "xdll.vcp": v_lock, **D.idle_ic(corner.vdd)}
 
 
 def hold_deck(corner: pdk.Corner, v_lock: float, name: str, stage: str = "extracted") -> spice.Deck:
-    t_end = 3e-6 + T_HOLD       # the burst ends well within 3 us (checked), then 1 ms of hold
-    control = (f"tran 100p {t_end:.6g} 0 2u\n"
+    t_end = T_BURST_MAX + T_HOLD     # the burst ends within T_BURST_MAX (checked), then 1 ms of hold
+    control = (f"tran 100p {t_end:.6g} 0 {TMAX_HOLD}\n"
                f"wrdata hold.txt v(vctrl) v(xdll.vcp) v(done) v(xdll.run) i(vqline) i(vqdll)\n"
                f"echo RESULT done 1\n")
     return D.deck(corner, name, control, params={"tref0": D.NEVER}, ic=_hold_ic(corner, v_lock), stage=stage)
@@ -62,7 +64,7 @@ def kick_deck(corner: pdk.Corner, v_lock: float, name: str, stage: str = "extrac
     control = (f"tran {D.TMAX} {t_end:.6g}\n"
                f"wrdata kick.txt v(vctrl) v(start) v(tap0) v(tap16)\n"
                f"echo RESULT done 1\n")
-    ic = {"vctrl": v_lock, "xdll.vcp": corner.vdd / 2}
+    ic = {"vctrl": v_lock, "xdll.vcp": corner.vdd / 2, **D.idle_ic(corner.vdd)}
     return D.deck(corner, name, control, params={"tref0": D.NEVER, "tcal": D.NEVER, "tst0": 5e-9,
                                                  "tstper": T_KICK}, ic=ic, stage=stage)
 
@@ -74,7 +76,7 @@ def slope_deck(corner: pdk.Corner, v: float, name: str, stage: str = "extracted"
                f"meas tran t16 when v(tap16)={half:g} rise=1\n"
                f"let total = t16 - t0\n"
                f"echo RESULT total $&total\n")
-    ic = {"vctrl": v, "xdll.vcp": corner.vdd / 2}
+    ic = {"vctrl": v, "xdll.vcp": corner.vdd / 2, **D.idle_ic(corner.vdd)}
     return D.deck(corner, name, control, params={"tref0": D.NEVER, "tcal": D.NEVER, "tst0": 1e-9,
                                                  "tstper": 1.0}, ic=ic, stage=stage, expect=("total",),
                   text=text)

@@ -38,7 +38,7 @@ def lock_deck(corner: pdk.Corner, name: str, stage: str = "extracted", fault: st
     control = (f"tran {D.TMAX} {t_stop:.4g}\n"
                f"wrdata lock.txt {vecs}\n"
                f"echo RESULT done 1\n")
-    return D.deck(corner, name, control, params={}, ic={"vctrl": 0.0, "xdll.vcp": 0.0}, stage=stage, fault=fault)
+    return D.deck(corner, name, control, params={}, ic={"vctrl": 0.0, "xdll.vcp": 0.0, **D.idle_ic(corner.vdd)}, stage=stage, fault=fault)
 
 
 # ---------------------------------------------------------------------------
