@@ -20,6 +20,7 @@ to the vss strap through a via stack.  Pins on Metal4 at the top edge of the row
 """
 from __future__ import annotations
 
+import math
 import re
 
 import klayout.db as kdb
@@ -35,8 +36,8 @@ du, du_up, um = P.du, P.du_up, P.um
 DLL = "egret_dll"
 CP = "egret_dll_cp"
 CP_ROW_WIDTH = 140.0
-CP_WMAX = 8.0            # um, finger width of the pump's devices (wide fingers: less overhead)
-DLL_ROW_WIDTH = 70.0
+CP_WMAX = 16.0           # um, finger width of the pump's devices (wide fingers: less overhead)
+DLL_ROW_WIDTH = 190.0
 RING_MARGIN = 0.6        # free space between the pump's content and the ring's inner edge
 
 
@@ -109,6 +110,7 @@ def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = N
         res_geo.append(bb.moved(dx, dy))
         y = bb.moved(dx, dy).bottom - du(1.5)
     blk = rows.block(ly, name + "_rows", text, CP, row_width=CP_ROW_WIDTH, wmax_n=CP_WMAX, wmax_p=CP_WMAX,
+                     per_row=True, pack=True,
                      macros=("rppd",), skip={m.name for m in res}, ext_terms=ext, pins=False)
     cell.insert(kdb.CellInstArray(blk.prim.cell.cell_index(), kdb.Trans()))
     content = blk.prim.cell.bbox()
@@ -184,13 +186,19 @@ def _children(cell):
 # MIM capacitors with their top plate brought out
 # ---------------------------------------------------------------------------
 def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *,
-             gap: float = 2.0, name: str | None = None, island_top_x: float | None = None) -> P.Prim:
+             gap: float = 2.0, name: str | None = None, island_top_x: float | None = None,
+             n: int | None = None) -> P.Prim:
     """`nx` x `ny` cap_cmim of w x l µm (one device each), Metal5 bottom plates merged
     (port MINUS), TopMetal1 top plates joined by TopMetal1 bridges and brought out on the
     right to a Metal5 island through TopVia1 (port PLUS, Metal5, with a Via4 + Metal4
     landing under it: port PLUS4).  MIM units `gap` µm apart.  With `island_top_x` the
-    island sits above the array at that x (µm from the array's left MIM edge) instead."""
-    name = name or (f"capu_w{P._tag(w)}_l{P._tag(l)}_{nx}x{ny}"
+    island sits above the array at that x (µm from the array's left MIM edge) instead.
+    `n` (< nx * ny) units only: rows filled from the bottom, left to right, the top row
+    partly (the Metal5 plate stays one rectangle)."""
+    n = nx * ny if n is None else n
+    if not (nx * (ny - 1) < n <= nx * ny):
+        raise ValueError(f"{n} units do not fill {ny} rows of {nx}")
+    name = name or (f"capu_w{P._tag(w)}_l{P._tag(l)}_{nx}x{ny}" + ("" if n == nx * ny else f"_n{n}")
                     + ("" if island_top_x is None else f"_t{P._tag(island_top_x)}"))
     ly, cell, new = P._get_or_make(layout, name)
     unit = P.cap_cmim(w, l, pins=False, layout=ly)
@@ -198,24 +206,37 @@ def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *
     sk = Sketch()
     tm = unit.ports["PLUS"].box
     m5 = unit.ports["MINUS"].box
+
+    def present(i, j):
+        return 0 <= i < nx and 0 <= j < ny and j * nx + i < n
+
     for i in range(nx):
         for j in range(ny):
-            cell.insert(kdb.CellInstArray(unit.cell.cell_index(), kdb.Trans(i * (W + G_), j * (L + G_))))
+            if present(i, j):
+                cell.insert(kdb.CellInstArray(unit.cell.cell_index(), kdb.Trans(i * (W + G_), j * (L + G_))))
     tmw = max(du_up(R.tm1_a), du(2.0))
     # bridges between neighbouring top plates (same net)
     for i in range(nx):
         for j in range(ny):
-            ox, oy = i * (W + G_), j * (L + G_)
-            t = tm.moved(ox, oy)
+            if not present(i, j):
+                continue
+            t = tm.moved(i * (W + G_), j * (L + G_))
             # each bridge overlaps both plates (the next plate starts W + gap further on)
-            if i + 1 < nx:
+            if present(i + 1, j):
                 cy = (t.top + t.bottom) // 2
                 sk.rect("topmetal1_drw", t.right - du(0.5), cy - tmw // 2, t.left + W + G_ + du(0.5), cy + tmw // 2)
-            if j + 1 < ny:
+            if present(i, j + 1):
                 cx = (t.left + t.right) // 2
                 sk.rect("topmetal1_drw", cx - tmw // 2, t.top - du(0.5), cx + tmw // 2, t.bottom + L + G_ + du(0.5))
     plate = kdb.Box(m5.left, m5.bottom, m5.right + (nx - 1) * (W + G_), m5.top + (ny - 1) * (L + G_))
-    sk.add("metal5_drw", plate)
+    top_n = n - nx * (ny - 1)                   # units in the top row
+    if top_n == nx:
+        sk.add("metal5_drw", plate)
+    else:
+        # no Metal5 where a unit is missing (wide Metal5 off the MIM would need slits)
+        full_top = m5.top + (ny - 2) * (L + G_)
+        sk.add("metal5_drw", kdb.Box(plate.left, plate.bottom, plate.right, full_top))
+        sk.add("metal5_drw", kdb.Box(plate.left, full_top, m5.right + (top_n - 1) * (W + G_), plate.top))
     tv = du(R.tv1_a)
     isl_w = tv + 2 * du_up(R.tv1_c)
     enc = du_up(R.tv1_d)
@@ -231,7 +252,7 @@ def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *
     else:
         # ... or up from the top row of plates at x
         icx = rows._snap(du(island_top_x))
-        col = min(nx - 1, max(0, icx // (W + G_)))
+        col = min(top_n - 1, max(0, icx // (W + G_)))
         t = tm.moved(col * (W + G_), (ny - 1) * (L + G_))
         icx = min(max(icx, t.left + half_t), t.right - half_t)
         y_isl = plate.top + du_up(R.mn_b) + du(0.5)
@@ -244,7 +265,7 @@ def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *
     sk.write(ly, cell)
     ports = {"PLUS": P.Port("PLUS", "metal5_drw", isl_box), "PLUS4": P.Port("PLUS4", "metal4_drw", m4),
              "MINUS": P.Port("MINUS", "metal5_drw", plate)}
-    return P._prim(ly, cell, ports, dict(w=w, l=l, n=nx * ny))
+    return P._prim(ly, cell, ports, dict(w=w, l=l, n=n))
 
 
 # ---------------------------------------------------------------------------
@@ -261,15 +282,9 @@ def _cap_wl(m: rows.Macro) -> tuple[float, float, int]:
 
 
 def _grid_for(n: int) -> tuple[int, int]:
-    """nx x ny arrangement of n units (wider than tall), exactly n."""
-    best = None
-    for ny in range(1, n + 1):
-        if n % ny:
-            continue
-        nx = n // ny
-        if nx >= ny and (best is None or nx - ny < best[0] - best[1]):
-            best = (nx, ny)
-    return best
+    """nx x ny grid for n units: about twice as wide as tall, the top row may be partial."""
+    ny = max(1, math.ceil(math.sqrt(n / 2)))
+    return math.ceil(n / ny), ny
 
 
 def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None = None,
@@ -386,7 +401,7 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     # hold capacitor array below the pump, its top plate out on the right (Metal4 drop)
     w, l, n = _cap_wl(big)
     nx, ny = _grid_for(n)
-    ca = cap_unit(ly, w, l, nx, ny, island_top_x=um(pb.right + du(1.0)))
+    ca = cap_unit(ly, w, l, nx, ny, n=n, island_top_x=um(pb.right + du(1.0)))
     cab = ca.cell.bbox()
     t = kdb.Trans(0 - cab.left + du(1.0), min(y_cp + pb.bottom, band_bottom) - du(GAP) - cab.top)
     cell.insert(kdb.CellInstArray(ca.cell.cell_index(), t))

@@ -240,6 +240,7 @@ class Slot:
     n: Placed | None
     terms: list = field(default_factory=list)   # (net, zone) needing a column
     merged: bool = False
+    split: bool = False                         # p and n gates on their own nets (MOS caps)
     width: int = 0
     x0: int = 0
     row: int = 0
@@ -315,7 +316,16 @@ def make_slots(devs: list[Mos], wmax_n: float, wmax_p: float, vdd: str, vss: str
             shared = sorted(common)[0] if common else None
         slots.append(Slot(_orient(pd, vdd, shared, wmax_p) if pd else None,
                           _orient(nd, vss, shared, wmax_n) if nd else None))
-    return slots
+    # a pMOS left alone with source and drain on vdd (a MOS capacitor) shares its slot with
+    # an nMOS left alone with both on vss: no drain buses, so each gate gets its own poly
+    # spine in its own drain zone (split gates)
+    p_caps = [k for k, sl in enumerate(slots) if sl.n is None and sl.p.S == vdd and sl.p.D == vdd]
+    n_caps = [k for k, sl in enumerate(slots) if sl.p is None and sl.n.S == vss and sl.n.D == vss]
+    drop = set()
+    for kp, kn in zip(p_caps, n_caps):
+        slots[kp] = Slot(slots[kp].p, slots[kn].n, split=True)
+        drop.add(kn)
+    return [sl for k, sl in enumerate(slots) if k not in drop]
 
 
 # ---------------------------------------------------------------------------
@@ -334,7 +344,7 @@ class Block:
 def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, row_width: float = 60.0,
           wmax_n: float = 1.0, wmax_p: float = 1.0, vdd: str = "vdd", vss: str = "vss",
           pin_side: dict | None = None, pins: bool = True, order=None, ext_terms=(),
-          macros=(), skip=()) -> Block:
+          macros=(), skip=(), per_row: bool = False, pack: bool = False) -> Block:
     """Place and route `top` of `netlist_text` as cell `name`.  Every MOS of the flattened
     schematic is drawn; anything else raises (macros are the caller's).  `pin_side` maps
     pin -> 'top' | 'bottom' (default top).  `order(devs) -> devs` may reorder the devices
@@ -344,7 +354,10 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     trunk in the nearest row.  A pin side of 'none' leaves the pin to the caller (its
     trunk is still drawn and labelled).  Instances of `macros` (subckt or device model
     names) and the instances named in `skip` are the caller's: they must all be in `skip`
-    (drawn elsewhere, joined through `ext_terms`)."""
+    (drawn elsewhere, joined through `ext_terms`).  `per_row` makes each row only as tall as
+    its own tallest strips (default: all rows as tall as the block's tallest); `pack` sorts
+    the slots by strip heights before they fill the rows (tall with tall, pMOS-only with
+    pMOS-only), at the cost of netlist locality."""
     ly, cell, new = P._get_or_make(layout, name)
     top_pins, devs, macs = flatten(netlist_text, top, macros)
     macs = [m for m in macs if m.name not in skip]
@@ -360,6 +373,10 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     # ---- terminals needing columns ---------------------------------------------------
     for sl in slots:
         t = []
+        if sl.split:
+            # gates contacted in the (unused) drain zones: pMOS gate at pD, nMOS gate at nD
+            sl.terms = [(sl.p.dev.g, "pD"), (sl.n.dev.g, "nD")]
+            continue
         gate_net = (sl.p or sl.n).dev.g
         t.append((gate_net, "G"))
         if sl.p and sl.n and sl.p.D == sl.n.D and sl.p.D not in (vdd, vss):
@@ -412,6 +429,11 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
         sl.width = _up(w)
 
     # ---- rows ------------------------------------------------------------------------
+    if pack:
+        # slots of like strip heights together (tallest first), so per-row heights pay off
+        def _h(pl, k):
+            return probe(pl, k).bbox.height() if pl else 0
+        slots = sorted(slots, key=lambda sl: (-_h(sl.p, "p"), -_h(sl.n, "n")))
     RW = du(row_width)
     rows: list[list[Slot]] = [[]]
     x = 0
@@ -426,29 +448,38 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     W = max(sum(s.width for s in r) for r in rows)
 
     # ---- vertical zones (relative to a row's bottom) -----------------------------------
-    hn = max([probe(s.n, "n").bbox.height() for s in slots if s.n] or [g.land])
-    hp = max([probe(s.p, "p").bbox.height() for s in slots if s.p] or [g.land])
     e_pt = du_up(max(R.psd_c1, R.cnt_g2 - R.cnt_c))
     rail = g.land
-    z1 = rail + g.m1b + g.pad_h // 2
-    n_bot = max(z1 + g.pad_h // 2 + g.m1b - g.strip_end, rail + e_pt + du_up(R.psd_j))
-    y_nt = n_bot + hn
-    z3 = y_nt - g.strip_end + g.m1b + g.pad_h // 2
-    z5 = z3 + g.pad_h + g.m1b
-    z7 = z5 + g.pad_h + g.m1b
-    y_pb = max(z7 + g.pad_h // 2 + g.m1b - g.strip_end, y_nt + du_up(R.nw_d) + du_up(R.nw_c),
-               y_nt + du_up(R.psd_j) + du_up(max(R.psd_i, R.psd_c)))
-    p_top = y_pb + hp
-    z9 = p_top - g.strip_end + g.m1b + g.pad_h // 2
     psd_gate = du_up(max(R.psd_i, R.psd_c))
-    y_rb = max(z9 + g.pad_h // 2 + g.m1b, p_top + psd_gate + du_up(R.psd_d1), p_top + du_up(R.act_b))
-    y_rt = y_rb + g.land
-    nw_top = y_rt + du_up(R.nw_e)
-    row_h = nw_top
     pland = g.c + 2 * du_up(R.cnt_d)
-    for y in (z5,):
-        assert y - pland // 2 >= y_nt + g.gd and y + pland // 2 <= y_pb - g.gd
-    zone_y = {"nS": z1, "nD": z3, "G": z5, "pD": z7, "pS": z9}
+
+    def zones(hn: int, hp: int) -> dict:
+        z1 = rail + g.m1b + g.pad_h // 2
+        n_bot = max(z1 + g.pad_h // 2 + g.m1b - g.strip_end, rail + e_pt + du_up(R.psd_j))
+        y_nt = n_bot + hn
+        z3 = y_nt - g.strip_end + g.m1b + g.pad_h // 2
+        z5 = z3 + g.pad_h + g.m1b
+        z7 = z5 + g.pad_h + g.m1b
+        y_pb = max(z7 + g.pad_h // 2 + g.m1b - g.strip_end, y_nt + du_up(R.nw_d) + du_up(R.nw_c),
+                   y_nt + du_up(R.psd_j) + du_up(max(R.psd_i, R.psd_c)))
+        p_top = y_pb + hp
+        z9 = p_top - g.strip_end + g.m1b + g.pad_h // 2
+        y_rb = max(z9 + g.pad_h // 2 + g.m1b, p_top + psd_gate + du_up(R.psd_d1), p_top + du_up(R.act_b))
+        y_rt = y_rb + g.land
+        nw_top = y_rt + du_up(R.nw_e)
+        assert z5 - pland // 2 >= y_nt + g.gd and z5 + pland // 2 <= y_pb - g.gd
+        return dict(y_nt=y_nt, y_pb=y_pb, p_top=p_top, y_rb=y_rb, y_rt=y_rt, nw_top=nw_top, row_h=nw_top,
+                    zone={"nS": z1, "nD": z3, "G": z5, "pD": z7, "pS": z9})
+
+    def heights(sls) -> tuple[int, int]:
+        return (max([probe(s.n, "n").bbox.height() for s in sls if s.n] or [g.land]),
+                max([probe(s.p, "p").bbox.height() for s in sls if s.p] or [g.land]))
+
+    if per_row:
+        # each row as tall as its own tallest strips
+        Z = [zones(*heights(rw)) for rw in rows]
+    else:
+        Z = [zones(*heights(slots))] * len(rows)
 
     # ---- columns ---------------------------------------------------------------------
     for sl in slots:
@@ -567,7 +598,7 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
         a, nt = track_assign(r, extra_x)
         assigns.append(a)
         row_y.append(y)
-        span = max(row_h, g.pitch // 2 + nt * g.pitch)
+        span = max(Z[r]["row_h"], g.pitch // 2 + nt * g.pitch)
         row_span.append(span)
         y += span + ROW_GAP
     H = y - ROW_GAP
@@ -578,6 +609,8 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     x_left = x_vss - strap_w // 2
     for r, rw in enumerate(rows):
         y0 = row_y[r]
+        z = Z[r]
+        y_rb, y_rt, y_pb, p_top, nw_top = z["y_rb"], z["y_rt"], z["y_pb"], z["p_top"], z["nw_top"]
         # rails, ties, wells, implants
         ptap = kdb.Box(0, y0, W, y0 + rail)
         sk.add("activ_drw", ptap)
@@ -595,8 +628,8 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
         sk.via1(x_vss, y0 + rail // 2, "x", "y")
         sk.via1(x_vdd, y0 + (y_rb + y_rt) // 2, "x", "y")
         for sl in rw:
-            _draw_slot(sk, g, sl, y0, dict(y_nt=y_nt, y_pb=y_pb, rail=rail, y_rb=y_rb, zone=zone_y), vdd, vss,
-                       col0)
+            _draw_slot(sk, g, sl, y0, dict(y_nt=z["y_nt"], y_pb=y_pb, rail=rail, y_rb=y_rb, zone=z["zone"]), vdd,
+                       vss, col0)
     # straps
     for net, xs in strap_x.items():
         b = sk.rect("metal2_drw", xs - strap_w // 2, 0, xs + strap_w // 2, H)
@@ -613,7 +646,7 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
                 if net not in track_y:
                     continue
                 xcol = sl.cols[zone]
-                yv = y0 + zone_y[zone]
+                yv = y0 + Z[r]["zone"][zone]
                 yt = track_y[net]
                 ext = g.v1 // 2 + du_up(R.mn_c1)
                 c_lo, c_hi = min(yv, yt) - ext, max(yv, yt) + ext
@@ -682,6 +715,33 @@ def _draw_slot(sk: Sketch, g: G, sl: Slot, y0: int, Y: dict, vdd: str, vss: str,
         geo["n"] = strip(sk, "n", xs, y0 + y_nt, sl.n.gates, sl.n.regions, align="top")
     yz = {k: y0 + v for k, v in zone.items()}
     half = g.pad_h // 2
+    if sl.split:
+        # one spine per device: nMOS gates up to Z3, pMOS gates down to Z7; contacts at the
+        # columns (source and drain regions are on the rails, drawn below)
+        pl = g.c // 2 + du_up(R.cnt_d)
+        for k, zname in (("p", "pD"), ("n", "nD")):
+            gs = geo[k].gates
+            xg = sl.cols.get(zname, sl.x0 + col0)
+            yz = y0 + zone[zname]
+            sk.rect("gatpoly_drw", min([xg - pl] + [q.x0 for q in gs]), yz - pl,
+                    max([xg + pl] + [q.x1 for q in gs]), yz + pl)
+            for q in gs:
+                if k == "p":
+                    sk.rect("gatpoly_drw", q.x0, yz, q.x1, q.y0)
+                else:
+                    sk.rect("gatpoly_drw", q.x0, q.y1, q.x1, yz)
+            if zname in sl.cols:
+                sk.poly_contact(xg, yz, min_area=False)
+                sk.via1(xg, yz, "x", "y", lo_area=True)
+        for k, st in geo.items():
+            for r in st.regions:
+                if r.m1 is None:
+                    continue
+                if k == "p":
+                    sk.rect("metal1_drw", r.m1.left, r.m1.bottom, r.m1.right, y0 + y_rb)
+                else:
+                    sk.rect("metal1_drw", r.m1.left, y0 + rail, r.m1.right, r.m1.top)
+        return
     # gate: poly spine in Z5, contact at the G column
     xg = sl.cols.get("G", sl.x0 + col0)
     gates = [gg for st in geo.values() for gg in st.gates]
