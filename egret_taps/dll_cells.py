@@ -382,13 +382,15 @@ def _pd():
     wrst (reads as too slow). Near lock both pulse for t_ov (the inverter pair), so the pump
     always switches fully and the detector has no dead zone. wrst holds both latches clear
     outside the window (see egret_dll_seq).
-    Coarse outputs (the large pump, acquisition only): two more latches set by tap16 and the
-    target each delayed by T_C (two inverters, ~0.1 ns):
+    Coarse output (the large pump, acquisition from the cold start): one more latch set by
+    tap16 delayed by T_C (two inverters, ~0.1 ns):
       up_c = L16C AND NOT LT: tap16 earlier than the target by more than T_C, for the excess
-      dn_c = LTC AND NOT L16: the target earlier than tap16 by more than T_C (or no tap16)
-    Inside +-T_C only the fine pair acts, so the loop gain near lock is the fine pump's."""
+    One-sided on purpose: a cold start is always "line too fast", and with no coarse down a
+    coarse step that overshoots (slow-cold, where the tuning curve steepens 30x towards the
+    lock point) is taken back by the fine pump alone, so the coarse pump cannot limit-cycle.
+    Inside T_C only the fine pair acts, so the loop gain near lock is the fine pump's."""
     c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"),
-                              ("up", "out"), ("dn", "out"), ("up_c", "out"), ("dn_c", "out"),
+                              ("up", "out"), ("dn", "out"), ("up_c", "out"),
                               ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_pd: windowed single-edge phase detector (set/reset latches). up: tap16 before the "
              "target; dn: target first, or no tap16 edge before the window closes (wrst).")
@@ -410,18 +412,13 @@ def _pd():
     # its set input is still high, e.g. tap16 still high when wrst clears the latch)
     nor2(c, "NU", "l16_1", "lt_d", "up", wn=0.4, wp=1.2)
     nor2(c, "ND", "lt_1", "l16_d", "dn", wn=0.4, wp=1.2)
-    # coarse: tap16 and target delayed by T_C, their own latches
-    for src, dst in (("tap16", "t16c"), ("tgt", "tgtc")):
-        inv(c, f"I{dst}A", src, f"{dst}_a", wn=0.3, wp=0.6, l=T_C_L)
-        inv(c, f"I{dst}B", f"{dst}_a", dst, wn=0.3, wp=0.6, l=T_C_L)
+    # coarse: tap16 delayed by T_C into its own latch
+    inv(c, "It16cA", "tap16", "t16c_a", wn=0.3, wp=0.6, l=T_C_L)
+    inv(c, "It16cB", "t16c_a", "t16c", wn=0.3, wp=0.6, l=T_C_L)
     nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
     nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
-    nor2(c, "NC3", "wrst", "ltcb", "ltc", wn=0.3, wp=0.6)
-    nor2(c, "NC4", "tgtc", "ltc", "ltcb", wn=0.3, wp=0.6)
     inv(c, "IDLC", "l16c", "l16c_1", wn=0.3, wp=0.6)
-    inv(c, "IDTC", "ltc", "ltc_1", wn=0.3, wp=0.6)
     nor2(c, "NUC", "l16c_1", "lt", "up_c", wn=0.4, wp=1.2)
-    nor2(c, "NDC", "ltc_1", "l16", "dn_c", wn=0.4, wp=1.2)
     return c
 
 
@@ -513,7 +510,7 @@ T_CW = 36.0                         # um, burst-timer cap_cmim side (~2 pF)
 
 
 CP_FINE = 16       # fine pump units (always with the detector's up/dn): ~1.07 mA at typical
-CP_COARSE = 60     # coarse pump units (up_c/dn_c, acquisition only): ~4 mA at typical
+CP_COARSE = 90     # coarse pump units (up_c only, acquisition): ~5 mA at typical, ~3.4 mA at ss
 CP_BIAS = 8        # units in the bias branches (8 x the unit current, ~0.5 mA: the bias with its
                    # decoupling settles in ~20 ns after en)
 CP_LN = 1.0        # um, nMOS source length
@@ -527,8 +524,8 @@ CP_CDEC = (50.0, 5.0, 5)       # um (w, l, m): MOS decoupling on vbp and vbn, ~1
                                # close (without it the pumped charge was 1/3 short)
 # switch-driver inverters (wn, wp) in um: fine switches 64 um (p) / 32 um (n) of gate,
 # coarse 240 / 120 um
-CP_DRV_UP = {"F": [(0.4, 0.8), (1.5, 3.0), (5.0, 10.0)], "C": [(0.8, 1.6), (4.0, 8.0), (16.0, 32.0)]}
-CP_DRV_DN = {"F": [(0.8, 1.6), (3.0, 6.0)], "C": [(2.0, 4.0), (8.0, 16.0)]}
+CP_DRV_UP = {"F": [(0.4, 0.8), (1.5, 3.0), (5.0, 10.0)], "C": [(1.0, 2.0), (5.0, 10.0), (24.0, 48.0)]}
+CP_DRV_DN = {"F": [(0.8, 1.6), (3.0, 6.0)]}
 
 
 def _cp():
@@ -540,19 +537,21 @@ def _cp():
       voltages as the output units.
       fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE pMOS units, gate vbp) -> vcp
              dn  : MNSRCF (CP_FINE nMOS units, gate vbn) -> MNSWF (gate dn_drv) -> vss
-      coarse up_c/dn_c: the same with CP_COARSE units (MPSWC, MPSRCC, MNSRCC, MNSWC)
+      coarse up_c: the up branch only, CP_COARSE units (MPSWC, MPSRCC)
     When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
-    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c", "in"), ("dn_c", "in"), ("en", "in"),
+    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c", "in"), ("en", "in"),
                               ("vcp", "out"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_cp: fine + coarse charge pump, source-side switches, rppd-referenced bias enabled by en")
     inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
     # switch drivers, tapered (fanout ~4) from the detector's NOR2 outputs to the switch gates:
     # up -> 3 inverters -> up_drv (low = pMOS switch on), dn -> 2 inverters -> dn_drv
-    for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c", "dn_c")):
+    for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c", None)):
         lo = sfx.lower()
         chain_up = [up] + [f"up_{k}{lo}" for k in (1, 2)] + [f"up_drv{lo}"]
         for k, (wn, wp) in enumerate(CP_DRV_UP[sfx]):
             inv(c, f"IU{k + 1}{sfx}", chain_up[k], chain_up[k + 1], wn=wn, wp=wp)
+        if dn is None:
+            continue
         chain_dn = [dn, f"dn_1{lo}", f"dn_drv{lo}"]
         for k, (wn, wp) in enumerate(CP_DRV_DN[sfx]):
             inv(c, f"ID{k + 1}{sfx}", chain_dn[k], chain_dn[k + 1], wn=wn, wp=wp)
@@ -572,9 +571,9 @@ def _cp():
     for sfx, n in (("F", CP_FINE), ("C", CP_COARSE)):
         lo = sfx.lower()
         c.add(Mos(f"MPSW{sfx}", "p", f"nu{lo}", f"up_drv{lo}", "vdd", "vdd", CP_WP_SW, 0.13, n),
-              Mos(f"MPSRC{sfx}", "p", "vcp", "vbp", f"nu{lo}", "vdd", CP_WP, CP_LP, n),
-              Mos(f"MNSRC{sfx}", "n", "vcp", "vbn", f"nd{lo}", "vss", CP_WN, CP_LN, n),
-              Mos(f"MNSW{sfx}", "n", f"nd{lo}", f"dn_drv{lo}", "vss", "vss", CP_WN_SW, 0.13, n))
+              Mos(f"MPSRC{sfx}", "p", "vcp", "vbp", f"nu{lo}", "vdd", CP_WP, CP_LP, n))
+    c.add(Mos("MNSRCF", "n", "vcp", "vbn", "ndf", "vss", CP_WN, CP_LN, CP_FINE),
+          Mos("MNSWF", "n", "ndf", "dn_drvf", "vss", "vss", CP_WN_SW, 0.13, CP_FINE))
     return c
 
 
@@ -623,8 +622,8 @@ def _top():
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
           Cmim("CR", "tgt", "vss", CR_W, CR_W),
           Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", up_c="up_c",
-                                           dn_c="dn_c", **s)),
-          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c="up_c", dn_c="dn_c", en="run", vcp="vcp",
+                                           **s)),
+          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c="up_c", en="run", vcp="vcp",
                                            vbp="vbp", **s)),
           Inst("XHOLD", "egret_dll_hold", dict(vcp="vcp", vctrl="vctrl", sw_on="sw_on", sw_onb="sw_onb",
                                                 keep="keep", keepb="keepb", **s)),
@@ -634,7 +633,7 @@ def _top():
 
 CR_W = 1.15      # um, ~2 fF of cap_cmim on the target node (wiring allowance of a tap)
 C_HOLD_W = 70.0   # um, one cap_cmim unit (MIM.g: at most 5625 um^2 per device)
-C_HOLD_M = 8      # units
+C_HOLD_M = 7      # units: ~51 pF (droop 0.3 LSB at typical, lock 15 % faster than 60 pF)
 
 
 def _tb():

@@ -112,6 +112,18 @@ def _explain(name: str, log: str) -> str:
     return "(no error line in log)"
 
 
+def _paused(lines: list[str], i: int) -> bool:
+    """Line i is ngspice's report of a requested pause (a `stop when` breakpoint of a
+    control loop that resumes): it follows "condition met: stop" and is followed by
+    "simulation interrupted", whatever reason text doAnalyses prints in between."""
+    before = [ln for ln in lines[max(0, i - 4):i] if ln.strip()]
+    after = [ln for ln in lines[i + 1:i + 4] if ln.strip()]
+    if "simulation interrupted" in lines[i]:
+        return any("condition met: stop" in ln for ln in before[-2:])
+    return (bool(before) and "condition met: stop" in before[-1]
+            and bool(after) and "simulation interrupted" in after[0])
+
+
 def run_deck(deck: Deck, folder: str | os.PathLike) -> RunResult:
     """Run one deck in `folder` (created). Top-level so process executors can pickle it."""
     folder = Path(folder)
@@ -129,8 +141,9 @@ def run_deck(deck: Deck, folder: str | os.PathLike) -> RunResult:
     log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
     (folder / "log.txt").write_text(log)
     seconds = time.time() - t0
-    for line in log.splitlines():
-        if _FATAL_RE.search(line) and "warning" not in line.lower():
+    lines = log.splitlines()
+    for i, line in enumerate(lines):
+        if _FATAL_RE.search(line) and "warning" not in line.lower() and not _paused(lines, i):
             raise SimulationError(f"deck {deck.name} failed in {folder}: {line.strip()}")
     if proc.returncode != 0:
         raise SimulationError(f"deck {deck.name} exited {proc.returncode} in {folder}: {_explain('', log)}")

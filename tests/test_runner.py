@@ -79,3 +79,16 @@ def test_chunks_and_seeds():
     assert spice.chunks(list(range(30)), 4) == [list(range(0, 8)), list(range(8, 16)),
                                                 list(range(16, 23)), list(range(23, 30))]
     assert spice.mc_seeds(3) == spice.mc_seeds(3) and len(set(spice.mc_seeds(30))) == 30
+
+
+def test_a_requested_pause_is_not_a_failure_but_a_real_error_is():
+    """ngspice reports a `stop when` breakpoint (the DLL lock bench's stop/resume loop) with
+    doAnalyses / 'simulation interrupted' lines; those are excused only right after
+    'condition met: stop'. The same lines elsewhere still fail the deck."""
+    from egret_taps import spice as S
+    paused = ["1 : condition met: stop  when time > 4e-08", "doAnalyses: Too many iterations without convergence",
+              "", "tran simulation interrupted"]
+    assert all(S._paused(paused, i) for i in (1, 3))
+    real = ["Initial Transient Solution", "doAnalyses: Too many iterations without convergence", "",
+            "tran simulation interrupted"]
+    assert not S._paused(real, 1) and not S._paused(real, 3)

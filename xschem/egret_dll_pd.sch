@@ -11,9 +11,8 @@ C {ipin.sym} -200 -220 0 0 {name=p2 lab=wrst}
 C {opin.sym} -200 -180 0 0 {name=p3 lab=up}
 C {opin.sym} -200 -140 0 0 {name=p4 lab=dn}
 C {opin.sym} -200 -100 0 0 {name=p5 lab=up_c}
-C {opin.sym} -200 -60 0 0 {name=p6 lab=dn_c}
-C {iopin.sym} -200 -20 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 20 0 0 {name=p8 lab=vss}
+C {iopin.sym} -200 -60 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NL1_NA
 l=0.13u
 w=0.3u
@@ -542,55 +541,19 @@ C {lab_pin.sym} 260 1710 2 0 {name=l172 sig_type=std_logic lab=t16c}
 C {lab_pin.sym} 220 1680 0 0 {name=l173 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 260 1650 2 0 {name=l174 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1680 2 0 {name=l175 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=ItgtcA_N
-l=0.25u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=NC1_NA
+l=0.13u
 w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1650 2 0 {name=l176 sig_type=std_logic lab=tgtc_a}
-C {lab_pin.sym} 460 1680 0 0 {name=l177 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 500 1650 2 0 {name=l176 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 460 1680 0 0 {name=l177 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 500 1710 2 0 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1680 2 0 {name=l179 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1680 0 0 {name=ItgtcA_P
-l=0.25u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 1710 2 0 {name=l180 sig_type=std_logic lab=tgtc_a}
-C {lab_pin.sym} 700 1680 0 0 {name=l181 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 740 1650 2 0 {name=l182 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 1680 2 0 {name=l183 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=ItgtcB_N
-l=0.25u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1650 2 0 {name=l184 sig_type=std_logic lab=tgtc}
-C {lab_pin.sym} 940 1680 0 0 {name=l185 sig_type=std_logic lab=tgtc_a}
-C {lab_pin.sym} 980 1710 2 0 {name=l186 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1680 2 0 {name=l187 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1680 0 0 {name=ItgtcB_P
-l=0.25u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1710 2 0 {name=l188 sig_type=std_logic lab=tgtc}
-C {lab_pin.sym} 1180 1680 0 0 {name=l189 sig_type=std_logic lab=tgtc_a}
-C {lab_pin.sym} 1220 1650 2 0 {name=l190 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1680 2 0 {name=l191 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=NC1_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=NC1_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -598,11 +561,47 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1890 2 0 {name=l192 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} -20 1920 0 0 {name=l193 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 740 1650 2 0 {name=l180 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 700 1680 0 0 {name=l181 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 740 1710 2 0 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1680 2 0 {name=l183 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1680 0 0 {name=NC1_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1710 2 0 {name=l184 sig_type=std_logic lab=NC1_m}
+C {lab_pin.sym} 940 1680 0 0 {name=l185 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 980 1650 2 0 {name=l186 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1680 2 0 {name=l187 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1680 0 0 {name=NC1_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1710 2 0 {name=l188 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 1180 1680 0 0 {name=l189 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 1220 1650 2 0 {name=l190 sig_type=std_logic lab=NC1_m}
+C {lab_pin.sym} 1220 1680 2 0 {name=l191 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=NC2_NA
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1890 2 0 {name=l192 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} -20 1920 0 0 {name=l193 sig_type=std_logic lab=t16c}
 C {lab_pin.sym} 20 1950 2 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1920 2 0 {name=l195 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1920 0 0 {name=NC1_NB
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1920 0 0 {name=NC2_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -610,11 +609,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1890 2 0 {name=l196 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 220 1920 0 0 {name=l197 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 260 1890 2 0 {name=l196 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 220 1920 0 0 {name=l197 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 260 1950 2 0 {name=l198 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1920 2 0 {name=l199 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=NC1_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=NC2_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -622,11 +621,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1950 2 0 {name=l200 sig_type=std_logic lab=NC1_m}
-C {lab_pin.sym} 460 1920 0 0 {name=l201 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 500 1950 2 0 {name=l200 sig_type=std_logic lab=NC2_m}
+C {lab_pin.sym} 460 1920 0 0 {name=l201 sig_type=std_logic lab=t16c}
 C {lab_pin.sym} 500 1890 2 0 {name=l202 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1920 2 0 {name=l203 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1920 0 0 {name=NC1_PB
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1920 0 0 {name=NC2_PB
 l=0.13u
 w=0.6u
 ng=1
@@ -634,11 +633,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1950 2 0 {name=l204 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 700 1920 0 0 {name=l205 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 740 1890 2 0 {name=l206 sig_type=std_logic lab=NC1_m}
+C {lab_pin.sym} 740 1950 2 0 {name=l204 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 700 1920 0 0 {name=l205 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 740 1890 2 0 {name=l206 sig_type=std_logic lab=NC2_m}
 C {lab_pin.sym} 740 1920 2 0 {name=l207 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1920 0 0 {name=NC2_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1920 0 0 {name=IDLC_N
 l=0.13u
 w=0.3u
 ng=1
@@ -646,191 +645,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1890 2 0 {name=l208 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 940 1920 0 0 {name=l209 sig_type=std_logic lab=t16c}
+C {lab_pin.sym} 980 1890 2 0 {name=l208 sig_type=std_logic lab=l16c_1}
+C {lab_pin.sym} 940 1920 0 0 {name=l209 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 980 1950 2 0 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1920 2 0 {name=l211 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1920 0 0 {name=NC2_NB
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=IDLC_P
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1890 2 0 {name=l212 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 1220 1950 2 0 {name=l212 sig_type=std_logic lab=l16c_1}
 C {lab_pin.sym} 1180 1920 0 0 {name=l213 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 1220 1950 2 0 {name=l214 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1920 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=NC2_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2190 2 0 {name=l216 sig_type=std_logic lab=NC2_m}
-C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=t16c}
-C {lab_pin.sym} 20 2130 2 0 {name=l218 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2160 2 0 {name=l219 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2160 0 0 {name=NC2_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2190 2 0 {name=l220 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 260 2130 2 0 {name=l222 sig_type=std_logic lab=NC2_m}
-C {lab_pin.sym} 260 2160 2 0 {name=l223 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2160 0 0 {name=NC3_NA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2130 2 0 {name=l224 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 500 2190 2 0 {name=l226 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2160 0 0 {name=NC3_NB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2130 2 0 {name=l228 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=ltcb}
-C {lab_pin.sym} 740 2190 2 0 {name=l230 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=NC3_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=NC3_m}
-C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 980 2130 2 0 {name=l234 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2160 0 0 {name=NC3_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=ltcb}
-C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=NC3_m}
-C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=NC4_NA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2370 2 0 {name=l240 sig_type=std_logic lab=ltcb}
-C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=tgtc}
-C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=NC4_NB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2370 2 0 {name=l244 sig_type=std_logic lab=ltcb}
-C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 260 2430 2 0 {name=l246 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=NC4_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2430 2 0 {name=l248 sig_type=std_logic lab=NC4_m}
-C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=tgtc}
-C {lab_pin.sym} 500 2370 2 0 {name=l250 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=NC4_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=ltcb}
-C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 740 2370 2 0 {name=l254 sig_type=std_logic lab=NC4_m}
-C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2400 0 0 {name=IDLC_N
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2370 2 0 {name=l256 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 980 2430 2 0 {name=l258 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=IDLC_P
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2430 2 0 {name=l260 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 1220 2370 2 0 {name=l262 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=IDTC_N
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2610 2 0 {name=l264 sig_type=std_logic lab=ltc_1}
-C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 20 2670 2 0 {name=l266 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2640 2 0 {name=l267 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2640 0 0 {name=IDTC_P
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2670 2 0 {name=l268 sig_type=std_logic lab=ltc_1}
-C {lab_pin.sym} 220 2640 0 0 {name=l269 sig_type=std_logic lab=ltc}
-C {lab_pin.sym} 260 2610 2 0 {name=l270 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2640 2 0 {name=l271 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2640 0 0 {name=NUC_NA
+C {lab_pin.sym} 1220 1890 2 0 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1920 2 0 {name=l215 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=NUC_NA
 l=0.13u
 w=0.4u
 ng=1
@@ -838,11 +669,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2610 2 0 {name=l272 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 460 2640 0 0 {name=l273 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 500 2670 2 0 {name=l274 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2640 2 0 {name=l275 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2640 0 0 {name=NUC_NB
+C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=l16c_1}
+C {lab_pin.sym} 20 2190 2 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2160 2 0 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2160 0 0 {name=NUC_NB
 l=0.13u
 w=0.4u
 ng=1
@@ -850,11 +681,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2610 2 0 {name=l276 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 700 2640 0 0 {name=l277 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 740 2670 2 0 {name=l278 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 2640 2 0 {name=l279 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2640 0 0 {name=NUC_PA
+C {lab_pin.sym} 260 2130 2 0 {name=l220 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 260 2190 2 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2160 2 0 {name=l223 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2160 0 0 {name=NUC_PA
 l=0.13u
 w=1.2u
 ng=1
@@ -862,11 +693,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2670 2 0 {name=l280 sig_type=std_logic lab=NUC_m}
-C {lab_pin.sym} 940 2640 0 0 {name=l281 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 980 2610 2 0 {name=l282 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2640 2 0 {name=l283 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2640 0 0 {name=NUC_PB
+C {lab_pin.sym} 500 2190 2 0 {name=l224 sig_type=std_logic lab=NUC_m}
+C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=l16c_1}
+C {lab_pin.sym} 500 2130 2 0 {name=l226 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=NUC_PB
 l=0.13u
 w=1.2u
 ng=1
@@ -874,55 +705,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2670 2 0 {name=l284 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 1180 2640 0 0 {name=l285 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 1220 2610 2 0 {name=l286 sig_type=std_logic lab=NUC_m}
-C {lab_pin.sym} 1220 2640 2 0 {name=l287 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=NDC_NA
-l=0.13u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2850 2 0 {name=l288 sig_type=std_logic lab=dn_c}
-C {lab_pin.sym} -20 2880 0 0 {name=l289 sig_type=std_logic lab=ltc_1}
-C {lab_pin.sym} 20 2910 2 0 {name=l290 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2880 2 0 {name=l291 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2880 0 0 {name=NDC_NB
-l=0.13u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2850 2 0 {name=l292 sig_type=std_logic lab=dn_c}
-C {lab_pin.sym} 220 2880 0 0 {name=l293 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 260 2910 2 0 {name=l294 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 2880 2 0 {name=l295 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2880 0 0 {name=NDC_PA
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2910 2 0 {name=l296 sig_type=std_logic lab=NDC_m}
-C {lab_pin.sym} 460 2880 0 0 {name=l297 sig_type=std_logic lab=ltc_1}
-C {lab_pin.sym} 500 2850 2 0 {name=l298 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2880 2 0 {name=l299 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2880 0 0 {name=NDC_PB
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2910 2 0 {name=l300 sig_type=std_logic lab=dn_c}
-C {lab_pin.sym} 700 2880 0 0 {name=l301 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 740 2850 2 0 {name=l302 sig_type=std_logic lab=NDC_m}
-C {lab_pin.sym} 740 2880 2 0 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 740 2130 2 0 {name=l230 sig_type=std_logic lab=NUC_m}
+C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vdd}

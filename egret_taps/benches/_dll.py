@@ -31,6 +31,7 @@ from . import _line
 TB = "egret_dll_tb"
 DLL = "egret_dll"
 LINE = "egret_line16"
+ELEMENT = "egret_element"
 T_REF = 4.0e-9            # reference period (250 MHz): the target is its half period, 2.0 ns
 T_REF0 = 1.0e-9           # first reference rising edge
 T_EDGE = 30e-12
@@ -66,9 +67,10 @@ def line_subckt(stage: str) -> str | None:
 # Planted faults of the DLL (edits of the egret_dll block of a deck)
 # ---------------------------------------------------------------------------
 def _fault_cp_reversed(block: str) -> str:
-    """Charge-pump polarity reversed: the detector's up (fine and coarse) drives the pump's
-    down input and the other way round (the same mistake as swapped wires at the pump)."""
-    return re.sub(r"^(XCP\s+)up\s+dn\s+up_c\s+dn_c\b", r"\1dn up dn_c up_c", block, count=1, flags=re.M)
+    """Charge-pump polarity reversed: the pump's up inputs (fine and coarse) take the
+    detector's dn and its down input the detector's up (the same mistake as crossed wires
+    at the pump: the loop's sign flips)."""
+    return re.sub(r"^(XCP\s+)up\s+dn\s+up_c\b", r"\1dn up dn", block, count=1, flags=re.M)
 
 
 FAULTS = {"cp_reversed": _fault_cp_reversed}
@@ -90,6 +92,11 @@ def body(stage: str = "extracted", fault: str | None = None) -> str:
     sub = line_subckt(stage)
     if sub is not None:
         text = pex.substitute(text, LINE, sub)
+        # the DLL's target path (replica element XR and its load XRL) as extracted too: the
+        # target must carry the delay of the line's first dummy as built, or the lock is off
+        # by their difference (65 ps at fast-hot with a schematic replica against the
+        # extracted line)
+        text = pex.substitute(text, ELEMENT, pex.extracted_subckt(ELEMENT, lumped=True))
     if fault is not None:
         if fault not in FAULTS:
             raise KeyError(f"unknown DLL fault {fault!r}; one of {sorted(FAULTS)}")

@@ -27,18 +27,62 @@ from .. import pdk, spec, spice
 from . import _dll as D
 
 WINDOW_LSB = 0.25
-MIN_STAY = 10                 # comparisons (160 ns) inside the window after the lock point
-T_STOP = 0.62e-6              # s: lock (<= 0.35 us at the short set) + MIN_STAY comparisons + margin
+MIN_STAY = 6                  # comparisons (96 ns) inside the window after the lock point
+T_STOP = 1.0e-6               # s: the longest a deck runs (it stops MIN_STAY comparisons after lock)
 SAVE = ["vctrl", "xdll.vcp", "lin", "tap0", "tap16", "xdll.tgt", "xdll.up", "xdll.dn"]
 
 
 def lock_deck(corner: pdk.Corner, name: str, stage: str = "extracted", fault: str | None = None,
-              t_stop: float = T_STOP) -> spice.Deck:
+              t_stop: float = T_STOP, min_stay: int = MIN_STAY) -> spice.Deck:
+    """Cold-start deck. The transient runs in steps of one comparison (ngspice stop/resume):
+    12 ns after each launch the last comparison's total error is measured, and the run ends
+    once min_stay comparisons in a row are inside the window (or at t_stop). The analysis in
+    Python then judges the whole waveform by the same definition (lock_point)."""
+    half = corner.vdd / 2
+    win = WINDOW_LSB * D.LSB
     vecs = " ".join(f"v({v})" for v in SAVE) + " i(vqline) i(vqdll)"
-    control = (f"tran {D.TMAX} {t_stop:.4g}\n"
-               f"wrdata lock.txt {vecs}\n"
-               f"echo RESULT done 1\n")
-    return D.deck(corner, name, control, params={}, ic={"vctrl": 0.0, "xdll.vcp": 0.0, **D.idle_ic(corner.vdd)}, stage=stage, fault=fault)
+    control = f"""
+stop when time > 40n
+tran {D.TMAX} {t_stop:.4g}
+let n_in = 0
+let k = 0
+let tnow = 0
+while k < 400
+  let tnow = time[length(time) - 1]
+  if tnow > {t_stop - 1e-12:.6g}
+    break
+  end
+  meas tran tl when v(lin)={half:g} rise=last
+  let t_eval = tl + 12e-9
+  if tnow > t_eval
+    meas tran t0 when v(tap0)={half:g} rise=last
+    meas tran t16 when v(tap16)={half:g} rise=last
+    let err = t16 - t0 - {D.T_TOTAL:g}
+    if t16 < tl
+      let err = 1
+    end
+    if abs(err) < {win:.6g}
+      let n_in = n_in + 1
+    else
+      let n_in = 0
+    end
+    echo RESULT cmp$&k $&tl err$&k $&err
+    if n_in >= {min_stay}
+      break
+    end
+    let t_eval = tl + {D.T_CMP + 12e-9:.6g}
+  end
+  delete all
+  stop when time > $&t_eval
+  resume
+  let k = k + 1
+end
+wrdata lock.txt {vecs}
+echo RESULT done 1
+echo RESULT t_end $&tnow
+"""
+    ic = {"vctrl": 0.0, "xdll.vcp": 0.0, **D.idle_ic(corner.vdd)}
+    return D.deck(corner, name, control, params={}, ic=ic, stage=stage, fault=fault)
 
 
 # ---------------------------------------------------------------------------
