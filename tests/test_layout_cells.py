@@ -402,3 +402,31 @@ def test_fill_thinning_hits_its_target():
     kept = fill._thin(sq, 200 * 16e6)
     assert 199 <= len(kept) <= 202
     assert fill._target("Mn.j", "Mn.k") == pytest.approx((0.35 + 0.6) / 2)
+
+
+def test_mos_caps_share_a_slot_with_split_gates():
+    """A pMOS and an nMOS capacitor (source = drain = rail) left unpaired share one slot;
+    a device whose drain is a signal never joins such a pair."""
+    from egret_taps.layout import rows
+    cp = rows.Mos("MCP", "p", "vdd", "vbp", "vdd", "vdd", 8.0, 5.0)
+    cn = rows.Mos("MCN", "n", "vss", "vbn", "vss", "vss", 8.0, 5.0)
+    sw = rows.Mos("MSW", "n", "out", "en", "vss", "vss", 1.0, 0.13)
+    slots = rows.make_slots([cp, sw, cn], 8.0, 8.0, "vdd", "vss")
+    assert len(slots) == 2
+    split = [s for s in slots if s.split]
+    assert len(split) == 1 and split[0].p.dev is cp and split[0].n.dev is cn
+    assert not any(s.split for s in rows.make_slots([cp, sw], 8.0, 8.0, "vdd", "vss"))
+
+
+def test_cap_array_partial_top_row():
+    """m = 7 hold units: 4 + 3, seven MIM devices, all top plates joined."""
+    from egret_taps.layout import dll
+    nx, ny = dll._grid_for(7)
+    assert (nx, ny) == (4, 2)
+    ly = P.new_layout()
+    ca = dll.cap_unit(ly, 70.0, 70.0, nx, ny, n=7, island_top_x=10.0)
+    assert sum(1 for i in ca.cell.each_inst() if i.cell.name.startswith("cmim")) == 7
+    tm = kdb.Region(ca.cell.begin_shapes_rec(ly.layer(*P.layer("topmetal1_drw")))).merged()
+    assert tm.count() == 1
+    with pytest.raises(ValueError):
+        dll.cap_unit(ly, 70.0, 70.0, 4, 2, n=4)
