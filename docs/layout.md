@@ -112,8 +112,12 @@ the pump, the replica elements and the small MIM caps as macros in a band under 
 them, beside and not under any circuit (the kit notes report LVS trouble with MIM over
 devices).  The MIM top plates are joined on TopMetal1 and brought to Metal5/Metal4 through
 TopVia1 on an island; the Metal5 bottom plates are one vss plate.
-The pump's devices fold into fingers of up to `dll.CP_WMAX` = 8 µm on rows of
-`dll.CP_ROW_WIDTH` = 140 µm (the 72-unit pump is then about 120 x 67 µm with its ring);
+The pump's devices fold into fingers of up to `dll.CP_WMAX` = 16 µm on rows of
+`dll.CP_ROW_WIDTH` = 140 µm, each row only as tall as its own devices and the slots sorted
+by height (`rows.block(per_row=True, pack=True)`); its MOS capacitors (source = drain =
+rail) share slots p over n with split gates (each gate on its own poly spine in the unused
+drain zone).  The hold array fills rows of about twice its height in units, the top row
+partly (m = 7: 4 + 3), with no Metal5 where a unit is missing;
 the replica elements sit right of the pump and take their supplies by Metal3 risers in the
 gap between the two and Metal3 lines under the rows to the straps, so no wire crosses the
 pump.  The LVS reference is the xschem netlist with the kit rppd symbol's `expr_eng( ... )`
