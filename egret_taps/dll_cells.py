@@ -363,6 +363,14 @@ def nand3(c: Cell, name, a, b, cc, y, wn=0.6, wp=0.5, vdd="vdd", vss="vss"):
           Mos(f"{name}_PC", "p", y, cc, vdd, vdd, wp))
 
 
+def nor3(c: Cell, name, a, b, cc, y, wn=0.3, wp=1.2, vdd="vdd", vss="vss"):
+    m1, m2 = f"{name}_m1", f"{name}_m2"
+    c.add(Mos(f"{name}_NA", "n", y, a, vss, vss, wn), Mos(f"{name}_NB", "n", y, b, vss, vss, wn),
+          Mos(f"{name}_NC", "n", y, cc, vss, vss, wn),
+          Mos(f"{name}_PA", "p", m1, a, vdd, vdd, wp), Mos(f"{name}_PB", "p", m2, b, m1, vdd, wp),
+          Mos(f"{name}_PC", "p", y, cc, m2, vdd, wp))
+
+
 def aoi22(c: Cell, name, a1, a2, b1, b2, y, wn=0.6, wp=1.2, vdd="vdd", vss="vss"):
     """y = NOT(a1 a2 + b1 b2): nMOS pairs in series (a1 at the output), pMOS pairs in parallel
     over each other (a-pair on the supply side)."""
@@ -418,7 +426,11 @@ def _pd():
     nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
     nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
     inv(c, "IDLC", "l16c", "l16c_1", wn=0.3, wp=0.6)
-    nor2(c, "NUC", "l16c_1", "lt", "up_c", wn=0.4, wp=1.2)
+    # up_c = L16C AND NOT LT, blocked while wrst clears the latches (LT falls one inverter
+    # before l16c_1 rises: without wrst here that gap pulsed the coarse pump once per comparison)
+    nor3(c, "NUC", "l16c_1", "lt", "wrst", "up_c", wn=0.4, wp=1.8)
+    # the same input load on l16 as NUC puts on lt (the fine pair's edges stay symmetric)
+    nor3(c, "NUM", "l16", "vdd", "vdd", "num", wn=0.4, wp=1.8)
     return c
 
 
@@ -604,9 +616,11 @@ def _top():
     """The DLL: sequencer, phase detector, charge pump, hold switch + keeper, the cap_cmim hold
     capacitor on vctrl, and the target path's replica element.
     Target path: tgt_pre -> XR (an egret_element at vctrl, like the line's first dummy D0) ->
-    tgt, loaded like a tap (the next element XRL, one NAND2 input as the tap multiplexer's,
-    ~2 fF of cap_cmim) and the detector's input, so the target edge carries the same delay as
-    the launch edge's way to tap0."""
+    tgt, loaded like a tap (the next element XRL, one NAND2 input as the tap multiplexer's)
+    and the detector's input, so the target edge carries the delay of the launch edge's way
+    to tap0. No wiring allowance on tgt: the detector's input stands in for it (with a 2 fF
+    cap_cmim there the target came 8-33 ps later than tap0 + 2.0 ns over the short set,
+    measured against the extracted line)."""
     c = cell("egret_dll", [("ref", "in"), ("cal", "in"), ("start", "in"), ("tap16", "in"), ("lin", "out"),
                            ("done", "out"), ("vctrl", "inout"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll: single-edge DLL of the 16-tap line (calibrate burst, then hold on cap_cmim)")
@@ -617,10 +631,9 @@ def _top():
           Inst("XR", "egret_element", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
           Inst("XRL", "egret_element", dict(**{"in": "tgt"}, out="tgt_l", vctrl="vctrl", **s)),
           # the load of a tap in the tile besides the next element: one NAND2 input of the tap
-          # multiplexer (0.42/0.42 um) and ~2 fF of wiring
+          # multiplexer (0.42/0.42 um)
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
-          Cmim("CR", "tgt", "vss", CR_W, CR_W),
           Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", up_c="up_c",
                                            **s)),
           Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c="up_c", en="run", vcp="vcp",
@@ -631,7 +644,6 @@ def _top():
     return c
 
 
-CR_W = 1.15      # um, ~2 fF of cap_cmim on the target node (wiring allowance of a tap)
 C_HOLD_W = 70.0   # um, one cap_cmim unit (MIM.g: at most 5625 um^2 per device)
 C_HOLD_M = 7      # units: ~51 pF (droop 0.3 LSB at typical, lock 15 % faster than 60 pF)
 

@@ -685,27 +685,123 @@ C {lab_pin.sym} 260 2130 2 0 {name=l220 sig_type=std_logic lab=up_c}
 C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 260 2190 2 0 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 2160 2 0 {name=l223 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2160 0 0 {name=NUC_PA
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2160 0 0 {name=NUC_NC
 l=0.13u
-w=1.2u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2130 2 0 {name=l224 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 500 2190 2 0 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=NUC_PA
+l=0.13u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2190 2 0 {name=l224 sig_type=std_logic lab=NUC_m}
-C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 500 2130 2 0 {name=l226 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=NUC_PB
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 740 2130 2 0 {name=l230 sig_type=std_logic lab=NUC_m}
+C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16c_1}
+C {lab_pin.sym} 740 2130 2 0 {name=l230 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=NUC_PB
+l=0.13u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 980 2130 2 0 {name=l234 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2160 0 0 {name=NUC_PC
+l=0.13u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=NUM_NA
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2370 2 0 {name=l240 sig_type=std_logic lab=num}
+C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=NUM_NB
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2370 2 0 {name=l244 sig_type=std_logic lab=num}
+C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2430 2 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=NUM_NC
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2370 2 0 {name=l248 sig_type=std_logic lab=num}
+C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2430 2 0 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=NUM_PA
+l=0.13u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=NUM_m1}
+C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 740 2370 2 0 {name=l254 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=NUM_PB
+l=0.13u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=NUM_m2}
+C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=NUM_m1}
+C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=NUM_PC
+l=0.13u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2430 2 0 {name=l260 sig_type=std_logic lab=num}
+C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2370 2 0 {name=l262 sig_type=std_logic lab=NUM_m2}
+C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vdd}
