@@ -392,13 +392,14 @@ def _pd():
     outside the window (see egret_dll_seq).
     Coarse output (the large pump, acquisition from the cold start): one more latch set by
     tap16 delayed by T_C (two inverters, ~0.1 ns):
-      up_c = L16C AND NOT LT: tap16 earlier than the target by more than T_C, for the excess
+      up_c_b = NOT(L16C AND NOT LT), active low: tap16 earlier than the target by more than
+               T_C, for the excess
     One-sided on purpose: a cold start is always "line too fast", and with no coarse down a
     coarse step that overshoots (slow-cold, where the tuning curve steepens 30x towards the
     lock point) is taken back by the fine pump alone, so the coarse pump cannot limit-cycle.
     Inside T_C only the fine pair acts, so the loop gain near lock is the fine pump's."""
     c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"),
-                              ("up", "out"), ("dn", "out"), ("up_c", "out"),
+                              ("up", "out"), ("dn", "out"), ("up_c_b", "out"),
                               ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_pd: windowed single-edge phase detector (set/reset latches). up: tap16 before the "
              "target; dn: target first, or no tap16 edge before the window closes (wrst).")
@@ -410,11 +411,13 @@ def _pd():
     inv(c, "IDL", "l16", "l16_1", wn=0.3, wp=0.6)
     inv(c, "IDT", "lt", "lt_1", wn=0.3, wp=0.6)
     # overlap delay: 3 inverters
-    for src, dst in (("l16_1", "l16_d"), ("lt_1", "lt_d")):
+    # (the chain that ends the up pulse is longer: the pump's up branch delivers less charge
+    # per ns of pulse than the down branch, which left the lock 28 ps fast at typical)
+    for src, dst, l in (("l16_1", "l16_d", T_OV_L), ("lt_1", "lt_d", T_OV_L_UP)):
         a, b = f"{dst}_a", f"{dst}_b"
-        inv(c, f"I{dst}A", src, a, wn=0.2, wp=0.3, l=T_OV_L)
-        inv(c, f"I{dst}B", a, b, wn=0.2, wp=0.3, l=T_OV_L)
-        inv(c, f"I{dst}C", b, dst, wn=0.2, wp=0.3, l=T_OV_L)
+        inv(c, f"I{dst}A", src, a, wn=0.2, wp=0.3, l=l)
+        inv(c, f"I{dst}B", a, b, wn=0.2, wp=0.3, l=l)
+        inv(c, f"I{dst}C", b, dst, wn=0.2, wp=0.3, l=l)
     # up = l16 AND NOT lt_d = NOR(l16_1, lt_d);  dn = lt AND NOT l16_d = NOR(lt_1, l16_d)
     # (l16_1 = NOT l16 from the delay chain: the latch's other output is not a complement while
     # its set input is still high, e.g. tap16 still high when wrst clears the latch)
@@ -425,18 +428,21 @@ def _pd():
     inv(c, "It16cB", "t16c_a", "t16c", wn=0.3, wp=0.6, l=T_C_L)
     nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
     nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
-    inv(c, "IDLC", "l16c", "l16c_1", wn=0.3, wp=0.6)
-    # up_c = L16C AND NOT LT, blocked while wrst clears the latches (LT falls one inverter
-    # before l16c_1 rises: without wrst here that gap pulsed the coarse pump once per comparison)
-    nor3(c, "NUC", "l16c_1", "lt", "wrst", "up_c", wn=0.4, wp=1.8)
-    # the same input load on l16 as NUC puts on lt (the fine pair's edges stay symmetric)
-    nor3(c, "NUM", "l16", "vdd", "vdd", "num", wn=0.4, wp=1.8)
+    inv(c, "IWB", "wrst", "wrst_b", wn=0.3, wp=0.6)
+    # up_c_b = NAND(l16c, lt_1, wrst_b) = NOT(L16C AND NOT LT), active low, blocked while wrst
+    # clears the latches. A NAND3 (nMOS stack) pulls the pulse's leading edge hard: with a
+    # NOR3 (three pMOS in series) the slow-cold pulse of a 0.45 ns error came out 0.25 ns wide
+    # and died in the switch drivers
+    nand3(c, "NUC", "l16c", "lt_1", "wrst_b", "up_c_b", wn=1.0, wp=0.6)
+    # NUC loads lt_1; the same load on l16_1 keeps the fine pair's edges symmetric
+    nand3(c, "NUM", "l16_1", "vdd", "vdd", "num", wn=1.0, wp=0.6)
     return c
 
 
-T_C_L = 0.25     # um, length of the coarse-window delay inverters (T_C ~0.1 ns)
+T_C_L = 0.13     # um, length of the coarse-window delay inverters (T_C ~0.1 ns with the latch)
 
 
+T_OV_L_UP = 0.23  # um, the same for the chain that ends up (trim: 0.20 left typical 28 ps fast, 0.26 31 ps slow)
 T_OV_L = 0.2     # um, length of the overlap inverters (both pump branches on for ~t_ov near lock)
 
 
@@ -536,7 +542,7 @@ CP_CDEC = (50.0, 5.0, 5)       # um (w, l, m): MOS decoupling on vbp and vbn, ~1
                                # close (without it the pumped charge was 1/3 short)
 # switch-driver inverters (wn, wp) in um: fine switches 64 um (p) / 32 um (n) of gate,
 # coarse 240 / 120 um
-CP_DRV_UP = {"F": [(0.4, 0.8), (1.5, 3.0), (5.0, 10.0)], "C": [(1.0, 2.0), (5.0, 10.0), (24.0, 48.0)]}
+CP_DRV_UP = {"F": [(0.4, 0.8), (1.5, 3.0), (5.0, 10.0)], "C": [(4.0, 8.0), (24.0, 48.0)]}   # C: from up_c_b
 CP_DRV_DN = {"F": [(0.8, 1.6), (3.0, 6.0)]}
 
 
@@ -549,17 +555,18 @@ def _cp():
       voltages as the output units.
       fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE pMOS units, gate vbp) -> vcp
              dn  : MNSRCF (CP_FINE nMOS units, gate vbn) -> MNSWF (gate dn_drv) -> vss
-      coarse up_c: the up branch only, CP_COARSE units (MPSWC, MPSRCC)
+      coarse up_c_b (active low, two driver inverters): the up branch only, CP_COARSE units
     When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
-    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c", "in"), ("en", "in"),
+    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c_b", "in"), ("en", "in"),
                               ("vcp", "out"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_cp: fine + coarse charge pump, source-side switches, rppd-referenced bias enabled by en")
     inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
     # switch drivers, tapered (fanout ~4) from the detector's NOR2 outputs to the switch gates:
     # up -> 3 inverters -> up_drv (low = pMOS switch on), dn -> 2 inverters -> dn_drv
-    for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c", None)):
+    for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c_b", None)):
         lo = sfx.lower()
-        chain_up = [up] + [f"up_{k}{lo}" for k in (1, 2)] + [f"up_drv{lo}"]
+        stages = len(CP_DRV_UP[sfx])
+        chain_up = [up] + [f"up_{k}{lo}" for k in range(1, stages)] + [f"up_drv{lo}"]
         for k, (wn, wp) in enumerate(CP_DRV_UP[sfx]):
             inv(c, f"IU{k + 1}{sfx}", chain_up[k], chain_up[k + 1], wn=wn, wp=wp)
         if dn is None:
@@ -634,9 +641,9 @@ def _top():
           # multiplexer (0.42/0.42 um)
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
-          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", up_c="up_c",
+          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", up_c_b="up_c_b",
                                            **s)),
-          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c="up_c", en="run", vcp="vcp",
+          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c_b="up_c_b", en="run", vcp="vcp",
                                            vbp="vbp", **s)),
           Inst("XHOLD", "egret_dll_hold", dict(vcp="vcp", vctrl="vctrl", sw_on="sw_on", sw_onb="sw_onb",
                                                 keep="keep", keepb="keepb", **s)),

@@ -72,13 +72,13 @@ C {lab_pin.sym} 1100 0 0 0 {name=l34 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 1100 20 0 0 {name=l35 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 1300 -20 2 0 {name=l36 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1300 0 2 0 {name=l37 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1300 20 2 0 {name=l38 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 1300 20 2 0 {name=l38 sig_type=std_logic lab=up_c_b}
 C {lab_pin.sym} 1200 -60 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 60 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {egret_dll_cp.sym} 0 240 0 0 {name=XCP}
 C {lab_pin.sym} -100 210 0 0 {name=l41 sig_type=std_logic lab=up}
 C {lab_pin.sym} -100 230 0 0 {name=l42 sig_type=std_logic lab=dn}
-C {lab_pin.sym} -100 250 0 0 {name=l43 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} -100 250 0 0 {name=l43 sig_type=std_logic lab=up_c_b}
 C {lab_pin.sym} -100 270 0 0 {name=l44 sig_type=std_logic lab=run}
 C {lab_pin.sym} 100 210 2 0 {name=l45 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 100 230 2 0 {name=l46 sig_type=std_logic lab=vbp}

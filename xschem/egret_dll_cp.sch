@@ -7,7 +7,7 @@ E {}
 T {egret_dll_cp: fine + coarse charge pump, source-side switches, rppd-referenced bias enabled by en} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p0 lab=up}
 C {ipin.sym} -200 -260 0 0 {name=p1 lab=dn}
-C {ipin.sym} -200 -220 0 0 {name=p2 lab=up_c}
+C {ipin.sym} -200 -220 0 0 {name=p2 lab=up_c_b}
 C {ipin.sym} -200 -180 0 0 {name=p3 lab=en}
 C {opin.sym} -200 -140 0 0 {name=p4 lab=vcp}
 C {opin.sym} -200 -100 0 0 {name=p5 lab=vbp}
@@ -159,53 +159,29 @@ C {lab_pin.sym} 1220 210 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 240 2 0 {name=l47 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=IU1C_N
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 450 2 0 {name=l48 sig_type=std_logic lab=up_1c}
-C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=up_c_b}
 C {lab_pin.sym} 20 510 2 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 2 0 {name=l51 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=IU1C_P
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 260 510 2 0 {name=l52 sig_type=std_logic lab=up_1c}
-C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=up_c_b}
 C {lab_pin.sym} 260 450 2 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 480 2 0 {name=l55 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=IU2C_N
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 450 2 0 {name=l56 sig_type=std_logic lab=up_2c}
-C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=up_1c}
-C {lab_pin.sym} 500 510 2 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 480 2 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 480 0 0 {name=IU2C_P
-l=0.13u
-w=10u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 510 2 0 {name=l60 sig_type=std_logic lab=up_2c}
-C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=up_1c}
-C {lab_pin.sym} 740 450 2 0 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 480 2 0 {name=l63 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=IU3C_N
 l=0.13u
 w=24u
 ng=1
@@ -213,11 +189,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 450 2 0 {name=l64 sig_type=std_logic lab=up_drvc}
-C {lab_pin.sym} 940 480 0 0 {name=l65 sig_type=std_logic lab=up_2c}
-C {lab_pin.sym} 980 510 2 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 480 2 0 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=IU3C_P
+C {lab_pin.sym} 500 450 2 0 {name=l56 sig_type=std_logic lab=up_drvc}
+C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=up_1c}
+C {lab_pin.sym} 500 510 2 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 480 2 0 {name=l59 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 480 0 0 {name=IU2C_P
 l=0.13u
 w=48u
 ng=1
@@ -225,11 +201,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 510 2 0 {name=l68 sig_type=std_logic lab=up_drvc}
-C {lab_pin.sym} 1180 480 0 0 {name=l69 sig_type=std_logic lab=up_2c}
-C {lab_pin.sym} 1220 450 2 0 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 480 2 0 {name=l71 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPEN
+C {lab_pin.sym} 740 510 2 0 {name=l60 sig_type=std_logic lab=up_drvc}
+C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=up_1c}
+C {lab_pin.sym} 740 450 2 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 480 2 0 {name=l63 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 480 0 0 {name=MPEN
 l=0.13u
 w=2u
 ng=1
@@ -237,11 +213,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 750 2 0 {name=l72 sig_type=std_logic lab=ra}
-C {lab_pin.sym} -20 720 0 0 {name=l73 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 690 2 0 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 720 2 0 {name=l75 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 240 720 0 0 {name=RB
+C {lab_pin.sym} 980 510 2 0 {name=l64 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 940 480 0 0 {name=l65 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 980 450 2 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 480 2 0 {name=l67 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 1200 480 0 0 {name=RB
 w=2e-6
 l=8e-6
 model=rppd
@@ -250,45 +226,45 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 240 690 2 0 {name=l76 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 240 750 2 0 {name=l77 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=MBN
+C {lab_pin.sym} 1200 450 2 0 {name=l68 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 1200 510 2 0 {name=l69 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MBN
 l=1u
 w=8u
 ng=1
 m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 690 2 0 {name=l70 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 720 0 0 {name=l71 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 750 2 0 {name=l72 sig_type=std_logic lab=sbn}
+C {lab_pin.sym} 20 720 2 0 {name=l73 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 720 0 0 {name=MBNSW
+l=0.13u
+w=2u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 690 2 0 {name=l74 sig_type=std_logic lab=sbn}
+C {lab_pin.sym} 220 720 0 0 {name=l75 sig_type=std_logic lab=en}
+C {lab_pin.sym} 260 750 2 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 720 2 0 {name=l77 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=MBNOFF
+l=0.13u
+w=0.3u
+ng=1
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 500 690 2 0 {name=l78 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 460 720 0 0 {name=l79 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 750 2 0 {name=l80 sig_type=std_logic lab=sbn}
+C {lab_pin.sym} 460 720 0 0 {name=l79 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 500 750 2 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 720 2 0 {name=l81 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 720 0 0 {name=MBNSW
-l=0.13u
-w=2u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 690 2 0 {name=l82 sig_type=std_logic lab=sbn}
-C {lab_pin.sym} 700 720 0 0 {name=l83 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 750 2 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 720 2 0 {name=l85 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=MBNOFF
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 690 2 0 {name=l86 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 940 720 0 0 {name=l87 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 980 750 2 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 720 2 0 {name=l89 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MBN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 720 0 0 {name=MBN2
 l=1u
 w=8u
 ng=1
@@ -296,11 +272,11 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 690 2 0 {name=l90 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1180 720 0 0 {name=l91 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1220 750 2 0 {name=l92 sig_type=std_logic lab=sbn2}
-C {lab_pin.sym} 1220 720 2 0 {name=l93 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MBN2SW
+C {lab_pin.sym} 740 690 2 0 {name=l82 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 720 0 0 {name=l83 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 740 750 2 0 {name=l84 sig_type=std_logic lab=sbn2}
+C {lab_pin.sym} 740 720 2 0 {name=l85 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=MBN2SW
 l=0.13u
 w=2u
 ng=1
@@ -308,11 +284,11 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 930 2 0 {name=l94 sig_type=std_logic lab=sbn2}
-C {lab_pin.sym} -20 960 0 0 {name=l95 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 990 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 960 2 0 {name=l97 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 960 0 0 {name=MBP
+C {lab_pin.sym} 980 690 2 0 {name=l86 sig_type=std_logic lab=sbn2}
+C {lab_pin.sym} 940 720 0 0 {name=l87 sig_type=std_logic lab=en}
+C {lab_pin.sym} 980 750 2 0 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 720 2 0 {name=l89 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 720 0 0 {name=MBP
 l=0.5u
 w=16u
 ng=1
@@ -320,11 +296,11 @@ m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 990 2 0 {name=l98 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 960 0 0 {name=l99 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 260 930 2 0 {name=l100 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 260 960 2 0 {name=l101 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 960 0 0 {name=MBPSW
+C {lab_pin.sym} 1220 750 2 0 {name=l90 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1180 720 0 0 {name=l91 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 690 2 0 {name=l92 sig_type=std_logic lab=sbp}
+C {lab_pin.sym} 1220 720 2 0 {name=l93 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MBPSW
 l=0.13u
 w=4u
 ng=1
@@ -332,11 +308,11 @@ m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 990 2 0 {name=l102 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 460 960 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 930 2 0 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 960 2 0 {name=l105 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=MBPOFF
+C {lab_pin.sym} 20 990 2 0 {name=l94 sig_type=std_logic lab=sbp}
+C {lab_pin.sym} -20 960 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 930 2 0 {name=l96 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 960 2 0 {name=l97 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 960 0 0 {name=MBPOFF
 l=0.13u
 w=0.3u
 ng=1
@@ -344,11 +320,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 990 2 0 {name=l106 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 700 960 0 0 {name=l107 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 930 2 0 {name=l108 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 960 2 0 {name=l109 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MCBN
+C {lab_pin.sym} 260 990 2 0 {name=l98 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 220 960 0 0 {name=l99 sig_type=std_logic lab=en}
+C {lab_pin.sym} 260 930 2 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 960 2 0 {name=l101 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 960 0 0 {name=MCBN
 l=5u
 w=50u
 ng=1
@@ -356,11 +332,11 @@ m=5
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 930 2 0 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 960 0 0 {name=l111 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 980 990 2 0 {name=l112 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 960 2 0 {name=l113 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MCBP
+C {lab_pin.sym} 500 930 2 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 960 0 0 {name=l103 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 990 2 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 960 2 0 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=MCBP
 l=5u
 w=50u
 ng=1
@@ -368,11 +344,11 @@ m=5
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 990 2 0 {name=l114 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 960 0 0 {name=l115 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1220 930 2 0 {name=l116 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 960 2 0 {name=l117 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPSWF
+C {lab_pin.sym} 740 990 2 0 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 960 0 0 {name=l107 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 740 930 2 0 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 960 2 0 {name=l109 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MPSWF
 l=0.13u
 w=4u
 ng=1
@@ -380,47 +356,47 @@ m=16
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1230 2 0 {name=l118 sig_type=std_logic lab=nuf}
-C {lab_pin.sym} -20 1200 0 0 {name=l119 sig_type=std_logic lab=up_drvf}
-C {lab_pin.sym} 20 1170 2 0 {name=l120 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1200 2 0 {name=l121 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MPSRCF
+C {lab_pin.sym} 980 990 2 0 {name=l110 sig_type=std_logic lab=nuf}
+C {lab_pin.sym} 940 960 0 0 {name=l111 sig_type=std_logic lab=up_drvf}
+C {lab_pin.sym} 980 930 2 0 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 960 2 0 {name=l113 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MPSRCF
 l=0.5u
 w=16u
 ng=1
 m=16
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 990 2 0 {name=l114 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1180 960 0 0 {name=l115 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 930 2 0 {name=l116 sig_type=std_logic lab=nuf}
+C {lab_pin.sym} 1220 960 2 0 {name=l117 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPSWC
+l=0.13u
+w=4u
+ng=1
+m=90
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1230 2 0 {name=l118 sig_type=std_logic lab=nuc}
+C {lab_pin.sym} -20 1200 0 0 {name=l119 sig_type=std_logic lab=up_drvc}
+C {lab_pin.sym} 20 1170 2 0 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1200 2 0 {name=l121 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MPSRCC
+l=0.5u
+w=16u
+ng=1
+m=90
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 260 1230 2 0 {name=l122 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 220 1200 0 0 {name=l123 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 260 1170 2 0 {name=l124 sig_type=std_logic lab=nuf}
+C {lab_pin.sym} 260 1170 2 0 {name=l124 sig_type=std_logic lab=nuc}
 C {lab_pin.sym} 260 1200 2 0 {name=l125 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MPSWC
-l=0.13u
-w=4u
-ng=1
-m=90
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 1230 2 0 {name=l126 sig_type=std_logic lab=nuc}
-C {lab_pin.sym} 460 1200 0 0 {name=l127 sig_type=std_logic lab=up_drvc}
-C {lab_pin.sym} 500 1170 2 0 {name=l128 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1200 2 0 {name=l129 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPSRCC
-l=0.5u
-w=16u
-ng=1
-m=90
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 1230 2 0 {name=l130 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 700 1200 0 0 {name=l131 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 740 1170 2 0 {name=l132 sig_type=std_logic lab=nuc}
-C {lab_pin.sym} 740 1200 2 0 {name=l133 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=MNSRCF
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MNSRCF
 l=1u
 w=8u
 ng=1
@@ -428,11 +404,11 @@ m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1170 2 0 {name=l134 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 940 1200 0 0 {name=l135 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 980 1230 2 0 {name=l136 sig_type=std_logic lab=ndf}
-C {lab_pin.sym} 980 1200 2 0 {name=l137 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNSWF
+C {lab_pin.sym} 500 1170 2 0 {name=l126 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 460 1200 0 0 {name=l127 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 1230 2 0 {name=l128 sig_type=std_logic lab=ndf}
+C {lab_pin.sym} 500 1200 2 0 {name=l129 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MNSWF
 l=0.13u
 w=2u
 ng=1
@@ -440,7 +416,7 @@ m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1170 2 0 {name=l138 sig_type=std_logic lab=ndf}
-C {lab_pin.sym} 1180 1200 0 0 {name=l139 sig_type=std_logic lab=dn_drvf}
-C {lab_pin.sym} 1220 1230 2 0 {name=l140 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1200 2 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1170 2 0 {name=l130 sig_type=std_logic lab=ndf}
+C {lab_pin.sym} 700 1200 0 0 {name=l131 sig_type=std_logic lab=dn_drvf}
+C {lab_pin.sym} 740 1230 2 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1200 2 0 {name=l133 sig_type=std_logic lab=vss}

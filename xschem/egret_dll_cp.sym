@@ -16,7 +16,7 @@ B 5 -102.5 -32.5 -97.5 -27.5 {name=up dir=in}
 L 4 -100 -10 -80 -10 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=dn dir=in}
 L 4 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=up_c dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=up_c_b dir=in}
 L 4 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=en dir=in}
 L 4 80 -30 100 -30 {}
@@ -29,7 +29,7 @@ L 4 0 50 0 70 {}
 B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
 T {up} -75 -36 0 0 0.15 0.15 {}
 T {dn} -75 -16 0 0 0.15 0.15 {}
-T {up_c} -75 4 0 0 0.15 0.15 {}
+T {up_c_b} -75 4 0 0 0.15 0.15 {}
 T {en} -75 24 0 0 0.15 0.15 {}
 T {vcp} 75 -36 0 1 0.15 0.15 {}
 T {vbp} 75 -16 0 1 0.15 0.15 {}

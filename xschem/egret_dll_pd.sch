@@ -10,7 +10,7 @@ C {ipin.sym} -200 -260 0 0 {name=p1 lab=tap16}
 C {ipin.sym} -200 -220 0 0 {name=p2 lab=wrst}
 C {opin.sym} -200 -180 0 0 {name=p3 lab=up}
 C {opin.sym} -200 -140 0 0 {name=p4 lab=dn}
-C {opin.sym} -200 -100 0 0 {name=p5 lab=up_c}
+C {opin.sym} -200 -100 0 0 {name=p5 lab=up_c_b}
 C {iopin.sym} -200 -60 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NL1_NA
@@ -326,7 +326,7 @@ C {lab_pin.sym} 220 960 0 0 {name=l101 sig_type=std_logic lab=l16_d_b}
 C {lab_pin.sym} 260 930 2 0 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 960 2 0 {name=l103 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 960 0 0 {name=Ilt_dA_N
-l=0.2u
+l=0.23u
 w=0.2u
 ng=1
 m=1
@@ -338,7 +338,7 @@ C {lab_pin.sym} 460 960 0 0 {name=l105 sig_type=std_logic lab=lt_1}
 C {lab_pin.sym} 500 990 2 0 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 960 2 0 {name=l107 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=Ilt_dA_P
-l=0.2u
+l=0.23u
 w=0.3u
 ng=1
 m=1
@@ -350,7 +350,7 @@ C {lab_pin.sym} 700 960 0 0 {name=l109 sig_type=std_logic lab=lt_1}
 C {lab_pin.sym} 740 930 2 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 960 2 0 {name=l111 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=Ilt_dB_N
-l=0.2u
+l=0.23u
 w=0.2u
 ng=1
 m=1
@@ -362,7 +362,7 @@ C {lab_pin.sym} 940 960 0 0 {name=l113 sig_type=std_logic lab=lt_d_a}
 C {lab_pin.sym} 980 990 2 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 960 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=Ilt_dB_P
-l=0.2u
+l=0.23u
 w=0.3u
 ng=1
 m=1
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1180 960 0 0 {name=l117 sig_type=std_logic lab=lt_d_a}
 C {lab_pin.sym} 1220 930 2 0 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 960 2 0 {name=l119 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Ilt_dC_N
-l=0.2u
+l=0.23u
 w=0.2u
 ng=1
 m=1
@@ -386,7 +386,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l121 sig_type=std_logic lab=lt_d_b}
 C {lab_pin.sym} 20 1230 2 0 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=Ilt_dC_P
-l=0.2u
+l=0.23u
 w=0.3u
 ng=1
 m=1
@@ -494,7 +494,7 @@ C {lab_pin.sym} 700 1440 0 0 {name=l157 sig_type=std_logic lab=l16_d}
 C {lab_pin.sym} 740 1410 2 0 {name=l158 sig_type=std_logic lab=ND_m}
 C {lab_pin.sym} 740 1440 2 0 {name=l159 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=It16cA_N
-l=0.25u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -506,7 +506,7 @@ C {lab_pin.sym} 940 1440 0 0 {name=l161 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 980 1470 2 0 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1440 2 0 {name=l163 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=It16cA_P
-l=0.25u
+l=0.13u
 w=0.6u
 ng=1
 m=1
@@ -518,7 +518,7 @@ C {lab_pin.sym} 1180 1440 0 0 {name=l165 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 1220 1410 2 0 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1440 2 0 {name=l167 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=It16cB_N
-l=0.25u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -530,7 +530,7 @@ C {lab_pin.sym} -20 1680 0 0 {name=l169 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 20 1710 2 0 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1680 2 0 {name=l171 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1680 0 0 {name=It16cB_P
-l=0.25u
+l=0.13u
 w=0.6u
 ng=1
 m=1
@@ -637,7 +637,7 @@ C {lab_pin.sym} 740 1950 2 0 {name=l204 sig_type=std_logic lab=l16cb}
 C {lab_pin.sym} 700 1920 0 0 {name=l205 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 740 1890 2 0 {name=l206 sig_type=std_logic lab=NC2_m}
 C {lab_pin.sym} 740 1920 2 0 {name=l207 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1920 0 0 {name=IDLC_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1920 0 0 {name=IWB_N
 l=0.13u
 w=0.3u
 ng=1
@@ -645,11 +645,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1890 2 0 {name=l208 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 940 1920 0 0 {name=l209 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 980 1890 2 0 {name=l208 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 940 1920 0 0 {name=l209 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 980 1950 2 0 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1920 2 0 {name=l211 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=IDLC_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=IWB_P
 l=0.13u
 w=0.6u
 ng=1
@@ -657,145 +657,145 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1950 2 0 {name=l212 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 1180 1920 0 0 {name=l213 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 1220 1950 2 0 {name=l212 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 1180 1920 0 0 {name=l213 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 1220 1890 2 0 {name=l214 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1920 2 0 {name=l215 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=NUC_NA
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=l16c_1}
-C {lab_pin.sym} 20 2190 2 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 20 2190 2 0 {name=l218 sig_type=std_logic lab=NUC_m1}
 C {lab_pin.sym} 20 2160 2 0 {name=l219 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 2160 0 0 {name=NUC_NB
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2130 2 0 {name=l220 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 260 2190 2 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2130 2 0 {name=l220 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=lt_1}
+C {lab_pin.sym} 260 2190 2 0 {name=l222 sig_type=std_logic lab=NUC_m2}
 C {lab_pin.sym} 260 2160 2 0 {name=l223 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 2160 0 0 {name=NUC_NC
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2130 2 0 {name=l224 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 500 2130 2 0 {name=l224 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=wrst_b}
 C {lab_pin.sym} 500 2190 2 0 {name=l226 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=NUC_PA
 l=0.13u
-w=1.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=NUC_m1}
-C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16c_1}
+C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 740 2130 2 0 {name=l230 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=NUC_PB
 l=0.13u
-w=1.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=NUC_m2}
-C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 980 2130 2 0 {name=l234 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=lt_1}
+C {lab_pin.sym} 980 2130 2 0 {name=l234 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2160 0 0 {name=NUC_PC
 l=0.13u
-w=1.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=up_c}
-C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=NUM_NA
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 2370 2 0 {name=l240 sig_type=std_logic lab=num}
-C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=NUM_m1}
 C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=NUM_NB
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2370 2 0 {name=l244 sig_type=std_logic lab=num}
+C {lab_pin.sym} 260 2370 2 0 {name=l244 sig_type=std_logic lab=NUM_m1}
 C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2430 2 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2430 2 0 {name=l246 sig_type=std_logic lab=NUM_m2}
 C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=NUM_NC
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2370 2 0 {name=l248 sig_type=std_logic lab=num}
+C {lab_pin.sym} 500 2370 2 0 {name=l248 sig_type=std_logic lab=NUM_m2}
 C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 2430 2 0 {name=l250 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=NUM_PA
 l=0.13u
-w=1.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=NUM_m1}
-C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=num}
+C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=l16_1}
 C {lab_pin.sym} 740 2370 2 0 {name=l254 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=NUM_PB
 l=0.13u
-w=1.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=NUM_m2}
+C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=num}
 C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=NUM_m1}
+C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=NUM_PC
 l=0.13u
-w=1.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -803,5 +803,5 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 2430 2 0 {name=l260 sig_type=std_logic lab=num}
 C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2370 2 0 {name=l262 sig_type=std_logic lab=NUM_m2}
+C {lab_pin.sym} 1220 2370 2 0 {name=l262 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vdd}

@@ -22,7 +22,7 @@ B 5 97.5 -22.5 102.5 -17.5 {name=up dir=out}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=dn dir=out}
 L 4 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=up_c dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=up_c_b dir=out}
 L 4 0 -60 0 -40 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
 L 4 0 40 0 60 {}
@@ -32,7 +32,7 @@ T {tap16} -75 -6 0 0 0.15 0.15 {}
 T {wrst} -75 14 0 0 0.15 0.15 {}
 T {up} 75 -26 0 1 0.15 0.15 {}
 T {dn} 75 -6 0 1 0.15 0.15 {}
-T {up_c} 75 14 0 1 0.15 0.15 {}
+T {up_c_b} 75 14 0 1 0.15 0.15 {}
 T {vdd} 3 -38 0 0 0.15 0.15 {}
 T {vss} 3 26 0 0 0.15 0.15 {}
 T {@symname} -60 -6 0 0 0.2 0.2 {}

@@ -67,10 +67,10 @@ def line_subckt(stage: str) -> str | None:
 # Planted faults of the DLL (edits of the egret_dll block of a deck)
 # ---------------------------------------------------------------------------
 def _fault_cp_reversed(block: str) -> str:
-    """Charge-pump polarity reversed: the pump's up inputs (fine and coarse) take the
-    detector's dn and its down input the detector's up (the same mistake as crossed wires
-    at the pump: the loop's sign flips)."""
-    return re.sub(r"^(XCP\s+)up\s+dn\s+up_c\b", r"\1dn up dn", block, count=1, flags=re.M)
+    """Charge-pump polarity reversed: the pump's up input takes the detector's dn and its
+    down input the detector's up (crossed wires at the pump: the loop's sign flips); the
+    coarse up, which has no down partner to swap with, is left off (its input high)."""
+    return re.sub(r"^(XCP\s+)up\s+dn\s+up_c_b\b", r"\1dn up vdd", block, count=1, flags=re.M)
 
 
 FAULTS = {"cp_reversed": _fault_cp_reversed}
