@@ -31,12 +31,14 @@ def rows():
 def lock_runs():
     """The three corners and the planted fault in one batch (4 decks share the workers)."""
     t0 = time.time()
-    decks = [dll_lock.lock_deck(c, f"{c.name}_extracted") for c in SHORT]
+    # slow-cold first: it takes longest (32 comparisons to lock), the fault deck shortest
+    order = sorted(SHORT, key=lambda c: c.name != "slow_cold")
+    decks = [dll_lock.lock_deck(c, f"{c.name}_extracted") for c in order]
     decks.append(dll_lock.lock_deck(pdk.TYPICAL, "typical_extracted_cp_reversed", fault="cp_reversed",
                                     t_stop=T_FAULT))
     res = spice.run_decks(decks, "test_dll_lock")
     data = {}
-    for c, r in zip(SHORT, res[:3]):
+    for c, r in sorted(zip(order, res[:3]), key=lambda cr: SHORT.index(cr[0])):
         d = dll_lock.analyse(D.load_wave(r.folder / "lock.txt"), c.vdd)
         d.update(corner=c.name, vdd=c.vdd, stage="extracted", fault=None, wave=str(r.folder / "lock.txt"),
                  cpu_s=r.seconds)

@@ -1,0 +1,90 @@
+# The single-edge DLL (issue 5)
+
+Schematics: `xschem/egret_dll*.sch`, written by `egret_taps/dll_cells.py` (the description
+is the design; `tests/test_dll.py` checks that the committed schematics are the generated
+ones and that xschem's netlist carries every described device with its W/L). Benches:
+`egret_taps/benches/dll_lock.py`, `dll_droop.py` on one testbench `xschem/egret_dll_tb.sch`.
+Devices: sg13_lv_nmos / sg13_lv_pmos, cap_cmim, rppd only; no kit cell, no ideal element in
+the block (ideal sources in the testbench only).
+
+## Architecture
+
+| cell | what |
+|---|---|
+| `egret_dll_seq` | reference buffer and phase splitter, 2-bit Johnson counter on the reference's falling edges (one comparison per 16 ns), launch `lin` = reference high phase inside state 11, target `tgt_pre` = the following falling edge (2.0 ns later), window reset `wrst`, calibrate latch `run` (set by `cal`, reset by the burst timer), burst timer (a mirror of the pump bias into a 2 pF cap_cmim), non-overlapping hold-switch / keeper controls. While idle (hold) the launch gates pass the system's `start` to the line (`lin = start`, same last gates): the line is the TDC's delay line. |
+| `egret_dll_pd` | windowed single-edge detector on rising edges: two set/reset latches (tap16, target) and an overlap chain give `up` / `dn` pulses whose difference is twice the error near lock (no dead zone); a third latch on tap16 delayed by T_C gives the coarse `up_c_b` for the part of a "line too fast" error beyond T_C. |
+| `egret_dll_cp` | charge pump with source-side switches: fine pump 16 units (~0.93 mA at typical, up and down), coarse pump 90 units up only (~5 mA at typical); rppd-referenced bias enabled by `run` only, MOS decoupling on both bias nodes. |
+| `egret_dll_hold` | hold transmission gate (40 um each device) between the pump node `vcp` and `vctrl`, and a keeper that ties `vcp` to a mid-rail node while holding. |
+| `egret_dll` | the above, the replica element XR (the target passes it, like the launch passes the line's first dummy D0), its load XRL + a NAND2-input pair, and the hold capacitor: 7 cap_cmim units of 70 x 70 um (~51 pF). |
+
+Why a coarse pump, and why one-sided. The tuning curve is flat far from lock and steep near
+it (16-element slope at lock: 3.5 ns/V at fast-hot, 10 ns/V at typical, ~30 ns/V at
+slow-cold). A proportional pump sized for a safe loop gain at slow-cold (fine pump:
+2 x slope x I / C = 0.4-0.75) slews from the cold start in 40-60 comparisons (0.7-1 us); a
+pump large enough to slew in ~10 comparisons has a loop gain of 2-4 at lock and limit-cycles
+(measured: +-45 ps at typical with a single 4.8 mA pump). The coarse pump acts only on the
+part of the error beyond T_C (~0.1 ns), so inside the window only the fine pump acts. It is
+one-sided because a cold start is always "line too fast"; with no coarse down, an overshoot
+at slow-cold is taken back by the fine pump alone and cannot cycle.
+
+Measured on the way (kept as design notes):
+* the pump's bias settles only with decoupling (without it the source nodes' kick when the
+  switches close cut the pumped charge to a third);
+* a NOR3 coarse gate (three pMOS in series) starved the pump at slow-cold (a 0.45 ns error
+  gave a 0.25 ns pulse that died in the switch drivers); the NAND3 version passes it;
+* the coarse gate must be blocked while `wrst` clears the latches (it pulsed the coarse
+  pump once per comparison and made the loop gain 5x too high);
+* a 2 fF wiring allowance on the target node made the target 8-33 ps late against the
+  extracted line; without it the launch/target offset is +1.6 / +6.9 / +0.8 ps (typical /
+  slow-cold / fast-hot);
+* the overlap chain that ends the up pulse is trimmed (L 0.23 um against 0.20): the up
+  branch delivers less charge per ns of pulse than the down branch (static error -28 ps at
+  typical untrimmed, +31 ps with L 0.26).
+
+## Benches and what they measure
+
+All on the extracted line (lumped-C form; the RC-ladder form gives the same 16-element delay
+within 1 %, tested), with the replica elements XR / XRL extracted too; the DLL's own cells
+at schematic level. At ff 1.32 V 85 C only the line as built reaches 2.0 ns (its wiring
+counts), so a schematic-line lock bench would test a line that is not the one built.
+
+* **Lock** (`dll_lock`): hold node discharged (vctrl = vcp = 0), reference from 1 ns,
+  calibrate at 5 ns. Per comparison the total error t(tap16) - t(tap0) - 2.0 ns (what the TDC
+  sees) and the detector's error t(tap16) - t(target). Lock time: from the calibrate edge
+  to the first comparison after which the total error stays within +-0.25 LSB (31.25 ps);
+  the deck runs comparison by comparison (ngspice stop/resume) and ends 6 comparisons after
+  lock. Simulator tolerances reltol 3e-4, trtol 1, 100 ps maximum step: the 16-element delay
+  within 1 ps of a 5 ps-step run (default tolerances at 100 ps were 100 ps off).
+* **Droop** (`dll_droop`): the burst sequence with the hold node at the lock voltage and the
+  reference stopped, the switch opening, then 1 ms of hold; the start-event kick (line
+  working as TDC in hold, 13 starts 16 ns apart, vctrl sampled at the same phase); the
+  16-element tuning slope at v_lock +- 10 mV. Droop = slope x (step + drift + kick x 1e6
+  starts/s x 1 ms) / LSB.
+* **Power**: line + DLL while calibrating (locked comparisons) and in hold, averaged over one
+  burst per ms.
+
+## Results (extracted line, short set)
+
+See `build/dll/*.json` and the test output (`pytest -rA tests/test_dll.py`) for the figures
+of the last run; the table below is the run of 2026-12-16.
+
+RESULTS_TABLE
+
+![lock](img/dll_lock.png)
+
+![droop](img/dll_droop.png)
+
+## Hand model beside simulation
+
+`egret_taps.analysis.hand.lock_time` (the element's hand tuning law, the pump currents of
+the built pump scaled by corner, the detector's gain 2 inside the overlap and 1 outside,
+coarse beyond T_C): 0.26 / 0.29 / 0.38 us at typical / slow-cold / fast-hot against the
+simulated figures above. The hand model's tuning law is steeper than the extracted line at
+slow-cold and flatter at fast-hot near lock (see docs/analysis.md), which is where the two
+disagree most.
+
+## Open for the next issues
+* The DLL's own extraction (issue 7): the benches use the extracted line and replica, the
+  DLL logic at schematic level.
+* The static error depends on the trim of the overlap chain (a few ps per 0.01 um); its
+  spread over the sign-off corners and mismatch is not yet simulated.
