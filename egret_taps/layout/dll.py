@@ -11,7 +11,7 @@ Floorplan of egret_dll, bottom to top::
     joined on vctrl), beside (not under) any circuit: MIM over active circuits is left out
     (known LVS trouble with MIM recognition over devices, see the kit notes)
     charge pump cell (guard ring)          \\ macros; their pins reach the rows through
-    replica elements XR, XRL + CR, CRL      / Metal4 drops (rows.block ext_terms)
+    replica elements XR, XRL, small MIM     / Metal4 drops (rows.block ext_terms)
     rows: sequencer, phase detector, hold switch and keeper (rows.block)
 
 The rows and the macros share the Metal2 supply straps on the left (the elements' rails

@@ -314,9 +314,11 @@ IMG = pdk.REPO / "docs" / "img"
 
 def write_views(names: list[str] | None = None, max_px: int = 1400) -> list[Path]:
     """docs/img/layout_<cell>.png for each cell (GDS rebuilt), sized to the cell's aspect
-    ratio, texts hidden for the big cells; each kept below 200 kB."""
+    ratio, the kit's filler layers (the tile's density fill) hidden; each kept below
+    200 kB (shrunk by a third until it is)."""
     from egret_taps.layout import render_png
     reg = cells()
+    hide = tuple(f"{l}/{d}" for n, (l, d) in pdk.layers().items() if n.endswith("_filler"))
     out = []
     for n in names or list(reg):
         gds, top = reg[n].build()
@@ -324,9 +326,10 @@ def write_views(names: list[str] | None = None, max_px: int = 1400) -> list[Path
         ar = (x1 - x0) / max(y1 - y0, 1e-9)
         w, h = (max_px, max(120, int(max_px / ar))) if ar >= 1 else (max(120, int(max_px * ar)), max_px)
         png = IMG / f"layout_{top}.png"
-        render_png(gds, top, png, w, h)
-        if png.stat().st_size > 200_000:
-            render_png(gds, top, png, w * 2 // 3, h * 2 // 3)
+        render_png(gds, top, png, w, h, hide=hide)
+        while png.stat().st_size > 200_000 and min(w, h) > 240:
+            w, h = w * 2 // 3, h * 2 // 3
+            render_png(gds, top, png, w, h, hide=hide)
         out.append(png)
     return out
 
