@@ -346,7 +346,7 @@ class DllParams:
     i_coarse: float = 3.5e-3       # A, 60 units
     t_ov: float = 0.15e-9          # s, overlap of up and dn near lock
     t_c: float = 0.10e-9           # s, coarse threshold
-    c_hold: float = 60e-12         # F, cap_cmim hold capacitor
+    c_hold: float = 51e-12         # F, cap_cmim hold capacitor: 7 units of 70 x 70 um
     t_cmp: float = 16e-9           # s, one comparison per 4 reference periods
     window: float = 0.25           # LSB, lock window on the total-delay error
     i_switch_leak: float = 0.0     # A, hold-switch leakage (counted by the droop bench)

@@ -25,7 +25,6 @@ lock bench (line + DLL while locked and comparing), P_hold the supply power in h
 """
 from __future__ import annotations
 
-import json
 import math
 from pathlib import Path
 from typing import Sequence
@@ -208,16 +207,8 @@ def plot(data: dict, path: Path) -> Path:
 
 
 def _lock_data(corners: Sequence[pdk.Corner]) -> dict:
-    """The lock bench's results for these corners: from build/dll if a run left them, else run it."""
-    lock = {}
-    for f in sorted(D.OUT_DIR.glob("dll_lock_*.json")) if D.OUT_DIR.exists() else []:
-        for k, v in json.loads(f.read_text()).items():
-            if v.get("locked") and v.get("stage") == "extracted" and not v.get("fault"):
-                lock[k] = v
-    missing = [c for c in corners if c.name not in lock]
-    if missing:
-        lock.update(dll_lock.run(missing))
-    return lock
+    """The lock bench's results for these corners (run once per process: dll_lock.run keeps them)."""
+    return dll_lock.run(corners)
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:

@@ -149,8 +149,15 @@ def analyse(w: dict, vdd: float) -> dict:
     return res
 
 
+_RUNS: dict = {}      # (corner names, stage, fault) -> data of this process's runs (the droop
+                      # bench runs the lock first; the flow then reuses it instead of re-running)
+
+
 def run(corners: Sequence[pdk.Corner], stage: str = "extracted", fault: str | None = None,
         group: str = "dll_lock", t_stop: float = T_STOP) -> dict:
+    key = (tuple(c.name for c in corners), stage, fault, t_stop)
+    if key in _RUNS:
+        return _RUNS[key]
     tag = f"_{fault}" if fault else ""
     decks = [lock_deck(c, f"{c.name}_{stage}{tag}", stage, fault, t_stop) for c in corners]
     results = spice.run_decks(decks, group)
@@ -160,6 +167,7 @@ def run(corners: Sequence[pdk.Corner], stage: str = "extracted", fault: str | No
         d.update(corner=c.name, vdd=c.vdd, stage=stage, fault=fault, wave=str(r.folder / "lock.txt"),
                  cpu_s=r.seconds)
         out[c.name] = d
+    _RUNS[key] = out
     return out
 
 

@@ -23,7 +23,7 @@ PLOTS = (
     ("Tuning law, hand analysis vs simulation", "tuning_law_hand_vs_sim.png"),
     ("Energy vs delay of the element's sizing", "energy_delay_pareto.png"),
     ("DNL / INL over Monte Carlo", "line_dnl_inl_mc.png"),
-    ("DLL lock from cold start", "dll_lock_typical.png"),
+    ("DLL lock from cold start", "dll_lock.png"),
     ("Hold droop", "dll_droop.png"),
 )
 

@@ -68,7 +68,27 @@ counts), so a schematic-line lock bench would test a line that is not the one bu
 See `build/dll/*.json` and the test output (`pytest -rA tests/test_dll.py`) for the figures
 of the last run; the table below is the run of 2026-12-16.
 
-RESULTS_TABLE
+| figure | typical | slow-cold | fast-hot | limit (project = brief) |
+|---|---|---|---|---|
+| lock time from cold start (us) | 0.202 | 0.446 | 0.218 | <= 2 |
+| vctrl at lock (V) | 0.721 | 0.414 | 1.082 | |
+| static total error after lock (ps) | +14.2 | +4.9 | -9.7 | window +-31.25 |
+| detector offset (tap16 - target, ps) | +9.8 | -2.5 | -12.4 | |
+| hold droop over 1 ms (LSB) | 0.294 | (sign-off) | 0.088 | <= 0.5 |
+| burst length (us) | 1.87 | | 1.30 | |
+| step at the switch opening (mV) | -0.05 | | +0.14 | |
+| drift over 1 ms (mV) | +3.57 | | +3.78 | |
+| kick per start event (uV) | +0.001 | | -0.16 | |
+| 16-element tuning slope at lock (ps/mV) | 10.5 | | 2.9 | |
+| power calibrating, line + DLL (uW) | 864 | | 1385 | |
+| power in hold (nW) | 25.6 | | 1024 | |
+| average power, one burst per ms (uW) | 1.64 | | 2.82 | |
+
+The drift is upwards: the 18 control pFETs' gate current (channel at VDD, gate at vctrl)
+charges the held node; the hold switch's leakage towards the keeper's mid-rail node is
+smaller. The 1 MHz start rate of the kick term is the tile's stated operating condition in
+hold (one TDC measurement per microsecond); at fast-hot the kick is -0.16 uV per start,
+0.004 LSB at that rate.
 
 ![lock](img/dll_lock.png)
 
