@@ -55,6 +55,7 @@ PEX_DIR = pdk.BUILD / "pex"
 LAYOUT_BUILDERS = {
     "egret_element": "egret_taps.layout.element:element",
     "egret_line16": "egret_taps.layout.line16:line16",
+    "egret_dll": "egret_taps.layout.dll:dll",
 }
 
 CONDUCTORS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -1011,6 +1012,8 @@ def spice_text(cell: str, pins: list[str], geo: Geometry, net: Network, red: Red
         else:   # passive kit device: terminals in the class's order, w and l (um)
             low = {k.lower(): v for k, v in p.items()}
             wl = " ".join(f"{k}={low[k]:.6g}u" for k in ("w", "l") if k in low and low[k])
+            m = low.get("m", 1) or 1       # the kit LVS folds parallel equal devices (the hold array's 7 MIM units) into m
+            wl += f" m={int(round(m))}" if round(m) != 1 else ""
             lines.append(f"X{inst} {' '.join(root.values())} {d.model} {wl}".rstrip())
     for i, ((a, b), r) in enumerate(sorted(red.res.items()), 1):
         lines.append(f"R{i} {uf_name[a]} {uf_name[b]} {r:.6g}")
@@ -1123,6 +1126,13 @@ def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, o
     work = PEX_DIR / f"{cell}{tag}"
     gds = Path(gds) if gds else cell_gds(cell, work)
     schematic = Path(schematic) if schematic else xschem.netlist(cell, lvs=True)
+    from egret_taps.layout.signoff import lvs_reference_text
+    clean = lvs_reference_text(schematic.read_text())
+    if clean != schematic.read_text():
+        # the kit's rppd symbol writes its value as expr_eng( ... ); the kit LVS reader needs a number
+        work.mkdir(parents=True, exist_ok=True)
+        schematic = work / f"{cell}_reference.cdl"
+        schematic.write_text(clean)
     pins = schematic_pins(cell, schematic.read_text())
     lvs = checks.run_lvs(gds, schematic, cell, run_dir=work / "lvs")
     if not lvs.matched:
@@ -1151,7 +1161,7 @@ def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, o
     res.summary = dict(cell=cell, net_c_fF={k: v * 1e15 for k, v in sorted(res.net_c.items())},
                        n_res=res.n_res, n_cap=res.n_cap, cap_by_kind_fF={k: v * 1e15 for k, v in red.cap_kind.items()},
                        seconds=round(res.seconds, 2), unplaced_cuts=ex.unplaced_cuts, islands=ex.islands,
-                       devices=[dict(name=d.name, model=d.model, W=d.params["W"], L=d.params["L"], ng=d.fingers)
+                       devices=[dict(name=d.name, model=d.model, W=d.params.get("W"), L=d.params.get("L"), ng=d.fingers)
                                 for d in geo.devices])
     (PEX_DIR / f"{cell}{tag}.json").write_text(json.dumps(res.summary, indent=1))
     return res

@@ -55,10 +55,11 @@ def idle_ic(vdd: float) -> dict:
 
 def line_subckt(stage: str) -> str | None:
     """The line the deck uses: 'extracted' (lumped C, see above) or 'schematic' (None: the
-    xschem netlist's own)."""
+    xschem netlist's own). Stage 'post_layout' (body()) also swaps the DLL for its own
+    extraction."""
     if stage == "schematic":
         return None
-    if stage == "extracted":
+    if stage in ("extracted", "post_layout"):
         return pex.extracted_subckt(LINE, lumped=True)
     raise ValueError(f"unknown line stage {stage!r}")
 
@@ -89,7 +90,10 @@ def edit_block(netlist: str, cell: str, edit) -> str:
 
 def body(stage: str = "extracted", fault: str | None = None) -> str:
     text = xschem.bench_netlist(TB)
-    sub = line_subckt(stage)
+    sub = line_subckt("extracted" if stage == "post_layout" else stage)
+    if stage == "post_layout":
+        # the DLL as laid out too (kit LVS devices + lumped parasitics; replica elements inside)
+        text = pex.substitute(text, DLL, pex.extracted_subckt(DLL, lumped=True))
     if sub is not None:
         text = pex.substitute(text, LINE, sub)
         # the DLL's target path (replica element XR and its load XRL) as extracted too: the
