@@ -19,9 +19,22 @@ dependencies from `pyproject.toml` on first use. `make help` lists the other tar
 
 ## Run time
 `make test` on a clean clone (`.ci/run`, tools pinned to 2 cores with `taskset -c 0,1`):
-32 min wall time, including creating `.venv`. 177 tests passed and 3 were skipped, because
-the DLL schematic has not landed yet. The slowest test is the extracted line's lock loop at
-three corners, at 6 min.
+CI_WALL, including creating `.venv`. The slowest part is the DLL's cold-start lock at three
+corners plus the reversed-pump fault (four transistor-level decks of line + DLL, the longest
+0.5 us of simulated time at slow-cold), about 10 min.
+`make signoff` (full PVT, Monte Carlo at the extreme corners, DRC/LVS/PEX of every cell) has
+not been timed end to end on this machine; its layout part (`egret_taps.layout.signoff`)
+takes about 6 min on 4 cores.
+
+## What is where (design notes)
+| block | schematic | notes |
+|---|---|---|
+| delay element | `xschem/egret_element.sch` | `docs/element.md` |
+| 16-tap line, tap multiplexer, control-bit driver | `xschem/egret_line16.sch`, `egret_tapmux.sch`, `egret_tapdrv.sch` | `docs/line.md` |
+| DLL (sequencer, detector, fine + coarse pump, hold switch, cap_cmim) | `xschem/egret_dll*.sch` (from `egret_taps/dll_cells.py`) | `docs/dll.md` |
+| layout of every cell and the tile | `egret_taps/layout/` | `docs/layout.md` |
+| extraction | `egret_taps/pex.py` | `docs/pex.md` |
+| hand analysis | `egret_taps/analysis/` | `docs/analysis.md` |
 
 ## Requirements
 Tools on PATH: `ngspice` (with the kit's OSDI PSP models), `xschem`, `klayout`. The kit

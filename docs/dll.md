@@ -103,8 +103,33 @@ simulated figures above. The hand model's tuning law is steeper than the extract
 slow-cold and flatter at fast-hot near lock (see docs/analysis.md), which is where the two
 disagree most.
 
+## Post-layout: the DLL extracted too (issue 7, open)
+
+`pex.extract("egret_dll", lumped)` (kit LVS devices, the hold array as one cap_cmim with
+m = 7, 1731 parasitic capacitors) in the same lock bench (`stage="post_layout"`,
+`build/dll/dll_lock_post_layout_short.json`, 15 min of CPU per corner):
+
+| | typical | slow-cold | fast-hot |
+|---|---|---|---|
+| settles (loop stable, no limit cycle) | yes | yes | yes |
+| static total error t16 - t0 - 2.0 ns (ps) | +86 | -90 | +131 |
+| detector error t16 - target at the settled point (ps) | -93 | -345 | -46 |
+| target late against tap0 + 2.0 ns (ps) | +179 | +254 | +178 |
+
+**The lock row fails after extraction** (window +-31 ps). Two layout causes, both visible in
+the extracted net capacitances:
+* the target path is not matched to the launch path: `tgt_pre` carries 20 fF of wiring (the
+  replica XR sits among the macros, far from the sequencer's NOR2 that drives it) against
+  2.5 fF on `lin`, and `tgt` 8 fF; so the target arrives 180-250 ps late;
+* the detector's outputs run to the pump on long wires driven by small NOR2 gates (`up`
+  23 fF, `dn` 28 fF, `up_c_b` 24 fF): the up/dn pulses are distorted differently, which
+  shows as the large detector offset (-345 ps at slow-cold).
+Next: place the replica next to the sequencer's launch/target gates with the same route
+length as the tile's `lin` to the line (or drive both through equal buffered routes), put
+the pump's first driver stages next to the detector, then re-run this bench and re-trim
+the overlap chain against the post-layout figure.
+
 ## Open for the next issues
-* The DLL's own extraction (issue 7): the benches use the extracted line and replica, the
-  DLL logic at schematic level.
+* The post-layout failure above (issue 7).
 * The static error depends on the trim of the overlap chain (a few ps per 0.01 um); its
   spread over the sign-off corners and mismatch is not yet simulated.
