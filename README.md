@@ -19,9 +19,9 @@ dependencies from `pyproject.toml` on first use. `make help` lists the other tar
 
 ## Run time
 `make test` on a clean clone (`.ci/run`, tools pinned to 2 cores with `taskset -c 0,1`):
-CI_WALL, including creating `.venv`. The slowest part is the DLL's cold-start lock at three
+45 min wall time (195 passed), including creating `.venv`. The slowest part is the DLL's cold-start lock at three
 corners plus the reversed-pump fault (four transistor-level decks of line + DLL, the longest
-0.5 us of simulated time at slow-cold), about 10 min.
+0.5 us of simulated time at slow-cold), 13 min.
 `make signoff` (full PVT, Monte Carlo at the extreme corners, DRC/LVS/PEX of every cell) has
 not been timed end to end on this machine; its layout part (`egret_taps.layout.signoff`)
 takes about 6 min on 4 cores.
