@@ -141,14 +141,22 @@ def spice(c: Cell) -> str:
     return "\n".join(out) + "\n"
 
 
+def dev_name(it) -> str:
+    """Schematic instance name of a kit device: M... for MOS, X... for cap_cmim / rppd (the
+    kit symbols' spiceprefix X is added by xschem in front), so no device name reads as an
+    ideal R or C."""
+    prefix = "M" if isinstance(it, Mos) else "X"
+    return it.name if it.name.startswith(prefix) else prefix + it.name
+
+
 def _spice_line(it) -> str:
     if isinstance(it, Mos):
-        return (f"X{it.name} {it.d} {it.g} {it.s} {it.b} {it.model} w={_um(it.w)} l={_um(it.l)} "
+        return (f"X{dev_name(it)} {it.d} {it.g} {it.s} {it.b} {it.model} w={_um(it.w)} l={_um(it.l)} "
                 f"ng=1 m={it.m}")
     if isinstance(it, Cmim):
-        return f"X{it.name} {it.plus} {it.minus} cap_cmim w={it.w:g}e-6 l={it.l:g}e-6 m={it.m}"
+        return f"X{dev_name(it)} {it.plus} {it.minus} cap_cmim w={it.w:g}e-6 l={it.l:g}e-6 m={it.m}"
     if isinstance(it, Rppd):
-        return f"X{it.name} {it.p} {it.n} {it.body} rppd w={it.w:g}e-6 l={it.l:g}e-6 m={it.m} b=0"
+        return f"X{dev_name(it)} {it.p} {it.n} {it.body} rppd w={it.w:g}e-6 l={it.l:g}e-6 m={it.m} b=0"
     if isinstance(it, Inst):
         pins = [p for p, _ in cell_pins(it.cell)]
         return f"{it.name} " + " ".join(it.conn[p] for p in pins) + f" {it.cell}"
@@ -249,18 +257,18 @@ def schematic(c: Cell) -> str:
         x0, y0 = (i % ncol) * GRID, (i // ncol) * GRID
         if isinstance(it, Mos):
             pins = _MOS_PINS if it.kind == "n" else _MOS_PINS_P
-            out.append(f"C {{sg13g2_pr/{it.model}.sym}} {x0} {y0} 0 0 {{name={it.name}\nl={_um(it.l)}\n"
+            out.append(f"C {{sg13g2_pr/{it.model}.sym}} {x0} {y0} 0 0 {{name={dev_name(it)}\nl={_um(it.l)}\n"
                        f"w={_um(it.w)}\nng=1\nm={it.m}\nmodel={it.model}\nspiceprefix=X\n}}\n")
             for pin, (dx, dy) in pins.items():
                 out.append(_lab(x0 + dx, y0 + dy, getattr(it, pin), k, dx > 0 or pin == "b"))
                 k += 1
         elif isinstance(it, Cmim):
-            out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0} {y0} 0 0 {{name={it.name}\nmodel=cap_cmim\n"
+            out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0} {y0} 0 0 {{name={dev_name(it)}\nmodel=cap_cmim\n"
                        f"w={it.w:g}e-6\nl={it.l:g}e-6\nm={it.m}\nspiceprefix=X\n}}\n")
             out.append(_lab(x0, y0 - 30, it.plus, k)); k += 1
             out.append(_lab(x0, y0 + 30, it.minus, k)); k += 1
         elif isinstance(it, Rppd):
-            out.append(f"C {{sg13g2_pr/rppd.sym}} {x0} {y0} 0 0 {{name={it.name}\nw={it.w:g}e-6\n"
+            out.append(f"C {{sg13g2_pr/rppd.sym}} {x0} {y0} 0 0 {{name={dev_name(it)}\nw={it.w:g}e-6\n"
                        f"l={it.l:g}e-6\nmodel=rppd\nbody={it.body}\nspiceprefix=X\nb=0\nm={it.m}\n}}\n")
             out.append(_lab(x0, y0 - 30, it.p, k)); k += 1
             out.append(_lab(x0, y0 + 30, it.n, k)); k += 1

@@ -93,7 +93,7 @@ C {lab_pin.sym} 140 250 0 0 {name=l53 sig_type=std_logic lab=keep}
 C {lab_pin.sym} 140 270 0 0 {name=l54 sig_type=std_logic lab=keepb}
 C {lab_pin.sym} 240 170 2 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 310 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 240 0 0 {name=CHOLD
+C {sg13g2_pr/cap_cmim.sym} 480 240 0 0 {name=XCHOLD
 model=cap_cmim
 w=70e-6
 l=70e-6

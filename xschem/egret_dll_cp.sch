@@ -13,7 +13,7 @@ C {opin.sym} -200 -140 0 0 {name=p4 lab=vcp}
 C {opin.sym} -200 -100 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -200 -60 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=IEN_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIEN_N
 l=0.13u
 w=0.3u
 ng=1
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l0 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 30 2 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 2 0 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=IEN_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MIEN_P
 l=0.13u
 w=0.6u
 ng=1
@@ -37,7 +37,7 @@ C {lab_pin.sym} 260 30 2 0 {name=l4 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 0 0 0 {name=l5 sig_type=std_logic lab=en}
 C {lab_pin.sym} 260 -30 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 0 2 0 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=IU1F_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MIU1F_N
 l=0.13u
 w=0.4u
 ng=1
@@ -49,7 +49,7 @@ C {lab_pin.sym} 500 -30 2 0 {name=l8 sig_type=std_logic lab=up_1f}
 C {lab_pin.sym} 460 0 0 0 {name=l9 sig_type=std_logic lab=up}
 C {lab_pin.sym} 500 30 2 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=IU1F_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MIU1F_P
 l=0.13u
 w=0.8u
 ng=1
@@ -61,7 +61,7 @@ C {lab_pin.sym} 740 30 2 0 {name=l12 sig_type=std_logic lab=up_1f}
 C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=up}
 C {lab_pin.sym} 740 -30 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 2 0 {name=l15 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=IU2F_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MIU2F_N
 l=0.13u
 w=1.5u
 ng=1
@@ -73,7 +73,7 @@ C {lab_pin.sym} 980 -30 2 0 {name=l16 sig_type=std_logic lab=up_2f}
 C {lab_pin.sym} 940 0 0 0 {name=l17 sig_type=std_logic lab=up_1f}
 C {lab_pin.sym} 980 30 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 2 0 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=IU2F_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MIU2F_P
 l=0.13u
 w=3u
 ng=1
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1220 30 2 0 {name=l20 sig_type=std_logic lab=up_2f}
 C {lab_pin.sym} 1180 0 0 0 {name=l21 sig_type=std_logic lab=up_1f}
 C {lab_pin.sym} 1220 -30 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 2 0 {name=l23 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=IU3F_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MIU3F_N
 l=0.13u
 w=5u
 ng=1
@@ -97,7 +97,7 @@ C {lab_pin.sym} 20 210 2 0 {name=l24 sig_type=std_logic lab=up_drvf}
 C {lab_pin.sym} -20 240 0 0 {name=l25 sig_type=std_logic lab=up_2f}
 C {lab_pin.sym} 20 270 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 240 2 0 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=IU3F_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MIU3F_P
 l=0.13u
 w=10u
 ng=1
@@ -109,7 +109,7 @@ C {lab_pin.sym} 260 270 2 0 {name=l28 sig_type=std_logic lab=up_drvf}
 C {lab_pin.sym} 220 240 0 0 {name=l29 sig_type=std_logic lab=up_2f}
 C {lab_pin.sym} 260 210 2 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 240 2 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=ID1F_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MID1F_N
 l=0.13u
 w=0.8u
 ng=1
@@ -121,7 +121,7 @@ C {lab_pin.sym} 500 210 2 0 {name=l32 sig_type=std_logic lab=dn_1f}
 C {lab_pin.sym} 460 240 0 0 {name=l33 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 500 270 2 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 240 2 0 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=ID1F_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=MID1F_P
 l=0.13u
 w=1.6u
 ng=1
@@ -133,7 +133,7 @@ C {lab_pin.sym} 740 270 2 0 {name=l36 sig_type=std_logic lab=dn_1f}
 C {lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 740 210 2 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 240 2 0 {name=l39 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=ID2F_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MID2F_N
 l=0.13u
 w=3u
 ng=1
@@ -145,7 +145,7 @@ C {lab_pin.sym} 980 210 2 0 {name=l40 sig_type=std_logic lab=dn_drvf}
 C {lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=dn_1f}
 C {lab_pin.sym} 980 270 2 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 240 2 0 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=ID2F_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MID2F_P
 l=0.13u
 w=6u
 ng=1
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1220 270 2 0 {name=l44 sig_type=std_logic lab=dn_drvf}
 C {lab_pin.sym} 1180 240 0 0 {name=l45 sig_type=std_logic lab=dn_1f}
 C {lab_pin.sym} 1220 210 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 240 2 0 {name=l47 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=IU1C_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MIU1C_N
 l=0.13u
 w=4u
 ng=1
@@ -169,7 +169,7 @@ C {lab_pin.sym} 20 450 2 0 {name=l48 sig_type=std_logic lab=up_1c}
 C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=up_c_b}
 C {lab_pin.sym} 20 510 2 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 2 0 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=IU1C_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MIU1C_P
 l=0.13u
 w=8u
 ng=1
@@ -181,7 +181,7 @@ C {lab_pin.sym} 260 510 2 0 {name=l52 sig_type=std_logic lab=up_1c}
 C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=up_c_b}
 C {lab_pin.sym} 260 450 2 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 480 2 0 {name=l55 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=IU2C_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MIU2C_N
 l=0.13u
 w=24u
 ng=1
@@ -193,7 +193,7 @@ C {lab_pin.sym} 500 450 2 0 {name=l56 sig_type=std_logic lab=up_drvc}
 C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=up_1c}
 C {lab_pin.sym} 500 510 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 480 2 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 480 0 0 {name=IU2C_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 480 0 0 {name=MIU2C_P
 l=0.13u
 w=48u
 ng=1
@@ -217,7 +217,7 @@ C {lab_pin.sym} 980 510 2 0 {name=l64 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 940 480 0 0 {name=l65 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 980 450 2 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 480 2 0 {name=l67 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 1200 480 0 0 {name=RB
+C {sg13g2_pr/rppd.sym} 1200 480 0 0 {name=XRB
 w=2e-6
 l=8e-6
 model=rppd
