@@ -1126,13 +1126,8 @@ def extract(cell: str, gds: Path | None = None, schematic: Path | None = None, o
     work = PEX_DIR / f"{cell}{tag}"
     gds = Path(gds) if gds else cell_gds(cell, work)
     schematic = Path(schematic) if schematic else xschem.netlist(cell, lvs=True)
-    from egret_taps.layout.signoff import lvs_reference_text
-    clean = lvs_reference_text(schematic.read_text())
-    if clean != schematic.read_text():
-        # the kit's rppd symbol writes its value as expr_eng( ... ); the kit LVS reader needs a number
-        work.mkdir(parents=True, exist_ok=True)
-        schematic = work / f"{cell}_reference.cdl"
-        schematic.write_text(clean)
+    from egret_taps.layout.signoff import lvs_reference_file
+    schematic = lvs_reference_file(schematic, work / f"{cell}_reference.cdl")
     pins = schematic_pins(cell, schematic.read_text())
     lvs = checks.run_lvs(gds, schematic, cell, run_dir=work / "lvs")
     if not lvs.matched:

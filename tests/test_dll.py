@@ -37,16 +37,8 @@ def lock_runs():
     decks.append(dll_lock.lock_deck(pdk.TYPICAL, "typical_extracted_cp_reversed", fault="cp_reversed",
                                     t_stop=T_FAULT))
     res = spice.run_decks(decks, "test_dll_lock")
-    data = {}
-    for c, r in sorted(zip(order, res[:3]), key=lambda cr: SHORT.index(cr[0])):
-        d = dll_lock.analyse(D.load_wave(r.folder / "lock.txt"), c.vdd)
-        d.update(corner=c.name, vdd=c.vdd, stage="extracted", fault=None, wave=str(r.folder / "lock.txt"),
-                 cpu_s=r.seconds)
-        data[c.name] = d
-    w = D.load_wave(res[3].folder / "lock.txt")
-    fault = dll_lock.analyse(w, pdk.TYPICAL.vdd)
-    fault.update(corner="typical", vdd=pdk.TYPICAL.vdd, stage="extracted", fault="cp_reversed",
-                 wave=str(res[3].folder / "lock.txt"), vctrl_end=float(w["vctrl"][-1]))
+    data = {c.name: dll_lock.result(r, c) for c, r in sorted(zip(order, res[:3]), key=lambda cr: SHORT.index(cr[0]))}
+    fault = dll_lock.result(res[3], pdk.TYPICAL, fault="cp_reversed")
     D.write_json("test_dll_lock_short", data)
     D.write_json("test_dll_lock_fault_cp_reversed", fault)
     dll_lock.plot(data, D.OUT_DIR / "test_dll_lock_short.png")
@@ -181,7 +173,7 @@ def test_planted_fault_reversed_pump_fails_the_lock_bench(lock_runs):
     healthy = data["typical"]
     assert not fault["locked"]
     assert fault["t_lock_us"] == float("inf")
-    assert fault["vctrl_end"] < 0.05, fault["vctrl_end"]
+    assert fault["vctrl_end_v"] < 0.05, fault["vctrl_end_v"]
     i = int(np.searchsorted(np.array(healthy["t_launch_ns"]), T_FAULT * 1e9)) - 1
     assert healthy["vctrl_v"][i] > 0.5 * healthy["vctrl_lock_v"]
     assert not spec.Figure("dll_lock_time", "typical", fault["t_lock_us"]).judged()["passed"]

@@ -22,11 +22,12 @@ step the default tolerances put t(tap16) - t(tap0) 100 ps off a 5 ps-step run an
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import numpy as np
 
 from .. import line, pdk, pex, spice, xschem
-from . import _line
+from . import _line, line_glitch
 
 TB = "egret_dll_tb"
 DLL = "egret_dll"
@@ -129,21 +130,13 @@ def deck(corner: pdk.Corner, name: str, control: str, params: dict, ic: dict, st
 # ---------------------------------------------------------------------------
 # Waveform helpers (pure)
 # ---------------------------------------------------------------------------
-def load_wave(path) -> dict:
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    def key(n: str) -> str:
-        n = n.lower()
-        return n[2:-1] if n.startswith("v(") and n.endswith(")") else n
-    return {key(n): data[:, i] for i, n in enumerate(names)}
+load_wave = line_glitch.load_wave
 
 
 def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     """Interpolated rising crossings of `level`."""
-    above = v > level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    tc, direction = line_glitch.crossings(t, v, level)
+    return tc[direction == 1]
 
 
 def first_after(times: np.ndarray, t0: float, t1: float) -> float:
@@ -151,9 +144,5 @@ def first_after(times: np.ndarray, t0: float, t1: float) -> float:
     return float(sel[0]) if len(sel) else float("nan")
 
 
-def write_json(name: str, data) -> "pdk.Path":
-    import json
-    OUT_DIR.mkdir(parents=True, exist_ok=True)
-    path = OUT_DIR / f"{name}.json"
-    path.write_text(json.dumps(data, indent=1, sort_keys=True, default=float))
-    return path
+def write_json(name: str, data) -> Path:
+    return _line.write_json(name, data, folder=OUT_DIR)

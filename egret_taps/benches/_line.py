@@ -145,10 +145,10 @@ def dnl_inl(t: np.ndarray) -> tuple[np.ndarray, np.ndarray, float]:
     return dnl, inl, float(lsb)
 
 
-def write_json(name: str, data) -> Path:
-    OUT_DIR.mkdir(parents=True, exist_ok=True)
-    path = OUT_DIR / f"{name}.json"
-    path.write_text(json.dumps(data, indent=1, sort_keys=True))
+def write_json(name: str, data, folder: Path = OUT_DIR) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps(data, indent=1, sort_keys=True, default=float))
     return path
 
 

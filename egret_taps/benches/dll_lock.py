@@ -130,6 +130,7 @@ def analyse(w: dict, vdd: float) -> dict:
            "err_total_ps": (c["err_total"] * 1e12).tolist(),
            "err_pd_ps": (c["err_pd"] * 1e12).tolist(),
            "vctrl_v": c["vctrl"].tolist(),
+           "vctrl_end_v": float(w["vctrl"][-1]),
            "locked": k is not None}
     if k is None:
         res.update(t_lock_us=math.inf, vctrl_lock_v=float(w["vctrl"][-1]))
@@ -149,6 +150,14 @@ def analyse(w: dict, vdd: float) -> dict:
     return res
 
 
+def result(run: spice.RunResult, corner: pdk.Corner, stage: str = "extracted", fault: str | None = None) -> dict:
+    """One lock deck's figures (analyse) with its corner, stage, fault, wave file and CPU time."""
+    wave = run.folder / "lock.txt"
+    d = analyse(D.load_wave(wave), corner.vdd)
+    d.update(corner=corner.name, vdd=corner.vdd, stage=stage, fault=fault, wave=str(wave), cpu_s=run.seconds)
+    return d
+
+
 _RUNS: dict = {}      # (corner names, stage, fault) -> data of this process's runs (the droop
                       # bench runs the lock first; the flow then reuses it instead of re-running)
 
@@ -161,12 +170,7 @@ def run(corners: Sequence[pdk.Corner], stage: str = "extracted", fault: str | No
     tag = f"_{fault}" if fault else ""
     decks = [lock_deck(c, f"{c.name}_{stage}{tag}", stage, fault, t_stop) for c in corners]
     results = spice.run_decks(decks, group)
-    out = {}
-    for c, r in zip(corners, results):
-        d = analyse(D.load_wave(r.folder / "lock.txt"), c.vdd)
-        d.update(corner=c.name, vdd=c.vdd, stage=stage, fault=fault, wave=str(r.folder / "lock.txt"),
-                 cpu_s=r.seconds)
-        out[c.name] = d
+    out = {c.name: result(r, c, stage, fault) for c, r in zip(corners, results)}
     _RUNS[key] = out
     return out
 

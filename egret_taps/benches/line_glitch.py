@@ -131,10 +131,16 @@ def glitch_deck(corner: pdk.Corner, vctrl: float, tper: float, codes: list[int],
 # Post-processing (pure: waveform arrays in, checks and margins out)
 # ---------------------------------------------------------------------------
 def load_wave(path) -> dict:
+    """Columns of a `wrdata` file (wr_vecnames) by name: v(node) as node, others (time,
+    i(vsource)) as written, lower case."""
     with open(path) as f:
         names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {n.removeprefix("v(").removesuffix(")"): data[:, i] for i, n in enumerate(names)}
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+
+    def key(n: str) -> str:
+        n = n.lower()
+        return n[2:-1] if n.startswith("v(") and n.endswith(")") else n
+    return {key(n): data[:, i] for i, n in enumerate(names)}
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:

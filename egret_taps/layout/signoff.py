@@ -241,6 +241,19 @@ def lvs_reference_text(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def lvs_reference_file(cdl: Path, copy: Path) -> Path:
+    """`cdl` itself if the kit LVS reader can take it, else a copy at `copy` with
+    lvs_reference_text applied (the kit reader splits a device line at blanks: it gets the
+    rppd value as a number)."""
+    text = cdl.read_text()
+    clean = lvs_reference_text(text)
+    if clean == text:
+        return cdl
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(clean)
+    return copy
+
+
 def lvs_check(gds: Path, top: str, schematic: str | None, run_dir: Path | None = None,
               cdl: Path | None = None) -> tuple[C.LvsResult, list[str]]:
     """Kit LVS of `top` against the xschem LVS netlist of `schematic` (or the netlist file
@@ -250,13 +263,7 @@ def lvs_check(gds: Path, top: str, schematic: str | None, run_dir: Path | None =
         cdl = xschem.netlist(schematic, lvs=True)
     schematic = schematic or top
     run_dir = Path(run_dir) if run_dir else pdk.BUILD / "lvs" / top
-    text = Path(cdl).read_text()
-    clean = lvs_reference_text(text)
-    if clean != text:
-        # the kit reader splits a device line at blanks: hand it the value as a number
-        run_dir.parent.mkdir(parents=True, exist_ok=True)
-        cdl = run_dir.parent / f"{run_dir.name}_reference.cdl"
-        cdl.write_text(clean)
+    cdl = lvs_reference_file(Path(cdl), run_dir.parent / f"{run_dir.name}_reference.cdl")
     res = C.run_lvs(gds, cdl, top, run_dir)
     sch = device_totals_schematic(Path(cdl).read_text(), schematic)
     return res, device_diff(sch, device_totals_layout(res))
