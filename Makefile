@@ -61,3 +61,8 @@ datasheet: $(STAMP) ## regenerate docs/datasheet.md from spec + the figures of t
 	$(PY) -m egret_taps.views.datasheet
 
 .PHONY: pareto datasheet
+
+views: $(STAMP) ## hand-over views: LEF abstract of the tile (build/views/egret_tile.lef + docs/egret_tile.lef)
+	$(PY) -m egret_taps.views.lef --docs
+
+.PHONY: views
