@@ -175,10 +175,11 @@ def test_tile_pin_directions():
 @needs_xschem
 def test_tile_schematic_connectivity_equals_layout_reference():
     """xschem's netlist of egret_tile: the same pins, block instances and connections as the
-    layout's LVS reference (tile_netlist) and as the CONNECT table read directly."""
+    reference composed from CONNECT (tile_netlist with the DLL text given; without it,
+    tile_netlist is the schematic's netlist) and as the CONNECT table read directly."""
     from egret_taps import xschem
     sch_text = xschem.netlist(T.TILE, lvs=True).read_text()
-    ref_text = T.tile_netlist()
+    ref_text = T.tile_netlist(dll_text=D.netlist_text())
     sch_pins, sch_conn = TC.block_connections(sch_text)
     ref_pins, ref_conn = TC.block_connections(ref_text)
     assert sch_pins == ref_pins == T.PINS

@@ -48,8 +48,12 @@ MARGIN = 2.0
 
 
 def tile_netlist(dll_text: str | None = None) -> str:
-    """Reference netlist: the blocks' subcircuits (from xschem) + the tile subcircuit."""
+    """Reference netlist: xschem's LVS netlist of the tile schematic (xschem/egret_tile.sch,
+    generated from CONNECT by egret_taps.tile_cells).  With `dll_text` (a DLL variant) it is
+    composed instead: the blocks' subcircuits (from xschem) + a tile subcircuit from CONNECT."""
     from egret_taps import line, xschem
+    if dll_text is None:
+        return line._uncomment_top(xschem.netlist(TILE, lvs=True).read_text())
     texts = {c: xschem.netlist(c, lvs=True).read_text() for c in ("egret_line16", "egret_tapmux", "egret_tapdrv")}
     texts["egret_dll"] = dll_text or D.netlist_text()
     lines = [f".subckt {TILE} {' '.join(PINS)}"]
