@@ -6,14 +6,14 @@ MACRO egret_tile
   CLASS BLOCK ;
   FOREIGN egret_tile 5.15 226.87 ;
   ORIGIN 5.15 226.87 ;
-  SIZE 293.5 BY 257.955 ;
+  SIZE 293.5 BY 269.845 ;
   SYMMETRY X Y ;
   PIN ref
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 241.43 1.15 241.63 ;
+        RECT 0.15 250.04 1.15 250.24 ;
     END
   END ref
   PIN cal
@@ -21,7 +21,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 240.61 1.15 240.81 ;
+        RECT 0.15 247.58 1.15 247.78 ;
     END
   END cal
   PIN start
@@ -29,7 +29,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 241.84 1.15 242.04 ;
+        RECT 0.15 251.27 1.15 251.47 ;
     END
   END start
   PIN done
@@ -37,7 +37,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 241.02 1.15 241.22 ;
+        RECT 0.15 248.81 1.15 249.01 ;
     END
   END done
   PIN b0
@@ -77,7 +77,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 292.35 240.61 293.35 240.81 ;
+        RECT 292.35 246.35 293.35 246.55 ;
     END
   END out
   PIN vdd
@@ -85,7 +85,7 @@ MACRO egret_tile
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.93 256.955 4.53 257.955 ;
+        RECT 3.93 268.845 4.53 269.845 ;
     END
   END vdd
   PIN vss
@@ -93,241 +93,244 @@ MACRO egret_tile
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 2.71 256.955 3.31 257.955 ;
+        RECT 2.71 268.845 3.31 269.845 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 5.1 4.6 151.7 9.2 ;
-      RECT 166.1 4.6 289.7 252.4 ;
-      RECT 5.1 9.2 129.3 247.8 ;
-      RECT 129.3 9.2 166.1 252.4 ;
-      RECT 3.93 146.45 5.1 238.915 ;
-      RECT 2.71 147.45 3.93 234.205 ;
-      RECT 1.62 149.2 2.71 222.82 ;
-      RECT 5.1 247.8 119.5 250.76 ;
-      RECT 2.71 250.76 119.5 251.06 ;
-      RECT 3.93 251.06 119.5 252.4 ;
-      RECT 3.93 252.4 88.67 257.715 ;
+      RECT 5.1 4.6 128.7 9.2 ;
+      RECT 138.5 4.6 160.9 9.2 ;
+      RECT 170.7 4.6 289.7 17.8 ;
+      RECT 5.1 9.2 170.7 137.4 ;
+      RECT 170.7 17.8 285.1 32.2 ;
+      RECT 170.7 32.2 289.7 137.4 ;
+      RECT 9.7 137.4 133.3 146.45 ;
+      RECT 143.1 137.4 289.7 202.775 ;
+      RECT 3.93 146.45 104.665 147.45 ;
+      RECT 104.665 146.45 143.1 202.775 ;
+      RECT 2.71 147.45 104.665 149.2 ;
+      RECT 1.62 149.2 104.665 192.6 ;
+      RECT 1.62 192.6 96.5 203.5 ;
+      RECT 104.665 202.775 248.3 215.555 ;
+      RECT 258.1 202.775 289.7 235.435 ;
+      RECT 1.62 203.5 104.665 215.555 ;
+      RECT 1.62 215.555 258.1 222.82 ;
+      RECT 2.71 222.82 258.1 235.435 ;
+      RECT 3.93 235.435 289.7 240.145 ;
+      RECT 5.1 240.145 101.1 248.4 ;
+      RECT 110.9 240.145 289.7 248.4 ;
+      RECT 5.1 248.4 289.7 262.65 ;
+      RECT 2.71 262.65 289.7 262.95 ;
+      RECT 3.93 262.95 289.7 266.2 ;
+      RECT 3.93 266.2 265.265 269.605 ;
     LAYER Metal2 ;
-      RECT 2.71 0 4.53 13.7 ;
-      RECT 4.53 5.1 18.4 13.7 ;
-      RECT 18.4 5.1 188 14.3 ;
-      RECT 197.8 5.1 261.6 9.7 ;
-      RECT 276 5.1 280 143.1 ;
-      RECT 197.8 9.7 276 22.9 ;
-      RECT 280 9.7 284.6 143.1 ;
-      RECT 2.71 13.7 4.53 23.5 ;
-      RECT 18.4 14.3 197.8 22.9 ;
-      RECT 284.6 14.3 289.2 133.3 ;
-      RECT 18.4 22.9 73 32.7 ;
-      RECT 82.8 22.9 276 32.7 ;
-      RECT 2.71 23.5 18.4 32.7 ;
-      RECT 2.71 32.7 276 45.9 ;
-      RECT 2.71 45.9 50 55.7 ;
-      RECT 59.8 45.9 276 55.7 ;
-      RECT 2.71 55.7 276 59.7 ;
-      RECT 2.71 59.7 266.2 69.5 ;
-      RECT 2.71 69.5 276 143.1 ;
-      RECT 2.71 143.1 289.2 151.7 ;
-      RECT 2.71 151.7 40.8 161.5 ;
-      RECT 50.6 151.7 289.2 161.5 ;
-      RECT 2.71 161.5 289.2 170.1 ;
-      RECT 2.71 170.1 281.595 180.305 ;
-      RECT 2.71 180.305 281.655 184.5 ;
-      RECT 2.71 184.5 289.2 203.75 ;
-      RECT 2.71 203.75 100.6 212.1 ;
-      RECT 110.4 203.75 239.2 212.1 ;
-      RECT 239.2 203.75 284.6 230.5 ;
-      RECT 284.6 203.75 289.2 220.7 ;
-      RECT 2.71 212.1 239.2 221.45 ;
-      RECT 2.71 221.45 225.4 226.47 ;
-      RECT 225.4 221.45 229.4 230.5 ;
-      RECT 2.71 226.47 188.6 230.215 ;
-      RECT 188.6 226.47 215.6 235.1 ;
-      RECT 2.71 230.215 179.235 230.91 ;
-      RECT 225.4 230.5 239.2 248.3 ;
-      RECT 239.2 230.5 289.2 252.9 ;
-      RECT 2.71 230.91 178.8 239.7 ;
-      RECT 188.6 235.1 225.4 248.3 ;
-      RECT 2.71 239.7 119.6 243.7 ;
-      RECT 119.6 239.7 188.6 248.3 ;
-      RECT 2.71 243.7 31.6 251.96 ;
-      RECT 41.4 243.7 109.8 248.3 ;
-      RECT 41.4 248.3 100.6 251.96 ;
-      RECT 119.6 248.3 229.4 252.9 ;
-      RECT 2.71 251.96 100.6 252.9 ;
-      RECT 2.71 252.9 88.67 256.955 ;
-      RECT 3.31 256.955 3.93 257.955 ;
-      RECT 4.53 256.955 88.67 257.23 ;
+      RECT 2.71 0 4.53 9.7 ;
+      RECT 4.53 5.1 188 9.7 ;
+      RECT 197.8 5.1 248.4 32.1 ;
+      RECT 248.4 5.1 289.2 41.9 ;
+      RECT 2.71 9.7 197.8 32.1 ;
+      RECT 2.71 32.1 142.6 36.7 ;
+      RECT 142.6 32.1 234 41.9 ;
+      RECT 2.71 36.7 132.8 46.5 ;
+      RECT 142.6 41.9 289.2 46.5 ;
+      RECT 2.71 46.5 289.2 73.5 ;
+      RECT 2.71 73.5 211 83.3 ;
+      RECT 220.8 73.5 289.2 105.7 ;
+      RECT 2.71 83.3 220.8 105.7 ;
+      RECT 2.71 105.7 4.53 115.5 ;
+      RECT 13.8 105.7 262.2 115.5 ;
+      RECT 262.2 105.7 281.16 174.7 ;
+      RECT 281.16 105.7 289.2 170.1 ;
+      RECT 2.71 115.5 262.2 119.5 ;
+      RECT 2.71 119.5 40.8 129.3 ;
+      RECT 50.6 119.5 262.2 129.3 ;
+      RECT 2.71 129.3 262.2 133.3 ;
+      RECT 2.71 133.3 13.8 142.5 ;
+      RECT 13.8 133.3 100.6 143.1 ;
+      RECT 110.4 133.3 252.4 137.9 ;
+      RECT 115 137.9 252.4 143.1 ;
+      RECT 2.71 142.5 4.53 151.13 ;
+      RECT 13.8 143.1 105.2 147.7 ;
+      RECT 115 143.1 262.2 147.7 ;
+      RECT 13.8 147.7 262.2 151.13 ;
+      RECT 2.71 151.13 262.2 174.7 ;
+      RECT 2.71 174.7 142 184.5 ;
+      RECT 151.8 174.7 281.16 178.595 ;
+      RECT 151.8 178.595 281.57 183.3 ;
+      RECT 151.8 183.3 281.595 184.5 ;
+      RECT 2.71 184.5 289.2 188.5 ;
+      RECT 2.71 188.5 92.64 198.3 ;
+      RECT 104.78 188.5 289.2 197.7 ;
+      RECT 104.78 197.7 284.6 198.3 ;
+      RECT 2.71 198.3 165.6 216.1 ;
+      RECT 165.6 198.3 284.6 227.31 ;
+      RECT 284.6 212.1 289.2 227.31 ;
+      RECT 2.71 216.1 157.05 227.31 ;
+      RECT 2.71 227.31 284.6 231.44 ;
+      RECT 284.6 227.31 289.2 239.1 ;
+      RECT 2.71 231.44 42.21 239.7 ;
+      RECT 50.6 231.44 284.6 239.7 ;
+      RECT 2.71 239.7 284.6 240.385 ;
+      RECT 2.71 240.385 197.2 248.9 ;
+      RECT 207 240.385 284.6 248.9 ;
+      RECT 2.71 248.9 289.2 266.7 ;
+      RECT 2.71 266.7 4.53 268.845 ;
+      RECT 181.745 266.7 265.265 269.12 ;
+      RECT 3.31 268.845 3.93 269.845 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
       RECT 5.1 4.6 101.1 9.2 ;
-      RECT 110.9 4.6 239.1 9.2 ;
-      RECT 248.9 4.6 289.7 27 ;
-      RECT 5.1 9.2 248.9 27 ;
-      RECT 9.7 27 289.7 36.8 ;
-      RECT 5.1 36.8 289.7 50 ;
-      RECT 5.1 50 41.3 59.8 ;
-      RECT 51.1 50 289.7 59.8 ;
-      RECT 5.1 59.8 289.7 68.4 ;
-      RECT 5.1 68.4 110.9 77.6 ;
-      RECT 110.9 68.4 170.1 78.2 ;
-      RECT 179.9 68.4 289.7 78.2 ;
-      RECT 5.1 77.6 101.1 87.4 ;
-      RECT 110.9 78.2 289.7 86.8 ;
-      RECT 110.9 86.8 151.7 96.6 ;
-      RECT 161.5 86.8 289.7 114.4 ;
-      RECT 5.1 87.4 110.9 96.6 ;
-      RECT 5.1 96.6 161.5 114.4 ;
-      RECT 5.1 114.4 285.1 123.6 ;
-      RECT 5.1 123.6 32.1 128.2 ;
-      RECT 41.9 123.6 221.3 132.8 ;
-      RECT 221.3 123.6 285.1 142 ;
-      RECT 285.1 124.2 289.7 142 ;
-      RECT 9.7 128.2 32.1 133.4 ;
-      RECT 41.9 132.8 211.5 137.4 ;
-      RECT 9.7 133.4 41.9 137.4 ;
-      RECT 9.7 137.4 78.1 147.2 ;
-      RECT 87.9 137.4 211.5 142.6 ;
-      RECT 5.1 138 9.7 147.2 ;
-      RECT 221.3 142 271.3 147.2 ;
-      RECT 281.1 142 281.51 150.4 ;
-      RECT 281.51 142 285.1 146.6 ;
-      RECT 87.9 142.6 221.3 147.2 ;
-      RECT 5.1 147.2 271.3 150.4 ;
-      RECT 5.1 150.4 97.1 156.135 ;
-      RECT 97.1 150.4 281.51 156.4 ;
+      RECT 110.9 4.6 206.9 9.2 ;
+      RECT 216.7 4.6 220.7 9.2 ;
+      RECT 230.5 4.6 262.1 9.2 ;
+      RECT 276.5 4.6 289.7 22.4 ;
+      RECT 5.1 9.2 276.5 22.4 ;
+      RECT 5.1 22.4 96.5 32.2 ;
+      RECT 106.3 22.4 289.7 32.2 ;
+      RECT 5.1 32.2 289.7 40.8 ;
+      RECT 9.7 40.8 235.1 50.6 ;
+      RECT 235.1 40.8 289.7 69 ;
+      RECT 5.1 50.6 235.1 54.6 ;
+      RECT 5.1 54.6 225.3 69 ;
+      RECT 5.1 69 289.7 73 ;
+      RECT 9.7 73 193.1 82.8 ;
+      RECT 202.9 73 289.7 138 ;
+      RECT 9.7 82.8 202.9 138 ;
+      RECT 5.1 87.4 9.7 123.6 ;
+      RECT 5.1 138 289.7 146.6 ;
+      RECT 5.1 146.6 285.1 160.4 ;
       RECT 2.86 154.295 5.1 154.495 ;
-      RECT 5.1 156.135 59.7 165.6 ;
-      RECT 69.5 156.135 87.3 165.6 ;
-      RECT 97.1 156.4 289.7 165.6 ;
-      RECT 5.1 165.6 267.3 174.2 ;
-      RECT 267.3 165.6 289.7 211 ;
-      RECT 5.1 174.2 32.1 185.815 ;
-      RECT 41.9 174.2 267.3 185.815 ;
+      RECT 5.1 160.4 281.51 170.2 ;
+      RECT 5.1 170.2 161.5 188 ;
+      RECT 161.5 170.2 289.7 174.2 ;
+      RECT 161.5 174.2 281.62 183.345 ;
+      RECT 161.5 183.345 281.645 188.6 ;
       RECT 2.91 184.81 5.1 185.53 ;
-      RECT 5.1 185.815 267.3 189.225 ;
-      RECT 5.1 189.225 257.5 197.8 ;
-      RECT 5.1 197.8 267.3 211 ;
-      RECT 5.1 211 133.3 215.6 ;
-      RECT 146.47 211 285.7 215.6 ;
-      RECT 285.7 211 289.7 234 ;
-      RECT 5.1 215.6 36.7 224.47 ;
-      RECT 46.5 215.6 133.3 224.47 ;
-      RECT 146.47 215.6 275.9 223.18 ;
-      RECT 145.47 223.18 275.9 224.47 ;
-      RECT 3.93 224.47 275.9 225.4 ;
-      RECT 3.93 225.4 285.7 225.67 ;
-      RECT 2.71 225.67 285.7 226.27 ;
-      RECT 2.86 226.27 285.7 227.175 ;
-      RECT 4.08 227.175 285.7 227.585 ;
-      RECT 5.39 227.585 285.7 234 ;
-      RECT 5.39 234 285.1 235.44 ;
-      RECT 5.39 235.44 27.5 239.2 ;
-      RECT 37.3 235.44 285.1 243.8 ;
-      RECT 5.1 239.2 27.5 243.8 ;
-      RECT 5.1 243.8 239.7 247.8 ;
-      RECT 239.7 243.8 289.7 252.4 ;
-      RECT 5.3 247.8 87.9 252.26 ;
-      RECT 87.9 247.8 229.9 252.4 ;
-      RECT 5.3 252.26 7.25 252.42 ;
-      RECT 7.05 252.42 7.25 257.49 ;
+      RECT 5.1 188 151.7 197.8 ;
+      RECT 161.5 188.6 289.7 197.8 ;
+      RECT 5.1 197.8 289.7 201.8 ;
+      RECT 5.1 201.8 64.3 211.6 ;
+      RECT 74.1 201.8 281.1 206.4 ;
+      RECT 281.1 201.8 285.1 262.2 ;
+      RECT 285.1 201.8 289.7 252.4 ;
+      RECT 74.1 206.4 206.9 211.6 ;
+      RECT 221.3 206.4 281.1 224.8 ;
+      RECT 5.1 211.6 28.1 215.6 ;
+      RECT 28.1 211.6 206.9 215.66 ;
+      RECT 5.1 215.6 18.3 224.47 ;
+      RECT 28.1 215.66 221.3 224.47 ;
+      RECT 3.93 224.47 221.3 224.8 ;
+      RECT 3.93 224.8 271.3 225.67 ;
+      RECT 2.71 225.67 271.3 226.27 ;
+      RECT 2.86 226.27 271.3 227.175 ;
+      RECT 4.08 227.175 271.3 227.585 ;
+      RECT 5.39 227.585 271.3 234.6 ;
+      RECT 5.39 234.6 281.1 235.44 ;
+      RECT 5.8 235.44 281.1 243.8 ;
+      RECT 5.1 243.8 92.5 261.6 ;
+      RECT 92.5 243.8 262.7 264.15 ;
+      RECT 262.7 243.8 281.1 266.2 ;
+      RECT 5.1 261.6 45.9 266.2 ;
+      RECT 60.3 261.6 82.7 266.2 ;
+      RECT 281.1 262.2 289.7 266.2 ;
+      RECT 92.5 264.15 183.645 266.2 ;
+      RECT 183.645 264.15 183.845 269.38 ;
     LAYER Metal4 ;
       RECT 202.945 0 203.975 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
       RECT 202.745 1 204.175 5.1 ;
       RECT 213.815 1 214.015 5.1 ;
       RECT 240.875 1 241.075 5.1 ;
-      RECT 4.6 5.1 86.8 9.7 ;
-      RECT 96.6 5.1 178.8 9.7 ;
-      RECT 188.6 5.1 284.6 9.7 ;
-      RECT 4.6 9.7 289.2 13.7 ;
-      RECT 9.2 13.7 289.2 23.5 ;
-      RECT 4.6 23.5 289.2 78.1 ;
-      RECT 4.6 78.1 151.2 87.9 ;
-      RECT 161 78.1 289.2 87.9 ;
-      RECT 4.6 87.9 146.27 147.1 ;
-      RECT 146.27 87.9 289.2 151.7 ;
-      RECT 6.38 147.1 146.27 193.7 ;
-      RECT 146.27 151.7 280.845 161.5 ;
-      RECT 146.27 161.5 289.2 197.7 ;
-      RECT 2.65 185.07 6.38 185.27 ;
-      RECT 4.6 193.7 146.27 206.9 ;
-      RECT 146.27 197.7 284.6 212.1 ;
-      RECT 9.2 206.9 146.27 211.5 ;
-      RECT 9.2 211.5 137.4 216.7 ;
-      RECT 146.27 212.1 289.2 228.16 ;
-      RECT 4.6 216.7 137.4 228.16 ;
-      RECT 4.6 228.16 289.2 234.5 ;
-      RECT 5.3 234.5 289.2 243.7 ;
-      RECT 5.3 243.7 169.255 248.3 ;
-      RECT 169.255 243.7 284.6 249.055 ;
-      RECT 5.3 248.3 87.4 250.62 ;
-      RECT 87.4 248.3 160.4 252.9 ;
-      RECT 174.8 249.055 284.6 252.9 ;
-      RECT 5.3 250.62 7.05 252.21 ;
-      RECT 7.05 250.62 7.25 257.28 ;
+      RECT 4.6 5.1 165 9.7 ;
+      RECT 174.8 5.1 224.8 9.7 ;
+      RECT 234.6 5.1 270.8 9.7 ;
+      RECT 280.6 5.1 289.2 147.7 ;
+      RECT 4.6 9.7 213.815 73.5 ;
+      RECT 213.815 9.7 280.6 147.7 ;
+      RECT 4.6 73.5 204.175 83.3 ;
+      RECT 4.6 83.3 213.815 91.9 ;
+      RECT 9.2 91.9 213.815 115.5 ;
+      RECT 4.6 101.7 9.2 105.7 ;
+      RECT 4.6 115.5 213.815 128.7 ;
+      RECT 4.6 128.7 204.175 147.1 ;
+      RECT 6.38 147.1 204.175 147.7 ;
+      RECT 6.38 147.7 289.2 160.9 ;
+      RECT 6.38 160.9 137.4 170.7 ;
+      RECT 146.27 160.9 181.895 262.1 ;
+      RECT 181.895 160.9 262.2 262.51 ;
+      RECT 262.2 160.9 289.2 174.7 ;
+      RECT 6.38 170.7 146.27 179.3 ;
+      RECT 262.2 174.7 284.6 266.7 ;
+      RECT 6.38 179.3 19.395 185.07 ;
+      RECT 27.6 179.3 146.27 188.5 ;
+      RECT 284.6 184.5 289.2 257.5 ;
+      RECT 2.65 185.07 19.395 185.27 ;
+      RECT 4.6 185.27 19.395 193.7 ;
+      RECT 27.6 188.5 137.4 193.7 ;
+      RECT 4.6 193.7 137.4 198.3 ;
+      RECT 4.6 198.3 146.27 206.9 ;
+      RECT 4.6 206.9 19.395 216.7 ;
+      RECT 27.6 206.9 146.27 216.7 ;
+      RECT 4.6 216.7 146.27 262.1 ;
+      RECT 4.6 262.1 165 266.7 ;
+      RECT 181.895 262.51 183.645 264.1 ;
+      RECT 183.645 262.51 183.845 269.17 ;
     LAYER Metal5 ;
       RECT 6.15 0 293.35 71.2 ;
       RECT 2.71 0.5 6.15 1.5 ;
       RECT 6.15 71.2 221.35 143.2 ;
       RECT 145.76 143.2 146.98 145.13 ;
-      RECT 2.71 184.67 159.05 185.67 ;
-      RECT 159.05 184.67 178.15 192.865 ;
-      RECT 178.15 186.67 196.25 192.865 ;
-      RECT 196.25 192.665 273.925 192.865 ;
-      RECT 159.05 192.865 196.25 223.87 ;
-      RECT 204.745 192.865 273.925 194.095 ;
-      RECT 205.975 194.095 273.925 194.505 ;
-      RECT 209.255 194.505 273.925 194.915 ;
-      RECT 210.485 194.915 273.925 195.325 ;
-      RECT 210.895 195.325 273.925 195.735 ;
-      RECT 273.925 195.535 275.565 196.145 ;
-      RECT 213.765 195.735 273.925 196.145 ;
-      RECT 214.175 196.145 275.565 196.965 ;
-      RECT 218.275 196.965 275.565 197.375 ;
-      RECT 218.685 197.375 275.565 197.785 ;
-      RECT 219.505 197.785 275.565 198.195 ;
-      RECT 219.915 198.195 275.565 198.605 ;
-      RECT 220.325 198.605 275.565 199.015 ;
-      RECT 221.555 199.015 275.565 199.425 ;
-      RECT 222.375 199.425 275.565 199.835 ;
-      RECT 275.565 199.635 279.665 200.245 ;
-      RECT 222.785 199.835 275.565 200.245 ;
-      RECT 227.295 200.245 279.665 200.655 ;
-      RECT 228.525 200.655 279.665 201.065 ;
-      RECT 228.935 201.065 279.665 201.275 ;
-      RECT 228.935 201.275 280.895 201.475 ;
-      RECT 229.345 201.475 256.295 201.885 ;
-      RECT 237.955 201.885 250.965 202.295 ;
-      RECT 196.25 204.66 198.18 205.88 ;
-      RECT 1.15 240.61 112.105 240.81 ;
-      RECT 240.825 240.61 292.35 240.81 ;
-      RECT 0 240.81 112.105 241.02 ;
-      RECT 240.825 240.81 257.525 244.91 ;
-      RECT 1.15 241.02 113.335 241.22 ;
-      RECT 0 241.22 113.335 241.43 ;
-      RECT 1.15 241.43 225.955 242.04 ;
-      RECT 0 241.63 1.15 241.84 ;
-      RECT 5.25 242.04 225.955 242.45 ;
-      RECT 7 242.45 225.955 242.66 ;
-      RECT 7 242.66 240.825 242.86 ;
-      RECT 9.64 242.86 240.825 243.27 ;
-      RECT 14.28 243.27 240.825 243.68 ;
-      RECT 18.92 243.68 240.825 244.09 ;
-      RECT 23.56 244.09 240.825 244.5 ;
-      RECT 32.84 244.5 240.825 244.91 ;
-      RECT 37.48 244.91 257.525 245.32 ;
-      RECT 42.12 245.32 253.425 245.73 ;
-      RECT 46.76 245.73 253.425 246.14 ;
-      RECT 56.04 246.14 253.425 246.55 ;
-      RECT 60.68 246.55 253.425 246.96 ;
-      RECT 65.32 246.96 253.425 247.37 ;
-      RECT 69.96 247.37 230.465 247.78 ;
-      RECT 74.6 247.78 230.465 248.19 ;
-      RECT 79.24 248.19 230.465 248.6 ;
-      RECT 83.88 248.6 230.465 249.01 ;
+      RECT 2.71 184.67 178.15 185.67 ;
+      RECT 159.05 185.67 178.15 204.47 ;
+      RECT 178.15 186.67 196.25 204.47 ;
+      RECT 159.05 204.47 273.925 205.88 ;
+      RECT 159.05 205.88 196.25 223.87 ;
+      RECT 204.745 205.88 273.925 205.9 ;
+      RECT 205.975 205.9 273.925 206.31 ;
+      RECT 209.255 206.31 273.925 206.72 ;
+      RECT 210.485 206.72 273.925 207.13 ;
+      RECT 210.895 207.13 213.765 207.54 ;
+      RECT 213.765 207.13 273.925 207.34 ;
+      RECT 213.765 207.34 275.565 207.95 ;
+      RECT 214.175 207.95 275.565 208.77 ;
+      RECT 218.275 208.77 275.565 209.18 ;
+      RECT 218.685 209.18 275.565 209.59 ;
+      RECT 219.505 209.59 275.565 210 ;
+      RECT 219.915 210 275.565 210.41 ;
+      RECT 220.325 210.41 275.565 210.82 ;
+      RECT 221.555 210.82 275.565 211.23 ;
+      RECT 222.375 211.23 275.565 211.64 ;
+      RECT 275.565 211.44 279.665 212.05 ;
+      RECT 222.785 211.64 275.565 212.05 ;
+      RECT 227.295 212.05 279.665 212.46 ;
+      RECT 228.525 212.46 279.665 212.87 ;
+      RECT 228.935 212.87 279.665 213.08 ;
+      RECT 228.935 213.08 280.895 213.28 ;
+      RECT 229.345 213.28 256.295 213.69 ;
+      RECT 237.955 213.69 250.965 214.1 ;
+      RECT 203.105 242.66 246.855 243.89 ;
+      RECT 179.775 243.89 269.545 246.35 ;
+      RECT 179.775 246.35 292.35 246.55 ;
+      RECT 179.775 246.55 262.715 247.58 ;
+      RECT 1.15 247.58 80.945 247.78 ;
+      RECT 136.815 247.58 262.715 249.01 ;
+      RECT 0 247.78 80.945 248.81 ;
+      RECT 1.15 248.81 81.765 250.24 ;
+      RECT 0 249.01 1.15 250.04 ;
+      RECT 136.815 249.01 251.05 251.27 ;
+      RECT 0 250.24 81.765 251.27 ;
+      RECT 1.15 251.27 251.05 251.47 ;
+      RECT 40.875 251.47 183.895 252.7 ;
+      RECT 198.27 251.47 251.05 252.7 ;
+      RECT 200.265 252.7 251.05 253.93 ;
+      RECT 205.1 253.93 251.05 255.16 ;
+      RECT 207.3 255.16 251.05 256.39 ;
+      RECT 209.73 256.39 251.05 257.42 ;
+      RECT 209.73 257.42 253.48 257.62 ;
+      RECT 211.93 257.62 253.48 258.65 ;
+      RECT 211.93 258.65 255.68 258.85 ;
+      RECT 213.925 258.85 255.68 259.88 ;
+      RECT 213.925 259.88 257.675 260.08 ;
     LAYER TopMetal1 ;
       RECT 7.1 0.95 292.4 70.25 ;
       RECT 7.1 70.25 220.4 142.25 ;
@@ -335,87 +338,104 @@ MACRO egret_tile
       RECT 159.8 187.42 195.5 223.12 ;
       RECT 195.5 204.27 198.2 206.27 ;
     LAYER TopMetal2 ;
-      RECT 1 1 11 11 ;
-      RECT 27 1 50 14 ;
-      RECT 79 1 248 11 ;
-      RECT 248 1 271 14 ;
-      RECT 79 11 193 27 ;
-      RECT 209 11 232 27 ;
-      RECT 14 14 79 27 ;
-      RECT 248 14 284 24 ;
-      RECT 248 24 258 40 ;
-      RECT 274 24 284 40 ;
-      RECT 1 27 248 37 ;
-      RECT 14 37 50 53 ;
-      RECT 66 37 102 53 ;
-      RECT 118 37 128 53 ;
-      RECT 144 37 193 53 ;
-      RECT 222 37 232 53 ;
-      RECT 248 40 284 50 ;
-      RECT 248 50 271 66 ;
-      RECT 1 53 40 63 ;
-      RECT 40 53 222 76 ;
-      RECT 222 53 248 89 ;
-      RECT 1 63 24 79 ;
-      RECT 248 66 284 89 ;
-      RECT 40 76 50 92 ;
-      RECT 66 76 170 89 ;
-      RECT 170 76 206 92 ;
-      RECT 1 79 40 92 ;
-      RECT 79 89 105 102 ;
-      RECT 105 89 118 115 ;
-      RECT 118 89 128 118 ;
-      RECT 128 89 154 102 ;
-      RECT 222 89 232 105 ;
-      RECT 248 89 258 105 ;
-      RECT 274 89 284 118 ;
-      RECT 1 92 53 115 ;
-      RECT 53 92 63 118 ;
-      RECT 170 92 222 105 ;
-      RECT 79 102 89 118 ;
-      RECT 170 105 274 118 ;
-      RECT 1 115 37 131 ;
-      RECT 53 118 102 131 ;
-      RECT 118 118 131 128 ;
-      RECT 131 118 141 131 ;
-      RECT 157 118 274 131 ;
-      RECT 274 118 284 183 ;
-      RECT 1 131 92 141 ;
-      RECT 92 131 115 144 ;
-      RECT 131 131 248 141 ;
-      RECT 248 131 274 154 ;
+      RECT 1 1 11 14 ;
+      RECT 27 1 105 11 ;
+      RECT 105 1 167 14 ;
+      RECT 183 1 248 11 ;
+      RECT 248 1 274 24 ;
+      RECT 274 1 284 40 ;
+      RECT 27 11 89 27 ;
+      RECT 183 11 232 27 ;
+      RECT 1 14 27 27 ;
+      RECT 105 14 170 24 ;
+      RECT 170 14 183 27 ;
+      RECT 105 24 128 53 ;
+      RECT 144 24 154 37 ;
+      RECT 248 24 258 37 ;
+      RECT 1 27 92 50 ;
+      RECT 92 27 105 53 ;
+      RECT 170 27 248 37 ;
+      RECT 170 37 193 53 ;
+      RECT 222 37 235 63 ;
+      RECT 235 37 245 66 ;
+      RECT 157 40 170 53 ;
+      RECT 261 40 284 63 ;
+      RECT 27 50 40 63 ;
+      RECT 40 50 76 66 ;
+      RECT 92 53 222 63 ;
+      RECT 92 63 128 76 ;
+      RECT 157 63 219 79 ;
+      RECT 1 66 24 79 ;
+      RECT 40 66 92 76 ;
+      RECT 235 66 258 79 ;
+      RECT 40 76 53 89 ;
+      RECT 53 76 89 92 ;
+      RECT 105 76 128 92 ;
+      RECT 1 79 40 89 ;
+      RECT 144 79 284 89 ;
+      RECT 1 89 37 105 ;
+      RECT 157 89 167 105 ;
+      RECT 183 89 232 105 ;
+      RECT 248 89 284 115 ;
+      RECT 53 92 141 102 ;
+      RECT 66 102 141 105 ;
+      RECT 1 105 50 115 ;
+      RECT 66 105 248 115 ;
+      RECT 14 115 50 131 ;
+      RECT 79 115 105 128 ;
+      RECT 105 115 128 131 ;
+      RECT 144 115 222 128 ;
+      RECT 222 115 284 144 ;
+      RECT 50 118 63 131 ;
+      RECT 144 128 154 144 ;
+      RECT 170 128 183 141 ;
+      RECT 183 128 193 144 ;
+      RECT 14 131 40 141 ;
+      RECT 40 131 76 144 ;
+      RECT 105 131 144 144 ;
       RECT 14 141 24 157 ;
-      RECT 53 141 66 154 ;
-      RECT 66 141 76 157 ;
-      RECT 131 141 141 157 ;
-      RECT 157 141 232 154 ;
-      RECT 92 144 131 157 ;
-      RECT 170 154 219 170 ;
-      RECT 248 154 258 183 ;
-      RECT 1 157 50 170 ;
-      RECT 66 157 154 167 ;
-      RECT 235 157 248 183 ;
-      RECT 79 167 154 170 ;
-      RECT 1 170 40 180 ;
-      RECT 40 170 63 183 ;
-      RECT 79 170 235 183 ;
-      RECT 1 180 14 193 ;
-      RECT 14 180 24 196 ;
-      RECT 40 183 209 193 ;
-      RECT 209 183 261 206 ;
-      RECT 261 183 284 245 ;
-      RECT 40 193 115 206 ;
+      RECT 1 144 14 157 ;
+      RECT 40 144 167 154 ;
+      RECT 183 144 274 154 ;
+      RECT 274 144 284 180 ;
+      RECT 40 154 63 180 ;
+      RECT 79 154 167 167 ;
+      RECT 183 154 258 170 ;
+      RECT 1 157 40 180 ;
+      RECT 92 167 167 170 ;
+      RECT 92 170 274 180 ;
+      RECT 1 180 50 196 ;
+      RECT 92 180 128 196 ;
+      RECT 144 180 258 193 ;
+      RECT 66 183 92 196 ;
+      RECT 144 193 157 206 ;
       RECT 157 193 193 209 ;
-      RECT 14 196 40 206 ;
-      RECT 14 206 89 222 ;
-      RECT 222 206 232 235 ;
-      RECT 232 206 245 219 ;
-      RECT 118 209 206 222 ;
-      RECT 1 222 183 232 ;
-      RECT 183 222 222 245 ;
-      RECT 248 222 261 232 ;
-      RECT 1 232 167 245 ;
-      RECT 222 235 245 245 ;
+      RECT 209 193 258 232 ;
+      RECT 1 196 144 206 ;
+      RECT 258 196 271 222 ;
+      RECT 271 196 284 206 ;
+      RECT 1 206 66 219 ;
+      RECT 66 206 115 222 ;
+      RECT 131 206 141 222 ;
+      RECT 157 209 209 232 ;
+      RECT 1 219 27 232 ;
+      RECT 27 219 50 235 ;
+      RECT 66 222 157 232 ;
+      RECT 258 222 284 232 ;
+      RECT 1 232 11 245 ;
+      RECT 66 232 102 248 ;
+      RECT 118 232 209 245 ;
+      RECT 209 232 219 248 ;
+      RECT 235 232 248 245 ;
+      RECT 248 232 258 248 ;
+      RECT 274 232 284 258 ;
+      RECT 27 235 66 245 ;
+      RECT 27 245 50 258 ;
+      RECT 131 245 193 258 ;
+      RECT 14 248 27 258 ;
+      RECT 66 248 115 258 ;
+      RECT 209 248 232 258 ;
+      RECT 248 248 274 258 ;
   END
 END egret_tile
 

@@ -42,15 +42,28 @@ def pitch() -> int:
     return p + (-p) % (2 * P._g())
 
 
-def needed_height(n_tracks: int) -> int:
-    return (n_tracks + 1) * pitch()
+def needed_height(n_tracks: int, track_pitch: int | None = None) -> int:
+    return (n_tracks + 1) * (track_pitch or pitch())
 
 
-def assign(pins, x_min: int, x_max: int, edges=None):
+def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = None,
+           min_len=None, first=()):
     """Track per net (0 = lowest) honouring the vertical constraints; returns
-    (track of each net, intervals)."""
+    (track of each net, intervals).
+
+    `track_pitch` (>= pitch()) spaces the trunks wider (less coupling between them);
+    `min_len` maps a net to the least length of its trunk (dbu; the trunk is extended
+    evenly on both sides, inside [x_min, x_max]: equal trunks for equal loads); nets in
+    `first` are offered each track before the others (the lowest tracks: the shortest
+    stubs from the bottom pins)."""
     edges = edges or {}
+    min_len = min_len or {}
     pp = pitch()
+    tp = track_pitch or pp
+    if tp < pp:
+        raise ValueError("track pitch below the channel pitch")
+    # facing stubs of two nets one track apart keep Mn.b when the tracks are 2 pitches apart
+    dmin = 1 if tp >= 2 * pp else 2
     w = max(du_up(R.mn_a), du(R.vn_a) + 2 * du_up(R.mn_c))
     ext = w // 2 + du_up(R.mn_c1)
     xs = defaultdict(list)
@@ -65,6 +78,13 @@ def assign(pins, x_min: int, x_max: int, edges=None):
             hi = x_max
         if lo == hi and net not in edges:
             continue                   # a single pin: nothing to join
+        short = min_len.get(net, 0) - (hi - lo)
+        if short > 0:
+            lo, hi = lo - short // 2, hi + short - short // 2
+            if lo < x_min:
+                lo, hi = x_min, hi + (x_min - lo)
+            if hi > x_max:
+                lo, hi = lo - (hi - x_max), x_max
         iv[net] = (lo - ext, hi + ext)
     # same-side pins too close
     for side in ("top", "bottom"):
@@ -80,7 +100,8 @@ def assign(pins, x_min: int, x_max: int, edges=None):
             if nt != nb and abs(xt - xb) < pp:
                 above[nt].add(nb)
     placed: dict[str, int] = {}
-    todo = sorted(iv, key=lambda n: iv[n][0])
+    rank = {n: i for i, n in enumerate(first)}
+    todo = sorted(iv, key=lambda n: (rank.get(n, len(rank)), iv[n][0]))
     track = 0
     while todo:
         right = None
@@ -90,7 +111,7 @@ def assign(pins, x_min: int, x_max: int, edges=None):
             if right is not None and lo < right + du_up(R.mn_b):
                 continue
             # facing stubs of two nets: their Metal4 ends are Mn.b apart only two tracks apart
-            if any(b not in placed or placed[b] > track - 2 for b in above[n]):
+            if any(b not in placed or placed[b] > track - dmin for b in above[n]):
                 continue
             placed[n] = track
             right = hi
@@ -102,18 +123,20 @@ def assign(pins, x_min: int, x_max: int, edges=None):
     return placed, iv
 
 
-def route(sk: Sketch, pins, y_bot: int, y_top: int, x_min: int, x_max: int, edges=None) -> ChannelResult:
+def route(sk: Sketch, pins, y_bot: int, y_top: int, x_min: int, x_max: int, edges=None,
+          track_pitch: int | None = None, min_len=None, first=()) -> ChannelResult:
+    """Draw the channel (see :func:`assign` for the options)."""
     edges = edges or {}
-    placed, iv = assign(pins, x_min, x_max, edges)
+    placed, iv = assign(pins, x_min, x_max, edges, track_pitch, min_len, first)
     n_tr = 1 + max(placed.values(), default=-1)
-    pp = pitch()
+    pp = track_pitch or pitch()
     w = max(du_up(R.mn_a), du(R.vn_a) + 2 * du_up(R.mn_c))
-    if y_bot + needed_height(n_tr) > y_top:
-        raise ValueError(f"channel too low: {n_tr} tracks need {um(needed_height(n_tr))} um, "
+    if y_bot + needed_height(n_tr, pp) > y_top:
+        raise ValueError(f"channel too low: {n_tr} tracks need {um(needed_height(n_tr, pp))} um, "
                          f"have {um(y_top - y_bot)} um")
     ty = {n: y_bot + pp + t * pp for n, t in placed.items()}
     ext = du(R.vn_a) // 2 + du_up(R.mn_c1)
-    res = ChannelResult(n_tr, needed_height(n_tr), ty)
+    res = ChannelResult(n_tr, needed_height(n_tr, pp), ty)
     for n, (lo, hi) in iv.items():
         sk.rect("metal5_drw", lo, ty[n] - w // 2, hi, ty[n] + w // 2)
         if n in edges:

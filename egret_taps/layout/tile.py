@@ -45,6 +45,25 @@ CONNECT = {
 }
 EDGE = {"ref": "left", "cal": "left", "start": "left", "done": "left", "out": "right"}
 MARGIN = 2.0
+TRACK_PITCHES = 3       # channel B's trunks 3 channel pitches apart (less coupling between taps)
+
+
+def _line_x(lsk, mux_pins, dll_pins) -> int:
+    """x of the line: the taps over the multiplexer's tap inputs with the least longest
+    horizontal run (ties: the line's in nearest the DLL's lin)."""
+    pos = {n: x for n, x, _ in mux_pins}
+    g = P._g()
+    taps = [(x, pos[n]) for n, x, _ in lsk if n.startswith("tap") and n in pos]
+    x_in = next(x for n, x, _ in lsk if n == "lin")
+    x_lin = next((x for n, x, _ in dll_pins if n == "lin"), x_in)
+    lo = min(xm - x for x, xm in taps)
+    hi = max(xm - x for x, xm in taps)
+    best = None
+    for dx in range(lo - lo % g, hi + g, g * 10):
+        key = (max(abs(x + dx - xm) for x, xm in taps) // du(0.5), abs(x_in + dx - x_lin))
+        if best is None or key < best[0]:
+            best = (key, dx)
+    return best[1]
 
 
 def tile_netlist(dll_text: str | None = None) -> str:
@@ -92,27 +111,34 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     mux = T.tapmux(ly, name=T.MUX, pins=False).prim
     drv = T.tapdrv(ly, name=T.DRV, pins=False).prim
     x_r = rows._up(logic.right + du(MARGIN) + (-min(mux.cell.bbox().left, drv.cell.bbox().left)))
-    # driver just above the array, multiplexer above the driver with channel A between
+    # multiplexer's top pins level with the DLL's top pins (the line's channel right above
+    # both), driver below it with channel A between (the gap above the array left empty)
     drv_bb = drv.cell.bbox()
-    y_drv = rows._up(arr_top + du(MARGIN) + du(2.0) - drv_bb.bottom)
-    t_drv = kdb.Trans(x_r, y_drv)
-    cell.insert(kdb.CellInstArray(drv.cell.cell_index(), t_drv))
-    # channel A pins: driver top (s, t, clk), multiplexer bottom (s, t, clksw)
     drv_sides = T._sides(list(drv.ports), T.DRV_TOP, T.DRV_BOTTOM)
     mux_sides = T._sides(list(mux.ports), T.MUX_TOP, T.MUX_BOTTOM)
-    drv_top = [(CONNECT["egret_tapdrv"].get(n, n), x, y) for n, x, y in _m4_pins(drv.ports, t_drv, "bottom")
-               if drv_sides.get(n, "top") == "top"]
-    mux_bb = mux.cell.bbox()
+    t0 = kdb.Trans(x_r, 0)
+    drv_top0 = [(CONNECT["egret_tapdrv"].get(n, n), x, y) for n, x, y in _m4_pins(drv.ports, t0, "bottom")
+                if drv_sides.get(n, "top") == "top"]
+    mux_bot0 = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t0, "top") if mux_sides.get(n) == "bottom"]
+    mux_top0 = max(y for n, x, y in _m4_pins(mux.ports, t0, "bottom") if mux_sides.get(n, "top") == "top")
     # channel A height from a trial assignment (the multiplexer's pins do not move in x)
-    t_mux0 = kdb.Trans(x_r, 0)
-    mux_bot0 = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux0, "top") if mux_sides.get(n) == "bottom"]
-    trial = [(n, x, 0, "bottom") for n, x, _ in drv_top] + [(n, x, 0, "top") for n, x, _ in mux_bot0]
+    trial = [(n, x, 0, "bottom") for n, x, _ in drv_top0] + [(n, x, 0, "top") for n, x, _ in mux_bot0]
     placed, _ = channel.assign(trial, 0, 1)
     nA = 1 + max(placed.values(), default=0)
+    pin_drop = min(y for _, _, y in mux_bot0)     # how far the mux pins reach below it
+    dll_pin_top = max(y for _, _, y in _m4_pins(dl.ports, kdb.Trans(), "bottom"))
+    y_mux = dll_pin_top - mux_top0
+    y_mux -= y_mux % P._g()
+    y_drv = y_mux + pin_drop - channel.needed_height(nA) - max(y for _, _, y in drv_top0)
+    y_drv -= y_drv % P._g()
+    if y_drv + drv_bb.bottom < arr_top + du(MARGIN) + du(2.0):
+        raise ValueError("driver and multiplexer do not fit between the array and the DLL's top")
+    t_drv = kdb.Trans(x_r, y_drv)
+    cell.insert(kdb.CellInstArray(drv.cell.cell_index(), t_drv))
+    drv_top = [(CONNECT["egret_tapdrv"].get(n, n), x, y) for n, x, y in _m4_pins(drv.ports, t_drv, "bottom")
+               if drv_sides.get(n, "top") == "top"]
     yA0 = max(y for _, _, y in drv_top)
     yA1 = yA0 + channel.needed_height(nA)
-    pin_drop = min(y for _, _, y in mux_bot0)     # how far the mux pins reach below it
-    y_mux = rows._up(yA1 - pin_drop)
     t_mux = kdb.Trans(x_r, y_mux)
     cell.insert(kdb.CellInstArray(mux.cell.cell_index(), t_mux))
     mux_bot = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux, "top") if mux_sides.get(n) == "bottom"]
@@ -129,12 +155,15 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
             sk.rect("metal4_drw", x - w4 // 2, y_bottom, x + w4 // 2, y)
             ports[n] = P.Port(n, "metal4_drw", kdb.Box(x - w4 // 2, y_bottom, x + w4 // 2, y_bottom + du(1.0)))
     # ---- channel B: DLL rows top + multiplexer top  <->  line bottom ---------------------
+    # The line sits right over the multiplexer (taps straight down into its inputs), its
+    # left end (in) over the DLL's lin pin; the channel joins the taps to the
+    # multiplexer's inputs on widely spaced trunks, each tap trunk as long as the longest
+    # one (equal loads), and the DLL's pins to the line (lin, vctrl, tap16) and the edges.
     dll_top = [(n, x, y) for n, x, y in _m4_pins(dl.ports, kdb.Trans(), "bottom")]
     mux_top = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux, "bottom") if mux_sides.get(n, "top") == "top"]
     ln = L.line16(ly, pins=False)
     # line pins on Metal4: its tap stubs (Metal3) get a Via3; in and vctrl a stack
     el = E.element(ly, pins=False)
-    line_pins_local = []
     lsk = []                                          # (net, x, y_top_of_drop) in line coords
     for k in range(L.NTAPS):
         b = ln.ports[f"tap{k}"].box
@@ -143,18 +172,32 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     x_in = rows._snap(du(0.25))
     lsk.append(("lin", x_in, du(el.params["y_io"])))
     lsk.append(("vctrl", rows._snap(du(2.0) + 0), du(el.params["y_vctrl"])))
+    x_line = _line_x(lsk, mux_top, dll_top)
     yB0 = max(y for _, _, y in dll_top + mux_top)
     ln_bb = ln.cell.bbox()
-    # trial for channel B height, with the line at x = 0
-    trial = [(n, x, 0, "bottom") for n, x, _ in dll_top + mux_top] + [(n, x, 0, "top") for n, x, _ in lsk]
-    placed, _ = channel.assign(trial, 0, 1, EDGE)
+    tp = TRACK_PITCHES * pp
+    tap_dx = [abs(x + x_line - xm) for n, x, _ in lsk if n.startswith("tap") and n != f"tap{L.NTAPS - 1}"
+              for m, xm, _ in mux_top if m == n]
+    min_len = {f"tap{k}": max(tap_dx) for k in range(L.NTAPS)}
+    # multiplexer inputs a pitch apart: one of each pair on the lowest tracks (the two
+    # Metal4 stubs then run side by side only a short way)
+    mt = sorted((x, n) for n, x, _ in mux_top if n.startswith("tap"))
+    first = [n2 for (x1, _), (x2, n2) in zip(mt, mt[1:]) if x2 - x1 < 2 * pp]
+    x_lo = -du(5.0)
+    # right-edge pins leave at the tile's right edge (the capacitor array is the widest block)
+    x_hi = max(max(x + x_line for _, x, _ in lsk) + pp, max(x for _, x, _ in mux_top) + pp,
+               rows._up(dl.cell.bbox().right))
+    # trial for channel B height
+    trial = [(n, x, 0, "bottom") for n, x, _ in dll_top + mux_top] + [(n, x + x_line, 0, "top") for n, x, _ in lsk]
+    placed, _ = channel.assign(trial, x_lo, x_hi, EDGE, tp, min_len, first)
     nB = 1 + max(placed.values(), default=0)
-    yB1 = yB0 + channel.needed_height(nB)
+    yB1 = yB0 + channel.needed_height(nB, tp)
     y_line = rows._up(yB1 + du(1.0) - ln_bb.bottom)
-    t_line = kdb.Trans(0, y_line)
+    t_line = kdb.Trans(x_line, y_line)
     cell.insert(kdb.CellInstArray(ln.cell.cell_index(), t_line))
     pinsB = [(n, x, y, "bottom") for n, x, y in dll_top + mux_top]
     for n, x, y in lsk:
+        x += x_line
         yy = y + y_line
         if n.startswith("tap"):
             sk.via(3, x, yy, "x", "y")
@@ -163,10 +206,7 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
         y_end = yB1
         sk.rect("metal4_drw", x - w4 // 2, y_end, x + w4 // 2, yy + du(0.15))
         pinsB.append((n, x, y_end, "top"))
-    x_lo = min(-du(5.0), min(x for _, x, _, _ in pinsB) - pp)
-    # right-edge pins leave at the tile's right edge (the capacitor array is the widest block)
-    x_hi = max(max(x for _, x, _, _ in pinsB) + pp, rows._up(dl.cell.bbox().right))
-    resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE)
+    resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE, tp, min_len, first)
     ports.update(resB.edge_pins)
     # ---- supplies --------------------------------------------------------------------
     strap = {k: dl.ports[k].box for k in ("vdd", "vss")}
