@@ -6,14 +6,14 @@ MACRO egret_tile
   CLASS BLOCK ;
   FOREIGN egret_tile 5.15 226.87 ;
   ORIGIN 5.15 226.87 ;
-  SIZE 293.5 BY 269.845 ;
+  SIZE 293.5 BY 271.305 ;
   SYMMETRY X Y ;
   PIN ref
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 250.04 1.15 250.24 ;
+        RECT 0.15 248.81 1.15 249.01 ;
     END
   END ref
   PIN cal
@@ -21,7 +21,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 247.58 1.15 247.78 ;
+        RECT 0.15 246.35 1.15 246.55 ;
     END
   END cal
   PIN start
@@ -29,7 +29,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 251.27 1.15 251.47 ;
+        RECT 0.15 250.04 1.15 250.24 ;
     END
   END start
   PIN done
@@ -37,7 +37,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 248.81 1.15 249.01 ;
+        RECT 0.15 247.58 1.15 247.78 ;
     END
   END done
   PIN b0
@@ -77,7 +77,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 292.35 246.35 293.35 246.55 ;
+        RECT 292.35 248.81 293.35 249.01 ;
     END
   END out
   PIN vdd
@@ -85,7 +85,7 @@ MACRO egret_tile
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.93 268.845 4.53 269.845 ;
+        RECT 3.93 270.305 4.53 271.305 ;
     END
   END vdd
   PIN vss
@@ -93,186 +93,177 @@ MACRO egret_tile
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 2.71 268.845 3.31 269.845 ;
+        RECT 2.71 270.305 3.31 271.305 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 5.1 4.6 128.7 9.2 ;
-      RECT 138.5 4.6 160.9 9.2 ;
-      RECT 170.7 4.6 289.7 17.8 ;
-      RECT 5.1 9.2 170.7 137.4 ;
-      RECT 170.7 17.8 285.1 32.2 ;
-      RECT 170.7 32.2 289.7 137.4 ;
-      RECT 9.7 137.4 133.3 146.45 ;
-      RECT 143.1 137.4 289.7 202.775 ;
-      RECT 3.93 146.45 104.665 147.45 ;
-      RECT 104.665 146.45 143.1 202.775 ;
-      RECT 2.71 147.45 104.665 149.2 ;
-      RECT 1.62 149.2 104.665 192.6 ;
-      RECT 1.62 192.6 96.5 203.5 ;
-      RECT 104.665 202.775 248.3 215.555 ;
-      RECT 258.1 202.775 289.7 235.435 ;
-      RECT 1.62 203.5 104.665 215.555 ;
-      RECT 1.62 215.555 258.1 222.82 ;
-      RECT 2.71 222.82 258.1 235.435 ;
-      RECT 3.93 235.435 289.7 240.145 ;
-      RECT 5.1 240.145 101.1 248.4 ;
-      RECT 110.9 240.145 289.7 248.4 ;
-      RECT 5.1 248.4 289.7 262.65 ;
-      RECT 2.71 262.65 289.7 262.95 ;
-      RECT 3.93 262.95 289.7 266.2 ;
+      RECT 5.1 4.6 78.1 9.2 ;
+      RECT 87.9 4.6 289.7 128.2 ;
+      RECT 5.1 9.2 87.9 128.2 ;
+      RECT 9.7 128.2 289.7 137.4 ;
+      RECT 9.7 137.4 101.1 138 ;
+      RECT 110.9 137.4 142.5 146.45 ;
+      RECT 156.9 137.4 271.9 202.775 ;
+      RECT 271.9 137.4 289.7 266.2 ;
+      RECT 5.1 138 101.1 146.45 ;
+      RECT 3.93 146.45 156.9 147.45 ;
+      RECT 2.71 147.45 156.9 149.2 ;
+      RECT 1.62 149.2 156.9 202.775 ;
+      RECT 1.62 202.775 262.1 211.6 ;
+      RECT 1.62 211.6 138.5 222.82 ;
+      RECT 138.5 211.6 271.9 260.95 ;
+      RECT 2.71 222.82 138.5 235.435 ;
+      RECT 3.93 235.435 138.5 240.145 ;
+      RECT 5.1 240.145 138.5 252.4 ;
+      RECT 5.1 252.4 64.3 260.95 ;
+      RECT 74.1 252.4 128.7 260.95 ;
+      RECT 2.71 260.95 271.9 262.95 ;
+      RECT 3.93 262.95 271.9 266.2 ;
       RECT 3.93 266.2 265.265 269.605 ;
+      RECT 3.93 269.605 180.745 271.305 ;
     LAYER Metal2 ;
-      RECT 2.71 0 4.53 9.7 ;
-      RECT 4.53 5.1 188 9.7 ;
-      RECT 197.8 5.1 248.4 32.1 ;
-      RECT 248.4 5.1 289.2 41.9 ;
-      RECT 2.71 9.7 197.8 32.1 ;
-      RECT 2.71 32.1 142.6 36.7 ;
-      RECT 142.6 32.1 234 41.9 ;
-      RECT 2.71 36.7 132.8 46.5 ;
-      RECT 142.6 41.9 289.2 46.5 ;
-      RECT 2.71 46.5 289.2 73.5 ;
-      RECT 2.71 73.5 211 83.3 ;
-      RECT 220.8 73.5 289.2 105.7 ;
-      RECT 2.71 83.3 220.8 105.7 ;
-      RECT 2.71 105.7 4.53 115.5 ;
-      RECT 13.8 105.7 262.2 115.5 ;
-      RECT 262.2 105.7 281.16 174.7 ;
-      RECT 281.16 105.7 289.2 170.1 ;
-      RECT 2.71 115.5 262.2 119.5 ;
-      RECT 2.71 119.5 40.8 129.3 ;
-      RECT 50.6 119.5 262.2 129.3 ;
-      RECT 2.71 129.3 262.2 133.3 ;
-      RECT 2.71 133.3 13.8 142.5 ;
-      RECT 13.8 133.3 100.6 143.1 ;
-      RECT 110.4 133.3 252.4 137.9 ;
-      RECT 115 137.9 252.4 143.1 ;
-      RECT 2.71 142.5 4.53 151.13 ;
-      RECT 13.8 143.1 105.2 147.7 ;
-      RECT 115 143.1 262.2 147.7 ;
-      RECT 13.8 147.7 262.2 151.13 ;
-      RECT 2.71 151.13 262.2 174.7 ;
-      RECT 2.71 174.7 142 184.5 ;
-      RECT 151.8 174.7 281.16 178.595 ;
-      RECT 151.8 178.595 281.57 183.3 ;
-      RECT 151.8 183.3 281.595 184.5 ;
-      RECT 2.71 184.5 289.2 188.5 ;
-      RECT 2.71 188.5 92.64 198.3 ;
-      RECT 104.78 188.5 289.2 197.7 ;
-      RECT 104.78 197.7 284.6 198.3 ;
-      RECT 2.71 198.3 165.6 216.1 ;
-      RECT 165.6 198.3 284.6 227.31 ;
-      RECT 284.6 212.1 289.2 227.31 ;
-      RECT 2.71 216.1 157.05 227.31 ;
-      RECT 2.71 227.31 284.6 231.44 ;
-      RECT 284.6 227.31 289.2 239.1 ;
-      RECT 2.71 231.44 42.21 239.7 ;
-      RECT 50.6 231.44 284.6 239.7 ;
-      RECT 2.71 239.7 284.6 240.385 ;
-      RECT 2.71 240.385 197.2 248.9 ;
-      RECT 207 240.385 284.6 248.9 ;
-      RECT 2.71 248.9 289.2 266.7 ;
-      RECT 2.71 266.7 4.53 268.845 ;
+      RECT 2.71 0 4.53 18.9 ;
+      RECT 4.53 5.1 13.2 9.1 ;
+      RECT 23 5.1 45.4 9.7 ;
+      RECT 55.2 5.1 100.6 9.7 ;
+      RECT 119.6 5.1 183.4 9.7 ;
+      RECT 193.2 5.1 257 9.7 ;
+      RECT 266.8 5.1 289.2 59.7 ;
+      RECT 13.8 9.7 151.8 202.3 ;
+      RECT 151.8 9.7 220.8 206.9 ;
+      RECT 220.8 9.7 266.8 215.59 ;
+      RECT 2.71 18.9 13.8 202.3 ;
+      RECT 266.8 59.7 284.6 147.7 ;
+      RECT 284.6 74.1 289.2 133.3 ;
+      RECT 266.8 147.7 289.2 215.59 ;
+      RECT 2.71 202.3 96.6 211.5 ;
+      RECT 96.6 202.3 142 216.465 ;
+      RECT 151.8 206.9 211 215.59 ;
+      RECT 2.71 211.5 86.8 221.3 ;
+      RECT 151.8 215.59 289.2 216.465 ;
+      RECT 96.6 216.465 289.2 231.44 ;
+      RECT 2.71 221.3 96.6 231.44 ;
+      RECT 2.71 231.44 22.095 239.7 ;
+      RECT 32.2 231.44 289.2 239.7 ;
+      RECT 2.71 239.7 289.2 239.705 ;
+      RECT 2.71 239.705 77.6 248.9 ;
+      RECT 87.4 239.705 289.2 248.9 ;
+      RECT 2.71 248.9 289.2 257.5 ;
+      RECT 2.71 257.5 284.6 262.1 ;
+      RECT 2.71 262.1 4.53 270.305 ;
+      RECT 4.53 262.1 13.2 266.7 ;
+      RECT 23 262.1 45.4 266.7 ;
+      RECT 55.2 262.1 284.6 266.7 ;
       RECT 181.745 266.7 265.265 269.12 ;
-      RECT 3.31 268.845 3.93 269.845 ;
+      RECT 3.31 270.305 3.93 271.305 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
-      RECT 5.1 4.6 101.1 9.2 ;
-      RECT 110.9 4.6 206.9 9.2 ;
-      RECT 216.7 4.6 220.7 9.2 ;
-      RECT 230.5 4.6 262.1 9.2 ;
-      RECT 276.5 4.6 289.7 22.4 ;
-      RECT 5.1 9.2 276.5 22.4 ;
-      RECT 5.1 22.4 96.5 32.2 ;
-      RECT 106.3 22.4 289.7 32.2 ;
-      RECT 5.1 32.2 289.7 40.8 ;
-      RECT 9.7 40.8 235.1 50.6 ;
-      RECT 235.1 40.8 289.7 69 ;
-      RECT 5.1 50.6 235.1 54.6 ;
-      RECT 5.1 54.6 225.3 69 ;
-      RECT 5.1 69 289.7 73 ;
-      RECT 9.7 73 193.1 82.8 ;
-      RECT 202.9 73 289.7 138 ;
-      RECT 9.7 82.8 202.9 138 ;
-      RECT 5.1 87.4 9.7 123.6 ;
-      RECT 5.1 138 289.7 146.6 ;
-      RECT 5.1 146.6 285.1 160.4 ;
+      RECT 18.9 4.6 73.5 9.2 ;
+      RECT 83.3 4.6 248.9 8.6 ;
+      RECT 248.9 4.6 252.9 9.2 ;
+      RECT 262.7 4.6 285.1 9.2 ;
+      RECT 83.3 8.6 239.1 18.4 ;
+      RECT 5.1 9.2 83.3 18.4 ;
+      RECT 248.9 9.2 289.7 46 ;
+      RECT 5.1 18.4 189.1 31.6 ;
+      RECT 189.1 18.4 248.9 41.4 ;
+      RECT 5.1 31.6 179.3 36.2 ;
+      RECT 9.7 36.2 179.3 41.4 ;
+      RECT 9.7 41.4 248.9 46 ;
+      RECT 5.1 46 281.1 54.6 ;
+      RECT 281.1 46 289.7 96 ;
+      RECT 5.1 54.6 243.7 64.4 ;
+      RECT 253.5 54.6 271.3 64.4 ;
+      RECT 5.1 64.4 281.1 96 ;
+      RECT 9.7 96 235.1 100.6 ;
+      RECT 235.1 96 289.7 151.8 ;
+      RECT 9.7 100.6 165.5 110.4 ;
+      RECT 175.3 100.6 235.1 142 ;
+      RECT 5.1 110.4 175.3 142 ;
+      RECT 5.1 142 225.3 151.8 ;
+      RECT 5.1 151.8 289.7 156.545 ;
       RECT 2.86 154.295 5.1 154.495 ;
-      RECT 5.1 160.4 281.51 170.2 ;
-      RECT 5.1 170.2 161.5 188 ;
-      RECT 161.5 170.2 289.7 174.2 ;
-      RECT 161.5 174.2 281.62 183.345 ;
-      RECT 161.5 183.345 281.645 188.6 ;
+      RECT 5.1 156.545 22.9 165.6 ;
+      RECT 41.9 156.545 289.7 165 ;
+      RECT 41.9 165 137.9 174.8 ;
+      RECT 147.7 165 239.7 206.4 ;
+      RECT 239.7 165 262.7 264.15 ;
+      RECT 262.7 165 285.1 266.2 ;
+      RECT 285.1 165 289.7 215.6 ;
+      RECT 5.1 165.6 41.9 174.8 ;
+      RECT 5.1 174.8 129.3 188.475 ;
+      RECT 129.3 174.8 147.7 206.4 ;
       RECT 2.91 184.81 5.1 185.53 ;
-      RECT 5.1 188 151.7 197.8 ;
-      RECT 161.5 188.6 289.7 197.8 ;
-      RECT 5.1 197.8 289.7 201.8 ;
-      RECT 5.1 201.8 64.3 211.6 ;
-      RECT 74.1 201.8 281.1 206.4 ;
-      RECT 281.1 201.8 285.1 262.2 ;
-      RECT 285.1 201.8 289.7 252.4 ;
-      RECT 74.1 206.4 206.9 211.6 ;
-      RECT 221.3 206.4 281.1 224.8 ;
-      RECT 5.1 211.6 28.1 215.6 ;
-      RECT 28.1 211.6 206.9 215.66 ;
-      RECT 5.1 215.6 18.3 224.47 ;
-      RECT 28.1 215.66 221.3 224.47 ;
-      RECT 3.93 224.47 221.3 224.8 ;
-      RECT 3.93 224.8 271.3 225.67 ;
-      RECT 2.71 225.67 271.3 226.27 ;
-      RECT 2.86 226.27 271.3 227.175 ;
-      RECT 4.08 227.175 271.3 227.585 ;
-      RECT 5.39 227.585 271.3 234.6 ;
-      RECT 5.39 234.6 281.1 235.44 ;
-      RECT 5.8 235.44 281.1 243.8 ;
-      RECT 5.1 243.8 92.5 261.6 ;
-      RECT 92.5 243.8 262.7 264.15 ;
-      RECT 262.7 243.8 281.1 266.2 ;
-      RECT 5.1 261.6 45.9 266.2 ;
-      RECT 60.3 261.6 82.7 266.2 ;
-      RECT 281.1 262.2 289.7 266.2 ;
-      RECT 92.5 264.15 183.645 266.2 ;
-      RECT 183.645 264.15 183.845 269.38 ;
+      RECT 5.1 188.475 119.5 197.8 ;
+      RECT 5.1 197.8 129.3 206.4 ;
+      RECT 5.1 206.4 55.7 215.6 ;
+      RECT 55.7 206.4 229.9 215.66 ;
+      RECT 5.1 215.6 45.9 224.47 ;
+      RECT 55.7 215.66 239.7 224.47 ;
+      RECT 3.93 224.47 239.7 225.67 ;
+      RECT 285.1 225.4 289.7 234 ;
+      RECT 2.71 225.67 239.7 226.27 ;
+      RECT 2.86 226.27 239.7 227.175 ;
+      RECT 4.08 227.175 239.7 227.585 ;
+      RECT 5.39 227.585 239.7 239.2 ;
+      RECT 5.1 239.2 239.7 257 ;
+      RECT 285.1 243.8 289.7 247.8 ;
+      RECT 9.7 257 181.895 261.6 ;
+      RECT 181.895 257 239.7 264.15 ;
+      RECT 285.1 257.6 289.7 261.6 ;
+      RECT 9.7 261.6 32.1 266.2 ;
+      RECT 46.5 261.6 170.1 266.2 ;
+      RECT 181.895 264.15 183.845 264.31 ;
+      RECT 183.645 264.31 183.845 269.38 ;
     LAYER Metal4 ;
       RECT 202.945 0 203.975 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
-      RECT 202.745 1 204.175 5.1 ;
-      RECT 213.815 1 214.015 5.1 ;
+      RECT 202.745 1 204.175 9.7 ;
+      RECT 213.815 1 214.015 9.7 ;
       RECT 240.875 1 241.075 5.1 ;
-      RECT 4.6 5.1 165 9.7 ;
-      RECT 174.8 5.1 224.8 9.7 ;
-      RECT 234.6 5.1 270.8 9.7 ;
-      RECT 280.6 5.1 289.2 147.7 ;
-      RECT 4.6 9.7 213.815 73.5 ;
-      RECT 213.815 9.7 280.6 147.7 ;
-      RECT 4.6 73.5 204.175 83.3 ;
-      RECT 4.6 83.3 213.815 91.9 ;
-      RECT 9.2 91.9 213.815 115.5 ;
-      RECT 4.6 101.7 9.2 105.7 ;
-      RECT 4.6 115.5 213.815 128.7 ;
-      RECT 4.6 128.7 204.175 147.1 ;
-      RECT 6.38 147.1 204.175 147.7 ;
-      RECT 6.38 147.7 289.2 160.9 ;
-      RECT 6.38 160.9 137.4 170.7 ;
-      RECT 146.27 160.9 181.895 262.1 ;
-      RECT 181.895 160.9 262.2 262.51 ;
-      RECT 262.2 160.9 289.2 174.7 ;
-      RECT 6.38 170.7 146.27 179.3 ;
-      RECT 262.2 174.7 284.6 266.7 ;
-      RECT 6.38 179.3 19.395 185.07 ;
-      RECT 27.6 179.3 146.27 188.5 ;
-      RECT 284.6 184.5 289.2 257.5 ;
-      RECT 2.65 185.07 19.395 185.27 ;
-      RECT 4.6 185.27 19.395 193.7 ;
-      RECT 27.6 188.5 137.4 193.7 ;
-      RECT 4.6 193.7 137.4 198.3 ;
-      RECT 4.6 198.3 146.27 206.9 ;
-      RECT 4.6 206.9 19.395 216.7 ;
-      RECT 27.6 206.9 146.27 216.7 ;
-      RECT 4.6 216.7 146.27 262.1 ;
-      RECT 4.6 262.1 165 266.7 ;
+      RECT 4.6 5.1 77.6 9.7 ;
+      RECT 92 5.1 202.745 9.7 ;
+      RECT 214.015 5.1 224.8 9.7 ;
+      RECT 234.6 5.1 289.2 13.7 ;
+      RECT 4.6 9.7 234.6 13.7 ;
+      RECT 4.6 13.7 284.6 23.5 ;
+      RECT 4.6 23.5 289.2 36.7 ;
+      RECT 4.6 36.7 155.8 46.5 ;
+      RECT 165.6 36.7 289.2 119.5 ;
+      RECT 4.6 46.5 165.6 119.5 ;
+      RECT 4.6 119.5 123.6 124.1 ;
+      RECT 133.4 119.5 289.2 128.7 ;
+      RECT 9.2 124.1 123.6 129.3 ;
+      RECT 133.4 128.7 204.175 133.9 ;
+      RECT 213.815 128.7 289.2 147.1 ;
+      RECT 9.2 129.3 133.4 133.9 ;
+      RECT 4.6 133.9 204.175 138.5 ;
+      RECT 4.6 138.5 213.815 147.1 ;
+      RECT 6.38 147.1 289.2 156.3 ;
+      RECT 6.38 156.3 6.58 166.1 ;
+      RECT 14.94 156.3 289.2 166.1 ;
+      RECT 6.38 166.1 289.2 174.7 ;
+      RECT 6.38 174.7 78.2 183.9 ;
+      RECT 78.2 174.7 137.4 184.5 ;
+      RECT 146.27 174.7 284.6 184.5 ;
+      RECT 6.38 183.9 68.4 185.07 ;
+      RECT 78.2 184.5 289.2 193.7 ;
+      RECT 2.65 185.07 68.4 185.27 ;
+      RECT 4.6 185.27 9.2 193.1 ;
+      RECT 9.2 185.27 68.4 193.7 ;
+      RECT 9.2 193.7 289.2 202.3 ;
+      RECT 9.2 202.3 19.395 212.1 ;
+      RECT 27.6 202.3 289.2 212.1 ;
+      RECT 4.6 202.9 9.2 212.1 ;
+      RECT 4.6 212.1 289.2 239.1 ;
+      RECT 4.6 239.1 181.895 262.1 ;
+      RECT 181.895 239.1 262.2 262.51 ;
+      RECT 262.2 239.1 284.6 266.7 ;
+      RECT 284.6 248.9 289.2 262.1 ;
+      RECT 4.6 262.1 31.6 266.7 ;
+      RECT 41.4 262.1 68.4 266.7 ;
+      RECT 82.8 262.1 169.6 266.7 ;
       RECT 181.895 262.51 183.645 264.1 ;
       RECT 183.645 262.51 183.845 269.17 ;
     LAYER Metal5 ;
@@ -309,28 +300,24 @@ MACRO egret_tile
       RECT 229.345 213.28 256.295 213.69 ;
       RECT 237.955 213.69 250.965 214.1 ;
       RECT 203.105 242.66 246.855 243.89 ;
-      RECT 179.775 243.89 269.545 246.35 ;
-      RECT 179.775 246.35 292.35 246.55 ;
-      RECT 179.775 246.55 262.715 247.58 ;
-      RECT 1.15 247.58 80.945 247.78 ;
-      RECT 136.815 247.58 262.715 249.01 ;
-      RECT 0 247.78 80.945 248.81 ;
-      RECT 1.15 248.81 81.765 250.24 ;
+      RECT 188.465 243.89 256.135 245.12 ;
+      RECT 188.465 245.12 260.855 246.35 ;
+      RECT 1.15 246.35 80.945 246.55 ;
+      RECT 181.43 246.35 260.855 247.78 ;
+      RECT 0 246.55 80.945 247.58 ;
+      RECT 1.15 247.58 42.925 250.24 ;
+      RECT 42.925 247.58 81.765 251.27 ;
+      RECT 0 247.78 1.15 248.81 ;
+      RECT 181.43 247.78 183.895 251.47 ;
+      RECT 200.13 247.78 260.855 248.81 ;
+      RECT 200.13 248.81 292.35 249.01 ;
       RECT 0 249.01 1.15 250.04 ;
-      RECT 136.815 249.01 251.05 251.27 ;
-      RECT 0 250.24 81.765 251.27 ;
-      RECT 1.15 251.27 251.05 251.47 ;
-      RECT 40.875 251.47 183.895 252.7 ;
-      RECT 198.27 251.47 251.05 252.7 ;
-      RECT 200.265 252.7 251.05 253.93 ;
-      RECT 205.1 253.93 251.05 255.16 ;
-      RECT 207.3 255.16 251.05 256.39 ;
-      RECT 209.73 256.39 251.05 257.42 ;
-      RECT 209.73 257.42 253.48 257.62 ;
-      RECT 211.93 257.62 253.48 258.65 ;
-      RECT 211.93 258.65 255.68 258.85 ;
-      RECT 213.925 258.85 255.68 259.88 ;
-      RECT 213.925 259.88 257.675 260.08 ;
+      RECT 204.795 249.01 257.525 250.24 ;
+      RECT 81.765 250.04 171.555 251.27 ;
+      RECT 206.96 250.24 257.525 251.47 ;
+      RECT 42.925 251.27 181.43 251.47 ;
+      RECT 211.715 251.47 257.525 259.88 ;
+      RECT 137.225 259.88 260.775 260.08 ;
     LAYER TopMetal1 ;
       RECT 7.1 0.95 292.4 70.25 ;
       RECT 7.1 70.25 220.4 142.25 ;
@@ -338,104 +325,114 @@ MACRO egret_tile
       RECT 159.8 187.42 195.5 223.12 ;
       RECT 195.5 204.27 198.2 206.27 ;
     LAYER TopMetal2 ;
-      RECT 1 1 11 14 ;
-      RECT 27 1 105 11 ;
-      RECT 105 1 167 14 ;
-      RECT 183 1 248 11 ;
-      RECT 248 1 274 24 ;
-      RECT 274 1 284 40 ;
-      RECT 27 11 89 27 ;
-      RECT 183 11 232 27 ;
-      RECT 1 14 27 27 ;
-      RECT 105 14 170 24 ;
-      RECT 170 14 183 27 ;
-      RECT 105 24 128 53 ;
-      RECT 144 24 154 37 ;
-      RECT 248 24 258 37 ;
-      RECT 1 27 92 50 ;
-      RECT 92 27 105 53 ;
-      RECT 170 27 248 37 ;
-      RECT 170 37 193 53 ;
-      RECT 222 37 235 63 ;
-      RECT 235 37 245 66 ;
-      RECT 157 40 170 53 ;
-      RECT 261 40 284 63 ;
-      RECT 27 50 40 63 ;
-      RECT 40 50 76 66 ;
-      RECT 92 53 222 63 ;
-      RECT 92 63 128 76 ;
-      RECT 157 63 219 79 ;
-      RECT 1 66 24 79 ;
-      RECT 40 66 92 76 ;
-      RECT 235 66 258 79 ;
-      RECT 40 76 53 89 ;
-      RECT 53 76 89 92 ;
-      RECT 105 76 128 92 ;
-      RECT 1 79 40 89 ;
-      RECT 144 79 284 89 ;
-      RECT 1 89 37 105 ;
-      RECT 157 89 167 105 ;
-      RECT 183 89 232 105 ;
-      RECT 248 89 284 115 ;
-      RECT 53 92 141 102 ;
-      RECT 66 102 141 105 ;
-      RECT 1 105 50 115 ;
-      RECT 66 105 248 115 ;
-      RECT 14 115 50 131 ;
-      RECT 79 115 105 128 ;
-      RECT 105 115 128 131 ;
-      RECT 144 115 222 128 ;
-      RECT 222 115 284 144 ;
-      RECT 50 118 63 131 ;
-      RECT 144 128 154 144 ;
-      RECT 170 128 183 141 ;
-      RECT 183 128 193 144 ;
-      RECT 14 131 40 141 ;
-      RECT 40 131 76 144 ;
-      RECT 105 131 144 144 ;
-      RECT 14 141 24 157 ;
-      RECT 1 144 14 157 ;
-      RECT 40 144 167 154 ;
-      RECT 183 144 274 154 ;
-      RECT 274 144 284 180 ;
-      RECT 40 154 63 180 ;
-      RECT 79 154 167 167 ;
-      RECT 183 154 258 170 ;
-      RECT 1 157 40 180 ;
-      RECT 92 167 167 170 ;
-      RECT 92 170 274 180 ;
-      RECT 1 180 50 196 ;
-      RECT 92 180 128 196 ;
-      RECT 144 180 258 193 ;
-      RECT 66 183 92 196 ;
-      RECT 144 193 157 206 ;
-      RECT 157 193 193 209 ;
-      RECT 209 193 258 232 ;
-      RECT 1 196 144 206 ;
-      RECT 258 196 271 222 ;
-      RECT 271 196 284 206 ;
-      RECT 1 206 66 219 ;
-      RECT 66 206 115 222 ;
-      RECT 131 206 141 222 ;
-      RECT 157 209 209 232 ;
-      RECT 1 219 27 232 ;
-      RECT 27 219 50 235 ;
-      RECT 66 222 157 232 ;
-      RECT 258 222 284 232 ;
-      RECT 1 232 11 245 ;
-      RECT 66 232 102 248 ;
-      RECT 118 232 209 245 ;
-      RECT 209 232 219 248 ;
-      RECT 235 232 248 245 ;
-      RECT 248 232 258 248 ;
-      RECT 274 232 284 258 ;
-      RECT 27 235 66 245 ;
-      RECT 27 245 50 258 ;
-      RECT 131 245 193 258 ;
-      RECT 14 248 27 258 ;
-      RECT 66 248 115 258 ;
-      RECT 209 248 232 258 ;
-      RECT 248 248 274 258 ;
+      RECT 1 1 63 11 ;
+      RECT 79 1 102 11 ;
+      RECT 118 1 183 11 ;
+      RECT 183 1 206 14 ;
+      RECT 222 1 274 11 ;
+      RECT 274 1 284 24 ;
+      RECT 14 11 63 14 ;
+      RECT 79 11 89 27 ;
+      RECT 118 11 128 27 ;
+      RECT 144 11 167 27 ;
+      RECT 222 11 248 24 ;
+      RECT 248 11 258 40 ;
+      RECT 14 14 40 24 ;
+      RECT 40 14 79 27 ;
+      RECT 105 14 118 27 ;
+      RECT 183 14 222 24 ;
+      RECT 14 24 24 66 ;
+      RECT 196 24 222 37 ;
+      RECT 222 24 232 40 ;
+      RECT 1 27 14 63 ;
+      RECT 40 27 157 37 ;
+      RECT 157 27 180 40 ;
+      RECT 258 27 271 40 ;
+      RECT 53 37 141 53 ;
+      RECT 196 37 206 53 ;
+      RECT 24 40 37 66 ;
+      RECT 157 40 196 53 ;
+      RECT 222 40 284 50 ;
+      RECT 222 50 271 63 ;
+      RECT 53 53 222 63 ;
+      RECT 53 63 115 79 ;
+      RECT 131 63 196 76 ;
+      RECT 196 63 258 79 ;
+      RECT 14 66 53 79 ;
+      RECT 274 66 284 102 ;
+      RECT 131 76 180 89 ;
+      RECT 1 79 131 89 ;
+      RECT 196 79 274 102 ;
+      RECT 1 89 50 105 ;
+      RECT 66 89 102 105 ;
+      RECT 118 89 128 105 ;
+      RECT 144 89 167 102 ;
+      RECT 144 102 154 118 ;
+      RECT 196 102 258 118 ;
+      RECT 1 105 105 115 ;
+      RECT 105 105 144 118 ;
+      RECT 170 105 196 128 ;
+      RECT 1 115 50 131 ;
+      RECT 66 115 79 128 ;
+      RECT 79 115 89 131 ;
+      RECT 105 118 170 128 ;
+      RECT 196 118 284 128 ;
+      RECT 105 128 157 141 ;
+      RECT 157 128 180 144 ;
+      RECT 196 128 232 144 ;
+      RECT 248 128 271 154 ;
+      RECT 1 131 27 141 ;
+      RECT 27 131 63 144 ;
+      RECT 79 131 105 141 ;
+      RECT 1 141 11 154 ;
+      RECT 79 141 89 154 ;
+      RECT 105 141 141 157 ;
+      RECT 27 144 79 154 ;
+      RECT 157 144 248 154 ;
+      RECT 271 144 284 167 ;
+      RECT 27 154 76 157 ;
+      RECT 157 154 245 170 ;
+      RECT 261 154 271 183 ;
+      RECT 14 157 76 167 ;
+      RECT 92 157 157 170 ;
+      RECT 14 167 24 170 ;
+      RECT 40 167 76 183 ;
+      RECT 1 170 11 193 ;
+      RECT 11 170 24 180 ;
+      RECT 92 170 157 180 ;
+      RECT 157 170 222 193 ;
+      RECT 222 170 261 183 ;
+      RECT 92 180 118 193 ;
+      RECT 118 180 141 196 ;
+      RECT 27 183 92 193 ;
+      RECT 222 183 284 206 ;
+      RECT 27 193 102 196 ;
+      RECT 157 193 180 209 ;
+      RECT 196 193 206 209 ;
+      RECT 14 196 66 206 ;
+      RECT 66 196 102 209 ;
+      RECT 118 196 144 206 ;
+      RECT 144 196 157 209 ;
+      RECT 14 206 50 222 ;
+      RECT 118 206 128 219 ;
+      RECT 222 206 245 222 ;
+      RECT 274 206 284 258 ;
+      RECT 1 209 14 222 ;
+      RECT 66 209 118 219 ;
+      RECT 144 209 222 222 ;
+      RECT 66 219 89 235 ;
+      RECT 105 219 115 235 ;
+      RECT 1 222 66 235 ;
+      RECT 131 222 183 232 ;
+      RECT 183 222 245 235 ;
+      RECT 261 222 274 258 ;
+      RECT 131 232 167 245 ;
+      RECT 1 235 131 245 ;
+      RECT 183 235 261 245 ;
+      RECT 1 245 11 258 ;
+      RECT 27 245 154 258 ;
+      RECT 196 245 261 258 ;
+      RECT 170 248 180 258 ;
   END
 END egret_tile
 

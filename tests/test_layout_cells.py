@@ -242,6 +242,41 @@ def test_tile_lvs_and_density():
             (n, side, t.ports[n].box_um, (x0, x1))
 
 
+@needs_dll
+def test_tile_tap_wires_short_and_equal():
+    """The tile's own wiring of each tap (Metal4 stubs + Metal5 trunk from the line's tap
+    pick-up to the multiplexer's input) is short and about equal: the line sits over the
+    multiplexer.  (Measured from geometry: tile-level Metal4/Metal5 reached from the tap's
+    pick-up through Via4, length = area / wire width.  The old floorplan, line top-left and
+    multiplexer ~200 um away, gave ~140-230 um.)  tap16 also runs to the DLL's detector and
+    is left out."""
+    from egret_taps.layout import channel
+    from egret_taps.layout import tile as T
+    ly = P.new_layout()
+    t = T.tile(ly, fill=False)
+
+    def reg(name):
+        return kdb.Region(t.cell.shapes(ly.layer(*pdk.layers()[name]))).merged()
+    m4, m5, v4 = reg("metal4_drw"), reg("metal5_drw"), reg("via4_drw")
+    inst = next(i for i in t.cell.each_inst() if i.cell.name == L.CELL)
+    ports = L.line16(P.new_layout(), pins=False).ports
+    w = channel.pitch() - P.du_up(0.21)
+    length = {}
+    for k in range(L.NTAPS - 1):
+        pin = ports[f"tap{k}"].box.transformed(inst.trans).enlarged(P.du(0.2), P.du(0.2))
+        a4, a5 = m4.interacting(kdb.Region(pin)), kdb.Region()
+        while True:
+            n5 = m5.interacting(v4.interacting(a4))
+            n4 = m4.interacting(v4.interacting(n5)) | a4
+            if n4.count() == a4.count() and n5.count() == a5.count():
+                break
+            a4, a5 = n4, n5
+        assert a5.count() > 0, f"tap{k} reaches no trunk"
+        length[f"tap{k}"] = (a4.area() + a5.area()) / w * ly.dbu
+    assert max(length.values()) <= 80.0, length
+    assert max(length.values()) - min(length.values()) <= 25.0, length
+
+
 def test_line_has_all_elements(lvs):
     res_l, _ = lvs["egret_line16"]
     res_e, _ = lvs["egret_element"]

@@ -12,7 +12,9 @@ Tracks are assigned bottom-up, left-edge first, under the vertical constraints o
 classic channel problem: a top pin and a bottom pin of different nets closer than a pitch
 need the top pin's net at least two tracks higher (the facing Metal4 ends then keep Mn.b).
 A cycle raises (move a pin).  Pins of one side
-closer than a pitch must be of one net.
+closer than a pitch must be of one net.  Options (the tile's channel B): wider track
+pitch, least trunk lengths, nets offered the lowest tracks first, nets kept apart from
+other trunks (see :func:`assign`).
 """
 from __future__ import annotations
 
@@ -47,7 +49,7 @@ def needed_height(n_tracks: int, track_pitch: int | None = None) -> int:
 
 
 def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = None,
-           min_len=None, first=()):
+           min_len=None, first=(), isolate=None):
     """Track per net (0 = lowest) honouring the vertical constraints; returns
     (track of each net, intervals).
 
@@ -55,9 +57,11 @@ def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = N
     `min_len` maps a net to the least length of its trunk (dbu; the trunk is extended
     evenly on both sides, inside [x_min, x_max]: equal trunks for equal loads); nets in
     `first` are offered each track before the others (the lowest tracks: the shortest
-    stubs from the bottom pins)."""
+    stubs from the bottom pins); `isolate` maps a net to k: no other trunk runs beside it
+    (overlapping in x) on the k tracks above or below."""
     edges = edges or {}
     min_len = min_len or {}
+    isolate = isolate or {}
     pp = pitch()
     tp = track_pitch or pp
     if tp < pp:
@@ -100,6 +104,14 @@ def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = N
             if nt != nb and abs(xt - xb) < pp:
                 above[nt].add(nb)
     placed: dict[str, int] = {}
+
+    def crowded(n, t):
+        lo, hi = iv[n]
+        for m, tm in placed.items():
+            k = max(isolate.get(n, 0), isolate.get(m, 0))
+            if 0 < abs(tm - t) <= k and iv[m][0] < hi and lo < iv[m][1]:
+                return True
+        return False
     rank = {n: i for i, n in enumerate(first)}
     todo = sorted(iv, key=lambda n: (rank.get(n, len(rank)), iv[n][0]))
     track = 0
@@ -113,6 +125,8 @@ def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = N
             # facing stubs of two nets: their Metal4 ends are Mn.b apart only two tracks apart
             if any(b not in placed or placed[b] > track - dmin for b in above[n]):
                 continue
+            if crowded(n, track):
+                continue
             placed[n] = track
             right = hi
             todo.remove(n)
@@ -124,10 +138,10 @@ def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = N
 
 
 def route(sk: Sketch, pins, y_bot: int, y_top: int, x_min: int, x_max: int, edges=None,
-          track_pitch: int | None = None, min_len=None, first=()) -> ChannelResult:
+          track_pitch: int | None = None, min_len=None, first=(), isolate=None) -> ChannelResult:
     """Draw the channel (see :func:`assign` for the options)."""
     edges = edges or {}
-    placed, iv = assign(pins, x_min, x_max, edges, track_pitch, min_len, first)
+    placed, iv = assign(pins, x_min, x_max, edges, track_pitch, min_len, first, isolate)
     n_tr = 1 + max(placed.values(), default=-1)
     pp = track_pitch or pitch()
     w = max(du_up(R.mn_a), du(R.vn_a) + 2 * du_up(R.mn_c))

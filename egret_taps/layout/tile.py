@@ -14,16 +14,24 @@ its launch pulse lin and takes tap16 back; vctrl is shared).  Tile pins: ref, ca
 
 Floorplan (y up)::
 
-    line16 (taps down)                           left: DLL pins, right: out
-    channel B  (Metal5 trunks, Metal4 stubs)     <- ref/cal/start/done at the left edge, out right
-    DLL rows | pump band       | tap multiplexer
+                            line16 (taps down, in at its left end)
+    channel B  (Metal5 trunks, Metal4 stubs; taps straight down)   <- ref/cal/start/done left, out right
+    DLL rows | pump band       | tap multiplexer (top pins level with the DLL's)
              |                 | channel A (s, t, clksw)
              |                 | control-bit driver (b0..b3 down to the bottom edge)
     hold capacitor array (DLL) -----------------------------------------------
 
+The line sits right over the multiplexer: its x is chosen for the least longest
+horizontal run from a tap to the multiplexer's input (ties: its in nearest the DLL's lin
+pin), so its left end (in) lands over the DLL's lin.  Channel B's trunks are
+TRACK_PITCHES channel pitches apart, every tap trunk is at least TAP_TRUNK of the longest
+(equal loads on the elements), one of each pair of neighbouring multiplexer inputs takes
+the lowest tracks, and tap16's long run to the DLL has no trunk beside it on the two
+tracks above and below.
+
 Supplies: the DLL's Metal2 straps run the tile's height on the left; the line's rails
-meet them; the multiplexer's and driver's straps (aligned) join them through Metal1/Metal2
-wires in the gap above the capacitor array.
+meet them (Metal1 along the top); the multiplexer's and driver's straps (aligned) join
+them through Metal1/Metal2 wires in the gap above the capacitor array.
 """
 from __future__ import annotations
 
@@ -46,6 +54,8 @@ CONNECT = {
 EDGE = {"ref": "left", "cal": "left", "start": "left", "done": "left", "out": "right"}
 MARGIN = 2.0
 TRACK_PITCHES = 3       # channel B's trunks 3 channel pitches apart (less coupling between taps)
+RAIL_BUS = 2.0          # um: the line's supply buses to the DLL's straps
+TAP_TRUNK = 0.6         # each tap trunk at least this fraction of the longest (more equal loads)
 
 
 def _line_x(lsk, mux_pins, dll_pins) -> int:
@@ -178,7 +188,9 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     tp = TRACK_PITCHES * pp
     tap_dx = [abs(x + x_line - xm) for n, x, _ in lsk if n.startswith("tap") and n != f"tap{L.NTAPS - 1}"
               for m, xm, _ in mux_top if m == n]
-    min_len = {f"tap{k}": max(tap_dx) for k in range(L.NTAPS)}
+    min_len = {f"tap{k}": int(TAP_TRUNK * max(tap_dx)) for k in range(L.NTAPS)}
+    last = f"tap{L.NTAPS - 1}"
+    isolate = {last: 2}                               # its long run to the DLL alone
     # multiplexer inputs a pitch apart: one of each pair on the lowest tracks (the two
     # Metal4 stubs then run side by side only a short way)
     mt = sorted((x, n) for n, x, _ in mux_top if n.startswith("tap"))
@@ -189,7 +201,7 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
                rows._up(dl.cell.bbox().right))
     # trial for channel B height
     trial = [(n, x, 0, "bottom") for n, x, _ in dll_top + mux_top] + [(n, x + x_line, 0, "top") for n, x, _ in lsk]
-    placed, _ = channel.assign(trial, x_lo, x_hi, EDGE, tp, min_len, first)
+    placed, _ = channel.assign(trial, x_lo, x_hi, EDGE, tp, min_len, first, isolate)
     nB = 1 + max(placed.values(), default=0)
     yB1 = yB0 + channel.needed_height(nB, tp)
     y_line = rows._up(yB1 + du(1.0) - ln_bb.bottom)
@@ -206,19 +218,27 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
         y_end = yB1
         sk.rect("metal4_drw", x - w4 // 2, y_end, x + w4 // 2, yy + du(0.15))
         pinsB.append((n, x, y_end, "top"))
-    resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE, tp, min_len, first)
+    resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE, tp, min_len, first, isolate)
     ports.update(resB.edge_pins)
     # ---- supplies --------------------------------------------------------------------
     strap = {k: dl.ports[k].box for k in ("vdd", "vss")}
     xs = {k: rows._snap((b.left + b.right) // 2) for k, b in strap.items()}
-    y_top = y_line + ln_bb.top
+    # line rails to the straps: Metal1 buses RAIL_BUS wide along the top (vss below the
+    # line's bottom rail, vdd above its top rail), the rails' own height at the line's end
+    bus = du(RAIL_BUS)
+    rail = {k: ln.ports[k].box.transformed(t_line) for k in ("vdd", "vss")}
+    y_top = max(y_line + ln_bb.top, rail["vdd"].bottom + bus)
     for k, b in strap.items():
         sk.rect("metal2_drw", b.left, b.top, b.right, y_top)
-    # line rails to the straps
+    gap = du(1.0)
     for k in ("vdd", "vss"):
-        rb = ln.ports[k].box.transformed(t_line)
-        sk.rect("metal1_drw", strap[k].left, rb.bottom, rb.left + du(0.5), rb.top)
-        sk.via1(xs[k], rows._snap((rb.top + rb.bottom) // 2), "x", "y")
+        rb = rail[k]
+        y0, y1 = (rb.bottom, rb.bottom + bus) if k == "vdd" else (rb.top - bus, rb.top)
+        sk.rect("metal1_drw", strap[k].left, y0, rb.left - gap, y1)
+        sk.rect("metal1_drw", rb.left - gap - du(0.5), rb.bottom, rb.left + du(0.5), rb.top)
+        pv = du(0.6)
+        for i in range(max(1, (y1 - y0 - du(0.3)) // pv)):
+            sk.via1(xs[k], rows._snap(y0 + du(0.3) + i * pv), "x", "y")
     # driver + multiplexer straps (aligned, joined through channel A) to the DLL straps,
     # in the gap between the capacitor array and the driver
     ms = {k: mux.ports[k].box.transformed(t_mux) for k in ("vdd", "vss")}
