@@ -429,8 +429,8 @@ def _pd():
     # up = l16 AND NOT lt_d = NOR(l16_1, lt_d);  dn = lt AND NOT l16_d = NOR(lt_1, l16_d)
     # (l16_1 = NOT l16 from the delay chain: the latch's other output is not a complement while
     # its set input is still high, e.g. tap16 still high when wrst clears the latch)
-    nor2(c, "NU", "l16_1", "lt_d", "up", wn=0.4, wp=1.2)
-    nor2(c, "ND", "lt_1", "l16_d", "dn", wn=0.4, wp=1.2)
+    nor2(c, "NU", "l16_1", "lt_d", "up_0", wn=0.4, wp=1.2)
+    nor2(c, "ND", "lt_1", "l16_d", "dn_0", wn=0.4, wp=1.2)
     # coarse: tap16 delayed by T_C into its own latch
     inv(c, "It16cA", "tap16", "t16c_a", wn=0.3, wp=0.6, l=T_C_L)
     inv(c, "It16cB", "t16c_a", "t16c", wn=0.3, wp=0.6, l=T_C_L)
@@ -441,12 +441,20 @@ def _pd():
     # clears the latches. A NAND3 (nMOS stack) pulls the pulse's leading edge hard: with a
     # NOR3 (three pMOS in series) the slow-cold pulse of a 0.45 ns error came out 0.25 ns wide
     # and died in the switch drivers
-    nand3(c, "NUC", "l16c", "lt_1", "wrst_b", "up_c_b", wn=1.0, wp=0.6)
+    nand3(c, "NUC", "l16c", "lt_1", "wrst_b", "up_c_0", wn=1.0, wp=0.6)
+    # the three outputs leave through equal buffer pairs: they run 12-14 fF of wire to the
+    # pump's inputs (23-28 fF before the detector was placed beside them), which distorted
+    # the NOR2's short pulses
+    for name, a, y in (("IBU", "up_0", "up"), ("IBD", "dn_0", "dn"), ("IBC", "up_c_0", "up_c_b")):
+        inv(c, f"{name}1", a, f"{y}_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
+        inv(c, f"{name}2", f"{y}_1", y, wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
     # NUC loads lt_1; the same load on l16_1 keeps the fine pair's edges symmetric
     nand3(c, "NUM", "l16_1", "vdd", "vdd", "num", wn=1.0, wp=0.6)
     return c
 
 
+OUT_BUF = ((0.6, 1.2), (2.0, 4.0))   # um (wn, wp): output buffer pairs of the sequencer's launch /
+                                     # target and of the detector (fanout ~3, ~1.5 kohm pull-up)
 T_C_L = 0.13     # um, length of the coarse-window delay inverters (T_C ~0.1 ns with the latch)
 
 
@@ -504,8 +512,15 @@ def _seq():
     aoi22(c, "AS2", "rp_1", "run", "vss", "idle", "rp", wn=0.8, wp=1.6)
     # s0b gated by run: while idle the launch NOR passes start (lin = start)
     nor2(c, "NG0", "s0", "idle", "s0g", wn=0.3, wp=0.6)
-    nor2(c, "NL", "rn", "s0g", "lin", wn=0.3, wp=NOR_WP)
-    nor2(c, "NT", "rp", "stb", "tgt_pre", wn=0.3, wp=NOR_WP)
+    nor2(c, "NL", "rn", "s0g", "lin_0", wn=0.3, wp=NOR_WP)
+    nor2(c, "NT", "rp", "stb", "tgt_0", wn=0.3, wp=NOR_WP)
+    # both leave the sequencer through equal buffer pairs (the NOR2's series pMOS is ~10 kohm
+    # rising): the launch and target wires differ by ~13 fF in layout (the target came
+    # 180-250 ps late after extraction, unbuffered); behind the buffer's pull-up the same
+    # difference costs ~10 ps
+    for name, a, y in (("IBL", "lin_0", "lin"), ("IBT", "tgt_0", "tgt_pre")):
+        inv(c, f"{name}1", a, f"{y}_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
+        inv(c, f"{name}2", f"{y}_1", y, wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
     # window reset
     nand2(c, "NW", "q2", "run", "wrst", wn=0.3, wp=0.3)
     # run latch (NOR set/reset): run = NOR(tend, done), done = NOR(cal, run)

@@ -405,7 +405,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1170 2 0 {name=l128 sig_type=std_logic lab=up}
+C {lab_pin.sym} 500 1170 2 0 {name=l128 sig_type=std_logic lab=up_0}
 C {lab_pin.sym} 460 1200 0 0 {name=l129 sig_type=std_logic lab=l16_1}
 C {lab_pin.sym} 500 1230 2 0 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1200 2 0 {name=l131 sig_type=std_logic lab=vss}
@@ -417,7 +417,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1170 2 0 {name=l132 sig_type=std_logic lab=up}
+C {lab_pin.sym} 740 1170 2 0 {name=l132 sig_type=std_logic lab=up_0}
 C {lab_pin.sym} 700 1200 0 0 {name=l133 sig_type=std_logic lab=lt_d}
 C {lab_pin.sym} 740 1230 2 0 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1200 2 0 {name=l135 sig_type=std_logic lab=vss}
@@ -441,7 +441,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1230 2 0 {name=l140 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1220 1230 2 0 {name=l140 sig_type=std_logic lab=up_0}
 C {lab_pin.sym} 1180 1200 0 0 {name=l141 sig_type=std_logic lab=lt_d}
 C {lab_pin.sym} 1220 1170 2 0 {name=l142 sig_type=std_logic lab=NU_m}
 C {lab_pin.sym} 1220 1200 2 0 {name=l143 sig_type=std_logic lab=vdd}
@@ -453,7 +453,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1410 2 0 {name=l144 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 20 1410 2 0 {name=l144 sig_type=std_logic lab=dn_0}
 C {lab_pin.sym} -20 1440 0 0 {name=l145 sig_type=std_logic lab=lt_1}
 C {lab_pin.sym} 20 1470 2 0 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1440 2 0 {name=l147 sig_type=std_logic lab=vss}
@@ -465,7 +465,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1410 2 0 {name=l148 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 260 1410 2 0 {name=l148 sig_type=std_logic lab=dn_0}
 C {lab_pin.sym} 220 1440 0 0 {name=l149 sig_type=std_logic lab=l16_d}
 C {lab_pin.sym} 260 1470 2 0 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1440 2 0 {name=l151 sig_type=std_logic lab=vss}
@@ -489,7 +489,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1470 2 0 {name=l156 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 740 1470 2 0 {name=l156 sig_type=std_logic lab=dn_0}
 C {lab_pin.sym} 700 1440 0 0 {name=l157 sig_type=std_logic lab=l16_d}
 C {lab_pin.sym} 740 1410 2 0 {name=l158 sig_type=std_logic lab=ND_m}
 C {lab_pin.sym} 740 1440 2 0 {name=l159 sig_type=std_logic lab=vdd}
@@ -669,7 +669,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=up_c_0}
 C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 20 2190 2 0 {name=l218 sig_type=std_logic lab=NUC_m1}
 C {lab_pin.sym} 20 2160 2 0 {name=l219 sig_type=std_logic lab=vss}
@@ -705,7 +705,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=up_c_0}
 C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 740 2130 2 0 {name=l230 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vdd}
@@ -717,7 +717,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=up_c_0}
 C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=lt_1}
 C {lab_pin.sym} 980 2130 2 0 {name=l234 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vdd}
@@ -729,79 +729,223 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=up_c_0}
 C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst_b}
 C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNUM_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MIBU1_N
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2370 2 0 {name=l240 sig_type=std_logic lab=num}
-C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=l16_1}
-C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=NUM_m1}
+C {lab_pin.sym} 20 2370 2 0 {name=l240 sig_type=std_logic lab=up_1}
+C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=up_0}
+C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MNUM_NB
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MIBU1_P
 l=0.13u
-w=1u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2430 2 0 {name=l244 sig_type=std_logic lab=up_1}
+C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=up_0}
+C {lab_pin.sym} 260 2370 2 0 {name=l246 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=MIBU2_N
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2370 2 0 {name=l244 sig_type=std_logic lab=NUM_m1}
-C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2430 2 0 {name=l246 sig_type=std_logic lab=NUM_m2}
-C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=MNUM_NC
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2370 2 0 {name=l248 sig_type=std_logic lab=NUM_m2}
-C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2370 2 0 {name=l248 sig_type=std_logic lab=up}
+C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=up_1}
 C {lab_pin.sym} 500 2430 2 0 {name=l250 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=MNUM_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=MIBU2_P
 l=0.13u
-w=0.6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=num}
-C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=up}
+C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=up_1}
 C {lab_pin.sym} 740 2370 2 0 {name=l254 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=MNUM_PB
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2400 0 0 {name=MIBD1_N
 l=0.13u
 w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2370 2 0 {name=l256 sig_type=std_logic lab=dn_1}
+C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=dn_0}
+C {lab_pin.sym} 980 2430 2 0 {name=l258 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MIBD1_P
+l=0.13u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=num}
-C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MNUM_PC
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2430 2 0 {name=l260 sig_type=std_logic lab=num}
-C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2430 2 0 {name=l260 sig_type=std_logic lab=dn_1}
+C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=dn_0}
 C {lab_pin.sym} 1220 2370 2 0 {name=l262 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MIBD2_N
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2610 2 0 {name=l264 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=dn_1}
+C {lab_pin.sym} 20 2670 2 0 {name=l266 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2640 2 0 {name=l267 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2640 0 0 {name=MIBD2_P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2670 2 0 {name=l268 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 220 2640 0 0 {name=l269 sig_type=std_logic lab=dn_1}
+C {lab_pin.sym} 260 2610 2 0 {name=l270 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2640 2 0 {name=l271 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2640 0 0 {name=MIBC1_N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2610 2 0 {name=l272 sig_type=std_logic lab=up_c_b_1}
+C {lab_pin.sym} 460 2640 0 0 {name=l273 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 500 2670 2 0 {name=l274 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2640 2 0 {name=l275 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2640 0 0 {name=MIBC1_P
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2670 2 0 {name=l276 sig_type=std_logic lab=up_c_b_1}
+C {lab_pin.sym} 700 2640 0 0 {name=l277 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 740 2610 2 0 {name=l278 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2640 2 0 {name=l279 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MIBC2_N
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2610 2 0 {name=l280 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 940 2640 0 0 {name=l281 sig_type=std_logic lab=up_c_b_1}
+C {lab_pin.sym} 980 2670 2 0 {name=l282 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2640 2 0 {name=l283 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2640 0 0 {name=MIBC2_P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2670 2 0 {name=l284 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 1180 2640 0 0 {name=l285 sig_type=std_logic lab=up_c_b_1}
+C {lab_pin.sym} 1220 2610 2 0 {name=l286 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2640 2 0 {name=l287 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MNUM_NA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2850 2 0 {name=l288 sig_type=std_logic lab=num}
+C {lab_pin.sym} -20 2880 0 0 {name=l289 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 20 2910 2 0 {name=l290 sig_type=std_logic lab=NUM_m1}
+C {lab_pin.sym} 20 2880 2 0 {name=l291 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2880 0 0 {name=MNUM_NB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2850 2 0 {name=l292 sig_type=std_logic lab=NUM_m1}
+C {lab_pin.sym} 220 2880 0 0 {name=l293 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2910 2 0 {name=l294 sig_type=std_logic lab=NUM_m2}
+C {lab_pin.sym} 260 2880 2 0 {name=l295 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2880 0 0 {name=MNUM_NC
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2850 2 0 {name=l296 sig_type=std_logic lab=NUM_m2}
+C {lab_pin.sym} 460 2880 0 0 {name=l297 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2910 2 0 {name=l298 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2880 2 0 {name=l299 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2880 0 0 {name=MNUM_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2910 2 0 {name=l300 sig_type=std_logic lab=num}
+C {lab_pin.sym} 700 2880 0 0 {name=l301 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 740 2850 2 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2880 2 0 {name=l303 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2880 0 0 {name=MNUM_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2910 2 0 {name=l304 sig_type=std_logic lab=num}
+C {lab_pin.sym} 940 2880 0 0 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2850 2 0 {name=l306 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2880 2 0 {name=l307 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2880 0 0 {name=MNUM_PC
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2910 2 0 {name=l308 sig_type=std_logic lab=num}
+C {lab_pin.sym} 1180 2880 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2850 2 0 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2880 2 0 {name=l311 sig_type=std_logic lab=vdd}

@@ -484,7 +484,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1410 2 0 {name=l165 sig_type=std_logic lab=lin}
+C {lab_pin.sym} 740 1410 2 0 {name=l165 sig_type=std_logic lab=lin_0}
 C {lab_pin.sym} 700 1440 0 0 {name=l166 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 740 1470 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1440 2 0 {name=l168 sig_type=std_logic lab=vss}
@@ -496,7 +496,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1410 2 0 {name=l169 sig_type=std_logic lab=lin}
+C {lab_pin.sym} 980 1410 2 0 {name=l169 sig_type=std_logic lab=lin_0}
 C {lab_pin.sym} 940 1440 0 0 {name=l170 sig_type=std_logic lab=s0g}
 C {lab_pin.sym} 980 1470 2 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1440 2 0 {name=l172 sig_type=std_logic lab=vss}
@@ -520,7 +520,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1710 2 0 {name=l177 sig_type=std_logic lab=lin}
+C {lab_pin.sym} 20 1710 2 0 {name=l177 sig_type=std_logic lab=lin_0}
 C {lab_pin.sym} -20 1680 0 0 {name=l178 sig_type=std_logic lab=s0g}
 C {lab_pin.sym} 20 1650 2 0 {name=l179 sig_type=std_logic lab=NL_m}
 C {lab_pin.sym} 20 1680 2 0 {name=l180 sig_type=std_logic lab=vdd}
@@ -532,7 +532,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1650 2 0 {name=l181 sig_type=std_logic lab=tgt_pre}
+C {lab_pin.sym} 260 1650 2 0 {name=l181 sig_type=std_logic lab=tgt_0}
 C {lab_pin.sym} 220 1680 0 0 {name=l182 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 260 1710 2 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1680 2 0 {name=l184 sig_type=std_logic lab=vss}
@@ -544,7 +544,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1650 2 0 {name=l185 sig_type=std_logic lab=tgt_pre}
+C {lab_pin.sym} 500 1650 2 0 {name=l185 sig_type=std_logic lab=tgt_0}
 C {lab_pin.sym} 460 1680 0 0 {name=l186 sig_type=std_logic lab=stb}
 C {lab_pin.sym} 500 1710 2 0 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1680 2 0 {name=l188 sig_type=std_logic lab=vss}
@@ -568,107 +568,107 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1710 2 0 {name=l193 sig_type=std_logic lab=tgt_pre}
+C {lab_pin.sym} 980 1710 2 0 {name=l193 sig_type=std_logic lab=tgt_0}
 C {lab_pin.sym} 940 1680 0 0 {name=l194 sig_type=std_logic lab=stb}
 C {lab_pin.sym} 980 1650 2 0 {name=l195 sig_type=std_logic lab=NT_m}
 C {lab_pin.sym} 980 1680 2 0 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MNW_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MIBL1_N
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1650 2 0 {name=l197 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 1180 1680 0 0 {name=l198 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1220 1710 2 0 {name=l199 sig_type=std_logic lab=NW_m}
+C {lab_pin.sym} 1220 1650 2 0 {name=l197 sig_type=std_logic lab=lin_1}
+C {lab_pin.sym} 1180 1680 0 0 {name=l198 sig_type=std_logic lab=lin_0}
+C {lab_pin.sym} 1220 1710 2 0 {name=l199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1680 2 0 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=MNW_NB
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MIBL1_P
 l=0.13u
-w=0.3u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1950 2 0 {name=l201 sig_type=std_logic lab=lin_1}
+C {lab_pin.sym} -20 1920 0 0 {name=l202 sig_type=std_logic lab=lin_0}
+C {lab_pin.sym} 20 1890 2 0 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1920 2 0 {name=l204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1920 0 0 {name=MIBL2_N
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1890 2 0 {name=l201 sig_type=std_logic lab=NW_m}
-C {lab_pin.sym} -20 1920 0 0 {name=l202 sig_type=std_logic lab=run}
-C {lab_pin.sym} 20 1950 2 0 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1920 2 0 {name=l204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1920 0 0 {name=MNW_PA
+C {lab_pin.sym} 260 1890 2 0 {name=l205 sig_type=std_logic lab=lin}
+C {lab_pin.sym} 220 1920 0 0 {name=l206 sig_type=std_logic lab=lin_1}
+C {lab_pin.sym} 260 1950 2 0 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1920 2 0 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=MIBL2_P
 l=0.13u
-w=0.3u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1950 2 0 {name=l205 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 220 1920 0 0 {name=l206 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 260 1890 2 0 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 1920 2 0 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=MNW_PB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 1950 2 0 {name=l209 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 460 1920 0 0 {name=l210 sig_type=std_logic lab=run}
+C {lab_pin.sym} 500 1950 2 0 {name=l209 sig_type=std_logic lab=lin}
+C {lab_pin.sym} 460 1920 0 0 {name=l210 sig_type=std_logic lab=lin_1}
 C {lab_pin.sym} 500 1890 2 0 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1920 2 0 {name=l212 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=MNR1_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=MIBT1_N
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1890 2 0 {name=l213 sig_type=std_logic lab=run}
-C {lab_pin.sym} 700 1920 0 0 {name=l214 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 740 1890 2 0 {name=l213 sig_type=std_logic lab=tgt_pre_1}
+C {lab_pin.sym} 700 1920 0 0 {name=l214 sig_type=std_logic lab=tgt_0}
 C {lab_pin.sym} 740 1950 2 0 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1920 2 0 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1920 0 0 {name=MNR1_NB
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=MIBT1_P
 l=0.13u
-w=0.3u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1950 2 0 {name=l217 sig_type=std_logic lab=tgt_pre_1}
+C {lab_pin.sym} 940 1920 0 0 {name=l218 sig_type=std_logic lab=tgt_0}
+C {lab_pin.sym} 980 1890 2 0 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1920 2 0 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1920 0 0 {name=MIBT2_N
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1890 2 0 {name=l217 sig_type=std_logic lab=run}
-C {lab_pin.sym} 940 1920 0 0 {name=l218 sig_type=std_logic lab=done}
-C {lab_pin.sym} 980 1950 2 0 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1920 2 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MNR1_PA
+C {lab_pin.sym} 1220 1890 2 0 {name=l221 sig_type=std_logic lab=tgt_pre}
+C {lab_pin.sym} 1180 1920 0 0 {name=l222 sig_type=std_logic lab=tgt_pre_1}
+C {lab_pin.sym} 1220 1950 2 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1920 2 0 {name=l224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MIBT2_P
 l=0.13u
-w=0.6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1950 2 0 {name=l221 sig_type=std_logic lab=NR1_m}
-C {lab_pin.sym} 1180 1920 0 0 {name=l222 sig_type=std_logic lab=tend}
-C {lab_pin.sym} 1220 1890 2 0 {name=l223 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1920 2 0 {name=l224 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MNR1_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2190 2 0 {name=l225 sig_type=std_logic lab=run}
-C {lab_pin.sym} -20 2160 0 0 {name=l226 sig_type=std_logic lab=done}
-C {lab_pin.sym} 20 2130 2 0 {name=l227 sig_type=std_logic lab=NR1_m}
+C {lab_pin.sym} 20 2190 2 0 {name=l225 sig_type=std_logic lab=tgt_pre}
+C {lab_pin.sym} -20 2160 0 0 {name=l226 sig_type=std_logic lab=tgt_pre_1}
+C {lab_pin.sym} 20 2130 2 0 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 2 0 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2160 0 0 {name=MNR2_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2160 0 0 {name=MNW_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -676,11 +676,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2130 2 0 {name=l229 sig_type=std_logic lab=done}
-C {lab_pin.sym} 220 2160 0 0 {name=l230 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 260 2190 2 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2130 2 0 {name=l229 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 220 2160 0 0 {name=l230 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 260 2190 2 0 {name=l231 sig_type=std_logic lab=NW_m}
 C {lab_pin.sym} 260 2160 2 0 {name=l232 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2160 0 0 {name=MNR2_NB
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2160 0 0 {name=MNW_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -688,35 +688,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2130 2 0 {name=l233 sig_type=std_logic lab=done}
+C {lab_pin.sym} 500 2130 2 0 {name=l233 sig_type=std_logic lab=NW_m}
 C {lab_pin.sym} 460 2160 0 0 {name=l234 sig_type=std_logic lab=run}
 C {lab_pin.sym} 500 2190 2 0 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 2160 2 0 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=MNR2_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=MNW_PA
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2190 2 0 {name=l237 sig_type=std_logic lab=NR2_m}
-C {lab_pin.sym} 700 2160 0 0 {name=l238 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 740 2190 2 0 {name=l237 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 700 2160 0 0 {name=l238 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 740 2130 2 0 {name=l239 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2160 2 0 {name=l240 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=MNR2_PB
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=MNW_PB
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2190 2 0 {name=l241 sig_type=std_logic lab=done}
+C {lab_pin.sym} 980 2190 2 0 {name=l241 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 940 2160 0 0 {name=l242 sig_type=std_logic lab=run}
-C {lab_pin.sym} 980 2130 2 0 {name=l243 sig_type=std_logic lab=NR2_m}
+C {lab_pin.sym} 980 2130 2 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2160 2 0 {name=l244 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2160 0 0 {name=MIRUN_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2160 0 0 {name=MNR1_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -724,11 +724,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2130 2 0 {name=l245 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 1180 2160 0 0 {name=l246 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1220 2130 2 0 {name=l245 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1180 2160 0 0 {name=l246 sig_type=std_logic lab=tend}
 C {lab_pin.sym} 1220 2190 2 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2160 2 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MIRUN_P
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNR1_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2370 2 0 {name=l249 sig_type=std_logic lab=run}
+C {lab_pin.sym} -20 2400 0 0 {name=l250 sig_type=std_logic lab=done}
+C {lab_pin.sym} 20 2430 2 0 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2400 2 0 {name=l252 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MNR1_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -736,11 +748,95 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2430 2 0 {name=l249 sig_type=std_logic lab=idle}
-C {lab_pin.sym} -20 2400 0 0 {name=l250 sig_type=std_logic lab=run}
-C {lab_pin.sym} 20 2370 2 0 {name=l251 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2400 2 0 {name=l252 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MTI
+C {lab_pin.sym} 260 2430 2 0 {name=l253 sig_type=std_logic lab=NR1_m}
+C {lab_pin.sym} 220 2400 0 0 {name=l254 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 260 2370 2 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2400 2 0 {name=l256 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=MNR1_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2430 2 0 {name=l257 sig_type=std_logic lab=run}
+C {lab_pin.sym} 460 2400 0 0 {name=l258 sig_type=std_logic lab=done}
+C {lab_pin.sym} 500 2370 2 0 {name=l259 sig_type=std_logic lab=NR1_m}
+C {lab_pin.sym} 500 2400 2 0 {name=l260 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MNR2_NA
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2370 2 0 {name=l261 sig_type=std_logic lab=done}
+C {lab_pin.sym} 700 2400 0 0 {name=l262 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 740 2430 2 0 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2400 2 0 {name=l264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2400 0 0 {name=MNR2_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2370 2 0 {name=l265 sig_type=std_logic lab=done}
+C {lab_pin.sym} 940 2400 0 0 {name=l266 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 2430 2 0 {name=l267 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2400 2 0 {name=l268 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MNR2_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2430 2 0 {name=l269 sig_type=std_logic lab=NR2_m}
+C {lab_pin.sym} 1180 2400 0 0 {name=l270 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1220 2370 2 0 {name=l271 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2400 2 0 {name=l272 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MNR2_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2670 2 0 {name=l273 sig_type=std_logic lab=done}
+C {lab_pin.sym} -20 2640 0 0 {name=l274 sig_type=std_logic lab=run}
+C {lab_pin.sym} 20 2610 2 0 {name=l275 sig_type=std_logic lab=NR2_m}
+C {lab_pin.sym} 20 2640 2 0 {name=l276 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2640 0 0 {name=MIRUN_N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2610 2 0 {name=l277 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 220 2640 0 0 {name=l278 sig_type=std_logic lab=run}
+C {lab_pin.sym} 260 2670 2 0 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2640 2 0 {name=l280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2640 0 0 {name=MIRUN_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2670 2 0 {name=l281 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 460 2640 0 0 {name=l282 sig_type=std_logic lab=run}
+C {lab_pin.sym} 500 2610 2 0 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2640 2 0 {name=l284 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2640 0 0 {name=MTI
 l=6u
 w=1u
 ng=1
@@ -748,11 +844,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2430 2 0 {name=l253 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 220 2400 0 0 {name=l254 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 260 2370 2 0 {name=l255 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2400 2 0 {name=l256 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=MTR
+C {lab_pin.sym} 740 2670 2 0 {name=l285 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 700 2640 0 0 {name=l286 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 740 2610 2 0 {name=l287 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2640 2 0 {name=l288 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MTR
 l=0.13u
 w=0.3u
 ng=1
@@ -760,20 +856,20 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2370 2 0 {name=l257 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 460 2400 0 0 {name=l258 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 500 2430 2 0 {name=l259 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2400 2 0 {name=l260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 2400 0 0 {name=XCT
+C {lab_pin.sym} 980 2610 2 0 {name=l289 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 940 2640 0 0 {name=l290 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 980 2670 2 0 {name=l291 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2640 2 0 {name=l292 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 2640 0 0 {name=XCT
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 720 2370 2 0 {name=l261 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 720 2430 2 0 {name=l262 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2400 0 0 {name=MIT1_N
+C {lab_pin.sym} 1200 2610 2 0 {name=l293 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 1200 2670 2 0 {name=l294 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MIT1_N
 l=1u
 w=0.15u
 ng=1
@@ -781,11 +877,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2370 2 0 {name=l263 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 940 2400 0 0 {name=l264 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 980 2430 2 0 {name=l265 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2400 2 0 {name=l266 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MIT1_P
+C {lab_pin.sym} 20 2850 2 0 {name=l295 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} -20 2880 0 0 {name=l296 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 20 2910 2 0 {name=l297 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2880 2 0 {name=l298 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2880 0 0 {name=MIT1_P
 l=1u
 w=0.15u
 ng=1
@@ -793,11 +889,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2430 2 0 {name=l267 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 1180 2400 0 0 {name=l268 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 1220 2370 2 0 {name=l269 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2400 2 0 {name=l270 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MIT2_N
+C {lab_pin.sym} 260 2910 2 0 {name=l299 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} 220 2880 0 0 {name=l300 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 260 2850 2 0 {name=l301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2880 2 0 {name=l302 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2880 0 0 {name=MIT2_N
 l=0.13u
 w=0.3u
 ng=1
@@ -805,11 +901,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2610 2 0 {name=l271 sig_type=std_logic lab=tend}
-C {lab_pin.sym} -20 2640 0 0 {name=l272 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 20 2670 2 0 {name=l273 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2640 2 0 {name=l274 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2640 0 0 {name=MIT2_P
+C {lab_pin.sym} 500 2850 2 0 {name=l303 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 460 2880 0 0 {name=l304 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} 500 2910 2 0 {name=l305 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2880 2 0 {name=l306 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2880 0 0 {name=MIT2_P
 l=0.13u
 w=0.6u
 ng=1
@@ -817,143 +913,59 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2670 2 0 {name=l275 sig_type=std_logic lab=tend}
-C {lab_pin.sym} 220 2640 0 0 {name=l276 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 260 2610 2 0 {name=l277 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2640 2 0 {name=l278 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2640 0 0 {name=MID0_N
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2610 2 0 {name=l279 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 460 2640 0 0 {name=l280 sig_type=std_logic lab=run}
-C {lab_pin.sym} 500 2670 2 0 {name=l281 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2640 2 0 {name=l282 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2640 0 0 {name=MID0_P
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2670 2 0 {name=l283 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 700 2640 0 0 {name=l284 sig_type=std_logic lab=run}
-C {lab_pin.sym} 740 2610 2 0 {name=l285 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 2640 2 0 {name=l286 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MID1_N
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2610 2 0 {name=l287 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 940 2640 0 0 {name=l288 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 980 2670 2 0 {name=l289 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2640 2 0 {name=l290 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2640 0 0 {name=MID1_P
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2670 2 0 {name=l291 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 1180 2640 0 0 {name=l292 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 1220 2610 2 0 {name=l293 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2640 2 0 {name=l294 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MNSW_NA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2850 2 0 {name=l295 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} -20 2880 0 0 {name=l296 sig_type=std_logic lab=run}
-C {lab_pin.sym} 20 2910 2 0 {name=l297 sig_type=std_logic lab=NSW_m}
-C {lab_pin.sym} 20 2880 2 0 {name=l298 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2880 0 0 {name=MNSW_NB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2850 2 0 {name=l299 sig_type=std_logic lab=NSW_m}
-C {lab_pin.sym} 220 2880 0 0 {name=l300 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 260 2910 2 0 {name=l301 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 2880 2 0 {name=l302 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2880 0 0 {name=MNSW_PA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2910 2 0 {name=l303 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 460 2880 0 0 {name=l304 sig_type=std_logic lab=run}
-C {lab_pin.sym} 500 2850 2 0 {name=l305 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2880 2 0 {name=l306 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2880 0 0 {name=MNSW_PB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2910 2 0 {name=l307 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 700 2880 0 0 {name=l308 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 740 2910 2 0 {name=l307 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 700 2880 0 0 {name=l308 sig_type=std_logic lab=vt_b}
 C {lab_pin.sym} 740 2850 2 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 2880 2 0 {name=l310 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2880 0 0 {name=MISW_N
-l=0.13u
-w=0.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2880 0 0 {name=MID0_N
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2850 2 0 {name=l311 sig_type=std_logic lab=sw_on}
-C {lab_pin.sym} 940 2880 0 0 {name=l312 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 980 2850 2 0 {name=l311 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 940 2880 0 0 {name=l312 sig_type=std_logic lab=run}
 C {lab_pin.sym} 980 2910 2 0 {name=l313 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2880 2 0 {name=l314 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2880 0 0 {name=MISW_P
-l=0.13u
-w=0.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2880 0 0 {name=MID0_P
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2910 2 0 {name=l315 sig_type=std_logic lab=sw_on}
-C {lab_pin.sym} 1180 2880 0 0 {name=l316 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 1220 2910 2 0 {name=l315 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 1180 2880 0 0 {name=l316 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1220 2850 2 0 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2880 2 0 {name=l318 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MNK_NA
-l=0.13u
-w=0.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MID1_N
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3090 2 0 {name=l319 sig_type=std_logic lab=keep}
-C {lab_pin.sym} -20 3120 0 0 {name=l320 sig_type=std_logic lab=run}
+C {lab_pin.sym} 20 3090 2 0 {name=l319 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} -20 3120 0 0 {name=l320 sig_type=std_logic lab=rd0}
 C {lab_pin.sym} 20 3150 2 0 {name=l321 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3120 2 0 {name=l322 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 3120 0 0 {name=MNK_NB
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3120 0 0 {name=MID1_P
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 3150 2 0 {name=l323 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 220 3120 0 0 {name=l324 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 260 3090 2 0 {name=l325 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 3120 2 0 {name=l326 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3120 0 0 {name=MNSW_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -961,35 +973,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3090 2 0 {name=l323 sig_type=std_logic lab=keep}
-C {lab_pin.sym} 220 3120 0 0 {name=l324 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 260 3150 2 0 {name=l325 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 3120 2 0 {name=l326 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 3120 0 0 {name=MNK_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 3150 2 0 {name=l327 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 500 3090 2 0 {name=l327 sig_type=std_logic lab=sw_onb}
 C {lab_pin.sym} 460 3120 0 0 {name=l328 sig_type=std_logic lab=run}
-C {lab_pin.sym} 500 3090 2 0 {name=l329 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 3120 2 0 {name=l330 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3120 0 0 {name=MNK_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 3150 2 0 {name=l331 sig_type=std_logic lab=keep}
-C {lab_pin.sym} 700 3120 0 0 {name=l332 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 740 3090 2 0 {name=l333 sig_type=std_logic lab=NK_m}
-C {lab_pin.sym} 740 3120 2 0 {name=l334 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3120 0 0 {name=MIK_N
+C {lab_pin.sym} 500 3150 2 0 {name=l329 sig_type=std_logic lab=NSW_m}
+C {lab_pin.sym} 500 3120 2 0 {name=l330 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3120 0 0 {name=MNSW_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -997,19 +985,127 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 3090 2 0 {name=l335 sig_type=std_logic lab=keepb}
-C {lab_pin.sym} 940 3120 0 0 {name=l336 sig_type=std_logic lab=keep}
-C {lab_pin.sym} 980 3150 2 0 {name=l337 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 3120 2 0 {name=l338 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3120 0 0 {name=MIK_P
+C {lab_pin.sym} 740 3090 2 0 {name=l331 sig_type=std_logic lab=NSW_m}
+C {lab_pin.sym} 700 3120 0 0 {name=l332 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 740 3150 2 0 {name=l333 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 3120 2 0 {name=l334 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3120 0 0 {name=MNSW_PA
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 3150 2 0 {name=l339 sig_type=std_logic lab=keepb}
-C {lab_pin.sym} 1180 3120 0 0 {name=l340 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 980 3150 2 0 {name=l335 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 940 3120 0 0 {name=l336 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 3090 2 0 {name=l337 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 3120 2 0 {name=l338 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3120 0 0 {name=MNSW_PB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 3150 2 0 {name=l339 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 1180 3120 0 0 {name=l340 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 1220 3090 2 0 {name=l341 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 3120 2 0 {name=l342 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=MISW_N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3330 2 0 {name=l343 sig_type=std_logic lab=sw_on}
+C {lab_pin.sym} -20 3360 0 0 {name=l344 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 20 3390 2 0 {name=l345 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3360 2 0 {name=l346 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3360 0 0 {name=MISW_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 3390 2 0 {name=l347 sig_type=std_logic lab=sw_on}
+C {lab_pin.sym} 220 3360 0 0 {name=l348 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 260 3330 2 0 {name=l349 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 3360 2 0 {name=l350 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3360 0 0 {name=MNK_NA
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 3330 2 0 {name=l351 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 460 3360 0 0 {name=l352 sig_type=std_logic lab=run}
+C {lab_pin.sym} 500 3390 2 0 {name=l353 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 3360 2 0 {name=l354 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3360 0 0 {name=MNK_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 3330 2 0 {name=l355 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 700 3360 0 0 {name=l356 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 740 3390 2 0 {name=l357 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 3360 2 0 {name=l358 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3360 0 0 {name=MNK_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 3390 2 0 {name=l359 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 940 3360 0 0 {name=l360 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 3330 2 0 {name=l361 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 3360 2 0 {name=l362 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3360 0 0 {name=MNK_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 3390 2 0 {name=l363 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 1180 3360 0 0 {name=l364 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 1220 3330 2 0 {name=l365 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 1220 3360 2 0 {name=l366 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MIK_N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3570 2 0 {name=l367 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} -20 3600 0 0 {name=l368 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 20 3630 2 0 {name=l369 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3600 2 0 {name=l370 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3600 0 0 {name=MIK_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 3630 2 0 {name=l371 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} 220 3600 0 0 {name=l372 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 260 3570 2 0 {name=l373 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 3600 2 0 {name=l374 sig_type=std_logic lab=vdd}

@@ -413,7 +413,7 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     # ---- rows ------------------------------------------------------------------------
     skip = {m.name for m in macs}
     blk = rows.block(ly, name + "_rows", text, DLL, row_width=row_width, macros=MACROS, skip=skip,
-                     ext_terms=ext, pins=False)
+                     ext_terms=ext, pins=False, anchor=(crit_rank, CRIT_X))
     cell.insert(kdb.CellInstArray(blk.prim.cell.cell_index(), kdb.Trans()))
     # ---- supplies: straps down to the bottom; element rails and cap plates onto them ----
     ports = {}
@@ -469,6 +469,32 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     logic += blk.prim.cell.bbox()
     return P._prim(ly, cell, ports, dict(rows=blk.rows, rows_width=blk.width_um, rows_height=blk.height_um,
                                          logic_box=logic, array_top=array_top))
+
+
+# The timing-critical gates in one run of the first row, left to right, from CRIT_X on:
+# the detector's output buffers over the pump's input pins (x ~101-107), the detector's
+# latches and overlap chains, then the sequencer's launch and target gates over the replica
+# element's input (x ~143).  Netlist order had the detector split over two rows:
+# l16_1 48 fF against lt_1 9 fF, dn_0 58 fF, tgt_pre 16 fF against lin 2.6 fF.
+CRIT_GATES = ("XPD/IBC2 XPD/IBC1 XPD/NUC XPD/IBU2 XPD/IBU1 XPD/NU XPD/IBD2 XPD/IBD1 XPD/ND "
+              "XPD/IDL XPD/IDT XPD/Il16_dA XPD/Il16_dB XPD/Il16_dC XPD/Ilt_dA XPD/Ilt_dB XPD/Ilt_dC "
+              "XPD/NL1 XPD/NL2 XPD/NC1 XPD/NC2 XPD/It16cA XPD/It16cB XPD/IWB XPD/NT1 XPD/NT2 RLN RLP "
+              "XSEQ/IB1 XSEQ/IB2 XSEQ/IS1 XSEQ/TS1 XPD/NUM XSEQ/AS2 XSEQ/AS3 XSEQ/NT XSEQ/NL "
+              "XSEQ/IBT1 XSEQ/IBL1 XSEQ/IBT2 XSEQ/IBL2 XSEQ/NG0").split()
+# (the launch and target gates interleaved so each pair of wires has the same length; XPD/NUM
+# sits beside the splitter's TS1: the slotter pairs TS1's nMOS (gate vdd) with NUM's pMOS
+# (gate vdd), TS1's pMOS (gate vss) with AS2's tied-off leg, and l16_1's longer way there
+# matches lt_1's load)
+CRIT_X = 84.0            # um
+
+
+def crit_rank(dev_name: str) -> int | None:
+    """Rank of a flattened device (e.g. 'XPD/MMNU_PA') in CRIT_GATES, None if not critical."""
+    m = re.match(r"^(.*/)?M+(.+?)(_[NP][A-C]?[0-9]?)?$", dev_name)
+    if not m:
+        return None
+    gate = (m.group(1) or "") + m.group(2)
+    return CRIT_GATES.index(gate) if gate in CRIT_GATES else None
 
 
 def _children_names(cell) -> set:

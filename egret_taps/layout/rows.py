@@ -328,6 +328,26 @@ def make_slots(devs: list[Mos], wmax_n: float, wmax_p: float, vdd: str, vss: str
     return [sl for k, sl in enumerate(slots) if k not in drop]
 
 
+def anchor_slots(slots: list, rank, x_um: float) -> list:
+    """The slots holding a ranked device (rank(name) -> int | None) taken out, sorted by
+    rank and put back as one run where the other slots' running width first reaches x_um
+    (pure; slot widths must be set)."""
+    def key(sl):
+        ks = [k for k in (rank(pl.dev.name) for pl in (sl.p, sl.n) if pl) if k is not None]
+        return min(ks) if ks else None
+    group = sorted((sl for sl in slots if key(sl) is not None), key=key)
+    out, x, placed = [], 0, False
+    for sl in slots:
+        if key(sl) is not None:
+            continue
+        if not placed and x >= du(x_um):
+            out += group
+            placed = True
+        out.append(sl)
+        x += sl.width
+    return out if placed else out + group
+
+
 # ---------------------------------------------------------------------------
 # The block
 # ---------------------------------------------------------------------------
@@ -344,7 +364,8 @@ class Block:
 def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, row_width: float = 60.0,
           wmax_n: float = 1.0, wmax_p: float = 1.0, vdd: str = "vdd", vss: str = "vss",
           pin_side: dict | None = None, pins: bool = True, order=None, ext_terms=(),
-          macros=(), skip=(), per_row: bool = False, pack: bool = False) -> Block:
+          macros=(), skip=(), per_row: bool = False, pack: bool = False,
+          anchor: tuple | None = None) -> Block:
     """Place and route `top` of `netlist_text` as cell `name`.  Every MOS of the flattened
     schematic is drawn; anything else raises (macros are the caller's).  `pin_side` maps
     pin -> 'top' | 'bottom' (default top).  `order(devs) -> devs` may reorder the devices
@@ -357,7 +378,10 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
     (drawn elsewhere, joined through `ext_terms`).  `per_row` makes each row only as tall as
     its own tallest strips (default: all rows as tall as the block's tallest); `pack` sorts
     the slots by strip heights before they fill the rows (tall with tall, pMOS-only with
-    pMOS-only), at the cost of netlist locality."""
+    pMOS-only), at the cost of netlist locality.  `anchor` (rank(device name) -> int or
+    None, x_um): the devices with a rank form one run of slots, in rank order, in the first
+    row from about x_um on (the other slots fill the rows before and after it): a
+    timing-critical group kept together next to the macros it talks to."""
     ly, cell, new = P._get_or_make(layout, name)
     top_pins, devs, macs = flatten(netlist_text, top, macros)
     macs = [m for m in macs if m.name not in skip]
@@ -434,6 +458,8 @@ def block(layout: kdb.Layout | None, name: str, netlist_text: str, top: str, *, 
         def _h(pl, k):
             return probe(pl, k).bbox.height() if pl else 0
         slots = sorted(slots, key=lambda sl: (-_h(sl.p, "p"), -_h(sl.n, "n")))
+    if anchor is not None:
+        slots = anchor_slots(slots, *anchor)
     RW = du(row_width)
     rows: list[list[Slot]] = [[]]
     x = 0
