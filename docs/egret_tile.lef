@@ -123,148 +123,158 @@ MACRO egret_tile
       RECT 3.93 266.2 265.265 269.605 ;
       RECT 3.93 269.605 180.745 271.305 ;
     LAYER Metal2 ;
-      RECT 2.71 0 4.53 18.9 ;
-      RECT 4.53 5.1 13.2 9.1 ;
-      RECT 23 5.1 45.4 9.7 ;
-      RECT 55.2 5.1 100.6 9.7 ;
-      RECT 119.6 5.1 183.4 9.7 ;
-      RECT 193.2 5.1 257 9.7 ;
-      RECT 266.8 5.1 289.2 59.7 ;
-      RECT 13.8 9.7 151.8 202.3 ;
-      RECT 151.8 9.7 220.8 206.9 ;
-      RECT 220.8 9.7 266.8 215.59 ;
-      RECT 2.71 18.9 13.8 202.3 ;
-      RECT 266.8 59.7 284.6 147.7 ;
-      RECT 284.6 74.1 289.2 133.3 ;
-      RECT 266.8 147.7 289.2 215.59 ;
-      RECT 2.71 202.3 96.6 211.5 ;
-      RECT 96.6 202.3 142 216.465 ;
-      RECT 151.8 206.9 211 215.59 ;
-      RECT 2.71 211.5 86.8 221.3 ;
-      RECT 151.8 215.59 289.2 216.465 ;
-      RECT 96.6 216.465 289.2 231.44 ;
-      RECT 2.71 221.3 96.6 231.44 ;
-      RECT 2.71 231.44 22.095 239.7 ;
-      RECT 32.2 231.44 289.2 239.7 ;
-      RECT 2.71 239.7 289.2 239.705 ;
-      RECT 2.71 239.705 77.6 248.9 ;
-      RECT 87.4 239.705 289.2 248.9 ;
-      RECT 2.71 248.9 289.2 257.5 ;
-      RECT 2.71 257.5 284.6 262.1 ;
-      RECT 2.71 262.1 4.53 270.305 ;
-      RECT 4.53 262.1 13.2 266.7 ;
-      RECT 23 262.1 45.4 266.7 ;
-      RECT 55.2 262.1 284.6 266.7 ;
+      RECT 2.71 0 4.53 9.7 ;
+      RECT 4.53 5.1 215.6 9.7 ;
+      RECT 225.4 5.1 270.8 9.7 ;
+      RECT 2.71 9.7 82.8 41.3 ;
+      RECT 82.8 9.7 289.2 51.1 ;
+      RECT 2.71 41.3 73 51.1 ;
+      RECT 2.71 51.1 289.2 114.9 ;
+      RECT 2.71 114.9 4.53 129.3 ;
+      RECT 13.8 114.9 289.2 119.5 ;
+      RECT 18.4 119.5 289.2 129.3 ;
+      RECT 2.71 129.3 289.2 137.9 ;
+      RECT 2.71 137.9 82.8 147.1 ;
+      RECT 82.8 137.9 128.2 147.7 ;
+      RECT 138 137.9 289.2 266.7 ;
+      RECT 2.71 147.1 73 156.9 ;
+      RECT 82.8 147.7 138 220.7 ;
+      RECT 2.71 156.9 46 179.3 ;
+      RECT 46 156.9 82.8 189.1 ;
+      RECT 2.71 179.3 34.315 189.1 ;
+      RECT 2.71 189.1 82.8 220.7 ;
+      RECT 2.71 220.7 86.8 228.89 ;
+      RECT 96.6 220.7 138 252.9 ;
+      RECT 2.71 228.89 96.6 252.9 ;
+      RECT 2.71 252.9 22.4 262.7 ;
+      RECT 32.2 252.9 133.4 262.1 ;
+      RECT 133.4 252.9 138 266.7 ;
+      RECT 32.2 262.1 36.2 266.7 ;
+      RECT 46 262.1 100.6 266.7 ;
+      RECT 115 262.1 123.6 266.7 ;
+      RECT 2.71 262.7 4.53 270.305 ;
+      RECT 4.53 262.7 32.2 266.7 ;
       RECT 181.745 266.7 265.265 269.12 ;
       RECT 3.31 270.305 3.93 271.305 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
-      RECT 18.9 4.6 73.5 9.2 ;
-      RECT 83.3 4.6 248.9 8.6 ;
-      RECT 248.9 4.6 252.9 9.2 ;
-      RECT 262.7 4.6 285.1 9.2 ;
-      RECT 83.3 8.6 239.1 18.4 ;
-      RECT 5.1 9.2 83.3 18.4 ;
-      RECT 248.9 9.2 289.7 46 ;
-      RECT 5.1 18.4 189.1 31.6 ;
-      RECT 189.1 18.4 248.9 41.4 ;
-      RECT 5.1 31.6 179.3 36.2 ;
-      RECT 9.7 36.2 179.3 41.4 ;
-      RECT 9.7 41.4 248.9 46 ;
-      RECT 5.1 46 281.1 54.6 ;
-      RECT 281.1 46 289.7 96 ;
-      RECT 5.1 54.6 243.7 64.4 ;
-      RECT 253.5 54.6 271.3 64.4 ;
-      RECT 5.1 64.4 281.1 96 ;
-      RECT 9.7 96 235.1 100.6 ;
-      RECT 235.1 96 289.7 151.8 ;
-      RECT 9.7 100.6 165.5 110.4 ;
-      RECT 175.3 100.6 235.1 142 ;
-      RECT 5.1 110.4 175.3 142 ;
-      RECT 5.1 142 225.3 151.8 ;
-      RECT 5.1 151.8 289.7 156.545 ;
+      RECT 5.1 4.6 13.7 9.2 ;
+      RECT 23.5 4.6 45.9 9.2 ;
+      RECT 60.3 4.6 87.3 9.2 ;
+      RECT 97.1 4.6 119.5 9.2 ;
+      RECT 129.3 4.6 147.1 9.2 ;
+      RECT 156.9 4.6 174.7 9.2 ;
+      RECT 184.5 4.6 220.7 9.2 ;
+      RECT 230.5 4.6 248.3 9.2 ;
+      RECT 258.1 4.6 280.5 9.2 ;
+      RECT 5.1 9.2 50.5 13.8 ;
+      RECT 60.3 9.2 235.1 13.8 ;
+      RECT 235.1 9.2 289.7 55.2 ;
+      RECT 5.1 13.8 235.1 22.4 ;
+      RECT 5.1 22.4 225.3 32.2 ;
+      RECT 5.1 32.2 235.1 40.8 ;
+      RECT 9.7 40.8 235.1 55.2 ;
+      RECT 5.1 55.2 289.7 68.4 ;
+      RECT 5.1 68.4 96.5 78.2 ;
+      RECT 106.3 68.4 285.1 78.2 ;
+      RECT 5.1 78.2 289.7 96 ;
+      RECT 5.1 96 285.1 109.8 ;
+      RECT 5.1 109.8 128.7 119.6 ;
+      RECT 138.5 109.8 285.1 156.545 ;
+      RECT 285.1 110.4 289.7 132.8 ;
+      RECT 5.1 119.6 138.5 156.545 ;
+      RECT 285.1 142.6 289.7 252.4 ;
       RECT 2.86 154.295 5.1 154.495 ;
-      RECT 5.1 156.545 22.9 165.6 ;
-      RECT 41.9 156.545 289.7 165 ;
-      RECT 41.9 165 137.9 174.8 ;
-      RECT 147.7 165 239.7 206.4 ;
-      RECT 239.7 165 262.7 264.15 ;
-      RECT 262.7 165 285.1 266.2 ;
-      RECT 285.1 165 289.7 215.6 ;
-      RECT 5.1 165.6 41.9 174.8 ;
-      RECT 5.1 174.8 129.3 188.475 ;
-      RECT 129.3 174.8 147.7 206.4 ;
+      RECT 5.1 156.545 18.3 165.6 ;
+      RECT 32.7 156.545 285.1 165.6 ;
+      RECT 5.1 165.6 285.1 192.6 ;
       RECT 2.91 184.81 5.1 185.53 ;
-      RECT 5.1 188.475 119.5 197.8 ;
-      RECT 5.1 197.8 129.3 206.4 ;
-      RECT 5.1 206.4 55.7 215.6 ;
-      RECT 55.7 206.4 229.9 215.66 ;
-      RECT 5.1 215.6 45.9 224.47 ;
-      RECT 55.7 215.66 239.7 224.47 ;
-      RECT 3.93 224.47 239.7 225.67 ;
-      RECT 285.1 225.4 289.7 234 ;
-      RECT 2.71 225.67 239.7 226.27 ;
-      RECT 2.86 226.27 239.7 227.175 ;
-      RECT 4.08 227.175 239.7 227.585 ;
-      RECT 5.39 227.585 239.7 239.2 ;
-      RECT 5.1 239.2 239.7 257 ;
-      RECT 285.1 243.8 289.7 247.8 ;
-      RECT 9.7 257 181.895 261.6 ;
-      RECT 181.895 257 239.7 264.15 ;
-      RECT 285.1 257.6 289.7 261.6 ;
-      RECT 9.7 261.6 32.1 266.2 ;
-      RECT 46.5 261.6 170.1 266.2 ;
-      RECT 181.895 264.15 183.845 264.31 ;
-      RECT 183.645 264.31 183.845 269.38 ;
+      RECT 5.1 192.6 32.1 202.4 ;
+      RECT 41.9 192.6 262.7 197.2 ;
+      RECT 262.7 192.6 281.1 220.2 ;
+      RECT 281.1 192.6 285.1 262.2 ;
+      RECT 51.1 197.2 262.7 201.8 ;
+      RECT 55.7 201.8 262.7 206.4 ;
+      RECT 5.1 202.4 41.3 207 ;
+      RECT 55.7 206.4 197.7 211.6 ;
+      RECT 207.5 206.4 252.9 215.66 ;
+      RECT 5.1 207 45.9 211.6 ;
+      RECT 5.1 211.6 14.3 215.6 ;
+      RECT 14.3 211.6 197.7 215.66 ;
+      RECT 14.3 215.66 262.7 220.2 ;
+      RECT 14.3 220.2 271.3 224.47 ;
+      RECT 3.93 224.47 271.3 225.67 ;
+      RECT 2.71 225.67 271.3 226.27 ;
+      RECT 2.86 226.27 271.3 227.175 ;
+      RECT 4.08 227.175 271.3 227.585 ;
+      RECT 5.39 227.585 271.3 230 ;
+      RECT 5.39 230 281.1 235.44 ;
+      RECT 5.8 235.44 165.5 235.85 ;
+      RECT 179.9 235.44 281.1 243.8 ;
+      RECT 6.62 235.85 165.5 236.26 ;
+      RECT 7.03 236.26 165.5 236.67 ;
+      RECT 8.985 236.67 165.5 237.08 ;
+      RECT 9.7 237.08 165.5 243.8 ;
+      RECT 9.7 243.8 281.1 248.4 ;
+      RECT 5.1 248.4 55.7 261.6 ;
+      RECT 55.7 248.4 262.7 264.15 ;
+      RECT 262.7 248.4 281.1 266.2 ;
+      RECT 9.7 261.6 18.3 266.2 ;
+      RECT 28.1 261.6 45.9 266.2 ;
+      RECT 281.1 262.2 289.7 266.2 ;
+      RECT 55.7 264.15 183.645 266.2 ;
+      RECT 183.645 264.15 183.845 269.38 ;
     LAYER Metal4 ;
       RECT 202.945 0 203.975 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
       RECT 202.745 1 204.175 9.7 ;
       RECT 213.815 1 214.015 9.7 ;
       RECT 240.875 1 241.075 5.1 ;
-      RECT 4.6 5.1 77.6 9.7 ;
-      RECT 92 5.1 202.745 9.7 ;
+      RECT 4.6 5.1 91.4 9.7 ;
+      RECT 105.8 5.1 202.745 9.7 ;
       RECT 214.015 5.1 224.8 9.7 ;
-      RECT 234.6 5.1 289.2 13.7 ;
-      RECT 4.6 9.7 234.6 13.7 ;
-      RECT 4.6 13.7 284.6 23.5 ;
-      RECT 4.6 23.5 289.2 36.7 ;
-      RECT 4.6 36.7 155.8 46.5 ;
-      RECT 165.6 36.7 289.2 119.5 ;
-      RECT 4.6 46.5 165.6 119.5 ;
-      RECT 4.6 119.5 123.6 124.1 ;
-      RECT 133.4 119.5 289.2 128.7 ;
-      RECT 9.2 124.1 123.6 129.3 ;
-      RECT 133.4 128.7 204.175 133.9 ;
-      RECT 213.815 128.7 289.2 147.1 ;
-      RECT 9.2 129.3 133.4 133.9 ;
-      RECT 4.6 133.9 204.175 138.5 ;
-      RECT 4.6 138.5 213.815 147.1 ;
-      RECT 6.38 147.1 289.2 156.3 ;
-      RECT 6.38 156.3 6.58 166.1 ;
-      RECT 14.94 156.3 289.2 166.1 ;
-      RECT 6.38 166.1 289.2 174.7 ;
-      RECT 6.38 174.7 78.2 183.9 ;
-      RECT 78.2 174.7 137.4 184.5 ;
-      RECT 146.27 174.7 284.6 184.5 ;
-      RECT 6.38 183.9 68.4 185.07 ;
-      RECT 78.2 184.5 289.2 193.7 ;
-      RECT 2.65 185.07 68.4 185.27 ;
-      RECT 4.6 185.27 9.2 193.1 ;
-      RECT 9.2 185.27 68.4 193.7 ;
-      RECT 9.2 193.7 289.2 202.3 ;
-      RECT 9.2 202.3 19.395 212.1 ;
-      RECT 27.6 202.3 289.2 212.1 ;
-      RECT 4.6 202.9 9.2 212.1 ;
-      RECT 4.6 212.1 289.2 239.1 ;
-      RECT 4.6 239.1 181.895 262.1 ;
-      RECT 181.895 239.1 262.2 262.51 ;
-      RECT 262.2 239.1 284.6 266.7 ;
-      RECT 284.6 248.9 289.2 262.1 ;
-      RECT 4.6 262.1 31.6 266.7 ;
-      RECT 41.4 262.1 68.4 266.7 ;
-      RECT 82.8 262.1 169.6 266.7 ;
-      RECT 181.895 262.51 183.645 264.1 ;
+      RECT 234.6 5.1 289.2 41.9 ;
+      RECT 4.6 9.7 96 14.3 ;
+      RECT 105.8 9.7 234.6 41.9 ;
+      RECT 4.6 14.3 82.8 32.1 ;
+      RECT 82.8 14.3 105.8 41.9 ;
+      RECT 4.6 32.1 73 41.9 ;
+      RECT 4.6 41.9 289.2 82.7 ;
+      RECT 9.2 82.7 213.815 92.5 ;
+      RECT 213.815 82.7 289.2 91.9 ;
+      RECT 213.815 91.9 284.6 101.7 ;
+      RECT 4.6 92.5 213.815 128.7 ;
+      RECT 213.815 101.7 289.2 156.3 ;
+      RECT 4.6 128.7 204.175 137.9 ;
+      RECT 13.8 137.9 204.175 138.5 ;
+      RECT 13.8 138.5 213.815 147.7 ;
+      RECT 9.2 147.7 213.815 151.345 ;
+      RECT 6.38 151.345 213.815 156.3 ;
+      RECT 6.38 156.3 137.4 166.1 ;
+      RECT 146.27 156.3 289.2 162.86 ;
+      RECT 146.27 162.86 206.635 172.065 ;
+      RECT 218.325 162.86 289.2 170.1 ;
+      RECT 6.38 166.1 146.27 170.1 ;
+      RECT 6.38 170.1 105.295 179.3 ;
+      RECT 105.295 170.1 137.4 179.9 ;
+      RECT 218.325 170.1 284.6 179.9 ;
+      RECT 146.27 172.065 218.325 179.9 ;
+      RECT 6.38 179.3 92.785 186.47 ;
+      RECT 105.295 179.9 289.2 189.1 ;
+      RECT 2.65 185.07 6.38 185.27 ;
+      RECT 9.2 186.47 92.785 189.1 ;
+      RECT 9.2 189.1 289.2 198.3 ;
+      RECT 4.6 198.3 289.2 225.3 ;
+      RECT 4.6 225.3 178.8 235.1 ;
+      RECT 186.885 225.3 289.2 234.5 ;
+      RECT 186.885 234.5 284.6 244.3 ;
+      RECT 4.6 235.1 186.885 244.3 ;
+      RECT 4.6 244.3 156.4 262.1 ;
+      RECT 156.4 244.3 262.2 262.51 ;
+      RECT 262.2 244.3 289.2 266.7 ;
+      RECT 4.6 262.1 68.4 266.7 ;
+      RECT 78.2 262.1 146.6 266.7 ;
+      RECT 156.4 262.51 183.645 266.7 ;
       RECT 183.645 262.51 183.845 269.17 ;
     LAYER Metal5 ;
       RECT 6.15 0 293.35 71.2 ;
@@ -305,19 +315,19 @@ MACRO egret_tile
       RECT 1.15 246.35 80.945 246.55 ;
       RECT 181.43 246.35 260.855 247.78 ;
       RECT 0 246.55 80.945 247.58 ;
-      RECT 1.15 247.58 42.925 250.24 ;
-      RECT 42.925 247.58 81.765 251.27 ;
+      RECT 1.15 247.58 40.875 250.24 ;
+      RECT 40.875 247.58 81.765 251.27 ;
       RECT 0 247.78 1.15 248.81 ;
       RECT 181.43 247.78 183.895 251.47 ;
       RECT 200.13 247.78 260.855 248.81 ;
       RECT 200.13 248.81 292.35 249.01 ;
       RECT 0 249.01 1.15 250.04 ;
       RECT 204.795 249.01 257.525 250.24 ;
-      RECT 81.765 250.04 171.555 251.27 ;
+      RECT 81.765 250.04 171.145 251.27 ;
       RECT 206.96 250.24 257.525 251.47 ;
-      RECT 42.925 251.27 181.43 251.47 ;
+      RECT 40.875 251.27 181.43 251.47 ;
       RECT 211.715 251.47 257.525 259.88 ;
-      RECT 137.225 259.88 260.775 260.08 ;
+      RECT 136.815 259.88 260.775 260.08 ;
     LAYER TopMetal1 ;
       RECT 7.1 0.95 292.4 70.25 ;
       RECT 7.1 70.25 220.4 142.25 ;

@@ -35,6 +35,8 @@ takes about 6 min on 4 cores.
 | layout of every cell and the tile | `egret_taps/layout/` | `docs/layout.md` |
 | extraction | `egret_taps/pex.py` | `docs/pex.md` |
 | hand analysis | `egret_taps/analysis/` | `docs/analysis.md` |
+| tile (line + multiplexer + driver + DLL) | `xschem/egret_tile.sch` (from `egret_taps/tile_cells.py`) | `docs/layout.md` |
+| hand-over views: LEF abstract, datasheet, Verilog model | `make views` -> `docs/egret_tile.lef`; `make datasheet` -> `docs/datasheet.md`; `verilog/` | `docs/verilog.md` |
 
 ## Requirements
 Tools on PATH: `ngspice` (with the kit's OSDI PSP models), `xschem`, `klayout`. The kit
