@@ -106,30 +106,72 @@ disagree most.
 ## Post-layout: the DLL extracted too (issue 7, open)
 
 `pex.extract("egret_dll", lumped)` (kit LVS devices, the hold array as one cap_cmim with
-m = 7, 1731 parasitic capacitors) in the same lock bench (`stage="post_layout"`,
-`build/dll/dll_lock_post_layout_short.json`, 15 min of CPU per corner):
+m = 7, ~1900 parasitic capacitors) in the same lock bench (`stage="post_layout"`; in the
+flow: `egret_taps.benches.pex_dll`, 15-20 min of CPU per corner). The tile's routes are not
+in this deck (see "the tile's taps" below).
+
+**First layout** (detector in netlist order, split over two rows; no output buffers):
 
 | | typical | slow-cold | fast-hot |
 |---|---|---|---|
-| settles (loop stable, no limit cycle) | yes | yes | yes |
 | static total error t16 - t0 - 2.0 ns (ps) | +86 | -90 | +131 |
-| detector error t16 - target at the settled point (ps) | -93 | -345 | -46 |
 | target late against tap0 + 2.0 ns (ps) | +179 | +254 | +178 |
 
-**The lock row fails after extraction** (window +-31 ps). Two layout causes, both visible in
-the extracted net capacitances:
-* the target path is not matched to the launch path: `tgt_pre` carries 20 fF of wiring (the
-  replica XR sits among the macros, far from the sequencer's NOR2 that drives it) against
-  2.5 fF on `lin`, and `tgt` 8 fF; so the target arrives 180-250 ps late;
-* the detector's outputs run to the pump on long wires driven by small NOR2 gates (`up`
-  23 fF, `dn` 28 fF, `up_c_b` 24 fF): the up/dn pulses are distorted differently, which
-  shows as the large detector offset (-345 ps at slow-cold).
-Next: place the replica next to the sequencer's launch/target gates with the same route
-length as the tile's `lin` to the line (or drive both through equal buffered routes), put
-the pump's first driver stages next to the detector, then re-run this bench and re-trim
-the overlap chain against the post-layout figure.
+**Changes made** (both kept; pre-layout lock +10 / -2 / -2 ps, 0.19 / 0.30 / 0.17 us):
+* launch `lin` and target `tgt_pre` leave the sequencer through equal buffer pairs
+  (`OUT_BUF`), and so do the detector's `up`, `dn`, `up_c_b`;
+* the timing-critical gates (detector, phase splitter, launch/target gates, the tap-load
+  pair) are placed as one run in the first row beside the pump's inputs and the replica
+  (`layout/dll.py` `CRIT_GATES`, `rows.block(anchor=...)`, tests/test_dll_layout.py).
+  Extracted: `l16_1` 48 -> 18 fF, `dn_0` 58 -> 4 fF, `up`/`dn`/`up_c_b` 41-51 -> 12-14 fF,
+  `tgt_pre` 16 -> 15 fF (behind a 2/4 um buffer now).
+
+**Still failing** after these: the loop settles (no limit cycle) but off the window,
+**+204 / +328 / +137 ps** at typical / slow-cold / fast-hot. Where the error comes from
+(one comparison at a forced vctrl = 0.72 V, typical, edges after the launch in ps,
+`build/runs/diag`):
+
+| edge | schematic DLL | extracted DLL |
+|---|---|---|
+| target (tgt) | 2085 | 2157 |
+| tap16 | 2088 | 2151 |
+| tgt -> lt (latch set) / tap16 -> l16 | 176 / 191 | 423 / 395 |
+| lt -> lt_1 / l16 -> l16_1 | 79 / 78 | 253 / 195 |
+| overlap chain lt_1 -> lt_d / l16_1 -> l16_d | 180 / 170 | 584 / 485 |
+| up / dn pulse at the pump's switch gates | 134 / 175 | 718 / 392 |
+| net charge into vctrl per comparison | +20 fC | +239 fC |
+
+So the detector's own paths are 2-3x slower once wired (the latch NOR2s are 0.3/0.6 um and
+the overlap inverters 0.2/0.3 um, against 2-18 fF of wire per net), and the two sides are
+no longer equal: the target side is ~90 ps slower through the latch and ~100 ps through the
+overlap chain, which the up pulse pays twice (up - dn = 283 ps at equal inputs).
+
+Tried, with the extracted netlist edited (build/runs/sweep) and, for the last one, laid out:
+| change | typical | slow-cold | fast-hot |
+|---|---|---|---|
+| latch NOR2s and IDL/IDT x2 (x3) | +173 (+173) | +246 (+224) | +150 |
+| overlap inverters x4 / x8, IDL/IDT x2 | +151 / +140 | +210 / +153 | +124 / +117 |
+| tap16 and target paths interleaved gate by gate, latches 0.6/1.2, chain 0.8/1.2 (laid out) | +155 | +15 | +277 |
+
+None passes at all three corners, and the last moved the pre-layout figure to +9 / -20 /
++34 ps (fast-hot outside the window), so the committed design is the one with the buffers
+and the first placement. **The lock row fails after extraction.** Next:
+* a detector-only bench on the extracted DLL (tap16 and target as ideal edges with a swept
+  skew, charge per comparison): the zero-charge skew is the offset, in two minutes per
+  corner instead of a 20-minute loop; size and place against it;
+* make the two sides of the detector one mirrored cell (the same gates on both sides of a
+  symmetry axis, the overlap chains as one block), so the wiring is equal by construction,
+  not by ordering in a row;
+* re-trim `T_OV_L_UP` on the post-layout figure, and check the pre-layout one stays inside.
+
+**The tile's taps** (extraction of the whole tile, lumped): after the floorplan change
+(line over the multiplexer) tap0..tap15 carry 8.8-12.0 fF, tap16 23.1 fF (its run to the
+DLL's detector) and `lin` 6.1 fF; the benches allow 2 fF of wiring per tap (`CWIRE`). The
+line's DNL/INL and the DLL lock should be re-run with each tap's tile capacitance in place
+of `CWIRE` (tap16's extra ~13 fF slows the last element; its share of the DNL is not yet
+simulated).
 
 ## Open for the next issues
-* The post-layout failure above (issue 7).
+* The post-layout failure above (issue 7), and the tile's tap loads in the line benches.
 * The static error depends on the trim of the overlap chain (a few ps per 0.01 um); its
   spread over the sign-off corners and mismatch is not yet simulated.
