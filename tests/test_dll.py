@@ -204,3 +204,15 @@ def test_average_power_in_the_stated_duty_cycle(droop):
               f"(one burst per {dll_droop.T_REPEAT * 1e3:g} ms)")
         assert 0 < d["p_hold_nw"] < d["p_cal_uw"] * 1e3
         assert d["p_avg_uw"] < 20.0     # microwatt level, as the brief asks of the calibrate/hold scheme
+
+
+def test_offset_bench_interpolates_zero_charge():
+    """benches.dll_offset: the static error predicted where the pumped charge changes sign."""
+    from egret_taps.benches import dll_offset
+    pts = [dict(err_total_ps=-100.0, skew_ps=-90.0, charge_fc=300.0),
+           dict(err_total_ps=100.0, skew_ps=110.0, charge_fc=-100.0),
+           dict(err_total_ps=300.0, skew_ps=310.0, charge_fc=-500.0)]
+    z = dll_offset.zero_charge(pts)
+    assert z["err_total_ps"] == pytest.approx(50.0)
+    assert z["skew_ps"] == pytest.approx(60.0)
+    assert dll_offset.zero_charge([p for p in pts if p["charge_fc"] < 0]) is None
