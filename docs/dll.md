@@ -156,9 +156,10 @@ Tried, with the extracted netlist edited (build/runs/sweep) and, for the last on
 None passes at all three corners, and the last moved the pre-layout figure to +9 / -20 /
 +34 ps (fast-hot outside the window), so the committed design is the one with the buffers
 and the first placement. **The lock row fails after extraction.** Next:
-* a detector-only bench on the extracted DLL (tap16 and target as ideal edges with a swept
-  skew, charge per comparison): the zero-charge skew is the offset, in two minutes per
-  corner instead of a 20-minute loop; size and place against it;
+* size and place the detector against `egret_taps.benches.dll_offset` (vctrl held at a few
+  voltages, the charge per comparison interpolated to zero: the loop's static error in a
+  few minutes per corner instead of a 6-20 min lock run; at typical pre-layout it predicts
+  +18.8 ps from 0.70/0.72/0.74 V against +10.2 ps from the loop);
 * make the two sides of the detector one mirrored cell (the same gates on both sides of a
   symmetry axis, the overlap chains as one block), so the wiring is equal by construction,
   not by ordering in a row;
