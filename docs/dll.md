@@ -176,3 +176,8 @@ simulated).
 * The post-layout failure above (issue 7), and the tile's tap loads in the line benches.
 * The static error depends on the trim of the overlap chain (a few ps per 0.01 um); its
   spread over the sign-off corners and mismatch is not yet simulated.
+* Hold power at typical: the flow run of this stop (`flow --set short`, with the output
+  buffers) gives P_hold 2.65 uW and P_avg 4.43 uW at typical (slow-cold 1.1 nW, fast-hot
+  1.12 uW), against 25.6 nW / 1.64 uW at typical at the previous stop. A hold deck run to
+  10 us shows the DLL supply carrying 1.9 uA with the reference stopped and no node of a
+  gate input at mid-rail; the path is not yet found (the row, P_avg < 20 uW, still passes).
