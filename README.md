@@ -19,12 +19,15 @@ dependencies from `pyproject.toml` on first use. `make help` lists the other tar
 
 ## Run time
 `make test` on a clean clone (`.ci/run`, tools pinned to 2 cores with `taskset -c 0,1`):
-45 min wall time (195 passed), including creating `.venv`. The slowest part is the DLL's cold-start lock at three
-corners plus the reversed-pump fault (four transistor-level decks of line + DLL, the longest
-0.5 us of simulated time at slow-cold), 13 min.
+50 min wall time (238 passed), including creating `.venv` (measured 2026-12-16, with other
+jobs on the remaining cores). The slowest part is the DLL's cold-start lock at three
+corners plus the reversed-pump fault (four transistor-level decks of line + DLL), 12 min.
+The post-layout DLL lock (`benches/pex_dll.py`, 15-20 min of CPU per corner) runs in the
+flow (`make tile`, `make signoff`), not in `make test`.
 `make signoff` (full PVT, Monte Carlo at the extreme corners, DRC/LVS/PEX of every cell) has
 not been timed end to end on this machine; its layout part (`egret_taps.layout.signoff`)
-takes about 6 min on 4 cores.
+takes about 6 min on 4 cores, and `flow --set short` (every bench at the three corners,
+pre- and post-layout) about 75 min on 6 cores.
 
 ## What is where (design notes)
 | block | schematic | notes |
