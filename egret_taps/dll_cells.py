@@ -390,76 +390,78 @@ def aoi22(c: Cell, name, a1, a2, b1, b2, y, wn=0.6, wp=1.2, vdd="vdd", vss="vss"
 
 
 def _pd():
-    """Windowed single-edge phase detector, rising edges only, two set/reset latches.
-      L16: set by tap16 high, cleared by wrst      LT: set by the target high, cleared by wrst
-      up = L16 AND NOT LT_d     dn = LT AND NOT L16_d     (_d: the latch output 2 inverters later)
-    Line too fast (tap16 first): up lasts from tap16 to the target (+ t_ov), no dn.
-    Line too slow: dn from the target to tap16 (+ t_ov); no tap16 edge in the window: dn until
-    wrst (reads as too slow). Near lock both pulse for t_ov (the inverter pair), so the pump
-    always switches fully and the detector has no dead zone. wrst holds both latches clear
-    outside the window (see egret_dll_seq).
-    Coarse output (the large pump, acquisition from the cold start): one more latch set by
-    tap16 delayed by T_C (two inverters, ~0.1 ns):
-      up_c_b = NOT(L16C AND NOT LT), active low: tap16 earlier than the target by more than
-               T_C, for the excess
+    """Bang-bang phase detector on rising edges: a symmetric arbiter decides which of tap16
+    and the target came first, and the fine pump acts for one fixed pulse (PLS, a reference
+    half period from the sequencer) in the direction of that decision.
+      arbiter  o16 = NAND3(l16, wrst_b, ot),  ot = NAND3(lt, wrst_b, o16)   (a mutex: the
+               first request pulls its output low and holds the other high; wrst clears it)
+      up = NOR(o16, pls_b): tap16 first, line too fast;  dn = NOR(ot, pls_b): target first
+               (also when no tap16 edge comes in the window: line too slow)
+    Why bang-bang: the static error of a loop with a linear (pulse-width) detector is half the
+    difference of its up and dn paths, gates, wires, drivers and the pump's two branches
+    included. Laid out, those paths came 100-300 ps apart (docs/dll.md). Here the lock point
+    is the arbiter's balance point, two equal gates side by side, and what follows the
+    decision (pulse, drivers, up/dn charge mismatch) sets only the step size of the dither
+    around it. The decision is read 2 ns after the target edge (the pulse starts in the next
+    reference high phase), so a near-tie resolves long before it is used.
+    The requests are the two edges caught in set/reset latches (cleared by wrst), so a
+    decision holds through the pump pulse.
+    Coarse output (the large pump, acquisition from the cold start): a set/reset latch on
+    tap16 delayed by T_C (two inverters, ~0.1 ns) against the target's latch:
+      up_c_b = NOT(L16C AND NOT LT), active low, for the part of a "line too fast" error
+               beyond T_C (proportional: it brings the line within T_C in a few comparisons)
     One-sided on purpose: a cold start is always "line too fast", and with no coarse down a
     coarse step that overshoots (slow-cold, where the tuning curve steepens 30x towards the
     lock point) is taken back by the fine pump alone, so the coarse pump cannot limit-cycle.
-    Inside T_C only the fine pair acts, so the loop gain near lock is the fine pump's."""
-    c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"),
+    Inside T_C only the fine bang-bang pump acts."""
+    c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"), ("pls_b", "in"),
                               ("up", "out"), ("dn", "out"), ("up_c_b", "out"),
                               ("vdd", "inout"), ("vss", "inout")],
-             "egret_dll_pd: windowed single-edge phase detector (set/reset latches). up: tap16 before the "
-             "target; dn: target first, or no tap16 edge before the window closes (wrst).")
-    # L16 latch: l16 = NOR(wrst, l16b), l16b = NOR(tap16, l16)
+             "egret_dll_pd: bang-bang phase detector (arbiter on rising edges, one fixed pump pulse per "
+             "comparison). up: tap16 before the target; dn: target first, or no tap16 edge in the window.")
+    inv(c, "IWB", "wrst", "wrst_b", wn=0.3, wp=0.6)
+    # edge latches: set by the rising edge, cleared by wrst, so the arbiter's requests stay
+    # up until the window closes (the line's tap16 pulse and the target end 1-3 ns after
+    # their edges, inside the pump pulse: a mutex on the raw edges handed the grant over
+    # when the winner's request fell). The same gates on both sides.
+    #   l16 = NOR(wrst, l16b), l16b = NOR(tap16, l16);   lt likewise on the target
     nor2(c, "NL1", "wrst", "l16b", "l16", wn=0.3, wp=0.6)
     nor2(c, "NL2", "tap16", "l16", "l16b", wn=0.3, wp=0.6)
     nor2(c, "NT1", "wrst", "ltb", "lt", wn=0.3, wp=0.6)
     nor2(c, "NT2", "tgt", "lt", "ltb", wn=0.3, wp=0.6)
-    inv(c, "IDL", "l16", "l16_1", wn=0.3, wp=0.6)
+    inv(c, "IDL", "l16", "l16_1", wn=0.3, wp=0.6)       # the same load on l16 as IDT on lt
     inv(c, "IDT", "lt", "lt_1", wn=0.3, wp=0.6)
-    # overlap delay: 3 inverters
-    # (the chain that ends the up pulse is longer: the pump's up branch delivers less charge
-    # per ns of pulse than the down branch, which left the lock 28 ps fast at typical)
-    for src, dst, l in (("l16_1", "l16_d", T_OV_L), ("lt_1", "lt_d", T_OV_L_UP)):
-        a, b = f"{dst}_a", f"{dst}_b"
-        inv(c, f"I{dst}A", src, a, wn=0.2, wp=0.3, l=l)
-        inv(c, f"I{dst}B", a, b, wn=0.2, wp=0.3, l=l)
-        inv(c, f"I{dst}C", b, dst, wn=0.2, wp=0.3, l=l)
-    # up = l16 AND NOT lt_d = NOR(l16_1, lt_d);  dn = lt AND NOT l16_d = NOR(lt_1, l16_d)
-    # (l16_1 = NOT l16 from the delay chain: the latch's other output is not a complement while
-    # its set input is still high, e.g. tap16 still high when wrst clears the latch)
-    nor2(c, "NU", "l16_1", "lt_d", "up_0", wn=0.4, wp=1.2)
-    nor2(c, "ND", "lt_1", "l16_d", "dn_0", wn=0.4, wp=1.2)
-    # coarse: tap16 delayed by T_C into its own latch
+    # arbiter: the request on the input next to the output (it comes last, the stack below
+    # is already discharged), the other side's output at the bottom of the stack
+    nand3(c, "NA16", "l16", "wrst_b", "ot", "o16", wn=ARB_WN, wp=ARB_WP)
+    nand3(c, "NAT", "lt", "wrst_b", "o16", "ot", wn=ARB_WN, wp=ARB_WP)
+    # decision read out during the pump pulse (pls_b low): both sides the same gate
+    nor2(c, "NU", "o16", "pls_b", "up", wn=0.4, wp=1.2)
+    nor2(c, "ND", "ot", "pls_b", "dn", wn=0.4, wp=1.2)
+    # coarse: tap16 delayed by T_C into its own latch, against the target's latch
+    # (tap16 carries the delay inverter and NL2, the target NT2: the loads of the first
+    # detector, with which the target came 2-7 ps late against tap0 + 2.0 ns)
     inv(c, "It16cA", "tap16", "t16c_a", wn=0.3, wp=0.6, l=T_C_L)
     inv(c, "It16cB", "t16c_a", "t16c", wn=0.3, wp=0.6, l=T_C_L)
     nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
     nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
-    inv(c, "IWB", "wrst", "wrst_b", wn=0.3, wp=0.6)
     # up_c_b = NAND(l16c, lt_1, wrst_b) = NOT(L16C AND NOT LT), active low, blocked while wrst
     # clears the latches. A NAND3 (nMOS stack) pulls the pulse's leading edge hard: with a
     # NOR3 (three pMOS in series) the slow-cold pulse of a 0.45 ns error came out 0.25 ns wide
     # and died in the switch drivers
     nand3(c, "NUC", "l16c", "lt_1", "wrst_b", "up_c_0", wn=1.0, wp=0.6)
-    # the three outputs leave through equal buffer pairs: they run 12-14 fF of wire to the
-    # pump's inputs (23-28 fF before the detector was placed beside them), which distorted
-    # the NOR2's short pulses
-    for name, a, y in (("IBU", "up_0", "up"), ("IBD", "dn_0", "dn"), ("IBC", "up_c_0", "up_c_b")):
-        inv(c, f"{name}1", a, f"{y}_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
-        inv(c, f"{name}2", f"{y}_1", y, wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
-    # NUC loads lt_1; the same load on l16_1 keeps the fine pair's edges symmetric
-    nand3(c, "NUM", "l16_1", "vdd", "vdd", "num", wn=1.0, wp=0.6)
+    # the coarse output leaves through a buffer pair: 12-14 fF of wire to the pump's input
+    inv(c, "IBC1", "up_c_0", "up_c_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
+    inv(c, "IBC2", "up_c_1", "up_c_b", wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
     return c
 
 
+ARB_WN, ARB_WP = 0.6, 0.6   # um, arbiter NAND3s (three nMOS in series: 0.6 um each)
 OUT_BUF = ((0.6, 1.2), (2.0, 4.0))   # um (wn, wp): output buffer pairs of the sequencer's launch /
                                      # target and of the detector (fanout ~3, ~1.5 kohm pull-up)
 T_C_L = 0.13     # um, length of the coarse-window delay inverters (T_C ~0.1 ns with the latch)
 
 
-T_OV_L_UP = 0.23  # um, the same for the chain that ends up (trim: 0.20 left typical 28 ps fast, 0.26 31 ps slow)
-T_OV_L = 0.2     # um, length of the overlap inverters (both pump branches on for ~t_ov near lock)
 
 
 def _seq():
@@ -476,6 +478,10 @@ def _seq():
       st      = s0 sampled on the reference rising edge (high 0..4 ns after a launch)
       tgt_pre = ref_b AND st: rises on the reference falling edge 2.0 ns after the launch
       wrst    = NOT (q2 AND run): detector cleared 6..14 ns after the launch (window -2..6 ns)
+      pls_b   = NOT (ref AND q2 AND NOT q1): the fine pump's pulse, the reference high phase of
+              state 01 (4..6 ns after the launch, 2 ns after the target); the states change on
+              falling reference edges, while ref is low, so the pulse has no glitch, and it
+              ends on a falling edge before wrst (a flip-flop later) clears the arbiter
       run     set/reset latch: set by cal (a pulse from the system), reset by the burst timer
       timer   a pMOS of the pump's bias mirror charges C_T from 0 while running; the
               inverter pair trips at ~VDD/2 (t_burst ~ C_T VDD/2 / I_T) and ends the burst;
@@ -483,10 +489,10 @@ def _seq():
     The hold switch closes only after a delayed copy of run agrees (sw_on = run AND run_d) and
     the middle-node keeper is on only when both are low (keep = NOR(run, run_d)): never both."""
     pins = [("ref", "in"), ("cal", "in"), ("start", "in"), ("vbp", "in"), ("lin", "out"), ("tgt_pre", "out"), ("wrst", "out"),
-            ("run", "out"), ("sw_on", "out"), ("sw_onb", "out"), ("keep", "out"), ("keepb", "out"),
+            ("pls_b", "out"), ("run", "out"), ("sw_on", "out"), ("sw_onb", "out"), ("keep", "out"), ("keepb", "out"),
             ("done", "out"), ("vdd", "inout"), ("vss", "inout")]
     c = cell("egret_dll_seq", pins,
-             "egret_dll_seq: reference divider (launch every 16 ns), launch/target gating, window reset, "
+             "egret_dll_seq: reference divider (launch every 16 ns), launch/target gating, window reset, fine pump pulse, "
              "calibrate burst timer and hold sequencing (non-overlapping hold switch / keeper controls)")
     inv(c, "IR", "ref", "ref_b", wn=0.3, wp=0.6)
     c.add(Inst("XF1", "egret_dll_dffr", dict(d="q2b", ck="ref_b", r="idle", q="q1", qb="q1b", vdd="vdd", vss="vss")),
@@ -523,6 +529,9 @@ def _seq():
         inv(c, f"{name}2", f"{y}_1", y, wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
     # window reset
     nand2(c, "NW", "q2", "run", "wrst", wn=0.3, wp=0.3)
+    # fine pump pulse (active low): the pulse's length is the reference's half period at
+    # every corner, so the fine step is I_fine x 2 ns
+    nand3(c, "NPL", "ref", "q2", "q1b", "pls_b", wn=0.6, wp=0.6)
     # run latch (NOR set/reset): run = NOR(tend, done), done = NOR(cal, run)
     nor2(c, "NR1", "tend", "done", "run", wn=0.3, wp=0.6)
     nor2(c, "NR2", "cal", "run", "done", wn=0.3, wp=0.6)
@@ -550,7 +559,17 @@ T_W, T_L = 1.0, 6.0                 # um, burst-timer current source (a mirror o
 T_CW = 36.0                         # um, burst-timer cap_cmim side (~2 pF)
 
 
-CP_FINE = 16       # fine pump units (always with the detector's up/dn): ~1.07 mA at typical
+CP_FINE_W = 0.3    # fine pump: one source of 0.3 unit (~20 uA at typical), on for the 2 ns
+                   # pulse in the decision's direction: 40 fC, 0.8 mV on 51 pF, a step of the
+                   # 16-element delay of ~8 ps at typical (slope 10.5 ps/mV), ~16 ps at
+                   # slow-cold (30 ps/mV, 0.66 x current), ~4 ps at fast-hot: the dither stays
+                   # inside the +-31 ps window and the fine pump walks the last T_C in < 40
+                   # comparisons (0.6 us) at fast-hot
+CP_MED_W = 2.0     # medium pump (up only, gear shift): 2 units (~120 uA at typical) for the 2 ns pulse of
+                   # every "too fast" decision until the first "too slow" one of the burst; it
+                   # walks the last few hundred ps the coarse pump leaves (T_C at slow-cold acts
+                   # as ~0.2 ns) in ~15 comparisons, and overshoots the lock point by at most
+                   # one step (~40 ps at typical), which the fine pump takes back
 CP_COARSE = 90     # coarse pump units (up_c only, acquisition): ~5 mA at typical, ~3.4 mA at ss
 CP_BIAS = 8        # units in the bias branches (8 x the unit current, ~0.5 mA: the bias with its
                    # decoupling settles in ~20 ns after en)
@@ -563,10 +582,10 @@ CP_RB = (2.0, 8.0)             # um (w, l), bias rppd
 CP_CDEC = (50.0, 5.0, 5)       # um (w, l, m): MOS decoupling on vbp and vbn, ~10 pF each: holds
                                # the bias against the kick of the source nodes when the switches
                                # close (without it the pumped charge was 1/3 short)
-# switch-driver inverters (wn, wp) in um: fine switches 64 um (p) / 32 um (n) of gate,
-# coarse 240 / 120 um
-CP_DRV_UP = {"F": [(0.4, 0.8), (1.5, 3.0), (5.0, 10.0)], "C": [(4.0, 8.0), (24.0, 48.0)]}   # C: from up_c_b
-CP_DRV_DN = {"F": [(0.8, 1.6), (3.0, 6.0)]}
+# switch-driver inverters (wn, wp) in um: fine switches 1.2 um (p) / 0.6 um (n) of gate (the
+# 2 ns pulse needs no taper), coarse 360 / 180 um
+CP_DRV_UP = {"F": [(0.4, 0.8)], "C": [(4.0, 8.0), (24.0, 48.0)]}   # C: from up_c_b
+CP_DRV_DN = {"F": [(0.3, 0.6), (0.4, 0.8)]}
 
 
 def _cp():
@@ -576,16 +595,21 @@ def _cp():
       MBN2 (CP_BIAS units) into the pMOS diode MBP (CP_BIAS units) -> vbp; each diode has an
       always-on replica of its branch's switch in series, so the mirrors see the same source
       voltages as the output units.
-      fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE pMOS units, gate vbp) -> vcp
-             dn  : MNSRCF (CP_FINE nMOS units, gate vbn) -> MNSWF (gate dn_drv) -> vss
+      fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE_W of a pMOS unit, gate vbp) -> vcp
+             dn  : MNSRCF (CP_FINE_W of an nMOS unit, gate vbn) -> MNSWF (gate dn_drv) -> vss
+             (bang-bang: one of the two for the sequencer's 2 ns pulse per comparison)
+      medium up  : MPSWM (gate up_drvm = NAND(up, fmb)) -> MPSRCM (CP_MED_W pMOS units) -> vcp,
+             only until the first dn of the burst: the gear latch fm (set by dn, cleared
+             while en is low) then holds it off
       coarse up_c_b (active low, two driver inverters): the up branch only, CP_COARSE units
     When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
     c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c_b", "in"), ("en", "in"),
                               ("vcp", "out"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_cp: fine + coarse charge pump, source-side switches, rppd-referenced bias enabled by en")
     inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
-    # switch drivers, tapered (fanout ~4) from the detector's NOR2 outputs to the switch gates:
-    # up -> 3 inverters -> up_drv (low = pMOS switch on), dn -> 2 inverters -> dn_drv
+    # switch drivers from the detector's outputs to the switch gates: fine up -> 1 inverter ->
+    # up_drvf (low = pMOS switch on), dn -> 2 inverters -> dn_drvf; coarse up_c_b (active low)
+    # -> 2 tapered inverters -> up_drvc
     for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c_b", None)):
         lo = sfx.lower()
         stages = len(CP_DRV_UP[sfx])
@@ -597,6 +621,11 @@ def _cp():
         chain_dn = [dn, f"dn_1{lo}", f"dn_drv{lo}"]
         for k, (wn, wp) in enumerate(CP_DRV_DN[sfx]):
             inv(c, f"ID{k + 1}{sfx}", chain_dn[k], chain_dn[k + 1], wn=wn, wp=wp)
+    # gear latch: fm = NOR(enb, fmb), fmb = NOR(dn, fm); the medium pump's switch is on for
+    # an up pulse while fmb is high (no dn yet in this burst)
+    nor2(c, "NG1", "enb", "fmb", "fm", wn=0.3, wp=0.6)
+    nor2(c, "NG2", "dn", "fm", "fmb", wn=0.3, wp=0.6)
+    nand2(c, "NMD", "up", "fmb", "up_drvm", wn=1.0, wp=2.0)
     nb = CP_BIAS
     c.add(Mos("MPEN", "p", "ra", "enb", "vdd", "vdd", 2.0, 0.13),
           Rppd("RB", "ra", "vbn", *CP_RB),
@@ -610,12 +639,15 @@ def _cp():
           Mos("MBPOFF", "p", "vbp", "en", "vdd", "vdd", 0.3, 0.13),
           Mos("MCBN", "n", "vss", "vbn", "vss", "vss", *CP_CDEC),
           Mos("MCBP", "p", "vdd", "vbp", "vdd", "vdd", *CP_CDEC))
-    for sfx, n in (("F", CP_FINE), ("C", CP_COARSE)):
-        lo = sfx.lower()
-        c.add(Mos(f"MPSW{sfx}", "p", f"nu{lo}", f"up_drv{lo}", "vdd", "vdd", CP_WP_SW, 0.13, n),
-              Mos(f"MPSRC{sfx}", "p", "vcp", "vbp", f"nu{lo}", "vdd", CP_WP, CP_LP, n))
-    c.add(Mos("MNSRCF", "n", "vcp", "vbn", "ndf", "vss", CP_WN, CP_LN, CP_FINE),
-          Mos("MNSWF", "n", "ndf", "dn_drvf", "vss", "vss", CP_WN_SW, 0.13, CP_FINE))
+    f = CP_FINE_W
+    c.add(Mos("MPSWF", "p", "nuf", "up_drvf", "vdd", "vdd", f * CP_WP_SW, 0.13),
+          Mos("MPSRCF", "p", "vcp", "vbp", "nuf", "vdd", f * CP_WP, CP_LP),
+          Mos("MPSWM", "p", "num", "up_drvm", "vdd", "vdd", CP_MED_W * CP_WP_SW, 0.13),
+          Mos("MPSRCM", "p", "vcp", "vbp", "num", "vdd", CP_MED_W * CP_WP, CP_LP),
+          Mos("MPSWC", "p", "nuc", "up_drvc", "vdd", "vdd", CP_WP_SW, 0.13, CP_COARSE),
+          Mos("MPSRCC", "p", "vcp", "vbp", "nuc", "vdd", CP_WP, CP_LP, CP_COARSE))
+    c.add(Mos("MNSRCF", "n", "vcp", "vbn", "ndf", "vss", f * CP_WN, CP_LN),
+          Mos("MNSWF", "n", "ndf", "dn_drvf", "vss", "vss", f * CP_WN_SW, 0.13))
     return c
 
 
@@ -656,7 +688,7 @@ def _top():
              "egret_dll: single-edge DLL of the 16-tap line (calibrate burst, then hold on cap_cmim)")
     s = dict(vdd="vdd", vss="vss")
     c.add(Inst("XSEQ", "egret_dll_seq", dict(ref="ref", cal="cal", start="start", vbp="vbp", lin="lin", tgt_pre="tgt_pre", wrst="wrst",
-                                              run="run", sw_on="sw_on", sw_onb="sw_onb", keep="keep",
+                                              pls_b="pls_b", run="run", sw_on="sw_on", sw_onb="sw_onb", keep="keep",
                                               keepb="keepb", done="done", **s)),
           Inst("XR", "egret_element", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
           Inst("XRL", "egret_element", dict(**{"in": "tgt"}, out="tgt_l", vctrl="vctrl", **s)),
@@ -664,7 +696,7 @@ def _top():
           # multiplexer (0.42/0.42 um)
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
-          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", up="up", dn="dn", up_c_b="up_c_b",
+          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", pls_b="pls_b", up="up", dn="dn", up_c_b="up_c_b",
                                            **s)),
           Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c_b="up_c_b", en="run", vcp="vcp",
                                            vbp="vbp", **s)),

@@ -61,5 +61,6 @@ def test_dll_hand_model_locks_and_holds_at_typical():
     d = hand.device_data(pdk.TYPICAL)
     lt = hand.lock_time(s, d)
     assert lt["t_lock"] < 2e-6 and 0 < lt["v_lock"] < d.corner.vdd
-    assert 0 < hand.loop_gain(s, d) < 1
+    # the bang-bang dither step is a fraction of the lock window (+-0.25 LSB)
+    assert 0 < hand.dither_step(s, d) < 0.25 * hand.LSB
     assert hand.droop(s, d)["lsb"] < 0.5

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {egret_dll_seq: reference divider (launch every 16 ns), launch/target gating, window reset, calibrate burst timer and hold sequencing (non-overlapping hold switch / keeper controls)} -200 -400 0 0 0.3 0.3 {}
+T {egret_dll_seq: reference divider (launch every 16 ns), launch/target gating, window reset, fine pump pulse, calibrate burst timer and hold sequencing (non-overlapping hold switch / keeper controls)} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p0 lab=ref}
 C {ipin.sym} -200 -260 0 0 {name=p1 lab=cal}
 C {ipin.sym} -200 -220 0 0 {name=p2 lab=start}
@@ -12,14 +12,15 @@ C {ipin.sym} -200 -180 0 0 {name=p3 lab=vbp}
 C {opin.sym} -200 -140 0 0 {name=p4 lab=lin}
 C {opin.sym} -200 -100 0 0 {name=p5 lab=tgt_pre}
 C {opin.sym} -200 -60 0 0 {name=p6 lab=wrst}
-C {opin.sym} -200 -20 0 0 {name=p7 lab=run}
-C {opin.sym} -200 20 0 0 {name=p8 lab=sw_on}
-C {opin.sym} -200 60 0 0 {name=p9 lab=sw_onb}
-C {opin.sym} -200 100 0 0 {name=p10 lab=keep}
-C {opin.sym} -200 140 0 0 {name=p11 lab=keepb}
-C {opin.sym} -200 180 0 0 {name=p12 lab=done}
-C {iopin.sym} -200 220 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -200 260 0 0 {name=p14 lab=vss}
+C {opin.sym} -200 -20 0 0 {name=p7 lab=pls_b}
+C {opin.sym} -200 20 0 0 {name=p8 lab=run}
+C {opin.sym} -200 60 0 0 {name=p9 lab=sw_on}
+C {opin.sym} -200 100 0 0 {name=p10 lab=sw_onb}
+C {opin.sym} -200 140 0 0 {name=p11 lab=keep}
+C {opin.sym} -200 180 0 0 {name=p12 lab=keepb}
+C {opin.sym} -200 220 0 0 {name=p13 lab=done}
+C {iopin.sym} -200 260 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -200 300 0 0 {name=p15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIR_N
 l=0.13u
 w=0.3u
@@ -716,31 +717,43 @@ C {lab_pin.sym} 980 2190 2 0 {name=l241 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 940 2160 0 0 {name=l242 sig_type=std_logic lab=run}
 C {lab_pin.sym} 980 2130 2 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2160 2 0 {name=l244 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2160 0 0 {name=MNR1_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2160 0 0 {name=MNPL_NA
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2130 2 0 {name=l245 sig_type=std_logic lab=run}
-C {lab_pin.sym} 1180 2160 0 0 {name=l246 sig_type=std_logic lab=tend}
-C {lab_pin.sym} 1220 2190 2 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2130 2 0 {name=l245 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 1180 2160 0 0 {name=l246 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1220 2190 2 0 {name=l247 sig_type=std_logic lab=NPL_m1}
 C {lab_pin.sym} 1220 2160 2 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNR1_NB
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNPL_NB
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2370 2 0 {name=l249 sig_type=std_logic lab=run}
-C {lab_pin.sym} -20 2400 0 0 {name=l250 sig_type=std_logic lab=done}
-C {lab_pin.sym} 20 2430 2 0 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2370 2 0 {name=l249 sig_type=std_logic lab=NPL_m1}
+C {lab_pin.sym} -20 2400 0 0 {name=l250 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 20 2430 2 0 {name=l251 sig_type=std_logic lab=NPL_m2}
 C {lab_pin.sym} 20 2400 2 0 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MNR1_PA
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MNPL_NC
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2370 2 0 {name=l253 sig_type=std_logic lab=NPL_m2}
+C {lab_pin.sym} 220 2400 0 0 {name=l254 sig_type=std_logic lab=q1b}
+C {lab_pin.sym} 260 2430 2 0 {name=l255 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2400 2 0 {name=l256 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=MNPL_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -748,47 +761,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2430 2 0 {name=l253 sig_type=std_logic lab=NR1_m}
-C {lab_pin.sym} 220 2400 0 0 {name=l254 sig_type=std_logic lab=tend}
-C {lab_pin.sym} 260 2370 2 0 {name=l255 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2400 2 0 {name=l256 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=MNR1_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2430 2 0 {name=l257 sig_type=std_logic lab=run}
-C {lab_pin.sym} 460 2400 0 0 {name=l258 sig_type=std_logic lab=done}
-C {lab_pin.sym} 500 2370 2 0 {name=l259 sig_type=std_logic lab=NR1_m}
+C {lab_pin.sym} 500 2430 2 0 {name=l257 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 460 2400 0 0 {name=l258 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 500 2370 2 0 {name=l259 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 2400 2 0 {name=l260 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MNR2_NA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2370 2 0 {name=l261 sig_type=std_logic lab=done}
-C {lab_pin.sym} 700 2400 0 0 {name=l262 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 740 2430 2 0 {name=l263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 2400 2 0 {name=l264 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2400 0 0 {name=MNR2_NB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2370 2 0 {name=l265 sig_type=std_logic lab=done}
-C {lab_pin.sym} 940 2400 0 0 {name=l266 sig_type=std_logic lab=run}
-C {lab_pin.sym} 980 2430 2 0 {name=l267 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2400 2 0 {name=l268 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MNR2_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=MNPL_PB
 l=0.13u
 w=0.6u
 ng=1
@@ -796,11 +773,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2430 2 0 {name=l269 sig_type=std_logic lab=NR2_m}
-C {lab_pin.sym} 1180 2400 0 0 {name=l270 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 1220 2370 2 0 {name=l271 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2400 2 0 {name=l272 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MNR2_PB
+C {lab_pin.sym} 740 2430 2 0 {name=l261 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 700 2400 0 0 {name=l262 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 740 2370 2 0 {name=l263 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2400 2 0 {name=l264 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=MNPL_PC
 l=0.13u
 w=0.6u
 ng=1
@@ -808,11 +785,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2670 2 0 {name=l273 sig_type=std_logic lab=done}
-C {lab_pin.sym} -20 2640 0 0 {name=l274 sig_type=std_logic lab=run}
-C {lab_pin.sym} 20 2610 2 0 {name=l275 sig_type=std_logic lab=NR2_m}
-C {lab_pin.sym} 20 2640 2 0 {name=l276 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2640 0 0 {name=MIRUN_N
+C {lab_pin.sym} 980 2430 2 0 {name=l265 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 940 2400 0 0 {name=l266 sig_type=std_logic lab=q1b}
+C {lab_pin.sym} 980 2370 2 0 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2400 2 0 {name=l268 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNR1_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -820,11 +797,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2610 2 0 {name=l277 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 220 2640 0 0 {name=l278 sig_type=std_logic lab=run}
-C {lab_pin.sym} 260 2670 2 0 {name=l279 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 2640 2 0 {name=l280 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2640 0 0 {name=MIRUN_P
+C {lab_pin.sym} 1220 2370 2 0 {name=l269 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1180 2400 0 0 {name=l270 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 1220 2430 2 0 {name=l271 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2400 2 0 {name=l272 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MNR1_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2610 2 0 {name=l273 sig_type=std_logic lab=run}
+C {lab_pin.sym} -20 2640 0 0 {name=l274 sig_type=std_logic lab=done}
+C {lab_pin.sym} 20 2670 2 0 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2640 2 0 {name=l276 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2640 0 0 {name=MNR1_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -832,11 +821,95 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2670 2 0 {name=l281 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 460 2640 0 0 {name=l282 sig_type=std_logic lab=run}
-C {lab_pin.sym} 500 2610 2 0 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2670 2 0 {name=l277 sig_type=std_logic lab=NR1_m}
+C {lab_pin.sym} 220 2640 0 0 {name=l278 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 260 2610 2 0 {name=l279 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2640 2 0 {name=l280 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2640 0 0 {name=MNR1_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2670 2 0 {name=l281 sig_type=std_logic lab=run}
+C {lab_pin.sym} 460 2640 0 0 {name=l282 sig_type=std_logic lab=done}
+C {lab_pin.sym} 500 2610 2 0 {name=l283 sig_type=std_logic lab=NR1_m}
 C {lab_pin.sym} 500 2640 2 0 {name=l284 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2640 0 0 {name=MTI
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2640 0 0 {name=MNR2_NA
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2610 2 0 {name=l285 sig_type=std_logic lab=done}
+C {lab_pin.sym} 700 2640 0 0 {name=l286 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 740 2670 2 0 {name=l287 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2640 2 0 {name=l288 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MNR2_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2610 2 0 {name=l289 sig_type=std_logic lab=done}
+C {lab_pin.sym} 940 2640 0 0 {name=l290 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 2670 2 0 {name=l291 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2640 2 0 {name=l292 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2640 0 0 {name=MNR2_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2670 2 0 {name=l293 sig_type=std_logic lab=NR2_m}
+C {lab_pin.sym} 1180 2640 0 0 {name=l294 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1220 2610 2 0 {name=l295 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2640 2 0 {name=l296 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MNR2_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2910 2 0 {name=l297 sig_type=std_logic lab=done}
+C {lab_pin.sym} -20 2880 0 0 {name=l298 sig_type=std_logic lab=run}
+C {lab_pin.sym} 20 2850 2 0 {name=l299 sig_type=std_logic lab=NR2_m}
+C {lab_pin.sym} 20 2880 2 0 {name=l300 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2880 0 0 {name=MIRUN_N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2850 2 0 {name=l301 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 220 2880 0 0 {name=l302 sig_type=std_logic lab=run}
+C {lab_pin.sym} 260 2910 2 0 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2880 2 0 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2880 0 0 {name=MIRUN_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2910 2 0 {name=l305 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 460 2880 0 0 {name=l306 sig_type=std_logic lab=run}
+C {lab_pin.sym} 500 2850 2 0 {name=l307 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2880 2 0 {name=l308 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2880 0 0 {name=MTI
 l=6u
 w=1u
 ng=1
@@ -844,11 +917,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2670 2 0 {name=l285 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 700 2640 0 0 {name=l286 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 740 2610 2 0 {name=l287 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 2640 2 0 {name=l288 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MTR
+C {lab_pin.sym} 740 2910 2 0 {name=l309 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 700 2880 0 0 {name=l310 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 740 2850 2 0 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 2880 2 0 {name=l312 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2880 0 0 {name=MTR
 l=0.13u
 w=0.3u
 ng=1
@@ -856,20 +929,20 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2610 2 0 {name=l289 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 940 2640 0 0 {name=l290 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 980 2670 2 0 {name=l291 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2640 2 0 {name=l292 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2640 0 0 {name=XCT
+C {lab_pin.sym} 980 2850 2 0 {name=l313 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 940 2880 0 0 {name=l314 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 980 2910 2 0 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2880 2 0 {name=l316 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 2880 0 0 {name=XCT
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 2610 2 0 {name=l293 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 1200 2670 2 0 {name=l294 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MIT1_N
+C {lab_pin.sym} 1200 2850 2 0 {name=l317 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 1200 2910 2 0 {name=l318 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MIT1_N
 l=1u
 w=0.15u
 ng=1
@@ -877,83 +950,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2850 2 0 {name=l295 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} -20 2880 0 0 {name=l296 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 20 2910 2 0 {name=l297 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2880 2 0 {name=l298 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2880 0 0 {name=MIT1_P
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2910 2 0 {name=l299 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 220 2880 0 0 {name=l300 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 260 2850 2 0 {name=l301 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2880 2 0 {name=l302 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2880 0 0 {name=MIT2_N
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2850 2 0 {name=l303 sig_type=std_logic lab=tend}
-C {lab_pin.sym} 460 2880 0 0 {name=l304 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 500 2910 2 0 {name=l305 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2880 2 0 {name=l306 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2880 0 0 {name=MIT2_P
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2910 2 0 {name=l307 sig_type=std_logic lab=tend}
-C {lab_pin.sym} 700 2880 0 0 {name=l308 sig_type=std_logic lab=vt_b}
-C {lab_pin.sym} 740 2850 2 0 {name=l309 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 2880 2 0 {name=l310 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2880 0 0 {name=MID0_N
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2850 2 0 {name=l311 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 940 2880 0 0 {name=l312 sig_type=std_logic lab=run}
-C {lab_pin.sym} 980 2910 2 0 {name=l313 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2880 2 0 {name=l314 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2880 0 0 {name=MID0_P
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2910 2 0 {name=l315 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 1180 2880 0 0 {name=l316 sig_type=std_logic lab=run}
-C {lab_pin.sym} 1220 2850 2 0 {name=l317 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2880 2 0 {name=l318 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MID1_N
-l=1u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3090 2 0 {name=l319 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} -20 3120 0 0 {name=l320 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 20 3090 2 0 {name=l319 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} -20 3120 0 0 {name=l320 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 20 3150 2 0 {name=l321 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3120 2 0 {name=l322 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 3120 0 0 {name=MID1_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3120 0 0 {name=MIT1_P
 l=1u
 w=0.15u
 ng=1
@@ -961,11 +962,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3150 2 0 {name=l323 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 220 3120 0 0 {name=l324 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 260 3150 2 0 {name=l323 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} 220 3120 0 0 {name=l324 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 260 3090 2 0 {name=l325 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 3120 2 0 {name=l326 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3120 0 0 {name=MNSW_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3120 0 0 {name=MIT2_N
 l=0.13u
 w=0.3u
 ng=1
@@ -973,59 +974,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 3090 2 0 {name=l327 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 460 3120 0 0 {name=l328 sig_type=std_logic lab=run}
-C {lab_pin.sym} 500 3150 2 0 {name=l329 sig_type=std_logic lab=NSW_m}
+C {lab_pin.sym} 500 3090 2 0 {name=l327 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 460 3120 0 0 {name=l328 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} 500 3150 2 0 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 3120 2 0 {name=l330 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3120 0 0 {name=MNSW_NB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 3090 2 0 {name=l331 sig_type=std_logic lab=NSW_m}
-C {lab_pin.sym} 700 3120 0 0 {name=l332 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 740 3150 2 0 {name=l333 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 3120 2 0 {name=l334 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 3120 0 0 {name=MNSW_PA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 3150 2 0 {name=l335 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 940 3120 0 0 {name=l336 sig_type=std_logic lab=run}
-C {lab_pin.sym} 980 3090 2 0 {name=l337 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 3120 2 0 {name=l338 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3120 0 0 {name=MNSW_PB
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 3150 2 0 {name=l339 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 1180 3120 0 0 {name=l340 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 1220 3090 2 0 {name=l341 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 3120 2 0 {name=l342 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=MISW_N
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3330 2 0 {name=l343 sig_type=std_logic lab=sw_on}
-C {lab_pin.sym} -20 3360 0 0 {name=l344 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 20 3390 2 0 {name=l345 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3360 2 0 {name=l346 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 3360 0 0 {name=MISW_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3120 0 0 {name=MIT2_P
 l=0.13u
 w=0.6u
 ng=1
@@ -1033,11 +986,59 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3390 2 0 {name=l347 sig_type=std_logic lab=sw_on}
-C {lab_pin.sym} 220 3360 0 0 {name=l348 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 740 3150 2 0 {name=l331 sig_type=std_logic lab=tend}
+C {lab_pin.sym} 700 3120 0 0 {name=l332 sig_type=std_logic lab=vt_b}
+C {lab_pin.sym} 740 3090 2 0 {name=l333 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 3120 2 0 {name=l334 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3120 0 0 {name=MID0_N
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 3090 2 0 {name=l335 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 940 3120 0 0 {name=l336 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 3150 2 0 {name=l337 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 3120 2 0 {name=l338 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3120 0 0 {name=MID0_P
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 3150 2 0 {name=l339 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 1180 3120 0 0 {name=l340 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1220 3090 2 0 {name=l341 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 3120 2 0 {name=l342 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=MID1_N
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3330 2 0 {name=l343 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} -20 3360 0 0 {name=l344 sig_type=std_logic lab=rd0}
+C {lab_pin.sym} 20 3390 2 0 {name=l345 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3360 2 0 {name=l346 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3360 0 0 {name=MID1_P
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 3390 2 0 {name=l347 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 220 3360 0 0 {name=l348 sig_type=std_logic lab=rd0}
 C {lab_pin.sym} 260 3330 2 0 {name=l349 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 3360 2 0 {name=l350 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3360 0 0 {name=MNK_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3360 0 0 {name=MNSW_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -1045,11 +1046,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 3330 2 0 {name=l351 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 500 3330 2 0 {name=l351 sig_type=std_logic lab=sw_onb}
 C {lab_pin.sym} 460 3360 0 0 {name=l352 sig_type=std_logic lab=run}
-C {lab_pin.sym} 500 3390 2 0 {name=l353 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 3390 2 0 {name=l353 sig_type=std_logic lab=NSW_m}
 C {lab_pin.sym} 500 3360 2 0 {name=l354 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3360 0 0 {name=MNK_NB
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3360 0 0 {name=MNSW_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -1057,35 +1058,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 3330 2 0 {name=l355 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 740 3330 2 0 {name=l355 sig_type=std_logic lab=NSW_m}
 C {lab_pin.sym} 700 3360 0 0 {name=l356 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 740 3390 2 0 {name=l357 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 3360 2 0 {name=l358 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 3360 0 0 {name=MNK_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3360 0 0 {name=MNSW_PA
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 3390 2 0 {name=l359 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 980 3390 2 0 {name=l359 sig_type=std_logic lab=sw_onb}
 C {lab_pin.sym} 940 3360 0 0 {name=l360 sig_type=std_logic lab=run}
 C {lab_pin.sym} 980 3330 2 0 {name=l361 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 3360 2 0 {name=l362 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3360 0 0 {name=MNK_PB
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3360 0 0 {name=MNSW_PB
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 3390 2 0 {name=l363 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 1220 3390 2 0 {name=l363 sig_type=std_logic lab=sw_onb}
 C {lab_pin.sym} 1180 3360 0 0 {name=l364 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 1220 3330 2 0 {name=l365 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 1220 3330 2 0 {name=l365 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 3360 2 0 {name=l366 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MIK_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MISW_N
 l=0.13u
 w=0.3u
 ng=1
@@ -1093,11 +1094,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3570 2 0 {name=l367 sig_type=std_logic lab=keepb}
-C {lab_pin.sym} -20 3600 0 0 {name=l368 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 20 3570 2 0 {name=l367 sig_type=std_logic lab=sw_on}
+C {lab_pin.sym} -20 3600 0 0 {name=l368 sig_type=std_logic lab=sw_onb}
 C {lab_pin.sym} 20 3630 2 0 {name=l369 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3600 2 0 {name=l370 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 3600 0 0 {name=MIK_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3600 0 0 {name=MISW_P
 l=0.13u
 w=0.6u
 ng=1
@@ -1105,7 +1106,79 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3630 2 0 {name=l371 sig_type=std_logic lab=keepb}
-C {lab_pin.sym} 220 3600 0 0 {name=l372 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 260 3630 2 0 {name=l371 sig_type=std_logic lab=sw_on}
+C {lab_pin.sym} 220 3600 0 0 {name=l372 sig_type=std_logic lab=sw_onb}
 C {lab_pin.sym} 260 3570 2 0 {name=l373 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 3600 2 0 {name=l374 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3600 0 0 {name=MNK_NA
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 3570 2 0 {name=l375 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 460 3600 0 0 {name=l376 sig_type=std_logic lab=run}
+C {lab_pin.sym} 500 3630 2 0 {name=l377 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 3600 2 0 {name=l378 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3600 0 0 {name=MNK_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 3570 2 0 {name=l379 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 700 3600 0 0 {name=l380 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 740 3630 2 0 {name=l381 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 3600 2 0 {name=l382 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3600 0 0 {name=MNK_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 3630 2 0 {name=l383 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 940 3600 0 0 {name=l384 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 3570 2 0 {name=l385 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 3600 2 0 {name=l386 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MNK_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 3630 2 0 {name=l387 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 1180 3600 0 0 {name=l388 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 1220 3570 2 0 {name=l389 sig_type=std_logic lab=NK_m}
+C {lab_pin.sym} 1220 3600 2 0 {name=l390 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3840 0 0 {name=MIK_N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3810 2 0 {name=l391 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} -20 3840 0 0 {name=l392 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 20 3870 2 0 {name=l393 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3840 2 0 {name=l394 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 3840 0 0 {name=MIK_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 3870 2 0 {name=l395 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} 220 3840 0 0 {name=l396 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 260 3810 2 0 {name=l397 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 3840 2 0 {name=l398 sig_type=std_logic lab=vdd}

@@ -34,7 +34,7 @@ from functools import lru_cache
 import numpy as np
 import sympy as sp
 
-from .. import pdk
+from .. import dll_cells, pdk
 from . import devices
 
 N_TAPS = 16
@@ -336,15 +336,21 @@ def energy(s: ElementSizes, d: DeviceData, vc: float = 0.0) -> dict:
 # ---------------------------------------------------------------------------
 # (e) DLL: lock time and hold droop
 # ---------------------------------------------------------------------------
+# pump unit current at typical (one 8/1 um nMOS, 16/0.5 um pMOS source of egret_dll_cp in its
+# mirror), measured: 0.93 mA from the 16 units of the first (linear) fine pump
+I_PUMP_UNIT = 0.93e-3 / 16
+
+
 @dataclass(frozen=True)
 class DllParams:
-    """The DLL as built (egret_taps.dll_cells): one comparison per 16 ns, a fine pump driven by
-    the detector's overlapping up/dn pair and a coarse pump for errors beyond T_C. Currents
-    at typical from the pump's unit (~60 uA: 16 x 4 um / 0.5 um pMOS, 8 / 1 um nMOS) scaled
-    by the unit counts; the corner factor of the rppd-referenced bias is applied below."""
-    i_fine: float = 0.93e-3        # A, 16 units
-    i_coarse: float = 3.5e-3       # A, 60 units
-    t_ov: float = 0.15e-9          # s, overlap of up and dn near lock
+    """The DLL as built (egret_taps.dll_cells): one comparison per 16 ns; a bang-bang fine pump
+    (the arbiter's decision, one fixed pulse of a reference half period, CP_FINE_W of a pump
+    unit) and a one-sided coarse pump for a "line too fast" error beyond T_C (CP_COARSE
+    units, proportional to the excess). Currents at typical from the pump's unit; the corner
+    factor of the rppd-referenced bias is applied below."""
+    i_fine: float = dll_cells.CP_FINE_W * I_PUMP_UNIT     # A
+    t_pulse: float = 2.0e-9                               # s, the fine pump's pulse (T_ref / 2)
+    i_coarse: float = dll_cells.CP_COARSE * I_PUMP_UNIT  # A
     t_c: float = 0.10e-9           # s, coarse threshold
     c_hold: float = 51e-12         # F, cap_cmim hold capacitor: 7 units of 70 x 70 um
     t_cmp: float = 16e-9           # s, one comparison per 4 reference periods
@@ -358,11 +364,10 @@ PUMP_CORNER = {"tt": 1.0, "ss": 0.66, "ff": 1.43, "sf": 1.0, "fs": 1.0}
 
 def pump_charge(err: float, p: DllParams, k: float = 1.0) -> float:
     """Net charge into the hold node for one comparison, err = t(target) - t(tap16) > 0 when
-    the line is too fast: fine pair up = max(err + t_ov, 0), dn = max(t_ov - err, 0) (gain 2
-    inside +-t_ov, 1 outside), coarse for the part of |err| beyond t_c."""
-    up, dn = max(err + p.t_ov, 0.0), max(p.t_ov - err, 0.0)
-    coarse = max(err - p.t_c, 0.0) - max(-err - p.t_c, 0.0)
-    return k * (p.i_fine * (up - dn) + p.i_coarse * coarse)
+    the line is too fast: the fine pump +-i_fine t_pulse by the sign of err (bang-bang), the
+    coarse pump (up only) for the part of err beyond t_c."""
+    fine = p.i_fine * p.t_pulse * (1.0 if err > 0 else -1.0)
+    return k * (fine + p.i_coarse * max(err - p.t_c, 0.0))
 
 
 def lock_time(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
@@ -383,12 +388,13 @@ def lock_time(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dic
     return {"t_lock": math.inf, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
 
 
-def loop_gain(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> float:
-    """Per-comparison loop gain at lock (fine pump, both pulses present): 2 N dt/dVc I_fine /
-    C_hold (monotonic settling below 1, converges in ~1/gain comparisons)."""
+def dither_step(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> float:
+    """Step of the 16-element delay per comparison at lock (s): N dt/dVc k i_fine t_pulse /
+    C_hold. The bang-bang loop dithers between neighbouring steps around the arbiter's
+    balance point, so this must stay well inside the lock window."""
     v = vctrl_for(LSB, s, d)
     k = PUMP_CORNER.get(d.corner.process, 1.0)
-    return 2 * N_TAPS * slope_at(v, s, d) * k * p.i_fine / p.c_hold
+    return N_TAPS * slope_at(v, s, d) * k * p.i_fine * p.t_pulse / p.c_hold
 
 
 def droop(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
@@ -495,7 +501,7 @@ def summary(corner: pdk.Corner, s: ElementSizes | None = None, p: DllParams = Dl
         lt = lock_time(s, d, p)
         dr = droop(s, d, p)
         out.update({"slope_at_lock_s_per_v": slope_at(vl, s, d), "t_lock_s": lt["t_lock"],
-                    "loop_gain": loop_gain(s, d, p), "i_hold_leak_a": dr["i_leak"],
+                    "dither_step_s": dither_step(s, d, p), "i_hold_leak_a": dr["i_leak"],
                     "droop_v": dr["dv"], "droop_lsb": dr["lsb"],
                     "sigma_delay_s": sigma_delay(s, d), **{k: v2 for k, v2 in dnl_inl_expected(s, d).items()},
                     "static_literal_a": static_current_literal(vl, s, d),

@@ -472,19 +472,16 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
 
 
 # The timing-critical gates in one run of the first row, left to right, from CRIT_X on:
-# the detector's output buffers over the pump's input pins (x ~101-107), the detector's
-# latches and overlap chains, then the sequencer's launch and target gates over the replica
-# element's input (x ~143).  Netlist order had the detector split over two rows:
-# l16_1 48 fF against lt_1 9 fF, dn_0 58 fF, tgt_pre 16 fF against lin 2.6 fF.
-CRIT_GATES = ("XPD/IBC2 XPD/IBC1 XPD/NUC XPD/IBU2 XPD/IBU1 XPD/NU XPD/IBD2 XPD/IBD1 XPD/ND "
-              "XPD/IDL XPD/IDT XPD/Il16_dA XPD/Il16_dB XPD/Il16_dC XPD/Ilt_dA XPD/Ilt_dB XPD/Ilt_dC "
-              "XPD/NL1 XPD/NL2 XPD/NC1 XPD/NC2 XPD/It16cA XPD/It16cB XPD/IWB XPD/NT1 XPD/NT2 RLN RLP "
-              "XSEQ/IB1 XSEQ/IB2 XSEQ/IS1 XSEQ/TS1 XPD/NUM XSEQ/AS2 XSEQ/AS3 XSEQ/NT XSEQ/NL "
+# the detector's coarse output buffer and its fine read-out gates over the pump's input pins
+# (x ~101-107), the two edge latches mirrored about the arbiter's two NAND3s (the lock point
+# is their balance: equal gates, equal wires), the coarse latch, then the sequencer's launch and target
+# gates over the replica element's input (x ~143).  Netlist order had the detector split
+# over two rows: l16_1 48 fF against lt_1 9 fF, dn_0 58 fF, tgt_pre 16 fF against lin 2.6 fF.
+CRIT_GATES = ("XPD/IBC2 XPD/IBC1 XPD/NUC XPD/NU XPD/ND XPD/NL2 XPD/NL1 XPD/IDL XPD/NA16 XPD/NAT "
+              "XPD/IDT XPD/NT1 XPD/NT2 XPD/IWB XPD/It16cA XPD/It16cB XPD/NC1 XPD/NC2 RLN RLP "
+              "XSEQ/IB1 XSEQ/IB2 XSEQ/IS1 XSEQ/TS1 XSEQ/AS2 XSEQ/AS3 XSEQ/NT XSEQ/NL "
               "XSEQ/IBT1 XSEQ/IBL1 XSEQ/IBT2 XSEQ/IBL2 XSEQ/NG0").split()
-# (the launch and target gates interleaved so each pair of wires has the same length; XPD/NUM
-# sits beside the splitter's TS1: the slotter pairs TS1's nMOS (gate vdd) with NUM's pMOS
-# (gate vdd), TS1's pMOS (gate vss) with AS2's tied-off leg, and l16_1's longer way there
-# matches lt_1's load)
+# (the launch and target gates interleaved so each pair of wires has the same length)
 CRIT_X = 84.0            # um
 
 
