@@ -420,6 +420,11 @@ def _pd():
              "egret_dll_pd: bang-bang phase detector (arbiter on rising edges, one fixed pump pulse per "
              "comparison). up: tap16 before the target; dn: target first, or no tap16 edge in the window.")
     inv(c, "IWB", "wrst", "wrst_b", wn=0.3, wp=0.6)
+    # input buffers: the same cell on both sides (egret_t16buf). tap16 reaches this cell
+    # already buffered: the tile places that buffer at the line's end, so the long run to
+    # the detector hangs on the buffer, not on the last element (13 fF more on tap16 made
+    # the last step 0.9 LSB long); the target passes its own copy here.
+    c.add(Inst("XBT", "egret_t16buf", dict(a="tgt", y="tgt_d", vdd="vdd", vss="vss")))
     # edge latches: set by the rising edge, cleared by wrst, so the arbiter's requests stay
     # up until the window closes (the line's tap16 pulse and the target end 1-3 ns after
     # their edges, inside the pump pulse: a mutex on the raw edges handed the grant over
@@ -428,7 +433,7 @@ def _pd():
     nor2(c, "NL1", "wrst", "l16b", "l16", wn=0.3, wp=0.6)
     nor2(c, "NL2", "tap16", "l16", "l16b", wn=0.3, wp=0.6)
     nor2(c, "NT1", "wrst", "ltb", "lt", wn=0.3, wp=0.6)
-    nor2(c, "NT2", "tgt", "lt", "ltb", wn=0.3, wp=0.6)
+    nor2(c, "NT2", "tgt_d", "lt", "ltb", wn=0.3, wp=0.6)
     inv(c, "IDL", "l16", "l16_1", wn=0.3, wp=0.6)       # the same load on l16 as IDT on lt
     inv(c, "IDT", "lt", "lt_1", wn=0.3, wp=0.6)
     # arbiter: the request on the input next to the output (it comes last, the stack below
@@ -438,10 +443,10 @@ def _pd():
     # decision read out during the pump pulse (pls_b low): both sides the same gate
     nor2(c, "NU", "o16", "pls_b", "up", wn=0.4, wp=1.2)
     nor2(c, "ND", "ot", "pls_b", "dn", wn=0.4, wp=1.2)
-    # coarse: tap16 delayed by T_C into its own latch, against the target's latch
-    # (tap16 carries the delay inverter and NL2, the target NT2: the loads of the first
-    # detector, with which the target came 2-7 ps late against tap0 + 2.0 ns)
+    # coarse: tap16 delayed by T_C into its own latch, against the target's latch (the
+    # target side carries an equal inverter: the same load on the buffered tap16 and tgt_d)
     inv(c, "It16cA", "tap16", "t16c_a", wn=0.3, wp=0.6, l=T_C_L)
+    inv(c, "ITDM", "tgt_d", "tgt_dm", wn=0.3, wp=0.6, l=T_C_L)
     inv(c, "It16cB", "t16c_a", "t16c", wn=0.3, wp=0.6, l=T_C_L)
     nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
     nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
@@ -457,6 +462,23 @@ def _pd():
 
 
 ARB_WN, ARB_WP = 0.6, 0.6   # um, arbiter NAND3s (three nMOS in series: 0.6 um each)
+IN_WN, IN_WP = 0.3, 0.75    # um, the end-of-line buffer's input inverter (threshold near VDD/2)
+BUF_WN, BUF_WP = 1.5, 3.75  # um, its output inverter: drives the tile's ~100 um run to the detector
+
+
+def _t16buf():
+    """End-of-line buffer: two inverters. The first (0.3/0.75 um, threshold near VDD/2) is
+    the only load it puts on the line's last tap, the second drives the wire to the DLL's
+    detector. One cell for both detector inputs: the tile puts it at the line's end on
+    tap16, the detector passes its target through its own copy (XBT in egret_dll_pd).
+    Why an inverter first: a gate with a skewed threshold (the NOR2 latch: low) delays a
+    slow edge more than a fast one, so the two inputs' different loads became an offset
+    (8 ps at fast-hot, tap16 3 fF more loaded than the target)."""
+    c = cell("egret_t16buf", [("a", "in"), ("y", "out"), ("vdd", "inout"), ("vss", "inout")],
+             "egret_t16buf: end-of-line buffer of the line's tap16 for the DLL (and the DLL's own copy on its target)")
+    inv(c, "IA", "a", "ab", wn=IN_WN, wp=IN_WP)
+    inv(c, "IB", "ab", "y", wn=BUF_WN, wp=BUF_WP)
+    return c
 OUT_BUF = ((0.6, 1.2), (2.0, 4.0))   # um (wn, wp): output buffer pairs of the sequencer's launch /
                                      # target and of the detector (fanout ~3, ~1.5 kohm pull-up)
 T_C_L = 0.13     # um, length of the coarse-window delay inverters (T_C ~0.1 ns with the latch)
@@ -729,7 +751,9 @@ def _tb():
           Vsrc("VSTART", "start", "GND", "pulse(0 {vdd} {tst0} {tedge} {tedge} {tsthi} {tstper})"),
           Inst("XLINE", "egret_line16", dict(**{"in": "lin"}, vctrl="vctrl", vdd="vdd_line", vss="GND",
                                             **{t: t for t in taps})),
-          Inst("XDLL", "egret_dll", dict(ref="ref", cal="cal", start="start", tap16="tap16", lin="lin",
+          # the tile's end-of-line buffer (egret_t16buf at the line's end) feeds the DLL
+          Inst("XB16", "egret_t16buf", dict(a="tap16", y="t16b", vdd="vdd_dll", vss="GND")),
+          Inst("XDLL", "egret_dll", dict(ref="ref", cal="cal", start="start", tap16="t16b", lin="lin",
                                          done="done", vctrl="vctrl", vdd="vdd_dll", vss="GND")))
     for k, t in enumerate(taps):
         c.add(Inst(f"XLD{k}", "egret_tm_nand2", dict(a=t, b="GND", y=f"nld{k}", vdd="vdd_line", vss="GND")),
@@ -739,7 +763,7 @@ def _tb():
 
 def build():
     CELLS.clear()
-    _dffr(); _pd(); _seq(); _cp(); _hold(); _top(); _tb()
+    _dffr(); _t16buf(); _pd(); _seq(); _cp(); _hold(); _top(); _tb()
     return CELLS
 
 

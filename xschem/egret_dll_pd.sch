@@ -38,19 +38,12 @@ C {lab_pin.sym} 260 30 2 0 {name=l4 sig_type=std_logic lab=wrst_b}
 C {lab_pin.sym} 220 0 0 0 {name=l5 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 260 -30 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 0 2 0 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNL1_NA
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 -30 2 0 {name=l8 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 460 0 0 0 {name=l9 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 500 30 2 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 0 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNL1_NB
+C {egret_t16buf.sym} 480 0 0 0 {name=XBT}
+C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 580 0 2 0 {name=l9 sig_type=std_logic lab=tgt_d}
+C {lab_pin.sym} 480 -40 2 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 40 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNL1_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -59,34 +52,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 740 -30 2 0 {name=l12 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=l16b}
+C {lab_pin.sym} 700 0 0 0 {name=l13 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 740 30 2 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 0 2 0 {name=l15 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MNL1_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 30 2 0 {name=l16 sig_type=std_logic lab=NL1_m}
-C {lab_pin.sym} 940 0 0 0 {name=l17 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 980 -30 2 0 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 0 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MNL1_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 30 2 0 {name=l20 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 1180 0 0 0 {name=l21 sig_type=std_logic lab=l16b}
-C {lab_pin.sym} 1220 -30 2 0 {name=l22 sig_type=std_logic lab=NL1_m}
-C {lab_pin.sym} 1220 0 2 0 {name=l23 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNL2_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNL1_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -94,11 +63,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 210 2 0 {name=l24 sig_type=std_logic lab=l16b}
-C {lab_pin.sym} -20 240 0 0 {name=l25 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 20 270 2 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 240 2 0 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNL2_NB
+C {lab_pin.sym} 980 -30 2 0 {name=l16 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 940 0 0 0 {name=l17 sig_type=std_logic lab=l16b}
+C {lab_pin.sym} 980 30 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 0 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MNL1_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 2 0 {name=l20 sig_type=std_logic lab=NL1_m}
+C {lab_pin.sym} 1180 0 0 0 {name=l21 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 1220 -30 2 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 2 0 {name=l23 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MNL1_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 270 2 0 {name=l24 sig_type=std_logic lab=l16}
+C {lab_pin.sym} -20 240 0 0 {name=l25 sig_type=std_logic lab=l16b}
+C {lab_pin.sym} 20 210 2 0 {name=l26 sig_type=std_logic lab=NL1_m}
+C {lab_pin.sym} 20 240 2 0 {name=l27 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNL2_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -107,34 +100,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 260 210 2 0 {name=l28 sig_type=std_logic lab=l16b}
-C {lab_pin.sym} 220 240 0 0 {name=l29 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 220 240 0 0 {name=l29 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 260 270 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 240 2 0 {name=l31 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=MNL2_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 270 2 0 {name=l32 sig_type=std_logic lab=NL2_m}
-C {lab_pin.sym} 460 240 0 0 {name=l33 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 500 210 2 0 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 240 2 0 {name=l35 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=MNL2_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 270 2 0 {name=l36 sig_type=std_logic lab=l16b}
-C {lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 740 210 2 0 {name=l38 sig_type=std_logic lab=NL2_m}
-C {lab_pin.sym} 740 240 2 0 {name=l39 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MNT1_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MNL2_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -142,11 +111,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 210 2 0 {name=l40 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 980 270 2 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 240 2 0 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MNT1_NB
+C {lab_pin.sym} 500 210 2 0 {name=l32 sig_type=std_logic lab=l16b}
+C {lab_pin.sym} 460 240 0 0 {name=l33 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 500 270 2 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 240 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=MNL2_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 270 2 0 {name=l36 sig_type=std_logic lab=NL2_m}
+C {lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=tap16}
+C {lab_pin.sym} 740 210 2 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 240 2 0 {name=l39 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MNL2_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 270 2 0 {name=l40 sig_type=std_logic lab=l16b}
+C {lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 980 210 2 0 {name=l42 sig_type=std_logic lab=NL2_m}
+C {lab_pin.sym} 980 240 2 0 {name=l43 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MNT1_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -155,34 +148,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 210 2 0 {name=l44 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 1180 240 0 0 {name=l45 sig_type=std_logic lab=ltb}
+C {lab_pin.sym} 1180 240 0 0 {name=l45 sig_type=std_logic lab=wrst}
 C {lab_pin.sym} 1220 270 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 240 2 0 {name=l47 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MNT1_PA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 510 2 0 {name=l48 sig_type=std_logic lab=NT1_m}
-C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 20 450 2 0 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 480 2 0 {name=l51 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MNT1_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 510 2 0 {name=l52 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=ltb}
-C {lab_pin.sym} 260 450 2 0 {name=l54 sig_type=std_logic lab=NT1_m}
-C {lab_pin.sym} 260 480 2 0 {name=l55 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MNT2_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MNT1_NB
 l=0.13u
 w=0.3u
 ng=1
@@ -190,11 +159,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 450 2 0 {name=l56 sig_type=std_logic lab=ltb}
-C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 500 510 2 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 480 2 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=MNT2_NB
+C {lab_pin.sym} 20 450 2 0 {name=l48 sig_type=std_logic lab=lt}
+C {lab_pin.sym} -20 480 0 0 {name=l49 sig_type=std_logic lab=ltb}
+C {lab_pin.sym} 20 510 2 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 480 2 0 {name=l51 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MNT1_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 510 2 0 {name=l52 sig_type=std_logic lab=NT1_m}
+C {lab_pin.sym} 220 480 0 0 {name=l53 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 260 450 2 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 480 2 0 {name=l55 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=MNT1_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 510 2 0 {name=l56 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 460 480 0 0 {name=l57 sig_type=std_logic lab=ltb}
+C {lab_pin.sym} 500 450 2 0 {name=l58 sig_type=std_logic lab=NT1_m}
+C {lab_pin.sym} 500 480 2 0 {name=l59 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=MNT2_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -203,10 +196,22 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 740 450 2 0 {name=l60 sig_type=std_logic lab=ltb}
-C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 700 480 0 0 {name=l61 sig_type=std_logic lab=tgt_d}
 C {lab_pin.sym} 740 510 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 480 2 0 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 480 0 0 {name=MNT2_PA
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=MNT2_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 450 2 0 {name=l64 sig_type=std_logic lab=ltb}
+C {lab_pin.sym} 940 480 0 0 {name=l65 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 980 510 2 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 480 2 0 {name=l67 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MNT2_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -214,35 +219,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 510 2 0 {name=l64 sig_type=std_logic lab=NT2_m}
-C {lab_pin.sym} 940 480 0 0 {name=l65 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 980 450 2 0 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 480 2 0 {name=l67 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MNT2_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 510 2 0 {name=l68 sig_type=std_logic lab=ltb}
-C {lab_pin.sym} 1180 480 0 0 {name=l69 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 1220 450 2 0 {name=l70 sig_type=std_logic lab=NT2_m}
+C {lab_pin.sym} 1220 510 2 0 {name=l68 sig_type=std_logic lab=NT2_m}
+C {lab_pin.sym} 1180 480 0 0 {name=l69 sig_type=std_logic lab=tgt_d}
+C {lab_pin.sym} 1220 450 2 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 480 2 0 {name=l71 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MIDL_N
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 690 2 0 {name=l72 sig_type=std_logic lab=l16_1}
-C {lab_pin.sym} -20 720 0 0 {name=l73 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 20 750 2 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 720 2 0 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 720 0 0 {name=MIDL_P
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MNT2_PB
 l=0.13u
 w=0.6u
 ng=1
@@ -250,11 +231,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 750 2 0 {name=l76 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 20 750 2 0 {name=l72 sig_type=std_logic lab=ltb}
+C {lab_pin.sym} -20 720 0 0 {name=l73 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 20 690 2 0 {name=l74 sig_type=std_logic lab=NT2_m}
+C {lab_pin.sym} 20 720 2 0 {name=l75 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 720 0 0 {name=MIDL_N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 690 2 0 {name=l76 sig_type=std_logic lab=l16_1}
 C {lab_pin.sym} 220 720 0 0 {name=l77 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 260 690 2 0 {name=l78 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 720 2 0 {name=l79 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=MIDT_N
+C {lab_pin.sym} 260 750 2 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 720 2 0 {name=l79 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 720 0 0 {name=MIDL_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 750 2 0 {name=l80 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 460 720 0 0 {name=l81 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 500 690 2 0 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 720 2 0 {name=l83 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 720 0 0 {name=MIDT_N
 l=0.13u
 w=0.3u
 ng=1
@@ -262,59 +267,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 690 2 0 {name=l80 sig_type=std_logic lab=lt_1}
-C {lab_pin.sym} 460 720 0 0 {name=l81 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 500 750 2 0 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 720 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 720 0 0 {name=MIDT_P
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 750 2 0 {name=l84 sig_type=std_logic lab=lt_1}
+C {lab_pin.sym} 740 690 2 0 {name=l84 sig_type=std_logic lab=lt_1}
 C {lab_pin.sym} 700 720 0 0 {name=l85 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 740 690 2 0 {name=l86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 720 2 0 {name=l87 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=MNA16_NA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 690 2 0 {name=l88 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 940 720 0 0 {name=l89 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 980 750 2 0 {name=l90 sig_type=std_logic lab=NA16_m1}
-C {lab_pin.sym} 980 720 2 0 {name=l91 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MNA16_NB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 690 2 0 {name=l92 sig_type=std_logic lab=NA16_m1}
-C {lab_pin.sym} 1180 720 0 0 {name=l93 sig_type=std_logic lab=wrst_b}
-C {lab_pin.sym} 1220 750 2 0 {name=l94 sig_type=std_logic lab=NA16_m2}
-C {lab_pin.sym} 1220 720 2 0 {name=l95 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNA16_NC
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 930 2 0 {name=l96 sig_type=std_logic lab=NA16_m2}
-C {lab_pin.sym} -20 960 0 0 {name=l97 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 20 990 2 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 960 2 0 {name=l99 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 960 0 0 {name=MNA16_PA
+C {lab_pin.sym} 740 750 2 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 720 2 0 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MIDT_P
 l=0.13u
 w=0.6u
 ng=1
@@ -322,11 +279,47 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 990 2 0 {name=l100 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 220 960 0 0 {name=l101 sig_type=std_logic lab=l16}
-C {lab_pin.sym} 260 930 2 0 {name=l102 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 960 2 0 {name=l103 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 960 0 0 {name=MNA16_PB
+C {lab_pin.sym} 980 750 2 0 {name=l88 sig_type=std_logic lab=lt_1}
+C {lab_pin.sym} 940 720 0 0 {name=l89 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 980 690 2 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 720 2 0 {name=l91 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MNA16_NA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 690 2 0 {name=l92 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 1180 720 0 0 {name=l93 sig_type=std_logic lab=l16}
+C {lab_pin.sym} 1220 750 2 0 {name=l94 sig_type=std_logic lab=NA16_m1}
+C {lab_pin.sym} 1220 720 2 0 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNA16_NB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 930 2 0 {name=l96 sig_type=std_logic lab=NA16_m1}
+C {lab_pin.sym} -20 960 0 0 {name=l97 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 20 990 2 0 {name=l98 sig_type=std_logic lab=NA16_m2}
+C {lab_pin.sym} 20 960 2 0 {name=l99 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 960 0 0 {name=MNA16_NC
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 930 2 0 {name=l100 sig_type=std_logic lab=NA16_m2}
+C {lab_pin.sym} 220 960 0 0 {name=l101 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 260 990 2 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 960 2 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 960 0 0 {name=MNA16_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -335,10 +328,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 500 990 2 0 {name=l104 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 460 960 0 0 {name=l105 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 460 960 0 0 {name=l105 sig_type=std_logic lab=l16}
 C {lab_pin.sym} 500 930 2 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 960 2 0 {name=l107 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=MNA16_PC
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=MNA16_PB
 l=0.13u
 w=0.6u
 ng=1
@@ -347,46 +340,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 740 990 2 0 {name=l108 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 700 960 0 0 {name=l109 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 700 960 0 0 {name=l109 sig_type=std_logic lab=wrst_b}
 C {lab_pin.sym} 740 930 2 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 960 2 0 {name=l111 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MNAT_NA
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 930 2 0 {name=l112 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 940 960 0 0 {name=l113 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 980 990 2 0 {name=l114 sig_type=std_logic lab=NAT_m1}
-C {lab_pin.sym} 980 960 2 0 {name=l115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MNAT_NB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 930 2 0 {name=l116 sig_type=std_logic lab=NAT_m1}
-C {lab_pin.sym} 1180 960 0 0 {name=l117 sig_type=std_logic lab=wrst_b}
-C {lab_pin.sym} 1220 990 2 0 {name=l118 sig_type=std_logic lab=NAT_m2}
-C {lab_pin.sym} 1220 960 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNAT_NC
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1170 2 0 {name=l120 sig_type=std_logic lab=NAT_m2}
-C {lab_pin.sym} -20 1200 0 0 {name=l121 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 20 1230 2 0 {name=l122 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1200 2 0 {name=l123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MNAT_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MNA16_PC
 l=0.13u
 w=0.6u
 ng=1
@@ -394,11 +351,47 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1230 2 0 {name=l124 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 220 1200 0 0 {name=l125 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 260 1170 2 0 {name=l126 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 1200 2 0 {name=l127 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MNAT_PB
+C {lab_pin.sym} 980 990 2 0 {name=l112 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 940 960 0 0 {name=l113 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 980 930 2 0 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 960 2 0 {name=l115 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MNAT_NA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 930 2 0 {name=l116 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1180 960 0 0 {name=l117 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 1220 990 2 0 {name=l118 sig_type=std_logic lab=NAT_m1}
+C {lab_pin.sym} 1220 960 2 0 {name=l119 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNAT_NB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 2 0 {name=l120 sig_type=std_logic lab=NAT_m1}
+C {lab_pin.sym} -20 1200 0 0 {name=l121 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 20 1230 2 0 {name=l122 sig_type=std_logic lab=NAT_m2}
+C {lab_pin.sym} 20 1200 2 0 {name=l123 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=MNAT_NC
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 1170 2 0 {name=l124 sig_type=std_logic lab=NAT_m2}
+C {lab_pin.sym} 220 1200 0 0 {name=l125 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 260 1230 2 0 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1200 2 0 {name=l127 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MNAT_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -407,10 +400,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 500 1230 2 0 {name=l128 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 460 1200 0 0 {name=l129 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 460 1200 0 0 {name=l129 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 500 1170 2 0 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1200 2 0 {name=l131 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MNAT_PC
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MNAT_PB
 l=0.13u
 w=0.6u
 ng=1
@@ -419,22 +412,22 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 740 1230 2 0 {name=l132 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 700 1200 0 0 {name=l133 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 700 1200 0 0 {name=l133 sig_type=std_logic lab=wrst_b}
 C {lab_pin.sym} 740 1170 2 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 1200 2 0 {name=l135 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=MNU_NA
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MNAT_PC
 l=0.13u
-w=0.4u
+w=0.6u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1170 2 0 {name=l136 sig_type=std_logic lab=up}
+C {lab_pin.sym} 980 1230 2 0 {name=l136 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 940 1200 0 0 {name=l137 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 980 1230 2 0 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1200 2 0 {name=l139 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNU_NB
+C {lab_pin.sym} 980 1170 2 0 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1200 2 0 {name=l139 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNU_NA
 l=0.13u
 w=0.4u
 ng=1
@@ -443,34 +436,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 1170 2 0 {name=l140 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1180 1200 0 0 {name=l141 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 1180 1200 0 0 {name=l141 sig_type=std_logic lab=o16}
 C {lab_pin.sym} 1220 1230 2 0 {name=l142 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1200 2 0 {name=l143 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MNU_PA
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1470 2 0 {name=l144 sig_type=std_logic lab=NU_m}
-C {lab_pin.sym} -20 1440 0 0 {name=l145 sig_type=std_logic lab=o16}
-C {lab_pin.sym} 20 1410 2 0 {name=l146 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1440 2 0 {name=l147 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1440 0 0 {name=MNU_PB
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 1470 2 0 {name=l148 sig_type=std_logic lab=up}
-C {lab_pin.sym} 220 1440 0 0 {name=l149 sig_type=std_logic lab=pls_b}
-C {lab_pin.sym} 260 1410 2 0 {name=l150 sig_type=std_logic lab=NU_m}
-C {lab_pin.sym} 260 1440 2 0 {name=l151 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MND_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MNU_NB
 l=0.13u
 w=0.4u
 ng=1
@@ -478,11 +447,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1410 2 0 {name=l152 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 460 1440 0 0 {name=l153 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 500 1470 2 0 {name=l154 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 1440 2 0 {name=l155 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MND_NB
+C {lab_pin.sym} 20 1410 2 0 {name=l144 sig_type=std_logic lab=up}
+C {lab_pin.sym} -20 1440 0 0 {name=l145 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 20 1470 2 0 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1440 2 0 {name=l147 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1440 0 0 {name=MNU_PA
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 1470 2 0 {name=l148 sig_type=std_logic lab=NU_m}
+C {lab_pin.sym} 220 1440 0 0 {name=l149 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 260 1410 2 0 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1440 2 0 {name=l151 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1440 0 0 {name=MNU_PB
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1470 2 0 {name=l152 sig_type=std_logic lab=up}
+C {lab_pin.sym} 460 1440 0 0 {name=l153 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 500 1410 2 0 {name=l154 sig_type=std_logic lab=NU_m}
+C {lab_pin.sym} 500 1440 2 0 {name=l155 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MND_NA
 l=0.13u
 w=0.4u
 ng=1
@@ -491,10 +484,22 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 740 1410 2 0 {name=l156 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 700 1440 0 0 {name=l157 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 700 1440 0 0 {name=l157 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 740 1470 2 0 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1440 2 0 {name=l159 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MND_PA
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MND_NB
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1410 2 0 {name=l160 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 940 1440 0 0 {name=l161 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 980 1470 2 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1440 2 0 {name=l163 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MND_PA
 l=0.13u
 w=1.2u
 ng=1
@@ -502,23 +507,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1470 2 0 {name=l160 sig_type=std_logic lab=ND_m}
-C {lab_pin.sym} 940 1440 0 0 {name=l161 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 980 1410 2 0 {name=l162 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 1440 2 0 {name=l163 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MND_PB
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1470 2 0 {name=l164 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1180 1440 0 0 {name=l165 sig_type=std_logic lab=pls_b}
-C {lab_pin.sym} 1220 1410 2 0 {name=l166 sig_type=std_logic lab=ND_m}
+C {lab_pin.sym} 1220 1470 2 0 {name=l164 sig_type=std_logic lab=ND_m}
+C {lab_pin.sym} 1180 1440 0 0 {name=l165 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1220 1410 2 0 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1440 2 0 {name=l167 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MIt16cA_N
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MND_PB
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1710 2 0 {name=l168 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -20 1680 0 0 {name=l169 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 20 1650 2 0 {name=l170 sig_type=std_logic lab=ND_m}
+C {lab_pin.sym} 20 1680 2 0 {name=l171 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MIt16cA_N
 l=0.13u
 w=0.3u
 ng=1
@@ -526,35 +531,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1650 2 0 {name=l168 sig_type=std_logic lab=t16c_a}
-C {lab_pin.sym} -20 1680 0 0 {name=l169 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 20 1710 2 0 {name=l170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1680 2 0 {name=l171 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1680 0 0 {name=MIt16cA_P
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 1710 2 0 {name=l172 sig_type=std_logic lab=t16c_a}
+C {lab_pin.sym} 260 1650 2 0 {name=l172 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 220 1680 0 0 {name=l173 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 260 1650 2 0 {name=l174 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 1680 2 0 {name=l175 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=MIt16cB_N
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 1650 2 0 {name=l176 sig_type=std_logic lab=t16c}
-C {lab_pin.sym} 460 1680 0 0 {name=l177 sig_type=std_logic lab=t16c_a}
-C {lab_pin.sym} 500 1710 2 0 {name=l178 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 1680 2 0 {name=l179 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1680 0 0 {name=MIt16cB_P
+C {lab_pin.sym} 260 1710 2 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1680 2 0 {name=l175 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1680 0 0 {name=MIt16cA_P
 l=0.13u
 w=0.6u
 ng=1
@@ -562,11 +543,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1710 2 0 {name=l180 sig_type=std_logic lab=t16c}
-C {lab_pin.sym} 700 1680 0 0 {name=l181 sig_type=std_logic lab=t16c_a}
-C {lab_pin.sym} 740 1650 2 0 {name=l182 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 1680 2 0 {name=l183 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MNC1_NA
+C {lab_pin.sym} 500 1710 2 0 {name=l176 sig_type=std_logic lab=t16c_a}
+C {lab_pin.sym} 460 1680 0 0 {name=l177 sig_type=std_logic lab=tap16}
+C {lab_pin.sym} 500 1650 2 0 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1680 2 0 {name=l179 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MITDM_N
 l=0.13u
 w=0.3u
 ng=1
@@ -574,11 +555,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1650 2 0 {name=l184 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 940 1680 0 0 {name=l185 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 980 1710 2 0 {name=l186 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1680 2 0 {name=l187 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MNC1_NB
+C {lab_pin.sym} 740 1650 2 0 {name=l180 sig_type=std_logic lab=tgt_dm}
+C {lab_pin.sym} 700 1680 0 0 {name=l181 sig_type=std_logic lab=tgt_d}
+C {lab_pin.sym} 740 1710 2 0 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1680 2 0 {name=l183 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1680 0 0 {name=MITDM_P
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1710 2 0 {name=l184 sig_type=std_logic lab=tgt_dm}
+C {lab_pin.sym} 940 1680 0 0 {name=l185 sig_type=std_logic lab=tgt_d}
+C {lab_pin.sym} 980 1650 2 0 {name=l186 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1680 2 0 {name=l187 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MIt16cB_N
 l=0.13u
 w=0.3u
 ng=1
@@ -586,11 +579,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1650 2 0 {name=l188 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 1180 1680 0 0 {name=l189 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 1220 1650 2 0 {name=l188 sig_type=std_logic lab=t16c}
+C {lab_pin.sym} 1180 1680 0 0 {name=l189 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 1220 1710 2 0 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1680 2 0 {name=l191 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MNC1_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MIt16cB_P
 l=0.13u
 w=0.6u
 ng=1
@@ -598,23 +591,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1950 2 0 {name=l192 sig_type=std_logic lab=NC1_m}
-C {lab_pin.sym} -20 1920 0 0 {name=l193 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 20 1950 2 0 {name=l192 sig_type=std_logic lab=t16c}
+C {lab_pin.sym} -20 1920 0 0 {name=l193 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 20 1890 2 0 {name=l194 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1920 2 0 {name=l195 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1920 0 0 {name=MNC1_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 1950 2 0 {name=l196 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 220 1920 0 0 {name=l197 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 260 1890 2 0 {name=l198 sig_type=std_logic lab=NC1_m}
-C {lab_pin.sym} 260 1920 2 0 {name=l199 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1920 0 0 {name=MNC2_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1920 0 0 {name=MNC1_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -622,11 +603,47 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1890 2 0 {name=l200 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 460 1920 0 0 {name=l201 sig_type=std_logic lab=t16c}
+C {lab_pin.sym} 260 1890 2 0 {name=l196 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 220 1920 0 0 {name=l197 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 260 1950 2 0 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1920 2 0 {name=l199 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1920 0 0 {name=MNC1_NB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1890 2 0 {name=l200 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 460 1920 0 0 {name=l201 sig_type=std_logic lab=l16cb}
 C {lab_pin.sym} 500 1950 2 0 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1920 2 0 {name=l203 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=MNC2_NB
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1920 0 0 {name=MNC1_PA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1950 2 0 {name=l204 sig_type=std_logic lab=NC1_m}
+C {lab_pin.sym} 700 1920 0 0 {name=l205 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 740 1890 2 0 {name=l206 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1920 2 0 {name=l207 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=MNC1_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1950 2 0 {name=l208 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 940 1920 0 0 {name=l209 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 980 1890 2 0 {name=l210 sig_type=std_logic lab=NC1_m}
+C {lab_pin.sym} 980 1920 2 0 {name=l211 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1920 0 0 {name=MNC2_NA
 l=0.13u
 w=0.3u
 ng=1
@@ -634,71 +651,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1890 2 0 {name=l204 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 700 1920 0 0 {name=l205 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 740 1950 2 0 {name=l206 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 1920 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=MNC2_PA
+C {lab_pin.sym} 1220 1890 2 0 {name=l212 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 1180 1920 0 0 {name=l213 sig_type=std_logic lab=t16c}
+C {lab_pin.sym} 1220 1950 2 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1920 2 0 {name=l215 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MNC2_NB
 l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1950 2 0 {name=l208 sig_type=std_logic lab=NC2_m}
-C {lab_pin.sym} 940 1920 0 0 {name=l209 sig_type=std_logic lab=t16c}
-C {lab_pin.sym} 980 1890 2 0 {name=l210 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 1920 2 0 {name=l211 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MNC2_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1950 2 0 {name=l212 sig_type=std_logic lab=l16cb}
-C {lab_pin.sym} 1180 1920 0 0 {name=l213 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 1220 1890 2 0 {name=l214 sig_type=std_logic lab=NC2_m}
-C {lab_pin.sym} 1220 1920 2 0 {name=l215 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MNUC_NA
-l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 20 2130 2 0 {name=l216 sig_type=std_logic lab=l16cb}
 C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 20 2190 2 0 {name=l218 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 20 2190 2 0 {name=l218 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2160 2 0 {name=l219 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2160 0 0 {name=MNUC_NB
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2130 2 0 {name=l220 sig_type=std_logic lab=NUC_m1}
-C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=lt_1}
-C {lab_pin.sym} 260 2190 2 0 {name=l222 sig_type=std_logic lab=NUC_m2}
-C {lab_pin.sym} 260 2160 2 0 {name=l223 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2160 0 0 {name=MNUC_NC
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2130 2 0 {name=l224 sig_type=std_logic lab=NUC_m2}
-C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=wrst_b}
-C {lab_pin.sym} 500 2190 2 0 {name=l226 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2160 0 0 {name=MNUC_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2160 0 0 {name=MNC2_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -706,23 +675,59 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2190 2 0 {name=l228 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 260 2190 2 0 {name=l220 sig_type=std_logic lab=NC2_m}
+C {lab_pin.sym} 220 2160 0 0 {name=l221 sig_type=std_logic lab=t16c}
+C {lab_pin.sym} 260 2130 2 0 {name=l222 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2160 2 0 {name=l223 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2160 0 0 {name=MNC2_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2190 2 0 {name=l224 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 500 2130 2 0 {name=l226 sig_type=std_logic lab=NC2_m}
+C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2160 0 0 {name=MNUC_NA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2130 2 0 {name=l228 sig_type=std_logic lab=up_c_0}
 C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 740 2130 2 0 {name=l230 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=MNUC_PB
+C {lab_pin.sym} 740 2190 2 0 {name=l230 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MNUC_NB
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2190 2 0 {name=l232 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 980 2130 2 0 {name=l232 sig_type=std_logic lab=NUC_m1}
 C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=lt_1}
-C {lab_pin.sym} 980 2130 2 0 {name=l234 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2160 0 0 {name=MNUC_PC
+C {lab_pin.sym} 980 2190 2 0 {name=l234 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2160 0 0 {name=MNUC_NC
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2130 2 0 {name=l236 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 1220 2190 2 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MNUC_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -730,11 +735,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst_b}
-C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MIBC1_N
+C {lab_pin.sym} 20 2430 2 0 {name=l240 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=l16c}
+C {lab_pin.sym} 20 2370 2 0 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MNUC_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2430 2 0 {name=l244 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=lt_1}
+C {lab_pin.sym} 260 2370 2 0 {name=l246 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=MNUC_PC
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2430 2 0 {name=l248 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=wrst_b}
+C {lab_pin.sym} 500 2370 2 0 {name=l250 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MIBC1_N
 l=0.13u
 w=0.6u
 ng=1
@@ -742,11 +771,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2370 2 0 {name=l240 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 20 2430 2 0 {name=l242 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MIBC1_P
+C {lab_pin.sym} 740 2370 2 0 {name=l252 sig_type=std_logic lab=up_c_1}
+C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 740 2430 2 0 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=MIBC1_P
 l=0.13u
 w=1.2u
 ng=1
@@ -754,11 +783,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2430 2 0 {name=l244 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 260 2370 2 0 {name=l246 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=MIBC2_N
+C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=up_c_1}
+C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=up_c_0}
+C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MIBC2_N
 l=0.13u
 w=2u
 ng=1
@@ -766,11 +795,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2370 2 0 {name=l248 sig_type=std_logic lab=up_c_b}
-C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} 500 2430 2 0 {name=l250 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=MIBC2_P
+C {lab_pin.sym} 1220 2370 2 0 {name=l260 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=up_c_1}
+C {lab_pin.sym} 1220 2430 2 0 {name=l262 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MIBC2_P
 l=0.13u
 w=4u
 ng=1
@@ -778,7 +807,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2430 2 0 {name=l252 sig_type=std_logic lab=up_c_b}
-C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} 740 2370 2 0 {name=l254 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2670 2 0 {name=l264 sig_type=std_logic lab=up_c_b}
+C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=up_c_1}
+C {lab_pin.sym} 20 2610 2 0 {name=l266 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2640 2 0 {name=l267 sig_type=std_logic lab=vdd}

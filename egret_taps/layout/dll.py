@@ -477,8 +477,9 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
 # is their balance: equal gates, equal wires), the coarse latch, then the sequencer's launch and target
 # gates over the replica element's input (x ~143).  Netlist order had the detector split
 # over two rows: l16_1 48 fF against lt_1 9 fF, dn_0 58 fF, tgt_pre 16 fF against lin 2.6 fF.
-CRIT_GATES = ("XPD/IBC2 XPD/IBC1 XPD/NUC XPD/NU XPD/ND XPD/NL2 XPD/NL1 XPD/IDL XPD/NA16 XPD/NAT "
-              "XPD/IDT XPD/NT1 XPD/NT2 XPD/IWB XPD/It16cA XPD/It16cB XPD/NC1 XPD/NC2 RLN RLP "
+CRIT_GATES = ("XPD/IBC2 XPD/IBC1 XPD/NUC XPD/NU XPD/ND XPD/NL2 XPD/NL1 XPD/IDL "
+              "XPD/NA16 XPD/NAT XPD/IDT XPD/NT1 XPD/NT2 XPD/XBT/IB XPD/XBT/IA XPD/IWB XPD/ITDM XPD/It16cA "
+              "XPD/It16cB XPD/NC1 XPD/NC2 RLN RLP "
               "XSEQ/IB1 XSEQ/IB2 XSEQ/IS1 XSEQ/TS1 XSEQ/AS2 XSEQ/AS3 XSEQ/NT XSEQ/NL "
               "XSEQ/IBT1 XSEQ/IBL1 XSEQ/IBT2 XSEQ/IBL2 XSEQ/NG0").split()
 # (the launch and target gates interleaved so each pair of wires has the same length)

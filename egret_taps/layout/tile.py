@@ -49,8 +49,11 @@ CONNECT = {
     "egret_line16": {"in": "lin"},
     "egret_tapdrv": {"clk": "clksw"},
     "egret_tapmux": {},
-    "egret_dll": {},
+    "egret_dll": {"tap16": "t16b"},
+    "egret_t16buf": {"a": "tap16", "y": "t16b"},
 }
+BUF = "egret_t16buf"
+BUF_GAP = 3.0           # um between the line's right end and the end-of-line buffer
 EDGE = {"ref": "left", "cal": "left", "start": "left", "done": "left", "out": "right"}
 MARGIN = 2.0
 TRACK_PITCHES = 3       # channel B's trunks 3 channel pitches apart (less coupling between taps)
@@ -83,7 +86,7 @@ def tile_netlist(dll_text: str | None = None) -> str:
     from egret_taps import line, xschem
     if dll_text is None:
         return line._uncomment_top(xschem.netlist(TILE, lvs=True).read_text())
-    texts = {c: xschem.netlist(c, lvs=True).read_text() for c in ("egret_line16", "egret_tapmux", "egret_tapdrv")}
+    texts = {c: xschem.netlist(c, lvs=True).read_text() for c in ("egret_line16", "egret_tapmux", "egret_tapdrv", BUF)}
     texts["egret_dll"] = dll_text or D.netlist_text()
     lines = [f".subckt {TILE} {' '.join(PINS)}"]
     for cell, text in texts.items():
@@ -169,7 +172,7 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     # left end (in) over the DLL's lin pin; the channel joins the taps to the
     # multiplexer's inputs on widely spaced trunks, each tap trunk as long as the longest
     # one (equal loads), and the DLL's pins to the line (lin, vctrl, tap16) and the edges.
-    dll_top = [(n, x, y) for n, x, y in _m4_pins(dl.ports, kdb.Trans(), "bottom")]
+    dll_top = [(CONNECT["egret_dll"].get(n, n), x, y) for n, x, y in _m4_pins(dl.ports, kdb.Trans(), "bottom")]
     mux_top = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux, "bottom") if mux_sides.get(n, "top") == "top"]
     ln = L.line16(ly, pins=False)
     # line pins on Metal4: its tap stubs (Metal3) get a Via3; in and vctrl a stack
@@ -189,8 +192,15 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     tap_dx = [abs(x + x_line - xm) for n, x, _ in lsk if n.startswith("tap") and n != f"tap{L.NTAPS - 1}"
               for m, xm, _ in mux_top if m == n]
     min_len = {f"tap{k}": int(TAP_TRUNK * max(tap_dx)) for k in range(L.NTAPS)}
-    last = f"tap{L.NTAPS - 1}"
-    isolate = {last: 2}                               # its long run to the DLL alone
+    isolate = {"t16b": 2}                             # the buffered tap16's long run to the DLL alone
+    # end-of-line buffer right of the line's end, inside the line's rail pitch, its pins
+    # (bottom edge) into channel B: tap16 stays short, t16b carries the run to the DLL
+    from egret_taps import xschem
+    bf = rows.block(ly, BUF, xschem.netlist(BUF, lvs=True).read_text(), BUF, row_width=8.0,
+                    pin_side={"a": "bottom", "y": "bottom"}, pins=False)
+    bf_bb = bf.prim.cell.bbox()
+    x_buf = rows._up(x_line + ln_bb.right + du(BUF_GAP) - bf_bb.left)
+    bsk = [(CONNECT[BUF].get(n, n), x + x_buf, y) for n, x, y in _m4_pins(bf.prim.ports, kdb.Trans(), "top")]
     # multiplexer inputs a pitch apart: one of each pair on the lowest tracks (the two
     # Metal4 stubs then run side by side only a short way)
     mt = sorted((x, n) for n, x, _ in mux_top if n.startswith("tap"))
@@ -198,9 +208,11 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     x_lo = -du(5.0)
     # right-edge pins leave at the tile's right edge (the capacitor array is the widest block)
     x_hi = max(max(x + x_line for _, x, _ in lsk) + pp, max(x for _, x, _ in mux_top) + pp,
+               max(x for _, x, _ in bsk) + pp,
                rows._up(dl.cell.bbox().right))
     # trial for channel B height
-    trial = [(n, x, 0, "bottom") for n, x, _ in dll_top + mux_top] + [(n, x + x_line, 0, "top") for n, x, _ in lsk]
+    trial = ([(n, x, 0, "bottom") for n, x, _ in dll_top + mux_top] + [(n, x + x_line, 0, "top") for n, x, _ in lsk]
+             + [(n, x, 0, "top") for n, x, _ in bsk])
     placed, _ = channel.assign(trial, x_lo, x_hi, EDGE, tp, min_len, first, isolate)
     nB = 1 + max(placed.values(), default=0)
     yB1 = yB0 + channel.needed_height(nB, tp)
@@ -218,6 +230,13 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
         y_end = yB1
         sk.rect("metal4_drw", x - w4 // 2, y_end, x + w4 // 2, yy + du(0.15))
         pinsB.append((n, x, y_end, "top"))
+    # the buffer: 1 um above the line's vss rail, its pins' Metal4 down to the channel
+    y_buf = rows._up(y_line + ln.ports["vss"].box.top + du(1.0))
+    t_buf = kdb.Trans(x_buf, y_buf)
+    cell.insert(kdb.CellInstArray(bf.prim.cell.cell_index(), t_buf))
+    for n, x, yb in bsk:
+        sk.rect("metal4_drw", x - w4 // 2, yB1, x + w4 // 2, yb + y_buf + du(0.15))
+        pinsB.append((n, x, yB1, "top"))
     resB = channel.route(sk, pinsB, yB0, yB1, x_lo, x_hi, EDGE, tp, min_len, first, isolate)
     ports.update(resB.edge_pins)
     # ---- supplies --------------------------------------------------------------------
@@ -239,6 +258,19 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
         pv = du(0.6)
         for i in range(max(1, (y1 - y0 - du(0.3)) // pv)):
             sk.via1(xs[k], rows._snap(y0 + du(0.3) + i * pv), "x", "y")
+    # end-of-line buffer: its Metal2 straps (left of its rows) extended to the line's rails,
+    # the rails continued right on Metal1 to them (vss down to the bottom rail, vdd up)
+    for k in ("vss", "vdd"):
+        sb = bf.prim.ports[k].box.transformed(t_buf)
+        rb = rail[k]
+        xk = rows._snap((sb.left + sb.right) // 2)
+        yk = rows._snap((rb.top + rb.bottom) // 2)
+        if k == "vss":
+            sk.rect("metal2_drw", sb.left, rb.bottom, sb.right, y_buf + bf_bb.top)
+        else:
+            sk.rect("metal2_drw", sb.left, y_buf, sb.right, rb.top)
+        sk.rect("metal1_drw", rb.right - du(0.5), rb.bottom, sb.right, rb.top)
+        sk.via1(xk, yk, "x", "y")
     # driver + multiplexer straps (aligned, joined through channel A) to the DLL straps,
     # in the gap between the capacitor array and the driver
     ms = {k: mux.ports[k].box.transformed(t_mux) for k in ("vdd", "vss")}
