@@ -6,7 +6,7 @@ MACRO egret_tile
   CLASS BLOCK ;
   FOREIGN egret_tile 5.15 226.87 ;
   ORIGIN 5.15 226.87 ;
-  SIZE 293.5 BY 271.305 ;
+  SIZE 293.5 BY 274.415 ;
   SYMMETRY X Y ;
   PIN ref
     DIRECTION INPUT ;
@@ -45,7 +45,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 202.745 0 202.945 1 ;
+        RECT 199.025 0 199.225 1 ;
     END
   END b0
   PIN b1
@@ -53,7 +53,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 203.975 0 204.175 1 ;
+        RECT 200.255 0 200.455 1 ;
     END
   END b1
   PIN b2
@@ -61,7 +61,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 213.815 0 214.015 1 ;
+        RECT 210.095 0 210.295 1 ;
     END
   END b2
   PIN b3
@@ -69,7 +69,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 240.875 0 241.075 1 ;
+        RECT 237.155 0 237.355 1 ;
     END
   END b3
   PIN out
@@ -77,7 +77,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 292.35 248.81 293.35 249.01 ;
+        RECT 292.35 250.04 293.35 250.24 ;
     END
   END out
   PIN vdd
@@ -85,7 +85,7 @@ MACRO egret_tile
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.93 270.305 4.53 271.305 ;
+        RECT 3.93 273.415 4.53 274.415 ;
     END
   END vdd
   PIN vss
@@ -93,356 +93,371 @@ MACRO egret_tile
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 2.71 270.305 3.31 271.305 ;
+        RECT 2.71 273.415 3.31 274.415 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 5.1 4.6 78.1 9.2 ;
-      RECT 87.9 4.6 289.7 128.2 ;
-      RECT 5.1 9.2 87.9 128.2 ;
-      RECT 9.7 128.2 289.7 137.4 ;
-      RECT 9.7 137.4 101.1 138 ;
-      RECT 110.9 137.4 142.5 146.45 ;
-      RECT 156.9 137.4 271.9 202.775 ;
-      RECT 271.9 137.4 289.7 266.2 ;
-      RECT 5.1 138 101.1 146.45 ;
-      RECT 3.93 146.45 156.9 147.45 ;
-      RECT 2.71 147.45 156.9 149.2 ;
-      RECT 1.62 149.2 156.9 202.775 ;
-      RECT 1.62 202.775 262.1 211.6 ;
-      RECT 1.62 211.6 138.5 222.82 ;
-      RECT 138.5 211.6 271.9 260.95 ;
-      RECT 2.71 222.82 138.5 235.435 ;
-      RECT 3.93 235.435 138.5 240.145 ;
-      RECT 5.1 240.145 138.5 252.4 ;
-      RECT 5.1 252.4 64.3 260.95 ;
-      RECT 74.1 252.4 128.7 260.95 ;
-      RECT 2.71 260.95 271.9 262.95 ;
-      RECT 3.93 262.95 271.9 266.2 ;
-      RECT 3.93 266.2 265.265 269.605 ;
-      RECT 3.93 269.605 180.745 271.305 ;
+      RECT 5.1 4.6 91.9 9.2 ;
+      RECT 101.7 4.6 289.7 50 ;
+      RECT 5.1 9.2 101.7 50 ;
+      RECT 5.1 50 258.1 100.6 ;
+      RECT 258.1 50 285.1 115 ;
+      RECT 285.1 59.8 289.7 105.2 ;
+      RECT 5.1 100.6 248.3 110.4 ;
+      RECT 5.1 110.4 258.1 137.4 ;
+      RECT 258.1 115 289.7 137.4 ;
+      RECT 9.7 137.4 165.5 146.45 ;
+      RECT 179.9 137.4 289.7 220.2 ;
+      RECT 3.93 146.45 156.9 240.145 ;
+      RECT 156.9 146.45 179.9 220.2 ;
+      RECT 2.71 147.45 3.93 235.435 ;
+      RECT 1.62 149.2 2.71 222.82 ;
+      RECT 156.9 220.2 285.1 239.2 ;
+      RECT 156.9 239.2 289.7 248.4 ;
+      RECT 5.1 240.145 147.1 248.4 ;
+      RECT 5.1 248.4 289.7 264.06 ;
+      RECT 2.71 264.06 285.1 266.06 ;
+      RECT 285.1 264.06 289.7 266.2 ;
+      RECT 3.93 266.06 285.1 270.8 ;
+      RECT 3.93 270.8 270.09 271.57 ;
+      RECT 3.93 271.57 265.175 272.715 ;
+      RECT 3.93 272.715 175.835 274.415 ;
     LAYER Metal2 ;
       RECT 2.71 0 4.53 9.7 ;
-      RECT 4.53 5.1 215.6 9.7 ;
-      RECT 225.4 5.1 270.8 9.7 ;
-      RECT 2.71 9.7 82.8 41.3 ;
-      RECT 82.8 9.7 289.2 51.1 ;
-      RECT 2.71 41.3 73 51.1 ;
-      RECT 2.71 51.1 289.2 114.9 ;
-      RECT 2.71 114.9 4.53 129.3 ;
-      RECT 13.8 114.9 289.2 119.5 ;
-      RECT 18.4 119.5 289.2 129.3 ;
-      RECT 2.71 129.3 289.2 137.9 ;
-      RECT 2.71 137.9 82.8 147.1 ;
-      RECT 82.8 137.9 128.2 147.7 ;
-      RECT 138 137.9 289.2 266.7 ;
-      RECT 2.71 147.1 73 156.9 ;
-      RECT 82.8 147.7 138 220.7 ;
-      RECT 2.71 156.9 46 179.3 ;
-      RECT 46 156.9 82.8 189.1 ;
-      RECT 2.71 179.3 34.315 189.1 ;
-      RECT 2.71 189.1 82.8 220.7 ;
-      RECT 2.71 220.7 86.8 228.89 ;
-      RECT 96.6 220.7 138 252.9 ;
-      RECT 2.71 228.89 96.6 252.9 ;
-      RECT 2.71 252.9 22.4 262.7 ;
-      RECT 32.2 252.9 133.4 262.1 ;
-      RECT 133.4 252.9 138 266.7 ;
-      RECT 32.2 262.1 36.2 266.7 ;
-      RECT 46 262.1 100.6 266.7 ;
-      RECT 115 262.1 123.6 266.7 ;
-      RECT 2.71 262.7 4.53 270.305 ;
-      RECT 4.53 262.7 32.2 266.7 ;
-      RECT 181.745 266.7 265.265 269.12 ;
-      RECT 3.31 270.305 3.93 271.305 ;
+      RECT 4.53 5.1 114.4 9.7 ;
+      RECT 124.2 5.1 137.4 9.7 ;
+      RECT 147.2 5.1 224.8 9.7 ;
+      RECT 234.6 5.1 243.2 9.7 ;
+      RECT 253 5.1 289.2 68.9 ;
+      RECT 2.71 9.7 225.4 27.5 ;
+      RECT 225.4 9.7 253 68.9 ;
+      RECT 2.71 27.5 215.6 37.3 ;
+      RECT 2.71 37.3 225.4 68.9 ;
+      RECT 2.71 68.9 4.53 83.3 ;
+      RECT 13.8 68.9 289.2 78.1 ;
+      RECT 13.8 78.1 284.6 83.3 ;
+      RECT 2.71 83.3 284.6 87.9 ;
+      RECT 2.71 87.9 289.2 137.9 ;
+      RECT 2.71 137.9 82.2 147.7 ;
+      RECT 92 137.9 284.6 147.7 ;
+      RECT 2.71 147.7 289.2 194.28 ;
+      RECT 2.71 194.28 147.2 202.3 ;
+      RECT 147.2 194.28 275.4 202.9 ;
+      RECT 285.2 194.28 289.2 212.1 ;
+      RECT 2.71 202.3 128.8 203.75 ;
+      RECT 128.8 202.3 138.46 202.97 ;
+      RECT 147.2 202.9 285.2 212.1 ;
+      RECT 128.8 202.97 138.05 203.36 ;
+      RECT 128.8 203.36 137.4 212.1 ;
+      RECT 2.71 203.75 120.36 212.1 ;
+      RECT 2.71 212.1 289.2 216.1 ;
+      RECT 2.71 216.1 183.4 226.93 ;
+      RECT 196.48 216.1 289.2 230.5 ;
+      RECT 2.71 226.93 188.025 228.16 ;
+      RECT 2.71 228.16 188.435 230.5 ;
+      RECT 2.71 230.5 289.2 232.14 ;
+      RECT 2.71 232.14 88.29 244.3 ;
+      RECT 96.6 232.14 289.2 244.3 ;
+      RECT 2.71 244.3 289.2 248.3 ;
+      RECT 2.71 248.3 128.8 257.5 ;
+      RECT 128.8 248.3 284.6 258.1 ;
+      RECT 2.71 257.5 59.8 266.7 ;
+      RECT 59.8 257.5 119 267.3 ;
+      RECT 128.8 258.1 289.2 262.1 ;
+      RECT 133.4 262.1 289.2 266.7 ;
+      RECT 2.71 266.7 4.53 273.415 ;
+      RECT 4.53 266.7 36.2 271.3 ;
+      RECT 46 266.7 50 271.3 ;
+      RECT 138 266.7 289.2 271.3 ;
+      RECT 59.8 267.3 123.6 271.3 ;
+      RECT 176.835 271.3 257.69 272.23 ;
+      RECT 257.69 271.3 264.575 272.67 ;
+      RECT 264.575 271.3 265.175 272.715 ;
+      RECT 3.31 273.415 3.93 274.415 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
-      RECT 5.1 4.6 13.7 9.2 ;
-      RECT 23.5 4.6 45.9 9.2 ;
-      RECT 60.3 4.6 87.3 9.2 ;
-      RECT 97.1 4.6 119.5 9.2 ;
-      RECT 129.3 4.6 147.1 9.2 ;
-      RECT 156.9 4.6 174.7 9.2 ;
-      RECT 184.5 4.6 220.7 9.2 ;
-      RECT 230.5 4.6 248.3 9.2 ;
-      RECT 258.1 4.6 280.5 9.2 ;
-      RECT 5.1 9.2 50.5 13.8 ;
-      RECT 60.3 9.2 235.1 13.8 ;
-      RECT 235.1 9.2 289.7 55.2 ;
-      RECT 5.1 13.8 235.1 22.4 ;
-      RECT 5.1 22.4 225.3 32.2 ;
-      RECT 5.1 32.2 235.1 40.8 ;
-      RECT 9.7 40.8 235.1 55.2 ;
-      RECT 5.1 55.2 289.7 68.4 ;
-      RECT 5.1 68.4 96.5 78.2 ;
-      RECT 106.3 68.4 285.1 78.2 ;
-      RECT 5.1 78.2 289.7 96 ;
-      RECT 5.1 96 285.1 109.8 ;
-      RECT 5.1 109.8 128.7 119.6 ;
-      RECT 138.5 109.8 285.1 156.545 ;
-      RECT 285.1 110.4 289.7 132.8 ;
-      RECT 5.1 119.6 138.5 156.545 ;
-      RECT 285.1 142.6 289.7 252.4 ;
+      RECT 5.1 4.6 9.1 9.2 ;
+      RECT 23.5 4.6 46.5 8.6 ;
+      RECT 46.5 4.6 59.7 9.2 ;
+      RECT 69.5 4.6 82.7 13.8 ;
+      RECT 92.5 4.6 128.7 9.2 ;
+      RECT 138.5 4.6 289.7 9.2 ;
+      RECT 23.5 8.6 36.7 18.4 ;
+      RECT 5.1 9.2 23.5 18.4 ;
+      RECT 46.5 9.2 69.5 13.8 ;
+      RECT 92.5 9.2 289.7 13.2 ;
+      RECT 92.5 13.2 239.1 18.4 ;
+      RECT 248.9 13.2 289.7 59.2 ;
+      RECT 46.5 13.8 92.5 18.4 ;
+      RECT 5.1 18.4 239.1 23 ;
+      RECT 5.1 23 248.9 59.2 ;
+      RECT 14.3 59.2 285.7 68.4 ;
+      RECT 285.7 59.2 289.7 78.2 ;
+      RECT 14.3 68.4 275.9 69 ;
+      RECT 9.7 69 275.9 73 ;
+      RECT 9.7 73 271.3 78.2 ;
+      RECT 5.1 78.2 271.3 82.8 ;
+      RECT 281.1 78.2 285.1 183.4 ;
+      RECT 285.1 78.2 289.7 174.2 ;
+      RECT 5.1 82.8 281.1 119 ;
+      RECT 5.1 119 36.7 128.8 ;
+      RECT 46.5 119 281.1 128.8 ;
+      RECT 5.1 128.8 281.1 146.6 ;
+      RECT 5.1 146.6 41.3 154.705 ;
+      RECT 51.1 146.6 281.1 154.705 ;
       RECT 2.86 154.295 5.1 154.495 ;
+      RECT 5.1 154.705 281.1 156.545 ;
       RECT 5.1 156.545 18.3 165.6 ;
-      RECT 32.7 156.545 285.1 165.6 ;
-      RECT 5.1 165.6 285.1 192.6 ;
+      RECT 28.1 156.545 45.9 165.6 ;
+      RECT 55.7 156.545 73.5 165.6 ;
+      RECT 92.5 156.545 281.1 165.6 ;
+      RECT 5.1 165.6 281.1 183.4 ;
+      RECT 5.1 183.4 138.51 193.2 ;
+      RECT 152.3 183.4 285.1 216.2 ;
+      RECT 285.1 184 289.7 201.8 ;
       RECT 2.91 184.81 5.1 185.53 ;
-      RECT 5.1 192.6 32.1 202.4 ;
-      RECT 41.9 192.6 262.7 197.2 ;
-      RECT 262.7 192.6 281.1 220.2 ;
-      RECT 281.1 192.6 285.1 262.2 ;
-      RECT 51.1 197.2 262.7 201.8 ;
-      RECT 55.7 201.8 262.7 206.4 ;
-      RECT 5.1 202.4 41.3 207 ;
-      RECT 55.7 206.4 197.7 211.6 ;
-      RECT 207.5 206.4 252.9 215.66 ;
-      RECT 5.1 207 45.9 211.6 ;
-      RECT 5.1 211.6 14.3 215.6 ;
-      RECT 14.3 211.6 197.7 215.66 ;
-      RECT 14.3 215.66 262.7 220.2 ;
-      RECT 14.3 220.2 271.3 224.47 ;
-      RECT 3.93 224.47 271.3 225.67 ;
-      RECT 2.71 225.67 271.3 226.27 ;
-      RECT 2.86 226.27 271.3 227.175 ;
-      RECT 4.08 227.175 271.3 227.585 ;
-      RECT 5.39 227.585 271.3 230 ;
-      RECT 5.39 230 281.1 235.44 ;
-      RECT 5.8 235.44 165.5 235.85 ;
-      RECT 179.9 235.44 281.1 243.8 ;
-      RECT 6.62 235.85 165.5 236.26 ;
-      RECT 7.03 236.26 165.5 236.67 ;
-      RECT 8.985 236.67 165.5 237.08 ;
-      RECT 9.7 237.08 165.5 243.8 ;
-      RECT 9.7 243.8 281.1 248.4 ;
-      RECT 5.1 248.4 55.7 261.6 ;
-      RECT 55.7 248.4 262.7 264.15 ;
-      RECT 262.7 248.4 281.1 266.2 ;
-      RECT 9.7 261.6 18.3 266.2 ;
-      RECT 28.1 261.6 45.9 266.2 ;
-      RECT 281.1 262.2 289.7 266.2 ;
-      RECT 55.7 264.15 183.645 266.2 ;
-      RECT 183.645 264.15 183.845 269.38 ;
+      RECT 5.1 193.2 152.3 215.6 ;
+      RECT 5.1 215.6 22.9 224.47 ;
+      RECT 37.3 215.6 152.3 224.47 ;
+      RECT 152.3 216.2 289.7 227.175 ;
+      RECT 3.93 224.47 152.3 225.67 ;
+      RECT 2.71 225.67 152.3 226.27 ;
+      RECT 2.86 226.27 152.3 227.175 ;
+      RECT 4.08 227.175 289.7 227.585 ;
+      RECT 5.39 227.585 289.7 239.13 ;
+      RECT 5.39 239.13 45.9 239.2 ;
+      RECT 55.7 239.13 289.7 248.4 ;
+      RECT 5.1 239.2 45.9 248.4 ;
+      RECT 5.1 248.4 152.3 261.6 ;
+      RECT 152.3 248.4 289.7 266.2 ;
+      RECT 5.1 261.6 97.1 266.2 ;
+      RECT 97.1 261.6 142.5 270.8 ;
+      RECT 5.1 266.2 87.3 270.8 ;
+      RECT 152.3 266.2 257.935 267.26 ;
+      RECT 257.935 266.2 268.095 267.365 ;
+      RECT 276.5 266.2 285.1 270.8 ;
+      RECT 152.3 267.26 178.735 270.8 ;
+      RECT 178.735 267.26 178.935 272.49 ;
+      RECT 257.935 267.365 258.135 272.71 ;
+      RECT 266.445 267.365 267.565 267.775 ;
     LAYER Metal4 ;
-      RECT 202.945 0 203.975 1 ;
+      RECT 199.225 0 200.255 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
-      RECT 202.745 1 204.175 9.7 ;
-      RECT 213.815 1 214.015 9.7 ;
-      RECT 240.875 1 241.075 5.1 ;
-      RECT 4.6 5.1 91.4 9.7 ;
-      RECT 105.8 5.1 202.745 9.7 ;
-      RECT 214.015 5.1 224.8 9.7 ;
-      RECT 234.6 5.1 289.2 41.9 ;
-      RECT 4.6 9.7 96 14.3 ;
-      RECT 105.8 9.7 234.6 41.9 ;
-      RECT 4.6 14.3 82.8 32.1 ;
-      RECT 82.8 14.3 105.8 41.9 ;
-      RECT 4.6 32.1 73 41.9 ;
-      RECT 4.6 41.9 289.2 82.7 ;
-      RECT 9.2 82.7 213.815 92.5 ;
-      RECT 213.815 82.7 289.2 91.9 ;
-      RECT 213.815 91.9 284.6 101.7 ;
-      RECT 4.6 92.5 213.815 128.7 ;
-      RECT 213.815 101.7 289.2 156.3 ;
-      RECT 4.6 128.7 204.175 137.9 ;
-      RECT 13.8 137.9 204.175 138.5 ;
-      RECT 13.8 138.5 213.815 147.7 ;
-      RECT 9.2 147.7 213.815 151.345 ;
-      RECT 6.38 151.345 213.815 156.3 ;
-      RECT 6.38 156.3 137.4 166.1 ;
-      RECT 146.27 156.3 289.2 162.86 ;
-      RECT 146.27 162.86 206.635 172.065 ;
-      RECT 218.325 162.86 289.2 170.1 ;
-      RECT 6.38 166.1 146.27 170.1 ;
-      RECT 6.38 170.1 105.295 179.3 ;
-      RECT 105.295 170.1 137.4 179.9 ;
-      RECT 218.325 170.1 284.6 179.9 ;
-      RECT 146.27 172.065 218.325 179.9 ;
-      RECT 6.38 179.3 92.785 186.47 ;
-      RECT 105.295 179.9 289.2 189.1 ;
-      RECT 2.65 185.07 6.38 185.27 ;
-      RECT 9.2 186.47 92.785 189.1 ;
-      RECT 9.2 189.1 289.2 198.3 ;
-      RECT 4.6 198.3 289.2 225.3 ;
-      RECT 4.6 225.3 178.8 235.1 ;
-      RECT 186.885 225.3 289.2 234.5 ;
-      RECT 186.885 234.5 284.6 244.3 ;
-      RECT 4.6 235.1 186.885 244.3 ;
-      RECT 4.6 244.3 156.4 262.1 ;
-      RECT 156.4 244.3 262.2 262.51 ;
-      RECT 262.2 244.3 289.2 266.7 ;
-      RECT 4.6 262.1 68.4 266.7 ;
-      RECT 78.2 262.1 146.6 266.7 ;
-      RECT 156.4 262.51 183.645 266.7 ;
-      RECT 183.645 262.51 183.845 269.17 ;
+      RECT 199.025 1 200.455 5.1 ;
+      RECT 210.095 1 210.295 5.1 ;
+      RECT 237.155 1 237.355 5.1 ;
+      RECT 9.2 5.1 289.2 9.7 ;
+      RECT 4.6 9.7 289.2 59.7 ;
+      RECT 4.6 59.7 137.4 69.5 ;
+      RECT 147.2 59.7 289.2 69.5 ;
+      RECT 4.6 69.5 271.4 78.1 ;
+      RECT 271.4 69.5 289.2 87.9 ;
+      RECT 4.6 78.1 82.8 87.3 ;
+      RECT 82.8 78.1 261.6 87.9 ;
+      RECT 4.6 87.3 50.6 96.5 ;
+      RECT 50.6 87.3 73 97.1 ;
+      RECT 82.8 87.9 289.2 97.1 ;
+      RECT 4.6 96.5 40.8 106.3 ;
+      RECT 50.6 97.1 289.2 106.3 ;
+      RECT 4.6 106.3 289.2 128.7 ;
+      RECT 9.2 128.7 289.2 138.5 ;
+      RECT 4.6 138.5 289.2 147.1 ;
+      RECT 6.38 147.1 289.2 185.07 ;
+      RECT 2.65 185.07 289.2 185.27 ;
+      RECT 4.6 185.27 289.2 193.1 ;
+      RECT 4.6 193.1 17.8 202.9 ;
+      RECT 26.165 193.1 289.2 202.9 ;
+      RECT 4.6 202.9 289.2 234.5 ;
+      RECT 4.6 234.5 284.6 244.3 ;
+      RECT 4.6 244.3 101.2 266.7 ;
+      RECT 101.2 244.3 271.4 267.41 ;
+      RECT 271.4 244.3 289.2 271.3 ;
+      RECT 4.6 266.7 36.2 271.3 ;
+      RECT 50.6 266.7 86.8 271.3 ;
+      RECT 101.2 267.41 261.6 271.3 ;
+      RECT 178.735 271.3 178.935 272.28 ;
     LAYER Metal5 ;
       RECT 6.15 0 293.35 71.2 ;
       RECT 2.71 0.5 6.15 1.5 ;
       RECT 6.15 71.2 221.35 143.2 ;
-      RECT 145.76 143.2 146.98 145.13 ;
-      RECT 2.71 184.67 178.15 185.67 ;
-      RECT 159.05 185.67 178.15 204.47 ;
-      RECT 178.15 186.67 196.25 204.47 ;
-      RECT 159.05 204.47 273.925 205.88 ;
-      RECT 159.05 205.88 196.25 223.87 ;
-      RECT 204.745 205.88 273.925 205.9 ;
-      RECT 205.975 205.9 273.925 206.31 ;
-      RECT 209.255 206.31 273.925 206.72 ;
-      RECT 210.485 206.72 273.925 207.13 ;
-      RECT 210.895 207.13 213.765 207.54 ;
-      RECT 213.765 207.13 273.925 207.34 ;
-      RECT 213.765 207.34 275.565 207.95 ;
-      RECT 214.175 207.95 275.565 208.77 ;
-      RECT 218.275 208.77 275.565 209.18 ;
-      RECT 218.685 209.18 275.565 209.59 ;
-      RECT 219.505 209.59 275.565 210 ;
-      RECT 219.915 210 275.565 210.41 ;
-      RECT 220.325 210.41 275.565 210.82 ;
-      RECT 221.555 210.82 275.565 211.23 ;
-      RECT 222.375 211.23 275.565 211.64 ;
-      RECT 275.565 211.44 279.665 212.05 ;
-      RECT 222.785 211.64 275.565 212.05 ;
-      RECT 227.295 212.05 279.665 212.46 ;
-      RECT 228.525 212.46 279.665 212.87 ;
-      RECT 228.935 212.87 279.665 213.08 ;
-      RECT 228.935 213.08 280.895 213.28 ;
-      RECT 229.345 213.28 256.295 213.69 ;
-      RECT 237.955 213.69 250.965 214.1 ;
-      RECT 203.105 242.66 246.855 243.89 ;
-      RECT 188.465 243.89 256.135 245.12 ;
-      RECT 188.465 245.12 260.855 246.35 ;
-      RECT 1.15 246.35 80.945 246.55 ;
-      RECT 181.43 246.35 260.855 247.78 ;
-      RECT 0 246.55 80.945 247.58 ;
-      RECT 1.15 247.58 40.875 250.24 ;
-      RECT 40.875 247.58 81.765 251.27 ;
+      RECT 142.04 143.2 143.26 145.13 ;
+      RECT 2.71 184.67 174.43 185.67 ;
+      RECT 155.33 185.67 174.43 204.47 ;
+      RECT 174.43 186.67 192.53 204.47 ;
+      RECT 155.33 204.47 270.205 205.88 ;
+      RECT 155.33 205.88 192.53 223.87 ;
+      RECT 201.025 205.88 270.205 205.9 ;
+      RECT 202.255 205.9 270.205 206.31 ;
+      RECT 205.535 206.31 270.205 206.72 ;
+      RECT 206.765 206.72 270.205 207.13 ;
+      RECT 207.175 207.13 210.045 207.54 ;
+      RECT 210.045 207.13 270.205 207.34 ;
+      RECT 210.045 207.34 271.845 207.95 ;
+      RECT 210.455 207.95 271.845 208.77 ;
+      RECT 214.555 208.77 271.845 209.18 ;
+      RECT 214.965 209.18 271.845 209.59 ;
+      RECT 215.785 209.59 271.845 210 ;
+      RECT 216.195 210 271.845 210.41 ;
+      RECT 216.605 210.41 271.845 210.82 ;
+      RECT 217.835 210.82 271.845 211.23 ;
+      RECT 218.655 211.23 271.845 211.64 ;
+      RECT 271.845 211.44 275.945 212.05 ;
+      RECT 219.065 211.64 271.845 212.05 ;
+      RECT 223.575 212.05 275.945 212.46 ;
+      RECT 224.805 212.46 275.945 212.87 ;
+      RECT 225.215 212.87 275.945 213.08 ;
+      RECT 225.215 213.08 277.175 213.28 ;
+      RECT 225.625 213.28 252.575 213.69 ;
+      RECT 234.235 213.69 247.245 214.1 ;
+      RECT 199.385 242.66 243.135 243.89 ;
+      RECT 184.745 243.89 252.415 245.12 ;
+      RECT 184.745 245.12 257.135 246.35 ;
+      RECT 1.15 246.35 85.865 246.55 ;
+      RECT 176.935 246.35 257.135 247.78 ;
+      RECT 0 246.55 85.865 247.58 ;
+      RECT 1.15 247.58 50.715 250.24 ;
+      RECT 50.715 247.58 86.685 251.27 ;
       RECT 0 247.78 1.15 248.81 ;
-      RECT 181.43 247.78 183.895 251.47 ;
-      RECT 200.13 247.78 260.855 248.81 ;
-      RECT 200.13 248.81 292.35 249.01 ;
+      RECT 176.935 247.78 178.985 251.47 ;
+      RECT 196.41 247.78 257.135 248.81 ;
+      RECT 196.41 248.81 266.15 249.01 ;
       RECT 0 249.01 1.15 250.04 ;
-      RECT 204.795 249.01 257.525 250.24 ;
-      RECT 81.765 250.04 171.145 251.27 ;
-      RECT 206.96 250.24 257.525 251.47 ;
-      RECT 40.875 251.27 181.43 251.47 ;
-      RECT 211.715 251.47 257.525 259.88 ;
-      RECT 136.815 259.88 260.775 260.08 ;
+      RECT 201.075 249.01 266.15 250.04 ;
+      RECT 86.685 250.04 167.865 251.27 ;
+      RECT 201.075 250.04 292.35 250.24 ;
+      RECT 203.24 250.24 253.805 251.47 ;
+      RECT 50.715 251.27 176.935 251.47 ;
+      RECT 207.995 251.47 253.805 259.88 ;
+      RECT 140.095 259.88 267.79 260.08 ;
     LAYER TopMetal1 ;
       RECT 7.1 0.95 292.4 70.25 ;
       RECT 7.1 70.25 220.4 142.25 ;
-      RECT 145.37 142.25 147.37 145.15 ;
-      RECT 159.8 187.42 195.5 223.12 ;
-      RECT 195.5 204.27 198.2 206.27 ;
+      RECT 141.65 142.25 143.65 145.15 ;
+      RECT 156.08 187.42 191.78 223.12 ;
+      RECT 191.78 204.27 194.48 206.27 ;
     LAYER TopMetal2 ;
-      RECT 1 1 63 11 ;
-      RECT 79 1 102 11 ;
-      RECT 118 1 183 11 ;
-      RECT 183 1 206 14 ;
-      RECT 222 1 274 11 ;
-      RECT 274 1 284 24 ;
-      RECT 14 11 63 14 ;
-      RECT 79 11 89 27 ;
-      RECT 118 11 128 27 ;
-      RECT 144 11 167 27 ;
-      RECT 222 11 248 24 ;
-      RECT 248 11 258 40 ;
-      RECT 14 14 40 24 ;
-      RECT 40 14 79 27 ;
-      RECT 105 14 118 27 ;
-      RECT 183 14 222 24 ;
-      RECT 14 24 24 66 ;
-      RECT 196 24 222 37 ;
-      RECT 222 24 232 40 ;
-      RECT 1 27 14 63 ;
-      RECT 40 27 157 37 ;
-      RECT 157 27 180 40 ;
-      RECT 258 27 271 40 ;
-      RECT 53 37 141 53 ;
-      RECT 196 37 206 53 ;
-      RECT 24 40 37 66 ;
-      RECT 157 40 196 53 ;
-      RECT 222 40 284 50 ;
-      RECT 222 50 271 63 ;
-      RECT 53 53 222 63 ;
-      RECT 53 63 115 79 ;
-      RECT 131 63 196 76 ;
-      RECT 196 63 258 79 ;
-      RECT 14 66 53 79 ;
-      RECT 274 66 284 102 ;
-      RECT 131 76 180 89 ;
-      RECT 1 79 131 89 ;
-      RECT 196 79 274 102 ;
-      RECT 1 89 50 105 ;
-      RECT 66 89 102 105 ;
-      RECT 118 89 128 105 ;
-      RECT 144 89 167 102 ;
-      RECT 144 102 154 118 ;
-      RECT 196 102 258 118 ;
-      RECT 1 105 105 115 ;
-      RECT 105 105 144 118 ;
-      RECT 170 105 196 128 ;
-      RECT 1 115 50 131 ;
-      RECT 66 115 79 128 ;
-      RECT 79 115 89 131 ;
-      RECT 105 118 170 128 ;
-      RECT 196 118 284 128 ;
-      RECT 105 128 157 141 ;
-      RECT 157 128 180 144 ;
-      RECT 196 128 232 144 ;
-      RECT 248 128 271 154 ;
-      RECT 1 131 27 141 ;
-      RECT 27 131 63 144 ;
-      RECT 79 131 105 141 ;
-      RECT 1 141 11 154 ;
-      RECT 79 141 89 154 ;
-      RECT 105 141 141 157 ;
-      RECT 27 144 79 154 ;
-      RECT 157 144 248 154 ;
-      RECT 271 144 284 167 ;
-      RECT 27 154 76 157 ;
-      RECT 157 154 245 170 ;
-      RECT 261 154 271 183 ;
-      RECT 14 157 76 167 ;
-      RECT 92 157 157 170 ;
-      RECT 14 167 24 170 ;
-      RECT 40 167 76 183 ;
-      RECT 1 170 11 193 ;
-      RECT 11 170 24 180 ;
-      RECT 92 170 157 180 ;
-      RECT 157 170 222 193 ;
-      RECT 222 170 261 183 ;
-      RECT 92 180 118 193 ;
-      RECT 118 180 141 196 ;
-      RECT 27 183 92 193 ;
-      RECT 222 183 284 206 ;
-      RECT 27 193 102 196 ;
-      RECT 157 193 180 209 ;
-      RECT 196 193 206 209 ;
-      RECT 14 196 66 206 ;
-      RECT 66 196 102 209 ;
-      RECT 118 196 144 206 ;
-      RECT 144 196 157 209 ;
-      RECT 14 206 50 222 ;
-      RECT 118 206 128 219 ;
-      RECT 222 206 245 222 ;
-      RECT 274 206 284 258 ;
-      RECT 1 209 14 222 ;
-      RECT 66 209 118 219 ;
-      RECT 144 209 222 222 ;
-      RECT 66 219 89 235 ;
-      RECT 105 219 115 235 ;
-      RECT 1 222 66 235 ;
-      RECT 131 222 183 232 ;
-      RECT 183 222 245 235 ;
-      RECT 261 222 274 258 ;
-      RECT 131 232 167 245 ;
-      RECT 1 235 131 245 ;
-      RECT 183 235 261 245 ;
-      RECT 1 245 11 258 ;
-      RECT 27 245 154 258 ;
-      RECT 196 245 261 258 ;
-      RECT 170 248 180 258 ;
+      RECT 1 1 24 14 ;
+      RECT 40 1 131 11 ;
+      RECT 131 1 141 27 ;
+      RECT 157 1 196 11 ;
+      RECT 196 1 206 14 ;
+      RECT 222 1 284 14 ;
+      RECT 40 11 105 24 ;
+      RECT 105 11 115 40 ;
+      RECT 157 11 180 27 ;
+      RECT 1 14 40 24 ;
+      RECT 196 14 248 24 ;
+      RECT 248 14 258 40 ;
+      RECT 258 14 284 24 ;
+      RECT 1 24 40 37 ;
+      RECT 40 24 76 40 ;
+      RECT 196 24 219 40 ;
+      RECT 219 24 232 37 ;
+      RECT 258 24 271 37 ;
+      RECT 131 27 196 40 ;
+      RECT 1 37 14 50 ;
+      RECT 14 37 24 63 ;
+      RECT 40 40 196 50 ;
+      RECT 196 40 219 53 ;
+      RECT 235 40 258 53 ;
+      RECT 40 50 66 63 ;
+      RECT 66 50 115 66 ;
+      RECT 131 50 157 63 ;
+      RECT 157 50 180 66 ;
+      RECT 196 53 284 63 ;
+      RECT 40 63 50 76 ;
+      RECT 131 63 141 79 ;
+      RECT 196 63 206 79 ;
+      RECT 222 63 284 76 ;
+      RECT 27 66 40 76 ;
+      RECT 66 66 118 76 ;
+      RECT 118 66 131 79 ;
+      RECT 157 66 183 76 ;
+      RECT 183 66 196 79 ;
+      RECT 27 76 37 105 ;
+      RECT 66 76 89 92 ;
+      RECT 157 76 167 92 ;
+      RECT 222 76 232 92 ;
+      RECT 248 76 258 89 ;
+      RECT 274 76 284 167 ;
+      RECT 1 79 27 105 ;
+      RECT 53 79 66 92 ;
+      RECT 118 79 157 92 ;
+      RECT 183 79 222 92 ;
+      RECT 53 92 209 102 ;
+      RECT 209 92 245 105 ;
+      RECT 261 92 274 167 ;
+      RECT 53 102 115 115 ;
+      RECT 131 102 180 118 ;
+      RECT 1 105 53 115 ;
+      RECT 209 105 248 115 ;
+      RECT 248 105 261 128 ;
+      RECT 1 115 24 157 ;
+      RECT 24 115 50 141 ;
+      RECT 66 115 102 131 ;
+      RECT 209 115 232 144 ;
+      RECT 118 118 209 128 ;
+      RECT 118 128 170 141 ;
+      RECT 170 128 193 144 ;
+      RECT 66 131 118 141 ;
+      RECT 232 131 245 141 ;
+      RECT 66 141 102 157 ;
+      RECT 118 141 154 157 ;
+      RECT 53 144 66 157 ;
+      RECT 170 144 222 154 ;
+      RECT 222 144 232 157 ;
+      RECT 248 144 261 180 ;
+      RECT 183 154 193 170 ;
+      RECT 1 157 144 167 ;
+      RECT 144 157 167 170 ;
+      RECT 222 157 248 180 ;
+      RECT 1 167 92 180 ;
+      RECT 92 167 128 196 ;
+      RECT 261 167 271 196 ;
+      RECT 144 170 222 180 ;
+      RECT 14 180 63 193 ;
+      RECT 144 180 183 193 ;
+      RECT 183 180 193 196 ;
+      RECT 209 180 235 193 ;
+      RECT 235 180 245 196 ;
+      RECT 271 183 284 196 ;
+      RECT 14 193 50 209 ;
+      RECT 144 193 167 209 ;
+      RECT 209 193 219 219 ;
+      RECT 66 196 118 206 ;
+      RECT 118 196 144 209 ;
+      RECT 183 196 209 219 ;
+      RECT 235 196 248 219 ;
+      RECT 248 196 284 206 ;
+      RECT 66 206 89 222 ;
+      RECT 248 206 271 222 ;
+      RECT 1 209 50 235 ;
+      RECT 118 209 183 219 ;
+      RECT 118 219 170 232 ;
+      RECT 170 219 180 235 ;
+      RECT 196 219 219 222 ;
+      RECT 66 222 118 232 ;
+      RECT 196 222 222 232 ;
+      RECT 222 222 232 248 ;
+      RECT 248 222 284 232 ;
+      RECT 66 232 92 245 ;
+      RECT 92 232 128 248 ;
+      RECT 144 232 154 248 ;
+      RECT 196 232 206 248 ;
+      RECT 261 232 284 261 ;
+      RECT 1 235 66 245 ;
+      RECT 170 235 196 245 ;
+      RECT 232 235 245 248 ;
+      RECT 14 245 40 258 ;
+      RECT 40 245 76 261 ;
+      RECT 92 248 167 258 ;
+      RECT 196 248 261 261 ;
+      RECT 14 258 24 271 ;
+      RECT 105 258 167 261 ;
+      RECT 1 261 14 271 ;
+      RECT 40 261 89 271 ;
+      RECT 105 261 284 271 ;
   END
 END egret_tile
 

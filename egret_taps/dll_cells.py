@@ -406,16 +406,17 @@ def _pd():
     reference high phase), so a near-tie resolves long before it is used.
     The requests are the two edges caught in set/reset latches (cleared by wrst), so a
     decision holds through the pump pulse.
-    Coarse output (the large pump, acquisition from the cold start): a set/reset latch on
-    tap16 delayed by T_C (two inverters, ~0.1 ns) against the target's latch:
-      up_c_b = NOT(L16C AND NOT LT), active low, for the part of a "line too fast" error
-               beyond T_C (proportional: it brings the line within T_C in a few comparisons)
+    Coarse outputs (the large pump, acquisition from the cold start): a set/reset latch on
+    tap16 delayed by T_C (two inverters, ~0.1 ns) against the target's latch, sent to the
+    pump as two levels (csa: L16C set, csb: LT not set) that the pump combines into the
+    coarse pulse: current for the part of a "line too fast" error beyond T_C (proportional:
+    it brings the line within T_C in a few comparisons)
     One-sided on purpose: a cold start is always "line too fast", and with no coarse down a
     coarse step that overshoots (slow-cold, where the tuning curve steepens 30x towards the
     lock point) is taken back by the fine pump alone, so the coarse pump cannot limit-cycle.
     Inside T_C only the fine bang-bang pump acts."""
     c = cell("egret_dll_pd", [("tgt", "in"), ("tap16", "in"), ("wrst", "in"), ("pls_b", "in"),
-                              ("up", "out"), ("dn", "out"), ("up_c_b", "out"),
+                              ("up", "out"), ("dn", "out"), ("csa", "out"), ("csb", "out"),
                               ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_pd: bang-bang phase detector (arbiter on rising edges, one fixed pump pulse per "
              "comparison). up: tap16 before the target; dn: target first, or no tap16 edge in the window.")
@@ -450,14 +451,22 @@ def _pd():
     inv(c, "It16cB", "t16c_a", "t16c", wn=0.3, wp=0.6, l=T_C_L)
     nor2(c, "NC1", "wrst", "l16cb", "l16c", wn=0.3, wp=0.6)
     nor2(c, "NC2", "t16c", "l16c", "l16cb", wn=0.3, wp=0.6)
-    # up_c_b = NAND(l16c, lt_1, wrst_b) = NOT(L16C AND NOT LT), active low, blocked while wrst
-    # clears the latches. A NAND3 (nMOS stack) pulls the pulse's leading edge hard: with a
-    # NOR3 (three pMOS in series) the slow-cold pulse of a 0.45 ns error came out 0.25 ns wide
-    # and died in the switch drivers
-    nand3(c, "NUC", "l16c", "lt_1", "wrst_b", "up_c_0", wn=1.0, wp=0.6)
-    # the coarse output leaves through a buffer pair: 12-14 fF of wire to the pump's input
-    inv(c, "IBC1", "up_c_0", "up_c_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
-    inv(c, "IBC2", "up_c_1", "up_c_b", wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
+    # coarse: two levels leave for the pump through equal buffer pairs, and the coarse pulse
+    # is formed there, at the switch drivers' input (NAND2 of the two):
+    #   csa = L16C set (tap16 + T_C) and the window open     csb = LT not set (target not yet)
+    # Levels make one step per comparison and the pulse no longer crosses the DLL: a pulse
+    # of error - T_C formed here and sent to the pump died on the way (laid out, the coarse
+    # pump stopped 0.47 ns short of lock at slow-cold, pre-layout 0.13-0.22 ns). csa falls
+    # with wrst one gate before csb rises (the latch clears behind NT1 and IDT), so the pump's
+    # NAND2 gives no pulse while wrst clears the latches.
+    nor2(c, "NCA", "l16cb", "wrst", "ca", wn=0.3, wp=0.6)        # ca = l16c and not wrst
+    inv(c, "ICA1", "ca", "ca_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
+    inv(c, "ICA2", "ca_1", "csa", wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
+    inv(c, "ICB1", "lt_1", "cb_1", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
+    inv(c, "ICB2", "cb_1", "csb", wn=OUT_BUF[1][0], wp=OUT_BUF[1][1])
+    # the same load on l16_1 as ICB1 on lt_1 (l16 and lt, the arbiter's requests, see their
+    # inverters' outputs through the Miller capacitance)
+    inv(c, "ICBD", "l16_1", "cbd", wn=OUT_BUF[0][0], wp=OUT_BUF[0][1])
     return c
 
 
@@ -481,7 +490,8 @@ def _t16buf():
     return c
 OUT_BUF = ((0.6, 1.2), (2.0, 4.0))   # um (wn, wp): output buffer pairs of the sequencer's launch /
                                      # target and of the detector (fanout ~3, ~1.5 kohm pull-up)
-T_C_L = 0.13     # um, length of the coarse-window delay inverters (T_C ~0.1 ns with the latch)
+T_C_L = 0.18     # um, length of the coarse-window delay inverters: switch A must turn on after B has
+                 # turned off at zero error, gate edges of the coarse switches included
 
 
 
@@ -587,12 +597,16 @@ CP_FINE_W = 0.3    # fine pump: one source of 0.3 unit (~20 uA at typical), on f
                    # slow-cold (30 ps/mV, 0.66 x current), ~4 ps at fast-hot: the dither stays
                    # inside the +-31 ps window and the fine pump walks the last T_C in < 40
                    # comparisons (0.6 us) at fast-hot
-CP_MED_W = 2.0     # medium pump (up only, gear shift): 2 units (~120 uA at typical) for the 2 ns pulse of
-                   # every "too fast" decision until the first "too slow" one of the burst; it
-                   # walks the last few hundred ps the coarse pump leaves (T_C at slow-cold acts
-                   # as ~0.2 ns) in ~15 comparisons, and overshoots the lock point by at most
-                   # one step (~40 ps at typical), which the fine pump takes back
-CP_COARSE = 90     # coarse pump units (up_c only, acquisition): ~5 mA at typical, ~3.4 mA at ss
+CP_MED = (8.0, 0.5, 5)  # um (w, l, m): medium pump (up only, gear shift), gate-switched source, 2.5 units
+                       # (fingers of 8 um: a single 40 um device of the kit's model conducts less than 16 um)
+                       # (~150 uA at typical) for the 2 ns pulse of every "too fast" decision until
+                       # the first "too slow" one of the burst: it walks what the coarse pump leaves
+                       # (its dead zone is ~0.3 ns at slow-cold) at ~15 ps per comparison there, and
+                       # overshoots the lock point by at most one step, which the fine pump takes
+                       # back. Its gate is switched (vbp or vdd), not its source: a switched source
+                       # node of a source this size discharged into vcp between pulses and the
+                       # step came out at a fifth of I x 2 ns at slow-cold
+CP_COARSE = 60     # coarse pump units (switches A and B, acquisition): ~3.5 mA at typical
 CP_BIAS = 8        # units in the bias branches (8 x the unit current, ~0.5 mA: the bias with its
                    # decoupling settles in ~20 ns after en)
 CP_LN = 1.0        # um, nMOS source length
@@ -606,8 +620,9 @@ CP_CDEC = (50.0, 5.0, 5)       # um (w, l, m): MOS decoupling on vbp and vbn, ~1
                                # close (without it the pumped charge was 1/3 short)
 # switch-driver inverters (wn, wp) in um: fine switches 1.2 um (p) / 0.6 um (n) of gate (the
 # 2 ns pulse needs no taper), coarse 360 / 180 um
-CP_DRV_UP = {"F": [(0.4, 0.8)], "C": [(4.0, 8.0), (24.0, 48.0)]}   # C: from up_c_b
+CP_DRV_UP = {"F": [(0.4, 0.8)]}
 CP_DRV_DN = {"F": [(0.3, 0.6), (0.4, 0.8)]}
+CP_DRV_C = [(4.0, 8.0), (24.0, 48.0)]   # the coarse switch's gate driver, from the NAND2 of csa, csb
 
 
 def _cp():
@@ -620,19 +635,20 @@ def _cp():
       fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE_W of a pMOS unit, gate vbp) -> vcp
              dn  : MNSRCF (CP_FINE_W of an nMOS unit, gate vbn) -> MNSWF (gate dn_drv) -> vss
              (bang-bang: one of the two for the sequencer's 2 ns pulse per comparison)
-      medium up  : MPSWM (gate up_drvm = NAND(up, fmb)) -> MPSRCM (CP_MED_W pMOS units) -> vcp,
+      medium up  : MPSRCM (source at vdd, gate gm: vbp through a TG while up and fmb, else vdd) -> vcp,
              only until the first dn of the burst: the gear latch fm (set by dn, cleared
              while en is low) then holds it off
-      coarse up_c_b (active low, two driver inverters): the up branch only, CP_COARSE units
+      coarse (up only, CP_COARSE units): MPSWC (gate swc, low while csa and csb are both
+             high: tap16 + T_C to the target) -> MPSRCC -> vcp
     When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
-    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("up_c_b", "in"), ("en", "in"),
+    c = cell("egret_dll_cp", [("up", "in"), ("dn", "in"), ("csa", "in"), ("csb", "in"), ("en", "in"),
                               ("vcp", "out"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll_cp: fine + coarse charge pump, source-side switches, rppd-referenced bias enabled by en")
     inv(c, "IEN", "en", "enb", wn=0.3, wp=0.6)
     # switch drivers from the detector's outputs to the switch gates: fine up -> 1 inverter ->
-    # up_drvf (low = pMOS switch on), dn -> 2 inverters -> dn_drvf; coarse up_c_b (active low)
-    # -> 2 tapered inverters -> up_drvc
-    for sfx, up, dn in (("F", "up", "dn"), ("C", "up_c_b", None)):
+    # up_drvf (low = pMOS switch on), dn -> 2 inverters -> dn_drvf; each coarse control (active
+    # low) -> 2 tapered inverters -> its switch's gate
+    for sfx, up, dn in (("F", "up", "dn"),):
         lo = sfx.lower()
         stages = len(CP_DRV_UP[sfx])
         chain_up = [up] + [f"up_{k}{lo}" for k in range(1, stages)] + [f"up_drv{lo}"]
@@ -643,11 +659,21 @@ def _cp():
         chain_dn = [dn, f"dn_1{lo}", f"dn_drv{lo}"]
         for k, (wn, wp) in enumerate(CP_DRV_DN[sfx]):
             inv(c, f"ID{k + 1}{sfx}", chain_dn[k], chain_dn[k + 1], wn=wn, wp=wp)
+    # the coarse pulse, formed here from the detector's two levels (active low), then two
+    # tapered inverters to the switch's gate
+    nand2(c, "NCP", "csa", "csb", "up_c_b", wn=1.0, wp=1.0)
+    chain = ["up_c_b", "up_1c", "swc"]
+    for k, (wn, wp) in enumerate(CP_DRV_C):
+        inv(c, f"IU{k + 1}C", chain[k], chain[k + 1], wn=wn, wp=wp)
     # gear latch: fm = NOR(enb, fmb), fmb = NOR(dn, fm); the medium pump's switch is on for
     # an up pulse while fmb is high (no dn yet in this burst)
     nor2(c, "NG1", "enb", "fmb", "fm", wn=0.3, wp=0.6)
     nor2(c, "NG2", "dn", "fm", "fmb", wn=0.3, wp=0.6)
     nand2(c, "NMD", "up", "fmb", "up_drvm", wn=1.0, wp=2.0)
+    inv(c, "IMD", "up_drvm", "med_on", wn=1.0, wp=2.0)
+    # gm: vbp through a TG while the medium is on, pulled to vdd while it is off
+    tgate(c, "TMD", "vbp", "gm", "med_on", "up_drvm", wn=16.0, wp=16.0)   # ~0.2 ns into the source gate at slow-cold
+    c.add(Mos("MPUM", "p", "gm", "med_on", "vdd", "vdd", 2.0, 0.13))
     nb = CP_BIAS
     c.add(Mos("MPEN", "p", "ra", "enb", "vdd", "vdd", 2.0, 0.13),
           Rppd("RB", "ra", "vbn", *CP_RB),
@@ -664,9 +690,12 @@ def _cp():
     f = CP_FINE_W
     c.add(Mos("MPSWF", "p", "nuf", "up_drvf", "vdd", "vdd", f * CP_WP_SW, 0.13),
           Mos("MPSRCF", "p", "vcp", "vbp", "nuf", "vdd", f * CP_WP, CP_LP),
-          Mos("MPSWM", "p", "num", "up_drvm", "vdd", "vdd", CP_MED_W * CP_WP_SW, 0.13),
-          Mos("MPSRCM", "p", "vcp", "vbp", "num", "vdd", CP_MED_W * CP_WP, CP_LP),
-          Mos("MPSWC", "p", "nuc", "up_drvc", "vdd", "vdd", CP_WP_SW, 0.13, CP_COARSE),
+          Mos("MPSRCM", "p", "vcp", "gm", "vdd", "vdd", *CP_MED),
+          # one switch that moves only while the coarse pump acts: two stacked switches
+          # driven by the levels (one on at tap16 + T_C, one off at the target) kicked the
+          # source node in every comparison (Cgd x 1.2 V, ~0.1 pC), and the source passed
+          # it on into vcp near lock
+          Mos("MPSWC", "p", "nuc", "swc", "vdd", "vdd", CP_WP_SW, 0.13, CP_COARSE),
           Mos("MPSRCC", "p", "vcp", "vbp", "nuc", "vdd", CP_WP, CP_LP, CP_COARSE))
     c.add(Mos("MNSRCF", "n", "vcp", "vbn", "ndf", "vss", f * CP_WN, CP_LN),
           Mos("MNSWF", "n", "ndf", "dn_drvf", "vss", "vss", f * CP_WN_SW, 0.13))
@@ -696,15 +725,28 @@ SW_W = 40.0      # um, hold switch devices: ~60 ohm, so vcp stays within the pum
 KL = 4.0         # um, keeper device length
 
 
+def _replica():
+    """The target's replica of the line's input end: R0 (as D0, driven by tgt_pre) loaded by
+    R1 (as E1) and one tap buffer (as tap0's): out = R0's edge through the same buffer, what
+    the multiplexer sees of tap0. Laid out by the line's own generator (layout.line16.replica)."""
+    c = cell("egret_replica", [("in", "in"), ("vctrl", "in"), ("out", "out"), ("vdd", "inout"), ("vss", "inout")],
+             "egret_replica: the DLL's target path, a copy of the line's input end (two elements, one tap buffer)")
+    s = dict(vctrl="vctrl", vdd="vdd", vss="vss")
+    c.add(Inst("XR0", "egret_element", dict(**{"in": "in"}, out="n0", **s)),
+          Inst("XR1", "egret_element", dict(**{"in": "n0"}, out="n1", **s)),
+          Inst("XTB0", "egret_tapbuf", dict(a="n0", y="out", vdd="vdd", vss="vss")))
+    return c
+
+
 def _top():
     """The DLL: sequencer, phase detector, charge pump, hold switch + keeper, the cap_cmim hold
-    capacitor on vctrl, and the target path's replica element.
-    Target path: tgt_pre -> XR (an egret_element at vctrl, like the line's first dummy D0) ->
-    tgt, loaded like a tap (the next element XRL, one NAND2 input as the tap multiplexer's)
-    and the detector's input, so the target edge carries the delay of the launch edge's way
-    to tap0. No wiring allowance on tgt: the detector's input stands in for it (with a 2 fF
-    cap_cmim there the target came 8-33 ps later than tap0 + 2.0 ns over the short set,
-    measured against the extracted line)."""
+    capacitor on vctrl, and the target path's replica of the line's input end.
+    Target path: tgt_pre -> XREP (egret_replica: R0 at vctrl like the line's dummy D0, loaded
+    like every node of the line by the next element R1 and a tap buffer, laid out by the
+    line's generator) -> tgt (the buffered edge, like the multiplexer's tap0; one NAND2 input
+    as the multiplexer's) -> the detector's input buffer, so the target edge carries the
+    delay of the launch edge's way to the multiplexer's tap0. tap16 comes the same way: the
+    line's tap buffer, then the tile's end-of-line buffer (a copy of the detector's XBT)."""
     c = cell("egret_dll", [("ref", "in"), ("cal", "in"), ("start", "in"), ("tap16", "in"), ("lin", "out"),
                            ("done", "out"), ("vctrl", "inout"), ("vdd", "inout"), ("vss", "inout")],
              "egret_dll: single-edge DLL of the 16-tap line (calibrate burst, then hold on cap_cmim)")
@@ -712,15 +754,14 @@ def _top():
     c.add(Inst("XSEQ", "egret_dll_seq", dict(ref="ref", cal="cal", start="start", vbp="vbp", lin="lin", tgt_pre="tgt_pre", wrst="wrst",
                                               pls_b="pls_b", run="run", sw_on="sw_on", sw_onb="sw_onb", keep="keep",
                                               keepb="keepb", done="done", **s)),
-          Inst("XR", "egret_element", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
-          Inst("XRL", "egret_element", dict(**{"in": "tgt"}, out="tgt_l", vctrl="vctrl", **s)),
-          # the load of a tap in the tile besides the next element: one NAND2 input of the tap
-          # multiplexer (0.42/0.42 um)
+          Inst("XREP", "egret_replica", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
+          # the load of a buffered tap in the tile besides its route: one NAND2 input of the
+          # tap multiplexer (0.42/0.42 um)
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
-          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", pls_b="pls_b", up="up", dn="dn", up_c_b="up_c_b",
+          Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", pls_b="pls_b", up="up", dn="dn", csa="csa", csb="csb",
                                            **s)),
-          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", up_c_b="up_c_b", en="run", vcp="vcp",
+          Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", csa="csa", csb="csb", en="run", vcp="vcp",
                                            vbp="vbp", **s)),
           Inst("XHOLD", "egret_dll_hold", dict(vcp="vcp", vctrl="vctrl", sw_on="sw_on", sw_onb="sw_onb",
                                                 keep="keep", keepb="keepb", **s)),
@@ -763,7 +804,7 @@ def _tb():
 
 def build():
     CELLS.clear()
-    _dffr(); _t16buf(); _pd(); _seq(); _cp(); _hold(); _top(); _tb()
+    _dffr(); _t16buf(); _replica(); _pd(); _seq(); _cp(); _hold(); _top(); _tb()
     return CELLS
 
 

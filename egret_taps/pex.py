@@ -55,7 +55,9 @@ PEX_DIR = pdk.BUILD / "pex"
 LAYOUT_BUILDERS = {
     "egret_element": "egret_taps.layout.element:element",
     "egret_line16": "egret_taps.layout.line16:line16",
+    "egret_replica": "egret_taps.layout.line16:replica",
     "egret_dll": "egret_taps.layout.dll:dll",
+    "egret_tile": "egret_taps.layout.tile:tile",
 }
 
 CONDUCTORS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -1183,6 +1185,61 @@ def extracted_subckt(cell: str, r_short: float = Options.r_short, lumped: bool =
     text = _cached_subckt(cell, r_short, lumped, caps)
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?", text, re.S | re.M | re.I)
     return m.group(0)
+
+
+TILE = "egret_tile"
+# nets that join the tile's blocks -> the block pins whose own wiring that block's extraction
+# already carries (the rest of the net's capacitance is the tile's routing: channel B, the
+# multiplexer's and the end-of-line buffer's internal wiring)
+TILE_NETS = {**{f"tap{k}": (("egret_line16", f"tap{k}"),) for k in range(17)},
+             "t16b": (("egret_dll", "tap16"),),
+             "lin": (("egret_line16", "in"), ("egret_dll", "lin"))}
+
+
+@functools.lru_cache(maxsize=None)
+def tile_wiring() -> dict[str, float]:
+    """Capacitance (F) the tile's routing adds to each net joining its blocks: the tile's
+    extracted net capacitance (lumped, layout built with its fill) minus what the blocks'
+    own extractions (line, DLL) carry of it.  The post-layout benches put these on the
+    nets where the pre-layout benches have their 2 fF wiring allowance, so a line or DLL
+    bench with its block extracted sees the loads of the tile as built.  Written to
+    build/pex/egret_tile_wiring.json (with the tile's totals)."""
+    from egret_taps.layout import tile as T
+    work = PEX_DIR / f"{TILE}_lumped"
+    work.mkdir(parents=True, exist_ok=True)
+    ref = work / f"{TILE}_ref.cdl"
+    ref.write_text(T.tile_netlist())
+    ex = extract(TILE, gds=cell_gds(TILE, work), schematic=ref, opts=Options(lumped=True), tag="_lumped")
+    own = {cell: net_caps(_cached_subckt(cell, Options.r_short, True, True)) for cell in ("egret_line16", "egret_dll")}
+    out, rows = {}, {}
+    for net, parts in TILE_NETS.items():
+        blocks = sum(own[cell][pin] for cell, pin in parts)
+        out[net] = max(ex.net_c[net] - blocks, 0.0)
+        rows[net] = dict(tile_fF=ex.net_c[net] * 1e15, blocks_fF=blocks * 1e15, routing_fF=out[net] * 1e15)
+    (PEX_DIR / f"{TILE}_wiring.json").write_text(json.dumps(rows, indent=1))
+    return out
+
+
+def with_tile_wiring(deck_text: str, nets: tuple = ()) -> str:
+    """A bench netlist whose taps carry the `{cwire}` allowance (`CWk tapk GND {cwire}`), with
+    each tap's allowance replaced by the tile's routing of that tap (tile_wiring), and the
+    tile's routing of `nets` (top-level nets of the deck, e.g. t16b, lin) added."""
+    w = tile_wiring()
+    n = 0
+
+    def tap(m):
+        nonlocal n
+        n += 1
+        return f"{m.group(1)} {w[m.group(2)]:.4g}"
+    text = re.sub(r"^(CW\d+ (tap\d+) \S+) \{cwire\}", tap, deck_text, flags=re.M)
+    if n != 17:
+        raise PexError(f"expected 17 tap wiring allowances in the deck, found {n}")
+    extra = [f"CTILE_{net} {net} 0 {w[net]:.4g}" for net in nets]
+    if not extra:
+        return text
+    block = "\n".join(extra) + "\n"
+    m = re.search(r"^\.(control|end)\b", text, re.M | re.I)
+    return text[:m.start()] + block + text[m.start():] if m else text + block
 
 
 def substitute(netlist_text: str, cell: str, subckt_text: str) -> str:

@@ -157,6 +157,13 @@ SIZES = {
     # delay stage of the S/T timing: long-channel, minimum-width inverter pair
     "dly": dict(wn=0.15, wp=0.15, l=0.6),
     "dff": dict(wn=0.3, wp=0.45, wfb_n=0.15, wfb_p=0.15, lfb=0.3),
+    # tap buffer of the line: the first inverter (threshold near VDD/2) is the one load it
+    # puts on an element's output and makes up the element's design load (the next element
+    # + 5 fF: ~4.5 fF of gate at L 0.3), the second drives the tap's route to the
+    # multiplexer. L 0.3 for both: the buffers' leakage at ff 1.32 V 85 C, 5.0 nA each at
+    # worst (gate current of the first, off current of the second), keeps the line + mux row
+    # under 500 nA (0.4/1.0 um at L 0.13 for the second: 8.8 nA each, 537 nA in all)
+    "tapbuf": dict(wn_a=0.4, wp_a=1.0, l_a=0.3, wn_b=0.3, wp_b=0.75, l_b=0.3),
 }
 
 SYM_INV = Sym("egret_tm_inv", [("a", "in"), ("y", "out")] + PWR, 80)
@@ -168,6 +175,17 @@ SYM_DFF = Sym("egret_tm_dff", [("d", "in"), ("clk", "in"), ("q", "out"), ("qb", 
 SYM_CELL = Sym("egret_tm_cell", [("tap", "in"), ("s", "in"), ("t", "in"), ("xin", "in"),
                                  ("r", "out"), ("xout", "out"), ("g", "out")] + PWR, 120)
 SYM_ELEMENT = Sym("egret_element", [])      # drawn by the element engineer; pins set below
+SYM_TAPBUF = Sym("egret_tapbuf", [("a", "in"), ("y", "out")] + PWR, 80)
+
+
+def gate_tapbuf(sym: Sym, wn_a, wp_a, l_a, wn_b, wp_b, l_b):
+    s = Sch()
+    s.note("Tap buffer of the line: two inverters, y = a. The elements see only the first inverter's input\n"
+           "(the tap's route to the multiplexer hangs on the second): every element drives the same load.")
+    _inv(s, "A", "a", "ab", wn_a, wp_a, l_a, x=0)
+    _inv(s, "B", "ab", "y", wn_b, wp_b, l_b, x=300)
+    s.ports(sym)
+    return s
 
 
 def _inv(sch: Sch, p: str, a: str, y: str, wn: float, wp: float, l: float = 0.13, x=0, y0=0):
@@ -263,11 +281,13 @@ ELEMENT_PINS = ["in", "out", "vctrl", "vdd", "vss"]
 
 def line16():
     s = Sch()
-    s.note("egret_line16: in -> dummy D0 (its output is tap0, so E1 sees an element-driven edge like every other\n"
-           "element) -> E1 .. E16 (tap_k = output of E_k) -> dummy D17 (loads tap16 as every tap is loaded by its\n"
-           "next element). All 18 elements share vctrl. Line delay = t(tap16) - t(tap0) = 16 elements (DLL: 2.0 ns).\n"
-           "The tap loads of the tile (multiplexer input, wiring) are outside this cell.", -200, -600)
-    chain = ["in"] + TAPS + ["d17_out"]
+    s.note("egret_line16: in -> dummy D0 (its output n0, so E1 sees an element-driven edge like every other\n"
+           "element) -> E1 .. E16 (n_k = output of E_k) -> dummy D17 (loads n16 as every n_k is loaded by its\n"
+           "next element). All 18 elements share vctrl. Each n_k drives a tap buffer XTBk whose output is tap_k:\n"
+           "every element sees the next element and one buffer input, whatever the tile routes from its tap.\n"
+           "Line delay = t(tap16) - t(tap0) = 16 elements (DLL: 2.0 ns).", -200, -600)
+    nodes = [f"n{k}" for k in range(NTAPS)]
+    chain = ["in"] + nodes + ["d17_out"]
     names = ["XD0"] + [f"XE{k}" for k in range(1, 17)] + ["XD17"]
     for i, name in enumerate(names):
         x, y = 200 * (i % 6), 250 * (i // 6)
@@ -276,6 +296,9 @@ def line16():
         for (px, py), net in zip([(-80, 0), (80, 0), (-40, -60), (0, -60), (0, 60)],
                                  [chain[i], chain[i + 1], "vctrl", "vdd", "vss"]):
             s._lab(x + px, y + py, net, right=px > 0)
+    for k in range(NTAPS):
+        x, y = 200 * (k % 6), 1000 + 200 * (k // 6)
+        s.inst(SYM_TAPBUF, f"XTB{k}", x, y, {"a": nodes[k], "y": TAPS[k], "vdd": "vdd", "vss": "vss"})
     s.ports(SYM_LINE)
     return s
 
@@ -499,6 +522,7 @@ GATES = {
     "egret_tm_dly": (SYM_DLY, lambda: gate_dly(SYM_DLY, **SIZES["dly"])),
     "egret_tm_dff": (SYM_DFF, lambda: gate_dff(SYM_DFF, SIZES["dff"])),
     "egret_tm_cell": (SYM_CELL, lambda: mux_cell(SYM_CELL)),
+    "egret_tapbuf": (SYM_TAPBUF, lambda: gate_tapbuf(SYM_TAPBUF, **SIZES["tapbuf"])),
     "egret_line16": (SYM_LINE, line16),
     "egret_tapmux": (SYM_MUX, tapmux),
     "egret_tapdrv": (SYM_DRV, tapdrv),

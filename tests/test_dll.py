@@ -114,7 +114,7 @@ def test_dll_holds_only_kit_devices_and_own_cells():
 def test_charge_pump_fault_edit_swaps_the_pump_inputs():
     body = D.body("schematic")
     bad = D.body("schematic", fault="cp_reversed")
-    assert re.search(r"^XCP up dn up_c_b ", body, re.M) and re.search(r"^XCP dn up vdd ", bad, re.M)
+    assert re.search(r"^XCP up dn csa csb ", body, re.M) and re.search(r"^XCP dn up vss csb ", bad, re.M)
 
 
 def test_lock_point_definition():

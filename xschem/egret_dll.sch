@@ -31,19 +31,13 @@ C {lab_pin.sym} 100 70 2 0 {name=l12 sig_type=std_logic lab=keepb}
 C {lab_pin.sym} 100 90 2 0 {name=l13 sig_type=std_logic lab=done}
 C {lab_pin.sym} 0 -130 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 130 2 0 {name=l15 sig_type=std_logic lab=vss}
-C {egret_element.sym} 240 0 0 0 {name=XR}
-C {lab_pin.sym} 160 0 0 0 {name=l16 sig_type=std_logic lab=tgt_pre}
-C {lab_pin.sym} 320 0 2 0 {name=l17 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 200 -60 0 0 {name=l18 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 240 -60 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 60 2 0 {name=l20 sig_type=std_logic lab=vss}
-C {egret_element.sym} 480 0 0 0 {name=XRL}
-C {lab_pin.sym} 400 0 0 0 {name=l21 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 560 0 2 0 {name=l22 sig_type=std_logic lab=tgt_l}
-C {lab_pin.sym} 440 -60 0 0 {name=l23 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 480 -60 2 0 {name=l24 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 60 2 0 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MRLN
+C {egret_replica.sym} 240 0 0 0 {name=XREP}
+C {lab_pin.sym} 140 -10 0 0 {name=l16 sig_type=std_logic lab=tgt_pre}
+C {lab_pin.sym} 140 10 0 0 {name=l17 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 340 -10 2 0 {name=l18 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 240 -50 2 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 50 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MRLN
 l=0.13u
 w=0.42u
 ng=1
@@ -51,11 +45,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 -30 2 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 0 0 0 {name=l27 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 740 30 2 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 0 2 0 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MRLP
+C {lab_pin.sym} 500 -30 2 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 500 30 2 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 0 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MRLP
 l=0.13u
 w=0.42u
 ng=1
@@ -63,44 +57,46 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 30 2 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 0 0 0 {name=l31 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 980 -30 2 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 0 2 0 {name=l33 sig_type=std_logic lab=vdd}
-C {egret_dll_pd.sym} 1200 0 0 0 {name=XPD}
-C {lab_pin.sym} 1100 -30 0 0 {name=l34 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 1100 -10 0 0 {name=l35 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 1100 10 0 0 {name=l36 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 1100 30 0 0 {name=l37 sig_type=std_logic lab=pls_b}
-C {lab_pin.sym} 1300 -30 2 0 {name=l38 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1300 -10 2 0 {name=l39 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1300 10 2 0 {name=l40 sig_type=std_logic lab=up_c_b}
-C {lab_pin.sym} 1200 -70 2 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 70 2 0 {name=l42 sig_type=std_logic lab=vss}
-C {egret_dll_cp.sym} 0 240 0 0 {name=XCP}
-C {lab_pin.sym} -100 210 0 0 {name=l43 sig_type=std_logic lab=up}
-C {lab_pin.sym} -100 230 0 0 {name=l44 sig_type=std_logic lab=dn}
-C {lab_pin.sym} -100 250 0 0 {name=l45 sig_type=std_logic lab=up_c_b}
-C {lab_pin.sym} -100 270 0 0 {name=l46 sig_type=std_logic lab=run}
-C {lab_pin.sym} 100 210 2 0 {name=l47 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 100 230 2 0 {name=l48 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 0 170 2 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 310 2 0 {name=l50 sig_type=std_logic lab=vss}
-C {egret_dll_hold.sym} 240 240 0 0 {name=XHOLD}
-C {lab_pin.sym} 340 210 2 0 {name=l51 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 340 230 2 0 {name=l52 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 140 210 0 0 {name=l53 sig_type=std_logic lab=sw_on}
-C {lab_pin.sym} 140 230 0 0 {name=l54 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} 140 250 0 0 {name=l55 sig_type=std_logic lab=keep}
-C {lab_pin.sym} 140 270 0 0 {name=l56 sig_type=std_logic lab=keepb}
-C {lab_pin.sym} 240 170 2 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 310 2 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 240 0 0 {name=XCHOLD
+C {lab_pin.sym} 740 30 2 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 0 0 0 {name=l26 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 740 -30 2 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
+C {egret_dll_pd.sym} 960 0 0 0 {name=XPD}
+C {lab_pin.sym} 860 -30 0 0 {name=l29 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 860 -10 0 0 {name=l30 sig_type=std_logic lab=tap16}
+C {lab_pin.sym} 860 10 0 0 {name=l31 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 860 30 0 0 {name=l32 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 1060 -30 2 0 {name=l33 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1060 -10 2 0 {name=l34 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1060 10 2 0 {name=l35 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 1060 30 2 0 {name=l36 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 960 -70 2 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 70 2 0 {name=l38 sig_type=std_logic lab=vss}
+C {egret_dll_cp.sym} 1200 0 0 0 {name=XCP}
+C {lab_pin.sym} 1100 -40 0 0 {name=l39 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1100 -20 0 0 {name=l40 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1100 0 0 0 {name=l41 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 1100 20 0 0 {name=l42 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 1100 40 0 0 {name=l43 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1300 -40 2 0 {name=l44 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1300 -20 2 0 {name=l45 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1200 -80 2 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 80 2 0 {name=l47 sig_type=std_logic lab=vss}
+C {egret_dll_hold.sym} 0 240 0 0 {name=XHOLD}
+C {lab_pin.sym} 100 210 2 0 {name=l48 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 100 230 2 0 {name=l49 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} -100 210 0 0 {name=l50 sig_type=std_logic lab=sw_on}
+C {lab_pin.sym} -100 230 0 0 {name=l51 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} -100 250 0 0 {name=l52 sig_type=std_logic lab=keep}
+C {lab_pin.sym} -100 270 0 0 {name=l53 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} 0 170 2 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 310 2 0 {name=l55 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 240 240 0 0 {name=XCHOLD
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=7
 spiceprefix=X
 }
-C {lab_pin.sym} 480 210 2 0 {name=l59 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 480 270 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 210 2 0 {name=l56 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 240 270 2 0 {name=l57 sig_type=std_logic lab=vss}

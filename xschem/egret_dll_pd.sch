@@ -11,9 +11,10 @@ C {ipin.sym} -200 -220 0 0 {name=p2 lab=wrst}
 C {ipin.sym} -200 -180 0 0 {name=p3 lab=pls_b}
 C {opin.sym} -200 -140 0 0 {name=p4 lab=up}
 C {opin.sym} -200 -100 0 0 {name=p5 lab=dn}
-C {opin.sym} -200 -60 0 0 {name=p6 lab=up_c_b}
-C {iopin.sym} -200 -20 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 20 0 0 {name=p8 lab=vss}
+C {opin.sym} -200 -60 0 0 {name=p6 lab=csa}
+C {opin.sym} -200 -20 0 0 {name=p7 lab=csb}
+C {iopin.sym} -200 20 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -200 60 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIWB_N
 l=0.13u
 w=0.3u
@@ -524,7 +525,7 @@ C {lab_pin.sym} -20 1680 0 0 {name=l169 sig_type=std_logic lab=pls_b}
 C {lab_pin.sym} 20 1650 2 0 {name=l170 sig_type=std_logic lab=ND_m}
 C {lab_pin.sym} 20 1680 2 0 {name=l171 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MIt16cA_N
-l=0.13u
+l=0.18u
 w=0.3u
 ng=1
 m=1
@@ -536,7 +537,7 @@ C {lab_pin.sym} 220 1680 0 0 {name=l173 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 260 1710 2 0 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1680 2 0 {name=l175 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1680 0 0 {name=MIt16cA_P
-l=0.13u
+l=0.18u
 w=0.6u
 ng=1
 m=1
@@ -548,7 +549,7 @@ C {lab_pin.sym} 460 1680 0 0 {name=l177 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 500 1650 2 0 {name=l178 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1680 2 0 {name=l179 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MITDM_N
-l=0.13u
+l=0.18u
 w=0.3u
 ng=1
 m=1
@@ -560,7 +561,7 @@ C {lab_pin.sym} 700 1680 0 0 {name=l181 sig_type=std_logic lab=tgt_d}
 C {lab_pin.sym} 740 1710 2 0 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1680 2 0 {name=l183 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1680 0 0 {name=MITDM_P
-l=0.13u
+l=0.18u
 w=0.6u
 ng=1
 m=1
@@ -572,7 +573,7 @@ C {lab_pin.sym} 940 1680 0 0 {name=l185 sig_type=std_logic lab=tgt_d}
 C {lab_pin.sym} 980 1650 2 0 {name=l186 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1680 2 0 {name=l187 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MIt16cB_N
-l=0.13u
+l=0.18u
 w=0.3u
 ng=1
 m=1
@@ -584,7 +585,7 @@ C {lab_pin.sym} 1180 1680 0 0 {name=l189 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 1220 1710 2 0 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1680 2 0 {name=l191 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MIt16cB_P
-l=0.13u
+l=0.18u
 w=0.6u
 ng=1
 m=1
@@ -691,43 +692,31 @@ C {lab_pin.sym} 500 2190 2 0 {name=l224 sig_type=std_logic lab=l16cb}
 C {lab_pin.sym} 460 2160 0 0 {name=l225 sig_type=std_logic lab=l16c}
 C {lab_pin.sym} 500 2130 2 0 {name=l226 sig_type=std_logic lab=NC2_m}
 C {lab_pin.sym} 500 2160 2 0 {name=l227 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2160 0 0 {name=MNUC_NA
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2160 0 0 {name=MNCA_NA
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2130 2 0 {name=l228 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 740 2190 2 0 {name=l230 sig_type=std_logic lab=NUC_m1}
+C {lab_pin.sym} 740 2130 2 0 {name=l228 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 700 2160 0 0 {name=l229 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 740 2190 2 0 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 2160 2 0 {name=l231 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MNUC_NB
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MNCA_NB
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2130 2 0 {name=l232 sig_type=std_logic lab=NUC_m1}
-C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=lt_1}
-C {lab_pin.sym} 980 2190 2 0 {name=l234 sig_type=std_logic lab=NUC_m2}
+C {lab_pin.sym} 980 2130 2 0 {name=l232 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 940 2160 0 0 {name=l233 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 980 2190 2 0 {name=l234 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2160 2 0 {name=l235 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2160 0 0 {name=MNUC_NC
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2130 2 0 {name=l236 sig_type=std_logic lab=NUC_m2}
-C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=wrst_b}
-C {lab_pin.sym} 1220 2190 2 0 {name=l238 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MNUC_PA
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2160 0 0 {name=MNCA_PA
 l=0.13u
 w=0.6u
 ng=1
@@ -735,35 +724,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2430 2 0 {name=l240 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=l16c}
-C {lab_pin.sym} 20 2370 2 0 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2190 2 0 {name=l236 sig_type=std_logic lab=NCA_m}
+C {lab_pin.sym} 1180 2160 0 0 {name=l237 sig_type=std_logic lab=l16cb}
+C {lab_pin.sym} 1220 2130 2 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2160 2 0 {name=l239 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MNCA_PB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2430 2 0 {name=l240 sig_type=std_logic lab=ca}
+C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} 20 2370 2 0 {name=l242 sig_type=std_logic lab=NCA_m}
 C {lab_pin.sym} 20 2400 2 0 {name=l243 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MNUC_PB
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2430 2 0 {name=l244 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=lt_1}
-C {lab_pin.sym} 260 2370 2 0 {name=l246 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=MNUC_PC
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 2430 2 0 {name=l248 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=wrst_b}
-C {lab_pin.sym} 500 2370 2 0 {name=l250 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MIBC1_N
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MICA1_N
 l=0.13u
 w=0.6u
 ng=1
@@ -771,11 +748,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2370 2 0 {name=l252 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 740 2430 2 0 {name=l254 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=MIBC1_P
+C {lab_pin.sym} 260 2370 2 0 {name=l244 sig_type=std_logic lab=ca_1}
+C {lab_pin.sym} 220 2400 0 0 {name=l245 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 260 2430 2 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2400 2 0 {name=l247 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2400 0 0 {name=MICA1_P
 l=0.13u
 w=1.2u
 ng=1
@@ -783,11 +760,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=up_c_0}
-C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MIBC2_N
+C {lab_pin.sym} 500 2430 2 0 {name=l248 sig_type=std_logic lab=ca_1}
+C {lab_pin.sym} 460 2400 0 0 {name=l249 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 500 2370 2 0 {name=l250 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2400 2 0 {name=l251 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MICA2_N
 l=0.13u
 w=2u
 ng=1
@@ -795,11 +772,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2370 2 0 {name=l260 sig_type=std_logic lab=up_c_b}
-C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=up_c_1}
-C {lab_pin.sym} 1220 2430 2 0 {name=l262 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MIBC2_P
+C {lab_pin.sym} 740 2370 2 0 {name=l252 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 700 2400 0 0 {name=l253 sig_type=std_logic lab=ca_1}
+C {lab_pin.sym} 740 2430 2 0 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2400 2 0 {name=l255 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=MICA2_P
 l=0.13u
 w=4u
 ng=1
@@ -807,7 +784,79 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2670 2 0 {name=l264 sig_type=std_logic lab=up_c_b}
-C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=up_c_1}
+C {lab_pin.sym} 980 2430 2 0 {name=l256 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 940 2400 0 0 {name=l257 sig_type=std_logic lab=ca_1}
+C {lab_pin.sym} 980 2370 2 0 {name=l258 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2400 2 0 {name=l259 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MICB1_N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2370 2 0 {name=l260 sig_type=std_logic lab=cb_1}
+C {lab_pin.sym} 1180 2400 0 0 {name=l261 sig_type=std_logic lab=lt_1}
+C {lab_pin.sym} 1220 2430 2 0 {name=l262 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2400 2 0 {name=l263 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MICB1_P
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2670 2 0 {name=l264 sig_type=std_logic lab=cb_1}
+C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=lt_1}
 C {lab_pin.sym} 20 2610 2 0 {name=l266 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2640 2 0 {name=l267 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2640 0 0 {name=MICB2_N
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2610 2 0 {name=l268 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 220 2640 0 0 {name=l269 sig_type=std_logic lab=cb_1}
+C {lab_pin.sym} 260 2670 2 0 {name=l270 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 2640 2 0 {name=l271 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2640 0 0 {name=MICB2_P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2670 2 0 {name=l272 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 460 2640 0 0 {name=l273 sig_type=std_logic lab=cb_1}
+C {lab_pin.sym} 500 2610 2 0 {name=l274 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2640 2 0 {name=l275 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2640 0 0 {name=MICBD_N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2610 2 0 {name=l276 sig_type=std_logic lab=cbd}
+C {lab_pin.sym} 700 2640 0 0 {name=l277 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 740 2670 2 0 {name=l278 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2640 2 0 {name=l279 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2640 0 0 {name=MICBD_P
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2670 2 0 {name=l280 sig_type=std_logic lab=cbd}
+C {lab_pin.sym} 940 2640 0 0 {name=l281 sig_type=std_logic lab=l16_1}
+C {lab_pin.sym} 980 2610 2 0 {name=l282 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2640 2 0 {name=l283 sig_type=std_logic lab=vdd}

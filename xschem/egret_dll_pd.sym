@@ -24,7 +24,9 @@ B 5 97.5 -32.5 102.5 -27.5 {name=up dir=out}
 L 4 80 -10 100 -10 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=dn dir=out}
 L 4 80 10 100 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=up_c_b dir=out}
+B 5 97.5 7.5 102.5 12.5 {name=csa dir=out}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=csb dir=out}
 L 4 0 -70 0 -50 {}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
 L 4 0 50 0 70 {}
@@ -35,7 +37,8 @@ T {wrst} -75 4 0 0 0.15 0.15 {}
 T {pls_b} -75 24 0 0 0.15 0.15 {}
 T {up} 75 -36 0 1 0.15 0.15 {}
 T {dn} 75 -16 0 1 0.15 0.15 {}
-T {up_c_b} 75 4 0 1 0.15 0.15 {}
+T {csa} 75 4 0 1 0.15 0.15 {}
+T {csb} 75 24 0 1 0.15 0.15 {}
 T {vdd} 3 -48 0 0 0.15 0.15 {}
 T {vss} 3 36 0 0 0.15 0.15 {}
 T {@symname} -60 -6 0 0 0.2 0.2 {}

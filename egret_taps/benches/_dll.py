@@ -33,6 +33,7 @@ TB = "egret_dll_tb"
 DLL = "egret_dll"
 LINE = "egret_line16"
 ELEMENT = "egret_element"
+REPLICA = "egret_replica"
 T_REF = 4.0e-9            # reference period (250 MHz): the target is its half period, 2.0 ns
 T_REF0 = 1.0e-9           # first reference rising edge
 T_EDGE = 30e-12
@@ -71,8 +72,9 @@ def line_subckt(stage: str) -> str | None:
 def _fault_cp_reversed(block: str) -> str:
     """Charge-pump polarity reversed: the pump's up input takes the detector's dn and its
     down input the detector's up (crossed wires at the pump: the loop's sign flips); the
-    coarse up, which has no down partner to swap with, is left off (its input high)."""
-    return re.sub(r"^(XCP\s+)up\s+dn\s+up_c_b\b", r"\1dn up vdd", block, count=1, flags=re.M)
+    coarse up, which has no down partner to swap with, is left off (its level csa held
+    low)."""
+    return re.sub(r"^(XCP\s+)up\s+dn\s+csa\b", r"\1dn up vss", block, count=1, flags=re.M)
 
 
 FAULTS = {"cp_reversed": _fault_cp_reversed}
@@ -93,15 +95,23 @@ def body(stage: str = "extracted", fault: str | None = None) -> str:
     text = xschem.bench_netlist(TB)
     sub = line_subckt("extracted" if stage == "post_layout" else stage)
     if stage == "post_layout":
-        # the DLL as laid out too (kit LVS devices + lumped parasitics; replica elements inside)
+        # the DLL as laid out too (kit LVS devices + lumped parasitics; replica elements inside),
+        # and the tile's routing on the nets between the blocks (each tap's route to the
+        # multiplexer, the buffered tap16's run to the detector, lin) in place of the
+        # benches' 2 fF allowance: the loads of the tile as built
         text = pex.substitute(text, DLL, pex.extracted_subckt(DLL, lumped=True))
+        text = pex.with_tile_wiring(text, nets=("t16b", "lin"))
     if sub is not None:
         text = pex.substitute(text, LINE, sub)
-        # the DLL's target path (replica element XR and its load XRL) as extracted too: the
+        # the elements as extracted too (the DLL's target replica is built of them): the
         # target must carry the delay of the line's first dummy as built, or the lock is off
-        # by their difference (65 ps at fast-hot with a schematic replica against the
-        # extracted line)
+        # by their difference (65 ps at fast-hot with a schematic replica element against
+        # the extracted line)
         text = pex.substitute(text, ELEMENT, pex.extracted_subckt(ELEMENT, lumped=True))
+        if stage != "post_layout":
+            # the DLL's target replica as drawn by the line's generator (its two elements,
+            # tap buffer and stubs), beside the line as drawn
+            text = pex.substitute(text, REPLICA, pex.extracted_subckt(REPLICA, lumped=True))
     if fault is not None:
         if fault not in FAULTS:
             raise KeyError(f"unknown DLL fault {fault!r}; one of {sorted(FAULTS)}")

@@ -271,7 +271,8 @@ def cap_unit(layout: kdb.Layout, w: float, l: float, nx: int = 1, ny: int = 1, *
 # ---------------------------------------------------------------------------
 # The DLL
 # ---------------------------------------------------------------------------
-MACROS = ("egret_dll_cp", "egret_element", "cap_cmim")
+MACROS = ("egret_dll_cp", "egret_element", "egret_replica", "cap_cmim")
+REPLICA = "egret_replica"
 GAP = 3.0                # um between the macro band and the rows / between bands
 EL_GAP = 4.0             # um between the pump cell and the first element (supply risers)
 
@@ -303,6 +304,9 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     el_pins = sub["egret_element"][0] if "egret_element" in sub else E.PINS
     cp_pins = sub[CP][0]
     elems = [m for m in macs if m.cell == "egret_element"]
+    reps = [m for m in macs if m.cell == REPLICA]
+    if reps and elems:
+        raise ValueError(f"{DLL}: a replica and loose elements in the band")
     pumps = [m for m in macs if m.cell == CP]
     caps = [m for m in macs if m.cell == "cap_cmim"]
     if len(pumps) != 1:
@@ -315,6 +319,15 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
         return m.nets[el_pins.index(pin)]
 
     # ---- element band, just below the rows ------------------------------------------
+    # the target's replica (egret_replica, the line generator's two elements and tap
+    # buffer) or loose elements in a chain
+    rp = None
+    if reps:
+        from egret_taps.layout import line16 as L16
+        rp = L16.replica(ly, pins=False)
+        rp_pins = sub[REPLICA][0] if REPLICA in sub else ["in", "vctrl", "out", "vdd", "vss"]
+        el_bb = rp.cell.bbox()
+    band = rp if rp is not None else el
     y_el = -du(GAP) - el_bb.top
     # the elements in a chain where one's out is the next one's in (XR -> XRL)
     chain = sorted(elems, key=lambda m: 0 if any(elnet(o, "out") == elnet(m, "in") for o in elems) else -1)
@@ -341,6 +354,8 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     x_el = rows._up(pb.right + du(EL_GAP))
     for i, m in enumerate(chain):
         cell.insert(kdb.CellInstArray(el.cell.cell_index(), kdb.Trans(x_el + i * Wel, y_el)))
+    if rp is not None:
+        cell.insert(kdb.CellInstArray(rp.cell.cell_index(), kdb.Trans(x_el, y_el)))
     taken = []
     for pin, port in pump.ports.items():
         if port.layer == "metal4_drw":
@@ -370,8 +385,26 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
             xo = free_x(x0 + Wel - du(0.3), x0 + Wel + du(0.3))
             sk.stack(xo, io_y, 2, 4)
             ext.append((elnet(m, "out"), xo, io_y))
+    band_w = len(chain) * Wel
+    if rp is not None:
+        net = lambda pin: reps[0].nets[rp_pins.index(pin)]   # noqa: E731
+        xi = free_x(x_el + du(0.1), x_el + du(el.ports["in"].box_um[2]))
+        sk.stack(xi, io_y, 2, 4)
+        ext.append((net("in"), xi, io_y))
+        xv = free_x(x_el + du(1.0), x_el + Wel - du(1.0))
+        sk.stack(xv, vc_y, 2, 4)
+        ext.append((net("vctrl"), xv, vc_y))
+        # out: the tap buffer's Metal4 pin at the replica's bottom; the rows' Metal4 drop
+        # comes down to it over the replica (which uses no Metal4 there)
+        ob = rp.ports["out"].box.moved(x_el, y_el)
+        xo = rows._snap(ob.center().x)
+        if not all(abs(xo - t) >= g.pitch for t in taken):
+            raise ValueError("the replica's out drop collides with another Metal4 drop")
+        taken.append(xo)
+        ext.append((net("out"), xo, ob.bottom))
+        band_w = rp.cell.bbox().width()
     minus_boxes = []
-    x_cap = x_el + len(chain) * Wel + du(2.0)
+    x_cap = x_el + band_w + du(2.0)
     for m, cu in zip(small, cap_cells):
         cb = cu.cell.bbox()
         chained = m.nets[0] == last_out
@@ -425,13 +458,13 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
     # element rails: a Metal1 stub left of the first element, a Metal1->Metal3 stack, a
     # Metal3 riser up into the gap under the rows and a Metal3 line left to the strap (the
     # pump sits between the straps and the elements: nothing crosses it on Metal1)
-    if chain:
+    if chain or rp is not None:
         y_line = {"vss": -du(0.9), "vdd": -du(2.1)}
         # the riser up to the higher line is the one further right: no line crosses a riser
         x_rise = {"vss": x_el - du(1.0), "vdd": x_el - du(2.0)}
         w3 = du(0.6)
         for k in ("vdd", "vss"):
-            rb = el.ports[k].box.moved(x_el, y_el)
+            rb = band.ports[k].box.moved(x_el, y_el)
             cy = rows._snap((rb.top + rb.bottom) // 2)
             xr = rows._snap(x_rise[k])
             sk.rect("metal1_drw", xr - du(0.3), rb.bottom, rb.left + du(0.5), rb.top)
@@ -472,12 +505,12 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
 
 
 # The timing-critical gates in one run of the first row, left to right, from CRIT_X on:
-# the detector's coarse output buffer and its fine read-out gates over the pump's input pins
+# the detector's coarse control buffers and its fine read-out gates over the pump's input pins
 # (x ~101-107), the two edge latches mirrored about the arbiter's two NAND3s (the lock point
 # is their balance: equal gates, equal wires), the coarse latch, then the sequencer's launch and target
 # gates over the replica element's input (x ~143).  Netlist order had the detector split
 # over two rows: l16_1 48 fF against lt_1 9 fF, dn_0 58 fF, tgt_pre 16 fF against lin 2.6 fF.
-CRIT_GATES = ("XPD/IBC2 XPD/IBC1 XPD/NUC XPD/NU XPD/ND XPD/NL2 XPD/NL1 XPD/IDL "
+CRIT_GATES = ("XPD/ICA2 XPD/ICA1 XPD/NCA XPD/ICB2 XPD/ICB1 XPD/NU XPD/ND XPD/NL2 XPD/NL1 XPD/IDL XPD/ICBD "
               "XPD/NA16 XPD/NAT XPD/IDT XPD/NT1 XPD/NT2 XPD/XBT/IB XPD/XBT/IA XPD/IWB XPD/ITDM XPD/It16cA "
               "XPD/It16cB XPD/NC1 XPD/NC2 RLN RLP "
               "XSEQ/IB1 XSEQ/IB2 XSEQ/IS1 XSEQ/TS1 XSEQ/AS2 XSEQ/AS3 XSEQ/NT XSEQ/NL "

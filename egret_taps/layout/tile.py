@@ -175,7 +175,7 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     dll_top = [(CONNECT["egret_dll"].get(n, n), x, y) for n, x, y in _m4_pins(dl.ports, kdb.Trans(), "bottom")]
     mux_top = [(n, x, y) for n, x, y in _m4_pins(mux.ports, t_mux, "bottom") if mux_sides.get(n, "top") == "top"]
     ln = L.line16(ly, pins=False)
-    # line pins on Metal4: its tap stubs (Metal3) get a Via3; in and vctrl a stack
+    # line pins on Metal4: the tap buffers' outputs are Metal4 already; in and vctrl a stack
     el = E.element(ly, pins=False)
     lsk = []                                          # (net, x, y_top_of_drop) in line coords
     for k in range(L.NTAPS):
@@ -223,9 +223,7 @@ def tile(layout: kdb.Layout | None = None, *, name: str = TILE, dll_text: str | 
     for n, x, y in lsk:
         x += x_line
         yy = y + y_line
-        if n.startswith("tap"):
-            sk.via(3, x, yy, "x", "y")
-        else:
+        if not n.startswith("tap"):          # taps: the tap buffers' Metal4 pins
             sk.stack(x, yy, 2, 4)
         y_end = yB1
         sk.rect("metal4_drw", x - w4 // 2, y_end, x + w4 // 2, yy + du(0.15))
