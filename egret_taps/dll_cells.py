@@ -490,7 +490,7 @@ def _t16buf():
     return c
 OUT_BUF = ((0.6, 1.2), (2.0, 4.0))   # um (wn, wp): output buffer pairs of the sequencer's launch /
                                      # target and of the detector (fanout ~3, ~1.5 kohm pull-up)
-T_C_L = 0.18     # um, length of the coarse-window delay inverters: switch A must turn on after B has
+T_C_L = 0.13     # um, length of the coarse-window delay inverters: switch A must turn on after B has
                  # turned off at zero error, gate edges of the coarse switches included
 
 
@@ -661,7 +661,7 @@ def _cp():
             inv(c, f"ID{k + 1}{sfx}", chain_dn[k], chain_dn[k + 1], wn=wn, wp=wp)
     # the coarse pulse, formed here from the detector's two levels (active low), then two
     # tapered inverters to the switch's gate
-    nand2(c, "NCP", "csa", "csb", "up_c_b", wn=1.0, wp=1.0)
+    nand2(c, "NCP", "csa", "csb", "up_c_b", wn=2.0, wp=2.0)
     chain = ["up_c_b", "up_1c", "swc"]
     for k, (wn, wp) in enumerate(CP_DRV_C):
         inv(c, f"IU{k + 1}C", chain[k], chain[k + 1], wn=wn, wp=wp)

@@ -278,9 +278,11 @@ def test_tile_tap_wires_short_and_equal():
 
 
 def test_line_has_all_elements(lvs):
+    """18 elements and a tap buffer (4 devices) under each of the 17 taps."""
+    from egret_taps.layout import tapbuf
     res_l, _ = lvs["egret_line16"]
     res_e, _ = lvs["egret_element"]
-    assert len(res_l.devices) == L.NELEM * len(res_e.devices)
+    assert len(res_l.devices) == L.NELEM * len(res_e.devices) + L.NTAPS * len(tapbuf.devices())
 
 
 def test_fault_a_open_vctrl_caught_by_lvs(lvs):

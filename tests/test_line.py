@@ -131,12 +131,11 @@ def test_dnl_inl_definition():
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-# The schematic line has no wiring capacitance; at ff 1.32 V 85 C its slowest total (Vctrl =
-# VDD, bleeder only) stays under 2.0 ns (1.58 ns), while the extracted line, whose wiring
-# adds ~25 % at the slow end, locks at Vctrl = 1.08 V. The lock at fast-hot is therefore
-# held on the extracted line (tests/test_pex.py::test_extracted_line_locks_at_the_short_set);
-# here the schematic line must lock at typical and slow-cold and reach past 1.5 ns at fast-hot.
-SCHEMATIC_LOCKS = ("typical", "slow_cold")
+# Every node of the line carries the next element and a tap buffer's input (~4.5 fF of gate at
+# L 0.3: the element's design load, next element + 5 fF, with the stub), so the schematic
+# line locks at all three corners (Vctrl 0.74 / 0.45 / 1.15 V; before the tap buffers the
+# schematic line, with no wiring, stayed at 1.58 ns at fast-hot).
+SCHEMATIC_LOCKS = ("typical", "slow_cold", "fast_hot")
 
 
 def test_tap_delays_locked_line(taps):

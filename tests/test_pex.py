@@ -224,15 +224,14 @@ def test_element_post_layout_figures_meet_the_spec(post_figures):
 # ---------------------------------------------------------------------------
 def test_extracted_line_locks_at_fast_hot():
     """The DLL must lock the line to 2.0 ns at every corner. The slow end of the control
-    range is set by the bleeder and node x, where the wiring capacitance counts: the
-    schematic line stops short of 2.0 ns at ff 1.32 V 85 C (tests/test_line.py), so the lock
-    is held here, on the extracted line (devices, RC ladders, coupling), at all three."""
+    range (fast-hot) is set by the bleeder and node x, where the wiring capacitance counts;
+    the schematic line locks at all three corners (tests/test_line.py), and here the
+    extracted line (devices, RC ladders, coupling; its tap buffers keep the tile's routing
+    off the elements) must lock at fast-hot with headroom."""
     from egret_taps.benches import _line as L
     from egret_taps.benches import line_taps, pex_line
-    # fast-hot only: the schematic line stops short of 2.0 ns there; at typical and slow-cold
-    # the schematic line locks (tests/test_line.py) and the DLL locks the extracted line at all
-    # three corners (tests/test_dll.py), which leaves this RC-ladder run for the corner that
-    # needs the wiring
+    # fast-hot only: the DLL locks the extracted line (lumped) at all three corners
+    # (tests/test_dll.py), which leaves this RC-ladder run for the corner at the slow end
     data = pex_line.run_taps([pdk.FAST_HOT], group="test_pex_line_taps")
     L.write_json("test_pex_line_taps_fast_hot", data)
     print("\n== extracted line, lock loop\n" + line_taps.summary_table(data))

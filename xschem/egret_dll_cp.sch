@@ -112,7 +112,7 @@ C {lab_pin.sym} 260 210 2 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 240 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MNCP_NA
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -124,7 +124,7 @@ C {lab_pin.sym} 500 270 2 0 {name=l34 sig_type=std_logic lab=NCP_m}
 C {lab_pin.sym} 500 240 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 240 0 0 {name=MNCP_NB
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -136,7 +136,7 @@ C {lab_pin.sym} 740 270 2 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 240 2 0 {name=l39 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MNCP_PA
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -148,7 +148,7 @@ C {lab_pin.sym} 980 210 2 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 240 2 0 {name=l43 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MNCP_PB
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -525,7 +525,7 @@ C {lab_pin.sym} -20 1680 0 0 {name=l169 sig_type=std_logic lab=pls_b}
 C {lab_pin.sym} 20 1650 2 0 {name=l170 sig_type=std_logic lab=ND_m}
 C {lab_pin.sym} 20 1680 2 0 {name=l171 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MIt16cA_N
-l=0.18u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -537,7 +537,7 @@ C {lab_pin.sym} 220 1680 0 0 {name=l173 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 260 1710 2 0 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1680 2 0 {name=l175 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1680 0 0 {name=MIt16cA_P
-l=0.18u
+l=0.13u
 w=0.6u
 ng=1
 m=1
@@ -549,7 +549,7 @@ C {lab_pin.sym} 460 1680 0 0 {name=l177 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 500 1650 2 0 {name=l178 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1680 2 0 {name=l179 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MITDM_N
-l=0.18u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -561,7 +561,7 @@ C {lab_pin.sym} 700 1680 0 0 {name=l181 sig_type=std_logic lab=tgt_d}
 C {lab_pin.sym} 740 1710 2 0 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1680 2 0 {name=l183 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1680 0 0 {name=MITDM_P
-l=0.18u
+l=0.13u
 w=0.6u
 ng=1
 m=1
@@ -573,7 +573,7 @@ C {lab_pin.sym} 940 1680 0 0 {name=l185 sig_type=std_logic lab=tgt_d}
 C {lab_pin.sym} 980 1650 2 0 {name=l186 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1680 2 0 {name=l187 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MIt16cB_N
-l=0.18u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -585,7 +585,7 @@ C {lab_pin.sym} 1180 1680 0 0 {name=l189 sig_type=std_logic lab=t16c_a}
 C {lab_pin.sym} 1220 1710 2 0 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1680 2 0 {name=l191 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MIt16cB_P
-l=0.18u
+l=0.13u
 w=0.6u
 ng=1
 m=1

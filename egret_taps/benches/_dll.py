@@ -44,7 +44,11 @@ T_TOTAL = 2.0e-9
 LSB = T_TOTAL / 16
 CWIRE = 2e-15             # wiring allowance on every tap, as the line benches
 TMAX = "100p"
-OPTIONS = ".options reltol=3e-4 trtol=1"
+# rshunt: 1 Tohm from every node to ground. The pump's switched source nodes float while
+# their switches are open, and at slow-cold the operating point found no solution without
+# a DC path (gmin and source stepping failed); 1 pA per volt is 8 uV over 1 ms on the
+# 51 pF hold node, against a measured drift of millivolts
+OPTIONS = ".options reltol=3e-4 trtol=1 rshunt=1e12"
 NEVER = 1.0               # s: a pulse source that starts after every bench ends
 OUT_DIR = pdk.BUILD / "dll"
 

@@ -11,35 +11,56 @@ the block (ideal sources in the testbench only).
 
 | cell | what |
 |---|---|
-| `egret_dll_seq` | reference buffer and phase splitter, 2-bit Johnson counter on the reference's falling edges (one comparison per 16 ns), launch `lin` = reference high phase inside state 11, target `tgt_pre` = the following falling edge (2.0 ns later), window reset `wrst`, calibrate latch `run` (set by `cal`, reset by the burst timer), burst timer (a mirror of the pump bias into a 2 pF cap_cmim), non-overlapping hold-switch / keeper controls. While idle (hold) the launch gates pass the system's `start` to the line (`lin = start`, same last gates): the line is the TDC's delay line. |
-| `egret_dll_pd` | windowed single-edge detector on rising edges: two set/reset latches (tap16, target) and an overlap chain give `up` / `dn` pulses whose difference is twice the error near lock (no dead zone); a third latch on tap16 delayed by T_C gives the coarse `up_c_b` for the part of a "line too fast" error beyond T_C. |
-| `egret_dll_cp` | charge pump with source-side switches: fine pump 16 units (~0.93 mA at typical, up and down), coarse pump 90 units up only (~5 mA at typical); rppd-referenced bias enabled by `run` only, MOS decoupling on both bias nodes. |
+| `egret_dll_seq` | reference buffer and phase splitter, 2-bit Johnson counter on the reference's falling edges (one comparison per 16 ns), launch `lin` = reference high phase inside state 11, target `tgt_pre` = the following falling edge (2.0 ns later), window reset `wrst`, the fine pump's pulse `pls_b` (the reference high phase of state 01, 2 ns, 2 ns after the target), calibrate latch `run` (set by `cal`, reset by the burst timer), burst timer, non-overlapping hold-switch / keeper controls. While idle (hold) the launch gates pass the system's `start` to the line (`lin = start`): the line is the TDC's delay line. |
+| `egret_replica` | the target's copy of the line's input end: two elements (R0 as D0, R1 as its load) and one tap buffer, laid out by the line's own generator (`layout/line16.py tapped_line`), so R0 sees what D0 sees. |
+| `egret_t16buf` | two inverters (input 0.3/0.75 um, threshold near VDD/2); one copy on the detector's target input, one in the tile at the line's end on tap16 (the run to the detector hangs on it). |
+| `egret_dll_pd` | **bang-bang detector**: tap16 and the target caught in two equal set/reset latches, a cross-coupled NAND3 arbiter on the latches (the lock point is its balance), the decision read out as `up` or `dn` during `pls_b`; a third latch on tap16 delayed by T_C (two inverters) against the target's latch gives the coarse levels `csa` (L16C set), `csb` (LT not set). |
+| `egret_dll_cp` | fine pump: 0.3 unit up and down for the 2 ns pulse (29 / 22 fC at typical, 18 / 13 at slow-cold, 43 / 34 at fast-hot); medium pump: a gate-switched source of 5 fingers of 8/0.5 um, on for every `up` until the first `dn` of a burst (gear latch), 242 / 100 / 379 fC; coarse pump: 60 units, its pulse formed here from `csa` and `csb` (NAND2), on from tap16 + T_C to the target; rppd-referenced bias enabled by `run`, MOS decoupling on both bias nodes. |
 | `egret_dll_hold` | hold transmission gate (40 um each device) between the pump node `vcp` and `vctrl`, and a keeper that ties `vcp` to a mid-rail node while holding. |
-| `egret_dll` | the above, the replica element XR (the target passes it, like the launch passes the line's first dummy D0), its load XRL + a NAND2-input pair, and the hold capacitor: 7 cap_cmim units of 70 x 70 um (~51 pF). |
+| `egret_dll` | the above, the replica, one NAND2-input pair on the target (the multiplexer's load on a tap), and the hold capacitor: 7 cap_cmim units of 70 x 70 um (~51 pF). |
 
-Why a coarse pump, and why one-sided. The tuning curve is flat far from lock and steep near
-it (16-element slope at lock: 3.5 ns/V at fast-hot, 10 ns/V at typical, ~30 ns/V at
-slow-cold). A proportional pump sized for a safe loop gain at slow-cold (fine pump:
-2 x slope x I / C = 0.4-0.75) slews from the cold start in 40-60 comparisons (0.7-1 us); a
-pump large enough to slew in ~10 comparisons has a loop gain of 2-4 at lock and limit-cycles
-(measured: +-45 ps at typical with a single 4.8 mA pump). The coarse pump acts only on the
-part of the error beyond T_C (~0.1 ns), so inside the window only the fine pump acts. It is
-one-sided because a cold start is always "line too fast"; with no coarse down, an overshoot
-at slow-cold is taken back by the fine pump alone and cannot cycle.
+**Why bang-bang.** The first detector was linear: up and dn pulses whose difference is twice
+the error, into a pump with an up and a down branch. Its lock point is where the two
+charges are equal, so every difference between the up and the dn path (gates, wires, the
+pump's two branches) is a static error. Schematic-level it was trimmed to +10 / -2 / -2 ps;
+laid out, the same circuit settled **+204 / +328 / +137 ps** off (typical / slow-cold /
+fast-hot; the detector's latch and overlap paths came 2-3x slower and unequal, the up and
+dn pulses at the switches 718 / 392 ps at equal inputs). In the bang-bang detector the lock
+point is the arbiter's balance, two equal gates on equal latches; what follows the decision
+(the read-out gates, the drivers, the up/dn charge mismatch, the pump's transients) sets
+only the size of the dither steps around it. The decision is read 2 ns after the target
+edge, so a near tie resolves long before it is used.
+
+**Acquisition** from the cold start (vctrl = 0, the line at its fastest) has three speeds,
+because the tuning curve is flat far from lock and steep near it (slow-cold: ~1.5 ps/mV of
+16-element delay at 0.27 V, ~10 ps/mV at the lock point):
+* coarse, proportional to the error beyond T_C (~0.5-1 ns of error corrected per comparison);
+* medium, a fixed step on every "too fast" decision until the first "too slow" one; it
+  walks what the coarse pump leaves (its dead zone: ~0.1 ns at typical, ~0.2 ns at
+  slow-cold) and overshoots the lock point by at most one step;
+* fine, the bang-bang step that stays: 4-8 ps of 16-element delay per comparison.
+The coarse and medium pumps are one-sided on purpose: a cold start is always "line too
+fast", and an overshoot is taken back by the fine pump alone, so they cannot limit-cycle.
 
 Measured on the way (kept as design notes):
-* the pump's bias settles only with decoupling (without it the source nodes' kick when the
-  switches close cut the pumped charge to a third);
-* a NOR3 coarse gate (three pMOS in series) starved the pump at slow-cold (a 0.45 ns error
-  gave a 0.25 ns pulse that died in the switch drivers); the NAND3 version passes it;
-* the coarse gate must be blocked while `wrst` clears the latches (it pulsed the coarse
-  pump once per comparison and made the loop gain 5x too high);
-* a 2 fF wiring allowance on the target node made the target 8-33 ps late against the
-  extracted line; without it the launch/target offset is +1.6 / +6.9 / +0.8 ps (typical /
-  slow-cold / fast-hot);
-* the overlap chain that ends the up pulse is trimmed (L 0.23 um against 0.20): the up
-  branch delivers less charge per ns of pulse than the down branch (static error -28 ps at
-  typical untrimmed, +31 ps with L 0.26).
+* the arbiter on the raw edges handed the grant over when the winner's pulse ended inside
+  the pump pulse (the line's pulses end 1-3 ns after their edges): the requests are latched;
+* a gate with a skewed threshold (the NOR2 latch's is low) delays a slow edge more than a
+  fast one, so tap16, 3 fF more loaded than the target, came 8 ps later through the latch
+  at fast-hot: both inputs pass a buffer whose first inverter has its threshold near VDD/2;
+* a gate added on one side of the fine path (ltb) moved the balance by ~8 ps; every gate
+  on a fine-path node has its twin on the other side (`ICBD`, `IDL`);
+* the coarse pulse of error - T_C formed in the detector died on its way to the pump (laid
+  out, the coarse pump stopped 0.47 ns short of lock at slow-cold): the detector sends two
+  levels, each a step per comparison, and the pump forms the pulse at its driver's input;
+* two stacked coarse switches, each driven by one level, kicked the source node in every
+  comparison (Cgd x 1.2 V, ~0.1 pC), and the source passed it into vcp near lock: one
+  switch that moves only while the coarse pump acts;
+* a pump source whose own source node is switched discharges that node into vcp between
+  pulses; for a large source the delivered charge came out at a fifth of I x 2 ns at
+  slow-cold: the medium source's gate is switched instead (vbp through a 16 um TG, or vdd);
+* a single 40 um finger of the kit's pMOS model conducts less than a 16 um one (10.6
+  against 48.9 uA at the same bias): wide sources are drawn as fingers (m).
 
 ## Benches and what they measure
 

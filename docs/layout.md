@@ -82,9 +82,19 @@ schematic's `ng` fingers (MINV_N and MSW 2, MCTL `ng` >= 2, the others 1;
 
 ![line](img/layout_egret_line16.png)
 
-D0, E1…E16 and D17 abutted on the element pitch.  tap<k> is picked up at the common edge
-of element k and k+1 (Via2 on the in/out track) and taken down on a Metal3 stub to a pin
-below the line.  D17's output is left open as in the schematic.
+D0, E1…E16 and D17 abutted on the element pitch.  Node n<k> is picked up at the common edge
+of element k and k+1 (Via2 on the in/out track) and taken down on a Metal3 stub to its tap
+buffer right below the line (`layout/tapbuf.py`: two inverters in two diffusion columns, the
+input contact and the ab contact in the gap, the output column's Via1..Via3 stack and a
+Metal4 pin at the cell's bottom edge).  The buffers hang under the elements' vss rail and
+take its p+ tie (they draw nothing above y = 0); placed on the element pitch, centred on
+their stubs, they share their own vdd rail, n+ tie, NWell and pSD, and a Metal3 riser over
+D17 (where no stub runs) joins that rail to the elements' vdd rail.  The pins tap<k> are the
+buffers' Metal4 outputs.  D17's output is left open as in the schematic.  83.52 x 10.75 µm.
+
+The DLL's target replica (`egret_replica`: R0, R1 and one tap buffer) is drawn by the same
+function (`line16.tapped_line`), so R0's node carries the same stub, buffer and next element
+as D0's.
 
 ## Tap multiplexer and driver: `rows.py`
 

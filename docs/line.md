@@ -16,19 +16,29 @@ Netlists come from `egret_taps.line`. Benches are in `egret_taps/benches/line_*.
 | `egret_tapmux` | `tap0 … tap16 s0 … s15 t1 … t16 out clksw vdd vss` |
 | `egret_tapdrv` | `b0 b1 b2 b3 clk s0 … s15 t1 … t16 vdd vss` (connect `clk` to the mux's `clksw`) |
 
-The line is built as `in → D0 → tap0 → E1 → tap1 … E16 → tap16 → D17`. D0 and D17 are dummy
-elements. Because of D0, E1 sees an edge that an element drove, and D17 loads tap16 just as the
-next element loads every other tap. All 18 elements share `vctrl`. The line delay is
-t(tap16) − t(tap0), which is 16 elements, and the DLL locks it to 2.0 ns, so LSB = 125 ps.
+The line is built as `in → D0 → n0 → E1 → n1 … E16 → n16 → D17`, and under every node a tap
+buffer `egret_tapbuf` gives `tap_k` (two inverters, y = a). D0 and D17 are dummy elements.
+Because of D0, E1 sees an edge that an element drove, and D17 loads n16 just as the next
+element loads every other node. All 18 elements share `vctrl`. The line delay is
+t(tap16) − t(tap0), which is 16 elements (plus 17 equal buffers), and the DLL locks it to
+2.0 ns, so LSB = 125 ps.
 
-In the tile, each tap carries:
+**Why tap buffers.** Each node now carries its next element and one buffer input (0.4/1.0 µm
+at L 0.3, ~4.5 fF of gate: with its short stub, the element's design load of the brief, next
+element + 5 fF), whatever the tile routes from the tap. Before, the taps went unbuffered to
+the multiplexer: extracted in the tile (`pex.tile_wiring`), the channel routing and the
+multiplexer's own input wiring added 6.5-9.7 fF per tap, the line at Vctrl = 0 came to
+2.007 ns at slow-cold (it could no longer be locked to 2.0 ns) and tap16's run to the DLL
+(13 fF more) made the last step 0.92 LSB long. The buffers' second inverter (0.3/0.75 µm,
+L 0.3) drives the route; L 0.3 for both keeps their leakage (5.0 nA each at ff 1.32 V 85 °C,
+worst state: the first one's gate current, the second's off current) inside the leakage row
+(0.4/1.0 µm at L 0.13 for the second: 537 nA in all).
 
-- its next element;
+In the tile, each buffered tap carries:
+
 - one NAND2 input of the multiplexer (0.42/0.42 µm);
-- 2 fF of wiring, which is a bench capacitor until extraction replaces it.
-
-The multiplexer input raises the line delay at a fixed Vctrl by about 14 %. At lock that
-appears as a higher Vctrl.
+- its route, 2 fF in the pre-layout benches (a bench capacitor), the tile's extracted
+  routing in the post-layout ones (`pex.with_tile_wiring`).
 
 ## The multiplexer: pass / turn / post-turn on the taps
 
@@ -145,34 +155,24 @@ the input is stopped high.
 
 ### 1. Tap delays, line locked to 2.0 ns (`line_taps`, lock loop inside ngspice)
 
-| corner | Vctrl lock | t16 − t0 | LSB | tap step min/max | systematic DNL / INL | falling step | pulse growth tap0→tap16 |
-|---|---|---|---|---|---|---|---|
-| typical (tt 1.2 V 27 °C) | 0.7839 V | 2000.00 ps | 125.00 ps | 124.4 / 128.7 ps | 0.029 / 0.029 LSB | 191.2 ps | +1058 ps |
-| slow_cold (ss 1.08 V −40 °C) | 0.4650 V | 2000.08 ps | 125.01 ps | 124.7 / 127.1 ps | 0.016 / 0.016 LSB | 303.1 ps | +2849 ps |
-| fast_hot (ff 1.32 V 85 °C), schematic | 1.32 V (end of range) | 1576.92 ps | — | — | — | 144.9 ps | +742 ps |
-
-Extracted line (`pex_line.run_taps`, tests/test_pex.py):
+Schematic line with its tap buffers, every buffered tap loaded by one multiplexer input and
+2 fF (run of 2026-12-16, `pytest -rA tests/test_line.py`):
 
 | corner | Vctrl lock | t16 − t0 | LSB | tap step min/max | systematic DNL / INL | falling step | pulse growth tap0→tap16 |
 |---|---|---|---|---|---|---|---|
-| typical | 0.7162 V | 2000.08 ps | 125.00 ps | 124.5 / 128.6 ps | 0.028 / 0.028 LSB | 251.0 ps | +2016 ps |
-| slow_cold | 0.4094 V | 1999.93 ps | 125.00 ps | 124.8 / 125.8 ps | 0.006 / 0.006 LSB | 403.1 ps | +4449 ps |
-| fast_hot | 1.0805 V | 2000.03 ps | 125.00 ps | 123.9 / 125.3 ps | 0.008 / 0.008 LSB | 188.4 ps | +1015 ps |
+| typical (tt 1.2 V 27 °C) | 0.7436 V | 2000.00 ps | 125.00 ps | 123.5 / 125.3 ps | 0.012 / 0.012 LSB | 199.8 ps | +1197 ps |
+| slow_cold (ss 1.08 V −40 °C) | 0.4504 V | 1999.94 ps | 125.00 ps | 124.3 / 125.3 ps | 0.005 / 0.005 LSB | 315.7 ps | +3051 ps |
+| fast_hot (ff 1.32 V 85 °C) | 1.1500 V | 2000.01 ps | 125.00 ps | 118.4 / 126.1 ps | 0.053 / 0.053 LSB | 150.8 ps | +412 ps |
 
-At fast-hot the schematic line (no wiring capacitance) tops out at 1.58 ns with Vctrl = VDD.
-The slow end of the range is set by the bleeder and node x, where the layout's wiring counts.
-The extracted line locks there at 1.08 V, so the fast-hot lock is held on the extracted line
-(the element's second sizing round, [element.md](element.md)). The glitch and Monte Carlo
-benches run the schematic line at its lock voltage, or at VDD at fast-hot.
-
-The first step (tap0 → tap1) is the odd one: E1 is driven by D0, which is driven by an
-ideal source.
+With the buffers every element drives its design load, so the schematic line now locks at
+fast-hot too (before, with no wiring, it topped out at 1.58 ns there and the fast-hot lock
+was held on the extracted line only). The first and the last step are the odd ones: E1 is
+driven by D0, which an ideal source drives; tap16's buffer is loaded by the end-of-line
+buffer as well in the tile.
 
 **Pulse growth.** The falling delay is not locked, and it exceeds the 125 ps rising delay at
-lock. A high pulse therefore widens by 16·(t_fall − t_rise) along the line: 0.8 ns at typical
-and 2.6 ns at slow-cold. With a 250 MHz, 50 % input at slow-cold, tap16 would stay high for
-4.6 ns, longer than the 4 ns period, so the end of the line never goes low. This matters to the
-DLL (reported to the lead).
+lock. A high pulse therefore widens by 16·(t_fall − t_rise) along the line: 1.2 ns at typical
+and 3.1 ns at slow-cold. The DLL compares rising edges only and launches one edge per 16 ns.
 
 ### 2. DNL / INL, Monte Carlo (`line_dnl_inl`, 30 seeds, typical, Vctrl at the nominal lock)
 
@@ -183,16 +183,16 @@ DLL locks the total.
 
 | figure | value | limit | margin |
 |---|---|---|---|
-| DNL, worst over 16 taps × 30 samples | 0.089 LSB | ≤ 0.5 LSB | +0.41 LSB |
-| INL, worst | 0.164 LSB | ≤ 1 LSB | +0.84 LSB |
+| DNL, worst over 16 taps × 30 samples | 0.161 LSB | ≤ 0.5 LSB | +0.34 LSB |
+| INL, worst | 0.171 LSB | ≤ 1 LSB | +0.83 LSB |
 
 Statistics:
 
-- σ of one tap step: 3.8 ps. The hand analysis's Pelgrom estimate was 1.5 ps; the simulated
-  mismatch is 2.5 times larger, but still far inside the limits.
-- σ(DNL) = 0.030 LSB.
-- σ(INL) at the worst tap: 0.069 LSB.
-- LSB′ = 124.95 ± 0.90 ps, so without the DLL the total would spread by σ ≈ 14 ps.
+- σ of one tap step: 7.4 ps (3.8 ps before the tap buffers: each step now also carries the
+  difference of two buffers' delays, L 0.3 inverters of 0.3-1.0 µm).
+- σ(DNL) = 0.059 LSB.
+- σ(INL) at the worst tap: 0.080 LSB.
+- LSB′ = 125.30 ± 0.90 ps, so without the DLL the total would spread by σ ≈ 14 ps.
 
 Plot: `docs/img/line_dnl_inl_mc.png`.
 
@@ -205,23 +205,19 @@ Per cycle, the checks are:
 - no pulse under 250 ps (the stated minimum, 2 LSB);
 - the rising edge on the path of the code in force, within 20 ps of the linear fit d(c).
 
-The margins are measured from the S/T waveforms. Short form (tests, 2 workers):
+The margins are measured from the S/T waveforms. Short form (tests; line with its tap
+buffers, run of 2026-12-16):
 
 | corner | changes | min pulse | (1′) m_order1 | (2′) m_order2 | (W) m_open | (W) m_close |
 |---|---|---|---|---|---|---|
-| typical | 8 | 1118 ps | 167 ps (15→0) | 122 ps (14→15) | 781 ps (15→0) | 359 ps (1→0) |
-| slow_cold | 4 | 935 ps | 139 ps (15→0) | 216 ps (14→15) | 1124 ps (0→15) | 633 ps (15→0) |
-| fast_hot | 4 | 978 ps | 191 ps (15→0) | 83 ps (14→15) | 608 ps (15→0) | 323 ps (0→15) |
+| typical | 8 | 1196 ps | 168 ps (15→0) | 122 ps (14→15) | 731 ps (15→0) | 389 ps (15→0) |
+| slow_cold | 4 | 896 ps | 139 ps (15→0) | 216 ps (14→15) | 1105 ps (0→15) | 656 ps (15→0) |
+| fast_hot | 4 | 1056 ps | 192 ps (15→14) | 83 ps (14→15) | 558 ps (15→0) | 184 ps (15→0) |
 
-Full form (`python -m egret_taps.flow --set short --only line_glitch`). This is 38 changes per
-corner: every single step up and down, and the jumps 0↔15, 0→8, 8→15, 15→7, 7→12, 12→3, 3→0. It
-takes 557 s on 5 workers.
-
-| corner | changes | glitch-free | min pulse | (1′) m_order1 | (2′) m_order2 | (W) m_open | (W) m_close |
-|---|---|---|---|---|---|---|---|
-| typical | 38 | yes | 1116 ps | 167 ps (15→0) | 124 ps (0→8) | 782 ps (15→0) | 359 ps (1→0) |
-| slow_cold | 38 | yes | 932 ps | 139 ps (12→3) | 211 ps (0→8) | 1114 ps (15→0) | 593 ps (1→0) |
-| fast_hot | 38 | yes | 975 ps | 191 ps (15→0) | 83 ps (14→15) | 615 ps (0→15) | 301 ps (1→0) |
+Full form (`python -m egret_taps.flow --set short --only line_glitch`): 38 changes per
+corner, every single step up and down and the jumps 0↔15, 0→8, 8→15, 15→7, 7→12, 12→3, 3→0.
+Its table of the line before the tap buffers is in the git history; it has not been re-run
+with them.
 
 The margins can be set against t_NAND, which is 44 / 71 / 32 ps (half the chain step):
 
@@ -238,8 +234,11 @@ an extra rising edge and an 89 ps pulse, and m_order2 = −166 ps.
 
 | row | value | limit | margin | of which line / mux | driver (beside) |
 |---|---|---|---|---|---|
-| leak_line_tt27 (tt 1.2 V 27 °C) | 6.13 nA | ≤ 20 nA | +13.9 nA | 3.0 / 3.2 nA | 8.5 nA |
-| leak_line_ff85 (ff 1.32 V 85 °C) | 357 nA | ≤ 500 nA | +143 nA | 160 / 238 nA | 517 nA |
+| leak_line_tt27 (tt 1.2 V 27 °C) | 10.79 nA | ≤ 20 nA | +9.2 nA | 7.69 / 3.19 nA | 9.4e4 nA (see below) |
+| leak_line_ff85 (ff 1.32 V 85 °C) | 478 nA | ≤ 500 nA | +21.7 nA | 281 / 238 nA | 524 nA |
+
+(Run of 2026-12-16, line with its tap buffers: they add ~120 nA at fast-hot, 7 nA each. The
+row's margin at fast-hot is 4 %.)
 
 The driver (15 flip-flops, decoder, delay stages) is not part of the row's definition. It can
 be power-gated once the code is frozen. With the driver included, fast-hot would be 874 nA.
