@@ -4,16 +4,16 @@ DIVIDERCHAR "/" ;
 
 MACRO egret_tile
   CLASS BLOCK ;
-  FOREIGN egret_tile 5.15 226.87 ;
-  ORIGIN 5.15 226.87 ;
-  SIZE 293.5 BY 274.415 ;
+  FOREIGN egret_tile 5.15 228.87 ;
+  ORIGIN 5.15 228.87 ;
+  SIZE 297.5 BY 276.005 ;
   SYMMETRY X Y ;
   PIN ref
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 248.81 1.15 249.01 ;
+        RECT 0.15 250.4 1.15 250.6 ;
     END
   END ref
   PIN cal
@@ -21,7 +21,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 246.35 1.15 246.55 ;
+        RECT 0.15 247.94 1.15 248.14 ;
     END
   END cal
   PIN start
@@ -29,7 +29,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 250.04 1.15 250.24 ;
+        RECT 0.15 251.63 1.15 251.83 ;
     END
   END start
   PIN done
@@ -37,7 +37,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 247.58 1.15 247.78 ;
+        RECT 0.15 249.17 1.15 249.37 ;
     END
   END done
   PIN b0
@@ -77,7 +77,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 292.35 250.04 293.35 250.24 ;
+        RECT 296.35 251.63 297.35 251.83 ;
     END
   END out
   PIN vdd
@@ -85,7 +85,7 @@ MACRO egret_tile
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.93 273.415 4.53 274.415 ;
+        RECT 3.93 275.005 4.53 276.005 ;
     END
   END vdd
   PIN vss
@@ -93,371 +93,388 @@ MACRO egret_tile
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 2.71 273.415 3.31 274.415 ;
+        RECT 2.71 275.005 3.31 276.005 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 5.1 4.6 91.9 9.2 ;
-      RECT 101.7 4.6 289.7 50 ;
-      RECT 5.1 9.2 101.7 50 ;
-      RECT 5.1 50 258.1 100.6 ;
-      RECT 258.1 50 285.1 115 ;
-      RECT 285.1 59.8 289.7 105.2 ;
-      RECT 5.1 100.6 248.3 110.4 ;
-      RECT 5.1 110.4 258.1 137.4 ;
-      RECT 258.1 115 289.7 137.4 ;
-      RECT 9.7 137.4 165.5 146.45 ;
-      RECT 179.9 137.4 289.7 220.2 ;
-      RECT 3.93 146.45 156.9 240.145 ;
-      RECT 156.9 146.45 179.9 220.2 ;
-      RECT 2.71 147.45 3.93 235.435 ;
-      RECT 1.62 149.2 2.71 222.82 ;
-      RECT 156.9 220.2 285.1 239.2 ;
-      RECT 156.9 239.2 289.7 248.4 ;
-      RECT 5.1 240.145 147.1 248.4 ;
-      RECT 5.1 248.4 289.7 264.06 ;
-      RECT 2.71 264.06 285.1 266.06 ;
-      RECT 285.1 264.06 289.7 266.2 ;
-      RECT 3.93 266.06 285.1 270.8 ;
-      RECT 3.93 270.8 270.09 271.57 ;
-      RECT 3.93 271.57 265.175 272.715 ;
-      RECT 3.93 272.715 175.835 274.415 ;
+      RECT 5.1 4.6 124.1 9.2 ;
+      RECT 133.9 4.6 294.3 86.8 ;
+      RECT 5.1 9.2 133.9 86.8 ;
+      RECT 9.7 86.8 294.3 96.6 ;
+      RECT 5.1 96.6 294.3 148.45 ;
+      RECT 3.93 148.45 87.9 149.45 ;
+      RECT 87.9 148.45 294.3 186.9 ;
+      RECT 2.71 149.45 87.9 151.2 ;
+      RECT 1.62 151.2 87.9 178.8 ;
+      RECT 1.62 178.8 79.09 186.9 ;
+      RECT 1.62 186.9 294.3 224.82 ;
+      RECT 2.71 224.82 161.5 237.025 ;
+      RECT 161.5 224.82 294.3 265.65 ;
+      RECT 3.93 237.025 161.5 241.735 ;
+      RECT 5.1 241.735 161.5 257 ;
+      RECT 5.1 257 50.5 265.65 ;
+      RECT 60.3 257 137.9 265.65 ;
+      RECT 147.7 257 151.7 265.65 ;
+      RECT 2.71 265.65 294.3 267.65 ;
+      RECT 3.93 267.65 294.3 270.8 ;
+      RECT 3.93 270.8 270.09 273.16 ;
+      RECT 3.93 273.16 265.175 274.305 ;
+      RECT 3.93 274.305 175.835 276.005 ;
     LAYER Metal2 ;
       RECT 2.71 0 4.53 9.7 ;
-      RECT 4.53 5.1 114.4 9.7 ;
-      RECT 124.2 5.1 137.4 9.7 ;
-      RECT 147.2 5.1 224.8 9.7 ;
-      RECT 234.6 5.1 243.2 9.7 ;
-      RECT 253 5.1 289.2 68.9 ;
-      RECT 2.71 9.7 225.4 27.5 ;
-      RECT 225.4 9.7 253 68.9 ;
-      RECT 2.71 27.5 215.6 37.3 ;
-      RECT 2.71 37.3 225.4 68.9 ;
-      RECT 2.71 68.9 4.53 83.3 ;
-      RECT 13.8 68.9 289.2 78.1 ;
-      RECT 13.8 78.1 284.6 83.3 ;
-      RECT 2.71 83.3 284.6 87.9 ;
-      RECT 2.71 87.9 289.2 137.9 ;
-      RECT 2.71 137.9 82.2 147.7 ;
-      RECT 92 137.9 284.6 147.7 ;
-      RECT 2.71 147.7 289.2 194.28 ;
-      RECT 2.71 194.28 147.2 202.3 ;
-      RECT 147.2 194.28 275.4 202.9 ;
-      RECT 285.2 194.28 289.2 212.1 ;
-      RECT 2.71 202.3 128.8 203.75 ;
-      RECT 128.8 202.3 138.46 202.97 ;
-      RECT 147.2 202.9 285.2 212.1 ;
-      RECT 128.8 202.97 138.05 203.36 ;
-      RECT 128.8 203.36 137.4 212.1 ;
-      RECT 2.71 203.75 120.36 212.1 ;
-      RECT 2.71 212.1 289.2 216.1 ;
-      RECT 2.71 216.1 183.4 226.93 ;
-      RECT 196.48 216.1 289.2 230.5 ;
-      RECT 2.71 226.93 188.025 228.16 ;
-      RECT 2.71 228.16 188.435 230.5 ;
-      RECT 2.71 230.5 289.2 232.14 ;
-      RECT 2.71 232.14 88.29 244.3 ;
-      RECT 96.6 232.14 289.2 244.3 ;
-      RECT 2.71 244.3 289.2 248.3 ;
-      RECT 2.71 248.3 128.8 257.5 ;
-      RECT 128.8 248.3 284.6 258.1 ;
-      RECT 2.71 257.5 59.8 266.7 ;
-      RECT 59.8 257.5 119 267.3 ;
-      RECT 128.8 258.1 289.2 262.1 ;
-      RECT 133.4 262.1 289.2 266.7 ;
-      RECT 2.71 266.7 4.53 273.415 ;
-      RECT 4.53 266.7 36.2 271.3 ;
-      RECT 46 266.7 50 271.3 ;
-      RECT 138 266.7 289.2 271.3 ;
-      RECT 59.8 267.3 123.6 271.3 ;
-      RECT 176.835 271.3 257.69 272.23 ;
-      RECT 257.69 271.3 264.575 272.67 ;
-      RECT 264.575 271.3 265.175 272.715 ;
-      RECT 3.31 273.415 3.93 274.415 ;
+      RECT 4.53 5.1 82.2 9.7 ;
+      RECT 92 5.1 178.8 9.7 ;
+      RECT 188.6 5.1 220.2 9.7 ;
+      RECT 230 5.1 280 9.7 ;
+      RECT 289.8 5.1 293.8 64.9 ;
+      RECT 2.71 9.7 262.2 27.5 ;
+      RECT 262.2 9.7 289.8 64.9 ;
+      RECT 2.71 27.5 252.4 37.3 ;
+      RECT 2.71 37.3 262.2 45.9 ;
+      RECT 2.71 45.9 4.53 55.7 ;
+      RECT 13.8 45.9 262.2 55.1 ;
+      RECT 13.8 55.1 36.2 64.9 ;
+      RECT 46 55.1 262.2 64.9 ;
+      RECT 2.71 55.7 13.8 64.9 ;
+      RECT 2.71 64.9 293.8 96.5 ;
+      RECT 2.71 96.5 160.4 106.3 ;
+      RECT 170.2 96.5 293.8 106.3 ;
+      RECT 2.71 106.3 293.8 110.3 ;
+      RECT 2.71 110.3 4.53 120.1 ;
+      RECT 13.8 110.3 293.8 124.1 ;
+      RECT 2.71 120.1 13.8 133.3 ;
+      RECT 13.8 124.1 289.2 133.3 ;
+      RECT 2.71 133.3 45.4 147.7 ;
+      RECT 55.2 133.3 207 147.1 ;
+      RECT 207 133.3 289.2 156.9 ;
+      RECT 289.2 133.9 293.8 239.1 ;
+      RECT 55.2 147.1 198.3 156.9 ;
+      RECT 2.71 147.7 55.2 156.9 ;
+      RECT 2.71 156.9 289.2 160.9 ;
+      RECT 2.71 160.9 188 170.7 ;
+      RECT 196.48 160.9 289.2 170.7 ;
+      RECT 2.71 170.7 289.2 179.3 ;
+      RECT 2.71 179.3 123.6 187.77 ;
+      RECT 138 179.3 165.6 220.7 ;
+      RECT 165.6 179.3 289.2 225.3 ;
+      RECT 136.37 187.745 138 220.7 ;
+      RECT 2.71 187.77 136.37 220.7 ;
+      RECT 2.71 220.7 120.36 229.31 ;
+      RECT 128.8 220.7 153.33 228.93 ;
+      RECT 165.6 225.3 188.435 235.1 ;
+      RECT 196.48 225.3 211.6 257.5 ;
+      RECT 211.6 225.3 289.2 265.57 ;
+      RECT 128.8 228.93 165.6 235.1 ;
+      RECT 2.71 229.31 128.8 235.1 ;
+      RECT 2.71 235.1 196.48 257.5 ;
+      RECT 289.2 248.9 293.8 266.7 ;
+      RECT 2.71 257.5 201.8 265.57 ;
+      RECT 2.71 265.57 289.2 266.7 ;
+      RECT 2.71 266.7 4.53 275.005 ;
+      RECT 4.53 266.7 63.8 271.3 ;
+      RECT 78.2 266.7 289.2 271.3 ;
+      RECT 176.835 271.3 257.69 273.82 ;
+      RECT 257.69 271.3 267.925 271.44 ;
+      RECT 257.69 271.44 264.575 274.26 ;
+      RECT 264.575 271.44 265.175 274.305 ;
+      RECT 3.31 275.005 3.93 276.005 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
-      RECT 5.1 4.6 9.1 9.2 ;
-      RECT 23.5 4.6 46.5 8.6 ;
-      RECT 46.5 4.6 59.7 9.2 ;
-      RECT 69.5 4.6 82.7 13.8 ;
-      RECT 92.5 4.6 128.7 9.2 ;
-      RECT 138.5 4.6 289.7 9.2 ;
-      RECT 23.5 8.6 36.7 18.4 ;
-      RECT 5.1 9.2 23.5 18.4 ;
-      RECT 46.5 9.2 69.5 13.8 ;
-      RECT 92.5 9.2 289.7 13.2 ;
-      RECT 92.5 13.2 239.1 18.4 ;
-      RECT 248.9 13.2 289.7 59.2 ;
-      RECT 46.5 13.8 92.5 18.4 ;
-      RECT 5.1 18.4 239.1 23 ;
-      RECT 5.1 23 248.9 59.2 ;
-      RECT 14.3 59.2 285.7 68.4 ;
-      RECT 285.7 59.2 289.7 78.2 ;
-      RECT 14.3 68.4 275.9 69 ;
-      RECT 9.7 69 275.9 73 ;
-      RECT 9.7 73 271.3 78.2 ;
-      RECT 5.1 78.2 271.3 82.8 ;
-      RECT 281.1 78.2 285.1 183.4 ;
-      RECT 285.1 78.2 289.7 174.2 ;
-      RECT 5.1 82.8 281.1 119 ;
-      RECT 5.1 119 36.7 128.8 ;
-      RECT 46.5 119 281.1 128.8 ;
-      RECT 5.1 128.8 281.1 146.6 ;
-      RECT 5.1 146.6 41.3 154.705 ;
-      RECT 51.1 146.6 281.1 154.705 ;
-      RECT 2.86 154.295 5.1 154.495 ;
-      RECT 5.1 154.705 281.1 156.545 ;
-      RECT 5.1 156.545 18.3 165.6 ;
-      RECT 28.1 156.545 45.9 165.6 ;
-      RECT 55.7 156.545 73.5 165.6 ;
-      RECT 92.5 156.545 281.1 165.6 ;
-      RECT 5.1 165.6 281.1 183.4 ;
-      RECT 5.1 183.4 138.51 193.2 ;
-      RECT 152.3 183.4 285.1 216.2 ;
-      RECT 285.1 184 289.7 201.8 ;
-      RECT 2.91 184.81 5.1 185.53 ;
-      RECT 5.1 193.2 152.3 215.6 ;
-      RECT 5.1 215.6 22.9 224.47 ;
-      RECT 37.3 215.6 152.3 224.47 ;
-      RECT 152.3 216.2 289.7 227.175 ;
-      RECT 3.93 224.47 152.3 225.67 ;
-      RECT 2.71 225.67 152.3 226.27 ;
-      RECT 2.86 226.27 152.3 227.175 ;
-      RECT 4.08 227.175 289.7 227.585 ;
-      RECT 5.39 227.585 289.7 239.13 ;
-      RECT 5.39 239.13 45.9 239.2 ;
-      RECT 55.7 239.13 289.7 248.4 ;
-      RECT 5.1 239.2 45.9 248.4 ;
-      RECT 5.1 248.4 152.3 261.6 ;
-      RECT 152.3 248.4 289.7 266.2 ;
-      RECT 5.1 261.6 97.1 266.2 ;
-      RECT 97.1 261.6 142.5 270.8 ;
-      RECT 5.1 266.2 87.3 270.8 ;
-      RECT 152.3 266.2 257.935 267.26 ;
-      RECT 257.935 266.2 268.095 267.365 ;
-      RECT 276.5 266.2 285.1 270.8 ;
-      RECT 152.3 267.26 178.735 270.8 ;
-      RECT 178.735 267.26 178.935 272.49 ;
-      RECT 257.935 267.365 258.135 272.71 ;
-      RECT 266.445 267.365 267.565 267.775 ;
+      RECT 5.1 4.6 45.9 9.2 ;
+      RECT 55.7 4.6 78.1 9.2 ;
+      RECT 87.9 4.6 160.9 9.2 ;
+      RECT 170.7 4.6 183.9 13.8 ;
+      RECT 193.7 4.6 289.7 9.2 ;
+      RECT 5.1 9.2 170.7 13.2 ;
+      RECT 193.7 9.2 294.3 31.6 ;
+      RECT 9.7 13.2 170.7 13.8 ;
+      RECT 9.7 13.8 193.7 23 ;
+      RECT 5.1 23 193.7 31.6 ;
+      RECT 5.1 31.6 142.5 41.4 ;
+      RECT 152.3 31.6 294.3 73 ;
+      RECT 5.1 41.4 152.3 73 ;
+      RECT 5.1 73 101.1 77.6 ;
+      RECT 110.9 73 212.1 109.8 ;
+      RECT 212.1 73 294.3 82.2 ;
+      RECT 9.7 77.6 101.1 82.8 ;
+      RECT 212.1 82.2 289.7 92 ;
+      RECT 9.7 82.8 110.9 87.4 ;
+      RECT 5.1 87.4 110.9 109.8 ;
+      RECT 212.1 92 294.3 119.6 ;
+      RECT 5.1 109.8 202.3 119.6 ;
+      RECT 5.1 119.6 184.5 123.6 ;
+      RECT 184.5 119.6 294.3 138 ;
+      RECT 9.7 123.6 184.5 128.2 ;
+      RECT 9.7 128.2 174.7 138 ;
+      RECT 5.1 138 198.3 146.6 ;
+      RECT 198.3 138 294.3 156.4 ;
+      RECT 5.1 146.6 188.5 156.295 ;
+      RECT 2.86 156.295 188.5 156.4 ;
+      RECT 2.86 156.4 294.3 156.495 ;
+      RECT 5.1 156.495 294.3 157.725 ;
+      RECT 5.1 157.725 92.5 169.6 ;
+      RECT 92.5 157.725 96.5 170.2 ;
+      RECT 106.3 157.725 294.3 170.2 ;
+      RECT 5.1 169.6 46.5 174.2 ;
+      RECT 46.5 169.6 82.7 179.4 ;
+      RECT 92.5 170.2 294.3 178.8 ;
+      RECT 5.1 174.2 36.7 178.8 ;
+      RECT 9.7 178.8 36.7 186.81 ;
+      RECT 92.5 178.8 110.3 187.815 ;
+      RECT 120.1 178.8 294.3 183.4 ;
+      RECT 46.5 179.4 92.5 187.815 ;
+      RECT 120.1 183.4 138.51 193.2 ;
+      RECT 147.7 183.4 294.3 193.2 ;
+      RECT 2.91 186.81 36.7 187.53 ;
+      RECT 5.1 187.53 36.7 187.815 ;
+      RECT 5.1 187.815 120.1 193.2 ;
+      RECT 5.1 193.2 294.3 197.2 ;
+      RECT 5.1 197.2 174.7 207 ;
+      RECT 184.5 197.2 294.3 220.2 ;
+      RECT 5.1 207 184.5 220.2 ;
+      RECT 5.1 220.2 151.11 226.47 ;
+      RECT 161.5 220.2 174.7 228.975 ;
+      RECT 184.5 220.2 289.7 228.975 ;
+      RECT 3.93 226.47 151.11 227.67 ;
+      RECT 2.71 227.67 151.11 228.27 ;
+      RECT 2.86 228.27 151.11 228.975 ;
+      RECT 2.86 228.975 289.7 229.175 ;
+      RECT 4.08 229.175 289.7 229.585 ;
+      RECT 5.39 229.585 202.9 239.2 ;
+      RECT 202.9 229.585 257.935 257 ;
+      RECT 257.935 229.585 266.445 268.955 ;
+      RECT 266.445 229.585 271.9 269.365 ;
+      RECT 271.9 229.585 289.7 270.8 ;
+      RECT 289.7 234.6 294.3 270.8 ;
+      RECT 5.1 239.2 78.7 247.8 ;
+      RECT 78.7 239.2 202.9 252.4 ;
+      RECT 5.1 247.8 9.7 257 ;
+      RECT 9.7 247.8 68.9 257.6 ;
+      RECT 78.7 252.4 193.1 257.6 ;
+      RECT 202.9 257 220.7 265.83 ;
+      RECT 230.5 257 248.3 265.83 ;
+      RECT 9.7 257.6 193.1 265.83 ;
+      RECT 9.7 265.83 257.935 266.2 ;
+      RECT 9.7 266.2 27.5 270.8 ;
+      RECT 41.9 266.2 73.5 270.8 ;
+      RECT 87.9 266.2 257.935 268.85 ;
+      RECT 87.9 268.85 178.735 269.01 ;
+      RECT 178.735 268.85 178.935 274.08 ;
+      RECT 257.935 268.955 258.135 274.3 ;
+      RECT 87.9 269.01 170.1 270.8 ;
     LAYER Metal4 ;
       RECT 199.225 0 200.255 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
       RECT 199.025 1 200.455 5.1 ;
       RECT 210.095 1 210.295 5.1 ;
       RECT 237.155 1 237.355 5.1 ;
-      RECT 9.2 5.1 289.2 9.7 ;
-      RECT 4.6 9.7 289.2 59.7 ;
-      RECT 4.6 59.7 137.4 69.5 ;
-      RECT 147.2 59.7 289.2 69.5 ;
-      RECT 4.6 69.5 271.4 78.1 ;
-      RECT 271.4 69.5 289.2 87.9 ;
-      RECT 4.6 78.1 82.8 87.3 ;
-      RECT 82.8 78.1 261.6 87.9 ;
-      RECT 4.6 87.3 50.6 96.5 ;
-      RECT 50.6 87.3 73 97.1 ;
-      RECT 82.8 87.9 289.2 97.1 ;
-      RECT 4.6 96.5 40.8 106.3 ;
-      RECT 50.6 97.1 289.2 106.3 ;
-      RECT 4.6 106.3 289.2 128.7 ;
-      RECT 9.2 128.7 289.2 138.5 ;
-      RECT 4.6 138.5 289.2 147.1 ;
-      RECT 6.38 147.1 289.2 185.07 ;
-      RECT 2.65 185.07 289.2 185.27 ;
-      RECT 4.6 185.27 289.2 193.1 ;
-      RECT 4.6 193.1 17.8 202.9 ;
-      RECT 26.165 193.1 289.2 202.9 ;
-      RECT 4.6 202.9 289.2 234.5 ;
-      RECT 4.6 234.5 284.6 244.3 ;
-      RECT 4.6 244.3 101.2 266.7 ;
-      RECT 101.2 244.3 271.4 267.41 ;
-      RECT 271.4 244.3 289.2 271.3 ;
-      RECT 4.6 266.7 36.2 271.3 ;
-      RECT 50.6 266.7 86.8 271.3 ;
-      RECT 101.2 267.41 261.6 271.3 ;
-      RECT 178.735 271.3 178.935 272.28 ;
+      RECT 4.6 5.1 293.8 9.1 ;
+      RECT 4.6 9.1 133.4 13.7 ;
+      RECT 133.4 9.1 183.4 18.9 ;
+      RECT 193.2 9.1 293.8 18.9 ;
+      RECT 4.6 13.7 123.6 23.5 ;
+      RECT 133.4 18.9 293.8 41.3 ;
+      RECT 4.6 23.5 133.4 114.9 ;
+      RECT 133.4 41.3 280.6 114.9 ;
+      RECT 280.6 41.3 289.2 115.5 ;
+      RECT 289.2 51.1 293.8 101.1 ;
+      RECT 4.6 114.9 270.8 124.7 ;
+      RECT 280.6 115.5 293.8 142.5 ;
+      RECT 4.6 124.7 280.6 142.5 ;
+      RECT 4.6 142.5 142.75 151.7 ;
+      RECT 151.8 142.5 293.8 225.3 ;
+      RECT 6.38 151.7 142.75 152.3 ;
+      RECT 6.38 152.3 77.415 187.07 ;
+      RECT 77.415 152.3 151.8 239.1 ;
+      RECT 2.65 187.07 77.415 187.27 ;
+      RECT 4.6 187.27 26.165 220.7 ;
+      RECT 26.165 187.27 77.415 229.9 ;
+      RECT 4.6 220.7 17.8 230.5 ;
+      RECT 151.8 225.3 289.2 239.1 ;
+      RECT 26.165 229.9 68.4 239.1 ;
+      RECT 4.6 230.5 26.165 239.1 ;
+      RECT 9.2 239.1 68.4 244.3 ;
+      RECT 77.415 239.1 174.2 244.3 ;
+      RECT 183.605 239.1 289.2 248.9 ;
+      RECT 9.2 244.3 174.2 247.895 ;
+      RECT 9.2 247.895 183.605 248.9 ;
+      RECT 4.6 248.9 183.605 266.075 ;
+      RECT 183.605 248.9 216.2 266.075 ;
+      RECT 216.2 248.9 293.8 266.7 ;
+      RECT 4.6 266.075 176.985 266.7 ;
+      RECT 176.985 266.075 178.735 268.8 ;
+      RECT 178.735 266.075 178.935 273.87 ;
+      RECT 178.935 266.075 206.4 271.3 ;
+      RECT 4.6 266.7 165 271.3 ;
+      RECT 216.2 266.7 271.4 269 ;
+      RECT 271.4 266.7 284.6 271.3 ;
+      RECT 216.2 269 261.6 271.3 ;
     LAYER Metal5 ;
-      RECT 6.15 0 293.35 71.2 ;
+      RECT 6.15 0 297.35 145.2 ;
       RECT 2.71 0.5 6.15 1.5 ;
-      RECT 6.15 71.2 221.35 143.2 ;
-      RECT 142.04 143.2 143.26 145.13 ;
-      RECT 2.71 184.67 174.43 185.67 ;
-      RECT 155.33 185.67 174.43 204.47 ;
-      RECT 174.43 186.67 192.53 204.47 ;
-      RECT 155.33 204.47 270.205 205.88 ;
-      RECT 155.33 205.88 192.53 223.87 ;
-      RECT 201.025 205.88 270.205 205.9 ;
-      RECT 202.255 205.9 270.205 206.31 ;
-      RECT 205.535 206.31 270.205 206.72 ;
-      RECT 206.765 206.72 270.205 207.13 ;
-      RECT 207.175 207.13 210.045 207.54 ;
-      RECT 210.045 207.13 270.205 207.34 ;
-      RECT 210.045 207.34 271.845 207.95 ;
-      RECT 210.455 207.95 271.845 208.77 ;
-      RECT 214.555 208.77 271.845 209.18 ;
-      RECT 214.965 209.18 271.845 209.59 ;
-      RECT 215.785 209.59 271.845 210 ;
-      RECT 216.195 210 271.845 210.41 ;
-      RECT 216.605 210.41 271.845 210.82 ;
-      RECT 217.835 210.82 271.845 211.23 ;
-      RECT 218.655 211.23 271.845 211.64 ;
-      RECT 271.845 211.44 275.945 212.05 ;
-      RECT 219.065 211.64 271.845 212.05 ;
-      RECT 223.575 212.05 275.945 212.46 ;
-      RECT 224.805 212.46 275.945 212.87 ;
-      RECT 225.215 212.87 275.945 213.08 ;
-      RECT 225.215 213.08 277.175 213.28 ;
-      RECT 225.625 213.28 252.575 213.69 ;
-      RECT 234.235 213.69 247.245 214.1 ;
-      RECT 199.385 242.66 243.135 243.89 ;
-      RECT 184.745 243.89 252.415 245.12 ;
-      RECT 184.745 245.12 257.135 246.35 ;
-      RECT 1.15 246.35 85.865 246.55 ;
-      RECT 176.935 246.35 257.135 247.78 ;
-      RECT 0 246.55 85.865 247.58 ;
-      RECT 1.15 247.58 50.715 250.24 ;
-      RECT 50.715 247.58 86.685 251.27 ;
-      RECT 0 247.78 1.15 248.81 ;
-      RECT 176.935 247.78 178.985 251.47 ;
-      RECT 196.41 247.78 257.135 248.81 ;
-      RECT 196.41 248.81 266.15 249.01 ;
-      RECT 0 249.01 1.15 250.04 ;
-      RECT 201.075 249.01 266.15 250.04 ;
-      RECT 86.685 250.04 167.865 251.27 ;
-      RECT 201.075 250.04 292.35 250.24 ;
-      RECT 203.24 250.24 253.805 251.47 ;
-      RECT 50.715 251.27 176.935 251.47 ;
-      RECT 207.995 251.47 253.805 259.88 ;
-      RECT 140.095 259.88 267.79 260.08 ;
+      RECT 142.04 145.2 143.26 147.13 ;
+      RECT 2.71 186.67 174.43 187.67 ;
+      RECT 155.33 187.67 174.43 206.06 ;
+      RECT 174.43 188.67 192.53 206.06 ;
+      RECT 155.33 206.06 202.255 207.88 ;
+      RECT 202.255 206.06 270.205 207.9 ;
+      RECT 155.33 207.88 192.53 225.87 ;
+      RECT 205.535 207.9 270.205 208.31 ;
+      RECT 206.765 208.31 270.205 208.72 ;
+      RECT 207.175 208.72 210.045 209.13 ;
+      RECT 210.045 208.72 270.205 208.93 ;
+      RECT 210.045 208.93 271.845 209.54 ;
+      RECT 210.455 209.54 271.845 210.36 ;
+      RECT 214.555 210.36 271.845 210.77 ;
+      RECT 214.965 210.77 271.845 211.18 ;
+      RECT 215.785 211.18 271.845 211.59 ;
+      RECT 216.195 211.59 271.845 212 ;
+      RECT 216.605 212 271.845 212.41 ;
+      RECT 217.835 212.41 271.845 212.82 ;
+      RECT 218.655 212.82 271.845 213.23 ;
+      RECT 271.845 213.03 275.945 213.64 ;
+      RECT 219.065 213.23 271.845 213.64 ;
+      RECT 223.575 213.64 275.945 214.05 ;
+      RECT 224.805 214.05 275.945 214.46 ;
+      RECT 225.215 214.46 275.945 214.67 ;
+      RECT 225.215 214.67 277.175 214.87 ;
+      RECT 225.625 214.87 252.575 215.28 ;
+      RECT 234.235 215.28 247.245 215.69 ;
+      RECT 199.385 244.25 243.135 245.48 ;
+      RECT 184.745 245.48 252.415 246.71 ;
+      RECT 184.745 246.71 257.135 247.94 ;
+      RECT 1.15 247.94 85.865 248.14 ;
+      RECT 176.935 247.94 257.135 249.37 ;
+      RECT 0 248.14 85.865 249.17 ;
+      RECT 1.15 249.17 50.715 251.83 ;
+      RECT 50.715 249.17 86.685 252.86 ;
+      RECT 0 249.37 1.15 250.4 ;
+      RECT 176.935 249.37 178.985 253.06 ;
+      RECT 196.41 249.37 257.135 250.4 ;
+      RECT 196.41 250.4 266.15 250.6 ;
+      RECT 0 250.6 1.15 251.63 ;
+      RECT 201.075 250.6 266.15 251.63 ;
+      RECT 86.685 251.63 167.865 252.86 ;
+      RECT 201.075 251.63 296.35 251.83 ;
+      RECT 203.24 251.83 253.805 253.06 ;
+      RECT 50.715 252.86 176.935 253.06 ;
+      RECT 207.995 253.06 253.805 261.47 ;
+      RECT 140.095 261.47 267.79 261.67 ;
     LAYER TopMetal1 ;
-      RECT 7.1 0.95 292.4 70.25 ;
-      RECT 7.1 70.25 220.4 142.25 ;
-      RECT 141.65 142.25 143.65 145.15 ;
-      RECT 156.08 187.42 191.78 223.12 ;
-      RECT 191.78 204.27 194.48 206.27 ;
+      RECT 6.76 0.61 296.74 144.59 ;
+      RECT 141.65 144.59 143.65 147.15 ;
+      RECT 156.08 189.42 191.78 225.12 ;
+      RECT 191.78 206.27 194.48 208.27 ;
     LAYER TopMetal2 ;
-      RECT 1 1 24 14 ;
-      RECT 40 1 131 11 ;
-      RECT 131 1 141 27 ;
-      RECT 157 1 196 11 ;
-      RECT 196 1 206 14 ;
-      RECT 222 1 284 14 ;
-      RECT 40 11 105 24 ;
-      RECT 105 11 115 40 ;
-      RECT 157 11 180 27 ;
-      RECT 1 14 40 24 ;
-      RECT 196 14 248 24 ;
-      RECT 248 14 258 40 ;
-      RECT 258 14 284 24 ;
-      RECT 1 24 40 37 ;
-      RECT 40 24 76 40 ;
-      RECT 196 24 219 40 ;
-      RECT 219 24 232 37 ;
-      RECT 258 24 271 37 ;
-      RECT 131 27 196 40 ;
-      RECT 1 37 14 50 ;
-      RECT 14 37 24 63 ;
-      RECT 40 40 196 50 ;
-      RECT 196 40 219 53 ;
-      RECT 235 40 258 53 ;
-      RECT 40 50 66 63 ;
-      RECT 66 50 115 66 ;
-      RECT 131 50 157 63 ;
-      RECT 157 50 180 66 ;
-      RECT 196 53 284 63 ;
-      RECT 40 63 50 76 ;
-      RECT 131 63 141 79 ;
-      RECT 196 63 206 79 ;
-      RECT 222 63 284 76 ;
-      RECT 27 66 40 76 ;
-      RECT 66 66 118 76 ;
-      RECT 118 66 131 79 ;
-      RECT 157 66 183 76 ;
-      RECT 183 66 196 79 ;
-      RECT 27 76 37 105 ;
-      RECT 66 76 89 92 ;
-      RECT 157 76 167 92 ;
-      RECT 222 76 232 92 ;
-      RECT 248 76 258 89 ;
-      RECT 274 76 284 167 ;
-      RECT 1 79 27 105 ;
-      RECT 53 79 66 92 ;
-      RECT 118 79 157 92 ;
-      RECT 183 79 222 92 ;
-      RECT 53 92 209 102 ;
-      RECT 209 92 245 105 ;
-      RECT 261 92 274 167 ;
-      RECT 53 102 115 115 ;
-      RECT 131 102 180 118 ;
+      RECT 14 1 37 14 ;
+      RECT 53 1 141 11 ;
+      RECT 170 1 284 11 ;
+      RECT 53 11 128 24 ;
+      RECT 170 11 271 24 ;
+      RECT 1 14 53 24 ;
+      RECT 144 14 170 24 ;
+      RECT 1 24 24 40 ;
+      RECT 40 24 128 40 ;
+      RECT 144 24 235 37 ;
+      RECT 235 24 258 40 ;
+      RECT 274 27 284 66 ;
+      RECT 144 37 196 50 ;
+      RECT 196 37 219 53 ;
+      RECT 1 40 144 50 ;
+      RECT 235 40 274 50 ;
+      RECT 14 50 89 66 ;
+      RECT 105 50 128 63 ;
+      RECT 157 50 180 63 ;
+      RECT 235 50 258 63 ;
+      RECT 196 53 235 63 ;
+      RECT 118 63 128 79 ;
+      RECT 170 63 180 92 ;
+      RECT 196 63 235 76 ;
+      RECT 235 63 245 79 ;
+      RECT 14 66 102 76 ;
+      RECT 128 66 154 79 ;
+      RECT 261 66 284 79 ;
+      RECT 14 76 76 79 ;
+      RECT 196 76 219 92 ;
+      RECT 1 79 66 89 ;
+      RECT 66 79 76 92 ;
+      RECT 105 79 170 92 ;
+      RECT 235 79 284 89 ;
+      RECT 1 89 11 105 ;
+      RECT 27 89 50 105 ;
+      RECT 248 89 284 102 ;
+      RECT 66 92 118 102 ;
+      RECT 118 92 232 105 ;
+      RECT 79 102 102 118 ;
+      RECT 248 102 271 118 ;
       RECT 1 105 53 115 ;
-      RECT 209 105 248 115 ;
-      RECT 248 105 261 128 ;
-      RECT 1 115 24 157 ;
-      RECT 24 115 50 141 ;
-      RECT 66 115 102 131 ;
-      RECT 209 115 232 144 ;
-      RECT 118 118 209 128 ;
-      RECT 118 128 170 141 ;
-      RECT 170 128 193 144 ;
-      RECT 66 131 118 141 ;
-      RECT 232 131 245 141 ;
-      RECT 66 141 102 157 ;
-      RECT 118 141 154 157 ;
-      RECT 53 144 66 157 ;
-      RECT 170 144 222 154 ;
-      RECT 222 144 232 157 ;
-      RECT 248 144 261 180 ;
-      RECT 183 154 193 170 ;
-      RECT 1 157 144 167 ;
-      RECT 144 157 167 170 ;
-      RECT 222 157 248 180 ;
-      RECT 1 167 92 180 ;
-      RECT 92 167 128 196 ;
-      RECT 261 167 271 196 ;
-      RECT 144 170 222 180 ;
-      RECT 14 180 63 193 ;
-      RECT 144 180 183 193 ;
-      RECT 183 180 193 196 ;
-      RECT 209 180 235 193 ;
-      RECT 235 180 245 196 ;
-      RECT 271 183 284 196 ;
-      RECT 14 193 50 209 ;
-      RECT 144 193 167 209 ;
-      RECT 209 193 219 219 ;
-      RECT 66 196 118 206 ;
-      RECT 118 196 144 209 ;
-      RECT 183 196 209 219 ;
-      RECT 235 196 248 219 ;
+      RECT 53 105 63 118 ;
+      RECT 118 105 209 115 ;
+      RECT 209 105 248 128 ;
+      RECT 1 115 37 131 ;
+      RECT 118 115 167 131 ;
+      RECT 183 115 193 144 ;
+      RECT 53 118 79 128 ;
+      RECT 79 118 118 131 ;
+      RECT 248 118 284 144 ;
+      RECT 53 128 63 144 ;
+      RECT 222 128 232 141 ;
+      RECT 1 131 53 144 ;
+      RECT 79 131 183 141 ;
+      RECT 193 131 206 144 ;
+      RECT 79 141 115 157 ;
+      RECT 131 141 154 157 ;
+      RECT 1 144 40 154 ;
+      RECT 40 144 79 157 ;
+      RECT 183 144 219 157 ;
+      RECT 235 144 274 180 ;
+      RECT 274 144 284 196 ;
+      RECT 1 154 24 170 ;
+      RECT 40 157 235 167 ;
+      RECT 40 167 50 183 ;
+      RECT 66 167 105 180 ;
+      RECT 105 167 115 183 ;
+      RECT 131 167 235 180 ;
+      RECT 1 170 14 180 ;
+      RECT 14 170 40 183 ;
+      RECT 66 180 89 193 ;
+      RECT 131 180 193 196 ;
+      RECT 209 180 232 193 ;
+      RECT 248 180 258 196 ;
+      RECT 14 183 66 193 ;
+      RECT 105 183 131 193 ;
+      RECT 14 193 24 206 ;
+      RECT 40 193 76 209 ;
+      RECT 105 193 115 235 ;
+      RECT 222 193 232 209 ;
+      RECT 1 196 14 206 ;
+      RECT 92 196 105 219 ;
+      RECT 131 196 206 206 ;
       RECT 248 196 284 206 ;
-      RECT 66 206 89 222 ;
-      RECT 248 206 271 222 ;
-      RECT 1 209 50 235 ;
-      RECT 118 209 183 219 ;
-      RECT 118 219 170 232 ;
-      RECT 170 219 180 235 ;
-      RECT 196 219 219 222 ;
-      RECT 66 222 118 232 ;
-      RECT 196 222 222 232 ;
-      RECT 222 222 232 248 ;
-      RECT 248 222 284 232 ;
-      RECT 66 232 92 245 ;
-      RECT 92 232 128 248 ;
-      RECT 144 232 154 248 ;
-      RECT 196 232 206 248 ;
-      RECT 261 232 284 261 ;
-      RECT 1 235 66 245 ;
-      RECT 170 235 196 245 ;
-      RECT 232 235 245 248 ;
-      RECT 14 245 40 258 ;
-      RECT 40 245 76 261 ;
-      RECT 92 248 167 258 ;
-      RECT 196 248 261 261 ;
-      RECT 14 258 24 271 ;
-      RECT 105 258 167 261 ;
-      RECT 1 261 14 271 ;
-      RECT 40 261 89 271 ;
-      RECT 105 261 284 271 ;
+      RECT 144 206 206 209 ;
+      RECT 261 206 271 222 ;
+      RECT 27 209 76 222 ;
+      RECT 115 209 128 222 ;
+      RECT 144 209 245 219 ;
+      RECT 157 219 245 222 ;
+      RECT 1 222 53 245 ;
+      RECT 53 222 89 248 ;
+      RECT 115 222 141 235 ;
+      RECT 157 222 284 232 ;
+      RECT 157 232 180 248 ;
+      RECT 196 232 284 245 ;
+      RECT 105 235 157 248 ;
+      RECT 1 245 37 261 ;
+      RECT 196 245 222 258 ;
+      RECT 222 245 232 261 ;
+      RECT 248 245 271 261 ;
+      RECT 271 245 284 258 ;
+      RECT 53 248 180 258 ;
+      RECT 66 258 180 271 ;
+      RECT 196 258 206 271 ;
+      RECT 1 261 50 271 ;
+      RECT 222 261 271 271 ;
   END
 END egret_tile
 

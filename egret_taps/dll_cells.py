@@ -754,7 +754,10 @@ def _top():
     c.add(Inst("XSEQ", "egret_dll_seq", dict(ref="ref", cal="cal", start="start", vbp="vbp", lin="lin", tgt_pre="tgt_pre", wrst="wrst",
                                               pls_b="pls_b", run="run", sw_on="sw_on", sw_onb="sw_onb", keep="keep",
                                               keepb="keepb", done="done", **s)),
-          Inst("XREP", "egret_replica", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vctrl", **s)),
+          # the replica's control from vcp, the pump's side of the hold switch: equal to vctrl
+          # while calibrating, and in hold its two control gates' leakage goes to the keeper,
+          # not onto the hold capacitor (their gate current is what drifts the held voltage)
+          Inst("XREP", "egret_replica", dict(**{"in": "tgt_pre"}, out="tgt", vctrl="vcp", **s)),
           # the load of a buffered tap in the tile besides its route: one NAND2 input of the
           # tap multiplexer (0.42/0.42 um)
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
@@ -769,8 +772,9 @@ def _top():
     return c
 
 
-C_HOLD_W = 70.0   # um, one cap_cmim unit (MIM.g: at most 5625 um^2 per device)
-C_HOLD_M = 7      # units: ~51 pF (droop 0.3 LSB at typical, lock 15 % faster than 60 pF)
+C_HOLD_W = 71.0   # um, one cap_cmim unit (MIM.g: at most 5625 um^2 per device)
+C_HOLD_M = 8      # units: ~59 pF (droop 0.56 LSB at fast-hot with 7 units of 70 um: the lock there sits
+                  # on a 8 ps/mV slope since the tap buffers; 71 um keeps the tile 297.5 um wide)
 
 
 def _tb():

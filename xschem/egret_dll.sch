@@ -33,7 +33,7 @@ C {lab_pin.sym} 0 -130 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 130 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {egret_replica.sym} 240 0 0 0 {name=XREP}
 C {lab_pin.sym} 140 -10 0 0 {name=l16 sig_type=std_logic lab=tgt_pre}
-C {lab_pin.sym} 140 10 0 0 {name=l17 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 140 10 0 0 {name=l17 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 340 -10 2 0 {name=l18 sig_type=std_logic lab=tgt}
 C {lab_pin.sym} 240 -50 2 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 50 2 0 {name=l20 sig_type=std_logic lab=vss}
@@ -93,9 +93,9 @@ C {lab_pin.sym} 0 170 2 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 310 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 240 240 0 0 {name=XCHOLD
 model=cap_cmim
-w=70e-6
-l=70e-6
-m=7
+w=71e-6
+l=71e-6
+m=8
 spiceprefix=X
 }
 C {lab_pin.sym} 240 210 2 0 {name=l56 sig_type=std_logic lab=vctrl}

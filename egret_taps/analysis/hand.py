@@ -352,7 +352,9 @@ class DllParams:
     t_pulse: float = 2.0e-9                               # s, the fine pump's pulse (T_ref / 2)
     i_coarse: float = dll_cells.CP_COARSE * I_PUMP_UNIT  # A
     t_c: float = 0.10e-9           # s, coarse threshold
-    c_hold: float = 51e-12         # F, cap_cmim hold capacitor: 7 units of 70 x 70 um
+    # F, the cap_cmim hold capacitor: C_HOLD_M units of C_HOLD_W^2 at 1.49 fF/um^2 (51 pF
+    # measured for 7 units of 70 um)
+    c_hold: float = dll_cells.C_HOLD_M * dll_cells.C_HOLD_W ** 2 * 1.49e-15
     t_cmp: float = 16e-9           # s, one comparison per 4 reference periods
     window: float = 0.25           # LSB, lock window on the total-delay error
     i_switch_leak: float = 0.0     # A, hold-switch leakage (counted by the droop bench)

@@ -33,12 +33,12 @@ pre- and post-layout) about 75 min on 6 cores.
 | block | schematic | notes |
 |---|---|---|
 | delay element | `xschem/egret_element.sch` | `docs/element.md` |
-| 16-tap line, tap multiplexer, control-bit driver | `xschem/egret_line16.sch`, `egret_tapmux.sch`, `egret_tapdrv.sch` | `docs/line.md` |
-| DLL (sequencer, detector, fine + coarse pump, hold switch, cap_cmim) | `xschem/egret_dll*.sch` (from `egret_taps/dll_cells.py`) | `docs/dll.md` |
+| 16-tap line (with its tap buffers `egret_tapbuf`), tap multiplexer, control-bit driver | `xschem/egret_line16.sch`, `egret_tapbuf.sch`, `egret_tapmux.sch`, `egret_tapdrv.sch` | `docs/line.md` |
+| DLL (sequencer, bang-bang detector, fine / medium / boost / coarse pump, hold switch, cap_cmim, target replica `egret_replica`, end-of-line buffer `egret_t16buf`) | `xschem/egret_dll*.sch`, `egret_replica.sch`, `egret_t16buf.sch` (from `egret_taps/dll_cells.py`) | `docs/dll.md` |
 | layout of every cell and the tile | `egret_taps/layout/` | `docs/layout.md` |
 | extraction | `egret_taps/pex.py` | `docs/pex.md` |
 | hand analysis | `egret_taps/analysis/` | `docs/analysis.md` |
-| tile (line + multiplexer + driver + DLL) | `xschem/egret_tile.sch` (from `egret_taps/tile_cells.py`) | `docs/layout.md` |
+| tile (line + multiplexer + driver + DLL + end-of-line buffer) | `xschem/egret_tile.sch` (from `egret_taps/tile_cells.py`) | `docs/layout.md` |
 | hand-over views: LEF abstract, datasheet, Verilog model | `make views` -> `docs/egret_tile.lef`; `make datasheet` -> `docs/datasheet.md`; `verilog/` | `docs/verilog.md` |
 
 ## Requirements

@@ -203,6 +203,28 @@ a pulse widens by 1.75 ns along the line. Those are no spec rows by themselves (
 has none); the line's DNL/INL Monte Carlo, leakage and glitch benches have not been re-run
 on the extracted line yet.
 
+### The tile's routing on the blocks' nets (`pex.tile_wiring`, `pex.with_tile_wiring`)
+
+The block benches load the nets between blocks with a 2 fF allowance; the tile's own routing
+(channel B, the multiplexer's and the end-of-line buffer's internal wiring) is what the tile
+extraction (lumped, with its fill) gives for that net minus what the block's own extraction
+already carries.  `with_tile_wiring` puts those values on a bench's taps (and t16b, lin)
+for the post-layout benches of the line (`pex_line`, in the flow) and of the DLL
+(`pex_dll`, stage `post_layout`).  Tile of 2026-12-16 (line with its tap buffers):
+
+| net | tile total | in the block's own extraction | tile routing |
+|---|---|---|---|
+| tap0 … tap15 (buffered taps) | 7.0 – 10.3 fF | 0.53 fF | 6.5 – 9.7 fF |
+| tap16 (also the end-of-line buffer's input) | 11.7 fF | 0.55 fF | 11.1 fF |
+| t16b (end-of-line buffer to the DLL's detector) | 23.5 fF | 11.5 fF (DLL) | 12.0 fF |
+| lin | 6.3 fF | 3.9 fF (line in + DLL lin) | 2.5 fF |
+
+Before the tap buffers the same routing hung on the elements' outputs: with it the line at
+Vctrl = 0 came to 2.007 ns at slow-cold (`line_taps` with `with_tile_wiring`: the lock loop
+ran to Vctrl = 0 and stayed 7 ps short), and tap16's 13 fF more made the last step
+0.92 LSB long.  With the buffers the elements see their buffer only; the routing's spread
+(±1.6 fF) moves the buffers' delays by a few ps.
+
 ## Costs
 Extraction: element 5 s (LVS 3 s of it), line 9 s; Magic on the element 0.4 s.
 `tests/test_pex.py` on 2 workers: 68 s alone, 171 s with other jobs on the machine (most of it
