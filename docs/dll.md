@@ -65,9 +65,11 @@ Measured on the way (kept as design notes):
 ## Benches and what they measure
 
 All on the extracted line (lumped-C form; the RC-ladder form gives the same 16-element delay
-within 1 %, tested), with the replica elements XR / XRL extracted too; the DLL's own cells
-at schematic level. At ff 1.32 V 85 C only the line as built reaches 2.0 ns (its wiring
-counts), so a schematic-line lock bench would test a line that is not the one built.
+within 1 %, tested) and the extracted replica (`egret_replica`, drawn by the line's
+generator), the DLL's own cells at schematic level. The decks carry ngspice's `rshunt`
+(1 Tohm to ground on every node: the pump's switched source nodes float while their
+switches are open, and the slow-cold operating point found no solution without it; 1 pA per
+volt is 8 uV over 1 ms on the hold node).
 
 * **Lock** (`dll_lock`): hold node discharged (vctrl = vcp = 0), reference from 1 ns,
   calibrate at 5 ns. Per comparison the total error t(tap16) - t(tap0) - 2.0 ns (what the TDC
@@ -75,7 +77,9 @@ counts), so a schematic-line lock bench would test a line that is not the one bu
   to the first comparison after which the total error stays within +-0.25 LSB (31.25 ps);
   the deck runs comparison by comparison (ngspice stop/resume) and ends 6 comparisons after
   lock. Simulator tolerances reltol 3e-4, trtol 1, 100 ps maximum step: the 16-element delay
-  within 1 ps of a 5 ps-step run (default tolerances at 100 ps were 100 ps off).
+  within 1 ps of a 5 ps-step run (default tolerances at 100 ps were 100 ps off). The
+  "static error" is the mean over those last comparisons: with a bang-bang loop it still
+  holds part of the walk into the window.
 * **Droop** (`dll_droop`): the burst sequence with the hold node at the lock voltage and the
   reference stopped, the switch opening, then 1 ms of hold; the start-event kick (line
   working as TDC in hold, 13 starts 16 ns apart, vctrl sampled at the same phase); the
@@ -86,30 +90,31 @@ counts), so a schematic-line lock bench would test a line that is not the one bu
 
 ## Results (extracted line, short set)
 
-See `build/dll/*.json` and the test output (`pytest -rA tests/test_dll.py`) for the figures
-of the last run; the table below is the run of 2026-12-16.
+Run of 2026-12-16 (`pytest -rA tests/test_dll.py`; figures in `build/dll/test_dll_*.json`):
 
 | figure | typical | slow-cold | fast-hot | limit (project = brief) |
 |---|---|---|---|---|
-| lock time from cold start (us) | 0.202 | 0.446 | 0.218 | <= 2 |
-| vctrl at lock (V) | 0.721 | 0.414 | 1.082 | |
-| static total error after lock (ps) | +14.2 | +4.9 | -9.7 | window +-31.25 |
-| detector offset (tap16 - target, ps) | +9.8 | -2.5 | -12.4 | |
-| hold droop over 1 ms (LSB) | 0.294 | (sign-off) | 0.088 | <= 0.5 |
-| burst length (us) | 1.87 | | 1.30 | |
-| step at the switch opening (mV) | -0.05 | | +0.14 | |
-| drift over 1 ms (mV) | +3.57 | | +3.78 | |
-| kick per start event (uV) | +0.001 | | -0.16 | |
-| 16-element tuning slope at lock (ps/mV) | 10.5 | | 2.9 | |
-| power calibrating, line + DLL (uW) | 864 | | 1385 | |
-| power in hold (nW) | 25.6 | | 1024 | |
-| average power, one burst per ms (uW) | 1.64 | | 2.82 | |
+| lock time from cold start (us) | 0.315 | 0.863 | 0.315 | <= 2 |
+| vctrl at lock (V) | 0.684 | 0.378 | 0.992 | |
+| total error over the last 6 comparisons, mean (ps) | +18.4 | -10.1 | +19.0 | window +-31.25 |
+| hold droop over 1 ms (LSB) | 0.223 | (sign-off) | 0.431 | <= 0.5 |
+| burst length (us) | 2.10 | | 1.26 | |
+| step at the switch opening (mV) | -0.64 | | +0.08 | |
+| drift over 1 ms (mV) | +3.21 | | +6.45 | |
+| kick per start event (uV) | +0.03 | | +0.06 | |
+| 16-element tuning slope at lock (ps/mV) | 10.7 | | 8.2 | |
+| power calibrating, line + DLL (uW) | 873 | | 1387 | |
+| power in hold (nW) | 899 | | 1124 | |
+| average power, one burst per ms (uW) | 2.73 | | 2.87 | |
 
-The drift is upwards: the 18 control pFETs' gate current (channel at VDD, gate at vctrl)
-charges the held node; the hold switch's leakage towards the keeper's mid-rail node is
-smaller. The 1 MHz start rate of the kick term is the tile's stated operating condition in
-hold (one TDC measurement per microsecond); at fast-hot the kick is -0.16 uV per start,
-0.004 LSB at that rate.
+The drift is upwards: the line's control pFETs' gate current (channel at VDD, gate at
+vctrl) charges the held node. Since the tap buffers the fast-hot lock sits at 0.99 V (1.08 V
+before), where the tuning curve gives 8.2 ps/mV (2.9 before) and the gates leak more: with
+7 units of 70 um the fast-hot droop came to 0.557 LSB; the hold capacitor is now 8 units of
+71 um (~59 pF; the tile stays 297.5 um wide) and the replica's two control gates hang on
+vcp (the keeper), not on the hold node. Power in hold at typical is 0.90 uW in this run
+against 28.7 nW in the run before the replica moved to vcp (same design otherwise); the
+path is not yet found (fast-hot, leakage-dominated, is unchanged at 1.12 uW).
 
 ![lock](img/dll_lock.png)
 
@@ -117,88 +122,57 @@ hold (one TDC measurement per microsecond); at fast-hot the kick is -0.16 uV per
 
 ## Hand model beside simulation
 
-`egret_taps.analysis.hand.lock_time` (the element's hand tuning law, the pump currents of
-the built pump scaled by corner, the detector's gain 2 inside the overlap and 1 outside,
-coarse beyond T_C): 0.26 / 0.29 / 0.38 us at typical / slow-cold / fast-hot against the
-simulated figures above. The hand model's tuning law is steeper than the extracted line at
-slow-cold and flatter at fast-hot near lock (see docs/analysis.md), which is where the two
-disagree most.
+`egret_taps.analysis.hand.lock_time` (the element's hand tuning law; the fine pump as a
+bang-bang step of I_fine x 2 ns, the coarse pump beyond T_C; currents from the pump unit
+scaled by corner; no medium pump) and `dither_step` (the fine step in 16-element delay).
+The measured fine charges per pulse (29 / 22 fC up / down at typical, 18 / 13 at slow-cold,
+43 / 34 at fast-hot) are below the model's I_fine x 2 ns (35 fC at typical): the up branch's
+source node recharges at every pulse.
 
-## Post-layout: the DLL extracted too (issue 7, open)
+## Post-layout: the DLL extracted, in the tile's loads (issue 7)
 
-`pex.extract("egret_dll", lumped)` (kit LVS devices, the hold array as one cap_cmim with
-m = 7, ~1900 parasitic capacitors) in the same lock bench (`stage="post_layout"`; in the
-flow: `egret_taps.benches.pex_dll`, 15-20 min of CPU per corner). The tile's routes are not
-in this deck (see "the tile's taps" below).
+`benches/pex_dll.py` (stage `post_layout`): the DLL as extracted (kit LVS devices, lumped
+wiring capacitance, the replica inside), the line as extracted, and every net between the
+blocks loaded by its routing in the tile as extracted (`pex.with_tile_wiring`: the buffered
+taps 6.5-9.7 fF, tap16 11.1 fF, t16b 12.0 fF, lin 2.5 fF; docs/pex.md).  15-20 min of CPU
+per corner; in the flow, not in `make test`.
 
-**First layout** (detector in netlist order, split over two rows; no output buffers):
+**The linear detector** (before this stop): settled +204 / +328 / +137 ps off (typical /
+slow-cold / fast-hot), see "Why bang-bang" above.
 
-| | typical | slow-cold | fast-hot |
-|---|---|---|---|
-| static total error t16 - t0 - 2.0 ns (ps) | +86 | -90 | +131 |
-| target late against tap0 + 2.0 ns (ps) | +179 | +254 | +178 |
+**The bang-bang detector, the buffered line and the replica** (run of 2026-12-16, hold
+capacitor of 7 units; `build/dll/pex_dll_lock_*.json`):
 
-**Changes made** (both kept; pre-layout lock +10 / -2 / -2 ps, 0.19 / 0.30 / 0.17 us):
-* launch `lin` and target `tgt_pre` leave the sequencer through equal buffer pairs
-  (`OUT_BUF`), and so do the detector's `up`, `dn`, `up_c_b`;
-* the timing-critical gates (detector, phase splitter, launch/target gates, the tap-load
-  pair) are placed as one run in the first row beside the pump's inputs and the replica
-  (`layout/dll.py` `CRIT_GATES`, `rows.block(anchor=...)`, tests/test_dll_layout.py).
-  Extracted: `l16_1` 48 -> 18 fF, `dn_0` 58 -> 4 fF, `up`/`dn`/`up_c_b` 41-51 -> 12-14 fF,
-  `tgt_pre` 16 -> 15 fF (behind a 2/4 um buffer now).
+| corner | locked | lock time | vctrl | total error in the last comparisons |
+|---|---|---|---|---|
+| typical | yes | 0.335 us | 0.682 V | +12 .. +36 ps, walking down at 3 ps per comparison (fine steps) when the run stopped |
+| fast_hot | yes | 0.223 us | 0.989 V | dithering between +4 and +22 ps |
+| slow_cold | **no** | > 1 us | 0.265 V at 1 us | the coarse pump stops 0.34 ns short of lock |
 
-**Still failing** after these: the loop settles (no limit cycle) but off the window,
-**+204 / +328 / +137 ps** at typical / slow-cold / fast-hot. Where the error comes from
-(one comparison at a forced vctrl = 0.72 V, typical, edges after the launch in ps,
-`build/runs/diag`):
+At typical and fast-hot the loop settles inside the window: the remaining offset is the
+target path's, the replica's buffered edge 14-20 ps later than the multiplexer's tap0 + 2.0 ns
+(its route in the DLL against tap0's route in the tile), and the arbiter's balance within a
+few ps.  **At slow-cold the lock row fails after extraction**, by acquisition time, not by
+accuracy: laid out, the coarse pump's pulse is lost in its drivers below ~0.34 ns of error,
+where the tuning curve gives only 1-2.5 ps per mV, and the medium and fine steps (1.5 mV per
+comparison there) walk ~1.3 ps per comparison.
 
-| edge | schematic DLL | extracted DLL |
-|---|---|---|
-| target (tgt) | 2085 | 2157 |
-| tap16 | 2088 | 2151 |
-| tgt -> lt (latch set) / tap16 -> l16 | 176 / 191 | 423 / 395 |
-| lt -> lt_1 / l16 -> l16_1 | 79 / 78 | 253 / 195 |
-| overlap chain lt_1 -> lt_d / l16_1 -> l16_d | 180 / 170 | 584 / 485 |
-| up / dn pulse at the pump's switch gates | 134 / 175 | 718 / 392 |
-| net charge into vctrl per comparison | +20 fC | +239 fC |
+Tried and not kept: a "boost" pump (a second arbiter between L16C and the coarse comparison's
+own target latch, a fixed ~0.24-0.9 pC step for every comparison beyond T_C, read out in the
+pump pulse).  Pre-layout it locked at 0.267 / 0.607 / 0.283 us; laid out it moved the loop's
+balance to +80 ps (typical) and +55 ps (fast-hot): the fine arbiter's decisions came out
+shortened and mixed in the pump pulse (`up`/`dn` of 1.5-1.8 ns instead of 1.95), which the
+forced-vctrl bench did not reproduce (at a held vctrl the same layout decides 'dn' 19 ps
+inside its balance).  Not understood within the stop; the committed design has no boost.
 
-So the detector's own paths are 2-3x slower once wired (the latch NOR2s are 0.3/0.6 um and
-the overlap inverters 0.2/0.3 um, against 2-18 fF of wire per net), and the two sides are
-no longer equal: the target side is ~90 ps slower through the latch and ~100 ps through the
-overlap chain, which the up pulse pays twice (up - dn = 283 ps at equal inputs).
-
-Tried, with the extracted netlist edited (build/runs/sweep) and, for the last one, laid out:
-| change | typical | slow-cold | fast-hot |
-|---|---|---|---|
-| latch NOR2s and IDL/IDT x2 (x3) | +173 (+173) | +246 (+224) | +150 |
-| overlap inverters x4 / x8, IDL/IDT x2 | +151 / +140 | +210 / +153 | +124 / +117 |
-| tap16 and target paths interleaved gate by gate, latches 0.6/1.2, chain 0.8/1.2 (laid out) | +155 | +15 | +277 |
-
-None passes at all three corners, and the last moved the pre-layout figure to +9 / -20 /
-+34 ps (fast-hot outside the window), so the committed design is the one with the buffers
-and the first placement. **The lock row fails after extraction.** Next:
-* size and place the detector against `egret_taps.benches.dll_offset` (vctrl held at a few
-  voltages, the charge per comparison interpolated to zero: the loop's static error in a
-  few minutes per corner instead of a 6-20 min lock run; at typical pre-layout it predicts
-  +18.8 ps from 0.70/0.72/0.74 V against +10.2 ps from the loop);
-* make the two sides of the detector one mirrored cell (the same gates on both sides of a
-  symmetry axis, the overlap chains as one block), so the wiring is equal by construction,
-  not by ordering in a row;
-* re-trim `T_OV_L_UP` on the post-layout figure, and check the pre-layout one stays inside.
-
-**The tile's taps** (extraction of the whole tile, lumped): after the floorplan change
-(line over the multiplexer) tap0..tap15 carry 8.8-12.0 fF, tap16 23.1 fF (its run to the
-DLL's detector) and `lin` 6.1 fF; the benches allow 2 fF of wiring per tap (`CWIRE`). The
-line's DNL/INL and the DLL lock should be re-run with each tap's tile capacitance in place
-of `CWIRE` (tap16's extra ~13 fF slows the last element; its share of the DNL is not yet
-simulated).
+**Next** (the post-layout slow-cold acquisition): a coarse pump whose charge does not depend
+on a short pulse crossing its drivers near its threshold, e.g. the coarse switch driven from
+an edge-triggered one-shot of fixed width started by the L16C/LT2 decision and sized per
+comparison from the latched error, or a start-up preset of vctrl near its slow-cold lock
+value from the keeper's mid-rail node.
 
 ## Open for the next issues
-* The post-layout failure above (issue 7), and the tile's tap loads in the line benches.
-* The static error depends on the trim of the overlap chain (a few ps per 0.01 um); its
-  spread over the sign-off corners and mismatch is not yet simulated.
-* Hold power at typical: the flow run of this stop (`flow --set short`, with the output
-  buffers) gives P_hold 2.65 uW and P_avg 4.43 uW at typical (slow-cold 1.1 nW, fast-hot
-  1.12 uW), against 25.6 nW / 1.64 uW at typical at the previous stop. A hold deck run to
-  10 us shows the DLL supply carrying 1.9 uA with the reference stopped and no node of a
-  gate input at mid-rail; the path is not yet found (the row, P_avg < 20 uW, still passes).
+* The post-layout slow-cold acquisition (above): the lock row fails after extraction there.
+* Power in hold at typical (0.90 uW, was 28.7 nW): the path is not yet found.
+* The lock's static error over the sign-off corners and mismatch (the arbiter's balance
+  under mismatch) is not yet simulated.
