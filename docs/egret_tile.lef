@@ -6,14 +6,14 @@ MACRO egret_tile
   CLASS BLOCK ;
   FOREIGN egret_tile 5.15 228.87 ;
   ORIGIN 5.15 228.87 ;
-  SIZE 297.5 BY 276.005 ;
+  SIZE 297.5 BY 279.695 ;
   SYMMETRY X Y ;
   PIN ref
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 250.4 1.15 250.6 ;
+        RECT 0.15 251.63 1.15 251.83 ;
     END
   END ref
   PIN cal
@@ -21,7 +21,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 247.94 1.15 248.14 ;
+        RECT 0.15 249.17 1.15 249.37 ;
     END
   END cal
   PIN start
@@ -29,7 +29,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 251.63 1.15 251.83 ;
+        RECT 0.15 252.86 1.15 253.06 ;
     END
   END start
   PIN done
@@ -37,7 +37,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 249.17 1.15 249.37 ;
+        RECT 0.15 250.4 1.15 250.6 ;
     END
   END done
   PIN b0
@@ -77,7 +77,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 296.35 251.63 297.35 251.83 ;
+        RECT 296.35 247.94 297.35 248.14 ;
     END
   END out
   PIN vdd
@@ -85,7 +85,7 @@ MACRO egret_tile
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.93 275.005 4.53 276.005 ;
+        RECT 3.93 278.695 4.53 279.695 ;
     END
   END vdd
   PIN vss
@@ -93,223 +93,229 @@ MACRO egret_tile
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 2.71 275.005 3.31 276.005 ;
+        RECT 2.71 278.695 3.31 279.695 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 5.1 4.6 124.1 9.2 ;
-      RECT 133.9 4.6 294.3 86.8 ;
-      RECT 5.1 9.2 133.9 86.8 ;
-      RECT 9.7 86.8 294.3 96.6 ;
-      RECT 5.1 96.6 294.3 148.45 ;
-      RECT 3.93 148.45 87.9 149.45 ;
-      RECT 87.9 148.45 294.3 186.9 ;
-      RECT 2.71 149.45 87.9 151.2 ;
-      RECT 1.62 151.2 87.9 178.8 ;
-      RECT 1.62 178.8 79.09 186.9 ;
-      RECT 1.62 186.9 294.3 224.82 ;
-      RECT 2.71 224.82 161.5 237.025 ;
-      RECT 161.5 224.82 294.3 265.65 ;
-      RECT 3.93 237.025 161.5 241.735 ;
-      RECT 5.1 241.735 161.5 257 ;
-      RECT 5.1 257 50.5 265.65 ;
-      RECT 60.3 257 137.9 265.65 ;
-      RECT 147.7 257 151.7 265.65 ;
-      RECT 2.71 265.65 294.3 267.65 ;
-      RECT 3.93 267.65 294.3 270.8 ;
-      RECT 3.93 270.8 270.09 273.16 ;
-      RECT 3.93 273.16 265.175 274.305 ;
-      RECT 3.93 274.305 175.835 276.005 ;
+      RECT 5.1 4.6 294.3 63.8 ;
+      RECT 5.1 63.8 289.7 87.4 ;
+      RECT 289.7 73.6 294.3 77.6 ;
+      RECT 5.1 87.4 294.3 148.45 ;
+      RECT 3.93 148.45 294.3 149.45 ;
+      RECT 2.71 149.45 294.3 151.2 ;
+      RECT 1.62 151.2 294.3 220.2 ;
+      RECT 1.62 220.2 153.33 224.82 ;
+      RECT 161.5 220.2 294.3 237.025 ;
+      RECT 2.71 224.82 153.33 228.87 ;
+      RECT 2.71 228.87 161.5 237.025 ;
+      RECT 3.93 237.025 294.3 241.735 ;
+      RECT 5.1 241.735 294.3 247.8 ;
+      RECT 5.1 247.8 289.7 257.6 ;
+      RECT 5.1 257.6 294.3 269.34 ;
+      RECT 2.71 269.34 294.3 271.34 ;
+      RECT 3.93 271.34 294.3 275.4 ;
+      RECT 3.93 275.4 270.19 276.85 ;
+      RECT 3.93 276.85 265.275 277.995 ;
+      RECT 3.93 277.995 175.935 279.695 ;
     LAYER Metal2 ;
-      RECT 2.71 0 4.53 9.7 ;
-      RECT 4.53 5.1 82.2 9.7 ;
-      RECT 92 5.1 178.8 9.7 ;
-      RECT 188.6 5.1 220.2 9.7 ;
-      RECT 230 5.1 280 9.7 ;
-      RECT 289.8 5.1 293.8 64.9 ;
-      RECT 2.71 9.7 262.2 27.5 ;
-      RECT 262.2 9.7 289.8 64.9 ;
-      RECT 2.71 27.5 252.4 37.3 ;
-      RECT 2.71 37.3 262.2 45.9 ;
-      RECT 2.71 45.9 4.53 55.7 ;
-      RECT 13.8 45.9 262.2 55.1 ;
-      RECT 13.8 55.1 36.2 64.9 ;
-      RECT 46 55.1 262.2 64.9 ;
-      RECT 2.71 55.7 13.8 64.9 ;
-      RECT 2.71 64.9 293.8 96.5 ;
-      RECT 2.71 96.5 160.4 106.3 ;
-      RECT 170.2 96.5 293.8 106.3 ;
-      RECT 2.71 106.3 293.8 110.3 ;
-      RECT 2.71 110.3 4.53 120.1 ;
-      RECT 13.8 110.3 293.8 124.1 ;
-      RECT 2.71 120.1 13.8 133.3 ;
-      RECT 13.8 124.1 289.2 133.3 ;
-      RECT 2.71 133.3 45.4 147.7 ;
-      RECT 55.2 133.3 207 147.1 ;
-      RECT 207 133.3 289.2 156.9 ;
-      RECT 289.2 133.9 293.8 239.1 ;
-      RECT 55.2 147.1 198.3 156.9 ;
-      RECT 2.71 147.7 55.2 156.9 ;
-      RECT 2.71 156.9 289.2 160.9 ;
-      RECT 2.71 160.9 188 170.7 ;
-      RECT 196.48 160.9 289.2 170.7 ;
-      RECT 2.71 170.7 289.2 179.3 ;
-      RECT 2.71 179.3 123.6 187.77 ;
-      RECT 138 179.3 165.6 220.7 ;
-      RECT 165.6 179.3 289.2 225.3 ;
-      RECT 136.37 187.745 138 220.7 ;
-      RECT 2.71 187.77 136.37 220.7 ;
-      RECT 2.71 220.7 120.36 229.31 ;
-      RECT 128.8 220.7 153.33 228.93 ;
-      RECT 165.6 225.3 188.435 235.1 ;
-      RECT 196.48 225.3 211.6 257.5 ;
-      RECT 211.6 225.3 289.2 265.57 ;
-      RECT 128.8 228.93 165.6 235.1 ;
-      RECT 2.71 229.31 128.8 235.1 ;
-      RECT 2.71 235.1 196.48 257.5 ;
-      RECT 289.2 248.9 293.8 266.7 ;
-      RECT 2.71 257.5 201.8 265.57 ;
-      RECT 2.71 265.57 289.2 266.7 ;
-      RECT 2.71 266.7 4.53 275.005 ;
-      RECT 4.53 266.7 63.8 271.3 ;
-      RECT 78.2 266.7 289.2 271.3 ;
-      RECT 176.835 271.3 257.69 273.82 ;
-      RECT 257.69 271.3 267.925 271.44 ;
-      RECT 257.69 271.44 264.575 274.26 ;
-      RECT 264.575 271.44 265.175 274.305 ;
-      RECT 3.31 275.005 3.93 276.005 ;
+      RECT 2.71 0 4.53 9.1 ;
+      RECT 4.53 5.1 91.4 9.1 ;
+      RECT 101.2 5.1 123.6 9.7 ;
+      RECT 133.4 5.1 137.4 9.7 ;
+      RECT 147.2 5.1 266.2 9.7 ;
+      RECT 276 5.1 293.8 32.1 ;
+      RECT 2.71 9.1 4.53 28.1 ;
+      RECT 13.8 9.1 91.4 9.7 ;
+      RECT 13.8 9.7 276 28.1 ;
+      RECT 2.71 28.1 276 32.1 ;
+      RECT 2.71 32.1 289.2 55.7 ;
+      RECT 289.2 41.9 293.8 45.9 ;
+      RECT 2.71 55.7 156.4 68.9 ;
+      RECT 156.4 55.7 293.8 78.7 ;
+      RECT 2.71 68.9 86.8 78.7 ;
+      RECT 96.6 68.9 146.6 78.7 ;
+      RECT 2.71 78.7 293.8 101.1 ;
+      RECT 2.71 101.1 68.4 105.7 ;
+      RECT 78.2 101.1 293.8 105.7 ;
+      RECT 2.71 105.7 63.8 115.5 ;
+      RECT 78.2 105.7 220.2 110.9 ;
+      RECT 230 105.7 293.8 143.1 ;
+      RECT 73.6 110.9 220.2 115.5 ;
+      RECT 2.71 115.5 220.2 120.1 ;
+      RECT 2.71 120.1 230 124.1 ;
+      RECT 2.71 124.1 13.8 133.3 ;
+      RECT 13.8 124.1 100.6 133.9 ;
+      RECT 110.4 124.1 230 133.9 ;
+      RECT 2.71 133.3 4.53 143.1 ;
+      RECT 13.8 133.9 230 143.1 ;
+      RECT 2.71 143.1 196.48 165.5 ;
+      RECT 196.48 143.1 293.8 151.7 ;
+      RECT 196.48 151.7 289.2 170.7 ;
+      RECT 2.71 165.5 188 170.23 ;
+      RECT 2.71 170.23 17.8 179.9 ;
+      RECT 26.655 170.23 110.4 179.3 ;
+      RECT 110.4 170.23 188 179.9 ;
+      RECT 196.48 170.7 293.8 179.9 ;
+      RECT 26.655 179.3 87.4 183.9 ;
+      RECT 87.4 179.3 100.6 188.15 ;
+      RECT 2.71 179.9 26.655 183.9 ;
+      RECT 110.4 179.9 293.8 188.15 ;
+      RECT 2.71 183.9 77.6 193.7 ;
+      RECT 87.4 188.15 293.8 188.5 ;
+      RECT 87.4 188.5 138.46 198.3 ;
+      RECT 147.2 188.5 293.8 198.3 ;
+      RECT 2.71 193.7 87.4 198.3 ;
+      RECT 2.71 198.3 216.2 203.925 ;
+      RECT 216.2 198.3 289.2 212.1 ;
+      RECT 289.2 198.3 293.8 211.5 ;
+      RECT 2.71 203.925 206.4 204.97 ;
+      RECT 2.71 204.97 5.64 205.75 ;
+      RECT 13.8 204.97 206.4 212.1 ;
+      RECT 2.71 205.75 4.53 216.7 ;
+      RECT 13.8 212.1 289.2 216.7 ;
+      RECT 2.71 216.7 289.2 220.7 ;
+      RECT 2.71 220.7 82.2 230.16 ;
+      RECT 92 220.7 196.48 225.3 ;
+      RECT 196.48 220.7 289.2 225.9 ;
+      RECT 92 225.3 188.435 230.16 ;
+      RECT 196.48 225.9 293.8 239.7 ;
+      RECT 2.71 230.16 188.435 234.14 ;
+      RECT 2.71 234.14 40.8 244.3 ;
+      RECT 49.985 234.14 188.435 239.7 ;
+      RECT 49.985 239.7 161 271.3 ;
+      RECT 161 239.7 276 275.13 ;
+      RECT 276 239.7 293.8 275.9 ;
+      RECT 2.71 244.3 49.985 271.3 ;
+      RECT 2.71 271.3 4.53 278.695 ;
+      RECT 4.53 271.3 13.2 275.9 ;
+      RECT 27.6 271.3 96 275.9 ;
+      RECT 110.4 271.3 128.2 275.9 ;
+      RECT 138 271.3 151.2 275.9 ;
+      RECT 161 275.13 265.275 275.9 ;
+      RECT 176.935 275.9 257.79 277.51 ;
+      RECT 257.79 275.9 264.675 277.95 ;
+      RECT 264.675 275.9 265.275 277.995 ;
+      RECT 3.31 278.695 3.93 279.695 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
-      RECT 5.1 4.6 45.9 9.2 ;
-      RECT 55.7 4.6 78.1 9.2 ;
-      RECT 87.9 4.6 160.9 9.2 ;
-      RECT 170.7 4.6 183.9 13.8 ;
-      RECT 193.7 4.6 289.7 9.2 ;
-      RECT 5.1 9.2 170.7 13.2 ;
-      RECT 193.7 9.2 294.3 31.6 ;
-      RECT 9.7 13.2 170.7 13.8 ;
-      RECT 9.7 13.8 193.7 23 ;
-      RECT 5.1 23 193.7 31.6 ;
-      RECT 5.1 31.6 142.5 41.4 ;
-      RECT 152.3 31.6 294.3 73 ;
-      RECT 5.1 41.4 152.3 73 ;
-      RECT 5.1 73 101.1 77.6 ;
-      RECT 110.9 73 212.1 109.8 ;
-      RECT 212.1 73 294.3 82.2 ;
-      RECT 9.7 77.6 101.1 82.8 ;
-      RECT 212.1 82.2 289.7 92 ;
-      RECT 9.7 82.8 110.9 87.4 ;
-      RECT 5.1 87.4 110.9 109.8 ;
-      RECT 212.1 92 294.3 119.6 ;
-      RECT 5.1 109.8 202.3 119.6 ;
-      RECT 5.1 119.6 184.5 123.6 ;
-      RECT 184.5 119.6 294.3 138 ;
-      RECT 9.7 123.6 184.5 128.2 ;
-      RECT 9.7 128.2 174.7 138 ;
-      RECT 5.1 138 198.3 146.6 ;
-      RECT 198.3 138 294.3 156.4 ;
-      RECT 5.1 146.6 188.5 156.295 ;
-      RECT 2.86 156.295 188.5 156.4 ;
-      RECT 2.86 156.4 294.3 156.495 ;
-      RECT 5.1 156.495 294.3 157.725 ;
-      RECT 5.1 157.725 92.5 169.6 ;
-      RECT 92.5 157.725 96.5 170.2 ;
-      RECT 106.3 157.725 294.3 170.2 ;
-      RECT 5.1 169.6 46.5 174.2 ;
-      RECT 46.5 169.6 82.7 179.4 ;
-      RECT 92.5 170.2 294.3 178.8 ;
-      RECT 5.1 174.2 36.7 178.8 ;
-      RECT 9.7 178.8 36.7 186.81 ;
-      RECT 92.5 178.8 110.3 187.815 ;
-      RECT 120.1 178.8 294.3 183.4 ;
-      RECT 46.5 179.4 92.5 187.815 ;
-      RECT 120.1 183.4 138.51 193.2 ;
-      RECT 147.7 183.4 294.3 193.2 ;
-      RECT 2.91 186.81 36.7 187.53 ;
-      RECT 5.1 187.53 36.7 187.815 ;
-      RECT 5.1 187.815 120.1 193.2 ;
-      RECT 5.1 193.2 294.3 197.2 ;
-      RECT 5.1 197.2 174.7 207 ;
-      RECT 184.5 197.2 294.3 220.2 ;
-      RECT 5.1 207 184.5 220.2 ;
-      RECT 5.1 220.2 151.11 226.47 ;
-      RECT 161.5 220.2 174.7 228.975 ;
-      RECT 184.5 220.2 289.7 228.975 ;
-      RECT 3.93 226.47 151.11 227.67 ;
-      RECT 2.71 227.67 151.11 228.27 ;
-      RECT 2.86 228.27 151.11 228.975 ;
-      RECT 2.86 228.975 289.7 229.175 ;
-      RECT 4.08 229.175 289.7 229.585 ;
-      RECT 5.39 229.585 202.9 239.2 ;
-      RECT 202.9 229.585 257.935 257 ;
-      RECT 257.935 229.585 266.445 268.955 ;
-      RECT 266.445 229.585 271.9 269.365 ;
-      RECT 271.9 229.585 289.7 270.8 ;
-      RECT 289.7 234.6 294.3 270.8 ;
-      RECT 5.1 239.2 78.7 247.8 ;
-      RECT 78.7 239.2 202.9 252.4 ;
-      RECT 5.1 247.8 9.7 257 ;
-      RECT 9.7 247.8 68.9 257.6 ;
-      RECT 78.7 252.4 193.1 257.6 ;
-      RECT 202.9 257 220.7 265.83 ;
-      RECT 230.5 257 248.3 265.83 ;
-      RECT 9.7 257.6 193.1 265.83 ;
-      RECT 9.7 265.83 257.935 266.2 ;
-      RECT 9.7 266.2 27.5 270.8 ;
-      RECT 41.9 266.2 73.5 270.8 ;
-      RECT 87.9 266.2 257.935 268.85 ;
-      RECT 87.9 268.85 178.735 269.01 ;
-      RECT 178.735 268.85 178.935 274.08 ;
-      RECT 257.935 268.955 258.135 274.3 ;
-      RECT 87.9 269.01 170.1 270.8 ;
+      RECT 5.1 4.6 36.7 9.2 ;
+      RECT 46.5 4.6 50.5 9.2 ;
+      RECT 60.3 4.6 64.3 9.2 ;
+      RECT 74.1 4.6 174.7 9.2 ;
+      RECT 184.5 4.6 252.9 9.2 ;
+      RECT 262.7 4.6 281.1 31.6 ;
+      RECT 281.1 4.6 294.3 40.8 ;
+      RECT 5.1 9.2 262.7 31.6 ;
+      RECT 14.3 31.6 281.1 41.4 ;
+      RECT 281.1 40.8 289.7 82.8 ;
+      RECT 9.7 41.4 253.5 46 ;
+      RECT 253.5 41.4 281.1 69 ;
+      RECT 5.1 46 253.5 59.2 ;
+      RECT 289.7 55.2 294.3 73 ;
+      RECT 5.1 59.2 91.9 69 ;
+      RECT 101.7 59.2 243.7 69 ;
+      RECT 5.1 69 69.5 100.6 ;
+      RECT 69.5 69 281.1 105.2 ;
+      RECT 281.1 82.8 294.3 151.2 ;
+      RECT 5.1 100.6 59.7 110.4 ;
+      RECT 69.5 105.2 82.7 115 ;
+      RECT 92.5 105.2 258.1 115 ;
+      RECT 258.1 105.2 281.1 137.4 ;
+      RECT 5.1 110.4 69.5 115 ;
+      RECT 5.1 115 258.1 119 ;
+      RECT 5.1 119 248.3 128.8 ;
+      RECT 5.1 128.8 258.1 137.4 ;
+      RECT 9.7 137.4 271.3 147.2 ;
+      RECT 5.1 147.2 281.1 151.2 ;
+      RECT 5.1 151.2 133.3 156.295 ;
+      RECT 143.1 151.2 294.3 174.2 ;
+      RECT 2.86 156.295 133.3 156.495 ;
+      RECT 5.39 156.495 133.3 156.905 ;
+      RECT 5.8 156.905 133.3 157.315 ;
+      RECT 7.435 157.315 133.3 161 ;
+      RECT 7.435 161 143.1 165.6 ;
+      RECT 5.1 165.6 143.1 174.2 ;
+      RECT 5.1 174.2 179.3 178.8 ;
+      RECT 189.1 174.2 294.3 184 ;
+      RECT 5.1 178.8 41.3 186.81 ;
+      RECT 51.1 178.8 179.3 184 ;
+      RECT 51.1 184 294.3 187.815 ;
+      RECT 2.91 186.81 41.3 187.53 ;
+      RECT 5.39 187.53 41.3 187.815 ;
+      RECT 5.39 187.815 294.3 188.015 ;
+      RECT 5.8 188.015 294.3 188.425 ;
+      RECT 9.7 188.425 189.1 197.2 ;
+      RECT 189.1 188.425 230.5 203.44 ;
+      RECT 230.5 188.425 294.3 206.4 ;
+      RECT 9.7 197.2 137.9 197.8 ;
+      RECT 147.7 197.2 179.3 207 ;
+      RECT 5.1 197.8 137.9 207 ;
+      RECT 189.1 203.44 220.7 211.6 ;
+      RECT 230.5 206.4 289.7 220.8 ;
+      RECT 5.1 207 189.1 211.6 ;
+      RECT 5.1 211.6 184.5 220.2 ;
+      RECT 184.5 211.6 230.5 228.975 ;
+      RECT 5.1 220.2 156.3 226.47 ;
+      RECT 166.1 220.2 174.7 228.975 ;
+      RECT 230.5 220.8 290.3 270.8 ;
+      RECT 290.3 220.8 294.3 275.4 ;
+      RECT 3.93 226.47 156.3 227.67 ;
+      RECT 2.71 227.67 156.3 228.27 ;
+      RECT 2.86 228.27 156.3 228.975 ;
+      RECT 2.86 228.975 230.5 229.175 ;
+      RECT 4.08 229.175 230.5 229.585 ;
+      RECT 5.39 229.585 230.5 239.9 ;
+      RECT 5.39 239.9 13.7 243.8 ;
+      RECT 23.5 239.9 230.5 253 ;
+      RECT 5.1 243.8 13.7 253 ;
+      RECT 5.1 253 230.5 257 ;
+      RECT 9.7 257 230.5 266.8 ;
+      RECT 5.1 266.8 230.5 270.8 ;
+      RECT 14.3 270.8 124.1 275.4 ;
+      RECT 138.5 270.8 258.035 272.54 ;
+      RECT 258.035 270.8 266.545 272.645 ;
+      RECT 266.545 270.8 271.9 273.055 ;
+      RECT 271.9 270.8 280.5 275.4 ;
+      RECT 138.5 272.54 178.835 275.4 ;
+      RECT 178.835 272.54 179.035 277.77 ;
+      RECT 258.035 272.645 258.235 277.99 ;
     LAYER Metal4 ;
       RECT 199.225 0 200.255 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
-      RECT 199.025 1 200.455 5.1 ;
+      RECT 199.025 1 200.455 9.7 ;
       RECT 210.095 1 210.295 5.1 ;
       RECT 237.155 1 237.355 5.1 ;
-      RECT 4.6 5.1 293.8 9.1 ;
-      RECT 4.6 9.1 133.4 13.7 ;
-      RECT 133.4 9.1 183.4 18.9 ;
-      RECT 193.2 9.1 293.8 18.9 ;
-      RECT 4.6 13.7 123.6 23.5 ;
-      RECT 133.4 18.9 293.8 41.3 ;
-      RECT 4.6 23.5 133.4 114.9 ;
-      RECT 133.4 41.3 280.6 114.9 ;
-      RECT 280.6 41.3 289.2 115.5 ;
-      RECT 289.2 51.1 293.8 101.1 ;
-      RECT 4.6 114.9 270.8 124.7 ;
-      RECT 280.6 115.5 293.8 142.5 ;
-      RECT 4.6 124.7 280.6 142.5 ;
-      RECT 4.6 142.5 142.75 151.7 ;
-      RECT 151.8 142.5 293.8 225.3 ;
-      RECT 6.38 151.7 142.75 152.3 ;
-      RECT 6.38 152.3 77.415 187.07 ;
-      RECT 77.415 152.3 151.8 239.1 ;
-      RECT 2.65 187.07 77.415 187.27 ;
-      RECT 4.6 187.27 26.165 220.7 ;
-      RECT 26.165 187.27 77.415 229.9 ;
-      RECT 4.6 220.7 17.8 230.5 ;
-      RECT 151.8 225.3 289.2 239.1 ;
-      RECT 26.165 229.9 68.4 239.1 ;
-      RECT 4.6 230.5 26.165 239.1 ;
-      RECT 9.2 239.1 68.4 244.3 ;
-      RECT 77.415 239.1 174.2 244.3 ;
-      RECT 183.605 239.1 289.2 248.9 ;
-      RECT 9.2 244.3 174.2 247.895 ;
-      RECT 9.2 247.895 183.605 248.9 ;
-      RECT 4.6 248.9 183.605 266.075 ;
-      RECT 183.605 248.9 216.2 266.075 ;
-      RECT 216.2 248.9 293.8 266.7 ;
-      RECT 4.6 266.075 176.985 266.7 ;
-      RECT 176.985 266.075 178.735 268.8 ;
-      RECT 178.735 266.075 178.935 273.87 ;
-      RECT 178.935 266.075 206.4 271.3 ;
-      RECT 4.6 266.7 165 271.3 ;
-      RECT 216.2 266.7 271.4 269 ;
-      RECT 271.4 266.7 284.6 271.3 ;
-      RECT 216.2 269 261.6 271.3 ;
+      RECT 4.6 5.1 77.6 9.7 ;
+      RECT 87.4 5.1 199.025 9.7 ;
+      RECT 210.095 5.1 293.8 36.7 ;
+      RECT 4.6 9.7 210.095 36.7 ;
+      RECT 4.6 36.7 178.8 46.5 ;
+      RECT 188.6 36.7 289.2 46.5 ;
+      RECT 4.6 46.5 293.8 50.5 ;
+      RECT 4.6 50.5 275.4 59.7 ;
+      RECT 285.2 50.5 293.8 69.5 ;
+      RECT 9.2 59.7 275.4 60.3 ;
+      RECT 9.2 60.3 285.2 69.5 ;
+      RECT 4.6 69.5 293.8 137.9 ;
+      RECT 4.6 137.9 50 147.1 ;
+      RECT 59.8 137.9 293.8 147.7 ;
+      RECT 6.38 147.1 50 147.7 ;
+      RECT 6.38 147.7 87.4 183.9 ;
+      RECT 87.4 147.7 293.8 193.7 ;
+      RECT 6.38 183.9 77.6 187.07 ;
+      RECT 2.65 187.07 77.6 187.27 ;
+      RECT 4.6 187.27 77.6 193.7 ;
+      RECT 4.6 193.7 293.8 243.7 ;
+      RECT 4.6 243.7 50.965 253.5 ;
+      RECT 59.8 243.7 293.8 253.5 ;
+      RECT 4.6 253.5 280.6 271.3 ;
+      RECT 280.6 253.5 293.8 275.9 ;
+      RECT 4.6 271.3 73 275.9 ;
+      RECT 82.8 271.3 128.2 275.9 ;
+      RECT 138 271.3 267.84 272.69 ;
+      RECT 138 272.69 261.6 275.9 ;
+      RECT 178.835 275.9 179.035 277.56 ;
     LAYER Metal5 ;
       RECT 6.15 0 297.35 145.2 ;
       RECT 2.71 0.5 6.15 1.5 ;
@@ -342,139 +348,146 @@ MACRO egret_tile
       RECT 225.625 214.87 252.575 215.28 ;
       RECT 234.235 215.28 247.245 215.69 ;
       RECT 199.385 244.25 243.135 245.48 ;
-      RECT 184.745 245.48 252.415 246.71 ;
-      RECT 184.745 246.71 257.135 247.94 ;
-      RECT 1.15 247.94 85.865 248.14 ;
-      RECT 176.935 247.94 257.135 249.37 ;
-      RECT 0 248.14 85.865 249.17 ;
-      RECT 1.15 249.17 50.715 251.83 ;
-      RECT 50.715 249.17 86.685 252.86 ;
-      RECT 0 249.37 1.15 250.4 ;
-      RECT 176.935 249.37 178.985 253.06 ;
-      RECT 196.41 249.37 257.135 250.4 ;
-      RECT 196.41 250.4 266.15 250.6 ;
+      RECT 176.055 245.48 265.825 247.94 ;
+      RECT 176.055 247.94 296.35 248.14 ;
+      RECT 176.055 248.14 258.995 249.17 ;
+      RECT 1.15 249.17 85.865 249.37 ;
+      RECT 169.02 249.17 258.995 249.37 ;
+      RECT 0 249.37 85.865 250.4 ;
+      RECT 169.02 249.37 247.33 251.83 ;
+      RECT 1.15 250.4 86.685 251.83 ;
       RECT 0 250.6 1.15 251.63 ;
-      RECT 201.075 250.6 266.15 251.63 ;
-      RECT 86.685 251.63 167.865 252.86 ;
-      RECT 201.075 251.63 296.35 251.83 ;
-      RECT 203.24 251.83 253.805 253.06 ;
-      RECT 50.715 252.86 176.935 253.06 ;
-      RECT 207.995 253.06 253.805 261.47 ;
-      RECT 140.095 261.47 267.79 261.67 ;
+      RECT 0 251.83 86.685 252.86 ;
+      RECT 169.02 251.83 179.085 253.06 ;
+      RECT 194.55 251.83 247.33 253.06 ;
+      RECT 1.15 252.86 169.02 253.06 ;
+      RECT 50.715 253.06 179.085 254.29 ;
+      RECT 196.545 253.06 247.33 254.29 ;
+      RECT 201.38 254.29 206.01 255.52 ;
+      RECT 206.01 254.29 247.33 257.78 ;
+      RECT 203.58 255.52 206.01 256.75 ;
+      RECT 206.01 257.78 249.76 259.01 ;
+      RECT 206.01 259.01 251.96 260.24 ;
+      RECT 206.01 260.24 253.955 261.47 ;
+      RECT 206.01 261.47 268.225 261.67 ;
+      RECT 206.01 261.67 267.89 265.16 ;
+      RECT 140.095 265.16 267.89 265.36 ;
     LAYER TopMetal1 ;
       RECT 6.76 0.61 296.74 144.59 ;
       RECT 141.65 144.59 143.65 147.15 ;
       RECT 156.08 189.42 191.78 225.12 ;
       RECT 191.78 206.27 194.48 208.27 ;
     LAYER TopMetal2 ;
-      RECT 14 1 37 14 ;
-      RECT 53 1 141 11 ;
-      RECT 170 1 284 11 ;
-      RECT 53 11 128 24 ;
-      RECT 170 11 271 24 ;
-      RECT 1 14 53 24 ;
-      RECT 144 14 170 24 ;
-      RECT 1 24 24 40 ;
-      RECT 40 24 128 40 ;
-      RECT 144 24 235 37 ;
-      RECT 235 24 258 40 ;
-      RECT 274 27 284 66 ;
-      RECT 144 37 196 50 ;
-      RECT 196 37 219 53 ;
-      RECT 1 40 144 50 ;
-      RECT 235 40 274 50 ;
-      RECT 14 50 89 66 ;
-      RECT 105 50 128 63 ;
-      RECT 157 50 180 63 ;
-      RECT 235 50 258 63 ;
-      RECT 196 53 235 63 ;
-      RECT 118 63 128 79 ;
-      RECT 170 63 180 92 ;
-      RECT 196 63 235 76 ;
-      RECT 235 63 245 79 ;
-      RECT 14 66 102 76 ;
-      RECT 128 66 154 79 ;
-      RECT 261 66 284 79 ;
-      RECT 14 76 76 79 ;
-      RECT 196 76 219 92 ;
-      RECT 1 79 66 89 ;
-      RECT 66 79 76 92 ;
-      RECT 105 79 170 92 ;
-      RECT 235 79 284 89 ;
-      RECT 1 89 11 105 ;
-      RECT 27 89 50 105 ;
-      RECT 248 89 284 102 ;
-      RECT 66 92 118 102 ;
-      RECT 118 92 232 105 ;
-      RECT 79 102 102 118 ;
-      RECT 248 102 271 118 ;
-      RECT 1 105 53 115 ;
-      RECT 53 105 63 118 ;
-      RECT 118 105 209 115 ;
-      RECT 209 105 248 128 ;
-      RECT 1 115 37 131 ;
-      RECT 118 115 167 131 ;
-      RECT 183 115 193 144 ;
-      RECT 53 118 79 128 ;
-      RECT 79 118 118 131 ;
-      RECT 248 118 284 144 ;
+      RECT 1 1 92 11 ;
+      RECT 92 1 102 14 ;
+      RECT 118 1 193 11 ;
+      RECT 209 1 219 14 ;
+      RECT 235 1 284 11 ;
+      RECT 1 11 14 24 ;
+      RECT 14 11 50 27 ;
+      RECT 118 11 154 27 ;
+      RECT 170 11 180 27 ;
+      RECT 248 11 284 24 ;
+      RECT 92 14 118 27 ;
+      RECT 196 14 222 24 ;
+      RECT 222 14 232 40 ;
+      RECT 196 24 206 40 ;
+      RECT 274 24 284 76 ;
+      RECT 14 27 63 37 ;
+      RECT 79 27 196 37 ;
+      RECT 232 27 245 40 ;
+      RECT 14 37 24 53 ;
+      RECT 40 37 63 66 ;
+      RECT 92 37 196 40 ;
+      RECT 1 40 14 53 ;
+      RECT 63 40 76 66 ;
+      RECT 92 40 274 50 ;
+      RECT 92 50 193 63 ;
+      RECT 209 50 274 76 ;
+      RECT 1 53 40 63 ;
+      RECT 1 63 24 79 ;
+      RECT 92 63 180 66 ;
+      RECT 40 66 170 76 ;
+      RECT 170 66 180 79 ;
+      RECT 40 76 89 92 ;
+      RECT 105 76 128 92 ;
+      RECT 144 76 154 92 ;
+      RECT 209 76 219 92 ;
+      RECT 235 76 248 102 ;
+      RECT 248 76 284 118 ;
+      RECT 1 79 14 89 ;
+      RECT 14 79 40 92 ;
+      RECT 170 79 209 92 ;
+      RECT 14 92 235 102 ;
+      RECT 27 102 53 115 ;
+      RECT 53 102 89 118 ;
+      RECT 105 102 180 118 ;
+      RECT 196 102 209 141 ;
+      RECT 209 102 219 131 ;
+      RECT 219 102 232 115 ;
+      RECT 1 105 11 118 ;
+      RECT 27 115 37 131 ;
+      RECT 1 118 27 131 ;
+      RECT 53 118 196 128 ;
+      RECT 235 118 284 128 ;
       RECT 53 128 63 144 ;
-      RECT 222 128 232 141 ;
+      RECT 79 128 196 141 ;
+      RECT 248 128 271 144 ;
       RECT 1 131 53 144 ;
-      RECT 79 131 183 141 ;
-      RECT 193 131 206 144 ;
-      RECT 79 141 115 157 ;
-      RECT 131 141 154 157 ;
-      RECT 1 144 40 154 ;
-      RECT 40 144 79 157 ;
-      RECT 183 144 219 157 ;
-      RECT 235 144 274 180 ;
-      RECT 274 144 284 196 ;
-      RECT 1 154 24 170 ;
-      RECT 40 157 235 167 ;
-      RECT 40 167 50 183 ;
-      RECT 66 167 105 180 ;
-      RECT 105 167 115 183 ;
-      RECT 131 167 235 180 ;
-      RECT 1 170 14 180 ;
-      RECT 14 170 40 183 ;
-      RECT 66 180 89 193 ;
+      RECT 209 131 232 144 ;
+      RECT 79 141 102 157 ;
+      RECT 118 141 128 157 ;
+      RECT 144 141 167 157 ;
+      RECT 183 141 193 157 ;
+      RECT 1 144 27 154 ;
+      RECT 27 144 79 157 ;
+      RECT 209 144 248 154 ;
+      RECT 248 144 284 167 ;
+      RECT 1 154 11 170 ;
+      RECT 222 154 232 170 ;
+      RECT 27 157 206 170 ;
+      RECT 261 167 284 193 ;
+      RECT 1 170 209 180 ;
+      RECT 209 170 245 183 ;
+      RECT 1 180 27 193 ;
+      RECT 27 180 37 196 ;
+      RECT 66 180 115 196 ;
       RECT 131 180 193 196 ;
-      RECT 209 180 232 193 ;
-      RECT 248 180 258 196 ;
-      RECT 14 183 66 193 ;
-      RECT 105 183 131 193 ;
-      RECT 14 193 24 206 ;
-      RECT 40 193 76 209 ;
-      RECT 105 193 115 235 ;
-      RECT 222 193 232 209 ;
-      RECT 1 196 14 206 ;
-      RECT 92 196 105 219 ;
-      RECT 131 196 206 206 ;
-      RECT 248 196 284 206 ;
-      RECT 144 206 206 209 ;
-      RECT 261 206 271 222 ;
-      RECT 27 209 76 222 ;
-      RECT 115 209 128 222 ;
-      RECT 144 209 245 219 ;
-      RECT 157 219 245 222 ;
-      RECT 1 222 53 245 ;
-      RECT 53 222 89 248 ;
-      RECT 115 222 141 235 ;
-      RECT 157 222 284 232 ;
-      RECT 157 232 180 248 ;
-      RECT 196 232 284 245 ;
-      RECT 105 235 157 248 ;
+      RECT 209 183 261 193 ;
+      RECT 209 193 258 209 ;
+      RECT 274 193 284 245 ;
+      RECT 27 196 196 206 ;
+      RECT 196 196 209 209 ;
+      RECT 27 206 102 209 ;
+      RECT 118 206 131 219 ;
+      RECT 131 206 180 222 ;
+      RECT 14 209 102 219 ;
+      RECT 196 209 261 222 ;
+      RECT 261 209 274 245 ;
+      RECT 14 219 37 235 ;
+      RECT 53 219 79 232 ;
+      RECT 79 219 102 235 ;
+      RECT 1 222 14 235 ;
+      RECT 102 222 115 235 ;
+      RECT 131 222 261 232 ;
+      RECT 53 232 63 248 ;
+      RECT 131 232 219 245 ;
+      RECT 235 232 245 248 ;
+      RECT 1 235 53 245 ;
+      RECT 79 235 131 245 ;
       RECT 1 245 37 261 ;
-      RECT 196 245 222 258 ;
-      RECT 222 245 232 261 ;
-      RECT 248 245 271 261 ;
-      RECT 271 245 284 258 ;
-      RECT 53 248 180 258 ;
-      RECT 66 258 180 271 ;
-      RECT 196 258 206 271 ;
-      RECT 1 261 50 271 ;
-      RECT 222 261 271 271 ;
+      RECT 79 245 115 258 ;
+      RECT 131 245 206 258 ;
+      RECT 261 245 271 261 ;
+      RECT 53 248 79 258 ;
+      RECT 222 248 261 261 ;
+      RECT 53 258 102 271 ;
+      RECT 131 258 141 271 ;
+      RECT 157 258 167 271 ;
+      RECT 183 258 193 271 ;
+      RECT 1 261 53 271 ;
+      RECT 118 261 131 271 ;
+      RECT 209 261 284 271 ;
   END
 END egret_tile
 

@@ -163,7 +163,7 @@ SIZES = {
     # multiplexer. L 0.3 for both: the buffers' leakage at ff 1.32 V 85 C, 5.0 nA each at
     # worst (gate current of the first, off current of the second), keeps the line + mux row
     # under 500 nA (0.4/1.0 um at L 0.13 for the second: 8.8 nA each, 537 nA in all)
-    "tapbuf": dict(wn_a=0.4, wp_a=1.0, l_a=0.3, wn_b=0.3, wp_b=0.75, l_b=0.3),
+    "tapbuf": dict(wn_a=0.4, wp_a=1.0, l_a=0.3, wn_b=0.3, wp_b=0.75, l_b=0.2),
 }
 
 SYM_INV = Sym("egret_tm_inv", [("a", "in"), ("y", "out")] + PWR, 80)

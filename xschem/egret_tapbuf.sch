@@ -31,7 +31,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 180 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MBP
-l=0.3u
+l=0.2u
 w=0.75u
 ng=1
 m=1
@@ -43,7 +43,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=ab}
 C {lab_pin.sym} 320 -30 2 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 2 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MBN
-l=0.3u
+l=0.2u
 w=0.3u
 ng=1
 m=1

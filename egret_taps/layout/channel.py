@@ -84,6 +84,8 @@ def assign(pins, x_min: int, x_max: int, edges=None, track_pitch: int | None = N
             continue                   # a single pin: nothing to join
         short = min_len.get(net, 0) - (hi - lo)
         if short > 0:
+            g2 = 2 * P._g()                   # both ends stay on the grid
+            short += (-short) % g2
             lo, hi = lo - short // 2, hi + short - short // 2
             if lo < x_min:
                 lo, hi = x_min, hi + (x_min - lo)

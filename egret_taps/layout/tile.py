@@ -58,7 +58,7 @@ EDGE = {"ref": "left", "cal": "left", "start": "left", "done": "left", "out": "r
 MARGIN = 2.0
 TRACK_PITCHES = 3       # channel B's trunks 3 channel pitches apart (less coupling between taps)
 RAIL_BUS = 2.0          # um: the line's supply buses to the DLL's straps
-TAP_TRUNK = 0.6         # each tap trunk at least this fraction of the longest (more equal loads)
+TAP_TRUNK = 1.0         # each tap trunk as long as the longest: equal routes on the tap buffers (equal delays)
 
 
 def _line_x(lsk, mux_pins, dll_pins) -> int:

@@ -140,14 +140,17 @@ per corner; in the flow, not in `make test`.
 **The linear detector** (before this stop): settled +204 / +328 / +137 ps off (typical /
 slow-cold / fast-hot), see "Why bang-bang" above.
 
-**The bang-bang detector, the buffered line and the replica** (run of 2026-12-16, hold
-capacitor of 7 units; `build/dll/pex_dll_lock_*.json`):
+**The bang-bang detector, the buffered line and the replica** (run of 2026-12-16, the
+committed design; `build/dll/pex_dll_lock_*.json`):
 
 | corner | locked | lock time | vctrl | total error in the last comparisons |
 |---|---|---|---|---|
-| typical | yes | 0.335 us | 0.682 V | +12 .. +36 ps, walking down at 3 ps per comparison (fine steps) when the run stopped |
-| fast_hot | yes | 0.223 us | 0.989 V | dithering between +4 and +22 ps |
-| slow_cold | **no** | > 1 us | 0.265 V at 1 us | the coarse pump stops 0.34 ns short of lock |
+| typical | yes | 0.335 us | 0.681 V | +28 .. +16 ps, walking down at 3 ps per comparison (fine steps) when the run stopped |
+| fast_hot | yes | 0.351 us | 0.990 V | +33 .. +8 ps, walking down at 4 ps per comparison |
+| slow_cold | **no** | > 1 us | 0.251 V at 1 us | the coarse pump stops 0.34 ns short of lock |
+
+(An earlier run with 7 hold units and the replica on vctrl: typical 0.335 us, fast-hot
+0.223 us dithering between +4 and +22 ps.)
 
 At typical and fast-hot the loop settles inside the window: the remaining offset is the
 target path's, the replica's buffered edge 14-20 ps later than the multiplexer's tap0 + 2.0 ns

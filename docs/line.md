@@ -30,9 +30,17 @@ the multiplexer: extracted in the tile (`pex.tile_wiring`), the channel routing 
 multiplexer's own input wiring added 6.5-9.7 fF per tap, the line at Vctrl = 0 came to
 2.007 ns at slow-cold (it could no longer be locked to 2.0 ns) and tap16's run to the DLL
 (13 fF more) made the last step 0.92 LSB long. The buffers' second inverter (0.3/0.75 µm,
-L 0.3) drives the route; L 0.3 for both keeps their leakage (5.0 nA each at ff 1.32 V 85 °C,
-worst state: the first one's gate current, the second's off current) inside the leakage row
-(0.4/1.0 µm at L 0.13 for the second: 537 nA in all).
+L 0.2) drives the route. Their leakage (5.4 nA each at ff 1.32 V 85 °C, worst state: the
+first one's gate current, the second's off current) keeps the leakage row inside its limit
+(0.4/1.0 µm at L 0.13 for the second: 537 nA in all); L 0.2 for the second, not 0.3, has
+less gate current and 1.5x the drive: the routes' spread (8.4-11.6 fF in the tile, each tap
+trunk as long as the longest) then moves the buffers' delays by less than ±9 ps.
+
+Post-layout, in the tile (`pex_line` in the flow: the extracted line, each buffered tap
+loaded by its route as extracted): locks at Vctrl 0.682 / 0.378 / 0.990 V, tap steps
+112-134 / 108-137 / 116-133 ps, systematic DNL 0.10 / 0.13 / 0.08 LSB, INL 0.13 / 0.17 /
+0.10 LSB (typical / slow-cold / fast-hot; with the second inverter at L 0.3 and the trunks
+padded to 0.6 of the longest: DNL 0.18 / 0.22 / 0.15 LSB).
 
 In the tile, each buffered tap carries:
 
@@ -234,8 +242,8 @@ an extra rising edge and an 89 ps pulse, and m_order2 = −166 ps.
 
 | row | value | limit | margin | of which line / mux | driver (beside) |
 |---|---|---|---|---|---|
-| leak_line_tt27 (tt 1.2 V 27 °C) | 10.79 nA | ≤ 20 nA | +9.2 nA | 7.69 / 3.19 nA | 9.4e4 nA (see below) |
-| leak_line_ff85 (ff 1.32 V 85 °C) | 478 nA | ≤ 500 nA | +21.7 nA | 281 / 238 nA | 524 nA |
+| leak_line_tt27 (tt 1.2 V 27 °C) | 10.43 nA | ≤ 20 nA | +9.6 nA | 7.32 / 3.19 nA | 8.5 nA |
+| leak_line_ff85 (ff 1.32 V 85 °C) | 481 nA | ≤ 500 nA | +19.3 nA | 283 / 238 nA | 520 nA |
 
 (Run of 2026-12-16, line with its tap buffers: they add ~120 nA at fast-hot, 7 nA each. The
 row's margin at fast-hot is 4 %.)

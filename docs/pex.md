@@ -214,10 +214,13 @@ for the post-layout benches of the line (`pex_line`, in the flow) and of the DLL
 
 | net | tile total | in the block's own extraction | tile routing |
 |---|---|---|---|
-| tap0 … tap15 (buffered taps) | 7.0 – 10.3 fF | 0.53 fF | 6.5 – 9.7 fF |
-| tap16 (also the end-of-line buffer's input) | 11.7 fF | 0.55 fF | 11.1 fF |
-| t16b (end-of-line buffer to the DLL's detector) | 23.5 fF | 11.5 fF (DLL) | 12.0 fF |
-| lin | 6.3 fF | 3.9 fF (line in + DLL lin) | 2.5 fF |
+| tap0 … tap15 (buffered taps; each trunk as long as the longest) | 8.9 – 12.1 fF | 0.53 fF | 8.4 – 11.6 fF |
+| tap16 (also the end-of-line buffer's input) | 11.5 fF | 0.55 fF | 11.0 fF |
+| t16b (end-of-line buffer to the DLL's detector) | 23.8 fF | 11.5 fF (DLL) | 12.3 fF |
+| lin | 6.7 fF | 3.9 fF (line in + DLL lin) | 2.9 fF |
+
+(With the trunks padded to 0.6 of the longest: 6.5 – 9.7 fF on tap0 … tap15; the full
+padding costs ~1.5 fF per tap on the buffers and halves the buffers' delay spread.)
 
 Before the tap buffers the same routing hung on the elements' outputs: with it the line at
 Vctrl = 0 came to 2.007 ns at slow-cold (`line_taps` with `with_tile_wiring`: the lock loop
