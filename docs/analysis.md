@@ -127,7 +127,10 @@ loop settles in ~1/G periods). Hold droop over 1 ms:
     droop  = 16 (dt/dVc) dV / LSB
 
 i.e. the change of the **total line delay** (the TDC's full scale) in LSB, which is the
-error a code at the end of the line sees. The gate current of MCTL (pMOS, S = D = B = VDD,
+error a code at the end of the line sees. (This is the milestone-1 model of a proportional
+loop. The DLL as built since the post-layout rework is bang-bang: a fixed fine step
+I_fine x 2 ns per comparison in the arbiter's direction, a proportional coarse pump beyond
+T_C; `hand.lock_time` and `hand.dither_step` model that loop, docs/dll.md.) The gate current of MCTL (pMOS, S = D = B = VDD,
 gate at V_lock) is measured against V_G; it grows ~10x from the lock point at typical to
 the one at 85 C fast.
 
