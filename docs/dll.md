@@ -145,17 +145,18 @@ committed design; `build/dll/pex_dll_lock_*.json`):
 
 | corner | locked | lock time | vctrl | total error in the last comparisons |
 |---|---|---|---|---|
-| typical | yes | 0.335 us | 0.681 V | +28 .. +16 ps, walking down at 3 ps per comparison (fine steps) when the run stopped |
-| fast_hot | yes | 0.351 us | 0.990 V | +33 .. +8 ps, walking down at 4 ps per comparison |
-| slow_cold | **no** | > 1 us | 0.251 V at 1 us | the coarse pump stops 0.34 ns short of lock |
+| typical | yes | 0.319 us | 0.681 V | dithering between -17 and -6 ps (mean -11.2 ps) |
+| fast_hot | yes | 0.239 us | 0.989 V | dithering between -7 and +6 ps (mean -1.2 ps) |
+| slow_cold | **no** | > 1 us | 0.293 V at 1 us | the coarse pump stops ~0.34 ns short of lock |
 
-(An earlier run with 7 hold units and the replica on vctrl: typical 0.335 us, fast-hot
-0.223 us dithering between +4 and +22 ps.)
+(Earlier runs of this stop: with 7 hold units and the replica on vctrl, typical 0.335 us,
+fast-hot 0.223 us dithering between +4 and +22 ps; with the tap buffers' second inverter at
+L 0.3 and shorter tap trunks, typical 0.335 us, fast-hot 0.351 us.)
 
-At typical and fast-hot the loop settles inside the window: the remaining offset is the
-target path's, the replica's buffered edge 14-20 ps later than the multiplexer's tap0 + 2.0 ns
-(its route in the DLL against tap0's route in the tile), and the arbiter's balance within a
-few ps.  **At slow-cold the lock row fails after extraction**, by acquisition time, not by
+At typical and fast-hot the loop settles inside the window, within ~12 ps of zero: the
+remaining offset is the target path's (the replica's buffered edge against the
+multiplexer's tap0 + 2.0 ns: its route in the DLL against tap0's route in the tile) and the
+arbiter's balance.  **At slow-cold the lock row fails after extraction**, by acquisition time, not by
 accuracy: laid out, the coarse pump's pulse is lost in its drivers below ~0.34 ns of error,
 where the tuning curve gives only 1-2.5 ps per mV, and the medium and fine steps (1.5 mV per
 comparison there) walk ~1.3 ps per comparison.
