@@ -69,18 +69,40 @@ def sim_env() -> dict:
 
 
 # ---------------------------------------------------------------------------
-# Corners
+# Corners: the conditions, section pairs and PVT sets live in spec/egret_taps.yaml
 # ---------------------------------------------------------------------------
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-# Resistor and capacitor corners follow the MOS corner: the slow MOS corner gets the
-# worst-case-speed R and C (high R, high C), the fast one the best case.
-_RES_OF = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
-_CAP_OF = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ", "fs": "cap_typ"}
+SPEC_FILE = REPO / "spec" / "egret_taps.yaml"
+
+
+@functools.lru_cache(maxsize=None)
+def spec_data() -> dict:
+    """The spec file as data (this layer reads only its conditions, sections and corners;
+    egret_taps.spec reads the rows)."""
+    import yaml
+    if not SPEC_FILE.exists():
+        raise FileNotFoundError(f"specification missing: {SPEC_FILE}")
+    return yaml.safe_load(SPEC_FILE.read_text())
+
+
+def _conditions() -> dict:
+    return spec_data()["default_conditions"]
+
+
+PROCESSES: tuple[str, ...] = tuple(_conditions()["corner"]["enumerate"])
+
+
+def sections(process: str) -> dict[str, str]:
+    """{'mos': 'mos_tt', 'res': 'res_typ', 'cap': 'cap_typ'}: the cornerMOSlv / cornerRES /
+    cornerCAP sections the spec pairs with a process corner."""
+    table = spec_data()["corner_sections"]
+    if process not in table:
+        raise ValueError(f"unknown process corner {process!r}; one of {sorted(table)}")
+    return dict(table[process])
 
 
 @dataclass(frozen=True)
 class Corner:
-    """One PVT point. `name` is what reports print."""
+    """One PVT point. `name` is what reports print; `id` names the point itself."""
 
     process: str = "tt"
     vdd: float = 1.2
@@ -91,18 +113,26 @@ class Corner:
         if self.process not in PROCESSES:
             raise ValueError(f"unknown process corner {self.process!r}; one of {PROCESSES}")
         if not self.name:
-            object.__setattr__(self, "name", f"{self.process}_{self.vdd:.2f}V_{self.temp:g}C")
+            object.__setattr__(self, "name", self.id)
+
+    @property
+    def id(self) -> str:
+        return corner_id(self.process, self.vdd, self.temp)
 
     def lib_lines(self, mismatch: bool = False, stat: bool = False) -> str:
         """`.lib` lines loading this corner's sections of cornerMOSlv, cornerRES, cornerCAP."""
         return lib_lines(self.process, mismatch=mismatch, stat=stat)
 
 
+def corner_id(process: str, vdd: float, temp: float) -> str:
+    return f"{process}_{vdd:.2f}V_{temp:g}C"
+
+
 def lib_lines(process: str, mismatch: bool = False, stat: bool = False) -> str:
     if mismatch and stat:
         raise ValueError("mismatch and stat are exclusive sections")
-    mos = f"mos_{process}"
-    res, cap = _RES_OF[process], _CAP_OF[process]
+    sec = sections(process)
+    mos, res, cap = sec["mos"], sec["res"], sec["cap"]
     if mismatch:
         mos += "_mismatch"
         res += "_mismatch"
@@ -127,26 +157,52 @@ def corner_sections(libname: str) -> frozenset:
 
 
 def check_sections():
-    for lib, names in (("cornerMOSlv.lib", [f"mos_{p}" for p in PROCESSES]),
-                       ("cornerRES.lib", set(_RES_OF.values())),
-                       ("cornerCAP.lib", set(_CAP_OF.values()))):
-        missing = set(names) - corner_sections(lib)
+    table = spec_data()["corner_sections"]
+    for lib, kind in (("cornerMOSlv.lib", "mos"), ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
+        missing = {s[kind] for s in table.values()} - corner_sections(lib)
         if missing:
             raise KitMissing(f"{lib} lacks sections {sorted(missing)}")
 
 
-TYPICAL = Corner("tt", 1.2, 27.0, "typical")
-SLOW_COLD = Corner("ss", 1.08, -40.0, "slow_cold")
-FAST_HOT = Corner("ff", 1.32, 85.0, "fast_hot")
-# leakage rows of the table are defined at these two points
+def _level(quantity: str, v) -> float:
+    """A supply or temperature given as 'minimum' / 'typical' / 'maximum' of the conditions."""
+    cond = _conditions()[quantity]
+    return float(cond[v]) if isinstance(v, str) else float(v)
+
+
+def _named_corners() -> dict[str, Corner]:
+    return {name: Corner(c["process"], _level("vdd", c["vdd"]), _level("temperature", c["temperature"]), name)
+            for name, c in spec_data()["corners"].items()}
+
+
+NAMED_CORNERS: dict[str, Corner] = _named_corners()
+TYPICAL = NAMED_CORNERS["typical"]
+SLOW_COLD = NAMED_CORNERS["slow_cold"]
+FAST_HOT = NAMED_CORNERS["fast_hot"]
+# the leakage row at 27 C typical is the typical corner; ff 1.2 V 85 C is a device-
+# characterisation point (egret_taps.analysis.devices), not a spec corner
 TT_27 = TYPICAL
 FF_85 = Corner("ff", 1.2, 85.0, "ff_85C")
+LAYOUT = "layout"      # the corner name of layout rows (measured on the drawn cell, no PVT)
 
-PVT_SETS: dict[str, tuple[Corner, ...]] = {
-    "typical": (TYPICAL,),
-    "short": (TYPICAL, SLOW_COLD, FAST_HOT),
-    "signoff": tuple(Corner(p, v, t) for p in PROCESSES for v in (1.08, 1.2, 1.32) for t in (-40.0, 27.0, 85.0)),
-}
+
+def _pvt_set(spec_entry) -> tuple[Corner, ...]:
+    if isinstance(spec_entry, list):
+        return tuple(NAMED_CORNERS[n] for n in spec_entry)
+    procs = PROCESSES if spec_entry["process"] == "all" else tuple(spec_entry["process"])
+    out = []
+    for p in procs:
+        for v in spec_entry["vdd"]:
+            for t in spec_entry["temperature"]:
+                c = Corner(p, _level("vdd", v), _level("temperature", t))
+                # a point that is also a named corner carries its name
+                named = [n for n in NAMED_CORNERS.values() if n.id == c.id]
+                out.append(named[0] if named else c)
+    return tuple(out)
+
+
+PVT_SETS: dict[str, tuple[Corner, ...]] = {name: _pvt_set(e) for name, e in spec_data()["pvt_sets"].items()
+                                           if e != [LAYOUT]}
 
 
 def pvt_set(name: str) -> tuple[Corner, ...]:
@@ -154,6 +210,17 @@ def pvt_set(name: str) -> tuple[Corner, ...]:
         return PVT_SETS[name]
     except KeyError:
         raise ValueError(f"unknown PVT set {name!r}; one of {sorted(PVT_SETS)}") from None
+
+
+def corner_by_name(name: str) -> Corner:
+    """The Corner a report's corner name stands for: a named corner or a PVT id
+    ('ss_1.08V_-40C'); anything else is an error naming it."""
+    if name in NAMED_CORNERS:
+        return NAMED_CORNERS[name]
+    m = re.fullmatch(r"([a-z]{2})_([0-9.]+)V_(-?[0-9.]+)C", name)
+    if not m:
+        raise ValueError(f"unknown corner {name!r}: a named corner {sorted(NAMED_CORNERS)} or an id like tt_1.20V_27C")
+    return Corner(m.group(1), float(m.group(2)), float(m.group(3)))
 
 
 # ---------------------------------------------------------------------------
