@@ -49,10 +49,19 @@ clean: ## remove build/ (generated files only)
 distclean: clean ## remove build/ and .venv
 	rm -rf $(VENV)
 
+unmet: $(STAMP) ## print spec/unmet.yaml: every figure not met, row not measured, item of the brief not built
+	$(PY) -m egret_taps.unmet
+
+UNMET ?= spec/unmet.yaml
+VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: $(STAMP) ## tag v$(VERSION); refused while $(UNMET) holds an entry not shown out of reach (3 attempts)
+	$(PY) -m egret_taps.unmet --release --list $(UNMET)
+	git tag -a v$(VERSION) -m "egret-taps $(VERSION)"
+
 help: ## this list
 	@grep -E '^[a-zA-Z_-]+:.*?## ' $(MAKEFILE_LIST) | awk -F':.*?## ' '{printf "  make %-10s %s\n", $$1, $$2}'
 
-.PHONY: venv tile quick test signoff analysis clean distclean help
+.PHONY: venv tile quick test signoff analysis clean distclean help unmet release
 
 pareto: $(STAMP) ## energy-delay sizing descent of the element (milestone-1 record; ~15 min on 8 cores)
 	$(PY) -m egret_taps.analysis.pareto

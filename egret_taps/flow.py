@@ -4,7 +4,9 @@ Runs every bench module found in egret_taps/benches/ (a module is a bench when i
 defines `figures(corners, quick=False) -> list[spec.Figure]`), prints one table per bench
 (figure | corner | value | project limit | brief limit | margin | pass) and writes the
 figures as JSON under build/figures/. Exit status 1 if any figure fails its project limit.
-New benches join by being added to the package; nothing here lists them.
+New benches join by being added to the package; nothing here lists them. `--set signoff`
+(make signoff) also writes the sign-off report (docs/signoff_report.yaml: every figure of the
+run with the commit it ran on), from which spec/unmet.yaml judges what CI does not measure.
 """
 from __future__ import annotations
 
@@ -14,7 +16,7 @@ import pkgutil
 import sys
 import time
 
-from . import pdk, spec
+from . import pdk, spec, unmet
 
 
 def bench_modules():
@@ -38,7 +40,7 @@ def main(argv=None) -> int:
     corners = pdk.pvt_set(args.set)
     rows = spec.load()
     only = {s for s in args.only.split(",") if s}
-    failed = []
+    failed, every = [], []
     t0 = time.time()
     print("== specification (spec/egret_taps.yaml; brief beside project)")
     print(spec.rows_table(rows))
@@ -54,8 +56,11 @@ def main(argv=None) -> int:
             continue
         print(spec.table(figs, rows))
         spec.write_json(f"{name}_{args.set}", figs, rows)
+        every += figs
         failed += [f for f in figs if not f.judged(rows)["passed"]]
         print(f"   ({time.time() - t1:.0f} s)")
+    if args.set == "signoff" and not only and not args.quick:
+        print(f"sign-off report: {unmet.write_signoff_report(every, rows)}")
     print(f"\n{'ALL PASS' if not failed else f'{len(failed)} FIGURE(S) FAIL'}  ({time.time() - t0:.0f} s)")
     return 1 if failed else 0
 

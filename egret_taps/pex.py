@@ -1416,14 +1416,15 @@ def study(line: bool = False) -> dict:
         variants[f"devices + C of `{net}` only"] = _only_caps_on(lumped, net)
     c = [pdk.TYPICAL]
     rows = {}
-    print("\n| netlist | rising delay at Vctrl=0 [ps] | at VDD [ps] | falling [ps] | energy/edge [fJ] |\n|---|---|---|---|---|")
+    print("\n| netlist | rising delay at Vctrl=0 [ps] | at VDD [ps] | falling [ps] | energy rising / falling edge [fJ] |"
+          "\n|---|---|---|---|---|")
     for i, (k, sub) in enumerate(variants.items()):
         cur = PE.run_delay(c, True, sub, group=f"pex_study_d{i}")["typical"]["summary"]
         en = PE.run_energy(c, sub, group=f"pex_study_e{i}")["typical"]
         rows[k] = dict(rise0_ps=cur["rise_at_0_ps"], rise_vdd_ps=cur["rise_at_vdd_ps"], fall_ps=cur["fall_mean_ps"],
-                       energy_fj=en["energy_edge_fj"])
+                       energy_rise_fj=en["rise_worst_fj"], energy_fall_fj=en["fall_worst_fj"])
         print(f"| {k} | {cur['rise_at_0_ps']:.1f} | {cur['rise_at_vdd_ps']:.1f} | {cur['fall_mean_ps']:.1f} | "
-              f"{en['energy_edge_fj']:.2f} |")
+              f"{en['rise_worst_fj']:.2f} / {en['fall_worst_fj']:.2f} |")
     out["variants"] = rows
     if line:
         from egret_taps.benches import line_taps, pex_line

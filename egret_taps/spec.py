@@ -181,6 +181,12 @@ def load(path: Path = SPEC_FILE) -> dict[str, Row]:
     return {key: _row(key, p) for key, p in data["parameters"].items()}
 
 
+def judged_at(key: str, corner: "pdk.Corner | str", stage: str | None = None) -> bool:
+    """Whether row `key` is judged at this corner (any stage, or the one given)."""
+    name = corner if isinstance(corner, str) else corner.name
+    return corner_key(name) in load()[key].corners(stage=stage)
+
+
 def control_range(vdd: float) -> tuple[float, float]:
     """(lowest, highest) control voltage of the element at supply `vdd` (the spec's
     default_conditions.control_range, in fractions of VDD)."""

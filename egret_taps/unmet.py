@@ -392,13 +392,15 @@ def dump_list(entries: list[dict], old: list[dict] | None = None, path: Path = U
         for extra in ("note", "attempts"):
             if extra in o:
                 e[extra] = o[extra]
-        att = e.pop("attempts", None)
-        out.append("  - " + yaml.safe_dump(e, default_flow_style=True, width=10_000, sort_keys=False).strip())
-        if att:
+        if "attempts" in e:           # block style: the entry's fields, then its attempts one per line
+            att = e.pop("attempts")
+            block = yaml.safe_dump([e], default_flow_style=False, width=10_000, sort_keys=False)
+            out += ["  " + ln for ln in block.splitlines()]
             out.append("    attempts:")
-            for a in att:
-                out.append("      - " + yaml.safe_dump(a, default_flow_style=True, width=10_000,
-                                                       sort_keys=False).strip())
+            out += ["      - " + yaml.safe_dump(a, default_flow_style=True, width=10_000, sort_keys=False).strip()
+                    for a in att]
+        else:
+            out.append("  - " + yaml.safe_dump(e, default_flow_style=True, width=10_000, sort_keys=False).strip())
     path.write_text("\n".join(out) + "\n")
     return path
 

@@ -1,5 +1,6 @@
-"""The single-edge DLL (issue 5): schematics, lock from a cold start at the short set, hold
-droop at typical and fast-hot, the calibrate/hold power, and the planted charge-pump fault.
+"""The single-edge DLL (issue 5): schematics, lock from a cold start and hold droop at the
+short set (figures recorded for tests/test_unmet.py), the calibrate/hold power, and the
+planted charge-pump fault.
 
 The benches run on the extracted line (lumped capacitance, see egret_taps.benches._dll):
 at ff 1.32 V 85 C only the line as built reaches 2.0 ns. Every figure is printed beside its
@@ -18,7 +19,6 @@ from egret_taps.benches import _dll as D
 from egret_taps.benches import dll_droop, dll_lock
 
 SHORT = pdk.pvt_set("short")
-DROOP_SET = [c for c in SHORT if c.name in ("typical", "fast_hot")]
 T_FAULT = 0.16e-6     # s: the reversed pump is judged by this time (a healthy DLL is far along by then)
 
 
@@ -50,7 +50,7 @@ def lock_runs():
 def droop(lock_runs):
     data, _ = lock_runs
     t0 = time.time()
-    out = dll_droop.run(DROOP_SET, data, group="test_dll_droop")
+    out = dll_droop.run(SHORT, data, group="test_dll_droop")
     D.write_json("test_dll_droop", out)
     dll_droop.plot(out, D.OUT_DIR / "test_dll_droop.png")
     print(f"\n== dll_droop ({time.time() - t0:.0f} s)\n" + dll_droop.summary_table(out))
@@ -149,20 +149,20 @@ def test_lumped_line_extraction_is_close_to_the_rc_form():
 # ---------------------------------------------------------------------------
 # Lock
 # ---------------------------------------------------------------------------
-def test_lock_from_cold_start_meets_its_row(lock_runs, rows):
+def test_lock_from_cold_start(lock_runs, rows, record):
     data, _ = lock_runs
     figs = dll_lock.to_figures(data)
-    print("\n" + spec.table(figs, rows, title="== dll_lock_time (cold start, extracted line)"))
+    record(figs, "== dll_lock_time (cold start, DLL schematic, extracted line)")
     spec.write_json("test_dll_lock", figs, rows)
-    assert [f.corner for f in figs] == [c.name for c in SHORT]
-    for f in figs:
-        assert f.judged(rows)["passed"], f"{f.corner}: {f.value} us"
+    assert [f.corner for f in figs] == [c.name for c in SHORT] and {f.stage for f in figs} == {"schematic"}
     for name, d in data.items():
-        assert d["locked"], name
-        assert abs(d["static_err_ps"]) < dll_lock.WINDOW_LSB * D.LSB * 1e12, name
-        assert 0.05 * d["vdd"] < d["vctrl_lock_v"] < 0.95 * d["vdd"], f"{name}: lock at {d['vctrl_lock_v']:.3f} V"
         # the loop starts from the fast end: the first comparison sees the line too fast
         assert d["err_total_ps"][0] < -200, name
+        if d["locked"]:       # a figure inside the limit is a lock inside the row's window
+            assert abs(d["static_err_ps"]) < dll_lock.WINDOW_LSB * D.LSB * 1e12, name
+            assert 0.05 * d["vdd"] < d["vctrl_lock_v"] < 0.95 * d["vdd"], f"{name}: lock at {d['vctrl_lock_v']:.3f} V"
+        else:
+            assert d["t_lock_us"] == float("inf"), name
 
 
 def test_planted_fault_reversed_pump_fails_the_lock_bench(lock_runs):
@@ -182,13 +182,12 @@ def test_planted_fault_reversed_pump_fails_the_lock_bench(lock_runs):
 # ---------------------------------------------------------------------------
 # Hold
 # ---------------------------------------------------------------------------
-def test_hold_droop_meets_its_row(droop, rows, lock_runs):
+def test_hold_droop(droop, rows, lock_runs, record):
     data, _ = lock_runs
     figs = dll_droop.to_figures(droop)
-    print("\n" + spec.table(figs, rows, title="== hold_droop over 1 ms (extracted line)"))
+    record(figs, f"== hold_droop over {dll_droop.T_HOLD * 1e3:g} ms (DLL schematic, extracted line)")
     spec.write_json("test_dll_droop", figs, rows)
-    for f in figs:
-        assert f.judged(rows)["passed"], f"{f.corner}: {f.value} LSB"
+    assert [f.corner for f in figs] == [c.name for c in SHORT]
     for name, d in droop.items():
         # the burst outlasts the lock at that corner, with margin
         assert d["hold"]["t_burst_us"] > 1.5 * data[name]["t_lock_us"], name

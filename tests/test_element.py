@@ -1,6 +1,7 @@
 """The delay element (xschem/egret_element.sch): netlist, benches at typical + slow-cold +
-fast-hot held against the spec table, the planted fault (MCTL at minimum width), and the
-jitter bench at typical. The spec tables print in `pytest -rA` output."""
+fast-hot (their figures recorded in the session's ledger and judged against spec/unmet.yaml by
+tests/test_unmet.py), the planted fault (MCTL at minimum width), and the jitter bench at
+typical. The spec tables print in `pytest -rA` output."""
 import math
 import re
 from pathlib import Path
@@ -79,7 +80,7 @@ def delay_curves():
     return element_delay.run(SHORT, group="test_element_delay")
 
 
-def test_delay_vs_control_meets_its_rows(delay_curves, rows):
+def test_delay_vs_control(delay_curves, record):
     figs = element_delay.to_figures(delay_curves, SHORT)
     assert {f.key for f in figs} == {"t_rise_min", "tuning_ratio", "fall_shift"}
     assert len([f for f in figs if f.key == "t_rise_min"]) == 1        # typical only
@@ -91,13 +92,13 @@ def test_delay_vs_control_meets_its_rows(delay_curves, rows):
         assert s["min_high_frac"] > 0.95 and s["max_low_frac"] < 0.05
         rise = cur["rise_ps"]
         assert all(b >= a - 0.5 for a, b in zip(rise, rise[1:])), rise
-    failed = judge_and_print(figs, rows, "element_delay (short PVT set)")
-    assert not failed, [(f.key, f.corner, f.value) for f in failed]
+        # the sweep spans the spec's control range, both ends
+        assert (cur["vctrl_v"][0], cur["vctrl_v"][-1]) == pytest.approx(spec.control_range(cur["vdd"]))
+    record(figs, "element_delay (short PVT set)")
 
 
-def test_energy_per_edge_meets_its_row(rows):
+def test_energy_per_edge(record):
     data = element_energy.run(SHORT, group="test_element_energy")
-    figs = []
     for c in SHORT:
         d = data[c.name]
         for p in d["points"]:
@@ -105,16 +106,20 @@ def test_energy_per_edge_meets_its_row(rows):
                   f"vctrl charge {p['rise_ctl_fc']:+.4f}/{p['fall_ctl_fc']:+.4f} fC")
             assert p["rise_fj"] > 0 and p["fall_fj"] > 0
             assert p["vhigh_v"] > 0.95 * c.vdd and p["vlow_v"] < 0.05 * c.vdd   # one full edge per window
-        figs.append(spec.Figure("energy_edge", c.name, d["energy_edge_fj"], vdd=c.vdd))
-        # the row's limit is 15 fJ x (VDD/1.2 V)^2 (spec.Limit.at); the bench's copy agrees
-        assert math.isclose(rows["energy_edge"].project.at(c.vdd).value, d["limit_fj"], rel_tol=1e-9)
-    failed = judge_and_print(figs, rows, "element_energy (short PVT set)")
-    assert not failed, [(f.key, f.corner, f.value) for f in failed]
+        # the figure of each edge is its worst over the control range, whose ends are both simulated
+        assert [p["vctrl_v"] for p in d["points"]][::len(d["points"]) - 1] == pytest.approx(spec.control_range(c.vdd))
+        for edge in ("rise", "fall"):
+            assert d[f"{edge}_worst_fj"] == max(p[f"{edge}_fj"] for p in d["points"])
+    figs = element_energy.to_figures(data, SHORT)
+    assert sorted((f.corner, f.part) for f in figs) == sorted((c.name, p) for c in SHORT
+                                                               for p in ("rising edge", "falling edge"))
+    record(figs, "element_energy (short PVT set): each edge judged")
 
 
-def test_leakage_meets_its_rows(rows):
+def test_leakage_of_sixteen_elements():
+    """The element's own leakage bench (16 elements, a single element, the control current):
+    no spec figure (the rows are the whole line's, tests/test_line.py), a cross-check."""
     data = element_leakage.run(SHORT, group="test_element_leakage")
-    figs = []
     for c in SHORT:
         d = data[c.name]
         print(f"{c.name}: line of 16 {d['line_worst_na']:.3g} nA (at {d['line_worst_at']}), single {d['one_worst_na']:.3g} nA, "
@@ -126,12 +131,8 @@ def test_leakage_meets_its_rows(rows):
             gate_in = -p["vin_na"] / 2 if p["input"] == "high" else 0.0
             assert math.isclose(p["line_na"], 16 * p["one_na"] + 15 * gate_in, rel_tol=0.05), p
             assert (p["out_v"] > 0.95 * c.vdd) if p["input"] == "high" else (p["out_v"] < 0.05 * c.vdd)
-        key = element_leakage.row_of(c)
-        if key:
-            figs.append(spec.Figure(key, c.name, d["line_worst_na"], vdd=c.vdd))
-    assert {f.key for f in figs} == {"leak_line_tt27", "leak_line_ff85"}
-    failed = judge_and_print(figs, rows, "element_leakage (short PVT set)")
-    assert not failed, [(f.key, f.corner, f.value) for f in failed]
+    # leakage grows hot and fast: fast-hot above typical by more than 10x
+    assert data["fast_hot"]["line_worst_na"] > 10 * data["typical"]["line_worst_na"]
 
 
 def test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio(rows, delay_curves):
@@ -177,7 +178,6 @@ def test_jitter_trnoise_sized_from_noise_agrees_and_is_reported():
     assert abs(sum(agr) / len(agr)) < 4 * math.sqrt(sum(u * u for u in unc)) / len(unc)
     # the slow (bleeder-limited) rising edge collects more noise than the fastest one
     assert d["max_delay"]["edges"]["rise_jitter_ps"] > 2 * d["min_delay"]["edges"]["rise_jitter_ps"]
-    assert element_jitter.figures([pdk.SLOW_COLD], quick=True) == []      # no spec row, no figures
 
 
 def test_band_rms_reads_a_sine_in_band_and_rejects_a_trend_and_out_of_band_tones():

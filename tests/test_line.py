@@ -1,8 +1,9 @@
 """16-tap line, tap multiplexer and its control-bit driver (issue 4).
 
 Runs (short form, typical + slow-cold + fast-hot): the lock loop and tap delays, the glitch check
-while the code switches, leakage at tt 27 C and ff 85 C; the 30-seed Monte Carlo DNL/INL at
-typical; the planted sequencing fault. Every figure is printed beside its limit (pytest -rA).
+while the code switches, leakage at the corners its rows name; the 30-seed Monte Carlo DNL/INL at
+each corner of the short set; the planted sequencing fault. Every figure is printed beside its
+limit (pytest -rA) and recorded for tests/test_unmet.py.
 """
 from __future__ import annotations
 
@@ -152,20 +153,24 @@ def test_tap_delays_locked_line(taps):
         assert 0.0 < d["vctrl_lock_v"] < d["vdd"]
 
 
-def test_dnl_inl_monte_carlo(taps, rows):
+@pytest.mark.parametrize("corner", SHORT, ids=[c.name for c in SHORT])
+def test_dnl_inl_monte_carlo(corner, taps, record):
     t0 = time.time()
-    d = line_dnl_inl.run(pdk.TYPICAL, taps["typical"]["vctrl_lock_v"], group="test_line_mc")
-    d["vdd"] = pdk.TYPICAL.vdd
-    L.write_json("test_line_dnl_inl_typical", d)
-    line_dnl_inl.plot({"typical": d}, L.OUT_DIR / ("test_" + line_dnl_inl.PLOT))
-    figs = line_dnl_inl.to_figures({"typical": d})
-    print(f"\n== line_dnl_inl, {d['n']} seeds, {time.time() - t0:.0f} s: step sigma {d['step_sigma_ps']:.2f} ps, "
-          f"DNL sigma {d['dnl_sigma_lsb']:.4f} LSB, INL sigma (worst tap) {d['inl_sigma_max_lsb']:.4f} LSB, "
-          f"LSB' {d['lsb_mean_ps']:.2f} +- {d['lsb_sigma_ps']:.2f} ps\n" + spec.table(figs, rows))
-    assert d["n"] == 30 and len({s["seed"] for s in d["samples"]}) == 30
+    d = line_dnl_inl.run(corner, taps[corner.name]["vctrl_lock_v"], group=f"test_line_mc_{corner.name}")
+    d["vdd"] = corner.vdd
+    L.write_json(f"test_line_dnl_inl_{corner.name}", d)
+    line_dnl_inl.plot({corner.name: d}, L.OUT_DIR / f"test_line_dnl_inl_{corner.name}.png")
+    figs = line_dnl_inl.to_figures({corner.name: d})
+    print(f"\n== line_dnl_inl {corner.name}, {d['n']} seeds, {time.time() - t0:.0f} s: step sigma "
+          f"{d['step_sigma_ps']:.2f} ps, DNL sigma {d['dnl_sigma_lsb']:.4f} LSB, INL sigma (worst tap) "
+          f"{d['inl_sigma_max_lsb']:.4f} LSB, LSB' {d['lsb_mean_ps']:.2f} +- {d['lsb_sigma_ps']:.2f} ps")
+    n = int(spec.load()["dnl_mc"].condition("samples"))
+    assert d["n"] == n and len({s["seed"] for s in d["samples"]}) == n
+    assert [s["seed"] for s in d["samples"]] == spice.mc_seeds(n)      # the fixed seeds
     assert d["step_sigma_ps"] > 0.1, "mismatch not applied: all samples alike"
-    for f in figs:
-        assert rows[f.key].project.at(f.vdd).ok(f.value), f"{f.key} = {f.value}"
+    # the worst is the worst: no sample beyond it, one sample at it
+    assert d["dnl_worst_lsb"] == max(max(abs(x) for x in s["dnl_lsb"]) for s in d["samples"])
+    record(figs, f"line_dnl_inl ({corner.name}, {d['n']} seeds)")
 
 
 def test_glitch_free_code_switching(taps):
@@ -194,18 +199,19 @@ def test_planted_fault_post_turn_before_turn_is_caught(taps):
     assert d["worst"]["m_order2_ps"]["value"] < 0       # and the measured order is indeed broken
 
 
-def test_leakage_line_with_mux(rows):
-    corners = [pdk.TT_27, pdk.FAST_HOT]
+def test_leakage_line_with_mux(record):
+    corners = [c for c in SHORT if line_leakage.row_of(c)]
+    assert [c.name for c in corners] == ["typical", "fast_hot"]          # the rows' CI corners
     data = line_leakage.run(corners, group="test_line_leakage")
     L.write_json("test_line_leakage", data)
     figs = [spec.Figure(line_leakage.row_of(c), c.name, data[c.name]["line_mux_worst_na"], vdd=c.vdd)
             for c in corners]
     print("\n== line_leakage (line + mux; driver beside: "
-          + ", ".join(f"{c.name} {data[c.name]['drv_worst_na']:.3g} nA" for c in corners) + ")\n"
-          + spec.table(figs, rows))
-    for f in figs:
-        assert rows[f.key].project.at(f.vdd).ok(f.value), f"{f.key} = {f.value}"
+          + ", ".join(f"{c.name} {data[c.name]['drv_worst_na']:.3g} nA" for c in corners) + ")")
+    record(figs, "line_leakage")
     for c in corners:
         lows = [p for p in data[c.name]["points"] if p["input"] == "low"]
         highs = [p for p in data[c.name]["points"] if p["input"] == "high"]
         assert all(p["out_v"] < 0.1 * c.vdd for p in lows) and all(p["out_v"] > 0.9 * c.vdd for p in highs)
+        # the figure is line + multiplexer, worst over input state and the control range
+        assert data[c.name]["line_mux_worst_na"] == max(abs(p["line_mux_na"]) for p in data[c.name]["points"])

@@ -7,7 +7,8 @@ of the delay element's short benches (egret_taps.benches.pex_element).
 * the element: kit LVS clean, devices as the schematic, per-net C against Magic within
   MAGIC_TOL, an RC network, the extracted subcircuit substituted into a bench netlist;
 * re-simulation of the element's delay / energy / leakage benches (quick form, short PVT set)
-  on the extracted netlist, printed beside the schematic figures.
+  on the extracted netlist, printed beside the schematic figures and recorded (stage
+  post_layout) for tests/test_unmet.py.
 """
 import math
 
@@ -201,22 +202,20 @@ def pre_figures():
     return element_delay.figures(pdk.pvt_set("short"), quick=True)
 
 
-def test_element_post_layout_benches_run_and_show_the_parasitics(post_figures, pre_figures):
+def test_element_post_layout_benches_run_and_show_the_parasitics(post_figures, pre_figures, record):
     rows = spec.load()
-    print("\n" + spec.table(pre_figures + post_figures, rows, title="element: schematic and extracted"))
-    assert {f.stage for f in post_figures} == {"extracted"}
-    keys = {f.key for f in post_figures}
-    assert {"t_rise_min", "tuning_ratio", "fall_shift", "energy_edge", "leak_line_tt27", "leak_line_ff85"} <= keys
+    print("\n" + spec.table(pre_figures, rows, title="element: schematic (quick sweep, for comparison)"))
+    record(post_figures, "element: extracted (stage post_layout)")
+    assert {f.stage for f in post_figures} == {"post_layout"}
+    keys = {(f.key, f.corner, f.part) for f in post_figures}
+    short = [c.name for c in pdk.pvt_set("short")]
+    want = {("t_rise_min", "typical", "")} | {(k, c, "") for k in ("tuning_ratio", "fall_shift") for c in short} \
+        | {("energy_edge", c, p) for c in short for p in ("rising edge", "falling edge")}
+    assert keys == want, sorted(keys ^ want)
     pre = {(f.key, f.corner): f.value for f in pre_figures}
     post = {(f.key, f.corner): f.value for f in post_figures}
     # wiring capacitance slows the rising edge (more than 2 %: the extraction is not empty)
     assert post[("t_rise_min", "typical")] > 1.02 * pre[("t_rise_min", "typical")]
-
-
-def test_element_post_layout_figures_meet_the_spec(post_figures):
-    rows = spec.load()
-    failed = [f"{f.key} {f.corner} {f.value:.4g}" for f in post_figures if not f.judged(rows)["passed"]]
-    assert not failed, failed
 
 
 # ---------------------------------------------------------------------------

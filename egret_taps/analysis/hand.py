@@ -34,14 +34,16 @@ from functools import lru_cache
 import numpy as np
 import sympy as sp
 
-from .. import dll_cells, pdk
+from .. import dll_cells, pdk, spec
 from . import devices
 
+_ROWS = spec.load()
 N_TAPS = 16
-T_TOTAL = 2.0e-9                  # s, locked line delay (250 MHz half period)
+T_TOTAL = _ROWS["dll_lock_time"].condition("total_delay")   # s, locked line delay (250 MHz half period)
+T_REF = 1.0 / _ROWS["dll_lock_time"].condition("reference")  # s, reference period
 LSB = T_TOTAL / N_TAPS            # 125 ps
-C_EXT = 5e-15                     # F, the brief's load beyond the next element's input
-T_HOLD = 1e-3                     # s, hold interval of the droop row
+C_EXT = spec.load_extra()         # F, the brief's load beyond the next element's input
+T_HOLD = _ROWS["hold_droop"].condition("hold")              # s, hold interval of the droop row
 
 
 @dataclass(frozen=True)
@@ -349,14 +351,14 @@ class DllParams:
     units, proportional to the excess). Currents at typical from the pump's unit; the corner
     factor of the rppd-referenced bias is applied below."""
     i_fine: float = dll_cells.CP_FINE_W * I_PUMP_UNIT     # A
-    t_pulse: float = 2.0e-9                               # s, the fine pump's pulse (T_ref / 2)
+    t_pulse: float = T_REF / 2                            # s, the fine pump's pulse (T_ref / 2)
     i_coarse: float = dll_cells.CP_COARSE * I_PUMP_UNIT  # A
     t_c: float = 0.10e-9           # s, coarse threshold
     # F, the cap_cmim hold capacitor: C_HOLD_M units of C_HOLD_W^2 at 1.49 fF/um^2 (51 pF
     # measured for 7 units of 70 um)
     c_hold: float = dll_cells.C_HOLD_M * dll_cells.C_HOLD_W ** 2 * 1.49e-15
     t_cmp: float = 16e-9           # s, one comparison per 4 reference periods
-    window: float = 0.25           # LSB, lock window on the total-delay error
+    window: float = _ROWS["dll_lock_time"].condition("window")   # LSB, lock window on the total-delay error
     i_switch_leak: float = 0.0     # A, hold-switch leakage (counted by the droop bench)
 
 

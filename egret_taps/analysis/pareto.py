@@ -2,8 +2,9 @@
 
 `python -m egret_taps.analysis.pareto` walks the element's widths (coordinate descent from
 the schematic's sizes, ngspice on the element's own chain bench with size overrides) twice:
-minimising the rising-edge energy and the mean edge energy, each subject to the rising
-delay at Vctrl = 0 staying below a target (60 ps, the spec row). Every evaluated point is
+minimising the rising-edge energy and the energy of the worse edge (the energy_edge row's
+figure at the bottom of the control range), each subject to the rising delay there staying
+below a target (the t_rise_min row's limit, and 5 ps either side of it). Every evaluated point is
 kept; the front (lowest energy for a given delay) is plotted to
 docs/img/energy_delay_pareto.png and written to build/analysis/pareto.json.
 MCTL is capped at 4 um: its gate area sets the hold droop (docs/analysis.md).
@@ -16,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import pdk, spice
+from .. import pdk, spec, spice
 
 # device -> (min W, max W) in um explored
 RANGES = {"MINV_N": (0.3, 3.0), "MINV_P": (0.15, 2.0), "MSW": (0.5, 6.0), "MCTL": (1.0, 4.0),
@@ -33,7 +34,7 @@ def evaluate(widths: dict, tag: str) -> dict:
                               f"pareto/{tag}", progress=False, executor=_SERIAL)
     e = EN.parse_energy(re_, c)["points"][0]
     return {"widths": widths, "t_rise_ps": rd["rise0"] * 1e12, "e_rise_fj": e["rise_fj"],
-            "e_fall_fj": e["fall_fj"], "e_mean_fj": e["mean_fj"]}
+            "e_fall_fj": e["fall_fj"], "e_edge_fj": max(e["rise_fj"], e["fall_fj"])}
 
 
 class _Serial:
@@ -89,23 +90,25 @@ def main() -> int:
     s = hand.element_sizes()
     start = {"MINV_N": s.minv_n[0], "MINV_P": s.minv_p[0], "MSW": s.msw[0], "MCTL": s.mctl[0],
              "MPD_N": s.mpd_n[0], "MPD_P": s.mpd_p[0]}
+    rows = spec.load()
+    t_lim, e_lim = rows["t_rise_min"].project.value, rows["energy_edge"].project.value
     pts = []
-    for obj in ("e_rise_fj", "e_mean_fj"):
-        for t_max in (55.0, 60.0, 65.0):
+    for obj in ("e_rise_fj", "e_edge_fj"):
+        for t_max in (t_lim - 5.0, t_lim, t_lim + 5.0):
             pts += descend(start, obj, t_max)
     out = pdk.BUILD / "analysis"
     out.mkdir(parents=True, exist_ok=True)
-    fr = {k: front(pts, k) for k in ("e_rise_fj", "e_mean_fj")}
+    fr = {k: front(pts, k) for k in ("e_rise_fj", "e_edge_fj")}
     (out / "pareto.json").write_text(json.dumps({"points": pts, "front": fr}, indent=1))
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=90)
-    for k, lab in (("e_rise_fj", "rising edge"), ("e_mean_fj", "mean of rising and falling")):
+    for k, lab in (("e_rise_fj", "rising edge"), ("e_edge_fj", "worse of rising and falling")):
         ax.plot([p["t_rise_ps"] for p in pts], [p[k] for p in pts], ".", ms=2, alpha=0.4)
         ax.plot([p["t_rise_ps"] for p in fr[k]], [p[k] for p in fr[k]], "-o", ms=3, label=f"front: {lab}")
-    ax.axvline(60, color="grey", ls=":", lw=0.8)
-    ax.axhline(15, color="grey", ls=":", lw=0.8)
+    ax.axvline(t_lim, color="grey", ls=":", lw=0.8)
+    ax.axhline(e_lim, color="grey", ls=":", lw=0.8)
     ax.set_xlim(40, 100)
     ax.set_xlabel("rising delay at Vctrl = 0, typical [ps]")
     ax.set_ylabel("energy per edge [fJ]")
@@ -115,9 +118,9 @@ def main() -> int:
     fig.tight_layout()
     fig.savefig(pdk.REPO / "docs" / "img" / "energy_delay_pareto.png", metadata={"Software": None})
     for k in fr:
-        ok = [p for p in fr[k] if p["t_rise_ps"] <= 60.0]
+        ok = [p for p in fr[k] if rows["t_rise_min"].project.ok(p["t_rise_ps"])]
         best = min(ok, key=lambda p: p[k]) if ok else None
-        print(f"{k}: lowest with t_rise <= 60 ps: " + (f"{best[k]:.2f} fJ at {best['t_rise_ps']:.1f} ps" if best else "none"))
+        print(f"{k}: lowest with t_rise {rows['t_rise_min'].project.text()} ps: " + (f"{best[k]:.2f} fJ at {best['t_rise_ps']:.1f} ps" if best else "none"))
     return 0
 
 

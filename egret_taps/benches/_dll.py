@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import line, pdk, pex, spice, xschem
+from .. import line, pdk, pex, spec, spice, xschem
 from . import _line, line_glitch
 
 TB = "egret_dll_tb"
@@ -34,14 +34,15 @@ DLL = "egret_dll"
 LINE = "egret_line16"
 ELEMENT = "egret_element"
 REPLICA = "egret_replica"
-T_REF = 4.0e-9            # reference period (250 MHz): the target is its half period, 2.0 ns
+_LOCK = spec.load()["dll_lock_time"]
+T_REF = 1.0 / _LOCK.condition("reference")   # reference period (250 MHz): the target is its half period
 T_REF0 = 1.0e-9           # first reference rising edge
 T_EDGE = 30e-12
 T_CAL = 5.0e-9            # calibrate pulse (the system's request)
 T_CALW = 2.0e-9
 T_CMP = 4 * T_REF         # one comparison per 16 ns (egret_dll_seq)
-T_TOTAL = 2.0e-9
-LSB = T_TOTAL / 16
+T_TOTAL = _LOCK.condition("total_delay")     # 2.0 ns, the row's condition
+LSB = T_TOTAL / line.NCODES                   # 16 elements between tap0 and tap16
 CWIRE = 2e-15             # wiring allowance on every tap, as the line benches
 TMAX = "100p"
 # rshunt: 1 Tohm from every node to ground. The pump's switched source nodes float while
@@ -51,6 +52,15 @@ TMAX = "100p"
 OPTIONS = ".options reltol=3e-4 trtol=1 rshunt=1e12"
 NEVER = 1.0               # s: a pulse source that starts after every bench ends
 OUT_DIR = pdk.BUILD / "dll"
+
+
+def spec_stage(stage: str) -> str:
+    """The spec stage of a DLL bench stage: 'extracted' (the DLL's schematic around the
+    extracted line) is the DLL's pre-layout stage, 'schematic' too; 'post_layout' (the DLL
+    extracted as well) is post-layout."""
+    if stage not in ("schematic", "extracted", "post_layout"):
+        raise ValueError(f"unknown DLL bench stage {stage!r}")
+    return "post_layout" if stage == "post_layout" else "schematic"
 
 
 def idle_ic(vdd: float) -> dict:

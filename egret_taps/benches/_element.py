@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import pdk, spice, xschem
+from .. import pdk, spec, spice, xschem
 
-CLOAD = 5e-15            # F on every element output (spec: next element + 5 fF)
+CLOAD = spec.load_extra()  # F on every element output beside the next element (the brief: + 5 fF)
 TB_CHAIN = "egret_element_tb_chain"      # pulse -> 2 driver elements -> DUT -> load element
 TB_NOISE = "egret_element_tb_noise"      # DUT input held by an ideal source (static case)
 TB_LINE16 = "egret_element_tb_line16"    # 16-element line + single element, static input
@@ -38,8 +38,10 @@ def deck(tb: str, corner: pdk.Corner, params: dict, control: str, name: str,
 
 
 def vctrl_points(corner: pdk.Corner, n: int) -> np.ndarray:
-    """The full control range, 0 V (fastest) to VDD (slowest)."""
-    return np.linspace(0.0, corner.vdd, n)
+    """n points over the element's control range (spec: default_conditions.control_range,
+    0 V fastest to VDD slowest), both ends included."""
+    lo, hi = spec.control_range(corner.vdd)
+    return np.linspace(lo, hi, n)
 
 
 def tag(overrides: dict | None) -> str:

@@ -35,8 +35,8 @@ from .. import pdk, spec, spice
 from . import _dll as D
 from . import dll_lock
 
-T_HOLD = 1e-3            # s, the row's hold interval
-T_REPEAT = 1e-3          # s, one calibrate burst per ms (the droop row's interval) for the power figure
+T_HOLD = spec.load()["hold_droop"].condition("hold")   # s, the row's hold interval (1 ms)
+T_REPEAT = T_HOLD        # s, one calibrate burst per hold interval, for the power figure
 RATE_TDC = 1e6           # start events per second in hold: one TDC measurement per us (IR-UWB pulse rate)
 T_KICK = 16e-9           # s, start-pulse period of the kick deck
 N_KICK = 12
@@ -163,8 +163,8 @@ def run(corners: Sequence[pdk.Corner], lock: dict, stage: str = "extracted", gro
 
 
 def to_figures(data: dict) -> list[spec.Figure]:
-    return [spec.Figure("hold_droop", n, d["droop_lsb"], stage=d["stage"], vdd=d["vdd"],
-                        note=(f"step {d['hold']['step_mv']:+.3f} mV, drift {d['hold']['drift_mv']:+.3f} mV, "
+    return [spec.Figure("hold_droop", n, d["droop_lsb"], stage=D.spec_stage(d["stage"]), vdd=d["vdd"],
+                        note=(f"line {d['stage']}; step {d['hold']['step_mv']:+.3f} mV, drift {d['hold']['drift_mv']:+.3f} mV, "
                               f"kick {d['kick_mv_1ms']:+.3f} mV at {RATE_TDC:.0e} starts/s"))
             for n, d in data.items()]
 

@@ -10,7 +10,7 @@ Per comparison (one launch of the line), from the waveforms:
   total error   e_k = t(tap16) - t(tap0) - 2.0 ns    what the TDC sees (its full scale)
   detector error     t(tap16) - t(target)            what the phase detector sees
 Lock time: from the calibrate edge to the tap16 edge of the first comparison after which the
-total error stays within +-0.25 LSB (+-31.25 ps) for every comparison to the end of the run,
+total error stays within the row's window (+-0.25 LSB = +-31.25 ps) for every comparison to the end of the run,
 with at least MIN_STAY comparisons after it (else: not locked, reported as inf).
 Also: vctrl at lock, the static error (mean of e_k over the locked comparisons), and the
 average supply power of line + DLL while calibrating in lock (the last MIN_STAY comparisons).
@@ -26,7 +26,7 @@ import numpy as np
 from .. import pdk, spec, spice
 from . import _dll as D
 
-WINDOW_LSB = 0.25
+WINDOW_LSB = spec.load()["dll_lock_time"].condition("window")     # +-0.25 LSB, the row's condition
 MIN_STAY = 6                  # comparisons (96 ns) inside the window after the lock point
 T_STOP = 1.0e-6               # s: the longest a deck runs (it stops MIN_STAY comparisons after lock)
 SAVE = ["vctrl", "xdll.vcp", "lin", "tap0", "tap16", "xdll.tgt", "xdll.up", "xdll.dn"]
@@ -176,9 +176,10 @@ def run(corners: Sequence[pdk.Corner], stage: str = "extracted", fault: str | No
 
 
 def to_figures(data: dict) -> list[spec.Figure]:
-    return [spec.Figure("dll_lock_time", name, d["t_lock_us"], stage=d["stage"], vdd=d["vdd"],
-                        note=(f"vctrl {d['vctrl_lock_v']:.3f} V, static error {d['static_err_ps']:+.1f} ps"
-                              if d["locked"] else "not locked by the end of the run"))
+    return [spec.Figure("dll_lock_time", name, d["t_lock_us"], stage=D.spec_stage(d["stage"]), vdd=d["vdd"],
+                        note=(f"line {d['stage']}; " + (f"vctrl {d['vctrl_lock_v']:.3f} V, static error "
+                                                        f"{d['static_err_ps']:+.1f} ps" if d["locked"]
+                                                        else "not locked by the end of the run")))
             for name, d in data.items()]
 
 
@@ -210,7 +211,7 @@ def plot(data: dict, path: Path) -> Path:
         if d["locked"]:
             a2.axvline(d["t_lock_us"] + D.T_CAL * 1e6, ls=":", lw=0.8, color=a2.lines[-1].get_color())
     win = WINDOW_LSB * D.LSB * 1e12
-    a2.axhspan(-win, win, color="0.85", label="+-0.25 LSB")
+    a2.axhspan(-win, win, color="0.85", label=f"+-{WINDOW_LSB:g} LSB")
     a2.set_ylim(-3 * win * 8, 3 * win * 2)
     a1.set_ylabel("vctrl (V)")
     a2.set_ylabel("t16 - t0 - 2.0 ns (ps)")

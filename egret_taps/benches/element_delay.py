@@ -10,8 +10,9 @@ One deck per corner and chunk of the control sweep; the sweep is unrolled in the
 
 Figures (spec rows):
   t_rise_min    rising delay at Vctrl = 0, at the typical corner (tt 1.2 V 27 C) only
-  tuning_ratio  rising delay at Vctrl = VDD / at Vctrl = 0, every corner
-  fall_shift    (max - min) / min of the falling delay over Vctrl in [0, VDD], every corner, %
+  tuning_ratio  rising delay at the top of the control range / at its bottom, every corner
+  fall_shift    (max - min) / min of the falling delay over the control range, every corner, %
+The control range is the spec's (default_conditions.control_range: 0 V .. VDD).
 Curves go to build/element/element_delay_<set>.json and a PNG plot.
 """
 from __future__ import annotations
@@ -63,18 +64,15 @@ def summarise(curve: dict) -> dict:
     """The spec figures of one corner's curve (pure)."""
     rise, fall = np.array(curve["rise_ps"]), np.array(curve["fall_ps"])
     v = np.array(curve["vctrl_v"])
-    if v[0] != 0.0 or not np.isclose(v[-1], curve["vdd"]):
-        raise ValueError("the sweep must span the full control range 0 .. VDD")
+    lo, hi = spec.control_range(curve["vdd"])
+    if not (np.isclose(v[0], lo) and np.isclose(v[-1], hi)):
+        raise ValueError(f"the sweep must span the control range {lo:g} .. {hi:g} V (spec), not {v[0]:g} .. {v[-1]:g} V")
     return {"rise_at_0_ps": float(rise[0]), "rise_at_vdd_ps": float(rise[-1]),
             "tuning_ratio": float(rise[-1] / rise[0]),
             "fall_shift_pct": float(100 * (fall.max() - fall.min()) / fall.min()),
             "fall_mean_ps": float(fall.mean()),
             "min_high_frac": float(min(curve["vhigh_v"]) / curve["vdd"]),
             "max_low_frac": float(max(curve["vlow_v"]) / curve["vdd"])}
-
-
-def is_typical(c: pdk.Corner) -> bool:
-    return (c.process, c.vdd, c.temp) == (pdk.TYPICAL.process, pdk.TYPICAL.vdd, pdk.TYPICAL.temp)
 
 
 def run(corners: Sequence[pdk.Corner], quick: bool = False, overrides: dict | None = None,
@@ -102,14 +100,14 @@ def run(corners: Sequence[pdk.Corner], quick: bool = False, overrides: dict | No
     return curves
 
 
-def to_figures(curves: dict, corners: Sequence[pdk.Corner]) -> list[spec.Figure]:
+def to_figures(curves: dict, corners: Sequence[pdk.Corner], stage: str = "schematic") -> list[spec.Figure]:
     figs = []
     for c in corners:
         s = curves[c.name]["summary"]
-        if is_typical(c):
-            figs.append(spec.Figure("t_rise_min", c.name, s["rise_at_0_ps"], vdd=c.vdd))
-        figs.append(spec.Figure("tuning_ratio", c.name, s["tuning_ratio"], vdd=c.vdd))
-        figs.append(spec.Figure("fall_shift", c.name, s["fall_shift_pct"], vdd=c.vdd))
+        if spec.judged_at("t_rise_min", c):          # the row's words: typical only
+            figs.append(spec.Figure("t_rise_min", c.name, s["rise_at_0_ps"], stage=stage, vdd=c.vdd))
+        figs.append(spec.Figure("tuning_ratio", c.name, s["tuning_ratio"], stage=stage, vdd=c.vdd))
+        figs.append(spec.Figure("fall_shift", c.name, s["fall_shift_pct"], stage=stage, vdd=c.vdd))
     return figs
 
 

@@ -6,11 +6,11 @@ its own supply ammeter (VQLINE, VQONE) and control ammeter (VQCLINE, VQCONE), in
 static at 0 or VDD by an ideal source, 5 fF on every output. One operating point per
 (input state, Vctrl) in one deck per corner.
 
-Figures (spec rows, worst of input static low / high and of Vctrl in {0, VDD/2, VDD}):
-  leak_line_tt27   supply current of the 16-element line at tt 1.2 V 27 C, nA
-  leak_line_ff85   the same at ff 85 C (every ff 85 C corner given: fast_hot = 1.32 V)
-The single element, every state, and the control current go to
-build/element/element_leakage_<set>.json.
+No spec figure: the leakage rows are the whole line's (16 elements, 2 dummies, the tap
+multiplexer; egret_taps.benches.line_leakage). Here, worst of input static low / high and of
+Vctrl at the bottom, middle and top of the control range: the 16 elements alone, the single
+element, and the control current (the DLL's hold node sees it), to
+build/element/element_leakage_<set>.json; a cross-check of the line bench.
 """
 from __future__ import annotations
 
@@ -19,16 +19,16 @@ from typing import Sequence
 from .. import pdk, spec, spice
 from . import _element as E
 
-VCTRL_FRACTIONS = (0.0, 0.5, 1.0)
+N_VCTRL = 3                               # bottom, middle, top of the control range
 STATES = {"low": 0.0, "high": 1.0}       # input held at 0 / VDD
 
 
 def leakage_deck(corner: pdk.Corner, name: str, overrides: dict | None = None) -> spice.Deck:
     lines, expect = [], []
     for s, fin in STATES.items():
-        for i, f in enumerate(VCTRL_FRACTIONS):
+        for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
             k = f"{s}{i}"
-            lines.append(f"alter vin dc={fin * corner.vdd:.6g}\nalter vctl dc={f * corner.vdd:.6g}\nop\n"
+            lines.append(f"alter vin dc={fin * corner.vdd:.6g}\nalter vctl dc={vc:.6g}\nop\n"
                          f"echo RESULT line_{k} $&i(vqline) one_{k} $&i(vqone) "
                          f"ctl_line_{k} $&i(vqcline) ctl_one_{k} $&i(vqcone) out_{k} $&v(one_out) vin_{k} $&i(vin)")
             expect += [f"line_{k}", f"one_{k}", f"ctl_line_{k}", f"ctl_one_{k}"]
@@ -41,9 +41,9 @@ def parse_leakage(run: spice.RunResult, corner: pdk.Corner) -> dict:
     source into the pins; vin: ngspice sign of the input source, XL[0] and XONE gates)."""
     pts = []
     for s, fin in STATES.items():
-        for i, f in enumerate(VCTRL_FRACTIONS):
+        for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
             k = f"{s}{i}"
-            pts.append({"input": s, "vctrl_v": f * corner.vdd,
+            pts.append({"input": s, "vctrl_v": float(vc),
                         "line_na": run[f"line_{k}"] * 1e9, "one_na": run[f"one_{k}"] * 1e9,
                         "ctl_line_na": run[f"ctl_line_{k}"] * 1e9, "ctl_one_na": run[f"ctl_one_{k}"] * 1e9,
                         "out_v": run[f"out_{k}"], "vin_na": run[f"vin_{k}"] * 1e9})
@@ -59,15 +59,6 @@ def run(corners: Sequence[pdk.Corner], overrides: dict | None = None, group: str
     decks = [leakage_deck(c, c.name, overrides) for c in corners]
     results = spice.run_decks(decks, group + E.tag(overrides), progress=False)
     return {c.name: parse_leakage(r, c) for c, r in zip(corners, results)}
-
-
-def row_of(c: pdk.Corner) -> str | None:
-    """Which leakage row a corner feeds: tt 27 C at 1.2 V, or ff at 85 C."""
-    if (c.process, c.vdd, c.temp) == ("tt", 1.2, 27.0):
-        return "leak_line_tt27"
-    if c.process == "ff" and c.temp == 85.0:
-        return "leak_line_ff85"
-    return None
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:

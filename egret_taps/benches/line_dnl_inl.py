@@ -16,7 +16,7 @@ Vctrl is held at the nominal lock point of the corner (line_taps' lock loop with
 DLL locks the total, so DNL/INL use the end-point definition per sample:
   LSB' = (t16 - t0)/16,  DNL_k = (t_k - t_(k-1))/LSB' - 1,  INL_k = (t_k - t0)/LSB' - k,  k = 1..16
 The figures are the worst |DNL| and |INL| over the 16 taps and the 30 samples.
-Figures: dnl_mc, inl_mc (typical; the extreme corners too in signoff). Samples go to
+Figures: dnl_mc, inl_mc at every corner asked for (CI: the short set; sign-off: all 45). Samples go to
 build/line/line_dnl_inl_<corner>.json, the distribution to docs/img/line_dnl_inl_mc.png.
 """
 from __future__ import annotations
@@ -29,7 +29,7 @@ from .. import pdk, spec, spice
 from . import _line as L
 from . import line_taps
 
-N_SEEDS = 30
+N_SEEDS = int(spec.load()["dnl_mc"].condition("samples"))       # 30 fixed seeds, the row's condition
 T0 = 0.3e-9
 T_STOP = T0 + 2.9e-9      # tap16 rises ~2.3 ns after t0 at lock
 PLOT = "line_dnl_inl_mc.png"
@@ -88,7 +88,8 @@ def plot(data: dict, path) -> None:
             axs[1].plot(k, row, "-", lw=0.6, alpha=0.5)
         axs[0].set_title(f"DNL, {d['n']} MC samples ({name}): worst {d['dnl_worst_lsb']:.3f} LSB", fontsize=8)
         axs[1].set_title(f"INL (end-point): worst {d['inl_worst_lsb']:.3f} LSB", fontsize=8)
-    for ax, lim in zip(axs, (0.5, 1.0)):
+    rows = spec.load()
+    for ax, lim in zip(axs, (rows["dnl_mc"].project.value, rows["inl_mc"].project.value)):
         ax.axhline(lim, color="r", lw=0.8, ls="--")
         ax.axhline(-lim, color="r", lw=0.8, ls="--")
         ax.set_xlabel("tap k")
@@ -101,25 +102,17 @@ def plot(data: dict, path) -> None:
 
 
 def to_figures(data: dict) -> list[spec.Figure]:
+    """Worst |DNL| and |INL| over the taps and the samples, per corner (name: its corner)."""
     figs = []
     for name, d in data.items():
-        vdd = d.get("vdd")
-        figs.append(spec.Figure("dnl_mc", f"MC {d['n']} seeds {name}", d["dnl_worst_lsb"], vdd=vdd))
-        figs.append(spec.Figure("inl_mc", f"MC {d['n']} seeds {name}", d["inl_worst_lsb"], vdd=vdd))
+        note = f"{d['n']} mismatch samples, worst over taps and samples"
+        figs.append(spec.Figure("dnl_mc", name, d["dnl_worst_lsb"], vdd=d.get("vdd"), note=note))
+        figs.append(spec.Figure("inl_mc", name, d["inl_worst_lsb"], vdd=d.get("vdd"), note=note))
     return figs
 
 
-def mc_corners(corners: Sequence[pdk.Corner]) -> list[pdk.Corner]:
-    """Typical always; the extreme corners (ss 1.08 V -40 C, ff 1.32 V 85 C) when a sign-off-size
-    set is asked for."""
-    out = [pdk.TYPICAL]
-    if len(corners) > 3:
-        out += [pdk.SLOW_COLD, pdk.FAST_HOT]
-    return out
-
-
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
-    cs = mc_corners(corners)
+    cs = list(corners)
     taps = line_taps.run(cs, group="line_dnl_inl_lock")
     data = {}
     for c in cs:
@@ -128,7 +121,8 @@ def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Fig
         data[c.name] = d
         L.write_json(f"line_dnl_inl_{c.name}", d)
     L.OUT_DIR.mkdir(parents=True, exist_ok=True)
-    plot({"typical": data["typical"]}, L.OUT_DIR / PLOT)
-    (pdk.REPO / "docs" / "img").mkdir(parents=True, exist_ok=True)
-    plot({"typical": data["typical"]}, pdk.REPO / "docs" / "img" / PLOT)
+    if "typical" in data:
+        plot({"typical": data["typical"]}, L.OUT_DIR / PLOT)
+        (pdk.REPO / "docs" / "img").mkdir(parents=True, exist_ok=True)
+        plot({"typical": data["typical"]}, pdk.REPO / "docs" / "img" / PLOT)
     return to_figures(data)

@@ -2,8 +2,8 @@
 
 Line + multiplexer (the figure): xschem/egret_line_tb_taps.sch, the line (D0, E1..E16, D17) and the
 tap multiplexer on their own supply ammeters (VQLINE, VQMUX), the multiplexer's S/T bits held by
-ideal sources at code 0, 2 fF on every tap. Input held static low or high (DC), Vctrl at 0, VDD/2
-and VDD: one operating point each, one deck per (corner, input state).
+ideal sources at code 0, 2 fF on every tap. Input held static low or high (DC), Vctrl at the bottom,
+middle and top of the control range: one operating point each, one deck per (corner, input state).
 Figure (worst over input state and Vctrl): supply current of line + multiplexer, the table's
 "16 elements + 2 dummies + tap multiplexer".
 
@@ -13,7 +13,7 @@ with the input low and the code (b3..b0, DC) at 0 and at 15, Vctrl = VDD/2, amme
 input high the operating point of line + multiplexer + driver does not converge from the kit
 models; the driver's static state does not depend on the line input: its clock is then simply high.)
 Data: build/line/line_leakage_<set>.json.
-Rows: leak_line_tt27 at pdk.TT_27 (tt 1.2 V 27 C), leak_line_ff85 at ff 85 C (fast_hot: 1.32 V).
+Rows: the corners the spec names for leak_line_tt27 (tt 1.2 V 27 C) and leak_line_ff85 (ff 85 C).
 """
 from __future__ import annotations
 
@@ -21,9 +21,11 @@ import re
 from typing import Sequence
 
 from .. import line, pdk, spec, spice, xschem
+from . import _element as E
 from . import _line as L
 
-VCTRL_FRACTIONS = (0.0, 0.5, 1.0)
+N_VCTRL = 3              # bottom, middle, top of the element's control range (spec)
+ROWS = ("leak_line_tt27", "leak_line_ff85")
 CODES = (0, 15)          # driver: code held at 0 and at 15
 STATES = {"low": False, "high": True}
 
@@ -39,8 +41,8 @@ def line_mux_deck(corner: pdk.Corner, state: str, name: str) -> spice.Deck:
     high = STATES[state]
     body = _set_source(xschem.bench_netlist(L.TB_TAPS), "VIN", f"VIN vin GND {corner.vdd if high else 0.0:g}")
     lines, expect = [], []
-    for i, f in enumerate(VCTRL_FRACTIONS):
-        lines.append(f"alter vctl dc={f * corner.vdd:.6g}\nop\n"
+    for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
+        lines.append(f"alter vctl dc={vc:.6g}\nop\n"
                      f"echo RESULT line{i} $&i(vqline) mux{i} $&i(vqmux) out{i} $&v(mux_out)")
         expect += [f"line{i}", f"mux{i}", f"out{i}"]
     params = dict(vctrl=0.0, t0=0.3e-9, tedge=30e-12, thigh=4e-9, tper=8e-9, cwire=L.CWIRE, cout=L.COUT)
@@ -84,9 +86,9 @@ def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
                 d["driver"].append({"code": code, "input": "low", "vctrl_v": c.vdd / 2,
                                     "drv_na": r[f"drv_c{code}"] * 1e9, "mux_na": r[f"mux_c{code}"] * 1e9})
             continue
-        for i, f in enumerate(VCTRL_FRACTIONS):
+        for i, vc in enumerate(E.vctrl_points(c, N_VCTRL)):
             ln, mx = r[f"line{i}"] * 1e9, r[f"mux{i}"] * 1e9
-            d["points"].append({"input": s, "vctrl_v": f * c.vdd, "line_na": ln, "mux_na": mx,
+            d["points"].append({"input": s, "vctrl_v": float(vc), "line_na": ln, "mux_na": mx,
                                 "line_mux_na": ln + mx, "out_v": r[f"out{i}"]})
     for d in data.values():
         w = max(d["points"], key=lambda p: abs(p["line_mux_na"]))
@@ -100,11 +102,9 @@ def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
 
 
 def row_of(c: pdk.Corner) -> str | None:
-    if (c.process, c.vdd, c.temp) == (pdk.TT_27.process, pdk.TT_27.vdd, pdk.TT_27.temp):
-        return "leak_line_tt27"
-    if c.process == "ff" and c.temp == 85.0:
-        return "leak_line_ff85"
-    return None
+    """The leakage row the spec judges at this corner (tt 1.2 V 27 C; ff 85 C at any supply)."""
+    found = [k for k in ROWS if spec.judged_at(k, c)]
+    return found[0] if found else None
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:

@@ -1,4 +1,4 @@
-"""Post-layout re-simulation of the delay element's benches (stage 'extracted').
+"""Post-layout re-simulation of the delay element's benches (stage 'post_layout').
 
 The element's benches (element_delay, element_energy, element_leakage) build their decks
 from the xschem testbench netlists, which carry `.subckt egret_element`.  Here the same
@@ -8,7 +8,8 @@ them, with AS/AD/PS/PD, plus the wiring R and C from klayout.db geometry), and t
 results go through the benches' own parse/summary functions.  Every element in a bench
 (drivers, DUT, load, the 16-element line of the leakage bench) is the extracted cell.
 
-Figures: the same spec rows as the schematic benches, with stage='extracted'.
+Figures: the element's spec rows (delay, tuning, fall shift, energy per edge) with stage
+'post_layout'.
 """
 from __future__ import annotations
 
@@ -60,28 +61,21 @@ def run_leakage(corners: Sequence[pdk.Corner], sub: str, group: str = "pex_eleme
     return {c.name: LK.parse_leakage(r, c) for c, r in zip(corners, results)}
 
 
-def extracted(figs: list[spec.Figure]) -> list[spec.Figure]:
-    for f in figs:
-        f.stage = "extracted"
-        f.note = ("post-layout (egret_taps.pex); " + f.note).rstrip("; ")
-    return figs
+STAGE = "post_layout"
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    """The element's rows after extraction (stage post_layout). The 16 extracted elements'
+    leakage goes to JSON only: the leakage rows are the whole line's (line_leakage)."""
     sub = pex.extracted_subckt(CELL)
     name = "quick" if quick else "_".join(c.name for c in corners) if len(corners) <= 3 else f"{len(corners)}corners"
     curves = run_delay(corners, quick, sub)
     E.write_json(f"pex_element_delay_{name}", curves)
-    figs = D.to_figures(curves, corners)
+    figs = D.to_figures(curves, corners, stage=STAGE)
     energy = run_energy(corners, sub)
     E.write_json(f"pex_element_energy_{name}", energy)
-    figs += [spec.Figure("energy_edge", c.name, energy[c.name]["energy_edge_fj"], vdd=c.vdd,
-                         note=f"rising {energy[c.name]['rise_fj']:.3g} fJ, falling {energy[c.name]['fall_fj']:.3g} fJ")
-             for c in corners]
-    leak = run_leakage(corners, sub)
-    E.write_json(f"pex_element_leakage_{name}", leak)
-    for c in corners:
-        key = LK.row_of(c)
-        if key:
-            figs.append(spec.Figure(key, c.name, leak[c.name]["line_worst_na"], vdd=c.vdd))
-    return extracted(figs)
+    figs += EN.to_figures(energy, corners, stage=STAGE)
+    E.write_json(f"pex_element_leakage_{name}", run_leakage(corners, sub))
+    for f in figs:
+        f.note = ("extracted (egret_taps.pex); " + f.note).rstrip("; ")
+    return figs

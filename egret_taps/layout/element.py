@@ -554,7 +554,7 @@ def figures(corners=None, quick: bool = False) -> list:
     ly = P.new_layout()
     p = element(ly)
     x0, y0, x1, y1 = p.bbox_um()
-    return [spec.Figure("element_area", "layout", area_um2(p), stage="layout",
+    return [spec.Figure("element_area", "layout", area_um2(p), stage="post_layout",
                         note=f"{x1 - x0:.3f} x {y1 - y0:.3f} um (pitch {p.params['width']:.3f} um)")]
 
 
@@ -594,8 +594,8 @@ def post_layout(overrides: dict | None, tag: str) -> dict:
            "t_rise_min_ps": round(d["typical"]["summary"]["rise_at_0_ps"], 2),
            "t_fall_ps": round(d["typical"]["summary"]["fall_mean_ps"], 1),
            "tuning_ratio": {c: round(v["summary"]["tuning_ratio"], 3) for c, v in d.items()},
-           "energy_fj": {c: round(v["energy_edge_fj"], 3) for c, v in en.items()},
-           "energy_limit_fj": {c: round(v["limit_fj"], 3) for c, v in en.items()},
+           "energy_rise_fj": {c: round(v["rise_worst_fj"], 3) for c, v in en.items()},
+           "energy_fall_fj": {c: round(v["fall_worst_fj"], 3) for c, v in en.items()},
            "net_c_fF": {k: round(v * 1e15, 3) for k, v in ex.net_c.items()}}
     (work / f"{tag}.json").write_text(_json.dumps(out, indent=1))
     return out
@@ -617,12 +617,14 @@ def sizing_study(cases: dict | None = None) -> dict:
     import json as _json
     from egret_taps import pdk
     res = {k: post_layout(ov, k) for k, ov in (cases or STUDY).items()}
-    print("| case | t_rise_min [ps] | t_fall [ps] | ratio tt/ss/ff | energy tt/ss/ff [fJ] | area [um^2] |")
-    print("|---|---|---|---|---|---|")
+    print("| case | t_rise_min [ps] | t_fall [ps] | ratio tt/ss/ff | energy rising tt/ss/ff [fJ] | "
+          "energy falling tt/ss/ff [fJ] | area [um^2] |")
+    print("|---|---|---|---|---|---|---|")
     for k, r in res.items():
         print(f"| {k} | {r['t_rise_min_ps']:.2f} | {r['t_fall_ps']:.0f} | "
               + "/".join(f"{v:.2f}" for v in r["tuning_ratio"].values()) + " | "
-              + "/".join(f"{v:.2f}" for v in r["energy_fj"].values()) + f" | {r['area_um2']:.1f} |")
+              + "/".join(f"{v:.2f}" for v in r["energy_rise_fj"].values()) + " | "
+              + "/".join(f"{v:.2f}" for v in r["energy_fall_fj"].values()) + f" | {r['area_um2']:.1f} |")
     (pdk.BUILD / "element" / "sizing" / "study.json").write_text(_json.dumps(res, indent=1))
     return res
 

@@ -302,15 +302,17 @@ def core_box(prim: P.Prim) -> tuple[float, float, float, float]:
 
 
 def figures(corners=None, quick: bool = False) -> list:
-    """spec row tile_core_area: the tile's bounding box (µm²), both sides reported."""
-    from egret_taps import spec
+    """spec row tile_core_area, judged per side: the width and the height of the tile's
+    bounding box (um), each a part of the row."""
+    from egret_taps import pdk, spec
     if not D.schematic_ready():
         return []
     ly = P.new_layout()
     p = tile(ly)
     x0, y0, x1, y1 = p.bbox_um()
-    return [spec.Figure("tile_core_area", "layout", round((x1 - x0) * (y1 - y0), 1), stage="layout",
-                        note=f"{x1 - x0:.1f} x {y1 - y0:.1f} um (each side <= 300 um)")]
+    note = f"{x1 - x0:.2f} x {y1 - y0:.2f} um bounding box"
+    return [spec.Figure("tile_core_area", pdk.LAYOUT, round(v, 2), stage="post_layout", part=part, note=note)
+            for part, v in (("width", x1 - x0), ("height", y1 - y0))]
 
 
 def signoff_cells() -> dict:

@@ -1,0 +1,2 @@
+# placeholder: regenerated from the first full run
+unmet: []
