@@ -1,41 +1,48 @@
 """Datasheet generator: docs/datasheet.md from the spec table and the figures of the runs.
 
 `python -m egret_taps.views.datasheet` reads spec/egret_taps.yaml, every build/figures/*.json
-the flow (or a test) wrote (each a list of figures) and the Monte Carlo sample files under
-build/line/, and writes docs/datasheet.md:
+the flow (or a test) wrote (each a list of figures), the Monte Carlo sample files under
+build/line/ and the unmet list spec/unmet.yaml, and writes docs/datasheet.md:
 
-* a summary with one line per row of the table: the brief's limit, the project's limit with
-  its status (the reasons are listed below the table; a limit that scales with VDD is also
-  shown evaluated at the VDD of the worst corner, the limit the figure was judged against), the
-  worst value over the corners PRE-layout and POST-layout side by side each with its corner,
-  Monte Carlo statistics for the statistical rows, the margin and PASS/FAIL. A row without any
-  figure reads "not measured", never PASS;
-* the Monte Carlo statistics per corner;
-* every figure, per corner, with the file it came from and that file's date (the run date);
-* the plots under docs/img/ (PLOTS).
+* a header naming the commit it was generated at (`git rev-parse HEAD`);
+* a summary with one line per row of the table: the brief's limit, the project's limit, the
+  worst value PRE-layout (stage `schematic`) and POST-layout (stage `post_layout`) side by
+  side, each with its corner (and its part, for rows judged in parts: each edge, each side),
+  Monte Carlo statistics for the statistical rows, the worst margin, how many of the
+  (corner, stage, part) points the spec requires are measured, and PASS/FAIL. A row without
+  any figure reads "not measured", never PASS; a row whose measured figures all pass but
+  that lacks required points reads "PASS where measured";
+* the reasons of the project limits, the Monte Carlo statistics per corner, every figure with
+  the file it came from and that file's date (the run date), the plots under docs/img/;
+* at its end, the unmet list (egret_taps.unmet.format_list of spec/unmet.yaml).
 
-Every figure is judged again here against the current table (spec.Figure.judged), so the
-limit printed and the limit judged are the same one. When several runs wrote the same figure
-(row, stage, corner), the newest file wins and the older ones are listed as superseded.
+Every figure is judged again here, by `spec.Figure.judged` only (the one judging code), against
+the current table: the limit printed and the limit judged are the same one, and a limit never
+depends on the supply. The stages are the spec's (spec.STAGES); nothing is guessed. A figure
+file that is not a list of figures, or a figure whose stage is not one of spec.STAGES (old runs
+wrote 'extracted' and 'layout') or that `judged()` rejects (unknown row, part, or a corner the
+row is not judged at for that stage), is an error naming the file: nothing is dropped silently.
+When several runs wrote the same figure (row, stage, corner, part), the newest file wins and the
+older ones are listed as superseded.
 
-Pre- and post-layout: the benches name their stage differently. The element and line benches
-write 'schematic' (pre-layout) and 'extracted' (post-layout: pex_element, pex_line); the DLL
-benches write 'extracted' for "DLL schematic + extracted line", which is still PRE-layout for
-the DLL's own rows, and 'post_layout' for the DLL extracted as well. `layout_phase()` sorts it
-out per row. Layout-only rows (areas, stage 'layout') are measured from layout and shown in the
-post-layout column.
+Exit status: 1 (after writing the file) if any measured figure fails its project limit; 2
+(nothing written) if an input file is malformed.
 
-Exit status 1 (after writing the file) if any measured figure fails its project limit.
+`committed_is_current()` is the evidence check of the brief's datasheet item
+(spec/brief_items.yaml): the committed docs/datasheet.md shows every row of the current spec
+with its current limits under the generator's current summary heads.
 """
 from __future__ import annotations
 
 import datetime
 import json
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-from .. import pdk, spec
+from .. import pdk, spec, unmet
 
 DATASHEET = pdk.REPO / "docs" / "datasheet.md"
 IMG_DIR = pdk.REPO / "docs" / "img"
@@ -50,31 +57,21 @@ PLOTS = (
     ("Hold droop", "dll_droop.png"),
 )
 
+# The spec's stages as the datasheet names them (a label, not a mapping of bench names)
 PRE, POST = "pre-layout", "post-layout"
+PHASE = {"schematic": PRE, "post_layout": POST}
+if tuple(PHASE) != spec.STAGES:
+    raise spec.SpecError(f"the datasheet labels the stages {tuple(PHASE)}, the spec has {spec.STAGES}")
 # statistical rows: spec row key -> the per-sample list in line_dnl_inl's sample records
 MC_SAMPLE_FIELD = {"dnl_mc": "dnl_lsb", "inl_mc": "inl_lsb"}
 NOT_MEASURED = "not measured"
+PASS, FAIL, PASS_PARTIAL = "PASS", "FAIL", "PASS where measured"
+UNMET_HEADING = "## Not met, not measured, not built (spec/unmet.yaml)"
+UNMET_MISSING = "spec/unmet.yaml missing"
+SUMMARY_HEADING = "## Summary (worst over corners and parts)"
 
 
 # ---------------------------------------------------------------- pure functions
-
-def is_dll_row(key: str, bench: str = "") -> bool:
-    """A row measured by a DLL bench: key dll_..., or its bench is egret_taps.benches.dll_...
-    (hold_droop is a DLL row measured by benches/dll_droop.py)."""
-    return key.startswith("dll_") or bench.rsplit(".", 1)[-1].startswith("dll_")
-
-
-def layout_phase(key: str, stage: str, bench: str = "") -> str:
-    """PRE or POST for a figure of row `key` written with bench stage `stage`.
-
-    DLL rows: only 'post_layout' (DLL extracted too) is post-layout; 'extracted' there means DLL
-    schematic + extracted line, i.e. pre-layout for the DLL. Other rows: 'extracted' (pex_element,
-    pex_line) and 'layout' (areas measured on the layout) are post-layout, anything else pre."""
-    stage = stage or "schematic"
-    if is_dll_row(key, bench):
-        return POST if stage == "post_layout" else PRE
-    return POST if stage in ("extracted", "post_layout", "layout") else PRE
-
 
 def fmt_date(mtime: float | None) -> str:
     if mtime is None:
@@ -83,45 +80,76 @@ def fmt_date(mtime: float | None) -> str:
 
 
 def limit_text(limit: spec.Limit, unit: str) -> str:
+    """A limit as the datasheet prints it: `row.brief.text()` / `row.project.text()` and the unit."""
     return f"{limit.text()} {unit}".strip()
 
 
 def judge(fig: dict, rows: dict[str, spec.Row]) -> dict:
-    """A figure as read from a file, judged again against the current table (pure).
-
-    Adds: phase (PRE/POST), project_limit/brief_limit at the figure's VDD, margin, passed.
-    A row whose limit scales with VDD cannot be judged without the figure's VDD: FAIL."""
-    row = rows[fig["key"]]
-    f = spec.Figure(fig["key"], str(fig["corner"]), float(fig["value"]), stage=fig.get("stage") or "schematic",
-                    note=fig.get("note", ""), vdd=fig.get("vdd"))
-    out = dict(fig)
-    out.update(f.judged(rows))
-    out["source"], out["mtime"] = fig.get("source", "?"), fig.get("mtime")
-    out["phase"] = layout_phase(f.key, f.stage, row.bench)
-    if row.project.scale and f.vdd is None:
-        out.update(passed=False, project_limit=row.project.text() + " at unknown VDD", margin=math.nan,
-                   note=(f.note + "; " if f.note else "") + "no VDD in the figure: limit not evaluated")
-    if isinstance(f.value, float) and math.isnan(f.value):
-        out["margin"] = math.nan
+    """A figure as read from a file (with its `source` and `mtime`), judged again against the
+    current table by spec.Figure.judged (pure). A figure without key, corner, value or a stage of
+    spec.STAGES, or one judged() rejects, is a spec.SpecError naming its file and row."""
+    src = fig.get("source", "?")
+    missing = [k for k in ("key", "corner", "value") if k not in fig]
+    if missing:
+        raise spec.SpecError(f"{src}: figure {fig.get('key', '?')!r} lacks {missing}")
+    stage = fig.get("stage")
+    if stage not in spec.STAGES:
+        raise spec.SpecError(f"{src}: figure of row {fig['key']!r} at {fig['corner']!r} has stage {stage!r}, "
+                             f"not one of {spec.STAGES} (a file of an old run: run its bench again)")
+    f = spec.Figure(str(fig["key"]), str(fig["corner"]), fig["value"], stage=stage, note=fig.get("note") or "",
+                    vdd=fig.get("vdd"), part=fig.get("part") or "")
+    try:
+        out = f.judged(rows)
+    except spec.SpecError as exc:
+        raise spec.SpecError(f"{src}: {exc}") from None
+    out.update(source=src, mtime=fig.get("mtime"), phase=PHASE[stage],
+               corner_label=spec.corner_label(out["corner_key"]))
     return out
 
 
+def judge_all(raw: list[dict], rows: dict[str, spec.Row]) -> list[dict]:
+    """judge() of every figure; every figure that cannot be judged is named in one SpecError."""
+    out, errors = [], []
+    for f in raw:
+        try:
+            out.append(judge(f, rows))
+        except spec.SpecError as exc:
+            errors.append(str(exc))
+    if errors:
+        raise spec.SpecError(f"{len(errors)} figure(s) cannot be judged against the spec:\n  " + "\n  ".join(errors))
+    return out
+
+
+def point(f: dict) -> tuple:
+    """(row, corner key, stage, part): the point of the spec a judged figure measures."""
+    return f["key"], f["corner_key"], f["stage"], f.get("part") or ""
+
+
 def newest_only(figs: list[dict]) -> tuple[list[dict], list[dict]]:
-    """(kept, superseded): one figure per (row, stage, corner), from the newest file (pure)."""
-    best: dict[tuple, dict] = {}
+    """(kept, superseded) of judged figures: per point, only those of the newest file (figures of
+    one file, or of files of the same date, are all kept: the worst of them counts) (pure)."""
+    newest: dict[tuple, float] = {}
     for f in figs:
-        k = (f["key"], f.get("stage") or "schematic", str(f["corner"]))
-        if k not in best or (f.get("mtime") or 0) > (best[k].get("mtime") or 0):
-            best[k] = f
-    kept = [f for f in figs if any(f is b for b in best.values())]
-    return kept, [f for f in figs if not any(f is b for b in best.values())]
+        k = point(f)
+        newest[k] = max(newest.get(k, -math.inf), f.get("mtime") or 0)
+    kept = [f for f in figs if (f.get("mtime") or 0) == newest[point(f)]]
+    return kept, [f for f in figs if (f.get("mtime") or 0) != newest[point(f)]]
+
+
+def _margin_key(f: dict) -> float:
+    m = f["margin"]
+    return -math.inf if m is None or (isinstance(m, float) and math.isnan(m)) else m
 
 
 def worst(figs: list[dict]) -> dict | None:
-    """The figure with the smallest margin (a NaN margin counts as the worst) (pure)."""
-    if not figs:
-        return None
-    return min(figs, key=lambda f: -math.inf if math.isnan(f["margin"]) else f["margin"])
+    """The figure with the smallest margin (a NaN margin, a value that is no number, counts as
+    the worst) (pure)."""
+    return min(figs, key=_margin_key) if figs else None
+
+
+def required_points(row: spec.Row) -> set[tuple]:
+    """Every (corner key, stage, part) the spec requires of the row (make test and sign-off)."""
+    return {(c, s, p) for s in row.stages() for c in row.corners(stage=s) for p in (row.parts or ("",))}
 
 
 def mc_stats(samples: list[dict], field: str) -> dict:
@@ -137,7 +165,9 @@ def mc_stats(samples: list[dict], field: str) -> dict:
 def match_mc(fig: dict, field: str, datasets: list[dict]) -> dict | None:
     """The Monte Carlo data set (dict with name, mtime, data) whose samples give this figure's
     value as their worst: the run the figure came from. Returns stats + name + mtime, or None (pure)."""
-    v = float(fig["value"])
+    v = spec._number(fig["value"])
+    if v is None or not math.isfinite(v):
+        return None
     for ds in sorted(datasets, key=lambda d: -(d.get("mtime") or 0)):
         samples = ds["data"].get("samples") or []
         if not samples or field not in samples[0]:
@@ -148,41 +178,43 @@ def match_mc(fig: dict, field: str, datasets: list[dict]) -> dict | None:
     return None
 
 
-def _num(x: float) -> str:
-    return "NaN" if isinstance(x, float) and math.isnan(x) else f"{x:.4g}"
+def _num(x) -> str:
+    n = spec._number(x)
+    if n is None:
+        return "none" if x is None else repr(x)
+    return "NaN" if math.isnan(n) else f"{n:.4g}"
+
+
+def _margin(m) -> str:
+    return "NaN" if m is None or (isinstance(m, float) and math.isnan(m)) else f"{m:+.3g}"
+
+
+def where(f: dict) -> str:
+    """'fast_hot' or 'fast_hot, rising edge': the corner (and part) of a judged figure."""
+    return f["corner_label"] + (f", {f['part']}" if f.get("part") else "")
 
 
 def value_cell(f: dict | None, unit: str, empty: str = NOT_MEASURED) -> str:
     if f is None:
         return empty
-    return f"{_num(f['value'])} {unit}".strip() + f" ({f['corner']})"
-
-
-def project_cell(row: spec.Row, decisive: list[tuple[str, dict]]) -> str:
-    """Project limit + status; a VDD-scaled limit also at the VDD of each decisive figure."""
-    base = limit_text(row.project, row.unit)
-    if row.project.scale == "vdd_squared":
-        base = f"{row.project.text()} x (VDD/{row.project.reference_vdd:g} V)^2 {row.unit}".strip()
-        at: dict[str, list[str]] = {}      # limit at a VDD -> the decisive figures judged against it
-        for phase, f in decisive:
-            lim = ("VDD unknown" if f.get("vdd") is None
-                   else f"{limit_text(row.project.at(f['vdd']), row.unit)} at {f['vdd']:g} V")
-            at.setdefault(lim, []).append(f"{phase}, {f['corner']}")
-        if at:
-            base += "; " + "; ".join(f"{lim} ({'; '.join(who)})" for lim, who in at.items())
-    return f"{base} [{row.status}]"
+    return f"{_num(f['value'])} {unit}".strip() + f" ({where(f)})"
 
 
 def summary_line(row: spec.Row, figs: list[dict], mc: dict | None = None) -> dict:
-    """One row of the summary (pure). `figs`: judged figures of this row; `mc`: match_mc result
-    for the row's worst statistical figure (None when the row is not statistical or has no data)."""
-    pre = worst([f for f in figs if f["phase"] == PRE])
-    post = worst([f for f in figs if f["phase"] == POST])
-    layout_only = tuple(row.corners) == ("layout",)
+    """One row of the summary (pure). `figs`: judged figures of this row (newest only); `mc`:
+    match_mc result for the row's worst statistical figure (None when there is none)."""
+    pre = worst([f for f in figs if f["stage"] == "schematic"])
+    post = worst([f for f in figs if f["stage"] == "post_layout"])
+    stages = row.stages()
+    layout_only = row.corners() == (pdk.LAYOUT,)
+    not_pre = "- (layout only)" if layout_only else "- (not judged pre-layout)"
+    need = required_points(row)
+    have = {point(f)[1:] for f in figs} & need
     cells = {"figure": row.display, "brief": limit_text(row.brief, row.unit),
-             "project": project_cell(row, [(p, f) for p, f in ((PRE, pre), (POST, post)) if f is not None]),
-             "pre": value_cell(pre, row.unit, "- (layout only)" if layout_only else NOT_MEASURED),
-             "post": value_cell(post, row.unit)}
+             "project": limit_text(row.project, row.unit),
+             "pre": value_cell(pre, row.unit) if "schematic" in stages else not_pre,
+             "post": value_cell(post, row.unit) if "post_layout" in stages else "- (not judged post-layout)",
+             "measured": f"{len(have)} of {len(need)}"}
     if row.key in MC_SAMPLE_FIELD:
         if mc is None:
             cells["mc"] = "no Monte Carlo data of this run" if figs else NOT_MEASURED
@@ -195,27 +227,41 @@ def summary_line(row: spec.Row, figs: list[dict], mc: dict | None = None) -> dic
     if w is None:
         cells.update(margin="", brief_met="", verdict=NOT_MEASURED)
         return cells
-    cells["margin"] = f"{w['margin']:+.3g} {row.unit}".strip() + f" ({w['phase']}, {w['corner']})"
-    cells["brief_met"] = "yes" if all(f.get("brief_passed") for f in figs) else "no"
+    cells["margin"] = f"{_margin(w['margin'])} {row.unit}".strip() + f" ({w['phase']}, {where(w)})"
+    cells["brief_met"] = "yes" if all(f["brief_passed"] for f in figs) else "no"
     if not all(f["passed"] for f in figs):
-        cells["verdict"] = "FAIL"
-    elif post is None:
-        cells["verdict"] = "PASS (pre-layout only)"
+        cells["verdict"] = FAIL
     else:
-        cells["verdict"] = "PASS"
+        cells["verdict"] = PASS if have == need else PASS_PARTIAL
     return cells
 
 
-SUMMARY_HEAD = (("figure", "figure"), ("brief", "brief limit"), ("project", "project limit [status]"),
-                ("pre", "worst pre-layout (corner)"), ("post", "worst post-layout (corner)"),
+SUMMARY_HEAD = (("figure", "figure"), ("brief", "brief limit"), ("project", "project limit"),
+                ("pre", "worst pre-layout (corner, part)"), ("post", "worst post-layout (corner, part)"),
                 ("mc", "Monte Carlo (worst per sample)"), ("margin", "margin (worst)"),
-                ("brief_met", "meets brief"), ("verdict", "pass"))
+                ("measured", "measured of required (corner, stage, part)"), ("brief_met", "meets brief"),
+                ("verdict", "pass"))
+
+
+def _esc(s) -> str:
+    return str(s).replace("|", "\\|")
 
 
 def md_table(head: list[str], body: list[list[str]]) -> list[str]:
-    esc = lambda s: str(s).replace("|", "\\|")
-    return (["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-            + ["| " + " | ".join(esc(c) for c in r) + " |" for r in body])
+    return (["| " + " | ".join(_esc(h) for h in head) + " |", "|" + "---|" * len(head)]
+            + ["| " + " | ".join(_esc(c) for c in r) + " |" for r in body])
+
+
+def md_cells(line: str) -> list[str]:
+    """The cells of a markdown table line written by md_table (escaped '|' kept as '|')."""
+    inner = line.strip()
+    if not (inner.startswith("|") and inner.endswith("|")):
+        return []
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", inner[1:-1])]
+
+
+def summary_head_line() -> str:
+    return md_table([h for _, h in SUMMARY_HEAD], [])[0]
 
 
 def summary_lines(rows: dict[str, spec.Row], figs: list[dict], mc: dict[str, dict | None] | None = None) -> list[str]:
@@ -230,23 +276,24 @@ def summary_lines(rows: dict[str, spec.Row], figs: list[dict], mc: dict[str, dic
 
 
 def reason_lines(rows: dict[str, spec.Row]) -> list[str]:
-    return [f"* **{r.display}** ({r.status}): {r.reason}" for r in rows.values()]
+    return [f"* **{r.display}**" + (f" (judged per part: {', '.join(r.parts)})" if r.parts else "")
+            + f": {r.reason}" for r in rows.values()]
 
 
 def corner_lines(rows: dict[str, spec.Row], figs: list[dict]) -> list[str]:
-    """Every figure: row, phase, bench stage, corner, VDD, value, limit at that VDD, margin, pass,
-    note, source file and its date (pure)."""
+    """Every figure: row, part, stage, corner, PVT point, value, limits, margin, pass, note,
+    source file and its date (pure)."""
     order = list(rows)
     body = []
-    for f in sorted(figs, key=lambda f: (order.index(f["key"]), f["phase"] != PRE, f.get("stage") or "",
-                                         str(f["corner"]))):
+    for f in sorted(figs, key=lambda f: (order.index(f["key"]), spec.STAGES.index(f["stage"]), f["corner_key"],
+                                         f.get("part") or "")):
         u = rows[f["key"]].unit
-        vdd = f"{f['vdd']:g} V" if f.get("vdd") is not None else "-"
-        body.append([rows[f["key"]].display, f["phase"], f.get("stage") or "schematic", str(f["corner"]), vdd,
+        body.append([rows[f["key"]].display, f.get("part") or "-", f"{f['phase']} ({f['stage']})",
+                     f["corner_label"], "-" if f["corner_key"] == pdk.LAYOUT else f["corner_key"],
                      f"{_num(f['value'])} {u}".strip(), f"{f['project_limit']} {u}".strip(),
-                     f"{f['margin']:+.3g}", "PASS" if f["passed"] else "FAIL", f.get("note", ""),
-                     f.get("source", "?"), fmt_date(f.get("mtime"))])
-    return md_table(["figure", "layout phase", "bench stage", "corner", "VDD", "value", "project limit at VDD",
+                     f"{f['brief_limit']} {u}".strip(), _margin(f["margin"]), PASS if f["passed"] else FAIL,
+                     f.get("note") or "", f.get("source", "?"), fmt_date(f.get("mtime"))])
+    return md_table(["figure", "part", "stage", "corner", "PVT", "value", "project limit", "brief limit",
                      "margin", "pass", "note", "source", "run date"], body)
 
 
@@ -259,13 +306,13 @@ def mc_lines(rows: dict[str, spec.Row], figs: list[dict], datasets: list[dict]) 
             continue
         m = match_mc(f, field, datasets)
         u = rows[f["key"]].unit
+        head = [rows[f["key"]].display, f"{f['phase']}, {f['corner_label']}"]
         if m is None:
-            body.append([rows[f["key"]].display, str(f["corner"]), "-", "-", "-", f"{_num(f['value'])} {u}",
-                         "no sample file of this run", "-"])
+            body.append(head + ["-", "-", "-", f"{_num(f['value'])} {u}", "no sample file of this run", "-"])
         else:
-            body.append([rows[f["key"]].display, str(f["corner"]), str(m["n"]), f"{_num(m['mean'])} {u}",
-                         f"{_num(m['sigma'])} {u}", f"{_num(m['worst'])} {u}", m["source"], fmt_date(m["mtime"])])
-    return md_table(["figure", "corner", "N samples", "mean", "sigma", "worst", "sample file", "run date"], body)
+            body.append(head + [str(m["n"]), f"{_num(m['mean'])} {u}", f"{_num(m['sigma'])} {u}",
+                                f"{_num(m['worst'])} {u}", m["source"], fmt_date(m["mtime"])])
+    return md_table(["figure", "stage, corner", "N samples", "mean", "sigma", "worst", "sample file", "run date"], body)
 
 
 def mc_for_rows(figs: list[dict], datasets: list[dict]) -> dict[str, dict | None]:
@@ -289,49 +336,57 @@ def date_range(mtimes: list[float]) -> str:
     return lo if lo == hi else f"{lo} to {hi}"
 
 
+def conditions_text() -> str:
+    """The brief's conditions and the corners, as the spec states them."""
+    dc = pdk.spec_data()["default_conditions"]
+    v, t = dc["vdd"], dc["temperature"]
+    named = "; ".join(f"{n} ({c.process} {c.vdd:g} V {c.temp:g} C)" for n, c in pdk.NAMED_CORNERS.items())
+    return (f"Conditions: supply {v['minimum']:g} to {v['maximum']:g} V (typical {v['typical']:g} V), "
+            f"{t['minimum']:g} to {t['maximum']:g} degC; load = {dc['cload']['text']}. Corners: {named}; "
+            f"sign-off: {len(pdk.pvt_set('signoff'))} PVT points "
+            f"({len(dc['corner']['enumerate'])} process x 3 supplies x 3 temperatures).")
+
+
 def render(rows: dict[str, spec.Row], raw_figs: list[dict], datasets: list[dict] = (),
-           plots: list[tuple[str, str, float | None]] = (), warnings: list[str] = ()) -> tuple[str, list[dict]]:
+           plots: list[tuple[str, str, float | None]] = (), commit: str = "unknown",
+           unmet_text: str | None = None) -> tuple[str, list[dict]]:
     """The whole datasheet text and the judged figures it shows (pure: no file access).
-    `raw_figs`: figures as read (with source, mtime); `plots`: (title, file name, mtime or None)."""
-    warnings = list(warnings)
-    known = [f for f in raw_figs if f.get("key") in rows]
-    for f in raw_figs:
-        if f.get("key") not in rows:
-            warnings.append(f"figure of unknown row {f.get('key')!r} in {f.get('source', '?')} ignored")
-    kept, superseded = newest_only(known)
-    figs = [judge(f, rows) for f in kept]
+    `raw_figs`: figures as read (with source, mtime); `plots`: (title, file name, mtime or None);
+    `commit`: the commit generated at; `unmet_text`: unmet.format_list of the list, None when the
+    list file is missing. A figure that cannot be judged raises spec.SpecError naming its file."""
+    figs, superseded = newest_only(judge_all(raw_figs, rows))
     datasets = list(datasets)
     mc = mc_for_rows(figs, datasets)
     used_mc = [m["mtime"] for m in mc.values() if m]
     lines = ["# egret-taps datasheet", "",
-             "Generated by `python -m egret_taps.views.datasheet` from spec/egret_taps.yaml and the figures "
-             f"under build/figures/ ({len(figs)} figures from {len({f['source'] for f in figs})} files). "
-             "Do not edit by hand.", "",
+             f"Generated at commit {commit} by `python -m egret_taps.views.datasheet` from spec/egret_taps.yaml "
+             f"and the figures under build/figures/ ({len(figs)} figures from {len({f['source'] for f in figs})} "
+             "files). Do not edit by hand.", "",
              f"Runs: {date_range([f.get('mtime') for f in figs] + used_mc)} (file dates; each figure's source "
              "and date are in the per-corner table).", "",
-             "IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, cap_cmim). Conditions: 1.2 V +-10 %, -40 to 85 degC, "
-             "load = next element + 5 fF. Corners: typical (tt 1.2 V 27 C), slow_cold (ss 1.08 V -40 C), "
-             "fast_hot (ff 1.32 V 85 C); sign-off: 5 process x 3 supplies x 3 temperatures.", "",
-             "Pre-layout = schematic; for the DLL rows also the DLL schematic with the extracted line. "
-             "Post-layout = extracted (for the DLL rows: DLL extracted as well); areas are measured on the layout.",
-             "", "## Summary (worst over corners)", ""]
+             "IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, cap_cmim). " + conditions_text(), "",
+             "Pre-layout = stage `schematic`; post-layout = stage `post_layout` (areas: measured on the drawn "
+             "layout). Every limit is the brief's number or tighter and holds as it stands at every corner and "
+             "supply; a row judged in parts (each edge, each side) is judged on every part, and its worst part "
+             "is named. \"measured of required\" counts the (corner, stage, part) points the spec requires of "
+             "the row in `make test` and `make signoff`.",
+             "", SUMMARY_HEADING, ""]
     lines += summary_lines(rows, figs, mc)
     fails = failures(figs)
     if fails:
         lines += ["", f"**{len(fails)} figure(s) FAIL their project limit** (see the per-corner table)."]
-    lines += ["", "### Project limits: status and reason", ""] + reason_lines(rows)
+    lines += ["", "### Project limits: reasons", ""] + reason_lines(rows)
     if any(f["key"] in MC_SAMPLE_FIELD for f in figs):
         lines += ["", "## Monte Carlo", "",
                   "Per sample, the worst |DNL| (|INL|) over the 16 taps; mean, sigma (n-1) and worst over the samples.",
                   ""] + mc_lines(rows, [f for f in figs if f["key"] in MC_SAMPLE_FIELD], datasets)
-    lines += ["", "## Every figure, per corner", ""] + corner_lines(rows, figs)
+    lines += ["", "## Every figure, per corner", ""] + (corner_lines(rows, figs) if figs else
+                                                        ["No figures under build/figures/."])
     if superseded:
         lines += ["", "Superseded by a newer run of the same figure (not used): "
                   + ", ".join(f"{s} ({fmt_date(m)})" for s, m in sorted({(f.get('source', '?'), f.get('mtime'))
                                                                             for f in superseded},
                                                                            key=lambda x: x[0]))]
-    if warnings:
-        lines += ["", "Warnings:", ""] + [f"* {w}" for w in warnings]
     if plots:
         lines += ["", "## Plots", ""]
         for title, name, mtime in plots:
@@ -339,36 +394,43 @@ def render(rows: dict[str, spec.Row], raw_figs: list[dict], datasets: list[dict]
                 lines += [f"### {title}", "", f"not generated yet (docs/img/{name})", ""]
             else:
                 lines += [f"### {title}", "", f"![{title}](img/{name})", "", f"(docs/img/{name}, {fmt_date(mtime)})", ""]
+    while lines and lines[-1] == "":
+        lines.pop()
+    lines += ["", UNMET_HEADING, ""]
+    lines += [UNMET_MISSING] if unmet_text is None else ["```", unmet_text.rstrip("\n"), "```"]
     return "\n".join(lines).rstrip("\n") + "\n", figs
 
 
 # ---------------------------------------------------------------- file access
 
-def load_figures(folder: Path = spec.FIGURES_DIR, warnings: list[str] | None = None) -> list[dict]:
-    """Every figure of every JSON file in `folder`, with its file name (source) and file date (mtime)."""
-    figs = []
+def load_figures(folder: Path = spec.FIGURES_DIR) -> list[dict]:
+    """Every figure of every JSON file in `folder`, with its file name (source) and file date
+    (mtime). A file that is not JSON or not a list of figures is a spec.SpecError naming it."""
+    figs, errors = [], []
     for path in sorted(folder.glob("*.json")):
         try:
             data = json.loads(path.read_text())
         except json.JSONDecodeError as e:
-            if warnings is not None:
-                warnings.append(f"{path.name}: not JSON ({e})")
+            errors.append(f"{path.name}: not JSON ({e})")
+            continue
+        if not isinstance(data, list) or not all(isinstance(f, dict) for f in data):
+            errors.append(f"{path.name}: not a list of figures")
             continue
         mtime = path.stat().st_mtime
-        if isinstance(data, list):
-            for f in data:
-                if isinstance(f, dict) and "key" in f and "value" in f:
-                    figs.append(dict(f, source=path.name, mtime=mtime))
+        figs += [dict(f, source=path.name, mtime=mtime) for f in data]
+    if errors:
+        raise spec.SpecError(f"figure files under {folder.name}/ that cannot be read:\n  " + "\n  ".join(errors))
     return figs
 
 
 def load_mc_datasets(folder: Path = MC_DIR) -> list[dict]:
+    """The Monte Carlo sample files; one that is not JSON is a spec.SpecError naming it."""
     out = []
     for path in sorted(folder.glob(MC_GLOB)):
         try:
             data = json.loads(path.read_text())
-        except json.JSONDecodeError:
-            continue
+        except json.JSONDecodeError as e:
+            raise spec.SpecError(f"Monte Carlo sample file {path.name}: not JSON ({e})") from None
         if isinstance(data, dict) and data.get("samples"):
             out.append({"name": path.name, "mtime": path.stat().st_mtime, "data": data})
     return out
@@ -378,25 +440,103 @@ def plot_files(img: Path = IMG_DIR) -> list[tuple[str, str, float | None]]:
     return [(t, n, (img / n).stat().st_mtime if (img / n).exists() else None) for t, n in PLOTS]
 
 
-def generate(figures_dir: Path | None = None, mc_dir: Path | None = None) -> tuple[str, list[dict]]:
-    warnings: list[str] = []
-    figs = load_figures(figures_dir or spec.FIGURES_DIR, warnings)
-    return render(spec.load(), figs, load_mc_datasets(mc_dir or MC_DIR), plot_files(), warnings)
+def commit_of(repo: Path = pdk.REPO, out: Path = DATASHEET) -> str:
+    """`git rev-parse HEAD` of the repository, '-dirty' where tracked files (other than the
+    datasheet itself) differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=repo, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise RuntimeError(f"git rev-parse HEAD failed: {exc}") from None
+    exclude = []
+    try:
+        exclude = [f":(exclude){out.resolve().relative_to(Path(repo).resolve())}"]
+    except ValueError:
+        pass
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + exclude,
+                           cwd=repo, capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("-dirty" if dirty else "")
 
 
-def main(figures_dir: Path | None = None, mc_dir: Path | None = None, out: Path | None = None) -> int:
-    """Write the datasheet; exit status 1 (after writing) if any figure fails its project limit."""
+def unmet_text(path: Path = unmet.UNMET_FILE) -> str | None:
+    """unmet.format_list of the list, or None where the list does not exist yet (a malformed
+    list is an error: unmet.UnmetError)."""
+    if not Path(path).exists():
+        return None
+    return unmet.format_list(unmet.load_list(path))
+
+
+def generate(figures_dir: Path | None = None, mc_dir: Path | None = None,
+             unmet_file: Path | None = None, out: Path = DATASHEET) -> tuple[str, list[dict]]:
+    figs = load_figures(figures_dir or spec.FIGURES_DIR)
+    return render(spec.load(), figs, load_mc_datasets(mc_dir or MC_DIR), plot_files(), commit_of(out=out),
+                  unmet_text(unmet_file or unmet.UNMET_FILE))
+
+
+def main(figures_dir: Path | None = None, mc_dir: Path | None = None, out: Path | None = None,
+         unmet_file: Path | None = None) -> int:
+    """Write the datasheet; exit status 1 (after writing) if any figure fails its project limit,
+    2 (nothing written) if an input cannot be read or judged."""
     out = out or DATASHEET
-    text, figs = generate(figures_dir, mc_dir)
+    try:
+        text, figs = generate(figures_dir, mc_dir, unmet_file, out)
+    except (spec.SpecError, unmet.UnmetError) as exc:
+        print(f"datasheet not written: {exc}", file=sys.stderr)
+        return 2
     out.write_text(text)
-    print(f"wrote {out} ({len(figs)} figures)")
+    print(f"wrote {out.name} ({len(figs)} figures)")
     fails = failures(figs)
     for f in fails:
-        print(f"FAIL: {f['display']} [{f['phase']}, {f['corner']}] = {f['value']:.4g} {f['unit']}, "
-              f"limit {f['project_limit']} ({f['source']})", file=sys.stderr)
+        print(f"FAIL: {f['display']}{' (' + f['part'] + ')' if f.get('part') else ''} [{f['phase']}, "
+              f"{f['corner_label']}] = {_num(f['value'])} {f['unit']}, limit {f['project_limit']} ({f['source']})",
+              file=sys.stderr)
     if fails:
         print(f"{len(fails)} figure(s) fail their project limit", file=sys.stderr)
     return 1 if fails else 0
+
+
+# ---------------------------------------------------------------- evidence check
+
+def committed_is_current(path: Path = DATASHEET, rows: dict[str, spec.Row] | None = None) -> tuple[bool, str]:
+    """(True, '') only if the datasheet at `path` (default docs/datasheet.md) exists, its summary
+    table has the generator's current column heads, and it shows every row of the current spec
+    (by display name) with the brief's and the project's limit texts as the generator writes
+    them, and no row the spec no longer has; else (False, why)."""
+    rows = rows if rows is not None else spec.load()
+    path = Path(path)
+    try:
+        name = path.resolve().relative_to(pdk.REPO.resolve()).as_posix()
+    except ValueError:
+        name = path.name
+    if not path.exists():
+        return False, f"{name} missing"
+    lines = path.read_text().splitlines()
+    head = summary_head_line()
+    try:
+        at = lines.index(head)
+    except ValueError:
+        return False, f"{name}: no summary table with the generator's current heads {[h for _, h in SUMMARY_HEAD]}"
+    body = []
+    for line in lines[at + 2:]:
+        if not line.startswith("|"):
+            break
+        body.append(md_cells(line))
+    col = {k: i for i, (k, _) in enumerate(SUMMARY_HEAD)}
+    shown = {c[col["figure"]]: c for c in body if len(c) == len(SUMMARY_HEAD)}
+    problems = []
+    for r in rows.values():
+        c = shown.get(r.display)
+        if c is None:
+            problems.append(f"row {r.display!r} ({r.key}) missing")
+            continue
+        for k, lim in (("brief", r.brief), ("project", r.project)):
+            want = limit_text(lim, r.unit)
+            if c[col[k]] != want:
+                problems.append(f"row {r.key}: {k} limit {c[col[k]]!r}, the spec's is {want!r}")
+    extra = sorted(set(shown) - {r.display for r in rows.values()})
+    problems += [f"row {d!r} is not in the spec" for d in extra]
+    if problems:
+        return False, f"{name} is stale: " + "; ".join(problems)
+    return True, ""
 
 
 if __name__ == "__main__":
