@@ -169,8 +169,12 @@ live in `spec/egret_taps.yaml` (the single source). Summary of the reasoning:
 * **Leakage <= 20 nA (27 C tt) and <= 500 nA (85 C fast): confirmed**, 85 C fast taken at
   ff and the top of the supply range (1.32 V): hand estimate 2.2 nA and 182 nA for the 16
   elements, the tap multiplexer to come.
-* **Energy per edge <= 15 fJ: revised (definition and supply scaling, the limit value is
-  kept).** Every term of the energy is a C V^2, and the brief's load alone costs
+* **Energy per edge <= 15 fJ.** *(History: this was the milestone-1 revision below. It is
+  withdrawn by issue 13: a limit of the brief is never scaled or averaged. The row is the
+  brief's 15 fJ, flat at every supply and corner, judged on the rising and on the falling
+  edge each at its worst over the control range; where it fails, the figure is on
+  `spec/unmet.yaml`.)* Milestone-1 text, kept as the record: **revised (definition and supply
+  scaling, the limit value is kept).** Every term of the energy is a C V^2, and the brief's load alone costs
   `(5 fF + C_in) VDD^2 = 11.3 fJ` per rising edge at 1.2 V and 13.7 fJ at 1.32 V: a flat
   15 fJ over the +-10 % supply range is 21 % tighter at the top, so the limit scales as
   (VDD/1.2 V)^2 (18.2 fJ at 1.32 V). A sizing descent at typical
