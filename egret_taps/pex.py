@@ -46,7 +46,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import pdk
+from . import pdk, tools
 from . import pex_coeffs as PC
 
 PEX_DIR = pdk.BUILD / "pex"
@@ -1286,7 +1286,7 @@ def magic_caps(gds: Path, cell: str, run_dir: Path | None = None) -> MagicResult
                       f"ext2spice -o {out.name}\nquit -noprompt\n")
     rc = pdk.kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")
     t0 = time.time()
-    proc = subprocess.run([os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(rc),
+    proc = subprocess.run([tools.require(os.environ.get("MAGIC", "magic")), "-dnull", "-noconsole", "-rcfile", str(rc),
                            script.name], cwd=run_dir, env=pdk.sim_env(), capture_output=True, text=True,
                           timeout=600)
     (run_dir / "magic.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)

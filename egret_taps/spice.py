@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Sequence
 
-from . import pdk
+from . import pdk, tools
 
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -131,11 +131,10 @@ def run_deck(deck: Deck, folder: str | os.PathLike) -> RunResult:
     pdk.copy_spiceinit(folder)
     (folder / "deck.sp").write_text(deck.with_threads())
     t0 = time.time()
+    exe = tools.require(NGSPICE)
     try:
-        proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, env=pdk.sim_env(),
+        proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, env=pdk.sim_env(),
                               capture_output=True, text=True, timeout=deck.timeout)
-    except FileNotFoundError:
-        raise SimulationError(f"ngspice not found (NGSPICE={NGSPICE})") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"deck {deck.name}: timeout after {deck.timeout:.0f} s in {folder}") from None
     log = proc.stdout + "\n--- stderr ---\n" + proc.stderr

@@ -19,7 +19,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 
 XSCHEM = os.environ.get("XSCHEM", "xschem")
 SCH_DIR = pdk.REPO / "xschem"
@@ -64,16 +64,13 @@ def netlist(cell_sch, lvs: bool = False, allow_warnings: bool = False) -> Path:
     with tempfile.TemporaryDirectory(dir=out_dir, prefix=f".{sch.stem}_") as tmp:
         tmp = Path(tmp)
         log_path = tmp / "xschem.log"
-        cmd = [XSCHEM, "-n", "-s", "-q", "-x", "--rcfile", str(pdk.xschemrc()), "-o", str(tmp),
+        cmd = [tools.require(XSCHEM), "-n", "-s", "-q", "-x", "--rcfile", str(pdk.xschemrc()), "-o", str(tmp),
                "-l", str(log_path)]
         if lvs:
             cmd += ["--tcl", "set lvs_netlist 1; set top_subckt 1"]
         cmd.append(str(sch))
-        try:
-            proc = subprocess.run(cmd, cwd=sch.parent, env=pdk.sim_env(), capture_output=True,
-                                  text=True, timeout=120)
-        except FileNotFoundError:
-            raise XschemError(f"xschem not found (XSCHEM={XSCHEM})") from None
+        proc = subprocess.run(cmd, cwd=sch.parent, env=pdk.sim_env(), capture_output=True,
+                              text=True, timeout=120)
         log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout + proc.stderr
         produced = tmp / f"{sch.stem}.spice"
         if proc.returncode not in (0, 10) or not produced.exists():

@@ -38,7 +38,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egret_taps import pdk
+from egret_taps import pdk, tools
 
 
 def _python() -> str:
@@ -113,6 +113,7 @@ def run_drc(gds: Path | str, topcell: str, run_dir: Path | str | None = None, de
     gds = Path(gds).resolve()
     run_dir = _fresh(Path(run_dir) if run_dir else pdk.BUILD / "drc" / topcell).resolve()
     script = pdk.klayout_tech() / "drc" / "run_drc.py"
+    tools.require("klayout")     # the kit's script runs `klayout -b`
     mp = mp or int(os.environ.get("EGRET_WORKERS") or os.cpu_count() or 1)
     cmd = [_python(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
            f"--mp={mp}"]
@@ -210,6 +211,7 @@ def run_lvs(gds: Path | str, cdl: Path | str, topcell: str, run_dir: Path | str 
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     run_dir = _fresh(Path(run_dir) if run_dir else pdk.BUILD / "lvs" / topcell).resolve()
     script = pdk.klayout_tech() / "lvs" / "run_lvs.py"
+    tools.require("klayout")     # the kit's script runs `klayout -b`
     cmd = [_python(), str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
            f"--run_dir={run_dir}"] + list(extra)
     t0 = time.time()

@@ -26,7 +26,6 @@ from __future__ import annotations
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -34,7 +33,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import line, pdk, spice, xschem
+from .. import line, pdk, spice, tools, xschem
 from ..analysis import hand
 from ..benches import _line as L
 
@@ -328,10 +327,7 @@ def transistor_codes(ch: dict, edges: list[Edge], corner: pdk.Corner = pdk.TYPIC
 # the Verilog model
 # ---------------------------------------------------------------------------
 def _run(cmd, what: str, timeout: float = 300.0) -> str:
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise ModelError(f"{cmd[0]} not found on PATH") from None
+    p = subprocess.run([tools.require(cmd[0]), *cmd[1:]], capture_output=True, text=True, timeout=timeout)
     out = p.stdout + p.stderr
     if p.returncode != 0 or "FATAL" in out.upper() or "error" in out.lower():
         raise ModelError(f"{what} failed (exit {p.returncode}): {out.strip()[-2000:]}")
