@@ -13,10 +13,5 @@ from .. import pdk, spec
 
 
 def figures(corners: Sequence[pdk.Corner] = (), quick: bool = False) -> list[spec.Figure]:
-    from ..layout import element
-    figs = list(element.figures(corners, quick))
-    try:
-        from ..layout import tile
-    except ImportError:          # the tile generator is not written yet
-        return figs
-    return figs + list(tile.figures(corners, quick))
+    from ..layout import element, tile
+    return list(element.figures(corners, quick)) + list(tile.figures(corners, quick))

@@ -41,8 +41,12 @@ DLL_ROW_WIDTH = 190.0
 RING_MARGIN = 0.6        # free space between the pump's content and the ring's inner edge
 
 
-def schematic_ready() -> bool:
-    return (pdk.REPO / "xschem" / f"{DLL}.sch").exists()
+def schematic():
+    """xschem/egret_dll.sch, or an error naming it where it is missing (never a skip)."""
+    path = pdk.REPO / "xschem" / f"{DLL}.sch"
+    if not path.exists():
+        raise FileNotFoundError(f"xschem/{DLL}.sch missing (python -m egret_taps.dll_cells writes it)")
+    return path
 
 
 def netlist_text() -> str:
@@ -162,8 +166,7 @@ def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = N
 
 
 def signoff_cells() -> dict:
-    if not schematic_ready():
-        return {}
+    schematic()
     from egret_taps.layout.signoff import CellSpec, _writer
     return {CP: CellSpec(CP, _writer(lambda ly: cp(ly), CP), CP, guard=True),
             DLL: CellSpec(DLL, _writer(lambda ly: dll(ly), DLL), DLL, guard=True)}
@@ -171,8 +174,7 @@ def signoff_cells() -> dict:
 
 def ci_cells(ly):
     """Cells for the CI DRC array: the whole DLL (pump and its ring included)."""
-    if not schematic_ready():
-        return []
+    schematic()
     p = dll(ly)
     return [(p.cell, {DLL} | _children_names(p.cell))]
 

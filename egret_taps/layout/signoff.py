@@ -131,26 +131,14 @@ def _writer(fn, name: str, **kw) -> Callable[[], tuple[Path, str]]:
 
 
 def cells() -> dict[str, CellSpec]:
-    from egret_taps.layout import element, line16
+    from egret_taps.layout import dll, element, line16, tapmux, tile
     reg = {
         "egret_element": CellSpec("egret_element", _writer(element.element, "egret_element"), "egret_element"),
         "egret_line16": CellSpec("egret_line16", _writer(line16.line16, "egret_line16"), "egret_line16"),
     }
-    try:
-        from egret_taps.layout import tapmux
-        reg.update(tapmux.signoff_cells())
-    except ImportError:
-        pass
-    try:
-        from egret_taps.layout import dll
-        reg.update(dll.signoff_cells())
-    except ImportError:
-        pass
-    try:
-        from egret_taps.layout import tile
-        reg.update(tile.signoff_cells())
-    except ImportError:
-        pass
+    reg.update(tapmux.signoff_cells())
+    reg.update(dll.signoff_cells())
+    reg.update(tile.signoff_cells())
     return reg
 
 

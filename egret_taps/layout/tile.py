@@ -304,8 +304,7 @@ def core_box(prim: P.Prim) -> tuple[float, float, float, float]:
 def figures(corners=None, quick: bool = False) -> list:
     """spec row tile_core_area: the tile's bounding box (µm²), both sides reported."""
     from egret_taps import spec
-    if not D.schematic_ready():
-        return []
+    D.schematic()
     ly = P.new_layout()
     p = tile(ly)
     x0, y0, x1, y1 = p.bbox_um()
@@ -314,8 +313,7 @@ def figures(corners=None, quick: bool = False) -> list:
 
 
 def signoff_cells() -> dict:
-    if not D.schematic_ready():
-        return {}
+    D.schematic()
     from egret_taps.layout.signoff import CellSpec, OUT
 
     def build():
