@@ -17,10 +17,31 @@ def comparison():
 def test_predictions_agree_with_simulation(comparison):
     print("\nfigure              hand          sim           error   tolerance")
     for r in comparison:
-        print(f"{r['figure']:<18} {r['hand']:<13.4g} {r['sim']:<13.4g} {100 * r['error']:+6.0f} %  {100 * r['tolerance']:.0f} %")
-    assert len(comparison) >= 8
+        print(f"{r['figure']:<18} {r['hand']:<13.4g} {r['sim']:<13.4g} {100 * r['error']:+6.0f} %  {r['tolerance_text']}")
+    # every figure with a stated tolerance is compared, the line leakage among them
+    assert [r["figure"] for r in comparison] == list(report.TOLERANCE) + list(report.FACTOR)
+    assert "leak_line16" in {r["figure"] for r in comparison}
     bad = [r["figure"] for r in comparison if not r["within"]]
     assert not bad, f"hand analysis outside its stated tolerance: {bad}"
+
+
+def test_comparison_judges_both_ways_and_needs_every_figure():
+    """The comparison can fail: a figure off by more than its tolerance either way, a
+    leakage off by more than its factor either way (low as well as high), a missing figure."""
+    ref = {k: 1.0 for k in list(report.TOLERANCE) + list(report.FACTOR)}
+    assert all(r["within"] for r in report.compare(ref, ref))
+    f = report.FACTOR["leak_line16"]
+    for hand_leak, ok in ((1.01 * f, False), (0.99 * f, True), (1.01 / f, True), (0.99 / f, False)):
+        row = next(r for r in report.compare(dict(ref, leak_line16=hand_leak), ref) if r["figure"] == "leak_line16")
+        assert row["within"] is ok, (hand_leak, row)
+    tol = report.TOLERANCE["e_fall"]
+    for hand_e, ok in ((1 + 1.01 * tol, False), (1 - 1.01 * tol, False), (1 - 0.99 * tol, True)):
+        row = next(r for r in report.compare(dict(ref, e_fall=hand_e), ref) if r["figure"] == "e_fall")
+        assert row["within"] is ok, (hand_e, row)
+    sim = dict(ref)
+    del sim["leak_line16"]
+    with pytest.raises(KeyError, match="leak_line16"):
+        report.compare(ref, sim)
 
 
 def test_literal_topology_has_a_static_path_and_the_chosen_one_does_not():

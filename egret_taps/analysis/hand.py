@@ -84,13 +84,10 @@ def sizes_from_netlist(text: str) -> ElementSizes:
 
 
 def element_sizes() -> ElementSizes:
-    """The element's sizes from the xschem netlist (single source); first-cut sizes only if
-    the schematic does not exist yet (milestone-1 exploration)."""
-    try:
-        from .. import xschem
-        return sizes_from_netlist(xschem.element_subckt())
-    except (ImportError, AttributeError):
-        return ElementSizes()
+    """The element's sizes from the xschem netlist (single source; an error where xschem or
+    the schematic is missing)."""
+    from .. import xschem
+    return sizes_from_netlist(xschem.element_subckt())
 
 
 # ---------------------------------------------------------------------------
@@ -303,12 +300,17 @@ def leakage(s: ElementSizes, d: DeviceData) -> dict:
     """Static supply current of one element (A) with the input low and high.
     Input low: out=0, inb=VDD: MINV_N, MPU_N, MSW off with |Vds|=VDD.
     Input high: out=VDD, inb=0: MINV_P, MPD_N, MPD_P off with |Vds|=VDD.
-    Plus the gate currents of the devices that are on (small at 27 C, not at 85 C)."""
+    Plus the gate currents of the devices that are on (small at 27 C, not at 85 C).
+    Plus, in either state, the gate current of MCTL (source and drain at VDD) into the control
+    source: drawn from VDD, largest with the control low (ctl_gate, worst over 0..VDD).
+    worst = the worse input state at the worst control voltage (what the leakage bench
+    reports as the worst of input low / high and Vctrl)."""
     low = (d.ioff_n * (s.minv_n[0] + s.mpu_n[0]) + d.ioff_p * s.msw[0]
            + d.ig_on_p * s.minv_p[0] + d.igoff_n * s.minv_n[0])
     high = (d.ioff_p * (s.minv_p[0] + s.mpd_p[0]) + d.ioff_n * s.mpd_n[0]
             + d.ig_on_p * (s.msw[0]) + d.igoff_p * s.minv_p[0])
-    return {"in_low": low, "in_high": high, "worst": max(low, high)}
+    ctl = max(i_gate_mctl(float(vc), s, d) for vc in np.linspace(0.0, d.corner.vdd, 13))
+    return {"in_low": low, "in_high": high, "ctl_gate": ctl, "worst": max(low, high) + ctl}
 
 
 def i_gate_mctl(vc: float, s: ElementSizes, d: DeviceData) -> float:
@@ -496,6 +498,7 @@ def summary(corner: pdk.Corner, s: ElementSizes | None = None, p: DllParams = Dl
         "t_fall_s": t_fall(s, d),
         "e_rise_j": e["rise"], "e_fall_j": e["fall"], "e_mean_j": e["mean"],
         "leak_element_in_low_a": lk["in_low"], "leak_element_in_high_a": lk["in_high"],
+        "leak_element_ctl_gate_a": lk["ctl_gate"],
         "leak_line16_a": N_TAPS * lk["worst"],
         "v_lock": vl,
     }

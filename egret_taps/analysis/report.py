@@ -28,13 +28,16 @@ TOLERANCE = {
     "e_rise": 0.30,         # crowbar current left out
     "e_fall": 0.45,         # crowbar in the select inverter left out
     "e_mean": 0.30,
-    "leak_line16": 1.5,     # factor 2.5 (per-um leakage of a 1-um device scaled to each width)
+}
+# Figures held to a factor, both ways (hand / simulation within [1/f, f]).
+FACTOR = {
+    "leak_line16": 2.5,     # per-um leakage of a 1-um device scaled to each width
 }
 
 
 def simulated_typical() -> dict:
     """First-cut element simulated at typical with the element benches."""
-    from ..benches import element_delay, element_energy
+    from ..benches import element_delay, element_energy, element_leakage
     corner = pdk.TYPICAL
     cur = element_delay.run([corner], quick=False, group="analysis_element_delay")[corner.name]
     fault = element_delay.run([corner], quick=True, overrides={"MCTL": {"w": pdk.model_wmin(pdk.PMOS), "ng": 1}},
@@ -48,12 +51,10 @@ def simulated_typical() -> dict:
            "t_fall": cur["fall_ps"][0] * 1e-12,
            "e_rise": p0["rise_fj"] * 1e-15, "e_fall": p0["fall_fj"] * 1e-15, "e_mean": p0["mean_fj"] * 1e-15,
            "curve_v": cur["vctrl_v"], "curve_rise_s": [x * 1e-12 for x in cur["rise_ps"]]}
-    try:
-        from ..benches import element_leakage
-        lk = element_leakage.run([corner])[corner.name]
-        sim["leak_line16"] = lk["line16_worst_na"] * 1e-9
-    except (ImportError, KeyError, AttributeError):
-        pass
+    # the element bench's line of 16 elements (xschem/egret_element_tb_line16.sch), worst
+    # of input low / high and Vctrl: the hand figure is 16 x one element's worst leakage
+    lk = element_leakage.run([corner])[corner.name]
+    sim["leak_line16"] = lk["line_worst_na"] * 1e-9
     return sim
 
 
@@ -68,15 +69,18 @@ def hand_typical(s: hand.ElementSizes | None = None) -> dict:
 
 
 def compare(hand_fig: dict, sim_fig: dict) -> list[dict]:
-    """Rows: figure, hand, simulation, relative error, tolerance, within (pure)."""
+    """Rows: figure, hand, simulation, relative error, tolerance (and its text), within (pure).
+    Every figure of TOLERANCE and FACTOR is compared: a missing one is a KeyError."""
     rows = []
     for k, tol in TOLERANCE.items():
-        if k not in sim_fig:
-            continue
         h, sm = hand_fig[k], sim_fig[k]
         err = (h - sm) / sm
         rows.append({"figure": k, "hand": h, "sim": sm, "error": err, "tolerance": tol,
-                     "within": abs(err) <= tol})
+                     "tolerance_text": f"{100 * tol:.0f} %", "within": abs(err) <= tol})
+    for k, f in FACTOR.items():
+        h, sm = hand_fig[k], sim_fig[k]
+        rows.append({"figure": k, "hand": h, "sim": sm, "error": (h - sm) / sm, "tolerance": f,
+                     "tolerance_text": f"factor {f:g}", "within": 1.0 / f <= h / sm <= f})
     return rows
 
 
@@ -125,7 +129,7 @@ def main() -> int:
              "| figure | hand | simulation | error | tolerance | within |", "|---|---|---|---|---|---|"]
     for r in rows:
         lines.append(f"| {r['figure']} | {_fmt(r['figure'], r['hand'])} | {_fmt(r['figure'], r['sim'])} | "
-                     f"{100 * r['error']:+.0f} % | {100 * r['tolerance']:.0f} % | {'yes' if r['within'] else 'NO'} |")
+                     f"{100 * r['error']:+.0f} % | {r['tolerance_text']} | {'yes' if r['within'] else 'NO'} |")
     lines += ["", "## Hand analysis over the short PVT set", ""]
     keys = [k for k in per_corner["typical"] if k not in ("corner",)]
     lines.append("| quantity | " + " | ".join(per_corner) + " |")

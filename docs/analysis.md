@@ -145,13 +145,16 @@ Tolerances the comparison is held to (`report.TOLERANCE`): rising delay 30 %, sl
 rising delay 35 % (node-x charge sharing as an instant step; the crowbar it meets is left out), tuning ratio 30 %, faulty-MCTL ratio
 35 %, falling delay 40 % (contention with the pull-up still on and the slow inb edge left
 out), rising-edge energy 30 %, falling-edge energy 45 % (crowbar in the select inverter left
-out), mean energy 30 %, line leakage factor 2.5. At milestone 1 the model was low by 20 %
+out), mean energy 30 %, line leakage a factor 2.5 either way (`report.FACTOR`). At milestone 1 the model was low by 20 %
 (t_rise_min 45.0 vs 56.6 ps), 25 % (t_rise_max), 6 % (ratio 4.89 vs 5.19), 20 % (fault
 ratio 1.65 vs 2.07), 27 % (t_fall), 12 / 28 / 17 % (rising / falling / mean energy).
 For the element as built (second sizing round: MPU_N on x, MBLEED L 0.22; `make analysis`),
 the model with node x in the stack gives t_rise_min 36.9 vs 45.6 ps (-19 %), t_rise_max
 144.6 vs 208.1 ps (-31 %), ratio 3.92 vs 4.57 (-14 %), fault ratio 1.97 vs 2.19 (-10 %),
-t_fall +2 %, energies +2 / -12 / -2 %.
+t_fall +2 %, energies +2 / -12 / -2 %, and the line of 16's worst supply leakage 4.71 vs
+4.79 nA (-2 %; worst at Vctrl = 0, where MCTL's gate current into the control source,
+3.0 nA of the 4.7, adds to the off-state leakage; the model without it gave 1.68 nA, a
+comparison that had silently not run: the report read a key no bench writes).
 
 ![tuning law](img/tuning_law_hand_vs_sim.png)
 
