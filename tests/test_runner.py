@@ -1,4 +1,8 @@
 """The ngspice runner reports failures as errors and really loads the corner sections."""
+import os
+import subprocess
+import sys
+
 import pytest
 
 from egret_taps import pdk, spice
@@ -78,7 +82,20 @@ def test_mismatch_seeds_are_reproducible_and_different():
 def test_chunks_and_seeds():
     assert spice.chunks(list(range(30)), 4) == [list(range(0, 8)), list(range(8, 16)),
                                                 list(range(16, 23)), list(range(23, 30))]
-    assert spice.mc_seeds(3) == spice.mc_seeds(3) and len(set(spice.mc_seeds(30))) == 30
+
+
+def test_mc_seeds_are_the_fixed_documented_values():
+    """spice.mc_seeds: base 20261216, step 7919 (the seeds every Monte Carlo bench and the
+    recorded results used); 30 distinct; the first n of a longer list are the n-list (a
+    bench that adds samples keeps the old ones); a fresh interpreter gives the same list
+    (no state, no time, no hash randomisation)."""
+    assert spice.mc_seeds(3) == [20261216, 20269135, 20277054]
+    s30 = spice.mc_seeds(30)
+    assert len(s30) == len(set(s30)) == 30 and s30[29] == 20261216 + 29 * 7919
+    assert s30[:3] == spice.mc_seeds(3)
+    out = subprocess.run([sys.executable, "-c", "from egret_taps import spice; print(spice.mc_seeds(30))"],
+                         capture_output=True, text=True, check=True, env=dict(os.environ, PYTHONHASHSEED="random"))
+    assert out.stdout.strip() == str(s30)
 
 
 def test_a_requested_pause_is_not_a_failure_but_a_real_error_is():
