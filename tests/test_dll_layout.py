@@ -8,11 +8,11 @@ from __future__ import annotations
 
 from types import SimpleNamespace as NS
 
+import klayout.db as kdb
 import pytest
 
+from egret_taps.layout import dll as D
 from egret_taps.layout import rows
-
-kdb = pytest.importorskip("klayout.db")
 
 
 def _slot(name: str, width_um: float):
@@ -37,9 +37,7 @@ def test_anchor_slots_beyond_the_row_appends():
 
 @pytest.fixture(scope="module")
 def dll_rows():
-    from egret_taps.layout import dll as D
-    if not D.schematic_ready():
-        pytest.fail("DLL schematic missing")
+    D.schematic()              # xschem/egret_dll.sch: an error naming it where missing
     seen = {}
     orig = rows.block
 

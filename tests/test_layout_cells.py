@@ -16,27 +16,20 @@ Planted faults (each test fails if the fault is NOT caught):
 from __future__ import annotations
 
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
+import klayout.db as kdb
 import pytest
 
-from egret_taps import pdk
-
-kdb = pytest.importorskip("klayout.db")
-if shutil.which("klayout") is None or shutil.which("xschem") is None:
-    pytest.skip("klayout / xschem not on PATH", allow_module_level=True)
-try:
-    pdk.kit()
-except pdk.KitMissing as exc:  # pragma: no cover
-    pytest.skip(str(exc), allow_module_level=True)
-
-from egret_taps import spec  # noqa: E402
-from egret_taps.layout import checks as C  # noqa: E402
-from egret_taps.layout import element as E  # noqa: E402
-from egret_taps.layout import line16 as L  # noqa: E402
-from egret_taps.layout import primitives as P  # noqa: E402
-from egret_taps.layout import signoff as S  # noqa: E402
+from egret_taps import pdk, spec, tools
+from egret_taps.benches import layout_area
+from egret_taps.layout import channel, dll, fill, guard_check, rows, tapbuf, tapmux
+from egret_taps.layout import checks as C
+from egret_taps.layout import element as E
+from egret_taps.layout import line16 as L
+from egret_taps.layout import primitives as P
+from egret_taps.layout import signoff as S
+from egret_taps.layout import tile as T
 
 OUT = pdk.BUILD / "layout"
 TOP = "t_layout_cells"
@@ -44,12 +37,14 @@ POLY_FAULT = E.CELL + "_poly_fault"
 WORKERS = int(os.environ.get("EGRET_WORKERS") or os.cpu_count() or 1)
 
 
-def _dll_ready():
-    from egret_taps.layout import dll
-    return dll.schematic_ready()
-
-
-needs_dll = pytest.mark.skipif("not _dll_ready()", reason="xschem/egret_dll.sch not landed yet")
+@pytest.fixture(scope="module", autouse=True)
+def tools_and_kit():
+    """klayout (the kit's DRC/LVS scripts), xschem (the netlists LVS compares with) and the
+    kit: a missing one is an error naming it, never a skip."""
+    tools.require("klayout")
+    tools.require("xschem")
+    pdk.kit()
+    dll.schematic()        # xschem/egret_dll.sch: FileNotFoundError naming it where missing
 
 
 def _ci_cells(ly):
@@ -61,12 +56,7 @@ def _ci_cells(ly):
     out.append((ln.cell, {L.CELL, E.CELL}))
     bad = E.element(ly, name=POLY_FAULT, poly_fault=True)
     out.append((bad.cell, {POLY_FAULT}))
-    try:
-        from egret_taps.layout import dll
-        for cell, owned in dll.ci_cells(ly):
-            out.append((cell, owned))
-    except ImportError:
-        pass
+    out += dll.ci_cells(ly)
     return out
 
 
@@ -112,39 +102,17 @@ def _lvs(builder, case, schematic):
     return S.lvs_check(gds, schematic, schematic, pdk.BUILD / "lvs" / f"case_{case}")
 
 
-def _mux(ly):
-    from egret_taps.layout import tapmux
-    return tapmux.tapmux(ly)
-
-
-def _drv(ly):
-    from egret_taps.layout import tapmux
-    return tapmux.tapdrv(ly)
-
-
 LVS_CASES = {
     # case: (builder(ly), schematic = top cell name, must match)
     "egret_element": (lambda ly: E.element(ly), "egret_element", True),
     "egret_line16": (lambda ly: L.line16(ly), "egret_line16", True),
-    "egret_tapmux": (_mux, "egret_tapmux", True),
-    "egret_tapdrv": (_drv, "egret_tapdrv", True),
+    "egret_tapmux": (lambda ly: tapmux.tapmux(ly), "egret_tapmux", True),
+    "egret_tapdrv": (lambda ly: tapmux.tapdrv(ly), "egret_tapdrv", True),
+    "egret_dll": (lambda ly: dll.dll(ly), "egret_dll", True),
+    "egret_dll_cp": (lambda ly: dll.cp(ly), "egret_dll_cp", True),
     "fault_open_vctrl": (lambda ly: L.line16(ly, cut_vctrl_at=7), "egret_line16", False),
     "fault_short_out": (lambda ly: E.element(ly, short_out=True), "egret_element", False),
 }
-
-
-def _dll(ly):
-    from egret_taps.layout import dll
-    return dll.dll(ly)
-
-
-def _cp(ly):
-    from egret_taps.layout import dll
-    return dll.cp(ly)
-
-
-if _dll_ready():
-    LVS_CASES.update({"egret_dll": (_dll, "egret_dll", True), "egret_dll_cp": (_cp, "egret_dll_cp", True)})
 
 
 @pytest.fixture(scope="module")
@@ -161,11 +129,10 @@ def lvs():
 # ---------------------------------------------------------------------------
 def test_drc_ran_on_every_cell(array, drc):
     _, owners = array
-    assert {E.CELL, L.CELL, POLY_FAULT} <= set(owners)
+    assert set(owners) == {E.CELL, L.CELL, POLY_FAULT, dll.DLL}
     assert drc.reports, "no DRC report"
 
 
-@needs_dll
 def test_dll_drc_clean(array, drc):
     _, owners = array
     assert "egret_dll" in owners
@@ -203,10 +170,8 @@ def test_lvs_match_with_sizes(lvs, name):
     assert res.devices, "no devices extracted"
 
 
-@needs_dll
 def test_dll_guard_ring_in_place():
     """The project's check on the real pump, inside the DLL as placed."""
-    from egret_taps.layout import dll, guard_check
     ly = P.new_layout()
     d = dll.dll(ly)
     res = guard_check.check_cell(d.cell)
@@ -214,11 +179,9 @@ def test_dll_guard_ring_in_place():
     assert res.instances == 1
 
 
-@needs_dll
 def test_tile_lvs_and_density():
     """The tile: LVS against the composed reference and the density rules (its full DRC
     is in the sign-off set: egret_taps.layout.signoff)."""
-    from egret_taps.layout import tile as T
     ly = P.new_layout()
     t = T.tile(ly)
     gds = OUT / "lvs_egret_tile.gds"
@@ -235,14 +198,14 @@ def test_tile_lvs_and_density():
     assert x1 - x0 <= 300 and y1 - y0 <= 300
     # every tile pin is a port; the edge pins (start with ref/cal/done) sit on their edge
     assert set(T.PINS) <= set(t.ports), set(T.PINS) - set(t.ports)
-    assert T.EDGE["start"] == "left"
+    # start (the TDC's input) enters on the left edge, beside ref and cal
+    assert t.ports["start"].box_um[0] == pytest.approx(x0, abs=0.5), t.ports["start"].box_um
     for n, side in T.EDGE.items():
         bx0, _, bx1, _ = t.ports[n].box_um
         assert (bx0 == pytest.approx(x0, abs=0.5)) if side == "left" else (bx1 == pytest.approx(x1, abs=0.5)), \
             (n, side, t.ports[n].box_um, (x0, x1))
 
 
-@needs_dll
 def test_tile_tap_wires_short_and_equal():
     """The tile's own wiring of each tap (Metal4 stubs + Metal5 trunk from the line's tap
     pick-up to the multiplexer's input) is short and about equal: the line sits over the
@@ -250,8 +213,6 @@ def test_tile_tap_wires_short_and_equal():
     pick-up through Via4, length = area / wire width.  The old floorplan, line top-left and
     multiplexer ~200 um away, gave ~140-230 um.)  tap16 also runs to the DLL's detector and
     is left out."""
-    from egret_taps.layout import channel
-    from egret_taps.layout import tile as T
     ly = P.new_layout()
     t = T.tile(ly, fill=False)
 
@@ -279,7 +240,6 @@ def test_tile_tap_wires_short_and_equal():
 
 def test_line_has_all_elements(lvs):
     """18 elements and a tap buffer (4 devices) under each of the 17 taps."""
-    from egret_taps.layout import tapbuf
     res_l, _ = lvs["egret_line16"]
     res_e, _ = lvs["egret_element"]
     assert len(res_l.devices) == L.NELEM * len(res_e.devices) + L.NTAPS * len(tapbuf.devices())
@@ -325,16 +285,24 @@ def test_element_area_within_spec():
     assert [f.key for f in figs] == ["element_area"]
     j = figs[0].judged()
     assert j["passed"], j
-    x0, y0, x1, y1 = E.element(P.new_layout()).bbox_um()
-    assert figs[0].value == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-6)
+    # the figure is the area of what is written to GDS: read back into a fresh layout, the
+    # bounding box of every shape on every layer (texts left out) of the flattened cell
+    gds, top = E.write_gds()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    box = kdb.Box()
+    for li in ly.layer_indexes():
+        box += kdb.Region(ly.cell(top).begin_shapes_rec(li)).bbox()
+    assert figs[0].value == pytest.approx(box.width() * box.height() * ly.dbu ** 2, rel=1e-4)
+    # and the element is drawn on its own pitch, the width the line abuts it at
+    assert box.width() * ly.dbu == pytest.approx(E.element(P.new_layout(), pins=False).params["width"], abs=1e-6)
 
 
 def test_area_bench_in_flow():
-    from egret_taps.benches import layout_area
-    keys = {f.key for f in layout_area.figures(())}
-    assert "element_area" in keys
+    keys = [f.key for f in layout_area.figures(())]
+    assert keys == ["element_area", "tile_core_area"]
     rows = spec.load()
-    assert keys <= set(rows)
+    assert set(keys) <= set(rows)
 
 
 # ---------------------------------------------------------------------------
@@ -344,7 +312,6 @@ GUARD_CASE = pdk.REPO / "tests" / "cases" / "guard_cp.spice"
 
 
 def _guard(**kw):
-    from egret_taps.layout import dll, guard_check
     ly = P.new_layout()
     dll.cp(ly, text=GUARD_CASE.read_text(), **kw)
     return guard_check.check_cell(ly.cell(dll.CP))
@@ -369,7 +336,6 @@ def test_guard_check_catches_an_untied_ring():
 
 
 def test_guard_check_catches_a_device_outside_the_ring():
-    from egret_taps.layout import dll, guard_check
     ly = P.new_layout()
     cp = dll.cp(ly, text=GUARD_CASE.read_text())
     # one more transistor placed in the pump cell, outside its ring
@@ -382,7 +348,6 @@ def test_guard_check_catches_a_device_outside_the_ring():
 
 
 def test_guard_check_catches_a_ring_with_a_gap():
-    from egret_taps.layout import dll, guard_check
     ly = P.new_layout()
     cp = dll.cp(ly, text=GUARD_CASE.read_text())
     # cut the ring's Activ across its left side (the ring cell is flattened into a copy)
@@ -402,28 +367,24 @@ def test_guard_check_catches_a_ring_with_a_gap():
 # Router pieces (no kit run)
 # ---------------------------------------------------------------------------
 def test_channel_facing_stubs_two_tracks_apart():
-    from egret_taps.layout import channel
     pins = [("a", 0, 100, "top"), ("a", 5000, 100, "top"), ("b", 100, 0, "bottom"), ("b", 4000, 0, "bottom")]
     placed, _ = channel.assign(pins, -1000, 6000)
     assert placed["a"] >= placed["b"] + 2
 
 
 def test_channel_cycle_raises():
-    from egret_taps.layout import channel
     pins = [("a", 0, 100, "top"), ("b", 0, 0, "bottom"), ("b", 3000, 100, "top"), ("a", 3000, 0, "bottom")]
     with pytest.raises(ValueError, match="cyclic"):
         channel.assign(pins, -1000, 6000)
 
 
 def test_channel_same_side_clash_raises():
-    from egret_taps.layout import channel
     pins = [("a", 0, 100, "top"), ("b", 100, 100, "top"), ("a", 3000, 0, "bottom"), ("b", 5000, 0, "bottom")]
     with pytest.raises(ValueError, match="closer than a pitch"):
         channel.assign(pins, -1000, 6000)
 
 
 def test_wide_device_split_keeps_total_width():
-    from egret_taps.layout import rows
     d = rows.Mos("MBIG", "p", "d", "g", "s", "vdd", 384.0, 1.0)
     parts = rows.split_wide([d], 2.0, 2.0, 40.0)
     assert len(parts) > 1
@@ -434,7 +395,6 @@ def test_wide_device_split_keeps_total_width():
 
 
 def test_fill_thinning_hits_its_target():
-    from egret_taps.layout import fill
     sq = [kdb.Box(i * 5000, 0, i * 5000 + 4000, 4000) for i in range(1000)]
     kept = fill._thin(sq, 200 * 16e6)
     assert 199 <= len(kept) <= 202
@@ -444,7 +404,6 @@ def test_fill_thinning_hits_its_target():
 def test_mos_caps_share_a_slot_with_split_gates():
     """A pMOS and an nMOS capacitor (source = drain = rail) left unpaired share one slot;
     a device whose drain is a signal never joins such a pair."""
-    from egret_taps.layout import rows
     cp = rows.Mos("MCP", "p", "vdd", "vbp", "vdd", "vdd", 8.0, 5.0)
     cn = rows.Mos("MCN", "n", "vss", "vbn", "vss", "vss", 8.0, 5.0)
     sw = rows.Mos("MSW", "n", "out", "en", "vss", "vss", 1.0, 0.13)
@@ -457,7 +416,6 @@ def test_mos_caps_share_a_slot_with_split_gates():
 
 def test_cap_array_partial_top_row():
     """m = 7 hold units: 4 + 3, seven MIM devices, all top plates joined."""
-    from egret_taps.layout import dll
     nx, ny = dll._grid_for(7)
     assert (nx, ny) == (4, 2)
     ly = P.new_layout()

@@ -12,25 +12,16 @@ Run folders: build/drc/prim_array, build/lvs/t_*; the GDS: build/layout/prim_arr
 from __future__ import annotations
 
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
 import pytest
 
-from egret_taps import pdk
-
-kdb = pytest.importorskip("klayout.db")
-if shutil.which("klayout") is None:
-    pytest.skip("klayout binary not on PATH (the kit DRC/LVS scripts need it)", allow_module_level=True)
-try:
-    pdk.kit()
-except pdk.KitMissing as exc:  # pragma: no cover
-    pytest.skip(str(exc), allow_module_level=True)
-
-from egret_taps.layout import checks as C  # noqa: E402
-from egret_taps.layout import primitives as P  # noqa: E402
-from egret_taps.layout.rules import R, rules, deck_rules, json_rules, rule  # noqa: E402
+from egret_taps import pdk, tools
+from egret_taps.layout import checks as C
+from egret_taps.layout import primitives as P
+from egret_taps.layout.rules import R, rules, deck_rules, json_rules
 
 OUT = pdk.BUILD / "layout"
 GDS = OUT / "prim_array.gds"
@@ -176,6 +167,14 @@ def build() -> list[Case]:
     return cases
 
 
+@pytest.fixture(scope="module", autouse=True)
+def tools_and_kit():
+    """The kit's DRC/LVS scripts run the klayout binary; a missing tool or kit is an error
+    naming it (tools.ToolMissing, pdk.KitMissing), never a skip."""
+    tools.require("klayout")
+    pdk.kit()
+
+
 @pytest.fixture(scope="module")
 def built():
     return {c.name: c for c in build()}
@@ -226,19 +225,42 @@ def test_case_names_match_build(built):
 # ---------------------------------------------------------------------------
 def test_rules_from_kit():
     r = rules()
-    assert (r.cnt_a, r.cnt_f, r.gat_a, r.m1_d) == (rule("Cnt.a"), rule("Cnt.f"), rule("Gat.a"), rule("M1.d"))
+    js, deck = json_rules(), deck_rules()
+    # the rules the generators use (read from the kit's JSON) are the deck's own message
+    # text wherever the deck carries the value (Cnt.f, Gat.c, M1.d, pSD.*, NW.*, MIM.* ...)
+    used = [k for k in deck if hasattr(r, k.replace(".", "_").lower())]
+    assert len(used) >= 30 and {"Cnt.f", "M1.d", "Gat.c"} <= set(used), used
+    for k in used:
+        assert r[k] == pytest.approx(deck[k]), k
     assert r.grid == pytest.approx(0.005)
     # the JSON the DRC loads and the deck's message text agree on every rule both have
-    js, deck = json_rules(), deck_rules()
     both = [k for k in deck if k.replace(".", "_") in js and not k.startswith(("AFil", "GFil"))]
     assert len(both) > 30
     for k in both:
         assert js[k.replace(".", "_")] == pytest.approx(deck[k]), k
 
 
+def _stream_map() -> dict[tuple[str, str], tuple[int, int]]:
+    """(layer, first purpose of its row) -> (GDS layer, datatype) from the kit's stream map
+    (sg13g2.map: e.g. 'Metal1 NET,SPNET,PIN,... 8 0', 'Metal1 PIN,LEFPIN 8 2',
+    'NAME Metal1/PIN 8 25'), a file independent of the DRC deck's layers_def.drc that
+    pdk.layer() parses."""
+    out = {}
+    for line in pdk.kit_file("libs.tech", "klayout", "tech", "sg13g2.map").read_text().splitlines():
+        tok = line.split()
+        if len(tok) == 4 and not line.startswith("#") and tok[2].isdigit() and tok[3].isdigit():
+            out[(tok[0], tok[1].split(",")[0])] = (int(tok[2]), int(tok[3]))
+    return out
+
+
 def test_layer_numbers_from_kit():
-    assert P.layer("activ_drw") == pdk.layer("activ_drw")
-    assert P.layer("metal1_text")[0] == pdk.layer("metal1_drw")[0]
+    """The layer numbers the generators draw on (pdk.layer, from layers_def.drc) are the
+    kit's stream map's: drawing, pin and label layers of every routing metal."""
+    smap = _stream_map()
+    for key, name in [(f"metal{k}", f"Metal{k}") for k in range(1, 6)] + [("topmetal1", "TopMetal1")]:
+        assert P.layer(f"{key}_drw") == smap[(name, "NET")], key
+        assert P.layer(f"{key}_pin") == smap[(name, "PIN")] != smap[(name, "NET")], key
+        assert P.layer(f"{key}_text") == smap[("NAME", f"{name}/PIN")], key
 
 
 def test_off_grid_and_too_small_rejected():

@@ -3,12 +3,11 @@
 transistor-level run in this session, its Icarus bench (verilog/egret_tdc_tb.v) calibrates on the
 2.0 ns reference, holds, and converts the same (start, stop) intervals that ngspice runs."""
 import copy
-import shutil
 
 import numpy as np
 import pytest
 
-from egret_taps import pdk
+from egret_taps import pdk, tools
 from egret_taps.views import verilog_model as vm
 
 MIN_COMPARED = 200
@@ -16,9 +15,8 @@ MIN_COMPARED = 200
 
 @pytest.fixture(scope="module")
 def result():
-    for tool in (vm.IVERILOG, vm.VVP):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} not on PATH")
+    for tool in (vm.IVERILOG, vm.VVP, "ngspice"):
+        tools.require(tool)       # ToolMissing naming the tool and its Debian package
     res = vm.run(pdk.TYPICAL)
     print("\n" + vm.summary(res))
     return res

@@ -4,32 +4,29 @@ connection table.  The tile layout is built once for the module (~7 s)."""
 from __future__ import annotations
 
 import re
-import shutil
 
 import pytest
 
-from egret_taps import pdk
+from egret_taps import pdk, tools, xschem
+from egret_taps import tile_cells as TC
+from egret_taps.layout import dll as D
+from egret_taps.layout import primitives as P
+from egret_taps.layout import rows
+from egret_taps.layout import tile as T
+from egret_taps.views import lef as V
 
-kdb = pytest.importorskip("klayout.db")
-try:
+
+@pytest.fixture(scope="module", autouse=True)
+def tools_and_kit():
+    """The tile is built from xschem netlists (the DLL's among them) on the kit: a missing
+    tool, kit or schematic is an error naming it, never a skip."""
+    tools.require("xschem")
     pdk.kit()
-except pdk.KitMissing as exc:  # pragma: no cover
-    pytest.skip(str(exc), allow_module_level=True)
-
-from egret_taps import tile_cells as TC  # noqa: E402
-from egret_taps.layout import dll as D  # noqa: E402
-from egret_taps.layout import primitives as P  # noqa: E402
-from egret_taps.layout import tile as T  # noqa: E402
-from egret_taps.views import lef as V  # noqa: E402
-
-needs_dll = pytest.mark.skipif(not D.schematic_ready(), reason="xschem/egret_dll.sch not landed yet")
-needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
+    D.schematic()
 
 
 @pytest.fixture(scope="module")
 def built():
-    if not D.schematic_ready() or shutil.which("xschem") is None:
-        pytest.skip("the tile needs the DLL schematic and xschem")
     ly = P.new_layout()
     prim = T.tile(ly)
     pins = TC.tile_pins()
@@ -171,13 +168,10 @@ def test_tile_pin_directions():
     assert {dirs[p] for p in ("ref", "cal", "start", "b0", "b1", "b2", "b3")} == {"in"}
 
 
-@needs_dll
-@needs_xschem
 def test_tile_schematic_connectivity_equals_layout_reference():
     """xschem's netlist of egret_tile: the same pins, block instances and connections as the
     reference composed from CONNECT (tile_netlist with the DLL text given; without it,
     tile_netlist is the schematic's netlist) and as the CONNECT table read directly."""
-    from egret_taps import xschem
     sch_text = xschem.netlist(T.TILE, lvs=True).read_text()
     ref_text = T.tile_netlist(dll_text=D.netlist_text())
     sch_pins, sch_conn = TC.block_connections(sch_text)
@@ -185,7 +179,6 @@ def test_tile_schematic_connectivity_equals_layout_reference():
     assert sch_pins == ref_pins == T.PINS
     assert sch_conn == ref_conn, sorted(sch_conn ^ ref_conn)
     # instances: one of each block, none else
-    from egret_taps.layout import rows
     body = rows.parse(sch_text)[T.TILE][1]
     assert sorted(tok[-1] for tok in body) == sorted(TC.INSTANCES)
     # every block pin on the net CONNECT names (independent of either netlist's tile part)
