@@ -33,10 +33,7 @@ def render_png(gds: Path | str, topcell: str, png: Path | str, width: int = 1600
     idx = view.load_layout(str(gds), True)
     cv = view.cellview(idx)
     cv.set_cell_name(topcell)
-    try:
-        view.load_layer_props(str(pdk.klayout_tech() / "sg13g2.lyp"))
-    except Exception:  # layer colours are cosmetic: fall back to defaults
-        view.add_missing_layers()
+    view.load_layer_props(str(pdk.kit_file("libs.tech", "klayout", "tech", "sg13g2.lyp")))
     if hide:
         it = view.begin_layers()
         while not it.at_end():

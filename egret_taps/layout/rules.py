@@ -57,13 +57,11 @@ def _lyt() -> Path:
 
 @functools.lru_cache(maxsize=None)
 def json_rules() -> dict[str, float]:
-    """All ``drc_rules`` entries: the tech JSON over the deck's default JSON."""
+    """All ``drc_rules`` entries: the tech JSON over the deck's default JSON (both kit files;
+    a missing one is pdk.KitMissing naming it)."""
     merged: dict[str, float] = {}
     for path in (_default_json(), _tech_json()):
-        try:
-            data = json.loads(path.read_text())
-        except pdk.KitMissing:
-            continue
+        data = json.loads(path.read_text())
         merged.update({k: v for k, v in data["drc_rules"].items() if isinstance(v, (int, float))})
     if len(merged) < 100:
         raise pdk.KitMissing("DRC rule JSON parsed to fewer than 100 rules; format changed?")
