@@ -42,10 +42,26 @@ pre- and post-layout) about 75 min on 6 cores.
 | hand-over views: LEF abstract, datasheet, Verilog model | `make views` -> `docs/egret_tile.lef`; `make datasheet` -> `docs/datasheet.md`; `verilog/` | `docs/verilog.md` |
 
 ## Requirements
-Tools on PATH: `ngspice` (with the kit's OSDI PSP models), `xschem`, `klayout`. The kit
-`ihp-sg13g2` under `$PDK_ROOT`; the Makefile sets `PDK=ihp-sg13g2` (the machine's own `$PDK`
-may name another kit). Python packages (PyPI, by name): numpy, sympy, pytest, klayout
-(for `klayout.db`), matplotlib, PyYAML.
+Tools on PATH, each checked by `.ci/run`, which installs the Debian package where one is
+missing (`apt-get update` once, only then) and stops with a message naming the tool where
+no package serves (`CI_DRY_RUN=1 bash .ci/run` prints the apt-get commands instead and runs
+no test):
+
+| tool | used for | Debian package `.ci/run` installs |
+|---|---|---|
+| `ngspice`, loading the kit's OSDI models (the `osdi` lines of the kit's `.spiceinit`) | every simulation | `ngspice` (the OSDI files ship with the kit: missing ones stop the run) |
+| `xschem` | netlists of every schematic | `xschem` |
+| `klayout` | the kit's DRC and LVS scripts | `klayout` |
+| `magic` | extraction cross-check (`egret_taps/pex.py`) | none in Debian 13: build Magic VLSI from its source |
+| `iverilog`, `vvp` | the Verilog TDC model's bench | `iverilog` |
+| `python3` with `venv` | `.venv` (`make venv`) | `python3-venv` |
+
+A missing tool is an error naming it and its package (`egret_taps/tools.py`), never a skip.
+The kit `ihp-sg13g2` under `$PDK_ROOT` (from the environment, else the Makefile's fallback
+places; not found: `.ci/run` stops and says so); the Makefile sets `PDK=ihp-sg13g2` (the
+machine's own `$PDK` may name another kit). `.ci/run` makes `~/.xschem` (an empty HOME has
+none). Python packages (PyPI, by name, installed into `.venv` from `pyproject.toml`):
+numpy, sympy, pytest, klayout (for `klayout.db`), matplotlib, PyYAML.
 
 ## Layout of the repository
 | path | what |
