@@ -305,8 +305,7 @@ def figures(corners=None, quick: bool = False) -> list:
     """spec row tile_core_area, judged per side: the width and the height of the tile's
     bounding box (um), each a part of the row."""
     from egret_taps import pdk, spec
-    if not D.schematic_ready():
-        return []
+    D.schematic()
     ly = P.new_layout()
     p = tile(ly)
     x0, y0, x1, y1 = p.bbox_um()
@@ -316,8 +315,7 @@ def figures(corners=None, quick: bool = False) -> list:
 
 
 def signoff_cells() -> dict:
-    if not D.schematic_ready():
-        return {}
+    D.schematic()
     from egret_taps.layout.signoff import CellSpec, OUT
 
     def build():
