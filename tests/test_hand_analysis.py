@@ -78,10 +78,11 @@ def test_sympy_tuning_law_slope_is_positive():
 
 
 def test_dll_hand_model_locks_and_holds_at_typical():
+    rows = spec.load()
     s = hand.element_sizes()
     d = hand.device_data(pdk.TYPICAL)
     lt = hand.lock_time(s, d)
-    assert lt["t_lock"] < 2e-6 and 0 < lt["v_lock"] < d.corner.vdd
-    # the bang-bang dither step is a fraction of the lock window (+-0.25 LSB)
-    assert 0 < hand.dither_step(s, d) < 0.25 * hand.LSB
-    assert hand.droop(s, d)["lsb"] < 0.5
+    assert rows["dll_lock_time"].project.ok(lt["t_lock"] * 1e6) and 0 < lt["v_lock"] < d.corner.vdd
+    # the bang-bang dither step is a fraction of the lock window (the row's condition, in LSB)
+    assert 0 < hand.dither_step(s, d) < rows["dll_lock_time"].condition("window") * hand.LSB
+    assert rows["hold_droop"].project.ok(hand.droop(s, d)["lsb"])

@@ -195,7 +195,15 @@ def test_tile_lvs_and_density():
                      extra=("--density_only",))
     assert dens.clean, dens.summary()
     x0, y0, x1, y1 = t.bbox_um()
-    assert x1 - x0 <= 300 and y1 - y0 <= 300
+    # the area row's figures (width, height: tests below) are this layout's sides, read back
+    # from the GDS the checks ran on
+    back = kdb.Layout()
+    back.read(str(gds))
+    box = kdb.Box()
+    for li in back.layer_indexes():
+        box += kdb.Region(back.cell(T.TILE).begin_shapes_rec(li)).bbox()
+    sides = {f.part: f.value for f in T.figures()}
+    assert sides == pytest.approx({"width": box.width() * back.dbu, "height": box.height() * back.dbu}, abs=0.01)
     # every tile pin is a port; the edge pins (start with ref/cal/done) sit on their edge
     assert set(T.PINS) <= set(t.ports), set(T.PINS) - set(t.ports)
     # start (the TDC's input) enters on the left edge, beside ref and cal
@@ -280,11 +288,9 @@ def test_line_on_element_pitch():
     assert el.bbox_um()[0] == pytest.approx(0.0) and el.bbox_um()[2] == pytest.approx(el.params["width"])
 
 
-def test_element_area_within_spec():
+def test_element_area_is_the_written_cell():
     figs = E.figures()
     assert [f.key for f in figs] == ["element_area"]
-    j = figs[0].judged()
-    assert j["passed"], j
     # the figure is the area of what is written to GDS: read back into a fresh layout, the
     # bounding box of every shape on every layer (texts left out) of the flattened cell
     gds, top = E.write_gds()
@@ -298,11 +304,14 @@ def test_element_area_within_spec():
     assert box.width() * ly.dbu == pytest.approx(E.element(P.new_layout(), pins=False).params["width"], abs=1e-6)
 
 
-def test_area_bench_in_flow():
-    keys = [f.key for f in layout_area.figures(())]
-    assert keys == ["element_area", "tile_core_area"]
-    rows = spec.load()
-    assert set(keys) <= set(rows)
+def test_areas_of_element_and_tile(record):
+    """The flow's area bench: the element's area and each side of the tile (the brief's
+    300 x 300 um is judged per side), recorded for tests/test_unmet.py."""
+    figs = layout_area.figures(())
+    assert [(f.key, f.part) for f in figs] == [("element_area", ""), ("tile_core_area", "width"),
+                                               ("tile_core_area", "height")]
+    assert {(f.corner, f.stage) for f in figs} == {(pdk.LAYOUT, "post_layout")}
+    record(figs, "layout areas")
 
 
 # ---------------------------------------------------------------------------

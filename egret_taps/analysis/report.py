@@ -49,7 +49,7 @@ def simulated_typical() -> dict:
            "tuning_ratio": cur["summary"]["tuning_ratio"],
            "tuning_ratio_fault": fault["summary"]["tuning_ratio"],
            "t_fall": cur["fall_ps"][0] * 1e-12,
-           "e_rise": p0["rise_fj"] * 1e-15, "e_fall": p0["fall_fj"] * 1e-15, "e_mean": p0["mean_fj"] * 1e-15,
+           "e_rise": p0["rise_fj"] * 1e-15, "e_fall": p0["fall_fj"] * 1e-15, "e_mean": (p0["rise_fj"] + p0["fall_fj"]) / 2 * 1e-15,
            "curve_v": cur["vctrl_v"], "curve_rise_s": [x * 1e-12 for x in cur["rise_ps"]]}
     # the element bench's line of 16 elements (xschem/egret_element_tb_line16.sch), worst
     # of input low / high and Vctrl: the hand figure is 16 x one element's worst leakage
