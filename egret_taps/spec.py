@@ -11,6 +11,7 @@ fails; a figure at a stage, corner or part its row does not name is an error.
 """
 from __future__ import annotations
 
+import functools
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -177,6 +178,13 @@ def _row(key: str, p: dict) -> Row:
 
 
 def load(path: Path = SPEC_FILE) -> dict[str, Row]:
+    """The rows of a spec file (parsed once per file version: benches ask for it per corner)."""
+    path = Path(path)
+    return dict(_load(str(path), path.stat().st_mtime_ns))
+
+
+@functools.lru_cache(maxsize=8)
+def _load(path: str, mtime_ns: int) -> dict[str, Row]:
     data = yaml.safe_load(Path(path).read_text())
     return {key: _row(key, p) for key, p in data["parameters"].items()}
 
