@@ -226,7 +226,12 @@ def measured(judged: list[dict]) -> dict:
 
 
 def _value(x):
-    return None if x is None else (float(x) if not isinstance(x, str) else x)
+    """A figure as the list prints it: 4 significant digits (the run's own value; the list
+    is compared within VALUE_RTOL), inf stays inf, a missing or text figure as it is."""
+    if x is None or isinstance(x, str):
+        return x
+    x = float(x)
+    return x if not math.isfinite(x) else float(f"{x:.4g}")
 
 
 def compute(rows: dict, items: dict, run_figures: list[dict], passed: set, check_results: dict,
@@ -268,7 +273,7 @@ def compute(rows: dict, items: dict, run_figures: list[dict], passed: set, check
 
 
 def _round(x):
-    return None if x is None or (isinstance(x, float) and not math.isfinite(x)) else round(float(x), 4)
+    return None if x is None or (isinstance(x, float) and not math.isfinite(x)) else float(f"{x:.4g}")
 
 
 def key_of(e: dict) -> tuple:
