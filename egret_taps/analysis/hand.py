@@ -267,7 +267,9 @@ def t_fall(s: ElementSizes, d: DeviceData, c_ext: float = C_EXT) -> float:
 
 
 def tuning_ratio(s: ElementSizes, d: DeviceData, narrow: bool = False) -> float:
-    return float(t_rise(d.corner.vdd, s, d, narrow=narrow) / t_rise(0.0, s, d, narrow=narrow))
+    """Rising delay at the top of the control range over that at its bottom (spec)."""
+    lo, hi = spec.control_range(d.corner.vdd)
+    return float(t_rise(hi, s, d, narrow=narrow) / t_rise(lo, s, d, narrow=narrow))
 
 
 def tuning_law_symbolic():
@@ -304,14 +306,14 @@ def leakage(s: ElementSizes, d: DeviceData) -> dict:
     Input high: out=VDD, inb=0: MINV_P, MPD_N, MPD_P off with |Vds|=VDD.
     Plus the gate currents of the devices that are on (small at 27 C, not at 85 C).
     Plus, in either state, the gate current of MCTL (source and drain at VDD) into the control
-    source: drawn from VDD, largest with the control low (ctl_gate, worst over 0..VDD).
+    source: drawn from VDD, largest with the control low (ctl_gate, worst over the control range).
     worst = the worse input state at the worst control voltage (what the leakage bench
     reports as the worst of input low / high and Vctrl)."""
     low = (d.ioff_n * (s.minv_n[0] + s.mpu_n[0]) + d.ioff_p * s.msw[0]
            + d.ig_on_p * s.minv_p[0] + d.igoff_n * s.minv_n[0])
     high = (d.ioff_p * (s.minv_p[0] + s.mpd_p[0]) + d.ioff_n * s.mpd_n[0]
             + d.ig_on_p * (s.msw[0]) + d.igoff_p * s.minv_p[0])
-    ctl = max(i_gate_mctl(float(vc), s, d) for vc in np.linspace(0.0, d.corner.vdd, 13))
+    ctl = max(i_gate_mctl(float(vc), s, d) for vc in np.linspace(*spec.control_range(d.corner.vdd), 13))
     return {"in_low": low, "in_high": high, "ctl_gate": ctl, "worst": max(low, high) + ctl}
 
 

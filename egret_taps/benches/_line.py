@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import line, pdk, spice, xschem
+from .. import line, pdk, spec, spice, xschem
 
 TB_TAPS = "egret_line_tb_taps"
 TB_GLITCH = "egret_line_tb_glitch"
@@ -70,13 +70,14 @@ def deck(tb: str, corner: pdk.Corner, params: dict, control: str, name: str, exp
 
 def lock_loop(corner: pdk.Corner, t0: float, t_stop: float, nmax: int = 14, tol: float = 0.3e-12,
               tstep: str = "5p") -> str:
-    """ngspice control text: regula falsi (Illinois) on Vctrl in [0, VDD] until
+    """ngspice control text: regula falsi (Illinois) on Vctrl over the control range (spec) until
     t(tap16) - t(tap0) = 2.0 ns within `tol`. A run whose tap16 edge is not reached by t_stop
     counts as too slow. Leaves the last transient in memory and the vector `vlock`."""
     half = corner.vdd / 2
+    v_lo, v_hi = spec.control_range(corner.vdd)
     return f"""
-let vlo = 0
-let vhi = {corner.vdd:g}
+let vlo = {v_lo:g}
+let vhi = {v_hi:g}
 let flo = -1e-9
 let fhi = 1e-9
 let side = 0

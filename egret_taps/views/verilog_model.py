@@ -33,7 +33,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import line, pdk, spice, tools, xschem
+from .. import line, pdk, spec, spice, tools, xschem
 from ..analysis import hand
 from ..benches import _line as L
 
@@ -123,13 +123,13 @@ def _t_line(run: spice.RunResult, i: int) -> float:
 # characterisation: lock control voltage and per-tap delays
 # ---------------------------------------------------------------------------
 def characterise(corner: pdk.Corner = pdk.TYPICAL, group: str = "verilog_char") -> dict:
-    """Rounds of two or four decks (two workers): (A) N_COARSE points over 0 .. VDD; (B) the
+    """Rounds of two or four decks (two workers): (A) N_COARSE points over the control range (spec); (B) the
     interpolated lock voltage and a point DV beside it; (C) at the voltage interpolated from B:
     the rising edge (lock check, delays), the falling edge, and the rising edge for every other
     start edge rate. C repeats with a secant step, kept inside the bracket of every point run so far, while the
     line delay misses 2.0 ns by > LOCK_TOL."""
     vdd = corner.vdd
-    vs = list(np.linspace(0.0, vdd, N_COARSE))
+    vs = list(np.linspace(*spec.control_range(vdd), N_COARSE))
     parts = spice.chunks(vs, 2)
     runs = spice.run_decks([edge_deck(corner, p, f"coarse_{j}") for j, p in enumerate(parts)], group, progress=False)
     totals = np.array([_t_line(r, i) for p, r in zip(parts, runs) for i in range(len(p))])
