@@ -432,7 +432,7 @@ def main(argv=None) -> int:
     print(format_list(entries))
     for e in entries:
         if e.get("note"):
-            print(f"  note on {key_of(e)[1]}: {e['note']}")
+            print(f"  note ({' '.join(str(k) for k in key_of(e)[1:] if k)}): {e['note']}")
     if a.release:
         blockers = release_blockers(entries)
         if blockers:

@@ -10,13 +10,13 @@ unmet:
   - {kind: not_measured, row: leak_line_tt27, stage: post_layout, set: typical, missing: 1, of: 1, by: make signoff}
   - {kind: not_measured, row: leak_line_ff85, stage: schematic, set: ff_85, missing: 2, of: 3, by: make signoff}
   - {kind: not_measured, row: leak_line_ff85, stage: post_layout, set: ff_85, missing: 3, of: 3, by: make signoff}
-  - {kind: figure, row: energy_edge, corner: fast_hot, stage: schematic, part: rising edge, value: 20.72, unit: fJ, limit: <= 15, margin: -5.722}
+  - {kind: figure, row: energy_edge, corner: fast_hot, stage: schematic, part: rising edge, value: 20.72, unit: fJ, limit: <= 15, margin: -5.722, note: "worst rising edge at the top of the control range (Vctrl = VDD); issue 18"}
   - {kind: not_measured, row: energy_edge, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
-  - {kind: figure, row: energy_edge, corner: typical, stage: post_layout, part: rising edge, value: 17.94, unit: fJ, limit: <= 15, margin: -2.935}
-  - {kind: figure, row: energy_edge, corner: fast_hot, stage: post_layout, part: rising edge, value: 24.9, unit: fJ, limit: <= 15, margin: -9.901}
+  - {kind: figure, row: energy_edge, corner: typical, stage: post_layout, part: rising edge, value: 17.94, unit: fJ, limit: <= 15, margin: -2.935, note: "extracted element; issue 18"}
+  - {kind: figure, row: energy_edge, corner: fast_hot, stage: post_layout, part: rising edge, value: 24.9, unit: fJ, limit: <= 15, margin: -9.901, note: "extracted element; issue 18"}
   - {kind: not_measured, row: energy_edge, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff}
   - {kind: not_measured, row: dll_lock_time, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
-  - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 45, of: 45, by: make signoff}
+  - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 45, of: 45, by: make signoff, note: "pex_dll at slow_cold, 2026-12-17: not locked by 1.0 us (error -264 ps, vctrl 0.293 V, closing ~2 ps per 16 ns comparison: ~2.9 us extrapolated); issue 16"}
   - {kind: not_measured, row: hold_droop, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
   - {kind: not_measured, row: hold_droop, stage: post_layout, set: signoff, missing: 45, of: 45, by: make signoff}
   - {kind: not_measured, row: dnl_mc, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
