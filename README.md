@@ -32,16 +32,18 @@ attempts. The limits are the brief's (`spec/egret_taps.yaml`, held against the b
 in `tests/fixtures/brief_table.md`), at every corner, never scaled or averaged.
 
 ## Run time
-`make test` on a clean clone (`.ci/run`, tools pinned to 2 cores with `taskset -c 0,1`):
-50 min wall time (238 passed), including creating `.venv` (measured 2026-12-16, with other
-jobs on the remaining cores). The slowest part is the DLL's cold-start lock at three
-corners plus the reversed-pump fault (four transistor-level decks of line + DLL), 12 min.
-The post-layout DLL lock (`benches/pex_dll.py`, 15-20 min of CPU per corner) runs in the
-flow (`make tile`, `make signoff`), not in `make test`.
-`make signoff` (full PVT, Monte Carlo at the extreme corners, DRC/LVS/PEX of every cell) has
-not been timed end to end on this machine; its layout part (`egret_taps.layout.signoff`)
-takes about 6 min on 4 cores, and `flow --set short` (every bench at the three corners,
-pre- and post-layout) about 75 min on 6 cores.
+`make test` on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, 2 cores):
+36 min wall time (501 passed), including creating `.venv` (measured 2026-12-17). The
+slowest part is the DLL's cold-start lock at three corners plus the reversed-pump fault
+(four transistor-level decks of line + DLL), 11 min; then the hold droop at three corners
+(3.7 min), the glitch bench (3.3 min) and the 30-seed Monte Carlo at three corners (5 min).
+The post-layout DLL lock (`benches/pex_dll.py`, 15 min of CPU per corner) runs in the flow
+(`make tile`, `make signoff`), not in `make test`: `spec/unmet.yaml` lists it as measured by
+`make signoff`.
+`make signoff` (full PVT, Monte Carlo, DRC/LVS/PEX of every cell) has not been timed end to
+end on this machine; its layout part (`egret_taps.layout.signoff`) takes about 6 min on 4
+cores, and `flow --set short` (every bench at the three corners, pre- and post-layout) about
+75 min on 6 cores.
 
 ## What is where (design notes)
 | block | schematic | notes |
