@@ -179,9 +179,7 @@ def summary_table(data: dict) -> str:
                      f"{k['kick_uv_per_event']:+.3f}", f"{d['slope_ps_per_mv']:.2f}", f"{d['droop_lsb']:.3f}",
                      f"{d.get('p_cal_uw', math.nan):.0f}", f"{d.get('p_hold_nw', math.nan):.1f}",
                      f"{d.get('p_avg_uw', math.nan):.2f}"))
-    w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
-    fmt = " | ".join("{:<%d}" % x for x in w)
-    return "\n".join([fmt.format(*head), "-+-".join("-" * x for x in w)] + [fmt.format(*r) for r in rows])
+    return spec.text_table(head, rows)
 
 
 def plot(data: dict, path: Path) -> Path:

@@ -192,9 +192,7 @@ def summary_table(data: dict) -> str:
         rows.append((n, str(d["locked"]), g("t_lock_us", "{:.3f}"), g("vctrl_lock_v", "{:.3f}"),
                      g("static_err_ps", "{:+.1f}"), g("err_pp_ps", "{:.1f}"), g("pd_offset_ps", "{:+.1f}"),
                      g("p_line_cal_uw", "{:.0f}"), g("p_dll_cal_uw", "{:.0f}")))
-    w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
-    fmt = " | ".join("{:<%d}" % x for x in w)
-    return "\n".join([fmt.format(*head), "-+-".join("-" * x for x in w)] + [fmt.format(*r) for r in rows])
+    return spec.text_table(head, rows)
 
 
 def plot(data: dict, path: Path) -> Path:

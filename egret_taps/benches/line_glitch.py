@@ -312,9 +312,7 @@ def summary_table(data: dict) -> str:
         rows.append((name + (f" [{d['fault']}]" if d.get("fault") else ""), "yes" if d["glitch_free"] else "NO",
                      str(d["n_changes"]), f"{d['min_pulse_ps']:.0f}", f("m_order1_ps"), f("m_order2_ps"),
                      f("m_open_ps"), f("m_close_ps"), f"{fit[0]:.0f} / {fit[1]:.1f}" if fit else "-"))
-    w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
-    fmt = " | ".join("{:<%d}" % x for x in w)
-    lines = [fmt.format(*head), "-+-".join("-" * x for x in w)] + [fmt.format(*r) for r in rows]
+    lines = spec.text_table(head, rows).splitlines()
     for name, d in data.items():
         for p in d["problems"][:6]:
             lines.append(f"  {name}: {p}")

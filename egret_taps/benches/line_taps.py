@@ -92,9 +92,7 @@ def summary_table(data: dict) -> str:
                      f"{min(d['rise_step_ps']):.1f}/{max(d['rise_step_ps']):.1f}",
                      f"{d['dnl_sys_max_lsb']:.3f}/{d['inl_sys_max_lsb']:.3f}", f"{d['fall_step_mean_ps']:.1f}",
                      f"{d['pulse_growth_ps']:.0f}"))
-    w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
-    fmt = " | ".join("{:<%d}" % x for x in w)
-    return "\n".join([fmt.format(*head), "-+-".join("-" * x for x in w)] + [fmt.format(*r) for r in rows])
+    return spec.text_table(head, rows)
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
