@@ -114,6 +114,12 @@ class Row:
             out += [k for k in set_corner_keys(name) if k not in out]
         return tuple(out)
 
+    def points(self, where: str | None = None, stage: str | None = None) -> tuple[tuple[str, str, str], ...]:
+        """Every (corner key, stage, part) the row is judged at (part '' for a row without
+        parts), stage by stage in set order."""
+        return tuple((c, s, p) for s in self.stages(where) if stage in (None, s)
+                     for c in self.corners(where, s) for p in (self.parts or ("",)))
+
     def condition(self, name: str) -> float:
         """A numeric condition of the row (a window, a hold time, a sample count)."""
         c = self.conditions.get(name)

@@ -154,15 +154,30 @@ def load_signoff_report(path: Path = SIGNOFF_REPORT) -> dict | None:
     return d
 
 
+def commit_of(repo: Path = pdk.REPO, exclude: Path | None = None) -> str:
+    """`git rev-parse HEAD` of the repository, '-dirty' where tracked files (other than the
+    generated file `exclude` itself) differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=repo, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise RuntimeError(f"git rev-parse HEAD failed: {exc}") from None
+    skip = []
+    if exclude is not None:
+        try:
+            skip = [f":(exclude){Path(exclude).resolve().relative_to(Path(repo).resolve())}"]
+        except ValueError:
+            pass
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + skip,
+                           cwd=repo, capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
 def write_signoff_report(figures: list, rows: dict | None = None, path: Path = SIGNOFF_REPORT) -> Path:
     """The report `make signoff` commits: every figure of the run, judged, with the commit."""
     rows = rows or spec.load()
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=pdk.REPO, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=pdk.REPO,
-                           capture_output=True, text=True).stdout.strip()
     figs = [dict(key=j["key"], corner=j["corner"], stage=j["stage"], part=j["part"], value=j["value"],
                  note=j["note"]) for j in (f.judged(rows) for f in figures)]
-    path.write_text(yaml.safe_dump(dict(commit=commit + ("-dirty" if dirty else ""), date=_now(), figures=figs),
+    path.write_text(yaml.safe_dump(dict(commit=commit_of(exclude=path), date=_now(), figures=figs),
                                    sort_keys=False, width=200))
     return path
 
@@ -175,19 +190,12 @@ def _report_figures(report: dict | None) -> list[dict]:
                         part=f.get("part", "")).judged(rows) for f in report["figures"]]
 
 
-def _signoff_missing(report: dict | None, keys=None) -> list[str]:
-    rows = spec.load()
+def _signoff_missing(report: dict | None, keys=None, stage: str | None = None) -> list[str]:
+    """The (row, stage, corner[, part]) of the rows' sign-off sets the report does not measure."""
     have = set(measured(_report_figures(report)))
-    out = []
-    for r in rows.values():
-        if keys and r.key not in keys:
-            continue
-        for stage in r.stages("signoff"):
-            for c in r.corners("signoff", stage):
-                for part in (r.parts or ("",)):
-                    if (r.key, c, stage, part) not in have:
-                        out.append(f"{r.key}/{stage}/{spec.corner_label(c)}{'/' + part if part else ''}")
-    return out
+    return [f"{r.key}/{s}/{spec.corner_label(c)}{'/' + p if p else ''}"
+            for r in spec.load().values() if not keys or r.key in keys
+            for c, s, p in r.points("signoff", stage) if (r.key, c, s, p) not in have]
 
 
 def signoff_covers_every_row() -> tuple[bool, str]:
@@ -205,7 +213,7 @@ def signoff_has_post_layout_monte_carlo() -> tuple[bool, str]:
     report = load_signoff_report()
     if report is None:
         return False, "no sign-off report: make signoff has not run"
-    missing = [m for m in _signoff_missing(report, {"dnl_mc", "inl_mc"}) if "/post_layout/" in m]
+    missing = _signoff_missing(report, {"dnl_mc", "inl_mc"}, "post_layout")
     return (not missing), (f"{len(missing)} post-layout Monte Carlo corners missing" if missing else "")
 
 
@@ -242,29 +250,29 @@ def compute(rows: dict, items: dict, run_figures: list[dict], passed: set, check
     entries = []
     for r in rows.values():
         for stage in r.stages():
-            # failing figures at every corner the row is required at
-            for c in r.corners(stage=stage):
-                for part in (r.parts or ("",)):
-                    k = (r.key, c, stage, part)
-                    j = run.get(k) or rep.get(k)
-                    if j is not None and not j["passed"]:
-                        e = dict(kind="figure", row=r.key, corner=spec.corner_label(c), stage=stage)
-                        if part:
-                            e["part"] = part
-                        e.update(value=_value(j["value"]), unit=r.unit, limit=j["project_limit"],
-                                 margin=_round(j["margin"]))
-                        entries.append(e)
-            # corners nobody measured, per PVT set
+            # failing figures at every point the row is required at
+            for c, _, part in r.points(stage=stage):
+                j = run.get((r.key, c, stage, part)) or rep.get((r.key, c, stage, part))
+                if j is not None and not j["passed"]:
+                    e = dict(kind="figure", row=r.key, corner=spec.corner_label(c), stage=stage)
+                    if part:
+                        e["part"] = part
+                    e.update(value=_value(j["value"]), unit=r.unit, limit=j["project_limit"],
+                             margin=_value(_finite_or_none(j["margin"])))
+                    entries.append(e)
+            # corners nobody measured, per PVT set (a set named for CI and sign-off counts once,
+            # as CI's)
+            unmeasured = {c for c, _, p in r.points(stage=stage)
+                          if (r.key, c, stage, p) not in run and (r.key, c, stage, p) not in rep}
+            seen = set()
             for where in ("ci", "signoff"):
                 for set_name in r.judged.get(where, {}).get(stage, ()):
                     keys = spec.set_corner_keys(set_name)
-                    missing = [c for c in keys
-                               if any((r.key, c, stage, p) not in run and (r.key, c, stage, p) not in rep
-                                      for p in (r.parts or ("",)))]
-                    if missing and not any(e.get("kind") == "not_measured" and e["row"] == r.key
-                                           and e["stage"] == stage and e["set"] == set_name for e in entries):
+                    missing = [c for c in keys if c in unmeasured]
+                    if missing and set_name not in seen:
                         entries.append(dict(kind="not_measured", row=r.key, stage=stage, set=set_name,
                                             missing=len(missing), of=len(keys), by=BY[where]))
+                    seen.add(set_name)
     for key, it in items.items():
         built, why = item_status(it, passed, check_results)
         if not built:
@@ -272,8 +280,9 @@ def compute(rows: dict, items: dict, run_figures: list[dict], passed: set, check
     return entries
 
 
-def _round(x):
-    return None if x is None or (isinstance(x, float) and not math.isfinite(x)) else float(f"{x:.4g}")
+def _finite_or_none(x):
+    """A margin the list can print: None where the figure was no finite number."""
+    return None if x is None or not math.isfinite(float(x)) else x
 
 
 def key_of(e: dict) -> tuple:

@@ -56,7 +56,7 @@ def past_and_inside(r: spec.Row) -> tuple[float, float]:
 def inside_all(r: spec.Row) -> list[dict]:
     """A figure just inside the limit at every required point of the row."""
     _, inside = past_and_inside(r)
-    return [fig(r.key, spec.corner_label(c), inside, s, p) for c, s, p in sorted(ds.required_points(r))]
+    return [fig(r.key, spec.corner_label(c), inside, s, p) for c, s, p in sorted(r.points())]
 
 
 # every (row, stage, part) the spec judges: the gate cases run at the row's first corner there
@@ -84,7 +84,7 @@ def test_just_past_the_limit_fails_the_row_and_just_inside_does_not(key, stage, 
     assert f"({ds.PHASE[stage]}, {corner}" in cells["margin"] and (part in cells["margin"])
     text, judged = ds.render(ROWS, [fig(key, corner, inside, stage, part)])
     cells = summary_cells(text, r)
-    complete = len(ds.required_points(r)) == 1
+    complete = len(r.points()) == 1
     assert cells["verdict"] == (ds.PASS if complete else ds.PASS_PARTIAL), cells
     assert cells["margin"].startswith("+") and not ds.failures(judged)
 
@@ -124,7 +124,7 @@ def test_a_row_without_figures_is_not_measured_never_pass(key):
     cells = summary_cells(text, r)
     assert cells["verdict"] == ds.NOT_MEASURED and cells["margin"] == ""
     assert not any("PASS" in c for c in cells.values()), cells
-    assert cells["measured"] == f"0 of {len(ds.required_points(r))}"
+    assert cells["measured"] == f"0 of {len(r.points())}"
     for col, stage in (("pre", "schematic"), ("post", "post_layout")):
         if stage in r.stages():
             assert cells[col] == ds.NOT_MEASURED
@@ -296,7 +296,7 @@ def test_the_header_names_the_commit_and_the_unmet_list_ends_the_datasheet():
 
 
 def test_commit_of_is_the_head_of_the_repository():
-    assert re.fullmatch(r"[0-9a-f]{40}(-dirty)?", ds.commit_of())
+    assert re.fullmatch(r"[0-9a-f]{40}(-dirty)?", unmet.commit_of(exclude=ds.DATASHEET))
 
 
 # ------------------------------------------------------------------ files, main: written, exit status

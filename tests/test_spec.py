@@ -156,3 +156,12 @@ def test_the_table_prints_figure_corner_stage_value_limit_margin_pass():
         assert col in head
     assert "FAIL" in text and "PASS" in text
     assert "<= 60 ps" in spec.rows_table(ROWS)
+
+
+def test_points_are_every_corner_stage_and_part_of_the_row():
+    r = ROWS["energy_edge"]
+    ci = r.points("ci")
+    assert len(ci) == len(set(ci)) == 3 * 2 * 2            # short set x 2 stages x 2 edges
+    assert set(r.points()) == {(c, s, p) for s in r.stages() for c in r.corners(stage=s) for p in r.parts}
+    assert r.points("ci", "post_layout") == tuple(x for x in ci if x[1] == "post_layout")
+    assert ROWS["element_area"].points() == ((pdk.LAYOUT, "post_layout", ""),)

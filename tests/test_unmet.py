@@ -14,8 +14,7 @@ def test_every_row_is_judged_at_every_ci_corner_it_names(ledger):
     rows = spec.load()
     have = set(unmet.measured(ledger.figures))
     missing = [f"{r.key} {stage} {spec.corner_label(c)} {p}".strip()
-               for r in rows.values() for stage in r.stages("ci") for c in r.corners("ci", stage)
-               for p in (r.parts or ("",)) if (r.key, c, stage, p) not in have]
+               for r in rows.values() for c, stage, p in r.points("ci") if (r.key, c, stage, p) not in have]
     assert not missing, f"rows the spec judges in CI that no test of this run measured: {missing}"
 
 

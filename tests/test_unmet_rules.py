@@ -19,13 +19,11 @@ def full_run(value_of=lambda r: None) -> list[dict]:
     unless `value_of(row)` gives another value."""
     out = []
     for r in ROWS.values():
-        for stage in r.stages("ci"):
-            for c in r.corners("ci", stage):
-                for p in (r.parts or ("",)):
-                    v = value_of(r)
-                    if v is None:
-                        v = r.project.value * (0.99 if r.project.kind == "maximum" else 1.01)
-                    out.append(spec.Figure(r.key, spec.corner_label(c), v, stage=stage, part=p).judged(ROWS))
+        for c, stage, p in r.points("ci"):
+            v = value_of(r)
+            if v is None:
+                v = r.project.value * (0.99 if r.project.kind == "maximum" else 1.01)
+            out.append(spec.Figure(r.key, spec.corner_label(c), v, stage=stage, part=p).judged(ROWS))
     return out
 
 

@@ -38,7 +38,6 @@ import datetime
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -147,11 +146,6 @@ def worst(figs: list[dict]) -> dict | None:
     return min(figs, key=_margin_key) if figs else None
 
 
-def required_points(row: spec.Row) -> set[tuple]:
-    """Every (corner key, stage, part) the spec requires of the row (make test and sign-off)."""
-    return {(c, s, p) for s in row.stages() for c in row.corners(stage=s) for p in (row.parts or ("",))}
-
-
 def mc_stats(samples: list[dict], field: str) -> dict:
     """Monte Carlo statistics of a per-sample figure: each sample's worst |x| over its taps, then
     mean, sigma (n-1) and worst over the samples, and N (pure)."""
@@ -208,7 +202,7 @@ def summary_line(row: spec.Row, figs: list[dict], mc: dict | None = None) -> dic
     stages = row.stages()
     layout_only = row.corners() == (pdk.LAYOUT,)
     not_pre = "- (layout only)" if layout_only else "- (not judged pre-layout)"
-    need = required_points(row)
+    need = set(row.points())
     have = {point(f)[1:] for f in figs} & need
     cells = {"figure": row.display, "brief": limit_text(row.brief, row.unit),
              "project": limit_text(row.project, row.unit),
@@ -440,23 +434,6 @@ def plot_files(img: Path = IMG_DIR) -> list[tuple[str, str, float | None]]:
     return [(t, n, (img / n).stat().st_mtime if (img / n).exists() else None) for t, n in PLOTS]
 
 
-def commit_of(repo: Path = pdk.REPO, out: Path = DATASHEET) -> str:
-    """`git rev-parse HEAD` of the repository, '-dirty' where tracked files (other than the
-    datasheet itself) differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=repo, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise RuntimeError(f"git rev-parse HEAD failed: {exc}") from None
-    exclude = []
-    try:
-        exclude = [f":(exclude){out.resolve().relative_to(Path(repo).resolve())}"]
-    except ValueError:
-        pass
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + exclude,
-                           cwd=repo, capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("-dirty" if dirty else "")
-
-
 def unmet_text(path: Path = unmet.UNMET_FILE) -> str | None:
     """unmet.format_list of the list, or None where the list does not exist yet (a malformed
     list is an error: unmet.UnmetError)."""
@@ -468,7 +445,7 @@ def unmet_text(path: Path = unmet.UNMET_FILE) -> str | None:
 def generate(figures_dir: Path | None = None, mc_dir: Path | None = None,
              unmet_file: Path | None = None, out: Path = DATASHEET) -> tuple[str, list[dict]]:
     figs = load_figures(figures_dir or spec.FIGURES_DIR)
-    return render(spec.load(), figs, load_mc_datasets(mc_dir or MC_DIR), plot_files(), commit_of(out=out),
+    return render(spec.load(), figs, load_mc_datasets(mc_dir or MC_DIR), plot_files(), unmet.commit_of(exclude=out),
                   unmet_text(unmet_file or unmet.UNMET_FILE))
 
 
