@@ -470,6 +470,7 @@ def _pd():
     return c
 
 
+ROUTE_DUMMY = (0.5, 0.42)  # um (w, l) of each device of the replica out's route-load pair (egret_dll)
 ARB_WN, ARB_WP = 0.6, 0.6   # um, arbiter NAND3s (three nMOS in series: 0.6 um each)
 IN_WN, IN_WP = 0.3, 0.75    # um, the end-of-line buffer's input inverter (threshold near VDD/2)
 BUF_WN, BUF_WP = 1.5, 3.75  # um, its output inverter: drives the tile's ~100 um run to the detector
@@ -603,15 +604,19 @@ CP_FINE_W = 0.3    # fine pump: one source of 0.3 unit (~20 uA at typical), on f
                    # slow-cold (30 ps/mV, 0.66 x current), ~4 ps at fast-hot: the dither stays
                    # inside the +-31 ps window and the fine pump walks the last T_C in < 40
                    # comparisons (0.6 us) at fast-hot
-CP_MED = (8.0, 0.5, 5)  # um (w, l, m): medium pump (up only, gear shift), gate-switched source, 2.5 units
-                       # (fingers of 8 um: a single 40 um device of the kit's model conducts less than 16 um)
-                       # (~150 uA at typical) for the 2 ns pulse of every "too fast" decision until
-                       # the first "too slow" one of the burst: it walks what the coarse pump leaves
-                       # (its dead zone is ~0.3 ns at slow-cold) at ~15 ps per comparison there, and
-                       # overshoots the lock point by at most one step, which the fine pump takes
-                       # back. Its gate is switched (vbp or vdd), not its source: a switched source
-                       # node of a source this size discharged into vcp between pulses and the
-                       # step came out at a fifth of I x 2 ns at slow-cold
+CP_MED_CAP = (10.0, 2.0, 3)  # um (w, l, m): medium pump (up only, gear shift), a switched capacitor:
+                       # an nMOS gate of 60 um^2 (~0.7 pF in inversion) held at vdd between pulses
+                       # and dumped onto vcp for the 2 ns pulse of every "too fast" decision until
+                       # the first "too slow" one of the burst. Its step, ~C (vdd - vcp) / C_hold,
+                       # is largest where acquisition is slowest (slow-cold, vcp ~0.3 V far from
+                       # lock, the tuning curve flat: ~6.5 mV) and smallest near the fast corners'
+                       # lock (fast-hot ~1 V: ~4 mV, ~30 ps); it overshoots the lock point by at
+                       # most one step, which the fine pump takes back. A charge, not a current
+                       # for a time: it does not depend on the pulse's width at the switch (the
+                       # gate-switched current source it replaces gave 100 fC at slow-cold
+                       # pre-layout, and laid out walked ~1.3 ps per comparison there)
+CP_MED_PRE = 2.0   # um, the medium capacitor's precharge pMOS (~6 ns to vdd at slow-cold, 14 ns between pulses)
+CP_MED_TG = 8.0    # um, the dump transmission gate (each device)
 CP_COARSE = 60     # coarse pump units (switches A and B, acquisition): ~3.5 mA at typical
 CP_BIAS = 8        # units in the bias branches (8 x the unit current, ~0.5 mA: the bias with its
                    # decoupling settles in ~20 ns after en)
@@ -641,9 +646,9 @@ def _cp():
       fine   up  : MPSWF (gate up_drv, low = on) -> MPSRCF (CP_FINE_W of a pMOS unit, gate vbp) -> vcp
              dn  : MNSRCF (CP_FINE_W of an nMOS unit, gate vbn) -> MNSWF (gate dn_drv) -> vss
              (bang-bang: one of the two for the sequencer's 2 ns pulse per comparison)
-      medium up  : MPSRCM (source at vdd, gate gm: vbp through a TG while up and fmb, else vdd) -> vcp,
-             only until the first dn of the burst: the gear latch fm (set by dn, cleared
-             while en is low) then holds it off
+      medium up  : a switched capacitor MCMS (precharged to vdd by MPPC) dumped onto vcp by the
+             TG TMD for an up pulse, only until the first dn of the burst: the gear latch fm
+             (set by dn, cleared while en is low) then holds it off
       coarse (up only, CP_COARSE units): MPSWC (gate swc, low while csa and csb are both
              high: tap16 + T_C to the target) -> MPSRCC -> vcp
     When disabled vbn is pulled to vss and vbp to vdd (sources off)."""
@@ -677,9 +682,11 @@ def _cp():
     nor2(c, "NG2", "dn", "fm", "fmb", wn=0.3, wp=0.6)
     nand2(c, "NMD", "up", "fmb", "up_drvm", wn=1.0, wp=2.0)
     inv(c, "IMD", "up_drvm", "med_on", wn=1.0, wp=2.0)
-    # gm: vbp through a TG while the medium is on, pulled to vdd while it is off
-    tgate(c, "TMD", "vbp", "gm", "med_on", "up_drvm", wn=16.0, wp=16.0)   # ~0.2 ns into the source gate at slow-cold
-    c.add(Mos("MPUM", "p", "gm", "med_on", "vdd", "vdd", 2.0, 0.13))
+    # medium step: cms held at vdd by MPPC while med_on is low, dumped onto vcp through TMD
+    # while med_on is high (an up pulse before the first dn); MCMS is the capacitor
+    tgate(c, "TMD", "cms", "vcp", "med_on", "up_drvm", wn=CP_MED_TG, wp=CP_MED_TG)
+    c.add(Mos("MPPC", "p", "cms", "med_on", "vdd", "vdd", CP_MED_PRE, 0.13),
+          Mos("MCMS", "n", "vss", "cms", "vss", "vss", *CP_MED_CAP))
     nb = CP_BIAS
     c.add(Mos("MPEN", "p", "ra", "enb", "vdd", "vdd", 2.0, 0.13),
           Rppd("RB", "ra", "vbn", *CP_RB),
@@ -696,7 +703,6 @@ def _cp():
     f = CP_FINE_W
     c.add(Mos("MPSWF", "p", "nuf", "up_drvf", "vdd", "vdd", f * CP_WP_SW, 0.13),
           Mos("MPSRCF", "p", "vcp", "vbp", "nuf", "vdd", f * CP_WP, CP_LP),
-          Mos("MPSRCM", "p", "vcp", "gm", "vdd", "vdd", *CP_MED),
           # one switch that moves only while the coarse pump acts: two stacked switches
           # driven by the levels (one on at tap16 + T_C, one off at the target) kicked the
           # source node in every comparison (Cgd x 1.2 V, ~0.1 pC), and the source passed
@@ -768,6 +774,12 @@ def _top():
           # tap multiplexer (0.42/0.42 um)
           Mos("MRLN", "n", "vss", "tgt", "vss", "vss", 0.42, 0.13),
           Mos("MRLP", "p", "vdd", "tgt", "vdd", "vdd", 0.42, 0.13),
+          # ... and the rest of a tap's route in the tile: tap0's route to the multiplexer is
+          # ~13 fF (docs/pex.md), the replica's out ~6 fF in the DLL; a gate pair makes up the
+          # difference (without it the target came 12 / 21 / 31 ps early at fast-hot /
+          # typical / slow-cold after extraction)
+          Mos("MRW_N", "n", "vss", "tgt", "vss", "vss", *ROUTE_DUMMY),
+          Mos("MRW_P", "p", "vdd", "tgt", "vdd", "vdd", *ROUTE_DUMMY),
           Inst("XPD", "egret_dll_pd", dict(tgt="tgt", tap16="tap16", wrst="wrst", pls_b="pls_b", up="up", dn="dn", csa="csa", csb="csb",
                                            **s)),
           Inst("XCP", "egret_dll_cp", dict(up="up", dn="dn", csa="csa", csb="csb", en="run", vcp="vcp",

@@ -59,6 +59,7 @@ pvt_sets:
   short:     [typical, slow_cold, fast_hot]
   signoff:   {process: all, vdd: [minimum, typical, maximum], temperature: [minimum, typical, maximum]}
   ff_85:     {process: [ff], vdd: [minimum, typical, maximum], temperature: [maximum]}
+  ss_low:    {process: [ss], vdd: [minimum], temperature: [minimum, typical, maximum]}   # the DLL's slowest acquisition (make signoff covers it; flow --set ss_low --only pex_dll on its own)
   layout:    [layout]          # layout rows: measured on the drawn cell, no PVT
 
 parameters:
@@ -169,7 +170,7 @@ parameters:
       window: {value: 0.25, unit: LSB, text: "locked: total delay within +-0.25 LSB of 2.0 ns and staying there"}
       stay: {value: 16, unit: comparisons, text: "staying there: at least 16 comparisons in a row inside the window (256 ns at one comparison per 16 ns) confirm a lock"}
     judged:
-      ci:      {schematic: [short]}
+      ci:      {post_layout: [short]}
       signoff: {schematic: [signoff], post_layout: [signoff]}
     tool: ngspice
     bench: egret_taps.benches.dll_lock

@@ -20,6 +20,7 @@ from egret_taps.benches import _dll as D
 from egret_taps.benches import dll_burst, dll_droop, dll_lock
 
 SHORT = pdk.pvt_set("short")
+STAGE = "post_layout"   # the lock in CI: the DLL as laid out (benches._dll.body)
 # s: the reversed pump's deck runs this long: the healthy DLL's horizon at typical (its lock
 # and the MIN_STAY comparisons that confirm it end at 0.57 us; the test holds this above it)
 T_FAULT = 0.62e-6
@@ -45,12 +46,14 @@ def rows():
 
 @pytest.fixture(scope="module")
 def lock_runs():
-    """The three corners and the planted fault in one batch (4 decks share the workers)."""
+    """The cold-start lock after layout at the three corners (the DLL extracted, the line
+    extracted, the tile's routing on the nets between them: what is built), and the planted
+    fault on the DLL's schematic (a patch of its `XCP` line): 4 decks share the workers. The
+    lock before layout (the DLL's schematic) runs in the flow (`make signoff`)."""
     t0 = time.time()
-    # longest first, so that two workers share them evenly: slow-cold (~1.1 us simulated),
-    # the fault (0.7 us), then typical and fast-hot (~0.6 us each)
+    # longest first, so that two workers share them evenly
     order = sorted(SHORT, key=lambda c: c.name != "slow_cold")
-    decks = [dll_lock.lock_deck(c, f"{c.name}_extracted") for c in order]
+    decks = [dll_lock.lock_deck(c, f"{c.name}_{STAGE}", stage=STAGE) for c in order]
     decks.insert(1, dll_lock.lock_deck(pdk.TYPICAL, "typical_extracted_cp_reversed", t_stop=T_FAULT,
                                        text=reversed_pump(D.body("extracted"))))
     res = spice.run_decks(decks, "test_dll_lock")
@@ -60,7 +63,7 @@ def lock_runs():
     D.write_json("test_dll_lock_short", data)
     D.write_json("test_dll_lock_fault_cp_reversed", fault)
     dll_lock.plot(data, D.OUT_DIR / "test_dll_lock_short.png")
-    print(f"\n== dll_lock, cold start ({time.time() - t0:.0f} s)\n" + dll_lock.summary_table(data))
+    print(f"\n== dll_lock, cold start, {STAGE} ({time.time() - t0:.0f} s)\n" + dll_lock.summary_table(data))
     return data, fault
 
 
@@ -221,9 +224,9 @@ def test_lumped_line_extraction_is_close_to_the_rc_form():
 def test_lock_from_cold_start(lock_runs, rows, record):
     data, _ = lock_runs
     figs = dll_lock.to_figures(data)
-    record(figs, "== dll_lock_time (cold start, DLL schematic, extracted line)")
+    record(figs, "== dll_lock_time (cold start, DLL and line extracted, the tile's routing)")
     spec.write_json("test_dll_lock", figs, rows)
-    assert [f.corner for f in figs] == [c.name for c in SHORT] and {f.stage for f in figs} == {"schematic"}
+    assert [f.corner for f in figs] == [c.name for c in SHORT] and {f.stage for f in figs} == {"post_layout"}
     for name, d in data.items():
         # the loop starts from the fast end: the first comparison sees the line too fast
         assert d["err_total_ps"][0] < -200, name

@@ -86,3 +86,31 @@ def test_dll_hand_model_locks_and_holds_at_typical():
     # the bang-bang dither step is a fraction of the lock window (the row's condition, in LSB)
     assert 0 < hand.dither_step(s, d) < rows["dll_lock_time"].condition("window") * hand.LSB
     assert rows["hold_droop"].project.ok(hand.droop(s, d)["lsb"])
+
+
+def test_medium_step_is_a_charge_largest_far_from_lock():
+    """The medium pump is a switched capacitor: its charge is C (vdd - vc) above the
+    capacitor's threshold, so it shrinks towards a fast corner's lock voltage, and nothing
+    below the supply."""
+    p = hand.DllParams()
+    q = [hand.medium_charge(v, 1.2, p) for v in (0.0, 0.45, 0.7, 1.0, 1.2)]
+    assert q[0] == q[1] == pytest.approx(p.c_med * (1.2 - p.v_med))
+    assert q[1] > q[2] > q[3] > q[4] == 0.0
+    assert q[2] == pytest.approx(p.c_med * 0.5)
+    # only while the burst has had no "too slow" decision, and only for a "too fast" one
+    assert hand.pump_charge(1e-9, p, 1.0, 0.7, 1.2, medium=False) < hand.pump_charge(1e-9, p, 1.0, 0.7, 1.2, medium=True)
+    assert hand.pump_charge(-1e-9, p, 1.0, 0.7, 1.2, medium=True) == pytest.approx(-p.i_fine * p.t_pulse)
+
+
+@pytest.mark.parametrize("corner", pdk.pvt_set("short"), ids=lambda c: c.name)
+def test_hand_lock_survives_the_laid_out_coarse_pulse_loss(corner):
+    """The hand lock model with the coarse pulse 0.3 ns shorter (what its drivers lost after
+    layout at slow-cold) still locks inside the row's limit: the medium step carries it."""
+    import dataclasses
+    rows = spec.load()
+    s = hand.element_sizes()
+    d = hand.device_data(corner)
+    lossy = hand.lock_time(s, d, dataclasses.replace(hand.DllParams(), t_loss=0.3e-9))
+    clean = hand.lock_time(s, d)
+    assert rows["dll_lock_time"].project.ok(lossy["t_lock"] * 1e6), corner.name
+    assert lossy["t_lock"] >= clean["t_lock"]          # a pulse lost costs time, never gains it

@@ -41,8 +41,9 @@ def test_a_clean_ci_run_owes_only_the_signoff_corners_and_the_unbuilt_items():
     tr = [e for e in nm if e["row"] == "tuning_ratio"]
     assert {(e["stage"], e["set"], e["missing"], e["of"]) for e in tr} == \
         {("schematic", "signoff", 42, 45), ("post_layout", "signoff", 42, 45)}
-    lock = [e for e in nm if e["row"] == "dll_lock_time" and e["stage"] == "post_layout"]
-    assert [(e["missing"], e["of"]) for e in lock] == [(45, 45)]
+    # the DLL's lock: CI measures it after layout (the short set), only sign-off before
+    lock = [e for e in nm if e["row"] == "dll_lock_time"]
+    assert {(e["stage"], e["missing"], e["of"]) for e in lock} == {("schematic", 45, 45), ("post_layout", 42, 45)}
 
 
 def test_a_failing_figure_is_an_entry_with_value_limit_and_margin():

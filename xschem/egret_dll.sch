@@ -61,42 +61,66 @@ C {lab_pin.sym} 740 30 2 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=l26 sig_type=std_logic lab=tgt}
 C {lab_pin.sym} 740 -30 2 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
-C {egret_dll_pd.sym} 960 0 0 0 {name=XPD}
-C {lab_pin.sym} 860 -30 0 0 {name=l29 sig_type=std_logic lab=tgt}
-C {lab_pin.sym} 860 -10 0 0 {name=l30 sig_type=std_logic lab=tap16}
-C {lab_pin.sym} 860 10 0 0 {name=l31 sig_type=std_logic lab=wrst}
-C {lab_pin.sym} 860 30 0 0 {name=l32 sig_type=std_logic lab=pls_b}
-C {lab_pin.sym} 1060 -30 2 0 {name=l33 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1060 -10 2 0 {name=l34 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1060 10 2 0 {name=l35 sig_type=std_logic lab=csa}
-C {lab_pin.sym} 1060 30 2 0 {name=l36 sig_type=std_logic lab=csb}
-C {lab_pin.sym} 960 -70 2 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 70 2 0 {name=l38 sig_type=std_logic lab=vss}
-C {egret_dll_cp.sym} 1200 0 0 0 {name=XCP}
-C {lab_pin.sym} 1100 -40 0 0 {name=l39 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1100 -20 0 0 {name=l40 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1100 0 0 0 {name=l41 sig_type=std_logic lab=csa}
-C {lab_pin.sym} 1100 20 0 0 {name=l42 sig_type=std_logic lab=csb}
-C {lab_pin.sym} 1100 40 0 0 {name=l43 sig_type=std_logic lab=run}
-C {lab_pin.sym} 1300 -40 2 0 {name=l44 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1300 -20 2 0 {name=l45 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1200 -80 2 0 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 80 2 0 {name=l47 sig_type=std_logic lab=vss}
-C {egret_dll_hold.sym} 0 240 0 0 {name=XHOLD}
-C {lab_pin.sym} 100 210 2 0 {name=l48 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 100 230 2 0 {name=l49 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} -100 210 0 0 {name=l50 sig_type=std_logic lab=sw_on}
-C {lab_pin.sym} -100 230 0 0 {name=l51 sig_type=std_logic lab=sw_onb}
-C {lab_pin.sym} -100 250 0 0 {name=l52 sig_type=std_logic lab=keep}
-C {lab_pin.sym} -100 270 0 0 {name=l53 sig_type=std_logic lab=keepb}
-C {lab_pin.sym} 0 170 2 0 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 310 2 0 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 240 0 0 {name=XCHOLD
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MRW_N
+l=0.42u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -30 2 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 0 0 0 {name=l30 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 980 30 2 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 0 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MRW_P
+l=0.42u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 2 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} 1220 -30 2 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 2 0 {name=l36 sig_type=std_logic lab=vdd}
+C {egret_dll_pd.sym} 0 240 0 0 {name=XPD}
+C {lab_pin.sym} -100 210 0 0 {name=l37 sig_type=std_logic lab=tgt}
+C {lab_pin.sym} -100 230 0 0 {name=l38 sig_type=std_logic lab=tap16}
+C {lab_pin.sym} -100 250 0 0 {name=l39 sig_type=std_logic lab=wrst}
+C {lab_pin.sym} -100 270 0 0 {name=l40 sig_type=std_logic lab=pls_b}
+C {lab_pin.sym} 100 210 2 0 {name=l41 sig_type=std_logic lab=up}
+C {lab_pin.sym} 100 230 2 0 {name=l42 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 100 250 2 0 {name=l43 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 100 270 2 0 {name=l44 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 0 170 2 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 310 2 0 {name=l46 sig_type=std_logic lab=vss}
+C {egret_dll_cp.sym} 240 240 0 0 {name=XCP}
+C {lab_pin.sym} 140 200 0 0 {name=l47 sig_type=std_logic lab=up}
+C {lab_pin.sym} 140 220 0 0 {name=l48 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 140 240 0 0 {name=l49 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 140 260 0 0 {name=l50 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 140 280 0 0 {name=l51 sig_type=std_logic lab=run}
+C {lab_pin.sym} 340 200 2 0 {name=l52 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 340 220 2 0 {name=l53 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 240 160 2 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 320 2 0 {name=l55 sig_type=std_logic lab=vss}
+C {egret_dll_hold.sym} 480 240 0 0 {name=XHOLD}
+C {lab_pin.sym} 580 210 2 0 {name=l56 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 580 230 2 0 {name=l57 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 380 210 0 0 {name=l58 sig_type=std_logic lab=sw_on}
+C {lab_pin.sym} 380 230 0 0 {name=l59 sig_type=std_logic lab=sw_onb}
+C {lab_pin.sym} 380 250 0 0 {name=l60 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 380 270 0 0 {name=l61 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} 480 170 2 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 310 2 0 {name=l63 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 240 0 0 {name=XCHOLD
 model=cap_cmim
 w=71e-6
 l=71e-6
 m=8
 spiceprefix=X
 }
-C {lab_pin.sym} 240 210 2 0 {name=l56 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 240 270 2 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 210 2 0 {name=l64 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 720 270 2 0 {name=l65 sig_type=std_logic lab=vss}

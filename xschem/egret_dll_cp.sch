@@ -376,29 +376,29 @@ C {lab_pin.sym} 1220 930 2 0 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 960 2 0 {name=l119 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MTMD_N
 l=0.13u
-w=16u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1170 2 0 {name=l120 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 20 1170 2 0 {name=l120 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -20 1200 0 0 {name=l121 sig_type=std_logic lab=med_on}
-C {lab_pin.sym} 20 1230 2 0 {name=l122 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1230 2 0 {name=l122 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 20 1200 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MTMD_P
 l=0.13u
-w=16u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1230 2 0 {name=l124 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 260 1230 2 0 {name=l124 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 220 1200 0 0 {name=l125 sig_type=std_logic lab=up_drvm}
-C {lab_pin.sym} 260 1170 2 0 {name=l126 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 260 1170 2 0 {name=l126 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 260 1200 2 0 {name=l127 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MPUM
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MPPC
 l=0.13u
 w=2u
 ng=1
@@ -406,11 +406,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1230 2 0 {name=l128 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 500 1230 2 0 {name=l128 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 460 1200 0 0 {name=l129 sig_type=std_logic lab=med_on}
 C {lab_pin.sym} 500 1170 2 0 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1200 2 0 {name=l131 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPEN
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MCMS
+l=2u
+w=10u
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1170 2 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1200 0 0 {name=l133 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 740 1230 2 0 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1200 2 0 {name=l135 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MPEN
 l=0.13u
 w=2u
 ng=1
@@ -418,11 +430,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1230 2 0 {name=l132 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 700 1200 0 0 {name=l133 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 740 1170 2 0 {name=l134 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 1200 2 0 {name=l135 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 960 1200 0 0 {name=XRB
+C {lab_pin.sym} 980 1230 2 0 {name=l136 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 940 1200 0 0 {name=l137 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 980 1170 2 0 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1200 2 0 {name=l139 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=XRB
 w=2e-6
 l=8e-6
 model=rppd
@@ -431,9 +443,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 960 1170 2 0 {name=l136 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 960 1230 2 0 {name=l137 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MBN
+C {lab_pin.sym} 1200 1170 2 0 {name=l140 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 1200 1230 2 0 {name=l141 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MBN
 l=1u
 w=8u
 ng=1
@@ -441,11 +453,11 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1170 2 0 {name=l138 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1180 1200 0 0 {name=l139 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1220 1230 2 0 {name=l140 sig_type=std_logic lab=sbn}
-C {lab_pin.sym} 1220 1200 2 0 {name=l141 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MBNSW
+C {lab_pin.sym} 20 1410 2 0 {name=l142 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 1440 0 0 {name=l143 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1470 2 0 {name=l144 sig_type=std_logic lab=sbn}
+C {lab_pin.sym} 20 1440 2 0 {name=l145 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1440 0 0 {name=MBNSW
 l=0.13u
 w=2u
 ng=1
@@ -453,11 +465,11 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1410 2 0 {name=l142 sig_type=std_logic lab=sbn}
-C {lab_pin.sym} -20 1440 0 0 {name=l143 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 1470 2 0 {name=l144 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1440 2 0 {name=l145 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1440 0 0 {name=MBNOFF
+C {lab_pin.sym} 260 1410 2 0 {name=l146 sig_type=std_logic lab=sbn}
+C {lab_pin.sym} 220 1440 0 0 {name=l147 sig_type=std_logic lab=en}
+C {lab_pin.sym} 260 1470 2 0 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1440 2 0 {name=l149 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MBNOFF
 l=0.13u
 w=0.3u
 ng=1
@@ -465,11 +477,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1410 2 0 {name=l146 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 1440 0 0 {name=l147 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 260 1470 2 0 {name=l148 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 1440 2 0 {name=l149 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MBN2
+C {lab_pin.sym} 500 1410 2 0 {name=l150 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 460 1440 0 0 {name=l151 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 500 1470 2 0 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1440 2 0 {name=l153 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MBN2
 l=1u
 w=8u
 ng=1
@@ -477,11 +489,11 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1410 2 0 {name=l150 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 460 1440 0 0 {name=l151 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 1470 2 0 {name=l152 sig_type=std_logic lab=sbn2}
-C {lab_pin.sym} 500 1440 2 0 {name=l153 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MBN2SW
+C {lab_pin.sym} 740 1410 2 0 {name=l154 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 1440 0 0 {name=l155 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 740 1470 2 0 {name=l156 sig_type=std_logic lab=sbn2}
+C {lab_pin.sym} 740 1440 2 0 {name=l157 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MBN2SW
 l=0.13u
 w=2u
 ng=1
@@ -489,11 +501,11 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1410 2 0 {name=l154 sig_type=std_logic lab=sbn2}
-C {lab_pin.sym} 700 1440 0 0 {name=l155 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 1470 2 0 {name=l156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 1440 2 0 {name=l157 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MBP
+C {lab_pin.sym} 980 1410 2 0 {name=l158 sig_type=std_logic lab=sbn2}
+C {lab_pin.sym} 940 1440 0 0 {name=l159 sig_type=std_logic lab=en}
+C {lab_pin.sym} 980 1470 2 0 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1440 2 0 {name=l161 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MBP
 l=0.5u
 w=16u
 ng=1
@@ -501,11 +513,11 @@ m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1470 2 0 {name=l158 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 940 1440 0 0 {name=l159 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 980 1410 2 0 {name=l160 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 980 1440 2 0 {name=l161 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MBPSW
+C {lab_pin.sym} 1220 1470 2 0 {name=l162 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1180 1440 0 0 {name=l163 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 1410 2 0 {name=l164 sig_type=std_logic lab=sbp}
+C {lab_pin.sym} 1220 1440 2 0 {name=l165 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MBPSW
 l=0.13u
 w=4u
 ng=1
@@ -513,11 +525,11 @@ m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1470 2 0 {name=l162 sig_type=std_logic lab=sbp}
-C {lab_pin.sym} 1180 1440 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1410 2 0 {name=l164 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1440 2 0 {name=l165 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MBPOFF
+C {lab_pin.sym} 20 1710 2 0 {name=l166 sig_type=std_logic lab=sbp}
+C {lab_pin.sym} -20 1680 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1650 2 0 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1680 2 0 {name=l169 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1680 0 0 {name=MBPOFF
 l=0.13u
 w=0.3u
 ng=1
@@ -525,11 +537,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1710 2 0 {name=l166 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 1680 0 0 {name=l167 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 1650 2 0 {name=l168 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1680 2 0 {name=l169 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MCBN
+C {lab_pin.sym} 260 1710 2 0 {name=l170 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 220 1680 0 0 {name=l171 sig_type=std_logic lab=en}
+C {lab_pin.sym} 260 1650 2 0 {name=l172 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1680 2 0 {name=l173 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=MCBN
 l=5u
 w=50u
 ng=1
@@ -537,11 +549,11 @@ m=5
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 1650 2 0 {name=l170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1680 0 0 {name=l171 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 260 1710 2 0 {name=l172 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 1680 2 0 {name=l173 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1680 0 0 {name=MCBP
+C {lab_pin.sym} 500 1650 2 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 1680 0 0 {name=l175 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 1710 2 0 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1680 2 0 {name=l177 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1680 0 0 {name=MCBP
 l=5u
 w=50u
 ng=1
@@ -549,11 +561,11 @@ m=5
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1710 2 0 {name=l174 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 1680 0 0 {name=l175 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 500 1650 2 0 {name=l176 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1680 2 0 {name=l177 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1680 0 0 {name=MPSWF
+C {lab_pin.sym} 740 1710 2 0 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1680 0 0 {name=l179 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 740 1650 2 0 {name=l180 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1680 2 0 {name=l181 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1680 0 0 {name=MPSWF
 l=0.13u
 w=1.2u
 ng=1
@@ -561,11 +573,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1710 2 0 {name=l178 sig_type=std_logic lab=nuf}
-C {lab_pin.sym} 700 1680 0 0 {name=l179 sig_type=std_logic lab=up_drvf}
-C {lab_pin.sym} 740 1650 2 0 {name=l180 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 1680 2 0 {name=l181 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1680 0 0 {name=MPSRCF
+C {lab_pin.sym} 980 1710 2 0 {name=l182 sig_type=std_logic lab=nuf}
+C {lab_pin.sym} 940 1680 0 0 {name=l183 sig_type=std_logic lab=up_drvf}
+C {lab_pin.sym} 980 1650 2 0 {name=l184 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1680 2 0 {name=l185 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1680 0 0 {name=MPSRCF
 l=0.5u
 w=4.8u
 ng=1
@@ -573,21 +585,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1710 2 0 {name=l182 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 940 1680 0 0 {name=l183 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 980 1650 2 0 {name=l184 sig_type=std_logic lab=nuf}
-C {lab_pin.sym} 980 1680 2 0 {name=l185 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1680 0 0 {name=MPSRCM
-l=0.5u
-w=8u
-ng=1
-m=5
-model=sg13_lv_pmos
-spiceprefix=X
-}
 C {lab_pin.sym} 1220 1710 2 0 {name=l186 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1180 1680 0 0 {name=l187 sig_type=std_logic lab=gm}
-C {lab_pin.sym} 1220 1650 2 0 {name=l188 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 1680 0 0 {name=l187 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 1650 2 0 {name=l188 sig_type=std_logic lab=nuf}
 C {lab_pin.sym} 1220 1680 2 0 {name=l189 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPSWC
 l=0.13u

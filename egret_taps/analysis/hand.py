@@ -358,6 +358,14 @@ class DllParams:
     t_pulse: float = T_REF / 2                            # s, the fine pump's pulse (T_ref / 2)
     i_coarse: float = dll_cells.CP_COARSE * I_PUMP_UNIT  # A
     t_c: float = 0.10e-9           # s, coarse threshold
+    # s, the part of the coarse pulse its drivers lose before the switch conducts: 0 before
+    # layout; laid out, at slow-cold, the pulse died ~0.3 ns short of lock (docs/dll.md)
+    t_loss: float = 0.0
+    # F, the medium pump's switched capacitor (CP_MED_CAP: an nMOS gate in inversion, ~11 fF/um^2
+    # measured from its gate charge at typical), dumped from vdd onto the hold node for every
+    # "too fast" decision until the first "too slow" one; below v_med it leaves inversion
+    c_med: float = dll_cells.CP_MED_CAP[0] * dll_cells.CP_MED_CAP[1] * dll_cells.CP_MED_CAP[2] * 11e-15
+    v_med: float = 0.45            # V, the capacitor's threshold (its charge is counted above it)
     # F, the cap_cmim hold capacitor: C_HOLD_M units of C_HOLD_W^2 at 1.49 fF/um^2 (51 pF
     # measured for 7 units of 70 um)
     c_hold: float = dll_cells.C_HOLD_M * dll_cells.C_HOLD_W ** 2 * 1.49e-15
@@ -370,19 +378,34 @@ class DllParams:
 PUMP_CORNER = {"tt": 1.0, "ss": 0.66, "ff": 1.43, "sf": 1.0, "fs": 1.0}
 
 
-def pump_charge(err: float, p: DllParams, k: float = 1.0) -> float:
+def pump_charge(err: float, p: DllParams, k: float = 1.0, vc: float = 0.0, vdd: float = 1.2,
+                medium: bool = False) -> float:
     """Net charge into the hold node for one comparison, err = t(target) - t(tap16) > 0 when
     the line is too fast: the fine pump +-i_fine t_pulse by the sign of err (bang-bang), the
-    coarse pump (up only) for the part of err beyond t_c."""
+    coarse pump (up only) for the part of err beyond t_c + t_loss, and, while `medium` (no
+    "too slow" decision yet in the burst), the medium capacitor's charge c_med (vdd - vc),
+    counted from v_med up (a charge, not a current: no corner factor k)."""
     fine = p.i_fine * p.t_pulse * (1.0 if err > 0 else -1.0)
-    return k * (fine + p.i_coarse * max(err - p.t_c, 0.0))
+    q = k * (fine + p.i_coarse * max(err - p.t_c - p.t_loss, 0.0))
+    if medium and err > 0:
+        q += medium_charge(vc, vdd, p)
+    return q
+
+
+def medium_charge(vc: float, vdd: float, p: DllParams = DllParams()) -> float:
+    """Charge (C) of one medium step at hold-node voltage vc: the switched capacitor from vdd
+    down to vc, its inversion charge only above v_med."""
+    return p.c_med * max(vdd - max(vc, p.v_med), 0.0)
 
 
 def lock_time(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
     """Cold start (Vc = 0, line fastest), comparison by comparison until |t_line - T_total|
-    < window * LSB (first entry; the bench also demands that it stays)."""
+    < window * LSB (first entry; the bench also demands that it stays). The medium step acts
+    until the first "too slow" comparison (the gear latch)."""
     vc, t, n = 0.0, 0.0, 0
     k = PUMP_CORNER.get(d.corner.process, 1.0)
+    vdd = d.corner.vdd
+    medium = True
     hist = []
     while n < 2000:
         t_line = N_TAPS * float(t_rise(vc, s, d))
@@ -390,10 +413,23 @@ def lock_time(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dic
         hist.append((t, vc, err))
         if abs(err) < p.window * LSB:
             return {"t_lock": t, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
-        vc = min(max(vc + pump_charge(err, p, k) / p.c_hold, 0.0), d.corner.vdd)
+        medium = medium and err > 0
+        vc = min(max(vc + pump_charge(err, p, k, vc, vdd, medium) / p.c_hold, 0.0), vdd)
         t += p.t_cmp
         n += 1
     return {"t_lock": math.inf, "v_lock": vc, "cycles": n, "trajectory": np.array(hist)}
+
+
+def steps_per_comparison(vc: float, s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> dict:
+    """What one comparison moves at control voltage vc, per pump: the charge (C) and the step
+    of the 16-element delay (s) through the tuning slope there; the coarse pump at an error of
+    t_c + t_loss + 100 ps (what is left of its pulse then: 100 ps)."""
+    k = PUMP_CORNER.get(d.corner.process, 1.0)
+    slope = N_TAPS * slope_at(vc, s, d)           # s/V
+    q = {"fine": k * p.i_fine * p.t_pulse, "medium": medium_charge(vc, d.corner.vdd, p),
+         "coarse_100ps": k * p.i_coarse * 100e-12}
+    return {"slope_s_per_v": slope, **{f"q_{n}": v for n, v in q.items()},
+            **{f"dt_{n}": slope * v / p.c_hold for n, v in q.items()}}
 
 
 def dither_step(s: ElementSizes, d: DeviceData, p: DllParams = DllParams()) -> float:

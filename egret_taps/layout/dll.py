@@ -514,7 +514,7 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
 # over two rows: l16_1 48 fF against lt_1 9 fF, dn_0 58 fF, tgt_pre 16 fF against lin 2.6 fF.
 CRIT_GATES = ("XPD/ICA2 XPD/ICA1 XPD/NCA XPD/ICB2 XPD/ICB1 XPD/NU XPD/ND XPD/NL2 XPD/NL1 XPD/IDL XPD/ICBD "
               "XPD/NA16 XPD/NAT XPD/IDT XPD/NT1 XPD/NT2 XPD/XBT/IB XPD/XBT/IA XPD/IWB XPD/ITDM XPD/It16cA "
-              "XPD/It16cB XPD/NC1 XPD/NC2 RLN RLP "
+              "XPD/It16cB XPD/NC1 XPD/NC2 RLN RLP RW "
               "XSEQ/IB1 XSEQ/IB2 XSEQ/IS1 XSEQ/TS1 XSEQ/AS2 XSEQ/AS3 XSEQ/NT XSEQ/NL "
               "XSEQ/IBT1 XSEQ/IBL1 XSEQ/IBT2 XSEQ/IBL2 XSEQ/NG0").split()
 # (the launch and target gates interleaved so each pair of wires has the same length)

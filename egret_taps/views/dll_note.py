@@ -8,7 +8,7 @@ written by tests/test_dll.py), with the commit they ran on.
                                                    # `pytest tests/test_dll.py`)
 
 Sections:
-  dll-lock    cold start at the short set: lock time, comparisons, static error, dither,
+  dll-lock    cold start at the short set (after layout): lock time, comparisons, static error, dither,
               detector offset, calibration power, bursts; the reversed pump beside it
   dll-hold    hold from two histories per corner: bursts, burst length, end-of-burst
               margin, step, drift and its largest excursion, kick, tuning slope, droop
@@ -31,7 +31,7 @@ NOTE = pdk.REPO / "docs" / "dll.md"
 RECORD = pdk.REPO / "docs" / "dll_runs.json"
 BUILD_DLL = pdk.BUILD / "dll"
 
-LOCK_KEYS = ("locked", "t_lock_us", "n_comparisons", "in_window", "vctrl_lock_v", "vctrl_end_v", "static_err_ps",
+LOCK_KEYS = ("stage", "locked", "t_lock_us", "n_comparisons", "in_window", "vctrl_lock_v", "vctrl_end_v", "static_err_ps",
              "err_pp_ps", "pd_offset_ps", "p_line_cal_uw", "p_dll_cal_uw", "bursts", "t_end_us", "vdd")
 HOLD_KEYS = ("bursts", "t_burst_us", "margin_ns", "step_mv", "drift_mv", "excursion_mv", "p_hold_line_nw",
              "p_hold_dll_nw")
@@ -90,18 +90,32 @@ def run_record(commit: str, build: Path = BUILD_DLL) -> dict:
 # ---------------------------------------------------------------------------
 # Tables (pure: record in, markdown out)
 # ---------------------------------------------------------------------------
+STAGE_LABEL = {"extracted": "pre-layout", "post_layout": "post-layout"}
+STAGE_TEXT = {"extracted": "DLL schematic, line extracted",
+              "post_layout": "DLL and line extracted, the tile's routing on the nets between them"}
+
+
+def _spec_stage(stage: str) -> str:
+    from egret_taps.benches import _dll
+    return _dll.spec_stage(stage)
+
+
 def lock_table(rec: dict) -> str:
     from egret_taps.benches import dll_lock
     row = spec.load()["dll_lock_time"]
-    out = [f"Commit {rec['commit']}, `pytest tests/test_dll.py` (DLL schematic, line extracted). Locked: "
+    stages = {d.get("stage", "extracted") for d in rec["lock"].values()}
+    if len(stages) != 1:
+        raise ValueError(f"the record's lock runs are of several stages: {sorted(stages)}")
+    stage = stages.pop()
+    out = [f"Commit {rec['commit']}, `pytest tests/test_dll.py` ({STAGE_TEXT[stage]}). Locked: "
            f">= {dll_lock.MIN_STAY} comparisons in a row inside +-{dll_lock.WINDOW_LSB:g} LSB; a deck that has "
            f"not locked runs to {dll_lock.T_STOP * 1e6:.3f} us.", "",
            "| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
     for n, d in rec["lock"].items():
         v = d["t_lock_us"]
-        fig = spec.Figure("dll_lock_time", n, v, stage="schematic", vdd=d.get("vdd"))
+        fig = spec.Figure("dll_lock_time", n, v, stage=_spec_stage(stage), vdd=d.get("vdd"))
         j = fig.judged()
-        out.append(f"| lock time from cold start (us) | {n} | pre-layout | {_num(v, '.3f')} | "
+        out.append(f"| lock time from cold start (us) | {n} | {STAGE_LABEL[stage]} | {_num(v, '.3f')} | "
                    f"{row.project.text()} | {_num(j['margin'], '+.3f')} | {'PASS' if j['passed'] else 'FAIL'} |")
     out += ["", "| corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | "
             "detector offset ps | P calibrating uW (line + DLL) | bursts |", "|---|---|---|---|---|---|---|---|"]
@@ -151,7 +165,7 @@ def burst_table(rec: dict) -> str:
     from egret_taps.benches import dll_burst
     least = dll_burst.MARGIN_MIN * 1e9
     out = ["| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
-    label = {"extracted": "pre-layout", "post_layout": "post-layout"}
+    label = STAGE_LABEL
     for st, dd in rec["burst"].items():
         for n, d in dd.items():
             m = d["margin_ns"]

@@ -14,10 +14,10 @@ the block (ideal sources in the testbench only).
 | `egret_dll_seq` | reference buffer and phase splitter, 2-bit Johnson counter on the reference's falling edges (one comparison per 16 ns), launch `lin` = reference high phase inside state 11, target `tgt_pre` = the following falling edge (2.0 ns later), window reset `wrst`, the fine pump's pulse `pls_b` (the reference high phase of state 01, 2 ns, 2 ns after the target), calibrate latch `run` (set by `cal`, reset by the burst timer's end `tend`), burst timer (cleared by `done` through two inverters, so `tend` falls only after `done` has risen: the end of the burst has a margin by construction), non-overlapping hold-switch / keeper controls. While idle (hold) the launch gates pass the system's `start` to the line (`lin = start`): the line is the TDC's delay line. |
 | `egret_replica` | the target's copy of the line's input end: two elements (R0 as D0, R1 as its load) and one tap buffer, laid out by the line's own generator (`layout/line16.py tapped_line`), so R0 sees what D0 sees. |
 | `egret_t16buf` | two inverters (input 0.3/0.75 um, threshold near VDD/2); one copy on the detector's target input, one in the tile at the line's end on tap16 (the run to the detector hangs on it). |
-| `egret_dll_pd` | **bang-bang detector**: tap16 and the target caught in two equal set/reset latches, a cross-coupled NAND3 arbiter on the latches (the lock point is its balance), the decision read out as `up` or `dn` during `pls_b`; a third latch on tap16 delayed by T_C (two inverters) against the target's latch gives the coarse levels `csa` (L16C set), `csb` (LT not set). |
-| `egret_dll_cp` | fine pump: 0.3 unit up and down for the 2 ns pulse (29 / 22 fC at typical, 18 / 13 at slow-cold, 43 / 34 at fast-hot); medium pump: a gate-switched source of 5 fingers of 8/0.5 um, on for every `up` until the first `dn` of a burst (gear latch), 242 / 100 / 379 fC; coarse pump: 60 units, its pulse formed here from `csa` and `csb` (NAND2), on from tap16 + T_C to the target; rppd-referenced bias enabled by `run`, MOS decoupling on both bias nodes. |
+| `egret_dll_pd` | **bang-bang detector**: tap16 (through the tile's end-of-line buffer and its run) and the target (through the detector's own copy of that buffer, loaded by a gate pair that stands for the run) caught in two equal set/reset latches, a cross-coupled NAND3 arbiter on the latches (the lock point is its balance), the decision read out as `up` or `dn` during `pls_b`; a third latch on tap16 delayed by T_C (two inverters) against the target's latch gives the coarse levels `csa` (L16C set), `csb` (LT not set). |
+| `egret_dll_cp` | fine pump: 0.3 unit up and down for the 2 ns pulse (29 / 22 fC at typical, 18 / 13 at slow-cold, 43 / 34 at fast-hot); medium pump: a switched capacitor (an nMOS gate of 60 um^2, held at VDD between pulses, dumped onto `vcp` during every `up` until the first `dn` of a burst: gear latch), a charge of about C (VDD - vcp), largest at the slow corners far from lock; coarse pump: 60 units, its pulse formed here from `csa` and `csb` (NAND2), on from tap16 + T_C to the target; rppd-referenced bias enabled by `run`, MOS decoupling on both bias nodes. |
 | `egret_dll_hold` | hold transmission gate (40 um each device) between the pump node `vcp` and `vctrl`, and a keeper that ties `vcp` to a mid-rail node while holding. |
-| `egret_dll` | the above, the replica, one NAND2-input pair on the target (the multiplexer's load on a tap), and the hold capacitor: 8 cap_cmim units of 71 x 71 um (~59 pF). |
+| `egret_dll` | the above, the replica, one NAND2-input pair on the target (the multiplexer's load on a tap) and a gate pair for the rest of a tap's route in the tile, and the hold capacitor: 8 cap_cmim units of 71 x 71 um (~59 pF). |
 
 **Why bang-bang.** The first detector was linear: up and dn pulses whose difference is twice
 the error, into a pump with an up and a down branch. Its lock point is where the two
@@ -35,9 +35,11 @@ edge, so a near tie resolves long before it is used.
 because the tuning curve is flat far from lock and steep near it (slow-cold: ~1.5 ps/mV of
 16-element delay at 0.27 V, ~10 ps/mV at the lock point):
 * coarse, proportional to the error beyond T_C (~0.5-1 ns of error corrected per comparison);
-* medium, a fixed step on every "too fast" decision until the first "too slow" one; it
-  walks what the coarse pump leaves (its dead zone: ~0.1 ns at typical, ~0.2 ns at
-  slow-cold) and overshoots the lock point by at most one step;
+* medium, a switched-capacitor step on every "too fast" decision until the first "too
+  slow" one: a charge C (VDD - vcp), so its step is largest where the tuning curve is
+  flattest (slow corners, vcp low) and smallest near the fast corners' lock; it walks what
+  the coarse pump leaves (laid out, its pulse dies ~0.3 ns short of lock at slow-cold) and
+  overshoots the lock point by at most one step;
 * fine, the bang-bang step that stays: 4-8 ps of 16-element delay per comparison.
 The coarse and medium pumps are one-sided on purpose: a cold start is always "line too
 fast", and an overshoot is taken back by the fine pump alone, so they cannot limit-cycle.
