@@ -470,6 +470,25 @@ def test_offset_bench_interpolates_zero_charge():
     assert dll_offset.zero_charge([p for p in pts if p["charge_fc"] < 0]) is None
 
 
+def test_offset_bench_finds_the_decision_flip_in_either_order():
+    """benches.dll_offset.decision_boundary: the midpoint between the last "up" and the first
+    "dn" point (not weighed by the charges, which differ tenfold with the medium step), and
+    half the spacing; the same answer whatever the points' order; none without a flip, and a
+    "dn" below an "up" (a detector of the wrong sense) is no flip."""
+    from egret_taps.benches import dll_offset
+    pts = [dict(err_total_ps=-40.0, skew_ps=-30.0, charge_fc=260.0),
+           dict(err_total_ps=-10.0, skew_ps=0.0, charge_fc=250.0),
+           dict(err_total_ps=10.0, skew_ps=20.0, charge_fc=-18.0),
+           dict(err_total_ps=40.0, skew_ps=50.0, charge_fc=-18.0)]
+    for order in (pts, pts[::-1]):
+        b = dll_offset.decision_boundary(order)
+        assert b["err_total_ps"] == pytest.approx(0.0) and b["err_total_ps_res"] == pytest.approx(10.0)
+        assert b["skew_ps"] == pytest.approx(10.0) and b["skew_ps_res"] == pytest.approx(10.0)
+    assert dll_offset.decision_boundary(pts[:2]) is None
+    flipped = [dict(p, charge_fc=-p["charge_fc"]) for p in pts]
+    assert dll_offset.decision_boundary(flipped) is None
+
+
 # ---------------------------------------------------------------------------
 # The design note's tables: written from the record, the record from this run
 # ---------------------------------------------------------------------------

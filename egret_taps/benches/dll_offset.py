@@ -62,6 +62,21 @@ def zero_charge(points: Sequence[dict]) -> dict | None:
     return None
 
 
+def decision_boundary(points: Sequence[dict]) -> dict | None:
+    """Where the detector's decision flips from "up" (net charge into vctrl > 0: tap16 first)
+    to "dn" (< 0), between the two neighbouring points (by total error) of opposite sign
+    (pure): the midpoint of err_total and skew, and half their spacing (the resolution).
+    Unlike zero_charge it does not weigh the two charges: below the boundary the medium step
+    adds to the fine pump's "up" until the first "dn" of the burst, so the charges on the
+    two sides differ tenfold. None without a flip."""
+    pts = sorted(points, key=lambda p: p["err_total_ps"])
+    for a, b in zip(pts, pts[1:]):
+        if a["charge_fc"] > 0 > b["charge_fc"]:
+            return {**{k: (a[k] + b[k]) / 2 for k in ("err_total_ps", "skew_ps")},
+                    **{f"{k}_res": abs(b[k] - a[k]) / 2 for k in ("err_total_ps", "skew_ps")}}
+    return None
+
+
 def run(corner: pdk.Corner, vforces: Sequence[float], stage: str = "extracted", group: str = "dll_offset") -> dict:
     decks = [offset_deck(corner, v, stage) for v in vforces]
     res = spice.run_decks(decks, group)
@@ -70,7 +85,7 @@ def run(corner: pdk.Corner, vforces: Sequence[float], stage: str = "extracted", 
         p = comparison(D.load_wave(r.folder / "offset.txt"), corner.vdd)
         p["vforce_v"] = v
         pts.append(p)
-    return dict(corner=corner.name, stage=stage, points=pts, zero=zero_charge(pts))
+    return dict(corner=corner.name, stage=stage, points=pts, zero=zero_charge(pts), boundary=decision_boundary(pts))
 
 
 def main(argv=None) -> int:
@@ -86,6 +101,10 @@ def main(argv=None) -> int:
     z = out["zero"]
     print("zero net charge:", "none in range" if z is None else
           f"static error {z['err_total_ps']:+.1f} ps, detector skew {z['skew_ps']:+.1f} ps")
+    b = out["boundary"]
+    print("decision flips up -> dn:", "not in range" if b is None else
+          f"total error {b['err_total_ps']:+.1f} +- {b['err_total_ps_res']:.1f} ps, "
+          f"detector skew {b['skew_ps']:+.1f} +- {b['skew_ps_res']:.1f} ps")
     return 0
 
 
