@@ -15,8 +15,8 @@ unmet:
   - {kind: figure, row: energy_edge, corner: typical, stage: post_layout, part: rising edge, value: 17.94, unit: fJ, limit: <= 15, margin: -2.935, note: "extracted element; issue 18"}
   - {kind: figure, row: energy_edge, corner: fast_hot, stage: post_layout, part: rising edge, value: 24.9, unit: fJ, limit: <= 15, margin: -9.901, note: "extracted element; issue 18"}
   - {kind: not_measured, row: energy_edge, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff}
-  - {kind: not_measured, row: dll_lock_time, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
-  - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 45, of: 45, by: make signoff, note: "pex_dll at slow_cold, 2026-12-17, extraction fixed (commit ea82ed9), under the lock bench's earlier 1 us horizon: not locked by 1.0 us, 63 comparisons (error -277 ps, vctrl 0.291 V, closing ~2 ps per 16 ns comparison); issue 16"}
+  - {kind: not_measured, row: dll_lock_time, stage: schematic, set: signoff, missing: 45, of: 45, by: make signoff}
+  - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff, note: "make test measures the short set after layout; ss 1.08 V at 27 and 85 degC locked after layout in 0.563 and 0.595 us (flow --set ss_low --only pex_dll, docs/dll.md), not yet in a sign-off report"}
   - {kind: not_measured, row: hold_droop, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
   - {kind: not_measured, row: hold_droop, stage: post_layout, set: signoff, missing: 45, of: 45, by: make signoff}
   - {kind: not_measured, row: dnl_mc, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}

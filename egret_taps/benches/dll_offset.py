@@ -9,7 +9,9 @@ charge the pump pushes into VFORCE over the last comparison.  Interpolating the 
 zero gives the predicted static error (and the detector offset) in ~2 min per corner, for
 sizing and placement of the detector, pre- or post-layout (stage as in benches._dll).
 
-    python -m egret_taps.benches.dll_offset [typical|slow_cold|fast_hot] [stage] [v0 v1 ...]
+    python -m egret_taps.benches.dll_offset [corner] [stage] [v0 v1 ...]
+                                    (build/dll/dll_offset_<corner>_<stage>.json; docs/dll.md's
+                                    detector-balance table is recorded from it, views.dll_note)
 """
 from __future__ import annotations
 
@@ -90,11 +92,12 @@ def run(corner: pdk.Corner, vforces: Sequence[float], stage: str = "extracted", 
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    corners = {c.name: c for c in pdk.pvt_set("short")}
-    c = corners[argv[0] if argv else "typical"]
+    c = pdk.corner_by_name(argv[0] if argv else "typical")   # a named corner or a PVT id; else an error naming it
     stage = argv[1] if len(argv) > 1 else "extracted"
+    D.spec_stage(stage)                                       # an unknown stage is an error naming it
     vs = [float(x) for x in argv[2:]] or [0.70, 0.72, 0.74]
     out = run(c, vs, stage)
+    print(f"written: {D.write_json(f'dll_offset_{c.name}_{stage}', out)}")
     for p in out["points"]:
         print(f"vctrl {p['vforce_v']:.3f} V  err {p['err_total_ps']:+7.1f} ps  skew t16-tgt {p['skew_ps']:+7.1f} ps"
               f"  target late {p['tgt_late_ps']:+6.1f} ps  charge {p['charge_fc']:+8.1f} fC")

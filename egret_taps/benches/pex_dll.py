@@ -8,7 +8,10 @@ elements XR/XRL inside it), the line extracted as in the pre-layout run, and the
 routing on the nets between the blocks (pex.with_tile_wiring).
 
 Figures: the lock-time row with stage 'post_layout' (not locked inside +-0.25 LSB = fail).
-About 15-45 min of CPU per corner (a corner that does not lock runs the whole horizon).
+12-17 min of CPU per corner on this machine (0.53-0.85 us simulated, each deck ending 16
+comparisons after its lock); a corner that does not lock runs the whole horizon (2.277 us).
+CI runs the same decks at the short set (tests/test_dll.py); `--set ss_low` gives the
+slowest acquisition (ss, 1.08 V, three temperatures).
 """
 from __future__ import annotations
 

@@ -15,6 +15,8 @@ Sections:
               (the terms by magnitude), hold power; the row's figure per corner
   dll-burst   the burst deck (reference stopped) before and after layout: bursts, burst
               length, end-of-burst margin
+  dll-slow    after layout at ss 1.08 V (-40, 27, 85 degC): the lock, and the detector's
+              balance with vctrl forced (where its decision flips from up to dn)
 tests/test_dll.py holds the sections to the record, and the record to the run (no stale table).
 """
 from __future__ import annotations
@@ -179,7 +181,49 @@ def burst_table(rec: dict) -> str:
     return "\n".join(out)
 
 
-SECTIONS = {"dll-lock": lock_table, "dll-hold": hold_table, "dll-burst": burst_table}
+SLOW_SET = "ss_low"          # the PVT set of the DLL's slowest acquisition (ss, 1.08 V, three temperatures)
+
+
+def slow_record(commit: str, build: Path = BUILD_DLL) -> dict:
+    """The post-layout lock at the ss_low set (`python -m egret_taps.flow --set ss_low --only
+    pex_dll`, part of make signoff) and the detector's balance there (benches.dll_offset, one
+    file per corner, stage post_layout)."""
+    names = [c.name for c in pdk.pvt_set(SLOW_SET)]
+    lock = _load("pex_dll_lock_" + "_".join(names), build)
+    offset = {n: _load(f"dll_offset_{n}_post_layout", build) for n in names}
+    return {"commit": commit, "lock": {n: slim_lock(d) for n, d in lock.items()},
+            "offset": {n: {"boundary": d["boundary"], "points": len(d["points"]),
+                           "vforce_v": [min(p["vforce_v"] for p in d["points"]),
+                                        max(p["vforce_v"] for p in d["points"])]}
+                       for n, d in offset.items()}}
+
+
+def slow_table(rec: dict) -> str:
+    """Post-layout lock and detector balance at ss 1.08 V (the slowest acquisition)."""
+    if "slow" not in rec:
+        raise KeyError("the record has no ss_low runs: python -m egret_taps.views.dll_note --record-slow")
+    sl = rec["slow"]
+    row = spec.load()["dll_lock_time"]
+    out = [f"Commit {sl['commit']}, `python -m egret_taps.flow --set {SLOW_SET} --only pex_dll` (DLL and line "
+           f"extracted, the tile's routing) and `python -m egret_taps.benches.dll_offset <corner> post_layout ...` "
+           f"(vctrl forced, one comparison read per voltage).", "",
+           "| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
+    for n, d in sl["lock"].items():
+        j = spec.Figure("dll_lock_time", n, d["t_lock_us"], stage="post_layout", vdd=d.get("vdd")).judged()
+        out.append(f"| lock time from cold start (us) | {n} | post-layout | {_num(d['t_lock_us'], '.3f')} | "
+                   f"{row.project.text()} | {_num(j['margin'], '+.3f')} | {'PASS' if j['passed'] else 'FAIL'} |")
+    out += ["", "| corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | "
+            "decision flips at total error ps | detector skew t16 - target ps |", "|---|---|---|---|---|---|---|"]
+    for n, d in sl["lock"].items():
+        b = sl["offset"].get(n, {}).get("boundary")
+        flip = "-" if b is None else f"{b['err_total_ps']:+.1f} +- {b['err_total_ps_res']:.1f}"
+        skew = "-" if b is None else f"{b['skew_ps']:+.1f} +- {b['skew_ps_res']:.1f}"
+        out.append(f"| {n} | {d['n_comparisons']} ({d['in_window']}) | {_num(d['vctrl_lock_v'], '.3f')} | "
+                   f"{_num(d['static_err_ps'], '+.1f')} | {_num(d['err_pp_ps'], '.1f')} | {flip} | {skew} |")
+    return "\n".join(out)
+
+
+SECTIONS = {"dll-lock": lock_table, "dll-hold": hold_table, "dll-burst": burst_table, "dll-slow": slow_table}
 
 
 def _commit() -> str:
@@ -189,9 +233,19 @@ def _commit() -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--record", action="store_true", help="record the last DLL test run (build/dll) first")
+    ap.add_argument("--record-slow", action="store_true",
+                    help=f"record the post-layout lock and detector balance at the {SLOW_SET} set (build/dll) first")
     args = ap.parse_args(argv)
     if args.record:
-        RECORD.write_text(json.dumps(run_record(_commit()), indent=1) + "\n")
+        old = json.loads(RECORD.read_text()) if RECORD.exists() else {}
+        rec = run_record(_commit())
+        if "slow" in old:
+            rec["slow"] = old["slow"]       # its own runs, with their own commit
+        RECORD.write_text(json.dumps(rec, indent=1) + "\n")
+    if args.record_slow:
+        rec = json.loads(RECORD.read_text())
+        rec["slow"] = slow_record(_commit())
+        RECORD.write_text(json.dumps(rec, indent=1) + "\n")
     if not RECORD.exists():
         raise FileNotFoundError(f"{RECORD} missing: run with --record after pytest tests/test_dll.py")
     rec = json.loads(RECORD.read_text())
