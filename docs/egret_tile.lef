@@ -4,16 +4,16 @@ DIVIDERCHAR "/" ;
 
 MACRO egret_tile
   CLASS BLOCK ;
-  FOREIGN egret_tile 5.15 228.87 ;
-  ORIGIN 5.15 228.87 ;
-  SIZE 297.5 BY 279.695 ;
+  FOREIGN egret_tile 5.15 248.315 ;
+  ORIGIN 5.15 248.315 ;
+  SIZE 297.5 BY 298.73 ;
   SYMMETRY X Y ;
   PIN ref
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 251.63 1.15 251.83 ;
+        RECT 0.15 270.665 1.15 270.865 ;
     END
   END ref
   PIN cal
@@ -21,7 +21,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 250.4 1.15 250.6 ;
+        RECT 0.15 269.435 1.15 269.635 ;
     END
   END cal
   PIN start
@@ -29,7 +29,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 252.86 1.15 253.06 ;
+        RECT 0.15 271.895 1.15 272.095 ;
     END
   END start
   PIN done
@@ -37,7 +37,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 0.15 249.17 1.15 249.37 ;
+        RECT 0.15 268.205 1.15 268.405 ;
     END
   END done
   PIN b0
@@ -45,7 +45,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 199.025 0 199.225 1 ;
+        RECT 194.74 0 194.94 1 ;
     END
   END b0
   PIN b1
@@ -53,7 +53,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 200.255 0 200.455 1 ;
+        RECT 195.97 0 196.17 1 ;
     END
   END b1
   PIN b2
@@ -61,7 +61,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 210.095 0 210.295 1 ;
+        RECT 205.81 0 206.01 1 ;
     END
   END b2
   PIN b3
@@ -69,7 +69,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 237.155 0 237.355 1 ;
+        RECT 232.87 0 233.07 1 ;
     END
   END b3
   PIN out
@@ -77,7 +77,7 @@ MACRO egret_tile
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 296.35 247.94 297.35 248.14 ;
+        RECT 296.35 266.975 297.35 267.175 ;
     END
   END out
   PIN vdd
@@ -85,7 +85,7 @@ MACRO egret_tile
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.93 278.695 4.53 279.695 ;
+        RECT 3.93 297.73 4.53 298.73 ;
     END
   END vdd
   PIN vss
@@ -93,352 +93,426 @@ MACRO egret_tile
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 2.71 278.695 3.31 279.695 ;
+        RECT 2.71 297.73 3.31 298.73 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 5.1 4.6 294.3 63.8 ;
-      RECT 5.1 63.8 289.7 87.4 ;
-      RECT 289.7 73.6 294.3 77.6 ;
-      RECT 5.1 87.4 294.3 148.45 ;
-      RECT 3.93 148.45 294.3 149.45 ;
-      RECT 2.71 149.45 294.3 151.2 ;
-      RECT 1.62 151.2 294.3 220.2 ;
-      RECT 1.62 220.2 153.33 224.82 ;
-      RECT 161.5 220.2 294.3 237.025 ;
-      RECT 2.71 224.82 153.33 228.87 ;
-      RECT 2.71 228.87 161.5 237.025 ;
-      RECT 3.93 237.025 294.3 241.735 ;
-      RECT 5.1 241.735 294.3 247.8 ;
-      RECT 5.1 247.8 289.7 257.6 ;
-      RECT 5.1 257.6 294.3 269.34 ;
-      RECT 2.71 269.34 294.3 271.34 ;
-      RECT 3.93 271.34 294.3 275.4 ;
-      RECT 3.93 275.4 270.19 276.85 ;
-      RECT 3.93 276.85 265.275 277.995 ;
-      RECT 3.93 277.995 175.935 279.695 ;
+      RECT 5.1 4.6 142.5 8.6 ;
+      RECT 152.3 4.6 294.3 27 ;
+      RECT 9.7 8.6 142.5 9.2 ;
+      RECT 9.7 9.2 152.3 101.2 ;
+      RECT 5.1 23 9.7 45.4 ;
+      RECT 152.3 27 289.7 148.45 ;
+      RECT 289.7 41.4 294.3 146.6 ;
+      RECT 5.1 55.2 9.7 86.8 ;
+      RECT 5.1 101.2 152.3 148.45 ;
+      RECT 3.93 148.45 212.1 149.45 ;
+      RECT 212.1 148.45 289.7 156.4 ;
+      RECT 2.71 149.45 212.1 151.2 ;
+      RECT 1.62 151.2 212.1 174.2 ;
+      RECT 212.1 156.4 294.3 182.725 ;
+      RECT 1.62 174.2 202.3 178.8 ;
+      RECT 1.62 178.8 77.57 186.9 ;
+      RECT 87.9 178.8 202.3 182.725 ;
+      RECT 87.9 182.725 294.3 197.2 ;
+      RECT 1.62 186.9 87.9 197.2 ;
+      RECT 1.62 197.2 82.7 205.9 ;
+      RECT 91.915 197.2 294.3 201.8 ;
+      RECT 91.915 201.8 143.1 215.6 ;
+      RECT 143.1 201.8 183.9 216.2 ;
+      RECT 192.195 201.8 294.3 216.2 ;
+      RECT 1.62 205.9 91.915 215.6 ;
+      RECT 1.62 215.6 134.49 225.4 ;
+      RECT 143.1 216.2 147.7 244.265 ;
+      RECT 147.7 216.2 294.3 288.375 ;
+      RECT 1.62 225.4 143.1 244.265 ;
+      RECT 2.71 244.265 147.7 256.06 ;
+      RECT 3.93 256.06 147.7 260.77 ;
+      RECT 5.1 260.77 147.7 280 ;
+      RECT 5.1 280 137.9 288.375 ;
+      RECT 2.71 288.375 294.3 290.375 ;
+      RECT 3.93 290.375 294.3 293.8 ;
+      RECT 3.93 293.8 265.905 295.885 ;
+      RECT 3.93 295.885 260.99 297.03 ;
+      RECT 3.93 297.03 171.65 298.73 ;
     LAYER Metal2 ;
-      RECT 2.71 0 4.53 9.7 ;
-      RECT 4.53 5.1 27 9.7 ;
-      RECT 36.8 5.1 215.6 9.7 ;
-      RECT 225.4 5.1 271.4 18.3 ;
-      RECT 271.4 5.1 289.2 193.1 ;
-      RECT 289.2 5.1 293.8 170.1 ;
-      RECT 2.71 9.7 225.4 18.3 ;
-      RECT 2.71 18.3 4.53 28.1 ;
-      RECT 13.8 18.3 271.4 28.1 ;
-      RECT 2.71 28.1 161 45.9 ;
-      RECT 161 28.1 271.4 55.7 ;
-      RECT 2.71 45.9 151.2 50.5 ;
-      RECT 2.71 50.5 4.53 60.3 ;
-      RECT 13.8 50.5 151.2 55.7 ;
-      RECT 13.8 55.7 271.4 110.3 ;
-      RECT 2.71 60.3 13.8 105.7 ;
-      RECT 2.71 105.7 4.53 120.1 ;
-      RECT 13.8 110.3 257 120.1 ;
-      RECT 2.71 120.1 271.4 133.3 ;
-      RECT 2.71 133.3 4.53 147.7 ;
-      RECT 13.8 133.3 271.4 147.7 ;
-      RECT 2.71 147.7 271.4 193.1 ;
-      RECT 289.2 179.9 293.8 183.9 ;
-      RECT 2.71 193.1 138.46 202.9 ;
-      RECT 147.2 193.1 289.2 193.7 ;
-      RECT 147.2 193.7 293.8 202.9 ;
-      RECT 2.71 202.9 293.8 203.925 ;
-      RECT 2.71 203.925 206.4 212.1 ;
-      RECT 216.2 203.925 293.8 212.1 ;
-      RECT 2.71 212.1 179.4 220.7 ;
-      RECT 179.4 212.1 293.8 225.3 ;
-      RECT 2.71 220.7 17.8 229.31 ;
-      RECT 36.8 220.7 169.6 228.93 ;
-      RECT 179.4 225.3 188.435 230.16 ;
-      RECT 196.48 225.3 293.8 234.845 ;
-      RECT 36.8 228.93 179.4 229.31 ;
-      RECT 2.71 229.31 21.85 230.16 ;
-      RECT 31.54 229.31 179.4 230.16 ;
-      RECT 2.71 230.16 115 236.19 ;
-      RECT 115 230.16 188.435 239.7 ;
-      RECT 196.48 234.845 229.4 239.7 ;
-      RECT 239.2 234.845 293.8 257.5 ;
-      RECT 2.71 236.19 105.2 239.765 ;
-      RECT 115 239.7 229.4 239.865 ;
-      RECT 2.71 239.765 4.53 248.9 ;
-      RECT 13.8 239.765 105.2 244.3 ;
-      RECT 115 239.865 198.3 248.9 ;
-      RECT 207 239.865 229.4 244.3 ;
-      RECT 13.8 244.3 115 248.9 ;
-      RECT 207 244.3 239.2 257.5 ;
-      RECT 2.71 248.9 207 257.5 ;
-      RECT 2.71 257.5 4.53 267.3 ;
-      RECT 13.8 257.5 293.8 267.3 ;
-      RECT 2.71 267.3 293.8 271.3 ;
-      RECT 2.71 271.3 4.53 278.695 ;
-      RECT 4.53 271.3 128.2 275.9 ;
-      RECT 142.6 271.3 151.2 275.9 ;
-      RECT 161 271.3 293.8 275.9 ;
-      RECT 176.935 275.9 257.79 277.51 ;
-      RECT 257.79 275.9 264.675 277.95 ;
-      RECT 264.675 275.9 265.275 277.995 ;
-      RECT 3.31 278.695 3.93 279.695 ;
+      RECT 2.71 0 4.53 14.3 ;
+      RECT 4.53 5.1 86.8 14.3 ;
+      RECT 96.6 5.1 132.8 9.1 ;
+      RECT 142.6 5.1 178.8 9.7 ;
+      RECT 193.2 5.1 224.8 9.7 ;
+      RECT 234.6 5.1 243.2 9.7 ;
+      RECT 253 5.1 270.8 9.7 ;
+      RECT 280.6 5.1 293.8 74.1 ;
+      RECT 96.6 9.1 123.6 18.9 ;
+      RECT 133.4 9.7 257.6 18.9 ;
+      RECT 257.6 9.7 280.6 74.1 ;
+      RECT 2.71 14.3 96.6 18.9 ;
+      RECT 2.71 18.9 184 27.5 ;
+      RECT 184 18.9 257.6 32.1 ;
+      RECT 2.71 27.5 174.2 32.1 ;
+      RECT 2.71 32.1 4.53 41.9 ;
+      RECT 13.8 32.1 174.2 37.3 ;
+      RECT 184 32.1 247.8 41.9 ;
+      RECT 13.8 37.3 184 41.9 ;
+      RECT 2.71 41.9 257.6 45.9 ;
+      RECT 2.71 45.9 4.53 55.7 ;
+      RECT 13.8 45.9 257.6 55.7 ;
+      RECT 2.71 55.7 142.6 64.3 ;
+      RECT 142.6 55.7 257.6 74.1 ;
+      RECT 2.71 64.3 82.8 73.5 ;
+      RECT 82.8 64.3 132.8 74.1 ;
+      RECT 2.71 73.5 73 83.3 ;
+      RECT 82.8 74.1 293.8 83.3 ;
+      RECT 2.71 83.3 293.8 101.1 ;
+      RECT 2.71 101.1 4.53 110.9 ;
+      RECT 13.8 101.1 293.8 105.7 ;
+      RECT 13.8 105.7 63.8 110.9 ;
+      RECT 73.6 105.7 293.8 110.3 ;
+      RECT 73.6 110.3 289.2 115.5 ;
+      RECT 2.71 110.9 63.8 115.5 ;
+      RECT 2.71 115.5 289.2 120.1 ;
+      RECT 2.71 120.1 293.8 142.5 ;
+      RECT 2.71 142.5 4.53 152.3 ;
+      RECT 13.8 142.5 293.8 152.3 ;
+      RECT 2.71 152.3 293.8 165.5 ;
+      RECT 2.71 165.5 128.2 175.3 ;
+      RECT 138 165.5 293.8 220.7 ;
+      RECT 2.71 175.3 114.61 216.1 ;
+      RECT 114.61 175.3 138 220.7 ;
+      RECT 2.71 216.1 105.2 225.9 ;
+      RECT 114.61 220.7 119.6 229.9 ;
+      RECT 119.6 220.7 183.4 230.5 ;
+      RECT 192.195 220.7 293.8 230.5 ;
+      RECT 2.71 225.9 114.61 229.9 ;
+      RECT 2.71 229.9 109.8 239.7 ;
+      RECT 119.6 230.5 293.8 239.1 ;
+      RECT 119.6 239.1 253.705 248.9 ;
+      RECT 262.2 239.1 293.8 243.7 ;
+      RECT 2.71 239.7 119.6 248.9 ;
+      RECT 262.2 243.7 289.2 253.5 ;
+      RECT 2.71 248.9 262.2 258.98 ;
+      RECT 262.2 253.5 293.8 258.98 ;
+      RECT 2.71 258.98 17.8 267.3 ;
+      RECT 27.6 258.98 293.8 266.7 ;
+      RECT 27.6 266.7 289.2 275.9 ;
+      RECT 2.71 267.3 27.6 275.9 ;
+      RECT 2.71 275.9 4.53 285.7 ;
+      RECT 13.8 275.9 289.2 285.7 ;
+      RECT 289.2 276.5 293.8 289.7 ;
+      RECT 2.71 285.7 172.65 289.7 ;
+      RECT 172.65 285.7 271.4 294.165 ;
+      RECT 271.4 285.7 289.2 294.3 ;
+      RECT 2.71 289.7 4.53 297.73 ;
+      RECT 4.53 289.7 128.2 294.3 ;
+      RECT 138 289.7 160.4 294.3 ;
+      RECT 172.65 294.165 253.505 296.545 ;
+      RECT 253.505 294.165 260.39 296.985 ;
+      RECT 260.39 294.165 260.99 297.03 ;
+      RECT 3.31 297.73 3.93 298.73 ;
     LAYER Metal3 ;
       RECT 2.91 0.64 3.11 1.36 ;
-      RECT 5.1 4.6 36.7 9.2 ;
-      RECT 46.5 4.6 128.7 9.2 ;
-      RECT 138.5 4.6 183.9 9.2 ;
-      RECT 193.7 4.6 211.5 9.2 ;
-      RECT 230.5 4.6 294.3 8.6 ;
-      RECT 230.5 8.6 289.7 55.2 ;
-      RECT 5.1 9.2 230.5 55.2 ;
-      RECT 289.7 18.4 294.3 22.4 ;
-      RECT 289.7 32.2 294.3 45.4 ;
-      RECT 5.1 55.2 198.3 68.4 ;
-      RECT 198.3 55.2 294.3 78.2 ;
-      RECT 5.1 68.4 183.9 78.2 ;
-      RECT 5.1 78.2 294.3 128.2 ;
-      RECT 5.1 128.2 289.7 146.6 ;
-      RECT 289.7 138 294.3 211 ;
-      RECT 6.12 146.6 289.7 156.295 ;
-      RECT 2.86 156.295 289.7 156.495 ;
-      RECT 5.1 156.495 289.7 165 ;
-      RECT 5.1 165 114.9 174.8 ;
-      RECT 124.7 165 289.7 174.8 ;
-      RECT 5.1 174.8 289.7 197.2 ;
-      RECT 2.91 186.81 5.1 187.53 ;
-      RECT 9.7 197.2 276.5 202.62 ;
-      RECT 276.5 197.2 289.7 211.6 ;
-      RECT 9.7 202.62 266.7 211.6 ;
-      RECT 5.1 211.6 289.7 220.8 ;
-      RECT 5.1 220.8 294.3 226.47 ;
-      RECT 3.93 226.47 294.3 227.67 ;
-      RECT 2.71 227.67 294.3 228.27 ;
-      RECT 2.86 228.27 294.3 229.175 ;
-      RECT 4.08 229.175 294.3 229.585 ;
-      RECT 5.39 229.585 294.3 239.2 ;
-      RECT 5.1 239.2 294.3 239.9 ;
-      RECT 5.1 239.9 128.7 243.2 ;
-      RECT 138.5 239.9 294.3 247.8 ;
-      RECT 9.7 243.2 128.7 248.4 ;
-      RECT 138.5 247.8 239.1 253 ;
-      RECT 248.9 247.8 258.035 272.54 ;
-      RECT 258.035 247.8 266.545 272.645 ;
-      RECT 266.545 247.8 271.9 273.055 ;
-      RECT 271.9 247.8 294.3 275.4 ;
-      RECT 9.7 248.4 138.5 253 ;
-      RECT 5.1 253 239.1 257.6 ;
-      RECT 5.1 257.6 166.1 270.8 ;
-      RECT 166.1 257.6 248.9 272.54 ;
-      RECT 9.7 270.8 156.3 275.4 ;
-      RECT 166.1 272.54 178.835 275.4 ;
-      RECT 178.835 272.54 179.035 277.77 ;
-      RECT 258.035 272.645 258.235 277.99 ;
+      RECT 5.1 4.6 68.9 9.2 ;
+      RECT 78.7 4.6 156.3 9.2 ;
+      RECT 166.1 4.6 170.1 13.8 ;
+      RECT 179.9 4.6 202.3 9.2 ;
+      RECT 212.1 4.6 234.5 9.2 ;
+      RECT 244.3 4.6 289.7 13.8 ;
+      RECT 5.1 9.2 166.1 13.8 ;
+      RECT 179.9 9.2 244.3 46 ;
+      RECT 5.1 13.8 179.9 36.2 ;
+      RECT 244.3 13.8 294.3 46 ;
+      RECT 5.1 36.2 170.1 46 ;
+      RECT 5.1 46 276.5 68.4 ;
+      RECT 276.5 46 294.3 82.2 ;
+      RECT 5.1 68.4 262.1 78.2 ;
+      RECT 5.1 78.2 276.5 82.2 ;
+      RECT 5.1 82.2 101.7 91.4 ;
+      RECT 101.7 82.2 105.7 92 ;
+      RECT 115.5 82.2 294.3 92 ;
+      RECT 5.1 91.4 91.9 101.2 ;
+      RECT 101.7 92 294.3 101.2 ;
+      RECT 5.1 101.2 294.3 119 ;
+      RECT 9.7 119 294.3 128.8 ;
+      RECT 5.1 128.8 294.3 156.295 ;
+      RECT 2.86 156.295 248.9 156.495 ;
+      RECT 248.9 156.295 294.3 169.6 ;
+      RECT 5.39 156.495 248.9 156.905 ;
+      RECT 5.8 156.905 248.9 157.315 ;
+      RECT 7.435 157.315 36.7 157.725 ;
+      RECT 46.5 157.315 248.9 160.4 ;
+      RECT 7.845 157.725 36.7 158.135 ;
+      RECT 9.7 158.135 36.7 165.6 ;
+      RECT 46.5 160.4 239.1 165.6 ;
+      RECT 9.7 165.6 239.1 170.2 ;
+      RECT 248.9 169.6 289.7 179.4 ;
+      RECT 5.1 170.2 248.9 178.8 ;
+      RECT 5.1 178.8 68.9 183.4 ;
+      RECT 78.7 178.8 248.9 187.815 ;
+      RECT 248.9 179.4 294.3 189.245 ;
+      RECT 5.39 183.4 68.9 187.815 ;
+      RECT 5.39 187.815 248.9 189.245 ;
+      RECT 5.39 189.245 13.7 193.2 ;
+      RECT 23.5 189.245 45.9 197.8 ;
+      RECT 55.7 189.245 294.3 197.8 ;
+      RECT 5.1 193.2 13.7 197.8 ;
+      RECT 5.1 197.8 294.3 201.8 ;
+      RECT 5.1 201.8 87.3 211.6 ;
+      RECT 97.1 201.8 294.3 211.6 ;
+      RECT 2.91 206.255 5.1 206.975 ;
+      RECT 5.1 211.6 294.3 215.6 ;
+      RECT 5.39 215.6 294.3 230 ;
+      RECT 5.1 230 262.7 245.915 ;
+      RECT 262.7 230 285.7 289.2 ;
+      RECT 285.7 230 294.3 293.8 ;
+      RECT 3.93 245.915 262.7 247.115 ;
+      RECT 2.71 247.115 262.7 247.715 ;
+      RECT 2.86 247.715 262.7 247.8 ;
+      RECT 2.86 247.8 253.755 248.62 ;
+      RECT 4.08 248.62 253.755 249.03 ;
+      RECT 5.39 249.03 253.755 257.6 ;
+      RECT 5.1 257.6 262.7 289.2 ;
+      RECT 5.1 289.2 27.5 293.8 ;
+      RECT 41.9 289.2 64.3 293.8 ;
+      RECT 74.1 289.2 137.9 293.8 ;
+      RECT 147.7 289.2 253.75 291.575 ;
+      RECT 253.75 289.2 271.9 291.68 ;
+      RECT 271.9 289.2 275.9 293.8 ;
+      RECT 147.7 291.575 174.55 291.735 ;
+      RECT 174.55 291.575 174.75 296.805 ;
+      RECT 253.75 291.68 253.95 297.025 ;
+      RECT 262.26 291.68 263.38 292.09 ;
+      RECT 147.7 291.735 165.5 293.8 ;
     LAYER Metal4 ;
-      RECT 199.225 0 200.255 1 ;
+      RECT 194.94 0 195.97 1 ;
       RECT 2.65 0.9 3.37 1.1 ;
-      RECT 199.025 1 200.455 5.1 ;
-      RECT 210.095 1 210.295 5.1 ;
-      RECT 237.155 1 237.355 5.1 ;
-      RECT 4.6 5.1 280 9.7 ;
-      RECT 289.8 5.1 293.8 27.5 ;
-      RECT 4.6 9.7 124.2 87.3 ;
-      RECT 124.2 9.7 289.8 27.5 ;
-      RECT 124.2 27.5 289.2 87.9 ;
-      RECT 289.2 41.9 293.8 78.1 ;
-      RECT 9.2 87.3 68.4 97.1 ;
-      RECT 78.2 87.3 114.4 97.1 ;
-      RECT 124.2 87.9 293.8 151.7 ;
-      RECT 4.6 97.1 114.4 101.7 ;
-      RECT 4.6 101.7 124.2 151.7 ;
-      RECT 6.38 151.7 27 161.5 ;
-      RECT 36.8 151.7 293.8 161.5 ;
-      RECT 6.38 161.5 293.8 187.07 ;
-      RECT 2.65 187.07 201.075 187.27 ;
-      RECT 201.075 187.07 293.8 206.015 ;
-      RECT 4.6 187.27 201.075 193.1 ;
-      RECT 4.6 193.1 36.2 202.9 ;
-      RECT 46 193.1 201.075 197.7 ;
-      RECT 46 197.7 192.6 202.9 ;
-      RECT 4.6 202.9 192.6 206.015 ;
-      RECT 4.6 206.015 280.6 271.3 ;
-      RECT 280.6 206.015 293.8 275.9 ;
-      RECT 4.6 271.3 27 275.9 ;
-      RECT 36.8 271.3 45.4 275.9 ;
-      RECT 55.2 271.3 178.835 272.49 ;
-      RECT 178.835 271.3 179.035 277.56 ;
-      RECT 179.035 271.3 267.84 272.69 ;
-      RECT 55.2 272.49 169.6 275.9 ;
-      RECT 179.035 272.69 261.6 275.9 ;
+      RECT 194.74 1 196.17 5.1 ;
+      RECT 205.81 1 206.01 9.7 ;
+      RECT 232.87 1 233.07 5.1 ;
+      RECT 4.6 5.1 100.6 9.7 ;
+      RECT 110.4 5.1 205.81 9.7 ;
+      RECT 216.2 5.1 276 41.3 ;
+      RECT 276 5.1 289.2 32.7 ;
+      RECT 4.6 9.7 216.2 41.3 ;
+      RECT 289.2 9.7 293.8 22.9 ;
+      RECT 276 32.7 293.8 78.1 ;
+      RECT 4.6 41.3 266.2 51.1 ;
+      RECT 4.6 51.1 276 68.9 ;
+      RECT 9.2 68.9 276 78.1 ;
+      RECT 9.2 78.1 224.8 87.9 ;
+      RECT 232.87 78.1 289.2 147.7 ;
+      RECT 4.6 78.7 9.2 82.7 ;
+      RECT 9.2 87.9 232.87 92.5 ;
+      RECT 289.2 87.9 293.8 133.3 ;
+      RECT 4.6 92.5 232.87 119.5 ;
+      RECT 4.6 119.5 220.2 129.3 ;
+      RECT 4.6 129.3 165.6 137.9 ;
+      RECT 165.6 129.3 232.87 147.7 ;
+      RECT 4.6 137.9 155.8 147.7 ;
+      RECT 4.6 147.7 293.8 151.7 ;
+      RECT 6.38 151.7 293.8 183.9 ;
+      RECT 6.38 183.9 15.14 193.7 ;
+      RECT 24.525 183.9 293.8 188.5 ;
+      RECT 24.525 188.5 120.665 193.7 ;
+      RECT 128.8 188.5 293.8 266.7 ;
+      RECT 4.6 193.7 120.665 198.3 ;
+      RECT 4.6 198.3 128.8 275.9 ;
+      RECT 2.65 206.515 4.6 206.715 ;
+      RECT 128.8 266.7 261.715 275.9 ;
+      RECT 261.715 266.7 289.2 290.3 ;
+      RECT 4.6 275.9 161 289.7 ;
+      RECT 161 275.9 252.72 290.3 ;
+      RECT 289.2 276.5 293.8 280.5 ;
+      RECT 4.6 289.7 45.4 294.3 ;
+      RECT 55.2 289.7 151.2 294.3 ;
+      RECT 161 290.3 266.8 291.725 ;
+      RECT 266.8 290.3 289.2 294.3 ;
+      RECT 161 291.725 257 294.3 ;
+      RECT 174.55 294.3 174.75 296.595 ;
     LAYER Metal5 ;
       RECT 6.15 0 297.35 145.2 ;
       RECT 2.71 0.5 6.15 1.5 ;
-      RECT 142.04 145.2 143.26 147.13 ;
-      RECT 2.71 186.67 174.43 187.67 ;
-      RECT 155.33 187.67 174.43 206.06 ;
-      RECT 174.43 188.67 192.53 206.06 ;
-      RECT 155.33 206.06 202.255 207.88 ;
-      RECT 202.255 206.06 270.205 207.9 ;
-      RECT 155.33 207.88 192.53 225.87 ;
-      RECT 205.535 207.9 270.205 208.31 ;
-      RECT 206.765 208.31 270.205 208.72 ;
-      RECT 207.175 208.72 210.045 209.13 ;
-      RECT 210.045 208.72 270.205 208.93 ;
-      RECT 210.045 208.93 271.845 209.54 ;
-      RECT 210.455 209.54 271.845 210.36 ;
-      RECT 214.555 210.36 271.845 210.77 ;
-      RECT 214.965 210.77 271.845 211.18 ;
-      RECT 215.785 211.18 271.845 211.59 ;
-      RECT 216.195 211.59 271.845 212 ;
-      RECT 216.605 212 271.845 212.41 ;
-      RECT 217.835 212.41 271.845 212.82 ;
-      RECT 218.655 212.82 271.845 213.23 ;
-      RECT 271.845 213.03 275.945 213.64 ;
-      RECT 219.065 213.23 271.845 213.64 ;
-      RECT 223.575 213.64 275.945 214.05 ;
-      RECT 224.805 214.05 275.945 214.46 ;
-      RECT 225.215 214.46 275.945 214.67 ;
-      RECT 225.215 214.67 277.175 214.87 ;
-      RECT 225.625 214.87 252.575 215.28 ;
-      RECT 234.235 215.28 247.245 215.69 ;
-      RECT 199.385 244.25 243.135 245.48 ;
-      RECT 176.055 245.48 265.825 247.94 ;
-      RECT 176.055 247.94 296.35 248.14 ;
-      RECT 176.055 248.14 258.995 249.17 ;
-      RECT 1.15 249.17 86.685 251.83 ;
-      RECT 169.02 249.17 258.995 249.37 ;
-      RECT 0 249.37 1.15 250.4 ;
-      RECT 169.02 249.37 247.33 251.83 ;
-      RECT 0 250.6 1.15 251.63 ;
-      RECT 0 251.83 86.685 252.86 ;
-      RECT 169.02 251.83 179.085 253.06 ;
-      RECT 194.55 251.83 247.33 253.06 ;
-      RECT 1.15 252.86 169.02 253.06 ;
-      RECT 53.585 253.06 179.085 254.29 ;
-      RECT 196.545 253.06 247.33 254.29 ;
-      RECT 201.38 254.29 206.01 255.52 ;
-      RECT 206.01 254.29 247.33 257.78 ;
-      RECT 203.58 255.52 206.01 256.75 ;
-      RECT 206.01 257.78 249.76 259.01 ;
-      RECT 206.01 259.01 251.96 260.24 ;
-      RECT 206.01 260.24 253.955 261.47 ;
-      RECT 206.01 261.47 268.225 261.67 ;
-      RECT 206.01 261.67 267.89 265.16 ;
-      RECT 140.095 265.16 267.89 265.36 ;
+      RECT 136.53 145.2 137.75 147.13 ;
+      RECT 2.71 206.115 168.92 207.115 ;
+      RECT 149.82 207.115 168.92 226.105 ;
+      RECT 168.92 208.115 187.02 226.105 ;
+      RECT 195.92 225.095 265.92 226.105 ;
+      RECT 149.82 226.105 265.92 226.525 ;
+      RECT 149.82 226.525 188.95 227.325 ;
+      RECT 197.97 226.525 265.92 226.935 ;
+      RECT 201.25 226.935 265.92 227.345 ;
+      RECT 149.82 227.325 187.02 245.315 ;
+      RECT 202.48 227.345 265.92 227.755 ;
+      RECT 202.89 227.755 265.92 228.165 ;
+      RECT 265.92 227.965 267.56 228.575 ;
+      RECT 205.76 228.165 265.92 228.575 ;
+      RECT 206.17 228.575 267.56 229.395 ;
+      RECT 210.27 229.395 267.56 229.805 ;
+      RECT 210.68 229.805 267.56 230.215 ;
+      RECT 211.5 230.215 267.56 230.625 ;
+      RECT 211.91 230.625 267.56 231.035 ;
+      RECT 212.32 231.035 267.56 231.445 ;
+      RECT 213.55 231.445 267.56 231.855 ;
+      RECT 214.37 231.855 267.56 232.065 ;
+      RECT 214.37 232.065 271.66 232.265 ;
+      RECT 214.78 232.265 271.66 232.675 ;
+      RECT 219.29 232.675 271.66 233.085 ;
+      RECT 220.52 233.085 271.66 233.495 ;
+      RECT 220.93 233.495 271.66 233.705 ;
+      RECT 220.93 233.705 272.89 233.905 ;
+      RECT 221.34 233.905 248.29 234.315 ;
+      RECT 229.95 234.315 242.96 234.725 ;
+      RECT 195.1 263.285 238.85 264.515 ;
+      RECT 171.77 264.515 261.54 266.975 ;
+      RECT 171.77 266.975 296.35 267.175 ;
+      RECT 171.77 267.175 254.71 268.205 ;
+      RECT 1.15 268.205 86.685 270.865 ;
+      RECT 164.735 268.205 254.71 268.405 ;
+      RECT 0 268.405 1.15 269.435 ;
+      RECT 164.735 268.405 243.045 270.865 ;
+      RECT 0 269.635 1.15 270.665 ;
+      RECT 0 270.865 86.685 271.895 ;
+      RECT 164.735 270.865 174.8 272.095 ;
+      RECT 183.435 270.865 243.045 272.095 ;
+      RECT 1.15 271.895 164.735 272.095 ;
+      RECT 53.585 272.095 174.8 273.325 ;
+      RECT 192.26 272.095 243.045 273.325 ;
+      RECT 197.095 273.325 243.045 274.555 ;
+      RECT 199.295 274.555 243.045 275.785 ;
+      RECT 201.725 275.785 243.045 276.815 ;
+      RECT 201.725 276.815 245.475 278.045 ;
+      RECT 201.725 278.045 247.675 279.275 ;
+      RECT 201.725 279.275 249.67 280.505 ;
+      RECT 201.725 280.505 263.94 280.705 ;
+      RECT 201.725 280.705 263.605 284.195 ;
+      RECT 140.095 284.195 263.605 284.395 ;
     LAYER TopMetal1 ;
       RECT 6.76 0.61 296.74 144.59 ;
-      RECT 141.65 144.59 143.65 147.15 ;
-      RECT 156.08 189.42 191.78 225.12 ;
-      RECT 191.78 206.27 194.48 208.27 ;
+      RECT 136.14 144.59 138.14 147.15 ;
+      RECT 150.57 208.865 186.27 244.565 ;
+      RECT 186.27 225.715 188.97 227.715 ;
     LAYER TopMetal2 ;
-      RECT 1 1 92 11 ;
-      RECT 92 1 102 14 ;
-      RECT 118 1 193 11 ;
-      RECT 209 1 219 14 ;
-      RECT 235 1 284 11 ;
-      RECT 1 11 14 24 ;
-      RECT 14 11 50 27 ;
-      RECT 118 11 154 27 ;
-      RECT 170 11 180 27 ;
-      RECT 248 11 284 24 ;
-      RECT 92 14 118 27 ;
-      RECT 196 14 222 24 ;
-      RECT 222 14 232 40 ;
-      RECT 196 24 206 40 ;
-      RECT 274 24 284 76 ;
-      RECT 14 27 63 37 ;
-      RECT 79 27 196 37 ;
-      RECT 232 27 245 40 ;
-      RECT 14 37 24 53 ;
-      RECT 40 37 63 66 ;
-      RECT 92 37 196 40 ;
-      RECT 1 40 14 53 ;
-      RECT 63 40 76 66 ;
-      RECT 92 40 274 50 ;
-      RECT 92 50 193 63 ;
-      RECT 209 50 274 76 ;
-      RECT 1 53 40 63 ;
-      RECT 1 63 24 79 ;
-      RECT 92 63 180 66 ;
-      RECT 40 66 170 76 ;
-      RECT 170 66 180 79 ;
-      RECT 40 76 89 92 ;
-      RECT 105 76 128 92 ;
-      RECT 144 76 154 92 ;
-      RECT 209 76 219 92 ;
-      RECT 235 76 248 102 ;
-      RECT 248 76 284 118 ;
-      RECT 1 79 14 89 ;
-      RECT 14 79 40 92 ;
-      RECT 170 79 209 92 ;
-      RECT 14 92 235 102 ;
-      RECT 27 102 53 115 ;
-      RECT 53 102 89 118 ;
-      RECT 105 102 180 118 ;
-      RECT 196 102 209 141 ;
-      RECT 209 102 219 131 ;
-      RECT 219 102 232 115 ;
-      RECT 1 105 11 118 ;
-      RECT 27 115 37 131 ;
-      RECT 1 118 27 131 ;
-      RECT 53 118 196 128 ;
-      RECT 235 118 284 128 ;
-      RECT 53 128 63 144 ;
-      RECT 79 128 196 141 ;
-      RECT 248 128 271 144 ;
-      RECT 1 131 53 144 ;
-      RECT 209 131 232 144 ;
-      RECT 79 141 102 157 ;
-      RECT 118 141 128 157 ;
-      RECT 144 141 167 157 ;
-      RECT 183 141 193 157 ;
-      RECT 1 144 27 154 ;
-      RECT 27 144 79 157 ;
-      RECT 209 144 248 154 ;
-      RECT 248 144 284 167 ;
-      RECT 1 154 11 170 ;
-      RECT 222 154 232 170 ;
-      RECT 27 157 206 170 ;
-      RECT 261 167 284 193 ;
-      RECT 1 170 209 180 ;
-      RECT 209 170 245 183 ;
-      RECT 1 180 27 193 ;
-      RECT 27 180 37 196 ;
-      RECT 66 180 115 196 ;
-      RECT 131 180 193 196 ;
-      RECT 209 183 261 193 ;
-      RECT 209 193 258 209 ;
-      RECT 274 193 284 245 ;
-      RECT 27 196 196 206 ;
-      RECT 196 196 209 209 ;
-      RECT 27 206 102 209 ;
-      RECT 118 206 131 219 ;
-      RECT 131 206 180 222 ;
-      RECT 14 209 102 219 ;
-      RECT 196 209 261 222 ;
-      RECT 261 209 274 245 ;
-      RECT 14 219 37 235 ;
-      RECT 53 219 79 232 ;
-      RECT 79 219 102 235 ;
-      RECT 1 222 14 235 ;
-      RECT 102 222 115 235 ;
-      RECT 131 222 261 232 ;
-      RECT 53 232 63 248 ;
-      RECT 131 232 219 245 ;
-      RECT 235 232 245 248 ;
-      RECT 1 235 53 245 ;
-      RECT 79 235 131 245 ;
-      RECT 1 245 37 261 ;
-      RECT 79 245 115 258 ;
-      RECT 131 245 206 258 ;
-      RECT 261 245 271 261 ;
-      RECT 53 248 79 258 ;
-      RECT 222 248 261 261 ;
-      RECT 53 258 102 271 ;
-      RECT 131 258 141 271 ;
-      RECT 157 258 167 271 ;
-      RECT 183 258 193 271 ;
-      RECT 1 261 53 271 ;
-      RECT 118 261 131 271 ;
-      RECT 209 261 284 271 ;
+      RECT 14 1 102 11 ;
+      RECT 118 1 219 11 ;
+      RECT 261 1 284 76 ;
+      RECT 14 11 37 53 ;
+      RECT 53 11 66 24 ;
+      RECT 66 11 89 27 ;
+      RECT 118 11 141 27 ;
+      RECT 141 11 180 24 ;
+      RECT 196 11 206 27 ;
+      RECT 1 14 14 50 ;
+      RECT 105 14 118 27 ;
+      RECT 222 14 245 24 ;
+      RECT 222 24 232 40 ;
+      RECT 37 27 50 37 ;
+      RECT 66 27 118 37 ;
+      RECT 118 27 141 40 ;
+      RECT 183 27 206 40 ;
+      RECT 248 27 261 76 ;
+      RECT 66 37 102 53 ;
+      RECT 53 40 66 53 ;
+      RECT 118 40 248 50 ;
+      RECT 118 50 128 66 ;
+      RECT 144 50 248 63 ;
+      RECT 14 53 118 63 ;
+      RECT 14 63 24 76 ;
+      RECT 53 63 102 79 ;
+      RECT 144 63 154 79 ;
+      RECT 170 63 248 76 ;
+      RECT 1 66 14 76 ;
+      RECT 118 66 144 79 ;
+      RECT 1 76 11 92 ;
+      RECT 196 76 274 89 ;
+      RECT 274 76 284 141 ;
+      RECT 27 79 157 89 ;
+      RECT 157 79 167 92 ;
+      RECT 27 89 37 105 ;
+      RECT 53 89 76 118 ;
+      RECT 92 89 141 105 ;
+      RECT 196 89 245 105 ;
+      RECT 1 92 27 105 ;
+      RECT 157 92 196 105 ;
+      RECT 1 105 27 115 ;
+      RECT 27 105 53 118 ;
+      RECT 92 105 248 115 ;
+      RECT 248 105 274 131 ;
+      RECT 1 115 11 144 ;
+      RECT 92 115 102 128 ;
+      RECT 118 115 232 128 ;
+      RECT 27 118 92 128 ;
+      RECT 40 128 102 131 ;
+      RECT 131 128 180 141 ;
+      RECT 196 128 219 144 ;
+      RECT 11 131 24 144 ;
+      RECT 40 131 115 144 ;
+      RECT 235 131 274 141 ;
+      RECT 131 141 141 157 ;
+      RECT 157 141 167 154 ;
+      RECT 235 141 245 157 ;
+      RECT 261 141 284 167 ;
+      RECT 1 144 118 154 ;
+      RECT 118 144 131 157 ;
+      RECT 183 144 235 157 ;
+      RECT 1 154 40 167 ;
+      RECT 40 154 63 170 ;
+      RECT 92 154 102 167 ;
+      RECT 118 157 154 170 ;
+      RECT 170 157 235 167 ;
+      RECT 235 157 248 196 ;
+      RECT 248 157 261 261 ;
+      RECT 1 167 24 183 ;
+      RECT 170 167 206 183 ;
+      RECT 206 167 219 180 ;
+      RECT 261 167 271 261 ;
+      RECT 40 170 89 183 ;
+      RECT 105 170 170 183 ;
+      RECT 1 183 131 193 ;
+      RECT 131 183 206 206 ;
+      RECT 271 183 284 206 ;
+      RECT 14 193 24 209 ;
+      RECT 40 193 115 209 ;
+      RECT 222 196 248 209 ;
+      RECT 131 206 141 222 ;
+      RECT 157 206 167 222 ;
+      RECT 183 206 193 235 ;
+      RECT 14 209 79 219 ;
+      RECT 79 209 131 222 ;
+      RECT 209 209 248 219 ;
+      RECT 27 219 53 232 ;
+      RECT 53 219 63 235 ;
+      RECT 209 219 232 235 ;
+      RECT 1 222 11 232 ;
+      RECT 79 222 183 232 ;
+      RECT 271 222 284 232 ;
+      RECT 27 232 37 248 ;
+      RECT 79 232 89 258 ;
+      RECT 89 232 102 245 ;
+      RECT 118 232 131 245 ;
+      RECT 131 232 141 248 ;
+      RECT 157 232 167 261 ;
+      RECT 14 235 27 248 ;
+      RECT 53 235 79 258 ;
+      RECT 183 235 248 245 ;
+      RECT 183 245 209 258 ;
+      RECT 209 245 219 261 ;
+      RECT 235 245 248 271 ;
+      RECT 1 248 53 258 ;
+      RECT 105 248 115 261 ;
+      RECT 131 248 157 261 ;
+      RECT 1 258 11 274 ;
+      RECT 27 258 53 274 ;
+      RECT 53 258 76 274 ;
+      RECT 183 258 193 274 ;
+      RECT 105 261 183 274 ;
+      RECT 209 261 235 271 ;
+      RECT 248 261 284 297 ;
+      RECT 209 271 232 287 ;
+      RECT 1 274 209 284 ;
+      RECT 1 284 11 297 ;
+      RECT 27 284 209 287 ;
+      RECT 27 287 248 297 ;
   END
 END egret_tile
 

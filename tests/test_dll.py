@@ -58,7 +58,7 @@ def lock_runs():
                                        text=reversed_pump(D.body("extracted"))))
     res = spice.run_decks(decks, "test_dll_lock")
     fault = {**dll_lock.result(res.pop(1), pdk.TYPICAL), "fault": "cp_reversed"}
-    data = {c.name: dll_lock.result(r, c) for c, r in sorted(zip(order, res), key=lambda cr: SHORT.index(cr[0]))}
+    data = {c.name: dll_lock.result(r, c, STAGE) for c, r in sorted(zip(order, res), key=lambda cr: SHORT.index(cr[0]))}
     fault["t_stop_us"] = T_FAULT * 1e6
     D.write_json("test_dll_lock_short", data)
     D.write_json("test_dll_lock_fault_cp_reversed", fault)

@@ -125,62 +125,62 @@ the DLL tests' last run (`tests/test_dll.py` holds the record to its own run).
 
 ### Lock
 <!-- dll-lock:begin -->
-Commit a17aeb6, `pytest tests/test_dll.py` (DLL schematic, line extracted). Locked: >= 16 comparisons in a row inside +-0.25 LSB; a deck that has not locked runs to 2.277 us.
+Commit 300e662, `pytest tests/test_dll.py` (DLL and line extracted, the tile's routing on the nets between them). Locked: >= 16 comparisons in a row inside +-0.25 LSB; a deck that has not locked runs to 2.277 us.
 
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| lock time from cold start (us) | fast_hot | pre-layout | 0.235 | <= 2 | +1.765 | PASS |
-| lock time from cold start (us) | slow_cold | pre-layout | 0.815 | <= 2 | +1.185 | PASS |
-| lock time from cold start (us) | typical | pre-layout | 0.315 | <= 2 | +1.685 | PASS |
+| lock time from cold start (us) | fast_hot | post-layout | 0.271 | <= 2 | +1.729 | PASS |
+| lock time from cold start (us) | slow_cold | post-layout | 0.531 | <= 2 | +1.469 | PASS |
+| lock time from cold start (us) | typical | post-layout | 0.271 | <= 2 | +1.729 | PASS |
 
 | corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | detector offset ps | P calibrating uW (line + DLL) | bursts |
 |---|---|---|---|---|---|---|---|
-| fast_hot | 30 (16) | 0.991 | -0.8 | 9.9 | -3.8 | 1386 | 1 |
-| slow_cold | 66 (16) | 0.381 | -7.0 | 20.2 | -14.5 | 507 | 1 |
-| typical | 35 (16) | 0.683 | +1.1 | 18.0 | -4.7 | 867 | 1 |
+| fast_hot | 32 (17) | 0.992 | +12.7 | 26.3 | -5.2 | 1506 | 1 |
+| slow_cold | 49 (16) | 0.380 | -4.9 | 7.5 | -10.7 | 576 | 1 |
+| typical | 32 (16) | 0.684 | +10.2 | 24.4 | -3.3 | 962 | 1 |
 
-Planted fault, charge pump reversed (typical, run to 0.62 us, past the healthy deck's end at 0.569 us): 38 comparisons, 0 inside the window, total error at most -1052 ps, vctrl between -2.5 and +0.4 mV (the healthy loop: 0.683 V at lock); locked: False.
+Planted fault, charge pump reversed (typical, run to 0.62 us, past the healthy deck's end at 0.525 us): 38 comparisons, 0 inside the window, total error at most -1052 ps, vctrl between -2.5 and +0.4 mV (the healthy loop: 0.684 V at lock); locked: False.
 <!-- dll-lock:end -->
 
 ### Hold
 <!-- dll-hold:begin -->
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| hold droop over 1 ms (LSB), locked from below | fast_hot | pre-layout | 0.451 | <= 0.5 | +0.049 | PASS |
-| hold droop over 1 ms (LSB), locked from below | slow_cold | pre-layout | 0.093 | <= 0.5 | +0.407 | PASS |
-| hold droop over 1 ms (LSB), locked from below | typical | pre-layout | 0.304 | <= 0.5 | +0.196 | PASS |
+| hold droop over 1 ms (LSB), locked from below | fast_hot | pre-layout | 0.434 | <= 0.5 | +0.066 | PASS |
+| hold droop over 1 ms (LSB), locked from below | slow_cold | pre-layout | 0.091 | <= 0.5 | +0.409 | PASS |
+| hold droop over 1 ms (LSB), locked from below | typical | pre-layout | 0.293 | <= 0.5 | +0.207 | PASS |
 
 Per history (the hold node started 5 mV below or above the lock voltage, 1 comparison(s), then the reference stopped): droop = |slope| x (|step| + largest drift + |kick| x 1e+06 starts/s x 1 ms).
 
 | corner | history | bursts | burst us | end margin ns | step mV | drift mV (end) | largest drift mV | kick uV/start | slope ps/mV | droop LSB (step + drift + kick) | P hold nW | P average uW |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot | above | 1 | 1.448 | 0.78 | +0.250 | +6.193 | 6.193 | +0.096 | 8.10 | 0.424 (0.016 + 0.401 + 0.006) | 1134.9 | 3.14 |
-| fast_hot | below (judged) | 1 | 1.449 | 0.78 | +0.243 | +6.620 | 6.620 | +0.096 | 8.10 | 0.451 (0.016 + 0.429 + 0.006) | 1134.9 | 3.14 |
-| slow_cold | above | 1 | 3.717 | 2.30 | +0.333 | +1.535 | 1.535 | +0.021 | 5.91 | 0.089 (0.016 + 0.073 + 0.001) | 1.5 | 1.88 |
-| slow_cold | below (judged) | 1 | 3.717 | 2.31 | +0.329 | +1.625 | 1.625 | +0.021 | 5.91 | 0.093 (0.016 + 0.077 + 0.001) | 1.5 | 1.88 |
-| typical | above | 1 | 2.217 | 1.13 | +0.225 | +3.054 | 3.054 | +0.033 | 10.76 | 0.285 (0.019 + 0.263 + 0.003) | 28.4 | 1.95 |
-| typical | below (judged) | 1 | 2.217 | 1.14 | +0.239 | +3.261 | 3.261 | +0.033 | 10.76 | 0.304 (0.021 + 0.281 + 0.003) | 28.4 | 1.95 |
+| fast_hot | above | 1 | 1.448 | 0.78 | +0.259 | +5.855 | 5.855 | +0.097 | 8.10 | 0.403 (0.017 + 0.379 + 0.006) | 1474.9 | 3.65 |
+| fast_hot | below (judged) | 1 | 1.448 | 0.78 | +0.250 | +6.349 | 6.349 | +0.097 | 8.10 | 0.434 (0.016 + 0.412 + 0.006) | 1474.9 | 3.65 |
+| slow_cold | above | 1 | 3.717 | 2.31 | +0.335 | +1.483 | 1.483 | +0.021 | 5.90 | 0.087 (0.016 + 0.070 + 0.001) | 3.9 | 2.14 |
+| slow_cold | below (judged) | 1 | 3.717 | 2.31 | +0.332 | +1.571 | 1.571 | +0.021 | 5.90 | 0.091 (0.016 + 0.074 + 0.001) | 3.9 | 2.14 |
+| typical | above | 1 | 2.217 | 1.13 | +0.227 | +3.044 | 3.044 | +0.033 | 10.81 | 0.286 (0.020 + 0.263 + 0.003) | 60.5 | 2.19 |
+| typical | below (judged) | 1 | 2.217 | 1.14 | +0.233 | +3.124 | 3.124 | +0.033 | 10.81 | 0.293 (0.020 + 0.270 + 0.003) | 60.5 | 2.19 |
 <!-- dll-hold:end -->
 
 ### End of the burst
 <!-- dll-burst:begin -->
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| end-of-burst margin (ns) | fast_hot | pre-layout | 0.782 | >= 0.3 | +0.482 | PASS |
-| end-of-burst margin (ns) | slow_cold | pre-layout | 2.306 | >= 0.3 | +2.006 | PASS |
-| end-of-burst margin (ns) | typical | pre-layout | 1.136 | >= 0.3 | +0.836 | PASS |
-| end-of-burst margin (ns) | fast_hot | post-layout | 0.933 | >= 0.3 | +0.633 | PASS |
-| end-of-burst margin (ns) | slow_cold | post-layout | 4.351 | >= 0.3 | +4.051 | PASS |
-| end-of-burst margin (ns) | typical | post-layout | 1.767 | >= 0.3 | +1.467 | PASS |
+| end-of-burst margin (ns) | fast_hot | pre-layout | 0.781 | >= 0.3 | +0.481 | PASS |
+| end-of-burst margin (ns) | slow_cold | pre-layout | 2.307 | >= 0.3 | +2.007 | PASS |
+| end-of-burst margin (ns) | typical | pre-layout | 1.135 | >= 0.3 | +0.835 | PASS |
+| end-of-burst margin (ns) | fast_hot | post-layout | 0.937 | >= 0.3 | +0.637 | PASS |
+| end-of-burst margin (ns) | slow_cold | post-layout | 4.360 | >= 0.3 | +4.060 | PASS |
+| end-of-burst margin (ns) | typical | post-layout | 1.774 | >= 0.3 | +1.474 | PASS |
 
 | corner | stage | bursts per calibrate | burst length us |
 |---|---|---|---|
-| fast_hot | pre-layout | 1 | 1.4484 |
+| fast_hot | pre-layout | 1 | 1.4483 |
 | slow_cold | pre-layout | 1 | 3.7173 |
 | typical | pre-layout | 1 | 2.2172 |
-| fast_hot | post-layout | 1 | 1.4416 |
-| slow_cold | post-layout | 1 | 3.6721 |
-| typical | post-layout | 1 | 2.1979 |
+| fast_hot | post-layout | 1 | 1.4406 |
+| slow_cold | post-layout | 1 | 3.6702 |
+| typical | post-layout | 1 | 2.1965 |
 <!-- dll-burst:end -->
 
 Seen in these runs:

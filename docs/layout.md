@@ -230,9 +230,9 @@ layout, so re-run `make views` after a layout change), and writes the summary be
 committed LEF (a test holds the two equal).
 
 <!-- lef-summary:begin -->
-Written by `make views` from `docs/egret_tile.lef` (13.3 kB, 346 rectangles):
+Written by `make views` from `docs/egret_tile.lef` (15.9 kB, 420 rectangles):
 
-- `MACRO egret_tile`, `CLASS BLOCK`, `SIZE 297.5 BY 279.695` (µm): the cell's bounding box, fill included.  `ORIGIN 5.15 228.87` is minus the layout's lower-left corner, so a layout point (x, y) is (x + 5.15, y + 228.87) in the LEF.
+- `MACRO egret_tile`, `CLASS BLOCK`, `SIZE 297.5 BY 298.73` (µm): the cell's bounding box, fill included.  `ORIGIN 5.15 248.315` is minus the layout's lower-left corner, so a layout point (x, y) is (x + 5.15, y + 248.315) in the LEF.
 - OBS on Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2.
 
 | pins | direction | layer | edge |

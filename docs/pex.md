@@ -220,24 +220,24 @@ class printed in the tables is the largest share.
 | class | nets | Magic / expected: least | greatest | tolerance of a pure net | outside their own |
 |---|---|---|---|---|---|
 | area | 0 | - | - | ±10% | 0 |
-| fringe | 17 | 0.817 | 1.013 | ±25% | 0 |
-| coupling | 144 | 0.872 | 1.067 | ±15% | 0 |
+| fringe | 17 | 0.818 | 1.013 | ±25% | 0 |
+| coupling | 144 | 0.858 | 1.070 | ±15% | 0 |
 
 Nets named in the extraction issue, and the supplies:
 
 | net | ours [fF] | Magic [fF] | Magic expected from ours [fF] | Magic / expected | class | tolerance | pass |
 |---|---|---|---|---|---|---|---|
-| vctrl | 166.81 | 165.53 | 180.08 | 0.919 | fringe | ±25% | pass |
-| vbp | 199.08 | 361.19 | 390.37 | 0.925 | fringe | ±25% | pass |
-| vss | 465.75 | 577.82 | 619.66 | 0.932 | fringe | ±25% | pass |
-| vdd | 292.15 | 487.90 | 511.56 | 0.954 | fringe | ±25% | pass |
-| keep | 14.07 | 19.84 | 20.73 | 0.957 | coupling | ±15% | pass |
-| xcp.vbn | 106.01 | 245.85 | 254.42 | 0.966 | fringe | ±25% | pass |
-| tgt_pre | 14.71 | 21.32 | 22.04 | 0.968 | coupling | ±15% | pass |
-| keepb | 15.35 | 23.32 | 23.93 | 0.975 | coupling | ±15% | pass |
-| xseq.vt | 47.54 | 66.23 | 67.00 | 0.988 | coupling | ±25% | pass |
-| tap16 | 11.42 | 17.57 | 17.73 | 0.991 | coupling | ±15% | pass |
-| pls_b | 10.09 | 15.47 | 15.48 | 0.999 | coupling | ±15% | pass |
+| vctrl | 167.14 | 165.40 | 179.90 | 0.919 | fringe | ±25% | pass |
+| vbp | 186.59 | 343.91 | 370.54 | 0.928 | fringe | ±25% | pass |
+| vss | 485.84 | 611.16 | 646.67 | 0.945 | fringe | ±25% | pass |
+| keep | 14.06 | 19.84 | 20.73 | 0.957 | coupling | ±15% | pass |
+| tgt_pre | 16.66 | 24.44 | 25.25 | 0.968 | coupling | ±15% | pass |
+| vdd | 296.34 | 500.79 | 515.14 | 0.972 | fringe | ±25% | pass |
+| xcp.vbn | 110.85 | 248.80 | 255.44 | 0.974 | fringe | ±25% | pass |
+| keepb | 15.36 | 23.32 | 23.93 | 0.974 | coupling | ±15% | pass |
+| xseq.vt | 46.50 | 64.59 | 65.30 | 0.989 | coupling | ±25% | pass |
+| tap16 | 11.68 | 18.10 | 18.22 | 0.993 | coupling | ±15% | pass |
+| pls_b | 10.12 | 15.47 | 15.50 | 0.998 | coupling | ±15% | pass |
 <!-- pex-magic-dll:end -->
 
 What the comparison found and fixed: the layer naming (vctrl 373 fF → 168 fF, Magic 168;
@@ -420,10 +420,10 @@ the post-layout benches of the line (`pex_line`) and of the DLL (`pex_dll`).
 <!-- pex-tile-wiring:begin -->
 | net | tile total [fF] | in the block's own extraction [fF] | tile routing [fF] |
 |---|---|---|---|
-| tap0 … tap15 | 11.2 – 13.7 | 0.5 – 0.5 | 10.6 – 13.2 |
-| tap16 | 14.2 | 0.6 | 13.7 |
-| t16b | 30.0 | 11.4 | 18.6 |
-| lin | 8.4 | 3.8 | 4.6 |
+| tap0 … tap15 | 10.8 – 13.9 | 0.5 – 0.5 | 10.2 – 13.3 |
+| tap16 | 13.9 | 0.6 | 13.3 |
+| t16b | 30.5 | 11.7 | 18.8 |
+| lin | 9.1 | 3.8 | 5.3 |
 <!-- pex-tile-wiring:end -->
 
 (The fill is read since 2026-12-17: it added 1.4-2.8 fF to the taps, 6.5 fF to t16b; the line and
