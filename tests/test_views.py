@@ -93,8 +93,9 @@ def _no_obs(text: str) -> str:
 
 
 def _obs_over_pin(text: str) -> str:
-    # an obstruction rectangle on Metal5 over the left edge pins' way in
-    return re.sub(r"^    LAYER Metal5 ;\n", "    LAYER Metal5 ;\n      RECT 0 0 2 258 ;\n", text, count=1, flags=re.M)
+    # an obstruction rectangle on Metal5 over the left edge pins' way in, the macro's whole height
+    h = float(re.search(r"SIZE \S+ BY (\S+) ;", text).group(1))
+    return re.sub(r"^    LAYER Metal5 ;\n", f"    LAYER Metal5 ;\n      RECT 0 0 2 {h:g} ;\n", text, count=1, flags=re.M)
 
 
 def _wrong_size(text: str) -> str:

@@ -186,7 +186,7 @@ Per history (the hold node started 5 mV below or above the lock voltage, 1 compa
 Seen in these runs:
 * the burst is 1.45 us at fast-hot, 2.22 us at typical and 3.72 us at slow-cold (the timer's
   current follows the pump's rppd-referenced bias); at fast-hot it is shorter than the lock
-  row's 2 us, six times the lock time there (0.235 us);
+  row's 2 us, five times the lock time there (0.271 us after layout);
 * as `run` rises, the launch gate hands `lin` from `start` to the reference and `lin` pulses
   for ~0.3 ns at the calibrate's start; the detector is held cleared then (`wrst` high), no
   decision is taken on it, and the benches do not count it as a launch (`_dll.launches`: a
@@ -198,8 +198,14 @@ The drift is upwards: the line's control pFETs' gate current (channel at VDD, ga
 vctrl) charges the held node. Since the tap buffers the fast-hot lock sits at 0.99 V, where
 the tuning curve gives ~8 ps/mV and the gates leak more: the hold capacitor is 8 units of
 71 um (~59 pF; the tile stays 297.5 um wide) and the replica's two control gates hang on
-vcp (the keeper), not on the hold node. At fast-hot the hold power is real leakage (~1.2 uW,
-most of it the DLL's).
+vcp (the keeper), not on the hold node. At fast-hot the hold power is real leakage (~1.5 uW,
+most of it the DLL's). Since the medium pump is a capacitor, hold power is higher: 60 / 3.9 /
+1475 nW (typical / slow-cold / fast-hot) against 28.4 / 1.5 / 1135 nW before. Its 60 um^2
+gate stays precharged to VDD in hold and leaks through the oxide (26.7 nA at typical, 252 nA
+at fast-hot: an operating point of the device alone, 32 and 333 nW, the whole difference); the
+fix is to precharge it only while the pump is enabled (a series pMOS on `enb`) and to
+ground it in hold. That is not done yet: it needs the DLL laid out, extracted and
+re-simulated again.
 
 ![lock](img/dll_lock.png)
 
