@@ -243,7 +243,10 @@ def plot(data: dict, path: Path) -> Path:
     a2.set_ylabel("t16 - t0 - 2.0 ns (ps)")
     a2.set_xlabel("time (us)")
     a1.legend(fontsize=8)
-    a1.set_title("DLL lock from a cold start (extracted line)")
+    stages = {d.get("stage", "extracted") for d in data.values()}
+    what = {"extracted": "DLL schematic, line extracted", "schematic": "schematic",
+            "post_layout": "DLL and line extracted, tile routing"}
+    a1.set_title("DLL lock from a cold start (" + ", ".join(what.get(s, s) for s in sorted(stages)) + ")")
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)

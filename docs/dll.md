@@ -260,6 +260,19 @@ the tile's run of the buffered tap16 (~30 fF of wire against ~5 fF) moved the ba
 where the offset was; it is left out.
 
 <!-- dll-slow:begin -->
+Commit 3815f04, `python -m egret_taps.flow --set ss_low --only pex_dll` (DLL and line extracted, the tile's routing) and `python -m egret_taps.benches.dll_offset <corner> post_layout ...` (vctrl forced, one comparison read per voltage).
+
+| figure | corner | stage | value | limit | margin | pass |
+|---|---|---|---|---|---|---|
+| lock time from cold start (us) | slow_cold | post-layout | 0.531 | <= 2 | +1.469 | PASS |
+| lock time from cold start (us) | ss_1.08V_27C | post-layout | 0.563 | <= 2 | +1.437 | PASS |
+| lock time from cold start (us) | ss_1.08V_85C | post-layout | 0.595 | <= 2 | +1.405 | PASS |
+
+| corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | decision flips at total error ps | detector skew t16 - target ps |
+|---|---|---|---|---|---|---|
+| slow_cold | 49 (16) | 0.380 | -4.9 | 7.5 | -9.6 +- 4.2 | -15.5 +- 4.5 |
+| ss_1.08V_27C | 50 (16) | 0.413 | +4.6 | 21.7 | -0.8 +- 3.7 | -9.2 +- 4.2 |
+| ss_1.08V_85C | 52 (16) | 0.453 | +7.4 | 23.1 | +3.4 +- 4.4 | -7.7 +- 4.5 |
 <!-- dll-slow:end -->
 
 Seen after layout: near its balance the arbiter's decision is graded, not bang-bang (its
