@@ -32,20 +32,23 @@ attempts. The limits are the brief's (`spec/egret_taps.yaml`, held against the b
 in `tests/fixtures/brief_table.md`), at every corner, never scaled or averaged.
 
 ## Run time
-`make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`): 66 min of wall time on 8
-cores of this machine (commit 394077b, 2026-12-17; its last 25 min shared the machine with a
-second run): 548 passed and 3 failed, fixed in the commits after it (the slow-cold hold
-history missed its pump pulse, the tile's LEF was not regenerated after the DLL's re-layout,
-and the unmet list named both). The DLL tests dominate since the lock is confirmed by 16 comparisons
-and the reversed pump runs past the healthy lock: on 2 cores of this machine, shared with
-other runs, `tests/test_dll.py` alone took 77 min (cold-start lock at three corners plus the
-reversed pump, four transistor-level decks of line + DLL: 56 min; hold droop from two
-histories at three corners: 13 min; the burst before and after layout: 6 min). The same
-machine ran the whole suite of the commit before (879d7d4) in 86 min on 2 cores shared with
-other runs, and the project's CI ran the suite of ca23077 in 26 min (1550 s) on 2 cores.
-The post-layout DLL lock (`benches/pex_dll.py`, 15-45 min of CPU per corner) runs in the flow
-(`make tile`, `make signoff`), not in `make test`: `spec/unmet.yaml` lists it as measured by
-`make signoff`.
+`make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`), commit 104b533,
+2026-12-17: 557 passed in 57 min 11 s of wall time on 2 cores of this machine (`taskset -c
+0,1`, so `nproc` and the worker count are 2; for its first 40 min a second clean clone ran
+beside it on 4 other cores and passed in 40 min 34 s).
+The DLL tests dominate: `tests/test_dll.py` runs the cold-start lock after layout at the
+three corners (the DLL and line extracted, the tile's routing) and the reversed pump on the
+DLL's schematic, four transistor-level decks of line + DLL of 0.53-0.79 us simulated each
+(610-850 s of CPU per deck on this machine; the lock before layout runs in `make signoff`
+only), then the hold droop from two histories at three corners and the burst before and
+after layout. In the 2-core run that file's fixtures took 26 min (lock, with the extraction
+of the DLL and the tile), 6 min (droop) and 2 min (burst); the next longest tests are the
+multiplexer's glitch bench (3.5 min) and the Monte Carlo DNL/INL (2 min per corner). The
+project's CI ran the suite of the previous landing in 69 min (4133 s), when the lock before
+layout ran in `make test`.
+The post-layout DLL lock at other corners (`benches/pex_dll.py`, 12-17 min of CPU per
+corner) runs in the flow: `python -m egret_taps.flow --set ss_low --only pex_dll` (ss, 1.08 V,
+-40/27/85 degC) took 20 min on 3 workers.
 `make signoff` (full PVT, Monte Carlo, DRC/LVS/PEX of every cell) has not been timed end to
 end on this machine; its layout part (`egret_taps.layout.signoff`) takes about 6 min on 4
 cores, and `flow --set short` (every bench at the three corners, pre- and post-layout) about
