@@ -22,7 +22,8 @@ from egret_taps.benches import dll_burst, dll_droop, dll_lock
 SHORT = pdk.pvt_set("short")
 STAGE = "post_layout"   # the lock in CI: the DLL as laid out (benches._dll.body)
 # s: the reversed pump's deck runs this long: the healthy DLL's horizon at typical (its lock
-# and the MIN_STAY comparisons that confirm it end at 0.57 us; the test holds this above it)
+# and the MIN_STAY comparisons that confirm it end at 0.525 us after layout; the test holds
+# this above it)
 T_FAULT = 0.62e-6
 N_FIRST = 4           # comparisons: "from the first comparisons" of the reversed pump
 

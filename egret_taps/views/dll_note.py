@@ -97,28 +97,29 @@ STAGE_TEXT = {"extracted": "DLL schematic, line extracted",
               "post_layout": "DLL and line extracted, the tile's routing on the nets between them"}
 
 
-def _spec_stage(stage: str) -> str:
+def _lock_rows(lock: dict, stage: str) -> list[str]:
+    """The lock-time row's lines (figure | corner | stage | value | limit | margin | pass), one
+    per corner of a record's lock runs at one bench stage."""
     from egret_taps.benches import _dll
-    return _dll.spec_stage(stage)
+    row = spec.load()["dll_lock_time"]
+    out = ["| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
+    for n, d in lock.items():
+        v = d["t_lock_us"]
+        j = spec.Figure("dll_lock_time", n, v, stage=_dll.spec_stage(stage), vdd=d.get("vdd")).judged()
+        out.append(f"| lock time from cold start (us) | {n} | {STAGE_LABEL[stage]} | {_num(v, '.3f')} | "
+                   f"{row.project.text()} | {_num(j['margin'], '+.3f')} | {'PASS' if j['passed'] else 'FAIL'} |")
+    return out
 
 
 def lock_table(rec: dict) -> str:
     from egret_taps.benches import dll_lock
-    row = spec.load()["dll_lock_time"]
     stages = {d.get("stage", "extracted") for d in rec["lock"].values()}
     if len(stages) != 1:
         raise ValueError(f"the record's lock runs are of several stages: {sorted(stages)}")
     stage = stages.pop()
     out = [f"Commit {rec['commit']}, `pytest tests/test_dll.py` ({STAGE_TEXT[stage]}). Locked: "
            f">= {dll_lock.MIN_STAY} comparisons in a row inside +-{dll_lock.WINDOW_LSB:g} LSB; a deck that has "
-           f"not locked runs to {dll_lock.T_STOP * 1e6:.3f} us.", "",
-           "| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
-    for n, d in rec["lock"].items():
-        v = d["t_lock_us"]
-        fig = spec.Figure("dll_lock_time", n, v, stage=_spec_stage(stage), vdd=d.get("vdd"))
-        j = fig.judged()
-        out.append(f"| lock time from cold start (us) | {n} | {STAGE_LABEL[stage]} | {_num(v, '.3f')} | "
-                   f"{row.project.text()} | {_num(j['margin'], '+.3f')} | {'PASS' if j['passed'] else 'FAIL'} |")
+           f"not locked runs to {dll_lock.T_STOP * 1e6:.3f} us.", ""] + _lock_rows(rec["lock"], stage)
     out += ["", "| corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | "
             "detector offset ps | P calibrating uW (line + DLL) | bursts |", "|---|---|---|---|---|---|---|---|"]
     for n, d in rec["lock"].items():
@@ -167,17 +168,16 @@ def burst_table(rec: dict) -> str:
     from egret_taps.benches import dll_burst
     least = dll_burst.MARGIN_MIN * 1e9
     out = ["| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
-    label = STAGE_LABEL
     for st, dd in rec["burst"].items():
         for n, d in dd.items():
             m = d["margin_ns"]
             ok = d["bursts"] == 1 and m is not None and math.isfinite(m) and m >= least
-            out.append(f"| end-of-burst margin (ns) | {n} | {label.get(st, st)} | {_num(m, '.3f')} | >= {least:g} | "
+            out.append(f"| end-of-burst margin (ns) | {n} | {STAGE_LABEL.get(st, st)} | {_num(m, '.3f')} | >= {least:g} | "
                        f"{_num(m - least, '+.3f')} | {'PASS' if ok else 'FAIL'} |")
     out += ["", "| corner | stage | bursts per calibrate | burst length us |", "|---|---|---|---|"]
     for st, dd in rec["burst"].items():
         for n, d in dd.items():
-            out.append(f"| {n} | {label.get(st, st)} | {d['bursts']} | {_num(d['t_burst_us'], '.4f')} |")
+            out.append(f"| {n} | {STAGE_LABEL.get(st, st)} | {d['bursts']} | {_num(d['t_burst_us'], '.4f')} |")
     return "\n".join(out)
 
 
@@ -203,15 +203,9 @@ def slow_table(rec: dict) -> str:
     if "slow" not in rec:
         raise KeyError("the record has no ss_low runs: python -m egret_taps.views.dll_note --record-slow")
     sl = rec["slow"]
-    row = spec.load()["dll_lock_time"]
     out = [f"Commit {sl['commit']}, `python -m egret_taps.flow --set {SLOW_SET} --only pex_dll` (DLL and line "
            f"extracted, the tile's routing) and `python -m egret_taps.benches.dll_offset <corner> post_layout ...` "
-           f"(vctrl forced, one comparison read per voltage).", "",
-           "| figure | corner | stage | value | limit | margin | pass |", "|---|---|---|---|---|---|---|"]
-    for n, d in sl["lock"].items():
-        j = spec.Figure("dll_lock_time", n, d["t_lock_us"], stage="post_layout", vdd=d.get("vdd")).judged()
-        out.append(f"| lock time from cold start (us) | {n} | post-layout | {_num(d['t_lock_us'], '.3f')} | "
-                   f"{row.project.text()} | {_num(j['margin'], '+.3f')} | {'PASS' if j['passed'] else 'FAIL'} |")
+           f"(vctrl forced, one comparison read per voltage).", ""] + _lock_rows(sl["lock"], "post_layout")
     out += ["", "| corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | "
             "decision flips at total error ps | detector skew t16 - target ps |", "|---|---|---|---|---|---|---|"]
     for n, d in sl["lock"].items():
