@@ -3,7 +3,7 @@
     subckt(cell, edits=None) -> str   `.subckt cell ... .ends` of any project schematic and of every
                                       cell below it, each subcircuit once, from the headless xschem
                                       netlist (egret_taps.xschem.netlist), never retyped
-    line_subckt() / tapmux_subckt() / tapdrv_subckt(fault=None)
+    line_subckt() / tapmux_subckt() / tapdrv_subckt()
     merge(*texts) -> str              several subckt texts with duplicate definitions dropped
 
 Pins (netlist order, = the symbols' pin order):
@@ -11,9 +11,8 @@ Pins (netlist order, = the symbols' pin order):
     egret_tapmux  tap0 ... tap16 s0 ... s15 t1 ... t16 out clksw vdd vss
     egret_tapdrv  b0 b1 b2 b3 clk s0 ... s15 t1 ... t16 vdd vss
 
-`fault="t_early"` gives the planted sequencing fault of the driver: T_j = NAND(A_j, A_j) instead of
-NAND(A_j, A_j delayed), so a new post-turn cell is switched at once, before the old post-turn
-cell is back in turn and before the pass cells have turned (see docs/line.md).
+The driver's planted sequencing fault (T_j = NAND(A_j, A_j) instead of NAND(A_j, A_j delayed))
+is a patch that tests/test_line.py applies to a copy of the glitch bench's netlist.
 """
 from __future__ import annotations
 
@@ -99,15 +98,5 @@ def tapmux_subckt() -> str:
     return subckt(MUX)
 
 
-def _fault_t_early(top: str) -> str:
-    """T_j = NAND(A_j, A_j): the turn -> post-turn edge of T loses its two delay stages."""
-    return re.sub(r"^(XT(\d+)\s+a\2\s+)ad\2\b", r"\1a\2", top, flags=re.M)
-
-
-FAULTS = {"t_early": _fault_t_early}
-
-
-def tapdrv_subckt(fault: str | None = None) -> str:
-    if fault is not None and fault not in FAULTS:
-        raise KeyError(f"unknown driver fault {fault!r}; one of {sorted(FAULTS)}")
-    return subckt(DRV, FAULTS[fault] if fault else None)
+def tapdrv_subckt() -> str:
+    return subckt(DRV)

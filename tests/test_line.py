@@ -113,9 +113,21 @@ def test_driver_decoder_is_thermometer_and_post_turn_is_one_hot():
         assert v2["s15"] == 1                 # cell 15 is never in pass
 
 
+def t_early(netlist: str) -> str:
+    """The planted sequencing fault, a patch of a copy of a netlist holding the driver: in the
+    driver's block T_j = NAND(A_j, A_j) instead of NAND(A_j, A_j delayed), so a new post-turn
+    cell is switched at once, before the old post-turn cell is back in turn and before the pass
+    cells have turned (docs/line.md)."""
+    good = line.blocks(netlist)[line.DRV]
+    bad = re.sub(r"^(XT(\d+)\s+a\2\s+)ad\2\b", r"\1a\2", good, flags=re.M)
+    if bad == good:
+        raise AssertionError(f"no T gate of {line.DRV} in the netlist: the patch does not apply")
+    return L.replace_block(netlist, line.DRV, bad)
+
+
 def test_planted_fault_edit_touches_every_t_gate():
     good = line.blocks(line.tapdrv_subckt())[line.DRV]
-    bad = line.blocks(line.tapdrv_subckt("t_early"))[line.DRV]
+    bad = line.blocks(t_early(line.tapdrv_subckt()))[line.DRV]
     diff = [(a, b) for a, b in zip(good.splitlines(), bad.splitlines()) if a != b]
     assert len(diff) == 16 and all(a.startswith("XT") and " ad" in a and " ad" not in b for a, b in diff)
 
@@ -192,7 +204,8 @@ def test_planted_fault_post_turn_before_turn_is_caught(taps):
     """Planted fault: the driver switches the new post-turn cell at once (T_j = NAND(A_j, A_j)), before the
     old post-turn cell is back in turn and before the pass cells have turned. The glitch check must
     see it: this test fails if the faulty driver passes."""
-    data = line_glitch.run([pdk.TYPICAL], taps, fault="t_early", codes=[0, 15, 0], group="test_line_fault")
+    data = line_glitch.run([pdk.TYPICAL], taps, edit=t_early, label="t_early", codes=[0, 15, 0],
+                           group="test_line_fault")
     print("\n== planted fault t_early (typical, 0 -> 15 -> 0)\n" + line_glitch.summary_table(data))
     d = data["typical"]
     assert not d["glitch_free"], "planted sequencing fault NOT caught by the glitch check"

@@ -31,7 +31,7 @@ from __future__ import annotations
 
 import math
 import re
-from typing import Sequence
+from typing import Callable, Sequence
 
 import numpy as np
 
@@ -100,10 +100,11 @@ SAVE = (["time", "mux_out", "clksw", "vin"] + [f"tap{k}" for k in range(L.NTAPS)
 
 
 def glitch_deck(corner: pdk.Corner, vctrl: float, tper: float, codes: list[int], name: str,
-                fault: str | None = None, thigh: float = 4e-9) -> spice.Deck:
+                edit: Callable[[str], str] | None = None, thigh: float = 4e-9) -> spice.Deck:
+    """`edit`: applied to a copy of the bench netlist (a test's planted fault)."""
     body = xschem.bench_netlist(L.TB_GLITCH)
-    if fault:
-        body = L.replace_block(body, line.DRV, line.tapdrv_subckt(fault))
+    if edit is not None:
+        body = edit(body)
     for bit, pwl in enumerate(pwl_bits(codes, tper, thigh, corner.vdd)):
         body, n = re.subn(rf"^VB{bit}\s+b{bit}\s+GND\s+0\s*$", f"VB{bit} b{bit} GND {pwl}", body,
                                         flags=re.M)
@@ -259,10 +260,11 @@ def high_time(taps: dict) -> float:
 T_TOTAL_LINE = L.T_TOTAL
 
 
-def run(corners: Sequence[pdk.Corner], taps: dict, quick: bool = False, fault: str | None = None,
-        codes: list[int] | None = None, group: str = "line_glitch") -> dict:
+def run(corners: Sequence[pdk.Corner], taps: dict, quick: bool = False, edit: Callable[[str], str] | None = None,
+        label: str | None = None, codes: list[int] | None = None, group: str = "line_glitch") -> dict:
     """Glitch check per corner; `taps` = line_taps.run() results of the same corners (lock point,
-    pulse growth, clksw timing). `codes` (one sequence) overrides the plan."""
+    pulse growth, clksw timing). `codes` (one sequence) overrides the plan. `edit` (with its
+    `label` for the deck names and the report): a test's patch of a copy of the bench netlist."""
     decks, index = [], []
     for c in corners:
         tp = taps[c.name]
@@ -271,8 +273,8 @@ def run(corners: Sequence[pdk.Corner], taps: dict, quick: bool = False, fault: s
         tper = math.ceil((thigh + growth + 0.8e-9) / 0.5e-9) * 0.5e-9
         segs = [codes] if codes else plan(c, quick)
         for j, seg in enumerate(segs):
-            name = c.name + (f"_{fault}" if fault else "") + ("_quick" if quick else "") + f"_{j}"
-            decks.append(glitch_deck(c, tp["vctrl_lock_v"], tper, seg, name, fault=fault, thigh=thigh))
+            name = c.name + (f"_{label}" if label else "") + ("_quick" if quick else "") + f"_{j}"
+            decks.append(glitch_deck(c, tp["vctrl_lock_v"], tper, seg, name, edit=edit, thigh=thigh))
             index.append((c, tper, thigh, seg))
     results = spice.run_decks(decks, group, progress=False)
     parts: dict = {}
@@ -280,7 +282,7 @@ def run(corners: Sequence[pdk.Corner], taps: dict, quick: bool = False, fault: s
         a = analyse(load_wave(r.folder / "wave.txt"), seg, tper, c.vdd, thigh)
         a["sim_seconds"] = r.seconds
         parts.setdefault(c.name, []).append(a)
-    return {name: merge(ps, name, fault, taps[name]["vctrl_lock_v"]) for name, ps in parts.items()}
+    return {name: merge(ps, name, label, taps[name]["vctrl_lock_v"]) for name, ps in parts.items()}
 
 
 def merge(parts: list[dict], corner: str, fault, vctrl: float) -> dict:
