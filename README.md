@@ -36,7 +36,8 @@ in `tests/fixtures/brief_table.md`), at every corner, never scaled or averaged.
 2026-12-17: 557 passed in 57 min 11 s of wall time on 2 cores of this machine (`taskset -c
 0,1`, so `nproc` and the worker count are 2; for its first 40 min a second clean clone ran
 beside it on 4 other cores and passed in 40 min 34 s). The commit after the review mends
-(f6f7ea2) passed the same way on 6 cores in 31 min 32 s (557 passed).
+(f6f7ea2) passed the same way on 6 cores in 31 min 32 s and, beside it, on 2 cores
+(`taskset -c 6,7`) in 48 min 44 s (557 passed each).
 The DLL tests dominate: `tests/test_dll.py` runs the cold-start lock after layout at the
 three corners (the DLL and line extracted, the tile's routing) and the reversed pump on the
 DLL's schematic, four transistor-level decks of line + DLL of 0.53-0.79 us simulated each
