@@ -49,7 +49,7 @@ clean: ## remove build/ (generated files only)
 distclean: clean ## remove build/ and .venv
 	rm -rf $(VENV)
 
-unmet: $(STAMP) ## print spec/unmet.yaml: every figure not met, row not measured, item of the brief not built
+unmet: $(STAMP) ## print spec/unmet.yaml: every figure not met, row not measured, item of the specification not built
 	$(PY) -m egret_taps.unmet
 
 UNMET ?= spec/unmet.yaml

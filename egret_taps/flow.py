@@ -2,7 +2,7 @@
 
 Runs every bench module found in egret_taps/benches/ (a module is a bench when it
 defines `figures(corners, quick=False) -> list[spec.Figure]`), prints one table per bench
-(figure | corner | value | project limit | brief limit | margin | pass) and writes the
+(figure | corner | value | project limit | spec limit | margin | pass) and writes the
 figures as JSON under build/figures/. Exit status 1 if any figure fails its project limit.
 New benches join by being added to the package; nothing here lists them. `--set signoff`
 (make signoff) also writes the sign-off report (docs/signoff_report.yaml: every figure of the
@@ -42,7 +42,7 @@ def main(argv=None) -> int:
     only = {s for s in args.only.split(",") if s}
     failed, every = [], []
     t0 = time.time()
-    print("== specification (spec/egret_taps.yaml; brief beside project)")
+    print("== specification (spec/egret_taps.yaml; spec beside project)")
     print(spec.rows_table(rows))
     for mod in bench_modules():
         name = mod.__name__.rsplit(".", 1)[1]

@@ -1,11 +1,11 @@
 """The specification table: loaded from spec/egret_taps.yaml (the single source), checked
 against measured figures, and printed as
 
-    figure | corner | stage | value | limit | brief | margin | pass
+    figure | corner | stage | value | limit | spec | margin | pass
 
 Every figure that a bench produces becomes a Figure; `Figure.judged()` holds it against its
 row and `write_json()` keeps a machine-readable copy under build/figures/ for the datasheet.
-A limit is the brief's number (or tighter) and applies as it stands at every corner: there
+A limit is the specification's number (or tighter) and applies as it stands at every corner: there
 is no scaling, no averaging of parts, no best-of. A figure that is not a finite number
 fails; a figure at a stage, corner or part its row does not name is an error.
 """
@@ -84,9 +84,9 @@ class Row:
     display: str
     unit: str
     project: Limit
-    brief: Limit
-    brief_text: str
-    brief_row: str
+    spec_limit: Limit
+    spec_text: str
+    spec_row: str
     status: str
     reason: str
     conditions: dict
@@ -172,14 +172,15 @@ def _row(key: str, p: dict) -> Row:
     if not judged.get("ci") or not judged.get("signoff"):
         raise SpecError(f"row {key}: judged needs both ci and signoff")
     row = Row(key=key, display=p["display"], unit=p.get("unit", ""),
-              project=_limit(p["spec"], f"{key}.spec"), brief=_limit(p["brief"], f"{key}.brief"),
-              brief_text=p["brief"].get("text", ""), brief_row=p.get("brief_row", ""), status=p["status"],
+              project=_limit(p["spec"], f"{key}.spec"), spec_limit=_limit(p["spec_limit"], f"{key}.spec_limit"),
+              spec_text=p["spec_limit"].get("text", ""), spec_row=p.get("spec_row", ""), status=p["status"],
               reason=p.get("reason", ""), conditions=p.get("conditions", {}), bench=p["bench"],
               parts=tuple(p.get("parts", ())), judged=judged)
     if row.status != "confirmed":
         raise SpecError(f"row {key}: status {row.status!r}; milestone 1 is closed, every row is confirmed")
-    if not row.project.tighter_or_equal(row.brief):
-        raise SpecError(f"row {key}: project limit {row.project.text()} is looser than the brief's {row.brief.text()}")
+    if not row.project.tighter_or_equal(row.spec_limit):
+        raise SpecError(f"row {key}: project limit {row.project.text()} is looser than the specification's "
+                        f"{row.spec_limit.text()}")
     return row
 
 
@@ -209,7 +210,7 @@ def control_range(vdd: float) -> tuple[float, float]:
 
 
 def load_extra() -> float:
-    """The load beside the next element's input (F): the brief's 5 fF."""
+    """The load beside the next element's input (F): the specification's 5 fF."""
     return float(pdk.spec_data()["default_conditions"]["cload"]["extra"])
 
 
@@ -249,9 +250,9 @@ class Figure:
         row = self.check(rows)
         value = self.value
         return dict(asdict(self), display=row.display, unit=row.unit, corner_key=corner_key(self.corner),
-                    project_limit=row.project.text(), brief_limit=row.brief.text(),
+                    project_limit=row.project.text(), spec_limit=row.spec_limit.text(),
                     margin=row.project.margin(value), passed=row.project.ok(value),
-                    brief_passed=row.brief.ok(value))
+                    spec_passed=row.spec_limit.ok(value))
 
     def label(self, rows: dict[str, Row]) -> str:
         row = rows[self.key]
@@ -262,7 +263,7 @@ def _fmt(x) -> str:
     return "none" if x is None else f"{x:.4g}"
 
 
-TABLE_HEAD = ("figure", "corner", "stage", "value", "limit", "brief", "margin", "pass")
+TABLE_HEAD = ("figure", "corner", "stage", "value", "limit", "spec", "margin", "pass")
 
 
 def text_table(head, lines, title: str = "") -> str:
@@ -282,7 +283,7 @@ def table(figures: list[Figure], rows: dict[str, Row] | None = None, title: str 
         j = f.judged(rows)
         unit = j["unit"]
         lines.append((f.label(rows), f.corner, f.stage, f"{_fmt(f.value)} {unit}".strip(),
-                      f"{j['project_limit']} {unit}".strip(), f"{j['brief_limit']} {unit}".strip(),
+                      f"{j['project_limit']} {unit}".strip(), f"{j['spec_limit']} {unit}".strip(),
                       f"{j['margin']:+.3g}", "PASS" if j["passed"] else "FAIL"))
     return text_table(TABLE_HEAD, lines, title)
 
@@ -299,13 +300,13 @@ def all_passed(figures: list[Figure], rows: dict[str, Row] | None = None) -> boo
 
 
 def rows_table(rows: dict[str, Row] | None = None) -> str:
-    """The specification itself: brief limit beside the project's, where it is judged."""
+    """The specification itself: its limit beside the project's, where it is judged."""
     rows = rows or load()
-    head = ("figure", "brief", "project", "parts", "ci", "signoff")
+    head = ("figure", "spec", "project", "parts", "ci", "signoff")
 
     def where(r, w):
         return "; ".join(f"{s}: {'+'.join(r.judged[w][s])}" for s in STAGES if s in r.judged[w])
-    lines = [(r.display, f"{r.brief.text()} {r.unit}".strip(), f"{r.project.text()} {r.unit}".strip(),
+    lines = [(r.display, f"{r.spec_limit.text()} {r.unit}".strip(), f"{r.project.text()} {r.unit}".strip(),
               ", ".join(r.parts) or "-", where(r, "ci"), where(r, "signoff")) for r in rows.values()]
     return text_table(head, lines)
 

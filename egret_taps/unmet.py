@@ -5,7 +5,7 @@ The truth of a run is computed here from
     against spec/egret_taps.yaml, and, for the (row, corner, stage) that only `make signoff`
     measures, the figures of its generated, committed report (SIGNOFF_REPORT, which names the
     commit it ran on);
-  * the items of the brief (spec/brief_items.yaml), each built only by evidence code checks:
+  * the items of the specification (spec/items.yaml), each built only by evidence code checks:
     files that exist, tests that ran and passed in this session, check functions.
 
 Three kinds of entry (one per line in the YAML, flow style):
@@ -13,7 +13,7 @@ Three kinds of entry (one per line in the YAML, flow style):
                 value, limit, margin
   not_measured  a row's PVT set at a stage with corners nobody measured: how many, of how many,
                 and which target measures them (make test or make signoff)
-  not_built     an item of the brief without its evidence
+  not_built     an item of the specification without its evidence
 
 `compute()` gives the entries of a run (pure: figures, outcomes and check results in, entries
 out); `compare()` holds the committed list against them: an entry missing from the list is a
@@ -44,7 +44,7 @@ import yaml
 from . import pdk, spec
 
 UNMET_FILE = pdk.REPO / "spec" / "unmet.yaml"
-ITEMS_FILE = pdk.REPO / "spec" / "brief_items.yaml"
+ITEMS_FILE = pdk.REPO / "spec" / "items.yaml"
 SIGNOFF_REPORT = pdk.REPO / "docs" / "signoff_report.yaml"
 LEDGER_FILE = pdk.BUILD / "ledger" / "last_run.json"
 VALUE_RTOL = 0.02          # a listed figure and the run's agree to 2 % (a stale value is caught)
@@ -105,9 +105,9 @@ def _now() -> str:
 def load_items(path: Path = ITEMS_FILE) -> dict:
     items = yaml.safe_load(Path(path).read_text())["items"]
     for key, it in items.items():
-        unknown = set(it) - {"kind", "brief", "files", "tests", "checks"}
-        if unknown or "brief" not in it or "kind" not in it:
-            raise UnmetError(f"{path.name}: item {key} needs kind and brief, may have files/tests/checks "
+        unknown = set(it) - {"kind", "spec", "files", "tests", "checks"}
+        if unknown or "spec" not in it or "kind" not in it:
+            raise UnmetError(f"{path.name}: item {key} needs kind and spec, may have files/tests/checks "
                              f"(unknown: {sorted(unknown)})")
     return items
 
@@ -276,7 +276,7 @@ def compute(rows: dict, items: dict, run_figures: list[dict], passed: set, check
     for key, it in items.items():
         built, why = item_status(it, passed, check_results)
         if not built:
-            entries.append(dict(kind="not_built", item=key, what=it["brief"]))
+            entries.append(dict(kind="not_built", item=key, what=it["spec"]))
     return entries
 
 

@@ -2,10 +2,10 @@
 #
 # CACE-style datasheet: each parameter has `spec` (the project's limit, minimum/maximum),
 # `conditions` and the `tool`/`bench` that measures it. Further fields:
-#   brief:     the product brief's limit (number and sense) and its words; printed beside the
-#              project's in every report. The project limit equals the brief's or is tighter
-#              (tests/test_brief_table.py holds both against tests/fixtures/brief_table.md).
-#   brief_row: the figure cell of the brief's table this row is, word for word
+#   spec_limit: the specification's limit (number and sense) and its words; printed beside the
+#              project's in every report. The project limit equals the specification's or is
+#              tighter (tests/test_spec_table.py holds both against tests/fixtures/spec_table.md).
+#   spec_row:  the figure cell of the specification's table this row is, word for word
 #   status:    confirmed (milestone 1, 2026-12-16); the table is fixed from there on. A limit is
 #              never eased, scaled or averaged: the energy row's milestone-1 revision (a
 #              VDD^2-scaled limit on the mean of two edges) is withdrawn (issue 13) and stays as
@@ -22,9 +22,9 @@ description: MUX-based voltage-controlled delay element, 16-tap TDC line with gl
 PDK: ihp-sg13g2
 milestone_1: closed 2026-12-16 from hand analysis (docs/analysis.md); the table is fixed from here on
 
-# The brief's conditions line ("1.2 V +-10%, -40 to 85 degC; the load is the next element plus
-# 5 fF") and every process corner of the kit's cornerMOSlv.lib. Every row holds over all of it
-# unless the row's own words narrow it (a row at "typical", at "85 degC fast").
+# The specification's conditions line ("1.2 V +-10%, -40 to 85 degC; the load is the next element
+# plus 5 fF") and every process corner of the kit's cornerMOSlv.lib. Every row holds over all of
+# it unless the row's own words narrow it (a row at "typical", at "85 degC fast").
 default_conditions:
   vdd:         {display: Supply, unit: V, minimum: 1.08, typical: 1.2, maximum: 1.32}
   temperature: {display: Temperature, unit: degC, minimum: -40, typical: 27, maximum: 85}
@@ -65,12 +65,12 @@ pvt_sets:
 parameters:
   t_rise_min:
     display: Minimum rising delay
-    brief_row: "Minimum rising delay, typical"
+    spec_row: "Minimum rising delay, typical"
     unit: ps
-    brief: {maximum: 60, text: "Minimum rising delay, typical <= 60 ps"}
+    spec_limit: {maximum: 60, text: "Minimum rising delay, typical <= 60 ps"}
     spec: {maximum: 60}
     status: confirmed
-    reason: "Hand analysis and a sizing sweep with the brief's load (5 fF on every output) reach 51 ps at best; the chosen sizes give 56.6 ps (first cut)."
+    reason: "Hand analysis and a sizing sweep with the specification's load (5 fF on every output) reach 51 ps at best; the chosen sizes give 56.6 ps (first cut)."
     conditions: {corner: typical, vctrl: "control range minimum (fastest)"}
     judged:
       ci:      {schematic: [typical], post_layout: [typical]}
@@ -80,9 +80,9 @@ parameters:
 
   tuning_ratio:
     display: Tuning ratio, max/min rising delay
-    brief_row: "Tuning ratio, max/min"
+    spec_row: "Tuning ratio, max/min"
     unit: ""
-    brief: {minimum: 3, text: "Tuning ratio, max/min >= 3"}
+    spec_limit: {minimum: 3, text: "Tuning ratio, max/min >= 3"}
     spec: {minimum: 3}
     status: confirmed
     reason: "Control range is the full supply, 0 V (fastest) to VDD (slowest: bleeder only). First cut 5.2-5.4 at the short set; MCTL at minimum width gives ~2.1 (the planted fault)."
@@ -95,9 +95,9 @@ parameters:
 
   fall_shift:
     display: Falling-delay shift over control range
-    brief_row: "Falling-delay shift over control range"
+    spec_row: "Falling-delay shift over control range"
     unit: "%"
-    brief: {maximum: 10, text: "Falling-delay shift over control range <= 10%"}
+    spec_limit: {maximum: 10, text: "Falling-delay shift over control range <= 10%"}
     spec: {maximum: 10}
     status: confirmed
     reason: "The pull-down path does not see the control voltage; first cut < 1 %."
@@ -110,9 +110,9 @@ parameters:
 
   leak_line_tt27:
     display: Leakage of 16-tap line, 27 degC typical
-    brief_row: "Leakage of 16-tap line, 27 °C typical"
+    spec_row: "Leakage of 16-tap line, 27 °C typical"
     unit: nA
-    brief: {maximum: 20, text: "Leakage of 16-tap line, 27 degC typical <= 20 nA"}
+    spec_limit: {maximum: 20, text: "Leakage of 16-tap line, 27 degC typical <= 20 nA"}
     spec: {maximum: 20}
     status: confirmed
     reason: "Hand estimate 2.2 nA for 16 elements (off-device drain current + on-device gate current); the tap multiplexer is added by the line issue."
@@ -125,9 +125,9 @@ parameters:
 
   leak_line_ff85:
     display: Leakage of 16-tap line, 85 degC fast
-    brief_row: "Leakage of 16-tap line, 85 °C fast"
+    spec_row: "Leakage of 16-tap line, 85 °C fast"
     unit: nA
-    brief: {maximum: 500, text: "Leakage of 16-tap line, 85 degC fast <= 500 nA"}
+    spec_limit: {maximum: 500, text: "Leakage of 16-tap line, 85 degC fast <= 500 nA"}
     spec: {maximum: 500}
     status: confirmed
     reason: "'85 degC fast' is ff at 85 degC over the whole supply range (CI judges 1.32 V, the worst leakage). Hand estimate 182 nA for 16 elements."
@@ -140,12 +140,12 @@ parameters:
 
   energy_edge:
     display: Energy per edge per element
-    brief_row: "Energy per edge per element"
+    spec_row: "Energy per edge per element"
     unit: fJ
-    brief: {maximum: 15, text: "Energy per edge per element <= 15 fJ"}
+    spec_limit: {maximum: 15, text: "Energy per edge per element <= 15 fJ"}
     spec: {maximum: 15}
     status: confirmed
-    reason: "The brief's 15 fJ, flat at every supply and corner, on each edge (rising and falling judged apart) at its worst over the control range. The milestone-1 revision (limit scaled with VDD^2, mean of two edges) is withdrawn (issue 13); docs/analysis.md keeps its reasoning as history."
+    reason: "The specification's 15 fJ, flat at every supply and corner, on each edge (rising and falling judged apart) at its worst over the control range. The milestone-1 revision (limit scaled with VDD^2, mean of two edges) is withdrawn (issue 13); docs/analysis.md keeps its reasoning as history."
     conditions: {corner: "every corner", edge: "rising and falling each judged, worst over the control range", includes: "vdd and vctrl source charge"}
     parts: [rising edge, falling edge]
     judged:
@@ -156,9 +156,9 @@ parameters:
 
   dll_lock_time:
     display: DLL lock time, 2.0 ns total, 250 MHz half-period
-    brief_row: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners"
+    spec_row: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners"
     unit: us
-    brief: {maximum: 2, text: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners: within 2 us"}
+    spec_limit: {maximum: 2, text: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners: within 2 us"}
     spec: {maximum: 2}
     status: confirmed
     reason: "Hand model (proportional single-edge PD, I_cp = 200 uA, C_hold = 60 pF, cold start at Vctrl = 0) locks in 0.9-1.5 us at the short set."
@@ -177,9 +177,9 @@ parameters:
 
   hold_droop:
     display: Hold droop over 1 ms
-    brief_row: "Hold droop over 1 ms"
+    spec_row: "Hold droop over 1 ms"
     unit: LSB
-    brief: {maximum: 0.5, text: "Hold droop over 1 ms <= 0.5 LSB"}
+    spec_limit: {maximum: 0.5, text: "Hold droop over 1 ms <= 0.5 LSB"}
     spec: {maximum: 0.5}
     status: confirmed
     reason: "Droop is the change of the TOTAL line delay (the TDC's full scale) over 1 ms in LSB = 125 ps, 16x stricter than per element. It sizes the hold capacitor: the 16 control pFETs' gate current at the lock point needs C_hold >= ~50 pF at ff 1.32 V 85 degC; 60 pF of cap_cmim fits the tile."
@@ -195,9 +195,9 @@ parameters:
 
   dnl_mc:
     display: DNL, Monte Carlo
-    brief_row: "DNL, Monte Carlo"
+    spec_row: "DNL, Monte Carlo"
     unit: LSB
-    brief: {maximum: 0.5, text: "DNL, Monte Carlo <= 0.5 LSB"}
+    spec_limit: {maximum: 0.5, text: "DNL, Monte Carlo <= 0.5 LSB"}
     spec: {maximum: 0.5}
     status: confirmed
     reason: "Pelgrom estimate: sigma of one element's delay ~1.5 ps = 0.012 LSB."
@@ -212,9 +212,9 @@ parameters:
 
   inl_mc:
     display: INL, Monte Carlo
-    brief_row: "INL, Monte Carlo"
+    spec_row: "INL, Monte Carlo"
     unit: LSB
-    brief: {maximum: 1, text: "INL, Monte Carlo <= 1 LSB"}
+    spec_limit: {maximum: 1, text: "INL, Monte Carlo <= 1 LSB"}
     spec: {maximum: 1}
     status: confirmed
     reason: "Pelgrom estimate: INL worst over 30 lines ~0.05 LSB (end-point: the DLL locks the total)."
@@ -229,9 +229,9 @@ parameters:
 
   element_area:
     display: Element area
-    brief_row: "Element area"
+    spec_row: "Element area"
     unit: um^2
-    brief: {maximum: 40, text: "Element area <= 40 um^2"}
+    spec_limit: {maximum: 40, text: "Element area <= 40 um^2"}
     spec: {maximum: 40}
     status: confirmed
     reason: "8.3 um of total device width; a two-row layout of this size fits."
@@ -244,12 +244,12 @@ parameters:
 
   tile_core_area:
     display: Tile core area, each side
-    brief_row: "Tile core area"
+    spec_row: "Tile core area"
     unit: um
-    brief: {maximum: 300, per: side, text: "Tile core area <= 300 x 300 um"}
+    spec_limit: {maximum: 300, per: side, text: "Tile core area <= 300 x 300 um"}
     spec: {maximum: 300, per: side}
     status: confirmed
-    reason: "The brief's 300 x 300 um is judged per side: width <= 300 um and height <= 300 um (a 400 x 200 um tile fails). The 60 pF hold capacitor (~40 000 um^2) dominates; line, multiplexer and DLL logic are small."
+    reason: "The specification's 300 x 300 um is judged per side: width <= 300 um and height <= 300 um (a 400 x 200 um tile fails). The 60 pF hold capacitor (~40 000 um^2) dominates; line, multiplexer and DLL logic are small."
     conditions: {view: "layout core bounding box"}
     parts: [width, height]
     judged:

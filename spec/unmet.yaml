@@ -26,7 +26,7 @@ unmet:
   - {kind: not_built, item: view_datasheet, what: a datasheet}
   - {kind: not_built, item: signoff_45_corners, what: 'every row at 1.2 V +-10 %, -40..85 degC and every process corner (45 PVT corners), pre- and post-layout'}
   - {kind: not_built, item: monte_carlo_post_layout, what: 30 fixed-seed Monte Carlo samples on the extracted line}
-  - {kind: not_built, item: dll_monte_carlo, what: the DLL under mismatch (static error of the locked loop; the brief's Monte Carlo where matching matters)}
+  - {kind: not_built, item: dll_monte_carlo, what: the DLL under mismatch (static error of the locked loop; the specification's Monte Carlo where matching matters)}
   - {kind: not_built, item: envelope_detector, what: an envelope detector that fronts the line}
   - {kind: not_built, item: nanowatt_comparator, what: a nanowatt dynamic comparator that fronts the line}
   - {kind: not_built, item: trim_4bit, what: a 4-bit trim of the hold capacitor and charge-pump current}

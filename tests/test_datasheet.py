@@ -111,7 +111,7 @@ def test_a_figure_that_is_no_finite_number_fails_the_row(key, bad):
     figs = inside_all(r)
     figs[0] = dict(figs[0], value=bad)          # every other required point is inside
     c = summary(figs, key)
-    assert c["verdict"] == ds.FAIL and c["brief_met"] == "no", c
+    assert c["verdict"] == ds.FAIL and c["spec_met"] == "no", c
     text, judged = ds.render(ROWS, figs)
     assert summary_cells(text, r)["verdict"] == ds.FAIL and len(ds.failures(judged)) == 1
 
@@ -175,7 +175,7 @@ def test_pre_and_post_layout_worst_each_with_its_corner():
 def test_a_row_measured_at_every_required_point_reads_pass():
     figs = [fig("t_rise_min", "typical", 56.0), fig("t_rise_min", "typical", 58.0, "post_layout")]
     c = summary(figs, "t_rise_min")
-    assert c["measured"] == "2 of 2" and c["verdict"] == ds.PASS and c["brief_met"] == "yes"
+    assert c["measured"] == "2 of 2" and c["verdict"] == ds.PASS and c["spec_met"] == "yes"
     assert summary(figs[:1], "t_rise_min")["verdict"] == ds.PASS_PARTIAL
 
 
@@ -367,11 +367,11 @@ def test_a_datasheet_with_an_old_limit_text_is_not_current(current):
     assert not ok and "energy_edge" in why and "project limit" in why
 
 
-def test_a_datasheet_with_an_old_brief_limit_is_not_current(current):
+def test_a_datasheet_with_an_old_spec_limit_is_not_current(current):
     text = current.read_text()
     current.write_text(text.replace("| Tile core area, each side | <= 300 um |", "| Tile core area, each side | <= 9e+04 um^2 |"))
     ok, why = ds.committed_is_current(current)
-    assert not ok and "tile_core_area" in why and "brief limit" in why
+    assert not ok and "tile_core_area" in why and "spec limit" in why
 
 
 def test_a_datasheet_missing_a_row_is_not_current(current):
@@ -398,7 +398,7 @@ def test_a_datasheet_with_old_summary_heads_or_none_is_not_current(current, tmp_
     assert not ok and "nothing.md missing" in why
 
 
-def test_committed_is_current_is_the_evidence_check_the_brief_items_name():
+def test_committed_is_current_is_the_evidence_check_the_spec_items_name():
     items = unmet.load_items()
     assert "egret_taps.views.datasheet:committed_is_current" in items["view_datasheet"]["checks"]
     ok, why = unmet.run_check("egret_taps.views.datasheet:committed_is_current")

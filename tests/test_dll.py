@@ -355,7 +355,7 @@ def test_average_power_in_the_stated_duty_cycle(droop):
               f"P_hold {d['p_hold_nw']:.1f} nW, average {d['p_avg_uw']:.3f} uW "
               f"(one burst per {dll_droop.T_REPEAT * 1e3:g} ms)")
         assert 0 < d["p_hold_nw"] < d["p_cal_uw"] * 1e3
-        assert d["p_avg_uw"] < 20.0     # microwatt level, as the brief asks of the calibrate/hold scheme
+        assert d["p_avg_uw"] < 20.0     # microwatt level, as the specification asks of the calibrate/hold scheme
 
 
 # ---------------------------------------------------------------------------

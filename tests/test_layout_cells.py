@@ -305,7 +305,7 @@ def test_element_area_is_the_written_cell():
 
 
 def test_areas_of_element_and_tile(record):
-    """The flow's area bench: the element's area and each side of the tile (the brief's
+    """The flow's area bench: the element's area and each side of the tile (the specification's
     300 x 300 um is judged per side), recorded for tests/test_unmet.py."""
     figs = layout_area.figures(())
     assert [(f.key, f.part) for f in figs] == [("element_area", ""), ("tile_core_area", "width"),

@@ -44,7 +44,7 @@ def test_just_past_the_limit_fails_and_just_inside_passes(key):
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None, "12"], ids=["nan", "inf", "-inf", "missing", "text"])
 def test_a_figure_that_is_no_finite_number_fails(key, bad):
     j = _fig(ROWS[key], bad).judged(ROWS)
-    assert not j["passed"] and not j["brief_passed"]
+    assert not j["passed"] and not j["spec_passed"]
 
 
 @pytest.mark.parametrize("key", sorted(ROWS))
@@ -94,7 +94,7 @@ def test_energy_is_15_fj_flat_on_each_edge_at_every_supply():
             assert f.judged(ROWS)["project_limit"] == "<= 15"
 
 
-def test_a_limit_never_scales_and_is_never_looser_than_the_brief(tmp_path):
+def test_a_limit_never_scales_and_is_never_looser_than_the_specification(tmp_path):
     text = pdk.SPEC_FILE.read_text()
     scaled = text.replace("spec: {maximum: 15}", "spec: {maximum: 15, scale: vdd_squared, reference_vdd: 1.2}")
     assert scaled != text
@@ -126,8 +126,8 @@ def test_every_row_is_judged_in_ci_and_at_signoff():
             assert set(r.corners("ci", stage)) <= set(r.corners("signoff", stage)), r.key
 
 
-def test_rows_the_brief_holds_over_every_corner_are_signed_off_at_45():
-    """The brief's conditions (1.2 V +-10 %, -40..85 degC, every process corner) hold for every
+def test_rows_the_specification_holds_over_every_corner_are_signed_off_at_45():
+    """The specification's conditions (1.2 V +-10 %, -40..85 degC, every process corner) hold for every
     row its own words do not narrow: those rows' sign-off sets are all 45 corners, both stages."""
     narrowed = {"t_rise_min": 1, "leak_line_tt27": 1, "leak_line_ff85": 3, "element_area": 1, "tile_core_area": 1}
     for r in ROWS.values():
@@ -152,7 +152,7 @@ def test_the_table_prints_figure_corner_stage_value_limit_margin_pass():
     figs = [spec.Figure("t_rise_min", "typical", 55.0), spec.Figure("t_rise_min", "typical", 61.0)]
     text = spec.table(figs, ROWS)
     head = text.splitlines()[0]
-    for col in ("figure", "corner", "stage", "value", "limit", "brief", "margin", "pass"):
+    for col in ("figure", "corner", "stage", "value", "limit", "spec", "margin", "pass"):
         assert col in head
     assert "FAIL" in text and "PASS" in text
     assert "<= 60 ps" in spec.rows_table(ROWS)

@@ -22,7 +22,7 @@ def test_unmet_list_is_the_truth_of_this_run(ledger):
     items = unmet.load_items()
     evidence = {t for it in items.values() for t in (it.get("tests") or [])}
     not_collected = sorted(evidence - set(ledger.collected))
-    assert not not_collected, ("evidence tests of spec/brief_items.yaml not in this session (a partial run? "
+    assert not not_collected, ("evidence tests of spec/items.yaml not in this session (a partial run? "
                                f"the list is judged on the whole suite, make test): {not_collected}")
     truth = unmet.truth_of(ledger)
     path = ledger.save(entries=truth)

@@ -27,8 +27,8 @@ def full_run(value_of=lambda r: None) -> list[dict]:
     return out
 
 
-ITEMS = {"built": dict(kind="bench", brief="b", files=["spec/egret_taps.yaml"], tests=["t::a"]),
-         "unbuilt": dict(kind="next_release", brief="nothing yet")}
+ITEMS = {"built": dict(kind="bench", spec="b", files=["spec/egret_taps.yaml"], tests=["t::a"]),
+         "unbuilt": dict(kind="next_release", spec="nothing yet")}
 
 
 def test_a_clean_ci_run_owes_only_the_signoff_corners_and_the_unbuilt_items():
@@ -85,12 +85,12 @@ def test_the_signoff_report_measures_what_ci_does_not():
 
 
 @pytest.mark.parametrize("item, passed, checks, built", [
-    (dict(kind="x", brief="b"), set(), {}, False),                                   # no evidence
-    (dict(kind="x", brief="b", tests=["t::a"]), {"t::a"}, {}, True),
-    (dict(kind="x", brief="b", tests=["t::a"]), set(), {}, False),                    # test did not pass
-    (dict(kind="x", brief="b", files=["no/such/file"], tests=["t::a"]), {"t::a"}, {}, False),
-    (dict(kind="x", brief="b", checks=["m:f"]), set(), {"m:f": (False, "stale")}, False),
-    (dict(kind="x", brief="b", checks=["m:f"]), set(), {"m:f": (True, "")}, True),
+    (dict(kind="x", spec="b"), set(), {}, False),                                   # no evidence
+    (dict(kind="x", spec="b", tests=["t::a"]), {"t::a"}, {}, True),
+    (dict(kind="x", spec="b", tests=["t::a"]), set(), {}, False),                    # test did not pass
+    (dict(kind="x", spec="b", files=["no/such/file"], tests=["t::a"]), {"t::a"}, {}, False),
+    (dict(kind="x", spec="b", checks=["m:f"]), set(), {"m:f": (False, "stale")}, False),
+    (dict(kind="x", spec="b", checks=["m:f"]), set(), {"m:f": (True, "")}, True),
 ])
 def test_an_item_is_built_only_by_all_of_its_evidence(item, passed, checks, built):
     assert unmet.item_status(item, passed, checks)[0] is built
@@ -164,6 +164,6 @@ def test_the_committed_list_and_items_registry_are_well_formed():
     assert sum(it["kind"] == "next_release" for it in items.values()) == 6
     for it in items.values():
         for f in it.get("files") or []:
-            assert (pdk.REPO / f).exists(), f"brief_items names a missing file {f}"
+            assert (pdk.REPO / f).exists(), f"spec/items.yaml names a missing file {f}"
         for c in it.get("checks") or []:
             unmet.run_check(c)           # importable and callable

@@ -42,7 +42,7 @@ N_TAPS = 16
 T_TOTAL = _ROWS["dll_lock_time"].condition("total_delay")   # s, locked line delay (250 MHz half period)
 T_REF = 1.0 / _ROWS["dll_lock_time"].condition("reference")  # s, reference period
 LSB = T_TOTAL / N_TAPS            # 125 ps
-C_EXT = spec.load_extra()         # F, the brief's load beyond the next element's input
+C_EXT = spec.load_extra()         # F, the specification's load beyond the next element's input
 T_HOLD = _ROWS["hold_droop"].condition("hold")              # s, hold interval of the droop row
 
 
@@ -493,7 +493,7 @@ def dnl_inl_expected(s: ElementSizes, d: DeviceData, samples: int = 30, rng_seed
 # Topology decision: why the control pFET sits in series with the select pFET
 # ---------------------------------------------------------------------------
 def static_current_literal(vc: float, s: ElementSizes, d: DeviceData) -> float:
-    """The brief's literal element: the pull-up TG's pFET has its gate at Vctrl (not inb).
+    """The specification's literal element: the pull-up TG's pFET has its gate at Vctrl (not inb).
     With the output held low by the pull-down TG that pFET still conducts from VDD: its
     saturation current at Vg = Vctrl flows to ground for as long as the output is low (A).
     Sized as our pull-up path (W = MSW's width) for a like-for-like comparison."""

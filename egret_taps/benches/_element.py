@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import pdk, spec, spice, xschem
 
-CLOAD = spec.load_extra()  # F on every element output beside the next element (the brief: + 5 fF)
+CLOAD = spec.load_extra()  # F on every element output beside the next element (the specification: + 5 fF)
 TB_CHAIN = "egret_element_tb_chain"      # pulse -> 2 driver elements -> DUT -> load element
 TB_NOISE = "egret_element_tb_noise"      # DUT input held by an ideal source (static case)
 TB_LINE16 = "egret_element_tb_line16"    # 16-element line + single element, static input

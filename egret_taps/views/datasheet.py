@@ -5,10 +5,10 @@ the flow (or a test) wrote (each a list of figures), the Monte Carlo sample file
 build/line/ and the unmet list spec/unmet.yaml, and writes docs/datasheet.md:
 
 * a header naming the commit it was generated at (`git rev-parse HEAD`);
-* a summary with one line per row of the table: the brief's limit, the project's limit, the
-  worst value PRE-layout (stage `schematic`) and POST-layout (stage `post_layout`) side by
-  side, each with its corner (and its part, for rows judged in parts: each edge, each side),
-  Monte Carlo statistics for the statistical rows, the worst margin, how many of the
+* a summary with one line per row of the table: the specification's limit, the project's
+  limit, the worst value PRE-layout (stage `schematic`) and POST-layout (stage `post_layout`)
+  side by side, each with its corner (and its part, for rows judged in parts: each edge, each
+  side), Monte Carlo statistics for the statistical rows, the worst margin, how many of the
   (corner, stage, part) points the spec requires are measured, and PASS/FAIL. A row without
   any figure reads "not measured", never PASS; a row whose measured figures all pass but
   that lacks required points reads "PASS where measured";
@@ -28,8 +28,8 @@ older ones are listed as superseded.
 Exit status: 1 (after writing the file) if any measured figure fails its project limit; 2
 (nothing written) if an input file is malformed.
 
-`committed_is_current()` is the evidence check of the brief's datasheet item
-(spec/brief_items.yaml): the committed docs/datasheet.md shows every row of the current spec
+`committed_is_current()` is the evidence check of the specification's datasheet item
+(spec/items.yaml): the committed docs/datasheet.md shows every row of the current spec
 with its current limits under the generator's current summary heads.
 """
 from __future__ import annotations
@@ -79,7 +79,7 @@ def fmt_date(mtime: float | None) -> str:
 
 
 def limit_text(limit: spec.Limit, unit: str) -> str:
-    """A limit as the datasheet prints it: `row.brief.text()` / `row.project.text()` and the unit."""
+    """A limit as the datasheet prints it: `row.spec_limit.text()` / `row.project.text()` and the unit."""
     return f"{limit.text()} {unit}".strip()
 
 
@@ -204,7 +204,7 @@ def summary_line(row: spec.Row, figs: list[dict], mc: dict | None = None) -> dic
     not_pre = "- (layout only)" if layout_only else "- (not judged pre-layout)"
     need = set(row.points())
     have = {point(f)[1:] for f in figs} & need
-    cells = {"figure": row.display, "brief": limit_text(row.brief, row.unit),
+    cells = {"figure": row.display, "spec": limit_text(row.spec_limit, row.unit),
              "project": limit_text(row.project, row.unit),
              "pre": value_cell(pre, row.unit) if "schematic" in stages else not_pre,
              "post": value_cell(post, row.unit) if "post_layout" in stages else "- (not judged post-layout)",
@@ -219,10 +219,10 @@ def summary_line(row: spec.Row, figs: list[dict], mc: dict | None = None) -> dic
         cells["mc"] = "-"
     w = worst(figs)
     if w is None:
-        cells.update(margin="", brief_met="", verdict=NOT_MEASURED)
+        cells.update(margin="", spec_met="", verdict=NOT_MEASURED)
         return cells
     cells["margin"] = f"{_margin(w['margin'])} {row.unit}".strip() + f" ({w['phase']}, {where(w)})"
-    cells["brief_met"] = "yes" if all(f["brief_passed"] for f in figs) else "no"
+    cells["spec_met"] = "yes" if all(f["spec_passed"] for f in figs) else "no"
     if not all(f["passed"] for f in figs):
         cells["verdict"] = FAIL
     else:
@@ -230,10 +230,10 @@ def summary_line(row: spec.Row, figs: list[dict], mc: dict | None = None) -> dic
     return cells
 
 
-SUMMARY_HEAD = (("figure", "figure"), ("brief", "brief limit"), ("project", "project limit"),
+SUMMARY_HEAD = (("figure", "figure"), ("spec", "spec limit"), ("project", "project limit"),
                 ("pre", "worst pre-layout (corner, part)"), ("post", "worst post-layout (corner, part)"),
                 ("mc", "Monte Carlo (worst per sample)"), ("margin", "margin (worst)"),
-                ("measured", "measured of required (corner, stage, part)"), ("brief_met", "meets brief"),
+                ("measured", "measured of required (corner, stage, part)"), ("spec_met", "meets spec"),
                 ("verdict", "pass"))
 
 
@@ -285,9 +285,9 @@ def corner_lines(rows: dict[str, spec.Row], figs: list[dict]) -> list[str]:
         body.append([rows[f["key"]].display, f.get("part") or "-", f"{f['phase']} ({f['stage']})",
                      f["corner_label"], "-" if f["corner_key"] == pdk.LAYOUT else f["corner_key"],
                      f"{_num(f['value'])} {u}".strip(), f"{f['project_limit']} {u}".strip(),
-                     f"{f['brief_limit']} {u}".strip(), _margin(f["margin"]), PASS if f["passed"] else FAIL,
+                     f"{f['spec_limit']} {u}".strip(), _margin(f["margin"]), PASS if f["passed"] else FAIL,
                      f.get("note") or "", f.get("source", "?"), fmt_date(f.get("mtime"))])
-    return md_table(["figure", "part", "stage", "corner", "PVT", "value", "project limit", "brief limit",
+    return md_table(["figure", "part", "stage", "corner", "PVT", "value", "project limit", "spec limit",
                      "margin", "pass", "note", "source", "run date"], body)
 
 
@@ -331,7 +331,7 @@ def date_range(mtimes: list[float]) -> str:
 
 
 def conditions_text() -> str:
-    """The brief's conditions and the corners, as the spec states them."""
+    """The specification's conditions and the corners, as the spec states them."""
     dc = pdk.spec_data()["default_conditions"]
     v, t = dc["vdd"], dc["temperature"]
     named = "; ".join(f"{n} ({c.process} {c.vdd:g} V {c.temp:g} C)" for n, c in pdk.NAMED_CORNERS.items())
@@ -360,10 +360,10 @@ def render(rows: dict[str, spec.Row], raw_figs: list[dict], datasets: list[dict]
              "and date are in the per-corner table).", "",
              "IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, cap_cmim). " + conditions_text(), "",
              "Pre-layout = stage `schematic`; post-layout = stage `post_layout` (areas: measured on the drawn "
-             "layout). Every limit is the brief's number or tighter and holds as it stands at every corner and "
-             "supply; a row judged in parts (each edge, each side) is judged on every part, and its worst part "
-             "is named. \"measured of required\" counts the (corner, stage, part) points the spec requires of "
-             "the row in `make test` and `make signoff`.",
+             "layout). Every limit is the specification's number or tighter and holds as it stands at every "
+             "corner and supply; a row judged in parts (each edge, each side) is judged on every part, and its "
+             "worst part is named. \"measured of required\" counts the (corner, stage, part) points the spec "
+             "requires of the row in `make test` and `make signoff`.",
              "", SUMMARY_HEADING, ""]
     lines += summary_lines(rows, figs, mc)
     fails = failures(figs)
@@ -476,7 +476,7 @@ def main(figures_dir: Path | None = None, mc_dir: Path | None = None, out: Path 
 def committed_is_current(path: Path = DATASHEET, rows: dict[str, spec.Row] | None = None) -> tuple[bool, str]:
     """(True, '') only if the datasheet at `path` (default docs/datasheet.md) exists, its summary
     table has the generator's current column heads, and it shows every row of the current spec
-    (by display name) with the brief's and the project's limit texts as the generator writes
+    (by display name) with the specification's and the project's limit texts as the generator writes
     them, and no row the spec no longer has; else (False, why)."""
     rows = rows if rows is not None else spec.load()
     path = Path(path)
@@ -505,7 +505,7 @@ def committed_is_current(path: Path = DATASHEET, rows: dict[str, spec.Row] | Non
         if c is None:
             problems.append(f"row {r.display!r} ({r.key}) missing")
             continue
-        for k, lim in (("brief", r.brief), ("project", r.project)):
+        for k, lim in (("spec", r.spec_limit), ("project", r.project)):
             want = limit_text(lim, r.unit)
             if c[col[k]] != want:
                 problems.append(f"row {r.key}: {k} limit {c[col[k]]!r}, the spec's is {want!r}")

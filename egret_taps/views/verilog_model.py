@@ -46,7 +46,7 @@ IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 
 N_TAPS = line.NTAPS - 1          # 16 taps carry the code (tap1 .. tap16); tap0 is the dummy's output
-T_TOTAL = hand.T_TOTAL            # the DLL's target line delay (250 MHz half period), from the brief
+T_TOTAL = hand.T_TOTAL            # the DLL's target line delay (250 MHz half period), from the specification
 T_EDGE = 20e-12                   # input edge of the characterisation run (as the element benches)
 T_MAX_STEP = 5e-12                # tran max step of every run here (same in characterisation and compare)
 N_COARSE = 4                      # coarse control sweep, 0 .. VDD

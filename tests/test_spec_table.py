@@ -1,8 +1,9 @@
-"""The brief's specification table (tests/fixtures/brief_table.md, copied from the brief by
-the command in its first lines) against spec/egret_taps.yaml: every row of the brief is in the
-spec with the brief's number and sense, the project limit is the brief's or tighter, and the
-spec's conditions are the brief's conditions line. The spec file is read here as plain YAML
-(not through egret_taps.spec), so a parser error there cannot hide a wrong limit."""
+"""The specification's table (tests/fixtures/spec_table.md, copied from the specification by
+the command in its first lines) against spec/egret_taps.yaml: every row of the specification is
+in the spec file with the specification's number and sense, the project limit is the
+specification's or tighter, and the spec file's conditions are the specification's conditions
+line. The spec file is read here as plain YAML (not through egret_taps.spec), so a parser error
+there cannot hide a wrong limit."""
 from __future__ import annotations
 
 import math
@@ -14,13 +15,13 @@ import yaml
 
 from egret_taps import pdk
 
-FIXTURE = Path(__file__).parent / "fixtures" / "brief_table.md"
+FIXTURE = Path(__file__).parent / "fixtures" / "spec_table.md"
 SPEC = yaml.safe_load(pdk.SPEC_FILE.read_text())
 UNITS = {"ps": "ps", "": "", "%": "%", "nA": "nA", "fJ": "fJ", "µs": "us", "LSB": "LSB", "µm²": "um^2", "µm": "um"}
 
 
-def brief_rows() -> dict[str, dict]:
-    """figure cell -> {kind, value, unit, per_side} parsed from the brief's limit cell."""
+def spec_rows() -> dict[str, dict]:
+    """figure cell -> {kind, value, unit, per_side} parsed from the specification's limit cell."""
     out = {}
     for ln in FIXTURE.read_text().splitlines():
         m = re.fullmatch(r"\|\s*(.+?)\s*\|\s*(.+?)\s*\|", ln)
@@ -28,7 +29,7 @@ def brief_rows() -> dict[str, dict]:
             continue
         figure, cell = m.groups()
         lm = re.fullmatch(r"(≤|≥|within)\s*([0-9.]+)(?:\s*×\s*([0-9.]+))?\s*(.*)", cell)
-        assert lm, f"brief limit cell not understood: {cell!r}"
+        assert lm, f"specification limit cell not understood: {cell!r}"
         sense, a, b, unit = lm.groups()
         if b is not None:
             assert a == b, f"{figure}: a non-square side limit {cell!r}"
@@ -39,26 +40,26 @@ def brief_rows() -> dict[str, dict]:
 
 def conditions_line() -> str:
     m = re.search(r"^Specification \((.*)\):$", FIXTURE.read_text(), re.M)
-    assert m, "the brief's conditions line is missing from the fixture"
+    assert m, "the specification's conditions line is missing from the fixture"
     return m.group(1)
 
 
-def test_fixture_holds_the_twelve_rows_of_the_brief():
-    rows = brief_rows()
+def test_fixture_holds_the_twelve_rows_of_the_specification():
+    rows = spec_rows()
     assert len(rows) == 12, sorted(rows)
     assert rows["Tuning ratio, max/min"] == dict(kind="minimum", value=3.0, unit="", per_side=False)
     assert rows["Tile core area"]["per_side"] and rows["Tile core area"]["value"] == 300.0
 
 
-@pytest.mark.parametrize("figure", sorted(brief_rows()))
-def test_spec_row_has_the_brief_limit_and_a_project_limit_as_tight(figure):
-    b = brief_rows()[figure]
-    found = [(k, p) for k, p in SPEC["parameters"].items() if p.get("brief_row") == figure]
-    assert len(found) == 1, f"brief row {figure!r} is in the spec {len(found)} times"
+@pytest.mark.parametrize("figure", sorted(spec_rows()))
+def test_spec_row_has_the_spec_limit_and_a_project_limit_as_tight(figure):
+    b = spec_rows()[figure]
+    found = [(k, p) for k, p in SPEC["parameters"].items() if p.get("spec_row") == figure]
+    assert len(found) == 1, f"specification row {figure!r} is in the spec file {len(found)} times"
     key, p = found[0]
-    assert p["unit"] == b["unit"], f"{key}: unit {p['unit']!r}, the brief's {b['unit']!r}"
-    assert set(p["brief"]) & {"minimum", "maximum"} == {b["kind"]}, f"{key}: sense of the brief limit"
-    assert float(p["brief"][b["kind"]]) == b["value"], f"{key}: brief limit {p['brief']} vs {b['value']}"
+    assert p["unit"] == b["unit"], f"{key}: unit {p['unit']!r}, the specification's {b['unit']!r}"
+    assert set(p["spec_limit"]) & {"minimum", "maximum"} == {b["kind"]}, f"{key}: sense of the spec limit"
+    assert float(p["spec_limit"][b["kind"]]) == b["value"], f"{key}: spec limit {p['spec_limit']} vs {b['value']}"
     assert set(p["spec"]) & {"minimum", "maximum"} == {b["kind"]}, f"{key}: sense of the project limit"
     proj = float(p["spec"][b["kind"]])
     assert proj <= b["value"] if b["kind"] == "maximum" else proj >= b["value"], f"{key}: project {proj} looser"
@@ -66,12 +67,12 @@ def test_spec_row_has_the_brief_limit_and_a_project_limit_as_tight(figure):
     assert (p["spec"].get("per") == "side") == b["per_side"], f"{key}: per-side judging"
 
 
-def test_every_spec_row_is_a_brief_row():
-    figures = set(brief_rows())
-    assert {p["brief_row"] for p in SPEC["parameters"].values()} == figures
+def test_every_row_of_the_spec_file_is_a_spec_row():
+    figures = set(spec_rows())
+    assert {p["spec_row"] for p in SPEC["parameters"].values()} == figures
 
 
-def test_spec_conditions_are_the_brief_conditions_line():
+def test_spec_conditions_are_the_specification_conditions_line():
     line = conditions_line()
     m = re.match(r"([0-9.]+) V ±([0-9.]+)%, [−-]([0-9.]+) to ([0-9.]+) °C; the load is the next element plus "
                  r"([0-9.]+) fF", line)

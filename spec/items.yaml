@@ -1,4 +1,4 @@
-# Every item of the brief (../shared/MISSION.md) that is built rather than measured: cells,
+# Every item of the specification that is built rather than measured: cells,
 # benches, views, planted faults, the sign-off runs and the next release. An item counts as
 # built only by evidence that code checks in the run (egret_taps.unmet):
 #   files:  paths (repository-relative) that must exist
@@ -8,10 +8,10 @@
 # An item with no evidence at all is not built. An item not built is on spec/unmet.yaml.
 # Nothing here is a flag typed by hand: add evidence when the item is built.
 items:
-  # ---------------------------------------------------------------- cells (brief, build order 2 and 4)
+  # ---------------------------------------------------------------- cells (specification, build order 2 and 4)
   element:
     kind: cell
-    brief: "a voltage-controlled delay buffer made from a transmission-gate 2:1 multiplexer (schematic, layout)"
+    spec: "a voltage-controlled delay buffer made from a transmission-gate 2:1 multiplexer (schematic, layout)"
     files: [xschem/egret_element.sch, egret_taps/layout/element.py]
     tests:
       - tests/test_element.py::test_element_netlist_has_only_kit_devices_and_names_mctl
@@ -19,7 +19,7 @@ items:
       - tests/test_layout_cells.py::test_lvs_match_with_sizes[egret_element]
   line16:
     kind: cell
-    brief: "sixteen elements in a tapped line, with dummies at both ends (schematic, layout)"
+    spec: "sixteen elements in a tapped line, with dummies at both ends (schematic, layout)"
     files: [xschem/egret_line16.sch, egret_taps/layout/line16.py]
     tests:
       - tests/test_line.py::test_tap_delays_locked_line
@@ -28,7 +28,7 @@ items:
       - tests/test_layout_cells.py::test_line_has_all_elements
   tap_multiplexer:
     kind: cell
-    brief: "thermometer-coded tap multiplexer with pass/turn/post-turn sequencing (schematic, layout)"
+    spec: "thermometer-coded tap multiplexer with pass/turn/post-turn sequencing (schematic, layout)"
     files: [xschem/egret_tapmux.sch, xschem/egret_tapdrv.sch, egret_taps/layout/tapmux.py]
     tests:
       - tests/test_line.py::test_driver_decoder_is_thermometer_and_post_turn_is_one_hot
@@ -36,7 +36,7 @@ items:
       - tests/test_layout_cells.py::test_lvs_match_with_sizes[egret_tapdrv]
   dll:
     kind: cell
-    brief: "single-edge DLL: phase detector, charge pump, hold switch, cap_cmim hold capacitor (schematic, layout)"
+    spec: "single-edge DLL: phase detector, charge pump, hold switch, cap_cmim hold capacitor (schematic, layout)"
     files: [xschem/egret_dll.sch, xschem/egret_dll_pd.sch, xschem/egret_dll_cp.sch, xschem/egret_dll_hold.sch,
             egret_taps/layout/dll.py]
     tests:
@@ -47,27 +47,27 @@ items:
       - tests/test_layout_cells.py::test_lvs_match_with_sizes[egret_dll_cp]
   charge_pump_guard_ring:
     kind: layout
-    brief: "a guard ring around the charge pump"
+    spec: "a guard ring around the charge pump"
     files: [egret_taps/layout/guard_check.py]
     tests:
       - tests/test_layout_cells.py::test_dll_guard_ring_in_place
       - tests/test_layout_cells.py::test_guard_ring_check_passes_on_the_ringed_pump
   tile:
     kind: cell
-    brief: "the tile: line, multiplexer, driver and DLL (schematic, layout, density)"
+    spec: "the tile: line, multiplexer, driver and DLL (schematic, layout, density)"
     files: [xschem/egret_tile.sch, egret_taps/layout/tile.py]
     tests:
       - tests/test_layout_cells.py::test_tile_lvs_and_density
   hand_analysis:
     kind: analysis
-    brief: "hand analysis as code (numpy, sympy): delay, tuning law, leakage, energy per edge"
+    spec: "hand analysis as code (numpy, sympy): delay, tuning law, leakage, energy per edge"
     files: [egret_taps/analysis/hand.py]
     tests:
       - tests/test_hand_analysis.py::test_predictions_agree_with_simulation
       - tests/test_hand_analysis.py::test_sympy_tuning_law_slope_is_positive
   extraction:
     kind: pex
-    brief: "parasitic C and R per net from klayout.db geometry with the kit's coefficients; re-simulation"
+    spec: "parasitic C and R per net from klayout.db geometry with the kit's coefficients; re-simulation"
     files: [egret_taps/pex.py, egret_taps/pex_coeffs.py]
     tests:
       - tests/test_pex.py::test_element_netlist_has_schematic_pins_devices_and_rc
@@ -77,37 +77,37 @@ items:
   # ---------------------------------------------------------------- the nine benches (build order 3)
   bench_delay_vs_vctrl:
     kind: bench
-    brief: "delay against control voltage"
+    spec: "delay against control voltage"
     files: [egret_taps/benches/element_delay.py, xschem/egret_element_tb_chain.sch]
     tests: [tests/test_element.py::test_delay_vs_control]
   bench_falling_edge_constant:
     kind: bench
-    brief: "falling edge held constant"
+    spec: "falling edge held constant"
     files: [egret_taps/benches/element_delay.py]
     tests: [tests/test_element.py::test_delay_vs_control]
   bench_leakage_hot:
     kind: bench
-    brief: "leakage at hot corners"
+    spec: "leakage at hot corners"
     files: [egret_taps/benches/line_leakage.py, egret_taps/benches/element_leakage.py]
     tests: [tests/test_line.py::test_leakage_line_with_mux, tests/test_element.py::test_leakage_of_sixteen_elements]
   bench_energy_per_edge:
     kind: bench
-    brief: "energy per edge"
+    spec: "energy per edge"
     files: [egret_taps/benches/element_energy.py]
     tests: [tests/test_element.py::test_energy_per_edge]
   bench_dll_lock:
     kind: bench
-    brief: "DLL lock from a cold start"
+    spec: "DLL lock from a cold start"
     files: [egret_taps/benches/dll_lock.py, xschem/egret_dll_tb.sch]
     tests: [tests/test_dll.py::test_lock_from_cold_start]
   bench_hold_droop:
     kind: bench
-    brief: "hold droop"
+    spec: "hold droop"
     files: [egret_taps/benches/dll_droop.py]
     tests: [tests/test_dll.py::test_hold_droop]
   bench_dnl_inl_mc:
     kind: bench
-    brief: "DNL and INL over Monte Carlo"
+    spec: "DNL and INL over Monte Carlo"
     files: [egret_taps/benches/line_dnl_inl.py]
     tests:
       - tests/test_line.py::test_dnl_inl_monte_carlo[typical]
@@ -115,60 +115,60 @@ items:
       - tests/test_line.py::test_dnl_inl_monte_carlo[fast_hot]
   bench_glitch:
     kind: bench
-    brief: "a glitch check while the mux code switches"
+    spec: "a glitch check while the mux code switches"
     files: [egret_taps/benches/line_glitch.py, xschem/egret_line_tb_glitch.sch]
     tests: [tests/test_line.py::test_glitch_free_code_switching]
   bench_jitter:
     kind: bench
-    brief: "jitter from trnoise sources sized from .noise, checked against .noise on a static case"
+    spec: "jitter from trnoise sources sized from .noise, checked against .noise on a static case"
     files: [egret_taps/benches/element_jitter.py, xschem/egret_element_tb_noise.sch]
     tests: [tests/test_element.py::test_jitter_trnoise_sized_from_noise_agrees_and_is_reported]
 
   # ---------------------------------------------------------------- planted faults
   fault_control_pfet_minimum_width:
     kind: planted_fault
-    brief: "shrink the control pfet of the element to minimum width: the tuning ratio must fail"
+    spec: "shrink the control pfet of the element to minimum width: the tuning ratio must fail"
     tests: [tests/test_element.py::test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio]
   fault_charge_pump_reversed:
     kind: planted_fault
-    brief: "reverse the charge-pump polarity: lock must fail"
+    spec: "reverse the charge-pump polarity: lock must fail"
     tests: [tests/test_dll.py::test_planted_fault_reversed_pump_fails_the_lock_bench]
   fault_control_net_open:
     kind: planted_fault
-    brief: "open the control net in layout: LVS must fail"
+    spec: "open the control net in layout: LVS must fail"
     tests: [tests/test_layout_cells.py::test_fault_a_open_vctrl_caught_by_lvs]
   fault_poly_spacing_cut:
     kind: planted_fault
-    brief: "cut poly-to-poly spacing in one element: DRC must fail"
+    spec: "cut poly-to-poly spacing in one element: DRC must fail"
     tests: [tests/test_layout_cells.py::test_fault_b_poly_space_caught_by_drc]
   fault_guard_ring_deleted:
     kind: planted_fault
-    brief: "delete the charge-pump guard ring: a layout check must catch it"
+    spec: "delete the charge-pump guard ring: a layout check must catch it"
     tests: [tests/test_layout_cells.py::test_fault_c_deleted_ring_caught_by_the_guard_check]
   fault_net_short:
     kind: planted_fault
-    brief: "a net shorted in the layout: LVS must fail"
+    spec: "a net shorted in the layout: LVS must fail"
     tests: [tests/test_layout_cells.py::test_fault_d_short_caught_by_lvs]
 
   # ---------------------------------------------------------------- hand-over views (build order 6)
   view_symbol:
     kind: view
-    brief: "symbol"
+    spec: "symbol"
     files: [xschem/egret_tile.sym]
     tests: [tests/test_views.py::test_tile_schematic_files_are_generated, tests/test_views.py::test_tile_pin_directions]
   view_lef:
     kind: view
-    brief: "LEF"
+    spec: "LEF"
     files: [docs/egret_tile.lef]
     tests: [tests/test_views.py::test_lef_matches_layout, tests/test_views.py::test_committed_lef_is_current]
   view_verilog_tdc:
     kind: view
-    brief: "a behavioural Verilog model of the TDC"
+    spec: "a behavioural Verilog model of the TDC"
     files: [verilog/egret_tdc.v]
     tests: [tests/test_verilog_model.py::test_model_codes_agree_with_transistor_level]
   view_datasheet:
     kind: view
-    brief: "a datasheet"
+    spec: "a datasheet"
     files: [docs/datasheet.md]
     tests: [tests/test_datasheet.py::test_main_writes_the_file_and_fails_loudly]
     checks: ["egret_taps.views.datasheet:committed_is_current"]
@@ -176,39 +176,39 @@ items:
   # ---------------------------------------------------------------- sign-off runs (make signoff)
   signoff_45_corners:
     kind: signoff
-    brief: "every row at 1.2 V +-10 %, -40..85 degC and every process corner (45 PVT corners), pre- and post-layout"
+    spec: "every row at 1.2 V +-10 %, -40..85 degC and every process corner (45 PVT corners), pre- and post-layout"
     checks: ["egret_taps.unmet:signoff_covers_every_row"]
   monte_carlo_pre_layout:
     kind: signoff
-    brief: "30 fixed-seed Monte Carlo samples, schematic"
+    spec: "30 fixed-seed Monte Carlo samples, schematic"
     tests:
       - tests/test_line.py::test_dnl_inl_monte_carlo[typical]
       - tests/test_line.py::test_dnl_inl_monte_carlo[slow_cold]
       - tests/test_line.py::test_dnl_inl_monte_carlo[fast_hot]
   monte_carlo_post_layout:
     kind: signoff
-    brief: "30 fixed-seed Monte Carlo samples on the extracted line"
+    spec: "30 fixed-seed Monte Carlo samples on the extracted line"
     checks: ["egret_taps.unmet:signoff_has_post_layout_monte_carlo"]
   dll_monte_carlo:
     kind: signoff
-    brief: "the DLL under mismatch (static error of the locked loop; the brief's Monte Carlo where matching matters)"
+    spec: "the DLL under mismatch (static error of the locked loop; the specification's Monte Carlo where matching matters)"
 
   # ---------------------------------------------------------------- next release
   envelope_detector:
     kind: next_release
-    brief: "an envelope detector that fronts the line"
+    spec: "an envelope detector that fronts the line"
   nanowatt_comparator:
     kind: next_release
-    brief: "a nanowatt dynamic comparator that fronts the line"
+    spec: "a nanowatt dynamic comparator that fronts the line"
   trim_4bit:
     kind: next_release
-    brief: "a 4-bit trim of the hold capacitor and charge-pump current"
+    spec: "a 4-bit trim of the hold capacitor and charge-pump current"
   analog_observation_mux:
     kind: next_release
-    brief: "an analog observation mux"
+    spec: "an analog observation mux"
   pad_frame:
     kind: next_release
-    brief: "a pad frame that instances sg13g2_io cells"
+    spec: "a pad frame that instances sg13g2_io cells"
   bench_measurement_plan:
     kind: next_release
-    brief: "a written bench-measurement plan covering the reference clock, the tap sweep and leakage readout"
+    spec: "a written bench-measurement plan covering the reference clock, the tap sweep and leakage readout"

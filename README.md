@@ -12,7 +12,7 @@ On a fresh machine:
     make test
 
 `make tile` builds and verifies what exists of the tile at the typical corner and prints
-every figure beside its limit and the brief's. `make test` is the test suite and the CI
+every figure beside its limit and the specification's. `make test` is the test suite and the CI
 check (`.ci/run` runs it). Both create `.venv` and install the Python dependencies from
 `pyproject.toml` on first use. `make help` lists the other targets (`quick`, `signoff`,
 `unmet`, `release`, `analysis`, `clean`).
@@ -20,16 +20,16 @@ check (`.ci/run` runs it). Both create `.venv` and install the Python dependenci
 ## What is not met: `spec/unmet.yaml`
 One list holds everything the tile does not yet meet: every (row, corner, stage) that the
 spec requires and that fails (with its figure, limit and margin), every row's PVT set that
-nothing measures yet (the 45-corner sign-off), and every item of the brief that is not built
-(`spec/brief_items.yaml`: cells, the nine benches, the six planted faults, the views, the
+nothing measures yet (the 45-corner sign-off), and every item of the specification that is not
+built (`spec/items.yaml`: cells, the nine benches, the six planted faults, the views, the
 sign-off runs, the next release). `make test` computes the same list from its own run
 (`egret_taps/unmet.py`; every bench test records its figures, `tests/test_unmet.py` runs
 last) and fails if the committed list differs in either direction; `.ci/run` prints the list
 at its end, green or red, and `make unmet` prints it any time. An unmet figure does not turn
 CI red while it is on the list; a failure that is not on it does. `make release` refuses
 while the list holds any entry other than a figure shown out of reach by three recorded
-attempts. The limits are the brief's (`spec/egret_taps.yaml`, held against the brief's table
-in `tests/fixtures/brief_table.md`), at every corner, never scaled or averaged.
+attempts. The limits are the specification's (`spec/egret_taps.yaml`, held against the
+specification's table in `tests/fixtures/spec_table.md`), at every corner, never scaled or averaged.
 
 ## Run time
 `make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`), commit 104b533,
@@ -93,13 +93,13 @@ numpy, sympy, pytest, klayout (for `klayout.db`), matplotlib, PyYAML.
 ## Layout of the repository
 | path | what |
 |---|---|
-| `spec/egret_taps.yaml` | the specification: the brief's conditions, corner sections, PVT sets, the element's control range; per row the brief limit, project limit, reason, conditions, parts and where it is judged (CI / sign-off, pre- / post-layout) |
-| `spec/brief_items.yaml` | every item of the brief that is built (cells, benches, views, planted faults, sign-off runs, next release) and the evidence that shows it |
+| `spec/egret_taps.yaml` | the specification: its conditions, corner sections, PVT sets, the element's control range; per row the specification's limit, project limit, reason, conditions, parts and where it is judged (CI / sign-off, pre- / post-layout) |
+| `spec/items.yaml` | every item of the specification that is built (cells, benches, views, planted faults, sign-off runs, next release) and the evidence that shows it |
 | `spec/unmet.yaml` | what is not met, not measured or not built: the truth of the last full run (`make unmet`) |
 | `egret_taps/unmet.py` | computes the unmet list from a run, compares it with `spec/unmet.yaml`, `make release` gate |
 | `egret_taps/pdk.py` | everything that knows SG13G2: kit paths, corners and PVT sets (built from the spec), layers parsed from kit files |
 | `egret_taps/spice.py` | batch ngspice runner: run folders under `build/runs/`, parallel, parsed results, clear errors |
-| `egret_taps/spec.py` | loads the table, judges figures, prints `figure | corner | stage | value | limit | brief | margin | pass` |
+| `egret_taps/spec.py` | loads the table, judges figures, prints `figure | corner | stage | value | limit | spec | margin | pass` |
 | `egret_taps/analysis/` | device characterisation benches and hand analysis (numpy, sympy) |
 | `egret_taps/benches/` | one module per bench: deck template + pure post-processing |
 | `egret_taps/layout/` | klayout.db primitives and cells |

@@ -10,7 +10,7 @@ record (2026-12-16); current numbers are in the generated report.
 
 ## 1. Topology decision
 
-The brief's element is a transmission-gate 2:1 mux: select = input, I0 = VDD, I1 = GND,
+The specification's element is a transmission-gate 2:1 mux: select = input, I0 = VDD, I1 = GND,
 and the control voltage on one gate of the pull-up TG.
 
 **Taken literally it draws static current.** If the pull-up TG's pFET has its gate at the
@@ -65,7 +65,7 @@ magnitude. The literal element is rejected.
 
    The bleeder MBLEED (0.15/0.22 um, gate at VSS) bounds the slowest delay at Vctrl = VDD
    and keeps the output full-swing at every corner (without it the output stalls near
-   VDD - Vtn at slow-cold). It also sets the planted-fault behaviour the brief asks for:
+   VDD - Vtn at slow-cold). It also sets the planted-fault behaviour the specification asks for:
    with MCTL shrunk to the minimum width (0.15 um) the controlled current no longer
    dominates the fixed paths (bleeder + MPU_N) and the tuning ratio collapses
    (simulated 5.2 -> 2.1 at typical).
@@ -164,7 +164,7 @@ Decided from the analysis above and the first-cut simulation; the rows, limits a
 live in `spec/egret_taps.yaml` (the single source). Summary of the reasoning:
 
 * **Minimum rising delay <= 60 ps (typical): confirmed.** A sizing sweep of the first-cut
-  element with the brief's load (5 fF on every output) reached 51 ps at best, at the cost
+  element with the specification's load (5 fF on every output) reached 51 ps at best, at the cost
   of energy; the chosen sizes give 56.6 ps.
 * **Tuning ratio >= 3, every corner, control range 0..VDD: confirmed** (5.2-5.4 simulated).
 * **Falling-delay shift <= 10 %: confirmed** (< 1 % simulated: the pull-down path does not
@@ -173,11 +173,11 @@ live in `spec/egret_taps.yaml` (the single source). Summary of the reasoning:
   ff and the top of the supply range (1.32 V): hand estimate 2.2 nA and 182 nA for the 16
   elements, the tap multiplexer to come.
 * **Energy per edge <= 15 fJ.** *(History: this was the milestone-1 revision below. It is
-  withdrawn by issue 13: a limit of the brief is never scaled or averaged. The row is the
-  brief's 15 fJ, flat at every supply and corner, judged on the rising and on the falling
+  withdrawn by issue 13: a limit of the specification is never scaled or averaged. The row is
+  the specification's 15 fJ, flat at every supply and corner, judged on the rising and on the falling
   edge each at its worst over the control range; where it fails, the figure is on
   `spec/unmet.yaml`.)* Milestone-1 text, kept as the record: **revised (definition and supply
-  scaling, the limit value is kept).** Every term of the energy is a C V^2, and the brief's load alone costs
+  scaling, the limit value is kept).** Every term of the energy is a C V^2, and the specification's load alone costs
   `(5 fF + C_in) VDD^2 = 11.3 fJ` per rising edge at 1.2 V and 13.7 fJ at 1.32 V: a flat
   15 fJ over the +-10 % supply range is 21 % tighter at the top, so the limit scales as
   (VDD/1.2 V)^2 (18.2 fJ at 1.32 V). A sizing descent at typical

@@ -6,7 +6,7 @@ IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, cap_cmim). Conditions: 1.2 V +-10 %, -
 
 ## Summary (worst over corners)
 
-| figure | brief | project | status | worst pre-layout (corner) | worst post-layout (corner) | margin | pass |
+| figure | spec | project | status | worst pre-layout (corner) | worst post-layout (corner) | margin | pass |
 |---|---|---|---|---|---|---|---|
 | Minimum rising delay | <= 60 ps | <= 60 ps | confirmed | 56.6 ps (typical) | not measured | +3.4 ps | PASS |
 | Tuning ratio, max/min rising delay | >= 3  | >= 3  | confirmed | 4.456  (fast_hot) | not measured | +1.46  | PASS |
@@ -23,7 +23,7 @@ IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, cap_cmim). Conditions: 1.2 V +-10 %, -
 
 Revised at milestone 1:
 
-* **Energy per edge per element**: Definition and supply scaling revised, limit value kept. (1) Supply: every term of the energy is C*V^2; the brief's load alone costs (5 fF + C_in) VDD^2 = 11.3 fJ per rising edge at 1.2 V and 13.7 fJ at 1.32 V, so a flat 15 fJ over the 1.2 V +-10 % range is a 21 % tighter limit at the top; the limit scales as (VDD/1.2 V)^2 (18.2 fJ at 1.32 V). (2) Edge: a sizing descent of the element at typical (egret_taps.analysis.pareto, build/analysis/pareto.json) found the lowest rising-edge energy that meets the 60 ps row at 14.0 fJ (58.6 ps, minimum-size pull-down): 7 % energy and 2 % delay margin before layout parasitics, and 17.8 fJ at 1.32 V. The figure is therefore the mean of a rising and a falling edge (the energy of one input cycle / 2, what sets the line's power at a given edge rate); both edges are reported.
+* **Energy per edge per element**: Definition and supply scaling revised, limit value kept. (1) Supply: every term of the energy is C*V^2; the specification's load alone costs (5 fF + C_in) VDD^2 = 11.3 fJ per rising edge at 1.2 V and 13.7 fJ at 1.32 V, so a flat 15 fJ over the 1.2 V +-10 % range is a 21 % tighter limit at the top; the limit scales as (VDD/1.2 V)^2 (18.2 fJ at 1.32 V). (2) Edge: a sizing descent of the element at typical (egret_taps.analysis.pareto, build/analysis/pareto.json) found the lowest rising-edge energy that meets the 60 ps row at 14.0 fJ (58.6 ps, minimum-size pull-down): 7 % energy and 2 % delay margin before layout parasitics, and 17.8 fJ at 1.32 V. The figure is therefore the mean of a rising and a falling edge (the energy of one input cycle / 2, what sets the line's power at a given edge rate); both edges are reported.
 
 ## Every figure
 

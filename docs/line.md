@@ -24,7 +24,7 @@ t(tap16) − t(tap0), which is 16 elements (plus 17 equal buffers), and the DLL 
 2.0 ns, so LSB = 125 ps.
 
 **Why tap buffers.** Each node now carries its next element and one buffer input (0.4/1.0 µm
-at L 0.3, ~4.5 fF of gate: with its short stub, the element's design load of the brief, next
+at L 0.3, ~4.5 fF of gate: with its short stub, the element's design load of the specification, next
 element + 5 fF), whatever the tile routes from the tap. Before, the taps went unbuffered to
 the multiplexer: extracted in the tile (`pex.tile_wiring`), the channel routing and the
 multiplexer's own input wiring added 6.5-9.7 fF per tap, the line at Vctrl = 0 came to

@@ -38,7 +38,7 @@ line benches use. Each tap is loaded by the next element, one tap-multiplexer in
 wiring allowance. The runs use the typical corner, tran max step 5 ps and 50 % crossings:
 1. a sweep of 4 points over Vctrl 0..VDD, which gives the scale range and the bracket;
 2. log-delay interpolation and secant steps until t(tap16) - t(tap0) = 2.0 ns within 0.25 ps
-   (`hand.T_TOTAL`, the brief's 250 MHz half period);
+   (`hand.T_TOTAL`, the specification's 250 MHz half period);
 3. at that Vctrl: the rising delay of every tap and the falling delay of every tap (input high before),
    plus D0 for each start edge rate used in the comparison (20, 50, 80 ps, 0-100 %).
 
