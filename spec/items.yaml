@@ -50,8 +50,7 @@ items:
     spec: "a guard ring around the charge pump"
     files: [egret_taps/layout/guard_check.py]
     tests:
-      - tests/test_layout_cells.py::test_dll_guard_ring_in_place
-      - tests/test_layout_cells.py::test_guard_ring_check_passes_on_the_ringed_pump
+      - tests/test_layout_cells.py::test_guard_ring_check_passes_on_the_dll
   tile:
     kind: cell
     spec: "the tile: line, multiplexer, driver and DLL (schematic, layout, density)"
@@ -128,27 +127,38 @@ items:
   fault_control_pfet_minimum_width:
     kind: planted_fault
     spec: "shrink the control pfet of the element to minimum width: the tuning ratio must fail"
+    files: [tests/faults/mctl_min_width.diff]
     tests: [tests/test_element.py::test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio]
   fault_charge_pump_reversed:
     kind: planted_fault
     spec: "reverse the charge-pump polarity: lock must fail"
+    files: [tests/faults/cp_reversed.diff]
     tests: [tests/test_dll.py::test_planted_fault_reversed_pump_fails_the_lock_bench]
   fault_control_net_open:
     kind: planted_fault
     spec: "open the control net in layout: LVS must fail"
+    files: [tests/faults/open_vctrl_in_line.py]
     tests: [tests/test_layout_cells.py::test_fault_a_open_vctrl_caught_by_lvs]
   fault_poly_spacing_cut:
     kind: planted_fault
     spec: "cut poly-to-poly spacing in one element: DRC must fail"
+    files: [tests/faults/poly_space_in_element.py]
     tests: [tests/test_layout_cells.py::test_fault_b_poly_space_caught_by_drc]
   fault_guard_ring_deleted:
     kind: planted_fault
     spec: "delete the charge-pump guard ring: a layout check must catch it"
+    files: [tests/faults/guard_ring_deleted.py]
     tests: [tests/test_layout_cells.py::test_fault_c_deleted_ring_caught_by_the_guard_check]
   fault_net_short:
     kind: planted_fault
     spec: "a net shorted in the layout: LVS must fail"
+    files: [tests/faults/short_in_dll.py]
     tests: [tests/test_layout_cells.py::test_fault_d_short_caught_by_lvs]
+  fault_driver_sequencing:
+    kind: planted_fault
+    spec: "tap changes must be glitch-free, following the pass/turn/post-turn sequencing: a driver that switches the new post-turn cell at once must fail the glitch check"
+    files: [tests/faults/t_early.diff]
+    tests: [tests/test_line.py::test_planted_fault_post_turn_before_turn_is_caught]
 
   # ---------------------------------------------------------------- hand-over views (build order 6)
   view_symbol:

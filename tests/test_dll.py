@@ -12,6 +12,7 @@ from __future__ import annotations
 import re
 import time
 
+import faults
 import numpy as np
 import pytest
 
@@ -29,15 +30,11 @@ N_FIRST = 4           # comparisons: "from the first comparisons" of the reverse
 
 
 def reversed_pump(netlist: str) -> str:
-    """The planted fault, a patch of a copy of the bench netlist: the charge pump's up input
-    takes the detector's dn and its down input the detector's up (crossed wires at the pump:
-    the loop's sign flips); the coarse up, which has no down partner to swap with, is left
-    off (its level csa tied low)."""
-    pat = re.compile(r"^(\.subckt\s+egret_dll\b.*?)^(XCP\s+)up\s+dn\s+csa\b(.*?^\.ends\b)", re.S | re.M | re.I)
-    bad, n = pat.subn(r"\1\2dn up vss\3", netlist, count=1)
-    if n != 1:
-        raise AssertionError("no `XCP up dn csa` line in the bench's egret_dll block: the patch does not apply")
-    return bad
+    """The planted fault tests/faults/cp_reversed.diff on a copy of the bench netlist: the
+    charge pump's up input takes the detector's dn and its down input the detector's up
+    (crossed wires at the pump: the loop's sign flips); the coarse up, which has no down
+    partner to swap with, is left off (its level csa tied low)."""
+    return faults.patch_text(netlist, "cp_reversed.diff")
 
 
 @pytest.fixture(scope="module")
@@ -166,7 +163,7 @@ def test_charge_pump_fault_edit_swaps_the_pump_inputs():
     assert re.search(r"^XCP up dn csa csb ", body, re.M) and re.search(r"^XCP dn up vss csb ", bad, re.M)
     diff = [(a, b) for a, b in zip(body.splitlines(), bad.splitlines()) if a != b]
     assert len(diff) == 1 and len(body.splitlines()) == len(bad.splitlines())
-    with pytest.raises(AssertionError, match="does not apply"):
+    with pytest.raises(faults.FaultDoesNotApply, match="cp_reversed.diff"):
         reversed_pump(bad)
 
 

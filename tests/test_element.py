@@ -1,11 +1,13 @@
 """The delay element (xschem/egret_element.sch): netlist, benches at typical + slow-cold +
 fast-hot (their figures recorded in the session's ledger and judged against spec/unmet.yaml by
-tests/test_unmet.py), the planted fault (MCTL at minimum width), and the jitter bench at
+tests/test_unmet.py), the planted fault (MCTL at minimum width: tests/faults/mctl_min_width.diff
+on a copy of the delay bench's netlist), and the jitter bench at
 typical. The spec tables print in `pytest -rA` output."""
 import math
 import re
 from pathlib import Path
 
+import faults
 import pytest
 
 from egret_taps import pdk, spec, xschem
@@ -51,8 +53,8 @@ def test_element_netlist_has_only_kit_devices_and_names_mctl():
 def test_overrides_change_one_device_and_reject_unknown_names():
     base = xschem.element_subckt()
     wmin = pdk.model_wmin(pdk.PMOS)
-    fault = xschem.element_subckt({"MCTL": {"w": wmin}})
-    diff = [(a, b) for a, b in zip(base.splitlines(), fault.splitlines()) if a != b]
+    small = xschem.element_subckt({"MCTL": {"w": wmin}})
+    diff = [(a, b) for a, b in zip(base.splitlines(), small.splitlines()) if a != b]
     assert len(diff) == 1 and diff[0][0].startswith("XMCTL")
     assert re.search(rf"\bw={wmin:g}u\b", diff[0][1])
     with pytest.raises(KeyError):
@@ -135,16 +137,32 @@ def test_leakage_of_sixteen_elements():
     assert data["fast_hot"]["line_worst_na"] > 10 * data["typical"]["line_worst_na"]
 
 
+def mctl_min_width(netlist: str) -> str:
+    """The planted fault tests/faults/mctl_min_width.diff on a copy of a bench netlist."""
+    return faults.patch_text(netlist, "mctl_min_width.diff")
+
+
+def test_mctl_fault_patch_draws_the_smallest_control_pfet():
+    """The smallest control pFET that can be drawn: one finger at the kit model's minimum
+    width (keeping the schematic's 6 fingers would make each 0.025 um, below what can exist).
+    The patch changes that one line of the element and nothing else, and applies once."""
+    wmin = pdk.model_wmin(pdk.PMOS)
+    body = xschem.bench_netlist(element_delay.E.TB_CHAIN)
+    bad = mctl_min_width(body)
+    diff = [(a, b) for a, b in zip(body.splitlines(), bad.splitlines()) if a != b]
+    assert len(diff) == 1 and len(body.splitlines()) == len(bad.splitlines())
+    assert re.search(rf"^XMCTL x vctrl vdd vdd {pdk.PMOS} w={wmin:g}u l=0.13u ng=1\b", diff[0][1]), diff
+    with pytest.raises(faults.FaultDoesNotApply):
+        mctl_min_width(bad)
+
+
 def test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio(rows, delay_curves):
     wmin = pdk.model_wmin(pdk.PMOS)
-    # the smallest control pFET that can be drawn: one finger at the model's minimum width
-    # (keeping the schematic's 6 fingers would make each 0.025 um, below what can exist)
-    fault = {"MCTL": {"w": wmin, "ng": 1}}
-    curves = element_delay.run(SHORT, quick=True, overrides=fault, group="test_element_fault")
+    curves = element_delay.run(SHORT, quick=True, edit=mctl_min_width, label="mctl_min_width",
+                               group="test_element_fault")
     # the runs really simulated the shrunk device
-    from egret_taps.benches import _element as E
-    deck = (pdk.BUILD / "runs" / ("test_element_fault" + E.tag(fault))
-            / f"{pdk.TYPICAL.name}_0" / "deck.sp").read_text()
+    deck = (pdk.BUILD / "runs" / "test_element_fault_mctl_min_width" / f"{pdk.TYPICAL.name}_0"
+            / "deck.sp").read_text()
     assert re.search(rf"^XMCTL .* w={wmin:g}u", deck, re.M) and re.search(r"^XMCTL .* ng=1\b", deck, re.M)
     figs = [f for f in element_delay.to_figures(curves, SHORT) if f.key == "tuning_ratio"]
     failed = judge_and_print(figs, rows, f"planted fault: MCTL w = {wmin:g} um")

@@ -2,28 +2,37 @@
 device sizes, areas within the spec table, and planted layout faults that must be caught.
 
 One GDS (build/layout/t_layout_cells.gds) holds, side by side, every cell CI checks plus
-the DRC-fault variant of the element, so one DRC run covers them; markers are attributed
-to the cell they are reported in.  LVS runs once per cell (and per LVS fault) on its own
-GDS.  The full set (tap multiplexer, tile, density) is egret_taps.layout.signoff.
+a damaged copy of the element (the poly-space fault), so one DRC run covers them; markers
+are attributed to the cell they are reported in.  LVS runs once per cell (and per LVS
+fault) on its own GDS.  The full set (tap multiplexer, tile, density) is
+egret_taps.layout.signoff.
 
-Planted faults (each test fails if the fault is NOT caught):
-  (a) open control net: one element of the line with its vctrl track cut -> LVS mismatch
-  (b) poly space cut: an MCTL finger of the element moved Gat.b - 0.05 um from its
-      neighbour -> DRC reports Gat.b in that cell
-  (c) charge-pump guard ring deleted -> the guard-ring check fails (in the DLL tests below)
-  (d) short: out of the element strapped to vss on Metal1 -> LVS mismatch
+Planted faults: each is a KLayout script in tests/faults that edits a copy of the GDS the
+checks ran on (the product's layout code has no fault switch); each test fails if its fault
+is NOT caught, and for the reason it was planted for:
+  (a) open control net (open_vctrl_in_line.py): element E7 of the line with its vctrl track
+      cut -> LVS of the line fails, naming vctrl
+  (b) poly space cut (poly_space_in_element.py): a GatPoly tab 0.05 um short of Gat.b ->
+      DRC reports Gat.b at the tab and nothing else anywhere
+  (c) charge-pump guard ring deleted (guard_ring_deleted.py), in the DLL -> the guard-ring
+      check fails: no closed p+ ring
+  (d) short (short_in_dll.py): the DLL's cal and done joined on Metal4 -> LVS of the DLL
+      fails, naming both nets
 """
 from __future__ import annotations
 
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 
+import faults
 import klayout.db as kdb
 import pytest
 
 from egret_taps import pdk, spec, tools
 from egret_taps.benches import layout_area
 from egret_taps.layout import channel, dll, fill, guard_check, rows, tapbuf, tapmux
+from egret_taps.layout import rules as drc_rules
 from egret_taps.layout import checks as C
 from egret_taps.layout import element as E
 from egret_taps.layout import line16 as L
@@ -33,7 +42,7 @@ from egret_taps.layout import tile as T
 
 OUT = pdk.BUILD / "layout"
 TOP = "t_layout_cells"
-POLY_FAULT = E.CELL + "_poly_fault"
+POLY_FAULT = E.CELL + "_poly_space"          # the damaged copy's cell in the DRC array
 WORKERS = int(os.environ.get("EGRET_WORKERS") or os.cpu_count() or 1)
 
 
@@ -47,24 +56,37 @@ def tools_and_kit():
     dll.schematic()        # xschem/egret_dll.sch: FileNotFoundError naming it where missing
 
 
-def _ci_cells(ly):
-    """(cell, the cells whose markers belong to it) placed in the DRC array."""
+@pytest.fixture(scope="module")
+def poly_fault():
+    """Fault (b) planted in a copy of the element's own GDS (what its sign-off checks):
+    (copy, what the script planted)."""
+    gds, top = E.write_gds()
+    bad = OUT / "fault_poly_space_in_element.gds"
+    return bad, faults.plant_gds(gds, bad, "poly_space_in_element.py", top)
+
+
+def _ci_cells(ly, poly_fault):
+    """(cell, the cells whose markers belong to it) placed in the DRC array; the damaged
+    element copy is read from its GDS into a cell of its own."""
     out = []
     el = E.element(ly)
     out.append((el.cell, {E.CELL}))
     ln = L.line16(ly)
     out.append((ln.cell, {L.CELL, E.CELL}))
-    bad = E.element(ly, name=POLY_FAULT, poly_fault=True)
-    out.append((bad.cell, {POLY_FAULT}))
+    src = kdb.Layout()
+    src.read(str(poly_fault[0]))
+    bad = ly.create_cell(POLY_FAULT)
+    bad.copy_tree(src.cell(E.CELL))
+    out.append((bad, {POLY_FAULT}))
     out += dll.ci_cells(ly)
     return out
 
 
 @pytest.fixture(scope="module")
-def array():
+def array(poly_fault):
     ly = P.new_layout()
     top = ly.create_cell(TOP)
-    placed = _ci_cells(ly)
+    placed = _ci_cells(ly, poly_fault)
     y = 0
     gap = P.du(10.0)
     owners = {}
@@ -92,36 +114,46 @@ def _markers(drc, cells):
     return {k: v for k, v in found.items() if v}
 
 
-def _lvs(builder, case, schematic):
+def _gds(builder, case):
     """The top cell carries the schematic's name (the kit LVS pairs them by name); the
-    GDS and run folder are named after the case."""
+    GDS is named after the case."""
     ly = P.new_layout()
     builder(ly)
     gds = OUT / f"lvs_{case}.gds"
     ly.write(str(gds))
-    return S.lvs_check(gds, schematic, schematic, pdk.BUILD / "lvs" / f"case_{case}")
+    return gds
 
 
 LVS_CASES = {
-    # case: (builder(ly), schematic = top cell name, must match)
-    "egret_element": (lambda ly: E.element(ly), "egret_element", True),
-    "egret_line16": (lambda ly: L.line16(ly), "egret_line16", True),
-    "egret_tapmux": (lambda ly: tapmux.tapmux(ly), "egret_tapmux", True),
-    "egret_tapdrv": (lambda ly: tapmux.tapdrv(ly), "egret_tapdrv", True),
-    "egret_dll": (lambda ly: dll.dll(ly), "egret_dll", True),
-    "egret_dll_cp": (lambda ly: dll.cp(ly), "egret_dll_cp", True),
-    "fault_open_vctrl": (lambda ly: L.line16(ly, cut_vctrl_at=7), "egret_line16", False),
-    "fault_short_out": (lambda ly: E.element(ly, short_out=True), "egret_element", False),
+    # case: (builder(ly), schematic = top cell name)
+    "egret_element": (lambda ly: E.element(ly), "egret_element"),
+    "egret_line16": (lambda ly: L.line16(ly), "egret_line16"),
+    "egret_tapmux": (lambda ly: tapmux.tapmux(ly), "egret_tapmux"),
+    "egret_tapdrv": (lambda ly: tapmux.tapdrv(ly), "egret_tapdrv"),
+    "egret_dll": (lambda ly: dll.dll(ly), "egret_dll"),
+    "egret_dll_cp": (lambda ly: dll.cp(ly), "egret_dll_cp"),
+}
+LVS_FAULTS = {
+    # case: (the healthy case whose GDS is copied, the fault script planted in the copy)
+    "fault_open_vctrl": ("egret_line16", "open_vctrl_in_line.py"),
+    "fault_short_nets": ("egret_dll", "short_in_dll.py"),
 }
 
 
 @pytest.fixture(scope="module")
 def lvs():
+    """{case: (LVS result, size differences, what the fault script planted or None)}: every
+    cell and every fault copy, LVS in parallel, each in its own run folder."""
+    jobs = {name: (_gds(b, name), sch, None) for name, (b, sch) in LVS_CASES.items()}
+    for name, (cell, script) in LVS_FAULTS.items():
+        bad = OUT / f"lvs_{name}.gds"
+        jobs[name] = (bad, cell, faults.plant_gds(jobs[cell][0], bad, script, cell))
+
     def one(name):
-        b, sch, _ = LVS_CASES[name]
-        return name, _lvs(b, name, sch)
+        gds, sch, info = jobs[name]
+        return name, (*S.lvs_check(gds, sch, sch, pdk.BUILD / "lvs" / f"case_{name}"), info)
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        return dict(ex.map(one, list(LVS_CASES)))
+        return dict(ex.map(one, list(jobs)))
 
 
 # ---------------------------------------------------------------------------
@@ -153,30 +185,45 @@ def test_drc_nothing_outside_the_fault_cell(array, drc):
     assert not stray, stray
 
 
-def test_fault_b_poly_space_caught_by_drc(drc):
+def _marker_points(value: str) -> list[tuple[float, float]]:
+    """The corner points of a DRC marker's text ('edge-pair: (x,y;x,y)|(x,y;x,y)', 'polygon: ...')."""
+    return [(float(x), float(y)) for x, y in re.findall(r"(-?[\d.]+),(-?[\d.]+)", value.split(":", 1)[1])]
+
+
+def test_fault_b_poly_space_caught_by_drc(drc, poly_fault):
+    """Gat.b, at the planted tab, is the only marker of the damaged copy (and, by
+    test_drc_nothing_outside_the_fault_cell, of the whole array). At the tab: every corner
+    of the marker within one Gat.b of the box from the finger's edge to the tab (the
+    marker's edge on the finger runs on by up to the rule distance)."""
     bad = _markers(drc, {POLY_FAULT})
-    assert bad.get("Gat.b"), f"poly-space fault not reported as Gat.b: {drc.errors}"
+    _, info = poly_fault
+    assert set(bad) == {info["rule"]} == {"Gat.b"}, f"poly-space fault not reported as Gat.b alone: {bad}"
+    x0, y0, x1, y1 = info["box_um"]
+    g = drc_rules.R.gat_b
+    x0, y0, x1, y1 = x0 - g, y0 - g, x1 + g, y1 + g
+    assert g - info["space_um"] == pytest.approx(0.05)
+    for _, value in bad["Gat.b"]:
+        for x, y in _marker_points(value):
+            assert x0 - 1e-6 <= x <= x1 + 1e-6 and y0 - 1e-6 <= y <= y1 + 1e-6, \
+                f"Gat.b marker {value} outside the planted place {info['box_um']}"
+
+
+def test_marker_points_read_edge_pairs_and_polygons():
+    assert _marker_points("edge-pair: (3.46,3.801;3.46,4.015)|(3.33,4.139;3.33,3.925)") == \
+        [(3.46, 3.801), (3.46, 4.015), (3.33, 4.139), (3.33, 3.925)]
+    assert _marker_points("polygon: (-1.5,0;2,-0.25)") == [(-1.5, 0.0), (2.0, -0.25)]
 
 
 # ---------------------------------------------------------------------------
 # LVS
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("name", [n for n, c in LVS_CASES.items() if c[2]])
+@pytest.mark.parametrize("name", list(LVS_CASES))
 def test_lvs_match_with_sizes(lvs, name):
-    res, diff = lvs[name]
+    res, diff, _ = lvs[name]
     assert res.matched, res.summary()
     assert not res.warnings, res.warnings
     assert not diff, diff
     assert res.devices, "no devices extracted"
-
-
-def test_dll_guard_ring_in_place():
-    """The project's check on the real pump, inside the DLL as placed."""
-    ly = P.new_layout()
-    d = dll.dll(ly)
-    res = guard_check.check_cell(d.cell)
-    assert res.ok, res.summary()
-    assert res.instances == 1
 
 
 def test_tile_lvs_and_density():
@@ -248,19 +295,32 @@ def test_tile_tap_wires_short_and_equal():
 
 def test_line_has_all_elements(lvs):
     """18 elements and a tap buffer (4 devices) under each of the 17 taps."""
-    res_l, _ = lvs["egret_line16"]
-    res_e, _ = lvs["egret_element"]
+    res_l = lvs["egret_line16"][0]
+    res_e = lvs["egret_element"][0]
     assert len(res_l.devices) == L.NELEM * len(res_e.devices) + L.NTAPS * len(tapbuf.devices())
 
 
+def _net_lines(res) -> list[str]:
+    return [m for m in res.mismatches if m.startswith("net ")]
+
+
 def test_fault_a_open_vctrl_caught_by_lvs(lvs):
-    res, _ = lvs["fault_open_vctrl"]
-    assert not res.matched, "LVS matched a line whose element 7 has its vctrl open"
+    """The line with E7's control gate cut off vctrl: LVS fails, and the nets it cannot pair
+    are vctrl's (the layout's vctrl net lost a gate, the schematic's VCTRL finds no partner)."""
+    res, _, info = lvs["fault_open_vctrl"]
+    assert info["net"] == "vctrl" and info["element"] == 7
+    assert not res.matched, "LVS matched a line whose element E7 has its vctrl open"
+    nets = _net_lines(res)
+    assert any(re.search(r"\bvctrl\b", m, re.I) for m in nets), f"LVS did not name vctrl: {res.summary()}"
 
 
 def test_fault_d_short_caught_by_lvs(lvs):
-    res, _ = lvs["fault_short_out"]
-    assert not res.matched, "LVS matched an element whose out is strapped to vss"
+    """cal and done of the DLL joined: LVS fails on one layout net that carries both names."""
+    res, _, info = lvs["fault_short_nets"]
+    assert info["nets"] == ["cal", "done"]
+    assert not res.matched, "LVS matched a DLL whose cal and done are shorted"
+    assert any("cal,done" in m or "done,cal" in m for m in _net_lines(res)), \
+        f"LVS did not name the shorted nets: {res.summary()}"
 
 
 def test_device_totals_catch_a_size_change():
@@ -315,38 +375,59 @@ def test_areas_of_element_and_tile(record):
 
 
 # ---------------------------------------------------------------------------
-# Guard ring around the charge pump (the project's own check) and fault (c)
+# Guard ring around the charge pump (the project's own check) and fault (c), on the real
+# pump: the DLL as laid out, and edits of in-memory copies of the pump for the check's
+# other failure modes
 # ---------------------------------------------------------------------------
-GUARD_CASE = pdk.REPO / "tests" / "cases" / "guard_cp.spice"
-
-
-def _guard(**kw):
+@pytest.fixture(scope="module")
+def dll_gds():
     ly = P.new_layout()
-    dll.cp(ly, text=GUARD_CASE.read_text(), **kw)
-    return guard_check.check_cell(ly.cell(dll.CP))
+    dll.dll(ly)
+    gds = OUT / "guard_egret_dll.gds"
+    ly.write(str(gds))
+    return gds
 
 
-def test_guard_ring_check_passes_on_the_ringed_pump():
-    res = _guard()
+def test_guard_ring_check_passes_on_the_dll(dll_gds):
+    res = guard_check.check_gds(dll_gds, dll.DLL)
     assert res.ok, res.summary()
-    assert res.devices >= 8          # 7 MOS gates + the resistor body
+    assert res.instances == 1
+    assert res.devices >= 8          # the pump's MOS gates + its bias resistor's body
 
 
-def test_fault_c_deleted_ring_caught_by_the_guard_check():
-    res = _guard(ring=False)
+def test_fault_c_deleted_ring_caught_by_the_guard_check(dll_gds):
+    bad = OUT / "fault_guard_ring_deleted.gds"
+    info = faults.plant_gds(dll_gds, bad, "guard_ring_deleted.py", dll.DLL)
+    assert info["cell"] == dll.CP and info["ring"].startswith("ringp")
+    res = guard_check.check_gds(bad, dll.DLL)
     assert not res.ok
     assert any("no closed p+ ring" in p for p in res.problems), res.problems
 
 
+def _pump():
+    ly = P.new_layout()
+    cp = dll.cp(ly)
+    ring = next(i for i in cp.cell.each_inst() if i.cell.name.startswith("ringp"))
+    return ly, cp, ring
+
+
 def test_guard_check_catches_an_untied_ring():
-    res = _guard(tie=False)
+    """The pump's ring with its tie vias (Via1 from the vss strap onto the ring's Metal1)
+    removed: the ring floats."""
+    ly, cp, ring = _pump()
+    li = ly.layer(*P.layer("via1_drw"))
+    m1 = kdb.Region(ring.cell.shapes(ly.layer(*P.layer("metal1_drw")))).transformed(ring.trans)
+    ties = [s for s in cp.cell.shapes(li).each() if not m1.interacting(kdb.Region(s.polygon)).is_empty()]
+    assert len(ties) >= 2, "the pump's ring has no tie vias to remove"
+    for sh in ties:
+        cp.cell.shapes(li).erase(sh)
+    res = guard_check.check_cell(cp.cell)
     assert not res.ok
     assert any("not tied" in p for p in res.problems), res.problems
 
 
 def test_guard_check_catches_a_device_outside_the_ring():
-    ly = P.new_layout()
-    cp = dll.cp(ly, text=GUARD_CASE.read_text())
+    ly, cp, _ = _pump()
     # one more transistor placed in the pump cell, outside its ring
     extra = P.nmos(0.5, 0.13, 1, tap=True, pins=False, layout=ly)
     rb = cp.params["ring_box"]
@@ -357,16 +438,14 @@ def test_guard_check_catches_a_device_outside_the_ring():
 
 
 def test_guard_check_catches_a_ring_with_a_gap():
-    ly = P.new_layout()
-    cp = dll.cp(ly, text=GUARD_CASE.read_text())
-    # cut the ring's Activ across its left side (the ring cell is flattened into a copy)
-    ring = next(ly.cell(i) for i in cp.cell.called_cells() if ly.cell(i).name.startswith("ringp"))
+    ly, cp, ring = _pump()
+    # cut the ring's Activ across its left side (in this in-memory copy's ring cell)
     li = ly.layer(*P.layer("activ_drw"))
-    reg = kdb.Region(ring.shapes(li))
+    reg = kdb.Region(ring.cell.shapes(li))
     bb = reg.bbox()
     cut = kdb.Box(bb.left - 10, bb.center().y - P.du(0.5), bb.left + P.du(1.0), bb.center().y + P.du(0.5))
-    ring.shapes(li).clear()
-    ring.shapes(li).insert(reg - kdb.Region(cut))
+    ring.cell.shapes(li).clear()
+    ring.cell.shapes(li).insert(reg - kdb.Region(cut))
     res = guard_check.check_cell(cp.cell)
     assert not res.ok
     assert any("no closed p+ ring" in p for p in res.problems), res.problems

@@ -10,6 +10,7 @@ from __future__ import annotations
 import re
 import time
 
+import faults
 import numpy as np
 import pytest
 
@@ -114,15 +115,11 @@ def test_driver_decoder_is_thermometer_and_post_turn_is_one_hot():
 
 
 def t_early(netlist: str) -> str:
-    """The planted sequencing fault, a patch of a copy of a netlist holding the driver: in the
-    driver's block T_j = NAND(A_j, A_j) instead of NAND(A_j, A_j delayed), so a new post-turn
-    cell is switched at once, before the old post-turn cell is back in turn and before the pass
-    cells have turned (docs/line.md)."""
-    good = line.blocks(netlist)[line.DRV]
-    bad = re.sub(r"^(XT(\d+)\s+a\2\s+)ad\2\b", r"\1a\2", good, flags=re.M)
-    if bad == good:
-        raise AssertionError(f"no T gate of {line.DRV} in the netlist: the patch does not apply")
-    return L.replace_block(netlist, line.DRV, bad)
+    """The planted sequencing fault tests/faults/t_early.diff on a copy of a netlist holding
+    the driver: in the driver's block T_j = NAND(A_j, A_j) instead of NAND(A_j, A_j delayed),
+    so a new post-turn cell is switched at once, before the old post-turn cell is back in turn
+    and before the pass cells have turned (docs/line.md)."""
+    return faults.patch_text(netlist, "t_early.diff")
 
 
 def test_planted_fault_edit_touches_every_t_gate():
@@ -130,6 +127,9 @@ def test_planted_fault_edit_touches_every_t_gate():
     bad = line.blocks(t_early(line.tapdrv_subckt()))[line.DRV]
     diff = [(a, b) for a, b in zip(good.splitlines(), bad.splitlines()) if a != b]
     assert len(diff) == 16 and all(a.startswith("XT") and " ad" in a and " ad" not in b for a, b in diff)
+    assert {a.split()[0] for a, _ in diff} == {f"XT{j}" for j in range(1, 17)}
+    with pytest.raises(faults.FaultDoesNotApply, match="t_early.diff"):
+        t_early(t_early(line.tapdrv_subckt()))
 
 
 def test_dnl_inl_definition():

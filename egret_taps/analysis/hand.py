@@ -107,7 +107,7 @@ class DeviceData:
                                # out = 0..VDD/2 including the body effect on Vtn (A/um)
     ip_sat: float
     bleeder_half: float        # |Id| of the bleeder device (its W, L) at Vg=0, drain VDD/2 (A)
-    narrow_ip_half: np.ndarray # per um, W=0.15 L=0.13 (the planted fault's MCTL)
+    narrow_ip_half: np.ndarray # per um, W=0.15 L=0.13 (MCTL at the model minimum width)
     cg_n: float                # F/um averaged over the swing
     cg_p: float
     cd_n: float
@@ -218,7 +218,7 @@ def c_x(s: ElementSizes, d: DeviceData) -> float:
 # ---------------------------------------------------------------------------
 def i_ctl(vc, s: ElementSizes, d: DeviceData, narrow: bool = False):
     """Control pFET current at drain VDD/2 against Vctrl (A); L scaling 0.13/L (first order)."""
-    if narrow:   # the planted fault: MCTL at the model's minimum width (narrow-width curve)
+    if narrow:   # MCTL at the model's minimum width (narrow-width curve)
         return np.interp(vc, d.vg, d.narrow_ip_half) * pdk.model_wmin(pdk.PMOS) * (0.13 / s.mctl[1])
     return np.interp(vc, d.vg, d.ip_half) * s.mctl[0] * (0.13 / s.mctl[1])
 
@@ -534,7 +534,7 @@ def summary(corner: pdk.Corner, s: ElementSizes | None = None, p: DllParams = Dl
         "corner": corner.name, "vdd": v,
         "c_in_f": c_in(s, d), "c_out_f": c_out(s, d), "c_inb_f": c_inb(s, d), "c_x_f": c_x(s, d),
         "t_rise_min_s": float(t_rise(0.0, s, d)), "t_rise_max_s": float(t_rise(v, s, d)),
-        "tuning_ratio": tuning_ratio(s, d), "tuning_ratio_fault": tuning_ratio(s, d, narrow=True),
+        "tuning_ratio": tuning_ratio(s, d), "tuning_ratio_mctl_wmin": tuning_ratio(s, d, narrow=True),
         "t_fall_s": t_fall(s, d),
         "e_rise_j": e["rise"], "e_fall_j": e["fall"], "e_mean_j": e["mean"],
         "leak_element_in_low_a": lk["in_low"], "leak_element_in_high_a": lk["in_high"],

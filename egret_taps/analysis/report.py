@@ -23,7 +23,7 @@ TOLERANCE = {
     "t_rise_min": 0.30,     # switch-level model; the input slope term is approximate
     "t_rise_max": 0.35,     # charge sharing from node x left out (speeds the slow end)
     "tuning_ratio": 0.30,
-    "tuning_ratio_fault": 0.35,
+    "tuning_ratio_mctl_wmin": 0.35,
     "t_fall": 0.40,         # contention with the still-on pull-up and the slow inb edge
     "e_rise": 0.30,         # crowbar current left out
     "e_fall": 0.45,         # crowbar in the select inverter left out
@@ -40,14 +40,15 @@ def simulated_typical() -> dict:
     from ..benches import element_delay, element_energy, element_leakage
     corner = pdk.TYPICAL
     cur = element_delay.run([corner], quick=False, group="analysis_element_delay")[corner.name]
-    fault = element_delay.run([corner], quick=True, overrides={"MCTL": {"w": pdk.model_wmin(pdk.PMOS), "ng": 1}},
-                              group="analysis_element_delay_fault")[corner.name]
+    # sizing study: MCTL at one finger of the model's minimum width (the narrow-width curve)
+    narrow = element_delay.run([corner], quick=True, overrides={"MCTL": {"w": pdk.model_wmin(pdk.PMOS), "ng": 1}},
+                               group="analysis_element_delay")[corner.name]
     en = element_energy.run([corner], group="analysis_element_energy")[corner.name]
     p0 = en["points"][0]
     sim = {"t_rise_min": cur["summary"]["rise_at_0_ps"] * 1e-12,
            "t_rise_max": cur["summary"]["rise_at_vdd_ps"] * 1e-12,
            "tuning_ratio": cur["summary"]["tuning_ratio"],
-           "tuning_ratio_fault": fault["summary"]["tuning_ratio"],
+           "tuning_ratio_mctl_wmin": narrow["summary"]["tuning_ratio"],
            "t_fall": cur["fall_ps"][0] * 1e-12,
            "e_rise": p0["rise_fj"] * 1e-15, "e_fall": p0["fall_fj"] * 1e-15, "e_mean": (p0["rise_fj"] + p0["fall_fj"]) / 2 * 1e-15,
            "curve_v": cur["vctrl_v"], "curve_rise_s": [x * 1e-12 for x in cur["rise_ps"]]}
@@ -63,7 +64,7 @@ def hand_typical(s: hand.ElementSizes | None = None) -> dict:
     d = hand.device_data(pdk.TYPICAL)
     e = hand.energy(s, d)
     return {"t_rise_min": float(hand.t_rise(0.0, s, d)), "t_rise_max": float(hand.t_rise(d.corner.vdd, s, d)),
-            "tuning_ratio": hand.tuning_ratio(s, d), "tuning_ratio_fault": hand.tuning_ratio(s, d, narrow=True),
+            "tuning_ratio": hand.tuning_ratio(s, d), "tuning_ratio_mctl_wmin": hand.tuning_ratio(s, d, narrow=True),
             "t_fall": hand.t_fall(s, d), "e_rise": e["rise"], "e_fall": e["fall"], "e_mean": e["mean"],
             "leak_line16": hand.N_TAPS * hand.leakage(s, d)["worst"]}
 

@@ -2,13 +2,15 @@
 
 Every bench deck is an xschem testbench netlist (xschem/egret_element_tb_*.sch, netlisted
 headlessly) with the corner's .lib lines, `.temp`, the bench parameters and a `.control`
-section that the bench module writes. Size overrides (planted fault, sizing studies) replace
-the element's subcircuit in the netlist, see egret_taps.xschem.element_subckt.
+section that the bench module writes. Size overrides (sizing studies) replace the element's
+subcircuit in the netlist, see egret_taps.xschem.element_subckt; an `edit` (a test's patch)
+is applied to a copy of the bench netlist.
 """
 from __future__ import annotations
 
 import json
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -25,9 +27,13 @@ DEFAULT_PARAMS = {"chp": 1e-12, "rhp": 1e3}
 
 
 def deck(tb: str, corner: pdk.Corner, params: dict, control: str, name: str,
-         expect=(), overrides: dict | None = None, timeout: float = 1800.0) -> spice.Deck:
-    """One ngspice deck: the testbench netlist at `corner` with `params` and `control`."""
+         expect=(), overrides: dict | None = None, timeout: float = 1800.0,
+         edit: Callable[[str], str] | None = None) -> spice.Deck:
+    """One ngspice deck: the testbench netlist at `corner` with `params` and `control`;
+    `edit(text) -> text`, if given, is applied to (a copy of) the bench netlist."""
     body = xschem.bench_netlist(tb, overrides)
+    if edit is not None:
+        body = edit(body)
     par = "\n".join(f".param {k}={v:.6g}" for k, v in {**DEFAULT_PARAMS, **params}.items())
     text = (f"* egret-taps element bench {name}: {tb} at {corner.name}\n"
             + corner.lib_lines()

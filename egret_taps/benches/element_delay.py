@@ -17,7 +17,7 @@ Curves go to build/element/element_delay_<set>.json and a PNG plot.
 """
 from __future__ import annotations
 
-from typing import Sequence
+from typing import Callable, Sequence
 
 import numpy as np
 
@@ -34,7 +34,7 @@ PLOT = "element_delay_vs_vctrl.png"
 
 
 def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
-               overrides: dict | None = None) -> spice.Deck:
+               overrides: dict | None = None, edit: Callable[[str], str] | None = None) -> spice.Deck:
     half = corner.vdd / 2
     t_stop = T0 + 2 * T_HALF
     lines = []
@@ -48,7 +48,7 @@ def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
                      f"meas tran vlow{i} find v(dut_out) at={T0 + 2 * T_HALF - 10e-12:.6g}")
     params = dict(cload=E.CLOAD, vctrl=float(vctrls[0]), t0=T0, tedge=T_EDGE, thalf=T_HALF, tper=2 * T_HALF)
     expect = [f"{k}{i}" for i in range(len(vctrls)) for k in ("rise", "fall", "vhigh", "vlow")]
-    return E.deck(E.TB_CHAIN, corner, params, "\n".join(lines), name, expect, overrides)
+    return E.deck(E.TB_CHAIN, corner, params, "\n".join(lines), name, expect, overrides, edit=edit)
 
 
 def parse_delay(run: spice.RunResult, vctrls: Sequence[float]) -> dict:
@@ -76,17 +76,21 @@ def summarise(curve: dict) -> dict:
 
 
 def run(corners: Sequence[pdk.Corner], quick: bool = False, overrides: dict | None = None,
-        group: str = "element_delay") -> dict:
-    """Curves per corner name: vctrl, rising/falling delay, output levels, and the summary."""
+        group: str = "element_delay", edit: Callable[[str], str] | None = None, label: str = "") -> dict:
+    """Curves per corner name: vctrl, rising/falling delay, output levels, and the summary.
+    `overrides`: device sizes of a sizing study; `edit` (named `label` in the run folder): a
+    test's patch of a copy of the bench netlist."""
+    if edit is not None and not label:
+        raise ValueError("element_delay.run: an edit needs a label (its run folder's name)")
     n = N_VCTRL_QUICK if quick else N_VCTRL
     # split each corner's sweep in two decks so that 3 corners keep 2+ workers busy
     n_chunks = 1 if quick else 2
     decks, index = [], []
     for c in corners:
         for j, part in enumerate(spice.chunks(list(E.vctrl_points(c, n)), n_chunks)):
-            decks.append(delay_deck(c, part, f"{c.name}_{j}", overrides))
+            decks.append(delay_deck(c, part, f"{c.name}_{j}", overrides, edit))
             index.append((c, part))
-    results = spice.run_decks(decks, group + E.tag(overrides), progress=False)
+    results = spice.run_decks(decks, group + E.tag(overrides) + (f"_{label}" if label else ""), progress=False)
     curves: dict = {}
     for (c, part), r in zip(index, results):
         p = parse_delay(r, part)

@@ -285,15 +285,16 @@ def run(corners: Sequence[pdk.Corner], taps: dict, quick: bool = False, edit: Ca
     return {name: merge(ps, name, label, taps[name]["vctrl_lock_v"]) for name, ps in parts.items()}
 
 
-def merge(parts: list[dict], corner: str, fault, vctrl: float) -> dict:
-    """One corner's result from its decks: every check must hold in every deck."""
+def merge(parts: list[dict], corner: str, label: str | None, vctrl: float) -> dict:
+    """One corner's result from its decks: every check must hold in every deck. `label`
+    names the edit of the bench netlist, if any."""
     worst = {}
     for key in ("m_order1_ps", "m_order2_ps", "m_open_ps", "m_close_ps"):
         cands = [p["worst"][key] for p in parts if key in p["worst"]]
         if cands:
             worst[key] = min(cands, key=lambda x: x["value"])
     fits = [p["mux_delay_fit_ps"] for p in parts if p["mux_delay_fit_ps"]]
-    return {"corner": corner, "fault": fault, "vctrl_v": vctrl, "parts": parts,
+    return {"corner": corner, "edit": label, "vctrl_v": vctrl, "parts": parts,
             "glitch_free": all(p["glitch_free"] for p in parts),
             "problems": [f"deck {i}: {x}" for i, p in enumerate(parts) for x in p["problems"]],
             "n_changes": sum(len(p["changes"]) for p in parts),
@@ -311,7 +312,7 @@ def summary_table(data: dict) -> str:
         wv = d["worst"]
         f = lambda k: f"{wv[k]['value']:.0f} ({wv[k]['change']})" if k in wv else "-"
         fit = d["mux_delay_fit_ps"]
-        rows.append((name + (f" [{d['fault']}]" if d.get("fault") else ""), "yes" if d["glitch_free"] else "NO",
+        rows.append((name + (f" [{d['edit']}]" if d.get("edit") else ""), "yes" if d["glitch_free"] else "NO",
                      str(d["n_changes"]), f"{d['min_pulse_ps']:.0f}", f("m_order1_ps"), f("m_order2_ps"),
                      f("m_open_ps"), f("m_close_ps"), f"{fit[0]:.0f} / {fit[1]:.1f}" if fit else "-"))
     lines = spec.text_table(head, rows).splitlines()

@@ -65,11 +65,10 @@ def _rppd_params(m: rows.Macro) -> tuple[float, float]:
 
 
 def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = None,
-       ring: bool = True, tie: bool = True, pins: bool = True) -> P.Prim:
+       pins: bool = True) -> P.Prim:
     """The charge pump: devices in rows, its bias rppd drawn below them, all inside a
     closed p+ guard ring (Activ + pSD + Cont + Metal1) tied to vss by Via1 onto the vss
-    strap.  `ring=False` is the planted fault (c) (ring deleted); `tie=False` leaves the
-    ring untied (a check of the guard check)."""
+    strap."""
     ly, cell, new = P._get_or_make(layout, name)
     text = text or netlist_text()
     pins_, devs, macs = rows.flatten(text, CP, ("rppd",))
@@ -124,14 +123,10 @@ def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = N
     ports = {}
     inner = content.enlarged(du(RING_MARGIN), du(RING_MARGIN))
     inner = kdb.Box(rows._snap(inner.left), rows._snap(inner.bottom), rows._snap(inner.right), rows._snap(inner.top))
-    if ring:
-        gr = P.guard_ring(um(inner.width()), um(inner.height()), pins=False, layout=ly)
-        cell.insert(kdb.CellInstArray(gr.cell.cell_index(), kdb.Trans(inner.left, inner.bottom)))
-        ring_box = gr.cell.bbox().moved(inner.left, inner.bottom)
-        ring_m1 = gr.ports["B"].box.moved(inner.left, inner.bottom)
-    else:
-        ring_box = inner.enlarged(du(2.0), du(2.0))
-        ring_m1 = None
+    gr = P.guard_ring(um(inner.width()), um(inner.height()), pins=False, layout=ly)
+    cell.insert(kdb.CellInstArray(gr.cell.cell_index(), kdb.Trans(inner.left, inner.bottom)))
+    ring_box = gr.cell.bbox().moved(inner.left, inner.bottom)
+    ring_m1 = gr.ports["B"].box.moved(inner.left, inner.bottom)
     out_top = ring_box.top + du(1.0)
     out_bot = ring_box.bottom - du(1.0)
     bp = blk.prim.ports
@@ -145,14 +140,13 @@ def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = N
         b = bp[net].box
         strap = sk.rect("metal2_drw", b.left, out_bot, b.right, out_top)
         ports[net] = P.Port(net, "metal2_drw", kdb.Box(strap.left, out_top - du(1.0), strap.right, out_top))
-    if ring_m1 is not None and tie:
-        # tie the ring: Via1 from the vss strap onto the ring's bottom side
-        b = bp["vss"].box
-        cx = rows._snap((b.left + b.right) // 2)
-        cy = rows._snap((ring_m1.bottom + ring_m1.top) // 2)
-        sk.via1(cx, cy, "x", "y")
-        d = inner.bottom - ring_m1.bottom
-        sk.via1(cx, rows._snap(inner.top + d - (ring_m1.top - ring_m1.bottom) // 2), "x", "y")
+    # tie the ring: Via1 from the vss strap onto the ring's bottom and top sides
+    b = bp["vss"].box
+    cx = rows._snap((b.left + b.right) // 2)
+    cy = rows._snap((ring_m1.bottom + ring_m1.top) // 2)
+    sk.via1(cx, cy, "x", "y")
+    d = inner.bottom - ring_m1.bottom
+    sk.via1(cx, rows._snap(inner.top + d - (ring_m1.top - ring_m1.bottom) // 2), "x", "y")
     for net, p in bp.items():
         if p.layer == "metal4_drw":
             b = p.box
@@ -162,7 +156,7 @@ def cp(layout: kdb.Layout | None = None, *, name: str = CP, text: str | None = N
         for k, p in ports.items():
             sk.label(p.layer, k, p.box)
     sk.write(ly, cell)
-    return P._prim(ly, cell, ports, dict(ring=ring, tie=tie, ring_box=ring_box))
+    return P._prim(ly, cell, ports, dict(ring_box=ring_box))
 
 
 def signoff_cells() -> dict:
@@ -291,7 +285,7 @@ def _grid_for(n: int) -> tuple[int, int]:
 
 
 def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None = None,
-        cp_ring: bool = True, row_width: float = DLL_ROW_WIDTH, pins: bool = True) -> P.Prim:
+        row_width: float = DLL_ROW_WIDTH, pins: bool = True) -> P.Prim:
     ly, cell, new = P._get_or_make(layout, name)
     if not new:
         return P._prim(ly, cell, {}, {})
@@ -348,7 +342,7 @@ def dll(layout: kdb.Layout | None = None, *, name: str = DLL, text: str | None =
         band_bottom = min(band_bottom, -du(GAP) - cu.cell.bbox().height())
     # the pump at the left of the band (tops aligned); its Metal4 pins rise left of the
     # elements and caps
-    pump = cp(ly, text=text, ring=cp_ring, pins=False)
+    pump = cp(ly, text=text, pins=False)
     pb = pump.cell.bbox()
     y_cp = -du(GAP) - pb.top
     cell.insert(kdb.CellInstArray(pump.cell.cell_index(), kdb.Trans(0, y_cp)))

@@ -209,13 +209,8 @@ def _other(net: str) -> str:
     return "x" if net == "vdd" else "vdd"
 
 
-def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
-         poly_fault: bool = False, short_out: bool = False) -> ElementGeo:
-    """Draw the element into `sk` (origin: lower left of the vss rail).
-
-    The fault switches exist for the planted-fault tests only: `cut_vctrl` leaves the
-    vctrl track open between its contact and the cell edges' track, `poly_fault` moves
-    one MCTL finger closer than Gat.b to its neighbour, `short_out` straps out to vss."""
+def draw(sk: Sketch, devs: dict[str, Dev]) -> ElementGeo:
+    """Draw the element into `sk` (origin: lower left of the vss rail)."""
     D = devs
     c, ce = du(R.cnt_a), du_up(R.cnt_c)
     land = c + 2 * ce
@@ -349,15 +344,6 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     sPD = strip(sk, "p", oPD, y_pb, *PD)
     sP2 = strip(sk, "p", oP2, y_p2, *P2)
     ctl = [g for g in sP2.gates if g.net == "vctrl"]
-    if poly_fault:
-        # planted fault: the last MCTL finger moved towards its neighbour until the poly
-        # space is 0.05 um short of Gat.b (its gate stays on the strip)
-        last, prev = ctl[-1], ctl[-2]
-        sk.shapes["gatpoly_drw"].remove(last.poly)
-        x0 = prev.x1 + gb - du(0.05)
-        moved = kdb.Box(x0, last.poly.bottom, x0 + last.poly.width(), last.poly.top)
-        sk.add("gatpoly_drw", moved)
-        last.x0, last.x1 = moved.left, moved.right
     # short Metal1 over the MSW drain (out): one contact next to the gap
     _keep_cuts(sk, sPS.regions[1], 1, "bottom")
     # MCTL strip: x contacts at the bottom (towards MSW), vdd contacts at the top (towards
@@ -496,29 +482,19 @@ def draw(sk: Sketch, devs: dict[str, Dev], cut_vctrl: bool = False,
     pin_in = sk.rect("metal2_drw", 0, L1 - half2, x_ic, L1 + half2)
     sk.rect("metal2_drw", x_ic, L1 - half2, x_mc, L1 + half2)
     pin_out = sk.rect("metal2_drw", x_o, L1 - half2, W, L1 + half2)
-    if cut_vctrl:
-        # planted fault: the track stops short of the contact on both sides
-        gap = mnb + v1
-        pin_vc = sk.rect("metal2_drw", 0, y_vc - half2, cx_vc - gap, y_vc + half2)
-        sk.rect("metal2_drw", cx_vc + gap, y_vc - half2, W, y_vc + half2)
-    else:
-        pin_vc = sk.rect("metal2_drw", 0, y_vc - half2, W, y_vc + half2)
-    if short_out:
-        # planted fault: out (its Metal1 column) strapped to the vss rail
-        sk.rect("metal1_drw", out_l, y_pt1, out_r, sN.regions[3].m1.bottom)
+    pin_vc = sk.rect("metal2_drw", 0, y_vc - half2, W, y_vc + half2)
 
     pins = {"in": ("metal2_drw", pin_in), "out": ("metal2_drw", pin_out),
             "vctrl": ("metal2_drw", pin_vc), "vdd": ("metal1_drw", vdd), "vss": ("metal1_drw", vss)}
     return ElementGeo(W, L1, y_vc, vss, vdd, pins)
 
 
-def element(layout: kdb.Layout | None = None, *, name: str = CELL, pins: bool = True,
-            cut_vctrl: bool = False, poly_fault: bool = False, short_out: bool = False) -> P.Prim:
+def element(layout: kdb.Layout | None = None, *, name: str = CELL, pins: bool = True) -> P.Prim:
     """The element cell (sizes from its netlist).  Ports: in, out, vctrl, vdd, vss; the
     Prim's params carry the pitch ('width', µm) and the track heights."""
     ly, cell, new = P._get_or_make(layout, name)
     sk = Sketch()
-    geo = draw(sk, element_devices(), cut_vctrl=cut_vctrl, poly_fault=poly_fault, short_out=short_out)
+    geo = draw(sk, element_devices())
     ports = {k: P.Port(k, lay, box) for k, (lay, box) in geo.pins.items()}
     if new:
         if pins:
@@ -533,15 +509,12 @@ def area_um2(prim: P.Prim) -> float:
     return round((x1 - x0) * (y1 - y0), 4)
 
 
-def write_gds(path=None, **faults) -> tuple["Path", str]:
-    """Write the element (with the given fault switches) to build/layout; returns
-    (gds, topcell)."""
-    from pathlib import Path  # noqa: F401
+def write_gds(path=None) -> tuple["Path", str]:
+    """Write the element to build/layout/egret_element.gds (or `path`); returns (gds, topcell)."""
     from egret_taps import pdk
     ly = P.new_layout()
-    tag = "".join(f"_{k}" for k, v in sorted(faults.items()) if v)
-    name = CELL + tag
-    element(ly, name=name, **faults)
+    name = CELL
+    element(ly, name=name)
     path = path or pdk.BUILD / "layout" / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))

@@ -34,13 +34,12 @@ def schematic_pins() -> list[str]:
 
 
 def tapped_line(layout: kdb.Layout | None, name: str, n_elem: int, taps: list[int], *,
-                pin_names: dict | None = None, cut_vctrl_at: int | None = None, pins: bool = True,
+                pin_names: dict | None = None, pins: bool = True,
                 schematic: list[str] | None = None) -> P.Prim:
     """`n_elem` elements abutted on their pitch (element i drives node n_i at its right edge);
     under each node in `taps` a tap buffer (egret_tapbuf, on the element pitch, centred on
     the node's pick-up) whose output is the pin tap<k>.  `pin_names` renames pins (the
-    replica's tap0 is its out).  `cut_vctrl_at` (planted fault) uses an element whose vctrl
-    track is cut at that position.
+    replica's tap0 is its out).
 
     Each node is picked up with a Via2 on the in/out track at the element edge and taken
     down on a Metal3 stub to its buffer's input (Via2 landing at the buffer's a contact),
@@ -52,7 +51,6 @@ def tapped_line(layout: kdb.Layout | None, name: str, n_elem: int, taps: list[in
     rename = pin_names or {}
     ly, cell, new = P._get_or_make(layout, name)
     el = E.element(ly, pins=False)
-    bad = E.element(ly, name=E.CELL + "_cutvctrl", pins=False, cut_vctrl=True) if cut_vctrl_at is not None else None
     Wd = du(el.params["width"])
     y_io = du(el.params["y_io"])
     tb = TB.tapbuf(ly, width=el.params["width"], pins=False)
@@ -61,8 +59,7 @@ def tapped_line(layout: kdb.Layout | None, name: str, n_elem: int, taps: list[in
     ports = {}
     if new:
         for i in range(n_elem):
-            use = bad if (bad is not None and i == cut_vctrl_at) else el
-            use.place(cell, um(i * Wd), 0.0)
+            el.place(cell, um(i * Wd), 0.0)
         mnw = du_up(R.mn_a)
         for k in taps:
             x = (k + 1) * Wd
@@ -109,12 +106,11 @@ def tapped_line(layout: kdb.Layout | None, name: str, n_elem: int, taps: list[in
     return P._prim(ly, cell, ports, dict(pitch=el.params["width"], n=n_elem))
 
 
-def line16(layout: kdb.Layout | None = None, *, name: str = CELL, cut_vctrl_at: int | None = None,
-           pins: bool = True) -> P.Prim:
+def line16(layout: kdb.Layout | None = None, *, name: str = CELL, pins: bool = True) -> P.Prim:
     """The line cell: D0, E1..E16, D17 and the 17 tap buffers."""
     ly = layout if layout is not None else None
     exists = ly is not None and ly.has_cell(name)
-    return tapped_line(layout, name, NELEM, list(range(NTAPS)), cut_vctrl_at=cut_vctrl_at, pins=pins,
+    return tapped_line(layout, name, NELEM, list(range(NTAPS)), pins=pins,
                        schematic=None if exists else schematic_pins())
 
 

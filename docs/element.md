@@ -108,7 +108,8 @@ corner is one deck.
 Figures, curves and the per-Vctrl data go to `build/element/*.json` and `build/figures/*.json`.
 `make test` (`tests/test_element.py`) holds every figure against its row at typical,
 slow-cold and fast-hot, and prints the tables. The test also plants a fault, MCTL at the
-model's minimum width, and fails unless the tuning-ratio row then fails at every corner.
+model's minimum width (`tests/faults/mctl_min_width.diff`, applied to a copy of the delay
+bench's netlist), and fails unless the tuning-ratio row then fails at every corner.
 
 ## Delay against control (short PVT set, from `element_delay.figures`)
 

@@ -36,8 +36,8 @@ shapes for the tile's density rules), `guard_check.py` (the guard-ring check),
   per cell), writes `build/layout/signoff.json`; `--doc` rewrites the table below,
   `--views` the PNGs in `docs/img/`.
 * CI (`tests/test_layout_cells.py`): one DRC run over an array holding the CI cells and
-  the DRC-fault cell (markers attributed per cell), one LVS run per cell and per LVS
-  fault.
+  a damaged copy of the element (the poly-space fault; markers attributed per cell), one
+  LVS run per cell and per LVS fault.
 
 ## Delay element
 
@@ -138,9 +138,9 @@ device line at blanks; names, nets, W, L and m are untouched.
 (Activ AND GatPoly) and every poly-resistor body of the pump cell must lie in the hole of
 a closed p+ Activ ring (an Activ polygon with a hole, inside pSD, with contacts) whose net
 (connectivity Activ minus poly, Cont, Metal1, Via1, Metal2 with the pin texts) is vss.
-Tests: the ringed pump passes; a deleted ring (planted fault c), an untied ring, a ring
-with a gap and a transistor outside the ring each fail
-(`tests/cases/guard_cp.spice` is a small pump written for these tests).
+Tests, all on the real pump: the DLL as laid out passes; a copy of its GDS with the ring
+deleted (planted fault c) fails; in-memory copies of the pump with the ring's tie vias
+removed, with a gap cut in the ring, or with a transistor added outside it each fail.
 
 ![pump](img/layout_egret_dll_cp.png)
 ![dll](img/layout_egret_dll.png)
@@ -194,12 +194,16 @@ with the filler (filler rules) and once more with the density rules only.
 
 ## Planted layout faults (tests/test_layout_cells.py)
 
-| fault | how it is planted | caught by |
-|---|---|---|
-| open control net | element 7 of the line with its vctrl Metal2 track cut on both sides of its contact | LVS mismatch (MCTL gate on its own net) |
-| poly-to-poly space cut | last MCTL finger of the element moved to Gat.b − 0.05 µm from its neighbour | DRC Gat.b |
-| short | element out strapped to the vss rail on Metal1 | LVS mismatch |
-| charge-pump guard ring deleted | `dll.cp(ring=False)` | guard-ring check |
+Each fault is a KLayout Python script in `tests/faults/` that edits a *copy* of the GDS the
+checks ran on; the layout code has no fault switch (`tests/test_planted_faults.py` holds
+that). Each test asserts the reason it was planted for.
+
+| fault | script, on a copy of | how it is planted | caught by |
+|---|---|---|---|
+| open control net | `open_vctrl_in_line.py`, the line | element E7 replaced by a copy of the element whose vctrl Metal2 track is cut on both sides of its Via1 | LVS of the line fails; the unpaired nets are vctrl's |
+| poly-to-poly space cut | `poly_space_in_element.py`, the element | a GatPoly tab on MBLEED's gate pad, 0.13 µm (Gat.b − 0.05) from MCTL's last finger, in the field (Gat.d from Activ, Gat.a tall) | DRC: Gat.b at the tab, no other marker in the array |
+| short | `short_in_dll.py`, the DLL | a Metal4 bar joining the risers of cal and done at the DLL's top edge | LVS of the DLL fails on one layout net named cal,done |
+| charge-pump guard ring deleted | `guard_ring_deleted.py`, the DLL | the ring instance removed from the pump cell | guard-ring check: no closed p+ ring |
 
 ## Sign-off table
 

@@ -233,7 +233,7 @@ The margins can be set against t_NAND, which is 44 / 71 / 32 ps (half the chain 
 - The worst window margin is m_close at fast-hot: 301 ps.
 - The narrowest output pulse is 932 ps, against the stated minimum of 250 ps.
 
-**Planted fault** (`t_early` in tests/test_line.py, a patch of a copy of the glitch bench's netlist: T_j = NAND(A_j, A_j)). The new post-turn cell is
+**Planted fault** (`tests/faults/t_early.diff`, applied by tests/test_line.py to a copy of the glitch bench's netlist: T_j = NAND(A_j, A_j)). The new post-turn cell is
 switched at once, before the pass cells have turned. At typical, on 0 → 15 → 0, the check finds
 an extra rising edge and an 89 ps pulse, and m_order2 = −166 ps.
 `test_planted_fault_post_turn_before_turn_is_caught` fails if the faulty driver passes.
