@@ -36,9 +36,17 @@ OUT = pdk.BUILD / "layout"
 # ---------------------------------------------------------------------------
 # Schematic device totals (flattened LVS netlist)
 # ---------------------------------------------------------------------------
+_SIZE = re.compile(r"([0-9.eE+-]+)\s*([umn]?)")
+
+
 def _si(v: str) -> float:
-    from egret_taps.layout.element import _um
-    return _um(v)
+    """A netlist size in um ('1.6u', '2e-6', '0.13u'), not rounded: the kit's compare
+    tolerance is relative 1e-6, i.e. 1.3e-7 um on a 0.13 um length (the layout builder's
+    reader rounds to 1e-6 um, which would hide it)."""
+    m = _SIZE.fullmatch(v.strip())
+    if not m:
+        raise ValueError(f"cannot read size {v!r}")
+    return float(m.group(1)) * {"": 1e6, "u": 1.0, "m": 1e3, "n": 1e-3}[m.group(2)]
 
 
 def _blocks(text: str) -> dict[str, list[str]]:
@@ -62,8 +70,19 @@ def _blocks(text: str) -> dict[str, list[str]]:
 _DEVICE_MODELS = {"cap_cmim", "rppd", "rhigh", "rsil"}
 
 
+def _add(tot: dict, model: str, length: float, w: float) -> None:
+    """tot[(model, L)] += w, L kept as drawn: a length within the kit compare's relative
+    tolerance (C.LVS_PARAM_REL_TOL, 1e-6) of one already there joins it, any other is a
+    group of its own (rounding L to 4 decimals hid a 1.5e-6 change: 0.130000195 um)."""
+    for m, l0 in tot:
+        if m == model and abs(l0 - length) <= C.LVS_PARAM_REL_TOL * max(abs(l0), abs(length)):
+            tot[(m, l0)] += w
+            return
+    tot[(model, length)] += w
+
+
 def device_totals_schematic(netlist_text: str, top: str) -> dict[tuple[str, float], float]:
-    """{(model, L): total W*M} of the flattened schematic (µm)."""
+    """{(model, L): total W*M} of the flattened schematic (µm), L grouped as in :func:`_add`."""
     bl = _blocks(netlist_text)
     tot: dict = defaultdict(float)
 
@@ -75,7 +94,7 @@ def device_totals_schematic(netlist_text: str, top: str) -> dict[tuple[str, floa
             params = {k.lower(): v for k, v in (x.split("=", 1) for x in t if "=" in x)}
             m = float(params.get("m", "1"))
             if kind == "M":
-                tot[(pos[4], round(_si(params["l"]), 4))] += _si(params["w"]) * m * mult
+                _add(tot, pos[4], _si(params["l"]), _si(params["w"]) * m * mult)
             elif kind == "X" and pos[-1].lower().strip("$[]") not in _DEVICE_MODELS:
                 sub = pos[-1].lower()
                 if sub not in bl:
@@ -84,27 +103,38 @@ def device_totals_schematic(netlist_text: str, top: str) -> dict[tuple[str, floa
             elif kind in "CR" or (kind == "X" and pos[-1].lower() in _DEVICE_MODELS):
                 from egret_taps.layout.rows import device_model
                 model = device_model(pos)
-                tot[(model, round(_si(params.get("l", "0")), 4))] += _si(params.get("w", "0")) * m * mult
+                _add(tot, model, _si(params.get("l", "0")), _si(params.get("w", "0")) * m * mult)
     walk(top, 1.0)
     return dict(tot)
 
 
 def device_totals_layout(lvs: C.LvsResult) -> dict[tuple[str, float], float]:
+    """{(model, L): total W} of the extracted layout (µm), L grouped as in :func:`_add`."""
     tot: dict = defaultdict(float)
     for d in lvs.devices:
         if "L" in d and "W" in d:
-            tot[(d["model"], round(d["L"], 4))] += d["W"]
+            _add(tot, d["model"], d["L"], d["W"])
         elif "w" in d and "l" in d:
-            tot[(d["model"], round(d["l"], 4))] += d["w"] * d.get("m", 1.0)
+            _add(tot, d["model"], d["l"], d["w"] * d.get("m", 1.0))
     return dict(tot)
 
 
-def device_diff(sch: dict, lay: dict, rel: float = 1e-6) -> list[str]:
+def device_diff(sch: dict, lay: dict, rel: float = C.LVS_PARAM_REL_TOL) -> list[str]:
+    """One line per (model, L) whose total W differs between schematic and layout by more
+    than `rel`; an L found on one side only (a length changed past the tolerance) shows
+    as a total on that side against 0 on the other.  (A W change of one device among many
+    of its (model, L) moves the total by less: the LVS verdict names that device.)"""
+    lay = dict(lay)
     out = []
-    for k in sorted(set(sch) | set(lay), key=str):
-        a, b = sch.get(k, 0.0), lay.get(k, 0.0)
+    for (model, length), a in sorted(sch.items(), key=lambda kv: (kv[0][0], kv[0][1])):
+        k = next((k for k in lay if k[0] == model and abs(k[1] - length) <= rel * max(abs(k[1]), abs(length))),
+                 None)
+        b = lay.pop(k) if k is not None else 0.0
         if abs(a - b) > rel * max(abs(a), abs(b), 1e-9):
-            out.append(f"{k[0]} L={k[1]}: schematic W_total={a:.4g} um, layout {b:.4g} um")
+            out.append(f"{model} L={length:.10g}: schematic W_total={a:.10g} um, layout {b:.10g} um")
+    for (model, length), b in sorted(lay.items(), key=lambda kv: (kv[0][0], kv[0][1])):
+        if abs(b) > 1e-9:
+            out.append(f"{model} L={length:.10g}: schematic W_total=0 um, layout {b:.10g} um")
     return out
 
 
