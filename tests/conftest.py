@@ -41,3 +41,26 @@ def record(ledger):
         print("\n" + spec.table(list(figures), rows, title=title))
         return judged
     return _record
+
+
+@pytest.fixture(scope="session")
+def tile_gds():
+    """(GDS, reference netlist) of the tile, built once per session: build/layout/
+    fixture_egret_tile.gds (egret_taps.layout.tile.tile) and fixture_egret_tile_ref.cdl
+    (tile.tile_netlist(), as xschem writes it: lvs_check cleans it for the kit reader)."""
+    import time
+
+    from egret_taps import pdk
+    from egret_taps.layout import primitives as P
+    from egret_taps.layout import tile as T
+
+    t0 = time.time()
+    ly = P.new_layout()
+    T.tile(ly)
+    out = pdk.BUILD / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    gds, cdl = out / "fixture_egret_tile.gds", out / "fixture_egret_tile_ref.cdl"
+    ly.write(str(gds))
+    cdl.write_text(T.tile_netlist())
+    print(f"\ntile GDS and reference built in {time.time() - t0:.1f} s")
+    return gds, cdl
