@@ -334,7 +334,12 @@ def lvs_verdict(log_text: str, lvsdb: Path | str | None) -> LvsVerdict:
                 continue
             lines.append(f"pin layout={a.name() if a else None} schematic={b.name() if b else None}: "
                          f"{pp.status()}")
-            if a is None:
+            if a is not None and "," in a.name():
+                # KLayout names a net with several labels 'a,b': those pins are one net
+                shorted = ", ".join(f"`{n}`" for n in a.name().split(","))
+                unpaired.append(f"layout pins {shorted} are one net (shorted), "
+                                + (f"paired with schematic {b.name()}" if b is not None else "unpaired"))
+            elif a is None:
                 unpaired.append(f"schematic pin `{b.name()}` unpaired")
             elif b is None:
                 unpaired.append(f"layout pin `{a.name()}` unpaired")
