@@ -18,6 +18,7 @@ verdict is printed (pytest -s).
 """
 from __future__ import annotations
 
+import importlib.util
 import os
 import re
 import shutil
@@ -26,7 +27,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import faults
 import pytest
-from faults.lvs_size_past_tolerance import scale
 
 from egret_taps import pdk, tools, xschem
 from egret_taps.layout import checks as C
@@ -66,6 +66,18 @@ SIZES = {
     "pump_rxrb_l": ("pump", "RXRB", "l", "XRB", "l (length)", lambda w, l: l),
 }
 WITHIN_CASES = ["element_msw_w", "pump_mncp_na_w", "dll_cxct_w", "pump_rxrb_w"]
+
+
+def _netlist_fault(name: str):
+    """A netlist fault script of tests/faults (no plant(): it edits text), loaded from its file."""
+    path = faults.path(name)
+    spec = importlib.util.spec_from_file_location(f"faults_{path.stem}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+scale = _netlist_fault("lvs_size_past_tolerance.py").scale
 
 
 def _swap(text: str) -> str:
