@@ -154,6 +154,26 @@ items:
     spec: "a net shorted in the layout: LVS must fail"
     files: [tests/faults/short_in_dll.py]
     tests: [tests/test_layout_cells.py::test_fault_d_short_caught_by_lvs]
+  fault_size_past_lvs_tolerance:
+    kind: planted_fault
+    spec: "one device's W or L (MOS, rppd) or w (cap_cmim) in a copy of the LVS reference scaled by 1 + 1.5 x the compare's relative tolerance: LVS alone must fail, naming the device and the parameter (and 1 + 0.5 x must match)"
+    files: [tests/faults/lvs_size_past_tolerance.py]
+    tests:
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[element_msw_w]
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[element_msw_l]
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[pump_mncp_na_w]
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[pump_mncp_na_l]
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[dll_cxct_w]
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[pump_rxrb_w]
+      - tests/test_lvs_damage.py::test_size_past_tolerance_fails_naming_device_and_parameter[pump_rxrb_l]
+      - tests/test_lvs_damage.py::test_size_within_tolerance_matches[element_msw_w]
+  fault_port_swap:
+    kind: planted_fault
+    spec: "in and out swapped on the element's .subckt line of the netlist the line and the tile are compared against: LVS of the line and of the tile must fail, naming the pins or where"
+    files: [tests/faults/lvs_port_swap.diff]
+    tests:
+      - tests/test_lvs_damage.py::test_port_swap_fails_the_line_naming_the_pins
+      - tests/test_lvs_damage.py::test_port_swap_fails_the_tile_naming_where
   fault_driver_sequencing:
     kind: planted_fault
     spec: "tap changes must be glitch-free, following the pass/turn/post-turn sequencing: a driver that switches the new post-turn cell at once must fail the glitch check"

@@ -18,7 +18,6 @@ verdict is printed (pytest -s).
 """
 from __future__ import annotations
 
-import importlib.util
 import os
 import re
 import shutil
@@ -68,16 +67,7 @@ SIZES = {
 WITHIN_CASES = ["element_msw_w", "pump_mncp_na_w", "dll_cxct_w", "pump_rxrb_w"]
 
 
-def _netlist_fault(name: str):
-    """A netlist fault script of tests/faults (no plant(): it edits text), loaded from its file."""
-    path = faults.path(name)
-    spec = importlib.util.spec_from_file_location(f"faults_{path.stem}", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-scale = _netlist_fault("lvs_size_past_tolerance.py").scale
+scale = faults.module("lvs_size_past_tolerance.py").scale   # a netlist edit: no plant()
 
 
 def _swap(text: str) -> str:

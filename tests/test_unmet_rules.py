@@ -160,7 +160,8 @@ def test_the_committed_list_and_items_registry_are_well_formed():
     kinds = {it["kind"] for it in items.values()}
     assert {"cell", "bench", "planted_fault", "view", "signoff", "next_release"} <= kinds
     assert sum(it["kind"] == "bench" for it in items.values()) == 9
-    assert sum(it["kind"] == "planted_fault" for it in items.values()) == 7     # the five + short + t_early
+    # the five of the specification, the short, t_early, the two LVS damages
+    assert sum(it["kind"] == "planted_fault" for it in items.values()) == 9
     assert sum(it["kind"] == "next_release" for it in items.values()) == 6
     for it in items.values():
         for f in it.get("files") or []:

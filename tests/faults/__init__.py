@@ -4,10 +4,13 @@
   their text (the old lines, context included, must occur exactly once in the copy), not by
   line number, so one diff applies to every netlist holding the block (the element's
   schematic, a bench that includes it).
-* ``<name>.py``: a short KLayout Python script with ``plant(layout, top) -> dict``: it edits
-  a copy of the GDS that the sign-off ran on and returns where it planted the fault
+* ``<name>.py`` with ``plant(layout, top) -> dict``: a short KLayout Python script that
+  edits a copy of the GDS that the sign-off ran on and returns where it planted the fault
   (``box_um``: x0, y0, x1, y1) and what it touched. It also runs alone:
   ``python tests/faults/<name>.py in.gds out.gds [topcell]``.
+* ``<name>.py`` without ``plant``: an edit of a copy of a netlist that a diff cannot hold
+  because it is computed (lvs_size_past_tolerance.py scales one size by a factor taken from
+  the LVS compare's tolerance).
 
 A patch or script that no longer finds its place raises :class:`FaultDoesNotApply`, naming
 the fault file and what it looked for: the fault is then rewritten for the new design, it
@@ -78,12 +81,19 @@ def patch_text(text: str, name: str) -> str:
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
-def script(name: str):
-    """The fault script `name` (a .py in tests/faults) as a module (its plant(layout, top))."""
+def module(name: str):
+    """The fault file `name` (a .py in tests/faults), loaded as a module."""
     p = path(name)
     spec = importlib.util.spec_from_file_location(f"faults_{p.stem}", p)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
+    return mod
+
+
+def script(name: str):
+    """The GDS fault script `name` as a module (its plant(layout, top))."""
+    mod = module(name)
+    p = path(name)
     if not callable(getattr(mod, "plant", None)):
         raise FaultDoesNotApply(f"{p.name}: no plant(layout, top)")
     return mod

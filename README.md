@@ -21,7 +21,7 @@ check (`.ci/run` runs it). Both create `.venv` and install the Python dependenci
 One list holds everything the tile does not yet meet: every (row, corner, stage) that the
 spec requires and that fails (with its figure, limit and margin), every row's PVT set that
 nothing measures yet (the 45-corner sign-off), and every item of the specification that is not
-built (`spec/items.yaml`: cells, the nine benches, the six planted faults, the views, the
+built (`spec/items.yaml`: cells, the nine benches, the planted faults, the views, the
 sign-off runs, the next release). `make test` computes the same list from its own run
 (`egret_taps/unmet.py`; every bench test records its figures, `tests/test_unmet.py` runs
 last) and fails if the committed list differs in either direction; `.ci/run` prints the list
@@ -105,4 +105,5 @@ numpy, sympy, pytest, klayout (for `klayout.db`), matplotlib, PyYAML.
 | `egret_taps/layout/` | klayout.db primitives and cells |
 | `xschem/` | schematics, symbols and testbenches |
 | `docs/` | analysis report, datasheet, small plots |
+| `tests/faults/` | the planted faults, one file each: a diff applied to a copy of a netlist, or a KLayout script that edits a copy of a GDS; the product has no fault switch |
 | `build/` | everything generated (not in git) |

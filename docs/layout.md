@@ -205,6 +205,27 @@ that). Each test asserts the reason it was planted for.
 | short | `short_in_dll.py`, the DLL | a Metal4 bar joining the risers of cal and done at the DLL's top edge | LVS of the DLL fails on one layout net named cal,done |
 | charge-pump guard ring deleted | `guard_ring_deleted.py`, the DLL | the ring instance removed from the pump cell | guard-ring check: no closed p+ ring |
 
+## LVS damage that LVS alone must catch (tests/test_lvs_damage.py)
+
+The kit's LVS decks set no device-parameter tolerance for MOS (W, L), cap_cmim (area,
+perimeter) or rppd (w, l; its R is not compared), so KLayout's relative 1e-6 applies
+(`checks.LVS_PARAM_REL_TOL`, the one place the tests read it from; a test reads the kit's
+decks and fails if they start setting one for these classes). On copies of the reference
+netlists (`tests/faults/lvs_size_past_tolerance.py`): one size x (1 + 1.5e-6) fails (the
+element's MSW W and L, the pump's MNCP_NA W and L, its RXRB w and l, the DLL's CXCT w) and
+x (1 + 0.5e-6) matches, so each case sits just past the tolerance. The verdict names the
+device and the parameter with both values, e.g. `device MSW (layout $6, sg13_lv_pmos): W
+(width) layout 1.6 vs schematic 1.6000024 (relative 1.5e-06)`.
+
+`in` and `out` swapped on the element's `.subckt` line (`tests/faults/lvs_port_swap.diff`)
+fail the LVS of the line (the compare pairs taps k and 16-k: the verdict lists the pins
+paired by topology, not by name) and of the tile (the verdict names the line's elements that
+no longer pair, e.g. `LINE.D0 8 of 8`, and the net `LIN`). In the element's own LVS the same
+swap matches: KLayout pairs a top cell's pins by name, so a swap on the top cell's own line
+cannot change its compare; it is caught by every cell that instances the element.
+
+A missing or unreadable `.lvsdb` and a log without an outcome are errors, never a verdict.
+
 ## Sign-off table
 
 The full run (`--doc`, all seven cells, each with its own full DRC, LVS and, for the tile,
