@@ -67,18 +67,23 @@ def hunks(diff_text: str) -> list[tuple[list[str], list[str]]]:
     return out
 
 
-def patch_text(text: str, name: str) -> str:
-    """`text` (a copy of a netlist) with the fault `name` (a .diff in tests/faults) applied."""
-    diff = path(name)
+def apply_diff(text: str, diff_text: str, label: str) -> str:
+    """`text` with the hunks of `diff_text` applied, each found by its text exactly once."""
     lines = text.splitlines()
-    for old, new in hunks(diff.read_text()):
+    for old, new in hunks(diff_text):
         n = len(old)
         at = [i for i in range(len(lines) - n + 1) if lines[i:i + n] == old]
         if len(at) != 1:
-            raise FaultDoesNotApply(f"{diff.name}: the hunk starting {old[0]!r} occurs {len(at)} times in the "
+            raise FaultDoesNotApply(f"{label}: the hunk starting {old[0]!r} occurs {len(at)} times in the "
                                     f"copy (needs exactly once)")
         lines[at[0]:at[0] + n] = new
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
+def patch_text(text: str, name: str) -> str:
+    """`text` (a copy of a netlist) with the fault `name` (a .diff in tests/faults) applied."""
+    diff = path(name)
+    return apply_diff(text, diff.read_text(), diff.name)
 
 
 def module(name: str):
