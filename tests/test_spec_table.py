@@ -1,5 +1,6 @@
 """The specification's table (tests/fixtures/spec_table.md, copied from the specification by
-the command in its first lines) against spec/egret_taps.yaml: every row of the specification is
+the command in its first lines; the copy is held line for line against the specification itself,
+which CI has beside the repository) against spec/egret_taps.yaml: every row of the specification is
 in the spec file with the specification's number and sense, the project limit is the
 specification's or tighter, and the spec file's conditions are the specification's conditions
 line. The spec file is read here as plain YAML (not through egret_taps.spec), so a parser error
@@ -16,8 +17,45 @@ import yaml
 from egret_taps import pdk
 
 FIXTURE = Path(__file__).parent / "fixtures" / "spec_table.md"
+SPECIFICATION = pdk.REPO.parent / "shared" / "MISSION.md"     # the specification, beside the repository
+# the command the fixture's first lines say copied it (run in the repository); copy() below is it
+COPY_COMMAND = ("grep -m1 '^Specification (' ../shared/MISSION.md; "
+                "sed -n '/^| Figure | Limit |/,/^$/p' ../shared/MISSION.md")
 SPEC = yaml.safe_load(pdk.SPEC_FILE.read_text())
 UNITS = {"ps": "ps", "": "", "%": "%", "nA": "nA", "fJ": "fJ", "µs": "us", "LSB": "LSB", "µm²": "um^2", "µm": "um"}
+
+
+def specification() -> str:
+    """The specification's text; its absence is an error naming where it was looked for."""
+    if not SPECIFICATION.is_file():
+        raise FileNotFoundError(f"the specification is missing: {SPECIFICATION} (CI puts it beside the repository)")
+    return SPECIFICATION.read_text(encoding="utf-8")
+
+
+def copy(text: str) -> list[str]:
+    """COPY_COMMAND done in Python on the specification's text: the first line starting
+    'Specification (' (grep -m1), then every range of lines from one that starts
+    '| Figure | Limit |' to the next empty line, both included (sed -n '/a/,/b/p': the end is
+    looked for from the line after the start on, and a later start line opens a new range)."""
+    lines = text.splitlines()
+    out = [ln for ln in lines if ln.startswith("Specification (")][:1]
+    inside = False
+    for ln in lines:
+        if not inside and ln.startswith("| Figure | Limit |"):
+            inside = True
+            out.append(ln)
+        elif inside:
+            out.append(ln)
+            inside = ln != ""
+    return out
+
+
+def fixture_copy() -> tuple[str, list[str]]:
+    """(the command the fixture's comment names, the fixture's lines after that comment)."""
+    lines = FIXTURE.read_text(encoding="utf-8").splitlines()
+    end = next(i for i, ln in enumerate(lines) if ln.rstrip().endswith("-->"))
+    command = lines[end].strip().removesuffix("-->").strip()
+    return command, lines[end + 1:]
 
 
 def spec_rows() -> dict[str, dict]:
@@ -42,6 +80,31 @@ def conditions_line() -> str:
     m = re.search(r"^Specification \((.*)\):$", FIXTURE.read_text(), re.M)
     assert m, "the specification's conditions line is missing from the fixture"
     return m.group(1)
+
+
+def test_the_fixture_names_the_command_this_test_repeats():
+    command, _ = fixture_copy()
+    assert command == COPY_COMMAND, f"the fixture says it was copied by {command!r}; this test repeats {COPY_COMMAND!r}"
+
+
+def test_the_fixture_is_the_specification_s_table_line_for_line():
+    # A limit changed in the spec file and in the fixture together (droop 0.5 -> 0.505 LSB) passes
+    # every other test here; the specification itself does not change, so the copy must equal it.
+    want = copy(specification())
+    assert len(want) == 1 + 2 + 12 + 1, want          # conditions line, head and rule, 12 rows, empty line
+    assert want[0].startswith("Specification (1.2 V ±10%") and want[-1] == ""
+    _, got = fixture_copy()
+    diff = [(i, g, w) for i, (g, w) in enumerate(zip(got, want)) if g != w]
+    assert not diff and len(got) == len(want), \
+        f"the fixture differs from the specification (line, fixture, specification): {diff[:5]}; " \
+        f"{len(got)} lines against {len(want)}"
+
+
+def test_a_missing_specification_is_an_error_naming_it(monkeypatch, tmp_path):
+    gone = tmp_path / "shared" / "MISSION.md"
+    monkeypatch.setitem(globals(), "SPECIFICATION", gone)
+    with pytest.raises(FileNotFoundError, match=re.escape(str(gone))):
+        specification()
 
 
 def test_fixture_holds_the_twelve_rows_of_the_specification():
