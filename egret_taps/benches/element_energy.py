@@ -14,6 +14,7 @@ go to build/element/element_energy_<set>.json.
 """
 from __future__ import annotations
 
+import math
 from typing import Sequence
 
 
@@ -55,9 +56,20 @@ def parse_energy(run: spice.RunResult, corner: pdk.Corner) -> dict:
             p[f"{edge}_fj"] = v * (q_vdd + q_ctl) * 1e15
             p[f"{edge}_ctl_fc"] = q_ctl * 1e15
         pts.append(p)
-    out = {"corner": corner.name, "vdd": v, "points": pts}
+    return {"corner": corner.name, "vdd": v, "points": pts, **worst_over_control(pts)}
+
+
+def _rank(x: float) -> float:
+    """Sort key of a worst: the larger is worse, a non-number the worst of all (judged, never dropped)."""
+    return math.inf if math.isnan(x) else x
+
+
+def worst_over_control(pts: list[dict]) -> dict:
+    """Per edge, the point of the control range with the LARGEST energy of that edge (the row's
+    limit is a maximum, <= 15 fJ: the largest energy is the worst) and its Vctrl (pure)."""
+    out = {}
     for edge in EDGES:
-        worst = max(pts, key=lambda p: p[f"{edge}_fj"])
+        worst = max(pts, key=lambda p: _rank(p[f"{edge}_fj"]))
         out[f"{edge}_worst_fj"] = worst[f"{edge}_fj"]
         out[f"{edge}_worst_vctrl_v"] = worst["vctrl_v"]
     return out

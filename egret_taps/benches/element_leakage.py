@@ -14,6 +14,7 @@ build/element/element_leakage_<set>.json; a cross-check of the line bench.
 """
 from __future__ import annotations
 
+import math
 from typing import Sequence
 
 from .. import pdk, spec, spice
@@ -47,12 +48,24 @@ def parse_leakage(run: spice.RunResult, corner: pdk.Corner) -> dict:
                         "line_na": run[f"line_{k}"] * 1e9, "one_na": run[f"one_{k}"] * 1e9,
                         "ctl_line_na": run[f"ctl_line_{k}"] * 1e9, "ctl_one_na": run[f"ctl_one_{k}"] * 1e9,
                         "out_v": run[f"out_{k}"], "vin_na": run[f"vin_{k}"] * 1e9})
-    worst = max(pts, key=lambda p: abs(p["line_na"]))
     return {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
-            "points": pts, "line_worst_na": abs(worst["line_na"]), "line_worst_at": [worst["input"], worst["vctrl_v"]],
-            "one_worst_na": max(abs(p["one_na"]) for p in pts),
-            "ctl_one_worst_na": max(abs(p["ctl_one_na"]) for p in pts),
-            "ctl_line_worst_na": max(abs(p["ctl_line_na"]) for p in pts)}
+            "points": pts, **worst_over_points(pts)}
+
+
+def _rank(x: float) -> float:
+    """Sort key of a worst: the larger is worse, a non-number the worst of all (kept, never dropped)."""
+    return math.inf if math.isnan(x) else x
+
+
+def worst_over_points(pts: list[dict]) -> dict:
+    """The LARGEST |current| over input state and Vctrl, of the 16 elements (with its point),
+    the single element and the control currents (pure). |I|: a current of either sign is leakage."""
+    def largest(k):
+        return max((abs(p[k]) for p in pts), key=_rank)
+    worst = max(pts, key=lambda p: _rank(abs(p["line_na"])))
+    return {"line_worst_na": abs(worst["line_na"]), "line_worst_at": [worst["input"], worst["vctrl_v"]],
+            "one_worst_na": largest("one_na"), "ctl_one_worst_na": largest("ctl_one_na"),
+            "ctl_line_worst_na": largest("ctl_line_na")}
 
 
 def run(corners: Sequence[pdk.Corner], overrides: dict | None = None, group: str = "element_leakage") -> dict:

@@ -17,6 +17,7 @@ Rows: the corners the spec names for leak_line_tt27 (tt 1.2 V 27 C) and leak_lin
 """
 from __future__ import annotations
 
+import math
 import re
 from typing import Sequence
 
@@ -91,14 +92,27 @@ def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
             d["points"].append({"input": s, "vctrl_v": float(vc), "line_na": ln, "mux_na": mx,
                                 "line_mux_na": ln + mx, "out_v": r[f"out{i}"]})
     for d in data.values():
-        w = max(d["points"], key=lambda p: abs(p["line_mux_na"]))
-        d["line_mux_worst_na"] = abs(w["line_mux_na"])
-        d["worst_at"] = {k: w[k] for k in ("input", "vctrl_v")}
-        d["line_worst_na"] = max(abs(p["line_na"]) for p in d["points"])
-        d["mux_worst_na"] = max(abs(p["mux_na"]) for p in d["points"])
-        d["drv_worst_na"] = max(abs(p["drv_na"]) for p in d["driver"])
-        d["with_driver_worst_na"] = d["line_mux_worst_na"] + d["drv_worst_na"]
+        d.update(worst_over_points(d["points"], d["driver"]))
     return data
+
+
+def _rank(x: float) -> float:
+    """Sort key of a worst: the larger is worse, a non-number the worst of all (judged, never dropped)."""
+    return math.inf if math.isnan(x) else x
+
+
+def worst_over_points(points: list[dict], driver: list[dict]) -> dict:
+    """The figure: the LARGEST |line + multiplexer current| over input state and Vctrl (the rows'
+    limits are maxima, 20 / 500 nA), with its point; beside it the largest |line|, |mux| and
+    |driver| currents (pure). |I|: a current of either sign is leakage."""
+    def largest(pts, k):
+        return max((abs(p[k]) for p in pts), key=_rank)
+    w = max(points, key=lambda p: _rank(abs(p["line_mux_na"])))
+    out = {"line_mux_worst_na": abs(w["line_mux_na"]), "worst_at": {k: w[k] for k in ("input", "vctrl_v")},
+           "line_worst_na": largest(points, "line_na"), "mux_worst_na": largest(points, "mux_na"),
+           "drv_worst_na": largest(driver, "drv_na")}
+    out["with_driver_worst_na"] = out["line_mux_worst_na"] + out["drv_worst_na"]
+    return out
 
 
 def row_of(c: pdk.Corner) -> str | None:
