@@ -10,7 +10,7 @@ One deck per corner and chunk of the control sweep; the sweep is unrolled in the
 
 Figures (spec rows):
   t_rise_min    rising delay at Vctrl = 0, at the typical corner (tt 1.2 V 27 C) only
-  tuning_ratio  rising delay at the top of the control range / at its bottom, every corner
+  tuning_ratio  largest / smallest rising delay over the control range (the row's max/min), every corner
   fall_shift    (max - min) / min of the falling delay over the control range, every corner, %
 The control range is the spec's (default_conditions.control_range: 0 V .. VDD).
 Curves go to build/element/element_delay_<set>.json and a PNG plot.
@@ -61,18 +61,27 @@ def parse_delay(run: spice.RunResult, vctrls: Sequence[float]) -> dict:
 
 
 def summarise(curve: dict) -> dict:
-    """The spec figures of one corner's curve (pure)."""
-    rise, fall = np.array(curve["rise_ps"]), np.array(curve["fall_ps"])
+    """The spec figures of one corner's curve (pure).
+
+    tuning_ratio: the row's words, "max/min": the LARGEST rising delay over the control range
+    over the SMALLEST (>= 1 by construction). Every delay between the two is reachable (the delay
+    is continuous in Vctrl), so this is the tuning range whatever the shape of the law; for the
+    monotonic law of the element (tests/test_element.py::test_delay_vs_control) it is the delay
+    at the top of the range over that at the bottom.
+    fall_shift_pct: the row's "(max - min) / min" of the falling delay, >= 0 by construction.
+    A non-number anywhere in a curve makes its figures non-numbers (np.max / np.min keep NaN)."""
+    rise, fall = np.array(curve["rise_ps"], dtype=float), np.array(curve["fall_ps"], dtype=float)
     v = np.array(curve["vctrl_v"])
     lo, hi = spec.control_range(curve["vdd"])
     if not (np.isclose(v[0], lo) and np.isclose(v[-1], hi)):
         raise ValueError(f"the sweep must span the control range {lo:g} .. {hi:g} V (spec), not {v[0]:g} .. {v[-1]:g} V")
     return {"rise_at_0_ps": float(rise[0]), "rise_at_vdd_ps": float(rise[-1]),
-            "tuning_ratio": float(rise[-1] / rise[0]),
-            "fall_shift_pct": float(100 * (fall.max() - fall.min()) / fall.min()),
+            "tuning_ratio": float(np.max(rise) / np.min(rise)),
+            "fall_shift_pct": float(100 * (np.max(fall) - np.min(fall)) / np.min(fall)),
             "fall_mean_ps": float(fall.mean()),
-            "min_high_frac": float(min(curve["vhigh_v"]) / curve["vdd"]),
-            "max_low_frac": float(max(curve["vlow_v"]) / curve["vdd"])}
+            # the worst output levels: the LOWEST high level, the HIGHEST low level
+            "min_high_frac": float(np.min(curve["vhigh_v"]) / curve["vdd"]),
+            "max_low_frac": float(np.max(curve["vlow_v"]) / curve["vdd"])}
 
 
 def run(corners: Sequence[pdk.Corner], quick: bool = False, overrides: dict | None = None,
