@@ -1,7 +1,8 @@
 """The reductions that turn a bench's points into the figure judged against the specification:
 every worst, least or greatest value, on unequal inputs in both orders (the worst first and
 the worst last; for |x| a negative extreme), so that min for max, a dropped abs, an inverted
-ratio or "the last one wins" fails here. Pure: no simulation, no build outputs (the mutations
+ratio or "the last one wins" fails here; and unmet.measured, which keeps the worse of two
+figures of one point. Pure: no simulation, no build outputs (the mutations
 in tests/mutations/reduction_*.diff run these tests on a copy of the repository)."""
 from __future__ import annotations
 
@@ -9,7 +10,7 @@ import math
 
 import pytest
 
-from egret_taps import pdk, spec, spice
+from egret_taps import pdk, spec, spice, unmet
 from egret_taps.benches import element_delay, element_energy, element_leakage, line_dnl_inl, line_leakage
 from egret_taps.benches import _element as E
 from egret_taps.benches import _line as L
@@ -227,3 +228,28 @@ def test_mc_stats_matches_the_figure_of_its_run(order):
     fig = {"key": "dnl_mc", "value": 0.30}
     m = ds.match_mc(fig, "dnl_lsb", [data])
     assert m is not None and m["worst"] == pytest.approx(0.30)
+
+
+# ------------------------------------------------------------------ two figures of one point (unmet)
+def two_figures(order: str, worse=16.0) -> list[dict]:
+    # energy_edge at fast_hot, rising edge, measured twice (two benches): 16 fJ fails 15 fJ by
+    # 1 fJ, 14 fJ passes by 1 fJ; the point is judged by the worse whatever comes last
+    rows = spec.load()
+    c = pdk.NAMED_CORNERS["fast_hot"]
+    figs = [spec.Figure("energy_edge", c.name, v, stage="schematic", vdd=c.vdd, part="rising edge")
+            for v in (worse, 14.0)]
+    return ordered([f.judged(rows) for f in figs], order)
+
+
+@BOTH
+def test_unmet_measured_keeps_the_worse_of_two_figures_of_one_point(order):
+    m = unmet.measured(two_figures(order))
+    assert len(m) == 1
+    (j,) = m.values()
+    assert j["value"] == 16.0 and not j["passed"] and j["margin"] == pytest.approx(-1.0)
+
+
+@BOTH
+def test_unmet_measured_a_non_number_is_the_worse(order):
+    (j,) = unmet.measured(two_figures(order, worse=math.nan)).values()
+    assert math.isnan(j["value"]) and not j["passed"]
