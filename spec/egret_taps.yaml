@@ -86,7 +86,7 @@ parameters:
     spec: {minimum: 3}
     status: confirmed
     reason: "Control range is the full supply, 0 V (fastest) to VDD (slowest: bleeder only). First cut 5.2-5.4 at the short set; MCTL at minimum width gives ~2.1 (the planted fault)."
-    conditions: {corner: "every corner", vctrl: "rising delay at the top of the control range over that at its bottom"}
+    conditions: {corner: "every corner", vctrl: "the largest rising delay over the control range over the smallest (max/min; the curve is continuous in Vctrl, so every delay between is reachable)"}
     judged:
       ci:      {schematic: [short], post_layout: [short]}
       signoff: {schematic: [signoff], post_layout: [signoff]}
