@@ -267,7 +267,8 @@ def t_fall(s: ElementSizes, d: DeviceData, c_ext: float = C_EXT) -> float:
 
 
 def tuning_ratio(s: ElementSizes, d: DeviceData, narrow: bool = False) -> float:
-    """Rising delay at the top of the control range over that at its bottom (spec)."""
+    """The tuning ratio (spec: max/min of the rising delay over the control range); the hand law
+    rises steadily with Vctrl, so it is the delay at the top of the range over that at its bottom."""
     lo, hi = spec.control_range(d.corner.vdd)
     return float(t_rise(hi, s, d, narrow=narrow) / t_rise(lo, s, d, narrow=narrow))
 
