@@ -1,10 +1,13 @@
 """Every mutation in tests/mutations is caught: applied to a copy of the repository, the cheap
 tests it names fail there (for a test failure, not a collection error), and the same tests
-pass on an unmutated copy. The copies live in build/mutations/<name>/repo."""
+pass on an unmutated copy. The copies live in a run folder of this session under
+build/mutations (one per session, so two sessions never share a copy), removed at the end."""
 from __future__ import annotations
 
 import os
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import faults
 import mutations as M
@@ -23,13 +26,19 @@ def runs() -> dict:
     union of the must-fail tests; in parallel, one copy each."""
     names = M.names()
     assert names, "no mutation in tests/mutations"
+    OUT.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="run_", dir=OUT) as tmp:
+        yield _all(names, Path(tmp))
+
+
+def _all(names: list[str], out: Path) -> dict:
     every = sorted({t for n in names for t in M.load(n).must_fail})
 
     def clean():
-        return "", M.run_tests(M.copy_tree(OUT / "_unmutated"), every)
+        return "", M.run_tests(M.copy_tree(out / "_unmutated"), every)
 
     def one(n):
-        root = M.copy_tree(OUT / n.removesuffix(".diff"))
+        root = M.copy_tree(out / n.removesuffix(".diff"))
         m = M.load(n)
         M.apply(m, root)
         return n, M.run_tests(root, m.must_fail)

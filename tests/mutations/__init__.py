@@ -8,7 +8,8 @@ a description and one or more lines
     must fail: tests/<file>.py::<test>
 
 naming the cheap tests that must fail on the mutated copy (and pass on an unmutated copy).
-tests/test_mutations.py copies the tracked files to build/mutations/<name>/repo (beside it a
+tests/test_mutations.py copies the tracked files to <run folder>/<name>/repo, the run folder
+a fresh one under build/mutations for each session (beside each copy a
 link `shared` to the folder the specification lives in, so `../shared` resolves as it does
 for the repository), applies the diff and runs those tests there with pytest; the copy's
 own egret_taps is the one imported (the working directory comes first on sys.path).
@@ -28,7 +29,7 @@ import faults
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent.parent
 _FILE = re.compile(r"^--- a/(\S+)\s*$")
-_MUST = re.compile(r"^must fail:\s*(\S+)\s*$")
+_MUST = re.compile(r"^must fail:\s*(.+?)\s*$")       # a node id (it may hold blanks in [...])
 
 
 @dataclass
@@ -106,5 +107,5 @@ def run_tests(root: Path, node_ids: list[str]) -> tuple[int, str, list[str]]:
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider", *node_ids],
                        cwd=root, env=env, capture_output=True, text=True)
     out = p.stdout + p.stderr
-    failed = re.findall(r"^FAILED (\S+?)(?: - .*)?$", out, re.M)
+    failed = re.findall(r"^FAILED (.+?)(?: - .*)?$", out, re.M)
     return p.returncode, out, failed
