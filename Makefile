@@ -52,11 +52,11 @@ distclean: clean ## remove build/ and .venv
 unmet: $(STAMP) ## print spec/unmet.yaml: every figure not met, row not measured, item of the specification not built
 	$(PY) -m egret_taps.unmet
 
-UNMET ?= spec/unmet.yaml
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
-release: $(STAMP) ## tag v$(VERSION); refused while $(UNMET) holds an entry not shown out of reach (3 attempts)
-	$(PY) -m egret_taps.unmet --release --list $(UNMET)
-	git tag -a v$(VERSION) -m "egret-taps $(VERSION)"
+# The gate (egret_taps/release.py) tags the commit it checked. It reads only the committed
+# spec/unmet.yaml: UNMET=<another file> is handed to it and refused.
+release: $(STAMP) ## tag v$(VERSION): clean tree at the commit of the last full `make test`, green, committed list = its list, only figures out of reach (3 attempts)
+	$(PY) -m egret_taps.release $(if $(UNMET),--list '$(UNMET)') --tag v$(VERSION)
 
 help: ## this list
 	@grep -E '^[a-zA-Z_-]+:.*?## ' $(MAKEFILE_LIST) | awk -F':.*?## ' '{printf "  make %-10s %s\n", $$1, $$2}'

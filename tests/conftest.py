@@ -3,14 +3,22 @@
 The ledger: every bench test records the figures it measured (`record` fixture) and every
 test's outcome is kept, so that tests/test_unmet.py, which runs last, can compute the truth
 of this run (egret_taps.unmet) and hold spec/unmet.yaml against it.
+
+The run's ledger file: a session of the whole suite (every tests/test_*.py collected, nothing
+deselected) writes build/ledger/run.json (egret_taps.release.RunRecorder) with the commit it
+ran on and whether the tree was clean, once the list is computed and again at its end; the
+release gate (make release) and .ci/run's closing print read it.
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 import pytest
 
-from egret_taps import spec, unmet
+from egret_taps import release, spec, unmet
 
 LEDGER = unmet.Ledger()
+RUN = release.RunRecorder()
 LAST = "tests/test_unmet.py::"        # judged after every other test of the session
 
 
@@ -22,6 +30,29 @@ def pytest_collection_modifyitems(session, config, items):
 
 def pytest_runtest_logreport(report):
     LEDGER.outcome(report.nodeid, report.when, report.outcome)
+
+
+def pytest_sessionstart(session):
+    RUN.start()                       # the git state before any test ran
+
+
+def pytest_deselected(items):
+    RUN.deselected += len(items)      # -k, --lf, --deselect: a partial session
+
+
+def pytest_collection_finish(session):
+    root = Path(session.config.rootpath)
+    files = [p.relative_to(root).as_posix() for p in sorted(Path(__file__).parent.glob("test_*.py"))]
+    RUN.collected([i.nodeid for i in session.items], files)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    RUN.finish(LEDGER, int(exitstatus))
+
+
+@pytest.fixture(scope="session")
+def run_record() -> release.RunRecorder:
+    return RUN
 
 
 @pytest.fixture(scope="session")

@@ -18,7 +18,7 @@ def test_every_row_is_judged_at_every_ci_corner_it_names(ledger):
     assert not missing, f"rows the spec judges in CI that no test of this run measured: {missing}"
 
 
-def test_unmet_list_is_the_truth_of_this_run(ledger):
+def test_unmet_list_is_the_truth_of_this_run(ledger, run_record):
     items = unmet.load_items()
     evidence = {t for it in items.values() for t in (it.get("tests") or [])}
     not_collected = sorted(evidence - set(ledger.collected))
@@ -26,6 +26,9 @@ def test_unmet_list_is_the_truth_of_this_run(ledger):
                                f"the list is judged on the whole suite, make test): {not_collected}")
     truth = unmet.truth_of(ledger)
     path = ledger.save(entries=truth)
-    print("\n" + unmet.format_list(truth) + f"\n(ledger: {path})")
+    # the full run's ledger with its commit, read by make release and .ci/run (none for a partial session)
+    run = run_record.save(ledger, truth)
+    print("\n" + unmet.format_list(truth) + f"\n(ledger: {path}; "
+          + (f"full run: {run})" if run else f"partial session, no full-run ledger: {run_record.why_partial()})"))
     diff = unmet.compare(unmet.load_list(), truth)
     assert not diff, "spec/unmet.yaml is not the truth of this run:\n  " + "\n  ".join(diff)
