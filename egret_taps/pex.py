@@ -159,7 +159,7 @@ def fill_regions(ly: kdb.Layout, top: kdb.Cell) -> dict[str, kdb.Region]:
     out = {}
     for lname, key in FILL_LAYERS.items():
         li = ly.find_layer(*pdk.layer(lname))        # a filler layer the kit lacks is an error naming it
-        if li is None:
+        if li is None:                               # the kit's layer, not in this layout: no fill on it
             continue
         reg = _merged(kdb.Region(top.begin_shapes_rec(li)))
         if not reg.is_empty():
@@ -230,6 +230,14 @@ DECK_LAYERS = {
     "metal3_con": "Metal3", "via3_drw": "Via3", "metal4_con": "Metal4", "via4_drw": "Via4",
     "metal5_con": "Metal5", "topvia1_n_cap": "TopVia1", "topmetal1_con": "TopMetal1",
     "topvia2_drw": "TopVia2", "topmetal2_con": "TopMetal2",
+}
+# Deck connectivity layers the extractor leaves out on purpose, with the reason; any other
+# layer of general_connections.lvs is unknown to it and an error naming the layer (a kit
+# update that adds a conductor must not silently lose its shapes).
+DECK_LAYERS_IGNORED = {
+    **{f"{m}_text": "labels: net names only, no wiring (pins are read from the GDS texts, _pins_from_gds)"
+       for m in ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")},
+    "nwell_text": "labels: net names only, no wiring",
 }
 
 
@@ -306,8 +314,15 @@ def classify_layers(text: str) -> dict[str, str]:
     TopMetal2, or SUBSTRATE for the p-well helper layers), named by the kit LVS deck's own
     layer definitions (deck_layer_names), never by which drawn layer contains the shapes:
     TopMetal1 over a Metal5 plate is TopMetal1.  Layers that only device extractors use are
-    left out."""
-    return {ln: DECK_LAYERS[deck] for ln, deck in deck_layer_names(text).items() if deck in DECK_LAYERS}
+    not among them (deck_layer_names names the deck's inter-layer connectivity only); a deck
+    layer neither in DECK_LAYERS nor in DECK_LAYERS_IGNORED is an error naming it."""
+    names = deck_layer_names(text)
+    unknown = sorted(f"{deck} ({ln})" for ln, deck in names.items()
+                     if deck not in DECK_LAYERS and deck not in DECK_LAYERS_IGNORED)
+    if unknown:
+        raise PexError(f"kit LVS deck layers {unknown} of general_connections.lvs are unknown to the extractor: "
+                       f"add each to DECK_LAYERS (a conductor) or DECK_LAYERS_IGNORED (with the reason)")
+    return {ln: DECK_LAYERS[deck] for ln, deck in names.items() if deck in DECK_LAYERS}
 
 
 def _layout_net_names(lvs: kdb.LayoutVsSchematic, circuit) -> tuple[dict, dict]:
@@ -437,7 +452,7 @@ def _pins_from_gds(ly, top, nets) -> dict[str, list[tuple[str, kdb.Point]]]:
     for key, tl in _TEXT_OF.items():
         a, b = pdk.layer(tl)            # a text layer the kit does not define is an error naming it
         li = ly.find_layer(a, b)
-        if li is None:
+        if li is None:                  # the kit's layer, not in this layout: no labels on it
             continue
         it = top.begin_shapes_rec(li)
         while not it.at_end():
@@ -1413,20 +1428,33 @@ def spice_text(cell: str, pins: list[str], geo: Geometry, net: Network, red: Red
 # ---------------------------------------------------------------------------
 # Per-net summary (total capacitance, resistance)
 # ---------------------------------------------------------------------------
-def net_caps(text: str, ladders: bool = True) -> dict[str, float]:
-    """Total capacitance per net (F) of a SPICE text with C lines: with `ladders`, node names
-    are mapped to nets by stripping the `_n<k>` suffix of our RC ladders (not for Magic's
-    lumped netlist, whose node names are the labels: `rep_n0` is a net)."""
-    tot: dict = defaultdict(float)
-    for ln in text.splitlines():
+def cap_lines(text: str) -> list[tuple[str, str, float]]:
+    """(node a, node b, C in F) of every C line (first token C...) of a SPICE text.  A C line
+    with fewer than four fields or a value that is no number is an error naming the line:
+    skipping it would drop that capacitance from every total without a trace."""
+    out = []
+    for i, ln in enumerate(text.splitlines(), 1):
         tok = ln.split()
-        if not tok or not tok[0][0] in "Cc" or len(tok) < 4:
+        if not tok or tok[0][0] not in "Cc":
             continue
+        if len(tok) < 4:
+            raise PexError(f"capacitor line {i} has {len(tok)} fields, not 'C<name> <a> <b> <value>': {ln.strip()!r}")
         try:
             c = _num(tok[3])
         except ValueError:
-            continue
-        a, b = ((re.sub(r"_n\d+$", "", x) if ladders else x) for x in tok[1:3])
+            raise PexError(f"capacitor line {i}: value {tok[3]!r} is no number: {ln.strip()!r}") from None
+        out.append((tok[1], tok[2], c))
+    return out
+
+
+def net_caps(text: str, ladders: bool = True) -> dict[str, float]:
+    """Total capacitance per net (F) of a SPICE text with C lines: with `ladders`, node names
+    are mapped to nets by stripping the `_n<k>` suffix of our RC ladders (not for Magic's
+    lumped netlist, whose node names are the labels: `rep_n0` is a net).  A C line that does
+    not parse is an error naming it (cap_lines)."""
+    tot: dict = defaultdict(float)
+    for x, y, c in cap_lines(text):
+        a, b = ((re.sub(r"_n\d+$", "", n) if ladders else n) for n in (x, y))
         if a != b:
             tot[a] += c
             tot[b] += c
@@ -1434,16 +1462,10 @@ def net_caps(text: str, ladders: bool = True) -> dict[str, float]:
 
 
 def pair_caps(text: str, ladders: bool = True) -> dict[tuple[str, str], float]:
+    """Capacitance per pair of nets (F), names sorted; C lines as net_caps reads them."""
     out: dict = defaultdict(float)
-    for ln in text.splitlines():
-        tok = ln.split()
-        if not tok or tok[0][0] not in "Cc" or len(tok) < 4:
-            continue
-        try:
-            c = _num(tok[3])
-        except ValueError:
-            continue
-        a, b = sorted((re.sub(r"_n\d+$", "", x) if ladders else x) for x in tok[1:3])
+    for x, y, c in cap_lines(text):
+        a, b = sorted((re.sub(r"_n\d+$", "", n) if ladders else n) for n in (x, y))
         if a != b:
             out[(a, b)] += c
     return dict(out)

@@ -26,15 +26,17 @@ du, du_up = P.du, P.du_up
 
 
 def _r(*names) -> float:
-    """The largest value of the named rules (the JSON and the deck text sometimes differ)."""
+    """The largest value of the named rules (the JSON and the deck text sometimes differ).
+    Every named rule must have a value: a missing one is an error naming it (a keep-out or
+    size taken from the others alone could be smaller than the kit's rule)."""
+    if not names:
+        raise ValueError("_r() needs at least one rule name")
     vals = []
     for n in names:
         try:
             vals.append(rule(n))
-        except KeyError:
-            pass
-    if not vals:
-        raise KeyError(names)
+        except KeyError as exc:
+            raise KeyError(f"fill rule {n!r} is not in the kit's rules: {exc.args[0] if exc.args else n}") from None
     return max(vals)
 
 
