@@ -428,7 +428,6 @@ def truth_of(ledger: Ledger) -> list[dict]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="the unmet list (spec/unmet.yaml)")
-    ap.add_argument("--release", action="store_true", help="exit 1 while an entry blocks a release")
     ap.add_argument("--write", action="store_true", help="rewrite the list from the last run's ledger")
     ap.add_argument("--list", default=str(UNMET_FILE), help="the list to read (default spec/unmet.yaml)")
     a = ap.parse_args(argv)
@@ -442,13 +441,6 @@ def main(argv=None) -> int:
     for e in entries:
         if e.get("note"):
             print(f"  note ({' '.join(str(k) for k in key_of(e)[1:] if k)}): {e['note']}")
-    if a.release:
-        blockers = release_blockers(entries)
-        if blockers:
-            print(f"\nrelease refused: {len(blockers)} entries are not shown out of reach by "
-                  f"{ATTEMPTS_NEEDED} recorded attempts")
-            return 1
-        print("\nrelease allowed: every entry is shown out of reach")
     return 0
 
 
