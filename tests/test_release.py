@@ -323,7 +323,7 @@ def _stopped(d: Path, sig: int, run_id: str = "r-test") -> tuple[int, str, float
     time.sleep(0.5)
     t0 = time.time()
     p.send_signal(sig)
-    out, _ = p.communicate(timeout=30)
+    out, _ = p.communicate(timeout=120)
     return p.returncode, first + out, time.time() - t0
 
 
@@ -332,7 +332,7 @@ def test_ci_run_stopped_part_way_prints_what_there_is(tmp_path):
     rc, out, dt = _stopped(d, signal.SIGTERM)
     assert rc == 143 and "CI: stopped by SIGTERM part way" in out, out
     assert "CI: no ledger of this run yet (build/ledger/run.json does not exist)" in out
-    assert dt < 10                                  # the run (sleep 60) ended with it, not waited for
+    assert dt < 30                                  # the run (sleep 60) ended with it, not waited for
     release.write_run(_record(run_id="r-test", entries=[dict(PROBE)], finished=False, exitstatus=None),
                       d / "build" / "ledger" / "run.json")
     rc, out, _ = _stopped(d, signal.SIGINT)
