@@ -127,22 +127,25 @@ class RunRecorder:
     deselected: int = 0
     nodeids: list = field(default_factory=list)
     missing_files: list = field(default_factory=list)
+    narrowed: list = field(default_factory=list)     # arguments naming single tests (file::test)
     entries: list | None = None
 
     def start(self) -> None:
         if self.start_state is None:
             self.start_state, self.started = git_state(self.repo), _now()
 
-    def collected(self, nodeids: list[str], test_files: list[str]) -> None:
-        """The session's final items and the test files on disk (relative to the rootdir)."""
+    def collected(self, nodeids: list[str], test_files: list[str], args: list[str] = ()) -> None:
+        """The session's final items, the test files on disk (relative to the rootdir) and the
+        session's arguments (a file::test argument narrows even a session that spans every file)."""
         self.start()
         self.nodeids = list(nodeids)
         have = {n.split("::")[0] for n in nodeids}
         self.missing_files = sorted(set(test_files) - have)
+        self.narrowed = [a for a in args if "::" in a]
 
     @property
     def full(self) -> bool:
-        return bool(self.nodeids) and not self.missing_files and self.deselected == 0
+        return bool(self.nodeids) and not self.missing_files and self.deselected == 0 and not self.narrowed
 
     def why_partial(self) -> str:
         why = []
@@ -150,6 +153,8 @@ class RunRecorder:
             why.append(f"test files not collected: {_some(self.missing_files, 4)}")
         if self.deselected:
             why.append(f"{self.deselected} tests deselected")
+        if self.narrowed:
+            why.append(f"single tests named: {_some(self.narrowed, 2)}")
         return "; ".join(why) or "nothing collected"
 
     def _record(self, ledger: unmet.Ledger, exitstatus: int | None) -> dict:

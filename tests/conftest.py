@@ -43,7 +43,7 @@ def pytest_deselected(items):
 def pytest_collection_finish(session):
     root = Path(session.config.rootpath)
     files = [p.relative_to(root).as_posix() for p in sorted(Path(__file__).parent.glob("test_*.py"))]
-    RUN.collected([i.nodeid for i in session.items], files)
+    RUN.collected([i.nodeid for i in session.items], files, list(session.config.args))
 
 
 def pytest_sessionfinish(session, exitstatus):

@@ -373,12 +373,15 @@ def test_a_full_session_writes_its_ledger_with_its_commit_and_a_partial_one_none
     assert release.refusals(state=release.git_state(repo), record=d, listed=[dict(OUT_OF_REACH)],
                             truth=[dict(FIG)]) == []
     # partial sessions write nothing: a test file not collected, or tests deselected
-    for missing, desel in ((FILES + ["tests/test_b.py"], 0), (FILES, 3)):
-        p = tmp_path / f"partial{desel}.json"
+    # partial sessions write nothing: a test file not collected, tests deselected, single tests named
+    for i, (files, desel, args, why) in enumerate([(FILES + ["tests/test_b.py"], 0, ["tests"], "test_b.py"),
+                                                   (FILES, 3, ["tests"], "3 tests deselected"),
+                                                   (FILES, 0, IDS, "single tests named")]):
+        p = tmp_path / f"partial{i}.json"
         part = release.RunRecorder(repo=repo, path=p, run_id="r9", deselected=desel)
-        part.collected(IDS, missing)
+        part.collected(IDS, files, args)
         assert not part.full and part.save(led, []) is None and part.finish(led, 0) is None and not p.exists()
-        assert "test_b.py" in part.why_partial() or "3 tests deselected" in part.why_partial()
+        assert why in part.why_partial()
 
 
 def test_a_tree_changed_during_the_run_makes_its_ledger_unclean(tmp_path):
