@@ -4,9 +4,12 @@ Runs every bench module found in egret_taps/benches/ (a module is a bench when i
 defines `figures(corners, quick=False) -> list[spec.Figure]`), prints one table per bench
 (figure | corner | value | project limit | spec limit | margin | pass) and writes the
 figures as JSON under build/figures/. Exit status 1 if any figure fails its project limit.
-New benches join by being added to the package; nothing here lists them. `--set signoff`
-(make signoff) also writes the sign-off report (docs/signoff_report.yaml: every figure of the
-run with the commit it ran on), from which spec/unmet.yaml judges what CI does not measure.
+New benches join by being added to the package; nothing here lists them. Every run keeps its
+figures in the report docs/signoff_report.yaml (each with its bench, the run, the commit it
+ran on): `--set signoff` (make signoff) writes it anew, any other run (`--set ss_low --only
+pex_dll`, `--quick`) replaces its own benches' figures at the points it measured. spec/unmet.yaml
+judges the report beside CI, the worse at a point counting: a targeted run that fails (a lock
+not seen by the end of its deck) is a figure entry, not a note.
 """
 from __future__ import annotations
 
@@ -40,7 +43,7 @@ def main(argv=None) -> int:
     corners = pdk.pvt_set(args.set)
     rows = spec.load()
     only = {s for s in args.only.split(",") if s}
-    failed, every = [], []
+    failed, every = [], {}
     t0 = time.time()
     print("== specification (spec/egret_taps.yaml; spec beside project)")
     print(spec.rows_table(rows))
@@ -56,11 +59,14 @@ def main(argv=None) -> int:
             continue
         print(spec.table(figs, rows))
         spec.write_json(f"{name}_{args.set}", figs, rows)
-        every += figs
+        every[name] = figs
         failed += [f for f in figs if not f.judged(rows)["passed"]]
         print(f"   ({time.time() - t1:.0f} s)")
-    if args.set == "signoff" and not only and not args.quick:
-        print(f"sign-off report: {unmet.write_signoff_report(every, rows)}")
+    full = args.set == "signoff" and not only and not args.quick
+    if every:
+        run = unmet.BY["signoff"] if full else (f"flow --set {args.set}" + (" --quick" if args.quick else "")
+                                                 + (f" --only {','.join(sorted(only))}" if only else ""))
+        print(f"report ({run}): {unmet.record_run(every, run, full, rows)}")
     print(f"\n{'ALL PASS' if not failed else f'{len(failed)} FIGURE(S) FAIL'}  ({time.time() - t0:.0f} s)")
     return 1 if failed else 0
 

@@ -2,28 +2,31 @@
 
 The truth of a run is computed here from
   * the figures the run measured (`make test`: every bench test records its figures), judged
-    against spec/egret_taps.yaml, and, for the (row, corner, stage) that only `make signoff`
-    measures, the figures of its generated, committed report (SIGNOFF_REPORT, which names the
-    commit it ran on);
+    against spec/egret_taps.yaml, and the figures of the committed report of the flow's runs
+    (SIGNOFF_REPORT: `make signoff` writes it anew, any other run of the flow, e.g.
+    `flow --set ss_low --only pex_dll`, adds its figures; each names its run and commit). A
+    point both measured counts at the worse of the two, whichever showed it;
   * the items of the specification (spec/items.yaml), each built only by evidence code checks:
     files that exist, tests that ran and passed in this session, check functions.
 
 Three kinds of entry (one per line in the YAML, flow style):
   figure        a (row, corner, stage[, part]) that is required and measured and fails:
-                value, limit, margin
+                value, limit, margin, the run that showed it; a value of inf (never got there,
+                e.g. not locked) with its horizon, where that run ended
   not_measured  a row's PVT set at a stage with corners nobody measured: how many, of how many,
                 and which target measures them (make test or make signoff)
   not_built     an item of the specification without its evidence
 
 `compute()` gives the entries of a run (pure: figures, outcomes and check results in, entries
-out); `compare()` holds the committed list against them: an entry missing from the list is a
-failure nobody owned (CI red), a listed entry the run does not produce is met now and must
-leave the list. An entry may carry `attempts` (three, each with date, tried, best, analysis):
-it stays on the list, printed with its best figure, and is the only kind of entry that may
-stand at a release (`release_blockers`, `make release`).
+out); `compare()` holds the committed list against them, every field, a number at the 4
+significant digits the list prints: an entry missing from the list is a failure nobody owned
+(CI red), a listed entry the run does not produce is met now and must leave the list.
+`check_without_run()` holds the list to what needs no run (tests/test_unmet_rules.py). An entry
+may carry `attempts` (three, each with date, tried, best, analysis): it stays on the list,
+printed with its best figure, and is the only kind of entry that may stand at a release
+(`release_blockers`, `make release`: egret_taps.release).
 
     python -m egret_taps.unmet                 print the list (make unmet)
-    python -m egret_taps.unmet --release       exit 1 while the list holds a blocking entry
     python -m egret_taps.unmet --write         rewrite the list from the last run's ledger
                                                (build/ledger/last_run.json; attempts and notes kept)
 """
@@ -47,7 +50,6 @@ UNMET_FILE = pdk.REPO / "spec" / "unmet.yaml"
 ITEMS_FILE = pdk.REPO / "spec" / "items.yaml"
 SIGNOFF_REPORT = pdk.REPO / "docs" / "signoff_report.yaml"
 LEDGER_FILE = pdk.BUILD / "ledger" / "last_run.json"
-VALUE_RTOL = 0.02          # a listed figure and the run's agree to 2 % (a stale value is caught)
 ATTEMPTS_NEEDED = 3
 ATTEMPT_FIELDS = ("date", "tried", "best", "analysis")
 KIND_ORDER = ("figure", "not_measured", "not_built")
@@ -172,22 +174,66 @@ def commit_of(repo: Path = pdk.REPO, exclude: Path | None = None) -> str:
     return head.stdout.strip() + ("-dirty" if dirty else "")
 
 
-def write_signoff_report(figures: list, rows: dict | None = None, path: Path = SIGNOFF_REPORT) -> Path:
-    """The report `make signoff` commits: every figure of the run, judged, with the commit."""
+def _plain(x):
+    """A figure's value as YAML writes it: a number as a float (inf kept), anything else as it is."""
+    return float(x) if isinstance(x, (int, float)) and not isinstance(x, bool) else x
+
+
+def record_run(benches: dict, run: str, full: bool, rows: dict | None = None, path: Path | None = None) -> Path:
+    """Keep a run of the flow in the report: every figure judged, with its bench, the run that
+    showed it (`make signoff`, `flow --set ss_low --only pex_dll`), the commit it ran on and the
+    date. `benches`: bench name -> its figures. The full sign-off (`full`) writes the report
+    anew; any other run replaces, of the report's figures, those of its own benches at the
+    points it measured and keeps the rest: a targeted run is a measurement like any other (a
+    lock that failed there is a figure of the list, not a note). A figure that is no finite
+    number is kept as it is, with its horizon where the bench gives one (inf: not locked by
+    then)."""
     rows = rows or spec.load()
-    figs = [dict(key=j["key"], corner=j["corner"], stage=j["stage"], part=j["part"], value=j["value"],
-                 note=j["note"]) for j in (f.judged(rows) for f in figures)]
-    path.write_text(yaml.safe_dump(dict(commit=commit_of(exclude=path), date=_now(), figures=figs),
-                                   sort_keys=False, width=200))
+    path = Path(path or SIGNOFF_REPORT)
+    commit, date = commit_of(exclude=path), _now()
+    new = []
+    for bench, figures in benches.items():
+        for j in (f.judged(rows) for f in figures):      # a malformed figure: an error, nothing written
+            d = dict(key=j["key"], corner=j["corner"], stage=j["stage"], part=j["part"], value=_plain(j["value"]),
+                     note=j["note"])
+            if j.get("horizon") is not None:
+                d["horizon"] = _plain(j["horizon"])
+            new.append(dict(d, bench=bench, run=run, commit=commit, date=date))
+    done = {(f["bench"], f["key"], spec.corner_key(f["corner"]), f["stage"], f["part"]) for f in new}
+    old = [] if full else (load_signoff_report(path) or {}).get("figures", [])
+    kept = [f for f in old if (f.get("bench", ""), f["key"], spec.corner_key(f["corner"]), f.get("stage", "schematic"),
+                               f.get("part", "")) not in done]
+    path.write_text(yaml.safe_dump(dict(commit=commit, date=date, figures=kept + new), sort_keys=False, width=200))
     return path
+
+
+def write_signoff_report(figures: list, rows: dict | None = None, path: Path | None = None) -> Path:
+    """The report of a whole `make signoff` (record_run of one run, written anew)."""
+    return record_run({"": figures}, BY["signoff"], True, rows, path)
+
+
+def _short(commit: str) -> str:
+    """A commit as an entry names it: 7 hex digits, '-dirty' kept."""
+    head, dirty = (commit[:-6], "-dirty") if commit.endswith("-dirty") else (commit, "")
+    return head[:7] + dirty
+
+
+def run_of(f: dict, report: dict) -> str:
+    """The run that showed a figure of the report: 'make signoff at 3815f04' (a report written
+    before figures named their run: make signoff at the report's commit)."""
+    return f"{f.get('run') or BY['signoff']} at {_short(str(f.get('commit') or report['commit']))}"
 
 
 def _report_figures(report: dict | None) -> list[dict]:
     if not report:
         return []
     rows = spec.load()
-    return [spec.Figure(f["key"], f["corner"], f["value"], f.get("stage", "schematic"), f.get("note", ""),
-                        part=f.get("part", "")).judged(rows) for f in report["figures"]]
+    out = []
+    for f in report["figures"]:
+        j = spec.Figure(f["key"], f["corner"], f["value"], f.get("stage", "schematic"), f.get("note", ""),
+                        part=f.get("part", "")).judged(rows)
+        out.append(dict(j, horizon=f.get("horizon"), run=run_of(f, report)))
+    return out
 
 
 def _signoff_missing(report: dict | None, keys=None, stage: str | None = None) -> list[str]:
@@ -234,45 +280,65 @@ def measured(judged: list[dict]) -> dict:
 
 
 def _value(x):
-    """A figure as the list prints it: 4 significant digits (the run's own value; the list
-    is compared within VALUE_RTOL), inf stays inf, a missing or text figure as it is."""
+    """A figure as the list prints it and is compared at: 4 significant digits (a list value
+    20.72 is a run's 20.715 to 20.725), inf stays inf, a missing or text figure as it is."""
     if x is None or isinstance(x, str):
         return x
     x = float(x)
     return x if not math.isfinite(x) else float(f"{x:.4g}")
 
 
+def _is_inf(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isinf(x)
+
+
+def figure_entry(r: spec.Row, j: dict) -> dict:
+    """The entry of a failing judged figure (with `run`: the run that showed it): value, limit,
+    margin; a value that is inf (never got there, e.g. not locked) with the bench's horizon,
+    where the run ended."""
+    e = dict(kind="figure", row=r.key, corner=spec.corner_label(j["corner_key"]), stage=j["stage"])
+    if j.get("part"):
+        e["part"] = j["part"]
+    e.update(value=_value(j["value"]), unit=r.unit, limit=j["project_limit"],
+             margin=_value(_finite_or_none(j["margin"])))
+    if _is_inf(j["value"]):
+        e["horizon"] = _value(j.get("horizon"))
+    e["run"] = j["run"]
+    return e
+
+
+def not_measured_entries(r: spec.Row, stage: str, have) -> list[dict]:
+    """The row's PVT sets at a stage with corners not in `have` ((row, corner key, stage, part)
+    measured by anyone): one entry per set, a set named for CI and sign-off counting once, as CI's."""
+    unmeasured = {c for c, _, p in r.points(stage=stage) if (r.key, c, stage, p) not in have}
+    out, seen = [], set()
+    for where in ("ci", "signoff"):
+        for set_name in r.judged.get(where, {}).get(stage, ()):
+            keys = spec.set_corner_keys(set_name)
+            missing = [c for c in keys if c in unmeasured]
+            if missing and set_name not in seen:
+                out.append(dict(kind="not_measured", row=r.key, stage=stage, set=set_name,
+                                missing=len(missing), of=len(keys), by=BY[where]))
+            seen.add(set_name)
+    return out
+
+
 def compute(rows: dict, items: dict, run_figures: list[dict], passed: set, check_results: dict,
             report_figures: list[dict] = ()) -> list[dict]:
-    """Every entry the list must hold for this run, in a fixed order."""
-    run = measured(run_figures)
-    rep = measured(list(report_figures))
+    """Every entry the list must hold for this run, in a fixed order. A point measured by this
+    run (make test) and by the report counts at the worse of the two, whichever showed it (a
+    CI 14 fJ and a sign-off 16 fJ: the 16 fJ is an entry, run make signoff); on a tie, CI's."""
+    worst = measured([dict(j, run=BY["ci"]) for j in run_figures]
+                     + [dict(j, run=j.get("run") or BY["signoff"]) for j in report_figures])
     entries = []
     for r in rows.values():
         for stage in r.stages():
             # failing figures at every point the row is required at
             for c, _, part in r.points(stage=stage):
-                j = run.get((r.key, c, stage, part)) or rep.get((r.key, c, stage, part))
+                j = worst.get((r.key, c, stage, part))
                 if j is not None and not j["passed"]:
-                    e = dict(kind="figure", row=r.key, corner=spec.corner_label(c), stage=stage)
-                    if part:
-                        e["part"] = part
-                    e.update(value=_value(j["value"]), unit=r.unit, limit=j["project_limit"],
-                             margin=_value(_finite_or_none(j["margin"])))
-                    entries.append(e)
-            # corners nobody measured, per PVT set (a set named for CI and sign-off counts once,
-            # as CI's)
-            unmeasured = {c for c, _, p in r.points(stage=stage)
-                          if (r.key, c, stage, p) not in run and (r.key, c, stage, p) not in rep}
-            seen = set()
-            for where in ("ci", "signoff"):
-                for set_name in r.judged.get(where, {}).get(stage, ()):
-                    keys = spec.set_corner_keys(set_name)
-                    missing = [c for c in keys if c in unmeasured]
-                    if missing and set_name not in seen:
-                        entries.append(dict(kind="not_measured", row=r.key, stage=stage, set=set_name,
-                                            missing=len(missing), of=len(keys), by=BY[where]))
-                    seen.add(set_name)
+                    entries.append(figure_entry(r, j))
+            entries += not_measured_entries(r, stage, worst)
     for key, it in items.items():
         built, why = item_status(it, passed, check_results)
         if not built:
@@ -295,17 +361,33 @@ def key_of(e: dict) -> tuple:
     raise UnmetError(f"entry of unknown kind: {e}")
 
 
+NUMBERS = ("value", "margin", "horizon")    # compared as the list prints them (_value)
+BY_HAND = ("note", "attempts")               # written beside an entry, kept by --write: no run has them
+
+
 def _same_value(a, b) -> bool:
+    """Equal as the list prints them: 4 significant digits (20.72 and 21.11, 1.9 % apart,
+    differ; so do 20.72 and 20.73), inf and None as they are."""
     a, b = _value(a), _value(b)
-    if a is None or b is None or isinstance(a, str) or isinstance(b, str):
-        return a == b
-    if math.isinf(a) or math.isinf(b):
-        return a == b
-    return math.isclose(a, b, rel_tol=VALUE_RTOL, abs_tol=1e-12)
+    if isinstance(a, float) and isinstance(b, float) and math.isnan(a) and math.isnan(b):
+        return True
+    return type(a) is type(b) and a == b
+
+
+def differences(listed: dict, computed: dict) -> list[str]:
+    """The fields in which two entries of one key differ: every field of either (note and
+    attempts only where `computed` has them too: a run writes none), numbers at the list's
+    printed precision."""
+    fields = [f for f in dict.fromkeys(list(computed) + list(listed)) if f in computed or f not in BY_HAND]
+    return [f for f in fields
+            if not (_same_value(listed.get(f), computed.get(f)) if f in NUMBERS else listed.get(f) == computed.get(f))]
 
 
 def compare(listed: list[dict], computed: list[dict]) -> list[str]:
-    """Differences between the committed list and the run's truth (empty: the list is true)."""
+    """Differences between the committed list and the run's truth (empty: the list is true):
+    an entry missing or extra, and every field of an entry (kind, row, corner, stage, part,
+    value, unit, limit, margin, horizon, run; set, missing, of, by; item, what; note and
+    attempts where the truth has them)."""
     lk = {key_of(e): e for e in listed}
     ck = {key_of(e): e for e in computed}
     if len(lk) != len(listed):
@@ -315,16 +397,162 @@ def compare(listed: list[dict], computed: list[dict]) -> list[str]:
         if k not in lk:
             out.append(f"not on the list (a failure nobody owns): {_line(e)}")
             continue
-        le = lk[k]
-        if e["kind"] == "figure":
-            if not _same_value(le.get("value"), e["value"]) or le.get("limit") != e["limit"]:
-                out.append(f"listed {_line(le)} but the run gives value {e['value']} limit {e['limit']}")
-        if e["kind"] == "not_measured" and (le.get("missing"), le.get("of"), le.get("by")) != \
-                (e["missing"], e["of"], e["by"]):
-            out.append(f"listed {_line(le)} but the run gives {e['missing']} of {e['of']} by {e['by']}")
+        diff = differences(lk[k], e)
+        if diff:
+            out.append(f"listed {_line(lk[k])} but the run gives "
+                       + "; ".join(f"{f} {e.get(f)!r} (listed {lk[k].get(f)!r})" for f in diff))
     for k, e in lk.items():
         if k not in ck:
             out.append(f"met now, must leave the list: {_line(e)}")
+    return out
+
+
+# ---------------------------------------------------------------------------
+# The committed list held to what needs no run
+# ---------------------------------------------------------------------------
+FIELDS = {   # kind -> (fields an entry has, fields it may have)
+    "figure": (("kind", "row", "corner", "stage", "value", "unit", "limit", "margin", "run"),
+               ("part", "horizon", "note", "attempts")),
+    "not_measured": (("kind", "row", "stage", "set", "missing", "of", "by"), ("note", "attempts")),
+    "not_built": (("kind", "item", "what"), ("note", "attempts")),
+}
+
+
+def _resolution(x: float) -> float:
+    """Half a unit of the last of the 4 significant digits x is printed with (0 for 0)."""
+    return 0.0 if x == 0 or not math.isfinite(x) else 0.5 * 10.0 ** (math.floor(math.log10(abs(x))) - 3)
+
+
+def margin_agrees(limit: spec.Limit, value: float, margin: float) -> bool:
+    """A listed margin is its listed value's, each to the digits it is printed with: 20.72 fJ
+    against <= 15 fJ gives -5.72 +- 0.0055, so -5.722 agrees; 21.11 (1.9 % up) gives -6.11
+    and does not, nor does a margin of -5.7."""
+    return abs(margin - limit.margin(value)) <= _resolution(value) + _resolution(margin) + 1e-12 * abs(value)
+
+
+def _number(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool)
+
+
+def _shape(e: dict) -> list[str]:
+    kind = e.get("kind")
+    if kind not in FIELDS:
+        return [f"entry of unknown kind {kind!r}: {e}"]
+    need, may = FIELDS[kind]
+    out = [f"{kind} entry {e} lacks {f}" for f in need if e.get(f) is None and not (f == "margin" and f in e)]
+    out += [f"{kind} entry {e} has a field no entry has: {f}" for f in e if f not in need + may]
+    if "note" in e and not (isinstance(e["note"], str) and e["note"].strip()):
+        out.append(f"{kind} entry {key_of(e)[1:]}: a note is text")
+    for i, a in enumerate(e.get("attempts") or ()):
+        if not isinstance(a, dict) or set(a) != set(ATTEMPT_FIELDS) or any(a[f] in (None, "") for f in ATTEMPT_FIELDS):
+            out.append(f"{kind} entry {key_of(e)[1:]}: attempt {i + 1} needs exactly {ATTEMPT_FIELDS}, each given")
+    return out
+
+
+def _figure_problems(e: dict, rows: dict, ci: set, rep: dict) -> list[str]:
+    name = f"figure {e['row']} {e['corner']} {e['stage']}" + (f" ({e['part']})" if e.get("part") else "")
+    r = rows.get(e["row"])
+    if r is None:
+        return [f"{name}: no such row in the spec"]
+    try:
+        ck = spec.corner_key(e["corner"])
+    except ValueError:
+        return [f"{name}: no such corner"]
+    part = e.get("part", "")
+    out = []
+    if e["corner"] != spec.corner_label(ck):
+        out.append(f"{name}: the list names the corner {spec.corner_label(ck)!r}")
+    if (ck, e["stage"], part) not in r.points() or ("part" in e) != bool(r.parts):
+        out.append(f"{name}: not a (corner, stage, part) the row is required at")
+    if e["unit"] != r.unit or e["limit"] != r.project.text():
+        out.append(f"{name}: unit {e['unit']!r} and limit {e['limit']!r}; the spec's are {r.unit!r} and "
+                   f"{r.project.text()!r}")
+    v, m = e["value"], e.get("margin")
+    if not _number(v) or (math.isfinite(v) and _value(v) != v):
+        return out + [f"{name}: value {v!r} is not a number printed to 4 significant digits"]
+    if r.project.ok(v):
+        out.append(f"{name}: value {v} is inside the limit {e['limit']}: no failure")
+    if not math.isfinite(v) and m is not None:
+        out.append(f"{name}: a value that is no finite number has no margin")
+    if math.isinf(v):
+        if not (_number(e.get("horizon")) and math.isfinite(e["horizon"])):
+            out.append(f"{name}: a value of inf names its horizon (where the run ended)")
+    elif "horizon" in e:
+        out.append(f"{name}: only a value of inf names a horizon")
+    elif math.isfinite(v) and not (_number(m) and _value(m) == m and margin_agrees(r.project, v, m)):
+        out.append(f"{name}: margin {m!r} is not that of the value {v} against {e['limit']} "
+                   f"({r.project.margin(v):.4g})")
+    point = (r.key, ck, e["stage"], part)
+    j = rep.get(point)
+    if e["run"] == BY["ci"]:
+        if point not in ci:
+            out.append(f"{name}: shown by make test, which does not measure it")
+        elif j is not None and _margin_key(j) < r.project.margin(v) - _resolution(v):
+            out.append(f"{name}: the report's {j['value']} ({j['run']}) is worse and counts")
+    elif j is None or j["run"] != e["run"]:
+        out.append(f"{name}: shown by {e['run']!r}, which the report does not hold")
+    else:
+        diff = differences(e, figure_entry(r, j))
+        if diff:
+            out.append(f"{name}: the report ({j['run']}) gives another " + ", ".join(diff))
+    return out
+
+
+def _margin_key(j: dict) -> float:
+    m = j["margin"]
+    return -math.inf if m is None or math.isnan(m) else m
+
+
+def check_without_run(entries: list[dict], rows: dict | None = None, items: dict | None = None,
+                      report_figures: list[dict] | None = None, check_results: dict | None = None) -> list[str]:
+    """What the committed list is held to without a run (the CI figures' values need the full
+    run: tests/test_unmet.py): its entries' fields; each figure a point its row is required at,
+    the row's unit and limit, a value outside it printed to 4 significant digits, the margin of
+    that value, inf with a horizon; a figure the report shows is listed as the report gives it,
+    and every failing point of the report is listed; the not-measured entries are those of the
+    rows' sets with CI measuring its own sets (tests/test_unmet.py holds that it does) and the
+    report its points; an item's text is the specification's, an item without evidence, with a
+    missing file or a failing check is listed, and one built by its checks alone is not."""
+    rows = rows if rows is not None else spec.load()
+    items = items if items is not None else load_items()
+    if report_figures is None:
+        report_figures = _report_figures(load_signoff_report())
+    if check_results is None:
+        check_results = {c: run_check(c) for it in items.values() for c in (it.get("checks") or [])}
+    out = [p for e in entries for p in _shape(e)]
+    if out:
+        return out
+    if len({key_of(e) for e in entries}) != len(entries):
+        return ["the list holds an entry twice"]
+    listed = {key_of(e): e for e in entries}
+    ci = {(r.key, c, s, p) for r in rows.values() for c, s, p in r.points("ci")}
+    rep = measured([dict(j, run=j.get("run") or BY["signoff"]) for j in report_figures])
+    for e in entries:
+        if e["kind"] == "figure":
+            out += _figure_problems(e, rows, ci, rep)
+    for (key, c, s, p), j in rep.items():
+        if not j["passed"] and ("figure", key, spec.corner_label(c), s, p) not in listed:
+            out.append(f"not on the list: {key} {spec.corner_label(c)} {s} {p} = {j['value']} ({j['run']}) fails")
+    have = ci | set(rep)
+    expected = [e for r in rows.values() for s in r.stages() for e in not_measured_entries(r, s, have)]
+    out += compare([e for e in entries if e["kind"] == "not_measured"], expected)
+    for e in entries:
+        if e["kind"] == "not_built" and e["item"] not in items:
+            out.append(f"not built {e['item']}: no such item in spec/items.yaml")
+        elif e["kind"] == "not_built" and e["what"] != items[e["item"]]["spec"]:
+            out.append(f"not built {e['item']}: {e['what']!r}, the specification's item reads "
+                       f"{items[e['item']]['spec']!r}")
+    for key, it in items.items():
+        files, tests, checks = it.get("files") or [], it.get("tests") or [], it.get("checks") or []
+        missing = [f for f in files if not (pdk.REPO / f).exists()]
+        failing = [c for c in checks if not check_results[c][0]]
+        if not (tests or checks) or missing or failing:          # not built, whatever a run's tests do
+            if ("not_built", key) not in listed:
+                why = ("no evidence" if not (tests or checks) else f"missing {missing}" if missing
+                       else f"failing {failing}")
+                out.append(f"not on the list: item {key}, not built ({why})")
+        elif not tests and ("not_built", key) in listed:           # built by its files and checks alone
+            out.append(f"item {key} is built by its checks {checks}: it must leave the list")
     return out
 
 
@@ -360,27 +588,34 @@ def release_blockers(entries: list[dict]) -> list[dict]:
     return [e for e in entries if not (e.get("kind") == "figure" and attempts_ok(e)[0])]
 
 
+def _value_text(e: dict) -> str:
+    """'20.72 fJ', or 'inf us (by 2.277 us)': a value of inf with the horizon the run reached."""
+    u = e.get("unit", "")
+    h = f" (by {e['horizon']} {u})".replace(" )", ")") if e.get("horizon") is not None else ""
+    return f"{e['value']} {u}".strip() + h
+
+
 def _line(e: dict) -> str:
     if e["kind"] == "figure":
         part = f" ({e['part']})" if e.get("part") else ""
-        return (f"{e['row']}{part} | {e['corner']} | {e['stage']} | {e['value']} {e.get('unit', '')} | "
-                f"{e['limit']} | {e.get('margin')}")
+        return (f"{e['row']}{part} | {e['corner']} | {e['stage']} | {_value_text(e)} | "
+                f"{e['limit']} | {e.get('margin')} | {e.get('run')}")
     if e["kind"] == "not_measured":
         return f"{e['row']} | {e['set']} ({e['missing']} of {e['of']} corners) | {e['stage']} | not measured ({e['by']})"
     return f"{e['item']} | not built: {e.get('what', '')}"
 
 
 def format_list(entries: list[dict]) -> str:
-    """The list as every report prints: figure | corner | stage | value | limit | margin | status."""
+    """The list as every report prints: figure | corner | stage | value | limit | margin | status
+    (a figure's status names the run that showed it)."""
     head = ("figure / item", "corner", "stage", "value", "limit", "margin", "status")
     lines = []
     for e in sorted(entries, key=lambda e: KIND_ORDER.index(e["kind"])):
         if e["kind"] == "figure":
             ok, why = attempts_ok(e)
-            status = "FAIL, out of reach (3 attempts)" if ok else "FAIL"
+            status = ("FAIL, out of reach (3 attempts)" if ok else "FAIL") + (f" ({e['run']})" if e.get("run") else "")
             lines.append((e["row"] + (f" ({e['part']})" if e.get("part") else ""), e["corner"], e["stage"],
-                          f"{e['value']} {e.get('unit', '')}".strip(), f"{e['limit']} {e.get('unit', '')}".strip(),
-                          e.get("margin"), status))
+                          _value_text(e), f"{e['limit']} {e.get('unit', '')}".strip(), e.get("margin"), status))
         elif e["kind"] == "not_measured":
             lines.append((e["row"], f"{e['set']}: {e['missing']} of {e['of']}", e["stage"], "-", "-", "-",
                           f"NOT MEASURED ({e['by']})"))

@@ -10,10 +10,10 @@ unmet:
   - {kind: not_measured, row: leak_line_tt27, stage: post_layout, set: typical, missing: 1, of: 1, by: make signoff}
   - {kind: not_measured, row: leak_line_ff85, stage: schematic, set: ff_85, missing: 2, of: 3, by: make signoff}
   - {kind: not_measured, row: leak_line_ff85, stage: post_layout, set: ff_85, missing: 3, of: 3, by: make signoff}
-  - {kind: figure, row: energy_edge, corner: fast_hot, stage: schematic, part: rising edge, value: 20.72, unit: fJ, limit: <= 15, margin: -5.722, note: "worst rising edge at the top of the control range (Vctrl = VDD); issue 18"}
+  - {kind: figure, row: energy_edge, corner: fast_hot, stage: schematic, part: rising edge, value: 20.72, unit: fJ, limit: <= 15, margin: -5.722, run: make test, note: "worst rising edge at the top of the control range (Vctrl = VDD); issue 18"}
   - {kind: not_measured, row: energy_edge, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
-  - {kind: figure, row: energy_edge, corner: typical, stage: post_layout, part: rising edge, value: 17.94, unit: fJ, limit: <= 15, margin: -2.935, note: "extracted element; issue 18"}
-  - {kind: figure, row: energy_edge, corner: fast_hot, stage: post_layout, part: rising edge, value: 24.9, unit: fJ, limit: <= 15, margin: -9.901, note: "extracted element; issue 18"}
+  - {kind: figure, row: energy_edge, corner: typical, stage: post_layout, part: rising edge, value: 17.87, unit: fJ, limit: <= 15, margin: -2.873, run: make test, note: "extracted element; issue 18"}
+  - {kind: figure, row: energy_edge, corner: fast_hot, stage: post_layout, part: rising edge, value: 24.81, unit: fJ, limit: <= 15, margin: -9.813, run: make test, note: "extracted element; issue 18"}
   - {kind: not_measured, row: energy_edge, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff}
   - {kind: not_measured, row: dll_lock_time, stage: schematic, set: signoff, missing: 45, of: 45, by: make signoff}
   - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff, note: "make test measures the short set after layout; ss 1.08 V at 27 and 85 degC locked after layout in 0.563 and 0.595 us (flow --set ss_low --only pex_dll, docs/dll.md), not yet in a sign-off report"}

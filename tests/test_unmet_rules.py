@@ -1,15 +1,20 @@
 """The rules of the unmet list (egret_taps.unmet) on synthetic runs: what a run owes the list
 in each direction, the evidence an item needs, the attempts that let an entry stand at a
-release, and `make release` refusing while the list holds a blocking entry."""
+release (the gate itself, `make release`, is egret_taps.release: tests/test_release.py). Then (issue 24):
+the committed list held to what needs no run and the list comparison on every field (item 4),
+the worse of CI and the report counting at one point (item 5), a flow run whose lock was not
+seen as a figure entry with its horizon and run (item 6), and every point of every row just
+past its limit among points just inside, through compute and the datasheet summary (item 7)."""
 from __future__ import annotations
 
 import math
-import subprocess
-import sys
+import types
 
 import pytest
 
-from egret_taps import pdk, spec, unmet
+from egret_taps import flow, pdk, spec, unmet
+from egret_taps.benches import dll_lock
+from egret_taps.views import datasheet as ds
 
 ROWS = spec.load()
 
@@ -29,6 +34,18 @@ def full_run(value_of=lambda r: None) -> list[dict]:
 
 ITEMS = {"built": dict(kind="bench", spec="b", files=["spec/egret_taps.yaml"], tests=["t::a"]),
          "unbuilt": dict(kind="next_release", spec="nothing yet")}
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+
+def locked(t_lock: float) -> dict:
+    """The lock bench's data (dll_lock.analyse) of a deck that locked after layout."""
+    return dict(stage="post_layout", vdd=1.08, locked=True, t_lock_us=t_lock, vctrl_lock_v=0.4, static_err_ps=1.0,
+                t_end_us=t_lock + 0.27)
+
+
+def not_locked(t_end: float) -> dict:
+    """... of a deck that had not locked when it ended at t_end us (its horizon)."""
+    return dict(stage="post_layout", vdd=1.08, locked=False, t_lock_us=math.inf, t_end_us=t_end)
 
 
 def test_a_clean_ci_run_owes_only_the_signoff_corners_and_the_unbuilt_items():
@@ -52,7 +69,7 @@ def test_a_failing_figure_is_an_entry_with_value_limit_and_margin():
     entries = unmet.compute(ROWS, ITEMS, figs + [bad], {"t::a"}, {})
     f = [e for e in entries if e["kind"] == "figure"]
     assert f == [dict(kind="figure", row="energy_edge", corner="fast_hot", stage="schematic", part="rising edge",
-                      value=19.5, unit="fJ", limit="<= 15", margin=-4.5)]
+                      value=19.5, unit="fJ", limit="<= 15", margin=-4.5, run="make test")]
 
 
 def test_the_worst_of_two_benches_on_one_row_counts():
@@ -62,10 +79,12 @@ def test_the_worst_of_two_benches_on_one_row_counts():
     assert [e["value"] for e in entries if e["kind"] == "figure"] == [25.0]
 
 
-def test_not_locked_is_an_inf_figure_entry():
-    figs = full_run() + [spec.Figure("dll_lock_time", "slow_cold", math.inf).judged(ROWS)]
+def test_not_locked_is_an_inf_figure_entry_with_its_horizon():
+    lock = dll_lock.to_figures({"slow_cold": not_locked(2.277)})
+    figs = full_run() + [f.judged(ROWS) for f in lock]
     e = [e for e in unmet.compute(ROWS, ITEMS, figs, {"t::a"}, {}) if e["kind"] == "figure"]
-    assert e[0]["value"] == math.inf and e[0]["margin"] is None
+    assert e == [dict(kind="figure", row="dll_lock_time", corner="slow_cold", stage="post_layout", value=math.inf,
+                      unit="us", limit="<= 2", margin=None, horizon=2.277, run="make test")]
 
 
 def test_a_ci_corner_nobody_measured_is_owed_by_make_test():
@@ -107,8 +126,6 @@ def test_compare_catches_both_directions_and_a_stale_value():
     assert len(extra) == 1 and extra[0].startswith("met now")
     stale = [dict(truth[0], value=18.0)] + truth[1:]
     assert len(unmet.compare(stale, truth)) == 1
-    close = [dict(truth[0], value=19.6)] + truth[1:]             # within 2 %
-    assert unmet.compare(close, truth) == []
     assert unmet.compare(truth + truth[:1], truth) == ["the list holds an entry twice"]
 
 
@@ -137,22 +154,6 @@ def test_the_list_round_trips_and_keeps_attempts_and_notes(tmp_path):
     assert "FAIL, out of reach" in unmet.format_list(back)
 
 
-def test_make_release_refuses_while_the_list_holds_a_blocking_entry(tmp_path):
-    lst = tmp_path / "unmet.yaml"
-    unmet.dump_list([dict(kind="not_built", item="pad_frame", what="a pad frame")], path=lst)
-    tags = subprocess.run(["git", "tag"], cwd=pdk.REPO, capture_output=True, text=True).stdout
-    r = subprocess.run(["make", "-s", "release", f"UNMET={lst}", f"PY={sys.executable}", "STAMP=", "VERSION=0.0.0-test"],
-                       cwd=pdk.REPO, capture_output=True, text=True)
-    assert r.returncode != 0 and "release refused" in r.stdout, r.stdout + r.stderr
-    assert subprocess.run(["git", "tag"], cwd=pdk.REPO, capture_output=True, text=True).stdout == tags
-    # the same check passes a list whose only entry is a figure shown out of reach
-    ok = tmp_path / "ok.yaml"
-    unmet.dump_list([dict(kind="figure", row="energy_edge", corner="fast_hot", stage="schematic", value=16.0,
-                          limit="<= 15", attempts=[_attempt(i) for i in range(3)])], path=ok)
-    assert unmet.main(["--release", "--list", str(ok)]) == 0
-    assert unmet.main(["--release", "--list", str(lst)]) == 1
-
-
 def test_the_committed_list_and_items_registry_are_well_formed():
     entries = unmet.load_list()
     assert len({unmet.key_of(e) for e in entries}) == len(entries)
@@ -168,3 +169,211 @@ def test_the_committed_list_and_items_registry_are_well_formed():
             assert (pdk.REPO / f).exists(), f"spec/items.yaml names a missing file {f}"
         for c in it.get("checks") or []:
             unmet.run_check(c)           # importable and callable
+
+
+# ------------------------------------------------------------------ item 4: the list itself, every field
+FIG = dict(kind="figure", row="energy_edge", corner="fast_hot", stage="schematic", part="rising edge", value=20.72,
+           unit="fJ", limit="<= 15", margin=-5.722, run="make test")
+
+
+def test_the_committed_list_holds_what_needs_no_run():
+    """spec/unmet.yaml against the spec, spec/items.yaml, the committed report and the items'
+    checks, without a run: every field of every entry (tests/test_unmet.py adds the run)."""
+    problems = unmet.check_without_run(unmet.load_list())
+    assert not problems, "spec/unmet.yaml:\n  " + "\n  ".join(problems)
+
+
+def _base() -> list[dict]:
+    """The committed list's not-measured and not-built entries and one figure of CI: a list
+    that needs no run to be held (whatever figures the last run listed)."""
+    return [e for e in unmet.load_list() if e["kind"] != "figure"] + [dict(FIG)]
+
+
+def _no_evidence_item() -> str:
+    return next(k for k, it in unmet.load_items().items() if not (it.get("tests") or it.get("checks")))
+
+
+def _change(lst, key, **kw):
+    return [dict(e, **kw) if unmet.key_of(e) == key else e for e in lst]
+
+
+FKEY = unmet.key_of(FIG)
+NM = ("not_measured", "hold_droop", "post_layout", "signoff")
+LIST_EDITS = {   # name -> (the edit, what the problem says)
+    "not measured deleted": (lambda l: [e for e in l if unmet.key_of(e) != NM], "not on the list"),
+    "not measured added": (lambda l: l + [dict(kind="not_measured", row="t_rise_min", stage="post_layout",
+                                               set="typical", missing=1, of=1, by="make test")], "must leave the list"),
+    "not measured count": (lambda l: _change(l, NM, missing=44), "missing 45 (listed 44)"),
+    "not measured by": (lambda l: _change(l, NM, by="make test"), "by 'make signoff' (listed 'make test')"),
+    "not built deleted": (lambda l: [e for e in l if unmet.key_of(e) != ("not_built", _no_evidence_item())],
+                          "not built (no evidence)"),
+    "not built of no item": (lambda l: l + [dict(kind="not_built", item="no_such_item", what="x")], "no such item"),
+    "item text": (lambda l: _change(l, ("not_built", _no_evidence_item()), what="something else"),
+                  "the specification's item reads"),
+    "value 5 %": (lambda l: _change(l, FKEY, value=21.76), "margin -5.722 is not that of the value 21.76"),
+    "value 1.9 %": (lambda l: _change(l, FKEY, value=21.11), "margin -5.722 is not that of the value 21.11"),
+    "value's last digit": (lambda l: _change(l, FKEY, value=20.73), "margin -5.722 is not that of the value 20.73"),
+    "value to 5 digits": (lambda l: _change(l, FKEY, value=20.722), "not a number printed to 4 significant digits"),
+    "value inside": (lambda l: _change(l, FKEY, value=14.9, margin=0.1), "inside the limit"),
+    "unit": (lambda l: _change(l, FKEY, unit="pJ"), "unit 'pJ'"),
+    "limit": (lambda l: _change(l, FKEY, limit="<= 16"), "limit '<= 16'"),
+    "margin": (lambda l: _change(l, FKEY, margin=-5.7), "margin -5.7 is not"),
+    "margin's sign": (lambda l: _change(l, FKEY, margin=5.722), "margin 5.722 is not"),
+    "run of a report the list does not have": (lambda l: _change(l, FKEY, run="make signoff at 0123456"),
+                                               "which the report does not hold"),
+    "run of CI at a point CI does not measure": (lambda l: _change(l, FKEY, corner="ss_1.08V_27C"),
+                                                 "make test, which does not measure it"),
+    "inf without a horizon": (lambda l: _change(l, FKEY, value=math.inf, margin=None), "names its horizon"),
+    "inf with a margin": (lambda l: _change(l, FKEY, value=math.inf, margin=-1.0, horizon=2.0), "has no margin"),
+    "a horizon on a number": (lambda l: _change(l, FKEY, horizon=2.0), "only a value of inf names a horizon"),
+    "part of a row without parts": (lambda l: l + [dict(FIG, row="t_rise_min", corner="typical", unit="ps",
+                                                        limit="<= 60", value=61.0, margin=-1.0)],
+                                    "not a (corner, stage, part) the row is required at"),
+    "field no entry has": (lambda l: _change(l, FKEY, status="FAIL"), "has a field no entry has: status"),
+    "field missing": (lambda l: [{k: v for k, v in e.items() if k != "unit"} for e in l], "lacks unit"),
+    "empty note": (lambda l: _change(l, FKEY, note=""), "a note is text"),
+    "attempt without its analysis": (lambda l: _change(l, FKEY, attempts=[dict(date="2026-12-18", tried="x",
+                                                                                 best=1.0)]),
+                                     "attempt 1 needs exactly"),
+    "twice": (lambda l: l + [dict(FIG)], "the list holds an entry twice"),
+}
+
+
+def test_the_list_without_a_run_base_is_clean():
+    assert unmet.check_without_run(_base()) == []
+
+
+@pytest.mark.parametrize("edit", sorted(LIST_EDITS))
+def test_an_edit_of_the_list_is_caught_without_a_run(edit):
+    change, says = LIST_EDITS[edit]
+    problems = unmet.check_without_run(change(_base()))
+    assert any(says in p for p in problems), f"{edit}: not caught as {says!r}: {problems}"
+
+
+@pytest.mark.parametrize("field, other", [("value", 21.76), ("value", 21.11), ("value", 20.73), ("unit", "pJ"),
+                                          ("limit", "<= 16"), ("margin", -5.72), ("run", "make signoff at 0123456"),
+                                          ("horizon", 2.277), ("part", "falling edge"), ("stage", "post_layout")])
+def test_compare_holds_every_field_of_a_figure_at_its_printed_digits(field, other):
+    assert unmet.compare([dict(FIG, **{field: other})], [FIG]), field
+    assert unmet.compare([FIG], [dict(FIG, **{field: other})]), field
+
+
+def test_compare_holds_the_fields_of_not_measured_and_not_built_and_kept_notes():
+    nm = dict(kind="not_measured", row="hold_droop", stage="post_layout", set="signoff", missing=45, of=45,
+              by="make signoff")
+    for field, other in (("missing", 44), ("of", 44), ("by", "make test")):
+        assert unmet.compare([dict(nm, **{field: other})], [nm]), field
+    nb = dict(kind="not_built", item="pad_frame", what="a pad frame")
+    assert unmet.compare([dict(nb, what="a pad ring")], [nb])
+    # a run writes no note nor attempts: the listed ones stand; two lists that both have them agree on them
+    assert unmet.compare([dict(nb, note="n")], [nb]) == []
+    assert unmet.compare([dict(nb, note="n")], [dict(nb, note="m")])
+    assert unmet.compare([dict(FIG, attempts=[1])], [dict(FIG, attempts=[2])])
+
+
+def test_compare_reads_a_number_at_the_digits_the_list_prints():
+    run = dict(FIG, value=20.7216, margin=-5.7216)          # the run's, unrounded: the list's 20.72, -5.722
+    assert unmet.compare([FIG], [run]) == []
+    assert unmet.compare([dict(FIG, value=20.71)], [run])
+    inf = dict(FIG, value=math.inf, margin=None, horizon=2.277)
+    assert unmet.compare([inf], [dict(inf, horizon=2.2771)]) == []
+    assert unmet.compare([inf], [dict(inf, value=20.72)])
+
+
+# ------------------------------------------------------------------ item 5: two measurements of one point
+@pytest.mark.parametrize("ci, signoff", [(14.0, 16.0), (16.0, 14.0), (16.0, 16.0)])
+@pytest.mark.parametrize("order", ["point last", "point first"])
+def test_the_worse_of_ci_and_the_report_counts_whichever_showed_it(ci, signoff, order):
+    """energy_edge, typical, rising edge before layout: measured by CI and by the report, the
+    worse of the two is the entry (16 fJ fails 15 fJ by 1 fJ; 14 fJ passes), naming its run; a
+    tie is CI's."""
+    def at(v):
+        return spec.Figure("energy_edge", "typical", v, stage="schematic", part="rising edge").judged(ROWS)
+    point = ("energy_edge", pdk.TYPICAL.id, "schematic", "rising edge")
+    others = [f for f in full_run() if (f["key"], f["corner_key"], f["stage"], f["part"]) != point]
+    run = others + [at(ci)] if order == "point last" else [at(ci)] + others
+    rep = [dict(at(signoff), run="make signoff at 0123456")]
+    e = [e for e in unmet.compute(ROWS, ITEMS, run, {"t::a"}, {}, rep) if e["kind"] == "figure"]
+    assert e == [dict(kind="figure", row="energy_edge", corner="typical", stage="schematic", part="rising edge",
+                      value=16.0, unit="fJ", limit="<= 15", margin=-1.0,
+                      run="make test" if ci >= signoff else "make signoff at 0123456")]
+    # and both inside: no entry
+    assert not [e for e in unmet.compute(ROWS, ITEMS, others + [at(14.0)], {"t::a"}, {}, [at(14.5)])
+                if e["kind"] == "figure"]
+
+
+def test_a_report_figure_names_its_run_and_commit():
+    report = dict(commit=COMMIT + "-dirty", figures=[
+        dict(key="t_rise_min", corner="typical", stage="schematic", part="", value=61.0),
+        dict(key="t_rise_min", corner="typical", stage="post_layout", part="", value=62.0,
+             run="flow --set typical --only element_delay", commit="fedcba9876543210fedcba9876543210fedcba98")])
+    figs = unmet._report_figures(report)
+    assert [f["run"] for f in figs] == ["make signoff at 0123456-dirty",
+                                        "flow --set typical --only element_delay at fedcba9"]
+
+
+# ------------------------------------------------------------------ item 6: a lock not seen is a figure
+@pytest.fixture
+def flow_run(tmp_path, monkeypatch):
+    """flow.main over stand-in benches (bench name -> its figures, no simulation), its report
+    and figure files under tmp_path; returns run(argv, benches) -> (exit status, report)."""
+    report = tmp_path / "signoff_report.yaml"
+    monkeypatch.setattr(unmet, "SIGNOFF_REPORT", report)
+    monkeypatch.setattr(unmet, "commit_of", lambda *a, **k: COMMIT)
+    monkeypatch.setattr(spec, "FIGURES_DIR", tmp_path / "figures")
+
+    def run(argv, benches):
+        mods = [types.SimpleNamespace(__name__=f"egret_taps.benches.{n}", figures=lambda corners, quick=False, f=f: f)
+                for n, f in benches.items()]
+        monkeypatch.setattr(flow, "bench_modules", lambda: mods)
+        return flow.main(argv), unmet.load_signoff_report(report)
+    return run
+
+
+def test_a_targeted_flow_run_whose_lock_was_not_seen_is_a_figure_entry(flow_run, tmp_path):
+    """`flow --set ss_low --only pex_dll` after layout: ss 1.08 V 85 degC not locked when its
+    deck ended at 2.277 us. The run's figures go to the report, and the list gets a figure
+    entry of inf with that horizon and the run; the two corners it measured leave the
+    not-measured count (45 - 3 of CI - 2 = 40)."""
+    names = [c.name for c in pdk.pvt_set("ss_low")]
+    data = {names[0]: locked(0.531), names[1]: locked(0.563), names[2]: not_locked(2.277)}
+    rc, report = flow_run(["--set", "ss_low", "--only", "pex_dll"], {"pex_dll": dll_lock.to_figures(data)})
+    assert rc == 1 and report is not None, "the run's figures are not in the report"
+    assert [(f["corner"], f["value"], f.get("horizon"), f["bench"], f["run"]) for f in report["figures"]] == [
+        (names[0], 0.531, None, "pex_dll", "flow --set ss_low --only pex_dll"),
+        (names[1], 0.563, None, "pex_dll", "flow --set ss_low --only pex_dll"),
+        (names[2], math.inf, 2.277, "pex_dll", "flow --set ss_low --only pex_dll")]
+    rep = unmet._report_figures(report)
+    entries = unmet.compute(ROWS, ITEMS, full_run(), {"t::a"}, {}, rep)
+    assert [e for e in entries if e["kind"] == "figure"] == [
+        dict(kind="figure", row="dll_lock_time", corner=names[2], stage="post_layout", value=math.inf, unit="us",
+             limit="<= 2", margin=None, horizon=2.277, run="flow --set ss_low --only pex_dll at 0123456")]
+    assert [(e["missing"], e["of"], e["by"]) for e in entries if e["kind"] == "not_measured"
+            and e["row"] == "dll_lock_time" and e["stage"] == "post_layout"] == [(40, 45, "make signoff")]
+    # written as the list, read back: the same, and what needs no run holds it
+    back = unmet.load_list(unmet.dump_list(entries, path=tmp_path / "unmet.yaml"))
+    assert unmet.compare(back, entries) == []
+    assert unmet.check_without_run(back, ROWS, ITEMS, rep, {}) == []
+    assert "inf us (by 2.277 us)" in unmet.format_list(back)
+
+
+def test_a_later_run_of_the_bench_replaces_its_points_and_the_full_signoff_all(flow_run):
+    names = [c.name for c in pdk.pvt_set("ss_low")]
+    argv = ["--set", "ss_low", "--only", "pex_dll"]
+    flow_run(argv, {"pex_dll": dll_lock.to_figures({names[2]: not_locked(2.277)})})
+    rc, report = flow_run(argv, {"pex_dll": dll_lock.to_figures({names[2]: locked(0.595)})})
+    assert rc == 0 and [f["value"] for f in report["figures"]] == [0.595]
+    assert not [e for e in unmet.compute(ROWS, ITEMS, full_run(), {"t::a"}, {}, unmet._report_figures(report))
+                if e["kind"] == "figure"]
+    # another bench's run keeps them; a quick run is a run too, naming itself (0.9 LSB fails 0.5)
+    droop = [spec.Figure("hold_droop", names[0], 0.1, stage="schematic")]
+    rc, report = flow_run(["--set", "ss_low", "--only", "dll_droop"], {"dll_droop": droop})
+    assert [f["bench"] for f in report["figures"]] == ["pex_dll", "dll_droop"]
+    rc, report = flow_run(["--set", "ss_low", "--quick"], {"dll_droop": [spec.Figure("hold_droop", names[0], 0.9,
+                                                                                    stage="schematic")]})
+    assert rc == 1 and [(f["value"], f["run"]) for f in report["figures"]] == [
+        (0.595, "flow --set ss_low --only pex_dll"), (0.9, "flow --set ss_low --quick")]
+    # the whole sign-off writes it anew
+    rc, report = flow_run(["--set", "signoff"], {"dll_droop": droop})
+    assert [(f["bench"], f["run"]) for f in report["figures"]] == [("dll_droop", "make signoff")]
+

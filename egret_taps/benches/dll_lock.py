@@ -21,6 +21,7 @@ average supply power of line + DLL while calibrating in lock (the last MIN_STAY 
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
@@ -203,11 +204,19 @@ def run(corners: Sequence[pdk.Corner], stage: str = "extracted", group: str = "d
     return out
 
 
+@dataclass
+class LockFigure(spec.Figure):
+    """A lock-time figure with its horizon: where the deck ended (us from its start), the time
+    by which a lock that was not seen (value inf) had not come; None for a lock seen."""
+    horizon: float | None = None
+
+
 def to_figures(data: dict) -> list[spec.Figure]:
-    return [spec.Figure("dll_lock_time", name, d["t_lock_us"], stage=D.spec_stage(d["stage"]), vdd=d["vdd"],
-                        note=(f"line {d['stage']}; " + (f"vctrl {d['vctrl_lock_v']:.3f} V, static error "
-                                                        f"{d['static_err_ps']:+.1f} ps" if d["locked"]
-                                                        else "not locked by the end of the run")))
+    return [LockFigure("dll_lock_time", name, d["t_lock_us"], stage=D.spec_stage(d["stage"]), vdd=d["vdd"],
+                       note=(f"line {d['stage']}; " + (f"vctrl {d['vctrl_lock_v']:.3f} V, static error "
+                                                       f"{d['static_err_ps']:+.1f} ps" if d["locked"]
+                                                       else f"not locked when the run ended, {d['t_end_us']:.3f} us")),
+                       horizon=None if d["locked"] else d["t_end_us"])
             for name, d in data.items()]
 
 
