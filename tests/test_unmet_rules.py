@@ -377,3 +377,79 @@ def test_a_later_run_of_the_bench_replaces_its_points_and_the_full_signoff_all(f
     rc, report = flow_run(["--set", "signoff"], {"dll_droop": droop})
     assert [(f["bench"], f["run"]) for f in report["figures"]] == [("dll_droop", "make signoff")]
 
+
+# ------------------------------------------------------------------ item 7: one point just past the limit
+REL = 1e-3
+POINTS = [(r.key, c, s, p) for r in ROWS.values() for c, s, p in r.points()]
+POINT_IDS = [f"{k}-{s}-{spec.corner_label(c)}" + (f"-{p.replace(' ', '_')}" if p else "") for k, c, s, p in POINTS]
+SIGNOFF_RUN = "make signoff at 0123456"
+
+
+def past_and_inside(r: spec.Row) -> tuple[float, float]:
+    """The limit x (1 + 1e-3) and x (1 - 1e-3) for a maximum, the other way round for a minimum."""
+    v = r.project.value
+    assert v != 0, f"{r.key}: a limit of 0 has no relative case"
+    return (v * (1 + REL), v * (1 - REL)) if r.project.kind == "maximum" else (v * (1 - REL), v * (1 + REL))
+
+
+def _judged_at(r: spec.Row, pt: tuple, v: float) -> dict:
+    """A figure at the point as the datasheet judges it (ds.judge) and as compute gets it: CI's
+    points in the run, the others from the report."""
+    c, s, p = pt
+    j = ds.judge(dict(key=r.key, corner=spec.corner_label(c), value=v, stage=s, part=p, source="run.json",
+                      mtime=1.8e9), ROWS)
+    return j if pt in r.points("ci") else dict(j, run=SIGNOFF_RUN)
+
+
+_INSIDE: dict = {}
+
+
+def inside_everywhere(r: spec.Row) -> dict:
+    """point -> the judged figure just inside the limit there (once per row)."""
+    if r.key not in _INSIDE:
+        _INSIDE[r.key] = {pt: _judged_at(r, pt, past_and_inside(r)[1]) for pt in r.points()}
+    return _INSIDE[r.key]
+
+
+def through_compute_and_summary(r: spec.Row, figs: list[dict]) -> tuple[list[dict], dict]:
+    ci = [j for j in figs if "run" not in j]
+    rep = [j for j in figs if "run" in j]
+    entries = unmet.compute({r.key: r}, {}, ci, set(), {}, rep)
+    return [e for e in entries if e["kind"] == "figure"], ds.summary_line(r, figs)
+
+
+def test_the_rows_have_both_senses_and_every_point_a_case():
+    assert {r.project.kind for r in ROWS.values()} == {"maximum", "minimum"}
+    assert len(POINTS) == sum(len(r.points()) for r in ROWS.values()) == len(set(POINTS))
+    assert {(k, c, s, p) for k, c, s, p in POINTS} >= {(r.key, c, s, p) for r in ROWS.values()
+                                                        for w in spec.WHERE for c, s, p in r.points(w)}
+
+
+@pytest.mark.parametrize("key, corner, stage, part", POINTS, ids=POINT_IDS)
+def test_one_point_just_past_the_limit_is_the_one_entry_and_fails_the_summary(key, corner, stage, part):
+    r = ROWS[key]
+    pt = (corner, stage, part)
+    past, _ = past_and_inside(r)
+    bad = _judged_at(r, pt, past)
+    others = [j for q, j in inside_everywhere(r).items() if q != pt]
+    want = dict(kind="figure", row=key, corner=spec.corner_label(corner), stage=stage,
+                **({"part": part} if part else {}),
+                value=unmet._value(past), unit=r.unit, limit=r.project.text(),
+                margin=unmet._value(r.project.margin(past)), run="make test" if pt in r.points("ci") else SIGNOFF_RUN)
+    for order, figs in (("last", others + [bad]), ("first", [bad] + others)):
+        entries, cells = through_compute_and_summary(r, figs)
+        assert entries == [want], f"failing figure {order}"
+        assert cells["verdict"] == ds.FAIL, f"failing figure {order}: {cells}"
+        assert cells["margin"].startswith("-") and cells["margin"].endswith(f"({ds.PHASE[stage]}, {ds.where(bad)})"), \
+            f"failing figure {order}: {cells['margin']}"
+        assert cells["pre" if stage == "schematic" else "post"] == ds.value_cell(bad, r.unit), order
+
+
+@pytest.mark.parametrize("key", list(ROWS))
+def test_just_inside_at_every_point_is_no_entry_and_passes_the_summary(key):
+    r = ROWS[key]
+    figs = list(inside_everywhere(r).values())
+    for order in (figs, figs[::-1]):
+        entries, cells = through_compute_and_summary(r, order)
+        assert entries == []
+        assert cells["verdict"] == ds.PASS and cells["margin"].startswith("+"), cells
