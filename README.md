@@ -24,12 +24,24 @@ nothing measures yet (the 45-corner sign-off), and every item of the specificati
 built (`spec/items.yaml`: cells, the nine benches, the planted faults, the views, the
 sign-off runs, the next release). `make test` computes the same list from its own run
 (`egret_taps/unmet.py`; every bench test records its figures, `tests/test_unmet.py` runs
-last) and fails if the committed list differs in either direction; `.ci/run` prints the list
-at its end, green or red, and `make unmet` prints it any time. An unmet figure does not turn
-CI red while it is on the list; a failure that is not on it does. `make release` refuses
-while the list holds any entry other than a figure shown out of reach by three recorded
-attempts. The limits are the specification's (`spec/egret_taps.yaml`, held against the
-specification's table in `tests/fixtures/spec_table.md`), at every corner, never scaled or averaged.
+last) and fails if the committed list differs in any field (a value at the 4 digits it is
+printed with); where CI and the sign-off report (`docs/signoff_report.yaml`, written by every
+flow run) both measure a point, the worse figure counts, and the entry names the run that
+showed it. A full session writes its ledger (figures, outcomes, the computed list, its commit
+and whether the tree was clean) to `build/ledger/run.json`. `.ci/run` prints the list this
+run computed and its difference to the committed one at its end, green or red, also when it
+is stopped part way; `make unmet` prints the committed list any time. An unmet figure does
+not turn CI red while it is on the list; a failure that is not on it does. `make release`
+(`egret_taps/release.py`) recomputes the list from the last full run's ledger and refuses a
+dirty tree, a ledger of another commit or of a partial or red run, any list but the committed
+`spec/unmet.yaml`, a committed list that differs from the recomputed one, and any entry other
+than a figure shown out of reach by three recorded attempts. The limits are the
+specification's (`spec/egret_taps.yaml`, held against the specification's table in
+`tests/fixtures/spec_table.md`, itself held line for line against the specification), at every
+corner, never scaled or averaged. Gates are held to mutations: `tests/mutations/` holds
+changes of the tree (an eased limit, a moved corner, min for max, a swallowed error, a release
+gate that accepts a stray list) that tests/test_mutations.py applies to a copy of the
+repository, where the tests each names must fail.
 
 ## Run time
 `make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`), commit 104b533,
@@ -96,7 +108,9 @@ numpy, sympy, pytest, klayout (for `klayout.db`), matplotlib, PyYAML.
 | `spec/egret_taps.yaml` | the specification: its conditions, corner sections, PVT sets, the element's control range; per row the specification's limit, project limit, reason, conditions, parts and where it is judged (CI / sign-off, pre- / post-layout) |
 | `spec/items.yaml` | every item of the specification that is built (cells, benches, views, planted faults, sign-off runs, next release) and the evidence that shows it |
 | `spec/unmet.yaml` | what is not met, not measured or not built: the truth of the last full run (`make unmet`) |
-| `egret_taps/unmet.py` | computes the unmet list from a run, compares it with `spec/unmet.yaml`, `make release` gate |
+| `egret_taps/unmet.py` | computes the unmet list from a run, compares it with `spec/unmet.yaml` |
+| `egret_taps/release.py` | the `make release` gate: recomputes the list from the last full run's ledger |
+| `tests/mutations/` | mutations of the tree that a gate must catch, applied to a copy by tests/test_mutations.py |
 | `egret_taps/pdk.py` | everything that knows SG13G2: kit paths, corners and PVT sets (built from the spec), layers parsed from kit files |
 | `egret_taps/spice.py` | batch ngspice runner: run folders under `build/runs/`, parallel, parsed results, clear errors |
 | `egret_taps/spec.py` | loads the table, judges figures, prints `figure | corner | stage | value | limit | spec | margin | pass` |
