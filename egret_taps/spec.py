@@ -263,6 +263,16 @@ def _fmt(x) -> str:
     return "none" if x is None else f"{x:.4g}"
 
 
+def margin_text(margin, unit: str = "") -> str:
+    """A margin as every report prints it: signed, 3 significant digits, in the row's unit
+    ('+14.4 ps', '-2.94 fJ', '+0.21 LSB'); a dimensionless row (unit '', the tuning ratio)
+    prints no unit ('+2.2'); a margin that is no number (the figure was none) is 'NaN'."""
+    m = _number(margin)
+    if m is None or math.isnan(m):
+        return "NaN"
+    return f"{m:+.3g} {unit}".strip()
+
+
 TABLE_HEAD = ("figure", "corner", "stage", "value", "limit", "spec", "margin", "pass")
 
 
@@ -284,7 +294,7 @@ def table(figures: list[Figure], rows: dict[str, Row] | None = None, title: str 
         unit = j["unit"]
         lines.append((f.label(rows), f.corner, f.stage, f"{_fmt(f.value)} {unit}".strip(),
                       f"{j['project_limit']} {unit}".strip(), f"{j['spec_limit']} {unit}".strip(),
-                      f"{j['margin']:+.3g}", "PASS" if j["passed"] else "FAIL"))
+                      margin_text(j["margin"], unit), "PASS" if j["passed"] else "FAIL"))
     return text_table(TABLE_HEAD, lines, title)
 
 

@@ -595,11 +595,20 @@ def _value_text(e: dict) -> str:
     return f"{e['value']} {u}".strip() + h
 
 
+def _margin_text(e: dict) -> str:
+    """'-5.722 fJ': the listed margin in the row's unit, to the digits it is listed with ('None'
+    where the value is no finite number)."""
+    m = e.get("margin")
+    if m is None or isinstance(m, bool) or not isinstance(m, (int, float)):
+        return str(m)
+    return f"{m:+} {e.get('unit', '')}".strip()
+
+
 def _line(e: dict) -> str:
     if e["kind"] == "figure":
         part = f" ({e['part']})" if e.get("part") else ""
         return (f"{e['row']}{part} | {e['corner']} | {e['stage']} | {_value_text(e)} | "
-                f"{e['limit']} | {e.get('margin')} | {e.get('run')}")
+                f"{e['limit']} | {_margin_text(e)} | {e.get('run')}")
     if e["kind"] == "not_measured":
         return f"{e['row']} | {e['set']} ({e['missing']} of {e['of']} corners) | {e['stage']} | not measured ({e['by']})"
     return f"{e['item']} | not built: {e.get('what', '')}"
@@ -615,7 +624,7 @@ def format_list(entries: list[dict]) -> str:
             ok, why = attempts_ok(e)
             status = ("FAIL, out of reach (3 attempts)" if ok else "FAIL") + (f" ({e['run']})" if e.get("run") else "")
             lines.append((e["row"] + (f" ({e['part']})" if e.get("part") else ""), e["corner"], e["stage"],
-                          _value_text(e), f"{e['limit']} {e.get('unit', '')}".strip(), e.get("margin"), status))
+                          _value_text(e), f"{e['limit']} {e.get('unit', '')}".strip(), _margin_text(e), status))
         elif e["kind"] == "not_measured":
             lines.append((e["row"], f"{e['set']}: {e['missing']} of {e['of']}", e["stage"], "-", "-", "-",
                           f"NOT MEASURED ({e['by']})"))

@@ -222,7 +222,7 @@ def test_per_corner_table_prints_the_limit_it_judged():
     cells = ds.md_cells(ds.corner_lines(ROWS, judged)[-1])
     assert cells[:8] == ["Energy per edge per element", "rising edge", "pre-layout (schematic)", "fast_hot",
                          "ff_1.32V_85C", "15.5 fJ", "<= 15 fJ", "<= 15 fJ"]
-    assert cells[8:10] == ["-0.5", "FAIL"] and cells[11] == "element_energy_short.json"
+    assert cells[8:10] == ["-0.5 fJ", "FAIL"] and cells[11] == "element_energy_short.json"
 
 
 # ------------------------------------------------------------------ Monte Carlo

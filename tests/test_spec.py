@@ -158,6 +158,27 @@ def test_the_table_prints_figure_corner_stage_value_limit_margin_pass():
     assert "<= 60 ps" in spec.rows_table(ROWS)
 
 
+def _margin_cells(figs) -> list[str]:
+    lines = spec.table(figs, ROWS).splitlines()
+    col = [c.strip() for c in lines[0].split("|")].index("margin")
+    return [[c.strip() for c in ln.split("|")][col] for ln in lines[2:]]
+
+
+def test_the_table_prints_each_margin_in_its_rows_unit():
+    """figure | corner | stage | value | limit | margin | pass: the margin carries the row's unit,
+    signed; a dimensionless row (the tuning ratio) prints none; a figure that is no number, NaN."""
+    figs = [spec.Figure("t_rise_min", "typical", 45.6), spec.Figure("energy_edge", "fast_hot", 17.94, part="rising edge"),
+            spec.Figure("hold_droop", "typical", 0.29), spec.Figure("tuning_ratio", "typical", 5.2),
+            spec.Figure("fall_shift", "typical", math.nan)]
+    assert _margin_cells(figs) == ["+14.4 ps", "-2.94 fJ", "+0.21 LSB", "+2.2", "NaN"]
+    for key, r in ROWS.items():
+        corner, stage = _where(r)
+        inside = r.project.value * (0.5 if r.project.kind == "maximum" else 2.0)
+        cell, = _margin_cells([_fig(r, inside)])
+        assert cell == f"{r.project.margin(inside):+.3g} {r.unit}".strip() and cell.startswith("+"), (key, cell)
+        assert cell.endswith(f" {r.unit}") if r.unit else not cell[-1].isalpha(), (key, cell)
+
+
 def test_points_are_every_corner_stage_and_part_of_the_row():
     r = ROWS["energy_edge"]
     ci = r.points("ci")

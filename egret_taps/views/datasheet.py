@@ -285,7 +285,7 @@ def corner_lines(rows: dict[str, spec.Row], figs: list[dict]) -> list[str]:
         body.append([rows[f["key"]].display, f.get("part") or "-", f"{f['phase']} ({f['stage']})",
                      f["corner_label"], "-" if f["corner_key"] == pdk.LAYOUT else f["corner_key"],
                      f"{_num(f['value'])} {u}".strip(), f"{f['project_limit']} {u}".strip(),
-                     f"{f['spec_limit']} {u}".strip(), _margin(f["margin"]), PASS if f["passed"] else FAIL,
+                     f"{f['spec_limit']} {u}".strip(), f"{_margin(f['margin'])} {u}".strip(), PASS if f["passed"] else FAIL,
                      f.get("note") or "", f.get("source", "?"), fmt_date(f.get("mtime"))])
     return md_table(["figure", "part", "stage", "corner", "PVT", "value", "project limit", "spec limit",
                      "margin", "pass", "note", "source", "run date"], body)

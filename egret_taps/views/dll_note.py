@@ -107,7 +107,7 @@ def _lock_rows(lock: dict, stage: str) -> list[str]:
         v = d["t_lock_us"]
         j = spec.Figure("dll_lock_time", n, v, stage=_dll.spec_stage(stage), vdd=d.get("vdd")).judged()
         out.append(f"| lock time from cold start (us) | {n} | {STAGE_LABEL[stage]} | {_num(v, '.3f')} | "
-                   f"{row.project.text()} | {_num(j['margin'], '+.3f')} | {'PASS' if j['passed'] else 'FAIL'} |")
+                   f"{row.project.text()} | {_num(j['margin'], '+.3f')} {row.unit} | {'PASS' if j['passed'] else 'FAIL'} |")
     return out
 
 
@@ -143,7 +143,7 @@ def hold_table(rec: dict) -> str:
     for n, d in rec["droop"].items():
         j = spec.Figure("hold_droop", n, d["droop_lsb"], stage="schematic", vdd=d["vdd"]).judged()
         out.append(f"| hold droop over 1 ms (LSB), locked from {d['worst_history']} | {n} | pre-layout | "
-                   f"{_num(d['droop_lsb'], '.3f')} | {row.project.text()} | {_num(j['margin'], '+.3f')} | "
+                   f"{_num(d['droop_lsb'], '.3f')} | {row.project.text()} | {_num(j['margin'], '+.3f')} {row.unit} | "
                    f"{'PASS' if j['passed'] else 'FAIL'} |")
     out += ["", f"Per history (the hold node started {dll_droop.DV_HIST * 1e3:g} mV below or above the lock "
             f"voltage, {dll_droop.N_HIST} comparison(s), then the reference stopped): droop = |slope| x (|step| + "
@@ -173,7 +173,7 @@ def burst_table(rec: dict) -> str:
             m = d["margin_ns"]
             ok = d["bursts"] == 1 and m is not None and math.isfinite(m) and m >= least
             out.append(f"| end-of-burst margin (ns) | {n} | {STAGE_LABEL.get(st, st)} | {_num(m, '.3f')} | >= {least:g} | "
-                       f"{_num(m - least, '+.3f')} | {'PASS' if ok else 'FAIL'} |")
+                       f"{_num(m - least, '+.3f')} ns | {'PASS' if ok else 'FAIL'} |")
     out += ["", "| corner | stage | bursts per calibrate | burst length us |", "|---|---|---|---|"]
     for st, dd in rec["burst"].items():
         for n, d in dd.items():

@@ -129,9 +129,9 @@ Commit 300e662, `pytest tests/test_dll.py` (DLL and line extracted, the tile's r
 
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| lock time from cold start (us) | fast_hot | post-layout | 0.271 | <= 2 | +1.729 | PASS |
-| lock time from cold start (us) | slow_cold | post-layout | 0.531 | <= 2 | +1.469 | PASS |
-| lock time from cold start (us) | typical | post-layout | 0.271 | <= 2 | +1.729 | PASS |
+| lock time from cold start (us) | fast_hot | post-layout | 0.271 | <= 2 | +1.729 us | PASS |
+| lock time from cold start (us) | slow_cold | post-layout | 0.531 | <= 2 | +1.469 us | PASS |
+| lock time from cold start (us) | typical | post-layout | 0.271 | <= 2 | +1.729 us | PASS |
 
 | corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | detector offset ps | P calibrating uW (line + DLL) | bursts |
 |---|---|---|---|---|---|---|---|
@@ -146,9 +146,9 @@ Planted fault, charge pump reversed (typical, run to 0.62 us, past the healthy d
 <!-- dll-hold:begin -->
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| hold droop over 1 ms (LSB), locked from below | fast_hot | pre-layout | 0.434 | <= 0.5 | +0.066 | PASS |
-| hold droop over 1 ms (LSB), locked from below | slow_cold | pre-layout | 0.091 | <= 0.5 | +0.409 | PASS |
-| hold droop over 1 ms (LSB), locked from below | typical | pre-layout | 0.293 | <= 0.5 | +0.207 | PASS |
+| hold droop over 1 ms (LSB), locked from below | fast_hot | pre-layout | 0.434 | <= 0.5 | +0.066 LSB | PASS |
+| hold droop over 1 ms (LSB), locked from below | slow_cold | pre-layout | 0.091 | <= 0.5 | +0.409 LSB | PASS |
+| hold droop over 1 ms (LSB), locked from below | typical | pre-layout | 0.293 | <= 0.5 | +0.207 LSB | PASS |
 
 Per history (the hold node started 5 mV below or above the lock voltage, 1 comparison(s), then the reference stopped): droop = |slope| x (|step| + largest drift + |kick| x 1e+06 starts/s x 1 ms).
 
@@ -166,12 +166,12 @@ Per history (the hold node started 5 mV below or above the lock voltage, 1 compa
 <!-- dll-burst:begin -->
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| end-of-burst margin (ns) | fast_hot | pre-layout | 0.781 | >= 0.3 | +0.481 | PASS |
-| end-of-burst margin (ns) | slow_cold | pre-layout | 2.307 | >= 0.3 | +2.007 | PASS |
-| end-of-burst margin (ns) | typical | pre-layout | 1.135 | >= 0.3 | +0.835 | PASS |
-| end-of-burst margin (ns) | fast_hot | post-layout | 0.937 | >= 0.3 | +0.637 | PASS |
-| end-of-burst margin (ns) | slow_cold | post-layout | 4.360 | >= 0.3 | +4.060 | PASS |
-| end-of-burst margin (ns) | typical | post-layout | 1.774 | >= 0.3 | +1.474 | PASS |
+| end-of-burst margin (ns) | fast_hot | pre-layout | 0.781 | >= 0.3 | +0.481 ns | PASS |
+| end-of-burst margin (ns) | slow_cold | pre-layout | 2.307 | >= 0.3 | +2.007 ns | PASS |
+| end-of-burst margin (ns) | typical | pre-layout | 1.135 | >= 0.3 | +0.835 ns | PASS |
+| end-of-burst margin (ns) | fast_hot | post-layout | 0.937 | >= 0.3 | +0.637 ns | PASS |
+| end-of-burst margin (ns) | slow_cold | post-layout | 4.360 | >= 0.3 | +4.060 ns | PASS |
+| end-of-burst margin (ns) | typical | post-layout | 1.774 | >= 0.3 | +1.474 ns | PASS |
 
 | corner | stage | bursts per calibrate | burst length us |
 |---|---|---|---|
@@ -264,9 +264,9 @@ Commit 3815f04, `python -m egret_taps.flow --set ss_low --only pex_dll` (DLL and
 
 | figure | corner | stage | value | limit | margin | pass |
 |---|---|---|---|---|---|---|
-| lock time from cold start (us) | slow_cold | post-layout | 0.531 | <= 2 | +1.469 | PASS |
-| lock time from cold start (us) | ss_1.08V_27C | post-layout | 0.563 | <= 2 | +1.437 | PASS |
-| lock time from cold start (us) | ss_1.08V_85C | post-layout | 0.595 | <= 2 | +1.405 | PASS |
+| lock time from cold start (us) | slow_cold | post-layout | 0.531 | <= 2 | +1.469 us | PASS |
+| lock time from cold start (us) | ss_1.08V_27C | post-layout | 0.563 | <= 2 | +1.437 us | PASS |
+| lock time from cold start (us) | ss_1.08V_85C | post-layout | 0.595 | <= 2 | +1.405 us | PASS |
 
 | corner | comparisons (in window) | vctrl at lock V | static error ps | dither p-p ps | decision flips at total error ps | detector skew t16 - target ps |
 |---|---|---|---|---|---|---|
