@@ -85,13 +85,39 @@ def front(points: list[dict], key: str) -> list[dict]:
     return out
 
 
+def draw(pts: list[dict], fr: dict, stage: str = "schematic"):
+    """main()'s figure (returned, not written): every evaluated sizing and the fronts, energy per
+    edge against the rising delay at Vctrl = 0, typical, with the rows' limits from the spec
+    (energy_edge in fJ, t_rise_min in ps); the sizings are simulated at `stage` (the element's
+    schematic with size overrides)."""
+    from ..benches import _plot as P
+    plt = P.pyplot()
+    rows = spec.load()
+    fig, ax = plt.subplots(figsize=(5.2, 3.8), dpi=90)
+    for k, lab in (("e_rise_fj", "rising edge"), ("e_edge_fj", "worse of rising and falling")):
+        dots, = ax.plot([p["t_rise_ps"] for p in pts], [p[k] for p in pts], ".", ms=2, alpha=0.4,
+                        label=f"every sizing evaluated: {lab}")
+        ax.plot([p["t_rise_ps"] for p in fr[k]], [p[k] for p in fr[k]], "-o", ms=3, color=dots.get_color(),
+                label=f"front: {lab}")
+    P.limit_lines(ax, rows["t_rise_min"], vertical=True, color="grey")
+    P.limit_lines(ax, rows["energy_edge"], color="r")
+    ax.set_xlim(40, 100)
+    ax.set_xlabel("rising delay at Vctrl = 0, typical [ps]")
+    ax.set_ylabel("energy per edge [fJ]")
+    ax.set_title(f"element sizing, {P.stage_text(stage)}: energy vs delay (5 fF + next element load)", fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    return fig
+
+
 def main() -> int:
     from . import hand
     s = hand.element_sizes()
     start = {"MINV_N": s.minv_n[0], "MINV_P": s.minv_p[0], "MSW": s.msw[0], "MCTL": s.mctl[0],
              "MPD_N": s.mpd_n[0], "MPD_P": s.mpd_p[0]}
     rows = spec.load()
-    t_lim, e_lim = rows["t_rise_min"].project.value, rows["energy_edge"].project.value
+    t_lim = rows["t_rise_min"].project.value
     pts = []
     for obj in ("e_rise_fj", "e_edge_fj"):
         for t_max in (t_lim - 5.0, t_lim, t_lim + 5.0):
@@ -100,22 +126,7 @@ def main() -> int:
     out.mkdir(parents=True, exist_ok=True)
     fr = {k: front(pts, k) for k in ("e_rise_fj", "e_edge_fj")}
     (out / "pareto.json").write_text(json.dumps({"points": pts, "front": fr}, indent=1))
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=90)
-    for k, lab in (("e_rise_fj", "rising edge"), ("e_edge_fj", "worse of rising and falling")):
-        ax.plot([p["t_rise_ps"] for p in pts], [p[k] for p in pts], ".", ms=2, alpha=0.4)
-        ax.plot([p["t_rise_ps"] for p in fr[k]], [p[k] for p in fr[k]], "-o", ms=3, label=f"front: {lab}")
-    ax.axvline(t_lim, color="grey", ls=":", lw=0.8)
-    ax.axhline(e_lim, color="grey", ls=":", lw=0.8)
-    ax.set_xlim(40, 100)
-    ax.set_xlabel("rising delay at Vctrl = 0, typical [ps]")
-    ax.set_ylabel("energy per edge [fJ]")
-    ax.set_title("element sizing: energy vs delay (5 fF + next element load)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
+    fig = draw(pts, fr)
     fig.savefig(pdk.REPO / "docs" / "img" / "energy_delay_pareto.png", metadata={"Software": None})
     for k in fr:
         ok = [p for p in fr[k] if rows["t_rise_min"].project.ok(p["t_rise_ps"])]

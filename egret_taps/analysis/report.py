@@ -85,23 +85,36 @@ def compare(hand_fig: dict, sim_fig: dict) -> list[dict]:
     return rows
 
 
-def plot_tuning_law(s, sim: dict, path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
+def draw_tuning_law(hand_v, hand_rise_s, sim: dict, stage: str = "schematic"):
+    """plot_tuning_law()'s figure (returned, not written): the hand model's rising delay against
+    Vctrl at typical beside the simulated curve (`sim`: curve_v, curve_rise_s; simulated at
+    `stage`), the lock point (1 LSB of the line) and the t_rise_min row's limit (its figure is the
+    rising delay at Vctrl = 0, typical) from the spec, in ps."""
+    from .. import spec
+    from ..benches import _plot as P
+    plt = P.pyplot()
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=90)
+    ax.plot(hand_v, np.asarray(hand_rise_s) * 1e12, "-", label="hand analysis")
+    ax.plot(sim["curve_v"], np.array(sim["curve_rise_s"]) * 1e12, "o", ms=3,
+            label=f"ngspice, first cut, {P.stage_text(stage)}")
+    ax.axhline(hand.LSB * 1e12, color="grey", lw=0.8, ls=":",
+               label=f"lock point: 1 LSB = {hand.LSB * 1e12:g} ps (the line's total / 16)")
+    ax.text(0.02, hand.LSB * 1e12 * 1.04, f"lock point {hand.LSB * 1e12:g} ps", fontsize=7, color="grey")
+    P.limit_lines(ax, spec.load()["t_rise_min"], where="at Vctrl = 0")
+    ax.set_xlabel("Vctrl [V]")
+    ax.set_ylabel("rising delay [ps]")
+    ax.set_title(f"tuning law at typical (tt, 1.2 V, 27 C): hand vs {P.stage_text(stage)}", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    return fig
+
+
+def plot_tuning_law(s, sim: dict, path, stage: str = "schematic") -> None:
     import matplotlib.pyplot as plt
     d = hand.device_data(pdk.TYPICAL)
     v = np.linspace(0, d.corner.vdd, 121)
-    fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=90)
-    ax.plot(v, hand.t_rise(v, s, d) * 1e12, "-", label="hand analysis")
-    ax.plot(sim["curve_v"], np.array(sim["curve_rise_s"]) * 1e12, "o", ms=3, label="ngspice, first cut")
-    ax.axhline(hand.LSB * 1e12, color="grey", lw=0.8, ls=":")
-    ax.text(0.02, hand.LSB * 1e12 * 1.04, "lock point 125 ps", fontsize=7, color="grey")
-    ax.set_xlabel("Vctrl [V]")
-    ax.set_ylabel("rising delay [ps]")
-    ax.set_title("tuning law at typical (tt, 1.2 V, 27 C)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
+    fig = draw_tuning_law(v, hand.t_rise(v, s, d), sim, stage)
     fig.savefig(path, metadata={"Software": None})
     plt.close(fig)
 

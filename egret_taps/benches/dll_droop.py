@@ -253,13 +253,19 @@ def summary_table(data: dict) -> str:
     return spec.text_table(head, rows) + "\n(* the history judged: the larger droop)"
 
 
-def plot(data: dict, path: Path) -> Path:
-    """Held control voltage over the hold interval, per corner and history (solid: from below,
-    dashed: from above), from the switch opening (docs/img/dll_droop.png)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+def draw(data: dict):
+    """plot()'s figure (returned, not written): the change of the 16-element delay over the hold
+    interval in LSB, the row's unit (the held control voltage's change from its value at the
+    burst's end, times the corner's tuning slope, over the LSB: the droop bench's conversion),
+    per corner and history (solid: from below, dashed: from above), from the switch opening;
+    the row's limit (hold_droop, on the magnitude: at + and -) and each corner's figure (|step|
+    + largest drift + |kick|, the history judged) at the end of the hold. The title names the
+    stage of the runs (their `stage`)."""
+    from . import _plot as P
+    plt = P.pyplot()
+    row = spec.load()["hold_droop"]
+    lsb_ps = D.LSB * 1e12
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
     for n, d in data.items():
         color = None
         for h, hd in d["histories"].items():
@@ -269,14 +275,28 @@ def plot(data: dict, path: Path) -> Path:
                 continue
             t0 = D.T_CAL + hold["t_burst_us"] * 1e-6
             sel = t > t0
-            line, = ax.plot((t[sel] - t0) * 1e3, (w["vctrl"][sel] - hold["v_lock"]) * 1e3, color=color,
-                            ls="-" if h == "below" else "--", label=f"{n}, from {h}")
+            dt_lsb = (w["vctrl"][sel] - hold["v_lock"]) * 1e3 * d["slope_ps_per_mv"] / lsb_ps
+            line, = ax.plot((t[sel] - t0) * 1e3, dt_lsb, color=color, ls="-" if h == "below" else "--",
+                            label=f"delay change, {n}, locked from {h}")
             color = line.get_color()
+        ax.plot([T_HOLD * 1e3], [d["droop_lsb"]], "D", ms=4, color=color,
+                label=f"figure, {n}: {d['droop_lsb']:.3f} {row.unit} (|step| + drift + |kick|, from {d['worst_history']})")
+    P.limit_lines(ax, row, symmetric=True, where="on the magnitude")
     ax.set_xlabel("time after the burst (ms)")
-    ax.set_ylabel("vctrl - v at the burst's end (mV)")
-    ax.set_title("Hold: control voltage on the cap_cmim (extracted line)")
-    ax.legend(fontsize=7)
+    ax.set_ylabel(f"16-element delay change ({row.unit} = {lsb_ps:g} ps)")
+    stages = {d.get("stage", "extracted") for d in data.values()}
+    ax.set_title("Hold droop over 1 ms, " + "; ".join(
+        f"{P.stage_text(D.spec_stage(s))}: {dll_lock.STAGE_WHAT.get(s, s)}" for s in sorted(stages)), fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
     fig.tight_layout()
+    return fig
+
+
+def plot(data: dict, path: Path) -> Path:
+    """draw() written to `path` (docs/img/dll_droop.png)."""
+    import matplotlib.pyplot as plt
+    fig = draw(data)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
     plt.close(fig)

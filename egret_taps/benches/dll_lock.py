@@ -232,31 +232,51 @@ def summary_table(data: dict) -> str:
     return spec.text_table(head, rows)
 
 
-def plot(data: dict, path: Path) -> Path:
-    """Control voltage and total error against time, one line per corner (docs/img/dll_lock.png)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+STAGE_WHAT = {"extracted": "the DLL's schematic, the line extracted", "schematic": "DLL and line schematics",
+              "post_layout": "DLL and line extracted, tile routing"}
+
+
+def draw(data: dict):
+    """plot()'s figure (returned, not written): the control voltage and the total error against
+    the time from the calibrate edge, per corner; the lock window (the band) and each corner's
+    lock point; the row's limit (dll_lock_time, from the calibrate edge) on both panels. The
+    title names the stage of the runs (their `stage`)."""
+    from . import _plot as P
+    plt = P.pyplot()
+    row = spec.load()["dll_lock_time"]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
+    t_cal = D.T_CAL * 1e6
     for n, d in data.items():
         w = D.load_wave(d["wave"])
-        a1.plot(w["time"] * 1e6, w["vctrl"], label=n)
-        t = np.array(d["t_launch_ns"]) / 1e3
-        a2.plot(t, d["err_total_ps"], ".-", ms=3, label=n)
+        a1.plot(w["time"] * 1e6 - t_cal, w["vctrl"], label=f"vctrl, {n}")
+        t = np.array(d["t_launch_ns"]) / 1e3 - t_cal
+        how = "" if d["locked"] else f" (not locked by {d['t_end_us'] - t_cal:.3f} us)"
+        line, = a2.plot(t, d["err_total_ps"], ".-", ms=3, label=f"total error, {n}{how}")
         if d["locked"]:
-            a2.axvline(d["t_lock_us"] + D.T_CAL * 1e6, ls=":", lw=0.8, color=a2.lines[-1].get_color())
+            a2.axvline(d["t_lock_us"], ls=":", lw=0.8, color=line.get_color(),
+                       label=f"lock point, {n}: {d['t_lock_us']:.3f} {row.unit}")
     win = WINDOW_LSB * D.LSB * 1e12
-    a2.axhspan(-win, win, color="0.85", label=f"+-{WINDOW_LSB:g} LSB")
+    a2.axhspan(-win, win, color="0.85", label=f"lock window: +-{WINDOW_LSB:g} LSB (+-{win:g} ps), "
+                                              f"{MIN_STAY} comparisons in it confirm a lock")
+    for ax in (a1, a2):
+        P.limit_lines(ax, row, vertical=True, where="from the calibrate edge")
+        ax.legend(fontsize=6, loc="lower right")
+        ax.grid(alpha=0.3)
     a2.set_ylim(-3 * win * 8, 3 * win * 2)
     a1.set_ylabel("vctrl (V)")
-    a2.set_ylabel("t16 - t0 - 2.0 ns (ps)")
-    a2.set_xlabel("time (us)")
-    a1.legend(fontsize=8)
+    a2.set_ylabel(f"t16 - t0 - {D.T_TOTAL * 1e9:.1f} ns (ps)")
+    a2.set_xlabel(f"time from the calibrate edge ({row.unit})")
     stages = {d.get("stage", "extracted") for d in data.values()}
-    what = {"extracted": "DLL schematic, line extracted", "schematic": "schematic",
-            "post_layout": "DLL and line extracted, tile routing"}
-    a1.set_title("DLL lock from a cold start (" + ", ".join(what.get(s, s) for s in sorted(stages)) + ")")
+    a1.set_title("DLL lock from a cold start, " + "; ".join(
+        f"{P.stage_text(D.spec_stage(s))}: {STAGE_WHAT.get(s, s)}" for s in sorted(stages)), fontsize=9)
     fig.tight_layout()
+    return fig
+
+
+def plot(data: dict, path: Path) -> Path:
+    """Control voltage and total error against time, one line per corner (docs/img/dll_lock.png)."""
+    import matplotlib.pyplot as plt
+    fig = draw(data)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
     plt.close(fig)

@@ -124,23 +124,49 @@ def to_figures(curves: dict, corners: Sequence[pdk.Corner], stage: str = "schema
     return figs
 
 
-def plot(curves: dict, path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=90)
+def draw(curves: dict, stage: str = "schematic"):
+    """plot()'s figure (returned, not written): three panels, each of a row in its unit with the
+    row's limit from the spec. Delays against Vctrl (t_rise_min: the rising delay at Vctrl = 0,
+    typical); the rising delay over its smallest (tuning_ratio: the curve's largest value is the
+    row's max/min); the falling delay's rise over its smallest, % (fall_shift: the curve's largest
+    value is the row's (max - min) / min). `stage`: the stage of the curves (to_figures')."""
+    from . import _plot as P
+    plt = P.pyplot()
+    rows = spec.load()
+    fig, (a0, a1, a2) = plt.subplots(1, 3, figsize=(11.0, 4.6), dpi=90)
     for k, (name, cur) in enumerate(curves.items()):
         col = f"C{k}"
-        ax.plot(cur["vctrl_v"], cur["rise_ps"], "o-", ms=3, color=col, label=f"rising, {name}")
-        ax.plot(cur["vctrl_v"], cur["fall_ps"], "--", color=col, label=f"falling, {name}")
-    ax.set_xlabel("Vctrl [V]")
-    ax.set_ylabel("delay, 50 % to 50 % [ps]")
-    ax.set_title("egret_element: delay vs control (load: next element + 5 fF)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=1, loc="upper left")
+        v = cur["vctrl_v"]
+        rise, fall = np.array(cur["rise_ps"], dtype=float), np.array(cur["fall_ps"], dtype=float)
+        a0.plot(v, rise, "o-", ms=3, color=col, label=f"rising, {name}")
+        a0.plot(v, fall, "--", color=col, label=f"falling, {name}")
+        a1.plot(v, rise / np.min(rise), "o-", ms=3, color=col, label=f"rising, {name}")
+        a2.plot(v, 100 * (fall - np.min(fall)) / np.min(fall), "o-", ms=3, color=col, label=f"falling, {name}")
+    P.limit_lines(a0, rows["t_rise_min"], where="rising at Vctrl = 0, typical")
+    P.limit_lines(a1, rows["tuning_ratio"], where="on the curve's largest")
+    P.limit_lines(a2, rows["fall_shift"], where="on the curve's largest")
+    for ax, ylabel in ((a0, "delay, 50 % to 50 % [ps]"), (a1, "rising delay / smallest [ratio]"),
+                       (a2, "falling delay - smallest [% of smallest]")):
+        ax.set_xlabel("Vctrl [V]")
+        ax.set_ylabel(ylabel, fontsize=8)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.21))
+    a0.set_title("delay (t_rise_min)", fontsize=8)
+    a1.set_title("tuning ratio (max/min)", fontsize=8)
+    a2.set_title("falling-delay shift", fontsize=8)
+    fig.suptitle(f"egret_element, {P.stage_text(stage)}: delay vs control (load: next element + 5 fF)",
+                 fontsize=9)
     fig.tight_layout()
+    return fig
+
+
+def plot(curves: dict, path, stage: str = "schematic"):
+    """draw() written to `path`; returns the figure (closed)."""
+    fig = draw(curves, stage)
+    import matplotlib.pyplot as plt
     fig.savefig(path, metadata={"Software": None})
     plt.close(fig)
+    return fig
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:

@@ -74,31 +74,46 @@ def summarise(samples: list[dict], corner: pdk.Corner, vctrl: float) -> dict:
             "lsb_sigma_ps": float(lsb.std(ddof=1)), "total_sigma_ps": float(16 * lsb.std(ddof=1))}
 
 
-def plot(data: dict, path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, axs = plt.subplots(1, 2, figsize=(7.2, 3.0), dpi=90)
+def draw(data: dict, stage: str = "schematic"):
+    """plot()'s figure (returned, not written): DNL and INL of every tap and sample, per corner
+    (the samples of a corner one trace), with the rows' limits (dnl_mc, inl_mc: on the magnitude,
+    at + and -) in LSB; the title names `stage` (to_figures')."""
+    from . import _plot as P
+    plt = P.pyplot()
+    rows = spec.load()
+    fig, axs = plt.subplots(1, 2, figsize=(7.2, 3.8), dpi=90)
     for name, d in data.items():
         dnl = np.array([s["dnl_lsb"] for s in d["samples"]])
         inl = np.array([s["inl_lsb"] for s in d["samples"]])
         k = np.arange(1, dnl.shape[1] + 1)
-        axs[0].plot(np.repeat(k[None, :], len(dnl), 0).ravel(), dnl.ravel(), ".", ms=2, alpha=0.5)
-        for row in inl:
-            axs[1].plot(k, row, "-", lw=0.6, alpha=0.5)
-        axs[0].set_title(f"DNL, {d['n']} MC samples ({name}): worst {d['dnl_worst_lsb']:.3f} LSB", fontsize=8)
-        axs[1].set_title(f"INL (end-point): worst {d['inl_worst_lsb']:.3f} LSB", fontsize=8)
-    rows = spec.load()
-    for ax, lim in zip(axs, (rows["dnl_mc"].project.value, rows["inl_mc"].project.value)):
-        ax.axhline(lim, color="r", lw=0.8, ls="--")
-        ax.axhline(-lim, color="r", lw=0.8, ls="--")
+        axs[0].plot(np.repeat(k[None, :], len(dnl), 0).ravel(), dnl.ravel(), ".", ms=2, alpha=0.5,
+                    label=f"DNL, {d['n']} samples, {name}: worst {d['dnl_worst_lsb']:.3f} LSB")
+        # every sample a polyline, one trace per corner (NaN between the samples)
+        gap = np.full((len(inl), 1), np.nan)
+        axs[1].plot(np.hstack([np.repeat(k[None, :], len(inl), 0), gap]).ravel(), np.hstack([inl, gap]).ravel(),
+                    "-", lw=0.6, alpha=0.5, label=f"INL, {d['n']} samples, {name}: worst {d['inl_worst_lsb']:.3f} LSB")
+    axs[0].set_title("DNL", fontsize=8)
+    axs[1].set_title("INL (end-point)", fontsize=8)
+    for ax, row in zip(axs, (rows["dnl_mc"], rows["inl_mc"])):
+        P.limit_lines(ax, row, symmetric=True, where="on |DNL|" if row.key == "dnl_mc" else "on |INL|")
+        lim = max(row.project.value, row.spec_limit.value)
         ax.set_xlabel("tap k")
-        ax.set_ylabel("LSB")
+        ax.set_ylabel(row.unit)
         ax.grid(alpha=0.3)
         ax.set_ylim(-1.1 * lim, 1.1 * lim)
+        ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.2))
+    fig.suptitle(f"16-tap line, {P.stage_text(stage)}: DNL and INL over Monte Carlo (device mismatch)", fontsize=9)
     fig.tight_layout()
+    return fig
+
+
+def plot(data: dict, path, stage: str = "schematic"):
+    """draw() written to `path`; returns the figure (closed)."""
+    import matplotlib.pyplot as plt
+    fig = draw(data, stage)
     fig.savefig(path, metadata={"Software": None})
     plt.close(fig)
+    return fig
 
 
 def to_figures(data: dict) -> list[spec.Figure]:
