@@ -23,17 +23,24 @@ class KitMissing(RuntimeError):
     """The kit (or a file the project needs from it) is not where $PDK_ROOT says."""
 
 
+def how_to_set() -> str:
+    return (f"set PDK_ROOT to the folder that holds {PDK_NAME}/ (make tile PDK_ROOT=<folder>, "
+            f"or export PDK_ROOT=<folder>)")
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitMissing("PDK_ROOT is not set; the Makefile sets it to where the kit is found")
+        raise KitMissing(f"kit {PDK_NAME} not found: PDK_ROOT is not set (the Makefile looks in its usual "
+                         f"install places); {how_to_set()}")
     return Path(root)
 
 
 def kit() -> Path:
+    """The kit's folder; one line naming the path tried and how to set it where it is missing."""
     path = pdk_root() / PDK_NAME
     if not path.is_dir():
-        raise KitMissing(f"{PDK_NAME} not found under PDK_ROOT={pdk_root()}")
+        raise KitMissing(f"kit {PDK_NAME} not found under PDK_ROOT={pdk_root()}: tried {path}; {how_to_set()}")
     return path
 
 

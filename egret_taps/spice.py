@@ -162,11 +162,34 @@ def default_workers() -> int:
     return int(os.environ.get("EGRET_WORKERS", os.cpu_count() or 2))
 
 
+# Progress (stderr): a line per finished deck, with the count done and the time left estimated
+# from the decks done, for a group of more than FEW decks or once a group has run LONG_S seconds
+# (then also for a caller that asked for no progress: a long silence says nothing). ANNOUNCE (the
+# flow sets it) adds a line when a group starts. These are printouts only: nothing is stopped.
+FEW = 3
+LONG_S = 60.0
+ANNOUNCE = False
+
+
+def _clock(s: float) -> str:
+    return f"{s:.0f} s" if s < 90 else f"{s / 60:.1f} min"
+
+
+def progress_line(group: str, done: int, n: int, elapsed: float, name: str, seconds: float) -> str:
+    """'  [group] deck 3 of 8 done (name, 41 s); 1.9 min so far, about 3.2 min left' (the time
+    left: the decks still to finish at the mean pace of those done)."""
+    left = n - done
+    est = f", about {_clock(elapsed / done * left)} left" if left else ""
+    return f"  [{group}] deck {done} of {n} done ({name}, {_clock(seconds)}); {_clock(elapsed)} so far{est}"
+
+
 def run_decks(decks: Iterable[Deck], group: str, executor=None, progress: bool = True) -> list[RunResult]:
     """Run decks in parallel under build/runs/<group>/; results in the order given.
 
     `executor`: anything with submit(fn, *args) -> future with .result(); defaults to a
-    local process pool with one worker per core (EGRET_WORKERS overrides).
+    local process pool with one worker per core (EGRET_WORKERS overrides). `progress`: a line
+    per finished deck for a group of more than FEW decks (False: only once the group has run
+    LONG_S seconds).
     """
     decks = list(decks)
     names = [d.name for d in decks]
@@ -174,23 +197,41 @@ def run_decks(decks: Iterable[Deck], group: str, executor=None, progress: bool =
         raise ValueError(f"duplicate deck names in group {group}")
     root = pdk.BUILD / "runs" / group
     own = executor is None
+    workers = max(1, min(default_workers(), len(decks) or 1))
     if own:
-        executor = ProcessPoolExecutor(max_workers=max(1, min(default_workers(), len(decks) or 1)))
+        executor = ProcessPoolExecutor(max_workers=workers)
     try:
-        futures = [executor.submit(run_deck, d, str(root / d.name)) for d in decks]
-        results = []
         t0 = time.time()
-        for i, fut in enumerate(futures, 1):
-            results.append(fut.result())
-            if progress and len(decks) > 1:
-                print(f"\r  [{group}] {i}/{len(decks)} decks  {time.time() - t0:5.1f} s", end="",
+        if ANNOUNCE and decks:
+            print(f"  [{group}] {len(decks)} deck(s) started"
+                  + (f" on {workers} worker(s)" if own else ""), file=sys.stderr, flush=True)
+        futures = [executor.submit(run_deck, d, str(root / d.name)) for d in decks]
+        pending = dict(zip(futures, range(len(decks))))
+        results: list = [None] * len(decks)
+        done = 0
+        while pending:
+            fut = _next_done(pending)
+            i = pending.pop(fut)
+            results[i] = fut.result()
+            done += 1
+            elapsed = time.time() - t0
+            if (progress and len(decks) > FEW) or elapsed >= LONG_S:
+                print(progress_line(group, done, len(decks), elapsed, decks[i].name, results[i].seconds),
                       file=sys.stderr, flush=True)
-        if progress and len(decks) > 1:
-            print(file=sys.stderr)
         return results
     finally:
         if own:
             executor.shutdown(wait=False, cancel_futures=True)
+
+
+def _next_done(pending: dict):
+    """The first of the pending futures to finish (concurrent.futures' own, or any object with
+    .result(), taken in order)."""
+    from concurrent.futures import FIRST_COMPLETED, Future, wait
+    futs = list(pending)
+    if all(isinstance(f, Future) for f in futs):
+        return next(iter(wait(futs, return_when=FIRST_COMPLETED).done))
+    return futs[0]
 
 
 def chunks(seq: Sequence, n: int) -> list[list]:
