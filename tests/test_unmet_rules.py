@@ -321,6 +321,8 @@ def flow_run(tmp_path, monkeypatch):
     monkeypatch.setattr(unmet, "SIGNOFF_REPORT", report)
     monkeypatch.setattr(unmet, "commit_of", lambda *a, **k: COMMIT)
     monkeypatch.setattr(spec, "FIGURES_DIR", tmp_path / "figures")
+    monkeypatch.setattr(flow, "OUT", tmp_path / "build")
+    monkeypatch.setattr(flow, "TIMES", tmp_path / "build" / "times.json")
 
     def run(argv, benches):
         mods = [types.SimpleNamespace(__name__=f"egret_taps.benches.{n}", figures=lambda corners, quick=False, f=f: f)
@@ -331,13 +333,13 @@ def flow_run(tmp_path, monkeypatch):
 
 
 def test_a_targeted_flow_run_whose_lock_was_not_seen_is_a_figure_entry(flow_run, tmp_path):
-    """`flow --set ss_low --only pex_dll` after layout: ss 1.08 V 85 degC not locked when its
+    """`flow --set ss_low --only pex_dll --record` after layout: ss 1.08 V 85 degC not locked when its
     deck ended at 2.277 us. The run's figures go to the report, and the list gets a figure
     entry of inf with that horizon and the run; the two corners it measured leave the
     not-measured count (45 - 3 of CI - 2 = 40)."""
     names = [c.name for c in pdk.pvt_set("ss_low")]
     data = {names[0]: locked(0.531), names[1]: locked(0.563), names[2]: not_locked(2.277)}
-    rc, report = flow_run(["--set", "ss_low", "--only", "pex_dll"], {"pex_dll": dll_lock.to_figures(data)})
+    rc, report = flow_run(["--set", "ss_low", "--only", "pex_dll", "--record"], {"pex_dll": dll_lock.to_figures(data)})
     assert rc == 1 and report is not None, "the run's figures are not in the report"
     assert [(f["corner"], f["value"], f.get("horizon"), f["bench"], f["run"]) for f in report["figures"]] == [
         (names[0], 0.531, None, "pex_dll", "flow --set ss_low --only pex_dll"),
@@ -359,7 +361,7 @@ def test_a_targeted_flow_run_whose_lock_was_not_seen_is_a_figure_entry(flow_run,
 
 def test_a_later_run_of_the_bench_replaces_its_points_and_the_full_signoff_all(flow_run):
     names = [c.name for c in pdk.pvt_set("ss_low")]
-    argv = ["--set", "ss_low", "--only", "pex_dll"]
+    argv = ["--set", "ss_low", "--only", "pex_dll", "--record"]
     flow_run(argv, {"pex_dll": dll_lock.to_figures({names[2]: not_locked(2.277)})})
     rc, report = flow_run(argv, {"pex_dll": dll_lock.to_figures({names[2]: locked(0.595)})})
     assert rc == 0 and [f["value"] for f in report["figures"]] == [0.595]
@@ -367,12 +369,12 @@ def test_a_later_run_of_the_bench_replaces_its_points_and_the_full_signoff_all(f
                 if e["kind"] == "figure"]
     # another bench's run keeps them; a quick run is a run too, naming itself (0.9 LSB fails 0.5)
     droop = [spec.Figure("hold_droop", names[0], 0.1, stage="schematic")]
-    rc, report = flow_run(["--set", "ss_low", "--only", "dll_droop"], {"dll_droop": droop})
+    rc, report = flow_run(["--set", "ss_low", "--only", "dll_droop", "--record"], {"dll_droop": droop})
     assert [f["bench"] for f in report["figures"]] == ["pex_dll", "dll_droop"]
-    rc, report = flow_run(["--set", "ss_low", "--quick"], {"dll_droop": [spec.Figure("hold_droop", names[0], 0.9,
-                                                                                    stage="schematic")]})
+    rc, report = flow_run(["--set", "ss_low", "--quick", "--only", "dll_droop", "--record"],
+                          {"dll_droop": [spec.Figure("hold_droop", names[0], 0.9, stage="schematic")]})
     assert rc == 1 and [(f["value"], f["run"]) for f in report["figures"]] == [
-        (0.595, "flow --set ss_low --only pex_dll"), (0.9, "flow --set ss_low --quick")]
+        (0.595, "flow --set ss_low --only pex_dll"), (0.9, "flow --set ss_low --quick --only dll_droop")]
     # the whole sign-off writes it anew
     rc, report = flow_run(["--set", "signoff"], {"dll_droop": droop})
     assert [(f["bench"], f["run"]) for f in report["figures"]] == [("dll_droop", "make signoff")]

@@ -175,8 +175,8 @@ def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Fig
     E.write_json(f"element_delay_{name}", curves)
     E.OUT_DIR.mkdir(parents=True, exist_ok=True)
     plot(curves, E.OUT_DIR / f"element_delay_{name}.png")
-    # the committed plot is the short PVT set, full sweep
+    # the plot docs/img shows is the short PVT set, full sweep: written under build/, copied to
+    # docs/img by make datasheet and the sign-off (egret_taps.views.handover), never by a run
     if not quick and tuple(corners) == pdk.pvt_set("short"):
-        (pdk.REPO / "docs" / "img").mkdir(parents=True, exist_ok=True)
-        plot(curves, pdk.REPO / "docs" / "img" / PLOT)
+        plot(curves, E.OUT_DIR / PLOT)
     return to_figures(curves, corners)

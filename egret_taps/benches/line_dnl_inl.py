@@ -126,18 +126,23 @@ def to_figures(data: dict) -> list[spec.Figure]:
     return figs
 
 
+N_SEEDS_QUICK = 6        # make quick: a few seeds (the figure's note names how many); never the row's figure
+
+
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
+    """The row's N_SEEDS samples per corner; quick: N_SEEDS_QUICK, under names of their own (the
+    datasheet's sample files and plot stay the full run's). The plot docs/img shows (typical) is
+    written under build/ and copied there by make datasheet and the sign-off, never by a run."""
     cs = list(corners)
-    taps = line_taps.run(cs, group="line_dnl_inl_lock")
+    tag = "_quick" if quick else ""
+    taps = line_taps.run(cs, group=f"line_dnl_inl{tag}_lock")
     data = {}
     for c in cs:
-        d = run(c, taps[c.name]["vctrl_lock_v"])
+        d = run(c, taps[c.name]["vctrl_lock_v"], n=N_SEEDS_QUICK if quick else N_SEEDS, group=f"line_dnl_inl{tag}")
         d["vdd"] = c.vdd
         data[c.name] = d
-        L.write_json(f"line_dnl_inl_{c.name}", d)
+        L.write_json(f"line_dnl_inl{tag}_{c.name}", d)
     L.OUT_DIR.mkdir(parents=True, exist_ok=True)
     if "typical" in data:
-        plot({"typical": data["typical"]}, L.OUT_DIR / PLOT)
-        (pdk.REPO / "docs" / "img").mkdir(parents=True, exist_ok=True)
-        plot({"typical": data["typical"]}, pdk.REPO / "docs" / "img" / PLOT)
+        plot({"typical": data["typical"]}, L.OUT_DIR / (PLOT.replace(".png", "_quick.png") if quick else PLOT))
     return to_figures(data)

@@ -322,9 +322,12 @@ def summary_table(data: dict) -> str:
     return "\n".join(lines)
 
 
+FLOW_QUICK = [0, 15, 0]  # make quick: one jump, the widest, both ways (one deck per corner)
+
+
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
     taps = line_taps.run(corners, group="line_glitch_taps")
-    data = run(corners, taps, quick=quick)
+    data = run(corners, taps, quick=quick, codes=FLOW_QUICK if quick else None)
     name = ("quick_" if quick else "") + ("_".join(c.name for c in corners) if len(corners) <= 3
                                           else f"{len(corners)}corners")
     L.write_json(f"line_glitch_{name}", data)

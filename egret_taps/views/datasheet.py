@@ -1,8 +1,10 @@
 """Datasheet generator: docs/datasheet.md from the spec table and the figures of the runs.
 
-`python -m egret_taps.views.datasheet` reads spec/egret_taps.yaml, every build/figures/*.json
-the flow (or a test) wrote (each a list of figures), the Monte Carlo sample files under
-build/line/ and the unmet list spec/unmet.yaml, and writes docs/datasheet.md:
+`python -m egret_taps.views.datasheet` first refreshes the plots of docs/img from where the
+benches wrote them under build/ (egret_taps.views.handover.refresh_docs_img), then reads
+spec/egret_taps.yaml, every build/figures/*.json the flow (or a test) wrote (each a list of
+figures), the Monte Carlo sample files under build/line/ and the unmet list spec/unmet.yaml, and
+writes docs/datasheet.md:
 
 * a header naming the commit it was generated at (`git rev-parse HEAD`);
 * a summary with one line per row of the table: the specification's limit, the project's
@@ -343,11 +345,12 @@ def conditions_text() -> str:
 
 def render(rows: dict[str, spec.Row], raw_figs: list[dict], datasets: list[dict] = (),
            plots: list[tuple[str, str, float | None]] = (), commit: str = "unknown",
-           unmet_text: str | None = None) -> tuple[str, list[dict]]:
+           unmet_text: str | None = None, img_label: str = "docs/img") -> tuple[str, list[dict]]:
     """The whole datasheet text and the judged figures it shows (pure: no file access).
     `raw_figs`: figures as read (with source, mtime); `plots`: (title, file name, mtime or None);
     `commit`: the commit generated at; `unmet_text`: unmet.format_list of the list, None when the
-    list file is missing. A figure that cannot be judged raises spec.SpecError naming its file."""
+    list file is missing; `img_label`: the folder the captions name for the plots (img/ beside the
+    datasheet). A figure that cannot be judged raises spec.SpecError naming its file."""
     figs, superseded = newest_only(judge_all(raw_figs, rows))
     datasets = list(datasets)
     mc = mc_for_rows(figs, datasets)
@@ -385,9 +388,9 @@ def render(rows: dict[str, spec.Row], raw_figs: list[dict], datasets: list[dict]
         lines += ["", "## Plots", ""]
         for title, name, mtime in plots:
             if mtime is None:
-                lines += [f"### {title}", "", f"not generated yet (docs/img/{name})", ""]
+                lines += [f"### {title}", "", f"not generated yet ({img_label}/{name})", ""]
             else:
-                lines += [f"### {title}", "", f"![{title}](img/{name})", "", f"(docs/img/{name}, {fmt_date(mtime)})", ""]
+                lines += [f"### {title}", "", f"![{title}](img/{name})", "", f"({img_label}/{name}, {fmt_date(mtime)})", ""]
     while lines and lines[-1] == "":
         lines.pop()
     lines += ["", UNMET_HEADING, ""]
@@ -517,4 +520,6 @@ def committed_is_current(path: Path = DATASHEET, rows: dict[str, spec.Row] | Non
 
 
 if __name__ == "__main__":
+    from .handover import refresh_docs_img      # make datasheet, make signoff: the plots first
+    refresh_docs_img()
     sys.exit(main())
