@@ -16,6 +16,33 @@ STAMP := $(VENV)/.installed
 EGRET_WORKERS ?= $(shell nproc)
 export EGRET_WORKERS
 
+# make tile / make quick: SET=<PVT set of spec/egret_taps.yaml> (default typical), ONLY=<bench,...>
+# (default: every bench; quick: its own list). Any other variable on the command line (CORNER=...,
+# a typo) is an error naming the ones this Makefile takes, never ignored.
+SET ?= typical
+ONLY ?=
+MAKE_VARS := SET ONLY PDK_ROOT EGRET_WORKERS PYTHON_BASE VERSION UNMET PY VENV STAMP
+PVT_SETS = $(shell sed -n '/^pvt_sets:/,/^[a-z]/s/^  \([a-z_0-9]*\):.*/\1/p' spec/egret_taps.yaml | grep -vx layout)
+cmdline_vars := $(foreach v,$(.VARIABLES),$(if $(filter command line,$(origin $(v))),$(v)))
+unknown_vars := $(filter-out $(MAKE_VARS),$(cmdline_vars))
+ifneq ($(unknown_vars),)
+$(error $(foreach v,$(unknown_vars),$(v)=$($(v))): not a variable of this Makefile; it takes SET=<PVT set: $(strip $(PVT_SETS))> and ONLY=<bench,...> (make tile, make quick), PDK_ROOT=<the folder that holds $(PDK)/>, EGRET_WORKERS=<n>, PYTHON_BASE, VERSION and UNMET (make release))
+endif
+ifneq ($(filter command line,$(origin SET) $(origin ONLY)),)
+ifneq ($(filter-out tile quick,$(MAKECMDGOALS)),)
+$(error SET= and ONLY= choose what make tile and make quick run; make $(filter-out tile quick,$(MAKECMDGOALS)) takes neither)
+endif
+endif
+# The kit, before anything runs: one line naming the path tried and how to set it
+KIT_GOALS := venv tile quick test signoff analysis pareto views
+ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(PDK_ROOT),)
+$(error kit $(PDK) not found: PDK_ROOT is not set and none of $(HOME)/.ciel $(HOME)/.volare /foss/pdks /usr/local/share/pdk holds it; set PDK_ROOT to the folder that holds $(PDK)/ (make tile PDK_ROOT=<folder>, or export PDK_ROOT=<folder>))
+else ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/.),)
+$(error kit $(PDK) not found: tried $(PDK_ROOT)/$(PDK); set PDK_ROOT to the folder that holds $(PDK)/ (make tile PDK_ROOT=<folder>, or export PDK_ROOT=<folder>))
+endif
+endif
+
 $(STAMP): pyproject.toml
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found: set PDK_ROOT"; exit 1; }
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -25,11 +52,11 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP) ## create .venv and install the Python dependencies from pyproject.toml
 
-tile: $(STAMP) ## main job: build and verify what exists of the tile at typical, print figures beside limits
-	$(PY) -m egret_taps.flow --set typical
+tile: $(STAMP) ## main job: every bench at typical (SET=, ONLY=), figures beside limits, hand-over set in build/handover/<set>/ (~67 min on 2 cores)
+	$(PY) -m egret_taps.flow --set '$(SET)' --handover $(if $(ONLY),--only '$(ONLY)')
 
-quick: $(STAMP) ## one corner (typical), short benches only, for fast iteration
-	$(PY) -m egret_taps.flow --set typical --quick
+quick: $(STAMP) ## element and line at typical on the schematic, short forms (SET=, ONLY=); no DLL, no extraction (~4 min on 2 cores)
+	$(PY) -m egret_taps.flow --set '$(SET)' --quick $(if $(ONLY),--only '$(ONLY)')
 
 test: $(STAMP) ## the tests (= CI): every bench at typical/slow-cold/fast-hot, 30-seed MC, planted faults
 	$(PY) -m pytest -q -rA --durations=15 tests
@@ -66,7 +93,7 @@ help: ## this list
 pareto: $(STAMP) ## energy-delay sizing descent of the element (milestone-1 record; ~15 min on 8 cores)
 	$(PY) -m egret_taps.analysis.pareto
 
-datasheet: $(STAMP) ## regenerate docs/datasheet.md from spec + the figures of the last runs (build/figures)
+datasheet: $(STAMP) ## refresh docs/img's plots from build/, regenerate docs/datasheet.md from spec + the figures of the last runs (build/figures)
 	$(PY) -m egret_taps.views.datasheet
 
 .PHONY: pareto datasheet
