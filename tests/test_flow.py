@@ -182,14 +182,19 @@ def test_the_run_unmet_list_marks_what_is_not_on_the_list(run, tmp_path):
     assert all(e["run"].startswith("flow --set typical at ") for e in d["unmet"])
 
 
+SKIP_DIRS = {"build", ".venv", ".git", "__pycache__", ".pytest_cache"}
+
+
 def _tracked_state() -> dict:
-    """Every file git would show (tracked, or untracked and not ignored): its date and size."""
-    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=REPO,
-                           capture_output=True, check=True).stdout.decode()
+    """Every file of the repository outside what is generated (build/, .venv, caches): its date
+    and size (a new file counts as a change; no git needed, so a copy of the tree works too)."""
     out = {}
-    for f in filter(None, files.split("\0")):
-        p = REPO / f
-        out[f] = (p.stat().st_mtime_ns, p.stat().st_size) if p.exists() else None
+    for root, dirs, files in os.walk(REPO):
+        dirs[:] = [d for d in dirs if d not in SKIP_DIRS and not d.endswith(".egg-info")]
+        for f in files:
+            st = os.stat(os.path.join(root, f))
+            out[os.path.relpath(os.path.join(root, f), REPO)] = (st.st_mtime_ns, st.st_size)
+    assert "egret_taps/flow.py" in out and "docs/datasheet.md" in out
     return out
 
 
