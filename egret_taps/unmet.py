@@ -3,8 +3,9 @@
 The truth of a run is computed here from
   * the figures the run measured (`make test`: every bench test records its figures), judged
     against spec/egret_taps.yaml, and the figures of the committed report of the flow's runs
-    (SIGNOFF_REPORT: `make signoff` writes it anew, any other run of the flow, e.g.
-    `flow --set ss_low --only pex_dll`, adds its figures; each names its run and commit). A
+    (SIGNOFF_REPORT: `make signoff` writes it anew, a run of the flow given --record, e.g.
+    `flow --set ss_low --only pex_dll --record`, adds its figures; each names its run and
+    commit; make tile and make quick never write it). A
     point both measured counts at the worse of the two, whichever showed it;
   * the items of the specification (spec/items.yaml), each built only by evidence code checks:
     files that exist, tests that ran and passed in this session, check functions.
@@ -180,14 +181,14 @@ def _plain(x):
 
 
 def record_run(benches: dict, run: str, full: bool, rows: dict | None = None, path: Path | None = None) -> Path:
-    """Keep a run of the flow in the report: every figure judged, with its bench, the run that
-    showed it (`make signoff`, `flow --set ss_low --only pex_dll`), the commit it ran on and the
-    date. `benches`: bench name -> its figures. The full sign-off (`full`) writes the report
-    anew; any other run replaces, of the report's figures, those of its own benches at the
-    points it measured and keeps the rest: a targeted run is a measurement like any other (a
-    lock that failed there is a figure of the list, not a note). A figure that is no finite
-    number is kept as it is, with its horizon where the bench gives one (inf: not locked by
-    then)."""
+    """Keep a run of the flow in the report (the whole sign-off, or a run given --record):
+    every figure judged, with its bench, the run that showed it (`make signoff`, `flow --set
+    ss_low --only pex_dll`), the commit it ran on and the date. `benches`: bench name -> its
+    figures. The full sign-off (`full`) writes the report anew; any other run replaces, of the
+    report's figures, those of its own benches at the points it measured and keeps the rest: a
+    targeted run is a measurement like any other (a lock that failed there is a figure of the
+    list, not a note). A figure that is no finite number is kept as it is, with its horizon
+    where the bench gives one (inf: not locked by then)."""
     rows = rows or spec.load()
     path = Path(path or SIGNOFF_REPORT)
     commit, date = commit_of(exclude=path), _now()
