@@ -159,8 +159,9 @@ def failing_lines(failed: list[dict], listed: set) -> tuple[list[str], list[dict
         part = f" ({j['part']})" if j.get("part") else ""
         value = j["value"]
         v = f"{value:.4g}" if isinstance(value, (int, float)) else str(value)
+        by = f" (by {j['horizon']:.4g} {j['unit']})".replace(" )", ")") if j.get("horizon") is not None else ""
         lines.append(f"  {j['key']}{part} | {spec.corner_label(j['corner_key'])} | {j['stage']} | "
-                     f"{v} {j['unit']}".rstrip() + f" | limit {j['project_limit']} {j['unit']}".rstrip()
+                     f"{v} {j['unit']}".rstrip() + by + f" | limit {j['project_limit']} {j['unit']}".rstrip()
                      + f" | {'on the list' if on else 'NOT on the list'}")
     return lines, not_listed
 

@@ -122,6 +122,17 @@ def test_a_failure_not_on_the_list_exits_1_and_says_so(run):
     assert last[-1].startswith("exit status 1: 1 failing figure(s) NOT on spec/unmet.yaml")
 
 
+def test_a_lock_not_seen_is_named_with_its_horizon(run):
+    from egret_taps.benches import dll_lock
+    names = [c.name for c in pdk.pvt_set("ss_low")]
+    figs = dll_lock.to_figures({names[2]: dict(stage="post_layout", vdd=1.08, locked=False, t_lock_us=float("inf"),
+                                               t_end_us=2.277)})
+    rc, out, err = run(["--set", "ss_low", "--only", "pex_dll"], {"pex_dll": figs})
+    assert rc == 1
+    assert f"  dll_lock_time | {names[2]} | post_layout | inf us (by 2.277 us) | limit <= 2 us | NOT on the list" \
+        in ending(out)
+
+
 def test_the_list_decides(run, tmp_path, monkeypatch):
     """The same failing figure with a list that does not hold it: exit 1."""
     bare = tmp_path / "unmet.yaml"
