@@ -183,6 +183,10 @@ def _new_repo(path: Path, files: dict[str, str]) -> str:
         (path / rel).parent.mkdir(parents=True, exist_ok=True)
         (path / rel).write_text(text)
     _git(path, "init", "-q")
+    # the gate's own `git tag -a` runs without -c: the repo carries an identity (an empty
+    # HOME, as in CI, has none)
+    for k, v in (("user.name", "egret test"), ("user.email", "egret@test.invalid"), ("tag.gpgSign", "false")):
+        _git(path, "config", k, v)
     _git(path, "add", ".")
     _git(path, "commit", "-q", "-m", "test")
     return _git(path, "rev-parse", "HEAD").strip()
