@@ -40,6 +40,7 @@ from __future__ import annotations
 import argparse
 import importlib
 import json
+import os
 import pkgutil
 import shutil
 import sys
@@ -304,7 +305,8 @@ def ending(run: str, folder: Path, n_benches: int, judged: int, failed: list, li
         status, why = EXIT_OK, "every failing figure is on spec/unmet.yaml (a listed failure does not turn CI red)"
     else:
         status, why = EXIT_OK, f"ALL PASS ({judged} figures)"
-    out.append(f"exit status {status}: {why}")
+    under_make = " (make prints it as Error 1 and exits 2)" if status and os.environ.get("MAKELEVEL") else ""
+    out.append(f"exit status {status}{under_make}: {why}")
     print("\n".join(out), flush=True)
     return status
 

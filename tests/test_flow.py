@@ -40,6 +40,7 @@ def run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow, "TIMES", tmp_path / "build" / "times.json")
     monkeypatch.setattr(spec, "FIGURES_DIR", tmp_path / "figures")
     monkeypatch.setattr(unmet, "SIGNOFF_REPORT", tmp_path / "signoff_report.yaml")
+    monkeypatch.delenv("MAKELEVEL", raising=False)      # make test runs the tests under make
     calls = []
 
     def bench(name, figs):
@@ -141,6 +142,12 @@ def test_the_list_decides(run, tmp_path, monkeypatch):
     monkeypatch.setattr(unmet, "UNMET_FILE", bare)
     rc, out, err = run([], {"pex_element": [fig(**LISTED)]})
     assert rc == 1 and any(ln.startswith("  energy_edge") and ln.endswith("| NOT on the list") for ln in ending(out))
+
+
+def test_under_make_the_ending_says_how_make_shows_the_status(run, monkeypatch):
+    monkeypatch.setenv("MAKELEVEL", "1")
+    rc, out, err = run([], {"element_delay": [fig(value=70.0)]})
+    assert rc == 1 and ending(out)[-1].startswith("exit status 1 (make prints it as Error 1 and exits 2): ")
 
 
 def test_all_pass_only_when_every_figure_passes(run):

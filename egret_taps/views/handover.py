@@ -98,8 +98,11 @@ def write_run(folder: Path, t0: float, failed: list[dict], not_listed: list[dict
             f"# figure entry; not_on_list: those that are no figure entry of the committed list\n"
             f"# (spec_unmet.yaml beside this file). Figures only: the rows not measured and the items not\n"
             f"# built are the committed list's.\n")
-    body = yaml.safe_dump(dict(unmet=entries, not_on_list=nl), sort_keys=False, width=200)
-    (folder / "unmet_run.yaml").write_text(head + body)
+    def block(name, es):       # one flow-style entry per line, as spec/unmet.yaml writes them
+        return [f"{name}:" + ("" if es else " []")] + [
+            "  - " + yaml.safe_dump(dict(e), default_flow_style=True, width=10_000, sort_keys=False).strip()
+            for e in es]
+    (folder / "unmet_run.yaml").write_text(head + "\n".join(block("unmet", entries) + block("not_on_list", nl)) + "\n")
     shutil.copy2(unmet.UNMET_FILE, folder / "spec_unmet.yaml")
     out.append("unmet_run.yaml beside spec_unmet.yaml")
     return out
