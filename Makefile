@@ -52,7 +52,7 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP) ## create .venv and install the Python dependencies from pyproject.toml
 
-tile: $(STAMP) ## main job: every bench at typical (SET=, ONLY=), figures beside limits, hand-over set in build/handover/<set>/ (~67 min on 2 cores)
+tile: $(STAMP) ## main job: every bench at typical (SET=, ONLY=), figures beside limits, hand-over set in build/handover/<set>/ (~76 min on 2 cores)
 	$(PY) -m egret_taps.flow --set '$(SET)' --handover $(if $(ONLY),--only '$(ONLY)')
 
 quick: $(STAMP) ## element and line at typical on the schematic, short forms (SET=, ONLY=); no DLL, no extraction (~4 min on 2 cores)

@@ -11,11 +11,27 @@ On a fresh machine:
     make tile
     make test
 
-`make tile` builds and verifies what exists of the tile at the typical corner and prints
-every figure beside its limit and the specification's. `make test` is the test suite and the CI
-check (`.ci/run` runs it). Both create `.venv` and install the Python dependencies from
-`pyproject.toml` on first use. `make help` lists the other targets (`quick`, `signoff`,
-`unmet`, `release`, `analysis`, `clean`).
+`make tile` runs every bench at the typical corner (the element, the line and the DLL, before
+and after extraction), prints every figure beside its limit and the specification's, and ends
+by writing the hand-over set into `build/handover/typical/`: the tile's GDS and LEF, its
+schematic (LVS) netlist and the extracted netlists, the figures, the plots and their data, the
+datasheet of this run (`datasheet.md`, its plots in `img/`), and the run's failing figures
+(`unmet_run.yaml`) beside the committed list (`spec_unmet.yaml`); `contents.txt` names every
+file. It writes no tracked file. Its last lines name that folder and every failing figure (row,
+corner, stage, value, limit) with "on the list" or "NOT on the list", and give the exit status
+by CI's rule: 0 when every failing figure is a figure entry of `spec/unmet.yaml`, 1 when one is
+not or a bench did not finish (its traceback in the folder's `errors/`), 2 for bad input, 3 when
+no figure was judged. `make quick` runs the element and the line at typical on the schematic in
+their short forms (delay, energy, leakage, taps, one glitch jump 0 -> 15 -> 0, six Monte Carlo
+seeds) and writes `build/flow/typical_quick/`; the DLL, its droop and the extraction stay in
+`make tile`. `SET=<PVT set>` and `ONLY=<bench,...>` choose the corners and the benches of both;
+an unknown set, bench or make variable is an error listing the valid names, and a missing kit
+one line naming the path tried. Progress: `bench k of n` with each bench's time in the last run
+and the time left by those times, and a line per finished deck with the time left at the pace
+of the decks done. `make test` is the test suite and the CI check (`.ci/run` runs it). Each
+creates `.venv` and installs the Python dependencies from `pyproject.toml` on first use. `make
+help` lists the other targets (`signoff`, `datasheet`, `views`, `unmet`, `release`, `analysis`,
+`clean`); their times on 2 cores are under "Run time".
 
 ## What is not met: `spec/unmet.yaml`
 One list holds everything the tile does not yet meet: every (row, corner, stage) that the
@@ -25,9 +41,10 @@ built (`spec/items.yaml`: cells, the nine benches, the planted faults, the views
 sign-off runs, the next release). `make test` computes the same list from its own run
 (`egret_taps/unmet.py`; every bench test records its figures, `tests/test_unmet.py` runs
 last) and fails if the committed list differs in any field (a value at the 4 digits it is
-printed with); where CI and the sign-off report (`docs/signoff_report.yaml`, written by every
-flow run) both measure a point, the worse figure counts, and the entry names the run that
-showed it. A full session writes its ledger (figures, outcomes, the computed list, its commit
+printed with); where CI and the sign-off report (`docs/signoff_report.yaml`, written by `make
+signoff` and by a flow run given `--record`, e.g. `python -m egret_taps.flow --set ss_low
+--only pex_dll --record`; `make tile` and `make quick` never write it) both measure a point,
+the worse figure counts, and the entry names the run that showed it. A full session writes its ledger (figures, outcomes, the computed list, its commit
 and whether the tree was clean) to `build/ledger/run.json`. `.ci/run` prints the list this
 run computed and its difference to the committed one at its end, green or red, also when it
 is stopped part way; `make unmet` prints the committed list any time. An unmet figure does
@@ -44,6 +61,20 @@ gate that accepts a stray list) that tests/test_mutations.py applies to a copy o
 repository, where the tests each names must fail.
 
 ## Run time
+Each target on 2 cores of this machine (`taskset` to 2 cores, `EGRET_WORKERS=2`, the existing
+`.venv`, other jobs on the other cores), 2026-12-18:
+
+| target | wall time on 2 cores | what took it |
+|---|---|---|
+| `make quick` | 3 min 38 s (commit 68395d7; 7 benches, 8 figures) | the line: glitch jump 84 s (its lock 40 s), DNL/INL 64 s (its lock 37 s), taps 41 s, leakage 19 s; the element 10 s |
+| `make tile` | 76 min 5 s (commit a7588b4; 15 benches, 19 figures, the hand-over set) | the DLL's lock before layout at typical 33 min (one deck, not locked by 2.277 us: a failing figure not on the list, exit 1), the extracted DLL's lock 17 min (7 min of it the extraction), the glitch bench 8.4 min, jitter 3.8 min, DNL/INL 3.0 min, droop 2.4 min, the extracted line's taps 2.8 min |
+| `make test` | 57 min 11 s (commit 104b533, below) | the DLL tests |
+| `make analysis` | 31 s | |
+| `make views` | 6 s | the tile's layout |
+| `make datasheet`, `make unmet` | under 1 s | |
+| `make signoff` | not timed end to end (below) | |
+| `make pareto` | about 15 min on 8 cores (not timed on 2) | |
+
 `make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`), commit 104b533,
 2026-12-17: 557 passed in 57 min 11 s of wall time on 2 cores of this machine (`taskset -c
 0,1`, so `nproc` and the worker count are 2; for its first 40 min a second clean clone ran
@@ -61,8 +92,9 @@ multiplexer's glitch bench (3.5 min) and the Monte Carlo DNL/INL (2 min per corn
 project's CI ran the suite of the previous landing in 69 min (4133 s), when the lock before
 layout ran in `make test`.
 The post-layout DLL lock at other corners (`benches/pex_dll.py`, 12-17 min of CPU per
-corner) runs in the flow: `python -m egret_taps.flow --set ss_low --only pex_dll` (ss, 1.08 V,
--40/27/85 degC) took 20 min on 3 workers.
+corner) runs in the flow: `python -m egret_taps.flow --set ss_low --only pex_dll --record`
+(ss, 1.08 V, -40/27/85 degC; `--record` keeps its figures in the sign-off report) took 20 min
+on 3 workers.
 `make signoff` (full PVT, Monte Carlo, DRC/LVS/PEX of every cell) has not been timed end to
 end on this machine; its layout part (`egret_taps.layout.signoff`) takes about 6 min on 4
 cores, and `flow --set short` (every bench at the three corners, pre- and post-layout) about
@@ -78,7 +110,7 @@ cores, and `flow --set short` (every bench at the three corners, pre- and post-l
 | extraction | `egret_taps/pex.py` | `docs/pex.md` |
 | hand analysis | `egret_taps/analysis/` | `docs/analysis.md` |
 | tile (line + multiplexer + driver + DLL + end-of-line buffer) | `xschem/egret_tile.sch` (from `egret_taps/tile_cells.py`) | `docs/layout.md` |
-| hand-over views: LEF abstract, datasheet, Verilog model | `make views` -> `docs/egret_tile.lef`; `make datasheet` -> `docs/datasheet.md`; `verilog/` | `docs/verilog.md` |
+| hand-over views: LEF abstract, datasheet, Verilog model | `make tile` -> `build/handover/typical/` (GDS, LEF, netlists, figures, plots, datasheet, unmet list); `make views` -> `docs/egret_tile.lef`; `make datasheet` -> `docs/datasheet.md` and the plots of `docs/img` from `build/`; `verilog/` | `docs/verilog.md` |
 
 ## Requirements
 Tools on PATH, each checked by `.ci/run`, which installs the Debian package where one is
@@ -112,7 +144,9 @@ numpy, sympy, pytest, klayout (for `klayout.db`), matplotlib, PyYAML.
 | `egret_taps/release.py` | the `make release` gate: recomputes the list from the last full run's ledger |
 | `tests/mutations/` | mutations of the tree that a gate must catch, applied to a copy by tests/test_mutations.py |
 | `egret_taps/pdk.py` | everything that knows SG13G2: kit paths, corners and PVT sets (built from the spec), layers parsed from kit files |
-| `egret_taps/spice.py` | batch ngspice runner: run folders under `build/runs/`, parallel, parsed results, clear errors |
+| `egret_taps/spice.py` | batch ngspice runner: run folders under `build/runs/`, parallel, parsed results, clear errors, a line per finished deck |
+| `egret_taps/flow.py` | the driver of `make tile` and `make quick`: the benches, their tables, the ending and its exit status |
+| `egret_taps/views/handover.py` | the hand-over folder of `make tile`; the refresh of `docs/img` from `build/` |
 | `egret_taps/spec.py` | loads the table, judges figures, prints `figure | corner | stage | value | limit | spec | margin | pass` |
 | `egret_taps/analysis/` | device characterisation benches and hand analysis (numpy, sympy) |
 | `egret_taps/benches/` | one module per bench: deck template + pure post-processing |
