@@ -279,6 +279,19 @@ def test_line_dnl_inl_writes_under_build_and_quick_under_its_own_names(tmp_path,
     assert 1 < M.N_SEEDS_QUICK < M.N_SEEDS
 
 
+def test_the_line_is_locked_once_per_corner_in_a_run(monkeypatch):
+    """make quick's line benches (taps, DNL/INL, glitch) share the lock of a corner."""
+    from egret_taps.benches import line_taps
+    decks = []
+    monkeypatch.setattr(line_taps, "_RUNS", {})
+    monkeypatch.setattr(line_taps.spice, "run_decks", lambda ds, group, progress=True: decks.extend(ds) or ds)
+    monkeypatch.setattr(line_taps, "parse", lambda r, c: {"vctrl_lock_v": 0.74})
+    a = line_taps.run(pdk.pvt_set("typical"), group="x")
+    b = line_taps.run(pdk.pvt_set("typical"), group="y")
+    line_taps.run(pdk.pvt_set("short"))
+    assert a is b and [d.name for d in decks] == ["typical", "typical", "slow_cold", "fast_hot"]
+
+
 def test_no_bench_names_a_path_outside_build():
     """Benches write under build/ only (pdk.BUILD and their output folders): none names the
     repository's root (docs/, the plots of docs/img are refreshed by make datasheet)."""

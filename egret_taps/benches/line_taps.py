@@ -77,10 +77,18 @@ def parse(run: spice.RunResult, corner: pdk.Corner) -> dict:
             "sim_seconds": run.seconds}
 
 
+_RUNS: dict = {}      # corner points -> data of this process's run: the lock of a corner is run once
+                      # (the DNL/INL and glitch benches lock the line first; the flow reuses it)
+
+
 def run(corners: Sequence[pdk.Corner], group: str = "line_taps") -> dict:
+    key = tuple((c.name, c.id) for c in corners)
+    if key in _RUNS:
+        return _RUNS[key]
     decks = [taps_deck(c, c.name) for c in corners]
     results = spice.run_decks(decks, group, progress=False)
-    return {c.name: parse(r, c) for c, r in zip(corners, results)}
+    _RUNS[key] = out = {c.name: parse(r, c) for c, r in zip(corners, results)}
+    return out
 
 
 def summary_table(data: dict) -> str:
