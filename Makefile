@@ -55,7 +55,7 @@ venv: $(STAMP) ## create .venv and install the Python dependencies from pyprojec
 tile: $(STAMP) ## main job: every bench at typical (SET=, ONLY=), figures beside limits, hand-over set in build/handover/<set>/ (~76 min on 2 cores)
 	$(PY) -m egret_taps.flow --set '$(SET)' --handover $(if $(ONLY),--only '$(ONLY)')
 
-quick: $(STAMP) ## element and line at typical on the schematic, short forms (SET=, ONLY=); no DLL, no extraction (~4 min on 2 cores)
+quick: $(STAMP) ## element and line at typical on the schematic, short forms (SET=, ONLY=); no DLL, no extraction (~3 min on 2 cores)
 	$(PY) -m egret_taps.flow --set '$(SET)' --quick $(if $(ONLY),--only '$(ONLY)')
 
 test: $(STAMP) ## the tests (= CI): every bench at typical/slow-cold/fast-hot, 30-seed MC, planted faults

@@ -66,7 +66,7 @@ Each target on 2 cores of this machine (`taskset` to 2 cores, `EGRET_WORKERS=2`,
 
 | target | wall time on 2 cores | what took it |
 |---|---|---|
-| `make quick` | 3 min 38 s (commit 68395d7; 7 benches, 8 figures) | the line: glitch jump 84 s (its lock 40 s), DNL/INL 64 s (its lock 37 s), taps 41 s, leakage 19 s; the element 10 s |
+| `make quick` | 2 min 45 s (commit 5eee315; 7 benches, 8 figures; 3 min 38 s and 4 min 46 s at 68395d7 and 7d13eba, when each line bench locked the line itself) | the line: DNL/INL 74 s (with the line's lock, which the glitch and taps benches reuse), the glitch jump 57 s, leakage 23 s; the element 10 s |
 | `make tile` | 76 min 5 s (commit a7588b4; 15 benches, 19 figures, the hand-over set) | the DLL's lock before layout at typical 33 min (one deck, not locked by 2.277 us: a failing figure not on the list, exit 1), the extracted DLL's lock 17 min (7 min of it the extraction), the glitch bench 8.4 min, jitter 3.8 min, DNL/INL 3.0 min, droop 2.4 min, the extracted line's taps 2.8 min |
 | `make test` | 57 min 11 s (commit 104b533, below) | the DLL tests |
 | `make analysis` | 31 s | |
