@@ -15,8 +15,9 @@ unmet:
   - {kind: figure, row: energy_edge, corner: typical, stage: post_layout, part: rising edge, value: 17.87, unit: fJ, limit: <= 15, margin: -2.873, run: make test, note: "extracted element; issue 18"}
   - {kind: figure, row: energy_edge, corner: fast_hot, stage: post_layout, part: rising edge, value: 24.81, unit: fJ, limit: <= 15, margin: -9.813, run: make test, note: "extracted element; issue 18"}
   - {kind: not_measured, row: energy_edge, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff}
-  - {kind: not_measured, row: dll_lock_time, stage: schematic, set: signoff, missing: 45, of: 45, by: make signoff}
-  - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 42, of: 45, by: make signoff, note: "make test measures the short set after layout; ss 1.08 V at 27 and 85 degC locked after layout in 0.563 and 0.595 us (flow --set ss_low --only pex_dll, docs/dll.md), not yet in a sign-off report"}
+  - {kind: figure, row: dll_lock_time, corner: typical, stage: schematic, value: .inf, unit: us, limit: <= 2, margin: null, horizon: 2.277, run: flow --set typical --only dll_lock at 8b83f84, note: "the DLL before layout (its schematic, the line extracted) settles at +47..+55 ps total error, outside the +-31.25 ps window: the route dummy on tgt that balances the laid-out detector leaves the schematic ~50 ps off; found by make tile"}
+  - {kind: not_measured, row: dll_lock_time, stage: schematic, set: signoff, missing: 44, of: 45, by: make signoff}
+  - {kind: not_measured, row: dll_lock_time, stage: post_layout, set: signoff, missing: 40, of: 45, by: make signoff, note: "make test measures the short set after layout; ss 1.08 V at 27 and 85 degC are in the sign-off report (flow --set ss_low --only pex_dll --record)"}
   - {kind: not_measured, row: hold_droop, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}
   - {kind: not_measured, row: hold_droop, stage: post_layout, set: signoff, missing: 45, of: 45, by: make signoff}
   - {kind: not_measured, row: dnl_mc, stage: schematic, set: signoff, missing: 42, of: 45, by: make signoff}

@@ -184,9 +184,10 @@ def test_the_committed_list_holds_what_needs_no_run():
 
 
 def _base() -> list[dict]:
-    """The committed list's not-measured and not-built entries and one figure of CI: a list
+    """The committed list's not-measured and not-built entries, its figures of the sign-off
+    report (they need no run: the committed report shows them) and one figure of CI: a list
     that needs no run to be held (whatever figures the last run listed)."""
-    return [e for e in unmet.load_list() if e["kind"] != "figure"] + [dict(FIG)]
+    return [e for e in unmet.load_list() if e["kind"] != "figure" or e.get("run") != "make test"] + [dict(FIG)]
 
 
 def _no_evidence_item() -> str:
