@@ -172,8 +172,8 @@ def _row(key: str, p: dict) -> Row:
     if not judged.get("ci") or not judged.get("signoff"):
         raise SpecError(f"row {key}: judged needs both ci and signoff")
     row = Row(key=key, display=p["display"], unit=p.get("unit", ""),
-              project=_limit(p["spec"], f"{key}.spec"), spec_limit=_limit(p["spec_limit"], f"{key}.spec_limit"),
-              spec_text=p["spec_limit"].get("text", ""), spec_row=p.get("spec_row", ""), status=p["status"],
+              project=_limit(p["spec"], f"{key}.spec"), spec_limit=_limit(p["specification"], f"{key}.specification"),
+              spec_text=p["specification"].get("text", ""), spec_row=p.get("spec_row", ""), status=p["status"],
               reason=p.get("reason", ""), conditions=p.get("conditions", {}), bench=p["bench"],
               parts=tuple(p.get("parts", ())), judged=judged)
     if row.status != "confirmed":

@@ -2,7 +2,7 @@
 #
 # CACE-style datasheet: each parameter has `spec` (the project's limit, minimum/maximum),
 # `conditions` and the `tool`/`bench` that measures it. Further fields:
-#   spec_limit: the specification's limit (number and sense) and its words; printed beside the
+#   specification: the specification's limit (number and sense) and its words; printed beside the
 #              project's in every report. The project limit equals the specification's or is
 #              tighter (tests/test_spec_table.py holds both against tests/fixtures/spec_table.md).
 #   spec_row:  the figure cell of the specification's table this row is, word for word
@@ -67,7 +67,7 @@ parameters:
     display: Minimum rising delay
     spec_row: "Minimum rising delay, typical"
     unit: ps
-    spec_limit: {maximum: 60, text: "Minimum rising delay, typical <= 60 ps"}
+    specification: {maximum: 60, text: "Minimum rising delay, typical <= 60 ps"}
     spec: {maximum: 60}
     status: confirmed
     reason: "Hand analysis and a sizing sweep with the specification's load (5 fF on every output) reach 51 ps at best; the chosen sizes give 56.6 ps (first cut)."
@@ -82,7 +82,7 @@ parameters:
     display: Tuning ratio, max/min rising delay
     spec_row: "Tuning ratio, max/min"
     unit: ""
-    spec_limit: {minimum: 3, text: "Tuning ratio, max/min >= 3"}
+    specification: {minimum: 3, text: "Tuning ratio, max/min >= 3"}
     spec: {minimum: 3}
     status: confirmed
     reason: "Control range is the full supply, 0 V (fastest) to VDD (slowest: bleeder only). First cut 5.2-5.4 at the short set; MCTL at minimum width gives ~2.1 (the planted fault)."
@@ -97,7 +97,7 @@ parameters:
     display: Falling-delay shift over control range
     spec_row: "Falling-delay shift over control range"
     unit: "%"
-    spec_limit: {maximum: 10, text: "Falling-delay shift over control range <= 10%"}
+    specification: {maximum: 10, text: "Falling-delay shift over control range <= 10%"}
     spec: {maximum: 10}
     status: confirmed
     reason: "The pull-down path does not see the control voltage; first cut < 1 %."
@@ -112,7 +112,7 @@ parameters:
     display: Leakage of 16-tap line, 27 degC typical
     spec_row: "Leakage of 16-tap line, 27 °C typical"
     unit: nA
-    spec_limit: {maximum: 20, text: "Leakage of 16-tap line, 27 degC typical <= 20 nA"}
+    specification: {maximum: 20, text: "Leakage of 16-tap line, 27 degC typical <= 20 nA"}
     spec: {maximum: 20}
     status: confirmed
     reason: "Hand estimate 2.2 nA for 16 elements (off-device drain current + on-device gate current); the tap multiplexer is added by the line issue."
@@ -127,7 +127,7 @@ parameters:
     display: Leakage of 16-tap line, 85 degC fast
     spec_row: "Leakage of 16-tap line, 85 °C fast"
     unit: nA
-    spec_limit: {maximum: 500, text: "Leakage of 16-tap line, 85 degC fast <= 500 nA"}
+    specification: {maximum: 500, text: "Leakage of 16-tap line, 85 degC fast <= 500 nA"}
     spec: {maximum: 500}
     status: confirmed
     reason: "'85 degC fast' is ff at 85 degC over the whole supply range (CI judges 1.32 V, the worst leakage). Hand estimate 182 nA for 16 elements."
@@ -142,7 +142,7 @@ parameters:
     display: Energy per edge per element
     spec_row: "Energy per edge per element"
     unit: fJ
-    spec_limit: {maximum: 15, text: "Energy per edge per element <= 15 fJ"}
+    specification: {maximum: 15, text: "Energy per edge per element <= 15 fJ"}
     spec: {maximum: 15}
     status: confirmed
     reason: "The specification's 15 fJ, flat at every supply and corner, on each edge (rising and falling judged apart) at its worst over the control range. The milestone-1 revision (limit scaled with VDD^2, mean of two edges) is withdrawn (issue 13); docs/analysis.md keeps its reasoning as history."
@@ -158,7 +158,7 @@ parameters:
     display: DLL lock time, 2.0 ns total, 250 MHz half-period
     spec_row: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners"
     unit: us
-    spec_limit: {maximum: 2, text: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners: within 2 us"}
+    specification: {maximum: 2, text: "DLL lock of 2.0 ns total, 250 MHz half-period, all corners: within 2 us"}
     spec: {maximum: 2}
     status: confirmed
     reason: "Hand model (proportional single-edge PD, I_cp = 200 uA, C_hold = 60 pF, cold start at Vctrl = 0) locks in 0.9-1.5 us at the short set."
@@ -179,7 +179,7 @@ parameters:
     display: Hold droop over 1 ms
     spec_row: "Hold droop over 1 ms"
     unit: LSB
-    spec_limit: {maximum: 0.5, text: "Hold droop over 1 ms <= 0.5 LSB"}
+    specification: {maximum: 0.5, text: "Hold droop over 1 ms <= 0.5 LSB"}
     spec: {maximum: 0.5}
     status: confirmed
     reason: "Droop is the change of the TOTAL line delay (the TDC's full scale) over 1 ms in LSB = 125 ps, 16x stricter than per element. It sizes the hold capacitor: the 16 control pFETs' gate current at the lock point needs C_hold >= ~50 pF at ff 1.32 V 85 degC; 60 pF of cap_cmim fits the tile."
@@ -197,7 +197,7 @@ parameters:
     display: DNL, Monte Carlo
     spec_row: "DNL, Monte Carlo"
     unit: LSB
-    spec_limit: {maximum: 0.5, text: "DNL, Monte Carlo <= 0.5 LSB"}
+    specification: {maximum: 0.5, text: "DNL, Monte Carlo <= 0.5 LSB"}
     spec: {maximum: 0.5}
     status: confirmed
     reason: "Pelgrom estimate: sigma of one element's delay ~1.5 ps = 0.012 LSB."
@@ -214,7 +214,7 @@ parameters:
     display: INL, Monte Carlo
     spec_row: "INL, Monte Carlo"
     unit: LSB
-    spec_limit: {maximum: 1, text: "INL, Monte Carlo <= 1 LSB"}
+    specification: {maximum: 1, text: "INL, Monte Carlo <= 1 LSB"}
     spec: {maximum: 1}
     status: confirmed
     reason: "Pelgrom estimate: INL worst over 30 lines ~0.05 LSB (end-point: the DLL locks the total)."
@@ -231,7 +231,7 @@ parameters:
     display: Element area
     spec_row: "Element area"
     unit: um^2
-    spec_limit: {maximum: 40, text: "Element area <= 40 um^2"}
+    specification: {maximum: 40, text: "Element area <= 40 um^2"}
     spec: {maximum: 40}
     status: confirmed
     reason: "8.3 um of total device width; a two-row layout of this size fits."
@@ -246,7 +246,7 @@ parameters:
     display: Tile core area, each side
     spec_row: "Tile core area"
     unit: um
-    spec_limit: {maximum: 300, per: side, text: "Tile core area <= 300 x 300 um"}
+    specification: {maximum: 300, per: side, text: "Tile core area <= 300 x 300 um"}
     spec: {maximum: 300, per: side}
     status: confirmed
     reason: "The specification's 300 x 300 um is judged per side: width <= 300 um and height <= 300 um (a 400 x 200 um tile fails). The 60 pF hold capacitor (~40 000 um^2) dominates; line, multiplexer and DLL logic are small."

@@ -121,8 +121,8 @@ def test_spec_row_has_the_spec_limit_and_a_project_limit_as_tight(figure):
     assert len(found) == 1, f"specification row {figure!r} is in the spec file {len(found)} times"
     key, p = found[0]
     assert p["unit"] == b["unit"], f"{key}: unit {p['unit']!r}, the specification's {b['unit']!r}"
-    assert set(p["spec_limit"]) & {"minimum", "maximum"} == {b["kind"]}, f"{key}: sense of the spec limit"
-    assert float(p["spec_limit"][b["kind"]]) == b["value"], f"{key}: spec limit {p['spec_limit']} vs {b['value']}"
+    assert set(p["specification"]) & {"minimum", "maximum"} == {b["kind"]}, f"{key}: sense of the spec limit"
+    assert float(p["specification"][b["kind"]]) == b["value"], f"{key}: spec limit {p['specification']} vs {b['value']}"
     assert set(p["spec"]) & {"minimum", "maximum"} == {b["kind"]}, f"{key}: sense of the project limit"
     proj = float(p["spec"][b["kind"]])
     assert proj <= b["value"] if b["kind"] == "maximum" else proj >= b["value"], f"{key}: project {proj} looser"
