@@ -267,14 +267,20 @@ def signoff_has_post_layout_monte_carlo() -> tuple[bool, str]:
 # ---------------------------------------------------------------------------
 # The truth: entries of a run (pure)
 # ---------------------------------------------------------------------------
+def margin_key(j: dict) -> float:
+    """A judged figure's margin for ranking: a figure that is no number (margin None or NaN)
+    ranks below every number, as the worst (measured, check_without_run, the datasheet)."""
+    m = j["margin"]
+    return -math.inf if m is None or (isinstance(m, float) and math.isnan(m)) else m
+
+
 def measured(judged: list[dict]) -> dict:
     """(row, corner key, stage, part) -> the worst judged figure there (several benches may
     measure one row: the one with the least margin counts; a non-number is the worst)."""
     out = {}
     for j in judged:
         k = (j["key"], j["corner_key"], j["stage"], j.get("part", ""))
-        m = j["margin"]
-        m = -math.inf if m is None or (isinstance(m, float) and math.isnan(m)) else m
+        m = margin_key(j)
         if k not in out or m < out[k][0]:
             out[k] = (m, j)
     return {k: v[1] for k, v in out.items()}
@@ -488,7 +494,7 @@ def _figure_problems(e: dict, rows: dict, ci: set, rep: dict) -> list[str]:
     if e["run"] == BY["ci"]:
         if point not in ci:
             out.append(f"{name}: shown by make test, which does not measure it")
-        elif j is not None and _margin_key(j) < r.project.margin(v) - _resolution(v):
+        elif j is not None and margin_key(j) < r.project.margin(v) - _resolution(v):
             out.append(f"{name}: the report's {j['value']} ({j['run']}) is worse and counts")
     elif j is None or j["run"] != e["run"]:
         out.append(f"{name}: shown by {e['run']!r}, which the report does not hold")
@@ -497,11 +503,6 @@ def _figure_problems(e: dict, rows: dict, ci: set, rep: dict) -> list[str]:
         if diff:
             out.append(f"{name}: the report ({j['run']}) gives another " + ", ".join(diff))
     return out
-
-
-def _margin_key(j: dict) -> float:
-    m = j["margin"]
-    return -math.inf if m is None or math.isnan(m) else m
 
 
 def check_without_run(entries: list[dict], rows: dict | None = None, items: dict | None = None,

@@ -137,15 +137,10 @@ def newest_only(figs: list[dict]) -> tuple[list[dict], list[dict]]:
     return kept, [f for f in figs if (f.get("mtime") or 0) != newest[point(f)]]
 
 
-def _margin_key(f: dict) -> float:
-    m = f["margin"]
-    return -math.inf if m is None or (isinstance(m, float) and math.isnan(m)) else m
-
-
 def worst(figs: list[dict]) -> dict | None:
     """The figure with the smallest margin (a NaN margin, a value that is no number, counts as
     the worst) (pure)."""
-    return min(figs, key=_margin_key) if figs else None
+    return min(figs, key=unmet.margin_key) if figs else None
 
 
 def mc_stats(samples: list[dict], field: str) -> dict:
