@@ -29,7 +29,7 @@ from typing import Iterable, Sequence
 
 import numpy as np
 
-from .. import pdk, spice
+from .. import pdk, spice, wave
 
 L = pdk.L_MIN                                    # 0.13 um
 SIZES = (0.15, 0.3, 0.5, 1.0, 2.0, 3.0)          # candidate widths of the element, um
@@ -82,13 +82,8 @@ def _tag(x: float) -> str:
 
 
 def _read_wrdata(path: Path) -> dict[str, np.ndarray]:
-    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names):
-        raise spice.SimulationError(f"{path}: {len(names)} names but {data.shape[1]} columns")
-    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+    """Columns of an ngspice `wrdata` file by their names as written (egret_taps.wave)."""
+    return wave.read_columns(path)
 
 
 def _curves(run: spice.RunResult, filename: str) -> dict[str, np.ndarray]:

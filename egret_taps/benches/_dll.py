@@ -25,8 +25,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import line, pdk, pex, spec, spice, xschem
-from . import _line, line_glitch
+from .. import line, pdk, pex, spec, spice, wave, xschem
+from . import _line
 
 TB = "egret_dll_tb"
 DLL = "egret_dll"
@@ -131,19 +131,10 @@ def deck(corner: pdk.Corner, name: str, control: str, params: dict, ic: dict, st
 # ---------------------------------------------------------------------------
 # Waveform helpers (pure)
 # ---------------------------------------------------------------------------
-load_wave = line_glitch.load_wave
-
-
-def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
-    """Interpolated rising crossings of `level`."""
-    tc, direction = line_glitch.crossings(t, v, level)
-    return tc[direction == 1]
-
-
-def falling(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
-    """Interpolated falling crossings of `level`."""
-    tc, direction = line_glitch.crossings(t, v, level)
-    return tc[direction == -1]
+load_wave = wave.load
+rising = wave.rising
+falling = wave.falling
+first_after = wave.first_after
 
 
 def launches(t: np.ndarray, lin: np.ndarray, vdd: float) -> tuple[np.ndarray, int]:
@@ -151,7 +142,7 @@ def launches(t: np.ndarray, lin: np.ndarray, vdd: float) -> tuple[np.ndarray, in
     the reference period (a launch is the reference's 2 ns high phase), and the count of
     shorter pulses (as run rises, the launch gate hands lin from `start` to the reference:
     a ~0.3 ns pulse at the calibrate's start, while the detector is held cleared by wrst)."""
-    tc, direction = line_glitch.crossings(t, lin, vdd / 2)
+    tc, direction = wave.crossings(t, lin, vdd / 2)
     out, short = [], 0
     for i in np.nonzero(direction == 1)[0]:
         fall = tc[i + 1] if i + 1 < len(tc) else np.inf
@@ -160,11 +151,6 @@ def launches(t: np.ndarray, lin: np.ndarray, vdd: float) -> tuple[np.ndarray, in
         else:
             short += 1
     return np.array(out), short
-
-
-def first_after(times: np.ndarray, t0: float, t1: float) -> float:
-    sel = times[(times >= t0) & (times < t1)]
-    return float(sel[0]) if len(sel) else float("nan")
 
 
 def write_json(name: str, data) -> Path:

@@ -35,7 +35,7 @@ from typing import Callable, Sequence
 
 import numpy as np
 
-from .. import line, pdk, spec, spice, xschem
+from .. import line, pdk, spec, spice, wave, xschem
 from . import _line as L
 from . import line_taps
 
@@ -131,31 +131,10 @@ def glitch_deck(corner: pdk.Corner, vctrl: float, tper: float, codes: list[int],
 # ---------------------------------------------------------------------------
 # Post-processing (pure: waveform arrays in, checks and margins out)
 # ---------------------------------------------------------------------------
-def load_wave(path) -> dict:
-    """Columns of a `wrdata` file (wr_vecnames) by name: v(node) as node, others (time,
-    i(vsource)) as written, lower case."""
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-
-    def key(n: str) -> str:
-        n = n.lower()
-        return n[2:-1] if n.startswith("v(") and n.endswith(")") else n
-    return {key(n): data[:, i] for i, n in enumerate(names)}
-
-
-def crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
-    """Linearly interpolated crossing times of `level` and their direction (+1 rising, -1 falling)."""
-    above = v > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    tc = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-    return tc, np.where(above[idx + 1], 1, -1)
-
-
-def first_edge(t, v, level, direction, t_from, t_to):
-    tc, d = crossings(t, v, level)
-    sel = (d == direction) & (tc >= t_from) & (tc < t_to)
-    return float(tc[sel][0]) if sel.any() else None
+# the one waveform reader and its crossings (egret_taps.wave)
+load_wave = wave.load
+crossings = wave.crossings
+first_edge = wave.first_edge
 
 
 def analyse(w: dict, codes: list[int], tper: float, vdd: float, thigh: float) -> dict:
