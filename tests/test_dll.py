@@ -16,7 +16,7 @@ import faults
 import numpy as np
 import pytest
 
-from egret_taps import dll_cells, line, pdk, spec, spice, xschem
+from egret_taps import dll_cells, line, pdk, spec, spice, wave, xschem
 from egret_taps.benches import _dll as D
 from egret_taps.benches import dll_burst, dll_droop, dll_lock
 
@@ -262,6 +262,71 @@ def test_planted_fault_reversed_pump_fails_the_lock_bench(lock_runs):
     assert np.max(v_f) - v_f[0] <= 0.02 * dv_h, "reversed pump: vctrl rose over the horizon"
     assert np.all(np.array(fault["err_total_ps"]) < -dll_lock.WINDOW_LSB * D.LSB * 1e12)
     assert not spec.Figure("dll_lock_time", "typical", fault["t_lock_us"]).judged()["passed"]
+    # the reason: the detector is right and the pump does not follow it. In both runs the
+    # detector answers every comparison with `up` (the line too fast) and never `dn`; the
+    # healthy pump raises vcp over each of the first up pulses, the reversed one never does
+    # (at the fast end, vctrl = 0, its wrong-way charge can pull vcp a few mV below ground at
+    # most: a dead pump would look the same there; the crossed wires themselves are held by
+    # test_charge_pump_fault_edit_swaps_the_pump_inputs)
+    h = pump_steps(D.load_wave(healthy["wave"]), healthy["vdd"])
+    f = pump_steps(D.load_wave(fault["wave"]), fault["vdd"])
+    print(f"vcp over each up pulse: healthy {np.round(h['dvcp_mv'][:N_FIRST], 2)} mV, "
+          f"reversed pump {np.round(f['dvcp_mv'][:N_FIRST], 2)} mV ({len(f['dvcp_mv'])} pulses)")
+    assert len(f["up_per_cmp"]) >= fault["n_comparisons"] - 1
+    assert f["dn_per_cmp"] == [0] * len(f["dn_per_cmp"]), f["dn_per_cmp"]
+    assert f["up_per_cmp"] == [1] * len(f["up_per_cmp"]), f["up_per_cmp"]
+    assert h["up_per_cmp"][:N_FIRST] == [1] * N_FIRST and h["dn_per_cmp"][:N_FIRST] == [0] * N_FIRST
+    step = min(h["dvcp_mv"][:N_FIRST])
+    assert step > 2.0, f"healthy pump: vcp rose only {step:.2f} mV over an up pulse"
+    assert max(f["dvcp_mv"]) <= 0.02 * step, f"reversed pump: vcp rose {max(f['dvcp_mv']):.2f} mV over an up pulse"
+
+
+def pump_steps(w: dict, vdd: float) -> dict:
+    """Per comparison (launch of the line, dll_lock.comparisons): how many `up` and `dn`
+    pulses of the detector start in it (rising 50 % crossings of xdll.up / xdll.dn from the
+    launch to the next, T_CMP), and for each up pulse the change of the pump's output vcp
+    from 0.1 ns before its rise to 1 ns after its fall (mV)."""
+    t = w["time"]
+    # comparisons whose window the run saw to its end (the last launch may come just before it)
+    launches = [tl for tl in dll_lock.comparisons(w, vdd)["t_launch"] if tl + D.T_CMP <= t[-1]]
+    if not launches:
+        raise AssertionError("no complete comparison in the waveform")
+    out = {}
+    for k in ("up", "dn"):
+        r = D.rising(t, w[f"xdll.{k}"], vdd / 2)
+        out[f"{k}_per_cmp"] = [int(np.sum((r >= tl) & (r < tl + D.T_CMP))) for tl in launches]
+    tc, direction = wave.crossings(t, w["xdll.up"], vdd / 2)
+    steps = []
+    for i in np.nonzero(direction == 1)[0]:
+        if i + 1 >= len(tc):
+            break                       # a pulse cut by the end of the run
+        a, b = tc[i] - 0.1e-9, tc[i + 1] + 1e-9
+        steps.append(float(np.interp(b, t, w["xdll.vcp"]) - np.interp(a, t, w["xdll.vcp"])) * 1e3)
+    out["dvcp_mv"] = steps
+    return out
+
+
+def test_pump_steps_reads_pulses_and_vcp_steps():
+    """pump_steps on a made-up waveform: two launches, an up pulse in each (the first
+    raising vcp by 10 mV, the second lowering it by 3 mV), a dn pulse in the second; a run
+    that ends before the second comparison's window is over counts the first alone."""
+    t = np.linspace(0, 40e-9, 40001)
+    vdd = 1.2
+
+    def pulse(t0, t1):
+        return np.where((t >= t0) & (t < t1), vdd, 0.0)
+    lin = pulse(2e-9, 4e-9) + pulse(18e-9, 20e-9)
+    w = {"time": t, "lin": lin, "tap0": pulse(2.1e-9, 4.1e-9) + pulse(18.1e-9, 20.1e-9),
+         "tap16": pulse(4.1e-9, 6e-9) + pulse(20.1e-9, 22e-9), "xdll.tgt": pulse(4e-9, 6e-9) + pulse(20e-9, 22e-9),
+         "xdll.up": pulse(6e-9, 8e-9) + pulse(22e-9, 24e-9), "xdll.dn": pulse(25e-9, 26e-9),
+         "vctrl": np.zeros_like(t)}
+    w["xdll.vcp"] = np.interp(t, [0, 6e-9, 8e-9, 22e-9, 24e-9, 40e-9], [0, 0, 0.01, 0.01, 0.007, 0.007])
+    got = pump_steps(w, vdd)
+    assert got["up_per_cmp"] == [1, 1] and got["dn_per_cmp"] == [0, 1]
+    assert got["dvcp_mv"] == pytest.approx([10.0, -3.0], abs=1e-6)
+    cut = {k: v[t <= 30e-9] for k, v in w.items()}
+    got = pump_steps(cut, vdd)
+    assert got["up_per_cmp"] == [1] and got["dn_per_cmp"] == [0]
 
 
 # ---------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 import faults
+import numpy as np
 import pytest
 
 from egret_taps import pdk, spec, xschem
@@ -172,6 +173,30 @@ def test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio(rows, delay_curv
         good = delay_curves[f.corner]["summary"]["tuning_ratio"]
         print(f"{f.corner}: tuning ratio {good:.2f} -> {f.value:.2f} with the fault")
         assert good > 1.5 * f.value
+    for c in SHORT:
+        assert_mctl_is_the_reason(delay_curves[c.name], curves[c.name])
+
+
+def assert_mctl_is_the_reason(good: dict, bad: dict) -> None:
+    """The ratio falls because of MCTL, the control pFET in series with the pull-up: the
+    fault's curve (at its own control voltages; the healthy curve interpolated there) has
+    * the falling delay within 3 % of the healthy one at every control voltage (the pull-down
+      TG does not pass MCTL; measured 0.5-0.7 %);
+    * its smallest rising delay at Vctrl = 0, where MCTL is fully on and sets the fast end,
+      as in the healthy curve; and that fast end slowed far more than the slow end
+      (min x 3.2, max x 1.3-1.8 at the three corners), which is what lowers max / min."""
+    v = np.array(bad["vctrl_v"])
+    gv = np.array(good["vctrl_v"])
+    fall_g = np.interp(v, gv, good["fall_ps"])
+    rise_g = np.interp(v, gv, good["rise_ps"])
+    fall_b, rise_b = np.array(bad["fall_ps"]), np.array(bad["rise_ps"])
+    name = bad["corner"]
+    assert np.all(np.abs(fall_b / fall_g - 1) < 0.03), (name, fall_g, fall_b)
+    assert int(np.argmin(rise_b)) == 0 and int(np.argmin(good["rise_ps"])) == 0, (name, rise_g, rise_b)
+    fast, slow = rise_b.min() / rise_g.min(), rise_b.max() / rise_g.max()
+    print(f"{name}: fault / healthy rising delay: fast end x{fast:.2f}, slow end x{slow:.2f}; "
+          f"falling within {np.max(np.abs(fall_b / fall_g - 1)) * 100:.2f} %")
+    assert fast > 1.5 * slow, (name, fast, slow)
 
 
 # ---------------------------------------------------------------------------

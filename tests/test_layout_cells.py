@@ -29,7 +29,7 @@ import faults
 import klayout.db as kdb
 import pytest
 
-from egret_taps import pdk, spec, tools
+from egret_taps import pdk, spec, tools, xschem
 from egret_taps.benches import layout_area
 from egret_taps.layout import channel, dll, fill, guard_check, rows, tapbuf, tapmux
 from egret_taps.layout import rules as drc_rules
@@ -304,23 +304,89 @@ def _net_lines(res) -> list[str]:
     return [m for m in res.mismatches if m.startswith("net ")]
 
 
+def _differing_devices(res) -> set[str]:
+    """Schematic names of the devices the LVS cross-reference reports connected otherwise
+    ('device layout=$160 ... schematic=D0.MCTL ...: Mismatch')."""
+    out = set()
+    for m in res.mismatches:
+        if m.startswith("device ") and not m.endswith(": Match"):
+            got = re.search(r"\bschematic=(\S+)", m)
+            assert got, f"device line without a schematic name: {m}"
+            out.add(got.group(1))
+    return out
+
+
+def _schematic_devices_on(text: str, top: str, net: str) -> set[str]:
+    """Devices (as the flat compare names them: '<instance>.<device>', the leading M / X
+    letters dropped) with a terminal on `net` of `top` in an LVS netlist: `top`'s own devices
+    and those of the subcircuits it instances one level down, through the pin the net enters by."""
+    blocks = {name: (pins, body) for name, (pins, body) in rows.parse(text).items()}
+    pins, body = blocks[top]
+
+    def mos_on(sub_body, n):
+        # 'MMNR2_NA done cal vss vss sg13_lv_nmos ...': four terminals after the name
+        return {tok[0][1:] for tok in sub_body if tok[0][:1].upper() == "M" and n in tok[1:5]}
+    out = {d for d in mos_on(body, net)}
+    for tok in body:
+        if tok[0][:1].upper() != "X":
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        sub, conn = pos[-1].lower(), pos[:-1]
+        if sub not in blocks or net not in conn:
+            continue
+        sub_pins, sub_body = blocks[sub]
+        for i, n in enumerate(conn):
+            if n == net:
+                out |= {f"{tok[0][1:]}.{d}" for d in mos_on(sub_body, sub_pins[i])}
+    return {d.upper() for d in out}
+
+
 def test_fault_a_open_vctrl_caught_by_lvs(lvs):
-    """The line with E7's control gate cut off vctrl: LVS fails, and the nets it cannot pair
-    are vctrl's (the layout's vctrl net lost a gate, the schematic's VCTRL finds no partner)."""
+    """The line with its vctrl track cut at E7 (the net opens in three: D0..E6 on the pin,
+    E7's gate alone, E8..D17): LVS fails for that reason and no other. The nets it cannot pair
+    are vctrl's (pin vctrl / VCTRL unpaired), and the devices it finds connected otherwise are
+    MCTLs alone (the element's one device with a terminal on vctrl, its gate), E7's among them
+    (its floating gate pairs with no schematic net, whichever piece the compare pairs with
+    VCTRL)."""
     res, _, info = lvs["fault_open_vctrl"]
     assert info["net"] == "vctrl" and info["element"] == 7
     assert not res.matched, "LVS matched a line whose element E7 has its vctrl open"
+    print(res.summary())
+    assert "layout pin `vctrl` unpaired" in res.reason and "schematic pin `VCTRL` unpaired" in res.reason, res.reason
     nets = _net_lines(res)
-    assert any(re.search(r"\bvctrl\b", m, re.I) for m in nets), f"LVS did not name vctrl: {res.summary()}"
+    assert any(re.search(r"schematic=VCTRL\b", m) for m in nets), f"LVS did not name vctrl: {res.summary()}"
+    devs = _differing_devices(res)
+    assert devs, f"no device connected otherwise: {res.summary()}"
+    assert all(d.endswith(".MCTL") for d in devs), f"devices other than MCTL differ: {sorted(devs)}"
+    assert "E7.MCTL" in devs, sorted(devs)
+    # the element's devices on vctrl: MCTL alone (what makes 'MCTL alone' the open's signature)
+    sch = S.lvs_reference_text(xschem.netlist(E.CELL, lvs=True).read_text())
+    assert _schematic_devices_on(sch, E.CELL, "vctrl") == {"MCTL"}
+    # every schematic net it names is VCTRL or one of MCTL's other terminals' nets (vdd: its
+    # source and bulk); none of the line's signal nets
+    named = {m.group(1) for m in (re.search(r"schematic=(\S+?):", ln) for ln in nets) if m} - {"None"}
+    assert named <= {"VCTRL", "VDD"}, named
 
 
 def test_fault_d_short_caught_by_lvs(lvs):
-    """cal and done of the DLL joined: LVS fails on one layout net that carries both names."""
+    """cal and done of the DLL joined: LVS fails because the two pins are one layout net,
+    named by both (cal,done), paired with DONE, CAL left without a layout net; the devices it
+    finds connected otherwise are exactly the schematic's devices with a terminal on cal (the
+    ones the short moved onto done), none elsewhere."""
     res, _, info = lvs["fault_short_nets"]
     assert info["nets"] == ["cal", "done"]
     assert not res.matched, "LVS matched a DLL whose cal and done are shorted"
+    print(res.summary())
     assert any("cal,done" in m or "done,cal" in m for m in _net_lines(res)), \
         f"LVS did not name the shorted nets: {res.summary()}"
+    assert re.search(r"layout pins `(cal`, `done|done`, `cal)` are one net \(shorted\)", res.reason), res.reason
+    assert "schematic pin `CAL` unpaired" in res.reason, res.reason
+    # no other pin pair is disturbed
+    assert len(re.findall(r"are one net \(shorted\)", res.reason)) == 1, res.reason
+    sch = S.lvs_reference_text(xschem.netlist(dll.DLL, lvs=True).read_text())
+    on_cal = _schematic_devices_on(sch, dll.DLL, "cal")
+    assert on_cal, "no device on cal in the DLL's schematic"
+    assert _differing_devices(res) == on_cal, (sorted(_differing_devices(res)), sorted(on_cal))
 
 
 def test_device_totals_catch_a_size_change():
@@ -396,12 +462,19 @@ def test_guard_ring_check_passes_on_the_dll(dll_gds):
 
 
 def test_fault_c_deleted_ring_caught_by_the_guard_check(dll_gds):
+    """The ring deleted from the pump of the DLL as laid out (the real pump, in place): the
+    guard check fails because the pump cell has no closed p+ ring, naming the pump cell, and
+    for nothing else: the pump is still found once, with all its devices."""
+    healthy = guard_check.check_gds(dll_gds, dll.DLL)
     bad = OUT / "fault_guard_ring_deleted.gds"
     info = faults.plant_gds(dll_gds, bad, "guard_ring_deleted.py", dll.DLL)
     assert info["cell"] == dll.CP and info["ring"].startswith("ringp")
     res = guard_check.check_gds(bad, dll.DLL)
+    print(res.summary())
     assert not res.ok
-    assert any("no closed p+ ring" in p for p in res.problems), res.problems
+    assert res.problems == [f"no closed p+ ring (an Activ polygon with a hole, in pSD, contacted) in the pump "
+                            f"cell {dll.CP}"], res.problems
+    assert res.instances == healthy.instances == 1 and res.devices == healthy.devices >= 8
 
 
 def _pump():

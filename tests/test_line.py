@@ -210,6 +210,38 @@ def test_planted_fault_post_turn_before_turn_is_caught(taps):
     d = data["typical"]
     assert not d["glitch_free"], "planted sequencing fault NOT caught by the glitch check"
     assert d["worst"]["m_order2_ps"]["value"] < 0       # and the measured order is indeed broken
+    assert_caught_for_its_own_reason(d)
+
+
+GLITCH_KINDS = (r"\d+ rising output edges in \d+ input cycles", r"runt pulse: ", r"pulse of \d+ ps at ")
+
+
+def assert_caught_for_its_own_reason(d: dict) -> None:
+    """What t_early breaks, and only that: at every code change the new post-turn cell's T
+    falls before the last pass cell's S has turned (m_order2 < 0, the order the fault removes),
+    while the other three orders hold (m_order1, m_open, m_close > 0); every problem the check
+    reports is an output glitch (an extra edge, a runt or a narrow pulse), not a wrong
+    selection or a missing control edge; and each narrow pulse starts between the early T edge
+    of a change and the end of the half cycle after its clksw edge, the window the check reads
+    that change's control edges in (line_glitch.analyse): the glitch is that change's."""
+    parts = d["parts"]
+    changes = [c for p in parts for c in p["changes"]]
+    assert changes and len(changes) == d["n_changes"]
+    for c in changes:
+        where = f"{c['from']}->{c['to']}"
+        assert c["m_order2_ps"] < 0, f"{where}: new post-turn after the pass cells ({c['m_order2_ps']:.0f} ps)"
+        for k in ("m_order1_ps", "m_open_ps", "m_close_ps"):
+            assert c[k] > 0, f"{where}: {k} = {c[k]:.0f} ps: the fault broke another order too"
+    problems = [x for p in parts for x in p["problems"]]
+    assert problems
+    for x in problems:
+        assert any(re.match(k, x) for k in GLITCH_KINDS), f"not an output glitch: {x}"
+    tper = parts[0]["tper_ns"]
+    pulses = [float(m.group(1)) for x in problems for m in [re.match(r"pulse of \d+ ps at ([\d.]+) ns", x)] if m]
+    assert pulses, f"no narrow pulse named: {problems}"
+    for t in pulses:
+        assert any(c["t_T_HL_ns"] <= t <= c["clk_ns"] + tper / 2 for c in changes), \
+            (t, [(c["from"], c["to"], c["t_T_HL_ns"], c["clk_ns"]) for c in changes])
 
 
 def test_leakage_line_with_mux(record):

@@ -147,6 +147,25 @@ END LIBRARY
     assert m["obs"] == {"Metal1": [(0.0, 0.0, 10.0, 20.0)]}
 
 
+def test_areas_three_ways(built):
+    """The area rows' figures as the bench reports them (layout_area.figures: the generator's
+    bbox) held against the written GDS read back, the LEF SIZE (the tile's LEF of this module;
+    the element's from the same writer) and the datasheet the generator renders from those
+    figures (its per-corner table parsed back): element area, tile width and tile height."""
+    from egret_taps import crosscheck as X
+    from egret_taps.benches import layout_area
+    from egret_taps.layout import area_check as A
+    figs = layout_area.figures(())
+    m = A.measure(built["prim"].cell, built["text"], figs, pdk.BUILD / "layout" / "area_check")
+    checks = A.checks(m)
+    print("\n" + X.table(checks, "areas: bench bbox vs GDS read back, LEF SIZE, datasheet"))
+    assert len(checks) == 9 and all(X.catches_factor_two(c) for c in checks)
+    # the two sides differ by more than every tolerance, so a width/height swap shows
+    w, h = m["bench"]["tile_core_area/width"], m["bench"]["tile_core_area/height"]
+    assert all(abs(w - h) > 2 * c.allowed for c in checks if c.figure == A.TILE), (w, h)
+    X.require(checks, "areas")
+
+
 def test_committed_lef_is_current(built):
     """docs/egret_tile.lef is what `make views` writes for the current layout."""
     path = pdk.REPO / "docs" / "egret_tile.lef"

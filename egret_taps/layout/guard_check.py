@@ -117,7 +117,7 @@ def check_cell(top: kdb.Cell, cp_cell: str = "egret_dll_cp", tie_net: str = "vss
             hole = kdb.Region(kdb.Polygon([p for p in poly.each_point_hole(h)]))
             rings.append((poly, hole))
     if not rings:
-        problems.append("no closed p+ ring (an Activ polygon with a hole, in pSD, contacted) in the pump cell")
+        problems.append(f"no closed p+ ring (an Activ polygon with a hole, in pSD, contacted) in the pump cell {cp_cell}")
     else:
         inside = kdb.Region()
         for _, hole in rings:

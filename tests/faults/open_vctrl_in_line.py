@@ -2,8 +2,11 @@
 
 In a copy of the line's GDS, element E7 (the eighth element from the left, D0 first) is
 replaced by a copy of the element cell whose vctrl track (Metal2, the full cell width) is cut
-on both sides of the Via1 that takes vctrl down to MCTL's gate contact: that element's control
-gate floats, the other 17 stay on vctrl. The kit LVS must fail and name vctrl.
+on both sides of the Via1 that takes vctrl down to MCTL's gate contact. The track is the
+line's vctrl (the elements abut it), so the net opens in three: D0..E6 stay on the vctrl pin
+(its label sits at the line's left end), E7's control gate floats on the via's own landing,
+and E8..D17 are cut off from the pin. Only MCTL's gate is on vctrl: the kit LVS must fail,
+name vctrl and find no device but MCTL connected otherwise (E7's among them).
 
     python tests/faults/open_vctrl_in_line.py in.gds out.gds [egret_line16]
 """

@@ -200,10 +200,10 @@ that). Each test asserts the reason it was planted for.
 
 | fault | script, on a copy of | how it is planted | caught by |
 |---|---|---|---|
-| open control net | `open_vctrl_in_line.py`, the line | element E7 replaced by a copy of the element whose vctrl Metal2 track is cut on both sides of its Via1 | LVS of the line fails; the unpaired nets are vctrl's |
+| open control net | `open_vctrl_in_line.py`, the line | element E7 replaced by a copy of the element whose vctrl Metal2 track is cut on both sides of its Via1: the line's vctrl opens in three (D0..E6 on the pin, E7's gate alone, E8..D17) | LVS of the line fails: the unpaired pins are vctrl's, the devices connected otherwise are MCTLs alone (the one gate on vctrl), E7's among them |
 | poly-to-poly space cut | `poly_space_in_element.py`, the element | a GatPoly tab on MBLEED's gate pad, 0.13 µm (Gat.b − 0.05) from MCTL's last finger, in the field (Gat.d from Activ, Gat.a tall) | DRC: Gat.b at the tab, no other marker in the array |
-| short | `short_in_dll.py`, the DLL | a Metal4 bar joining the risers of cal and done at the DLL's top edge | LVS of the DLL fails on one layout net named cal,done |
-| charge-pump guard ring deleted | `guard_ring_deleted.py`, the DLL | the ring instance removed from the pump cell | guard-ring check: no closed p+ ring |
+| short | `short_in_dll.py`, the DLL | a Metal4 bar joining the risers of cal and done at the DLL's top edge | LVS of the DLL fails: the pins cal and done are one layout net (shorted), and the devices connected otherwise are those with a terminal on cal (the sequencer's NOR2 inputs) |
+| charge-pump guard ring deleted | `guard_ring_deleted.py`, the DLL | the ring instance removed from the pump cell | guard-ring check: no closed p+ ring in egret_dll_cp, the only problem; the pump's devices are all still found |
 
 ## LVS damage that LVS alone must catch (tests/test_lvs_damage.py)
 
