@@ -201,7 +201,7 @@ items:
     spec: "a datasheet"
     files: [docs/datasheet.md]
     tests: [tests/test_datasheet.py::test_main_writes_the_file_and_fails_loudly]
-    checks: ["egret_taps.views.datasheet:committed_is_current"]
+    checks: ["egret_taps.views.datasheet:committed_is_current", "egret_taps.layout.area_check:committed_datasheet_current"]
 
   # ---------------------------------------------------------------- sign-off runs (make signoff)
   signoff_45_corners:

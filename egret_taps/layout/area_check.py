@@ -133,6 +133,9 @@ def datasheet_areas(text: str, rows: dict | None = None) -> dict[tuple[str, str]
         key = display.get(c[col["figure"]])
         if key is None or "post_layout" not in c[col["stage"]]:
             continue
+        if c[col["corner"]] != spec.corner_label(pdk.LAYOUT):
+            raise AreaCheckError(f"datasheet: {key} at corner {c[col['corner']]!r}: the area rows are "
+                                 f"judged at {spec.corner_label(pdk.LAYOUT)!r} alone")
         part = "" if c[col["part"]] == "-" else c[col["part"]]
         if (key, part) in out:
             raise AreaCheckError(f"datasheet: {key} {part or ''} shown twice in the per-corner table")
