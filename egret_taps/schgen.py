@@ -54,9 +54,9 @@ class Sch:
     def note(self, text: str, x=-200, y=-400):
         self.lines.append(f"T {{{_esc(text)}}} {x} {y} 0 0 0.3 0.3 {{}}")
 
-    def mos(self, kind: str, name: str, x: int, y: int, d, g, s, b, w: float, l: float = 0.13):
+    def mos(self, kind: str, name: str, x: int, y: int, d, g, s, b, w: float, l: float = 0.13, ng: int = 1):
         model = f"sg13_lv_{kind}"
-        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l:g}u\nw={w:g}u\nng=1\nm=1\n"
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l:g}u\nw={w:g}u\nng={ng}\nm=1\n"
                           f"model={model}\nspiceprefix=X\n}}")
         for pin, net in (("d", d), ("g", g), ("s", s), ("b", b)):
             dx, dy = _MOS_PINS[kind][pin]
@@ -279,6 +279,14 @@ SYM_LINE = Sym("egret_line16", [("in", "in"), ("vctrl", "in")] + [(t, "out") for
 ELEMENT_PINS = ["in", "out", "vctrl", "vdd", "vss"]
 
 
+def _element(s: Sch, name: str, x: int, y: int, a: str, y_: str, vctrl: str, vdd: str, vss: str):
+    """An egret_element instance (its symbol is drawn by hand, not a Sym) with a label on each pin."""
+    s.raw(f"C {{egret_element.sym}} {x} {y} 0 0 {{name={name}}}")
+    # egret_element.sym pins: in (-80,0) out (80,0) vctrl (-40,-60) vdd (0,-60) vss (0,60)
+    for (px, py), net in zip([(-80, 0), (80, 0), (-40, -60), (0, -60), (0, 60)], [a, y_, vctrl, vdd, vss]):
+        s._lab(x + px, y + py, net, right=px > 0)
+
+
 def line16():
     s = Sch()
     s.note("egret_line16: in -> dummy D0 (its output n0, so E1 sees an element-driven edge like every other\n"
@@ -290,12 +298,7 @@ def line16():
     chain = ["in"] + nodes + ["d17_out"]
     names = ["XD0"] + [f"XE{k}" for k in range(1, 17)] + ["XD17"]
     for i, name in enumerate(names):
-        x, y = 200 * (i % 6), 250 * (i // 6)
-        s.raw(f"C {{egret_element.sym}} {x} {y} 0 0 {{name={name}}}")
-        # egret_element.sym pins: in (-80,0) out (80,0) vctrl (-40,-60) vdd (0,-60) vss (0,60)
-        for (px, py), net in zip([(-80, 0), (80, 0), (-40, -60), (0, -60), (0, 60)],
-                                 [chain[i], chain[i + 1], "vctrl", "vdd", "vss"]):
-            s._lab(x + px, y + py, net, right=px > 0)
+        _element(s, name, 200 * (i % 6), 250 * (i // 6), chain[i], chain[i + 1], "vctrl", "vdd", "vss")
     for k in range(NTAPS):
         x, y = 200 * (k % 6), 1000 + 200 * (k // 6)
         s.inst(SYM_TAPBUF, f"XTB{k}", x, y, {"a": nodes[k], "y": TAPS[k], "vdd": "vdd", "vss": "vss"})
@@ -511,6 +514,45 @@ def tb_glitch():
     return s
 
 
+# The element's delay with another driver (issue 17: the delay's second method). Sizes in um.
+ELEMENT_INV_DRIVER = dict(
+    # first stage: a plain inverter, vin -> d1 (d1 carries 5 fF as every driver output of the
+    # element chain bench)
+    wn1=0.3, wp1=0.6,
+    # second stage, d1 -> dut_in: an inverter whose pull-up is starved by a pFET on vctrl, with a
+    # bleeder pFET (gate at ground) beside it, so that the DUT's rising input slews with vctrl as
+    # in the line (a plain inverter gives 75 ps 10-90 % at every vctrl, where the element chain
+    # gives 48 ps at 0 V and 675 ps at VDD, typical: the rising delay at VDD came out 25 % low and
+    # the tuning ratio 33 %, too loose to tell a halving). The sizes match the element chain's
+    # input slew at typical: 58 ps at 0 V, 733 ps at VDD rising, 148-150 ps falling (element
+    # chain 48 / 675 / 144 ps; element_delay.run_inverter_driven)
+    wn2=0.15, ln2=0.14, wp2=2.4, ng_p2=2, w_starve=12.0, ng_starve=6, w_bleed=0.15, l_bleed=0.22)
+
+
+def tb_element_inv():
+    z = ELEMENT_INV_DRIVER
+    s = Sch()
+    s.note("egret_element driven by inverters: ideal pulse vin -> inverter MI1 -> d1 -> inverter MI2 (its pull-up\n"
+           "starved by MSTV on vctrl, bleeder MBLD) -> dut_in -> XDUT -> dut_out -> XLOAD (the next element),\n"
+           "cload (5 fF) on d1, dut_in, dut_out and ld_out: the DUT's load as in egret_element_tb_chain, its\n"
+           "driver not an element. Parameters vdd vctrl cload t0 tedge thalf tper and the corner .lib lines\n"
+           "come from egret_taps/benches/element_delay.py (inv_deck).", -400, -700)
+    _src(s, "VDD", "vdd", "GND", "{vdd}", -400, -300)
+    _src(s, "VCTL", "vctrl", "GND", "{vctrl}", -280, -300)
+    _src(s, "VIN", "vin", "GND", "pulse(0 {vdd} {t0} {tedge} {tedge} {thalf} {tper})", -400, -100)
+    s.mos("pmos", "MI1P", -100, -150, d="d1", g="vin", s="vdd", b="vdd", w=z["wp1"])
+    s.mos("nmos", "MI1N", -100, 0, d="d1", g="vin", s="GND", b="GND", w=z["wn1"])
+    s.mos("pmos", "MSTV", 200, -300, d="s2", g="vctrl", s="vdd", b="vdd", w=z["w_starve"], ng=z["ng_starve"])
+    s.mos("pmos", "MBLD", 350, -300, d="s2", g="GND", s="vdd", b="vdd", w=z["w_bleed"], l=z["l_bleed"])
+    s.mos("pmos", "MI2P", 200, -150, d="dut_in", g="d1", s="s2", b="vdd", w=z["wp2"], ng=z["ng_p2"])
+    s.mos("nmos", "MI2N", 200, 0, d="dut_in", g="d1", s="GND", b="GND", w=z["wn2"], l=z["ln2"])
+    _element(s, "XDUT", 600, -100, "dut_in", "dut_out", "vctrl", "vdd", "GND")
+    _element(s, "XLOAD", 900, -100, "dut_out", "ld_out", "vctrl", "vdd", "GND")
+    for k, net in enumerate(("d1", "dut_in", "dut_out", "ld_out")):
+        _cap(s, f"C{net.upper()}", net, "{cload}", 100 + 150 * k, 200)
+    return s
+
+
 # ---------------------------------------------------------------------------
 GATES = {
     "egret_tm_inv": (SYM_INV, lambda: gate_inv(SYM_INV, SIZES["inv"]["wn"], SIZES["inv"]["wp"],
@@ -528,6 +570,7 @@ GATES = {
     "egret_tapdrv": (SYM_DRV, tapdrv),
     "egret_line_tb_taps": (None, tb_taps),
     "egret_line_tb_glitch": (None, tb_glitch),
+    "egret_element_tb_inv": (None, tb_element_inv),
 }
 
 

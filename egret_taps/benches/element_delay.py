@@ -6,13 +6,20 @@ share the control voltage (as in the line). Delays are 50 %-to-50 % from the DUT
 (dut_in) to its output (dut_out), first rising and first falling edge of one pulse.
 
 One deck per corner and chunk of the control sweep; the sweep is unrolled in the deck's
-.control section (alter VCTL, tran, meas), so a corner costs one ngspice start-up.
+.control section (alter VCTL, tran, meas, wrdata), so a corner costs one ngspice start-up. Each
+point's v(dut_in), v(dut_out) is saved beside the deck (WAVE; the curve's wave_files): the
+second method reads the delays from it (egret_taps.delay_check).
+
+Second driver (issue 17): inv_deck / run_inverter_driven, the DUT driven by inverters
+(xschem/egret_element_tb_inv.sch) with the same load, one deck at typical, read only from its
+waveforms; egret_taps.delay_check holds both against the figures here.
 
 Figures (spec rows):
   t_rise_min    rising delay at Vctrl = 0, at the typical corner (tt 1.2 V 27 C) only
   tuning_ratio  largest / smallest rising delay over the control range (the row's max/min), every corner
   fall_shift    (max - min) / min of the falling delay over the control range, every corner, %
-The control range is the spec's (default_conditions.control_range: 0 V .. VDD).
+The control range is the spec's (default_conditions.control_range: 0 V .. VDD). Each figure's
+note says its edge (EDGE): the rows have no parts.
 Curves go to build/element/element_delay_<set>.json and a PNG plot.
 """
 from __future__ import annotations
@@ -31,13 +38,17 @@ T_EDGE = 20e-12         # ideal source edge; the DUT sees the slope of two real 
 T_HALF = 2.5e-9         # > 3 x the slowest rising delay (ss cold, Vctrl = VDD: ~0.5 ns per element)
 T_MAX_STEP = 2e-12      # tran max step: 50 %-crossings resolved to well under 1 ps
 PLOT = "element_delay_vs_vctrl.png"
+TB_INV = "egret_element_tb_inv"   # the second driver: inverters -> DUT -> load element (issue 17)
+WAVE = "wave{i}.txt"    # v(dut_in), v(dut_out) of point i, in the deck's run folder
 
 
 def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
                overrides: dict | None = None, edit: Callable[[str], str] | None = None) -> spice.Deck:
     half = corner.vdd / 2
     t_stop = T0 + 2 * T_HALF
-    lines = []
+    # the waveform of every point (the second method reads it: egret_taps.delay_check); numdgt 7:
+    # times to 1 fs at 5 ns, so the crossings read from the file equal the .meas ones to ~1 fs
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for i, v in enumerate(vctrls):
         lines.append(f"alter vctl dc={v:.6g}\n"
                      f"tran 1p {t_stop:.4g} 0 {T_MAX_STEP:.3g}\n"
@@ -45,10 +56,38 @@ def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
                      f"meas tran fall{i} trig v(dut_in) val={half:g} fall=1 targ v(dut_out) val={half:g} fall=1\n"
                      # output level just before the falling input edge: full swing at every Vctrl?
                      f"meas tran vhigh{i} find v(dut_out) at={T0 + T_HALF - 10e-12:.6g}\n"
-                     f"meas tran vlow{i} find v(dut_out) at={T0 + 2 * T_HALF - 10e-12:.6g}")
+                     f"meas tran vlow{i} find v(dut_out) at={T0 + 2 * T_HALF - 10e-12:.6g}\n"
+                     f"wrdata {WAVE.format(i=i)} v(dut_in) v(dut_out)")
     params = dict(cload=E.CLOAD, vctrl=float(vctrls[0]), t0=T0, tedge=T_EDGE, thalf=T_HALF, tper=2 * T_HALF)
     expect = [f"{k}{i}" for i in range(len(vctrls)) for k in ("rise", "fall", "vhigh", "vlow")]
     return E.deck(E.TB_CHAIN, corner, params, "\n".join(lines), name, expect, overrides, edit=edit)
+
+
+def inv_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str) -> spice.Deck:
+    """The second driver (issue 17): the DUT driven by inverters (TB_INV) instead of two elements,
+    the same load, the same sweep and input pulse as delay_deck. No .meas: its delays are read
+    from the saved waveforms only (egret_taps.delay_check)."""
+    t_stop = T0 + 2 * T_HALF
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for i, v in enumerate(vctrls):
+        lines.append(f"alter vctl dc={v:.6g}\n"
+                     f"tran 1p {t_stop:.4g} 0 {T_MAX_STEP:.3g}\n"
+                     f"wrdata {WAVE.format(i=i)} v(dut_in) v(dut_out)")
+    lines.append(f"echo RESULT points {len(vctrls)}")
+    params = dict(cload=E.CLOAD, vctrl=float(vctrls[0]), t0=T0, tedge=T_EDGE, thalf=T_HALF, tper=2 * T_HALF)
+    return E.deck(TB_INV, corner, params, "\n".join(lines), name, ["points"])
+
+
+def run_inverter_driven(corner: pdk.Corner = pdk.TYPICAL, n: int = N_VCTRL, group: str = "element_delay_inv") -> dict:
+    """The inverter-driven deck at `corner` over n points of the control range (the full sweep's
+    points by default, so that each is compared with the element-driven one at the same Vctrl):
+    {corner, vdd, vctrl_v, wave_files} (one deck, one ngspice start-up)."""
+    vctrls = [float(v) for v in E.vctrl_points(corner, n)]
+    r, = spice.run_decks([inv_deck(corner, vctrls, corner.name)], group, progress=False)
+    if r["points"] != len(vctrls):
+        raise spice.SimulationError(f"{r.folder}: {r['points']:g} points written, not {len(vctrls)}")
+    return {"corner": corner.name, "vdd": corner.vdd, "vctrl_v": vctrls, "seconds": r.seconds,
+            "wave_files": [str(r.folder / WAVE.format(i=i)) for i in range(len(vctrls))]}
 
 
 def parse_delay(run: spice.RunResult, vctrls: Sequence[float]) -> dict:
@@ -57,7 +96,11 @@ def parse_delay(run: spice.RunResult, vctrls: Sequence[float]) -> dict:
             "rise_ps": [run[f"rise{i}"] * 1e12 for i in range(n)],
             "fall_ps": [run[f"fall{i}"] * 1e12 for i in range(n)],
             "vhigh_v": [run[f"vhigh{i}"] for i in range(n)],
-            "vlow_v": [run[f"vlow{i}"] for i in range(n)]}
+            "vlow_v": [run[f"vlow{i}"] for i in range(n)],
+            "wave_files": [str(run.folder / WAVE.format(i=i)) for i in range(n)]}
+
+
+CURVE_KEYS = ("vctrl_v", "rise_ps", "fall_ps", "vhigh_v", "vlow_v", "wave_files")
 
 
 def summarise(curve: dict) -> dict:
@@ -105,12 +148,19 @@ def run(corners: Sequence[pdk.Corner], quick: bool = False, overrides: dict | No
         p = parse_delay(r, part)
         cur = curves.setdefault(c.name, {"corner": c.name, "process": c.process, "vdd": c.vdd,
                                          "temp": c.temp, "vctrl_v": [], "rise_ps": [], "fall_ps": [],
-                                         "vhigh_v": [], "vlow_v": []})
-        for k in ("vctrl_v", "rise_ps", "fall_ps", "vhigh_v", "vlow_v"):
+                                         "vhigh_v": [], "vlow_v": [], "wave_files": []})
+        for k in CURVE_KEYS:
             cur[k] += p[k]
     for cur in curves.values():
         cur["summary"] = summarise(cur)
     return curves
+
+
+# which edge each figure is (the rows have no parts: the figure's note says it, and the
+# cross-check's table prints it as the part)
+EDGE = {"t_rise_min": "rising edge, Vctrl at the control range's minimum",
+        "tuning_ratio": "rising edge, max/min over the control range",
+        "fall_shift": "falling edge, (max - min)/min over the control range"}
 
 
 def to_figures(curves: dict, corners: Sequence[pdk.Corner], stage: str = "schematic") -> list[spec.Figure]:
@@ -118,9 +168,12 @@ def to_figures(curves: dict, corners: Sequence[pdk.Corner], stage: str = "schema
     for c in corners:
         s = curves[c.name]["summary"]
         if spec.judged_at("t_rise_min", c):          # the row's words: typical only
-            figs.append(spec.Figure("t_rise_min", c.name, s["rise_at_0_ps"], stage=stage, vdd=c.vdd))
-        figs.append(spec.Figure("tuning_ratio", c.name, s["tuning_ratio"], stage=stage, vdd=c.vdd))
-        figs.append(spec.Figure("fall_shift", c.name, s["fall_shift_pct"], stage=stage, vdd=c.vdd))
+            figs.append(spec.Figure("t_rise_min", c.name, s["rise_at_0_ps"], stage=stage, vdd=c.vdd,
+                                    note=EDGE["t_rise_min"]))
+        figs.append(spec.Figure("tuning_ratio", c.name, s["tuning_ratio"], stage=stage, vdd=c.vdd,
+                                note=EDGE["tuning_ratio"]))
+        figs.append(spec.Figure("fall_shift", c.name, s["fall_shift_pct"], stage=stage, vdd=c.vdd,
+                                note=EDGE["fall_shift"]))
     return figs
 
 

@@ -41,8 +41,9 @@ def run_delay(corners: Sequence[pdk.Corner], quick: bool, sub: str, group: str =
     for (c, part), r in zip(index, results):
         p = D.parse_delay(r, part)
         cur = curves.setdefault(c.name, {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
-                                         "vctrl_v": [], "rise_ps": [], "fall_ps": [], "vhigh_v": [], "vlow_v": []})
-        for k in ("vctrl_v", "rise_ps", "fall_ps", "vhigh_v", "vlow_v"):
+                                         "vctrl_v": [], "rise_ps": [], "fall_ps": [], "vhigh_v": [], "vlow_v": [],
+                                         "wave_files": []})
+        for k in D.CURVE_KEYS:
             cur[k] += p[k]
     for cur in curves.values():
         cur["summary"] = D.summarise(cur)
