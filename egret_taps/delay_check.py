@@ -279,12 +279,11 @@ def stored(curves: dict, figs: Sequence[spec.Figure], inv: dict | None) -> dict:
     out = {}
     for name, cur in curves.items():
         waves = wave_curve(cur["wave_files"], cur["vctrl_v"], cur["vdd"])
-        d = {"vdd": cur["vdd"],
-             "bench": {k: list(cur[k]) for k in ("vctrl_v", "rise_ps", "fall_ps")},
+        d = {"bench": {"vdd": cur["vdd"], **{k: list(cur[k]) for k in ("vctrl_v", "rise_ps", "fall_ps",
+                                                                       "vhigh_v", "vlow_v")}},
              "reported": reported_of(figs, name), "waves": waves}
         if inv is not None and inv["corner"] == name:
             d["inverter_driven"] = wave_curve(inv["wave_files"], inv["vctrl_v"], inv["vdd"])
-        d["bench"]["vdd"] = cur["vdd"]
         out[name] = d
     return out
 
