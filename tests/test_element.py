@@ -1,6 +1,7 @@
 """The delay element (xschem/egret_element.sch): netlist, benches at typical + slow-cold +
 fast-hot (their figures recorded in the session's ledger and judged against spec/unmet.yaml by
-tests/test_unmet.py), the planted fault (MCTL at minimum width: tests/faults/mctl_min_width.diff
+tests/test_unmet.py), the delay's second methods (the same run's waveforms; an inverter-driven
+deck at typical: egret_taps.delay_check), the planted fault (MCTL at minimum width: tests/faults/mctl_min_width.diff
 on a copy of the delay bench's netlist), and the jitter bench at
 typical. The spec tables print in `pytest -rA` output."""
 import math
@@ -10,7 +11,7 @@ from pathlib import Path
 import faults
 import pytest
 
-from egret_taps import pdk, spec, xschem
+from egret_taps import crosscheck, delay_check, pdk, spec, xschem
 from egret_taps.benches import element_delay, element_energy, element_jitter, element_leakage
 
 SHORT = pdk.pvt_set("short")
@@ -97,6 +98,48 @@ def test_delay_vs_control(delay_curves, record):
         # the sweep spans the spec's control range, both ends
         assert (cur["vctrl_v"][0], cur["vctrl_v"][-1]) == pytest.approx(spec.control_range(cur["vdd"]))
     record(figs, "element_delay (short PVT set)")
+
+
+def test_delay_from_the_saved_waveforms_agrees_with_meas(delay_curves):
+    """Second method, same run (issue 17): every point's delays read from its saved waveform
+    (egret_taps.wave crossings) and the three figures computed from them (delay_check.figures,
+    not element_delay.summarise), held to the .meas delays and the reported figures at each
+    corner of the short set."""
+    figs = element_delay.to_figures(delay_curves, SHORT)
+    checks = delay_check.same_run_checks_of_run(figs, delay_curves, "schematic")
+    print("\n" + crosscheck.table(checks, "element delay: .meas against the saved waveform (same run)"))
+    assert sorted((c.figure, c.corner) for c in checks if c.figure in delay_check.KEYS) == sorted(
+        (f.key, f.corner) for f in figs)
+    for f in figs:                                   # each figure says its edge
+        assert f.note == element_delay.EDGE[f.key] and f.note.startswith("falling" if f.key == "fall_shift" else "rising")
+    assert all(crosscheck.catches_factor_two(c) for c in checks)
+    worst = max(abs(c.difference) for c in checks if c.unit == "ps")
+    print(f"largest |.meas - waveform| over {len(checks)} checks: {worst:.2e} ps")
+    crosscheck.require(checks, "element delay, same run")
+
+
+def test_delay_with_an_inverter_driver_agrees_with_the_element_driven_bench(delay_curves):
+    """Second method, another driver (issue 17): the DUT driven by inverters
+    (egret_element_tb_inv: a plain inverter, then one starved by a pFET on vctrl) with the same
+    load, at typical over the same 13 control voltages; its delays (from its waveforms) and
+    figures held to the element-driven bench's within the tolerances the measured input-slew
+    difference sets (delay_check: rising 6 %, falling 3 %, fall shift 0.06 %-points)."""
+    c = pdk.TYPICAL
+    inv = element_delay.run_inverter_driven(c, group="test_element_delay_inv")
+    deck = (Path(inv["wave_files"][0]).parent / "deck.sp").read_text()
+    # the DUT's driver is the inverter pair, not an element: two elements in the deck, DUT and load
+    assert re.findall(r"^(X\w+) .* egret_element$", deck, re.M) == ["XDUT", "XLOAD"]
+    assert re.search(r"^XMI2P dut_in d1 s2 vdd sg13_lv_pmos ", deck, re.M)
+    cur = delay_curves[c.name]
+    elem = delay_check.wave_curve(cur["wave_files"], cur["vctrl_v"], cur["vdd"])
+    second = delay_check.wave_curve(inv["wave_files"], inv["vctrl_v"], inv["vdd"])
+    figs = element_delay.to_figures(delay_curves, SHORT)
+    checks = delay_check.driver_checks(delay_check.reported_of(figs, c.name), cur, elem, second, c.name)
+    print("\n" + crosscheck.table(checks, "element delay: element-driven bench against the inverter-driven deck, typical"))
+    print(f"inverter-driven deck: {inv['seconds']:.1f} s")
+    assert {x.figure for x in checks} >= set(delay_check.KEYS)
+    assert all(crosscheck.catches_factor_two(x) for x in checks)
+    crosscheck.require(checks, "element delay, inverter driver")
 
 
 def test_energy_per_edge(record):

@@ -450,6 +450,30 @@ def test_element_post_layout_benches_run_and_show_the_parasitics(post_figures, p
     assert post[("t_rise_min", "typical")] > 1.02 * pre[("t_rise_min", "typical")]
 
 
+def test_element_post_layout_delay_from_the_saved_waveforms_agrees_with_meas(post_figures):
+    """Second method of the extracted element's delay figures (issue 17), on the run
+    post_figures made (no new simulation): every point's delays read from its saved waveform and
+    the three figures computed from them (egret_taps.delay_check), held to the .meas delays and
+    the reported post-layout figures at each corner of the short set."""
+    import json
+
+    from egret_taps import crosscheck, delay_check
+    from egret_taps.benches import _element as E
+    from egret_taps.benches import element_delay
+    curves = json.loads((E.OUT_DIR / "pex_element_delay_quick.json").read_text())
+    figs = [f for f in post_figures if f.key in delay_check.KEYS]
+    # the file is that run's: its summaries are the figures reported
+    short = pdk.pvt_set("short")
+    assert [(f.key, f.corner, f.value) for f in element_delay.to_figures(curves, short, stage="post_layout")] == \
+        [(f.key, f.corner, f.value) for f in figs]
+    checks = delay_check.same_run_checks_of_run(figs, curves, "post_layout")
+    print("\n" + crosscheck.table(checks, "extracted element delay: .meas against the saved waveform (same run)"))
+    assert {(c.figure, c.corner) for c in checks if c.figure in delay_check.KEYS} == {(f.key, f.corner) for f in figs}
+    assert all(crosscheck.catches_factor_two(c) for c in checks)
+    print(f"largest |.meas - waveform|: {max(abs(c.difference) for c in checks if c.unit == 'ps'):.2e} ps")
+    crosscheck.require(checks, "extracted element delay, same run")
+
+
 # ---------------------------------------------------------------------------
 # Extracted 16-tap line: the lock at every corner of the short set
 # ---------------------------------------------------------------------------
