@@ -13,7 +13,8 @@ the figures through element_delay.summarise. Two other ways to the same numbers:
    out here again (not element_delay.summarise). `same_run_checks` holds every point's delays
    and each reported figure to them. Both methods interpolate linearly between the same time
    points; the file keeps 8 significant digits (`option numdgt=7`: 0.1 fs at 5 ns), so they agree
-   to about a femtosecond (measured: at most 0.05 fs over the 13 points at typical).
+   to about a femtosecond (measured: at most 0.05 fs at every point of the short set, before
+   and after layout).
 
 2. Another driver. The DUT driven by inverters (xschem/egret_element_tb_inv.sch, from
    egret_taps.schgen: a plain inverter, then an inverter whose pull-up is starved by a pFET on
@@ -27,6 +28,7 @@ Which edge each figure is: t_rise_min and tuning_ratio are the rising edge, fall
 falling edge (element_delay.EDGE; each check's `part`).
 
     python -m egret_taps.delay_check --fixture     writes tests/cases/second_methods/element_delay.json
+    python -m egret_taps.delay_check --slew-study  the slews and delays the driver tolerances quote
 """
 from __future__ import annotations
 
@@ -55,31 +57,37 @@ ELEM_SLEW = "element-driven, wrdata + egret_taps.wave"
 # --- 1. the same run: .meas against the saved waveform -------------------------------------
 MEAS_TOL_PS = 0.01
 MEAS_WHY = ("the same waveform samples, both interpolated linearly at VDD/2; wrdata keeps 8 significant "
-            "digits (0.1 fs at 5 ns); measured at most 0.05 fs at typical, 13 points; allowed 0.01 ps per "
-            "delay and what that makes of each figure")
+            "digits (0.1 fs at 5 ns); measured at most 0.05 fs over the short set's 39 points before layout "
+            "and its 15 after; allowed 0.01 ps per delay and what that makes of each figure")
 
 # --- 2. the inverter-driven deck, typical ----------------------------------------------------
-# The DUT's input slew (10-90 %) at typical, element-driven / inverter-driven (measured,
-# element_delay.run and run_inverter_driven, 13 points): rising 47.6 / 58.1 ps at Vctrl = 0,
+# Every number here from `python -m egret_taps.delay_check --slew-study` (the element and benches
+# of commit 1e512a5; the same values as the stored run's in tests/cases/second_methods/).
+# The DUT's input slew (10-90 %) at typical, element-driven / inverter-driven (13 points):
+# rising 47.6 / 58.1 ps at Vctrl = 0,
 # 61.0 / 69.5 at 0.5 V, 474 / 514 at 0.8 V, 675 / 733 at VDD (+22 % at most, +10.5 ps at 0 V);
 # falling 144.5 / 150.0 ps at 0 V to 144.2 / 148.1 at VDD (+3.8 % at most).
-# The DUT's delay against its input slew (a plain-inverter driver, measured at typical): rising
+# The DUT's delay against its input slew (the plain-inverter variant, plain_driver): rising
 # at Vctrl = 0, 75.1 ps slew: 51.28 ps against 45.57 ps at 47.6 ps (0.21 ps per ps of slew);
-# falling, 130.3 ps slew: 203.60 ps against 208.13 ps at 144.5 ps (0.32 ps per ps).
-# So the slew difference moves the rising delay by <= 0.21 x 10.5 = 2.2 ps at 0 V (4.8 % of
-# 45.6 ps; measured +1.14 ps, +2.5 %; at most +2.5 % over the 13 points) and the falling delay
-# by <= 0.32 x 5.5 = 1.8 ps (0.9 %; measured +2.0..+2.1 ps, +1.0 %).
+# falling, 130.3 ps slew: 203.60 ps against 208.13 ps at 144.5 ps (0.32 ps per ps). (That variant
+# gives 75-76 ps rising slew at every vctrl, so 156.10 ps at VDD against 208.14 ps, -25 %, and a
+# tuning ratio of 3.04 against 4.57, -33 %: too far to tell a halving, hence the starved stage.)
+# So the slew difference should move the rising delay by about 0.21 x 10.5 = 2.2 ps at 0 V
+# (4.8 % of 45.6 ps; measured +1.13 ps, +2.5 %, the most over the 13 points) and the falling
+# delay by about 0.32 x 5.5 = 1.8 ps (0.9 %; measured +2.0..+2.1 ps, +1.0 %: the 10-90 % slew is
+# not all of the edge's shape). Each tolerance is about twice the larger of estimate and
+# measurement, and far from the 50 % / 100 % of a halved or doubled delay.
 SLEW_WHY = ("the drivers differ: the inverter's pull-up is starved by a pFET on vctrl so the slew follows "
             "vctrl as the element's output does; measured +22 % rising at 0 V (58.1 / 47.6 ps), +8.6 % at "
             "VDD (733 / 675 ps), +3.8 % falling (150.0 / 144.5 ps); allowed rising 30 %, falling 10 %: "
             "the delay tolerances below assume no more")
 RISE_SLEW_TOL, FALL_SLEW_TOL = 0.30, 0.10
 RISE_TOL = 0.06
-RISE_WHY = ("input slew +10.5 ps at 0 V (58.1 / 47.6 ps) at <= 0.21 ps of rising delay per ps of slew "
+RISE_WHY = ("input slew +10.5 ps at 0 V (58.1 / 47.6 ps) at about 0.21 ps of rising delay per ps of slew "
             "(plain inverter: 75.1 ps slew gives 51.28 ps against 45.57 ps) = 2.2 ps, 4.8 % of 45.6 ps; "
             "measured at most +2.5 % (0 V); allowed 6 %")
 FALL_TOL = 0.03
-FALL_WHY = ("input slew +5.5 ps (150.0 / 144.5 ps) at <= 0.32 ps of falling delay per ps of slew (plain "
+FALL_WHY = ("input slew +5.5 ps (150.0 / 144.5 ps) at about 0.32 ps of falling delay per ps of slew (plain "
             "inverter: 130.3 ps slew gives 203.60 ps against 208.13 ps) = 1.8 ps, 0.9 % of 208 ps; measured "
             "+1.0 % (+2.0..+2.1 ps at every point); allowed 3 %")
 RATIO_TOL = 0.06
@@ -88,7 +96,7 @@ RATIO_WHY = ("max/min of the rising delays: its largest (VDD, slews 733 / 675 ps
 SHIFT_TOL = 0.06
 SHIFT_WHY = ("(max - min)/min of the falling delays: a slew offset the same at every vctrl shifts every "
              "falling delay alike and cancels; what stays is how the difference varies over the range: "
-             "measured +2.02..+2.10 ps (0.08 ps, 0.04 %-points), the figure 0.179 % / 0.194 %; allowed "
+             "measured +2.02..+2.10 ps (0.08 ps, 0.04 %-points), the figure 0.179 % / 0.193 %; allowed "
              "0.06 %-points (0.12 ps of 208 ps): a figure of 0.18 % halved or doubled is off by 0.09 / 0.18")
 
 
@@ -256,6 +264,50 @@ def driver_checks(reported: dict, bench: dict, elem_waves: dict, inv: dict, corn
 
 
 # ---------------------------------------------------------------------------
+# the slew study behind the driver tolerances (python -m egret_taps.delay_check --slew-study)
+# ---------------------------------------------------------------------------
+def plain_driver(netlist: str) -> str:
+    """The inverter-driven bench with its second stage a plain inverter (MI2P 1.0 um, source on
+    vdd; MI2N at L 0.13; no MSTV, MBLD): a fixed input slew at every vctrl. A study variant of
+    the bench, run only by slew_study."""
+    lines, hit = [], set()
+    for ln in netlist.splitlines():
+        name = ln.split()[0] if ln.split() else ""
+        if name in ("XMSTV", "XMBLD"):
+            hit.add(name)
+            continue
+        if name == "XMI2P":
+            hit.add(name)
+            ln = "XMI2P dut_in d1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1"
+        if name == "XMI2N":
+            hit.add(name)
+            ln = "XMI2N dut_in d1 GND GND sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1"
+        lines.append(ln)
+    if hit != {"XMSTV", "XMBLD", "XMI2P", "XMI2N"}:
+        raise DelayCheckError(f"plain_driver: the bench has not the second stage it edits (found {sorted(hit)})")
+    return "\n".join(lines) + "\n"
+
+
+def slew_study(corner: pdk.Corner = pdk.TYPICAL) -> str:
+    """The element-driven bench, the inverter-driven deck and its plain-inverter variant at
+    `corner`: the DUT's input slews and delays at each control voltage, side by side (the
+    numbers quoted above for the driver tolerances)."""
+    from .benches import element_delay
+    cur = element_delay.run([corner], group="delay_check_slew_study")[corner.name]
+    rows = {"element-driven": wave_curve(cur["wave_files"], cur["vctrl_v"], cur["vdd"])}
+    for name, edit in (("inverter-driven", None), ("plain inverter", plain_driver)):
+        inv = element_delay.run_inverter_driven(corner, group=f"delay_check_slew_study_{name.split()[0]}", edit=edit)
+        rows[name] = wave_curve(inv["wave_files"], inv["vctrl_v"], inv["vdd"])
+    lines = ["driver | Vctrl [V] | rise slew [ps] | rise delay [ps] | fall slew [ps] | fall delay [ps]",
+             "---|---|---|---|---|---"]
+    for name, c in rows.items():
+        for i, v in enumerate(c["vctrl_v"]):
+            lines.append(f"{name} | {v:.3g} | {c['rise_slew_ps'][i]:.1f} | {c['rise_ps'][i]:.2f} | "
+                         f"{c['fall_slew_ps'][i]:.1f} | {c['fall_ps'][i]:.2f}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
 # the stored-results fixture (tests/cases/second_methods/element_delay.json)
 # ---------------------------------------------------------------------------
 FIXTURE = pdk.REPO / "tests" / "cases" / "second_methods" / "element_delay.json"
@@ -310,11 +362,16 @@ def write_fixture(path: Path = FIXTURE) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m egret_taps.delay_check", description=__doc__.split("\n\n")[0])
     ap.add_argument("--fixture", action="store_true", help=f"run the benches and write {FIXTURE.relative_to(pdk.REPO)}")
+    ap.add_argument("--slew-study", action="store_true",
+                    help="the DUT's input slew and delays at typical: element-driven, inverter-driven, plain inverter")
     a = ap.parse_args(argv)
-    if not a.fixture:
+    if not (a.fixture or a.slew_study):
         ap.print_help()
         return 2
-    print(write_fixture().relative_to(pdk.REPO))
+    if a.slew_study:
+        print(slew_study())
+    if a.fixture:
+        print(write_fixture().relative_to(pdk.REPO))
     return 0
 
 

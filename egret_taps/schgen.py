@@ -525,7 +525,7 @@ ELEMENT_INV_DRIVER = dict(
     # gives 48 ps at 0 V and 675 ps at VDD, typical: the rising delay at VDD came out 25 % low and
     # the tuning ratio 33 %, too loose to tell a halving). The sizes match the element chain's
     # input slew at typical: 58 ps at 0 V, 733 ps at VDD rising, 148-150 ps falling (element
-    # chain 48 / 675 / 144 ps; element_delay.run_inverter_driven)
+    # chain 48 / 675 / 144 ps; python -m egret_taps.delay_check --slew-study)
     wn2=0.15, ln2=0.14, wp2=2.4, ng_p2=2, w_starve=12.0, ng_starve=6, w_bleed=0.15, l_bleed=0.22)
 
 

@@ -274,3 +274,15 @@ def test_checks_refuse_curves_at_other_control_voltages():
         checks(INV_CORNER, inv=moved)
     with pytest.raises(DC.DelayCheckError, match="no reported delay figure"):
         DC.same_run_checks({}, d["bench"], d["waves"], INV_CORNER, "schematic")
+
+
+def test_the_slew_study_variant_makes_the_second_stage_a_plain_inverter_and_nothing_else():
+    from egret_taps import xschem
+    body = xschem.bench_netlist(element_delay.TB_INV)
+    plain = DC.plain_driver(body)
+    gone = set(body.splitlines()) - set(plain.splitlines())
+    assert sorted(ln.split()[0] for ln in gone) == ["XMBLD", "XMI2N", "XMI2P", "XMSTV"]
+    assert "XMI2P dut_in d1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1" in plain.splitlines()
+    assert len(plain.splitlines()) == len(body.splitlines()) - 2
+    with pytest.raises(DC.DelayCheckError, match="second stage"):
+        DC.plain_driver(plain)

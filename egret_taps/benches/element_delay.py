@@ -63,10 +63,12 @@ def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
     return E.deck(E.TB_CHAIN, corner, params, "\n".join(lines), name, expect, overrides, edit=edit)
 
 
-def inv_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str) -> spice.Deck:
+def inv_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
+             edit: Callable[[str], str] | None = None) -> spice.Deck:
     """The second driver (issue 17): the DUT driven by inverters (TB_INV) instead of two elements,
     the same load, the same sweep and input pulse as delay_deck. No .meas: its delays are read
-    from the saved waveforms only (egret_taps.delay_check)."""
+    from the saved waveforms only (egret_taps.delay_check). `edit`: a change of (a copy of) the
+    bench netlist (delay_check.plain_driver: the slew study)."""
     t_stop = T0 + 2 * T_HALF
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for i, v in enumerate(vctrls):
@@ -75,15 +77,16 @@ def inv_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str) -> spice.De
                      f"wrdata {WAVE.format(i=i)} v(dut_in) v(dut_out)")
     lines.append(f"echo RESULT points {len(vctrls)}")
     params = dict(cload=E.CLOAD, vctrl=float(vctrls[0]), t0=T0, tedge=T_EDGE, thalf=T_HALF, tper=2 * T_HALF)
-    return E.deck(TB_INV, corner, params, "\n".join(lines), name, ["points"])
+    return E.deck(TB_INV, corner, params, "\n".join(lines), name, ["points"], edit=edit)
 
 
-def run_inverter_driven(corner: pdk.Corner = pdk.TYPICAL, n: int = N_VCTRL, group: str = "element_delay_inv") -> dict:
+def run_inverter_driven(corner: pdk.Corner = pdk.TYPICAL, n: int = N_VCTRL, group: str = "element_delay_inv",
+                        edit: Callable[[str], str] | None = None) -> dict:
     """The inverter-driven deck at `corner` over n points of the control range (the full sweep's
     points by default, so that each is compared with the element-driven one at the same Vctrl):
-    {corner, vdd, vctrl_v, wave_files} (one deck, one ngspice start-up)."""
+    {corner, vdd, vctrl_v, wave_files, seconds} (one deck, one ngspice start-up)."""
     vctrls = [float(v) for v in E.vctrl_points(corner, n)]
-    r, = spice.run_decks([inv_deck(corner, vctrls, corner.name)], group, progress=False)
+    r, = spice.run_decks([inv_deck(corner, vctrls, corner.name, edit)], group, progress=False)
     if r["points"] != len(vctrls):
         raise spice.SimulationError(f"{r.folder}: {r['points']:g} points written, not {len(vctrls)}")
     return {"corner": corner.name, "vdd": corner.vdd, "vctrl_v": vctrls, "seconds": r.seconds,

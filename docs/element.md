@@ -83,7 +83,19 @@ corner is one deck.
   * `egret_taps/benches/element_delay.py` measures the rising and falling delay (50 %-50 %,
     DUT input to output) in 13 steps from Vctrl = 0 to VDD. It gives `t_rise_min` (typical),
     `tuning_ratio` and `fall_shift` (every corner), and checks that the output swings fully
-    at every Vctrl.
+    at every Vctrl. It saves each point's v(dut_in), v(dut_out) beside the `.meas`:
+    `egret_taps/delay_check.py` reads the delays again from those waveforms and recomputes the
+    three figures (its own code, not the bench's), before and after layout; they agree with
+    `.meas` to 0.05 fs at most (`tests/test_element.py`, `tests/test_pex.py`).
+    `t_rise_min` and `tuning_ratio` are the rising edge, `fall_shift` the falling edge (each
+    figure's note).
+* `egret_element_tb_inv.sch` (from `egret_taps.schgen`) drives the DUT with inverters instead
+  of two elements. The first is a plain inverter. The second has its pull-up starved by a pFET
+  on Vctrl, with a bleeder, so the DUT's input slew follows Vctrl as it does in the line. The
+  load is the same: the next element + 5 fF. At typical it gives the element-driven delays to
+  +2.5 % rising and +1.0 % falling. The slews differ by up to +22 % rising and +3.8 % falling.
+  A plain inverter there would give a 75 ps slew at every Vctrl and a tuning ratio of 3.04
+  against 4.57 (`python -m egret_taps.delay_check --slew-study`).
   * `egret_taps/benches/element_energy.py` integrates VDD x (Q_vdd + Q_vctrl) of the DUT over
     a window around each edge, at Vctrl = 0, VDD/2 and VDD. The figure is the mean of the
     rising and falling edge at the worst Vctrl, and both edges are reported.
