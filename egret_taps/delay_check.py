@@ -228,7 +228,11 @@ def same_run_checks_of_run(figs: Sequence[spec.Figure], curves: dict, stage: str
     """same_run_checks at every corner of `curves` (element_delay.run's or pex_element.run_delay's,
     with their wave_files) for the figures `figs` reported from them."""
     out = []
+    if not curves:
+        raise DelayCheckError(f"{stage}: no curve to check")
     for name, cur in curves.items():
+        if "wave_files" not in cur:
+            raise DelayCheckError(f"{name} {stage}: the curve names no waveform files (a run before they were saved?)")
         waves = wave_curve(cur["wave_files"], cur["vctrl_v"], cur["vdd"])
         out += same_run_checks(reported_of(figs, name), cur, waves, name, stage)
     return out

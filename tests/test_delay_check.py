@@ -274,6 +274,10 @@ def test_checks_refuse_curves_at_other_control_voltages():
         checks(INV_CORNER, inv=moved)
     with pytest.raises(DC.DelayCheckError, match="no reported delay figure"):
         DC.same_run_checks({}, d["bench"], d["waves"], INV_CORNER, "schematic")
+    with pytest.raises(DC.DelayCheckError, match="names no waveform files"):
+        DC.same_run_checks_of_run([], {INV_CORNER: d["bench"]}, "schematic")
+    with pytest.raises(DC.DelayCheckError, match="no curve"):
+        DC.same_run_checks_of_run([], {}, "schematic")
 
 
 def test_the_slew_study_variant_makes_the_second_stage_a_plain_inverter_and_nothing_else():
