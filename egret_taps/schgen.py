@@ -1,4 +1,5 @@
-"""Generator of the line's and the tap multiplexer's xschem schematics and symbols.
+"""Generator of the line's and the tap multiplexer's xschem schematics and symbols (and of the
+element's inverter-driven delay bench, egret_element_tb_inv).
 
     python -m egret_taps.schgen            (re)writes the files listed in CELLS under xschem/
 

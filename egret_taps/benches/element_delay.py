@@ -47,7 +47,8 @@ def delay_deck(corner: pdk.Corner, vctrls: Sequence[float], name: str,
     half = corner.vdd / 2
     t_stop = T0 + 2 * T_HALF
     # the waveform of every point (the second method reads it: egret_taps.delay_check); numdgt 7:
-    # times to 1 fs at 5 ns, so the crossings read from the file equal the .meas ones to ~1 fs
+    # 8 significant digits, times to 0.1 fs at 5 ns, so the crossings read from the file equal
+    # the .meas ones to well under 1 fs (measured 0.05 fs at most)
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for i, v in enumerate(vctrls):
         lines.append(f"alter vctl dc={v:.6g}\n"
