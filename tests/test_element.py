@@ -10,7 +10,7 @@ from pathlib import Path
 import faults
 import pytest
 
-from egret_taps import pdk, spec, xschem
+from egret_taps import crosscheck, energy_model, pdk, spec, xschem
 from egret_taps.benches import element_delay, element_energy, element_jitter, element_leakage
 
 SHORT = pdk.pvt_set("short")
@@ -116,6 +116,15 @@ def test_energy_per_edge(record):
     assert sorted((f.corner, f.part) for f in figs) == sorted((c.name, p) for c in SHORT
                                                                for p in ("rising edge", "falling edge"))
     record(figs, "element_energy (short PVT set): each edge judged")
+    # second methods on the same run (egret_taps.energy_model): per edge the charge model
+    # (sum of C dV at the operating points + the crowbar charge), and the period's integral
+    # of the saved supply current against the two windows' sum
+    print("\n" + energy_model.breakdown(data))
+    checks = energy_model.checks(data, "schematic")
+    print("\n" + crosscheck.table(checks, title="energy_edge (schematic, short PVT set): second methods"))
+    assert len(checks) == len(SHORT) * (3 * element_energy.N_VCTRL + 4)
+    assert all(crosscheck.catches_factor_two(c) for c in checks)
+    crosscheck.require(checks, "energy_edge, schematic")
 
 
 def test_leakage_of_sixteen_elements():

@@ -10,6 +10,7 @@ of the delay element's short benches (egret_taps.benches.pex_element).
   on the extracted netlist, printed beside the schematic figures and recorded (stage
   post_layout) for tests/test_unmet.py.
 """
+import json
 import math
 
 import numpy as np
@@ -448,6 +449,26 @@ def test_element_post_layout_benches_run_and_show_the_parasitics(post_figures, p
     post = {(f.key, f.corner): f.value for f in post_figures}
     # wiring capacitance slows the rising edge (more than 2 %: the extraction is not empty)
     assert post[("t_rise_min", "typical")] > 1.02 * pre[("t_rise_min", "typical")]
+
+
+def test_element_post_layout_energy_second_methods(post_figures):
+    """The extracted element's energy per edge against its second methods (egret_taps.energy_model:
+    the charge model with the extraction's wiring capacitors, and the period's integral), on the
+    run post_figures made (pex_element.figures writes it to build/element/)."""
+    from egret_taps import crosscheck, energy_model
+    from egret_taps.benches import _element as E
+    data = json.loads((E.OUT_DIR / "pex_element_energy_quick.json").read_text())
+    short = pdk.pvt_set("short")
+    assert sorted(data) == sorted(c.name for c in short)
+    figs = {(f.corner, f.part): f.value for f in post_figures if f.key == "energy_edge"}
+    for c in short:             # the data read is the figures' own run
+        assert (data[c.name]["rise_worst_fj"], data[c.name]["fall_worst_fj"]) == \
+            (figs[(c.name, "rising edge")], figs[(c.name, "falling edge")])
+    print("\n" + energy_model.breakdown(data))
+    checks = energy_model.checks(data, "post_layout")
+    print("\n" + crosscheck.table(checks, title="energy_edge (extracted, short PVT set): second methods"))
+    assert all(crosscheck.catches_factor_two(c) for c in checks)
+    crosscheck.require(checks, "energy_edge, post_layout")
 
 
 # ---------------------------------------------------------------------------

@@ -50,9 +50,11 @@ def run_delay(corners: Sequence[pdk.Corner], quick: bool, sub: str, group: str =
 
 
 def run_energy(corners: Sequence[pdk.Corner], sub: str, group: str = "pex_element_energy") -> dict:
-    decks = [_post(EN.energy_deck(c, c.name), sub) for c in corners]
+    """The energy bench on the extracted element, with its second methods (their lines are
+    written for the extracted netlist: its nodes and wiring capacitors)."""
+    decks = [EN.with_second_methods(_post(EN.energy_deck(c, c.name, second=False), sub), c) for c in corners]
     results = spice.run_decks(decks, group, progress=False)
-    return {c.name: EN.parse_energy(r, c) for c, r in zip(corners, results)}
+    return {c.name: {**EN.parse_energy(r, c), "second": EN.second_methods(r, c)} for c, r in zip(corners, results)}
 
 
 def run_leakage(corners: Sequence[pdk.Corner], sub: str, group: str = "pex_element_leakage") -> dict:

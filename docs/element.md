@@ -85,8 +85,17 @@ corner is one deck.
     `tuning_ratio` and `fall_shift` (every corner), and checks that the output swings fully
     at every Vctrl.
   * `egret_taps/benches/element_energy.py` integrates VDD x (Q_vdd + Q_vctrl) of the DUT over
-    a window around each edge, at Vctrl = 0, VDD/2 and VDD. The figure is the mean of the
-    rising and falling edge at the worst Vctrl, and both edges are reported.
+    a window around each edge, at Vctrl = 0, VDD/2 and VDD. Each edge is a figure of its own
+    (parts 'rising edge' and 'falling edge'): its largest energy over the three points, no
+    mean of the two. Two second methods run in the same deck (`egret_taps/energy_model.py`):
+    a charge model per edge, sum of C dV over the nets the DUT keeps high from the two static
+    operating points' PSP capacitances (the 5 fF load, the next element's input and, after
+    extraction, the wiring included) plus the crowbar charge from the DUT's channel currents;
+    and the period's supply charge, one integral of the saved current, against the two
+    windows' sum. At the short PVT set the model lies 0.6..7.9 % above the bench (schematic;
+    0.6..6.4 % extracted; tolerance 15 %), the period within 0.006 % (tolerance 0.05 %):
+    `pytest tests/test_element.py::test_energy_per_edge`, commit named in the stored case
+    `tests/cases/second_methods/energy_edge.json`.
 * `egret_element_tb_line16.sch` is a line of 16 elements plus a single element, with the
   input held static low and then high, at Vctrl = 0, VDD/2 and VDD.
   `egret_taps/benches/element_leakage.py` reports the supply current (the worst case is the
