@@ -320,8 +320,12 @@ def test_ci_run_prints_the_list_this_run_computed_and_the_difference(tmp_path):
 
 
 def _stopped(d: Path, sig: int, run_id: str = "r-test") -> tuple[int, str, float]:
+    # SIGINT back to its default in the child: a suite started in the background (`make test &`,
+    # nohup) hands its children SIGINT ignored, and bash can trap no signal ignored on entry, so
+    # the stop would not be what a user's Ctrl-C on .ci/run is (seen: "sleep 60: exit 0")
     p = subprocess.Popen(["bash", str(d / ".ci" / "run")], env=_ci_env(d, "sleep 60", run_id), stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
+                         stderr=subprocess.STDOUT, text=True,
+                         preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     first = p.stdout.readline()                     # "CI: sleep 60 (run ...)": the run has started
     assert first.startswith("CI: sleep 60"), first
     time.sleep(0.5)
