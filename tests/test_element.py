@@ -10,7 +10,7 @@ from pathlib import Path
 import faults
 import pytest
 
-from egret_taps import pdk, spec, xschem
+from egret_taps import crosscheck, devcurrents, pdk, spec, xschem
 from egret_taps.benches import element_delay, element_energy, element_jitter, element_leakage
 
 SHORT = pdk.pvt_set("short")
@@ -135,6 +135,18 @@ def test_leakage_of_sixteen_elements():
             assert (p["out_v"] > 0.95 * c.vdd) if p["input"] == "high" else (p["out_v"] < 0.05 * c.vdd)
     # leakage grows hot and fast: fast-hot above typical by more than 10x
     assert data["fast_hot"]["line_worst_na"] > 10 * data["typical"]["line_worst_na"]
+    element_leakage.E.write_json("test_element_leakage", data)
+    # second method (issue 17): the same operating points' device terminal currents on each
+    # metered net (supply and control of the 16 elements and of the single one)
+    checks = [x for c in SHORT for x in devcurrents.element_checks(data[c.name])]
+    print("\n" + crosscheck.table(checks, "element leakage: ammeters against the sum of device currents"))
+    print("ngspice: " + ", ".join(f"{c.name} {data[c.name]['seconds']:.1f} s" for c in SHORT))
+    crosscheck.require(checks, "element leakage")
+    # a check can tell a factor of 2 wherever its relative term decides; where the current is
+    # below 0.1 nA the absolute 0.1 pA decides (the control current at Vctrl = VDD is ~1e-6 nA:
+    # the gate at its source's potential), and a doubled value still fails where it is > 0.1 pA
+    assert all(crosscheck.catches_factor_two(x) for x in checks if abs(x.first) > 2 * x.abs_tol)
+    assert all(crosscheck.catches_factor_two(x) for x in checks if x.figure.startswith("leak_line16"))
 
 
 def mctl_min_width(netlist: str) -> str:

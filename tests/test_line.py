@@ -14,7 +14,7 @@ import faults
 import numpy as np
 import pytest
 
-from egret_taps import line, pdk, schgen, spec, spice
+from egret_taps import crosscheck, devcurrents, line, pdk, schgen, spec, spice
 from egret_taps.benches import _line as L
 from egret_taps.benches import line_dnl_inl, line_glitch, line_leakage, line_taps
 
@@ -223,8 +223,28 @@ def test_leakage_line_with_mux(record):
           + ", ".join(f"{c.name} {data[c.name]['drv_worst_na']:.3g} nA" for c in corners) + ")")
     record(figs, "line_leakage")
     for c in corners:
-        lows = [p for p in data[c.name]["points"] if p["input"] == "low"]
-        highs = [p for p in data[c.name]["points"] if p["input"] == "high"]
+        pts = data[c.name]["points"] + data[c.name]["points_beside"]
+        assert {p["code"] for p in pts} == set(line_leakage.MUX_CODES)
+        lows = [p for p in pts if p["input"] == "low"]
+        highs = [p for p in pts if p["input"] == "high"]
+        # the multiplexer passes the selected tap: at code 0 tap0, at code 15 tap15, both = the input
         assert all(p["out_v"] < 0.1 * c.vdd for p in lows) and all(p["out_v"] > 0.9 * c.vdd for p in highs)
-        # the figure is line + multiplexer, worst over input state and the control range
+        # the figure is line + multiplexer, worst over input state and the control range at code 0
         assert data[c.name]["line_mux_worst_na"] == max(abs(p["line_mux_na"]) for p in data[c.name]["points"])
+        assert {p["code"] for p in data[c.name]["points"]} == set(line_leakage.FIGURE_CODES)
+    # second method (issue 17): the same operating points' device terminal currents on each supply
+    checks = [x for c in corners
+              for x in devcurrents.line_checks(data[c.name], line_leakage.row_of(c), "schematic",
+                                               line_leakage.FIGURE_CODES)]
+    print("\n" + crosscheck.table(checks, "line leakage: ammeters against the sum of device currents"))
+    for c in corners:
+        d = data[c.name]
+        print(f"{c.name}: ngspice {sum(d['seconds'].values()):.1f} s for {len(d['seconds'])} decks "
+              f"({', '.join(f'{k} {v:.1f} s' for k, v in d['seconds'].items())}); device terms per point: "
+              f"{d['device_sum'][0]['terminals']}; driver {d['device_sum_driver'][0]['terminals']}")
+    crosscheck.require(checks, "line leakage")
+    # every check whose relative term decides can tell a factor of 2 (all of these do: the
+    # smallest current here is 2.7 nA, the absolute allowance 1e-4 nA)
+    assert all(crosscheck.catches_factor_two(x) for x in checks)
+    assert len(checks) == len(corners) * (1 + 2 + 1 + 2 * 2 * len(line_leakage.MUX_CODES) * line_leakage.N_VCTRL
+                                          + len(line_leakage.CODES))

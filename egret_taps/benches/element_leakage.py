@@ -11,21 +11,38 @@ multiplexer; egret_taps.benches.line_leakage). Here, worst of input static low /
 Vctrl at the bottom, middle and top of the control range: the 16 elements alone, the single
 element, and the control current (the DLL's hold node sees it), to
 build/element/element_leakage_<set>.json; a cross-check of the line bench.
+
+Second method (issue 17, egret_taps.devcurrents): each operating point also echoes the terminal
+currents of every transistor on the four metered nets; their sums are held to the ammeters by
+devcurrents.element_checks.
 """
 from __future__ import annotations
 
 import math
 from typing import Sequence
 
-from .. import pdk, spec, spice
+from .. import devcurrents, pdk, spec, spice, xschem
 from . import _element as E
 
 N_VCTRL = 3                               # bottom, middle, top of the control range
 STATES = {"low": 0.0, "high": 1.0}       # input held at 0 / VDD
+# part: (net, its ammeter): the 16 elements' and the single element's supply and control pins
+SUPPLIES = {"line": ("vdd_line", "vqline"), "one": ("vdd_one", "vqone"),
+            "ctl_line": ("vctrl_line", "vqcline"), "ctl_one": ("vctrl_one", "vqcone")}
+
+
+def supply_terms(text: str) -> dict:
+    """{part: [(device, terminals on the part's net)]}: the device sum's terms of each ammeter."""
+    flat = devcurrents.flatten(text)
+    return {part: devcurrents.on_net(flat, net, ammeter) for part, (net, ammeter) in SUPPLIES.items()}
 
 
 def leakage_deck(corner: pdk.Corner, name: str, overrides: dict | None = None) -> spice.Deck:
     lines, expect = [], []
+    # the 16 elements are the bus XL[15:0]: named XL_k in the deck so that ngspice can address
+    # their devices (the device sums of the second method)
+    body = devcurrents.plain_instance_names(xschem.bench_netlist(E.TB_LINE16, overrides))
+    terms = supply_terms(body)
     for s, fin in STATES.items():
         for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
             k = f"{s}{i}"
@@ -33,8 +50,26 @@ def leakage_deck(corner: pdk.Corner, name: str, overrides: dict | None = None) -
                          f"echo RESULT line_{k} $&i(vqline) one_{k} $&i(vqone) "
                          f"ctl_line_{k} $&i(vqcline) ctl_one_{k} $&i(vqcone) out_{k} $&v(one_out) vin_{k} $&i(vin)")
             expect += [f"line_{k}", f"one_{k}", f"ctl_line_{k}", f"ctl_one_{k}"]
+            for part in SUPPLIES:
+                text, keys = devcurrents.probe_lines(terms[part], k)
+                lines.append(text)
+                expect += keys
     params = dict(cload=E.CLOAD, vctrl=0.0, vin=0.0)
-    return E.deck(E.TB_LINE16, corner, params, "\n".join(lines), name, expect, overrides)
+    return E.deck(E.TB_LINE16, corner, params, "\n".join(lines), name, expect, overrides,
+                  edit=devcurrents.plain_instance_names)
+
+
+def device_sums(run: spice.RunResult, corner: pdk.Corner, text: str) -> list:
+    """The second method: each point's currents as sums of the device terminal currents (nA)."""
+    terms = supply_terms(text)
+    out = []
+    for s in STATES:
+        for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
+            sums = {part: devcurrents.supply_current(terms[part], run.values, f"{s}{i}") for part in SUPPLIES}
+            out.append({"input": s, "vctrl_v": float(vc), **{f"{part}_na": sums[part]["total"] * 1e9 for part in SUPPLIES},
+                        **{f"{part}_by_na": {m: v * 1e9 for m, v in sums[part]["by_mechanism"].items()}
+                           for part in SUPPLIES}})
+    return out
 
 
 def parse_leakage(run: spice.RunResult, corner: pdk.Corner) -> dict:
@@ -71,7 +106,8 @@ def worst_over_points(pts: list[dict]) -> dict:
 def run(corners: Sequence[pdk.Corner], overrides: dict | None = None, group: str = "element_leakage") -> dict:
     decks = [leakage_deck(c, c.name, overrides) for c in corners]
     results = spice.run_decks(decks, group + E.tag(overrides), progress=False)
-    return {c.name: parse_leakage(r, c) for c, r in zip(corners, results)}
+    return {c.name: {**parse_leakage(r, c), "device_sum": device_sums(r, c, d.text), "seconds": r.seconds}
+            for c, d, r in zip(corners, decks, results)}
 
 
 def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Figure]:
