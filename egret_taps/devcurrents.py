@@ -33,10 +33,11 @@ MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SIGN = {"n": 1.0, "p": -1.0}              # reported -> current into the terminal
 TERMINALS = ("d", "g", "s", "b")          # the kit subcircuit's pin order
 OPVAR = {"d": "ide", "g": "ige", "s": "ise", "b": "ibe"}
-# what a terminal's current is, for the breakdown (a drain or source on the supply carries the
-# channel's subthreshold current and its junction; a gate on the supply its tunnelling current;
-# a bulk on the supply the n-well's junctions)
-MECHANISM = {"d": "channel", "s": "channel", "g": "gate", "b": "bulk"}
+# the breakdown by terminal kind: a drain or source on the supply carries the channel's
+# (subthreshold) current, its junction and the gate current that leaves the channel through that
+# terminal (MCTL's source feeds its gate's tunnelling current into the control pin); a gate on
+# the supply its tunnelling current; a bulk on the supply the n-well's junctions
+KIND = {"d": "drain_source", "s": "drain_source", "g": "gate", "b": "bulk"}
 
 
 class NetlistError(ValueError):
@@ -189,9 +190,9 @@ def probe_lines(terms: list, tag: str) -> tuple[str, list[str]]:
 
 def supply_current(terms: list, values: dict, tag: str) -> dict:
     """The supply's current (A, into the devices) as the sum of the device terminal currents
-    read back under `tag`, with its breakdown by mechanism and by device kind. A missing value
-    is a KeyError naming it (never a zero)."""
-    total, by_mech, by_kind = 0.0, {}, {}
+    read back under `tag`, with its breakdown by terminal kind (KIND) and by device kind. A
+    missing value is a KeyError naming it (never a zero)."""
+    total, by_term, by_kind = 0.0, {}, {}
     for dev, ts in terms:
         for t in ts:
             k = key(tag, dev, t)
@@ -199,9 +200,9 @@ def supply_current(terms: list, values: dict, tag: str) -> dict:
                 raise KeyError(f"device current {k} not in the run's results")
             i = SIGN[dev.kind] * values[k]
             total += i
-            by_mech[MECHANISM[t]] = by_mech.get(MECHANISM[t], 0.0) + i
+            by_term[KIND[t]] = by_term.get(KIND[t], 0.0) + i
             by_kind[dev.kind] = by_kind.get(dev.kind, 0.0) + i
-    return {"total": total, "by_mechanism": by_mech, "by_kind": by_kind,
+    return {"total": total, "by_terminal": by_term, "by_kind": by_kind,
             "terminals": sum(len(ts) for _, ts in terms), "devices": len(terms)}
 
 
@@ -210,17 +211,19 @@ def supply_current(terms: list, values: dict, tag: str) -> dict:
 # ---------------------------------------------------------------------------
 # Both methods count the same currents (KCL at the supply net). What separates them: the
 # echo prints each value to 5-6 significant digits (<= 5e-6 of each), and the operating point
-# balances each node's currents only to its convergence (ngspice ABSTOL 1 pA, RELTOL 1e-3 of the
-# node's largest branch). Measured on the line + multiplexer decks (1 deck per state, 2 codes x
-# 3 Vctrl): at most 9.6e-5 nA (3.1e-5 of the value) at typical, 6.3e-4 nA (3.2e-6) at fast-hot.
-# Allowed: 0.1 % of the ammeter's value, at least 0.1 pA: 30x the largest relative difference
-# measured, and 500x tighter than a factor of 2.
+# balances each node's currents only to its convergence (ngspice ABSTOL 1 pA). Measured (the CI
+# runs of tests/test_line.py and tests/test_element.py, stored in
+# tests/cases/second_methods/leakage.json): line + multiplexer + driver at most 4.3e-5 of the value
+# (3.5e-4 nA of the driver's 8.25 nA at typical; 8.0e-4 nA of 473 nA at fast-hot); the element
+# bench at most 1.5e-4 of a value above 0.1 nA (1.7e-5 nA of 0.117 nA at slow-cold) and 1.7e-5 nA
+# absolute below it. Allowed: 0.1 % of the ammeter's value, at least 1e-4 nA (0.1 pA): 6x the
+# largest difference measured either way, and 500x tighter than a factor of 2.
 REL_TOL = 1e-3
 ABS_TOL_NA = 1e-4
 WHY = ("KCL at the supply net: the ammeter's current and the sum of the device terminal currents on "
        "that net count the same currents; they differ by the 5-6 printed digits and the operating "
-       "point's convergence (measured <= 3.1e-5 of the value, 9.6e-5 nA at typical, 6.3e-4 nA at "
-       "fast-hot); allowed 0.1 % (>= 0.1 pA)")
+       "point's convergence (measured <= 4.3e-5 of the value on the line benches, <= 1.5e-4 of the "
+       "element bench's 0.117 nA, <= 1.7e-5 nA below 0.1 nA); allowed 0.1 % (>= 1e-4 nA)")
 AMMETER = "ammeter at the op"
 DEVICE_SUM = "sum of device terminal currents"
 
@@ -333,3 +336,56 @@ def element_checks(d: dict, stage: str = "schematic") -> list:
     out += _point_checks("element leakage", d, stage, d["points"], dev,
                          {"line": "VQLINE", "one": "VQONE", "ctl_line": "VQCLINE", "ctl_one": "VQCONE"}, AMMETER)
     return out
+
+
+# ---------------------------------------------------------------------------
+# Stored results: the fixture the cheap tests tamper with
+# ---------------------------------------------------------------------------
+FIXTURE = "tests/cases/second_methods/leakage.json"
+RUNS = {"line_leakage": "build/line/test_line_leakage.json",          # tests/test_line.py writes it
+        "element_leakage": "build/element/test_element_leakage.json"}  # tests/test_element.py writes it
+
+
+def write_fixture(repo=None, out: str = FIXTURE) -> dict:
+    """Copy the two leakage benches' results of the last CI run (RUNS: both methods, every point)
+    into the committed fixture, naming this command and the commit that ran. A missing run is an
+    error naming its file; so is a run from a dirty tree (the fixture must name what made it)."""
+    import json
+    import subprocess
+    from pathlib import Path
+    from . import pdk
+    repo = Path(repo or pdk.REPO)
+    git = lambda *a: subprocess.run(["git", *a], cwd=repo, capture_output=True, text=True, check=True).stdout.strip()
+    if git("status", "--porcelain", "--untracked-files=no"):
+        raise RuntimeError(f"{repo}: the tree has uncommitted changes; commit, rerun the tests, then write the fixture")
+    data = {}
+    for name, rel in RUNS.items():
+        path = repo / rel
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: no run (run tests/test_line.py::test_leakage_line_with_mux and "
+                                    "tests/test_element.py::test_leakage_of_sixteen_elements first)")
+        if path.stat().st_mtime < int(git("log", "-1", "--format=%ct")):
+            raise RuntimeError(f"{path} is older than the commit HEAD: rerun the tests at this commit")
+        data[name] = json.loads(path.read_text())
+    from .benches import line_leakage
+    fixture = {"made_by": {"command": "python -m egret_taps.devcurrents fixture (egret_taps.devcurrents.write_fixture)",
+                           "commit": git("rev-parse", "HEAD"), "runs": RUNS},
+               "rows": {c.name: line_leakage.row_of(c) for c in pdk.pvt_set("short") if c.name in data["line_leakage"]},
+               "figure_codes": list(line_leakage.FIGURE_CODES), **data}
+    (repo / out).parent.mkdir(parents=True, exist_ok=True)
+    (repo / out).write_text(json.dumps(fixture, indent=1, sort_keys=True) + "\n")
+    return fixture
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("what", choices=["fixture"], help=f"fixture: write {FIXTURE} from the last CI run")
+    ap.parse_args(argv)
+    f = write_fixture()
+    print(f"wrote {FIXTURE} (commit {f['made_by']['commit']})")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -4,23 +4,36 @@ import math
 
 import pytest
 
-from egret_taps import pdk, spec
+from egret_taps import crosscheck, pdk, spec
 from egret_taps.analysis import hand, report
 
 
 @pytest.fixture(scope="module")
-def comparison():
+def simulated():
+    return report.simulated_typical()
+
+
+@pytest.fixture(scope="module")
+def comparison(simulated):
     s = hand.element_sizes()
-    return report.compare(report.hand_typical(s), report.simulated_typical())
+    return report.compare(report.hand_typical(s), simulated)
 
 
-def test_predictions_agree_with_simulation(comparison):
+def test_predictions_agree_with_simulation(comparison, simulated):
     print("\nfigure              hand          sim           error   tolerance")
     for r in comparison:
         print(f"{r['figure']:<18} {r['hand']:<13.4g} {r['sim']:<13.4g} {100 * r['error']:+6.0f} %  {r['tolerance_text']}")
     # every figure with a stated tolerance is compared, the line leakage among them
     assert [r["figure"] for r in comparison] == list(report.TOLERANCE) + list(report.FACTOR)
     assert "leak_line16" in {r["figure"] for r in comparison}
+    # the simulated line leakage it is compared with is itself checked a second way: the same
+    # operating points' device currents on the 16 elements' supply (egret_taps.devcurrents)
+    fig = next(c for c in simulated["leak_line16_checks"] if c.figure.startswith("leak_line16"))
+    assert fig.first == pytest.approx(simulated["leak_line16"] * 1e9, rel=1e-12)
+    leak = next(r for r in comparison if r["figure"] == "leak_line16")
+    print(f"leak_line16: hand {leak['hand'] * 1e9:.4g} nA, ammeter {fig.first:.5g} nA, device sum {fig.second:.5g} nA "
+          f"({fig.part})")
+    crosscheck.require([fig], "leak_line16: ammeter against the device sum")
     bad = [r["figure"] for r in comparison if not r["within"]]
     assert not bad, f"hand analysis outside its stated tolerance: {bad}"
 

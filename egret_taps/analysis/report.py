@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from .. import pdk
+from .. import devcurrents, pdk
 from . import hand
 
 # Agreement the report claims between hand analysis and simulation (relative error).
@@ -56,6 +56,9 @@ def simulated_typical() -> dict:
     # of input low / high and Vctrl: the hand figure is 16 x one element's worst leakage
     lk = element_leakage.run([corner])[corner.name]
     sim["leak_line16"] = lk["line_worst_na"] * 1e-9
+    # the same figure a second way (issue 17): the sum of the device currents of the 16
+    # elements' supply at each point, its worst; held to the ammeter by the hand-analysis test
+    sim["leak_line16_checks"] = devcurrents.element_checks(lk)
     return sim
 
 

@@ -67,7 +67,7 @@ def device_sums(run: spice.RunResult, corner: pdk.Corner, text: str) -> list:
         for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
             sums = {part: devcurrents.supply_current(terms[part], run.values, f"{s}{i}") for part in SUPPLIES}
             out.append({"input": s, "vctrl_v": float(vc), **{f"{part}_na": sums[part]["total"] * 1e9 for part in SUPPLIES},
-                        **{f"{part}_by_na": {m: v * 1e9 for m, v in sums[part]["by_mechanism"].items()}
+                        **{f"{part}_by_na": {m: v * 1e9 for m, v in sums[part]["by_terminal"].items()}
                            for part in SUPPLIES}})
     return out
 

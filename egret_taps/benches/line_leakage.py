@@ -159,7 +159,7 @@ def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
                 d["driver"].append({**at, "drv_na": r[f"drv_c{code}"] * 1e9, "mux_na": r[f"mux_c{code}"] * 1e9})
                 sm = devcurrents.supply_current(terms, r.values, f"drv_c{code}")
                 d.setdefault("device_sum_driver", []).append(
-                    {**at, "drv_na": sm["total"] * 1e9, "drv_by_na": {m: v * 1e9 for m, v in sm["by_mechanism"].items()},
+                    {**at, "drv_na": sm["total"] * 1e9, "drv_by_na": {m: v * 1e9 for m, v in sm["by_terminal"].items()},
                      "terminals": sm["terminals"]})
             continue
         terms = supply_terms(deck.text)
@@ -174,7 +174,7 @@ def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
                 sums = {part: devcurrents.supply_current(terms[part], r.values, k) for part in SUPPLIES}
                 d["device_sum"].append({**at, **{f"{part}_na": sums[part]["total"] * 1e9 for part in SUPPLIES},
                                         "line_mux_na": sum(sums[part]["total"] for part in SUPPLIES) * 1e9,
-                                        **{f"{part}_by_na": {m: v * 1e9 for m, v in sums[part]["by_mechanism"].items()}
+                                        **{f"{part}_by_na": {m: v * 1e9 for m, v in sums[part]["by_terminal"].items()}
                                            for part in SUPPLIES},
                                         "terminals": {part: sums[part]["terminals"] for part in SUPPLIES}})
     for d in data.values():
@@ -195,19 +195,16 @@ def worst_over_points(points: list[dict], driver: list[dict]) -> dict:
     either sign is leakage."""
     def largest(pts, k):
         return max((abs(p[k]) for p in pts), key=_rank)
-
-    def worst(pts):
-        return max(pts, key=lambda p: _rank(abs(p["line_mux_na"])))
-
-    def where(p):
-        return {k: p[k] for k in ("input", "vctrl_v", "code") if k in p}
-    w = worst(points)
-    out = {"line_mux_worst_na": abs(w["line_mux_na"]), "worst_at": where(w),
+    w = max(points, key=lambda p: _rank(abs(p["line_mux_na"])))
+    out = {"line_mux_worst_na": abs(w["line_mux_na"]), "worst_at": {k: w[k] for k in ("input", "vctrl_v")},
            "line_worst_na": largest(points, "line_na"), "mux_worst_na": largest(points, "mux_na"),
            "drv_worst_na": largest(driver, "drv_na"), "worst_by_state": {}}
+    if "code" in w:
+        out["worst_at"]["code"] = w["code"]
     for s in dict.fromkeys(p["input"] for p in points):
-        ws = worst([p for p in points if p["input"] == s])
-        out["worst_by_state"][s] = {"line_mux_na": abs(ws["line_mux_na"]), **where(ws)}
+        ws = max((p for p in points if p["input"] == s), key=lambda p: _rank(abs(p["line_mux_na"])))
+        out["worst_by_state"][s] = {"line_mux_na": abs(ws["line_mux_na"]),
+                                    **{k: ws[k] for k in ("input", "vctrl_v", "code") if k in ws}}
     out["with_driver_worst_na"] = out["line_mux_worst_na"] + out["drv_worst_na"]
     return out
 
