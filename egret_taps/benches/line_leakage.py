@@ -86,15 +86,15 @@ def supply_terms(text: str) -> dict:
     return {part: devcurrents.on_net(flat, net, ammeter) for part, (net, ammeter) in SUPPLIES.items()}
 
 
-def line_mux_deck(corner: pdk.Corner, state: str, name: str) -> spice.Deck:
-    """One deck per (corner, input state): for each multiplexer code of MUX_CODES and each Vctrl
+def line_mux_deck(corner: pdk.Corner, state: str, name: str, codes: Sequence[int] = MUX_CODES) -> spice.Deck:
+    """One deck per (corner, input state): for each multiplexer code of `codes` and each Vctrl
     point an operating point, its ammeter currents and every supply-side device current."""
     high = STATES[state]
     body = _set_source(xschem.bench_netlist(L.TB_TAPS), "VIN", f"VIN vin GND {corner.vdd if high else 0.0:g}")
     body = _bit_sources(body)
     terms = supply_terms(body)
     lines, expect = [], []
-    for code in MUX_CODES:
+    for code in codes:
         lines += [f"alter vm{p} dc={b * corner.vdd:g}" for p, b in mux_bits(code).items()]
         for i, vc in enumerate(E.vctrl_points(corner, N_VCTRL)):
             k = f"c{code}_{i}"
@@ -137,11 +137,15 @@ def driver_deck(corner: pdk.Corner, name: str) -> spice.Deck:
     return L.deck(L.TB_GLITCH, corner, params, "\n".join(lines), name, expect, body=hint + body)
 
 
-def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
+def run(corners: Sequence[pdk.Corner], group: str = "line_leakage", codes: Sequence[int] = MUX_CODES) -> dict:
+    """Every deck of the corners; `codes`: the multiplexer codes of the line + mux decks (the figure
+    is the worst over those of FIGURE_CODES, the others are reported beside)."""
+    if not set(FIGURE_CODES) <= set(codes):
+        raise ValueError(f"codes {list(codes)} leave out the figure's codes {list(FIGURE_CODES)}")
     decks, index = [], []
     for c in corners:
         for s in STATES:
-            decks.append(line_mux_deck(c, s, f"{c.name}_{s}"))
+            decks.append(line_mux_deck(c, s, f"{c.name}_{s}", codes))
             index.append((c, s))
         decks.append(driver_deck(c, f"{c.name}_driver"))
         index.append((c, "driver"))
@@ -163,7 +167,7 @@ def run(corners: Sequence[pdk.Corner], group: str = "line_leakage") -> dict:
                      "terminals": sm["terminals"]})
             continue
         terms = supply_terms(deck.text)
-        for code in MUX_CODES:
+        for code in codes:
             for i, vc in enumerate(E.vctrl_points(c, N_VCTRL)):
                 k = f"c{code}_{i}"
                 ln, mx = r[f"line_{k}"] * 1e9, r[f"mux_{k}"] * 1e9
@@ -240,3 +244,37 @@ def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Fig
             d = data[c.name]
             figs.append(spec.Figure(key, c.name, d["line_mux_worst_na"], vdd=c.vdd, note=note(d)))
     return figs
+
+
+def main(argv=None) -> int:
+    """python -m egret_taps.benches.line_leakage [--codes all|0,15] [--group NAME]: the bench at the
+    rows' CI corners (typical, fast-hot) over the given multiplexer codes, each state's and code's
+    worst printed, and the device-sum cross-check (egret_taps.devcurrents) printed and required."""
+    import argparse
+    from .. import crosscheck
+    ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
+    ap.add_argument("--codes", default=",".join(map(str, MUX_CODES)), help="'all' or a comma list of codes 0..15")
+    ap.add_argument("--group", default="line_leakage_codes")
+    a = ap.parse_args(argv)
+    codes = tuple(range(line.NCODES)) if a.codes == "all" else tuple(int(x) for x in a.codes.split(","))
+    corners = [c for c in pdk.pvt_set("short") if row_of(c)]
+    data = run(corners, group=a.group, codes=codes)
+    L.write_json(a.group, data)
+    checks = []
+    for c in corners:
+        d = data[c.name]
+        pts = d["points"] + d["points_beside"]
+        print(f"{c.name}: figure {d['line_mux_worst_na']:.5g} nA ({note(d)})")
+        for s in STATES:
+            print(f"  input {s}: worst over Vctrl per code: " + ", ".join(
+                f"{k}: {max(abs(p['line_mux_na']) for p in pts if p['code'] == k and p['input'] == s):.5g}" for k in codes))
+        w = max(pts, key=lambda p: _rank(abs(p["line_mux_na"])))
+        print(f"  worst over every code run: {abs(w['line_mux_na']):.5g} nA at {devcurrents.where(w)}")
+        checks += devcurrents.line_checks(d, row_of(c), "schematic", FIGURE_CODES)
+    print(crosscheck.table(checks, "ammeters against the sum of device currents"))
+    crosscheck.require(checks, "line leakage")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
