@@ -154,7 +154,10 @@ the model with node x in the stack gives t_rise_min 36.9 vs 45.6 ps (-19 %), t_r
 t_fall +2 %, energies +2 / -12 / -2 %, and the line of 16's worst supply leakage 4.71 vs
 4.79 nA (-2 %; worst at Vctrl = 0, where MCTL's gate current into the control source,
 3.0 nA of the 4.7, adds to the off-state leakage; the model without it gave 1.68 nA, a
-comparison that had silently not run: the report read a key no bench writes).
+comparison that had silently not run: the report read a key no bench writes). It runs in
+`tests/test_hand_analysis.py` (commit 4d9c8a4: hand 4.708 nA, simulated 4.7939 nA, -2 %), and the
+simulated figure is itself held to the sum of the device currents of the 16 elements' supply at
+the same operating point (4.7939 nA both ways; `egret_taps.devcurrents`, issue 17).
 
 ![tuning law](img/tuning_law_hand_vs_sim.png)
 

@@ -238,15 +238,41 @@ switched at once, before the pass cells have turned. At typical, on 0 → 15 →
 an extra rising edge and an 89 ps pulse, and m_order2 = −166 ps.
 `test_planted_fault_post_turn_before_turn_is_caught` fails if the faulty driver passes.
 
-### 4. Leakage (`line_leakage`; line + 2 dummies + multiplexer; worst of input low/high × Vctrl 0, VDD/2, VDD)
+### 4. Leakage (`line_leakage`; line + 2 dummies + multiplexer; worst of input low/high × Vctrl 0, VDD/2, VDD at code 0, code 15 beside)
 
-| row | value | limit | margin | of which line / mux | driver (beside) |
-|---|---|---|---|---|---|
-| leak_line_tt27 (tt 1.2 V 27 °C) | 10.43 nA | ≤ 20 nA | +9.6 nA | 7.32 / 3.19 nA | 8.5 nA |
-| leak_line_ff85 (ff 1.32 V 85 °C) | 481 nA | ≤ 500 nA | +19.3 nA | 283 / 238 nA | 520 nA |
+| row | value | limit | margin | where (input, Vctrl, code) | line / mux there | input high's worst | code 15's worst (beside) | driver (beside) |
+|---|---|---|---|---|---|---|---|---|
+| leak_line_tt27 (tt 1.2 V 27 °C) | 10.43 nA | ≤ 20 nA | +9.57 nA | low, 0 V, 0 | 7.325 / 3.102 nA | 9.586 nA (0 V) | 10.42 nA (low, 0 V) | 8.49 nA |
+| leak_line_ff85 (ff 1.32 V 85 °C) | 480.7 nA | ≤ 500 nA | +19.3 nA | low, 0 V, 0 | 283.4 / 197.2 nA | 343.7 nA (0 V) | 473.0 nA (low, 0 V) | 520 nA |
 
-(Run of 2026-12-16, line with its tap buffers: they add ~120 nA at fast-hot, 7 nA each. The
-row's margin at fast-hot is 4 %.)
+(Run: commit 4d9c8a4, `pytest tests/test_line.py::test_leakage_line_with_mux`, 2026-12-18; the
+line with its tap buffers: they add ~120 nA at fast-hot, 7 nA each. The row's margin at fast-hot
+is 4 %. The line and mux columns are the two ammeters at the worst point: they add up to the
+figure.)
+
+The bench's schematic holds the multiplexer's S/T bits on two ideal sources at code 0; the deck
+gives each bit its own source and sets code 0 and code 15 in turn. The figure stays the worst at
+code 0, and code 15 is printed beside it. Over all 16 codes (commit 94f4106,
+`python -m egret_taps.benches.line_leakage --codes all`), the worst is code 0 at both corners.
+The current falls by one step per code: at typical 10.427 → 10.417 nA (input low) and
+9.586 → 8.986 nA (input high); at fast-hot 480.68 → 472.97 nA and 343.72 → 294.75 nA. Each code
+moves one more cell from turn to pass. So the figure at code 0 is also the worst over codes.
+
+**Second method** (`egret_taps.devcurrents`, issue 17). At each of the same operating points, the deck also
+echoes the terminal currents of every transistor on the three supply nets, as PSP reports them
+(`@n.<path>.nsg13_lv_nmos[ide|ige|ise|ibe]`, a pmos in the nmos sense, hence negated): 212 terminals
+on vdd_line, 408 on vdd_mux and 611 on vdd_drv. The sum of those on a net is the net's current
+counted a second way, and it is held to the ammeter at every point, for each part, for each input
+state's worst and for the figure. Both count the same currents (KCL), so they agree to the printed digits
+and the operating point's convergence: at most 4.3e-5 of the value (3.5e-4 nA of the driver's
+8.25 nA at typical; 8e-4 nA of 473 nA at fast-hot). The allowed difference is 0.1 % (at least
+1e-4 nA). Of the 10.43 nA at typical, 7.318 nA enter the line through drains/sources (the off
+channels, and MCTL's gate current that leaves through the control pin) and 0.007 nA through the
+n-well bulks. The multiplexer's 3.102 nA are 2.765 nA of drains/sources, 0.332 nA of gates tied to
+its supply and 0.005 nA of bulks. `tests/test_leakage_second_method.py` tampers with the stored results
+(`tests/cases/second_methods/leakage.json`): the best point reported as the worst, a factor of 2,
+input low's current reported as input high's, the two ammeters swapped and a dropped point each
+fail the check that names them.
 
 The driver (15 flip-flops, decoder, delay stages) is not part of the row's definition. It can
 be power-gated once the code is frozen. With the driver included, fast-hot would be 874 nA.
@@ -263,4 +289,7 @@ On 2 workers, `tests/test_line.py` takes 7 min 06 s. That is:
 - the 30-seed Monte Carlo: 79 s;
 - the glitch check for 3 corners: 210 s;
 - the planted fault: 41 s;
-- leakage: 28 s.
+- leakage: 28 s. Code 15 and the device currents (issue 17) add about 20 s of ngspice CPU time
+  to its six decks (51-54 s before, 69-75 s after, each deck run alone on one core, two runs
+  each, at 94f4106 against 77eed81). The line + mux decks go from 5.5-9.4 s to 9.0-12.8 s,
+  three more operating points each; the device echoes cost about 1 s a deck.
