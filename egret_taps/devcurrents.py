@@ -175,7 +175,10 @@ def key(tag: str, dev: Device, terminal: str) -> str:
 
 def probe_lines(terms: list, tag: str) -> tuple[str, list[str]]:
     """ngspice control text (after an `op`) that echoes the reported current of each
-    (device, terminals) of `terms` as `RESULT <tag>:<path>:<terminal> value`, and the keys."""
+    (device, terminals) of `terms` as `RESULT <tag>:<path>:<terminal> value`, and the keys.
+    Each value is unlet after its echo: a device ngspice cannot find then leaves its variable
+    undefined, the echo lacks the value and the RESULT line fails to parse (a SimulationError),
+    where a reused variable would silently repeat the previous device's current."""
     lines, keys = [], []
     for dev, ts in terms:
         echo = []
@@ -185,6 +188,7 @@ def probe_lines(terms: list, tag: str) -> tuple[str, list[str]]:
             echo.append(f"{k} $&dvq_{t}")
             keys.append(k)
         lines.append("echo RESULT " + " ".join(echo))
+        lines.append("unlet " + " ".join(f"dvq_{t}" for t in ts))
     return "\n".join(lines), keys
 
 

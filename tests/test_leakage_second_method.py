@@ -22,6 +22,7 @@ import pytest
 
 from egret_taps import crosscheck as X
 from egret_taps import devcurrents as D
+from egret_taps import pdk, spice
 from egret_taps.benches import line_leakage
 
 FIXTURE = Path(__file__).parent / "cases" / "second_methods" / "leakage.json"
@@ -277,7 +278,38 @@ def test_flatten_finds_each_terminal_on_the_supply():
     assert [(d.path, ts) for d, ts in terms] == [("xa.xmp", ("s", "b")), ("xa.xmt", ("d",))]
     text, keys = D.probe_lines(terms, "p0")
     assert keys == ["p0:xa.xmp:s", "p0:xa.xmp:b", "p0:xa.xmt:d"]
-    assert "let dvq_s = @n.xa.xmp.nsg13_lv_pmos[ise]" in text and "@n.xa.xmt.nsg13_lv_nmos[ide]" in text
+    assert text.splitlines() == ["let dvq_s = @n.xa.xmp.nsg13_lv_pmos[ise]", "let dvq_b = @n.xa.xmp.nsg13_lv_pmos[ibe]",
+                                 "echo RESULT p0:xa.xmp:s $&dvq_s p0:xa.xmp:b $&dvq_b", "unlet dvq_s dvq_b",
+                                 "let dvq_d = @n.xa.xmt.nsg13_lv_nmos[ide]", "echo RESULT p0:xa.xmt:d $&dvq_d",
+                                 "unlet dvq_d"]
+
+
+def small_deck(terms, tag="p0", rename=None) -> spice.Deck:
+    text, keys = D.probe_lines(terms, tag)
+    if rename:
+        text = text.replace(*rename)
+    body = NET[:NET.index(".control")]
+    return spice.Deck("devsum", pdk.TYPICAL.lib_lines() + ".temp 85\n" + body
+                      + ".control\nop\necho RESULT vq $&i(vq)\n" + text + "\n.endc\n.end\n", expect=["vq", *keys])
+
+
+def test_the_device_sum_equals_the_ammeter_on_a_small_deck(tmp_path):
+    """ngspice with the kit's PSP models, the input low: the pmos on (its source and bulk on the
+    metered net, reported in the nmos sense) carries the off nmos's leakage, an nmos has its drain
+    on the net: the sum with the pmos negated is the ammeter's current, without it it is not."""
+    terms = D.on_net(D.flatten(NET), "vdd_a", "vq")
+    r = spice.run_deck(small_deck(terms), tmp_path / "ok")
+    s = D.supply_current(terms, r.values, "p0")
+    print(f"ammeter {r['vq']:.6g} A, device sum {s['total']:.6g} A ({s['by_kind']})")
+    assert r["vq"] > 0 and s["total"] == pytest.approx(r["vq"], rel=1e-3)
+    unsigned = sum(v for k, v in r.values.items() if k.startswith("p0:"))
+    assert abs(unsigned - r["vq"]) > 0.5 * r["vq"]
+
+
+def test_a_device_ngspice_cannot_find_fails_the_run(tmp_path):
+    terms = D.on_net(D.flatten(NET), "vdd_a", "vq")
+    with pytest.raises(spice.SimulationError, match="malformed RESULT|not a number"):
+        spice.run_deck(small_deck(terms, rename=("@n.xa.xmt.", "@n.xa.xmx.")), tmp_path / "bad")
 
 
 def test_supply_current_negates_the_pmos_and_refuses_a_missing_value():
@@ -326,7 +358,6 @@ def test_bracketed_instance_names_are_renamed_or_refused():
 def test_the_bench_decks_probe_every_supply_terminal():
     """The line + multiplexer deck: every S/T bit on its own source, the code set per op, the
     device currents echoed after each op (netlisting only, no simulation)."""
-    from egret_taps import pdk
     deck = line_leakage.line_mux_deck(pdk.TYPICAL, "low", "t")
     terms = line_leakage.supply_terms(deck.text)
     n = {part: sum(len(ts) for _, ts in t) for part, t in terms.items()}
