@@ -14,9 +14,10 @@ import faults
 import numpy as np
 import pytest
 
-from egret_taps import line, pdk, schgen, spec, spice
+from egret_taps import crosscheck, line, pdk, schgen, spec, spice
 from egret_taps.benches import _line as L
 from egret_taps.benches import line_dnl_inl, line_glitch, line_leakage, line_taps
+from egret_taps.views import code_density
 
 SHORT = pdk.pvt_set("short")
 
@@ -165,11 +166,22 @@ def test_tap_delays_locked_line(taps):
         assert 0.0 < d["vctrl_lock_v"] < d["vdd"]
 
 
+_MC: dict = {}        # corner name -> the Monte Carlo of this session (its second methods reuse it)
+
+
+def monte_carlo(corner, taps) -> dict:
+    """The 30-seed Monte Carlo at the corner's lock voltage, run once per session."""
+    if corner.name not in _MC:
+        d = line_dnl_inl.run(corner, taps[corner.name]["vctrl_lock_v"], group=f"test_line_mc_{corner.name}")
+        d["vdd"] = corner.vdd
+        _MC[corner.name] = d
+    return _MC[corner.name]
+
+
 @pytest.mark.parametrize("corner", SHORT, ids=[c.name for c in SHORT])
 def test_dnl_inl_monte_carlo(corner, taps, record):
     t0 = time.time()
-    d = line_dnl_inl.run(corner, taps[corner.name]["vctrl_lock_v"], group=f"test_line_mc_{corner.name}")
-    d["vdd"] = corner.vdd
+    d = monte_carlo(corner, taps)
     L.write_json(f"test_line_dnl_inl_{corner.name}", d)
     line_dnl_inl.plot({corner.name: d}, L.OUT_DIR / f"test_line_dnl_inl_{corner.name}.png")
     figs = line_dnl_inl.to_figures({corner.name: d})
@@ -183,6 +195,41 @@ def test_dnl_inl_monte_carlo(corner, taps, record):
     # the worst is the worst: no sample beyond it, one sample at it
     assert d["dnl_worst_lsb"] == max(max(abs(x) for x in s["dnl_lsb"]) for s in d["samples"])
     record(figs, f"line_dnl_inl ({corner.name}, {d['n']} seeds)")
+
+
+@pytest.mark.parametrize("corner", SHORT, ids=[c.name for c in SHORT])
+def test_dnl_inl_pelgrom_crosscheck(corner, taps):
+    """Second method of dnl_mc / inl_mc (issue 17): the Monte Carlo's sigmas against the Pelgrom
+    estimate (kit A_VT / sqrt(W L) of every element and tap-buffer device x its simulated step
+    sensitivity, one deck of four transients at the same lock voltage)."""
+    d = monte_carlo(corner, taps)
+    t0 = time.time()
+    sens = line_dnl_inl.sensitivities(corner, taps[corner.name]["vctrl_lock_v"], group=f"test_line_sens_{corner.name}")
+    est, checks = line_dnl_inl.pelgrom_checks(corner.name, d, np.diff(taps[corner.name]["tap_rise_from_tap0_ps"]), sens)
+    L.write_json(f"test_line_dnl_inl_pelgrom_{corner.name}", {"sensitivities": sens, "estimate": est})
+    print(f"\n== dnl_inl Pelgrom {corner.name}: sensitivity deck {sens['seconds']:.0f} s, all {time.time() - t0:.0f} s; "
+          f"one element's own step sigma {est['element_sigma_ps']:.2f} ps\n"
+          + crosscheck.table(checks, f"DNL/INL sigmas, {corner.name}: Monte Carlo vs Pelgrom"))
+    assert all(crosscheck.catches_factor_two(c) for c in checks)
+    crosscheck.require(checks, f"dnl_inl Pelgrom {corner.name}")
+
+
+@pytest.mark.parametrize("corner", SHORT, ids=[c.name for c in SHORT])
+def test_dnl_inl_code_density_crosscheck(corner, taps):
+    """Second method of dnl_mc / inl_mc (issue 17): every Monte Carlo sample's tap times as the
+    behavioural Verilog model's tap delays, stops swept uniformly over tap0 .. tap16, DNL/INL from
+    the model's code histogram against the bench's, per code and as the figures."""
+    d = monte_carlo(corner, taps)
+    t0 = time.time()
+    dens = code_density.run_samples(d["samples"], out_dir=code_density.OUT / f"test_{corner.name}")
+    shown, rest = code_density.checks(corner.name, d, dens)
+    print(f"\n== dnl_inl code density {corner.name}: {len(dens)} samples x {dens[0]['hits']} hits "
+          f"({dens[0]['hits_per_code']:g} per code), {time.time() - t0:.0f} s\n"
+          + crosscheck.table(shown, f"DNL/INL, {corner.name}: Monte Carlo vs Verilog code density "
+                                    "(figures; code widths of the worst-DNL sample, transitions of the worst-INL sample)")
+          + f"\n{len(rest)} more per-code checks of the other samples: {len(crosscheck.failures(rest))} disagree")
+    assert all(crosscheck.catches_factor_two(c) for c in shown + rest)
+    crosscheck.require(shown + rest, f"dnl_inl code density {corner.name}")
 
 
 def test_glitch_free_code_switching(taps):

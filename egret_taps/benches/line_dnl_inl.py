@@ -35,7 +35,7 @@ T_STOP = T0 + 2.9e-9      # tap16 rises ~2.3 ns after t0 at lock
 PLOT = "line_dnl_inl_mc.png"
 
 
-def mc_deck(corner: pdk.Corner, vctrl: float, seeds: Sequence[int], name: str) -> spice.Deck:
+def mc_deck(corner: pdk.Corner, vctrl: float, seeds: Sequence[int], name: str, models=None) -> spice.Deck:
     half = corner.vdd / 2
     lines, expect = [], []
     for j, seed in enumerate(seeds):
@@ -44,13 +44,19 @@ def mc_deck(corner: pdk.Corner, vctrl: float, seeds: Sequence[int], name: str) -
             lines.append(f"meas tran s{j}r{k} when v(tap{k})={half:g} rise=1")
             expect.append(f"s{j}r{k}")
     params = dict(vctrl=vctrl, t0=T0, tedge=30e-12, thigh=4e-9, tper=10e-9, cwire=L.CWIRE, cout=L.COUT)
-    return L.deck(L.TB_TAPS, corner, params, "\n".join(lines), name, expect, mismatch=True)
+    d = L.deck(L.TB_TAPS, corner, params, "\n".join(lines), name, expect, mismatch=True)
+    if models is not None:       # an experiment's copy of the MOS library (mismatch_copy)
+        lib = ".lib cornerMOSlv.lib "
+        if d.text.count(lib) != 1:
+            raise ValueError(f"{name}: expected one '{lib}' line in the deck")
+        d.text = d.text.replace(lib, f".lib {models / 'cornerMOSlv.lib'} ")
+    return d
 
 
-def run(corner: pdk.Corner, vctrl: float, n: int = N_SEEDS, group: str = "line_dnl_inl") -> dict:
+def run(corner: pdk.Corner, vctrl: float, n: int = N_SEEDS, group: str = "line_dnl_inl", models=None) -> dict:
     seeds = spice.mc_seeds(n)
     parts = spice.chunks(seeds, spice.default_workers())
-    decks = [mc_deck(corner, vctrl, part, f"{corner.name}_{i}") for i, part in enumerate(parts)]
+    decks = [mc_deck(corner, vctrl, part, f"{corner.name}_{i}", models) for i, part in enumerate(parts)]
     results = spice.run_decks(decks, group, progress=False)
     samples = []
     for part, r in zip(parts, results):
@@ -146,3 +152,187 @@ def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Fig
     if "typical" in data:
         plot({"typical": data["typical"]}, L.OUT_DIR / (PLOT.replace(".png", "_quick.png") if quick else PLOT))
     return to_figures(data)
+
+
+# ---------------------------------------------------------------------------
+# Second method (issue 17): the sensitivities of the Pelgrom estimate
+# ---------------------------------------------------------------------------
+# One deck per corner on the nominal line (the corner's sections without mismatch) at the same
+# lock voltage as the Monte Carlo: every device of the element and of the tap buffer is driven
+# through a gate-offset source (a threshold shift of that one device, pelgrom_dnl.with_offset_
+# sources); four transients set one instance per device to +-2 sigma(Vth) in the Hadamard
+# pattern of pelgrom_dnl.plan. Same time step as the Monte Carlo (10 ps): its interpolation
+# noise, ~0.15 ps per crossing (a 2 ps step moves the tap times by < 0.05 ps but costs 3x the
+# CPU), is 5 % of the smallest response that matters (MCTL, 3 ps at 2 sigma) and < 0.1 % of
+# the step variance.
+
+
+def sens_deck(corner: pdk.Corner, vctrl: float, runs: Sequence[dict], name: str, body: str) -> spice.Deck:
+    """Transients of the nominal line (`body`: the bench netlist with the gate-offset sources),
+    one per entry of `runs` ({flattened source name: volts}, every other source back at 0);
+    17 tap crossings (rising, VDD/2) of each as q<run>r<tap>."""
+    half = corner.vdd / 2
+    lines, expect, on = [], [], set()
+    for i, run_ in enumerate(runs):
+        for src in sorted(on - set(run_)):
+            lines.append(f"alter {src} dc=0")
+        for src, v in run_.items():
+            lines.append(f"alter {src} dc={v:.6g}")
+        on = set(run_)
+        lines.append(f"tran 10p {T_STOP:.4g}")
+        for k in range(L.NTAPS):
+            lines.append(f"meas tran q{i}r{k} when v(tap{k})={half:g} rise=1")
+            expect.append(f"q{i}r{k}")
+    params = dict(vctrl=vctrl, t0=T0, tedge=30e-12, thigh=4e-9, tper=10e-9, cwire=L.CWIRE, cout=L.COUT)
+    return L.deck(L.TB_TAPS, corner, params, "\n".join(lines), name, expect, mismatch=False, body=body)
+
+
+def sensitivities(corner: pdk.Corner, vctrl: float, group: str = "line_dnl_inl_sens") -> dict:
+    """The Pelgrom estimate's inputs at one corner: the devices (W, L, sigma(Vth) from the kit's
+    A_VT), each device's step responses (s/V) from one deck of four transients, and that deck's
+    time."""
+    from .. import xschem
+    from ..analysis import pelgrom_dnl as P
+    body = xschem.bench_netlist(L.TB_TAPS)
+    devices = P.line_devices(body)
+    avt = P.avt_v_um()
+    deck = sens_deck(corner, vctrl, P.runs(devices, avt), f"{corner.name}_sens", P.with_offset_sources(body))
+    r = spice.run_decks([deck], group, progress=False)[0]
+    times = [[r[f"q{i}r{k}"] for k in range(L.NTAPS)] for i in range(len(P.HADAMARD))]
+    return {"corner": corner.name, "vctrl_v": vctrl, "avt_v_um": avt, "delta_sigmas": P.DELTA_SIGMAS,
+            "devices": [P.device_dict(d, avt) for d in devices],
+            "responses_s_per_v": P.responses(times, devices, avt), "tap_times_s": times, "seconds": r.seconds}
+
+
+def mismatch_copy(zero: Sequence[str] = ("factuo", "dw", "dl"), folder=None):
+    """An experiment, never a sign-off run: a copy under build/ of the kit's cornerMOSlv.lib and
+    its lv mismatch library with the one-sigma values `zero` (of delvto, factuo, dw, dl) set to
+    0 for both device types, the copy's sections including that library by its full path (a
+    relative include resolves through the kit's sourcepath to the kit's own file). The Monte
+    Carlo on it (run(..., models=folder)) shows what a subset of the kit's mismatch terms gives:
+    with factuo, dw, dl at 0 the threshold-only part the Pelgrom estimate models."""
+    import re
+    from pathlib import Path
+    from ..analysis import pelgrom_dnl as P
+    folder = Path(folder or pdk.BUILD / ("kit_mismatch_without_" + "_".join(zero)))
+    folder.mkdir(parents=True, exist_ok=True)
+    src = pdk.models_dir()
+    text = (src / P.MISMATCH_LIB).read_text()
+    for par in zero:
+        text, n = re.subn(rf"^(\s*\.param\s+sg13g2_lv_(?:n|p)mos_{par}_mm\s*=\s*)\S+", r"\g<1>0", text, flags=re.M)
+        if n != 2:
+            raise ValueError(f"{src / P.MISMATCH_LIB}: {n} lines of sg13g2_lv_*mos_{par}_mm (expected 2)")
+    (folder / P.MISMATCH_LIB).write_text(text)
+    corner_lib = (src / "cornerMOSlv.lib").read_text()
+    corner_lib, n = re.subn(rf"^(\s*\.include\s+){re.escape(P.MISMATCH_LIB)}\s*$",
+                            lambda m: m.group(1) + str(folder / P.MISMATCH_LIB), corner_lib, flags=re.M)
+    if n == 0:
+        raise ValueError(f"{src / 'cornerMOSlv.lib'}: no '.include {P.MISMATCH_LIB}'")
+    (folder / "cornerMOSlv.lib").write_text(corner_lib)
+    return folder
+
+
+def pelgrom_checks(corner_name: str, data: dict, steps_nom_ps, sens: dict, stage: str = "schematic"):
+    """(estimate, checks): the Monte Carlo's reported sigmas (and the rms INL sigma of its samples)
+    against the Pelgrom estimate from `sens` (sensitivities()) about the nominal steps (ps, the
+    locked line of line_taps)."""
+    from ..analysis import pelgrom_dnl as P
+    devices = [P.device_from(x) for x in sens["devices"]]
+    est = P.estimate(devices, sens["responses_s_per_v"], sens["avt_v_um"], steps_nom_ps, n_samples=data["n"])
+    mc = {k: data[k] for k in ("dnl_sigma_lsb", "inl_sigma_max_lsb", "step_sigma_ps")}
+    mc["inl_sigma_rms_lsb"] = P.statistics(P.sample_steps_ps(data))["inl_sigma_rms_lsb"]
+    return est, P.checks(corner_name, mc, est, stage)
+
+
+# ---------------------------------------------------------------------------
+# the stored results of the second methods' tests (tests/cases/second_methods/)
+# ---------------------------------------------------------------------------
+FIXTURE_CMD = "python -m egret_taps.benches.line_dnl_inl --fixture"
+
+
+def fixture_samples(samples: list[dict]) -> list[dict]:
+    """The few samples a stored fixture keeps: the worst |DNL|, the worst |INL| and the quietest
+    (least worst |DNL|), each once, in seed order."""
+    worst = lambda s, k: max(abs(x) for x in s[k])
+    pick = {max(samples, key=lambda s: worst(s, "dnl_lsb"))["seed"], max(samples, key=lambda s: worst(s, "inl_lsb"))["seed"],
+            min(samples, key=lambda s: worst(s, "dnl_lsb"))["seed"]}
+    keys = ("seed", "t_ps", "lsb_ps", "dnl_lsb", "inl_lsb")
+    return [{k: s[k] for k in keys} for s in samples if s["seed"] in pick]
+
+
+def fixture(corners: Sequence[pdk.Corner], commit: str) -> dict:
+    """A real run of the short set, reduced to what the stored tests need: per corner the nominal
+    steps, the Monte Carlo's sigmas and figures, a few samples, the Pelgrom inputs and the
+    model's code counts of those samples."""
+    from ..analysis import pelgrom_dnl as P
+    from ..views import code_density as CD
+    taps = line_taps.run(list(corners), group="fixture_line_taps")
+    out = {"made_by": f"{FIXTURE_CMD} <path> (commit {commit})",
+           "what": "dnl_mc / inl_mc second methods: Monte Carlo sigmas against the Pelgrom estimate, "
+                   "bench DNL/INL against the Verilog model's code density", "corners": {}}
+    for c in corners:
+        v = taps[c.name]["vctrl_lock_v"]
+        d = run(c, v, group=f"fixture_line_dnl_inl_{c.name}")
+        sens = sensitivities(c, v, group=f"fixture_line_sens_{c.name}")
+        keep = fixture_samples(d["samples"])
+        dens = CD.run_samples(keep, out_dir=CD.OUT / f"fixture_{c.name}")
+        inl_sig = np.array([s["inl_lsb"] for s in d["samples"]]).std(axis=0, ddof=1)
+        out["corners"][c.name] = {
+            "vctrl_lock_v": v, "steps_nom_ps": list(np.diff(taps[c.name]["tap_rise_from_tap0_ps"])),
+            "mc": {"n": d["n"], **{k: d[k] for k in ("dnl_sigma_lsb", "inl_sigma_max_lsb", "step_sigma_ps",
+                                                      "dnl_worst_lsb", "inl_worst_lsb")},
+                   "inl_sigma_rms_lsb": P.statistics(P.sample_steps_ps(d))["inl_sigma_rms_lsb"],
+                   "inl_sigma_per_tap_lsb": inl_sig.tolist()},
+            "samples": keep,
+            "pelgrom": {k: sens[k] for k in ("avt_v_um", "delta_sigmas", "devices", "responses_s_per_v")},
+            "code_density": {"hits_per_code": CD.N_PER_CODE, "counts": {str(r["seed"]): r["counts"] for r in dens}}}
+    return out
+
+
+def mismatch_study(corners: Sequence[pdk.Corner], zero: Sequence[str] = ("factuo", "dw", "dl")) -> dict:
+    """The Monte Carlo (same seeds, same lock voltage) with the kit's full mismatch and with the
+    `zero` terms at 0 (mismatch_copy), per corner: the three sigmas of each and their ratio, what
+    the threshold-only Pelgrom estimate's tolerance allows for (pelgrom_dnl.OMITTED)."""
+    taps = line_taps.run(list(corners), group="study_line_taps")
+    models = mismatch_copy(zero)
+    out = {}
+    for c in corners:
+        v = taps[c.name]["vctrl_lock_v"]
+        full = run(c, v, group=f"study_mc_full_{c.name}")
+        part = run(c, v, group=f"study_mc_without_{c.name}", models=models)
+        out[c.name] = {"vctrl_lock_v": v, "without": list(zero)}
+        for k in ("dnl_sigma_lsb", "inl_sigma_max_lsb", "step_sigma_ps"):
+            out[c.name][k] = {"full": full[k], "without": part[k], "ratio": full[k] / part[k]}
+    return out
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import subprocess
+    from pathlib import Path
+    ap = argparse.ArgumentParser(description="line DNL/INL: the second methods' stored fixture, the mismatch study")
+    ap.add_argument("--fixture", help="write the stored fixture to this JSON file (tests/cases/second_methods/...)")
+    ap.add_argument("--mismatch-study", action="store_true",
+                    help="Monte Carlo with the kit's full mismatch and with threshold mismatch only, per corner")
+    ap.add_argument("--set", default="short", help="PVT set (default: short, the CI corners)")
+    a = ap.parse_args(argv)
+    if a.mismatch_study:
+        res = mismatch_study(pdk.pvt_set(a.set))
+        L.write_json("mismatch_study", res)
+        for name, r in res.items():
+            print(name + ": " + ", ".join(f"{k} {r[k]['full']:.4g} full / {r[k]['without']:.4g} threshold only "
+                                          f"= {r[k]['ratio']:.3f}" for k in ("dnl_sigma_lsb", "inl_sigma_max_lsb", "step_sigma_ps")))
+        return
+    if not a.fixture:
+        ap.error("--fixture <path> or --mismatch-study")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=pdk.REPO).stdout.strip() or "unknown"
+    data = fixture(pdk.pvt_set(a.set), commit)
+    Path(a.fixture).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.fixture).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    print(f"wrote {a.fixture}")
+
+
+if __name__ == "__main__":
+    main()
