@@ -18,7 +18,7 @@ Quantisation, exact for a midpoint grid: the count below any transition is the n
 midpoints below it, within 1/2 of (t_k - t0)/(T/N), so each transition is within T/(2N) and each
 width within T/N (one hit); in LSB: |INL error| <= 1/(2 N_PER_CODE), |DNL error| <=
 1/N_PER_CODE. The model's delays are written to 1e-6 ps and its time unit rounds every delay
-to 1 fs: 17 delays, <= 9 fs, against a bin of 2000 ps / N (0.6 ps at N_PER_CODE = 200).
+to 1 fs: 17 delays, <= 9 fs, against a bin of 2000 ps / N (1.25 ps at N_PER_CODE = 100).
 """
 from __future__ import annotations
 
@@ -29,7 +29,8 @@ import numpy as np
 
 from . import verilog_model as vm
 
-N_PER_CODE = 200                    # hits per code: DNL within 1/200 = 0.005 LSB, INL within 0.0025 LSB
+N_PER_CODE = 100                    # hits per code: DNL within 1/100 = 0.01 LSB, INL within 0.005 LSB
+                                    # (~0.3 s of vvp per sample; the figures are 0.14 .. 0.27 LSB)
 D0_PS = 100.0                       # ps, line input -> tap0 in the model (any positive delay: the
                                     # sweep starts at tap0's crossing, so it cancels)
 MARGIN_PS = 300.0                   # ps, start stays high this long past tap16 (the falling edge
@@ -142,7 +143,7 @@ def run_samples(samples: list[dict], n_per_code: int = N_PER_CODE, out_dir: Path
 # the cross-check against the bench
 # ---------------------------------------------------------------------------
 # The model's delays are the bench's tap times to 1e-6 ps and its time unit rounds each of the
-# 17 delays to 1 fs: a transition can move by <= 9 fs, 1.5 % of a 0.6 ps bin. The quantisation
+# 17 delays to 1 fs: a transition can move by <= 9 fs, 0.7 % of a 1.25 ps bin. The quantisation
 # bounds (1 hit per width, 1/2 hit per transition) get 5 % of a hit on top for that.
 ROUNDING_HITS = 0.05
 FIRST = "Monte Carlo tap times, differenced (benches/_line.py dnl_inl)"
