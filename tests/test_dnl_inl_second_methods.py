@@ -65,7 +65,7 @@ def test_pelgrom_agrees_with_the_stored_monte_carlo(fx, est, c):
     assert [ch.figure.split(":")[1] for ch in checks] == list(P.STATISTICS)
     for ch in checks:
         assert X.catches_factor_two(ch), ch
-        assert ch.rel_tol < 0.45, ch           # the loosest (INL's largest tap) still far from 2x
+        assert ch.rel_tol < 0.45, ch           # the loosest (INL's largest tap, 0.43) still tells 2x
 
 
 @pytest.mark.parametrize("factor", (2.0, 0.5), ids=("doubled", "halved"))
@@ -86,28 +86,33 @@ def test_pelgrom_a_doubled_or_halved_a_vt_fails_every_check(fx, c, factor):
 
 @pytest.mark.parametrize("c", CORNERS)
 def test_pelgrom_least_inl_sigma_for_the_largest_fails(fx, est, c):
-    """min for max: the per-tap INL sigma of the tap where it is least (tap 16's is 0 by the
-    end-point definition; the least of taps 1..15), in either method, fails."""
+    """min for max on the Monte Carlo side: the per-tap INL sigma of the tap where it is least
+    (tap 16's is 0 by the end-point definition; the least of taps 1..15) fails the check."""
     per = fx["corners"][c]["mc"]["inl_sigma_per_tap_lsb"]
     assert per[-1] == pytest.approx(0.0, abs=1e-9)
     assert max(per) == pytest.approx(fx["corners"][c]["mc"]["inl_sigma_max_lsb"], rel=1e-12)
     bad = X.failures(pelgrom_checks(fx, est, c, mc={"inl_sigma_max_lsb": min(per[:-1])}))
     assert [ch.figure for ch in bad] == ["inl_mc:inl_sigma_max_lsb"]
-    least = min(est[c]["inl_sigma_per_tap_lsb"][:-1])
-    bad = X.failures(pelgrom_checks(fx, est, c, e={"inl_sigma_max_lsb": least}))
-    assert [ch.figure for ch in bad] == ["inl_mc:inl_sigma_max_lsb"]
 
 
 @pytest.mark.parametrize("c", CORNERS)
 def test_pelgrom_estimate_of_the_stored_samples_statistics(fx, c):
-    """The stored Monte Carlo sigmas are the bench's own (summarise) and statistics() computes
-    them the same way from samples (checked on the three stored samples)."""
+    """The estimate's statistics are the bench's own: statistics() on the stored samples equals
+    line_dnl_inl.summarise exactly, and the same code with the least per-tap INL sigma taken for
+    the largest does not (min for max in the second method is caught here, exactly: the
+    tolerance of the INL check, 0.42-0.43, is wider than the 0.26 between the estimate's least
+    and largest per-tap sigma)."""
     d = fx["corners"][c]
     corner = pdk.corner_by_name(c)
     s = line_dnl_inl.summarise(copy.deepcopy(d["samples"]), corner, d["vctrl_lock_v"])
-    mine = P.statistics(P.sample_steps_ps(d))
+    steps = P.sample_steps_ps(d)
+    mine = P.statistics(steps)
     for k in ("dnl_sigma_lsb", "inl_sigma_max_lsb", "step_sigma_ps"):
         assert mine[k] == pytest.approx(s[k], rel=1e-9)
+    lsb = steps.sum(axis=1, keepdims=True) / 16
+    inl = np.cumsum(steps, axis=1) / lsb - np.arange(1, 17)
+    least = inl.std(axis=0, ddof=1)[:-1].min()          # the tampered estimator's value
+    assert least != pytest.approx(s["inl_sigma_max_lsb"], rel=0.05)
 
 
 def test_pelgrom_every_device_of_the_line_is_carried(fx):

@@ -346,15 +346,20 @@ def estimate(devices: list[Device], resp: dict, avt: dict, steps_nom_ps, n_sampl
 # ---------------------------------------------------------------------------
 # the cross-check
 # ---------------------------------------------------------------------------
-# Tolerance of each statistic: K_SPREAD x its sampling spread at 30 samples (from the replicas:
-# ~3.6 % for the DNL and step sigmas, ~8.7 % for the largest per-tap INL sigma, ~5 % for the rms)
-# plus what the estimate leaves out, OMITTED: the kit also draws each device's mobility
-# (factuo: 0.5 % / sqrt(W L) nMOS, 0.33 % pMOS) and its W and L (4 nm, 2 nm, not area scaled),
-# which the threshold-only estimate does not carry. Measured once with the kit's mismatch
-# library copied and those three set to 0 (threshold only, same 30 seeds, see docs/line.md):
-# MC_full / MC_vt of the step sigma 1.13 / 1.15 / 1.19 at typical / slow-cold / fast-hot.
+# Tolerance of each statistic (relative, both ways): K_SPREAD x its sampling spread at 30
+# samples, from the replicas (3.6 % for the DNL and step sigmas, 8.4-8.8 % for the largest
+# per-tap INL sigma, 6.7-6.9 % for its rms over the taps), plus OMITTED: the kit also draws each
+# device's mobility (factuo: 0.5 % / sqrt(W L) nMOS, 0.33 % pMOS) and its W and L (4 nm, 2 nm,
+# not area scaled), which a threshold-only estimate does not carry. Measured by the Monte Carlo
+# with those three at 0 (python -m egret_taps.benches.line_dnl_inl --mismatch-study, commit
+# 9a23920, same 30 seeds): full / threshold-only sigma of the steps 1.156 / 1.201 / 1.191 and of
+# the DNL 1.155 / 1.198 / 1.185 at typical / slow-cold / fast-hot (the INL's largest tap 1.22 /
+# 1.06 / 1.23, within its own 9 % sampling spread of the same), so the estimate sits up to
+# 1 - 1/1.201 = 17 % low; the estimate against the threshold-only Monte Carlo: steps 1.025 /
+# 1.043 / 1.002 (its linearisation and the line's translation). Added linearly: the loosest
+# check (the INL's largest tap) allows 42-43 %, which still fails a factor of 2 either way.
 K_SPREAD = 3.0
-OMITTED = {"dnl_sigma_lsb": 0.17, "inl_sigma_max_lsb": 0.08, "inl_sigma_rms_lsb": 0.10, "step_sigma_ps": 0.17}
+OMITTED = 0.17
 LABEL = {"dnl_sigma_lsb": "sigma of all DNL (16 taps x samples)",
          "inl_sigma_max_lsb": "largest per-tap INL sigma (end-point)",
          "inl_sigma_rms_lsb": "rms over taps of the per-tap INL sigma",
@@ -369,10 +374,10 @@ def checks(corner: str, mc: dict, est: dict, stage: str = "schematic") -> list:
     values) against the Pelgrom estimate `est` (estimate())."""
     out = []
     for k in STATISTICS:
-        tol = OMITTED[k] + K_SPREAD * est[k + "_spread"]
+        tol = OMITTED + K_SPREAD * est[k + "_spread"]
         out.append(X.Check(f"{'inl' if 'inl' in k else 'dnl'}_mc:{k}", corner, stage, float(mc[k]), est[k], FIRST, SECOND,
                            rel_tol=tol, unit=UNIT[k], part=f"{LABEL[k]}, rising edges",
                            why=f"{K_SPREAD:g} x the statistic's spread at {est['n_samples']} samples "
-                               f"({100 * est[k + '_spread']:.1f} %) + {100 * OMITTED[k]:.0f} % for the mobility, W and L "
+                               f"({100 * est[k + '_spread']:.1f} %) + {100 * OMITTED:.0f} % for the mobility, W and L "
                                f"mismatch the threshold-only estimate leaves out"))
     return out

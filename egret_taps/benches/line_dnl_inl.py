@@ -289,6 +289,30 @@ def fixture(corners: Sequence[pdk.Corner], commit: str) -> dict:
     return out
 
 
+def footprint(corner: pdk.Corner, vctrl: float, slot: int = 8, shifted: Sequence[str] = ("minv_n", "mctl", "man", "mbp"),
+              others: Sequence[int] = (2, 14), group: str = "line_dnl_inl_footprint") -> dict:
+    """What the Hadamard plan assumes, measured one device at a time (an experiment, +-2 sigma):
+    each device's response over all 16 steps with the offset in element / buffer `slot` (the
+    plan reads steps slot-1 .. slot+2 only), and for the `shifted` devices the same at the
+    `others` slots (the plan gives every instance the response of its slot)."""
+    from .. import xschem
+    from ..analysis import pelgrom_dnl as P
+    body = xschem.bench_netlist(L.TB_TAPS)
+    devices = P.line_devices(body)
+    avt = P.avt_v_um()
+    todo = [(d, slot) for d in devices] + [(d, j) for d in devices if d.name in shifted for j in others]
+    runs = [{P.instance(d, j): P.offset_value(d, sgn * P.delta(d, avt))} for d, j in todo for sgn in (1, -1)]
+    r = spice.run_decks([sens_deck(corner, vctrl, runs, f"{corner.name}_footprint", P.with_offset_sources(body))],
+                        group, progress=False)[0]
+    y = np.array([[r[f"q{i}r{k}"] for k in range(L.NTAPS)] for i in range(len(runs))])
+    steps = np.diff(y, axis=1)
+    out = {"corner": corner.name, "slot": slot, "responses_s_per_v": {}}
+    for n, (d, j) in enumerate(todo):
+        resp = (steps[2 * n] - steps[2 * n + 1]) / (2 * P.delta(d, avt))
+        out["responses_s_per_v"][f"{d.key}@{j}"] = resp.tolist()
+    return out
+
+
 def mismatch_study(corners: Sequence[pdk.Corner], zero: Sequence[str] = ("factuo", "dw", "dl")) -> dict:
     """The Monte Carlo (same seeds, same lock voltage) with the kit's full mismatch and with the
     `zero` terms at 0 (mismatch_copy), per corner: the three sigmas of each and their ratio, what
@@ -315,8 +339,22 @@ def main(argv=None):
     ap.add_argument("--fixture", help="write the stored fixture to this JSON file (tests/cases/second_methods/...)")
     ap.add_argument("--mismatch-study", action="store_true",
                     help="Monte Carlo with the kit's full mismatch and with threshold mismatch only, per corner")
+    ap.add_argument("--footprint", action="store_true",
+                    help="each device's step responses one at a time at typical (what the Hadamard plan assumes)")
     ap.add_argument("--set", default="short", help="PVT set (default: short, the CI corners)")
     a = ap.parse_args(argv)
+    if a.footprint:
+        c = pdk.TYPICAL
+        res = footprint(c, line_taps.run([c], group="footprint_line_taps")[c.name]["vctrl_lock_v"])
+        L.write_json("footprint", res)
+        for key, r in res["responses_s_per_v"].items():
+            j = int(key.split("@")[1])
+            r0 = r[j - 1]
+            near = {m: r[j + m - 1] for m in (-1, 0, 1, 2) if 1 <= j + m <= 16}
+            far = max((abs(x) for k, x in enumerate(r, 1) if not -1 <= k - j <= 2), default=0.0)
+            print(f"{key:28s} " + " ".join(f"m={m:+d} {v * 1e9:+.4f}" for m, v in near.items())
+                  + f" ps/mV; largest elsewhere {far * 1e9:.4f} ps/mV ({100 * far / abs(r0):.1f} % of m=0)")
+        return
     if a.mismatch_study:
         res = mismatch_study(pdk.pvt_set(a.set))
         L.write_json("mismatch_study", res)
@@ -325,7 +363,7 @@ def main(argv=None):
                                           f"= {r[k]['ratio']:.3f}" for k in ("dnl_sigma_lsb", "inl_sigma_max_lsb", "step_sigma_ps")))
         return
     if not a.fixture:
-        ap.error("--fixture <path> or --mismatch-study")
+        ap.error("--fixture <path>, --mismatch-study or --footprint")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=pdk.REPO).stdout.strip() or "unknown"
     data = fixture(pdk.pvt_set(a.set), commit)
