@@ -370,3 +370,34 @@ def test_code_density_refuses_taps_out_of_order_and_bad_histograms(fx):
     d = {"dnl_worst_lsb": 0.1, "inl_worst_lsb": 0.1, "samples": [s]}
     with pytest.raises(CD.DensityError, match="no code density"):
         CD.checks("typical", d, [])
+
+
+# ---------------------------------------------------------------------------
+# every worst / largest on unequal inputs, in both orders
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("order", ("stored", "reversed"))
+def test_code_density_figure_is_the_worst_sample_in_either_order(fx, density, order):
+    """The model's figure is its worst over the samples wherever the worst sample sits; the
+    samples' worst values are unequal (the quietest has the least)."""
+    c = "typical"
+    samples = fx["corners"][c]["samples"]
+    dens = density[c] if order == "stored" else density[c][::-1]
+    samples = samples if order == "stored" else samples[::-1]
+    worst = [r["dnl_worst_lsb"] for r in dens]
+    assert len(set(worst)) == len(worst)
+    shown, every = CD.checks(c, bench(fx, c, samples=samples), dens)
+    assert shown[0].figure == "dnl_mc" and shown[0].second == max(worst)
+    assert shown[1].figure == "inl_mc" and shown[1].second == max(r["inl_worst_lsb"] for r in dens)
+    X.require(every)
+
+
+@pytest.mark.parametrize("order", ("stored", "reversed"))
+def test_statistics_largest_inl_sigma_in_either_tap_order(fx, order):
+    """statistics() takes the largest per-tap INL sigma: with the steps in reverse order the
+    per-tap sigmas reverse (INL_k becomes -INL_(16-k)) and the largest stays the largest."""
+    steps = P.sample_steps_ps(fx["corners"]["typical"])
+    steps = steps if order == "stored" else steps[:, ::-1]
+    lsb = steps.sum(axis=1, keepdims=True) / 16
+    per = (np.cumsum(steps, axis=1) / lsb - np.arange(1, 17)).std(axis=0, ddof=1)
+    assert len(set(np.round(per[:-1], 12))) == 15
+    assert P.statistics(steps)["inl_sigma_max_lsb"] == pytest.approx(per.max(), rel=1e-12)

@@ -207,7 +207,7 @@ def test_dnl_inl_pelgrom_crosscheck(corner, taps):
     sens = line_dnl_inl.sensitivities(corner, taps[corner.name]["vctrl_lock_v"], group=f"test_line_sens_{corner.name}")
     est, checks = line_dnl_inl.pelgrom_checks(corner.name, d, np.diff(taps[corner.name]["tap_rise_from_tap0_ps"]), sens)
     L.write_json(f"test_line_dnl_inl_pelgrom_{corner.name}", {"sensitivities": sens, "estimate": est})
-    print(f"\n== dnl_inl Pelgrom {corner.name}: sensitivity deck {sens['seconds']:.0f} s, all {time.time() - t0:.0f} s; "
+    print(f"\n== dnl_inl Pelgrom {corner.name}: sensitivity decks {sens['seconds']:.0f} s (ngspice, summed over its decks), all {time.time() - t0:.0f} s; "
           f"one element's own step sigma {est['element_sigma_ps']:.2f} ps\n"
           + crosscheck.table(checks, f"DNL/INL sigmas, {corner.name}: Monte Carlo vs Pelgrom"))
     assert all(crosscheck.catches_factor_two(c) for c in checks)

@@ -160,20 +160,20 @@ def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Fig
 # One deck per corner on the nominal line (the corner's sections without mismatch) at the same
 # lock voltage as the Monte Carlo: every device of the element and of the tap buffer is driven
 # through a gate-offset source (a threshold shift of that one device, pelgrom_dnl.with_offset_
-# sources); four transients set one instance per device to +-2 sigma(Vth) in the Hadamard
-# pattern of pelgrom_dnl.plan. Same time step as the Monte Carlo (10 ps): its interpolation
+# sources); four transients (over the workers: each chunk starts from the zero offsets) set one
+# instance per device to +-2 sigma(Vth) in the Hadamard pattern of pelgrom_dnl.plan. Same time step as the Monte Carlo (10 ps): its interpolation
 # noise, ~0.15 ps per crossing (a 2 ps step moves the tap times by < 0.05 ps but costs 3x the
 # CPU), is 5 % of the smallest response that matters (MCTL, 3 ps at 2 sigma) and < 0.1 % of
 # the step variance.
 
 
-def sens_deck(corner: pdk.Corner, vctrl: float, runs: Sequence[dict], name: str, body: str) -> spice.Deck:
+def sens_deck(corner: pdk.Corner, vctrl: float, runs: Sequence[dict], name: str, body: str, first: int = 0) -> spice.Deck:
     """Transients of the nominal line (`body`: the bench netlist with the gate-offset sources),
     one per entry of `runs` ({flattened source name: volts}, every other source back at 0);
-    17 tap crossings (rising, VDD/2) of each as q<run>r<tap>."""
+    17 tap crossings (rising, VDD/2) of each as q<run>r<tap>, runs numbered from `first`."""
     half = corner.vdd / 2
     lines, expect, on = [], [], set()
-    for i, run_ in enumerate(runs):
+    for i, run_ in enumerate(runs, first):
         for src in sorted(on - set(run_)):
             lines.append(f"alter {src} dc=0")
         for src, v in run_.items():
@@ -189,19 +189,24 @@ def sens_deck(corner: pdk.Corner, vctrl: float, runs: Sequence[dict], name: str,
 
 def sensitivities(corner: pdk.Corner, vctrl: float, group: str = "line_dnl_inl_sens") -> dict:
     """The Pelgrom estimate's inputs at one corner: the devices (W, L, sigma(Vth) from the kit's
-    A_VT), each device's step responses (s/V) from one deck of four transients, and that deck's
-    time."""
+    A_VT), each device's step responses (s/V) from the four transients (split over the workers,
+    one ngspice process each), and the decks' seconds (summed)."""
     from .. import xschem
     from ..analysis import pelgrom_dnl as P
     body = xschem.bench_netlist(L.TB_TAPS)
     devices = P.line_devices(body)
     avt = P.avt_v_um()
-    deck = sens_deck(corner, vctrl, P.runs(devices, avt), f"{corner.name}_sens", P.with_offset_sources(body))
-    r = spice.run_decks([deck], group, progress=False)[0]
-    times = [[r[f"q{i}r{k}"] for k in range(L.NTAPS)] for i in range(len(P.HADAMARD))]
+    runs, offset = P.runs(devices, avt), P.with_offset_sources(body)
+    parts = spice.chunks(list(range(len(runs))), spice.default_workers())
+    decks = [sens_deck(corner, vctrl, [runs[i] for i in part], f"{corner.name}_sens_{j}", offset, first=part[0])
+             for j, part in enumerate(parts)]
+    res = spice.run_decks(decks, group, progress=False)
+    values = {k: v for r in res for k, v in r.values.items()}
+    times = [[values[f"q{i}r{k}"] for k in range(L.NTAPS)] for i in range(len(P.HADAMARD))]
     return {"corner": corner.name, "vctrl_v": vctrl, "avt_v_um": avt, "delta_sigmas": P.DELTA_SIGMAS,
             "devices": [P.device_dict(d, avt) for d in devices],
-            "responses_s_per_v": P.responses(times, devices, avt), "tap_times_s": times, "seconds": r.seconds}
+            "responses_s_per_v": P.responses(times, devices, avt), "tap_times_s": times,
+            "seconds": sum(r.seconds for r in res)}
 
 
 def mismatch_copy(zero: Sequence[str] = ("factuo", "dw", "dl"), folder=None):

@@ -204,6 +204,77 @@ Statistics:
 
 Plot: `docs/img/line_dnl_inl_mc.png`.
 
+#### Second methods of DNL / INL (issue 17)
+
+Two independent computations hold the Monte Carlo (`line_dnl_inl`) at every CI corner;
+tests/test_line.py runs both on the session's own Monte Carlo
+(`test_dnl_inl_pelgrom_crosscheck`, `test_dnl_inl_code_density_crosscheck`), and
+tests/test_dnl_inl_second_methods.py holds them on stored results, where a doubled or halved
+sigma, the least value for the largest, the taps in reverse order and two taps or two steps
+swapped each fail. Figures below: `python -m egret_taps.benches.line_dnl_inl --fixture` at commit
+f97f488 (the same numbers as CI's fixed seeds), rising edges, schematic.
+
+**1. Pelgrom estimate** (`egret_taps/analysis/pelgrom_dnl.py`). σ(Vth) of every device of the
+element and of the tap buffer is A_VT/√(m·W·L) with the kit's own coefficients (its mismatch
+library: 3.9 mV·µm nMOS, 2.2 mV·µm pMOS). The step sensitivities come from one deck of four
+transients at the corner's lock voltage (`line_dnl_inl.sensitivities`): a gate-offset source in
+series with each device's gate shifts its threshold by ±2σ in one element / buffer, three devices
+per slot in a Hadamard pattern, four slots (elements 2, 6, 10, 14) at once. Each device moves
+the step before its element (its input load), its own, and the next two (its output edge); a
+tap buffer moves its tap (the step before up, the next down). The covariance of the 16 steps
+over the 18 elements and 17 buffers, the end-point DNL/INL linearised about the nominal steps,
+and the bench's statistics as the mean of the same estimator over 4000 draws of 30 lines give:
+
+| corner | statistic | Monte Carlo | Pelgrom | difference | allowed |
+|---|---|---|---|---|---|
+| typical | σ of all DNL | 0.0567 LSB | 0.0503 LSB | −11 % | 28 % |
+| typical | largest per-tap σ(INL) | 0.0801 LSB | 0.0741 LSB | −7.5 % | 43 % |
+| typical | rms over taps of σ(INL) | 0.0631 LSB | 0.0581 LSB | −7.8 % | 37 % |
+| typical | σ of all steps | 7.16 ps | 6.35 ps | −11 % | 28 % |
+| slow-cold | σ of all DNL | 0.0488 LSB | 0.0425 LSB | −13 % | 28 % |
+| slow-cold | largest per-tap σ(INL) | 0.0657 LSB | 0.0629 LSB | −4.2 % | 42 % |
+| slow-cold | rms over taps of σ(INL) | 0.0527 LSB | 0.0493 LSB | −6.5 % | 37 % |
+| slow-cold | σ of all steps | 6.18 ps | 5.37 ps | −13 % | 28 % |
+| fast-hot | σ of all DNL | 0.0818 LSB | 0.0692 LSB | −15 % | 28 % |
+| fast-hot | largest per-tap σ(INL) | 0.1026 LSB | 0.1025 LSB | −0.1 % | 43 % |
+| fast-hot | rms over taps of σ(INL) | 0.0898 LSB | 0.0801 LSB | −11 % | 38 % |
+| fast-hot | σ of all steps | 10.39 ps | 8.74 ps | −16 % | 28 % |
+
+The allowance is 3 × the statistic's own spread at 30 samples (3.6 % for the DNL and step
+sigmas, 8.4-8.8 % for the largest tap's, 6.7-6.9 % for the rms) plus 17 % for what a
+threshold-only estimate leaves out: the kit also draws each device's mobility and its W and L.
+`python -m egret_taps.benches.line_dnl_inl --mismatch-study` (commit 9a23920) runs the Monte
+Carlo with those three at 0: σ of the steps 6.20 / 5.15 / 8.73 ps at typical / slow-cold /
+fast-hot, so the full kit gives 1.16 / 1.20 / 1.19 times the threshold-only spread (DNL 1.16 /
+1.20 / 1.19), and the estimate stands within 1.025 / 1.043 / 1.002 of the threshold-only Monte
+Carlo. `--footprint` (typical) checks what the Hadamard plan assumes: one device at a time,
+every response outside the four steps read is below 1.7 % of the device's own (MCTL's step
+three on), and the responses at elements 2, 8 and 14 agree within 0.8 % (MINV_N, MCTL, MAN)
+and 4 % (MBP). The largest INL allowance cannot tell the estimate's least per-tap σ(INL) from
+its largest (0.74 of it); taking the least in the estimate's code is caught exactly instead
+(the estimator is held to the bench's `summarise` on the stored samples).
+
+Where the spread comes from (typical, ps² of the step variance per device type, all instances):
+the tap buffer's input nMOS MAN (0.4/0.3 µm, σ(Vth) 11 mV) 23.3, the element's select
+inverter nMOS MINV_N 12.4 (it switches near threshold on the slow input edge: 0.31 ps/mV),
+MCTL 2.5, the rest under 0.7 each; at fast-hot MAN 37 and MINV_N 25 of 76. One element's own
+step: σ 3.9 / 3.1 / 5.6 ps. The tap buffer adds to two steps with opposite signs, which is why
+the largest per-tap σ(INL) is only 1.4 times σ(DNL) (2 for independent steps).
+
+**2. The Verilog model's code density** (`egret_taps/views/code_density.py`). Each Monte Carlo
+sample's tap times become the model's tap delays (verilog/egret_tdc.v, its scale fixed at 1),
+and its Icarus bench converts 1600 stops at the midpoints of equal bins over tap0 → tap16 (100
+per code). DNL and INL from the code histogram are within one hit (0.01 LSB) and half a hit
+(0.005 LSB) of the bench's, per code and sample: the figures over all 30 samples are 0.15 /
+0.14 / 0.26 LSB (bench 0.153 / 0.142 / 0.253) for DNL and 0.17 / 0.16 / 0.27 LSB (bench 0.175 /
+0.164 / 0.269) for INL at typical / slow-cold / fast-hot. The figures alone cannot see the taps
+read in reverse order (worst |DNL| and |INL| stay); the per-code widths and transitions in ps
+(one hit, 1.25 ps; half a hit) do.
+
+CPU (one worker, on this machine with other jobs on it): the sensitivity decks 77 s for the
+three corners, the code density 35 s (90 samples); the 30-seed Monte Carlo they reuse costs
+150-300 s per corner.
+
 ### 3. Glitch check (`line_glitch`)
 
 Per cycle, the checks are:
