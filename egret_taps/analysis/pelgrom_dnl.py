@@ -12,8 +12,11 @@ What the Monte Carlo bench (line_dnl_inl) samples, this module propagates to fir
      corner's lock voltage by a gate-offset source in series with that device's gate (a Vth
      shift) in one instance: d(step)/dVth for the step of the element itself (m = 0), the step
      before it (m = -1: its input loads the previous element), and the two after it (m = +1,
-     +2: its output edge rate drives the next element). A tap buffer shifts its own tap only
-     (m = 0 up, m = +1 down by the same);
+     +2: its output edge rate drives the next element). A tap buffer shifts its own tap (m = 0
+     and, with the opposite sign, m = +1; its input also loads the element, so the two differ:
+     MAN +0.28 / -0.33 ps/mV at typical). Measured one device at a time (--footprint of
+     benches/line_dnl_inl.py, typical): every other step moves by < 1.7 % of m = 0, and the
+     responses at elements 2, 8 and 14 agree within 4 %;
   3. the covariance of the 16 steps over the 18 elements (D0, E1..E16, D17) and 17 tap buffers,
      each device independent (the kit draws every instance on its own), every instance with
      the response of its device type (the line is 18 identical cells: translation);
@@ -22,7 +25,7 @@ What the Monte Carlo bench (line_dnl_inl) samples, this module propagates to fir
      as the expected value of the same estimator over 30-sample draws from that covariance,
      with the nominal (systematic) steps included as the bench's statistics include them.
 
-What it leaves out, and the tolerance that follows from it, is stated in `checks`.
+What it leaves out, and the tolerance that follows from it, is stated above OMITTED.
 """
 from __future__ import annotations
 
