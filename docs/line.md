@@ -272,8 +272,9 @@ read in reverse order (worst |DNL| and |INL| stay); the per-code widths and tran
 (one hit, 1.25 ps; half a hit) do.
 
 CPU (one worker, on this machine with other jobs on it): the sensitivity decks 77 s for the
-three corners, the code density 35 s (90 samples); the 30-seed Monte Carlo they reuse costs
-150-300 s per corner.
+three corners, the code density 35 s (90 samples); the 30-seed Monte Carlo they reuse took
+158-244 s per corner in the same session (`pytest tests/test_line.py -k dnl_inl`: 10 passed, 819 s
+of CPU in all, the line's lock 129 s of it).
 
 ### 3. Glitch check (`line_glitch`)
 
