@@ -10,7 +10,7 @@ from pathlib import Path
 import faults
 import pytest
 
-from egret_taps import pdk, spec, xschem
+from egret_taps import crosscheck, jitter_check, pdk, spec, xschem
 from egret_taps.benches import element_delay, element_energy, element_jitter, element_leakage
 
 SHORT = pdk.pvt_set("short")
@@ -178,24 +178,42 @@ def test_planted_fault_mctl_at_minimum_width_fails_tuning_ratio(rows, delay_curv
 # jitter (no spec row): typical, quick
 # ---------------------------------------------------------------------------
 def test_jitter_trnoise_sized_from_noise_agrees_and_is_reported():
+    """The static check (.noise against the transient), the edge jitter over 100 edges per edge
+    and case (25 periods x 4 DUT slots), and the second method (held offsets, no draw) held to it
+    (egret_taps.jitter_check). The noise decks are seeded (element_jitter.SEEDS): every run draws
+    the same samples, but each figure is still one draw, so the bounds stay statistical."""
     data = element_jitter.report([pdk.TYPICAL], quick=True, group="test_element_jitter")
     d = data[pdk.TYPICAL.name]
     for case, x in d.items():
-        nz, st, ed = x["noise"], x["static_tran"], x["edges"]
+        nz, st, ed, hd = x["noise"], x["static_tran"], x["edges"], x["held"]
         print(f"{case} (Vctrl {x['vctrl_v']:.2f} V): e_w {nz['e_white_v_rthz'] * 1e9:.2f} nV/rtHz, "
               f"band rms .noise {nz['sigma_out_band_pred_v'] * 1e3:.2f} mV vs transient {st['sigma_out_band_v'] * 1e3:.2f} mV "
-              f"({st['agreement']:+.1%}, +-{st['uncertainty']:.0%}); jitter rising {ed['rise_jitter_ps']:.3f} ps rms, "
-              f"falling {ed['fall_jitter_ps']:.3f} ps rms over {ed['n_edges']} edges")
+              f"({st['agreement']:+.1%}, +-{st['uncertainty']:.0%}); jitter rising {ed['rise_jitter_ps']:.3f} ps rms "
+              f"(held offsets {hd['rise_pred_ps']:.3f}), falling {ed['fall_jitter_ps']:.3f} ps rms "
+              f"(held offsets {hd['fall_pred_ps']:.3f}) over {ed['n_edges']} edges; trigger d1->d2 "
+              f"{ed['trigger']['rise_jitter_ps']:.4f} / {ed['trigger']['fall_jitter_ps']:.4f} ps")
         assert abs(nz["vout_op_v"] - pdk.TYPICAL.vdd / 2) < 0.01          # the static case is mid-transition
-        # trnoise amplitude convention and the sizing: a factor-2 error in the density would be
-        # -29 % / +41 %. The draws are not seeded (see element_jitter), so the bounds are 4 sigma.
+        # the source's amplitude convention and the sizing: a factor-2 error in the density would be
+        # -29 % / +41 %; 4 standard errors of one draw (seeded: the same draw every run)
         assert abs(st["agreement"]) < 4 * st["uncertainty"]
         assert 0 < ed["rise_jitter_ps"] < 5 and 0 < ed["fall_jitter_ps"] < 5
+        # the trigger node d2 is clean: its own jitter is under 15 % of the DUT's (buffered, at
+        # typical: 0.7-9 %, the 9 % being the numerical floor of 0.008 ps against 0.095 ps; the
+        # chain bench's series source kicked d2 to 34-67 %)
+        for e in ("rise", "fall"):
+            assert ed["trigger"][f"{e}_jitter_ps"] < 0.15 * ed[f"{e}_jitter_ps"], (case, e)
+            # the noiseless delay of the held decks' reference periods is the noisy edges' mean
+            assert abs(ed[f"{e}_mean_ps"] - x["held_response"][e]["tau_ref_s"] * 1e12) < 1.0, (case, e)
+            assert x["held"][f"{e}_flat"] < 0.02       # g flat over the earliest steps, as the model takes it
     agr = [x["static_tran"]["agreement"] for x in d.values()]
     unc = [x["static_tran"]["uncertainty"] for x in d.values()]
     assert abs(sum(agr) / len(agr)) < 4 * math.sqrt(sum(u * u for u in unc)) / len(unc)
     # the slow (bleeder-limited) rising edge collects more noise than the fastest one
     assert d["max_delay"]["edges"]["rise_jitter_ps"] > 2 * d["min_delay"]["edges"]["rise_jitter_ps"]
+    checks = jitter_check.checks(data)
+    print("\n" + crosscheck.table(checks, "element jitter at typical: trnoise edges vs held-offset prediction"))
+    assert len(checks) == 4 and all(crosscheck.catches_factor_two(c) for c in checks)
+    crosscheck.require(checks, "element jitter at typical")
 
 
 def test_band_rms_reads_a_sine_in_band_and_rejects_a_trend_and_out_of_band_tones():
