@@ -41,8 +41,8 @@ F_POINTS = 6000              # log-spaced frequency points of the variance integ
                              # 1 THz: 30 per period of the sinc^2 lobes at NT = 8 ps)
 N_SIGMA = 3.0                # the statistical part of the tolerance, in standard errors
 MODEL_TOL = 0.10             # the second method's own error (grid, linearity, truncation), relative
-MAX_TOL = 1 / 3              # below it every check that passes also fails with either value doubled or
-                             # halved (|b - a| <= t a and t < 1/3 give |b - 2a| > 2 t a, |2b - a| > t a, ...)
+MAX_TOL = 1 / 4              # below it every check that passes also fails with either value doubled or
+                             # halved (see `checks`)
 
 
 def held_response(tau_plus: Sequence[float], tau_minus: Sequence[float], delta: float) -> np.ndarray:
@@ -109,15 +109,16 @@ def dc_band_estimate(g: Sequence[float], e_w: float, f_hp: float, band: Sequence
 
 
 def rel_tolerance(n_edges: int) -> float:
-    """The relative tolerance for a jitter measured over n_edges edges: N_SIGMA standard errors of
-    a standard deviation from n samples, 1/sqrt(2 (n - 1)), with the model's MODEL_TOL added in
-    quadrature. n = 100 (the quick form): 0.213 (+) 0.10 -> 0.235; n = 200: 0.150 -> 0.181;
-    n = 20: 0.487 -> 0.497, under Check's 0.5 but a passing check could then miss a factor of 2:
-    `checks` refuses a tolerance >= MAX_TOL, i.e. fewer than 46 edges. MODEL_TOL: at typical, four draws of 200 edges each (element_jitter.draws(TYPICAL,
-    case, [21, 22, 23, 24], 50)) averaged, at minimum delay, 0.104 ps rising against 0.095 ps
-    predicted on a 14-step grid (+9 %; 0.096-0.099 ps on a 40-step grid) and 0.159 ps falling
-    against 0.160 ps; at maximum delay 0.452 ps rising against 0.431 ps (+5 %) and 0.165 ps
-    falling against 0.168 ps."""
+    """The tolerance, relative to the predicted jitter, for a jitter measured over n_edges edges:
+    N_SIGMA standard errors of a standard deviation from n samples, 1/sqrt(2 (n - 1)), with the
+    model's MODEL_TOL added in quadrature. n = 100 (the quick form): 0.213 (+) 0.10 -> 0.235;
+    n = 200: 0.150 -> 0.181; n = 86: 0.231 -> 0.251, `checks` refuses it (MAX_TOL).
+    MODEL_TOL: at typical, four draws of 200 edges each (element_jitter.draws(TYPICAL, case,
+    [21, 22, 23, 24], 50)) averaged, at minimum delay, 0.104 ps rising against 0.095 ps predicted
+    on a 14-step grid (+9 %; 0.096-0.099 ps on a 40-step grid) and 0.159 ps falling against
+    0.160 ps; at maximum delay 0.452 ps rising against 0.431 ps (+5 %) and 0.165 ps falling
+    against 0.168 ps. At slow_cold, maximum delay, four draws of 100 edges (seeds 31-34) averaged
+    1.445 ps rising and 0.754 ps falling against 1.39 and 0.758 ps."""
     if n_edges < 2:
         raise ValueError(f"a standard deviation needs >= 2 edges, not {n_edges}")
     return math.hypot(N_SIGMA / math.sqrt(2 * (n_edges - 1)), MODEL_TOL)
@@ -125,8 +126,17 @@ def rel_tolerance(n_edges: int) -> float:
 
 def checks(report: dict, stage: str = "schematic") -> list[crosscheck.Check]:
     """One Check per corner, case (min_delay / max_delay) and edge (rising / falling): first the
-    bench's trnoise jitter (standard deviation over N edges), second the held-offset prediction.
-    `report`: element_jitter.report()'s dict (or its stored subset, see stored_subset)."""
+    bench's jitter (standard deviation over N edges of one seeded draw), second the held-offset
+    prediction (no draw). `report`: element_jitter.report()'s dict, or its stored subset.
+
+    The allowed difference is t x the prediction (abs_tol; rel_tol 0), t = rel_tolerance(N): the
+    standard error of a standard deviation scales with the true one, which the prediction
+    estimates without a draw; scaled by the measured value instead, a low draw would get a
+    tighter bound than a high one. For t < MAX_TOL = 1/4 every check that passes (a within
+    (1 -+ t) b) fails with a doubled or halved first value (|b - 2a| >= b (1 - 2 t) > t b,
+    |b - a/2| >= b (1 - t)/2 > t b) and with a doubled or halved second value at the same
+    allowance (|2b - a| >= b (1 - t) > t b, |b/2 - a| >= b (1/2 - t) > t b): `checks` refuses
+    t >= 1/4, i.e. fewer than 87 edges."""
     out = []
     for corner, cases in report.items():
         for case, d in cases.items():
@@ -136,20 +146,22 @@ def checks(report: dict, stage: str = "schematic") -> list[crosscheck.Check]:
             n = int(ed["n_edges"])
             tol = rel_tolerance(n)
             if tol >= MAX_TOL:
-                raise ValueError(f"jitter {corner} {case}: {n} edges give a tolerance of {tol:.3f} >= 1/3, "
-                                 "with which a passing check could miss a factor of 2 (need >= 46 edges)")
+                raise ValueError(f"jitter {corner} {case}: {n} edges give a tolerance of {tol:.3f} >= 1/4, "
+                                 "with which a passing check could miss a factor of 2 (need >= 87 edges)")
             for edge in ("rise", "fall"):
                 word = "rising" if edge == "rise" else "falling"
+                pred = float(held[f"{edge}_pred_ps"])
                 out.append(crosscheck.Check(
                     figure="jitter", corner=corner, stage=stage,
-                    first=float(ed[f"{edge}_jitter_ps"]), second=float(held[f"{edge}_pred_ps"]),
+                    first=float(ed[f"{edge}_jitter_ps"]), second=pred,
                     first_method=f"std of d2->dut_out delay over {n} {word} edges, seeded TRRANDOM",
                     second_method="held-offset response x source density",
-                    rel_tol=tol, unit="ps", part=f"{word} edge, {case} (Vctrl {d['vctrl_v']:.2f} V)",
-                    why=(f"{N_SIGMA:g} standard errors of a std over {n} edges (1/sqrt(2(N-1)) = "
-                         f"{1 / math.sqrt(2 * (n - 1)):.3f}) and {MODEL_TOL:.0%} for the held-offset model, "
-                         f"in quadrature: {tol:.3f}; the seeds are fixed, so the draw is the same every "
-                         f"run, but it is still one draw")))
+                    rel_tol=0.0, abs_tol=tol * abs(pred), unit="ps",
+                    part=f"{word} edge, {case} (Vctrl {d['vctrl_v']:.2f} V)",
+                    why=(f"{tol:.3f} x the prediction: {N_SIGMA:g} standard errors of a std over {n} edges "
+                         f"(1/sqrt(2(N-1)) = {1 / math.sqrt(2 * (n - 1)):.3f}) and {MODEL_TOL:.0%} for the "
+                         f"held-offset model, in quadrature; the seeds are fixed, so the draw is the same "
+                         f"every run, but it is still one draw")))
     return out
 
 

@@ -134,33 +134,46 @@ def test_the_prediction_scales_with_the_density_and_the_response():
         JC.response_spectrum(s[::-1], g, np.array([1e9]))
 
 
-@pytest.mark.parametrize("n,tol", [(100, 0.2355), (200, 0.1806), (46, 0.3317), (20, 0.4968)])
+@pytest.mark.parametrize("n,tol", [(100, 0.2355), (200, 0.1806), (87, 0.2497), (86, 0.2509), (20, 0.4968)])
 def test_the_tolerance_is_three_standard_errors_and_the_model_in_quadrature(n, tol):
     assert math.isclose(JC.rel_tolerance(n), tol, abs_tol=1e-4)
     assert math.isclose(JC.rel_tolerance(n) ** 2, 9 / (2 * (n - 1)) + JC.MODEL_TOL ** 2)
 
 
-@pytest.mark.parametrize("n", (20, 45))
+@pytest.mark.parametrize("n", (20, 86))
 def test_too_few_edges_cannot_make_a_check(n):
-    """20 edges: 3 standard errors are 49 %, with the model 50 %; 45: 33.6 %. Past 1/3 a check
-    that passes (the second value up to t above the first) could pass a doubled value too."""
+    """20 edges: 3 standard errors are 49 %, with the model 50 %; 86: 25.1 %. At 1/4 and past it
+    a check that passes could pass a halved prediction too."""
     rep = {"typical": {"max_delay": {"vctrl_v": 1.2,
                                      "edges": {"n_edges": n, "rise_jitter_ps": 0.4, "fall_jitter_ps": 0.15},
                                      "held": {"rise_pred_ps": 0.43, "fall_pred_ps": 0.17}}}}
     with pytest.raises(ValueError, match="factor of 2"):
         JC.checks(rep)
-    rep["typical"]["max_delay"]["edges"]["n_edges"] = 46
+    rep["typical"]["max_delay"]["edges"]["n_edges"] = 87
     assert len(JC.checks(rep)) == 2
 
 
-def test_below_a_third_every_passing_check_tells_a_factor_of_two():
-    """The reason for MAX_TOL, on the edge of the pass band both ways."""
-    for t in (JC.MAX_TOL * 0.999, 0.25):
-        for b in (1 + t * 0.9999, 1 - t * 0.9999):
-            c = X.Check("jitter", "typical", "schematic", 1.0, b, "a", "b", rel_tol=t)
-            assert c.passed and X.catches_factor_two(c)
-    c = X.Check("jitter", "typical", "schematic", 1.0, 1.36, "a", "b", rel_tol=0.37)
-    assert c.passed and not X.catches_factor_two(c)
+def _check(first, second, n):
+    rep = {"typical": {"max_delay": {"vctrl_v": 1.2, "edges": {"n_edges": n, "rise_jitter_ps": first, "fall_jitter_ps": first},
+                                     "held": {"rise_pred_ps": second, "fall_pred_ps": second}}}}
+    return JC.checks(rep)[0]
+
+
+@pytest.mark.parametrize("n", (87, 100, 200))
+def test_every_passing_check_tells_a_factor_of_two_at_both_ends_of_its_band(n):
+    """The reason for MAX_TOL: the measured value just inside the band, above and below."""
+    t = JC.rel_tolerance(n)
+    for a in (1 + t * 0.9999, 1 - t * 0.9999):
+        c = _check(a, 1.0, n)
+        assert c.passed and X.catches_factor_two(c), (n, a)
+    assert not _check(1 + t * 1.0001, 1.0, n).passed and not _check(1 - t * 1.0001, 1.0, n).passed
+
+
+def test_the_band_is_set_by_the_prediction_not_by_the_draw():
+    """A low draw and a high draw the same distance from the prediction get the same allowance."""
+    lo, hi = _check(0.8, 1.0, 100), _check(1.2, 1.0, 100)
+    assert lo.allowed == hi.allowed == pytest.approx(JC.rel_tolerance(100))
+    assert lo.passed and hi.passed
 
 
 def test_edge_statistics_reject_a_lost_edge_and_unequal_counts():
@@ -181,22 +194,27 @@ def test_edge_statistics_reject_a_lost_edge_and_unequal_counts():
 # ---------------------------------------------------------------------------
 TIMING = {  # parse_timing at typical and slow_cold (element_jitter.timing_deck), s
     ("typical", "max_delay"): {"d2_rise_s": 358e-12, "d2_fall_s": 397e-12, "rise_s": 208e-12, "fall_s": 206e-12},
-    ("slow_cold", "min_delay"): {"d2_rise_s": 137e-12, "d2_fall_s": 614e-12, "rise_s": 76e-12, "fall_s": 333e-12},
+    ("slow_cold", "max_delay"): {"d2_rise_s": 643e-12, "d2_fall_s": 599e-12, "rise_s": 401e-12, "fall_s": 322e-12},
 }
 
 
-@pytest.mark.parametrize("key,layout", [(("typical", "max_delay"), "shared"), (("slow_cold", "min_delay"), "blocks")])
-def test_held_experiments_each_have_their_own_slot_and_period_and_do_not_overlap(key, layout):
+@pytest.mark.parametrize("key", list(TIMING), ids=lambda k: "_".join(k))
+def test_held_experiments_each_have_their_own_slot_and_period_and_do_not_overlap(key):
     corner, case = pdk.NAMED_CORNERS[key[0]], key[1]
     frac, timing = J.CASES[case], TIMING[key]
     plan = J.held_plan(corner, frac, timing)
-    assert plan["layout"] == layout and plan["pre_s"] >= J.HELD_PRE_MIN
+    assert plan["pre_s"] >= J.HELD_PRE_MIN
+    # the earliest step is before the other edge's crossing and its delay
+    th = J.half_period(corner, frac)
+    assert plan["pre_s"] > th + abs(timing["d2_rise_s"] - timing["d2_fall_s"]) - max(timing["rise_s"], timing["fall_s"])
     slots = J._held_slots(plan)
     n = len(plan["rise"])
-    assert len(slots) == len({(p, k, e) for p, k, e, _, _ in slots}) == 2 * 2 * n   # one per (period, slot, edge)
+    assert len(slots) == len({(p, k) for p, k, *_ in slots}) == 2 * 2 * n   # one experiment per (period, slot)
     assert {(e, i, sg) for _, _, e, i, sg in slots} == {(e, i, sg) for e in ("rise", "fall") for i in range(n)
                                                         for sg in (1, -1)}
-    assert min(p for p, *_ in slots) == 3                                            # 1, 2: references
+    assert min(p for p, *_ in slots) == 3                                   # 1, 2: references
+    last_rise = max(p for p, _, e, *_ in slots if e == "rise")
+    assert all(p > last_rise for p, _, e, *_ in slots if e == "fall")       # a period holds one edge's experiments
     d = J.held_deck(corner, frac, timing, "h")       # raises if a slot's offsets overlap
     periods = max(p for p, *_ in slots)
     assert len(d.expect) == periods * 2 * J.SLOTS
@@ -205,10 +223,13 @@ def test_held_experiments_each_have_their_own_slot_and_period_and_do_not_overlap
         vals = [float(x) for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
         t, v = np.array(vals[::2]), np.array(vals[1::2])
         assert np.all(np.diff(t) > 0) and set(np.round(abs(v[v != 0]), 9)) == {J.HELD_DELTA}
+        # each removal is HELD_SETTLE or more before the slot's next step
+        ons, offs = t[1::4], t[3::4]
+        assert len(ons) == len(offs) > 1 and np.all(ons[1:] - offs[:-1] >= J.HELD_SETTLE * (1 - 1e-6))
 
 
 def test_a_half_period_too_short_for_the_held_steps_is_an_error_naming_the_corner():
-    slow = {"d2_rise_s": 700e-12, "d2_fall_s": 300e-12, "rise_s": 1.9e-9, "fall_s": 1.9e-9}
+    slow = {"d2_rise_s": 700e-12, "d2_fall_s": 300e-12, "rise_s": 1.2e-9, "fall_s": 1.2e-9}
     with pytest.raises(ValueError, match="slow_cold"):
         J.held_plan(pdk.SLOW_COLD, 1.0, slow)
 

@@ -314,11 +314,15 @@ HELD_DELTA = 10e-3     # V, the held offset (+-): ~12 x the source's band rms (0
                        # order 12.7 ps at maximum delay, rising), and the +- difference cancels it
 HELD_RHP = 1e6         # ohm: with CHP = 1 pF the high-pass holds a step to 0.1 % over 1 ns
 HELD_RAMP = 1e-12      # s, the offset's rise
-HELD_PRE = 0.5e-9      # s, the earliest step before the input crossing (g is flat before -80 ps at typical)
-HELD_PRE_MIN = 0.2e-9  # s, the least that may be left clear of the other edge's experiment
+HELD_PRE = 1.6e-9      # s, the earliest step before the input crossing: past the other edge's
+                       # crossing (1.2 ns earlier, with its transition), whose memory g carries (at
+                       # slow_cold, maximum delay, the falling edge's g is 0.606 ps/mV before the
+                       # preceding rising edge and 0.570 ps/mV after it)
+HELD_PRE_MIN = 1.0e-9  # s, the least that may be left clear of the same slot's previous experiment
 HELD_HOLD = 0.15e-9    # s, the offset is removed this long after the output crossing
 HELD_SETTLE = 0.3e-9   # s, between one experiment's removal and the next one's earliest step
-HELD_N_FINE = 22       # steps from -60 ps to the output crossing + 20 ps (+ 2 later steps, 2 earlier):
+HELD_N_PRE = 7         # steps from -pre to -80 ps (~250 ps apart: across the other edge)
+HELD_N_FINE = 20       # steps from -60 ps to the output crossing + 20 ps (+ 2 later steps):
                        # at typical, min delay, rising (the sharpest g) 14 steps predicted 0.095 ps,
                        # 40 steps 0.096 ps (1 ps max step) to 0.099 ps (5 ps); the others moved < 2 %
 HELD_MAX_STEP = 5e-12  # tran max step of the noiseless decks: within 3 % of 1 ps at a fifth of the CPU
@@ -347,44 +351,39 @@ def parse_timing(run: spice.RunResult, corner: pdk.Corner, vctrl_frac: float) ->
 
 
 def held_grid(delay: float, pre: float) -> np.ndarray:
-    """Step times (s, from the input crossing): -pre and -80 ps (g flat: the DC sensitivity),
-    HELD_N_FINE from -60 ps to the output crossing + 20 ps, then + 50 and + 100 ps (g = 0)."""
-    return np.concatenate([[-pre, -80e-12], np.linspace(-60e-12, delay + 20e-12, HELD_N_FINE),
+    """Step times (s, from the input crossing): HELD_N_PRE from -pre to -80 ps, HELD_N_FINE from
+    -60 ps to the output crossing + 20 ps, then + 50 and + 100 ps (g = 0 there)."""
+    return np.concatenate([np.linspace(-pre, -80e-12, HELD_N_PRE), np.linspace(-60e-12, delay + 20e-12, HELD_N_FINE),
                            [delay + 50e-12, delay + 100e-12]])
 
 
 def held_plan(corner: pdk.Corner, vctrl_frac: float, timing: dict) -> dict:
-    """The step grids per edge, the earliest step `pre` and the layout: 'shared' (a period holds
-    rising and falling experiments) when a falling experiment's earliest step can follow the
-    rising ones' removal by HELD_SETTLE with pre >= HELD_PRE_MIN; else 'blocks' (all rising
-    experiments, then all falling ones: twice the periods)."""
+    """The step grids per edge and the earliest step `pre`. The rising experiments run first,
+    SLOTS per period, then the falling ones: each slot's previous experiment is the same edge one
+    period earlier, removed HELD_HOLD after its output crossing, HELD_SETTLE before the earliest
+    step. A period holding both edges' experiments (tried first) put the rising offsets into
+    the falling edges' g through the memory above: +5.5 % on the falling prediction at
+    slow_cold, maximum delay."""
     th = half_period(corner, vctrl_frac)
-    d2r, d2f, dr, df = (timing[k] for k in ("d2_rise_s", "d2_fall_s", "rise_s", "fall_s"))
-    after_rise = th + d2f - (d2r + dr + HELD_HOLD + HELD_SETTLE)      # clear before a falling step
-    after_fall = th + d2r - (d2f + df + HELD_HOLD + HELD_SETTLE)      # clear before a rising step
-    pre = min(HELD_PRE, after_rise, after_fall)
-    layout = "shared"
+    dr, df = timing["rise_s"], timing["fall_s"]
+    pre = min(HELD_PRE, 2 * th - max(dr, df) - HELD_HOLD - HELD_SETTLE)
     if pre < HELD_PRE_MIN:
-        # one edge kind per block: the previous experiment is the same edge one period earlier
-        layout = "blocks"
-        pre = min(HELD_PRE, 2 * th - max(dr, df) - HELD_HOLD - HELD_SETTLE)
-        if pre < HELD_PRE_MIN:
-            raise ValueError(f"{corner.name} Vctrl {vctrl_frac:g} VDD: only {pre * 1e12:.0f} ps before the edge "
-                             "are clear of the previous held offset (half period too short)")
-    return {"pre_s": pre, "layout": layout, "rise": held_grid(dr, pre), "fall": held_grid(df, pre)}
+        raise ValueError(f"{corner.name} Vctrl {vctrl_frac:g} VDD: only {pre * 1e12:.0f} ps before the edge "
+                         "are clear of the previous held offset (half period too short)")
+    return {"pre_s": pre, "rise": held_grid(dr, pre), "fall": held_grid(df, pre)}
 
 
 def _held_slots(plan: dict) -> list[tuple[int, int, str, int, int]]:
-    """(period, slot, edge, grid index, sign) of every experiment: each (step, sign) of an edge
-    on its own slot, SLOTS of them per period and edge; periods 1 and 2 hold none."""
+    """(period, slot, edge, grid index, sign) of every experiment: each (step, sign) of an edge on
+    its own slot, SLOTS per period, the + and - of a step side by side; all rising experiments
+    first, then all falling ones; periods 1 and 2 hold none."""
     out = []
-    edges = ("rise", "fall")
-    per_edge = {e: [(i, sign) for i in range(len(plan[e])) for sign in (1, -1)] for e in edges}
-    n_per = -(-len(per_edge["rise"]) // SLOTS)                       # periods per edge kind
-    for e in edges:
-        offset = 0 if plan["layout"] == "shared" or e == "rise" else n_per
-        for m, (i, sign) in enumerate(per_edge[e]):
-            out.append((3 + offset + m // SLOTS, 1 + m % SLOTS, e, i, sign))
+    first = 3
+    for e in ("rise", "fall"):
+        todo = [(i, sign) for i in range(len(plan[e])) for sign in (1, -1)]
+        for m, (i, sign) in enumerate(todo):
+            out.append((first + m // SLOTS, 1 + m % SLOTS, e, i, sign))
+        first += -(-len(todo) // SLOTS)
     return out
 
 
@@ -421,7 +420,7 @@ def held_deck(corner: pdk.Corner, vctrl_frac: float, timing: dict, name: str,
             pts += [(on, 0.0), (on + HELD_RAMP, x), (off, x), (off + HELD_RAMP, 0.0)]
         times = [t for t, _ in pts]
         if any(b <= a for a, b in zip(times, times[1:])):
-            raise ValueError(f"{name}: held offsets of slot {k} overlap (layout {plan['layout']})")
+            raise ValueError(f"{name}: held offsets of slot {k} overlap")
         d.text = _with_source(d.text, "pwl(" + " ".join(f"{t:.7g} {x:.6g}" for t, x in pts) + ")", _slot_line(k))
     return d
 
@@ -431,7 +430,7 @@ def parse_held(run: spice.RunResult, corner: pdk.Corner, vctrl_frac: float, timi
     """Per edge: the step times s, g(s) (s/V), the reference delays (period 2, per slot) and the
     warm-up ones (period 1): their spread is the deck's numerical floor."""
     plan = held_plan(corner, vctrl_frac, timing)
-    out: dict = {"delta_v": delta, "pre_s": plan["pre_s"], "layout": plan["layout"]}
+    out: dict = {"delta_v": delta, "pre_s": plan["pre_s"]}
     by = {(edge, i, sign): run[f"{edge[0]}{p}_{k}"] for p, k, edge, i, sign in _held_slots(plan)}
     for edge in ("rise", "fall"):
         n = len(plan[edge])
