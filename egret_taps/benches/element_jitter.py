@@ -45,9 +45,9 @@ delay) and Vctrl = VDD (maximum delay).
    ENOISEk adds VTRNk high-passed, so dut_ink = v(d2) + v(nhpk); XDUTk drives XLOADk (5 fF each).
    A replica element (+ its load element) loads d2 as the DUT does in the chain bench, so the
    mean delays are the chain bench's (45.6 / 208.1 ps rising, 208.1 / 206.0 ps falling at
-   typical, min / max delay). The four slots give four independent edges per input edge for
-   1.4 x the CPU time of one slot per edge (typical, max delay, 25 periods: 48 s against 36 s
-   for 50 periods of one slot).
+   typical, min / max delay). The four slots give four independent edges per input edge: at
+   typical, maximum delay, 25 periods of four slots (100 edges) took 40-48 s of CPU, 50 periods
+   of one slot (50 edges) 36 s.
    In the chain bench the source sat in series between d2 and the DUT input, so the DUT's input
    capacitance pushed the source's steps into d2, the delay's trigger node. With the quick form
    at typical (report([TYPICAL], quick=True, tb=E.TB_CHAIN, held=False), 25 edges) the trigger's

@@ -92,16 +92,33 @@ corner is one deck.
   `egret_taps/benches/element_leakage.py` reports the supply current (the worst case is the
   figure) and the current from the vctrl source. At Vctrl = 0, MCTL's gate current dominates
   the vctrl current; that current feeds the DLL's hold-droop budget.
-* `egret_element_tb_noise.sch` holds the DUT input at the mid-transition bias.
-  `egret_taps/benches/element_jitter.py` works in four steps:
+* `egret_element_tb_noise.sch` holds the DUT input at the mid-transition bias;
+  `egret_element_tb_jitter.sch` is the chain up to d2, which feeds four DUT slots through
+  buffers (each slot adds its own noise source to a copy of d2), with a replica element
+  loading d2 as the DUT does in the chain bench.
+  `egret_taps/benches/element_jitter.py` works in five steps:
   1. `.noise` finds the unity-gain frequency f_u of the static case.
-  2. A white trnoise source is sized over the decade below f_u, so that it reproduces the
-     `.noise` output in that band. It is injected in series with the DUT input through a
-     bench high-pass at f_u/10.
+  2. A white source is sized over the decade below f_u, so that it reproduces the `.noise`
+     output in that band. It is injected at the DUT input through a bench high-pass at f_u/10.
+     The source is ngspice's TRRANDOM (a gaussian sample held for 8 ps), seeded with
+     `setseed` right before the deck's only `tran`: the same seed gives the same samples
+     run after run. TRNOISE cannot be seeded in ngspice-45 (its white samples come from a
+     generator filled from the process id), which tests/test_jitter.py shows.
   3. A transient of the static case checks the band rms against `.noise`, giving the
      agreement ± its statistical uncertainty.
-  4. The same source goes into the chain with 100 pulses, which gives the rising and falling
-     jitter per element at minimum and maximum delay.
+  4. The same source goes into each slot of the jitter bench with 50 pulses (25 in the quick
+     form): the rising and falling jitter per element at minimum and maximum delay is the
+     standard deviation of the d2 -> DUT-output delay over 200 (100) edges. In the chain
+     bench, with the source in series between d2 and the DUT, the DUT's input capacitance
+     pushed the noise into d2, the delay's trigger; the bench measures d2's own jitter
+     (d1 -> d2) to show it is clean.
+  5. Second method (`egret_taps/jitter_check.py`): noiseless transients of the same bench in
+     which the source steps by ±10 mV at a time s from the edge and is held until the output
+     has crossed give the delay's response g(s) to held source values; the jitter it predicts
+     is sqrt(∫ S(f) |H(f)|² df), H the transform of -dg/ds and S the source's density. Each
+     edge's jitter is held to it within 3 standard errors of N edges and 10 % for the model.
+     For the figures and what the two methods gave, see the module docstrings and
+     `tests/cases/second_methods/element_jitter.json`.
 
   Jitter has no spec row, so it appears only in `build/element/element_jitter_<set>.json`.
 
@@ -147,8 +164,10 @@ Post-layout (`pytest tests/test_pex.py`, quick benches on the extracted cell, RC
 | leakage, 16-element line [nA] | 4.79 | | 166.9 | <= 20 / <= 500 | 15.2 / 333 |
 | extracted 16-tap line: Vctrl at lock (2.0 ns) [V] | 0.716 | 0.409 | 1.081 | inside 0 .. VDD | 0.24 V below VDD (fast_hot) |
 
-Magic's netlist of the first compact layout gave 59.0 ps (ours 58.6 ps then). Jitter (typical, the test's
-run): rising 0.10 / 0.44 ps rms at minimum / maximum delay, falling 0.16 / 0.19 ps rms.
+Magic's netlist of the first compact layout gave 59.0 ps (ours 58.6 ps then). Jitter (typical, 200 edges,
+`python -m egret_taps.benches.element_jitter --store tests/cases/second_methods/element_jitter.json
+--corners typical slow_cold fast_hot` at commit 0bb994b): rising 0.092 / 0.422 ps rms at minimum /
+maximum delay (held-offset prediction 0.094 / 0.430), falling 0.161 / 0.148 ps rms (0.161 / 0.167).
 
 Planted fault (MCTL at the model's minimum width, one finger): tuning ratio 2.19 / 2.05 /
 2.31 (typical / slow-cold / fast-hot); the row fails at all three.
