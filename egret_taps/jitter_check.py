@@ -114,11 +114,14 @@ def rel_tolerance(n_edges: int) -> float:
     model's MODEL_TOL added in quadrature. n = 100 (the quick form): 0.213 (+) 0.10 -> 0.235;
     n = 200: 0.150 -> 0.181; n = 86: 0.231 -> 0.251, `checks` refuses it (MAX_TOL).
     MODEL_TOL: at typical, four draws of 200 edges each (element_jitter.draws(TYPICAL, case,
-    [21, 22, 23, 24], 50)) averaged, at minimum delay, 0.104 ps rising against 0.095 ps predicted
-    on a 14-step grid (+9 %; 0.096-0.099 ps on a 40-step grid) and 0.159 ps falling against
-    0.160 ps; at maximum delay 0.452 ps rising against 0.431 ps (+5 %) and 0.165 ps falling
-    against 0.168 ps. At slow_cold, maximum delay, four draws of 100 edges (seeds 31-34) averaged
-    1.445 ps rising and 0.754 ps falling against 1.39 and 0.758 ps."""
+    [21, 22, 23, 24], 50)) averaged 0.104 ps on rising edges at minimum delay against 0.094 ps
+    predicted (+10 %; with the test's draw, 0.096 ps, the stored one, 0.092 ps, and four draws of
+    100 edges of one slot, 0.096 ps on average: +5 %; a 40-step grid predicted 0.096-0.099 ps),
+    0.159 ps falling against 0.161 ps; at maximum delay 0.452 ps rising against 0.430 ps (+5 %),
+    0.165 ps falling against 0.167 ps. At slow_cold, maximum delay, four draws of 100 edges
+    (seeds 31-34) averaged 1.445 ps rising (+4 %) and 0.754 ps falling (-1 %) against 1.386 and
+    0.759 ps. The model is linear in the source: the same draw scaled by 1/2, 1/4, 1/8 gave the
+    same jitter per unit to 0.6 % (slow_cold, maximum delay)."""
     if n_edges < 2:
         raise ValueError(f"a standard deviation needs >= 2 edges, not {n_edges}")
     return math.hypot(N_SIGMA / math.sqrt(2 * (n_edges - 1)), MODEL_TOL)

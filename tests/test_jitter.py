@@ -189,6 +189,18 @@ def test_edge_statistics_reject_a_lost_edge_and_unequal_counts():
         J.edge_stats(r, f[:-1], "short")
 
 
+def test_a_noise_file_without_its_columns_is_an_error_naming_it(tmp_path):
+    run = spice.RunResult("noise_x", tmp_path, {"vm": 0.5, "vout_op": 0.6}, 0.0)
+    with pytest.raises(Exception, match="noise.txt"):
+        J.parse_noise(run)                                              # no file
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum\n1e5 1e-7\n1e6 1e-8\n")
+    with pytest.raises(Exception, match="inoise_spectrum"):
+        J.parse_noise(run)                                              # a column missing
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum inoise_spectrum\n1e5 1e-7\n")
+    with pytest.raises(Exception, match="noise.txt"):
+        J.parse_noise(run)                                              # a row short of a column
+
+
 # ---------------------------------------------------------------------------
 # held decks: layout
 # ---------------------------------------------------------------------------

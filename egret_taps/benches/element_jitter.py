@@ -324,7 +324,8 @@ HELD_SETTLE = 0.3e-9   # s, between one experiment's removal and the next one's 
 HELD_N_PRE = 7         # steps from -pre to -80 ps (~250 ps apart: across the other edge)
 HELD_N_FINE = 20       # steps from -60 ps to the output crossing + 20 ps (+ 2 later steps):
                        # at typical, min delay, rising (the sharpest g) 14 steps predicted 0.095 ps,
-                       # 40 steps 0.096 ps (1 ps max step) to 0.099 ps (5 ps); the others moved < 2 %
+                       # 20 steps 0.094 ps, 40 steps 0.096 ps (1 ps max step) to 0.099 ps (5 ps);
+                       # the other edges and cases moved < 2 %
 HELD_MAX_STEP = 5e-12  # tran max step of the noiseless decks: within 3 % of 1 ps at a fifth of the CPU
 
 
