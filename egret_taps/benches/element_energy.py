@@ -162,7 +162,7 @@ def figures(corners: Sequence[pdk.Corner], quick: bool = False) -> list[spec.Fig
 FIXTURE = "tests/cases/second_methods/energy_edge.json"
 
 
-def write_fixture(path=None) -> dict:
+def write_fixture(path) -> dict:
     """Run the bench with its second methods at the short PVT set, on the schematic and on the
     extracted element, and write both results (the bench's and the second methods', per
     corner) as the stored-results case of tests/test_energy_second_methods.py."""
@@ -171,7 +171,7 @@ def write_fixture(path=None) -> dict:
 
     from .. import pex, unmet
     from . import pex_element
-    path = Path(path) if path else pdk.REPO / FIXTURE
+    path = Path(path)           # the command's argument: benches name no folder outside build/
     corners = pdk.pvt_set("short")
     commit = unmet.commit_of()
     stages = {"schematic": run(corners, group="fixture_element_energy"),

@@ -565,7 +565,6 @@ def store_second_method(path, corners: Sequence[pdk.Corner] = (pdk.TYPICAL,), qu
 
 def _main(argv=None) -> int:
     import argparse
-    import subprocess
     from .. import crosscheck
     ap = argparse.ArgumentParser(description="element jitter: write the second method's stored results")
     ap.add_argument("--store", required=True, help="the JSON fixture to write")
@@ -576,11 +575,9 @@ def _main(argv=None) -> int:
     if unknown:
         ap.error(f"unknown corner(s) {unknown}; one of {sorted(pdk.NAMED_CORNERS)}")
     corners = [pdk.NAMED_CORNERS[n] for n in a.corners]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=pdk.REPO, capture_output=True,
-                            text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=pdk.REPO,
-                           capture_output=True, text=True).stdout.strip()
-    out = store_second_method(a.store, corners, a.quick, commit + ("+changes" if dirty else ""))
+    from .. import unmet
+    commit = unmet.commit_of()          # '-dirty' where tracked files differ from the commit
+    out = store_second_method(a.store, corners, a.quick, commit)
     checks = JC.checks(out["report"])
     print(crosscheck.table(checks, "element jitter: trnoise edges vs held-offset prediction"))
     return 0 if checks and not crosscheck.failures(checks) else 1

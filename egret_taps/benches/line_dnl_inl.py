@@ -338,7 +338,6 @@ def mismatch_study(corners: Sequence[pdk.Corner], zero: Sequence[str] = ("factuo
 def main(argv=None):
     import argparse
     import json
-    import subprocess
     from pathlib import Path
     ap = argparse.ArgumentParser(description="line DNL/INL: the second methods' stored fixture, the mismatch study")
     ap.add_argument("--fixture", help="write the stored fixture to this JSON file (tests/cases/second_methods/...)")
@@ -369,8 +368,8 @@ def main(argv=None):
         return
     if not a.fixture:
         ap.error("--fixture <path>, --mismatch-study or --footprint")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=pdk.REPO).stdout.strip() or "unknown"
+    from .. import unmet
+    commit = unmet.commit_of()          # '-dirty' where tracked files differ from the commit
     data = fixture(pdk.pvt_set(a.set), commit)
     Path(a.fixture).parent.mkdir(parents=True, exist_ok=True)
     Path(a.fixture).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
