@@ -16,7 +16,9 @@ import faults
 import numpy as np
 import pytest
 
-from egret_taps import dll_cells, line, pdk, spec, spice, xschem
+from egret_taps import crosscheck as X
+from egret_taps import dll_cells, line, lock_judge, pdk, spec, spice, xschem
+from egret_taps import droop_direct as DX
 from egret_taps.benches import _dll as D
 from egret_taps.benches import dll_burst, dll_droop, dll_lock
 
@@ -73,6 +75,21 @@ def droop(lock_runs):
     D.write_json("test_dll_droop", out)
     dll_droop.plot(out, D.OUT_DIR / "test_dll_droop.png")
     print(f"\n== dll_droop ({time.time() - t0:.0f} s)\n" + dll_droop.summary_table(out))
+    return out
+
+
+@pytest.fixture(scope="module")
+def droop_direct(droop, lock_runs):
+    """The droop's second method (egret_taps.droop_direct): per corner four one-edge decks of
+    the held line, at v_lock, at v_lock + dV (dV the larger history's droop voltage), the same
+    again launched 13.7 ps later, and at v_lock + 4 dV."""
+    data, _ = lock_runs
+    t0 = time.time()
+    out = dll_droop.direct_run(SHORT, droop, data, group="test_dll_droop_direct")
+    D.write_json("test_dll_droop_direct", out)
+    cpu = sum(out[c.name]["cpu_s"] for c in SHORT)
+    print(f"\n== hold droop, direct delays ({time.time() - t0:.0f} s, {cpu:.0f} s of ngspice over "
+          f"{4 * len(SHORT)} decks)")
     return out
 
 
@@ -264,6 +281,27 @@ def test_planted_fault_reversed_pump_fails_the_lock_bench(lock_runs):
     assert not spec.Figure("dll_lock_time", "typical", fault["t_lock_us"]).judged()["passed"]
 
 
+def test_lock_judge_agrees_with_the_lock_bench(lock_runs):
+    """dll_lock_time's second method (egret_taps.lock_judge): each lock run's saved wave read
+    from tap0, tap16 and the reference only, its own pairing of edges and its own lock rule from
+    the row's words, against the bench (the in-deck stop rule's end and the Python analysis):
+    the comparisons, locked or not, the lock time, the total delay in lock, where the deck
+    stopped; at the three corners after layout and for the reversed pump (not locked, none in
+    the window, by both)."""
+    data, fault = lock_runs
+    checks = []
+    runs = [(n, d, "") for n, d in data.items()] + [("typical", fault, "reversed pump (planted fault)")]
+    for name, d, part in runs:
+        j = lock_judge.judge_wave(d["wave"], d["vdd"])
+        assert j["locked"] == d["locked"], (name, part)
+        checks += lock_judge.checks(d, j, name, d["stage"], part)
+        if part:
+            assert j["n_inside"] == 0 and not j["locked"]
+    print("\n" + X.table(checks, "dll_lock_time: the lock bench against the judge (tap0, tap16, ref)"))
+    X.require(checks, "dll_lock_time")
+    assert all(X.catches_factor_two(c) for c in checks)
+
+
 # ---------------------------------------------------------------------------
 # Hold
 # ---------------------------------------------------------------------------
@@ -288,6 +326,24 @@ def test_hold_droop(droop, rows, lock_runs, record):
             assert hold["launches"] == hold["pump_pulses"] == dll_droop.N_HIST, (name, h, hold)
         assert d["slope_ps_per_mv"] > 0.5, name       # delay grows with vctrl, and the deck saw it
         assert d["kick"]["tap16_edges"] >= d["kick"]["events"] - 1, "start pulses did not reach tap16"
+
+
+def test_direct_droop_agrees_with_the_droop_figure(droop, droop_direct):
+    """hold_droop's second method (egret_taps.droop_direct): the 16-element delay simulated at
+    v_lock and at v_lock + dV (and 4 dV) against the figure (slope x volts), within the decks'
+    measured resolution, the slope decks' and the measured curvature; the droop voltage the
+    figure stands for against the raw terms; the same history judged larger by both."""
+    checks = []
+    for c in SHORT:
+        dd, d = droop_direct[c.name], droop[c.name]
+        dl = DX.delays(dd["totals_s"])
+        assert dd["plan"]["history"] == d["worst_history"], c.name
+        print(f"{c.name}: dV {dd['plan']['dv_v'] * 1e3:.4f} mV ({dd['plan']['history']}), dT {dl['dt_ps']:.3f} ps, "
+              f"dT({DX.M} dV) {dl['dt_m_ps']:.3f} ps, repeat {dl['res_ps']:.3f} ps, q {dl['q_ps']:+.3f} ps")
+        checks += DX.checks(d, dd["plan"], dl, c.name, d["stage"])
+    print("\n" + X.table(checks, "hold_droop: slope x volts against the direct delays"))
+    X.require(checks, "hold_droop")
+    assert all(X.catches_factor_two(c) for c in checks)
 
 
 def test_one_burst_per_calibrate_in_every_dll_bench(lock_runs, droop, bursts):
@@ -385,17 +441,19 @@ def test_burst_analysis_counts_bursts_and_signs_the_margin():
 
 
 def test_launches_are_told_from_the_start_glitch():
-    """A launch is lin high for a quarter reference period or more; the ~0.3 ns pulse as run
-    rises is counted apart; a pulse just past the quarter is a launch, just short of it not."""
+    """A launch is lin high for three quarters of the reference's high phase or more; the
+    ~0.3 ns pulse as run rises and the 1.01 ns part of a high phase seen at slow-cold are
+    counted apart; a pulse just past the bound is a launch, just short of it not."""
     vdd = 1.2
-    t = np.linspace(0, 60e-9, 60001)
-    q = D.T_REF / 4
-    pulses = [(6.3e-9, 0.3e-9), (13.3e-9, 2.0e-9), (29.3e-9, q * 1.01), (45.3e-9, q * 0.99)]
+    t = np.linspace(0, 76e-9, 76001)
+    q = D.LAUNCH_MIN
+    assert 1.01e-9 < q < 2.0e-9
+    pulses = [(6.3e-9, 0.3e-9), (13.3e-9, 2.0e-9), (29.3e-9, q * 1.01), (45.3e-9, q * 0.99), (61.3e-9, 1.01e-9)]
     lin = np.zeros_like(t)
     for t0, width in pulses:
         lin[(t >= t0) & (t < t0 + width)] = vdd
     launch, short = D.launches(t, lin, vdd)
-    assert short == 2
+    assert short == 3
     assert np.allclose(launch, [13.3e-9, 29.3e-9], atol=2e-12)
 
 

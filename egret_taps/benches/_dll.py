@@ -137,16 +137,25 @@ falling = wave.falling
 first_after = wave.first_after
 
 
+# s: the shortest lin pulse that is a launch: three quarters of the reference's 2 ns high phase
+# (a launch passes the whole high phase: 2.004-2.009 ns at the short set). As run rises, the
+# launch gate hands lin from `start` to the reference and lets part of a high phase through
+# while the detector is held cleared by wrst: 0.3-0.5 ns at typical and fast-hot, 1.01 ns at
+# slow-cold after layout (no target edge and no pump pulse follow it; the lock judge,
+# egret_taps.lock_judge, found it counted as a comparison when this bound was a quarter period,
+# 1.0 ns)
+LAUNCH_MIN = 0.75 * T_REF / 2
+
+
 def launches(t: np.ndarray, lin: np.ndarray, vdd: float) -> tuple[np.ndarray, int]:
-    """Launches into the line: rising edges of lin that stay high for at least a quarter of
-    the reference period (a launch is the reference's 2 ns high phase), and the count of
-    shorter pulses (as run rises, the launch gate hands lin from `start` to the reference:
-    a ~0.3 ns pulse at the calibrate's start, while the detector is held cleared by wrst)."""
+    """Launches into the line: rising edges of lin that stay high for at least LAUNCH_MIN
+    (a launch is the reference's 2 ns high phase), and the count of shorter pulses (the part
+    of a high phase the launch gate lets through as run rises)."""
     tc, direction = wave.crossings(t, lin, vdd / 2)
     out, short = [], 0
     for i in np.nonzero(direction == 1)[0]:
         fall = tc[i + 1] if i + 1 < len(tc) else np.inf
-        if fall - tc[i] >= T_REF / 4:
+        if fall - tc[i] >= LAUNCH_MIN:
             out.append(tc[i])
         else:
             short += 1

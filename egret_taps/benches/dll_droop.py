@@ -97,17 +97,54 @@ def kick_deck(corner: pdk.Corner, v_lock: float, name: str, stage: str = "extrac
                                                  "tstper": T_KICK}, ic=ic, stage=stage)
 
 
-def slope_deck(corner: pdk.Corner, v: float, name: str, stage: str = "extracted", text: str | None = None) -> spice.Deck:
+def slope_deck(corner: pdk.Corner, v: float, name: str, stage: str = "extracted", text: str | None = None,
+               t_start: float = 1e-9, tmax: str = D.TMAX, options: str = D.OPTIONS,
+               t_stop: float = 12e-9) -> spice.Deck:
+    """One start pulse at t_start into the held line at vctrl = v: the 16-element delay
+    t16 - t0 of its rising edge (RESULT total)."""
     half = corner.vdd / 2
-    control = (f"tran {D.TMAX} 12n\n"
+    control = (f"tran {tmax} {t_stop:.6g}\n"
                f"meas tran t0 when v(tap0)={half:g} rise=1\n"
                f"meas tran t16 when v(tap16)={half:g} rise=1\n"
                f"let total = t16 - t0\n"
                f"echo RESULT total $&total\n")
     ic = {"vctrl": v, "xdll.vcp": corner.vdd / 2, **D.idle_ic(corner.vdd)}
-    return D.deck(corner, name, control, params={"tref0": D.NEVER, "tcal": D.NEVER, "tst0": 1e-9,
+    return D.deck(corner, name, control, params={"tref0": D.NEVER, "tcal": D.NEVER, "tst0": t_start,
                                                  "tstper": 1.0}, ic=ic, stage=stage, expect=("total",),
-                  text=text)
+                  text=text, options=options)
+
+
+# The second method's decks (egret_taps.droop_direct): the slope deck at four control voltages,
+# finer than the slope decks (at typical, five launch times put t16 - t0 within 0.08 ps with a
+# 10 ps step and reltol 1e-4, within 1.2 ps with the 100 ps step), 5 ns long (the edge reaches
+# tap16 by 3.5 ns at every corner of the short set: it starts at 1 ns, tap0 follows by 0.4-0.5 ns,
+# the line adds 2.0 ns in lock, and no point is more than 0.3 ns off lock)
+DIRECT_TMAX = "10p"
+DIRECT_OPTIONS = ".options reltol=1e-4 trtol=1 rshunt=1e12"
+DIRECT_STOP = 5e-9
+
+
+def direct_decks(corner: pdk.Corner, points: dict, stage: str = "extracted") -> list[spice.Deck]:
+    """The direct droop decks of one corner: `points` {name: (vctrl, launch delay)} from
+    droop_direct.plan."""
+    return [slope_deck(corner, v, f"{corner.name}_direct_{k}", stage, t_start=1e-9 + shift, tmax=DIRECT_TMAX,
+                       options=DIRECT_OPTIONS, t_stop=DIRECT_STOP) for k, (v, shift) in points.items()]
+
+
+def direct_run(corners: Sequence[pdk.Corner], droop: dict, lock: dict, stage: str = "extracted",
+               group: str = "dll_droop_direct") -> dict:
+    """The second method's decks for each corner's droop (run()'s data) around the lock bench's
+    v_lock: per corner its plan, the decks' t16 - t0 (s) and their CPU time."""
+    from .. import droop_direct as DX
+    plans = {c.name: DX.plan(droop[c.name], lock[c.name]["vctrl_lock_v"], RATE_TDC) for c in corners}
+    decks = [dk for c in corners for dk in direct_decks(c, plans[c.name]["points"], stage)]
+    res = iter(spice.run_decks(decks, group))
+    out = {"_rate_tdc": RATE_TDC}
+    for c in corners:
+        rs = [next(res) for _ in plans[c.name]["points"]]
+        out[c.name] = {"plan": plans[c.name], "totals_s": {k: r["total"] for k, r in zip(plans[c.name]["points"], rs)},
+                       "cpu_s": sum(r.seconds for r in rs)}
+    return out
 
 
 # ---------------------------------------------------------------------------

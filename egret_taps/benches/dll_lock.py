@@ -37,7 +37,9 @@ T_LIMIT = _ROW.project.value * 1e-6         # s, the row's limit (2 us from the 
 # s, the longest a deck runs: a lock at the limit confirmed by MIN_STAY comparisons, and one
 # comparison to spare (a deck that locks stops MIN_STAY comparisons after its lock point)
 T_STOP = D.T_CAL + T_LIMIT + (MIN_STAY + 1) * D.T_CMP
-SAVE = ["vctrl", "xdll.vcp", "lin", "tap0", "tap16", "xdll.tgt", "xdll.up", "xdll.dn", "xdll.run", "done"]
+# `ref`: the reference as it enters the DLL (the bench's VREF), for the independent lock judge
+# (egret_taps.lock_judge), which reads only tap0, tap16 and ref
+SAVE = ["vctrl", "xdll.vcp", "lin", "tap0", "tap16", "ref", "xdll.tgt", "xdll.up", "xdll.dn", "xdll.run", "done"]
 
 
 def lock_deck(corner: pdk.Corner, name: str, stage: str = "extracted", t_stop: float = T_STOP,
