@@ -231,34 +231,37 @@ def checks(bench: dict, judged: dict, corner: str, stage: str, part: str = "") -
 # ---------------------------------------------------------------------------
 FIXTURE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "second_methods" / "dll_lock.json"
 BENCH_KEYS = ("n_comparisons", "locked", "t_lock_us", "static_err_ps", "t_end_us")
-COLUMNS = ("ref_rise", "ref_fall", "tap0_rise", "tap0_fall", "tap16_rise", "tap16_fall")
+# per comparison: the reference's edges around its launching high phase (the falling edge before
+# it and the rising edge after it too: the low phases either side, which a judge reading the
+# falling edges as rising would take for high phases), tap0's and tap16's edges
+COLUMNS = ("ref_fall_before", "ref_rise", "ref_fall", "ref_rise_after", "tap0_rise", "tap0_fall", "tap16_rise",
+           "tap16_fall")
 
 
-def _tap16_fall(w_edges: dict, comps: list[dict]) -> list[float]:
-    """tap16's first falling edge after each comparison's tap16 rising edge (for the stored
-    case's swapped-direction trial), NaN where none."""
-    f = np.sort(w_edges["tap16"]["fall"])
-    out = []
-    for c in comps:
-        i = _after(f, c["tap16_rise"]) if math.isfinite(c["tap16_rise"]) else len(f)
-        out.append(float(f[i]) if i < len(f) else math.nan)
-    return out
+def _nearest(times: np.ndarray, t: float, after: bool) -> float:
+    """The first of the sorted `times` after t (after=True) or the last before it, NaN if none."""
+    if after:
+        i = _after(times, t)
+        return float(times[i]) if i < len(times) else math.nan
+    i = int(np.searchsorted(times, t, side="left")) - 1
+    return float(times[i]) if i >= 0 else math.nan
 
 
 def stored_run(d: dict) -> dict:
     """One lock run (dll_lock.result's dict: corner, stage, vdd and its wave on disk) as the
-    stored case: the bench's figures (dll_lock.analyse of the wave, at this commit) and the
-    judge's comparisons' edge times (ns, 1 fs), with the calibrate edge."""
+    stored case: the bench's figures (dll_lock.analyse of the wave, at this commit) and, per
+    comparison the judge found, the edge times of COLUMNS (ns, to 1 fs), with the calibrate edge."""
     from .benches import dll_lock          # the first method, for the stored case only
     path = Path(d["wave"])
     w = wave.load(path)
     d = {**d, **dll_lock.analyse(w, d["vdd"])}
     e = edges(w, d["vdd"])
-    comps = pair(e)
-    falls = _tap16_fall(e, comps)
     rows = []
-    for c, f16 in zip(comps, falls):
-        c = dict(c, tap16_fall=f16)
+    for c in pair(e):
+        c = dict(c, ref_fall_before=_nearest(e["ref"]["fall"], c["ref_rise"], after=False),
+                 ref_rise_after=_nearest(e["ref"]["rise"], c["ref_fall"], after=True),
+                 tap16_fall=(_nearest(e["tap16"]["fall"], c["tap16_rise"], after=True)
+                             if math.isfinite(c["tap16_rise"]) else math.nan))
         rows.append([None if not math.isfinite(c[k]) else round(c[k] * 1e9, 6) for k in COLUMNS])
     bench = {k: d.get(k) for k in BENCH_KEYS}
     bench["err_last_ps"] = d["err_total_ps"][-1]
@@ -270,17 +273,18 @@ def stored_run(d: dict) -> dict:
 def edges_from_rows(rows: list, swap_taps: bool = False, swap_direction: bool = False) -> dict:
     """Edge lists of a stored run (the inverse of stored_run's rows); `swap_taps` reads tap16
     as tap0 and tap0 as tap16, `swap_direction` falling edges as rising and rising as falling
-    (the two tampered trials of the stored test)."""
+    on all three nets (the two tampered trials of the stored test)."""
     a = np.array([[np.nan if x is None else x for x in r] for r in rows], float) * 1e-9
     col = {k: a[:, i] for i, k in enumerate(COLUMNS)}
-    e = {"ref": {"rise": col["ref_rise"], "fall": col["ref_fall"]},
+    e = {"ref": {"rise": np.union1d(col["ref_rise"], col["ref_rise_after"]),
+                 "fall": np.union1d(col["ref_fall_before"], col["ref_fall"])},
          "tap0": {"rise": col["tap0_rise"], "fall": col["tap0_fall"]},
          "tap16": {"rise": col["tap16_rise"], "fall": col["tap16_fall"]}}
     if swap_taps:
         e["tap0"], e["tap16"] = e["tap16"], e["tap0"]
     if swap_direction:
         e = {n: {"rise": v["fall"], "fall": v["rise"]} for n, v in e.items()}
-    return {n: {k: v[np.isfinite(v)] for k, v in d.items()} for n, d in e.items()}
+    return {n: {k: np.sort(v[np.isfinite(v)]) for k, v in d.items()} for n, d in e.items()}
 
 
 def stored_bench(run: dict) -> dict:
@@ -292,10 +296,13 @@ def stored_bench(run: dict) -> dict:
 
 
 def _commit() -> str:
+    """The short commit of the code that writes a stored case, '+dirty' if its tracked files differ."""
     try:
         sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                              cwd=Path(__file__).parent, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+        # the stored cases themselves do not count: rewriting one is what the command does
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ":/",
+                                ":!/tests/cases/second_methods"], capture_output=True,
                                text=True, cwd=Path(__file__).parent, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
@@ -316,8 +323,14 @@ def write_fixture(lock_json: Path, fault_json: Path, out: Path = FIXTURE) -> Pat
                    "times (ns) of ref, tap0 and tap16; tap16_fall: tap16's falling edge after its rising one",
            "runs": runs}
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(doc, indent=1) + "\n")
+    out.write_text(dumps(doc))
     return out
+
+
+def dumps(doc) -> str:
+    """JSON with every innermost list (a comparison's edge times) on one line."""
+    text = json.dumps(doc, indent=1)
+    return re.sub(r"\[\s*([^\[\]{}]*?)\s*\]", lambda m: "[" + re.sub(r"\s*\n\s*", " ", m.group(1)) + "]", text) + "\n"
 
 
 def main(argv: list[str]) -> int:

@@ -80,16 +80,16 @@ def droop(lock_runs):
 
 @pytest.fixture(scope="module")
 def droop_direct(droop, lock_runs):
-    """The droop's second method (egret_taps.droop_direct): per corner four one-edge decks of
+    """The droop's second method (egret_taps.droop_direct): per corner five one-edge decks of
     the held line, at v_lock, at v_lock + dV (dV the larger history's droop voltage), the same
-    again launched 13.7 ps later, and at v_lock + 4 dV."""
+    again launched 13.7 ps later, and at v_lock -+ M dV (M dV about 10 mV)."""
     data, _ = lock_runs
     t0 = time.time()
     out = dll_droop.direct_run(SHORT, droop, data, group="test_dll_droop_direct")
     D.write_json("test_dll_droop_direct", out)
     cpu = sum(out[c.name]["cpu_s"] for c in SHORT)
     print(f"\n== hold droop, direct delays ({time.time() - t0:.0f} s, {cpu:.0f} s of ngspice over "
-          f"{4 * len(SHORT)} decks)")
+          f"{len(DX.POINTS) * len(SHORT)} decks)")
     return out
 
 
@@ -330,20 +330,26 @@ def test_hold_droop(droop, rows, lock_runs, record):
 
 def test_direct_droop_agrees_with_the_droop_figure(droop, droop_direct):
     """hold_droop's second method (egret_taps.droop_direct): the 16-element delay simulated at
-    v_lock and at v_lock + dV (and 4 dV) against the figure (slope x volts), within the decks'
-    measured resolution, the slope decks' and the measured curvature; the droop voltage the
-    figure stands for against the raw terms; the same history judged larger by both."""
+    v_lock and at v_lock + dV (and -+M dV) against the figure (slope x volts), within the decks'
+    measured resolution, the slope decks' step and the measured curvature; the droop voltage the
+    figure stands for against the raw terms; the same history judged larger by both. Every check
+    tells a factor of 2, the dV check unless the resolution dominates it (then the -+M dV one)."""
     checks = []
     for c in SHORT:
         dd, d = droop_direct[c.name], droop[c.name]
-        dl = DX.delays(dd["totals_s"])
-        assert dd["plan"]["history"] == d["worst_history"], c.name
-        print(f"{c.name}: dV {dd['plan']['dv_v'] * 1e3:.4f} mV ({dd['plan']['history']}), dT {dl['dt_ps']:.3f} ps, "
-              f"dT({DX.M} dV) {dl['dt_m_ps']:.3f} ps, repeat {dl['res_ps']:.3f} ps, q {dl['q_ps']:+.3f} ps")
-        checks += DX.checks(d, dd["plan"], dl, c.name, d["stage"])
+        p = dd["plan"]
+        dl = DX.delays(dd["totals_s"], p["m"])
+        assert p["history"] == d["worst_history"], c.name
+        small = DX.resolution_dominated(d, p, dl)
+        print(f"{c.name}: dV {p['dv_v'] * 1e3:.4f} mV ({p['history']}), dT {dl['dt_ps']:.3f} ps, "
+              f"per dV from -+{p['m']} dV {dl['dt_wide_ps']:.3f} ps, repeat {dl['res_ps']:.3f} ps, "
+              f"curvature {dl['c_ps']:+.3f} ps" + (" (resolution-dominated)" if small else ""))
+        cs = DX.checks(d, p, dl, c.name, d["stage"])
+        checks += cs
+        for ck in cs:
+            assert X.catches_factor_two(ck) or (small and ck is cs[0]), (c.name, ck.second_method)
     print("\n" + X.table(checks, "hold_droop: slope x volts against the direct delays"))
     X.require(checks, "hold_droop")
-    assert all(X.catches_factor_two(c) for c in checks)
 
 
 def test_one_burst_per_calibrate_in_every_dll_bench(lock_runs, droop, bursts):

@@ -104,14 +104,14 @@ def test_first_entry_into_the_window_taken_for_the_lock_fails():
         if not run["bench"]["locked"]:
             continue
         rows = run["comparisons"]
-        total = [(r[4] - r[2]) * 1e-9 for r in rows]
+        total = [(r[J.COLUMNS.index("tap16_rise")] - r[J.COLUMNS.index("tap0_rise")]) * 1e-9 for r in rows]
         first = next(k for k, x in enumerate(total) if abs(x - J.TOTAL) <= J.WINDOW)
         j = J.judge(J.pair(J.edges_from_rows(rows)), run["t_cal_s"])
         if first == j["k_lock"]:
             continue
         seen += 1
         bench = J.stored_bench(run)
-        bench["t_lock_us"] = rows[first][4] * 1e-3 - run["t_cal_s"] * 1e6
+        bench["t_lock_us"] = rows[first][J.COLUMNS.index("tap16_rise")] * 1e-3 - run["t_cal_s"] * 1e6
         with pytest.raises(X.CrossCheckError):
             X.require(lock_checks(run, bench=bench), name)
     assert seen >= 1
@@ -198,13 +198,15 @@ def test_judge_refuses_a_run_it_cannot_read():
 # ---------------------------------------------------------------------------
 # Droop: the stored corners
 # ---------------------------------------------------------------------------
-def droop_checks(c: dict, d: dict | None = None) -> list[X.Check]:
+def droop_checks(name: str, d: dict | None = None) -> list[X.Check]:
     """The second method on a stored corner: its plan from the (maybe tampered) droop data `d`,
     the stored direct delays."""
+    c = DROOP["corners"][name]
     d = d or DX.droop_of(c)
     p = DX.plan(d, c["v_lock"], DROOP["rate_tdc"])
-    dl = DX.delays(c["totals_s"])
-    return DX.checks(d, p, dl, "?", c["stage"])
+    assert p["m"] == c["m"], "the stored decks were made for another plan"
+    dl = DX.delays(c["totals_s"], p["m"])
+    return DX.checks(d, p, dl, name, c["stage"])
 
 
 def rebuilt(c: dict, factor: dict | None = None, slope_factor: float = 1.0, pick=max) -> dict:
@@ -237,7 +239,7 @@ def test_stored_droop_case_is_whole():
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_stored_droop_passes_the_direct_delays(name):
-    checks = droop_checks(DROOP["corners"][name])
+    checks = droop_checks(name)
     print("\n" + X.table(checks, f"hold_droop, stored corner {name}"))
     X.require(checks, name)
     assert all(X.catches_factor_two(c) for c in checks), name
@@ -258,7 +260,7 @@ def test_tampered_droop_fails(name, tamper):
     d = rebuilt(c, terms, slope_factor=tamper.get("slope", 1.0), pick=min if tamper.get("pick") == "min" else max)
     if tamper.get("pick") == "min":
         assert d["droop_lsb"] < c["droop_lsb"], "the two histories are equal: min for max cannot be seen"
-    checks = droop_checks(c, d)
+    checks = droop_checks(name, d)
     print("\n" + X.table(checks, f"hold_droop, stored corner {name}, tampered {tamper}"))
     with pytest.raises(X.CrossCheckError):
         X.require(checks, name)
@@ -270,12 +272,14 @@ def test_tampered_droop_fails(name, tamper):
 def test_direct_delays_refuse_a_missing_point():
     c = DROOP["corners"]["typical"]
     t = dict(c["totals_s"])
-    del t["v_droop_m"]
-    with pytest.raises(ValueError, match="v_droop_m"):
-        DX.delays(t)
+    del t["v_minus_m"]
+    with pytest.raises(ValueError, match="v_minus_m"):
+        DX.delays(t, c["m"])
     t = dict(c["totals_s"], v_lock=math.nan)
     with pytest.raises(ValueError, match="v_lock"):
-        DX.delays(t)
+        DX.delays(t, c["m"])
+    with pytest.raises(ValueError, match="no droop voltage"):
+        DX.multiple(0.0)
 
 
 def test_plan_takes_the_larger_history_by_volts_in_either_order():
@@ -290,3 +294,31 @@ def test_plan_takes_the_larger_history_by_volts_in_either_order():
     d3["histories"]["below"]["hold"], d3["histories"]["above"]["hold"] = \
         d["histories"]["above"]["hold"], d["histories"]["below"]["hold"]
     assert DX.plan(d3, c["v_lock"], DROOP["rate_tdc"])["history"] != DX.plan(d, c["v_lock"], DROOP["rate_tdc"])["history"]
+
+
+def test_small_droop_is_told_by_the_wide_points():
+    """A droop whose delay change is down at the decks' resolution (made up: 0.4 ps, the
+    typical curve of the stored run shrunk to dV = 0.037 mV, each deck off by up to the
+    resolution): the dV check can no longer tell a factor of 2, the -+M dV check (M dV about
+    10 mV, the resolution over M) still does, and both pass untampered."""
+    c = DROOP["corners"]["typical"]
+    d = copy.deepcopy(DX.droop_of(c))
+    shrink = 0.011
+    for hd in d["histories"].values():
+        hd["hold"] = {k: v * shrink for k, v in hd["hold"].items()}
+    d["kick"]["kick_uv_per_event"] *= shrink
+    p = DX.plan(d, c["v_lock"], DROOP["rate_tdc"])
+    slope = c["slope_ps_per_mv"]                        # ps/mV
+    d["droop_lsb"] = slope * p["dv_v"] * 1e3 / (DX.LSB * 1e12)
+    curve = lambda v: 2000.0 + slope * (v - p["v_lock"]) * 1e3 + 0.04 * ((v - p["v_lock"]) * 1e3) ** 2   # ps
+    noise = {"v_lock": 0.0, "v_droop": 0.08, "v_droop_repeat": -0.02, "v_plus_m": -0.08, "v_minus_m": 0.08}
+    totals = {k: (curve(v) + noise[k]) * 1e-12 for k, (v, _) in p["points"].items()}
+    dl = DX.delays(totals, p["m"])
+    assert p["m"] > 100 and abs(dl["dt_ps"]) < 0.5 and DX.resolution_dominated(d, p, dl)
+    dv_check, wide, volts = DX.checks(d, p, dl, "made-up", "extracted")
+    print("\n" + X.table([dv_check, wide, volts], "a droop at the resolution"))
+    X.require([dv_check, wide, volts])
+    assert not X.catches_factor_two(dv_check)
+    assert X.catches_factor_two(wide) and X.catches_factor_two(volts)
+    for f in (2.0, 0.5):
+        assert not wide.with_first(f * wide.first).passed

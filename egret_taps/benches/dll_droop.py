@@ -114,11 +114,11 @@ def slope_deck(corner: pdk.Corner, v: float, name: str, stage: str = "extracted"
                   text=text, options=options)
 
 
-# The second method's decks (egret_taps.droop_direct): the slope deck at four control voltages,
+# The second method's decks (egret_taps.droop_direct): the slope deck at five points (voltage, launch),
 # finer than the slope decks (at typical, five launch times put t16 - t0 within 0.08 ps with a
-# 10 ps step and reltol 1e-4, within 1.2 ps with the 100 ps step), 5 ns long (the edge reaches
-# tap16 by 3.5 ns at every corner of the short set: it starts at 1 ns, tap0 follows by 0.4-0.5 ns,
-# the line adds 2.0 ns in lock, and no point is more than 0.3 ns off lock)
+# 10 ps step and reltol 1e-4, within 1.2 ps with the 100 ps step), 5 ns long (the edge starts at
+# 1 ns, tap0 follows by 0.4-0.6 ns, the line adds 2.0 ns in lock and no point is more than 15 mV
+# (0.2 ns) off it: tap16 by 3.7 ns at every corner of the short set)
 DIRECT_TMAX = "10p"
 DIRECT_OPTIONS = ".options reltol=1e-4 trtol=1 rshunt=1e12"
 DIRECT_STOP = 5e-9
