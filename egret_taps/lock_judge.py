@@ -185,8 +185,8 @@ def judge_wave(path: str | Path, vdd: float, deck_text: str | None = None) -> di
 WHY_COUNT = "the same launches: the count is exact"
 WHY_T = ("the same tap16 edge, read from the same samples, from the calibrate pulse's 50 % point (15 ps "
          "after the bench's tcal): 0.1 ns allowed, against 16 ns between comparisons")
-WHY_TOTAL = ("t16 - t0 of the same edges from the same samples (interpolation agrees to << 0.01 ps): 0.5 ps "
-             "allowed, against the 31.25 ps window and a few ps between rising and falling edges")
+WHY_TOTAL = ("t16 - t0 of the same edges from the same samples (the interpolations agree to < 0.001 ps): 0.5 ps "
+             "allowed, against the 31.25 ps window")
 WHY_STOP = ("the loop stops at the first sample after 12 ns past the 16th comparison's launch on lin, "
             "which follows the reference by the launch gate (0.33 / 0.47 / 0.76 ns at fast-hot / typical / "
             "slow-cold after layout), with a 100 ps maximum step: 1 ns allowed, against 16 ns between comparisons")

@@ -132,10 +132,12 @@ def test_locked_against_not_locked_fails():
 # ---------------------------------------------------------------------------
 # Lock: the judge's rules on made-up edges
 # ---------------------------------------------------------------------------
-def _edges(totals_ps, t_cal=5.015e-9, glitch=False):
+def _edges(totals_ps, t_cal=5.015e-9, glitch=False, part=False):
     """Edges of a run with one comparison per 16 ns from 13 ns: the reference every 4 ns (2 ns
     high), tap0 0.5 ns after the launching rise for 2 ns, tap16 `total` after tap0; with glitch,
-    a 0.3 ns pulse on tap0 in the high phase at 9 ns (no launch)."""
+    a 0.3 ns pulse on tap0 in the high phase at 9 ns (no launch); with part, a 1.7 ns pulse on
+    tap0 from 9.8 ns, over the end of that high phase (the gate opening late in it: no launch,
+    only the launching phase, one period in four, tells it)."""
     rr = 1e-9 + 4e-9 * np.arange(4 * len(totals_ps) + 4)
     launch = 13e-9 + 16e-9 * np.arange(len(totals_ps))
     t0r = launch + 0.5e-9
@@ -144,14 +146,18 @@ def _edges(totals_ps, t_cal=5.015e-9, glitch=False):
     if glitch:
         t0r_all.insert(0, 9.3e-9)
         t0f_all.insert(0, 9.6e-9)
+    if part:
+        t0r_all.insert(0, 9.8e-9)
+        t0f_all.insert(0, 11.5e-9)
     return {"ref": {"rise": rr, "fall": rr + 2e-9},
             "tap0": {"rise": np.array(t0r_all), "fall": np.array(t0f_all)},
             "tap16": {"rise": t16r, "fall": t16r + 2e-9}}
 
 
-def test_judge_pairs_each_launching_high_phase_and_skips_the_glitch():
+@pytest.mark.parametrize("extra", ("glitch", "part"))
+def test_judge_pairs_each_launching_high_phase_and_skips_the_glitch(extra):
     totals = [1000.0] * 3 + [2000.0] * J.STAY
-    comps = J.pair(_edges(totals, glitch=True))
+    comps = J.pair(_edges(totals, **{extra: True}))
     assert len(comps) == len(totals)
     assert np.allclose([c["ref_rise"] for c in comps], 13e-9 + 16e-9 * np.arange(len(totals)))
     j = J.judge(comps, 5.015e-9)
@@ -186,10 +192,14 @@ def test_judge_refuses_a_run_it_cannot_read():
         J.judge([], 5e-9)
     with pytest.raises(J.LockJudgeError, match=r"\['ref'\]"):
         J.edges({"time": np.arange(3.0), "tap0": np.zeros(3), "tap16": np.zeros(3)}, 1.2)
-    e = _edges([2000.0] * J.STAY)
-    e["ref"]["fall"] = e["ref"]["fall"] + 5e-12          # a reference whose high phase is not 2.0 ns
-    with pytest.raises(J.LockJudgeError, match="half period"):
-        J.judge(J.pair(e), 5e-9)
+    for off, ok in ((0.99 * J.REF_TOL, True), (1.01 * J.REF_TOL, False)):   # the reference's high phase
+        e = _edges([2000.0] * J.STAY)
+        e["ref"]["fall"] = e["ref"]["fall"] + off
+        if ok:
+            assert J.judge(J.pair(e), 5e-9)["locked"]
+        else:
+            with pytest.raises(J.LockJudgeError, match="half period"):
+                J.judge(J.pair(e), 5e-9)
     with pytest.raises(J.LockJudgeError, match="tcal"):
         J.calibrate_edge(".param tedge=3e-11\n")
     assert J.calibrate_edge(".param tcal=5e-09\n.param tedge=3e-11\n") == pytest.approx(5.015e-9)
