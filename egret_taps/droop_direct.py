@@ -43,8 +43,9 @@ Allowed differences (absolute; the `why` of each check gives the run's numbers):
   slope:       SLOPE_ACC x the delay change: the droop bench's slope decks (100 ps step) read
                the slope within 1.9 % of the same two voltages simulated with a 10 ps step
                (short set, three launch times each: +0.6..+1.0 % typical, -0.7..-1.8 %
-               slow-cold, -1.4..-1.9 % fast-hot; the fine central slopes over -+10 mV and over
-               -+M dV agreed within 0.02 % and 0.3 % at typical and slow-cold)
+               slow-cold, -1.4..-1.9 % fast-hot; the 10 ps central slopes over -+10 mV and over
+               -+M dV agree within 0.03 % at typical and slow-cold, 0.2 % at fast-hot over
+               -+13.4 mV)
   curvature:   2 |c| for dV (the quadratic term the direct change holds, twice for the higher
                terms); none for -+M dV (a central difference has no quadratic term, and its span
                is the slope decks' within a factor 1.5)
