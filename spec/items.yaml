@@ -120,7 +120,7 @@ items:
   bench_jitter:
     kind: bench
     spec: "jitter from trnoise sources sized from .noise, checked against .noise on a static case"
-    files: [egret_taps/benches/element_jitter.py, xschem/egret_element_tb_noise.sch]
+    files: [egret_taps/benches/element_jitter.py, xschem/egret_element_tb_noise.sch, xschem/egret_element_tb_jitter.sch]
     tests: [tests/test_element.py::test_jitter_trnoise_sized_from_noise_agrees_and_is_reported]
 
   # ---------------------------------------------------------------- planted faults
@@ -179,6 +179,97 @@ items:
     spec: "tap changes must be glitch-free, following the pass/turn/post-turn sequencing: a driver that switches the new post-turn cell at once must fail the glitch check"
     files: [tests/faults/t_early.diff]
     tests: [tests/test_line.py::test_planted_fault_post_turn_before_turn_is_caught]
+
+  # ---------------------------------------------------------------- second methods (issue 17)
+  # Not the specification's words but the field's rule every figure above is held to: each
+  # reported figure computed a second, independent way and held to the first within a
+  # tolerance that tells a factor of 2 (egret_taps.crosscheck); each has its CI check on the
+  # run CI does and a test on stored results (tests/cases/second_methods/) where a doubled
+  # value, swapped edges (or inputs) and min for max fail the check.
+  second_method_delay:
+    kind: second_method
+    spec: "delay, tuning ratio, fall shift: the crossings of the saved waveform of the same run (before and after layout) and an inverter-driven bench at typical"
+    files: [egret_taps/delay_check.py, xschem/egret_element_tb_inv.sch, tests/cases/second_methods/element_delay.json]
+    tests:
+      - tests/test_element.py::test_delay_from_the_saved_waveforms_agrees_with_meas
+      - tests/test_element.py::test_delay_with_an_inverter_driver_agrees_with_the_element_driven_bench
+      - tests/test_pex.py::test_element_post_layout_delay_from_the_saved_waveforms_agrees_with_meas
+      - tests/test_delay_check.py::test_swapped_edges_fail_on_either_side[typical]
+      - tests/test_delay_check.py::test_min_for_max_in_the_tuning_ratio_fails[typical-min/max]
+      - tests/test_delay_check.py::test_min_for_max_in_the_fall_shift_fails[typical]
+      - tests/test_delay_check.py::test_a_doubled_delay_fails_on_either_side[typical]
+  second_method_energy:
+    kind: second_method
+    spec: "energy per edge: a charge model (node capacitances from the operating point times each node's swing, plus the crowbar charge) and the energy of a whole input period against the two edges' sum"
+    files: [egret_taps/energy_model.py, tests/cases/second_methods/energy_edge.json]
+    tests:
+      - tests/test_element.py::test_energy_per_edge
+      - tests/test_pex.py::test_element_post_layout_energy_second_methods
+      - tests/test_energy_second_methods.py::test_a_doubled_bench_charge_fails_at_that_corner_and_edge_only[rise]
+      - tests/test_energy_second_methods.py::test_swapped_edges_fail
+      - tests/test_energy_second_methods.py::test_the_best_point_taken_for_the_worst_fails[rise]
+  second_method_leakage:
+    kind: second_method
+    spec: "leakage: the sum of every transistor's terminal currents on the supply nets at the same operating point, per input state, control point and multiplexer code; the hand analysis's line-leakage comparison"
+    files: [egret_taps/devcurrents.py, tests/cases/second_methods/leakage.json]
+    tests:
+      - tests/test_line.py::test_leakage_line_with_mux
+      - tests/test_element.py::test_leakage_of_sixteen_elements
+      - tests/test_hand_analysis.py::test_predictions_agree_with_simulation
+      - tests/test_leakage_second_method.py::test_min_for_max_fails_the_figure[typical]
+      - tests/test_leakage_second_method.py::test_factor_of_two_fails_the_figure[2.0-typical]
+      - tests/test_leakage_second_method.py::test_swapped_state_fails[typical]
+  second_method_dll_lock:
+    kind: second_method
+    spec: "DLL lock time: the same waveform judged by an independent script that reads only tap0, tap16 and the reference"
+    files: [egret_taps/lock_judge.py, tests/cases/second_methods/dll_lock.json]
+    tests:
+      - tests/test_dll.py::test_lock_judge_agrees_with_the_lock_bench
+      - tests/test_dll_second_methods.py::test_swapped_taps_fail_the_judge[typical]
+      - tests/test_dll_second_methods.py::test_swapped_edge_direction_fails_the_judge[typical]
+      - tests/test_dll_second_methods.py::test_doubled_or_halved_lock_time_fails[2.0-typical]
+      - tests/test_dll_second_methods.py::test_first_entry_into_the_window_taken_for_the_lock_fails
+  second_method_hold_droop:
+    kind: second_method
+    spec: "hold droop: a direct simulation of the line's 16-element delay at v_lock and at v_lock + the measured droop voltage"
+    files: [egret_taps/droop_direct.py, tests/cases/second_methods/dll_droop.json]
+    tests:
+      - tests/test_dll.py::test_direct_droop_agrees_with_the_droop_figure
+      - tests/test_dll_second_methods.py::test_tampered_droop_fails[drift doubled-typical]
+      - tests/test_dll_second_methods.py::test_tampered_droop_fails[smaller history-typical]
+  second_method_dnl_inl:
+    kind: second_method
+    spec: "DNL/INL: the Pelgrom estimate from the device areas and the Verilog model's code histogram from the same tap delays"
+    files: [egret_taps/analysis/pelgrom_dnl.py, egret_taps/views/code_density.py, tests/cases/second_methods/line_dnl_inl.json]
+    tests:
+      - tests/test_line.py::test_dnl_inl_pelgrom_crosscheck[typical]
+      - tests/test_line.py::test_dnl_inl_pelgrom_crosscheck[slow_cold]
+      - tests/test_line.py::test_dnl_inl_pelgrom_crosscheck[fast_hot]
+      - tests/test_line.py::test_dnl_inl_code_density_crosscheck[typical]
+      - tests/test_line.py::test_dnl_inl_code_density_crosscheck[slow_cold]
+      - tests/test_line.py::test_dnl_inl_code_density_crosscheck[fast_hot]
+      - tests/test_dnl_inl_second_methods.py::test_pelgrom_a_doubled_or_halved_monte_carlo_sigma_fails[typical-dnl_sigma_lsb-doubled]
+      - tests/test_dnl_inl_second_methods.py::test_code_density_least_for_the_worst_fails[typical-dnl]
+      - tests/test_dnl_inl_second_methods.py::test_code_density_two_taps_swapped_fail[typical]
+  second_method_jitter:
+    kind: second_method
+    spec: "jitter: fixed seeds (the same draws run after run), and the element's edge jitter at typical against the estimate from the delay's response to held source values integrated over the source's density"
+    files: [egret_taps/jitter_check.py, xschem/egret_element_tb_jitter.sch, tests/cases/second_methods/element_jitter.json]
+    tests:
+      - tests/test_element.py::test_jitter_trnoise_sized_from_noise_agrees_and_is_reported
+      - tests/test_jitter.py::test_seeded_trrandom_gives_the_same_samples_run_after_run_and_another_seed_others
+      - tests/test_jitter.py::test_swapped_edges_fail_the_cross_check
+      - tests/test_jitter.py::test_a_doubled_jitter_fails_its_check_and_only_its_own[rise]
+      - tests/test_jitter.py::test_the_minimum_delay_case_taken_for_the_maximum_delay_one_fails
+  second_method_areas:
+    kind: second_method
+    spec: "areas: the GDS bounding box read back, the LEF SIZE and the datasheet's figure, three ways"
+    files: [egret_taps/layout/area_check.py, tests/cases/second_methods/areas.json]
+    tests:
+      - tests/test_views.py::test_areas_three_ways
+      - tests/test_area_crosscheck.py::test_tile_width_and_height_swapped_in_the_bench_fails_every_tile_check
+      - tests/test_area_crosscheck.py::test_element_area_doubled_in_the_bench_fails_all_three
+      - tests/test_area_crosscheck.py::test_stale_datasheet_figures_fail
 
   # ---------------------------------------------------------------- hand-over views (build order 6)
   view_symbol:
