@@ -60,6 +60,29 @@ changes of the tree (an eased limit, a moved corner, min for max, a swallowed er
 gate that accepts a stray list) that tests/test_mutations.py applies to a copy of the
 repository, where the tests each names must fail.
 
+## Second methods: every reported figure computed twice
+Each reported figure has a second, independent computation, and a check
+(`egret_taps/crosscheck.py`) holds the two within a tolerance whose reason is written beside it
+and which must tell a factor of 2 (`crosscheck.catches_factor_two`). Each check runs in `make test` on the
+run CI already does and prints `figure | corner | stage | part | first method | value | second
+method | value | difference | allowed | pass`; each also has tests on stored results
+(`tests/cases/second_methods/`, each naming the command and commit that wrote it) where a
+doubled value, swapped edges or inputs and min for max must fail it. They are items of
+`spec/items.yaml` (kind `second_method`): one whose tests did not pass is on the list.
+
+| figure | first method (the bench) | second method | where |
+|---|---|---|---|
+| minimum rising delay, tuning ratio, falling shift | `.meas` in the deck | the 50 % crossings of the same run's saved waveform (before and after layout); an inverter-driven bench at typical | `egret_taps/delay_check.py`, `xschem/egret_element_tb_inv.sch` |
+| energy per edge (each edge) | supply and control charge integrated in each edge's window | a charge model (C x dV of every node from the operating point's capacitances, plus the crowbar charge); the whole period's energy against the two edges' sum | `egret_taps/energy_model.py` |
+| leakage of the line | the supply ammeters | the sum of every transistor's terminal currents on the supply nets at the same operating point (per input state, control point and multiplexer code 0 / 15) | `egret_taps/devcurrents.py` |
+| DLL lock time | the in-deck stop rule and `dll_lock.analyse` | an independent judge reading only tap0, tap16 and the reference | `egret_taps/lock_judge.py` |
+| hold droop | slope x (step + drift + kick) | the 16-element delay simulated at v_lock and v_lock + the droop's voltage | `egret_taps/droop_direct.py` |
+| DNL / INL | the Monte Carlo's tap delays | the Pelgrom estimate from the device areas; the Verilog model's code density of the same samples | `egret_taps/analysis/pelgrom_dnl.py`, `egret_taps/views/code_density.py` |
+| jitter (no row) | seeded transient noise (TRRANDOM, fixed seeds) on a buffered bench | the delay's response to held source values integrated over the source's density | `egret_taps/jitter_check.py`, `xschem/egret_element_tb_jitter.sch` |
+| element area, tile sides | the generator's bounding box | the written GDS read back, the LEF SIZE, the datasheet's figure | `egret_taps/layout/area_check.py` |
+
+Saved waveforms are read by one reader, `egret_taps/wave.py`.
+
 ## Run time
 Each target on 2 cores of this machine (`taskset` to 2 cores, `EGRET_WORKERS=2`, the existing
 `.venv`, other jobs on the other cores), 2026-12-18:
@@ -148,6 +171,9 @@ numpy, sympy, pytest, klayout (for `klayout.db`), matplotlib, PyYAML.
 | `egret_taps/release.py` | the `make release` gate: recomputes the list from the last full run's ledger |
 | `tests/mutations/` | mutations of the tree that a gate must catch, applied to a copy by tests/test_mutations.py |
 | `egret_taps/pdk.py` | everything that knows SG13G2: kit paths, corners and PVT sets (built from the spec), layers parsed from kit files |
+| `egret_taps/wave.py` | the one reader of saved waveforms (`wrdata`) and their level crossings |
+| `egret_taps/crosscheck.py` | a figure's two methods held together (`Check`, `table`, `require`) |
+| `tests/cases/second_methods/` | stored results of the second methods (JSON; each names its command and commit) |
 | `egret_taps/spice.py` | batch ngspice runner: run folders under `build/runs/`, parallel, parsed results, clear errors, a line per finished deck |
 | `egret_taps/flow.py` | the driver of `make tile` and `make quick`: the benches, their tables, the ending and its exit status |
 | `egret_taps/views/handover.py` | the hand-over folder of `make tile`; the refresh of `docs/img` from `build/` |
