@@ -309,15 +309,15 @@ def _commit() -> str:
     return sha + ("+dirty" if dirty else "")
 
 
-def write_fixture(lock_json: Path, fault_json: Path, out: Path = FIXTURE) -> Path:
+def write_fixture(lock_json: Path, reversed_pump_json: Path, out: Path = FIXTURE) -> Path:
     """tests/cases/second_methods/dll_lock.json from the lock fixture's results (tests/test_dll.py
     writes build/dll/test_dll_lock_short.json and test_dll_lock_fault_cp_reversed.json, each
     run's wave still in its run folder)."""
     data = json.loads(Path(lock_json).read_text())
-    fault = json.loads(Path(fault_json).read_text())
+    reversed_pump = json.loads(Path(reversed_pump_json).read_text())
     runs = {n: stored_run(d) for n, d in data.items()}
-    runs["typical_cp_reversed"] = stored_run(fault)
-    doc = {"made_by": f"python -m egret_taps.lock_judge {lock_json.name} {fault_json.name} (egret_taps.lock_judge."
+    runs["typical_cp_reversed"] = stored_run(reversed_pump)
+    doc = {"made_by": f"python -m egret_taps.lock_judge {lock_json.name} {reversed_pump_json.name} (egret_taps.lock_judge."
                       f"write_fixture, from tests/test_dll.py's lock_runs), commit {_commit()}",
            "what": "per lock run: the bench's figures (dll_lock) and, per comparison the judge found, the edge "
                    "times (ns) of ref, tap0 and tap16; tap16_fall: tap16's falling edge after its rising one",
@@ -336,7 +336,7 @@ def dumps(doc) -> str:
 def main(argv: list[str]) -> int:
     from .benches import _dll as D
     if len(argv) not in (0, 2):
-        print("usage: python -m egret_taps.lock_judge [LOCK_JSON FAULT_JSON] (default: build/dll/"
+        print("usage: python -m egret_taps.lock_judge [LOCK_JSON REVERSED_PUMP_JSON] (default: build/dll/"
               "test_dll_lock_short.json build/dll/test_dll_lock_fault_cp_reversed.json)", file=sys.stderr)
         return 2
     paths = [Path(a) for a in argv] or [D.OUT_DIR / "test_dll_lock_short.json",
