@@ -210,18 +210,22 @@ def same_run_checks(reported: dict, bench: dict, waves: dict, corner: str, stage
     # the sum of its two delays' relative errors; the shift moves by 2 tolerances over the smallest
     rise, fall = [x for x in bench["rise_ps"]], [x for x in bench["fall_ps"]]
     ok = all(math.isfinite(x) and x > 0 for x in rise + fall)
-    allow = {"t_rise_min": (0.0, MEAS_TOL_PS),
-             "tuning_ratio": ((MEAS_TOL_PS / min(rise) + MEAS_TOL_PS / max(rise)) if ok else 0.0, 0.0),
-             "fall_shift": (0.0, 100.0 * 2 * MEAS_TOL_PS / min(fall) if ok else 0.0)}
-    for key in KEYS:
-        if key in reported:
-            rel, abs_ = allow[key]
-            out.append(X.Check(key, corner, stage, reported[key], second[key], "bench (.meas, summarise)",
-                               "waveform crossings, figures()", rel_tol=rel, abs_tol=abs_, unit=UNIT[key],
-                               part=EDGE[key], why=MEAS_WHY))
+    allow = {"t_rise_min": (0.0, MEAS_TOL_PS, MEAS_WHY),
+             "tuning_ratio": ((MEAS_TOL_PS / min(rise) + MEAS_TOL_PS / max(rise)) if ok else 0.0, 0.0, MEAS_WHY),
+             "fall_shift": (0.0, 100.0 * 2 * MEAS_TOL_PS / min(fall) if ok else 0.0, MEAS_WHY)}
+    return out + _figure_checks(reported, second, corner, stage, allow, "bench (.meas, summarise)",
+                                "waveform crossings, figures()")
+
+
+def _figure_checks(reported: dict, second: dict, corner: str, stage: str, allow: dict, first_method: str,
+                   second_method: str) -> list[X.Check]:
+    """One Check per reported figure (`reported`: {row: value}) against `second` (figures()'s),
+    `allow`: {row: (rel_tol, abs_tol, why)}; no reported figure is an error."""
     if not reported:
         raise DelayCheckError(f"{corner} {stage}: no reported delay figure to check")
-    return out
+    return [X.Check(key, corner, stage, reported[key], second[key], first_method, second_method,
+                    rel_tol=allow[key][0], abs_tol=allow[key][1], unit=UNIT[key], part=EDGE[key], why=allow[key][2])
+            for key in KEYS if key in reported]
 
 
 def same_run_checks_of_run(figs: Sequence[spec.Figure], curves: dict, stage: str) -> list[X.Check]:
@@ -256,15 +260,8 @@ def driver_checks(reported: dict, bench: dict, elem_waves: dict, inv: dict, corn
     second = figures(inv)
     allow = {"t_rise_min": (RISE_TOL, 0.0, RISE_WHY), "tuning_ratio": (RATIO_TOL, 0.0, RATIO_WHY),
              "fall_shift": (0.0, SHIFT_TOL, SHIFT_WHY)}
-    for key in KEYS:
-        if key in reported:
-            rel, abs_, w = allow[key]
-            out.append(X.Check(key, corner, stage, reported[key], second[key], "element-driven bench",
-                               "inverter-driven deck, figures()", rel_tol=rel, abs_tol=abs_, unit=UNIT[key],
-                               part=EDGE[key], why=w))
-    if not reported:
-        raise DelayCheckError(f"{corner} {stage}: no reported delay figure to check")
-    return out
+    return out + _figure_checks(reported, second, corner, stage, allow, "element-driven bench",
+                                "inverter-driven deck, figures()")
 
 
 # ---------------------------------------------------------------------------
