@@ -35,13 +35,12 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import subprocess
 import sys
 from pathlib import Path
 from typing import Sequence
 
 from . import crosscheck as X
-from . import pdk, spec, wave
+from . import pdk, spec, unmet, wave
 from .benches.element_delay import EDGE
 
 KEYS = ("t_rise_min", "tuning_ratio", "fall_shift")
@@ -314,17 +313,6 @@ def slew_study(corner: pdk.Corner = pdk.TYPICAL) -> str:
 FIXTURE = pdk.REPO / "tests" / "cases" / "second_methods" / "element_delay.json"
 
 
-def _commit() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=pdk.REPO, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=pdk.REPO,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise DelayCheckError(f"cannot name the commit of the fixture's run: {exc}") from None
-    return head + (" (with uncommitted changes)" if dirty else "")
-
-
 def stored(curves: dict, figs: Sequence[spec.Figure], inv: dict | None) -> dict:
     """The fixture's content from a run: per corner the bench's .meas curves and reported
     figures, the same run's waveform curves, and (at the inverter deck's corner) that deck's
@@ -346,7 +334,7 @@ def write_fixture(path: Path = FIXTURE) -> Path:
     fixture (the decks of tests/test_element.py's delay tests)."""
     from .benches import element_delay
     corners = pdk.pvt_set("short")
-    made_by = f"python -m egret_taps.delay_check --fixture, commit {_commit()}"
+    made_by = f"python -m egret_taps.delay_check --fixture, commit {unmet.commit_of(exclude=FIXTURE)}"
     curves = element_delay.run(corners, group="delay_check_fixture")
     figs = element_delay.to_figures(curves, corners)
     inv = element_delay.run_inverter_driven(pdk.TYPICAL, group="delay_check_fixture_inv")

@@ -188,13 +188,13 @@ def droop_of(c: dict) -> dict:
 def write_fixture(droop_json: Path, direct_json: Path, out: Path = FIXTURE) -> Path:
     """The stored case from the droop fixture's results (tests/test_dll.py writes
     build/dll/test_dll_droop.json and test_dll_droop_direct.json)."""
-    from .lock_judge import _commit
+    from . import unmet
     droop = json.loads(Path(droop_json).read_text())
     direct = json.loads(Path(direct_json).read_text())
     corners = {n: stored_corner(droop[n], direct[n]["plan"], direct[n]["totals_s"]) for n in droop}
     doc = {"made_by": f"python -m egret_taps.droop_direct {Path(droop_json).name} {Path(direct_json).name} "
                       f"(egret_taps.droop_direct.write_fixture, from tests/test_dll.py's droop and droop_direct), "
-                      f"commit {_commit()}",
+                      f"commit {unmet.commit_of(exclude=FIXTURE.parent)}",
            "what": "per corner: the droop bench's terms per history (mV), kick (uV per event), slope (ps/mV) and "
                    "figure (LSB); the direct decks' t16 - t0 (s) at v_lock, v_lock + dV, its repeat and v_lock -+ M dV",
            "rate_tdc": direct["_rate_tdc"], "corners": corners}

@@ -42,14 +42,13 @@ from __future__ import annotations
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import crosscheck as X
-from . import spec, wave
+from . import spec, unmet, wave
 
 NETS = ("tap0", "tap16", "ref")
 _ROW = spec.load()["dll_lock_time"]
@@ -295,20 +294,6 @@ def stored_bench(run: dict) -> dict:
     return b
 
 
-def _commit() -> str:
-    """The short commit of the code that writes a stored case, '+dirty' if its tracked files differ."""
-    try:
-        sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                             cwd=Path(__file__).parent, check=True).stdout.strip()
-        # the stored cases themselves do not count: rewriting one is what the command does
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ":/",
-                                ":!/tests/cases/second_methods"], capture_output=True,
-                               text=True, cwd=Path(__file__).parent, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return sha + ("+dirty" if dirty else "")
-
-
 def write_fixture(lock_json: Path, reversed_pump_json: Path, out: Path = FIXTURE) -> Path:
     """tests/cases/second_methods/dll_lock.json from the lock fixture's results (tests/test_dll.py
     writes build/dll/test_dll_lock_short.json and test_dll_lock_fault_cp_reversed.json, each
@@ -318,7 +303,7 @@ def write_fixture(lock_json: Path, reversed_pump_json: Path, out: Path = FIXTURE
     runs = {n: stored_run(d) for n, d in data.items()}
     runs["typical_cp_reversed"] = stored_run(reversed_pump)
     doc = {"made_by": f"python -m egret_taps.lock_judge {lock_json.name} {reversed_pump_json.name} (egret_taps.lock_judge."
-                      f"write_fixture, from tests/test_dll.py's lock_runs), commit {_commit()}",
+                      f"write_fixture, from tests/test_dll.py's lock_runs), commit {unmet.commit_of(exclude=FIXTURE.parent)}",
            "what": "per lock run: the bench's figures (dll_lock) and, per comparison the judge found, the edge "
                    "times (ns) of ref, tap0 and tap16; tap16_fall: tap16's falling edge after its rising one",
            "runs": runs}

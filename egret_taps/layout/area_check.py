@@ -34,14 +34,13 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from egret_taps import crosscheck as X
-from egret_taps import pdk, spec
+from egret_taps import pdk, spec, unmet
 
 ELEMENT, TILE = "element_area", "tile_core_area"
 FIGURES = ((ELEMENT, ""), (TILE, "width"), (TILE, "height"))     # (row, part) in the bench's order
@@ -314,17 +313,6 @@ def committed_datasheet_current(path: Path | None = None, lef_path: Path | None 
 
 
 # ---------------------------------------------------------------------------
-def _commit() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=pdk.REPO, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "egret_taps"], cwd=pdk.REPO,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise AreaCheckError(f"git: {exc}") from None
-    return head + ("+dirty" if dirty else "")
-
-
 def record(path: Path = FIXTURE) -> dict:
     """Build the cells, measure every method and write the stored fixture (tests on stored
     results tamper with it)."""
@@ -338,7 +326,7 @@ def record(path: Path = FIXTURE) -> dict:
     tp = T.tile(ly)
     m = measure(tp.cell, lef.lef_text(tp.cell, tile_cells.tile_pins()), figs, pdk.BUILD / "layout" / "area_check")
     path = Path(path)
-    out = {"made_by": f"python -m egret_taps.layout.area_check --record (commit {_commit()})", **m}
+    out = {"made_by": f"python -m egret_taps.layout.area_check --record (commit {unmet.commit_of(exclude=path)})", **m}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1) + "\n")
     return out
