@@ -1,4 +1,4 @@
-"""Planted fault: the charge pump's guard ring deleted (layout).
+"""Deliberate test bug (a planted fault): the charge pump's guard ring deleted (layout).
 
 In a copy of the DLL's GDS, the p+ guard ring (the ring cell placed in the pump cell
 egret_dll_cp) is removed; everything else stays, the ring's tie vias included. The guard-ring

@@ -1,4 +1,4 @@
-"""Planted fault: one size of one device scaled in a copy of an LVS reference netlist.
+"""Deliberate test bug (a planted fault): one size of one device scaled in a copy of an LVS reference netlist.
 
 ``scale(text, device, param, factor)`` returns the netlist `text` with the value of
 `param` (w, l, ...) on the line of `device` (its name as written: MMSW, RXRB, CXCT)

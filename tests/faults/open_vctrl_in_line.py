@@ -1,4 +1,4 @@
-"""Planted fault: the control net opened inside the line (layout).
+"""Deliberate test bug (a planted fault): the control net opened inside the line (layout).
 
 In a copy of the line's GDS, element E7 (the eighth element from the left, D0 first) is
 replaced by a copy of the element cell whose vctrl track (Metal2, the full cell width) is cut

@@ -1,4 +1,4 @@
-"""Planted fault: poly-to-poly spacing cut in one element (layout).
+"""Deliberate test bug (a planted fault): poly-to-poly spacing cut in one element (layout).
 
 In a copy of the element's GDS, the gate pad of MBLEED (the poly polygon facing the last
 finger of MCTL across the strip's end, below its Activ) grows a GatPoly tab towards that

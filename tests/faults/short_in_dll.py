@@ -1,4 +1,4 @@
-"""Planted fault: two signal nets of the DLL shorted (layout).
+"""Deliberate test bug (a planted fault): two signal nets of the DLL shorted (layout).
 
 In a copy of the DLL's GDS, a Metal4 bar joins the risers of the pins cal (the calibration
 request, an input) and done (the end of the burst, an output) where they reach the cell's top
