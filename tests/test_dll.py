@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import re
 import time
+from concurrent.futures import ProcessPoolExecutor
 
 import faults
 import numpy as np
@@ -51,13 +52,19 @@ def lock_runs():
     fault on the DLL's schematic (a patch of its `XCP` line): 4 decks share the workers. The
     lock before layout (the DLL's schematic) runs in the flow (`make signoff`)."""
     t0 = time.time()
-    # longest first, so that two workers share them evenly
-    order = sorted(SHORT, key=lambda c: c.name != "slow_cold")
-    decks = [dll_lock.lock_deck(c, f"{c.name}_{STAGE}", stage=STAGE) for c in order]
-    decks.insert(1, dll_lock.lock_deck(pdk.TYPICAL, "typical_extracted_cp_reversed", t_stop=T_FAULT,
-                                       text=reversed_pump(D.body("extracted"))))
-    res = spice.run_decks(decks, "test_dll_lock")
-    fault = {**dll_lock.result(res.pop(1), pdk.TYPICAL), "fault": "cp_reversed"}
+    group = "test_dll_lock"
+    fault_deck = dll_lock.lock_deck(pdk.TYPICAL, "typical_extracted_cp_reversed", t_stop=T_FAULT,
+                                    text=reversed_pump(D.body("extracted")))
+    with ProcessPoolExecutor(max_workers=spice.default_workers()) as pool:
+        # the reversed pump's deck (the DLL's schematic) needs no extraction of the DLL or the
+        # tile: it runs while this process extracts them for the post-layout decks (7.5 min of
+        # one core in a 2-core run, c7cda85, where the other core waited)
+        fault_run = pool.submit(spice.run_deck, fault_deck, str(pdk.BUILD / "runs" / group / fault_deck.name))
+        # longest first, so that the workers share them evenly
+        order = sorted(SHORT, key=lambda c: c.name != "slow_cold")
+        decks = [dll_lock.lock_deck(c, f"{c.name}_{STAGE}", stage=STAGE) for c in order]
+        res = spice.run_decks(decks, group, executor=pool)
+        fault = {**dll_lock.result(fault_run.result(), pdk.TYPICAL), "fault": "cp_reversed"}
     data = {c.name: dll_lock.result(r, c, STAGE) for c, r in sorted(zip(order, res), key=lambda cr: SHORT.index(cr[0]))}
     fault["t_stop_us"] = T_FAULT * 1e6
     D.write_json("test_dll_lock_short", data)
