@@ -91,24 +91,26 @@ Each target on 2 cores of this machine (`taskset` to 2 cores, `EGRET_WORKERS=2`,
 |---|---|---|
 | `make quick` | 2 min 45 s (commit 5eee315; 7 benches, 8 figures; 3 min 38 s and 4 min 46 s at 68395d7 and 7d13eba, when each line bench locked the line itself) | the line: DNL/INL 74 s (with the line's lock, which the glitch and taps benches reuse), the glitch jump 57 s, leakage 23 s; the element 10 s |
 | `make tile` | 76 min 5 s (commit a7588b4; 15 benches, 19 figures, the hand-over set) | the DLL's lock before layout at typical 33 min (one deck, not locked by 2.277 us: a failing figure not on the list, exit 1), the extracted DLL's lock 17 min (7 min of it the extraction), the glitch bench 8.4 min, jitter 3.8 min (before its buffered bench and second method; not re-timed), DNL/INL 3.0 min, droop 2.4 min, the extracted line's taps 2.8 min |
-| `make test` | 66 min 33 s (commit c100e57, below; 57 min 23 s at 0564312) | the DLL tests: the lock fixture 30 min |
+| `make test` | 50 min 59 s (commit 6c22d8f, below; 66 min 33 s at c100e57, 57 min 23 s at 0564312) | the DLL tests: the lock fixture 18 min |
 | `make analysis` | 31 s | |
 | `make views` | 6 s | the tile's layout |
 | `make datasheet`, `make unmet` | under 1 s | |
 | `make signoff` | not timed end to end (below) | |
 | `make pareto` | about 15 min on 8 cores (not timed on 2) | |
 
-`make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`), commit c100e57 (issue 17's
-second methods), 2026-12-18: 1935 passed in 66 min 33 s on 2 cores (`taskset -c 6,7`, the
-other cores idle for most of it); the list the run computed equals the committed
-spec/unmet.yaml. Its longest parts: the DLL's lock fixture 30 min (its four lock decks took
-374-546 s of CPU each on idle cores and up to 788 s in an earlier run beside other jobs; the
-extraction of the DLL and the tile 7.5 min of one core before them: the next commit runs the
-reversed pump's deck, which needs neither, during that extraction), the droop 4.9 min, the
-glitch bench 3.2 min, the Monte Carlo DNL/INL 1.3-2 min per corner. The second methods added
-about 7 min on 2 cores (the droop's direct delays 1.6 min, the jitter's buffered bench and
-held-offset decks 1.4 min, the Pelgrom sensitivity and the code density 1.3 min, the stored
-results and their mutations about 1 min, the leakage's code 15 and device sums 0.2 min).
+`make test` on a clean clone (`HOME=$(mktemp -d) bash .ci/run`), commit 6c22d8f, 2026-12-18:
+1935 passed in 50 min 59 s on 2 cores (`taskset -c 6,7`, the other cores idle); the list the
+run computed equals the committed spec/unmet.yaml. Its longest parts: the DLL's lock fixture
+18 min (the reversed pump's deck runs during the 5 min extraction of the DLL and the tile,
+which the post-layout decks need; its four lock decks 345-489 s of CPU each), the droop 4.4
+min, the glitch bench 3.1 min, the Monte Carlo DNL/INL up to 1.9 min per corner. The commit
+before (c100e57, issue 17's second methods, the reversed pump's deck after the extraction)
+passed the same way in 66 min 33 s, its lock fixture 30 min (lock decks up to 788 s of CPU in
+an earlier run beside other jobs: the machine's pace varies by tens of percent). From the
+decks' CPU times, the second methods add an estimated 5-7 min on 2 cores (the droop's direct
+delays 1.6 min, the Pelgrom sensitivity and the code density about 1.3 min, the jitter's
+buffered bench and held-offset decks up to 1.4 min, the stored results and their mutations
+about 1 min, the leakage's code 15 and device sums 0.2 min).
 Earlier, commit 0564312, 2026-12-18:
 1626 passed in 57 min 23 s on 2 cores (`taskset -c 6,7`; for its first 38 min a second clean
 clone ran beside it on 4 cores and passed in 38 min 29 s, and a helper's simulations ran on
